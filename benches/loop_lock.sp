@@ -1,0 +1,90 @@
+edeclk closed loop from preset codes and voltages
+.include header.spice
+.include cells.spice
+.include top.spice
+.include spine.spice
+.include bench.spice
+
+* SUPPLIES
+* The spine stages and the logic-pin load have their own supply, so vdd carries the IP alone.
+Vdd vdd 0 PWL(0 0 100p {vdd})
+Vbench vbench 0 PWL(0 0 100p {vdd})
+
+* REFERENCE
+Vref ref_src 0 PULSE(0 {vdd} {t_ref0} 30p 30p {1.25n-30p} 2.5n)
+Rref ref_src ref 100
+
+* STATIC CODES
+Vband0 band0_src 0 {band_b0*vdd}
+Vband1 band1_src 0 {band_b1*vdd}
+Vband2 band2_src 0 {band_b2*vdd}
+Vband3 band3_src 0 {band_b3*vdd}
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
+Rband3 band3_src band3 1k
+Vcode0 code0_src 0 {code_b0*vdd}
+Vcode1 code1_src 0 {code_b1*vdd}
+Vcode2 code2_src 0 {code_b2*vdd}
+Vcode3 code3_src 0 {code_b3*vdd}
+Vcode4 code4_src 0 {code_b4*vdd}
+Vcode5 code5_src 0 {code_b5*vdd}
+Vcode6 code6_src 0 {code_b6*vdd}
+Rcode0 code0_src code0 1k
+Rcode1 code1_src code1 1k
+Rcode2 code2_src code2 1k
+Rcode3 code3_src code3 1k
+Rcode4 code4_src code4 1k
+Rcode5 code5_src code5 1k
+Rcode6 code6_src code6 1k
+Vratio0 ratio0_src 0 {ratio_b0*vdd}
+Vratio1 ratio1_src 0 {ratio_b1*vdd}
+Vratio2 ratio2_src 0 {ratio_b2*vdd}
+Rratio0 ratio0_src ratio0 1k
+Rratio1 ratio1_src ratio1 1k
+Rratio2 ratio2_src ratio2 1k
+
+* SEQUENCE
+Vpreset preset_src 0 PWL(0 {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
+Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
+Vpfd_en pfd_en_src 0 PWL(0 0 {t_close} 0 {t_close+20p} {vdd})
+Vgain_up gain_up_src 0 0
+Vgain_dn gain_dn_src 0 0
+Rpreset preset_src preset 1k
+Rrestart restart_src restart 1k
+Rpfd_en pfd_en_src pfd_en 1k
+Rgain_up gain_up_src gain_up 1k
+Rgain_dn gain_dn_src gain_dn 1k
+
+* DEVICE UNDER TEST
+Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
++ ratio0 ratio1 ratio2 band0 band1 band2 band3
++ code0 code1 code2 code3 code4 code5 code6
++ pfd_en preset gain_up gain_dn restart edeclk
+
+* CLOCK-SPINE LOADS
+Xspine0 ck0 spine0 vbench 0 spine_stage
+Xspine1 ck1 spine1 vbench 0 spine_stage
+Xspine2 ck2 spine2 vbench 0 spine_stage
+Xspine3 ck3 spine3 vbench 0 spine_stage
+Xspine4 ck4 spine4 vbench 0 spine_stage
+Xspine5 ck5 spine5 vbench 0 spine_stage
+Xspine6 ck6 spine6 vbench 0 spine_stage
+Xspine7 ck7 spine7 vbench 0 spine_stage
+
+* LOGIC PIN ON FB
+Nfbn fb_pin fb 0 0 nmos_rvt nfin=2
+Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
+Cfb fb_pin 0 0.5f
+
+.ic v(xdut.vctrl)={vctrl_init} v(xdut.xlpf.vc1)={vctrl_init}
+.option method=trap
+.tran 1p {t_stop} 0 6p uic
+
+.control
+set num_threads=1
+run
+wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) i(vdd)
+echo END_OF_RUN
+.endc
+.end

@@ -1,0 +1,2 @@
+.param wire_scale=1
+.param mismatch=0

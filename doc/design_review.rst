@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported only faults they could show. A second review of the plan added the cases SR1 to SR5. Every case below holds for the plan as first written, and the architecture carries the fix. Where the test or run that covers a case is not built yet, the table names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The trim formula lacked 2π. A K_trim of 126 gives code 7 at a count difference of 17, below the least allowed code, so every corner ends in cal_fail.
+     - serious
+     - fc ≈ K_trim · fref · (Iunit / 2 Igain) · (R / Rpreset) / (2π · 256), K_trim about 2450 in 12 bits, code range tied to the count-difference range.
+     - The loop bench computes the code as 2450 / Δcount from the transistor ring and filter at each corner and fails outside 24 to 125. The bandwidth rows and the logic case with a known gain are not built (``edeclk:spec:bandwidth_low``, ``edeclk:spec:bandwidth_high``, ``logic``).
+   * - DR2
+     - A one-sided binary band search leaves a whole step. At tt and ratio 8, band 2 at 3.19 GHz counts 31 and is rejected, and band 1 at 3.64 GHz needs vctrl near 0.17 V, outside the window.
+     - serious
+     - Count the neighbouring band and keep the nearer one, leaving at most 11%. A search that ends at band 0 still slow or band 15 still fast sets cal_fail.
+     - The loop bench runs the binary search with the neighbour check on the transistor ring. The relock row, the model check at every ratio and the logic case are not built (``edeclk:spec:relock``, ``model``, ``logic``).
+   * - DR3
+     - Bank capacitors move with cap_scale and device capacitance does not. At ff band 15 lands near 1.86 GHz, and at ss the widest step grows to 19%, so a 20% span overlaps its neighbour by only 4%.
+     - serious
+     - Every band spans at least 30% over the window at every corner, and the bank is sized from the measured spread with cap_scale. The bank stays at four bits.
+     - range_low, range_high and band_overlap at every corner and the crossings run, not built (``edeclk:spec:range_low``, ``edeclk:spec:range_high``, ``edeclk:spec:band_overlap``, ``crossings``).
+   * - DR4
+     - The preset reached C1 only through R, a time constant of 100 ns (144 ns at ss). C1 is still 36 to 52 mV off when the loop closes.
+     - moderate
+     - Preset gates on both vctrl and the node between R and C1, about 21 ns (30 ns at ss).
+     - The loop bench prints ``preset_settle_ns`` at every corner. Its use in the model is not built (``model``).
+   * - DR5
+     - 128-cycle gain counts are too coarse. Δcount near 17 with two counts of ±1 gives ±12%, ±17% at ff and -40 °C, so bandwidth_low falls to 6.2 MHz and bandwidth_high reaches 14.1 MHz at ss.
+     - serious
+     - 256-cycle counts and a 30% band span, so Δcount stays at 20 or more.
+     - The loop bench quantises both counts as the logic does. The bandwidth rows with count quantisation and the logic cases at counts one off are not built (``edeclk:spec:bandwidth_low``, ``logic``).
+   * - DR6
+     - The lock detector had a dead band. A loop 1% off slips once in 100 cycles, so clean windows fit between slips and locked is never cleared. A loop 3% slow never trips loss of lock.
+     - serious
+     - Locked after 16 exact windows, loss of lock on any miss, and a 2 µs timeout that sets cal_fail.
+     - Logic bench cases with 1% offset, 3% drift and no lock, not built (``logic``).
+   * - DR7
+     - Charge sharing in the pump. With drain switches and no dump node the idle source nodes swing to the rails, an 11 ps offset at code 16, and the static phase budget sums to 27 ps.
+     - serious
+     - Each leg is steered between vctrl and a dump node held at vctrl by a unity-gain amplifier.
+     - The pump is built with the dump node. The static_phase row is not built (``edeclk:spec:static_phase``).
+   * - DR8
+     - Pump mismatch at the least code. Single-instance units at code 16 give a worst case near 22% over 30 seeds and 29.5 ps of static phase error.
+     - serious
+     - Units of two instances, codes from 24, Iunit about 1.2 µA with R 2.6 kΩ and C1 32 pF, reset overlap of 40 ps or less.
+     - The pump is built from two-instance units. The static_phase row with 30 seeds is not built (``edeclk:spec:static_phase``).
+   * - DR9
+     - The loop filter resistor's noise was under-budgeted, 1.3 ps at 8 kΩ against 0.5 ps.
+     - moderate
+     - R lowered to 2.6 kΩ and its share set to 1.0 ps.
+     - The jitter row with noise by source is not built (``edeclk:spec:jitter``).
+   * - DR10
+     - The closed-loop run would not fit its time. About 1500 instances at a fixed 1 ps step is two hours a corner.
+     - serious
+     - Trap with steps of up to 6 ps from a small preset error, with the two-run fallback where a corner cannot settle in 30 minutes.
+     - The loop bench prints ``loop_cpu_s`` at every corner, and the README records it with CI's wall time.
+   * - DR11
+     - Quadrature spacing with single-instance devices. A 15 mV offset moves a device's current by 22%, and the worst of 30 seeds is near 9 ps against 6 ps.
+     - serious
+     - Ring and phase-buffer devices built from eight or more repeated instances.
+     - The ring and phase buffers are built that way. The quadrature row with 30 seeds is not built (``edeclk:spec:quadrature``).
+   * - SR1
+     - Band search judges a band at vdd/2 alone, while the range rows accept a frequency anywhere in the window. At ff band 15 may reach 1.6 GHz only below vdd/2, so ratio 4 ends with band 15 still fast and cal_fail. Band 0 at ss fails the same way at 3.2 GHz.
+     - serious
+     - Band 15 at ff must lie below 1.6 GHz and band 0 at ss above 3.2 GHz at vdd/2, each with two counts to spare. The calibration sequence runs at ratios 4 and 8 at every corner.
+     - Not built: the bank sizing over corners and the calibration runs at both ratios (``review-calibration-ends``).
+   * - SR2
+     - A supply or temperature change after calibration can break lock. At ss the search can leave the band 12.6% fast, and a supply drop to 0.665 V speeds the ring by about 5%, so the loop needs 18% of tuning and has 15%.
+     - serious
+     - Band span and steps cover the worst search error plus the full supply and temperature drift, checked by holding the calibrated codes and sweeping supply and temperature from each extreme.
+     - Not built (``review-drift-after-lock``).
+   * - SR3
+     - Nothing could restart the divider for the aligned start. pfd_en resets only the PFD, so a free-running divider closes the loop with up to 2.5 ns of phase error on top of the frequency error.
+     - moderate
+     - The divider has a ``restart`` input. While it is high the divider is held, and the first fb edge follows its release by a fixed count of input edges. The top level has a ``restart`` port.
+     - The loop bench releases ``restart`` to set its start phase error and prints ``start_error_ps``. The model's use of the measured start phase is not built (``model``).
+   * - SR4
+     - The four-stage ring can latch in the static pattern 0,1,0,1,... at power-up, and no bench tried it.
+     - serious
+     - A start-up run of bias and ring from a supply ramp with no initial conditions, and from the latched pattern, at every corner and at the band extremes with preset on.
+     - The loop bench starts every corner from a supply ramp with no initial condition on the ring. The start-up run from the latched pattern at the band extremes is not built (``review-ring-start-up``).
+   * - SR5
+     - The static phase bench left out leakage through the off preset gates. With the divider node at a rail, 290 nA of leakage uses the whole 25 ps at code 24, and the gates are wide.
+     - serious
+     - While preset is low the divider node is held at the dump amplifier's output, so the off gates see almost no voltage. The pump bench includes the filter and its preset network, also at ff and 125 °C.
+     - The hold switch is built in the filter. The pump bench with the filter is not built (``edeclk:spec:static_phase``, ``review-preset-leakage``).

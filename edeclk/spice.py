@@ -1,0 +1,121 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "edeclk.limits.toml"
+CONFIG = ROOT / "signoff" / "edeclk.toml"
+END_MARK = "END_OF_RUN"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        return {c["name"]: c for c in tomllib.load(f)["corner"]}
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as f:
+        return tomllib.load(f)["library"]["cells"]
+
+
+def osdi_path():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+def write_corner(name, folder, cells=None):
+    # standalone header and netlist, in the form the signoff run hands to a command bench
+    corner = corners().get(name)
+    if corner is None:
+        raise SimError(f"unknown corner {name!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+    lines = [f"* {name}",
+             f".include {models}/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    lines.append(f'.include "{ROOT}/circuits/params.sp"')
+    header = folder / "corner_header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "corner_cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n"
+                               for cell in (leaf_cells() if cells is None else cells)))
+    return header, netlist
+
+
+def corner_env(name):
+    corner = corners()[name]
+    env = {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"],
+           "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
+    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in corner["params"].items()})
+    return env
+
+
+class Run:
+    """One ngspice run folder holding header.spice, cells.spice, top.spice and bench.spice."""
+
+    def __init__(self, folder, header, netlist, top=True):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(header, self.folder / "header.spice")
+        shutil.copyfile(netlist, self.folder / "cells.spice")
+        if top:
+            shutil.copyfile(ROOT / "circuits" / "edeclk.sp", self.folder / "top.spice")
+        (self.folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")
+
+    def simulate(self, deck, params, name):
+        bench = [f".param {key}={value}" for key, value in params.items()]
+        (self.folder / "bench.spice").write_text("\n".join(bench) + "\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            code = subprocess.call(["ngspice", "-b", str(ROOT / "benches" / deck)],
+                                   cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if code != 0:
+            raise SimError(f"{deck}: ngspice exit {code}, see {log}")
+        check_log(text, f"{deck} ({log})")
+        return parse_figures(text)
+
+
+def check_log(text, what):
+    if END_MARK not in text:
+        raise SimError(f"{what}: the run stopped before its end mark")
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low:
+            raise SimError(f"{what}: {line.strip()}")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimError(f"unparsed figure line: {line.strip()}")
+    return figures
+
+
+def read_columns(path, count):
+    # wrdata writes time and value pairs, one pair per vector
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"missing waveform file {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 2:
+        raise SimError(f"{path}: expected {2 * count} columns, got shape {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
