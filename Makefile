@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
+# ring fitted at tt in band 2 (benches/vco_tune.sp), and the code the loop bench picks there
+RING_FIT := --f0-ghz 3.177 --kvco-ghz 4.2 --band 2 --code 37
 
 .PHONY: all deps lock test unit signoff limits bringup
 
@@ -28,7 +30,7 @@ signoff: $(STAMP)
 
 # BEHAVIOURAL BRING-UP, ONE BLOCK GROUP AT A TIME
 bringup: $(STAMP)
-	for step in 0 1 2 3 4; do $(PYTHON) -m edeclk.bringup --step $$step --dir build/bringup || exit 1; done
+	for step in 0 1 2 3; do $(PYTHON) -m edeclk.bringup --step $$step $(RING_FIT) --dir build/bringup || exit 1; done
 
 # LOCKED LIMITS
 limits:

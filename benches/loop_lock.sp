@@ -2,17 +2,19 @@ edeclk closed loop from preset codes and voltages
 .include header.spice
 .include cells.spice
 .include top.spice
-.include spine.spice
+.include spine_stage.sp
 .include bench.spice
 
 * SUPPLIES
 * The spine stages and the logic-pin load have their own supply, so vdd carries the IP alone.
-Vdd vdd 0 PWL(0 0 100p {vdd})
-Vbench vbench 0 PWL(0 0 100p {vdd})
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
 
 * REFERENCE
-Vref ref_src 0 PULSE(0 {vdd} {t_ref0} 30p 30p {1.25n-30p} 2.5n)
+* 30 ps edges into the pad and wire capacitance of the reference input, crossing vdd/2 at t_ref0
+Vref ref_src 0 PULSE(0 {vdd} {t_ref0-15p} 30p 30p {1.25n-30p} 2.5n)
 Rref ref_src ref 100
+Cref ref 0 20f
 
 * STATIC CODES
 Vband0 band0_src 0 {band_b0*vdd}
@@ -44,6 +46,23 @@ Rratio0 ratio0_src ratio0 1k
 Rratio1 ratio1_src ratio1 1k
 Rratio2 ratio2_src ratio2 1k
 
+* PIN WIRING
+* Each driven pin carries 10 fF, so that no bench node is a stiff sub-picosecond RC under trap.
+Cband0 band0 0 10f
+Cband1 band1 0 10f
+Cband2 band2 0 10f
+Cband3 band3 0 10f
+Ccode0 code0 0 10f
+Ccode1 code1 0 10f
+Ccode2 code2 0 10f
+Ccode3 code3 0 10f
+Ccode4 code4 0 10f
+Ccode5 code5 0 10f
+Ccode6 code6 0 10f
+Cratio0 ratio0 0 10f
+Cratio1 ratio1 0 10f
+Cratio2 ratio2 0 10f
+
 * SEQUENCE
 Vpreset preset_src 0 PWL(0 {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
 Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
@@ -55,6 +74,11 @@ Rrestart restart_src restart 1k
 Rpfd_en pfd_en_src pfd_en 1k
 Rgain_up gain_up_src gain_up 1k
 Rgain_dn gain_dn_src gain_dn 1k
+Cpreset preset 0 10f
+Crestart restart 0 10f
+Cpfd_en pfd_en 0 10f
+Cgain_up gain_up 0 10f
+Cgain_dn gain_dn 0 10f
 
 * DEVICE UNDER TEST
 Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
@@ -77,9 +101,8 @@ Nfbn fb_pin fb 0 0 nmos_rvt nfin=2
 Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
 Cfb fb_pin 0 0.5f
 
-.ic v(xdut.vctrl)={vctrl_init} v(xdut.xlpf.vc1)={vctrl_init}
-.option method=trap
-.tran 1p {t_stop} 0 6p uic
+.option method=trap rshunt=1e9 abstol=1e-10
+.tran 1p {t_stop} 0 6p
 
 .control
 set num_threads=1

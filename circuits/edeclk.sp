@@ -9,8 +9,8 @@ Xpfd refclk fb pfd_en up upb dn dnb vdd vss pfd
 
 * PUMP AND FILTER
 Xbias vbn vbp vdd vss cp_bias
-Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vdd vss cp
-Xlpf vctrl vdump preset gain_up gain_dn vbn vbp vdd vss lpf
+Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd vss cp
+Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd vss lpf
 
 * RING
 Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss vco
@@ -44,6 +44,7 @@ Cw_dn dn vss {wire_cap*wire_scale}
 Cw_dnb dnb vss {wire_cap*wire_scale}
 Cw_vbn vbn vss {wire_cap*wire_scale}
 Cw_vbp vbp vss {wire_cap*wire_scale}
+Cw_vbpr vbpr vss {wire_cap*wire_scale}
 Cw_vctrl vctrl vss {wire_cap*wire_scale}
 Cw_vdump vdump vss {wire_cap*wire_scale}
 Cw_p0 p0 vss {wire_cap*wire_scale}

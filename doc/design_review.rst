@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The four-stage ring can latch in the static pattern 0,1,0,1,... at power-up, and no bench tried it.
      - serious
      - A start-up run of bias and ring from a supply ramp with no initial conditions, and from the latched pattern, at every corner and at the band extremes with preset on.
-     - The loop bench starts every corner from a supply ramp with no initial condition on the ring. The start-up run from the latched pattern at the band extremes is not built (``review-ring-start-up``).
+     - The ring bench ramps the supply from zero with no initial condition at every tuning point, and the start-up bench holds the latched pattern. Both were run outside CI, at tt in bands 0, 2 and 15 and at ss and ff in bands 0 and 15, and the ring started every time. A CI run at every corner and band extreme with preset on is not built (``review-ring-start-up``).
    * - SR5
      - The static phase bench left out leakage through the off preset gates. With the divider node at a rail, 290 nA of leakage uses the whole 25 ps at code 24, and the gates are wide.
      - serious

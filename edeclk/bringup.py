@@ -3,28 +3,21 @@ import sys
 from pathlib import Path
 
 from edeclk import loop, measure
-from edeclk.spice import ROOT, Run, SimError, corners, read_columns, write_corner
+from edeclk.spice import ROOT, Run, SimError, corners, leaf_cells, read_columns, write_corner
 
-BEHAVIOURAL = {
-    "refbuf": "buffers", "divbuf": "buffers", "phase_buf": "buffers",
-    "pfd": "pfd", "cp_bias": "cp_bias", "cp": "cp", "lpf": "lpf", "vco": "vco", "div": "div",
-}
 STEPS = [
     [],
     ["refbuf", "pfd"],
     ["refbuf", "pfd", "cp_bias", "cp", "lpf"],
-    ["refbuf", "pfd", "cp_bias", "cp", "lpf", "div"],
-    ["refbuf", "pfd", "cp_bias", "cp", "lpf", "div", "vco", "divbuf", "phase_buf"],
+    ["refbuf", "pfd", "cp_bias", "cp", "lpf", "div", "divbuf"],
+    ["refbuf", "pfd", "cp_bias", "cp", "lpf", "div", "divbuf", "vco", "divbuf_load", "phase_buf"],
 ]
 
 
 def mixed_netlist(folder, transistor):
-    parts, seen = [], set()
-    for block, source in BEHAVIOURAL.items():
-        path = ROOT / "circuits" / f"{block}.sp" if block in transistor else ROOT / "benches/behav" / f"{source}.sp"
-        if path not in seen:
-            parts.append(path.read_text())
-            seen.add(path)
+    parts = [(ROOT / "circuits" if block in transistor else ROOT / "benches/behav") / f"{block}.sp"
+             for block in leaf_cells()]
+    parts = [path.read_text() for path in parts]
     netlist = Path(folder) / "mixed_cells.spice"
     netlist.write_text("\n".join(parts))
     return netlist
@@ -46,20 +39,13 @@ def main(argv=None):
     header, _ = write_corner(args.corner, folder, cells=[])
     netlist = mixed_netlist(folder, STEPS[args.step])
     run = Run(folder, header, netlist)
-    (folder / "spine.spice").write_text((ROOT / "benches/spine_stage.sp").read_text())
 
-    period = 1 / loop.FREF
     f_start = args.f0_ghz * 1e9
-    first_edge = 0.2e-9 + 8 * period
-    params = {
-        "t_ref0": 0.2e-9, "t_preset_off": 0.2e-9 + 6 * period,
-        "t_restart": first_edge + 350e-12 - (loop.RATIO + 1) / f_start,
-        "t_close": first_edge - 0.6 * period,
-        "t_stop": first_edge + loop.CLOSED_CYCLES * period,
-        "vctrl_init": vdd / 2,
+    params = loop.sequence(f_start)
+    params.update({
         "behav_f0": f_start, "behav_kvco": args.kvco_ghz * 1e9, "behav_v0": vdd / 2,
         "behav_iunit": 1.2e-6, "behav_ratio": loop.RATIO,
-    }
+    })
     params.update(loop.bits(args.band, 4, "band"))
     params.update(loop.bits(args.code, 7, "code"))
     params.update(loop.bits(loop.RATIO - 4, 3, "ratio"))
@@ -72,9 +58,9 @@ def main(argv=None):
         return 1
     loop.plot(folder / "lock_transient.png", t, vctrl, at, error, params,
               f"Bring-up step {args.step}, {args.corner}: transistors for {', '.join(STEPS[args.step]) or 'no block'}")
-    print(f"step = {args.step}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    lines = [f"step = {args.step}"] + [f"{name} = {value:.4g}" for name, value in figures.items()]
+    (folder / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0
 
 

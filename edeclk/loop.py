@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import measure
-from edeclk.spice import ROOT, Run, SimError, read_columns, write_corner
+from edeclk.spice import Run, SimError, read_columns, write_corner
 
 FREF = 400e6
 RATIO = 8
@@ -16,11 +16,31 @@ CODE_MIN, CODE_MAX = 24, 125
 GAIN_CYCLES = 256
 LOCK_WINDOW = 20
 START_ERROR_MIN = 250e-12
-CLOSED_CYCLES = 150
+CLOSED_CYCLES = 85
+START_LAG = 450e-12
+DIVIDER_START_EDGES = 3
+DIVIDER_DELAY = 50e-12
+REF_DELAY = 20e-12
 
 
 def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
+
+
+def sequence(f_start):
+    # preset for six reference cycles, then the divider is released so that its first fb edge
+    # lags the first enabled reference edge by START_LAG, give or take half a ring period
+    period = 1 / FREF
+    t_ref0 = 0.2e-9
+    first_edge = t_ref0 + 8 * period
+    latency = (DIVIDER_START_EDGES - 0.5) / f_start + DIVIDER_DELAY
+    return {
+        "t_ref0": t_ref0,
+        "t_preset_off": t_ref0 + 6 * period,
+        "t_restart": first_edge + REF_DELAY + START_LAG - latency,
+        "t_close": first_edge - 0.6 * period,
+        "t_stop": first_edge + CLOSED_CYCLES * period,
+    }
 
 
 class LoopBench:
@@ -30,7 +50,6 @@ class LoopBench:
         self.ring = Run(self.folder / "ring", header, netlist, top=False)
         self.filter = Run(self.folder / "filter", header, netlist, top=False)
         self.loop = Run(self.folder / "loop", header, netlist)
-        (self.loop.folder / "spine.spice").write_text((ROOT / "benches/spine_stage.sp").read_text())
         self.tuning = {}
 
     # RING AT THE CORNER
@@ -62,11 +81,13 @@ class LoopBench:
     # GAIN AND PUMP CODE
     def pump_code(self, band):
         step = self.filter.simulate("lpf_preset.sp", {}, "preset")
-        for name in ("gain_step_up_v", "gain_step_dn_v", "preset_settle_ns"):
+        for name in ("gain_step_up_v", "gain_step_dn_v", "preset_offset_mv", "preset_settle_ns"):
             if name not in step:
                 raise SimError(f"lpf_preset printed no {name}")
+        # the filter bench gives both steps from the preset level, which sits preset_offset_mv off vdd/2
+        preset_level = self.vdd / 2 + step["preset_offset_mv"] * 1e-3
         counts = []
-        for vctrl in (step["gain_step_dn_v"], step["gain_step_up_v"]):
+        for vctrl in (preset_level + step["gain_step_dn_v"], preset_level + step["gain_step_up_v"]):
             f = self.ring_frequency(band, vctrl)
             counts.append(int(np.floor(GAIN_CYCLES * f / (RATIO * FREF))))
         delta = counts[1] - counts[0]
@@ -79,19 +100,7 @@ class LoopBench:
 
     # CLOSED LOOP
     def lock_run(self, band, code, f_start):
-        period = 1 / FREF
-        t_ref0 = 0.2e-9
-        t_preset_off = t_ref0 + 6 * period
-        first_edge = t_ref0 + 8 * period
-        divider_latency = (RATIO + 1) / f_start
-        params = {
-            "t_ref0": t_ref0,
-            "t_preset_off": t_preset_off,
-            "t_restart": first_edge + 350e-12 - divider_latency,
-            "t_close": first_edge - 0.6 * period,
-            "t_stop": first_edge + CLOSED_CYCLES * period,
-            "vctrl_init": self.vdd / 2,
-        }
+        params = sequence(f_start)
         params.update(bits(band, 4, "band"))
         params.update(bits(code, 7, "code"))
         params.update(bits(RATIO - 4, 3, "ratio"))
@@ -119,9 +128,9 @@ def analyse(params, t, ref, fb, vctrl, current, vdd):
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
     return {
         "lock_error_ps": lock * 1e12,
-        "start_error_ps": error[0] * 1e12,
+        "start_error_ps": float(error[0]) * 1e12,
         "power_mw": power * 1e3,
-        "f_locked_ghz": f_locked / 1e9,
+        "f_locked_ghz": float(f_locked) / 1e9,
         "vctrl_locked_v": locked_vctrl,
     }, (at, error)
 

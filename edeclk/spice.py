@@ -62,13 +62,14 @@ def corner_env(name):
 
 
 class Run:
-    """One ngspice run folder holding header.spice, cells.spice, top.spice and bench.spice."""
+    """One ngspice run folder holding header.spice, cells.spice, spine_stage.sp, top.spice and bench.spice."""
 
     def __init__(self, folder, header, netlist, top=True):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(header, self.folder / "header.spice")
         shutil.copyfile(netlist, self.folder / "cells.spice")
+        shutil.copyfile(ROOT / "benches" / "spine_stage.sp", self.folder / "spine_stage.sp")
         if top:
             shutil.copyfile(ROOT / "circuits" / "edeclk.sp", self.folder / "top.spice")
         (self.folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")

@@ -1,7 +1,8 @@
 .subckt vco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 * PHASE DEVIATION
 * Only the deviation from behav_f0 is integrated, so the node stays small and keeps its precision.
-Bdev 0 dev I={behav_kvco}*(v(vctrl)-{behav_v0})
+* The integrator is held at zero in the operating point, where time is 0.
+Bdev 0 dev I={behav_kvco}*(v(vctrl)-{behav_v0})*(time>0)
 Cdev dev 0 1
 Rdev dev 0 1e12
 

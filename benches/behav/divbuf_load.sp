@@ -1,0 +1,3 @@
+.subckt divbuf_load in vdd vss
+Cin in vss 0.3f
+.ends

@@ -1,0 +1,109 @@
+vco start-up from a latched pattern
+.include header.spice
+.include cells.spice
+.include bench.spice
+.include spine_stage.sp
+
+* SUPPLIES
+Vring vdd_ring 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vdiv vdd_div 0 {vdd}
+Vspine vdd_spine 0 {vdd}
+
+* LATCHED PATTERN
+* The eight ring nodes are held at 0,1,0,1 through the operating point, so each stage starts with both outputs equal.
+.ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)=0 v(p5)={vdd} v(p6)=0 v(p7)={vdd}
+
+* CONTROL AND BAND
+Vctrl vctrl_src 0 {vctrl_v}
+Rctrl vctrl_src vctrl {2.6k*res_scale}
+Cctrl vctrl 0 {1.1p*cap_scale}
+.param bit0={floor(band/1)-2*floor(band/2)}
+.param bit1={floor(band/2)-2*floor(band/4)}
+.param bit2={floor(band/4)-2*floor(band/8)}
+.param bit3={floor(band/8)-2*floor(band/16)}
+Vb0 band0 0 {bit0*vdd}
+Vb1 band1 0 {bit1*vdd}
+Vb2 band2 0 {bit2*vdd}
+Vb3 band3 0 {bit3*vdd}
+
+* RING
+Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
+
+* PHASE BUFFERS AND SPINE
+Xbuf0 p0 ck0 vdd_buf 0 phase_buf
+Xbuf1 p1 ck1 vdd_buf 0 phase_buf
+Xbuf2 p2 ck2 vdd_buf 0 phase_buf
+Xbuf3 p3 ck3 vdd_buf 0 phase_buf
+Xbuf4 p4 ck4 vdd_buf 0 phase_buf
+Xbuf5 p5 ck5 vdd_buf 0 phase_buf
+Xbuf6 p6 ck6 vdd_buf 0 phase_buf
+Xbuf7 p7 ck7 vdd_buf 0 phase_buf
+Xspine0 ck0 sp0 vdd_spine 0 spine_stage
+Xspine1 ck1 sp1 vdd_spine 0 spine_stage
+Xspine2 ck2 sp2 vdd_spine 0 spine_stage
+Xspine3 ck3 sp3 vdd_spine 0 spine_stage
+Xspine4 ck4 sp4 vdd_spine 0 spine_stage
+Xspine5 ck5 sp5 vdd_spine 0 spine_stage
+Xspine6 ck6 sp6 vdd_spine 0 spine_stage
+Xspine7 ck7 sp7 vdd_spine 0 spine_stage
+
+* DIVIDER BUFFER AND DUMMIES
+* The prescaler clock input is stood in for by an inverter of four gate fins and 1 fF of wire.
+* Its output needs a capacitor too, because a node of drains alone stalls the time step.
+Xdivbuf p0 divck vdd_div 0 divbuf
+Xdummy1 p1 vdd_div 0 divbuf_load
+Xdummy2 p2 vdd_div 0 divbuf_load
+Xdummy3 p3 vdd_div 0 divbuf_load
+Xdummy4 p4 vdd_div 0 divbuf_load
+Xdummy5 p5 vdd_div 0 divbuf_load
+Xdummy6 p6 vdd_div 0 divbuf_load
+Xdummy7 p7 vdd_div 0 divbuf_load
+Nmpre_p pre divck vdd_div vdd_div pmos_rvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ prescaler clock gate
+Nmpre_n pre divck 0 0 nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ prescaler clock gate
+Cpre_wire divck 0 {1f*cap_scale}
+Cpre_out pre 0 {1f*cap_scale}
+
+.option method=trap
+.tran 1p 8n 0 4p
+
+.control
+set num_threads=1
+run
+meas tran vdd_v find v(vdd_ring) at=1n
+let half = vdd_v/2
+meas tran t_first when v(ck0)=half rise=1
+meas tran t_start when v(ck0)=half rise=1 td=2n
+* Two periods are timed, so that every band down to 0.5 GHz (band 15 at ss and vdd/2) fits in the run.
+meas tran t_end when v(ck0)=half rise=3 td=2n
+meas tran tp_start when v(p0)=half rise=1 td=2n
+meas tran tp_end when v(p0)=half rise=3 td=2n
+meas tran i_ring avg i(Vring) from=2n to=8n
+meas tran i_buf avg i(Vbuf) from=2n to=8n
+meas tran i_div avg i(Vdiv) from=2n to=8n
+meas tran i_spine avg i(Vspine) from=2n to=8n
+meas tran ck0_hi max v(ck0) from=2n to=8n
+meas tran ck0_lo min v(ck0) from=2n to=8n
+meas tran p0_hi max v(p0) from=2n to=8n
+meas tran p0_lo min v(p0) from=2n to=8n
+let f_ghz = 2/(t_end - t_start)/1e9
+let f_p0_ghz = 2/(tp_end - tp_start)/1e9
+let p_ring_mw = -i_ring*vdd_v*1e3
+let p_buf_mw = -i_buf*vdd_v*1e3
+let p_div_mw = -i_div*vdd_v*1e3
+let p_spine_mw = -i_spine*vdd_v*1e3
+let start_ns = t_first*1e9
+let swing_ck0_v = ck0_hi - ck0_lo
+let swing_p0_v = p0_hi - p0_lo
+echo "f_ghz = $&f_ghz"
+echo "f_p0_ghz = $&f_p0_ghz"
+echo "p_ring_mw = $&p_ring_mw"
+echo "p_buf_mw = $&p_buf_mw"
+echo "p_div_mw = $&p_div_mw"
+echo "p_spine_mw = $&p_spine_mw"
+echo "start_ns = $&start_ns"
+echo "swing_ck0_v = $&swing_ck0_v"
+echo "swing_p0_v = $&swing_p0_v"
+echo END_OF_RUN
+.endc
+.end

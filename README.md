@@ -1,0 +1,43 @@
+# edeclk
+
+edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET kit. It multiplies a 400 MHz reference by N = 4 to 8 and delivers 1.6 to 3.2 GHz in eight phases 45° apart, from a 0.7 V ± 5% supply over -40 to 125 °C. The ring's gain spreads several times over corners and bands, so the pump current is trimmed after every band search. A 7-bit binary-weighted charge pump, with gate-enabled legs of repeated unit sources and transmission-gate steering to the control node or to a dump node held at its voltage, is set to a constant divided by the measured gain count. The gain step that the count measures is made by a mirror of the pump's own unit current through the preset divider, so the trimmed bandwidth depends only on ratios.
+
+```
+ ref ─► refbuf ─┬───────────► pfd ─up/dn─► cp ───► lpf ──vctrl──► vco (4 stages, 4-bit band bank)
+                │              ▲            ▲ code[6:0] ▲ preset      │ band[3:0]     │ p0..p7
+                │              └── fb ◄── div ◄── divbuf ◄────────────┤               │
+                │                  │    ratio[2:0], restart           │        phase_buf x8 ─► ck0..ck7
+                └─► logic (reference clock): sequencer, band search, gain count, pump trim, lock, APB
+```
+
+Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `circuits/edeclk.sp`. The logic, the Python loop model and the sign-off benches other than `loop` are not built yet; `signoff/pending` lists them.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the project's sign-off command, which judges every row of `signoff/edeclk.limits.toml` from the benches' figures. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT/asap7`, and Python 3.11 with the packages in `requirements.txt`, which both make targets install.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Runs the loop bench at the typical corner outside signoff, prints its figures and writes `doc/lock_transient.png` |
+| `make test` | Runs the measurement tests and `signoff run signoff/edeclk.toml` whole |
+| `make bringup` | Reruns the behavioural bring-up, one block group at a time (`edeclk/bringup.py`) |
+| `make limits` | Copies the locked limits into `signoff/` |
+
+## The loop bench
+
+The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that signoff hands it. It measures the ring in the bands around 3.2 GHz (`benches/vco_tune.sp`), chooses the band by a binary search with the neighbour check, reads the gain step of the preset network (`benches/lpf_preset.sp`), counts both steps over 256 reference cycles as the logic will, and sets the pump code to 2450 divided by the count difference. It then runs the whole transistor deck (`benches/loop_lock.sp`) at ratio 8. The run starts from a supply ramp with the filter preset to vdd/2, releases the divider so that its first edge lags the reference by about 450 ps, closes the loop and runs a fixed number of reference cycles. Phase error is read at the PFD inputs, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | Block subcircuits and the top level |
+| `benches/` | ngspice decks, the clock-spine bench load, and the behavioural bring-up blocks in `benches/behav/` |
+| `edeclk/` | The run folder helper, the measurements and the loop bench |
+| `tests/` | Tests of the measurements and of the loop bench's search and trim |
+| `signoff/` | The configuration, the locked limits and the pending list |
+| `doc/` | Design review table, design failures and the lock transient |
