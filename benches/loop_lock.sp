@@ -101,8 +101,10 @@ Nfbn fb_pin fb 0 0 nmos_rvt nfin=2
 Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
 Cfb fb_pin 0 0.5f
 
-.option method=trap rshunt=1e9 abstol=1e-10
-.tran 1p {t_stop} 0 6p
+* A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, so the limit is 4 ps (78 steps a ring cycle).
+* Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
+.option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
+.tran 1p {t_stop} 0 4p
 
 .control
 set num_threads=1

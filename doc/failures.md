@@ -27,7 +27,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The PFD stalled the time step with a behavioural pump.** At the first reset after the loop closed, ngspice stopped with "timestep too small", because the B-source pump put no gate load on the PFD outputs. The behavioural pump now carries 2 fF on each of up, upb, dn and dnb, as the transistor pump's switch gates do.
 - **The TSPC divider stalled the time step behind an ideal buffer.** In bring-up step 3 the transistor divider was clocked from the behavioural B-source divbuf, and ngspice stopped 0.3 ns into the run. The step now takes the transistor divbuf with the divider, which is also the load it was designed for.
 - **The bias had not started when the loop closed.** The first lock runs ramped the supply from zero under `uic`. The constant-gm bias then needed well over 60 ns to charge its decoupling (vbn was 0.157 V against 0.369 V at 59 ns), the pump delivered almost nothing, and bring-up step 3 slipped cycles with 996 ps of error. The lock run now starts from the operating point with preset, restart and the PFD reset held, which is the state in which the sequencer closes the loop. The bias start-up time from a supply ramp is still to be measured.
-- **Reference edges stalled the time step.** The 100 Ω reference source drove only 2 fF, a 0.2 ps time constant under trap with 6 ps steps, and runs stopped at reference edges with "trouble with node ref". The reference input now carries 20 fF of pad and wire, and each driven pin 10 fF. A smooth tanh-of-sine reference source was tried as well and stalled the step at reference edges in the same way, so the reference stays a PULSE source.
+- **The closed loop stalled the time step.** Runs stopped with "timestep too small", blaming gate-only nodes such as ref, band0 and code0: at the first time point at ss, within 1 ns at ff, and after 77 ns at tt. Pad and pin capacitance (20 fF on ref, 10 fF on each driven pin) and a smooth reference source did not cure it. Two changes did. The operating point at ss converged once vntol was 10 µV and abstol 100 pA, because those nodes carry only gate leakage through their source resistance. The ring start at ff ran once the step limit was 4 ps instead of 6 ps, which was checked on 3 ns runs of the ring alone and of the whole deck. The pad and pin capacitance stays as the bench's model of the wiring.
 - **A helper subcircuit vanished from the sign-off netlist.** signoff passes each listed cell with only the subcircuits that it uses, so divbuf_load, defined beside divbuf, was dropped and the ring runs failed on an unknown subcircuit. divbuf_load is now a leaf cell in its own file.
 - **The behavioural PFD's flip-flops switched 1 ns late.** XSPICE d_dff outputs default to 1 ns rise and fall delays, which the first model left unset. From the operating point the loop then settled with fb falling edges on the reference edges. Both delays are now 1 ps.
 - **The lock run read a relative gain step as a voltage.** The filter bench prints the gain step relative to the preset level, and the loop bench took it as the control voltage, so both gain counts fell near 0 V and the count difference was 0. The loop bench now adds the step to the preset level.
