@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The closed-loop run would not fit its time. About 1500 instances at a fixed 1 ps step is two hours a corner.
      - serious
      - Trap with steps of up to 6 ps from a small preset error, with the two-run fallback where a corner cannot settle in 30 minutes.
-     - The loop bench prints ``loop_cpu_s`` at every corner, and the README records it with CI's wall time.
+     - The loop bench prints ``loop_cpu_s`` at every corner, and the README records it with CI's wall time. The whole transistor run takes 2842 s of CPU at tt for 100 closed cycles, because ngspice needed a 4 ps step limit, so it is over the 30 minutes and the two-run fallback is not built (``loop-time``).
    * - DR11
      - Quadrature spacing with single-instance devices. A 15 mV offset moves a device's current by 22%, and the worst of 30 seeds is near 9 ps against 6 ps.
      - serious

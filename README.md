@@ -14,7 +14,24 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematic (no layout exists), from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, bench `loop`) on this machine. The rows that are not built yet, and the figures not yet met, are listed in `signoff/pending`, which CI prints.
+
+| Figure | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
+|---|---|---|---|---|
+| Lock error over the last 20 reference cycles (ps) | 20.9 | 396.2 | 2.3 | 25 |
+| Start phase error at loop closure (ps) | 436 | 570 | 527 | at least 250 |
+| Ring frequency at vdd/2 before closure, from 3.2 GHz (%) | -1.04 | +13.37 | +2.95 | |
+| Band chosen by the search | 2 | 0 | 5 | |
+| Gain count difference and pump code | 69, 36 | 70, 35 | 68, 36 | code 24 to 125 |
+| Filter preset settling to 1 mV from 0.1 V off (ns) | 120 | 181 | 71 | |
+| Supply power of the IP while locked (mW) | 0.56 | 0.34 | 0.83 | 20, at tt |
+| CPU time of the lock run (s) | 2842 | 2696 | 3039 | |
+
+lock_typical is met at tt. In that run the power row failed only because signoff took 0.56 mW for a misplaced unit prefix, so the loop bench now declares `power_mw` as printed and its time limit was raised from 60 to 100 minutes. Those two settings and the documents are all that changed after that run, and the full run was not repeated here. The lock run at ss does not settle, because the nearest band leaves the ring more than 13% fast at vdd/2, beyond the 11% the band plan allows. The whole run of `.ci/run` took 58 minutes of wall time with the three corners in parallel. Each lock run is far over the 30 minutes a corner that the plan allows before the two-run fallback takes over, because ngspice needed a 4 ps step limit on this deck, and that fallback is not built yet.
+
+The lock transient at tt is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 ## Tools
 
@@ -40,4 +57,4 @@ The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that sign
 | `edeclk/` | The run folder helper, the measurements and the loop bench |
 | `tests/` | Tests of the measurements and of the loop bench's search and trim |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures and the lock transient |
+| `doc/` | Design review table, design failures, the bring-up steps and the lock transient |

@@ -30,5 +30,5 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The closed loop stalled the time step.** Runs stopped with "timestep too small", blaming gate-only nodes such as ref, band0 and code0: at the first time point at ss, within 1 ns at ff, and after 77 ns at tt. Pad and pin capacitance (20 fF on ref, 10 fF on each driven pin) and a smooth reference source did not cure it. Two changes did. The operating point at ss converged once vntol was 10 µV and abstol 100 pA, because those nodes carry only gate leakage through their source resistance. The ring start at ff ran once the step limit was 4 ps instead of 6 ps, which was checked on 3 ns runs of the ring alone and of the whole deck. The pad and pin capacitance stays as the bench's model of the wiring.
 - **A helper subcircuit vanished from the sign-off netlist.** signoff passes each listed cell with only the subcircuits that it uses, so divbuf_load, defined beside divbuf, was dropped and the ring runs failed on an unknown subcircuit. divbuf_load is now a leaf cell in its own file.
 - **The behavioural PFD's flip-flops switched 1 ns late.** XSPICE d_dff outputs default to 1 ns rise and fall delays, which the first model left unset. From the operating point the loop then settled with fb falling edges on the reference edges. Both delays are now 1 ps.
-- **The typical lock missed 25 ps after 85 cycles.** On transistors at tt the phase error fell from 436 ps with a time constant of about 55 ns, about three times slower than a 9.5 MHz loop, and the last 20 of 85 closed cycles still held 34.4 ps. The run now lasts 100 closed cycles. Why the loop responds slower than its trimmed bandwidth is not yet known.
+- **The typical lock missed 25 ps after 85 cycles.** On transistors at tt the phase error fell from 436 ps with a time constant of about 55 ns, about three times slower than a 9.5 MHz loop, and the last 20 of 85 closed cycles still held 34.4 ps. At tt the ring starts 1.04% slow, so the frequency error adds to the start lag, while at ff (2.95% fast) the same run left 9.8 ps. The run now lasts 100 closed cycles. Why the decay is slower than a linear estimate of the trimmed loop is not yet known.
 - **The lock run read a relative gain step as a voltage.** The filter bench prints the gain step relative to the preset level, and the loop bench took it as the control voltage, so both gain counts fell near 0 V and the count difference was 0. The loop bench now adds the step to the preset level.
