@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import measure
-from edeclk.spice import Run, SimError, read_columns, write_corner
+from edeclk.spice import Run, SimError, corners, read_columns, write_corner
 
 FREF = 400e6
 RATIO = 8
@@ -124,7 +124,8 @@ def analyse(params, t, ref, fb, vctrl, current, vdd):
     window_start = ref_edges[-(LOCK_WINDOW + 1)]
     window_stop = ref_edges[-1]
     power = measure.average_power(t, -current, vdd, window_start, window_stop)
-    f_locked = RATIO * (LOCK_WINDOW) / (ref_edges[-1] - ref_edges[-(LOCK_WINDOW + 1)])
+    fb_window = fb_edges[(fb_edges >= window_start) & (fb_edges <= window_stop)]
+    f_locked = RATIO * (len(fb_window) - 1) / (fb_window[-1] - fb_window[0])
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
     return {
         "lock_error_ps": lock * 1e12,
@@ -165,7 +166,6 @@ def main(argv=None):
     if args.corner:
         folder = Path(args.dir).resolve()
         header, netlist = write_corner(args.corner, folder)
-        from edeclk.spice import corners
         vdd = float(corners()[args.corner]["vdd"])
     else:
         try:
