@@ -53,14 +53,6 @@ def write_corner(name, folder, cells=None):
     return header, netlist
 
 
-def corner_env(name):
-    corner = corners()[name]
-    env = {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"],
-           "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
-    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in corner["params"].items()})
-    return env
-
-
 class Run:
     """One ngspice run folder holding header.spice, cells.spice, spine_stage.sp, top.spice and bench.spice."""
 
