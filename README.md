@@ -27,7 +27,7 @@ Every figure below comes from the transistor schematic (no layout exists), from 
 | Supply power of the IP while locked (mW) | 0.56 | 0.34 | 0.83 | 20, at tt |
 | CPU time of the lock run (s) | 2842 | 2696 | 3039 | |
 
-lock_typical is met at tt. In that run the power row failed only because signoff took 0.56 mW for a misplaced unit prefix, so the loop bench now declares `power_mw` as printed and its time limit was raised from 60 to 100 minutes. Those two settings and the documents are all that changed after that run, and the full run was not repeated here. The lock run at ss does not settle, because the nearest band leaves the ring more than 13% fast at vdd/2, beyond the 11% the band plan allows. The whole run of `.ci/run` took 58 minutes of wall time with the three corners in parallel. Each lock run is far over the 30 minutes a corner that the plan allows before the two-run fallback takes over, because ngspice needed a 4 ps step limit on this deck, and that fallback is not built yet.
+lock_typical is met at tt with 20.9 ps against 25 ps. In that run the power row failed only because signoff took 0.56 mW for a misplaced unit prefix, so the loop bench now declares `power_mw` as printed and its time limit was raised from 60 to 100 minutes. Those two settings and the documents are all that changed after that run, and the full run was not repeated here. The lock run at ss does not settle, because the nearest band leaves the ring more than 13% fast at vdd/2, beyond the 11% the band plan allows. The whole run of `.ci/run` took 58 minutes of wall time with the three corners in parallel. Each lock run is far over the 30 minutes a corner that the plan allows before the two-run fallback takes over, because ngspice needed a 4 ps step limit on this deck, and that fallback is not built yet.
 
 The lock transient at tt is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
 
@@ -46,7 +46,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 ## The loop bench
 
-The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that signoff hands it. It measures the ring in the bands around 3.2 GHz (`benches/vco_tune.sp`), chooses the band by a binary search with the neighbour check, reads the gain step of the preset network (`benches/lpf_preset.sp`), counts both steps over 256 reference cycles as the logic will, and sets the pump code to 2450 divided by the count difference. It then runs the whole transistor deck (`benches/loop_lock.sp`) at ratio 8. The run starts from a supply ramp with the filter preset to vdd/2, releases the divider so that its first edge lags the reference by about 450 ps, closes the loop and runs a fixed number of reference cycles. Phase error is read at the PFD inputs, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that signoff hands it. It measures the ring in the bands around 3.2 GHz (`benches/vco_tune.sp`), chooses the band by a binary search with the neighbour check, reads the gain step of the preset network (`benches/lpf_preset.sp`), counts both steps over 256 reference cycles as the logic will, and sets the pump code to 2450 divided by the count difference. It then runs the whole transistor deck (`benches/loop_lock.sp`) at ratio 8. The run starts from the operating point with preset, restart and the PFD reset held, so the filter sits at the preset level near vdd/2. It then releases the divider so that its first edge lags the reference by about 450 ps, closes the loop and runs 100 reference cycles, with trap and a 4 ps step limit. Phase error is read at the PFD inputs, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
 ## Layout of the repository
 
