@@ -1,91 +1,21 @@
 .subckt vco_stage inp inn outp outn vctrl vdd vss
 * DRIVERS
-Nmdp0 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp1 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp2 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp3 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp4 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp5 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp6 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdp7 outp inp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn0 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn1 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn2 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn3 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn4 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn5 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn6 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmdn7 outp inp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp0 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp1 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp2 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp3 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp4 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp5 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp6 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcp7 outn inn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn0 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn1 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn2 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn3 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn4 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn5 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn6 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
-Nmcn7 outn inn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ driver
+Nmdp0 outp inp vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
+Nmdn0 outp inp tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
+Nmcp0 outn inn vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
+Nmcn0 outn inn tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
 
 * LATCH
 * The pair is as strong as the driver, because a weaker pair lets the ring hold the 0,1,0,1 pattern.
-Nmlp0 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp1 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp2 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp3 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp4 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp5 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp6 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmlp7 outn outp vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln0 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln1 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln2 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln3 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln4 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln5 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln6 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmln7 outn outp tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp0 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp1 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp2 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp3 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp4 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp5 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp6 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkp7 outp outn vdd vdd pmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn0 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn1 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn2 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn3 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn4 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn5 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn6 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
-Nmkn7 outp outn tail vss nmos_rvt nfin=6 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ as strong as the driver, breaks the latched pattern
+Nmlp0 outn outp vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
+Nmln0 outn outp tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
+Nmkp0 outp outn vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
+Nmkn0 outp outn tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
 
 * STARVING
 * The control device is slvt because an lvt device is still nearly off at 0.2 V and flattens the bottom of every band.
-Nmt0 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt1 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt2 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt3 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt4 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt5 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt6 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmt7 tail vctrl vss vss nmos_slvt nfin=2 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ control, two fins to the floor's one
-Nmb0 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb1 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb2 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb3 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb4 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb5 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb6 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
-Nmb7 tail vdd vss vss nmos_slvt nfin=1 l=42n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ always-on floor, holds KVCO near 1.35 f per volt
+Nmt0 tail vctrl vss vss nmos_slvt nfin=16 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ control, two fins to the floor's one, 8 units
+Nmb0 tail vdd vss vss nmos_slvt nfin=8 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ always-on floor, holds KVCO near 1.35 f per volt, 8 units
 Ctail tail vss {wire_cap*wire_scale}
 .ends vco_stage
 
