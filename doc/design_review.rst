@@ -92,3 +92,83 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - While preset is low the divider node is held at the dump amplifier's output, so the off gates see almost no voltage. The pump bench includes the filter and its preset network, also at ff and 125 °C.
      - The hold switch is built in the filter. The pump bench with the filter is not built (``edeclk:spec:static_phase``, ``review-preset-leakage``).
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed after it locked at tt, by reading every circuit and bench and by short single-block runs at one corner each. Its cases are LR1 to LR5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - The dump follower does not hold vdump at vctrl. Its single-instance devices give +18 mV at 0.2 V and −30 mV at 0.465 V at ss (−66 mV at code 125), and 55 mV over 30 seeds at tt. Each parked drain node dumps C·(vdump − vctrl) onto vctrl at every pulse, 21 ps of static phase at ss with no mismatch and 33 to 37 ps at an ss seed.
+     - serious
+     - A follower of merged multi-unit devices with the gain and current to absorb the idle imbalance, less parked capacitance, and Cpark·(vdump − vctrl) budgeted in the static phase stack within 3 ps over 30 seeds.
+     - The follower's offset over 30 seeds at both window ends and codes 24 and 125, and static_phase with the follower's mismatch in its seeds, both from the pump bench, which is not built (``bench-pump``, ``edeclk:spec:static_phase``).
+   * - LR2
+     - The constant-gm bias spreads 3.4:1 under mismatch. At code 24 the UP current runs from 11.6 to 39.4 µA over 30 seeds at tt, low-bias seeds reach 21.8% UP−DN mismatch and high-bias seeds land the trimmed current 21% high at ff.
+     - serious
+     - A bias core whose unit current holds within about ±15% over 30 seeds, with the least code judged as a current as well as a count.
+     - The bias current and gain step over 30 seeds at every corner from the pump bench, which is not built (``bench-pump``, ``edeclk:spec:static_phase``).
+   * - LR3
+     - The band plan cannot close at ss. Band 0 at ss starts 13.4% fast, the loop slips cycles for 30 cycles and is still 396 ps off after 100.
+     - serious
+     - The band plan of the Budgets section, sized from the measured corner spread, with the codes kept in 24 to 125.
+     - range_low, range_high and band_overlap from the blocks bench and lock_corners from the loop bench at every corner, and the logic bench's calibration at ratios 4 and 8 on each corner's fitted ring.
+   * - LR4
+     - The lock run cost 51 to 55 CPU minutes a corner with 1600 instances at a 4 ps step, and CI took 59.5 minutes with one bench.
+     - serious
+     - Every device of k unit instances is one instance with k times the fins and a threshold sigma of vt_sigma/sqrt(k). The ring bench gave the same frequency (3.16687 GHz in band 2 at tt) in a fifth of the CPU time.
+     - ``loop_cpu_s`` from the loop bench at every corner, at most 1800 s, and CI's wall time printed by ``.ci/run``.
+   * - LR5
+     - Band 0 at ff reaches 7.3 GHz at the window top, so at ratio 4 fb runs near 1.9 GHz and a counter sized for 1.25 GHz can miscount during band search.
+     - moderate
+     - The fb counter counts correctly at the highest fb that band search can meet.
+     - The logic bench's case at that rate. flow_setup with the fb clock at that rate is not built (``bench-flow``).
+
+Review of the revised plan
+--------------------------
+
+The changes made after the first loop were reviewed by reading and hand arithmetic with a linear third-order model of the trimmed loop. Its cases are AR1 to AR5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AR1
+     - Halving fb with a toggle stage and doubling the count windows takes relock to about 4.5 µs. Keeping the windows and dropping the toggle's bit halves Δcount, and ±1 on each count is ±20% of bandwidth.
+     - serious
+     - The windows stay as planned, and either the counter runs at the full fb rate or the toggle's state is read as the count's least bit.
+     - relock from the model with the logic's sequence (blocks bench), and the logic bench's case at the highest fb. flow_setup at the counter's clock is not built (``bench-flow``).
+   * - AR2
+     - A start frequency error must first charge C1, so 3% needs 85 to 95 closed cycles at tt and 130 to 140 at ss, and the first loop's 100 cycles left 396 ps at ss.
+     - serious
+     - The loop closes from whichever of vdd/2 and vdd/2 ± the gain step counted nearest the target, and the run's length is set from the measured start frequency error.
+     - lock_corners from the loop bench, which prints the start frequency error and the number of closed cycles at every corner.
+   * - AR3
+     - Both parked drain nodes dump charge onto vctrl, about 0.67 ps a mV, and halving the pump unit doubles it.
+     - serious
+     - Where a band's gain doubles, R and the gain-step current are halved and C1 and C2 doubled, with the pump unit kept at about 1.24 µA.
+     - The follower's offset and static_phase over 30 seeds from the pump bench, which is not built (``bench-pump``, ``edeclk:spec:static_phase``).
+   * - AR4
+     - A 4.7:1 bank leaves out the two spare counts at the bank ends. Band 0 at ss lands at 2.99 GHz, counts 29 or 30 at ratio 8 and ends in cal_fail.
+     - serious
+     - The bank is sized with the margins at both ends, band 0 at ss at 3.4 GHz or above and band 15 at ff at 1.5 GHz or below at vdd/2.
+     - range_low, range_high and band_overlap from the blocks bench at every corner, and the logic bench's calibration at ratios 4 and 8 on each corner's fitted ring.
+   * - AR5
+     - A device never built from units could be relabelled as k units and have its sigma cut with no added area.
+     - moderate
+     - A unit keeps its first-loop size, and k counts fins over that unit's fins.
+     - The sizing comments in ``circuits/`` give k for every merged device. The mismatch benches that use it are the pump and phases benches, not built (``bench-pump``, ``bench-phases``).
