@@ -4,7 +4,7 @@ STAMP := build/.deps
 # ring fitted at tt in band 2 (benches/vco_tune.sp), and the code the loop bench picks there
 RING_FIT := --f0-ghz 3.177 --kvco-ghz 4.2 --band 2 --code 37
 
-.PHONY: all deps lock test unit signoff limits bringup
+.PHONY: all deps lock test unit signoff limits bringup fits drift logic
 
 all: test
 
@@ -18,6 +18,28 @@ deps: $(STAMP)
 lock: $(STAMP)
 	$(PYTHON) -m edeclk.loop --corner $(CORNER) --dir build/lock
 	cp build/lock/lock_transient.png doc/lock_transient.png
+
+# FITTED BLOCKS FOR THE LOGIC BENCH
+FIT_CORNERS := tt_25C_0v70 ss_125C_0v665 ff_n40C_0v735
+FITS_DIR ?= build/fits
+
+fits: $(STAMP)
+	mkdir -p tests/cases
+	for corner in $(FIT_CORNERS); do \
+		rm -f tests/cases/fit_$$corner.json; \
+		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit tests/cases/fit_$$corner.json; \
+		test -s tests/cases/fit_$$corner.json || exit 1; \
+	done
+
+# DRIFT AFTER LOCK, OUTSIDE CI
+DRIFT_DIR ?= build/drift
+
+drift: $(STAMP)
+	$(PYTHON) -m edeclk.blocks --drift doc/drift.md --dir $(DRIFT_DIR)
+
+# LOGIC BENCH, AS SIGNOFF RUNS IT
+logic: $(STAMP)
+	$(PYTHON) -m edeclk.logic_bench
 
 # TESTS
 test: unit signoff

@@ -67,8 +67,8 @@ Cratio2 ratio2 0 10f
 Vpreset preset_src 0 PWL(0 {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
 Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
 Vpfd_en pfd_en_src 0 PWL(0 0 {t_close} 0 {t_close+20p} {vdd})
-Vgain_up gain_up_src 0 0
-Vgain_dn gain_dn_src 0 0
+Vgain_up gain_up_src 0 PWL(0 {gain_up*vdd} {t_preset_off} {gain_up*vdd} {t_preset_off+20p} 0)
+Vgain_dn gain_dn_src 0 PWL(0 {gain_dn*vdd} {t_preset_off} {gain_dn*vdd} {t_preset_off+20p} 0)
 Rpreset preset_src preset 1k
 Rrestart restart_src restart 1k
 Rpfd_en pfd_en_src pfd_en 1k
@@ -101,15 +101,24 @@ Nfbn fb_pin fb 0 0 nmos_rvt nfin=2
 Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
 Cfb fb_pin 0 0.5f
 
+* PRESET STATE
+* The whole deck has no operating point that ngspice can find, and the bias takes over a microsecond to start
+* from a supply ramp. The run therefore starts under uic from the preset state of the bias, pump and filter,
+* which benches/loop_preset.sp settles without the ring. Every other node starts at zero, the supplies included
+* so that the capacitors hung from vdd keep their charge.
+.ic v(vdd)={vdd} v(vbench)={vdd}
+.ic v(xdut.vbn)={ic_vbn} v(xdut.vbp)={ic_vbp} v(xdut.vbpr)={ic_vbpr} v(xdut.vdump)={ic_vdump}
+.ic v(xdut.vctrl)={ic_vctrl} v(xdut.xlpf.zero)={ic_zero} v(xdut.xlpf.divider)={ic_divider}
+
 * A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, so the limit is 4 ps (78 steps a ring cycle).
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
-.tran 1p {t_stop} 0 4p
+.tran 1p {t_stop} 0 4p uic
 
 .control
 set num_threads=1
 run
-wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) i(vdd)
+wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd)
 echo END_OF_RUN
 .endc
 .end

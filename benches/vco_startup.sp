@@ -1,18 +1,20 @@
-vco start-up from a latched pattern
+vco start-up from a supply ramp or a latched pattern
 .include header.spice
 .include cells.spice
+.param latched=1
 .include bench.spice
 .include spine_stage.sp
 
 * SUPPLIES
-Vring vdd_ring 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
-Vdiv vdd_div 0 {vdd}
-Vspine vdd_spine 0 {vdd}
+* The latched start is the default. With latched=0 every rail ramps from zero over 1 ns instead.
+Vring vdd_ring 0 pwl(0 {latched*vdd} 1n {vdd})
+Vbuf vdd_buf 0 pwl(0 {latched*vdd} 1n {vdd})
+Vdiv vdd_div 0 pwl(0 {latched*vdd} 1n {vdd})
+Vspine vdd_spine 0 pwl(0 {latched*vdd} 1n {vdd})
 
 * LATCHED PATTERN
 * The eight ring nodes are held at 0,1,0,1 through the operating point, so each stage starts with both outputs equal.
-.ic v(p0)=0 v(p1)={vdd} v(p2)=0 v(p3)={vdd} v(p4)=0 v(p5)={vdd} v(p6)=0 v(p7)={vdd}
+.ic v(p0)=0 v(p1)={latched*vdd} v(p2)=0 v(p3)={latched*vdd} v(p4)=0 v(p5)={latched*vdd} v(p6)=0 v(p7)={latched*vdd}
 
 * CONTROL AND BAND
 Vctrl vctrl_src 0 {vctrl_v}
@@ -70,40 +72,23 @@ Cpre_out pre 0 {1f*cap_scale}
 .control
 set num_threads=1
 run
-meas tran vdd_v find v(vdd_ring) at=1n
+meas tran vdd_v find v(vdd_ring) at=8n
+meas tran vdd_start find v(vdd_ring) at=0
 let half = vdd_v/2
-meas tran t_first when v(ck0)=half rise=1
-meas tran t_start when v(ck0)=half rise=1 td=2n
-* Two periods are timed, so that every band down to 0.5 GHz (band 15 at ss and vdd/2) fits in the run.
-meas tran t_end when v(ck0)=half rise=3 td=2n
-meas tran tp_start when v(p0)=half rise=1 td=2n
-meas tran tp_end when v(p0)=half rise=3 td=2n
-meas tran i_ring avg i(Vring) from=2n to=8n
-meas tran i_buf avg i(Vbuf) from=2n to=8n
-meas tran i_div avg i(Vdiv) from=2n to=8n
-meas tran i_spine avg i(Vspine) from=2n to=8n
-meas tran ck0_hi max v(ck0) from=2n to=8n
-meas tran ck0_lo min v(ck0) from=2n to=8n
-meas tran p0_hi max v(p0) from=2n to=8n
-meas tran p0_lo min v(p0) from=2n to=8n
-let f_ghz = 2/(t_end - t_start)/1e9
-let f_p0_ghz = 2/(tp_end - tp_start)/1e9
-let p_ring_mw = -i_ring*vdd_v*1e3
-let p_buf_mw = -i_buf*vdd_v*1e3
-let p_div_mw = -i_div*vdd_v*1e3
-let p_spine_mw = -i_spine*vdd_v*1e3
-let start_ns = t_first*1e9
-let swing_ck0_v = ck0_hi - ck0_lo
-let swing_p0_v = p0_hi - p0_lo
-echo "f_ghz = $&f_ghz"
-echo "f_p0_ghz = $&f_p0_ghz"
-echo "p_ring_mw = $&p_ring_mw"
-echo "p_buf_mw = $&p_buf_mw"
-echo "p_div_mw = $&p_div_mw"
-echo "p_spine_mw = $&p_spine_mw"
-echo "start_ns = $&start_ns"
-echo "swing_ck0_v = $&swing_ck0_v"
-echo "swing_p0_v = $&swing_p0_v"
+* The last 3 ns hold more than one period of the slowest band at vdd/2.
+meas tran p0_hi max v(p0) from=5n to=8n
+meas tran p0_lo min v(p0) from=5n to=8n
+meas tran p4_hi max v(p4) from=5n to=8n
+meas tran p4_lo min v(p4) from=5n to=8n
+let oscillating = ((p0_hi - p0_lo) gt half) and ((p4_hi - p4_lo) gt half)
+echo "oscillating = $&oscillating"
+if oscillating
+  * A ramp start counts from the end of the ramp, because ck0 follows the rail while it rises.
+  let settle = 1e-9*(1 - vdd_start/vdd_v)
+  meas tran t_first when v(ck0)=half rise=1 td=$&settle
+  let start_ns = t_first*1e9
+  echo "start_ns = $&start_ns"
+end
 echo END_OF_RUN
 .endc
 .end

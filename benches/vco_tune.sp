@@ -62,7 +62,7 @@ Cpre_wire divck 0 {1f*cap_scale}
 Cpre_out pre 0 {1f*cap_scale}
 
 .option method=trap
-.tran 1p 8n 0 4p
+.tran 1p 12n 0 4p
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import resource
 import sys
@@ -6,41 +7,68 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import measure
+from edeclk import measure, model
+from edeclk.blocks import BlocksError, characterise
 from edeclk.spice import Run, SimError, corners, read_columns, write_corner
 
-FREF = 400e6
+FREF = model.FREF
 RATIO = 8
-K_TRIM = 2450
-CODE_MIN, CODE_MAX = 24, 125
-GAIN_CYCLES = 256
 LOCK_WINDOW = 20
 START_ERROR_MIN = 250e-12
-CLOSED_CYCLES = 100
 START_LAG = 450e-12
 DIVIDER_START_EDGES = 3
 DIVIDER_DELAY = 50e-12
 REF_DELAY = 20e-12
+PRESET_CYCLES = 6
+PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
+PRESET_DRIFT_MAX_MV = 0.5
+
+# RUN LENGTH
+# The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
+# transistors, and the count is stretched by a fifth for the same reason.
+SETTLE_TOLERANCE = 12.5e-12
+RUN_MARGIN = 1.2
+MAX_CLOSED_CYCLES = 240
 
 
 def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
 
 
-def sequence(f_start):
+def sequence(f_start, closed_cycles):
     # preset for six reference cycles, then the divider is released so that its first fb edge
     # lags the first enabled reference edge by START_LAG, give or take half a ring period
     period = 1 / FREF
     t_ref0 = 0.2e-9
-    first_edge = t_ref0 + 8 * period
+    first_edge = t_ref0 + (PRESET_CYCLES + 2) * period
     latency = (DIVIDER_START_EDGES - 0.5) / f_start + DIVIDER_DELAY
     return {
         "t_ref0": t_ref0,
-        "t_preset_off": t_ref0 + 6 * period,
+        "t_preset_off": t_ref0 + PRESET_CYCLES * period,
         "t_restart": first_edge + REF_DELAY + START_LAG - latency,
         "t_close": first_edge - 0.6 * period,
-        "t_stop": first_edge + CLOSED_CYCLES * period,
+        "t_stop": first_edge + closed_cycles * period,
     }
+
+
+# CALIBRATION
+def start_level(fit, cal):
+    """The preset level the logic closes from: -1, 0 or +1 gain steps from the preset level."""
+    levels = {-1: fit.preset_level_v + fit.gain_step_dn_v, 0: fit.preset_level_v,
+              1: fit.preset_level_v + fit.gain_step_up_v}
+    level, voltage = min(levels.items(), key=lambda item: abs(item[1] - cal.preset_level_v))
+    if abs(voltage - cal.preset_level_v) > 1e-6:
+        raise model.ModelError(f"calibration closes from {cal.preset_level_v:.4f} V, "
+                               "which is none of the three preset levels")
+    return level
+
+
+def closed_cycles(planned_errors):
+    """Closed reference cycles for the lock run from the model's phase-error response to the same start."""
+    settled = model.settled_after(np.asarray(planned_errors, dtype=float), SETTLE_TOLERANCE)
+    if settled is None:
+        return MAX_CLOSED_CYCLES
+    return min(math.ceil(RUN_MARGIN * settled) + LOCK_WINDOW, MAX_CLOSED_CYCLES)
 
 
 class LoopBench:
@@ -48,71 +76,46 @@ class LoopBench:
         self.folder = Path(folder)
         self.vdd = vdd
         self.ring = Run(self.folder / "ring", header, netlist, top=False)
-        self.filter = Run(self.folder / "filter", header, netlist, top=False)
+        self.preset = Run(self.folder / "preset", header, netlist, top=False)
         self.loop = Run(self.folder / "loop", header, netlist)
-        self.tuning = {}
 
-    # RING AT THE CORNER
     def ring_frequency(self, band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in self.tuning:
-            figures = self.ring.simulate("vco_tune.sp", {"band": band, "vctrl_v": vctrl},
-                                         f"tune_b{band}_{vctrl:.3f}")
-            if "f_ghz" not in figures:
-                raise SimError(f"vco_tune printed no f_ghz for band {band} at {vctrl:.3f} V")
-            self.tuning[key] = figures["f_ghz"] * 1e9
-        return self.tuning[key]
+        figures = self.ring.simulate("vco_tune.sp", {"band": band, "vctrl_v": vctrl}, f"tune_b{band}_{vctrl:.4f}")
+        if "f_ghz" not in figures:
+            raise SimError(f"vco_tune printed no f_ghz for band {band} at {vctrl:.4f} V")
+        return figures["f_ghz"] * 1e9
 
-    def band_search(self, target):
-        # binary search for the slowest band still at or above target, then the nearer neighbour
-        mid = self.vdd / 2
-        band = 0
-        if self.ring_frequency(0, mid) < target:
-            raise SimError(f"band 0 is slow at vdd/2: {self.ring_frequency(0, mid) / 1e9:.3f} GHz")
-        for bit in (8, 4, 2, 1):
-            if self.ring_frequency(band | bit, mid) >= target:
-                band |= bit
-        if band == 15:
-            raise SimError("band 15 is still fast at vdd/2")
-        fast = self.ring_frequency(band, mid)
-        slow = self.ring_frequency(band + 1, mid)
-        return band if fast - target <= target - slow else band + 1
+    def preset_state(self, code, level):
+        params = bits(code, 7, "code")
+        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
+        figures = self.preset.simulate("loop_preset.sp", params, f"preset_{level:+d}")
+        missing = [name for name in ["ic_" + node for node in PRESET_NODES] + ["preset_drift_mv"]
+                   if name not in figures]
+        if missing:
+            raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")
+        if figures["preset_drift_mv"] > PRESET_DRIFT_MAX_MV:
+            raise SimError(f"the preset state still moves {figures['preset_drift_mv']:.2f} mV at its end")
+        return {name: figures["ic_" + name] for name in PRESET_NODES}
 
-    # GAIN AND PUMP CODE
-    def pump_code(self, band):
-        step = self.filter.simulate("lpf_preset.sp", {}, "preset")
-        for name in ("gain_step_up_v", "gain_step_dn_v", "preset_offset_mv", "preset_settle_ns"):
-            if name not in step:
-                raise SimError(f"lpf_preset printed no {name}")
-        # the filter bench gives both steps from the preset level, which sits preset_offset_mv off vdd/2
-        preset_level = self.vdd / 2 + step["preset_offset_mv"] * 1e-3
-        counts = []
-        for vctrl in (preset_level + step["gain_step_dn_v"], preset_level + step["gain_step_up_v"]):
-            f = self.ring_frequency(band, vctrl)
-            counts.append(int(np.floor(GAIN_CYCLES * f / (RATIO * FREF))))
-        delta = counts[1] - counts[0]
-        if delta <= 0:
-            raise SimError(f"gain count difference {delta} is not positive")
-        code = int(round(K_TRIM / delta))
-        if not CODE_MIN <= code <= CODE_MAX:
-            raise SimError(f"pump code {code} from count difference {delta} is outside {CODE_MIN}..{CODE_MAX}")
-        return code, delta, step
-
-    # CLOSED LOOP
-    def lock_run(self, band, code, f_start):
-        params = sequence(f_start)
+    def lock_run(self, band, code, level, state, f_start, cycles):
+        params = sequence(f_start, cycles)
         params.update(bits(band, 4, "band"))
         params.update(bits(code, 7, "code"))
         params.update(bits(RATIO - 4, 3, "ratio"))
+        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
+        params.update({"ic_" + name: value for name, value in state.items()})
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         self.loop.simulate("loop_lock.sp", params, "lock")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        t, (ref, fb, vctrl, current) = read_columns(self.loop.folder / "loop_wave.txt", 4)
-        return params, t, ref, fb, vctrl, current, cpu
+        t, waves = read_columns(self.loop.folder / "loop_wave.txt", 5)
+        return params, t, waves, cpu
 
 
-def analyse(params, t, ref, fb, vctrl, current, vdd):
+# ANALYSIS
+def analyse(params, t, waves, vdd):
+    ref, fb, vctrl, zero, current = waves
     level = vdd / 2
+    period = 1 / FREF
     ref_edges = measure.crossings(t, ref, level)
     fb_edges = measure.crossings(t, fb, level)
     ref_edges = ref_edges[ref_edges > params["t_close"]]
@@ -127,29 +130,45 @@ def analyse(params, t, ref, fb, vctrl, current, vdd):
     fb_window = fb_edges[(fb_edges >= window_start) & (fb_edges <= window_stop)]
     f_locked = RATIO * (len(fb_window) - 1) / (fb_window[-1] - fb_window[0])
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
-    return {
+
+    # response at each reference edge, for the model comparison
+    edges = ref_edges[ref_edges <= t[-1] - period / 2]
+    response = measure.errors_at_reference(edges, fb_edges)
+    closure = {"vctrl": float(np.interp(edges[0], t, vctrl)), "zero": float(np.interp(edges[0], t, zero)),
+               "vctrl_cycles": np.interp(edges, t, vctrl)}
+    figures = {
         "lock_error_ps": lock * 1e12,
-        "start_error_ps": float(error[0]) * 1e12,
+        "start_error_ps": float(response[0]) * 1e12,
         "power_mw": power * 1e3,
         "f_locked_ghz": float(f_locked) / 1e9,
         "vctrl_locked_v": locked_vctrl,
-    }, (at, error)
+    }
+    return figures, response, closure
 
 
-def plot(path, t, vctrl, at, error, params, title):
+def model_response(fit, band, code, closure, response):
+    """The model's phase error and vctrl from the transistor run's state at the first closed reference edge."""
+    return model.closed_loop(fit, RATIO, band, code, closure["vctrl"], closure["zero"], float(response[0]),
+                             len(response))
+
+
+def plot(path, response, vctrl, modelled, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
-    start = params["t_close"]
-    top.plot((at - start) * 1e9, error * 1e12, ".-", ms=3, lw=0.8)
+    cycles = np.arange(len(response))
+    top.plot(cycles, response * 1e12, ".", ms=3, label="transistor schematic")
+    bottom.plot(cycles, vctrl, ".", ms=3)
+    if modelled is not None:
+        top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
+        bottom.plot(cycles, modelled[1], "-", lw=0.9)
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.set_title(title, fontsize=9)
-    keep = t >= start
-    bottom.plot((t[keep] - start) * 1e9, vctrl[keep], lw=0.8)
+    top.legend(fontsize=8)
     bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time after loop closure (ns)")
+    bottom.set_xlabel("reference cycles after loop closure")
     for axis in (top, bottom):
         axis.grid(True, lw=0.3)
     fig.tight_layout()
@@ -157,18 +176,56 @@ def plot(path, t, vctrl, at, error, params, title):
     plt.close(fig)
 
 
+def lock(folder, header, netlist, vdd, corner, workers):
+    """Figures of one corner and the two phase-error responses."""
+    fit = characterise(folder / "blocks", header, netlist, vdd, corner, workers=workers)
+    cal = model.calibrate(fit, RATIO)
+    if cal.cal_fail:
+        raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
+    level = start_level(fit, cal)
+
+    bench = LoopBench(folder, header, netlist, vdd)
+    state = bench.preset_state(cal.code, level)
+    f_start = bench.ring_frequency(cal.band, state["vctrl"])
+
+    # the model plans the run from the measured start frequency and the designed start lag
+    scale = f_start / fit.freq(cal.band, state["vctrl"])
+    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, state["vctrl"], state["zero"], START_LAG,
+                                   MAX_CLOSED_CYCLES, freq_scale=scale)
+    cycles = closed_cycles(planned)
+
+    params, t, waves, cpu = bench.lock_run(cal.band, cal.code, level, state, f_start, cycles)
+    figures, response, closure = analyse(params, t, waves, vdd)
+    head = {
+        "band": cal.band,
+        "pump_code": cal.code,
+        "gain_delta_count": cal.delta,
+        "start_level": level,
+        "preset_vctrl_v": state["vctrl"],
+        "f_preset_ghz": f_start / 1e9,
+        "start_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
+        "closed_cycles": cycles,
+    }
+    head.update(figures)
+    head["loop_cpu_s"] = cpu
+    return head, response, (fit, cal, closure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock of the transistor deck at one corner")
     parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
     parser.add_argument("--dir", default="build/lock")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
     args = parser.parse_args(argv)
 
     if args.corner:
+        corner = args.corner
         folder = Path(args.dir).resolve()
-        header, netlist = write_corner(args.corner, folder)
-        vdd = float(corners()[args.corner]["vdd"])
+        header, netlist = write_corner(corner, folder)
+        vdd = float(corners()[corner]["vdd"])
     else:
         try:
+            corner = os.environ["SIGNOFF_CORNER"]
             folder = Path(os.environ["SIGNOFF_DIR"])
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
             vdd = float(os.environ["SIGNOFF_VDD"])
@@ -176,14 +233,8 @@ def main(argv=None):
             parser.error(f"{missing} is not set; give --corner for a standalone run")
 
     try:
-        bench = LoopBench(folder, header, netlist, vdd)
-        target = RATIO * FREF
-        band = bench.band_search(target)
-        code, delta, step = bench.pump_code(band)
-        f_start = bench.ring_frequency(band, vdd / 2)
-        params, t, ref, fb, vctrl, current, cpu = bench.lock_run(band, code, f_start)
-        figures, (at, error) = analyse(params, t, ref, fb, vctrl, current, vdd)
-    except (SimError, measure.MeasureError) as failure:
+        figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers)
+    except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
@@ -191,21 +242,20 @@ def main(argv=None):
         print(f"loop bench failed: start phase error {figures['start_error_ps']:.0f} ps is under 250 ps",
               file=sys.stderr)
         return 1
-    corner = args.corner or os.environ.get("SIGNOFF_CORNER", "")
-    plot(folder / "lock_transient.png", t, vctrl, at, error, params,
-         f"Lock at ratio {RATIO}, {corner}, transistor schematic")
 
-    print(f"band = {band}")
-    print(f"pump_code = {code}")
-    print(f"gain_delta_count = {delta}")
-    print(f"f_preset_ghz = {f_start / 1e9:.4f}")
-    print(f"start_freq_error_pct = {100 * (f_start / (RATIO * FREF) - 1):.2f}")
-    print(f"preset_settle_ns = {step['preset_settle_ns']:.2f}")
-    print(f"gain_step_up_v = {step['gain_step_up_v']:.4f}")
-    print(f"gain_step_dn_v = {step['gain_step_dn_v']:.4f}")
+    # MODEL AGREEMENT
+    # A response the model cannot follow leaves step_error_pct unprinted, so its row fails.
+    modelled = None
+    try:
+        modelled = model_response(fit, cal.band, cal.code, closure, response)
+        figures["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
+    except (model.ModelError, measure.MeasureError) as failure:
+        print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
+
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"loop_cpu_s = {cpu:.0f}")
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
+         f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     return 0
 
 

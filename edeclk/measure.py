@@ -88,3 +88,31 @@ def settling_time(t, v, final, tolerance, start):
     if last == len(t) - 1:
         raise MeasureError("waveform has not settled by the end of the run")
     return float(t[last + 1] - start)
+
+
+def errors_at_reference(ref_edges, fb_edges):
+    """For each ref edge, the nearest fb edge minus it (positive when fb lags), NaN where none lies within half a period."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if len(ref) < 2 or len(fb) < 1:
+        raise MeasureError(f"need edges of both clocks, got {len(ref)} ref and {len(fb)} fb")
+    period = np.median(np.diff(ref))
+    position = np.clip(np.searchsorted(fb, ref), 1, max(len(fb) - 1, 1))
+    before = fb[np.minimum(position - 1, len(fb) - 1)]
+    after = fb[np.minimum(position, len(fb) - 1)]
+    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    error = nearest - ref
+    return np.where(np.abs(error) <= period / 2, error, np.nan)
+
+
+def step_error(modelled, measured, step):
+    """Largest gap between two phase-error responses, cycle by cycle, as a share of the step."""
+    modelled = np.asarray(modelled, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if modelled.ndim != 1 or modelled.shape != measured.shape or len(modelled) < 2:
+        raise MeasureError(f"responses must be equal 1-D arrays, got {modelled.shape} and {measured.shape}")
+    if not (np.all(np.isfinite(modelled)) and np.all(np.isfinite(measured))):
+        raise MeasureError("a response has a cycle without its fb edge")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"step of {step} s cannot scale the gap")
+    return float(np.max(np.abs(modelled - measured)) / abs(step))

@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from edeclk import loop, measure
+from edeclk import loop, measure, model
 from edeclk.spice import SimError
 
 
@@ -12,97 +14,160 @@ def clock(t, period, delay, high=0.7, edge=20e-12):
     return high * (rise - fall)
 
 
-def fake_run(lag_start, lag_end, current=2e-3):
-    params = loop.sequence(3.2e9)
+def fake_run(lag_start, lag_end, current=2e-3, cycles=100):
+    params = loop.sequence(3.2e9, cycles)
     t = np.arange(0.0, params["t_stop"], 2e-12)
     ref = clock(t, 2.5e-9, params["t_ref0"])
     # fb lag decays from lag_start to lag_end after the loop closes
     closed = np.clip(t - params["t_close"], 0, None)
     lag = lag_end + (lag_start - lag_end) * np.exp(-closed / 20e-9)
     fb = clock(t - lag, 2.5e-9, params["t_ref0"])
-    vctrl = np.full_like(t, 0.35)
-    return params, t, ref, fb, vctrl, np.full_like(t, -current)
+    vctrl = 0.35 + 0.01 * (t > params["t_close"])
+    zero = np.full_like(t, 0.34)
+    return params, t, [ref, fb, vctrl, zero, np.full_like(t, -current)]
 
 
 # ANALYSIS OF THE LOCK RUN
 def test_analyse_reads_lag_and_power():
-    params, t, ref, fb, vctrl, current = fake_run(400e-12, 8e-12)
-    figures, (at, error) = loop.analyse(params, t, ref, fb, vctrl, current, 0.7)
+    params, t, waves = fake_run(400e-12, 8e-12)
+    figures, response, closure = loop.analyse(params, t, waves, 0.7)
     assert figures["lock_error_ps"] == pytest.approx(8.0, abs=0.5)
-    assert figures["start_error_ps"] > 250
+    # the lag at the first fb edge, 1.5 ns plus the lag itself after closure
+    lag = 8 + 392 * math.exp(-(1.5 + 0.365) / 20)
+    assert figures["start_error_ps"] == pytest.approx(lag, abs=1)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert figures["f_locked_ghz"] == pytest.approx(3.2, rel=1e-3)
+    assert len(response) == 100
+    assert closure["vctrl"] == pytest.approx(0.36)
+    assert closure["zero"] == pytest.approx(0.34)
 
 
 def test_analyse_sign_follows_fb():
-    params, t, ref, fb, vctrl, current = fake_run(-400e-12, -8e-12)
-    figures, _ = loop.analyse(params, t, ref, fb, vctrl, current, 0.7)
+    params, t, waves = fake_run(-400e-12, -8e-12)
+    figures, response, _ = loop.analyse(params, t, waves, 0.7)
     assert figures["start_error_ps"] < -250
     assert figures["lock_error_ps"] == pytest.approx(8.0, abs=0.5)
+    assert response[-1] == pytest.approx(-8e-12, abs=0.5e-12)
 
 
 def test_analyse_fails_without_fb():
-    params, t, ref, fb, vctrl, current = fake_run(400e-12, 8e-12)
+    params, t, waves = fake_run(400e-12, 8e-12)
+    waves[1] = np.zeros_like(t)
     with pytest.raises(measure.MeasureError):
-        loop.analyse(params, t, ref, np.zeros_like(fb), vctrl, current, 0.7)
+        loop.analyse(params, t, waves, 0.7)
 
 
-# BAND SEARCH AND TRIM
-class FakeRing(loop.LoopBench):
-    def __init__(self, curve, step=None, vdd=0.7):
-        self.vdd = vdd
-        self.curve = curve
-        self.step = step or {"gain_step_up_v": 0.1, "gain_step_dn_v": -0.1,
-                             "preset_offset_mv": 0.0, "preset_settle_ns": 20.0}
-
-    def ring_frequency(self, band, vctrl):
-        return self.curve(band, vctrl)
-
-    @property
-    def filter(self):
-        step = self.step
-
-        class Filter:
-            def simulate(self, deck, params, name):
-                return dict(step)
-        return Filter()
+def test_analyse_fails_on_garbled_waveform():
+    params, t, waves = fake_run(400e-12, 8e-12)
+    waves[0][500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.analyse(params, t, waves, 0.7)
 
 
-def geometric(f0, ratio, kvco_rel):
-    return lambda band, vctrl: f0 * ratio ** (-band) * (1 + kvco_rel * (vctrl - 0.35))
+def test_sequence_length_follows_cycles():
+    short, long = loop.sequence(3.2e9, 80), loop.sequence(3.2e9, 160)
+    assert long["t_stop"] - short["t_stop"] == pytest.approx(80 * 2.5e-9)
+    assert short["t_preset_off"] < short["t_close"] < short["t_restart"] < short["t_stop"]
 
 
-def test_band_search_keeps_nearer_neighbour_either_way():
-    # target 3.2 GHz sits between band 3 and band 4 of a 10% ladder
-    fast_nearer = FakeRing(geometric(3.2e9 * 1.1 ** 3 * 1.02, 1.1, 1.2))
-    slow_nearer = FakeRing(geometric(3.2e9 * 1.1 ** 3 * 1.08, 1.1, 1.2))
-    assert fast_nearer.band_search(3.2e9) == 3
-    assert slow_nearer.band_search(3.2e9) == 4
+# PRESET LEVEL
+CENTRES_GHZ = [6.0, 5.6, 5.0, 4.4, 3.9, 3.4, 3.1, 2.8, 2.5, 2.2, 2.0, 1.8, 1.6, 1.45, 1.3, 1.2]
 
 
-def test_band_search_fails_at_both_ends():
+def ring_fit(shift):
+    # band 6 runs at 3.1 GHz times shift at 0.35 V and moves by 0.5 of its frequency per volt
+    points = np.linspace(0.2, 0.5, 7)
+    return model.Fit(
+        corner="synthetic", process="tt", vdd=0.7, temp=25.0, vctrl=points.tolist(),
+        freq_hz=[(f * shift * 1e9 * (1 + 0.5 * (points - 0.35))).tolist() for f in CENTRES_GHZ],
+        leg_up_a=[1.2e-6 * 2 ** k for k in range(7)], leg_dn_a=[1.2e-6 * 2 ** k for k in range(7)],
+        r_ohm=2.6e3, c1_f=32e-12, c2_f=1.1e-12, preset_level_v=0.35, gain_step_up_v=0.1,
+        gain_step_dn_v=-0.1, preset_settle_s=100e-9, pfd_overlap_s=40e-12, pfd_delay_s=0.0,
+        divider_delay_s=0.0, generated_by="tests/test_loop.py")
+
+
+def test_start_level_follows_the_nearer_count_either_way():
+    # band 6 runs 2.5% slow or band 5 3.5% fast, and a gain step moves the ring by 5%
+    slow = ring_fit(3.2 * 0.975 / 3.1)
+    fast = ring_fit(3.2 * 1.035 / 3.4)
+    assert model.calibrate(slow, 8).band == 6
+    assert model.calibrate(fast, 8).band == 5
+    assert loop.start_level(slow, model.calibrate(slow, 8)) == 1
+    assert loop.start_level(fast, model.calibrate(fast, 8)) == -1
+
+
+def test_start_level_stays_in_the_middle_near_target():
+    fit = ring_fit(3.2 / 3.1 * 1.01)
+    assert loop.start_level(fit, model.calibrate(fit, 8)) == 0
+
+
+def test_start_level_rejects_an_unknown_level():
+    fit = ring_fit(1.0)
+    cal = model.Calibration(6, (250, 280), 30, 82, 0.40, False)
+    with pytest.raises(model.ModelError):
+        loop.start_level(fit, cal)
+
+
+# RUN LENGTH
+def test_closed_cycles_from_a_known_decay():
+    # 400 ps decaying over 24 cycles stays under 12.5 ps from cycle 84, so 1.2 * 84 + 20 cycles
+    errors = 400e-12 * np.exp(-np.arange(300) / 24)
+    assert math.ceil(24 * math.log(32)) == 84
+    assert loop.closed_cycles(errors) == math.ceil(1.2 * 84) + 20
+
+
+def test_closed_cycles_slower_decay_runs_longer():
+    fast = loop.closed_cycles(400e-12 * np.exp(-np.arange(300) / 20))
+    slow = loop.closed_cycles(-400e-12 * np.exp(-np.arange(300) / 30))
+    assert slow > fast
+
+
+def test_closed_cycles_is_capped():
+    assert loop.closed_cycles(np.full(300, 40e-12)) == loop.MAX_CLOSED_CYCLES
+    assert loop.closed_cycles(400e-12 * np.exp(-np.arange(300) / 100)) == loop.MAX_CLOSED_CYCLES
+
+
+# PRESET STATE AND WAVEFORM FILES
+class FakeRun:
+    def __init__(self, folder, figures):
+        self.folder = folder
+        self.figures = figures
+
+    def simulate(self, deck, params, name):
+        return dict(self.figures)
+
+
+def bench_with(tmp_path, figures):
+    bench = loop.LoopBench.__new__(loop.LoopBench)
+    bench.vdd = 0.7
+    bench.preset = FakeRun(tmp_path, figures)
+    bench.loop = FakeRun(tmp_path, {})
+    return bench
+
+
+STATE = {f"ic_{name}": 0.35 for name in loop.PRESET_NODES}
+
+
+def test_preset_state_reads_every_node(tmp_path):
+    state = bench_with(tmp_path, dict(STATE, ic_vbn=0.37, preset_drift_mv=0.01)).preset_state(36, 1)
+    assert state["vbn"] == 0.37
+    assert set(state) == set(loop.PRESET_NODES)
+
+
+def test_preset_state_fails_on_missing_node(tmp_path):
+    figures = dict(STATE, preset_drift_mv=0.01)
+    del figures["ic_vbpr"]
     with pytest.raises(SimError):
-        FakeRing(geometric(3.0e9, 1.1, 1.2)).band_search(3.2e9)
+        bench_with(tmp_path, figures).preset_state(36, 0)
+
+
+def test_preset_state_fails_while_moving(tmp_path):
     with pytest.raises(SimError):
-        FakeRing(geometric(30e9, 1.1, 1.2)).band_search(3.2e9)
+        bench_with(tmp_path, dict(STATE, preset_drift_mv=2.0)).preset_state(36, 0)
 
 
-def test_pump_code_from_count_difference():
-    # KVCO of 3.2 GHz/V over 0.2 V gives counts 256 * (3.52, 2.88) / 3.2 = 281.6, 230.4
-    ring = FakeRing(lambda band, vctrl: 3.2e9 + 3.2e9 * (vctrl - 0.35))
-    code, delta, _ = ring.pump_code(0)
-    assert delta == 281 - 230
-    assert code == round(2450 / 51)
-
-
-def test_pump_code_rejects_high_gain():
-    ring = FakeRing(lambda band, vctrl: 3.2e9 + 8e9 * (vctrl - 0.35))
+def test_lock_run_fails_without_waveform(tmp_path):
+    bench = bench_with(tmp_path, {})
+    state = {name: 0.35 for name in loop.PRESET_NODES}
     with pytest.raises(SimError):
-        ring.pump_code(0)
-
-
-def test_pump_code_fails_on_missing_figure():
-    ring = FakeRing(lambda band, vctrl: 3.2e9 + 3.2e9 * (vctrl - 0.35),
-                    step={"gain_step_up_v": 0.1, "gain_step_dn_v": -0.1})
-    with pytest.raises(SimError):
-        ring.pump_code(0)
+        bench.lock_run(2, 36, 0, state, 3.2e9, 100)

@@ -115,3 +115,46 @@ def test_unsettled_waveform_fails():
     v = 0.35 + 0.1 * np.exp(-t / 21e-9)
     with pytest.raises(measure.MeasureError):
         measure.settling_time(t, v, 0.35, 1e-3, 0.0)
+
+
+# MODEL COMPARISON
+def test_errors_at_reference_sign_and_missing_edge():
+    ref = np.arange(10) * 2.5e-9
+    fb = np.delete(ref + 40e-12, 4)
+    fb[6:] -= 70e-12
+    error = measure.errors_at_reference(ref, fb)
+    assert np.allclose(error[:4], 40e-12)
+    assert np.isnan(error[4])
+    assert np.allclose(error[6:], -30e-12)
+
+
+def test_errors_at_reference_fails_without_fb():
+    with pytest.raises(measure.MeasureError):
+        measure.errors_at_reference(np.arange(10) * 2.5e-9, [])
+
+
+def test_step_error_of_known_pair_in_either_order():
+    cycles = np.arange(100)
+    transistors = 400e-12 * np.exp(-cycles / 24)
+    modelled = 400e-12 * np.exp(-cycles / 30)
+    # the gap peaks at cycle 27, where exp(-27/30) - exp(-27/24) = 0.0819
+    assert measure.step_error(modelled, transistors, 400e-12) == pytest.approx(0.0819, abs=2e-4)
+    assert measure.step_error(transistors, modelled, -400e-12) == pytest.approx(0.0819, abs=2e-4)
+    assert measure.step_error(modelled, transistors, 800e-12) == pytest.approx(0.0410, abs=2e-4)
+
+
+def test_step_error_sees_a_swapped_sign():
+    response = 400e-12 * np.exp(-np.arange(50) / 24)
+    assert measure.step_error(-response, response, 400e-12) == pytest.approx(2.0)
+
+
+def test_step_error_fails_on_bad_input():
+    response = 400e-12 * np.exp(-np.arange(50) / 24)
+    broken = response.copy()
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(broken, response, 400e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(response[:-1], response, 400e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(response, response, 0.0)

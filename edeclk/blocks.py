@@ -1,0 +1,395 @@
+import argparse
+import math
+import os
+import re
+import shlex
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from edeclk import model
+from edeclk.spice import ROOT, Run, SimError, corners, write_corner
+
+TUNING_POINTS = 7
+LEGS = 7
+PFD_LOAD_FINS = 48      # UP or DN drives an n and a p steering gate of 24 fins each
+DIVIDER_TEST_RATIO = 8
+DIVIDER_TEST_GHZ = 3.2
+START_BANDS = (0, 15)
+
+
+class BlocksError(RuntimeError):
+    pass
+
+
+def tuning_points(vdd):
+    low, high = model.WINDOW_MARGIN, vdd - model.WINDOW_MARGIN
+    return [round(v, 4) for v in np.linspace(low, high, TUNING_POINTS)]
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+FILTER_LINE = re.compile(r"^(Rzero|C1|C2)\s+\S+\s+\S+\s+\{\s*([0-9.]+)(meg|[fpnumk]?)\s*\*\s*(res|cap)_scale\s*\}",
+                         re.IGNORECASE)
+
+
+def filter_values(netlist):
+    """Nominal R, C1 and C2 of the loop filter, read from its subcircuit in the netlist."""
+    inside, found = False, {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "lpf"]:
+            inside = True
+        elif inside and words[:1] and words[0].lower() == ".ends":
+            break
+        elif inside:
+            match = FILTER_LINE.match(line.strip())
+            if match:
+                found[match.group(1).lower()] = float(match.group(2)) * SUFFIXES.get(match.group(3).lower(), 1.0)
+    if set(found) != {"rzero", "c1", "c2"}:
+        raise BlocksError(f"the lpf subcircuit gives {sorted(found)} of Rzero, C1 and C2")
+    return found["rzero"], found["c1"], found["c2"]
+
+
+def corner_scales(corner):
+    params = corners()[corner]["params"] if corner in corners() else {}
+    scales = []
+    for name in ("res_scale", "cap_scale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}", params.get(name))
+        if value is None:
+            raise BlocksError(f"{name} is not known for corner {corner!r}")
+        scales.append(float(value))
+    return scales
+
+
+# CHARACTERISATION
+def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
+    """Run every block bench at the corner and return the fitted blocks."""
+    folder = Path(folder)
+    points = tuning_points(vdd)
+    mid = points[len(points) // 2]
+
+    def job(deck, params, name):
+        return lambda: Run(folder / name, header, netlist, top=False).simulate(deck, params, name)
+
+    jobs = {}
+    for band in range(model.BANDS):
+        for k, v in enumerate(points):
+            jobs[("tune", band, k)] = job("vco_tune.sp", {"band": band, "vctrl_v": v}, f"tune_b{band}_{k}")
+    for band in START_BANDS:
+        for latched in (0, 1):
+            jobs[("start", band, latched)] = job("vco_startup.sp", {"band": band, "vctrl_v": mid, "latched": latched},
+                                                 f"start_b{band}_{'latched' if latched else 'ramp'}")
+    for leg in range(LEGS):
+        jobs[("leg", leg)] = job("cp_dc.sp", {"code": 1 << leg, "vctrl_v": vdd / 2, "mode": 0}, f"leg{leg}")
+    jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
+    jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
+    jobs[("divider",)] = job("div_ratio.sp", {"ratio": DIVIDER_TEST_RATIO - 4, "fin_ghz": DIVIDER_TEST_GHZ},
+                             "divider")
+    jobs[("bias",)] = job("bias_start.sp", {}, "bias")
+
+    # the slow tuning runs go first so that the pool stays full at the end
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(run) for key, run in jobs.items()}
+        try:
+            results = {key: future.result() for key, future in futures.items()}
+        except Exception:
+            for future in futures.values():
+                future.cancel()
+            raise
+
+    def figure(key, name):
+        value = results[key].get(name)
+        if value is None or not math.isfinite(value):
+            raise BlocksError(f"{key[0]} run printed no {name}")
+        return value
+
+    # START-UP
+    failures = 0
+    for band in START_BANDS:
+        for latched in (0, 1):
+            failures += figure(("start", band, latched), "oscillating") != 1
+
+    # TUNING TABLE
+    table = np.array([[figure(("tune", band, k), "f_ghz") * 1e9 for k in range(len(points))]
+                      for band in range(model.BANDS)])
+
+    legs_up = [figure(("leg", leg), "iup_ua") * 1e-6 for leg in range(LEGS)]
+    legs_dn = [figure(("leg", leg), "idn_ua") * 1e-6 for leg in range(LEGS)]
+    res_scale, cap_scale = corner_scales(corner)
+    r_ohm, c1_f, c2_f = filter_values(Path(netlist).read_text())
+    info = corners().get(corner, {})
+    fit = model.Fit(
+        corner=corner,
+        process=str(info.get("process", "")),
+        vdd=float(vdd),
+        temp=float(info.get("temp", os.environ.get("SIGNOFF_TEMP", "nan"))),
+        vctrl=points,
+        freq_hz=table.tolist(),
+        leg_up_a=legs_up,
+        leg_dn_a=legs_dn,
+        r_ohm=r_ohm * res_scale,
+        c1_f=c1_f * cap_scale,
+        c2_f=c2_f * cap_scale,
+        preset_level_v=vdd / 2 + figure(("preset",), "preset_offset_mv") * 1e-3,
+        gain_step_up_v=figure(("preset",), "gain_step_up_v"),
+        gain_step_dn_v=figure(("preset",), "gain_step_dn_v"),
+        preset_settle_s=figure(("preset",), "preset_settle_ns") * 1e-9,
+        pfd_overlap_s=figure(("pfd",), "reset_pulse_ps") * 1e-12,
+        pfd_delay_s=figure(("pfd",), "ref_to_up_ps") * 1e-12,
+        divider_delay_s=figure(("divider",), "restart_delay_ps") * 1e-12,
+        generated_by=command or "python3 -m edeclk.blocks",
+        extra={"startup_failures": failures,
+               "bias_start_ns": figure(("bias",), "bias_start_ns"),
+               "iunit_bias_ua": figure(("bias",), "iunit_ua")},
+    )
+    return fit
+
+
+# FIGURES
+def band_spans(fit):
+    low, high = fit.window
+    return np.array([[fit.freq(band, low), fit.freq(band, high)] for band in range(model.BANDS)])
+
+
+def range_figures(fit):
+    spans = band_spans(fit)
+    overlaps = []
+    for band in range(model.BANDS - 1):
+        (lo_a, hi_a), (lo_b, hi_b) = spans[band], spans[band + 1]
+        shared = min(hi_a, hi_b) - max(lo_a, lo_b)
+        overlaps.append(100 * shared / min(hi_a - lo_a, hi_b - lo_b))
+    return {
+        "f_low_ghz": float(spans[:, 0].min()) / 1e9,
+        "f_high_ghz": float(spans[:, 1].max()) / 1e9,
+        "band_overlap_pct": float(min(overlaps)),
+    }
+
+
+def dynamics_figures(fit):
+    """Bandwidth and phase margin over every ratio, every band the search can choose and every count error."""
+    bandwidths, margins = [], []
+    problems = []
+    for ratio in model.RATIOS:
+        bands = set()
+        for error in (-1, 0, 1):
+            band, failed = model.band_search(fit, ratio, error)
+            if not failed:
+                bands.add(band)
+        if not bands:
+            problems.append(f"ratio {ratio}: band search fails")
+        for band in sorted(bands):
+            vctrl = fit.vctrl_for(band, ratio * model.FREF)
+            if vctrl is None:
+                problems.append(f"ratio {ratio} band {band}: {ratio * model.FREF / 1e9:.1f} GHz is outside "
+                                "the band over the window")
+                continue
+            for low in (-1, 0, 1):
+                for high in (-1, 0, 1):
+                    cal = model.calibrate(fit, ratio, (low, high), band=band)
+                    if cal.cal_fail:
+                        problems.append(f"ratio {ratio} band {band} counts {cal.counts}: code {cal.code} "
+                                        f"from delta {cal.delta} is outside {model.CODE_MIN}..{model.CODE_MAX}")
+                        continue
+                    fc, pm = model.unity_gain(fit, ratio, band, cal.code, vctrl)
+                    bandwidths.append(fc)
+                    margins.append(pm)
+    return bandwidths, margins, problems
+
+
+def all_figures(fit):
+    figures = dict(range_figures(fit))
+    bandwidths, margins, problems = dynamics_figures(fit)
+    if bandwidths:
+        figures["bw_min_mhz"] = min(bandwidths) / 1e6
+        figures["bw_max_mhz"] = max(bandwidths) / 1e6
+        figures["pm_min_deg"] = min(margins)
+    figures["calibration_problems"] = len(problems)
+    try:
+        seconds, cal = model.relock(fit)
+        figures["relock_us"] = seconds * 1e6
+        vctrl = fit.vctrl_for(cal.band, 8 * model.FREF)
+        if vctrl is not None:
+            figures["slow_pole_ns"] = model.slow_pole(fit, 8, cal.band, cal.code, vctrl) * 1e9
+        figures["relock_band"] = cal.band
+        figures["relock_code"] = cal.code
+    except model.ModelError as failure:
+        problems.append(f"relock: {failure}")
+    figures["startup_failures"] = fit.extra.get("startup_failures")
+    figures["bias_start_ns"] = fit.extra.get("bias_start_ns")
+    return figures, problems
+
+
+REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
+            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns")
+
+
+def report(figures, problems, out=sys.stdout, err=sys.stderr):
+    """Print the figures; returns the exit status, non-zero when a figure is missing."""
+    status = 0
+    for name, value in figures.items():
+        if value is not None and math.isfinite(value):
+            print(f"{name} = {value:.6g}", file=out)
+    for problem in problems:
+        print(f"blocks bench: {problem}", file=err)
+    missing = [name for name in REQUIRED if figures.get(name) is None or not math.isfinite(figures[name])]
+    if missing:
+        print(f"blocks bench failed: no figure for {', '.join(missing)}", file=err)
+        status = 1
+    return status
+
+
+# DRIFT AFTER LOCK
+DRIFT_CORNERS = ("ss_125C_0v665", "ff_n40C_0v735")
+DRIFT_RATIOS = (4, 8)
+SUPPLIES = (0.665, 0.735)
+TEMPERATURES = (-40, 125)
+
+
+def moved_header(corner, folder, temp, vdd):
+    header, netlist = write_corner(corner, folder)
+    lines = []
+    for line in header.read_text().splitlines():
+        if line.startswith(".temp "):
+            line = f".temp {temp}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={vdd}"
+        lines.append(line)
+    header.write_text("\n".join(lines) + "\n")
+    return header, netlist
+
+
+def drift_study(folder, workers=2):
+    """Rows of the drift table: each corner's calibrated codes with the ring at moved supply and temperature."""
+    folder = Path(folder)
+    plans = []
+    for corner in DRIFT_CORNERS:
+        info = corners()[corner]
+        fit = model.Fit.from_json(ROOT / "tests" / "cases" / f"fit_{corner}.json")
+        temp_other = TEMPERATURES[0] if info["temp"] > 25 else TEMPERATURES[1]
+        vdd_other = SUPPLIES[1] if info["vdd"] < 0.7 else SUPPLIES[0]
+        for ratio in DRIFT_RATIOS:
+            band = model.calibrate(fit, ratio).band
+            for temp, vdd in ((temp_other, info["vdd"]), (info["temp"], vdd_other), (temp_other, vdd_other)):
+                plans.append((corner, fit, ratio, band, temp, vdd))
+
+    def tune(corner, band, temp, vdd, vctrl, name):
+        run_folder = folder / name
+        header, netlist = moved_header(corner, run_folder, temp, vdd)
+        figures = Run(run_folder, header, netlist, top=False).simulate("vco_tune.sp", {"band": band,
+                                                                                      "vctrl_v": vctrl}, name)
+        if "f_ghz" not in figures:
+            raise SimError(f"{name}: vco_tune printed no f_ghz")
+        return figures["f_ghz"] * 1e9
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = []
+        for corner, fit, ratio, band, temp, vdd in plans:
+            points = tuning_points(vdd)
+            names = [f"{corner}_n{ratio}_{temp}C_{vdd}_{k}" for k in range(len(points))]
+            futures.append([pool.submit(tune, corner, band, temp, vdd, v, n) for v, n in zip(points, names)])
+        curves = [[f.result() for f in row] for row in futures]
+
+    rows = []
+    for (corner, fit, ratio, band, temp, vdd), freqs in zip(plans, curves):
+        result = model.drift(fit, ratio, tuning_points(vdd), freqs, vdd)
+        rows.append({"corner": corner, "ratio": ratio, "temp": temp, "vdd": vdd, **result})
+
+    # one transistor point against the model's prediction, at ss with both moved
+    check = next(row for row in rows if row["corner"].startswith("ss") and row["ratio"] == 8
+                 and row["temp"] != corners()[row["corner"]]["temp"] and row["vdd"] != corners()[row["corner"]]["vdd"])
+    if check["vctrl_after"] is None:
+        raise BlocksError("the ss check point has no predicted lock voltage")
+    measured = tune(check["corner"], check["band"], check["temp"], check["vdd"], round(check["vctrl_after"], 4),
+                    "ss_check")
+    return rows, check, measured
+
+
+def drift_note(rows, check, measured, command):
+    lines = [
+        "# Drift after lock",
+        "",
+        "A calibrated loop keeps its band and pump code while the supply and temperature move. We hold the "
+        "codes that calibration chose at each process extreme and move the ring to the other end of the "
+        "supply and temperature ranges, one at a time and together. The ring is rerun on transistors "
+        "(benches/vco_tune.sp, schematic) in the chosen band at the moved conditions, and the model finds "
+        "the control voltage that holds the locked frequency and the loop response there with the held code.",
+        "",
+        "| Calibrated at | N | Band | Code | Moved to | vctrl before (V) | vctrl after (V) | Window (V) "
+        "| In window | fc (MHz) | Phase margin (deg) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        after = "none" if row["vctrl_after"] is None else f"{row['vctrl_after']:.3f}"
+        before = "none" if row["vctrl_before"] is None else f"{row['vctrl_before']:.3f}"
+        fc = f"{row['fc'] / 1e6:.2f}" if "fc" in row else "n/a"
+        pm = f"{row['pm']:.1f}" if "pm" in row else "n/a"
+        lines.append(f"| {row['corner']} | {row['ratio']} | {row['band']} | {row['code']} | "
+                     f"{row['temp']} C, {row['vdd']:.3f} V | {before} | {after} | "
+                     f"{row['low']:.3f} to {row['high']:.3f} | {'yes' if row['in_window'] else 'no'} | {fc} | {pm} |")
+    error = 100 * (measured / (check["ratio"] * model.FREF) - 1)
+    lines += [
+        "",
+        f"The transistor check point is {check['corner']} at ratio {check['ratio']} moved to {check['temp']} C and "
+        f"{check['vdd']:.3f} V. The ring run at the predicted {check['vctrl_after']:.4f} V gives "
+        f"{measured / 1e9:.4f} GHz against {check['ratio'] * model.FREF / 1e9:.1f} GHz ({error:+.2f}%).",
+        "",
+        f"Generated by `make drift` ({command}) from the fits in tests/cases. "
+        "The table comes from the model with ring runs on the schematic.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="every block at one corner, and the loop model fitted to them")
+    parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
+    parser.add_argument("--dir", default="build/blocks")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--fit", help="also write the fit to this JSON file")
+    parser.add_argument("--drift", help="run the drift study instead and write its note to this file")
+    args = parser.parse_args(argv)
+
+    if args.drift:
+        try:
+            rows, check, measured = drift_study(Path(args.dir).resolve(), args.workers)
+        except (SimError, BlocksError, model.ModelError) as failure:
+            print(f"drift study failed: {failure}", file=sys.stderr)
+            return 1
+        Path(args.drift).write_text(drift_note(rows, check, measured,
+                                               f"python3 -m edeclk.blocks --drift {args.drift}"))
+        return 0
+
+    if args.corner:
+        folder = Path(args.dir).resolve()
+        header, netlist = write_corner(args.corner, folder)
+        vdd = float(corners()[args.corner]["vdd"])
+        corner = args.corner
+    else:
+        try:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            parser.error(f"{missing} is not set; give --corner for a standalone run")
+
+    # the run folder is left out, so that a committed fit does not name one
+    command = "python3 -m edeclk.blocks"
+    if args.corner:
+        command += f" --corner {args.corner}"
+    if args.fit:
+        command += f" --fit {shlex.quote(args.fit)}"
+    try:
+        fit = characterise(folder, header, netlist, vdd, corner, args.workers, command)
+    except (SimError, BlocksError, model.ModelError) as failure:
+        print(f"blocks bench failed: {failure}", file=sys.stderr)
+        return 1
+    if args.fit:
+        fit.to_json(args.fit)
+    figures, problems = all_figures(fit)
+    return report(figures, problems)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

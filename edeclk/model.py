@@ -1,0 +1,540 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+FREF = 400e6
+T_REF = 1 / FREF
+K_TRIM = 2450
+CODE_MIN, CODE_MAX = 24, 125
+BANDS = 16
+RATIOS = (4, 5, 6, 7, 8)
+
+# LOGIC CYCLE COUNTS
+RELOCK_WAIT = 32
+SEARCH_WAIT, SEARCH_COUNT, SEARCH_STEPS = 8, 32, 5
+GAIN_WAIT, GAIN_COUNT = 32, 256
+TRIM_CYCLES = 16
+PRESET_WAIT = 24
+LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 16, 16
+LOCK_TIMEOUT = 2e-6
+RESTART_RING_CYCLES = 3
+LOCK_TOLERANCE = 25e-12
+WINDOW_MARGIN = 0.2
+
+SUBSTEPS = 32
+
+
+class ModelError(ValueError):
+    pass
+
+
+# FITTED BLOCKS
+@dataclass
+class Fit:
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    vctrl: list                 # tuning points, V
+    freq_hz: list               # [band][point], ring frequency at ck0
+    leg_up_a: list              # UP current of each binary leg, weight 1 to 64
+    leg_dn_a: list
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    preset_level_v: float
+    gain_step_up_v: float
+    gain_step_dn_v: float
+    preset_settle_s: float
+    pfd_overlap_s: float
+    pfd_delay_s: float
+    divider_delay_s: float
+    generated_by: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+        points = np.asarray(self.vctrl, dtype=float)
+        self._curves = [PchipInterpolator(points, np.asarray(row, dtype=float)) for row in self.freq_hz]
+        self._slopes = [curve.derivative() for curve in self._curves]
+
+    def check(self):
+        points = np.asarray(self.vctrl, dtype=float)
+        table = np.asarray(self.freq_hz, dtype=float)
+        if points.ndim != 1 or len(points) < 5 or np.any(np.diff(points) <= 0):
+            raise ModelError(f"{self.corner}: need at least 5 rising vctrl points, got {self.vctrl}")
+        if table.shape != (BANDS, len(points)):
+            raise ModelError(f"{self.corner}: frequency table has shape {table.shape}, "
+                             f"expected ({BANDS}, {len(points)})")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ModelError(f"{self.corner}: frequency table holds a non-positive or non-finite value")
+        if np.any(np.diff(table, axis=1) <= 0):
+            raise ModelError(f"{self.corner}: a band's frequency does not rise with vctrl")
+        legs = np.asarray([self.leg_up_a, self.leg_dn_a], dtype=float)
+        if legs.shape != (2, 7) or not np.all(np.isfinite(legs)) or np.any(legs <= 0):
+            raise ModelError(f"{self.corner}: need seven positive UP and DN leg currents")
+        scalars = ("vdd", "r_ohm", "c1_f", "c2_f", "preset_level_v", "gain_step_up_v", "preset_settle_s",
+                   "pfd_overlap_s", "pfd_delay_s", "divider_delay_s")
+        for name in scalars:
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ModelError(f"{self.corner}: {name} = {value!r} is not a non-negative number")
+        if not self.gain_step_dn_v < 0 < self.gain_step_up_v:
+            raise ModelError(f"{self.corner}: gain steps {self.gain_step_dn_v}, {self.gain_step_up_v} "
+                             "must straddle the preset level")
+
+    # RING
+    @property
+    def window(self):
+        return WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
+
+    def freq(self, band, vctrl):
+        # PCHIP inside the table, straight lines with the end slopes outside it
+        curve, slope = self._curves[band], self._slopes[band]
+        low, high = self.vctrl[0], self.vctrl[-1]
+        if np.ndim(vctrl) == 0 and low <= vctrl <= high:
+            return max(float(curve(vctrl)), 1e6)
+        v = np.asarray(vctrl, dtype=float)
+        inside = curve(np.clip(v, low, high))
+        below = curve(low) + slope(low) * (v - low)
+        above = curve(high) + slope(high) * (v - high)
+        f = np.where(v < low, below, np.where(v > high, above, inside))
+        return np.maximum(f, 1e6) if f.ndim else float(max(f, 1e6))
+
+    def kvco(self, band, vctrl):
+        v = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
+        return float(self._slopes[band](v))
+
+    def vctrl_for(self, band, f):
+        """Control voltage at which the band runs at f, or None outside the window."""
+        low, high = self.window
+        if not self.freq(band, low) <= f <= self.freq(band, high):
+            return None
+        return brentq(lambda v: self.freq(band, v) - f, low, high, xtol=1e-7)
+
+    # PUMP
+    def pump_up(self, code):
+        return float(sum(i for k, i in enumerate(self.leg_up_a) if (code >> k) & 1))
+
+    def pump_dn(self, code):
+        return float(sum(i for k, i in enumerate(self.leg_dn_a) if (code >> k) & 1))
+
+    def pump(self, code):
+        return 0.5 * (self.pump_up(code) + self.pump_dn(code))
+
+    # FILE
+    def to_json(self, path):
+        data = {k: v for k, v in asdict(self).items()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as failure:
+            raise ModelError(f"cannot read fit {path}: {failure}")
+        if not isinstance(data, dict):
+            raise ModelError(f"{path}: fit is not a JSON object")
+        names = set(cls.__dataclass_fields__)
+        missing = sorted(names - set(data) - {"extra", "generated_by"})
+        unknown = sorted(set(data) - names)
+        if missing or unknown:
+            raise ModelError(f"{path}: missing fields {missing}, unknown fields {unknown}")
+        if not data.get("generated_by"):
+            raise ModelError(f"{path}: fit does not say what generated it")
+        return cls(**data)
+
+
+# LOOP RESPONSE
+def filter_impedance(fit, s):
+    c_total = fit.c1_f + fit.c2_f
+    tau_zero = fit.r_ohm * fit.c1_f
+    tau_pole = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
+    return (1 + s * tau_zero) / (s * c_total * (1 + s * tau_pole))
+
+
+def loop_delay(fit):
+    return fit.pfd_delay_s + fit.divider_delay_s
+
+
+def open_loop(fit, ratio, band, code, vctrl, f):
+    """Loop gain at frequency f (Hz). The pump's mean current is Icp times the phase error over 2 pi."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    gain = fit.pump(code) * fit.kvco(band, vctrl) * filter_impedance(fit, s) / (ratio * s)
+    sampling = np.exp(-s * T_REF / 2)
+    return gain * sampling * np.exp(-s * loop_delay(fit))
+
+
+def unity_gain(fit, ratio, band, code, vctrl):
+    """Unity-gain frequency (Hz) and phase margin (degrees)."""
+    magnitude = lambda f: np.log(abs(open_loop(fit, ratio, band, code, vctrl, f)))
+    low, high = 1e3, FREF / 2
+    if magnitude(low) < 0 or magnitude(high) > 0:
+        raise ModelError(f"loop gain does not cross unity between {low:.0f} and {high:.0f} Hz")
+    fc = brentq(magnitude, low, high, xtol=1.0)
+    # the margin is the phase of -L, which starts near zero at low frequency and needs no branch choice
+    grid = np.linspace(0, fc, 2001)[1:]
+    margin = np.unwrap(np.angle(-open_loop(fit, ratio, band, code, vctrl, grid)))
+    return fc, float(np.degrees(margin[-1]))
+
+
+def closed_loop_poles(fit, ratio, band, code, vctrl):
+    # ratio s^2 Ctot (1 + s tau_pole) + Icp Kvco (1 + s R C1) = 0, delays left out
+    c_total = fit.c1_f + fit.c2_f
+    tau_pole = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
+    k = fit.pump(code) * fit.kvco(band, vctrl)
+    return np.roots([ratio * c_total * tau_pole, ratio * c_total, k * fit.r_ohm * fit.c1_f, k])
+
+
+def slow_pole(fit, ratio, band, code, vctrl):
+    """Time constant (s) of the slowest closed-loop pole."""
+    # The slowest root is real and lies just above the filter zero 1 / (R C1), about 64 ns against the
+    # zero's 83 ns in the typical fit. A phase step's error ends on it after an undershoot from the next root.
+    poles = closed_loop_poles(fit, ratio, band, code, vctrl)
+    real = poles[np.abs(poles.imag) < 1e-9 * np.abs(poles)]
+    if len(real) == 0:
+        raise ModelError("the closed loop has no real pole")
+    return float(1 / np.min(np.abs(real.real)))
+
+
+# CALIBRATION
+def count(fit, ratio, band, vctrl, cycles, freq_scale=1.0):
+    return int(np.floor(cycles * fit.freq(band, vctrl) * freq_scale / (ratio * FREF)))
+
+
+def band_search(fit, ratio, search_error=0):
+    """Band, and whether the search failed. Band 0 is the fastest."""
+    mid = fit.preset_level_v
+    target = SEARCH_COUNT
+    counts = {}
+
+    def counted(band):
+        if band not in counts:
+            counts[band] = count(fit, ratio, band, mid, SEARCH_COUNT) + search_error
+        return counts[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if counted(band | bit) >= target:
+            band |= bit
+    if band == 0 and counted(0) < target:
+        return 0, True
+    if band == 15:
+        return 15, counted(15) > target
+    # the neighbour replaces the band only when strictly nearer the target
+    if abs(counted(band + 1) - target) < abs(counted(band) - target):
+        band += 1
+    return band, False
+
+
+@dataclass
+class Calibration:
+    band: int
+    counts: tuple
+    delta: int
+    code: int
+    preset_level_v: float
+    cal_fail: bool
+
+
+def calibrate(fit, ratio, count_error=(0, 0), search_error=0, band=None):
+    """Band search (unless a band is given), gain counts, trim and the closing level."""
+    if band is None:
+        band, failed = band_search(fit, ratio, search_error)
+    else:
+        failed = False
+    levels = (fit.preset_level_v + fit.gain_step_dn_v, fit.preset_level_v, fit.preset_level_v + fit.gain_step_up_v)
+    low = count(fit, ratio, band, levels[0], GAIN_COUNT) + count_error[0]
+    high = count(fit, ratio, band, levels[2], GAIN_COUNT) + count_error[1]
+    delta = high - low
+    code = int(math.floor(K_TRIM / delta + 0.5)) if delta > 0 else 0
+    failed = failed or delta <= 0 or not CODE_MIN <= code <= CODE_MAX
+
+    # The middle level is judged by the band search's 32-cycle count scaled to 256 cycles. Ties go to
+    # the middle, then to the lower level.
+    middle = count(fit, ratio, band, fit.preset_level_v, SEARCH_COUNT) + search_error
+    middle *= GAIN_COUNT // SEARCH_COUNT
+    choices = [(abs(middle - GAIN_COUNT), levels[1]), (abs(low - GAIN_COUNT), levels[0]),
+               (abs(high - GAIN_COUNT), levels[2])]
+    level = min(choices, key=lambda choice: choice[0])[1]
+    return Calibration(band, (low, high), delta, code, level, failed)
+
+
+# PLANT
+class Plant:
+    """Ring, divider, pump and filter, advanced one reference period at a time."""
+
+    def __init__(self, fit, ratio, freq_scale=1.0, gain_scale=1.0):
+        self.fit = fit
+        self.ratio = ratio
+        self.freq_scale = freq_scale
+        self.gain_scale = gain_scale
+        self.vctrl = fit.preset_level_v
+        self.vzero = fit.preset_level_v
+        self.ring_cycles = 0.0          # ring cycles since the last divider output
+        self.divider_target = None      # None while restart holds the divider
+        self.up = self.dn = False
+        self.reset_at = None
+        self.pending = []               # fb edges already timed, absolute seconds
+        self.fired = []
+        self.time = 0.0
+        self.tau_preset = fit.preset_settle_s / math.log(100.0)
+
+    def ring_frequency(self, band, vctrl):
+        mid = self.fit.vdd / 2
+        return self.fit.freq(band, mid + self.gain_scale * (vctrl - mid)) * self.freq_scale
+
+    # FILTER
+    def _filter(self, charge_current, h):
+        # C2 takes the pump current, C1 sits behind R. Total charge integrates, and the difference
+        # between the two node voltages decays with R C1 C2 / (C1 + C2).
+        fit = self.fit
+        c_total = fit.c1_f + fit.c2_f
+        tau = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
+        charge = fit.c1_f * self.vzero + fit.c2_f * self.vctrl + charge_current * h
+        decay = math.exp(-h / tau)
+        difference = (self.vctrl - self.vzero) * decay + charge_current * tau / fit.c2_f * (1 - decay)
+        return (charge + fit.c1_f * difference) / c_total, (charge - fit.c2_f * difference) / c_total
+
+    def _advance(self, band, code, h, closed):
+        """Advance by h with the pump state held; returns the absolute time of any divider output."""
+        current = 0.0
+        if closed:
+            current = self.up * self.fit.pump_up(code) - self.dn * self.fit.pump_dn(code)
+        start = self.ring_frequency(band, self.vctrl)
+        vctrl_half, _ = self._filter(current, h / 2)
+        vctrl_end, vzero_end = self._filter(current, h)
+        middle = self.ring_frequency(band, vctrl_half)
+        end = self.ring_frequency(band, vctrl_end)
+        gained = h * (start + 4 * middle + end) / 6
+        if self.divider_target is not None and self.ring_cycles + gained >= self.divider_target:
+            # crossing time from a frequency that moves linearly over the step
+            need = self.divider_target - self.ring_cycles
+            slope = (end - start) / h
+            if abs(slope) * h < 1e-6 * start:
+                dt = need / start
+            else:
+                dt = (-start + math.sqrt(max(start * start + 2 * slope * need, 0.0))) / slope
+            dt = min(max(dt, 0.0), h)
+            self.vctrl, self.vzero = self._filter(current, dt)
+            self.ring_cycles = 0.0
+            self.divider_target = self.ratio
+            self.time += dt
+            return self.time, h - dt
+        self.vctrl, self.vzero = vctrl_end, vzero_end
+        self.ring_cycles += gained
+        self.time += h
+        return None, 0.0
+
+    def _pfd_edge(self, which):
+        if self.reset_at is not None:
+            return
+        if which == "ref":
+            self.up = True
+        else:
+            self.dn = True
+        if self.up and self.dn:
+            self.reset_at = self.time + self.fit.pfd_overlap_s
+
+    def cycle(self, band, code, preset, gain_up, gain_dn, pfd_en, restart, ratio):
+        """One reference period from a reference rising edge; fb rising edges in seconds from its start."""
+        start = self.time
+        end = start + T_REF
+        closed = bool(pfd_en) and not preset
+        if not closed:
+            self.up = self.dn = False
+            self.reset_at = None
+
+        # DIVIDER CONTROL
+        self.ratio = ratio
+        if restart:
+            self.divider_target = None
+            self.ring_cycles = 0.0
+            self.pending = []
+        elif self.divider_target is None:
+            # released on this reference edge, first output after three ring cycles
+            self.divider_target = RESTART_RING_CYCLES
+            self.ring_cycles = 0.0
+
+        # PRESET
+        if preset:
+            level = self.fit.preset_level_v
+            if gain_up:
+                level += self.fit.gain_step_up_v
+            elif gain_dn:
+                level += self.fit.gain_step_dn_v
+            settle = 1 - math.exp(-T_REF / self.tau_preset)
+            self.vctrl += (level - self.vctrl) * settle
+            self.vzero += (level - self.vzero) * settle
+
+        if closed:
+            self._pfd_edge("ref")
+
+        # PERIOD
+        # with the pump off and both filter nodes equal, vctrl stays put, so the period is one step
+        quiet = not closed and (preset or abs(self.vctrl - self.vzero) < 1e-9)
+        step = T_REF if quiet else T_REF / SUBSTEPS
+        while self.time < end - 1e-18:
+            h = min(step, end - self.time)
+            if self.reset_at is not None:
+                h = min(h, max(self.reset_at - self.time, 0.0))
+            if self.pending:
+                h = min(h, max(self.pending[0] - self.time, 0.0))
+            held = (self.vctrl, self.vzero)
+            edge, _ = self._advance(band, code, h, closed)
+            if preset:
+                self.vctrl, self.vzero = held
+            if edge is not None:
+                self.pending.append(edge + self.fit.divider_delay_s)
+            if self.reset_at is not None and self.time >= self.reset_at - 1e-18:
+                self.up = self.dn = False
+                self.reset_at = None
+            while self.pending and self.pending[0] <= self.time + 1e-18:
+                self.fired.append(self.pending.pop(0))
+                if closed:
+                    self._pfd_edge("fb")
+        self.time = end
+        edges = sorted(t - start for t in self.fired if t < end)
+        self.fired = []
+        return [min(max(t, 0.0), np.nextafter(T_REF, 0)) for t in edges]
+
+
+# CLOSED LOOP
+def nearest_errors(ref_edges, fb_edges):
+    """For each reference edge, the nearest fb edge minus it; NaN where no fb edge lies within half a period."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    errors = np.full(len(ref), np.nan)
+    if len(fb) == 0:
+        return errors
+    position = np.clip(np.searchsorted(fb, ref), 1, max(len(fb) - 1, 1))
+    before = fb[np.minimum(position - 1, len(fb) - 1)]
+    after = fb[np.minimum(position, len(fb) - 1)]
+    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    keep = np.abs(nearest - ref) <= T_REF / 2
+    errors[keep] = (nearest - ref)[keep]
+    return errors
+
+
+def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_scale=1.0):
+    """Phase error at the PFD (s, positive when fb lags) and vctrl at each reference edge after closing.
+
+    The loop starts with its first fb edge phase0_s after the first reference edge.
+    """
+    plant = Plant(fit, ratio, freq_scale=freq_scale)
+    plant.vctrl, plant.vzero = vctrl0, vzero0
+    frequency = plant.ring_frequency(band, vctrl0)
+    crossing = phase0_s - fit.divider_delay_s
+    plant.divider_target = ratio
+    if crossing >= 0:
+        plant.ring_cycles = ratio - crossing * frequency
+    else:
+        plant.ring_cycles = -crossing * frequency
+        if phase0_s >= 0:
+            plant.pending.append(phase0_s)
+        else:
+            # fb came first, so DN is already on at the first reference edge
+            plant.dn = True
+            plant.fired.append(phase0_s)
+    if plant.ring_cycles < 0 or plant.ring_cycles > ratio:
+        raise ModelError(f"phase0 of {phase0_s * 1e12:.0f} ps exceeds one divider period")
+    return run_closed(plant, band, code, cycles)
+
+
+def run_closed(plant, band, code, cycles):
+    ref_edges, fb_edges, vctrl = [], [], []
+    carried = list(plant.fired)
+    plant.fired = []
+    for k in range(cycles):
+        ref_edges.append(plant.time)
+        vctrl.append(plant.vctrl)
+        start = plant.time
+        fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio)]
+    fb = np.array(sorted(carried + fb_edges))
+    return nearest_errors(ref_edges, fb), np.array(vctrl)
+
+
+def settled_after(errors, tolerance=LOCK_TOLERANCE):
+    """Reference cycles until |error| stays within tolerance to the end, or None."""
+    outside = ~(np.abs(errors) <= tolerance)
+    if outside[-1]:
+        return None
+    hits = np.nonzero(outside)[0]
+    return 0 if len(hits) == 0 else int(hits[-1] + 1)
+
+
+def decay_time(errors, first, last):
+    """Time constant of |error| fitted over reference cycles first to last."""
+    tail = np.abs(np.asarray(errors, dtype=float)[first:last])
+    if len(tail) < 4 or not np.all(tail > 0):
+        raise ModelError(f"cycles {first} to {last} hold no decaying error")
+    slope = np.polyfit(np.arange(len(tail)) * T_REF, np.log(tail), 1)[0]
+    if slope * len(tail) * T_REF > -0.1:
+        raise ModelError(f"the error falls by less than 10% over cycles {first} to {last}")
+    return -1 / slope
+
+
+# RELOCK
+def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0)):
+    """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration."""
+    cal = calibrate(fit, ratio_to, count_error)
+    if cal.cal_fail:
+        raise ModelError(f"calibration at ratio {ratio_to} fails (band {cal.band}, delta {cal.delta}, "
+                         f"code {cal.code})")
+
+    # SEQUENCE BEFORE CLOSING
+    search_cycles = SEARCH_STEPS * (SEARCH_WAIT + SEARCH_COUNT)
+    gain_cycles = 2 * (GAIN_WAIT + GAIN_COUNT)
+    open_cycles = RELOCK_WAIT + search_cycles + gain_cycles + TRIM_CYCLES + PRESET_WAIT
+
+    # CLOSING
+    # Preset moves both filter nodes from the upper gain level to the chosen one in PRESET_WAIT cycles,
+    # and whatever is left of that step is where the loop starts.
+    tau = fit.preset_settle_s / math.log(100.0)
+    upper = fit.preset_level_v + fit.gain_step_up_v
+    start = cal.preset_level_v + (upper - cal.preset_level_v) * math.exp(-PRESET_WAIT * T_REF / tau)
+
+    # The divider restarts on a reference edge, so the first fb edge lags by three ring cycles
+    # and the divider's delay.
+    phase0 = RESTART_RING_CYCLES / fit.freq(cal.band, start) + fit.divider_delay_s
+    cycles = int(LOCK_TIMEOUT / T_REF)
+    errors, _ = closed_loop(fit, ratio_to, cal.band, cal.code, start, start, phase0, cycles)
+    settled = settled_after(errors)
+    if settled is None:
+        raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing")
+    return (open_cycles + settled) * T_REF, cal
+
+
+# DRIFT AFTER LOCK
+def drift(fit, ratio, vctrl_points, freq_points, vdd):
+    """Codes held from calibration at the fit's corner, ring moved to another supply and temperature.
+
+    vctrl_points and freq_points are the chosen band's tuning curve at the moved conditions.
+    """
+    cal = calibrate(fit, ratio)
+    if cal.cal_fail:
+        raise ModelError(f"calibration at ratio {ratio} fails at {fit.corner}")
+    points = np.asarray(vctrl_points, dtype=float)
+    curve = PchipInterpolator(points, np.asarray(freq_points, dtype=float))
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    target = ratio * FREF
+    before = fit.vctrl_for(cal.band, target)
+    if curve(points[0]) <= target <= curve(points[-1]):
+        after = brentq(lambda v: curve(v) - target, points[0], points[-1], xtol=1e-7)
+    else:
+        after = None
+    result = {"band": cal.band, "code": cal.code, "vctrl_before": before, "vctrl_after": after,
+              "in_window": after is not None and low <= after <= high, "low": low, "high": high,
+              "f_low": float(curve(low)), "f_high": float(curve(high))}
+    if after is not None:
+        # the moved ring in every band slot, so that the loop response reads the chosen band's curve
+        moved = Fit(**{**asdict(fit), "vdd": vdd, "vctrl": points.tolist(),
+                       "freq_hz": [list(map(float, freq_points))] * BANDS})
+        fc, pm = unity_gain(moved, ratio, cal.band, cal.code, after)
+        result.update(kvco=moved.kvco(cal.band, after), fc=fc, pm=pm)
+    return result

@@ -1,0 +1,493 @@
+import json
+import os
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from edeclk.model import FREF, K_TRIM, CODE_MAX, CODE_MIN, Fit, Plant, calibrate
+
+ROOT = Path(__file__).resolve().parents[2]
+FITS = Path(os.environ.get("LOGIC_FIT_DIR", ROOT / "tests" / "cases"))
+CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
+
+PERIOD_PS = 2500
+HALF_PS = 1250
+FB_HIGH_PS = 150
+
+# REGISTERS
+CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+ENABLE, RECALIBRATE = 1 << 0, 1 << 8
+LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
+STATE_LOCKED = 11
+
+# SEQUENCE
+SEARCH_CYCLES = 5 * (8 + 32)
+GAIN_CYCLES = 2 * (32 + 256)
+LOCK_TIMEOUT_CYCLES = 800
+
+
+def fit_for(corner):
+    return Fit.from_json(FITS / f"fit_{corner}.json")
+
+
+def control(ratio, enable=True, recalibrate=False):
+    return (ENABLE if enable else 0) | ((ratio - 4) << 4) | (RECALIBRATE if recalibrate else 0)
+
+
+def ideal_count(plant, band, level, window, ratio):
+    return window * plant.ring_frequency(band, level) / (ratio * FREF)
+
+
+def nearest_code(k_trim, delta):
+    return int((2 * k_trim + delta) // (2 * delta))
+
+
+def scale_for(fit, band, ratio, fraction):
+    """freq_scale that puts the band at fraction of the target at vdd/2."""
+    return fraction * ratio * FREF / fit.freq(band, fit.vdd / 2)
+
+
+class Bench:
+    """Drives the reference clock, fb from the plant and the APB bus, and records checks."""
+
+    def __init__(self, dut, case, fit, ratio, freq_scale=1.0, gain_scale=1.0):
+        self.dut = dut
+        self.case = case
+        self.fit = fit
+        self.plant = Plant(fit, ratio, freq_scale=freq_scale, gain_scale=gain_scale)
+        self.cycle = 0
+        self.pins = None
+        self.queue = deque()
+        self.phase = "idle"
+        self.current = None
+        self.results = []
+        self.on_cycle = None
+
+        # monitors
+        self.gain_without_preset = 0
+        self.ratio_without_restart = 0
+        self.ratio_changes = 0
+        self.locked_cycles = 0
+        self.closings = []
+        self.first_locked = None
+        self.lock_rises = []
+        self.first_fail = None
+
+    # CHECKS
+    def check(self, name, ok, detail=""):
+        ok = bool(ok)
+        self.results.append(ok)
+        record = {"case": self.case, "check": name, "ok": ok, "detail": str(detail)}
+        self.dut._log.info("%s %s: %s %s", "pass" if ok else "FAIL", self.case, name, detail)
+        with open(os.environ["LOGIC_CHECKS"], "a") as stream:
+            stream.write(json.dumps(record) + "\n")
+        return ok
+
+    def figure(self, name, value):
+        with open(os.environ["LOGIC_CHECKS"], "a") as stream:
+            stream.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
+
+    def finish(self):
+        self.check("gain step only under preset", self.gain_without_preset == 0,
+                   f"{self.gain_without_preset} cycles with a gain step and preset low")
+        self.check("restart high across ratio changes", self.ratio_without_restart == 0,
+                   f"{self.ratio_without_restart} of {self.ratio_changes} ratio changes with restart low")
+        failed = self.results.count(False)
+        assert failed == 0, f"{failed} checks failed in {self.case}"
+
+    # PINS
+    def read_pins(self):
+        dut = self.dut
+        return {
+            "band": int(dut.band.value), "code": int(dut.code.value), "ratio": int(dut.ratio.value),
+            "pfd_en": int(dut.pfd_en.value), "preset": int(dut.preset.value),
+            "gain_up": int(dut.gain_up.value), "gain_dn": int(dut.gain_dn.value),
+            "restart": int(dut.restart.value),
+            "locked": int(dut.sequencer.locked.value), "cal_fail": int(dut.sequencer.cal_fail.value),
+        }
+
+    def monitor(self, pins):
+        previous = self.pins
+        if (pins["gain_up"] or pins["gain_dn"]) and not pins["preset"]:
+            self.gain_without_preset += 1
+        if previous is not None:
+            if pins["ratio"] != previous["ratio"]:
+                self.ratio_changes += 1
+                if not (previous["restart"] and pins["restart"]):
+                    self.ratio_without_restart += 1
+            if pins["pfd_en"] and not previous["pfd_en"]:
+                self.closings.append(self.cycle)
+        if pins["locked"] and (previous is None or not previous["locked"]):
+            self.lock_rises.append(self.cycle)
+        if pins["locked"]:
+            self.locked_cycles += 1
+            if self.first_locked is None:
+                self.first_locked = self.cycle
+        if pins["cal_fail"] and self.first_fail is None:
+            self.first_fail = self.cycle
+        self.pins = pins
+
+    # CLOCK AND FB
+    async def tick(self):
+        dut = self.dut
+        if self.phase == "access":
+            self.current["data"] = int(dut.prdata.value)
+            self.current["error"] = int(dut.pslverr.value)
+            self.current["done"] = True
+            self.phase = "done"
+
+        dut.ref_clk.value = 1
+        await Timer(1, "ps")
+        now = 1
+        pins = self.read_pins()
+        self.monitor(pins)
+        if self.on_cycle is not None:
+            self.on_cycle(self)
+        edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
+                                 pins["pfd_en"], pins["restart"], pins["ratio"] + 4)
+
+        rises = sorted({min(max(round(t * 1e12), 2), PERIOD_PS - 3) for t in edges})
+        events = [(HALF_PS, "clock", 0)]
+        for k, rise in enumerate(rises):
+            following = rises[k + 1] if k + 1 < len(rises) else PERIOD_PS
+            events.append((rise, "fb", 1))
+            events.append((max(rise + 1, min(rise + FB_HIGH_PS, (rise + following) // 2)), "fb", 0))
+        events.sort(key=lambda event: (event[0], event[1] == "fb" and event[2] == 1))
+
+        for time, what, value in events:
+            if time > now:
+                await Timer(time - now, "ps")
+                now = time
+            if what == "clock":
+                dut.ref_clk.value = 0
+                self.bus()
+            else:
+                dut.fb.value = value
+        await Timer(PERIOD_PS - now, "ps")
+        self.cycle += 1
+
+    # APB
+    def bus(self):
+        dut = self.dut
+        if self.phase == "setup":
+            dut.penable.value = 1
+            self.phase = "access"
+            return
+        if self.queue:
+            self.current = self.queue.popleft()
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.pwrite.value = int(self.current["write"])
+            dut.paddr.value = self.current["address"]
+            dut.pwdata.value = self.current["value"]
+            self.phase = "setup"
+        else:
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            self.phase = "idle"
+
+    async def transfer(self, write, address, value=0):
+        request = {"write": write, "address": address, "value": value, "done": False}
+        self.queue.append(request)
+        while not request["done"]:
+            await self.tick()
+        return request
+
+    async def write(self, address, value):
+        request = await self.transfer(True, address, value)
+        return request["error"]
+
+    async def read(self, address):
+        request = await self.transfer(False, address)
+        return request["data"]
+
+    # SEQUENCES
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.fb.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.ref_clk.value = 0
+        await Timer(PERIOD_PS, "ps")
+        for _ in range(4):
+            await self.tick()
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await self.tick()
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.tick()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def settle(self, limit=3000):
+        """Runs until lock or cal_fail; True when locked."""
+        await self.run(limit, lambda bench: bench.pins["locked"] or bench.pins["cal_fail"])
+        return bool(self.pins["locked"])
+
+    async def registers(self):
+        status = await self.read(STATUS)
+        band = await self.read(BAND)
+        code = await self.read(CODE)
+        gain = await self.read(GAIN)
+        counts = await self.read(GAIN_COUNTS)
+        difference = gain - (1 << 32) if gain & (1 << 31) else gain
+        return {
+            "locked": bool(status & LOCKED), "calibrated": bool(status & CALIBRATED),
+            "cal_fail": bool(status & CAL_FAIL), "loss_of_lock": bool(status & LOSS_OF_LOCK),
+            "state": (status >> 8) & 0xF, "band": band & 0xF, "code": code & 0x7F,
+            "delta": difference, "down": counts & 0xFFF, "up": (counts >> 16) & 0xFFF,
+        }
+
+    def expected_counts(self, band, ratio):
+        fit = self.fit
+        down = ideal_count(self.plant, band, fit.preset_level_v + fit.gain_step_dn_v, 256, ratio)
+        up = ideal_count(self.plant, band, fit.preset_level_v + fit.gain_step_up_v, 256, ratio)
+        return down, up
+
+    def check_trim(self, registers, ratio, k_trim=K_TRIM):
+        """Counts against the plant, the difference against the counts, the code against the difference."""
+        down, up = self.expected_counts(registers["band"], ratio)
+        self.check("down count near the plant", abs(registers["down"] - down) <= 2,
+                   f"{registers['down']} against {down:.2f}")
+        self.check("up count near the plant", abs(registers["up"] - up) <= 2,
+                   f"{registers['up']} against {up:.2f}")
+        self.check("count difference is up minus down", registers["delta"] == registers["up"] - registers["down"],
+                   f"{registers['delta']} from {registers['up']} and {registers['down']}")
+        if registers["delta"] > 0:
+            expected = nearest_code(k_trim, registers["delta"])
+            self.check("code is K_trim over the difference, rounded", registers["code"] == expected,
+                       f"code {registers['code']}, expected {expected} from {k_trim}/{registers['delta']}")
+
+
+async def start(dut, case, corner, ratio, freq_scale=1.0, gain_scale=1.0):
+    bench = Bench(dut, case, fit_for(corner), ratio, freq_scale, gain_scale)
+    await bench.reset()
+    return bench
+
+
+async def lock_at(bench, ratio, name="locked"):
+    await bench.write(CTRL, control(ratio))
+    locked = await bench.settle()
+    closed = bench.closings[-1] if bench.closings else None
+    bench.check(name, locked, f"locked at cycle {bench.first_locked}, closed at {closed}")
+    return locked
+
+
+# KNOWN GAIN AND ITS CODE
+@cocotb.test()
+async def known_gain_code(dut):
+    bench = await start(dut, "known_gain_code", "tt_25C_0v70", 8)
+    expected = calibrate(bench.fit, 8)
+    await lock_at(bench, 8)
+    registers = await bench.registers()
+    bench.check("band as the model's", registers["band"] == expected.band,
+                f"band {registers['band']}, model {expected.band}")
+    bench.check_trim(registers, 8)
+    low, high = nearest_code(K_TRIM, expected.delta + 2), nearest_code(K_TRIM, expected.delta - 2)
+    bench.check("code within two counts of the model's", low <= registers["code"] <= high,
+                f"code {registers['code']}, model {expected.code} (delta {expected.delta})")
+
+    # K_trim one and a half times the default must raise the code by as much
+    k_trim = K_TRIM * 3 // 2
+    await bench.write(TRIM, k_trim | (CODE_MIN << 16) | (CODE_MAX << 24))
+    await bench.write(CTRL, control(8, recalibrate=True))
+    await bench.run(40)
+    locked = await bench.settle()
+    bench.check("relocked with the new K_trim", locked)
+    registers = await bench.registers()
+    bench.check_trim(registers, 8, k_trim)
+    bench.finish()
+
+
+# TARGET BETWEEN TWO BANDS
+@cocotb.test()
+async def target_between_bands(dut):
+    fit = fit_for("tt_25C_0v70")
+    band = calibrate(fit, 8).band
+    # The slower band runs 1.5% slow and counts 31, so the search keeps the faster one and the
+    # neighbour count must bring it back.
+    scale = scale_for(fit, band + 1, 8, 0.985)
+    bench = await start(dut, "target_between_bands", "tt_25C_0v70", 8, freq_scale=scale)
+    faster = ideal_count(bench.plant, band, fit.vdd / 2, 32, 8)
+    await lock_at(bench, 8)
+    registers = await bench.registers()
+    bench.check("nearer band chosen", registers["band"] == band + 1,
+                f"band {registers['band']}, counts {faster:.2f} in band {band} and 31.52 in band {band + 1}")
+    bench.finish()
+
+
+# COUNT ON THE BOUNDARY
+@cocotb.test()
+async def count_on_boundary(dut):
+    fit = fit_for("tt_25C_0v70")
+    band = calibrate(fit, 8).band
+    scale = scale_for(fit, band, 8, 1.0)
+    bench = await start(dut, "count_on_boundary", "tt_25C_0v70", 8, freq_scale=scale)
+    await lock_at(bench, 8)
+    registers = await bench.registers()
+    bench.check("band at the target kept", registers["band"] == band,
+                f"band {registers['band']}, expected {band} at exactly 32 counts")
+    bench.check_trim(registers, 8)
+    bench.finish()
+
+
+def hold_frequency(fraction):
+    """At loop closure, pins the ring at fraction of the target whatever vctrl does (a railed control)."""
+    def hook(bench):
+        if bench.pins["pfd_en"] and bench.plant.gain_scale != 0.0:
+            ratio = bench.pins["ratio"] + 4
+            bench.plant.gain_scale = 0.0
+            bench.plant.freq_scale = fraction * ratio * FREF / bench.fit.freq(bench.pins["band"], bench.fit.vdd / 2)
+    return hook
+
+
+# 1% OFFSET
+@cocotb.test()
+async def offset_one_percent(dut):
+    bench = await start(dut, "offset_one_percent", "tt_25C_0v70", 8)
+    bench.on_cycle = hold_frequency(1.01)
+    await bench.write(CTRL, control(8))
+    await bench.settle()
+    registers = await bench.registers()
+    bench.check("never locked while slipping", bench.locked_cycles == 0, f"{bench.locked_cycles} locked cycles")
+    bench.check("cal_fail after the timeout", registers["cal_fail"] and not registers["locked"],
+                f"cal_fail at cycle {bench.first_fail}, closed at {bench.closings}")
+    bench.finish()
+
+
+# LOCK TIMEOUT
+@cocotb.test()
+async def lock_timeout(dut):
+    bench = await start(dut, "lock_timeout", "tt_25C_0v70", 8)
+    bench.on_cycle = hold_frequency(1.05)
+    await bench.write(CTRL, control(8))
+    await bench.settle()
+    await bench.run(4)
+    closed = bench.closings[0] if bench.closings else None
+    waited = None if closed is None or bench.first_fail is None else bench.first_fail - closed
+    bench.check("cal_fail 800 cycles after closing", waited is not None and 800 <= waited <= 802,
+                f"closed at {closed}, cal_fail at {bench.first_fail}")
+    bench.check("loop opened after the timeout", not bench.pins["pfd_en"] and bench.pins["code"] == 0,
+                f"pfd_en {bench.pins['pfd_en']}, code {bench.pins['code']}")
+    bench.check("never locked", bench.locked_cycles == 0, f"{bench.locked_cycles} locked cycles")
+    bench.finish()
+
+
+# 3% DRIFT AFTER LOCK
+@cocotb.test()
+async def drift_after_lock(dut):
+    bench = await start(dut, "drift_after_lock", "tt_25C_0v70", 8)
+    if not await lock_at(bench, 8):
+        bench.finish()
+    await bench.run(64)
+    drifted = bench.cycle
+    bench.plant.gain_scale = 0.0
+    bench.plant.freq_scale = 0.97 * 8 * FREF / bench.fit.freq(bench.pins["band"], bench.fit.vdd / 2)
+    lost = await bench.run(200, lambda bench: not bench.pins["locked"])
+    bench.check("lock lost within two windows", lost and bench.cycle - drifted <= 40,
+                f"{bench.cycle - drifted} cycles after the drift")
+    registers = await bench.registers()
+    bench.check("loss of lock sticky", registers["loss_of_lock"])
+    bench.check("calibration restarted", registers["state"] not in (0, STATE_LOCKED, 12),
+                f"state {registers['state']}")
+    await bench.write(STATUS, LOSS_OF_LOCK)
+    status = await bench.read(STATUS)
+    bench.check("loss of lock cleared by writing 1", not status & LOSS_OF_LOCK, f"status {status:#x}")
+    bench.finish()
+
+
+# RATIO 6 TO 8
+@cocotb.test()
+async def ratio_six_to_eight(dut):
+    bench = await start(dut, "ratio_six_to_eight", "tt_25C_0v70", 6)
+    await lock_at(bench, 6, "locked at ratio 6")
+    await bench.run(64)
+    written = bench.cycle
+    await bench.write(CTRL, control(8))
+    await bench.run(8)
+    locked = await bench.settle()
+    rise = bench.lock_rises[-1] if len(bench.lock_rises) > 1 else None
+    relock = None if rise is None else (rise - written) / FREF
+    bench.check("relocked at ratio 8", locked and bench.pins["ratio"] == 4,
+                f"ratio pin {bench.pins['ratio']}, lock flag after {relock} s")
+    bench.check("ratio pin changed", bench.ratio_changes >= 1, f"{bench.ratio_changes} changes")
+    if relock is not None:
+        bench.figure("relock_flag_us", round(relock * 1e6, 3))
+    registers = await bench.registers()
+    expected = calibrate(bench.fit, 8)
+    bench.check("band as the model's at ratio 8", registers["band"] == expected.band,
+                f"band {registers['band']}, model {expected.band}")
+    bench.finish()
+
+
+# EACH CORNER'S RING
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNERS), ratio=[4, 8])
+async def corner_ratio(dut, corner, ratio):
+    case = f"corner_{corner}_ratio_{ratio}"
+    bench = await start(dut, case, corner, ratio)
+    expected = calibrate(bench.fit, ratio)
+    await bench.write(CTRL, control(ratio))
+    locked = await bench.settle()
+    registers = await bench.registers()
+    bench.check("band as the model's", registers["band"] == expected.band,
+                f"band {registers['band']}, model {expected.band}")
+    bench.check("outcome as the model's", locked == (not expected.cal_fail),
+                f"locked {locked}, cal_fail {registers['cal_fail']}, model cal_fail {expected.cal_fail} "
+                f"(delta {expected.delta}, code {expected.code})")
+    if not registers["cal_fail"]:
+        bench.check_trim(registers, ratio)
+    bench.finish()
+
+
+# HIGHEST FB RATE
+@cocotb.test()
+async def fastest_fb(dut):
+    fit = fit_for("ff_n40C_0v735")
+    # band 0 with the gain step up, raised to 1.9 GHz at fb where the fitted ring is slower
+    scale = max(1.0, 4 * 1.9e9 / fit.freq(0, fit.preset_level_v + fit.gain_step_up_v))
+    bench = await start(dut, "fastest_fb", "ff_n40C_0v735", 4, freq_scale=scale)
+    rate = bench.plant.ring_frequency(0, fit.preset_level_v + fit.gain_step_up_v) / 4
+    await bench.write(BAND, 0)
+    await bench.write(CTRL, control(4) | (1 << 12))
+    await bench.settle()
+    registers = await bench.registers()
+    down, up = bench.expected_counts(0, 4)
+    bench.check("band 0 held", registers["band"] == 0, f"band {registers['band']}")
+    bench.check("up count read right", abs(registers["up"] - up) <= 1,
+                f"{registers['up']} against {up:.2f} with fb at {rate / 1e9:.3f} GHz")
+    bench.check("down count read right", abs(registers["down"] - down) <= 1,
+                f"{registers['down']} against {down:.2f}")
+    bench.finish()
+
+
+# GAIN NO CODE CAN REACH
+@cocotb.test()
+@cocotb.parametrize(gain_scale=[4.0, 0.25])
+async def unreachable_gain(dut, gain_scale):
+    case = f"unreachable_gain_{gain_scale}"
+    bench = await start(dut, case, "tt_25C_0v70", 8, gain_scale=gain_scale)
+    await bench.write(CTRL, control(8))
+    await bench.settle()
+    await bench.run(900)
+    registers = await bench.registers()
+    code = nearest_code(K_TRIM, registers["delta"]) if registers["delta"] > 0 else 0
+    reported = [
+        bench.check("code out of range", not CODE_MIN <= code <= CODE_MAX,
+                    f"delta {registers['delta']}, code {code}"),
+        bench.check("cal_fail set", registers["cal_fail"]),
+        bench.check("never locked", bench.locked_cycles == 0, f"{bench.locked_cycles} locked cycles"),
+        bench.check("loop never closed", not bench.closings, f"closed at {bench.closings}"),
+    ]
+    bench.figure("unreachable_reported", int(all(reported)))
+    bench.finish()

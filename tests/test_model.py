@@ -1,0 +1,273 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from edeclk import model
+
+# Band centres of a made-up ring, fastest first, at a preset level of 0.35 V
+CENTRES_GHZ = [6.0, 5.6, 5.0, 4.4, 3.9, 3.4, 3.1, 2.8, 2.5, 2.2, 2.0, 1.8, 1.6, 1.45, 1.3, 1.2]
+
+
+def synthetic(slope=1.0, **change):
+    # every band moves by `slope` of its centre frequency per volt about 0.35 V
+    points = np.linspace(0.2, 0.5, 7)
+    fields = dict(
+        corner="synthetic", process="tt", vdd=0.7, temp=25.0,
+        vctrl=points.tolist(),
+        freq_hz=[(f * 1e9 * (1 + slope * (points - 0.35))).tolist() for f in CENTRES_GHZ],
+        leg_up_a=[1.2e-6 * 2 ** k for k in range(7)],
+        leg_dn_a=[1.2e-6 * 2 ** k for k in range(7)],
+        r_ohm=2.6e3, c1_f=32e-12, c2_f=1.1e-12,
+        preset_level_v=0.35, gain_step_up_v=0.1, gain_step_dn_v=-0.1,
+        preset_settle_s=100e-9, pfd_overlap_s=40e-12, pfd_delay_s=0.0, divider_delay_s=0.0,
+        generated_by="tests/test_model.py",
+    )
+    fields.update(change)
+    return model.Fit(**fields)
+
+
+# LOOP RESPONSE
+def test_unity_gain_second_order():
+    # with C2 negligible and no delays but the sampling, L = K (1 + s R C1) / (N C1 s^2) exp(-s T/2)
+    fit = synthetic(c2_f=1e-20)
+    code, ratio, band, vctrl = 40, 8, 5, 0.35
+    k = fit.pump(code) * fit.kvco(band, vctrl)
+    assert k == pytest.approx(48e-6 * 3.4e9, rel=1e-6)
+    a = k / (ratio * fit.c1_f)
+    tau = fit.r_ohm * fit.c1_f
+    omega = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    fc, pm = model.unity_gain(fit, ratio, band, code, vctrl)
+    assert fc == pytest.approx(omega / (2 * math.pi), rel=1e-4)
+    expected = math.degrees(math.atan(omega * tau) - omega * model.T_REF / 2)
+    assert pm == pytest.approx(expected, abs=0.05)
+
+
+def test_phase_margin_counts_the_pole_and_delays():
+    fit = synthetic(pfd_delay_s=50e-12, divider_delay_s=30e-12)
+    fc, pm = model.unity_gain(fit, 8, 5, 40, 0.35)
+    omega = 2 * math.pi * fc
+    tau_zero = fit.r_ohm * fit.c1_f
+    tau_pole = tau_zero * fit.c2_f / (fit.c1_f + fit.c2_f)
+    expected = math.atan(omega * tau_zero) - math.atan(omega * tau_pole) - omega * (model.T_REF / 2 + 80e-12)
+    assert pm == pytest.approx(math.degrees(expected), abs=0.05)
+    assert abs(model.open_loop(fit, 8, 5, 40, 0.35, fc)) == pytest.approx(1.0, rel=1e-5)
+
+
+def test_bandwidth_follows_pump_current():
+    fit = synthetic()
+    low, _ = model.unity_gain(fit, 8, 5, 30, 0.35)
+    high, _ = model.unity_gain(fit, 8, 5, 60, 0.35)
+    assert 1.6 < high / low < 2.0
+
+
+# CLOSED LOOP
+def test_phase_step_decays_with_the_slow_pole():
+    fit = synthetic()
+    band, code, ratio = 5, 40, 8
+    vctrl = fit.vctrl_for(band, ratio * model.FREF)
+    assert vctrl == pytest.approx(0.35 + (3.2 / 3.4 - 1), abs=1e-6)
+    errors, _ = model.closed_loop(fit, ratio, band, code, vctrl, vctrl, 300e-12, 200)
+    # the UP pulse speeds the ring up before the first fb edge
+    assert errors[0] == pytest.approx(300e-12, abs=3e-12)
+    tau = model.slow_pole(fit, ratio, band, code, vctrl)
+    assert 50e-9 < tau < 80e-9
+    assert model.decay_time(errors, 80, 160) == pytest.approx(tau, rel=0.05)
+    assert abs(errors[-1]) < 1e-12
+
+
+def test_typical_fit_decays_near_the_filter_zero():
+    # the first loop's transistor run decayed with 55 to 63 ns at tt
+    fit = model.Fit.from_json(Path(__file__).parent / "cases" / "fit_tt_25C_0v70.json")
+    cal = model.calibrate(fit, 8)
+    vctrl = fit.vctrl_for(cal.band, 8 * model.FREF)
+    errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, vctrl, vctrl, 300e-12, 200)
+    tau = model.slow_pole(fit, 8, cal.band, cal.code, vctrl)
+    assert 50e-9 < tau < fit.r_ohm * fit.c1_f
+    assert model.decay_time(errors, 80, 200) == pytest.approx(tau, rel=0.05)
+
+
+def test_fb_lead_is_negative_and_pulls_back():
+    fit = synthetic()
+    vctrl = fit.vctrl_for(5, 3.2e9)
+    errors, vctrls = model.closed_loop(fit, 8, 5, 40, vctrl, vctrl, -300e-12, 100)
+    assert errors[0] == pytest.approx(-300e-12, abs=3e-12)
+    # fb leads, so DN lowers vctrl first
+    assert vctrls[1] < vctrl
+    assert abs(errors[-1]) < 25e-12
+
+
+def test_frequency_error_charges_c1():
+    fit = synthetic()
+    vctrl = fit.vctrl_for(5, 3.2e9)
+    errors, vctrls = model.closed_loop(fit, 8, 5, 40, vctrl - 0.01, vctrl - 0.01, 0.0, 400)
+    assert np.max(errors) > 100e-12
+    assert vctrls[-1] == pytest.approx(vctrl, abs=1e-3)
+    assert model.settled_after(errors) is not None
+
+
+# CALIBRATION
+def test_calibrate_known_band_and_code():
+    cal = model.calibrate(synthetic(), 4)
+    # band 12 counts exactly 32; the gain counts are 230 and 281 at 1.6 GHz +- 10%
+    assert (cal.band, cal.counts, cal.delta, cal.code, cal.cal_fail) == (12, (230, 281), 51, 48, False)
+    assert cal.preset_level_v == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("error, delta, code", [((1, -1), 49, 50), ((-1, 1), 53, 46)])
+def test_count_errors_both_orders(error, delta, code):
+    cal = model.calibrate(synthetic(), 4, count_error=error)
+    assert (cal.delta, cal.code) == (delta, code)
+
+
+def test_target_between_bands_keeps_the_nearer_neighbour():
+    # at 3.2 GHz band 5 counts 34 and band 6 counts 31, so the search keeps band 6
+    assert model.band_search(synthetic(), 8) == (6, False)
+
+
+def test_closing_level_nearest_the_target():
+    # band 6 at 3.1 GHz counts 235, 247.5 and 260 at the three levels, so the loop closes from the upper one
+    cal = model.calibrate(synthetic(gain_step_up_v=0.05, gain_step_dn_v=-0.05), 8)
+    assert (cal.band, cal.counts, cal.code, cal.cal_fail) == (6, (235, 260), 98, False)
+    assert cal.preset_level_v == pytest.approx(0.40)
+
+
+def test_unreachable_gain_fails_calibration():
+    cal = model.calibrate(synthetic(slope=0.1), 4)
+    assert cal.delta == 5 and cal.cal_fail
+
+
+def test_band_search_ends_still_slow():
+    fit = synthetic()
+    table = np.asarray(fit.freq_hz) * 0.4
+    band, failed = model.band_search(synthetic(freq_hz=table.tolist()), 8)
+    assert (band, failed) == (0, True)
+
+
+def test_relock_is_the_sequence_plus_settling():
+    seconds, cal = model.relock(synthetic())
+    open_cycles = 32 + 200 + 576 + 16 + 24
+    assert seconds > open_cycles * model.T_REF
+    assert seconds < open_cycles * model.T_REF + 1.5e-6
+
+
+# PLANT
+def test_plant_restart_and_divider():
+    fit = synthetic()
+    plant = model.Plant(fit, 8)
+    assert plant.cycle(5, 40, True, False, False, False, True, 8) == []
+    edges = plant.cycle(5, 40, True, False, False, False, False, 8)
+    f = 3.4e9
+    assert edges[0] == pytest.approx(3 / f, rel=1e-3)
+    times = []
+    for k in range(40):
+        times += [k * model.T_REF + t for t in plant.cycle(5, 40, True, False, False, False, False, 8)]
+    assert np.mean(np.diff(times)) == pytest.approx(8 / f, rel=1e-3)
+    assert all(0 <= t < model.T_REF for t in edges)
+
+
+def test_plant_preset_gain_step_and_scales():
+    fit = synthetic()
+    plant = model.Plant(fit, 8)
+    for _ in range(200):
+        plant.cycle(5, 40, True, True, False, False, True, 8)
+    assert plant.vctrl == pytest.approx(0.45, abs=1e-4)
+    base = plant.ring_frequency(5, 0.45)
+    plant.gain_scale = 0.5
+    assert plant.ring_frequency(5, 0.45) == pytest.approx(fit.freq(5, 0.40), rel=1e-9)
+    plant.freq_scale = 1.05
+    assert plant.ring_frequency(5, 0.45) == pytest.approx(1.05 * fit.freq(5, 0.40), rel=1e-9)
+    assert base == pytest.approx(fit.freq(5, 0.45))
+
+
+def test_plant_pump_off_holds_vctrl():
+    fit = synthetic()
+    plant = model.Plant(fit, 8)
+    plant.cycle(5, 40, True, False, False, False, True, 8)
+    held = plant.vctrl
+    for _ in range(20):
+        plant.cycle(5, 40, False, False, False, False, False, 8)
+    assert plant.vctrl == pytest.approx(held, abs=1e-9)
+
+
+def test_plant_closes_and_locks():
+    fit = synthetic()
+    plant = model.Plant(fit, 8)
+    for _ in range(60):
+        plant.cycle(6, 37, True, False, False, False, True, 8)
+    counts = []
+    for _ in range(600):
+        counts.append(len(plant.cycle(6, 37, False, False, False, True, False, 8)))
+    assert counts[-100:] == [1] * 100
+    assert fit.freq(6, plant.vctrl) == pytest.approx(3.2e9, rel=1e-4)
+
+
+# FILE
+def test_json_round_trip(tmp_path):
+    fit = synthetic()
+    path = tmp_path / "fit.json"
+    fit.to_json(path)
+    again = model.Fit.from_json(path)
+    assert again.freq(7, 0.33) == fit.freq(7, 0.33)
+    assert again.pump(37) == fit.pump(37)
+    assert json.loads(path.read_text())["generated_by"] == "tests/test_model.py"
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing", "short", "falling", "no_source"])
+def test_bad_json_fails(tmp_path, damage):
+    path = tmp_path / "fit.json"
+    synthetic().to_json(path)
+    data = json.loads(path.read_text())
+    if damage == "garbled":
+        path.write_text(path.read_text()[:-40])
+    else:
+        if damage == "missing":
+            del data["c1_f"]
+        elif damage == "short":
+            data["freq_hz"] = data["freq_hz"][:15]
+        elif damage == "falling":
+            data["freq_hz"][3] = data["freq_hz"][3][::-1]
+        elif damage == "no_source":
+            data["generated_by"] = ""
+        path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.Fit.from_json(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.Fit.from_json(tmp_path / "none.json")
+
+
+# DRIFT
+def test_drift_finds_the_moved_lock_voltage():
+    fit = synthetic()
+    points = np.linspace(0.2, 0.5, 7)
+    faster = 1.6e9 * 1.05 * (1 + (points - 0.35))
+    result = model.drift(fit, 4, points, faster, 0.7)
+    assert (result["band"], result["code"]) == (12, 48)
+    assert result["vctrl_before"] == pytest.approx(0.35, abs=1e-6)
+    assert result["vctrl_after"] == pytest.approx(0.35 + 1 / 1.05 - 1, abs=1e-5)
+    assert result["in_window"]
+
+
+def test_drift_out_of_window():
+    fit = synthetic()
+    points = np.linspace(0.2, 0.5, 7)
+    result = model.drift(fit, 4, points, 1.6e9 * 1.2 * (1 + (points - 0.35)), 0.7)
+    assert result["vctrl_after"] is None and not result["in_window"]
+    # 4% slow locks at 0.392 V, inside the narrower window of a 0.665 V supply
+    result = model.drift(fit, 4, points, 1.6e9 * 0.96 * (1 + (points - 0.35)), 0.665)
+    assert result["vctrl_after"] == pytest.approx(0.35 + 1 / 0.96 - 1, abs=1e-5)
+    assert result["in_window"] and result["high"] == pytest.approx(0.465)
+
+
+def test_decay_time_needs_a_decay():
+    with pytest.raises(model.ModelError):
+        model.decay_time(np.full(50, 10e-12), 10, 40)
+    with pytest.raises(model.ModelError):
+        model.decay_time(np.zeros(50), 10, 40)
+    with pytest.raises(model.ModelError):
+        model.decay_time(np.exp(-np.arange(5)), 0, 3)
