@@ -118,7 +118,7 @@ Cfb fb_pin 0 0.5f
 .control
 set num_threads=1
 run
-wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd)
+wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0)
 echo END_OF_RUN
 .endc
 .end

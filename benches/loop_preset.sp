@@ -6,7 +6,8 @@ edeclk preset state of the bias, pump and filter
 * SUPPLY
 * The bias needs over a microsecond to start from a supply ramp, and the pump's operating point does not
 * converge at every corner, so the preset state is reached by a transient of these blocks alone.
-Vdd vdd 0 PWL(0 0 1n {vdd})
+* A 1 ns ramp stalled the time step on the bias start-up node at ff, so the ramp takes 10 ns.
+Vdd vdd 0 PWL(0 0 10n {vdd})
 Xbias vbn vbp vdd 0 cp_bias
 Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd 0 cp
 Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd 0 lpf

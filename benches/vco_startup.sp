@@ -18,8 +18,8 @@ Vspine vdd_spine 0 pwl(0 {latched*vdd} 1n {vdd})
 
 * CONTROL AND BAND
 Vctrl vctrl_src 0 {vctrl_v}
-Rctrl vctrl_src vctrl {2.6k*res_scale}
-Cctrl vctrl 0 {1.1p*cap_scale}
+Rctrl vctrl_src vctrl {1.3k*res_scale}
+Cctrl vctrl 0 {2.2p*cap_scale}
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}

@@ -13,8 +13,8 @@ Vspine vdd_spine 0 pwl(0 0 100p {vdd})
 
 * CONTROL AND BAND
 Vctrl vctrl_src 0 {vctrl_v}
-Rctrl vctrl_src vctrl {2.6k*res_scale}
-Cctrl vctrl 0 {1.1p*cap_scale}
+Rctrl vctrl_src vctrl {1.3k*res_scale}
+Cctrl vctrl 0 {2.2p*cap_scale}
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -71,7 +71,7 @@ meas tran vdd_v find v(vdd_ring) at=1n
 let half = vdd_v/2
 meas tran t_first when v(ck0)=half rise=1
 meas tran t_start when v(ck0)=half rise=1 td=2n
-* Two periods are timed, so that every band down to 0.5 GHz (band 15 at ss and vdd/2) fits in the run.
+* Two periods are timed. The 12 ns run holds them for every band down to 0.33 GHz, band 15 at ss at 0.2 V.
 meas tran t_end when v(ck0)=half rise=3 td=2n
 meas tran tp_start when v(p0)=half rise=1 td=2n
 meas tran tp_end when v(p0)=half rise=3 td=2n

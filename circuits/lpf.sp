@@ -1,8 +1,8 @@
 .subckt lpf vctrl vdump preset gain_up gain_dn vbn vbp vdd vss
 * FILTER
-Rzero vctrl zero {2.6k*res_scale}
-C1 zero vss {32p*cap_scale}
-C2 vctrl vss {1.1p*cap_scale}
+Rzero vctrl zero {1.3k*res_scale} $ halved with C1 and C2 doubled, because the ring's gain doubled
+C1 zero vss {64p*cap_scale}
+C2 vctrl vss {2.2p*cap_scale} $ C1/29
 
 * CONTROL INVERTERS
 Nip1 preset_b preset vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)}
@@ -37,10 +37,10 @@ Neu2 gate_source gain_up_b vbp vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,
 Neu3 gate_source gain_up vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 
 * GAIN STEP SINK
-Nsink1 divider gate_sink vss vss nmos_slvt nfin=248 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(31),1)} $ 248 fins, trimmed from 256 so that the step is 0.1 V at tt, 31 units
+Nsink1 divider gate_sink vss vss nmos_slvt nfin=120 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(15),1)} $ step of 0.05 V at tt, half the first ring's, 15 units
 
 * GAIN STEP SOURCE
-Nsource1 divider gate_source vdd vdd pmos_slvt nfin=232 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(29),1)} $ 232 fins, trimmed from 256 against the replica offset at vdd/2 + 0.1 V, 29 units
+Nsource1 divider gate_source vdd vdd pmos_slvt nfin=120 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(15),1)} $ step of 0.05 V at tt against the replica offset, 15 units
 
 Czero zero vss {wire_cap*wire_scale}
 Cpreset_b preset_b vss {wire_cap*wire_scale}

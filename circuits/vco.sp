@@ -1,31 +1,36 @@
 .subckt vco_stage inp inn outp outn vctrl vdd vss
 * DRIVERS
-Nmdp0 outp inp vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
-Nmdn0 outp inp tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
-Nmcp0 outn inn vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
-Nmcn0 outn inn tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
+* The drivers and the latch are lvt. With rvt devices the top of each band flattened at ss and reached only 23% above vdd/2.
+Nmdp0 outp inp vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ driver, 16 units
+Nmdn0 outp inp tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
+Nmcp0 outn inn vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ driver, 16 units
+Nmcn0 outn inn tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
 
 * LATCH
 * The pair is as strong as the driver, because a weaker pair lets the ring hold the 0,1,0,1 pattern.
-Nmlp0 outn outp vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
-Nmln0 outn outp tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
-Nmkp0 outp outn vdd vdd pmos_rvt nfin=32 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
-Nmkn0 outp outn tail vss nmos_rvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
+Nmlp0 outn outp vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ as strong as the driver, breaks the latched pattern, 16 units
+Nmln0 outn outp tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
+Nmkp0 outp outn vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ as strong as the driver, breaks the latched pattern, 16 units
+Nmkn0 outp outn tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ as strong as the driver, breaks the latched pattern, 8 units
 
 * STARVING
+* Each band reaches at least 27% either side of its vdd/2 frequency at every corner, and the corner spread stays.
+* A starving current set through a resistor, tried as an ideal source, cut the ff to ss spread at vdd/2 only to 1.29 in
+* band 0 and 2.17 in band 15 (1.66 and 2.96 here), because the resistor and the bank move with the process, and it
+* would add an amplifier's noise and offset to the ring.
 * The control device is slvt because an lvt device is still nearly off at 0.2 V and flattens the bottom of every band.
-Nmt0 tail vctrl vss vss nmos_slvt nfin=16 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ control, two fins to the floor's one, 8 units
-Nmb0 tail vdd vss vss nmos_slvt nfin=8 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ always-on floor, holds KVCO near 1.35 f per volt, 8 units
+Nmt0 tail vctrl vss vss nmos_slvt nfin=26 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(13),1)} $ control, 13 units
+Nmb0 tail vdd vss vss nmos_rvt nfin=8 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ always-on floor, rvt so that the control device sets the reach, 8 units
 Ctail tail vss {wire_cap*wire_scale}
 .ends vco_stage
 
 .subckt vco_bank node band0 band1 band2 band3 vss
 * A high band bit grounds its capacitor, so band 0 is the fastest.
-* The top bit carries 10 units rather than 8, so band 15 stays below 1.6 GHz at ff at vdd/2. Bands 7 and 8 are three units apart.
-Cb0 node s0 {1*5.0f*cap_scale} $ 1 unit, puts band 2 at 3.18 GHz at vdd/2 at tt
-Cb1 node s1 {2*5.0f*cap_scale} $ 2 units
-Cb2 node s2 {4*5.0f*cap_scale} $ 4 units
-Cb3 node s3 {10*5.0f*cap_scale} $ two units heavy, lowers band 15 at ff
+* The top bit carries 10 units rather than 8, so band 15 stays below 1.5 GHz at ff at vdd/2. Bands 7 and 8 are three units apart.
+Cb0 node s0 {1*8.0f*cap_scale} $ 1 unit, puts band 15 at 1.42 GHz at ff at vdd/2
+Cb1 node s1 {2*8.0f*cap_scale} $ 2 units
+Cb2 node s2 {4*8.0f*cap_scale} $ 4 units
+Cb3 node s3 {10*8.0f*cap_scale} $ two units heavy, lowers band 15 at ff
 Nms0 s0 band0 vss vss nmos_rvt nfin=6 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ fins follow the weight
 Nms1 s1 band1 vss vss nmos_rvt nfin=12 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ fins follow the weight
 Nms2 s2 band2 vss vss nmos_rvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ fins follow the weight

@@ -79,10 +79,11 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
             jobs[("tune", band, k)] = job("vco_tune.sp", {"band": band, "vctrl_v": v}, f"tune_b{band}_{k}")
     for band in START_BANDS:
         for latched in (0, 1):
-            jobs[("start", band, latched)] = job("vco_startup.sp", {"band": band, "vctrl_v": mid, "latched": latched},
-                                                 f"start_b{band}_{'latched' if latched else 'ramp'}")
+            params = {"band": band, "vctrl_v": mid, "latched": latched}
+            name = f"start_b{band}_{'latched' if latched else 'ramp'}"
+            jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
     for leg in range(LEGS):
-        jobs[("leg", leg)] = job("cp_dc.sp", {"code": 1 << leg, "vctrl_v": vdd / 2, "mode": 0}, f"leg{leg}")
+        jobs[("leg", leg)] = job("cp_legs.sp", {"code": 1 << leg, "vctrl_v": vdd / 2}, f"leg{leg}")
     jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
     jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
     jobs[("divider",)] = job("div_ratio.sp", {"ratio": DIVIDER_TEST_RATIO - 4, "fin_ghz": DIVIDER_TEST_GHZ},
@@ -115,6 +116,9 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
     table = np.array([[figure(("tune", band, k), "f_ghz") * 1e9 for k in range(len(points))]
                       for band in range(model.BANDS)])
 
+    for leg in range(LEGS):
+        if abs(figure(("leg", leg), "up_drift_pct")) > 1:
+            raise BlocksError(f"leg {leg}: the UP current still moves when it is read")
     legs_up = [figure(("leg", leg), "iup_ua") * 1e-6 for leg in range(LEGS)]
     legs_dn = [figure(("leg", leg), "idn_ua") * 1e-6 for leg in range(LEGS)]
     res_scale, cap_scale = corner_scales(corner)
@@ -200,8 +204,9 @@ def dynamics_figures(fit):
 
 def all_figures(fit):
     figures = dict(range_figures(fit))
+    # a case that cannot calibrate or lock leaves the loop rows without a figure
     bandwidths, margins, problems = dynamics_figures(fit)
-    if bandwidths:
+    if bandwidths and not problems:
         figures["bw_min_mhz"] = min(bandwidths) / 1e6
         figures["bw_max_mhz"] = max(bandwidths) / 1e6
         figures["pm_min_deg"] = min(margins)
@@ -225,8 +230,9 @@ REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max
             "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns")
 
 
-def report(figures, problems, out=sys.stdout, err=sys.stderr):
+def report(figures, problems, out=None, err=None):
     """Print the figures; returns the exit status, non-zero when a figure is missing."""
+    out, err = out or sys.stdout, err or sys.stderr
     status = 0
     for name, value in figures.items():
         if value is not None and math.isfinite(value):
@@ -297,8 +303,11 @@ def drift_study(folder, workers=2):
         rows.append({"corner": corner, "ratio": ratio, "temp": temp, "vdd": vdd, **result})
 
     # one transistor point against the model's prediction, at ss with both moved
-    check = next(row for row in rows if row["corner"].startswith("ss") and row["ratio"] == 8
-                 and row["temp"] != corners()[row["corner"]]["temp"] and row["vdd"] != corners()[row["corner"]]["vdd"])
+    def both_moved(row):
+        info = corners()[row["corner"]]
+        return row["temp"] != info["temp"] and row["vdd"] != info["vdd"]
+
+    check = next(row for row in rows if row["corner"].startswith("ss") and row["ratio"] == 8 and both_moved(row))
     if check["vctrl_after"] is None:
         raise BlocksError("the ss check point has no predicted lock voltage")
     measured = tune(check["corner"], check["band"], check["temp"], check["vdd"], round(check["vctrl_after"], 4),
@@ -325,15 +334,16 @@ def drift_note(rows, check, measured, command):
         before = "none" if row["vctrl_before"] is None else f"{row['vctrl_before']:.3f}"
         fc = f"{row['fc'] / 1e6:.2f}" if "fc" in row else "n/a"
         pm = f"{row['pm']:.1f}" if "pm" in row else "n/a"
+        inside = "yes" if row["in_window"] else "no"
         lines.append(f"| {row['corner']} | {row['ratio']} | {row['band']} | {row['code']} | "
                      f"{row['temp']} C, {row['vdd']:.3f} V | {before} | {after} | "
-                     f"{row['low']:.3f} to {row['high']:.3f} | {'yes' if row['in_window'] else 'no'} | {fc} | {pm} |")
+                     f"{row['low']:.3f} to {row['high']:.3f} | {inside} | {fc} | {pm} |")
     error = 100 * (measured / (check["ratio"] * model.FREF) - 1)
     lines += [
         "",
-        f"The transistor check point is {check['corner']} at ratio {check['ratio']} moved to {check['temp']} C and "
-        f"{check['vdd']:.3f} V. The ring run at the predicted {check['vctrl_after']:.4f} V gives "
-        f"{measured / 1e9:.4f} GHz against {check['ratio'] * model.FREF / 1e9:.1f} GHz ({error:+.2f}%).",
+        f"The transistor check point is {check['corner']} at ratio {check['ratio']}, moved to "
+        f"{check['temp']} C and {check['vdd']:.3f} V. The ring run at the predicted "
+        f"{check['vctrl_after']:.4f} V gives {measured / 1e9:.4f} GHz against {check['ratio'] * model.FREF / 1e9:.1f} GHz ({error:+.2f}%).",
         "",
         f"Generated by `make drift` ({command}) from the fits in tests/cases. "
         "The table comes from the model with ring runs on the schematic.",

@@ -22,13 +22,14 @@ REF_DELAY = 20e-12
 PRESET_CYCLES = 6
 PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
 PRESET_DRIFT_MAX_MV = 0.5
+RING_SETTLED = 5e-9
 
 # RUN LENGTH
 # The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
 # transistors, and the count is stretched by a fifth for the same reason.
 SETTLE_TOLERANCE = 12.5e-12
 RUN_MARGIN = 1.2
-MAX_CLOSED_CYCLES = 240
+MAX_CLOSED_CYCLES = 240           # 600 ns, about 1250 s of CPU at tt
 
 
 def bits(value, width, name):
@@ -107,13 +108,13 @@ class LoopBench:
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         self.loop.simulate("loop_lock.sp", params, "lock")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        t, waves = read_columns(self.loop.folder / "loop_wave.txt", 5)
+        t, waves = read_columns(self.loop.folder / "loop_wave.txt", 6)
         return params, t, waves, cpu
 
 
 # ANALYSIS
 def analyse(params, t, waves, vdd):
-    ref, fb, vctrl, zero, current = waves
+    ref, fb, vctrl, zero, current, ck0 = waves
     level = vdd / 2
     period = 1 / FREF
     ref_edges = measure.crossings(t, ref, level)
@@ -130,6 +131,7 @@ def analyse(params, t, waves, vdd):
     fb_window = fb_edges[(fb_edges >= window_start) & (fb_edges <= window_stop)]
     f_locked = RATIO * (len(fb_window) - 1) / (fb_window[-1] - fb_window[0])
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
+    f_preset = measure.frequency(t, ck0, level, RING_SETTLED, params["t_preset_off"])
 
     # response at each reference edge, for the model comparison
     edges = ref_edges[ref_edges <= t[-1] - period / 2]
@@ -137,6 +139,7 @@ def analyse(params, t, waves, vdd):
     closure = {"vctrl": float(np.interp(edges[0], t, vctrl)), "zero": float(np.interp(edges[0], t, zero)),
                "vctrl_cycles": np.interp(edges, t, vctrl)}
     figures = {
+        "start_freq_error_pct": 100 * (f_preset / (RATIO * FREF) - 1),
         "lock_error_ps": lock * 1e12,
         "start_error_ps": float(response[0]) * 1e12,
         "power_mw": power * 1e3,
@@ -202,8 +205,7 @@ def lock(folder, header, netlist, vdd, corner, workers):
         "gain_delta_count": cal.delta,
         "start_level": level,
         "preset_vctrl_v": state["vctrl"],
-        "f_preset_ghz": f_start / 1e9,
-        "start_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
+        "ring_bench_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
         "closed_cycles": cycles,
     }
     head.update(figures)

@@ -192,14 +192,12 @@ def closed_loop_poles(fit, ratio, band, code, vctrl):
 
 
 def slow_pole(fit, ratio, band, code, vctrl):
-    """Time constant (s) of the slowest closed-loop pole."""
-    # The slowest root is real and lies just above the filter zero 1 / (R C1), about 64 ns against the
-    # zero's 83 ns in the typical fit. A phase step's error ends on it after an undershoot from the next root.
+    """Time constant (s) of the slowest closed-loop pole, from its real part."""
+    # The slowest root lies just above the filter zero 1 / (R C1), about 64 ns against the zero's 83 ns in the
+    # typical fit, and a phase step's error ends on it. Where R C1 is small and the gain high (ff) it pairs with
+    # the next root into a complex pair.
     poles = closed_loop_poles(fit, ratio, band, code, vctrl)
-    real = poles[np.abs(poles.imag) < 1e-9 * np.abs(poles)]
-    if len(real) == 0:
-        raise ModelError("the closed loop has no real pole")
-    return float(1 / np.min(np.abs(real.real)))
+    return float(1 / np.min(np.abs(poles.real)))
 
 
 # CALIBRATION
@@ -469,8 +467,12 @@ def settled_after(errors, tolerance=LOCK_TOLERANCE):
 
 
 def decay_time(errors, first, last):
-    """Time constant of |error| fitted over reference cycles first to last."""
-    tail = np.abs(np.asarray(errors, dtype=float)[first:last])
+    """Time constant of the error's approach to its final value, fitted over reference cycles first to last."""
+    errors = np.asarray(errors, dtype=float)
+    if last >= len(errors) - 10:
+        raise ModelError(f"the fit window must end well before the run's {len(errors)} cycles")
+    # the final value is the static phase offset that pump mismatch leaves
+    tail = np.abs(errors[first:last] - errors[-1])
     if len(tail) < 4 or not np.all(tail > 0):
         raise ModelError(f"cycles {first} to {last} hold no decaying error")
     slope = np.polyfit(np.arange(len(tail)) * T_REF, np.log(tail), 1)[0]

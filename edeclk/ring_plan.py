@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,12 +7,11 @@ from pathlib import Path
 from edeclk import model
 from edeclk.spice import Run, SimError, corners, write_corner
 
-BANDS = 16
-WINDOW_MARGIN = 0.2
+BANDS = model.BANDS
 
 
 def window(vdd):
-    return WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
+    return model.WINDOW_MARGIN, vdd / 2, vdd - model.WINDOW_MARGIN
 
 
 def sweep_band(folder, header, netlist, band, points):
@@ -76,6 +76,13 @@ def plan(rows):
     return reach, overlap
 
 
+def least(values):
+    if not values or any(math.isnan(v) for v in values):
+        raise ValueError(f"no least value in {values}")
+    index = min(range(len(values)), key=lambda k: values[k])
+    return index, values[index]
+
+
 def main():
     parser = argparse.ArgumentParser(description="band table of the ring at one corner")
     parser.add_argument("corner")
@@ -101,10 +108,12 @@ def main():
     for band, (low, mid, high) in enumerate(rows):
         tail = f"{overlap[band]:8.1f}" if band < BANDS - 1 else ""
         print(f"{band:4d}  {low:6.3f}  {mid:6.3f}  {high:6.3f}  {reach[band]:7.1f}{tail}")
-    least = min(range(BANDS - 1), key=lambda band: overlap[band])
-    print(f"band_overlap_pct = {overlap[least]:.2f}")
-    print(f"overlap_least_band = {least}")
-    print(f"reach_least_pct = {min(reach):.2f}")
+    band, value = least(overlap)
+    print(f"band_overlap_pct = {value:.2f}")
+    print(f"overlap_least_band = {band}")
+    band, value = least(reach)
+    print(f"reach_least_pct = {value:.2f}")
+    print(f"reach_least_band = {band}")
     print(f"f_low_ghz = {rows[-1][0]:.4f}")
     print(f"f_high_ghz = {rows[0][2]:.4f}")
     print(f"band0_mid_ghz = {rows[0][1]:.4f}")
@@ -118,14 +127,14 @@ def calibrations(folder, header, netlist, vdd, jobs):
     tuning = Tuning(folder / "gain", header, netlist, preset, jobs)
     tuning.measure([(band, preset["level"]) for band in range(BANDS)])
     print(f"preset level {preset['level']:.4f} V, gain steps {preset['dn'] * 1e3:+.1f} and {preset['up'] * 1e3:+.1f} mV")
-    found = {ratio: model.band_search(tuning, ratio) for ratio in model.RATIOS}
-    tuning.measure([(band, preset["level"] + step) for band, _ in found.values()
-                    for step in (preset["dn"], preset["up"])])
+    # a search count one off either way can end in the neighbouring band
+    chosen = {(ratio, model.band_search(tuning, ratio, error)[0]) for ratio in model.RATIOS for error in (-1, 0, 1)}
+    tuning.measure([(band, preset["level"] + step) for _, band in chosen for step in (preset["dn"], preset["up"])])
     print("ratio  band  f_preset_ghz  count_dn  count_up  delta  code  cal_fail")
-    for ratio in model.RATIOS:
-        cal = model.calibrate(tuning, ratio)
-        f = tuning.freq(cal.band, preset["level"]) / 1e9
-        print(f"{ratio:5d}  {cal.band:4d}  {f:12.4f}  {cal.counts[0]:8d}  {cal.counts[1]:8d}  {cal.delta:5d}  "
+    for ratio, band in sorted(chosen):
+        cal = model.calibrate(tuning, ratio, band=band)
+        f = tuning.freq(band, preset["level"]) / 1e9
+        print(f"{ratio:5d}  {band:4d}  {f:12.4f}  {cal.counts[0]:8d}  {cal.counts[1]:8d}  {cal.delta:5d}  "
               f"{cal.code:4d}  {int(cal.cal_fail):8d}")
 
 

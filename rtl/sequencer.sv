@@ -104,7 +104,7 @@ module sequencer #(
 
   assign window_count  = fb_count - base;
   assign state_code    = state;
-  assign quotient_code = quotient[6:0];
+  assign quotient_code = (quotient > 14'd127) ? 7'd127 : quotient[6:0];
 
   function automatic logic [11:0] distance(input logic [11:0] value, input logic [11:0] target);
     return (value >= target) ? value - target : target - value;

@@ -108,3 +108,10 @@ def test_filter_values_missing_fails():
         blocks.filter_values(LPF.replace("C2 vctrl", "Cshunt vctrl"))
     with pytest.raises(blocks.BlocksError):
         blocks.filter_values("")
+
+
+def test_calibration_problem_leaves_no_loop_figure():
+    figures, problems = blocks.all_figures(synthetic(slope=0.1))
+    assert problems
+    assert "bw_min_mhz" not in figures and "pm_min_deg" not in figures
+    assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1

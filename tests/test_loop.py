@@ -24,7 +24,8 @@ def fake_run(lag_start, lag_end, current=2e-3, cycles=100):
     fb = clock(t - lag, 2.5e-9, params["t_ref0"])
     vctrl = 0.35 + 0.01 * (t > params["t_close"])
     zero = np.full_like(t, 0.34)
-    return params, t, [ref, fb, vctrl, zero, np.full_like(t, -current)]
+    ring = clock(t, 1 / 3.136e9, 0.0)
+    return params, t, [ref, fb, vctrl, zero, np.full_like(t, -current), ring]
 
 
 # ANALYSIS OF THE LOCK RUN
@@ -37,6 +38,7 @@ def test_analyse_reads_lag_and_power():
     assert figures["start_error_ps"] == pytest.approx(lag, abs=1)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert figures["f_locked_ghz"] == pytest.approx(3.2, rel=1e-3)
+    assert figures["start_freq_error_pct"] == pytest.approx(-2.0, abs=0.02)
     assert len(response) == 100
     assert closure["vctrl"] == pytest.approx(0.36)
     assert closure["zero"] == pytest.approx(0.34)
@@ -60,6 +62,13 @@ def test_analyse_fails_without_fb():
 def test_analyse_fails_on_garbled_waveform():
     params, t, waves = fake_run(400e-12, 8e-12)
     waves[0][500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.analyse(params, t, waves, 0.7)
+
+
+def test_analyse_fails_when_the_ring_is_still_during_preset():
+    params, t, waves = fake_run(400e-12, 8e-12)
+    waves[5] = np.where(t < params["t_preset_off"], 0.0, waves[5])
     with pytest.raises(measure.MeasureError):
         loop.analyse(params, t, waves, 0.7)
 

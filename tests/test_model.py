@@ -83,7 +83,7 @@ def test_typical_fit_decays_near_the_filter_zero():
     fit = model.Fit.from_json(Path(__file__).parent / "cases" / "fit_tt_25C_0v70.json")
     cal = model.calibrate(fit, 8)
     vctrl = fit.vctrl_for(cal.band, 8 * model.FREF)
-    errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, vctrl, vctrl, 300e-12, 200)
+    errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, vctrl, vctrl, 300e-12, 300)
     tau = model.slow_pole(fit, 8, cal.band, cal.code, vctrl)
     assert 50e-9 < tau < fit.r_ohm * fit.c1_f
     assert model.decay_time(errors, 80, 200) == pytest.approx(tau, rel=0.05)
@@ -266,8 +266,10 @@ def test_drift_out_of_window():
 
 def test_decay_time_needs_a_decay():
     with pytest.raises(model.ModelError):
-        model.decay_time(np.full(50, 10e-12), 10, 40)
+        model.decay_time(np.full(100, 10e-12), 10, 40)
     with pytest.raises(model.ModelError):
-        model.decay_time(np.zeros(50), 10, 40)
+        model.decay_time(np.zeros(100), 10, 40)
     with pytest.raises(model.ModelError):
-        model.decay_time(np.exp(-np.arange(5)), 0, 3)
+        model.decay_time(np.exp(-np.arange(100) / 10), 10, 95)
+    rising = 1 - np.exp(-np.arange(400) * model.T_REF / 40e-9)
+    assert model.decay_time(rising, 10, 60) == pytest.approx(40e-9, rel=0.01)

@@ -1,8 +1,6 @@
-import math
-
 import pytest
 
-from edeclk.ring_plan import plan
+from edeclk.ring_plan import least, plan
 
 
 def test_reach_and_overlap_known_answer():
@@ -19,14 +17,22 @@ def test_gap_is_negative():
     assert overlap[0] == pytest.approx(-40.0)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_least_overlap_found_in_either_order(order):
-    wide = [(3.0, 4.0, 5.0), (2.5, 3.2, 4.0), (1.0, 1.5, 2.6)]
-    narrow = [(3.0, 4.0, 5.0), (2.0, 2.5, 3.2), (1.5, 2.0, 2.2)]
-    rows = wide if order == 0 else narrow
-    _, overlap = plan(rows)
-    expected = [50.0, 80.0] if order == 0 else [20.0, 100.0]
-    assert overlap == [pytest.approx(v) for v in expected]
+def test_least_overlap_between_two_pairs():
+    # band 0 to 1 overlaps by 2/3 of band 1's span, band 1 to 2 by a fifteenth
+    _, overlap = plan([(3.0, 4.0, 5.0), (2.5, 3.2, 4.0), (1.0, 1.5, 2.6)])
+    assert overlap == [pytest.approx(200 / 3), pytest.approx(20 / 3)]
+    assert least(overlap) == (1, pytest.approx(20 / 3))
+
+
+@pytest.mark.parametrize("values, expected", [([50.0, 20.0], (1, 20.0)), ([20.0, 50.0], (0, 20.0))])
+def test_least_in_either_order(values, expected):
+    assert least(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [30.0, float("nan")]])
+def test_least_of_nothing_fails(values):
+    with pytest.raises(ValueError):
+        least(values)
 
 
 @pytest.mark.parametrize("rows", [

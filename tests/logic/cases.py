@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 from edeclk.model import FREF, K_TRIM, CODE_MAX, CODE_MIN, Fit, Plant, calibrate
 
 ROOT = Path(__file__).resolve().parents[2]
-FITS = Path(os.environ.get("LOGIC_FIT_DIR", ROOT / "tests" / "cases"))
+FITS = ROOT / "tests" / "cases"
 CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
 
 PERIOD_PS = 2500
@@ -18,13 +18,10 @@ FB_HIGH_PS = 150
 
 # REGISTERS
 CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
-ENABLE, RECALIBRATE = 1 << 0, 1 << 8
+ENABLE, RECALIBRATE, BAND_OVERRIDE = 1 << 0, 1 << 8, 1 << 12
 LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
-STATE_LOCKED = 11
+STATE_IDLE, STATE_LOCKED, STATE_FAILED = 0, 11, 12
 
-# SEQUENCE
-SEARCH_CYCLES = 5 * (8 + 32)
-GAIN_CYCLES = 2 * (32 + 256)
 LOCK_TIMEOUT_CYCLES = 800
 
 
@@ -45,8 +42,8 @@ def nearest_code(k_trim, delta):
 
 
 def scale_for(fit, band, ratio, fraction):
-    """freq_scale that puts the band at fraction of the target at vdd/2."""
-    return fraction * ratio * FREF / fit.freq(band, fit.vdd / 2)
+    """freq_scale that puts the band at fraction of the target at the preset level."""
+    return fraction * ratio * FREF / fit.freq(band, fit.preset_level_v)
 
 
 class Bench:
@@ -283,6 +280,26 @@ async def lock_at(bench, ratio, name="locked"):
     return locked
 
 
+# REGISTER ACCESS
+@cocotb.test()
+async def register_access(dut):
+    bench = await start(dut, "register_access", "tt_25C_0v70", 8)
+    trim = await bench.read(TRIM)
+    bench.check("TRIM reset value", trim == K_TRIM | (CODE_MIN << 16) | (CODE_MAX << 24), f"{trim:#x}")
+    ctrl = await bench.read(CTRL)
+    bench.check("CTRL reset value", ctrl == control(8, enable=False), f"{ctrl:#x}")
+    error = await bench.write(CTRL, control(8) | (5 << 4))
+    ctrl = await bench.read(CTRL)
+    bench.check("ratio above 4 refused", error == 1 and ctrl == control(8, enable=False),
+                f"pslverr {error}, CTRL {ctrl:#x}")
+    error = await bench.write(0x1C, 1)
+    bench.check("unmapped address refused", error == 1, f"pslverr {error}")
+    error = await bench.write(BAND, 0x000B_0000)
+    band = await bench.read(BAND)
+    bench.check("band override written", error == 0 and band == 0x000B_0000, f"pslverr {error}, BAND {band:#x}")
+    bench.finish()
+
+
 # KNOWN GAIN AND ITS CODE
 @cocotb.test()
 async def known_gain_code(dut):
@@ -318,11 +335,12 @@ async def target_between_bands(dut):
     # neighbour count must bring it back.
     scale = scale_for(fit, band + 1, 8, 0.985)
     bench = await start(dut, "target_between_bands", "tt_25C_0v70", 8, freq_scale=scale)
-    faster = ideal_count(bench.plant, band, fit.vdd / 2, 32, 8)
+    faster = ideal_count(bench.plant, band, fit.preset_level_v, 32, 8)
+    slower = ideal_count(bench.plant, band + 1, fit.preset_level_v, 32, 8)
     await lock_at(bench, 8)
     registers = await bench.registers()
     bench.check("nearer band chosen", registers["band"] == band + 1,
-                f"band {registers['band']}, counts {faster:.2f} in band {band} and 31.52 in band {band + 1}")
+                f"band {registers['band']}, counts {faster:.2f} in band {band} and {slower:.2f} in band {band + 1}")
     bench.finish()
 
 
@@ -375,7 +393,8 @@ async def lock_timeout(dut):
     await bench.run(4)
     closed = bench.closings[0] if bench.closings else None
     waited = None if closed is None or bench.first_fail is None else bench.first_fail - closed
-    bench.check("cal_fail 800 cycles after closing", waited is not None and 800 <= waited <= 802,
+    bench.check("cal_fail 800 cycles after closing",
+                waited is not None and LOCK_TIMEOUT_CYCLES <= waited <= LOCK_TIMEOUT_CYCLES + 2,
                 f"closed at {closed}, cal_fail at {bench.first_fail}")
     bench.check("loop opened after the timeout", not bench.pins["pfd_en"] and bench.pins["code"] == 0,
                 f"pfd_en {bench.pins['pfd_en']}, code {bench.pins['code']}")
@@ -398,7 +417,7 @@ async def drift_after_lock(dut):
                 f"{bench.cycle - drifted} cycles after the drift")
     registers = await bench.registers()
     bench.check("loss of lock sticky", registers["loss_of_lock"])
-    bench.check("calibration restarted", registers["state"] not in (0, STATE_LOCKED, 12),
+    bench.check("calibration restarted", registers["state"] not in (STATE_IDLE, STATE_LOCKED, STATE_FAILED),
                 f"state {registers['state']}")
     await bench.write(STATUS, LOSS_OF_LOCK)
     status = await bench.read(STATUS)
@@ -454,12 +473,13 @@ async def corner_ratio(dut, corner, ratio):
 @cocotb.test()
 async def fastest_fb(dut):
     fit = fit_for("ff_n40C_0v735")
-    # band 0 with the gain step up, raised to 1.9 GHz at fb where the fitted ring is slower
-    scale = max(1.0, 4 * 1.9e9 / fit.freq(0, fit.preset_level_v + fit.gain_step_up_v))
+    # band 0 with the gain step up, raised to its rate at the window top and at least 1.9 GHz at fb
+    target = max(1.9e9, fit.freq(0, fit.window[1]) / 4)
+    scale = 4 * target / fit.freq(0, fit.preset_level_v + fit.gain_step_up_v)
     bench = await start(dut, "fastest_fb", "ff_n40C_0v735", 4, freq_scale=scale)
     rate = bench.plant.ring_frequency(0, fit.preset_level_v + fit.gain_step_up_v) / 4
     await bench.write(BAND, 0)
-    await bench.write(CTRL, control(4) | (1 << 12))
+    await bench.write(CTRL, control(4) | BAND_OVERRIDE)
     await bench.settle()
     registers = await bench.registers()
     down, up = bench.expected_counts(0, 4)

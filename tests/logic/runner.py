@@ -20,7 +20,7 @@ def run_reset_test(build):
     return result.stdout
 
 
-def run_cases(build, testcase=None):
+def run_cases(build, pattern=None):
     """Runs the cocotb cases and returns the file of their checks."""
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
@@ -34,7 +34,7 @@ def run_cases(build, testcase=None):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     runner.test(test_module="cases", hdl_toplevel=TOP, build_dir=build / "sim", test_dir=build,
-                testcase=testcase, seed=1, timescale=("1ps", "1ps"), results_xml=str(build / "results.xml"),
+                test_filter=pattern, seed=1, timescale=("1ps", "1ps"), results_xml=str(build / "results.xml"),
                 extra_env={"LOGIC_CHECKS": str(checks)}, log_file=build / "cases.log")
     return checks, build / "results.xml"
 
@@ -42,4 +42,4 @@ def run_cases(build, testcase=None):
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic"
     print(run_reset_test(folder), end="")
-    print(run_cases(folder, sys.argv[2:] or None))
+    print(run_cases(folder, sys.argv[2] if len(sys.argv) > 2 else None))

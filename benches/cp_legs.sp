@@ -1,0 +1,49 @@
+cp leg currents from a supply ramp
+.include header.spice
+.include cells.spice
+.include bench.spice
+.option method=trap abstol=1e-10
+.param bit0={vdd*(floor(code/1)-2*floor(code/2))}
+.param bit1={vdd*(floor(code/2)-2*floor(code/4))}
+.param bit2={vdd*(floor(code/4)-2*floor(code/8))}
+.param bit3={vdd*(floor(code/8)-2*floor(code/16))}
+.param bit4={vdd*(floor(code/16)-2*floor(code/32))}
+.param bit5={vdd*(floor(code/32)-2*floor(code/64))}
+.param bit6={vdd*(floor(code/64)-2*floor(code/128))}
+
+* SUPPLY RAMP
+* The pump starts from a ramp because its operating point does not converge at ff for every code.
+* The bias takes up to 1.5 us to start from the ramp, so UP is read after 3 us.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vctrl vctrl 0 pwl(0 0 1n {vctrl_v})
+
+* UP FOR THE FIRST HALF, DN FOR THE SECOND
+vup up 0 pwl(0 0 1n {vdd} 3000n {vdd} 3000.05n 0)
+vupb upb 0 pwl(0 0 3000n 0 3000.05n {vdd})
+vdn dn 0 pwl(0 0 3000n 0 3000.05n {vdd})
+vdnb dnb 0 pwl(0 0 1n {vdd} 3000n {vdd} 3000.05n 0)
+vc0 c0 0 pwl(0 0 1n {bit0})
+vc1 c1 0 pwl(0 0 1n {bit1})
+vc2 c2 0 pwl(0 0 1n {bit2})
+vc3 c3 0 pwl(0 0 1n {bit3})
+vc4 c4 0 pwl(0 0 1n {bit4})
+vc5 c5 0 pwl(0 0 1n {bit5})
+vc6 c6 0 pwl(0 0 1n {bit6})
+xbias vbn vbp vdd 0 cp_bias
+xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
+
+.control
+set num_threads=1
+tran 100p 3400n 0 1n uic
+meas tran i_up avg i(vctrl) from=2950n to=3000n
+meas tran i_dn avg i(vctrl) from=3350n to=3400n
+meas tran i_up_early avg i(vctrl) from=2900n to=2950n
+let iup_ua = i_up*1e6
+let idn_ua = -i_dn*1e6
+let drift_pct = 100*(i_up - i_up_early)/i_up
+echo "iup_ua = $&iup_ua"
+echo "idn_ua = $&idn_ua"
+echo "up_drift_pct = $&drift_pct"
+echo END_OF_RUN
+.endc
+.end
