@@ -23,12 +23,14 @@ lock: $(STAMP)
 FIT_CORNERS := tt_25C_0v70 ss_125C_0v665 ff_n40C_0v735
 FITS_DIR ?= build/fits
 
+# The blocks bench exits non-zero on an unmet figure too, so success is the new fit's presence.
 fits: $(STAMP)
 	mkdir -p tests/cases
 	for corner in $(FIT_CORNERS); do \
-		rm -f tests/cases/fit_$$corner.json; \
-		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit tests/cases/fit_$$corner.json; \
-		test -s tests/cases/fit_$$corner.json || exit 1; \
+		fit=tests/cases/fit_$$corner.json; \
+		rm -f $$fit.new; \
+		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit $$fit.new; \
+		test -s $$fit.new && mv $$fit.new $$fit || exit 1; \
 	done
 
 # DRIFT AFTER LOCK, OUTSIDE CI

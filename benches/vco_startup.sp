@@ -32,6 +32,17 @@ Vb3 band3 0 {bit3*vdd}
 * RING
 Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
 
+* TOP-LEVEL WIRE
+* The top level puts wire_cap on each ring node, and without it the ring ran 0.57% fast against the whole deck at tt.
+Cw_p0 p0 0 {wire_cap*wire_scale}
+Cw_p1 p1 0 {wire_cap*wire_scale}
+Cw_p2 p2 0 {wire_cap*wire_scale}
+Cw_p3 p3 0 {wire_cap*wire_scale}
+Cw_p4 p4 0 {wire_cap*wire_scale}
+Cw_p5 p5 0 {wire_cap*wire_scale}
+Cw_p6 p6 0 {wire_cap*wire_scale}
+Cw_p7 p7 0 {wire_cap*wire_scale}
+
 * PHASE BUFFERS AND SPINE
 Xbuf0 p0 ck0 vdd_buf 0 phase_buf
 Xbuf1 p1 ck1 vdd_buf 0 phase_buf

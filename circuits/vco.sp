@@ -1,6 +1,6 @@
 .subckt vco_stage inp inn outp outn vctrl vdd vss
 * DRIVERS
-* The drivers and the latch are lvt. With rvt devices the top of each band flattened at ss and reached only 23% above vdd/2.
+* The drivers and the latch are lvt. No rvt sizing reached both 27% above vdd/2 and 3.4 GHz in band 0 at ss.
 Nmdp0 outp inp vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ driver, 16 units
 Nmdn0 outp inp tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ driver, 8 units
 Nmcp0 outn inn vdd vdd pmos_lvt nfin=64 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ driver, 16 units
@@ -15,9 +15,9 @@ Nmkn0 outp outn tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_
 
 * STARVING
 * Each band reaches at least 27% either side of its vdd/2 frequency at every corner, and the corner spread stays.
-* A starving current set through a resistor, tried as an ideal source, cut the ff to ss spread at vdd/2 only to 1.29 in
-* band 0 and 2.17 in band 15 (1.66 and 2.96 here), because the resistor and the bank move with the process, and it
-* would add an amplifier's noise and offset to the ring.
+* A starving current set through a resistor, tried as an ideal source, cut the ff to ss spread at vdd/2 to 1.29 in
+* band 0 and 2.17 in band 15 (1.66 and 2.96 here). The resistor and the bank still move with the process, and the
+* source would need an amplifier whose noise and offset reach the ring.
 * The control device is slvt because an lvt device is still nearly off at 0.2 V and flattens the bottom of every band.
 Nmt0 tail vctrl vss vss nmos_slvt nfin=26 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(13),1)} $ control, 13 units
 Nmb0 tail vdd vss vss nmos_rvt nfin=8 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ always-on floor, rvt so that the control device sets the reach, 8 units

@@ -68,7 +68,8 @@ def read_checks(text):
             record = json.loads(line)
             case = record["case"]
             if "figure" in record:
-                figures.setdefault(record["figure"], []).append(record["value"])
+                # a case's later value replaces its earlier one
+                figures.setdefault(record["figure"], {})[case] = record["value"]
                 continue
             name, ok = record["check"], record["ok"]
         except (json.JSONDecodeError, KeyError, TypeError) as failure:
@@ -100,7 +101,7 @@ def stopped_tests(xml_text):
 
 def unreachable(figures):
     """1 when every unreachable-gain case reported, else 0."""
-    values = figures.get("unreachable_reported", [])
+    values = list(figures.get("unreachable_reported", {}).values())
     return int(bool(values) and min(values) == 1)
 
 
@@ -137,7 +138,7 @@ def main():
         print(f"miss: {miss}")
     for name, values in sorted(figures.items()):
         if name != "unreachable_reported":
-            print(f"{name}: {', '.join(map(str, values))}")
+            print(f"{name}: {', '.join(map(str, values.values()))}")
     print(f"failures = {len(failed) + len(stopped) + latches}")
     print(f"unreachable_reported = {unreachable(figures)}")
     print(f"reset_unknown_outputs = {unknown}")

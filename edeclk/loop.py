@@ -121,7 +121,7 @@ def analyse(params, t, waves, vdd):
     fb_edges = measure.crossings(t, fb, level)
     ref_edges = ref_edges[ref_edges > params["t_close"]]
     fb_edges = fb_edges[fb_edges > params["t_close"]]
-    at, error = measure.phase_errors(ref_edges, fb_edges)
+    _, error = measure.phase_errors(ref_edges, fb_edges)
     if len(error) == 0:
         raise measure.MeasureError("no fb edge after the loop closed")
     lock = measure.lock_error(ref_edges, fb_edges, LOCK_WINDOW)
@@ -180,7 +180,7 @@ def plot(path, response, vctrl, modelled, title):
 
 
 def lock(folder, header, netlist, vdd, corner, workers):
-    """Figures of one corner and the two phase-error responses."""
+    """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them."""
     fit = characterise(folder / "blocks", header, netlist, vdd, corner, workers=workers)
     cal = model.calibrate(fit, RATIO)
     if cal.cal_fail:
@@ -240,8 +240,8 @@ def main(argv=None):
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
 
-    if abs(figures["start_error_ps"]) < START_ERROR_MIN * 1e12:
-        print(f"loop bench failed: start phase error {figures['start_error_ps']:.0f} ps is under 250 ps",
+    if not abs(figures["start_error_ps"]) >= START_ERROR_MIN * 1e12:
+        print(f"loop bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least 250 ps",
               file=sys.stderr)
         return 1
 

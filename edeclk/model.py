@@ -129,8 +129,7 @@ class Fit:
 
     # FILE
     def to_json(self, path):
-        data = {k: v for k, v in asdict(self).items()}
-        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
     @classmethod
     def from_json(cls, path):
@@ -323,11 +322,11 @@ class Plant:
             self.ring_cycles = 0.0
             self.divider_target = self.ratio
             self.time += dt
-            return self.time, h - dt
+            return self.time
         self.vctrl, self.vzero = vctrl_end, vzero_end
         self.ring_cycles += gained
         self.time += h
-        return None, 0.0
+        return None
 
     def _pfd_edge(self, which):
         if self.reset_at is not None:
@@ -384,7 +383,7 @@ class Plant:
             if self.pending:
                 h = min(h, max(self.pending[0] - self.time, 0.0))
             held = (self.vctrl, self.vzero)
-            edge, _ = self._advance(band, code, h, closed)
+            edge = self._advance(band, code, h, closed)
             if preset:
                 self.vctrl, self.vzero = held
             if edge is not None:

@@ -115,3 +115,16 @@ def test_calibration_problem_leaves_no_loop_figure():
     assert problems
     assert "bw_min_mhz" not in figures and "pm_min_deg" not in figures
     assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
+
+
+# TUNING POINT
+@pytest.mark.parametrize("pair", [(2.28063, 2.61502), (2.61502, 2.28063)])
+def test_tuning_point_keeps_the_faster_timing(pair):
+    # band 7 at ff read 2.281 GHz at ck0 and 2.615 GHz at p0 in one run
+    assert blocks.ring_frequency(*pair) == (2.61502, True)
+
+
+def test_tuning_point_agreeing_and_broken():
+    assert blocks.ring_frequency(3.2, 3.201) == (3.201, False)
+    with pytest.raises(blocks.BlocksError):
+        blocks.ring_frequency(float("nan"), 3.2)

@@ -20,7 +20,8 @@ FB_HIGH_PS = 150
 CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 ENABLE, RECALIBRATE, BAND_OVERRIDE = 1 << 0, 1 << 8, 1 << 12
 LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
-STATE_IDLE, STATE_LOCKED, STATE_FAILED = 0, 11, 12
+STATE_IDLE, STATE_DOWN_COUNTING, STATE_UP_COUNTING, STATE_LOCKED, STATE_FAILED = 0, 5, 7, 11, 12
+GAIN_WINDOW = 256
 
 LOCK_TIMEOUT_CYCLES = 800
 
@@ -71,6 +72,8 @@ class Bench:
         self.first_locked = None
         self.lock_rises = []
         self.first_fail = None
+        self.edge_counts = []
+        self.window_starts = {}
 
     # CHECKS
     def check(self, name, ok, detail=""):
@@ -103,6 +106,7 @@ class Bench:
             "gain_up": int(dut.gain_up.value), "gain_dn": int(dut.gain_dn.value),
             "restart": int(dut.restart.value),
             "locked": int(dut.sequencer.locked.value), "cal_fail": int(dut.sequencer.cal_fail.value),
+            "state": int(dut.sequencer.state.value),
         }
 
     def monitor(self, pins):
@@ -124,6 +128,11 @@ class Bench:
                 self.first_locked = self.cycle
         if pins["cal_fail"] and self.first_fail is None:
             self.first_fail = self.cycle
+        if previous is not None and pins["state"] != previous["state"]:
+            if pins["state"] == STATE_DOWN_COUNTING:
+                self.window_starts["down"] = self.cycle
+            if pins["state"] == STATE_UP_COUNTING:
+                self.window_starts["up"] = self.cycle
         self.pins = pins
 
     # CLOCK AND FB
@@ -144,6 +153,7 @@ class Bench:
             self.on_cycle(self)
         edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
                                  pins["pfd_en"], pins["restart"], pins["ratio"] + 4)
+        self.edge_counts.append(len(edges))
 
         rises = sorted({min(max(round(t * 1e12), 2), PERIOD_PS - 3) for t in edges})
         events = [(HALF_PS, "clock", 0)]
@@ -245,19 +255,26 @@ class Bench:
             "delta": difference, "down": counts & 0xFFF, "up": (counts >> 16) & 0xFFF,
         }
 
-    def expected_counts(self, band, ratio):
-        fit = self.fit
-        down = ideal_count(self.plant, band, fit.preset_level_v + fit.gain_step_dn_v, 256, ratio)
-        up = ideal_count(self.plant, band, fit.preset_level_v + fit.gain_step_up_v, 256, ratio)
-        return down, up
+    def plant_edges(self, level):
+        """fb edges the plant gave over the last gain window at that level.
 
-    def check_trim(self, registers, ratio, k_trim=K_TRIM):
+        The logic's sample of the count is two falling edges old when a window opens and when it closes,
+        so the window covers the 256 cycles that begin two cycles before it opens.
+        """
+        start = self.window_starts.get(level)
+        if start is None or start + GAIN_WINDOW - 2 > len(self.edge_counts):
+            return None
+        return sum(self.edge_counts[start - 2:start + GAIN_WINDOW - 2])
+
+    def check_counts(self, registers):
+        for level in ("down", "up"):
+            edges = self.plant_edges(level)
+            self.check(f"{level} count as the plant's edges", edges is not None and abs(registers[level] - edges) <= 1,
+                       f"{registers[level]} against {edges} edges")
+
+    def check_trim(self, registers, k_trim=K_TRIM):
         """Counts against the plant, the difference against the counts, the code against the difference."""
-        down, up = self.expected_counts(registers["band"], ratio)
-        self.check("down count near the plant", abs(registers["down"] - down) <= 2,
-                   f"{registers['down']} against {down:.2f}")
-        self.check("up count near the plant", abs(registers["up"] - up) <= 2,
-                   f"{registers['up']} against {up:.2f}")
+        self.check_counts(registers)
         self.check("count difference is up minus down", registers["delta"] == registers["up"] - registers["down"],
                    f"{registers['delta']} from {registers['up']} and {registers['down']}")
         if registers["delta"] > 0:
@@ -309,7 +326,7 @@ async def known_gain_code(dut):
     registers = await bench.registers()
     bench.check("band as the model's", registers["band"] == expected.band,
                 f"band {registers['band']}, model {expected.band}")
-    bench.check_trim(registers, 8)
+    bench.check_trim(registers)
     low, high = nearest_code(K_TRIM, expected.delta + 2), nearest_code(K_TRIM, expected.delta - 2)
     bench.check("code within two counts of the model's", low <= registers["code"] <= high,
                 f"code {registers['code']}, model {expected.code} (delta {expected.delta})")
@@ -322,7 +339,7 @@ async def known_gain_code(dut):
     locked = await bench.settle()
     bench.check("relocked with the new K_trim", locked)
     registers = await bench.registers()
-    bench.check_trim(registers, 8, k_trim)
+    bench.check_trim(registers, k_trim)
     bench.finish()
 
 
@@ -355,7 +372,7 @@ async def count_on_boundary(dut):
     registers = await bench.registers()
     bench.check("band at the target kept", registers["band"] == band,
                 f"band {registers['band']}, expected {band} at exactly 32 counts")
-    bench.check_trim(registers, 8)
+    bench.check_trim(registers)
     bench.finish()
 
 
@@ -465,7 +482,7 @@ async def corner_ratio(dut, corner, ratio):
                 f"locked {locked}, cal_fail {registers['cal_fail']}, model cal_fail {expected.cal_fail} "
                 f"(delta {expected.delta}, code {expected.code})")
     if not registers["cal_fail"]:
-        bench.check_trim(registers, ratio)
+        bench.check_trim(registers)
     bench.finish()
 
 
@@ -482,12 +499,10 @@ async def fastest_fb(dut):
     await bench.write(CTRL, control(4) | BAND_OVERRIDE)
     await bench.settle()
     registers = await bench.registers()
-    down, up = bench.expected_counts(0, 4)
     bench.check("band 0 held", registers["band"] == 0, f"band {registers['band']}")
-    bench.check("up count read right", abs(registers["up"] - up) <= 1,
-                f"{registers['up']} against {up:.2f} with fb at {rate / 1e9:.3f} GHz")
-    bench.check("down count read right", abs(registers["down"] - down) <= 1,
-                f"{registers['down']} against {down:.2f}")
+    bench.check("fb at the highest rate", registers["up"] >= 0.97 * GAIN_WINDOW * target / FREF,
+                f"{registers['up']} edges in {GAIN_WINDOW} cycles, fb at {rate / 1e9:.3f} GHz settled")
+    bench.check_counts(registers)
     bench.finish()
 
 
@@ -497,6 +512,7 @@ async def fastest_fb(dut):
 async def unreachable_gain(dut, gain_scale):
     case = f"unreachable_gain_{gain_scale}"
     bench = await start(dut, case, "tt_25C_0v70", 8, gain_scale=gain_scale)
+    bench.figure("unreachable_reported", 0)
     await bench.write(CTRL, control(8))
     await bench.settle()
     await bench.run(900)

@@ -21,11 +21,13 @@ def run_reset_test(build):
 
 
 def run_cases(build, pattern=None):
-    """Runs the cocotb cases and returns the file of their checks."""
+    """Runs the cocotb cases and returns the files of their checks and results."""
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
     checks = build / "checks.jsonl"
+    results = build / "results.xml"
     checks.unlink(missing_ok=True)
+    results.unlink(missing_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=build / "sim", timescale=("1ps", "1ps"),
                  always=True, log_file=build / "build.log")
@@ -34,9 +36,9 @@ def run_cases(build, pattern=None):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     runner.test(test_module="cases", hdl_toplevel=TOP, build_dir=build / "sim", test_dir=build,
-                test_filter=pattern, seed=1, timescale=("1ps", "1ps"), results_xml=str(build / "results.xml"),
+                test_filter=pattern, seed=1, timescale=("1ps", "1ps"), results_xml=str(results),
                 extra_env={"LOGIC_CHECKS": str(checks)}, log_file=build / "cases.log")
-    return checks, build / "results.xml"
+    return checks, results
 
 
 if __name__ == "__main__":

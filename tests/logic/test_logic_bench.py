@@ -65,12 +65,13 @@ def test_garbled_check_fails():
 
 
 def test_unreachable_needs_every_case():
-    def figures(*values):
-        return read_checks("\n".join(json.dumps({"case": f"u{k}", "figure": "unreachable_reported", "value": v})
-                                     for k, v in enumerate(values)))[2]
-    assert unreachable(figures(1, 1)) == 1
-    assert unreachable(figures(1, 0)) == 0
-    assert unreachable(figures(0, 1)) == 0
+    def figures(*pairs):
+        return read_checks("\n".join(json.dumps({"case": case, "figure": "unreachable_reported", "value": value})
+                                     for case, value in pairs))[2]
+    assert unreachable(figures(("high", 0), ("high", 1), ("low", 0), ("low", 1))) == 1
+    assert unreachable(figures(("high", 0), ("high", 1), ("low", 0))) == 0
+    assert unreachable(figures(("high", 0), ("low", 0), ("low", 1))) == 0
+    assert unreachable(figures(("high", 1), ("low", 1), ("high", 0))) == 0
     assert unreachable({}) == 0
 
 

@@ -11,7 +11,15 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The first ring's gain was twice the plan.** Each band spanned about 60% of its frequency over the window and KVCO was 8 GHz/V at 3.2 GHz, so the gain count difference was about 128 and the trimmed pump code 19, below the least code of 24. The control device became a 2-fin slvt device with a 1-fin slvt floor beside it, and the bank unit grew from 3.84 fF to 5.4 fF with 9 units on the top bit. Band 2 then ran at 3.091 GHz at vdd/2 with a count difference of 67 and code 37.
 - **The typical lock run could not settle in 30 minutes.** Band 2 at 3.091 GHz left the loop 3.4% slow at vdd/2, and the behavioural bring-up still showed 34 ps of phase error 250 ns after closure, because the frequency error decays with the filter zero's 83 ns time constant. The bank unit was cut to 5.0 fF with 10 units on the top bit, which centres band 2 at 3.177 GHz at vdd/2 and keeps band 15 at 1.543 GHz at ff.
 - **A stronger rvt floor alone left the band bottom flat.** With a 2-fin rvt floor the count difference was 64, but the lvt control device was still off at the window bottom, so the span was only 31%. Moving the control device to slvt straightened the curve, and a 2-fin floor beside it then gave too much fixed current (span 22%).
-- **The corner spread is wider than planned.** Band 15 runs 1.77 times faster at ff than at tt, and band 0 at ss runs at 0.75 of tt, so the bank needs at least 4.7:1 at tt against the 3.4:1 planned. At ss bands 0 and 1 now leave an 87 MHz gap, and 3.2 GHz sits 32 mV above the window bottom in band 0. This is still open.
+- **The corner spread is wider than planned.** Band 15 runs 1.77 times faster at ff than at tt, and band 0 at ss runs at 0.75 of tt, so the bank needs about 5.35:1 at tt with two counts to spare at each end. At ss bands 0 and 1 left an 87 MHz gap, and 3.2 GHz sat 32 mV above the window bottom in band 0. The ring was resized for the revised band plan, as the next entries say.
+- **The band plan did not close at ss and ff.** Each band reached only 15.7% from its vdd/2 frequency at tt and 12.4% at ss against 27%, and band 15 ran at 1.542 GHz at ff at vdd/2 against 1.5 GHz. The always-on slvt floor carried most of the tail current, and the unstarved rvt pull-ups set a fixed part of every period, so each curve flattened at the window top. The floor became an 8-fin rvt device, the control device 26 slvt fins, the drivers and latch lvt with 64 p-fins, and the bank unit 8.0 fF. The least reach is now 29.5% (ss, band 0), band 0 runs at 3.59 GHz at ss and band 15 at 1.42 GHz at ff, all at vdd/2.
+- **A stronger control device made the ring fast but flat.** With 64 control fins band 0 ran at 4.62 GHz at ss at vdd/2 but reached only 8% above it, because the drivers then limit the ring.
+- **A weaker floor alone left band 0 slow at ss.** A 4-fin slvt floor gave 23% above vdd/2 at ss with band 0 at 3.05 GHz, under the 3.4 GHz that band search needs there. Doubling every ring device raised band 0 only to 2.99 GHz, since the ring's own capacitance grows with it.
+- **Stronger pull-ups gave reach but not speed.** 48 rvt p-fins gave 28% at ss but band 0 at 2.77 GHz. Only lvt drivers and latch reached both (29% and 3.59 GHz).
+- **Cutting the corner spread left band 0 slow.** A tail current of vctrl / (1.75 kΩ · res_scale), tried with an ideal source, cut the ff to ss spread of band 0 at vdd/2 from 1.66 to 1.29, but band 0 at ss fell to 2.62 GHz, and a real source would add an amplifier's noise and offset to the ring. The reach was widened instead.
+- **The wider reach doubled the gain count.** With the old filter the count difference rose from about 70 to 136 to 155 at tt, which puts the code under 24. The filter resistor was halved to 1.3 kΩ, C1 and C2 doubled to 64 pF and 2.2 pF, and the gain-step devices halved to 120 fins, so the count difference is 61 to 93 and the codes 26 to 40 over every ratio and corner.
+- **The tuning run was too short for the slowest band.** The 8 ns run ended before two periods of band 13 to 15 at ss at 0.2 V (0.33 GHz), and the failed measure stopped the sweep. The run is now 12 ns.
+- **A comparison in the start-up bench's control script broke the run.** ngspice read `>` in a `let` line as an output redirect ("ambiguous output redirect") and the figure was never set. The script uses `gt` and `and`.
 
 ## PFD and divider
 

@@ -114,7 +114,7 @@ The overrides take effect at the next calibration. With the band override set, t
 
 ## fb counter and its crossing
 
-fb clocks a 12-bit binary counter, and a second register holds that count in Gray code one edge later, so the register that crosses changes one bit per fb edge and its only path is one XOR. Its longest path is the 12-bit increment. It must run at the highest fb that band search can meet, band 0 at ff at ratio 4. The first ring put that near 1.9 GHz, and the present ring's ff fit reaches 1.985 GHz (504 ps) at the window top. The Gray value is sampled on the reference's falling edge through two flip-flops, because in lock the fb and reference rising edges coincide. A sample taken during a change reads either the old or the new count, so each window count is exact to one. The reference domain converts the sample to binary and takes the difference of two samples, so a window of N cycles counts the fb edges between two falling edges N cycles apart. 12 bits cover the 1271 edges that a 256-cycle window holds at 1.985 GHz.
+fb clocks a 12-bit binary counter, and a second register holds that count in Gray code one edge later, so the register that crosses changes one bit per fb edge and its only path is one XOR. Its longest path is the 12-bit increment. It must run at the highest fb that band search can meet, band 0 at ff at ratio 4. The first ring put that near 1.9 GHz, and the present ring's ff fit reaches about 1.97 GHz at the window top, so we design for 2 GHz (500 ps). The Gray value is sampled on the reference's falling edge through two flip-flops, because in lock the fb and reference rising edges coincide. A sample taken during a change reads either the old or the new count, so each window count is exact to one. The reference domain converts the sample to binary and takes the difference of two samples, so a window of N cycles counts the fb edges between two falling edges N cycles apart. 12 bits cover the 1280 edges that a 256-cycle window holds at 2 GHz.
 
 The counter's reset is released without regard to fb. From reset only the binary counter's lowest bit can change on the first edge, so a release close to an fb edge costs at most one count in a count that only enters as a difference.
 
@@ -129,18 +129,18 @@ The cocotb cases (`tests/logic/cases.py`) close the logic's loops around the loo
 | Case | Plant | Checks |
 |---|---|---|
 | register access | none | TRIM and CTRL reset values, pslverr on a ratio above 4 and on an unmapped address with nothing written, an override written and read back |
-| known gain and code | tt, ratio 8 | band and code as the model's, counts within 2 of the plant's, code = K_trim / Δ rounded, again with K_trim 3675 |
+| known gain and code | tt, ratio 8 | band as the model's, code within two counts of the model's, gain counts, code = K_trim / Δ rounded, again with K_trim 3675 |
 | target between two bands | slower band 1.5% slow | the neighbour count picks the slower band |
-| count on the boundary | chosen band exactly on the target | band kept, counts and code right |
+| count on the boundary | chosen band exactly on the target | band kept, gain counts, code |
 | 1% offset | ring held 1% fast after closing | never locked, cal_fail after the timeout |
 | lock timeout | ring held 5% fast after closing | cal_fail exactly 800 cycles after closing, loop opened |
 | 3% drift after lock | ring held 3% slow once locked | lock lost within two windows, sticky bit set and cleared by a write, calibration restarted |
 | ratio 6 to 8 | tt | relock at ratio 8 in the model's band |
-| each corner at ratios 4 and 8 | the three fitted rings | band and outcome as the model's, counts and code right |
-| highest fb | ff, band 0 by override, ring scaled to its window-top rate (at least 1.9 GHz at fb) with the gain step up | both gain counts within one of the plant's |
+| each corner at ratios 4 and 8 | the three fitted rings | band and outcome as the model's, gain counts, code |
+| highest fb | ff, band 0 by override, ring scaled to its window-top rate (at least 1.9 GHz at fb) with the gain step up | fb at that rate, gain counts |
 | unreachable gain | gain scaled by 4 and by 1/4 | code outside 24 to 125, cal_fail, never locked, loop never closed |
 
-A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when pfd_en rises, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
+A gain count must match within one the fb edges that the plant gave over 256 cycles. The count's sample is two falling edges old, so that span starts two cycles before the window opens. That check is blind to preset settling, so the case with the known gain also compares the code with the model's, which counts from the settled levels. A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when pfd_en rises, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
 
 The fault `tests/faults/logic_neighbour_farther.patch` makes the neighbour check keep the farther count, which the case with the target between two bands catches.
 
@@ -150,19 +150,19 @@ The figures below come from one run of `signoff sim signoff/edeclk.toml logic --
 
 | Figure | Value | Limit |
 |---|---|---|
-| failed checks (113 checks in 16 cases) | 0 | 0 |
+| failed checks (121 checks in 17 cases) | 0 | 0 |
 | unreachable gain reported without lock | 1 | 1 |
 | outputs unknown after reset | 0 | 0 |
 | latches after yosys synthesis | 0 | 0 |
 | yosys generic cells, of which flip-flops | 2077, 316 | |
 
-| Case | Band | Count difference | Code |
+| Corner and ratio | Band, logic and model | Count difference, logic and model | Code, logic and model |
 |---|---|---|---|
-| tt, ratio 4 | 7 | 73 | 34 |
-| tt, ratio 8 | 2 | 69 | 36 |
-| ss, ratio 4 | 3 | 71 | 35 |
-| ss, ratio 8 | 0 | 64 | 38 |
-| ff, ratio 4 | 12 | 66 | 37 |
-| ff, ratio 8 | 5 | 61 | 40 |
+| tt, 4 | 7, 7 | 76, 78 | 32, 31 |
+| tt, 8 | 2, 2 | 73, 74 | 34, 33 |
+| ss, 4 | 3, 3 | 86, 90 | 28, 27 |
+| ss, 8 | 0, 0 | 83, 86 | 30, 28 |
+| ff, 4 | 12, 12 | 65, 66 | 38, 37 |
+| ff, 8 | 5, 5 | 60, 61 | 41, 40 |
 
-Every corner's band matches the model's calibration, and each code is within one of the model's, which counts from the ideal frequency rather than from edges. At tt the lock flag rose 2.83 µs after the write that changed the ratio from 6 to 8. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 165 (code 15), and with the gain scaled by 1/4 it was 19 (code 129). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.985 GHz, the rate of the fitted ff ring's band 0 at the window top, and both 256-cycle counts were within one edge of the plant's.
+Every corner's band matches the model's calibration. The logic's count difference is 1 to 4 counts below the model's, which counts from the settled preset levels. The preset network settles to 1% in 196 ns at tt and 256 ns at ss in the fits, so 32 cycles (80 ns) after each gain step both counts still carry part of the step. The difference reads low, and the code comes out one or two above the model's (up to 4% of bandwidth at ss). At tt the lock flag rose 2.83 µs after the write that changed the ratio from 6 to 8. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 207 (code 12), and with the gain scaled by 1/4 it was 19 (code 129). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.974 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1263 edges in 256 cycles. Both counts matched the plant's edges.
