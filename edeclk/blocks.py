@@ -357,6 +357,10 @@ def drift_note(rows, check, measured, command):
     error = 100 * (measured / (check["ratio"] * model.FREF) - 1)
     lines += [
         "",
+        "Where vctrl after reads none, the band cannot reach the locked frequency inside the control window at "
+        "the moved conditions, so vctrl rails and the lock detector reports loss of lock. The unity-gain "
+        "frequency and phase margin are those of the held code with the moved ring's slope, and no new trim.",
+        "",
         f"The transistor check point is {check['corner']} at ratio {check['ratio']}, moved to "
         f"{check['temp']} C and {check['vdd']:.3f} V. The ring run at the predicted "
         f"{check['vctrl_after']:.4f} V gives {measured / 1e9:.4f} GHz against "

@@ -1,6 +1,6 @@
 // Calibration, lock detection and register block of edeclk, clocked from the reference.
 module edeclk_logic #(
-  parameter int STARTUP_CYCLES = 64  // 160 ns, must cover the measured bias start-up
+  parameter int STARTUP_CYCLES = 800  // 2 us, over the bias start-up from a supply ramp (1.5 us at ss)
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

@@ -1,6 +1,6 @@
 // Searches the band, trims the pump, closes the loop and watches lock.
 module sequencer #(
-  parameter int STARTUP_CYCLES = 64,  // must cover the measured bias start-up
+  parameter int STARTUP_CYCLES = 800,  // must cover the measured bias start-up
   parameter int RELOCK_CYCLES  = 32,
   parameter int BAND_SETTLE    = 8,
   parameter int BAND_WINDOW    = 32,

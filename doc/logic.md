@@ -19,7 +19,7 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 
 | Step | Cycles | Pins |
 |---|---|---|
-| start-up wait after `enable` | 64 (`STARTUP_CYCLES`, 160 ns) | restart high, ratio loaded |
+| start-up wait after `enable` | 800 (`STARTUP_CYCLES`, 2 µs) | restart high, ratio loaded |
 | wait after a ratio write, recalibration or loss of lock | 32 | restart high, ratio loaded |
 | band search, five steps of settling and a count | 5 × (8 + 32) | restart low, band under test |
 | gain count at vdd/2 - step | 32 + 256 | gain_dn high |
@@ -163,6 +163,6 @@ The figures below come from one run of `signoff sim signoff/edeclk.toml logic --
 | ss, 4 | 3, 3 | 86, 90 | 28, 27 |
 | ss, 8 | 0, 0 | 83, 86 | 30, 28 |
 | ff, 4 | 12, 12 | 65, 66 | 38, 37 |
-| ff, 8 | 5, 5 | 60, 61 | 41, 40 |
+| ff, 8 | 5, 5 | 61, 61 | 40, 40 |
 
-Every corner's band matches the model's calibration. The logic's count difference is 1 to 4 counts below the model's, which counts from the settled preset levels. The preset network settles to 1% in 196 ns at tt and 256 ns at ss in the fits, so 32 cycles (80 ns) after each gain step both counts still carry part of the step. The difference reads low, and the code comes out one or two above the model's (up to 4% of bandwidth at ss). At tt the lock flag rose 2.83 µs after the write that changed the ratio from 6 to 8. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 207 (code 12), and with the gain scaled by 1/4 it was 19 (code 129). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.974 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1263 edges in 256 cycles. Both counts matched the plant's edges.
+Every corner's band matches the model's calibration. The logic's count difference is up to 4 counts below the model's, which counts from the settled preset levels. The preset network settles to 1% in 196 ns at tt and 256 ns at ss in the fits, so 32 cycles (80 ns) after each gain step both counts still carry part of the step. The difference reads low, and the code comes out up to two above the model's (up to 4% of bandwidth at ss). At tt the lock flag rose 2.83 µs after the write that changed the ratio from 6 to 8. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 207 (code 12), and with the gain scaled by 1/4 it was 19 (code 129). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
