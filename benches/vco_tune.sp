@@ -81,11 +81,20 @@ run
 meas tran vdd_v find v(vdd_ring) at=1n
 let half = vdd_v/2
 meas tran t_first when v(ck0)=half rise=1
-meas tran t_start when v(ck0)=half rise=1 td=2n
 * Two periods are timed. The 12 ns run holds them for every band down to 0.33 GHz, band 15 at ss at 0.2 V.
+* A rising edge just after td is misplaced before td by the measure, so such an edge is skipped.
+meas tran t_start when v(ck0)=half rise=1 td=2n
 meas tran t_end when v(ck0)=half rise=3 td=2n
+if t_start lt 2e-9
+  meas tran t_start when v(ck0)=half rise=2 td=2n
+  meas tran t_end when v(ck0)=half rise=4 td=2n
+end
 meas tran tp_start when v(p0)=half rise=1 td=2n
 meas tran tp_end when v(p0)=half rise=3 td=2n
+if tp_start lt 2e-9
+  meas tran tp_start when v(p0)=half rise=2 td=2n
+  meas tran tp_end when v(p0)=half rise=4 td=2n
+end
 meas tran i_ring avg i(Vring) from=2n to=8n
 meas tran i_buf avg i(Vbuf) from=2n to=8n
 meas tran i_div avg i(Vdiv) from=2n to=8n

@@ -16,32 +16,32 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim formula lacked 2π. A K_trim of 126 gives code 7 at a count difference of 17, below the least allowed code, so every corner ends in cal_fail.
      - serious
      - fc ≈ K_trim · fref · (Iunit / 2 Igain) · (R / Rpreset) / (2π · 256), K_trim about 2450 in 12 bits, code range tied to the count-difference range.
-     - The loop bench computes the code as 2450 / Δcount from the transistor ring and filter at each corner and fails outside 24 to 125. The bandwidth rows and the logic case with a known gain are not built (``edeclk:spec:bandwidth_low``, ``edeclk:spec:bandwidth_high``, ``logic``).
+     - bandwidth_low and bandwidth_high from the blocks bench at every corner (8.7 to 10.3 MHz), and the logic bench's case with a known gain and its expected code.
    * - DR2
      - A one-sided binary band search leaves a whole step. At tt and ratio 8, band 2 at 3.19 GHz counts 31 and is rejected, and band 1 at 3.64 GHz needs vctrl near 0.17 V, outside the window.
      - serious
      - Count the neighbouring band and keep the nearer one, leaving at most 11%. A search that ends at band 0 still slow or band 15 still fast sets cal_fail.
-     - The loop bench runs the binary search with the neighbour check on the transistor ring. The relock row, the model check at every ratio and the logic case are not built (``edeclk:spec:relock``, ``model``, ``logic``).
+     - relock from the blocks bench at every corner, where the model calibrates every ratio 4 to 8 and counts any ratio that cannot lock inside the window (``calibration_problems``, 0 at every corner), and the logic bench's case with the target between two bands.
    * - DR3
      - Bank capacitors move with cap_scale and device capacitance does not. At ff band 15 lands near 1.86 GHz, and at ss the widest step grows to 19%, so a 20% span overlaps its neighbour by only 4%.
      - serious
      - Every band spans at least 30% over the window at every corner, and the bank is sized from the measured spread with cap_scale. The bank stays at four bits.
-     - range_low, range_high and band_overlap at every corner and the crossings run, not built (``edeclk:spec:range_low``, ``edeclk:spec:range_high``, ``edeclk:spec:band_overlap``, ``crossings``).
+     - range_low, range_high and band_overlap from the blocks bench at every corner, with cap_scale in every run. The crossings run is not made yet (``crossings``).
    * - DR4
      - The preset reached C1 only through R, a time constant of 100 ns (144 ns at ss). C1 is still 36 to 52 mV off when the loop closes.
      - moderate
      - Preset gates on both vctrl and the node between R and C1, about 21 ns (30 ns at ss).
-     - The loop bench prints ``preset_settle_ns`` at every corner. Its use in the model is not built (``model``).
+     - The blocks bench measures the preset settling at every corner and the model's relock uses it. With C1 doubled for the resized ring it settles in 196 ns at tt and 256 ns at ss, longer than the wait before each gain count (``gain-settle``).
    * - DR5
      - 128-cycle gain counts are too coarse. Δcount near 17 with two counts of ±1 gives ±12%, ±17% at ff and -40 °C, so bandwidth_low falls to 6.2 MHz and bandwidth_high reaches 14.1 MHz at ss.
      - serious
      - 256-cycle counts and a 30% band span, so Δcount stays at 20 or more.
-     - The loop bench quantises both counts as the logic does. The bandwidth rows with count quantisation and the logic cases at counts one off are not built (``edeclk:spec:bandwidth_low``, ``logic``).
+     - bandwidth rows from the blocks bench with both gain counts one off either way, and the logic bench's cases at counts one off.
    * - DR6
      - The lock detector had a dead band. A loop 1% off slips once in 100 cycles, so clean windows fit between slips and locked is never cleared. A loop 3% slow never trips loss of lock.
      - serious
      - Locked after 16 exact windows, loss of lock on any miss, and a 2 µs timeout that sets cal_fail.
-     - Logic bench cases with 1% offset, 3% drift and no lock, not built (``logic``).
+     - The logic bench's cases with a 1% offset, a 3% drift after lock and no lock within the timeout.
    * - DR7
      - Charge sharing in the pump. With drain switches and no dump node the idle source nodes swing to the rails, an 11 ps offset at code 16, and the static phase budget sums to 27 ps.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The closed-loop run would not fit its time. About 1500 instances at a fixed 1 ps step is two hours a corner.
      - serious
      - Trap with steps of up to 6 ps from a small preset error, with the two-run fallback where a corner cannot settle in 30 minutes.
-     - The loop bench prints ``loop_cpu_s`` at every corner, and the README records it with CI's wall time. The whole transistor run takes 2842 s of CPU at tt for 100 closed cycles, because ngspice needed a 4 ps step limit, so it is over the 30 minutes and the two-run fallback is not built (``loop-time``).
+     - The loop bench prints ``loop_cpu_s`` at every corner. With merged devices the whole transistor run takes 821 s of CPU at tt, 1189 s at ss and 473 s at ff, so the two-run fallback is not needed.
    * - DR11
      - Quadrature spacing with single-instance devices. A 15 mV offset moves a device's current by 22%, and the worst of 30 seeds is near 9 ps against 6 ps.
      - serious
@@ -71,22 +71,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Band search judges a band at vdd/2 alone, while the range rows accept a frequency anywhere in the window. At ff band 15 may reach 1.6 GHz only below vdd/2, so ratio 4 ends with band 15 still fast and cal_fail. Band 0 at ss fails the same way at 3.2 GHz.
      - serious
      - Band 15 at ff must lie below 1.6 GHz and band 0 at ss above 3.2 GHz at vdd/2, each with two counts to spare. The calibration sequence runs at ratios 4 and 8 at every corner.
-     - Not built: the bank sizing over corners and the calibration runs at both ratios (``review-calibration-ends``).
+     - The resized bank puts band 0 at ss at 3.59 GHz and band 15 at ff at 1.42 GHz at vdd/2 (ring runs on the schematic). The logic bench calibrates at ratios 4 and 8 on each corner's fitted ring, and the blocks bench's model at every ratio.
    * - SR2
      - A supply or temperature change after calibration can break lock. At ss the search can leave the band 12.6% fast, and a supply drop to 0.665 V speeds the ring by about 5%, so the loop needs 18% of tuning and has 15%.
      - serious
      - Band span and steps cover the worst search error plus the full supply and temperature drift, checked by holding the calibrated codes and sweeping supply and temperature from each extreme.
-     - Not built (``review-drift-after-lock``).
+     - ``make drift`` holds the calibrated codes and moves supply and temperature from each extreme (``doc/drift.md``). Every ss case holds, but a loop calibrated at ff loses lock at 125 °C and 0.665 V and then recalibrates (``drift-after-lock``).
    * - SR3
      - Nothing could restart the divider for the aligned start. pfd_en resets only the PFD, so a free-running divider closes the loop with up to 2.5 ns of phase error on top of the frequency error.
      - moderate
      - The divider has a ``restart`` input. While it is high the divider is held, and the first fb edge follows its release by a fixed count of input edges. The top level has a ``restart`` port.
-     - The loop bench releases ``restart`` to set its start phase error and prints ``start_error_ps``. The model's use of the measured start phase is not built (``model``).
+     - The loop bench releases ``restart`` to set its start phase error and prints ``start_error_ps``, and the model starts its comparison run from that phase error.
    * - SR4
      - The four-stage ring can latch in the static pattern 0,1,0,1,... at power-up, and no bench tried it.
      - serious
      - A start-up run of bias and ring from a supply ramp with no initial conditions, and from the latched pattern, at every corner and at the band extremes with preset on.
-     - The ring bench ramps the supply from zero with no initial condition at every tuning point, and the start-up bench holds the latched pattern. Both were run outside CI, at tt in bands 0, 2 and 15 and at ss and ff in bands 0 and 15, and the ring started every time. A CI run at every corner and band extreme with preset on is not built (``review-ring-start-up``).
+     - The blocks bench starts the ring from a supply ramp and from the latched pattern in bands 0 and 15 with vctrl at the preset level, at every corner, and prints the failures (none).
    * - SR5
      - The static phase bench left out leakage through the off preset gates. With the divider node at a rail, 290 nA of leakage uses the whole 25 ps at code 24, and the gates are wide.
      - serious
@@ -121,7 +121,7 @@ The first loop was reviewed after it locked at tt, by reading every circuit and 
      - The band plan cannot close at ss. Band 0 at ss starts 13.4% fast, the loop slips cycles for 30 cycles and is still 396 ps off after 100.
      - serious
      - The band plan of the Budgets section, sized from the measured corner spread, with the codes kept in 24 to 125.
-     - range_low, range_high and band_overlap from the blocks bench and lock_corners from the loop bench at every corner, and the logic bench's calibration at ratios 4 and 8 on each corner's fitted ring.
+     - range_low, range_high and band_overlap from the blocks bench and lock_corners from the loop bench at every corner, and the logic bench's calibration at ratios 4 and 8 on each corner's fitted ring. The ring was resized (lvt drivers, a 26-fin control device, an 8-fin rvt floor, an 8 fF bank unit) and the filter scaled for its doubled gain.
    * - LR4
      - The lock run cost 51 to 55 CPU minutes a corner with 1600 instances at a 4 ps step, and CI took 59.5 minutes with one bench.
      - serious
@@ -131,7 +131,7 @@ The first loop was reviewed after it locked at tt, by reading every circuit and 
      - Band 0 at ff reaches 7.3 GHz at the window top, so at ratio 4 fb runs near 1.9 GHz and a counter sized for 1.25 GHz can miscount during band search.
      - moderate
      - The fb counter counts correctly at the highest fb that band search can meet.
-     - The logic bench's case at that rate. flow_setup with the fb clock at that rate is not built (``bench-flow``).
+     - The logic bench's case at that rate, 1.975 GHz for the resized ring's band 0 at ff at the window top. flow_setup with the fb clock at that rate is not built (``bench-flow``).
 
 Review of the revised plan
 --------------------------

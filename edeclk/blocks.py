@@ -65,8 +65,8 @@ def corner_scales(corner):
 
 def ring_frequency(at_buffer, at_ring):
     """One tuning point from vco_tune's two timings, and whether they disagree by over 0.5%."""
-    # Each times two periods, at ck0 and at p0. A crossing that straddles the measure's start delay can be
-    # taken as the first edge, which lengthens that window, so where the two disagree the faster one holds.
+    # Each times two periods, at ck0 and at p0. A misplaced first edge once lengthened one window, so where
+    # the two disagree the faster one holds and the disagreement is counted.
     if not (at_buffer > 0 and at_ring > 0):
         raise BlocksError(f"tuning run gave {at_buffer} and {at_ring} GHz")
     return max(at_buffer, at_ring), abs(at_buffer - at_ring) > 0.005 * max(at_buffer, at_ring)

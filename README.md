@@ -10,43 +10,85 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
                 └─► logic (reference clock): sequencer, band search, gain count, pump trim, lock, APB
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `circuits/edeclk.sp`. The logic, the Python loop model and the sign-off benches other than `loop` are not built yet; `signoff/pending` lists them.
+Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `circuits/edeclk.sp`. The calibration and lock logic is SystemVerilog in `rtl/` (`doc/logic.md`). The Python model of the loop, its calibration and its relock is `edeclk/model.py`, fitted at each corner to the block runs that the `blocks` bench makes. The noise estimate and the pump, phases and flow benches are not built yet, and `signoff/pending` lists them with every figure not yet met.
 
 ## Results
 
-Every figure below comes from the transistor schematic (no layout exists), from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, bench `loop`) on this machine. The rows that are not built yet, and the figures not yet met, are listed in `signoff/pending`, which CI prints.
+The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. The blocks figures are from standalone runs of `python3 -m edeclk.blocks --corner CORNER`, and the lock figures from standalone runs of `python3 -m edeclk.loop --corner CORNER --workers 1`, both on the circuits of this revision. At tt the loop bench was also run through `signoff sim`, which gave a lock error of 6.83 ps and a step error of 1.91%.
 
-| Figure | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
-|---|---|---|---|---|
-| Lock error over the last 20 reference cycles (ps) | 20.9 | 396.2 | 2.3 | 25 |
-| Start phase error at loop closure (ps) | 436 | 570 | 527 | at least 250 |
-| Ring frequency at vdd/2 before closure, from 3.2 GHz (%) | -1.04 | +13.37 | +2.95 | |
-| Band chosen by the search | 2 | 0 | 5 | |
-| Gain count difference and pump code | 69, 36 | 70, 35 | 68, 36 | code 24 to 125 |
-| Filter preset settling to 1 mV from 0.1 V off (ns) | 120 | 181 | 71 | |
-| Supply power of the IP while locked (mW) | 0.56 | 0.34 | 0.83 | 20, at tt |
-| CPU time of the lock run (s) | 2842 | 2696 | 3039 | |
+| Row | Source | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
+|---|---|---|---|---|---|
+| range_low, slowest band's bottom (GHz) | schematic | 0.520 | 0.328 | 0.883 | at most 1.6 |
+| range_high, fastest band's top (GHz) | schematic | 6.21 | 4.62 | 7.90 | at least 3.2 |
+| band_overlap, least overlap of neighbours (%) | schematic | 72.8 | 64.0 | 78.0 | at least 10 |
+| bandwidth_low (MHz) | model | 8.95 | 8.86 | 9.11 | at least 6.5 |
+| bandwidth_high (MHz) | model | 9.85 | 10.00 | 10.34 | at most 14 |
+| phase_margin (deg) | model | 64.6 | 63.5 | 61.8 | at least 55 |
+| relock, ratio 6 to 8 (µs) | model | 2.24 | 2.52 | 2.25 | at most 3 |
+| jitter (ps rms) | model estimate | not built | not built | not built | at most 4 |
+| ref_spur (dBc), stretch | model | not built | not built | not built | below -35 |
+| static_phase (ps) | schematic | not built | not built | not built | at most 25 |
+| quadrature (ps) | schematic | not built | not built | not built | at most 6 |
+| power, locked at 3.2 GHz (mW) | schematic | 0.82 | 0.47 | 1.28 | at most 20, at tt |
+| lock_typical and lock_corners, last 20 cycles (ps) | schematic | 6.83 | 6.62 | 4.99 | at most 25 |
+| model_agreement, step error (%) | model against schematic | 1.7 | 25.9 | 1.9 | at most 20 |
+| logic_bench, failed checks | RTL around the model | 0 | | | 0 |
+| logic_unreachable | RTL around the model | 1 | | | 1 |
+| logic_reset, unknown outputs | RTL | 0 | | | 0 |
+| flow_routing, flow_setup, flow_hold | routed logic | not built | | | |
 
-lock_typical is met at tt with 20.9 ps against 25 ps. In that run the power row failed only because signoff took 0.56 mW for a misplaced unit prefix, so the loop bench now declares `power_mw` as printed and its time limit was raised from 60 to 100 minutes. Those two settings and the documents are all that changed after that run, and the full run was not repeated here. The lock run at ss does not settle, because the nearest band leaves the ring more than 13% fast at vdd/2, beyond the 11% the band plan allows. The whole run of `.ci/run` took 58 minutes of wall time with the three corners in parallel. Each lock run is far over the 30 minutes a corner that the plan allows before the two-run fallback takes over, because ngspice needed a 4 ps step limit on this deck, and that fallback is not built yet.
+model_agreement is unmet at ss after three recorded attempts, and stays in `signoff/pending` with its figure. There the loop closes from the lower gain level 7.0% slow, so the response is mostly a frequency step. Its phase error swells from 458 ps to 1153 ps before it turns (1046 ps in the model), and the gap is 10.6% of that peak but 25.9% of the start step.
 
-The lock transient at tt is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
+The lock run's own figures follow. The run starts at the band, code and closing level that the model's calibration chooses from the corner's block runs.
+
+| Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| band, gain count difference, pump code | 2, 74, 33 | 0, 85, 29 | 5, 61, 40 |
+| closing level (-1, 0 or +1 gain steps from the preset level) | 0 | -1 | 0 |
+| ring frequency at the closing level, from 3.2 GHz (%) | -4.68 | -7.03 | -3.00 |
+| closed reference cycles | 158 | 240 | 85 |
+| start phase error (ps) | 548 | 458 | 465 |
+| CPU time of the lock run (s) | 821 | 1189 | 473 |
+
+Every lock run stays under 30 minutes of CPU, so the whole transistor deck serves at every corner and the two-run fallback is not needed. The blocks bench also prints the model's slowest closed-loop pole, which sets the decay after a phase step. It is 61 ns at tt, 100 ns at ss and 33 ns at ff, where the two slow poles form a complex pair. The ring starts from a supply ramp and from the latched 0,1,0,1 pattern in bands 0 and 15 at every corner.
+
+The model agreement figure (`step_error_pct`) compares the model with the transistors on the same start. The model's closed loop starts from the lock run's vctrl, zero-node voltage and phase error at the first reference edge after closure, at the same band and code. At each reference edge both give the phase error at the PFD, and `step_error_pct` is the largest difference between the two, as a percentage of the start phase error.
+
+### Drift after lock
+
+A calibrated loop keeps its band and code while the supply and temperature move. `make drift` holds the codes that calibration chose at ss and ff, reruns the ring on the schematic in that band at the other ends of the supply and temperature ranges, and lets the model find the control voltage and loop response there (`doc/drift.md`). Every ss case holds lock inside the window. A loop calibrated at ff at ratio 4 or 8 cannot hold lock once the die reaches 125 °C at 0.665 V, so vctrl rails, the lock detector reports loss of lock and calibration runs again. Heated to 125 °C at 0.735 V it holds, but the held code then gives 4.7 MHz and 52.5° at ratio 8. The transistor check point at ss (ratio 8, moved to -40 °C and 0.735 V) ran at 3.1915 GHz at the model's predicted 0.2319 V, 0.26% from the target.
+
+The lock transient at tt, transistors against the model, is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 ## Tools
 
-The project needs `signoff`, the project's sign-off command, which judges every row of `signoff/edeclk.limits.toml` from the benches' figures. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT/asap7`, and Python 3.11 with the packages in `requirements.txt`, which both make targets install.
+The project needs `signoff`, the project's sign-off command, which judges every row of `signoff/edeclk.limits.toml` from the benches' figures. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog and Yosys with read_slang, and Python 3.11 with the packages in `requirements.txt` (cocotb among them), which the make targets install.
 
 | Command | What it does |
 |---|---|
-| `make lock` | Runs the loop bench at the typical corner outside signoff, prints its figures and writes `doc/lock_transient.png` |
-| `make test` | Runs the measurement tests and `signoff run signoff/edeclk.toml` whole |
+| `make test` | Runs the unit tests and `signoff run signoff/edeclk.toml` whole |
+| `make lock` | Runs the loop bench at the typical corner outside signoff and writes `doc/lock_transient.png` |
+| `make logic` | Runs the logic bench (synthesis, reset test and cocotb bench) outside signoff |
+| `make fits` | Characterises the blocks at the three corners and writes the fits in `tests/cases/` that the logic bench uses |
+| `make drift` | Runs the drift study and writes `doc/drift.md` |
 | `make bringup` | Reruns the behavioural bring-up, one block group at a time (`edeclk/bringup.py`) |
 | `make limits` | Copies the locked limits into `signoff/` |
 
-## The loop bench
+## The benches
 
-The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that signoff hands it. It measures the ring in the bands around 3.2 GHz (`benches/vco_tune.sp`), chooses the band by a binary search with the neighbour check, reads the gain step of the preset network (`benches/lpf_preset.sp`), counts both steps over 256 reference cycles as the logic will, and sets the pump code to 2450 divided by the count difference. It then runs the whole transistor deck (`benches/loop_lock.sp`) at ratio 8. The run starts from the operating point with preset, restart and the PFD reset held, so the filter sits at the preset level near vdd/2. It then releases the divider so that its first edge lags the reference by about 450 ps, closes the loop and runs 100 reference cycles, with trap and a 4 ps step limit. Phase error is read at the PFD inputs, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+| Bench | What it runs | Rows |
+|---|---|---|
+| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model | range, overlap, bandwidth, phase margin, relock |
+| `loop` (`edeclk/loop.py`) | the same characterisation, then the whole transistor deck locking at ratio 8, and the model on the same start | lock, model agreement, power |
+| `logic` (`edeclk/logic_bench.py`) | yosys synthesis with a latch count, the Icarus reset test and the cocotb bench around the model | logic rows |
+
+The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built.
+
+The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 240 cycles. Phase error is read at the PFD inputs, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+
+The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed checks by name, and a failing case stays in as a listed miss.
 
 ## Layout of the repository
 
@@ -54,7 +96,8 @@ The `loop` bench (`edeclk/loop.py`) runs at each corner on the netlist that sign
 |---|---|
 | `circuits/` | Block subcircuits and the top level |
 | `benches/` | ngspice decks, the clock-spine bench load, and the behavioural bring-up blocks in `benches/behav/` |
-| `edeclk/` | The run folder helper, the measurements and the loop bench |
-| `tests/` | Tests of the measurements and of the loop bench's search and trim |
+| `rtl/` | The calibration and lock logic, one module a file |
+| `edeclk/` | The run folder helper, the measurements, the model and the benches' scripts |
+| `tests/` | Unit tests, the logic's cocotb bench and reset test in `tests/logic/`, fits and other inputs in `tests/cases/`, and fault patches in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, the bring-up steps and the lock transient |
+| `doc/` | Design review table, design failures, the logic, the drift study, the bring-up steps and the lock transient |

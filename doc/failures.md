@@ -40,3 +40,25 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The behavioural PFD's flip-flops switched 1 ns late.** XSPICE d_dff outputs default to 1 ns rise and fall delays, which the first model left unset. From the operating point the loop then settled with fb falling edges on the reference edges. Both delays are now 1 ps.
 - **The typical lock missed 25 ps after 85 cycles.** On transistors at tt the phase error fell from 436 ps with a time constant of about 55 ns, about three times slower than a 9.5 MHz loop, and the last 20 of 85 closed cycles still held 34.4 ps. At tt the ring starts 1.04% slow, so the frequency error adds to the start lag, while at ff (2.95% fast) the same run left 9.8 ps. The run now lasts 100 closed cycles. Why the decay is slower than a linear estimate of the trimmed loop is not yet known.
 - **The lock run read a relative gain step as a voltage.** The filter bench prints the gain step relative to the preset level, and the loop bench took it as the control voltage, so both gain counts fell near 0 V and the count difference was 0. The loop bench now adds the step to the preset level.
+
+## Loop on merged devices
+
+- **The lock run stopped at "trouble with node band0".** With every repeated device merged, ngspice found no operating point for the whole deck at tt, and at ff not even for bias, pump and filter alone. Gmin and source stepping, a transient operating point and nodesets on the filter all failed, and band0 was only where ngspice gave up. `benches/loop_preset.sp` now settles bias, pump and filter by a 4 µs transient from a supply ramp, and the lock deck starts under uic from that state with .ic on the bias lines, the filter nodes and the preset divider.
+- **A ramped supply under uic threw the p-side bias lines to 1.02 V.** vbp and vbpr are decoupled to vdd, so they rose with it and the pump stayed off for tens of ns. Both supplies are now DC and carry .ic at vdd.
+- **The preset deck stalled at ff.** "Timestep too small" on the bias start-up device came first with a 5 ns step limit and again with a 1 ns supply ramp once the filter was rescaled. A 1 ns step limit and a 10 ns ramp run cleanly at all three corners.
+- **The model and the transistors disagreed by 19.9% of the step at tt.** The ring inside the whole deck ran 0.57% slower than the ring bench, because the top level puts wire_cap on each ring node and `benches/vco_tune.sp` did not. The ring benches now carry the same capacitors, and the gap is 1.7% at tt and 1.9% at ff. At ss it is still 25.9%, as `signoff/pending` says.
+- **One tuning point read 13% slow.** At ff in band 7 the measure placed a rising edge just after its 2 ns start delay before that delay, so the window from it to the third edge after the delay held more than two periods, and the false dip gave a 17.1 MHz bandwidth. The tuning deck now skips such an edge, and the blocks bench still takes the faster of the ck0 and p0 timings where they disagree.
+
+## Model and blocks bench
+
+- **The pump's DC operating point failed at ff.** `benches/cp_dc.sp` gave NaN at code 8, as it did at code 125 before, because the dump follower does not converge there. The blocks bench reads each leg's UP and DN currents from a 3 µs transient from a supply ramp (`benches/cp_legs.sp`), which matches the DC bench within 0.05% at tt.
+- **Bandwidth at ss fell to 6.30 MHz and two bands left a gap.** With the first ring, band search at ratio 6 kept a band that locks near the window top, where the local slope is well below the secant that the gain counts measure. Both went with the resized ring and filter (8.73 to 9.73 MHz and 63.9% least overlap at ss).
+- **The slow pole at ff read 2 ns.** The model took the slowest real root, and at ff the two slow roots form a complex pair. The slowest pole is now taken by its real part.
+- **The bias starts slowly from a supply ramp.** It takes 917 ns at tt and 1442 ns at ss, because the start node sits near 0.1 V and the start device never conducts, so the core creeps up on leakage. The sequencer's first wait is now 2 µs, and the start-up branch is still to be mended.
+
+## Logic
+
+- **A failed search left the old band in the BAND register.** A search that ended at band 15 still fast went to the failed state without writing the band it stopped at. Both failing ends now write it.
+- **A band 15 count of exactly 32 set cal_fail.** A count of 32 is on target, so band 15 now fails only above 32, as band 0 fails only below it.
+- **A second CTRL write could cut the bias start-up wait.** A ratio write during the start-up wait reloaded the shorter relock wait. The wait now keeps whichever of the two ends later.
+- **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.

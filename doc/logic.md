@@ -29,7 +29,7 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 | closing | 1 edge | restart low, pfd_en high, preset low, code applied |
 | lock detection | 16 windows of 16 | loop closed |
 
-From a ratio write to closing takes 856 cycles (2.14 µs), and from `enable` 889 cycles. The start-up wait must cover the bias start-up, which the bring-up measured at over 60 ns. It is a parameter of `edeclk_logic`.
+From a ratio write to closing takes 856 cycles (2.14 µs), and from `enable` 889 cycles. The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 917 ns at tt, 1442 ns at ss and 478 ns at ff (schematic, standalone runs of `python3 -m edeclk.blocks`). It is a parameter of `edeclk_logic`.
 
 The band search is binary over the four bits, from band 8 down. A band whose fb count over 32 cycles is 32 or more is fast enough and its bit is kept. The search leaves a pair of neighbouring bands, one counted at 32 or more and one below, and the fifth step counts whichever of the pair was not counted in the fourth. The band whose count lies nearer 32 is chosen, and a tie keeps the faster band. A search that ends at band 0 with a count below 32, or at band 15 with a count above 32, sets cal_fail.
 
