@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 ## Results
 
-The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. The blocks figures are from standalone runs of `python3 -m edeclk.blocks --corner CORNER`, and the lock figures from standalone runs of `python3 -m edeclk.loop --corner CORNER --workers 1`, both on the circuits of this revision. At tt the loop bench was also run through `signoff sim`, which gave a lock error of 6.83 ps and a step error of 1.91%.
+The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, benches `blocks`, `loop` and `logic`) on this revision. Its verdict was SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and it took 2447 s of wall time, over the 30 minutes that CI aims at and under 60. Standalone runs of `python3 -m edeclk.blocks --corner CORNER` gave the same blocks figures.
 
 | Row | Source | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
 |---|---|---|---|---|---|
@@ -31,13 +31,13 @@ The table gives every row of `signoff/edeclk.limits.toml` at the three corners. 
 | quadrature (ps) | schematic | not built | not built | not built | at most 6 |
 | power, locked at 3.2 GHz (mW) | schematic | 0.82 | 0.47 | 1.28 | at most 20, at tt |
 | lock_typical and lock_corners, last 20 cycles (ps) | schematic | 6.83 | 6.62 | 4.99 | at most 25 |
-| model_agreement, step error (%) | model against schematic | 1.7 | 25.9 | 1.9 | at most 20 |
+| model_agreement, step error (%) | model against schematic | 1.9 | 26.7 | 1.8 | at most 20 |
 | logic_bench, failed checks | RTL around the model | 0 | | | 0 |
 | logic_unreachable | RTL around the model | 1 | | | 1 |
 | logic_reset, unknown outputs | RTL | 0 | | | 0 |
 | flow_routing, flow_setup, flow_hold | routed logic | not built | | | |
 
-model_agreement is unmet at ss after three recorded attempts, and stays in `signoff/pending` with its figure. There the loop closes from the lower gain level 7.0% slow, so the response is mostly a frequency step. Its phase error swells from 458 ps to 1153 ps before it turns (1046 ps in the model), and the gap is 10.6% of that peak but 25.9% of the start step.
+model_agreement is unmet at ss after three recorded attempts, and stays in `signoff/pending` with its figure. There the loop closes from the lower gain level 7.0% slow, so the response is mostly a frequency step. Its phase error swells from 458 ps to 1153 ps before it turns (1046 ps in the model), and the gap is about a tenth of that peak but 26.7% of the start step (25.9% in a standalone run).
 
 The lock run's own figures follow. The run starts at the band, code and closing level that the model's calibration chooses from the corner's block runs.
 
@@ -48,7 +48,7 @@ The lock run's own figures follow. The run starts at the band, code and closing 
 | ring frequency at the closing level, from 3.2 GHz (%) | -4.68 | -7.03 | -3.00 |
 | closed reference cycles | 158 | 240 | 85 |
 | start phase error (ps) | 548 | 458 | 465 |
-| CPU time of the lock run (s) | 821 | 1189 | 473 |
+| CPU time of the lock run (s) | 926 | 1238 | 534 |
 
 Every lock run stays under 30 minutes of CPU, so the whole transistor deck serves at every corner and the two-run fallback is not needed. The blocks bench also prints the model's slowest closed-loop pole, which sets the decay after a phase step. It is 61 ns at tt, 100 ns at ss and 33 ns at ff, where the two slow poles form a complex pair. The ring starts from a supply ramp and from the latched 0,1,0,1 pattern in bands 0 and 15 at every corner.
 
