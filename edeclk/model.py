@@ -7,6 +7,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from edeclk import measure
+
 FREF = 400e6
 T_REF = 1 / FREF
 K_TRIM = 2450
@@ -402,22 +404,6 @@ class Plant:
 
 
 # CLOSED LOOP
-def nearest_errors(ref_edges, fb_edges):
-    """For each reference edge, the nearest fb edge minus it; NaN where no fb edge lies within half a period."""
-    ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
-    errors = np.full(len(ref), np.nan)
-    if len(fb) == 0:
-        return errors
-    position = np.clip(np.searchsorted(fb, ref), 1, max(len(fb) - 1, 1))
-    before = fb[np.minimum(position - 1, len(fb) - 1)]
-    after = fb[np.minimum(position, len(fb) - 1)]
-    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
-    keep = np.abs(nearest - ref) <= T_REF / 2
-    errors[keep] = (nearest - ref)[keep]
-    return errors
-
-
 def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_scale=1.0):
     """Phase error at the PFD (s, positive when fb lags) and vctrl at each reference edge after closing.
 
@@ -453,7 +439,11 @@ def run_closed(plant, band, code, cycles):
         start = plant.time
         fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio)]
     fb = np.array(sorted(carried + fb_edges))
-    return nearest_errors(ref_edges, fb), np.array(vctrl)
+    try:
+        errors = measure.errors_at_reference(ref_edges, fb)
+    except measure.MeasureError as failure:
+        raise ModelError(f"closed loop: {failure}")
+    return errors, np.array(vctrl)
 
 
 def settled_after(errors, tolerance=LOCK_TOLERANCE):
