@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The closed-loop run would not fit its time. About 1500 instances at a fixed 1 ps step is two hours a corner.
      - serious
      - Trap with steps of up to 6 ps from a small preset error, with the two-run fallback where a corner cannot settle in 30 minutes.
-     - The loop bench prints ``loop_cpu_s`` at every corner. With merged devices the whole transistor run took 926 s of CPU at tt, 1238 s at ss and 534 s at ff in a clean-clone CI run, so the two-run fallback is not needed.
+     - The loop bench prints ``loop_cpu_s`` at every corner. With merged devices the whole transistor run took 794 s of CPU at tt, 1133 s at ss and 480 s at ff in a clean-clone CI run, so the two-run fallback is not needed.
    * - DR11
      - Quadrature spacing with single-instance devices. A 15 mV offset moves a device's current by 22%, and the worst of 30 seeds is near 9 ps against 6 ps.
      - serious

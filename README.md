@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 ## Results
 
-The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, benches `blocks`, `loop` and `logic`) on this revision. Its verdict was SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and it took 2447 s of wall time, over the 30 minutes that CI aims at and under 60. Standalone runs of `python3 -m edeclk.blocks --corner CORNER` gave the same blocks figures.
+The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, benches `blocks`, `loop` and `logic`) on this revision. Its verdict was SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and it took 2267 s of wall time, over the 30 minutes that CI aims at and under 60. Standalone runs of `python3 -m edeclk.blocks --corner CORNER` gave the same blocks figures.
 
 | Row | Source | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The table gives every row of `signoff/edeclk.limits.toml` at the three corners. 
 | bandwidth_low (MHz) | model | 8.95 | 8.86 | 9.11 | at least 6.5 |
 | bandwidth_high (MHz) | model | 9.85 | 10.00 | 10.34 | at most 14 |
 | phase_margin (deg) | model | 64.6 | 63.5 | 61.8 | at least 55 |
-| relock, ratio 6 to 8 (µs) | model | 2.24 | 2.52 | 2.25 | at most 3 |
+| relock, ratio 6 to 8 (µs) | model | 2.29 | 2.42 | 2.21 | at most 3 |
 | jitter (ps rms) | model estimate | not built | not built | not built | at most 4 |
 | ref_spur (dBc), stretch | model | not built | not built | not built | below -35 |
 | static_phase (ps) | schematic | not built | not built | not built | at most 25 |
@@ -48,7 +48,7 @@ The lock run's own figures follow. The run starts at the band, code and closing 
 | ring frequency at the closing level, from 3.2 GHz (%) | -4.68 | -7.03 | -3.00 |
 | closed reference cycles | 158 | 240 | 85 |
 | start phase error (ps) | 548 | 458 | 465 |
-| CPU time of the lock run (s) | 926 | 1238 | 534 |
+| CPU time of the lock run (s) | 794 | 1133 | 480 |
 
 Every lock run stays under 30 minutes of CPU, so the whole transistor deck serves at every corner and the two-run fallback is not needed. The blocks bench also prints the model's slowest closed-loop pole, which sets the decay after a phase step. It is 61 ns at tt, 100 ns at ss and 33 ns at ff, where the two slow poles form a complex pair. The ring starts from a supply ramp and from the latched 0,1,0,1 pattern in bands 0 and 15 at every corner.
 
