@@ -4,7 +4,7 @@ STAMP := build/.deps
 # ring fitted at tt in band 2 (benches/vco_tune.sp), and the code the loop bench picks there
 RING_FIT := --f0-ghz 3.177 --kvco-ghz 4.2 --band 2 --code 37
 
-.PHONY: all deps lock test unit signoff limits bringup fits drift logic
+.PHONY: all deps lock test unit signoff limits bringup fits drift logic wire-study
 
 all: test
 
@@ -38,6 +38,12 @@ DRIFT_DIR ?= build/drift
 
 drift: $(STAMP)
 	$(PYTHON) -m edeclk.blocks --drift doc/drift.md --dir $(DRIFT_DIR)
+
+# DOUBLED WIRE LOADS, OUTSIDE CI
+WIRE_DIR ?= build/wire_study
+
+wire-study: $(STAMP)
+	$(PYTHON) -m edeclk.wire_study --dir $(WIRE_DIR) --out doc/wire_study.md
 
 # LOGIC BENCH, AS SIGNOFF RUNS IT
 logic: $(STAMP)

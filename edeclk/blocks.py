@@ -73,37 +73,46 @@ def ring_frequency(at_buffer, at_ring):
 
 
 # CHARACTERISATION
-def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
-    """Run every block bench at the corner and return the fitted blocks."""
+def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, bands=None, results=None):
+    """Run every block bench at the corner and return the fitted blocks.
+
+    With bands given, only those bands are tuned and the start-up and bias runs are left out, so the fit
+    holds no curve for the other bands. Runs already in results are not repeated, and new ones are added.
+    """
     folder = Path(folder)
     points = tuning_points(vdd)
     mid = points[len(points) // 2]
+    whole = bands is None
+    bands = range(model.BANDS) if whole else sorted(bands)
+    results = {} if results is None else results
 
     def job(deck, params, name):
         return lambda: Run(folder / name, header, netlist, top=False).simulate(deck, params, name)
 
     jobs = {}
-    for band in range(model.BANDS):
+    for band in bands:
         for k, v in enumerate(points):
             jobs[("tune", band, k)] = job("vco_tune.sp", {"band": band, "vctrl_v": v}, f"tune_b{band}_{k}")
-    for band in START_BANDS:
-        for latched in (0, 1):
-            params = {"band": band, "vctrl_v": mid, "latched": latched}
-            name = f"start_b{band}_{'latched' if latched else 'ramp'}"
-            jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
+    if whole:
+        for band in START_BANDS:
+            for latched in (0, 1):
+                params = {"band": band, "vctrl_v": mid, "latched": latched}
+                name = f"start_b{band}_{'latched' if latched else 'ramp'}"
+                jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
     for leg in range(LEGS):
         jobs[("leg", leg)] = job("cp_legs.sp", {"code": 1 << leg, "vctrl_v": vdd / 2}, f"leg{leg}")
     jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
     jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
     jobs[("divider",)] = job("div_ratio.sp", {"ratio": DIVIDER_TEST_RATIO - 4, "fin_ghz": DIVIDER_TEST_GHZ},
                              "divider")
-    jobs[("bias",)] = job("bias_start.sp", {}, "bias")
+    if whole:
+        jobs[("bias",)] = job("bias_start.sp", {}, "bias")
 
     # the slow tuning runs go first so that the pool stays full at the end
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(run) for key, run in jobs.items()}
+        futures = {key: pool.submit(run) for key, run in jobs.items() if key not in results}
         try:
-            results = {key: future.result() for key, future in futures.items()}
+            results.update({key: future.result() for key, future in futures.items()})
         except Exception:
             for future in futures.values():
                 future.cancel()
@@ -115,19 +124,14 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
             raise BlocksError(f"{key[0]} run printed no {name}")
         return value
 
-    # START-UP
-    failures = 0
-    for band in START_BANDS:
-        for latched in (0, 1):
-            failures += figure(("start", band, latched), "oscillating") != 1
-
     # TUNING TABLE
-    table = np.zeros((model.BANDS, len(points)))
+    table = [None] * model.BANDS
     disagreements = 0
-    for band in range(model.BANDS):
+    for band in bands:
+        table[band] = []
         for k in range(len(points)):
             f, differs = ring_frequency(figure(("tune", band, k), "f_ghz"), figure(("tune", band, k), "f_p0_ghz"))
-            table[band, k] = f * 1e9
+            table[band].append(f * 1e9)
             disagreements += differs
 
     for leg in range(LEGS):
@@ -144,7 +148,7 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
         vdd=float(vdd),
         temp=float(info.get("temp", os.environ.get("SIGNOFF_TEMP", "nan"))),
         vctrl=points,
-        freq_hz=table.tolist(),
+        freq_hz=table,
         leg_up_a=legs_up,
         leg_dn_a=legs_dn,
         r_ohm=r_ohm * res_scale,
@@ -158,11 +162,13 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None):
         pfd_delay_s=figure(("pfd",), "ref_to_up_ps") * 1e-12,
         divider_delay_s=figure(("divider",), "restart_delay_ps") * 1e-12,
         generated_by=command or "python3 -m edeclk.blocks",
-        extra={"startup_failures": failures,
-               "tuning_disagreements": disagreements,
-               "bias_start_ns": figure(("bias",), "bias_start_ns"),
-               "iunit_bias_ua": figure(("bias",), "iunit_ua")},
+        extra={"tuning_disagreements": disagreements},
     )
+    if whole:
+        fit.extra["startup_failures"] = sum(figure(("start", band, latched), "oscillating") != 1
+                                            for band in START_BANDS for latched in (0, 1))
+        fit.extra["bias_start_ns"] = figure(("bias",), "bias_start_ns")
+        fit.extra["iunit_bias_ua"] = figure(("bias",), "iunit_ua")
     return fit
 
 

@@ -179,10 +179,21 @@ def plot(path, response, vctrl, modelled, title):
     plt.close(fig)
 
 
+def search(folder, header, netlist, vdd, corner, workers):
+    """Calibration on a fit that tunes only the bands the search asks for, as the logic meets them."""
+    bands, results = set(), {}
+    for _ in range(model.BANDS):
+        fit = characterise(folder, header, netlist, vdd, corner, workers=workers, bands=bands, results=results)
+        try:
+            return fit, model.calibrate(fit, RATIO)
+        except model.BandNotMeasured as missing:
+            bands.add(missing.band)
+    raise model.ModelError(f"calibration still asks for a band after tuning {sorted(bands)}")
+
+
 def lock(folder, header, netlist, vdd, corner, workers):
     """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them."""
-    fit = characterise(folder / "blocks", header, netlist, vdd, corner, workers=workers)
-    cal = model.calibrate(fit, RATIO)
+    fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
         raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
     level = start_level(fit, cal)

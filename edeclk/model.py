@@ -35,6 +35,12 @@ class ModelError(ValueError):
     pass
 
 
+class BandNotMeasured(ModelError):
+    def __init__(self, band):
+        super().__init__(f"band {band} was not measured")
+        self.band = band
+
+
 # FITTED BLOCKS
 @dataclass
 class Fit:
@@ -62,17 +68,22 @@ class Fit:
     def __post_init__(self):
         self.check()
         points = np.asarray(self.vctrl, dtype=float)
-        self._curves = [PchipInterpolator(points, np.asarray(row, dtype=float)) for row in self.freq_hz]
-        self._slopes = [curve.derivative() for curve in self._curves]
+        self._curves = [None if row is None else PchipInterpolator(points, np.asarray(row, dtype=float))
+                        for row in self.freq_hz]
+        self._slopes = [None if curve is None else curve.derivative() for curve in self._curves]
 
     def check(self):
         points = np.asarray(self.vctrl, dtype=float)
-        table = np.asarray(self.freq_hz, dtype=float)
         if points.ndim != 1 or len(points) < 5 or np.any(np.diff(points) <= 0):
             raise ModelError(f"{self.corner}: need at least 5 rising vctrl points, got {self.vctrl}")
-        if table.shape != (BANDS, len(points)):
+        # a band left out (None) is one the loop bench's search never asked for
+        if not isinstance(self.freq_hz, list) or len(self.freq_hz) != BANDS:
+            raise ModelError(f"{self.corner}: frequency table needs {BANDS} bands")
+        rows = [row for row in self.freq_hz if row is not None]
+        table = np.asarray(rows, dtype=float).reshape(len(rows), -1) if rows else np.zeros((0, len(points)))
+        if table.shape != (len(rows), len(points)):
             raise ModelError(f"{self.corner}: frequency table has shape {table.shape}, "
-                             f"expected ({BANDS}, {len(points)})")
+                             f"expected {len(points)} points a band")
         if not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise ModelError(f"{self.corner}: frequency table holds a non-positive or non-finite value")
         if np.any(np.diff(table, axis=1) <= 0):
@@ -98,6 +109,8 @@ class Fit:
     def freq(self, band, vctrl):
         # PCHIP inside the table, straight lines with the end slopes outside it
         curve, slope = self._curves[band], self._slopes[band]
+        if curve is None:
+            raise BandNotMeasured(band)
         low, high = self.vctrl[0], self.vctrl[-1]
         if np.ndim(vctrl) == 0 and low <= vctrl <= high:
             return max(float(curve(vctrl)), 1e6)
@@ -109,6 +122,8 @@ class Fit:
         return np.maximum(f, 1e6) if f.ndim else float(max(f, 1e6))
 
     def kvco(self, band, vctrl):
+        if self._slopes[band] is None:
+            raise BandNotMeasured(band)
         v = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
         return float(self._slopes[band](v))
 

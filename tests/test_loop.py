@@ -180,3 +180,53 @@ def test_lock_run_fails_without_waveform(tmp_path):
     state = {name: 0.35 for name in loop.PRESET_NODES}
     with pytest.raises(SimError):
         bench.lock_run(2, 36, 0, state, 3.2e9, 100)
+
+
+# SEARCH ON A PARTIAL FIT
+def partial_characterise(full, tuned):
+    def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, bands=None, results=None):
+        tuned.append(set(bands))
+        data = {name: getattr(full, name) for name in full.__dataclass_fields__}
+        data["freq_hz"] = [row if band in bands else None for band, row in enumerate(full.freq_hz)]
+        return model.Fit(**data)
+    return characterise
+
+
+@pytest.mark.parametrize("corner", ["tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735"])
+def test_search_tunes_only_the_bands_it_visits(monkeypatch, corner):
+    full = model.Fit.from_json(f"tests/cases/fit_{corner}.json")
+    tuned = []
+    monkeypatch.setattr(loop, "characterise", partial_characterise(full, tuned))
+    fit, cal = loop.search("unused", "h", "n", full.vdd, corner, 1)
+    expected = model.calibrate(full, loop.RATIO)
+    assert (cal.band, cal.code, cal.counts) == (expected.band, expected.code, expected.counts)
+    assert 4 <= len(tuned[-1]) <= 6
+    assert cal.band in tuned[-1]
+    assert tuned[0] == set()
+
+
+def test_partial_fit_names_the_missing_band():
+    full = model.Fit.from_json("tests/cases/fit_tt_25C_0v70.json")
+    data = {name: getattr(full, name) for name in full.__dataclass_fields__}
+    data["freq_hz"] = [None] * 7 + [full.freq_hz[7]] + [None] * 8
+    fit = model.Fit(**data)
+    assert fit.freq(7, 0.35) == pytest.approx(full.freq(7, 0.35))
+    with pytest.raises(model.BandNotMeasured) as missing:
+        fit.freq(8, 0.35)
+    assert missing.value.band == 8
+    with pytest.raises(model.BandNotMeasured):
+        fit.kvco(3, 0.35)
+
+
+def test_search_gives_up_after_every_band(monkeypatch):
+    full = model.Fit.from_json("tests/cases/fit_tt_25C_0v70.json")
+    tuned = []
+    asked = iter(range(100))
+    monkeypatch.setattr(loop, "characterise", partial_characterise(full, tuned))
+
+    def calibrate(fit, ratio):
+        raise model.BandNotMeasured(next(asked) % model.BANDS)
+    monkeypatch.setattr(loop.model, "calibrate", calibrate)
+    with pytest.raises(model.ModelError, match="still asks"):
+        loop.search("unused", "h", "n", full.vdd, "tt_25C_0v70", 1)
+    assert len(tuned) == model.BANDS
