@@ -1,17 +1,26 @@
 .subckt cp_bias vbn vbp vdd vss
 * START-UP
-Nst1 start vss vdd vdd pmos_rvt nfin=1 l=2u delvtrand={mismatch*agauss(0,vt_sigma,1)} $ weak pull-up, Nst2 overrides it once vbn is up
-Nst2 start vbn vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nst3 vbp start vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ conducts only in the zero-current state
+Nst1 start vbn vdd vdd pmos_slvt nfin=1 l=500n delvtrand={mismatch*agauss(0,vt_sigma,1)} $ strong while vbn is low
+Nst2 start vbn vss vss nmos_slvt nfin=8 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ about 4.8 uA against 0.5 uA from Nst1 once the core runs, 8 units
+Nst3 core_gate start vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ conducts only until the core runs
 
-* DIODE BRANCH
-Nd1 vbn vbn vss vss nmos_slvt nfin=8 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ pump n unit, 8 units
-Npm1 vbn vbp vdd vdd pmos_slvt nfin=8 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ pump p unit, 8 units
+* CORE
+Nd1 vbn vbn vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ pump n unit density, 32 units
+Nk1 core_gate vbn src vss nmos_slvt nfin=2048 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2048),1)} $ K of 64, 2048 units
+Rs src vss {10.4k*res_scale}
 
-* DEGENERATED BRANCH
-Nk1 vbp vbn src vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 32 fins against 8 gives K of 4, 8 units
-Npd1 vbp vbp vdd vdd pmos_slvt nfin=8 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ sets vbp at 0.6 uA a fin, 8 units
-Rs src vss {20k*res_scale}
+* CORE MIRROR
+* The mirror's offset copies straight into vbn, so its devices run at a quarter of the pump density and their
+* sources are degenerated. The 6 kOhm resistors also set the headroom of Nk1 at ss, which holds the unit
+* current's corner spread where the loop's trim expects it.
+Rmirror vdd mirror_source {6k*res_scale}
+Rdiode vdd diode_source {6k*res_scale}
+Npm1 vbn core_gate mirror_source vdd pmos_slvt nfin=128 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
+Npd1 core_gate core_gate diode_source vdd pmos_slvt nfin=128 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
+
+* VBP BRANCH
+Nvbp_copy vbp vbn vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ 32 units
+Nvbp_diode vbp vbp vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ pump p unit density, 32 units
 
 * BIAS LINE DECOUPLING
 Cvbn vbn vss {1p*cap_scale} $ takes the charge of a gain-step gate line as it is switched on
@@ -19,4 +28,7 @@ Cvbp vbp vdd {1p*cap_scale}
 
 Cstart start vss {wire_cap*wire_scale}
 Csrc src vss {wire_cap*wire_scale}
+Ccore_gate core_gate vss {wire_cap*wire_scale}
+Cmirror_source mirror_source vss {wire_cap*wire_scale}
+Cdiode_source diode_source vss {wire_cap*wire_scale}
 .ends

@@ -249,7 +249,7 @@ def all_figures(fit):
 
 
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns")
+            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc")
 
 
 def report(figures, problems, out=None, err=None):
@@ -425,6 +425,14 @@ def main(argv=None):
     if args.fit:
         fit.to_json(args.fit)
     figures, problems = all_figures(fit)
+    # imported here, since the noise estimate takes BlocksError from this module
+    from edeclk import noise
+    try:
+        estimates, _ = noise.estimate(folder, header, netlist, fit, vdd, args.workers)
+    except (SimError, BlocksError, model.ModelError) as failure:
+        problems.append(f"noise estimate: {failure}")
+    else:
+        figures.update(estimates)
     return report(figures, problems)
 
 
