@@ -1,22 +1,30 @@
 .subckt cp_amp inp inn out vbn vbp vdd vss
 * N INPUT PAIR
-Nn1 load_n inp tail_n vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ n pair serves the upper part of the window
-Nn2 out inn tail_n vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np3 load_n load_n vdd vdd pmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np4 out load_n vdd vdd pmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn5 tail_n vbn vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma,1)} $ about 20 uA, so the dump node can take a pulse of pump current
+Nn1 load_n inp tail_n vss nmos_rvt nfin=2048 l=40n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ rvt keeps Nn2 saturated, since its Vds is the pair's Vgs, 256 units
+Nn2 out inn tail_n vss nmos_rvt nfin=2048 l=40n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Np3 load_n load_n source_n3 vdd pmos_slvt nfin=1024 l=100n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Np4 out load_n source_n4 vdd pmos_slvt nfin=1024 l=100n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Rn3 vdd source_n3 {175*res_scale} $ 40 mV of degeneration cuts the load mismatch by half
+Rn4 vdd source_n4 {175*res_scale}
+Nn5 tail_n vbn vss vss nmos_slvt nfin=768 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(768),1)} $ about 460 uA, so that one pair holds the idle imbalance within a few mV, 768 units
 
 * P INPUT PAIR
-Np1 load_p inp tail_p vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ p pair serves the lower part
-Np2 out inn tail_p vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn3 load_p load_p vss vss nmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn4 out load_p vss vss nmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np5 tail_p vbp vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1 load_p inp tail_p vdd pmos_rvt nfin=2048 l=40n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Np2 out inn tail_p vdd pmos_rvt nfin=2048 l=40n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Nn3 load_p load_p source_p3 vss nmos_slvt nfin=1024 l=100n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Nn4 out load_p source_p4 vss nmos_slvt nfin=1024 l=100n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ 256 units
+Rp3 source_p3 vss {175*res_scale}
+Rp4 source_p4 vss {175*res_scale}
+Np5 tail_p vbp vdd vdd pmos_slvt nfin=768 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(768),1)} $ 768 units
 
 Cload_n load_n vss {wire_cap*wire_scale}
 Ctail_n tail_n vss {wire_cap*wire_scale}
+Csource_n3 source_n3 vss {wire_cap*wire_scale}
+Csource_n4 source_n4 vss {wire_cap*wire_scale}
 Cload_p load_p vss {wire_cap*wire_scale}
 Ctail_p tail_p vss {wire_cap*wire_scale}
+Csource_p3 source_p3 vss {wire_cap*wire_scale}
+Csource_p4 source_p4 vss {wire_cap*wire_scale}
 .ends
 
 .subckt cp_replica_amp inp inn out vbn vbp vdd vss

@@ -1,0 +1,385 @@
+import argparse
+import math
+import statistics
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .spice import Run, SimError, check_log, corners, parse_figures, write_corner
+
+DC_DECK = "cp_dc.sp"
+PARK_DECK = "cp_pulse.sp"
+CELLS = ["cp_bias", "cp", "lpf"]
+CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
+CODES = (24, 125)
+SEEDS = tuple(range(1, 31))
+WINDOW_EDGE_V = 0.2
+PARKED_LIMIT_PS = 3.0
+COMMAND = "python3 -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc"
+STATES = ("off", "up", "dn")
+PER_CODE = ("iup", "idn", "offset_off", "offset_up", "offset_dn")
+PER_RUN = ("iunit_ua", "divider_ohm", "gain_sink_ua", "gain_source_ua")
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+# MEASUREMENTS
+def finite(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise PumpError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise PumpError(f"{what} is not finite")
+    return value
+
+
+def mismatch_pct(iup_ua, idn_ua):
+    """UP-DN mismatch against their mean, in percent."""
+    iup, idn = finite(iup_ua, "UP current"), finite(idn_ua, "DN current")
+    if iup <= 0 or idn <= 0:
+        raise PumpError(f"pump currents must be positive, got UP {iup} and DN {idn} uA")
+    return 200 * (iup - idn) / (iup + idn)
+
+
+def parked_phase_ps(charge_af_per_mv, offset_mv, iup_ua, idn_ua):
+    """Static phase from both parked drain nodes: their charge per pulse over the mean pump current.
+
+    aC over uA is ps, so the charge per mV times the follower's offset over the current gives ps directly.
+    """
+    charge = finite(charge_af_per_mv, "parked charge")
+    offset = finite(offset_mv, "follower offset")
+    if charge < 0:
+        raise PumpError(f"parked charge must not be negative, got {charge} aC per mV")
+    mismatch_pct(iup_ua, idn_ua)
+    return charge * offset / ((float(iup_ua) + float(idn_ua)) / 2)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [finite(v, "value") for v in values]
+    if not values:
+        raise PumpError("no values to take the worst of")
+    return max(values, key=abs)
+
+
+def spread(values):
+    values = [finite(v, "value") for v in values]
+    if len(values) < 2:
+        raise PumpError(f"a spread needs two values or more, got {len(values)}")
+    return statistics.mean(values), statistics.stdev(values), min(values), max(values)
+
+
+def split_codes(figures):
+    """One DC run's figures as {code: {name: value}} plus the figures that do not depend on the code."""
+    by_code = {}
+    for code, suffix in zip(CODES, ("a", "b")):
+        by_code[code] = {}
+        for name in PER_CODE:
+            key = f"{name}_{suffix}_{'ua' if name.startswith('i') else 'mv'}"
+            if key not in figures:
+                raise PumpError(f"the DC run printed no {key}")
+            by_code[code][name] = finite(figures[key], key)
+    common = {}
+    for key in PER_RUN:
+        if key not in figures:
+            raise PumpError(f"the DC run printed no {key}")
+        common[key] = finite(figures[key], key)
+    return by_code, common
+
+
+def distinct(records):
+    """Every seed must draw its own devices, so no two seeds may give the same offsets."""
+    keys = [tuple(round(r[code]["offset_off"], 4) for code in CODES) for r in records]
+    if len(set(keys)) != len(keys):
+        raise PumpError("two seeds gave identical offsets, so the seed option did not take")
+
+
+# RUNS
+def finished(folder, name):
+    """Figures of an earlier run in this folder that reached its end mark, or None."""
+    log = Path(folder) / f"{name}.log"
+    if not log.exists():
+        return None
+    text = log.read_text(errors="replace")
+    try:
+        check_log(text, str(log))
+    except SimError:
+        return None
+    return parse_figures(text)
+
+
+def dc_run(folder, header, netlist, seed, vctrl, reuse=False):
+    figures = finished(folder, "dc") if reuse else None
+    if figures is not None:
+        by_code, common = split_codes(figures)
+        by_code.update(common)
+        return by_code
+    bench = Run(folder, header, netlist, top=False)
+    # The seed option is read before the header's, because ngspice keeps the first one it meets.
+    (bench.folder / "seed.spice").write_text(f".option seed={seed}\n")
+    figures = bench.simulate(DC_DECK, {"vctrl_v": f"{vctrl:.4f}", "code_a": CODES[0], "code_b": CODES[1],
+                                       "mismatch": 1}, "dc")
+    by_code, common = split_codes(figures)
+    by_code.update(common)
+    return by_code
+
+
+def park_run(folder, header, netlist, code, vctrl, reuse=False):
+    figures = finished(folder, "park") if reuse else None
+    if figures is None:
+        bench = Run(folder, header, netlist, top=False)
+        figures = bench.simulate(PARK_DECK, {"vctrl_v": f"{vctrl:.4f}", "code": code, "mismatch": 0}, "park")
+    if "parked_af_per_mv" not in figures:
+        raise PumpError(f"the parked charge run printed no parked_af_per_mv ({folder})")
+    return finite(figures["parked_af_per_mv"], "parked charge")
+
+
+def stop_reason(log, failure):
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    for line in text.splitlines():
+        if "timestep too small" in line.lower():
+            return "time step too small" + line[line.lower().index("trouble"):].replace("trouble", ",") \
+                if "trouble" in line else "time step too small"
+    return str(failure)
+
+
+def window(vdd):
+    return (WINDOW_EDGE_V, round(vdd / 2, 4), round(vdd - WINDOW_EDGE_V, 4))
+
+
+def characterise(folder, corner, seeds, workers, reuse=False):
+    folder = Path(folder) / corner
+    header, netlist = write_corner(corner, folder, CELLS)
+    vdd = float(corners()[corner]["vdd"])
+    points = window(vdd)
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for vctrl in points:
+            for code in CODES:
+                jobs[("park", code, vctrl)] = pool.submit(park_run, folder / f"park_{code}_{vctrl:.3f}",
+                                                          header, netlist, code, vctrl, reuse)
+        for vctrl in points:
+            for seed in seeds:
+                jobs[("dc", seed, vctrl)] = pool.submit(dc_run, folder / f"dc_{vctrl:.3f}_seed{seed:02d}",
+                                                        header, netlist, seed, vctrl, reuse)
+        results, failed = {}, []
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except (SimError, PumpError) as failure:
+                if key[0] == "park":
+                    raise
+                failed.append((key[1], key[2], stop_reason(folder / f"dc_{key[2]:.3f}_seed{key[1]:02d}" / "dc.log",
+                                                           failure)))
+    parked = {(code, vctrl): results[("park", code, vctrl)] for vctrl in points for code in CODES}
+    records = {vctrl: [results[("dc", seed, vctrl)] for seed in seeds if ("dc", seed, vctrl) in results]
+               for vctrl in points}
+    for vctrl in points:
+        distinct(records[vctrl])
+    return vdd, points, parked, records, failed
+
+
+def summarise(points, parked, records):
+    rows = []
+    for vctrl in points:
+        for code in CODES:
+            runs = [r[code] for r in records[vctrl]]
+            phase = [parked_phase_ps(parked[(code, vctrl)], r["offset_off"], r["iup"], r["idn"]) for r in runs]
+            rows.append({
+                "vctrl": vctrl, "code": code, "parked": parked[(code, vctrl)],
+                "off": spread([r["offset_off"] for r in runs]),
+                "off_worst": worst([r["offset_off"] for r in runs]),
+                "up_worst": worst([r["offset_up"] for r in runs]),
+                "dn_worst": worst([r["offset_dn"] for r in runs]),
+                "phase_worst": worst(phase),
+                "iup": spread([r["iup"] for r in runs]),
+                "idn": spread([r["idn"] for r in runs]),
+                "mismatch": spread([mismatch_pct(r["iup"], r["idn"]) for r in runs]),
+                "mismatch_worst": worst([mismatch_pct(r["iup"], r["idn"]) for r in runs]),
+            })
+    middle = points[len(points) // 2]
+    bias = {key: spread([r[key] for r in records[middle]]) for key in PER_RUN}
+    return rows, bias
+
+
+# NOTE
+NOTE = """# Charge pump
+
+The pump drives the loop filter from seven binary legs of 1 to 64 units. A unit is a pair of one-fin devices
+(nmos_slvt at 1 µm for DN, pmos_slvt at 500 nm for UP), about 1.2 µA each, and the trimmed codes in use run
+from 24 to 125 (about 29 to 155 µA). Each leg's gates are enabled by a transmission gate that passes the bias
+line or ties the gate to its rail, so an unused leg carries no current but still hangs on its drain node.
+
+- **Steering.** All n legs share one drain node and all p legs another. Transmission-gate switches of 24 fins
+  steer each node to vctrl while its pulse is high and to vdump otherwise, so the legs never turn off and
+  their current is ready at the next edge.
+- **Dump follower.** vdump is held at vctrl by a unity-gain amplifier with complementary input pairs and 2 pF
+  on its output. While idle it takes the difference of the UP and DN currents, up to 31 µA at code 125 at ss
+  at the window top. A drain node parked at vdump carries C·(vdump − vctrl), which it dumps onto vctrl at
+  every pulse, and the charges of both nodes add.
+- **Replica.** A 24-unit replica of both legs, with switches of half the size, is held at vctrl by a slow
+  amplifier that sets the p legs' gate bias (vbpr), so UP matches DN at code 24 wherever vctrl sits.
+
+## Dump follower
+
+The first follower used single 8-fin input devices on a 19 µA tail, and its offset reached 55 mV over 30 seeds
+at tt and −66 mV at code 125 at ss. The parked charge then cost far more static phase than the specification's
+stack allows. The follower is now sized for that term:
+
+| Device | Size | Units | Purpose |
+|---|---|---|---|
+| input pairs, n and p | 2048 fins, rvt, 40 nm | 256 | offset of about 1.3 mV a pair |
+| mirror loads | 1024 fins, slvt, 100 nm, 175 Ω at each source | 256 | load mismatch halved by degeneration |
+| tails | 768 fins on vbn and vbp | 768 | about 460 µA, so one pair holds the idle imbalance within a few mV |
+
+- In a follower the output-side input device runs with its Vds equal to the pair's Vgs. Large slvt devices in
+  weak inversion left only 40 to 60 mV there and went into triode at the window ends, so the pairs are rvt.
+- At 0.2 V only the n pair works and at vdd − 0.2 V only the p pair, so each pair alone must meet the offset.
+  The closed-loop output conductance is about 7 mS at ss with one pair.
+- The closed-loop output conductance is 6 to 9 mS at ss with one pair, from the offsets with UP and with DN.
+- The follower adds 77 fF to vctrl at mid-rail, under 4% of C2. The pump and bias draw 734 µA idle at tt,
+  against 141 µA with the first follower, so the follower costs about 0.4 mW.
+
+We measure the parked charge with vdump forced 10 mV above and then below vctrl while equal 100 ps UP and DN
+pulses run at 400 MHz (`benches/cp_pulse.sp`). The difference in charge per pulse over the 20 mV step is the
+charge per mV of both nodes, with the pump's own mismatch and switch charge taken out. The static phase from
+the follower is that charge times the follower's idle offset over the mean of the UP and DN currents at that
+code (aC over µA is ps). The architecture gives this term 3 ps within the 5 ps for charge injection,
+feedthrough and charge sharing.
+
+## Bias
+
+The bias is a beta multiplier whose diode runs at the pump's n unit density, so vbn sets the unit current directly.
+The first core spread the unit current 3.4:1 over 30 seeds. Its pair rested on a PTAT drop of about 50 mV with 8-fin
+devices, and the offset of its PMOS mirror copied straight into the vbn diode. The present core keeps the same kind
+of PTAT current over corners and cuts both terms.
+
+- Core pair. The diode Nd1 has 32 units and the degenerated device Nk1 2048 units (K of 64), over 10.4 kOhm.
+- Core mirror. 128 units a side at a quarter of the pump density, each over a 6 kOhm source resistor. The
+  degeneration cuts the mirror's offset and also keeps Nk1 near the edge of saturation at ss, where the first core
+  had it, so the nominal unit current holds at every corner.
+- vbp. A 32-unit copy of vbn feeds a 32-unit p diode at the pump's p unit density.
+- Start-up. A p pull-up gated by vbn holds the start node high while vbn is low, and an n device kicks the core
+  through the start node. Once the core runs, an 8-unit copy of vbn sinks 4.8 uA against the pull-up's 0.5 uA, and the
+  start node sits at 6 to 20 mV.
+- Supply current 57 to 59 uA (about 41 uW at tt), against 10 uA in the first core.
+
+Nominal unit current, with copies of code 24's size at vdd/2 (benches/cp_bias_op.sp, schematic, no mismatch).
+
+| corner | n unit, first core | n unit | p unit, first core | p unit |
+|---|---|---|---|---|
+| tt_25C_0v70 | 1.214 uA | 1.216 uA | 1.225 uA | 1.208 uA |
+| ss_125C_0v665 | 1.153 uA | 1.159 uA | 1.215 uA | 1.125 uA |
+| ff_n40C_0v735 | 1.232 uA | 1.205 uA | 1.218 uA | 1.216 uA |
+
+The p unit sets only the gain-step source and the amplifier tails, since the replica sets UP. It reads 7% low at ss.
+The gain step's two currents together are then 3% low at ss, and the bandwidth rows still hold at ss (8.93 to 9.73 MHz, the blocks bench at ss_125C_0v665, model fitted
+to schematic runs).
+
+Spread over seeds 1 to 30 (benches/cp_bias_op.sp with .option seed=N and mismatch=1, vt_sigma 15 mV, schematic).
+Each copy has the size of code 24 (48 units), so the figure holds the bias and the copy's own offset against the
+diode, as the least code sees them.
+
+| corner | n unit min | n unit max | n unit sigma | p unit min | p unit max | p unit sigma | first core n unit |
+|---|---|---|---|---|---|---|---|
+| tt_25C_0v70 | 1.061 uA | 1.305 uA | 4.5% | 1.003 uA | 1.279 uA | 5.3% | 0.491 to 1.590 uA |
+| ss_125C_0v665 | 1.078 uA | 1.214 uA | 2.5% | 1.009 uA | 1.166 uA | 3.2% | 0.729 to 1.293 uA |
+| ff_n40C_0v735 | 1.005 uA | 1.324 uA | 6.0% | 0.941 uA | 1.311 uA | 7.2% | 0.287 to 1.805 uA |
+
+The n unit spans -12/+8% at tt, -7/+5% at ss and -16/+11% at ff about its mean. The cold corner is the worst,
+since its PTAT drop is smallest and gm/Id largest. The UP and DN currents at code 24 over the same seeds are in the
+pump's DC table below. UP keeps about 6.5% sigma at ff from the replica and p legs alone, with the bias's mismatch
+turned off.
+
+Start-up from a supply ramp of 100 ps (benches/bias_start.sp, schematic), time until the unit current stays within
+5% of its final value.
+
+| corner | no mismatch | seeds 1 to 10 |
+|---|---|---|
+| tt_25C_0v70 | 47 ns | 46 to 48 ns |
+| ss_125C_0v665 | 64 ns | 62 to 66 ns |
+| ff_n40C_0v735 | 28 ns | 27 to 29 ns |
+| ss at -40 C | 71 ns | 69 to 74 ns |
+
+The first core's start device never conducted, and it crept up on leakage in 478 to 1442 ns. From a 1 us ramp the
+present core follows the supply and settles within 5% by 855 to 868 ns at ss -40 C and ff (seeds 0 to 3), before
+the ramp ends.
+"""
+
+
+def table_rows(rows):
+    lines = ["| vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) "
+             "| static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        mean, sd, _, _ = row["off"]
+        lines.append(f"| {row['vctrl']:.3f} | {row['code']} | {row['parked']:.1f} | {mean:+.2f} | {sd:.2f} "
+                     f"| {row['off_worst']:+.2f} | {row['phase_worst']:+.2f} | {row['up_worst']:+.1f} "
+                     f"| {row['dn_worst']:+.1f} |")
+    lines += ["", "| vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) "
+              "| UP-DN sd (%) | UP-DN worst (%) |", "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        up, dn = row["iup"], row["idn"]
+        lines.append(f"| {row['vctrl']:.3f} | {row['code']} | {up[0]:.1f} | {up[2]:.1f} to {up[3]:.1f} "
+                     f"| {dn[0]:.1f} | {dn[2]:.1f} to {dn[3]:.1f} | {row['mismatch'][1]:.1f} "
+                     f"| {row['mismatch_worst']:+.1f} |")
+    return lines
+
+
+def note(results, seeds):
+    lines = [NOTE.rstrip(), ""]
+    lines += ["## Results over seeds", "",
+              f"Schematic runs over seeds {seeds[0]} to {seeds[-1]} at every corner, each from a supply ramp "
+              "(`benches/cp_dc.sp`). The idle offset is vdump − vctrl with both pulses low, and the static "
+              f"phase is the follower's share, whose budget is {PARKED_LIMIT_PS:g} ps.", ""]
+    for corner, (vdd, rows, bias, failed) in results.items():
+        worst_phase = max(abs(r["phase_worst"]) for r in rows)
+        lines += [f"### {corner}", "",
+                  f"Worst static phase from the parked charge is {worst_phase:.2f} ps.", ""]
+        for seed, vctrl, why in failed:
+            lines += [f"Seed {seed} at {vctrl} V did not run and is left out of the tables ({why}).", ""]
+        lines += table_rows(rows)
+        lines += ["", "| Bias at vdd/2 | mean | sd | min | max |", "|---|---|---|---|---|"]
+        names = {"iunit_ua": "unit current (µA)", "gain_sink_ua": "gain step sink (µA)",
+                 "gain_source_ua": "gain step source (µA)", "divider_ohm": "preset divider (Ω)"}
+        for key, label in names.items():
+            mean, sd, low, high = bias[key]
+            lines.append(f"| {label} | {mean:.3g} | {sd:.2g} | {low:.3g} | {high:.3g} |")
+        lines.append("")
+    lines.append(f"Generated by `{COMMAND}` from the schematic; rerun it whenever the circuits change.")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the pump's DC figures over mismatch seeds at every corner")
+    parser.add_argument("--out", default="doc/pump.md")
+    parser.add_argument("--dir", default="build/pump_dc")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner, repeatable")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to this count")
+    parser.add_argument("--reuse", action="store_true", help="take runs that reached their end mark from --dir")
+    args = parser.parse_args(argv)
+
+    seeds = tuple(range(1, args.seeds + 1))
+    results = {}
+    try:
+        for corner in args.corner or CORNERS:
+            vdd, points, parked, records, failed = characterise(Path(args.dir).resolve(), corner, seeds,
+                                                                args.workers, args.reuse)
+            rows, bias = summarise(points, parked, records)
+            results[corner] = (vdd, rows, bias, failed)
+    except (SimError, PumpError) as failure:
+        print(f"pump DC run failed: {failure}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(note(results, seeds))
+    failures = [(corner, seed, vctrl, why) for corner, result in results.items() for seed, vctrl, why in result[3]]
+    for corner, seed, vctrl, why in failures:
+        print(f"{corner} seed {seed} at {vctrl} V failed: {why}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

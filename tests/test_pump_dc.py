@@ -1,0 +1,104 @@
+import math
+
+import pytest
+
+from edeclk import pump_dc
+from edeclk.pump_dc import PumpError
+
+
+def figures(offset_a=1.5, offset_b=-4.0):
+    return {"iup_a_ua": 28.0, "idn_a_ua": 27.0, "offset_off_a_mv": offset_a, "offset_up_a_mv": -3.0,
+            "offset_dn_a_mv": 5.0, "iup_b_ua": 145.0, "idn_b_ua": 139.0, "offset_off_b_mv": offset_b,
+            "offset_up_b_mv": -18.0, "offset_dn_b_mv": 20.0, "iunit_ua": 1.2, "divider_ohm": 790.0,
+            "gain_sink_ua": 63.0, "gain_source_ua": 59.0}
+
+
+# STATIC PHASE FROM THE PARKED CHARGE
+def test_parked_phase_known_answer():
+    # 13 aC per mV times 4 mV over a 26 uA mean is 2 ps
+    assert pump_dc.parked_phase_ps(13.0, 4.0, 27.0, 25.0) == pytest.approx(2.0)
+
+
+def test_parked_phase_keeps_the_offset_sign():
+    assert pump_dc.parked_phase_ps(13.0, -4.0, 27.0, 25.0) == pytest.approx(-2.0)
+
+
+def test_parked_phase_scales_with_charge_and_current():
+    base = pump_dc.parked_phase_ps(10.0, 3.0, 30.0, 30.0)
+    assert pump_dc.parked_phase_ps(20.0, 3.0, 30.0, 30.0) == pytest.approx(2 * base)
+    assert pump_dc.parked_phase_ps(10.0, 3.0, 60.0, 60.0) == pytest.approx(base / 2)
+
+
+@pytest.mark.parametrize("args", [(-1.0, 3.0, 30.0, 30.0), (10.0, math.nan, 30.0, 30.0),
+                                  (10.0, 3.0, 0.0, 30.0), (10.0, 3.0, 30.0, -5.0), ("ten", 3.0, 30.0, 30.0)])
+def test_parked_phase_rejects_bad_input(args):
+    with pytest.raises(PumpError):
+        pump_dc.parked_phase_ps(*args)
+
+
+# MISMATCH
+def test_mismatch_known_answer_and_sign():
+    assert pump_dc.mismatch_pct(110.0, 90.0) == pytest.approx(20.0)
+    assert pump_dc.mismatch_pct(90.0, 110.0) == pytest.approx(-20.0)
+
+
+def test_mismatch_needs_positive_currents():
+    with pytest.raises(PumpError):
+        pump_dc.mismatch_pct(0.0, 30.0)
+
+
+# WORST AND SPREAD
+def test_worst_in_both_orders():
+    assert pump_dc.worst([1.0, -5.0, 3.0]) == -5.0
+    assert pump_dc.worst([3.0, -5.0, 1.0]) == -5.0
+    assert pump_dc.worst([-2.0, 6.0]) == 6.0
+    assert pump_dc.worst([6.0, -2.0]) == 6.0
+
+
+def test_worst_rejects_empty_and_non_finite():
+    with pytest.raises(PumpError):
+        pump_dc.worst([])
+    with pytest.raises(PumpError):
+        pump_dc.worst([1.0, math.inf])
+
+
+def test_spread_known_answer():
+    mean, sd, low, high = pump_dc.spread([1.0, 3.0])
+    assert (mean, low, high) == (2.0, 1.0, 3.0)
+    assert sd == pytest.approx(math.sqrt(2))
+
+
+def test_spread_needs_two_values():
+    with pytest.raises(PumpError):
+        pump_dc.spread([1.0])
+
+
+# RUN FIGURES
+def test_split_codes_maps_suffixes_to_codes():
+    by_code, common = pump_dc.split_codes(figures())
+    assert by_code[24]["iup"] == 28.0 and by_code[125]["iup"] == 145.0
+    assert by_code[24]["offset_off"] == 1.5 and by_code[125]["offset_off"] == -4.0
+    assert common["iunit_ua"] == 1.2
+
+
+@pytest.mark.parametrize("key", ["offset_off_b_mv", "idn_a_ua", "gain_sink_ua"])
+def test_split_codes_fails_on_a_missing_figure(key):
+    run = figures()
+    del run[key]
+    with pytest.raises(PumpError):
+        pump_dc.split_codes(run)
+
+
+def test_split_codes_fails_on_a_garbled_figure():
+    run = figures()
+    run["offset_up_a_mv"] = "nan"
+    with pytest.raises(PumpError):
+        pump_dc.split_codes(run)
+
+
+def test_identical_seeds_fail():
+    one = pump_dc.split_codes(figures())[0]
+    other = pump_dc.split_codes(figures(offset_a=2.5))[0]
+    pump_dc.distinct([one, other])
+    with pytest.raises(PumpError):
+        pump_dc.distinct([one, dict(one)])
