@@ -10,6 +10,7 @@ LIMITS = ROOT / "signoff" / "edeclk.limits.toml"
 CONFIG = ROOT / "signoff" / "edeclk.toml"
 END_MARK = "END_OF_RUN"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+SEED_OPTION = re.compile(r"^\s*\.option\s+seed\s*=", re.IGNORECASE)
 
 
 class SimError(RuntimeError):
@@ -65,9 +66,17 @@ class Run:
         if top:
             shutil.copyfile(ROOT / "circuits" / "edeclk.sp", self.folder / "top.spice")
         (self.folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")
+        self.header = (self.folder / "header.spice").read_text()
 
-    def simulate(self, deck, params, name):
+    def simulate(self, deck, params, name, seed=None, options=None):
         bench = [f".param {key}={value}" for key, value in params.items()]
+        header = self.header
+        if seed is not None:
+            # ngspice keeps the first seed option it reads, so the header's own seed gives way to the run's
+            header = "".join(line for line in header.splitlines(keepends=True) if not SEED_OPTION.match(line))
+            bench.append(f".option seed={int(seed)}")
+        bench += [f".option {key}={value}" for key, value in (options or {}).items()]
+        (self.folder / "header.spice").write_text(header)
         (self.folder / "bench.spice").write_text("\n".join(bench) + "\n")
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:

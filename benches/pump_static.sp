@@ -1,0 +1,90 @@
+edeclk static phase of the PFD, pump and filter
+.include header.spice
+.include cells.spice
+.include bench.spice
+.include schedule.spice
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE AND FEEDBACK
+* Both clocks pass through a reference buffer so that the PFD sees alike edges, and the phase is read at the
+* PFD pins. The sources drive the buffers directly, since an RC at their inputs stalled the time step.
+Xrefbuf ref_src refclk vdd 0 refbuf
+Xfbbuf fb_src fb vdd 0 refbuf
+
+* CODES AND CONTROLS
+Rcode0 code0_src code0 1k
+Rcode1 code1_src code1 1k
+Rcode2 code2_src code2 1k
+Rcode3 code3_src code3 1k
+Rcode4 code4_src code4 1k
+Rcode5 code5_src code5 1k
+Rcode6 code6_src code6 1k
+Rpfd_en pfd_en_src pfd_en 1k
+Ccode0 code0 0 10f
+Ccode1 code1 0 10f
+Ccode2 code2 0 10f
+Ccode3 code3 0 10f
+Ccode4 code4 0 10f
+Ccode5 code5 0 10f
+Ccode6 code6 0 10f
+Cpfd_en pfd_en 0 10f
+Vpreset preset 0 0
+Vgain_up gain_up 0 0
+Vgain_dn gain_dn 0 0
+
+* DEVICE UNDER TEST
+Xpfd refclk fb pfd_en up upb dn dnb vdd 0 pfd
+Xbias vbn vbp vdd 0 cp_bias
+Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd 0 cp
+Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd 0 lpf
+
+* WIRE LOAD
+Cw_refclk refclk 0 {wire_cap*wire_scale}
+Cw_fb fb 0 {wire_cap*wire_scale}
+Cw_up up 0 {wire_cap*wire_scale}
+Cw_upb upb 0 {wire_cap*wire_scale}
+Cw_dn dn 0 {wire_cap*wire_scale}
+Cw_dnb dnb 0 {wire_cap*wire_scale}
+Cw_vbn vbn 0 {wire_cap*wire_scale}
+Cw_vbp vbp 0 {wire_cap*wire_scale}
+Cw_vbpr vbpr 0 {wire_cap*wire_scale}
+Cw_vdump vdump 0 {wire_cap*wire_scale}
+Cw_vctrl vctrl 0 {wire_cap*wire_scale}
+Cring vctrl 0 {20f*cap_scale} $ gates of the ring's control devices
+
+* LEVEL HOLD
+* While the pump settles at a new level or code, both filter nodes are pulled to the level through 1 ohm.
+* With hold at zero the sources carry no current at all, so they add no leakage to the filter.
+Bhold_ctrl vctrl 0 I={v(hold)*(v(vctrl)-v(level))}
+Bhold_zero xlpf.zero 0 I={v(hold)*(v(xlpf.zero)-v(level))}
+
+* STEP PACING
+* Breakpoints every 20 ps around each edge while the PFD runs keep the step short there, and the step grows
+* to 1 ns while the pump settles with the PFD in reset.
+Rpace pace 0 1k
+
+* START
+* The pump has no operating point that ngspice finds at every corner and seed, so the run starts under uic
+* from the nominal preset state of the bias, pump and filter, and the first settling brings each seed to its own.
+.ic v(vdd)={vdd} v(vbn)={ic_vbn} v(vbp)={ic_vbp} v(vbpr)={ic_vbpr} v(vdump)={ic_vdump}
+.ic v(vctrl)={ic_vctrl} v(xlpf.zero)={ic_zero} v(xlpf.divider)={ic_divider}
+
+* Trap's default charge tolerance is larger than the charge on a PFD node, which let the step grow across
+* the PFD's edges and stall. 1e-17 C still stalled one ff seed on a falling reference edge, so it is 1e-18 C.
+.option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
+.tran 1p {t_stop} 0 {step_max} uic
+
+.control
+set num_threads=1
+run
+let c1_f = @c.xlpf.c1[capacitance]
+let c2_f = @c.xlpf.c2[capacitance]
+echo "c1_f = $&c1_f"
+echo "c2_f = $&c2_f"
+wrdata static_wave.txt v(refclk) v(fb) v(vctrl) v(xlpf.zero)
+wrdata slow_wave.txt v(vbn) v(vbp) v(vbpr) v(vdump)
+echo END_OF_RUN
+.endc
+.end

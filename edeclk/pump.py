@@ -1,0 +1,412 @@
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from edeclk import measure, model
+from edeclk.blocks import moved_header
+from edeclk.loop import bits
+from edeclk.spice import ROOT, Run, SimError, corners, read_columns, write_corner
+
+PERIOD = model.T_REF
+SEEDS = tuple(range(1, 31))
+OFFSETS = (0.0, 30e-12, -30e-12)
+CELLS = ["refbuf", "pfd", "cp_bias", "cp", "lpf"]
+
+# MEASUREMENT TIMING
+FIRST_EDGE = 1.5e-9
+EDGE = 30e-12
+SAMPLE_LEAD = 0.4e-9          # filter charge read this long before a reference edge
+RELEASE_LEAD = 1.2e-9         # hold released this long before a block's first measured edge
+HOLD_START = 0.3e-9           # and the next settling begins this long before the edge after its last
+RAMP = 100e-12
+CODE_RAMP = 20e-12
+PACE = 20e-12
+PACE_RISE = (-60e-12, 260e-12)
+PACE_FALL = (-40e-12, 100e-12)
+STEP_MAX = "1n"
+PIN_TOLERANCE = 3e-12
+
+# SETTLING
+# Each block settles with the PFD in reset and the clocks stopped. The largest move of the bias, replica and dump
+# nodes over the last 50 ns of any settling is printed as settle_drift_mv.
+FIRST_SETTLE_CYCLES = 120
+LEVEL_SETTLE_CYCLES = 80
+CODE_SETTLE_CYCLES = 40
+IDLE_CYCLES = 8
+DRIFT_SPAN = 50e-9
+SLOW_NODES = ("vbn", "vbp", "vbpr", "vdump")
+PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+# CODES AND LEVELS
+def codes_in_use(fit):
+    """Least, typical and greatest pump code that calibration chooses on a fit."""
+    codes = set()
+    for ratio in model.RATIOS:
+        bands = set()
+        for error in (-1, 0, 1):
+            band, failed = model.band_search(fit, ratio, error)
+            if not failed:
+                bands.add(band)
+        for band in bands:
+            for low in (-1, 0, 1):
+                for high in (-1, 0, 1):
+                    cal = model.calibrate(fit, ratio, (low, high), band=band)
+                    if not cal.cal_fail:
+                        codes.add(cal.code)
+    typical = model.calibrate(fit, 8)
+    if typical.cal_fail or not codes:
+        raise PumpError(f"{fit.corner}: calibration chooses no code at ratio 8")
+    return min(codes), typical.code, max(codes)
+
+
+def fit_codes(corner):
+    path = ROOT / "tests" / "cases" / f"fit_{corner}.json"
+    if not path.exists():
+        raise PumpError(f"corner {corner} has no committed fit {path.name}; run make fits")
+    return codes_in_use(model.Fit.from_json(path))
+
+
+def levels(vdd):
+    return (model.WINDOW_MARGIN, vdd / 2, vdd - model.WINDOW_MARGIN)
+
+
+def blocks(vdd, codes):
+    # the least code comes last at each level, so that the idle window follows it
+    least, typical, greatest = codes
+    order = [typical, greatest, least]
+    return [(level, code) for level in levels(vdd) for code in order]
+
+
+# ANALYSIS
+def zero_crossing(offsets, charges):
+    """Phase offset at which the net charge per cycle is zero, piecewise linear between measured offsets."""
+    x = np.asarray(offsets, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if x.ndim != 1 or x.shape != q.shape or len(x) < 2:
+        raise PumpError(f"need two or more offsets with a charge each, got {x.shape} and {q.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q))):
+        raise PumpError("an offset or a charge is not finite")
+    order = np.argsort(x)
+    x, q = x[order], q[order]
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(q) <= 0):
+        raise PumpError("net charge does not rise with the phase offset")
+    segment = int(np.clip(np.searchsorted(q, 0.0), 1, len(q) - 1))
+    x0, x1, q0, q1 = x[segment - 1], x[segment], q[segment - 1], q[segment]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
+@dataclass
+class Case:
+    seed: int
+    level: float
+    code: int
+    phase_s: float
+    up_a: float        # slope of the net charge against a lagging fb, the UP current
+
+
+def worst(cases):
+    """The case of largest static phase magnitude."""
+    cases = list(cases)
+    if not cases:
+        raise PumpError("no static phase to judge")
+    for case in cases:
+        if not math.isfinite(case.phase_s):
+            raise PumpError(f"seed {case.seed}, level {case.level}, code {case.code} has no static phase")
+    return max(cases, key=lambda case: abs(case.phase_s))
+
+
+# SCHEDULES
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(changes, ramp):
+    """PWL points of a signal that takes each (time, value) in turn with the given ramp."""
+    points = [(0.0, changes[0][1])]
+    for t, value in changes[1:]:
+        if value != points[-1][1]:
+            points += [(t, points[-1][1]), (t + ramp, value)]
+    return points
+
+
+def sources(ref, fb, hold, level, enable, codes, pace):
+    lines = [f"Vref ref_src 0 {ref}", f"Vfb fb_src 0 {fb}", f"Vhold hold 0 {pwl(hold)}",
+             f"Vlevel level 0 {pwl(level)}", f"Vpfd_en pfd_en_src 0 {pwl(enable)}",
+             f"Vpace pace 0 {pwl(pace)}"]
+    lines += [f"Vcode{bit} code{bit}_src 0 {pwl(points)}" for bit, points in enumerate(codes)]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Plan:
+    text: str
+    t_stop: float
+    edges: np.ndarray        # reference edge times at the sources
+    offsets: np.ndarray      # fb offset at the source for each edge
+    measured: list           # per block, the indexes of its measured edges
+    idle: list               # per level, the first and last edge of the idle window
+    settled: list            # per block, the time at which its settling is judged
+    active: list             # edges at which both clocks run
+
+
+def schedule(vdd, plan_blocks):
+    """Settling, codes, holds and fb offsets for every block of one seed in a single transient."""
+    edge = lambda k: FIRST_EDGE + k * PERIOD
+    hold, level, enable = [], [], []
+    code_bits = [[] for _ in range(7)]
+    offsets, active, measured, idle, settled = {}, [], [], [], []
+    k = 0
+    previous = None
+    for index, (volts, code) in enumerate(plan_blocks):
+        start = 0.0 if index == 0 else edge(k) - HOLD_START
+        hold.append((start, 1.0))
+        enable.append((start, 0.0))
+        level.append((start, volts))
+        for bit in range(7):
+            code_bits[bit].append((start, vdd * ((code >> bit) & 1)))
+        if previous is None:
+            k += FIRST_SETTLE_CYCLES
+        else:
+            k += LEVEL_SETTLE_CYCLES if previous[0] != volts else CODE_SETTLE_CYCLES
+        previous = (volts, code)
+        # one cycle of PFD pulses into the held filter before the release
+        enable.append((edge(k - 1) - HOLD_START, vdd))
+        settled.append(edge(k - 1) - HOLD_START - 0.05e-9)
+        active.append(k - 1)
+        hold.append((edge(k) - RELEASE_LEAD, 0.0))
+        block = []
+        for offset in OFFSETS:
+            offsets[k] = offset
+            block.append(k)
+            active.append(k)
+            k += 1
+        measured.append(block)
+        last_at_level = index + 1 == len(plan_blocks) or plan_blocks[index + 1][0] != volts
+        if last_at_level:
+            # the pump idle with the PFD in reset, for the leakage into the filter
+            enable.append((edge(k) - HOLD_START, 0.0))
+            idle.append((k, k + IDLE_CYCLES))
+            k += IDLE_CYCLES
+    t_stop = edge(k) - SAMPLE_LEAD + 0.05e-9
+    count = k + 1
+    times = edge(np.arange(count))
+    shift = np.array([offsets.get(j, 0.0) for j in range(count)])
+    # both clocks run only while the PFD does, so that the settling takes long steps
+    ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
+    for j in sorted(active):
+        for clock, s in ((ref, 0.0), (fb, shift[j])):
+            rise = times[j] + s - EDGE / 2
+            clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2 - EDGE, vdd), (rise + PERIOD / 2, 0.0)]
+    # breakpoints around the edges while the PFD runs, and at every charge sample
+    marks = set()
+    for j in active:
+        for low, high, centre in (PACE_RISE + (times[j],), PACE_FALL + (times[j] + PERIOD / 2,)):
+            marks.update(np.round((centre + np.arange(low, high, PACE)) * 1e15))
+    samples = [j for block in measured for j in block] + [block[-1] + 1 for block in measured]
+    samples += [j for window in idle for j in window]
+    marks.update(np.round((times[samples] - SAMPLE_LEAD) * 1e15))
+    pace = [(0.0, 0.0)] + [(mark * 1e-15, 1e-3 * (n % 2)) for n, mark in enumerate(sorted(marks))]
+    text = sources(pwl(ref), pwl(fb), steps(hold, RAMP), steps(level, RAMP), steps(enable, CODE_RAMP),
+                   [steps(points, CODE_RAMP) for points in code_bits], pace)
+    return Plan(text, t_stop, times, shift, measured, idle, settled, sorted(active))
+
+
+def filter_charge(t, vctrl, zero, c1, c2, at):
+    return c1 * np.interp(at, t, zero) + c2 * np.interp(at, t, vctrl)
+
+
+def analyse(plan, plan_blocks, seed, t, waves, c1, c2, vdd):
+    """Static phase and UP current of each block, and the leakage into the filter at each level."""
+    ref, fb, vctrl, zero = waves
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    if len(ref_edges) != len(plan.active) or len(fb_edges) != len(plan.active):
+        raise PumpError(f"seed {seed}: {len(ref_edges)} ref and {len(fb_edges)} fb edges at the PFD, "
+                        f"expected {len(plan.active)}")
+
+    def pin_offset(k):
+        ref_k = ref_edges[np.argmin(np.abs(ref_edges - plan.edges[k]))]
+        fb_k = fb_edges[np.argmin(np.abs(fb_edges - ref_k - plan.offsets[k]))]
+        return fb_k - ref_k
+
+    # the two buffers' delays differ by a constant, read over every measured edge
+    indexes = [k for block in plan.measured for k in block]
+    pins = np.array([pin_offset(k) for k in indexes])
+    skew = float(np.median(pins - plan.offsets[indexes]))
+    if np.max(np.abs(pins - plan.offsets[indexes] - skew)) > PIN_TOLERANCE:
+        raise PumpError(f"seed {seed}: the phase at the PFD pins strays from the sources' by over "
+                        f"{PIN_TOLERANCE * 1e12:.0f} ps")
+    sample = lambda k: filter_charge(t, vctrl, zero, c1, c2, plan.edges[k] - SAMPLE_LEAD)
+    cases = []
+    for (volts, code), block in zip(plan_blocks, plan.measured):
+        x = plan.offsets[block] + skew
+        q = np.array([sample(k + 1) - sample(k) for k in block])
+        phase = zero_crossing(x, q)
+        order = np.argsort(x)
+        up = float((q[order[-1]] - q[order[-2]]) / (x[order[-1]] - x[order[-2]]))
+        cases.append(Case(seed, volts, code, phase, up))
+    leaks = [float((sample(last) - sample(first)) / ((last - first) * PERIOD)) for first, last in plan.idle]
+    return cases, leaks, skew
+
+
+# RUNS
+class SeedBench:
+    def __init__(self, folder, header, netlist, vdd, codes):
+        self.folder = Path(folder)
+        self.header, self.netlist, self.vdd, self.codes = header, netlist, vdd, codes
+        self.blocks = blocks(vdd, codes)
+
+    def nominal(self):
+        run = Run(self.folder / "nominal", self.header, self.netlist, top=False)
+        params = bits(self.codes[1], 7, "code")
+        params.update({"gain_up": 0, "gain_dn": 0})
+        figures = run.simulate("loop_preset.sp", params, "preset")
+        missing = [node for node in PRESET_NODES if "ic_" + node not in figures]
+        if missing:
+            raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")
+        return {node: figures["ic_" + node] for node in PRESET_NODES}
+
+    def seed(self, seed, start):
+        run = Run(self.folder / f"seed{seed}", self.header, self.netlist, top=False)
+        plan = schedule(self.vdd, self.blocks)
+        (run.folder / "schedule.spice").write_text(plan.text)
+        params = {"ic_" + node: value for node, value in start.items()}
+        params.update({"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 1})
+        figures = run.simulate("pump_static.sp", params, "static", seed=seed)
+        if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):
+            raise PumpError(f"seed {seed}: the deck printed no filter capacitance")
+        t, waves = read_columns(run.folder / "static_wave.txt", 4)
+        cases, leaks, skew = analyse(plan, self.blocks, seed, t, waves, figures["c1_f"], figures["c2_f"], self.vdd)
+        t, waves = read_columns(run.folder / "slow_wave.txt", len(SLOW_NODES))
+        drift = max(abs(np.interp(at, t, wave) - np.interp(at - DRIFT_SPAN, t, wave))
+                    for at in plan.settled for wave in waves)
+        return cases, leaks, float(drift)
+
+
+def run_seeds(folder, header, netlist, vdd, codes, seeds, workers):
+    bench = SeedBench(folder, header, netlist, vdd, codes)
+    start = bench.nominal()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(bench.seed, seed, start) for seed in seeds]
+        try:
+            return [future.result() for future in futures]
+        except Exception:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+def figures_of(results, codes):
+    cases = [case for seed_cases, _, _ in results for case in seed_cases]
+    leaks = [leak for _, seed_leaks, _ in results for leak in seed_leaks]
+    least = codes[0]
+    top = worst(cases)
+    top_least = worst(case for case in cases if case.code == least)
+    # the unit current of each seed from its UP current at the typical code and mid-rail
+    mid = sorted({case.level for case in cases})[1]
+    units = {case.seed: case.up_a / case.code for case in cases if case.code == codes[1] and case.level == mid}
+    if len(units) != len({case.seed for case in cases}) or min(units.values()) <= 0:
+        raise PumpError("a seed has no positive UP current at the typical code")
+    low_seed = min(units, key=units.get)
+    low_bias = worst(case for case in cases if case.seed == low_seed)
+    leak = max(leaks, key=abs)
+    least_up = min(case.up_a for case in cases if case.code == least)
+    return {
+        "static_phase_error_ps": abs(top.phase_s) * 1e12,
+        "worst_phase_ps": top.phase_s * 1e12,
+        "worst_seed": top.seed,
+        "worst_level_v": top.level,
+        "worst_code": top.code,
+        "least_code": least,
+        "typical_code": codes[1],
+        "greatest_code": codes[2],
+        "least_code_phase_ps": top_least.phase_s * 1e12,
+        "least_code_worst_seed": top_least.seed,
+        "least_code_worst_level_v": top_least.level,
+        "unit_current_min_ua": min(units.values()) * 1e6,
+        "unit_current_max_ua": max(units.values()) * 1e6,
+        "low_bias_seed": low_seed,
+        "low_bias_phase_ps": low_bias.phase_s * 1e12,
+        "filter_leak_na": leak * 1e9,
+        "leak_phase_least_code_ps": -leak * PERIOD / least_up * 1e12,
+        "settle_drift_mv": max(drift for _, _, drift in results) * 1e3,
+        "seeds": len(results),
+    }
+
+
+REQUIRED = ("static_phase_error_ps", "worst_seed", "least_code_phase_ps", "unit_current_min_ua",
+            "low_bias_phase_ps", "filter_leak_na", "pump_cpu_s")
+
+
+def report(figures, out=None, err=None):
+    """Print the figures; the exit status is non-zero when one is missing or not finite."""
+    out = out or sys.stdout
+    err = err or sys.stderr
+    bad = [name for name in REQUIRED
+           if not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name])]
+    if bad:
+        print(f"pump bench failed: no figure for {', '.join(bad)}", file=err)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="static phase error of the PFD and pump over 30 seeds")
+    parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
+    parser.add_argument("--dir", default="build/pump")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--temp", type=float, help="standalone run with the corner moved to this temperature")
+    args = parser.parse_args(argv)
+
+    if args.corner:
+        corner = args.corner
+        if corner not in corners():
+            parser.error(f"unknown corner {corner!r}")
+        folder = Path(args.dir).resolve()
+        vdd = float(corners()[corner]["vdd"])
+        if args.temp is None:
+            header, netlist = write_corner(corner, folder, CELLS)
+        else:
+            header, netlist = moved_header(corner, folder, args.temp, vdd)
+    else:
+        if args.temp is not None:
+            parser.error("--temp needs --corner")
+        try:
+            corner = os.environ["SIGNOFF_CORNER"]
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            parser.error(f"{missing} is not set; give --corner for a standalone run")
+
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        codes = fit_codes(corner)
+        results = run_seeds(folder, header, netlist, vdd, codes, SEEDS, args.workers)
+        figures = figures_of(results, codes)
+    except (SimError, PumpError, model.ModelError, measure.MeasureError) as failure:
+        print(f"pump bench failed: {failure}", file=sys.stderr)
+        return 1
+    figures["pump_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures["pump_wall_s"] = time.monotonic() - start
+    return report(figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

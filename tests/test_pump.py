@@ -1,0 +1,168 @@
+import io
+import subprocess
+
+import numpy as np
+import pytest
+
+from edeclk import pump
+from edeclk.spice import Run
+
+PS = 1e-12
+UP = 33e-6
+DN = 36e-6
+
+
+def charge(x, x0):
+    # net charge per cycle with the UP slope for a lagging fb and the DN slope for a leading one
+    x = np.asarray(x, dtype=float)
+    at_zero = -(UP if x0 >= 0 else DN) * x0
+    return at_zero + np.where(x >= 0, UP * x, DN * x)
+
+
+# ZERO CROSSING
+@pytest.mark.parametrize("x0", [-7 * PS, 5 * PS, -22 * PS, 18 * PS])
+def test_zero_crossing_known_answer(x0):
+    offsets = np.array([0.0, 30 * PS, -30 * PS])
+    assert pump.zero_crossing(offsets, charge(offsets, x0)) == pytest.approx(x0, abs=1e-15)
+
+
+def test_zero_crossing_extrapolates_beyond_the_offsets():
+    offsets = np.array([0.0, 30 * PS, -30 * PS])
+    assert pump.zero_crossing(offsets, charge(offsets, -40 * PS)) == pytest.approx(-40 * PS, abs=1e-15)
+    assert pump.zero_crossing(offsets, charge(offsets, 45 * PS)) == pytest.approx(45 * PS, abs=1e-15)
+
+
+def test_zero_crossing_rejects_a_falling_or_garbled_charge():
+    offsets = [0.0, 30 * PS, -30 * PS]
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing(offsets, [1e-16, -1e-15, 1e-15])
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing(offsets, [1e-16, np.nan, -1e-15])
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing(offsets, [1e-16])
+
+
+# WORST CASE
+def case(seed, phase):
+    return pump.Case(seed, 0.35, 33, phase, UP)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    small, large = case(1, 4 * PS), case(2, -9 * PS)
+    assert pump.worst([small, large]).seed == 2
+    assert pump.worst([large, small]).seed == 2
+    assert pump.worst([case(3, 9.5 * PS), large]).seed == 3
+
+
+def test_worst_fails_without_a_finite_phase():
+    with pytest.raises(pump.PumpError):
+        pump.worst([])
+    with pytest.raises(pump.PumpError):
+        pump.worst([case(1, 4 * PS), case(2, float("nan"))])
+
+
+# CODES IN USE
+def test_codes_from_the_committed_fit():
+    least, typical, greatest = pump.fit_codes("tt_25C_0v70")
+    assert (least, typical, greatest) == (27, 33, 35)
+
+
+def test_a_corner_without_a_fit_fails():
+    with pytest.raises(pump.PumpError):
+        pump.fit_codes("nokit_25C_0v70")
+
+
+def test_blocks_cover_the_window_and_end_each_level_on_the_least_code():
+    cases = pump.blocks(0.7, (27, 33, 35))
+    assert sorted({level for level, _ in cases}) == pytest.approx([0.2, 0.35, 0.5])
+    assert [code for level, code in cases if level == 0.2] == [33, 35, 27]
+
+
+# ANALYSIS OF A SYNTHETIC RUN
+def synthetic(plan, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12):
+    t = np.arange(0.0, plan.t_stop, 5 * PS)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for k in plan.active:
+        for wave, at in ((ref, plan.edges[k]), (fb, plan.edges[k] + plan.offsets[k] + skew)):
+            wave += vdd * np.clip((t - at) / 20e-12 + 0.5, 0, 1)
+            wave -= vdd * np.clip((t - at - pump.PERIOD / 2) / 20e-12 + 0.5, 0, 1)
+    zero = np.full_like(t, 0.35)
+    for block in plan.measured:
+        for k in block:
+            q = charge(plan.offsets[k] + skew, x0)
+            zero += q / c1 * (t > plan.edges[k] + 0.2e-9)
+    return t, [ref, fb, np.full_like(t, 0.35), zero], c1, c2
+
+
+@pytest.mark.parametrize("x0", [-6 * PS, 11 * PS])
+def test_analyse_reads_the_static_phase_and_its_sign(x0):
+    plan_blocks = pump.blocks(0.7, (27, 33, 35))[:3]
+    plan = pump.schedule(0.7, plan_blocks)
+    t, waves, c1, c2 = synthetic(plan, x0)
+    cases, leaks, skew = pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7)
+    assert len(cases) == len(plan_blocks)
+    # the buffers' skew puts the middle offset beside the slope change, which costs under 0.1 ps here
+    for found in cases:
+        assert found.phase_s == pytest.approx(x0, abs=0.15 * PS)
+        assert found.up_a == pytest.approx(UP, rel=0.01)
+    assert skew == pytest.approx(1.5 * PS, abs=0.05 * PS)
+    assert leaks == pytest.approx([0.0])
+
+
+def test_analyse_fails_on_a_missing_fb_edge():
+    plan_blocks = pump.blocks(0.7, (27, 33, 35))[:3]
+    plan = pump.schedule(0.7, plan_blocks)
+    t, waves, c1, c2 = synthetic(plan, 0.0)
+    k = plan.measured[1][0]
+    waves[1][(t > plan.edges[k] - 0.5e-9) & (t < plan.edges[k] + 1.5e-9)] = 0.0
+    with pytest.raises(pump.PumpError):
+        pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7)
+
+
+# REPORT
+def good_figures():
+    return {"static_phase_error_ps": 6.0, "worst_seed": 1, "least_code_phase_ps": 5.3, "unit_current_min_ua": 1.1,
+            "low_bias_phase_ps": 6.0, "filter_leak_na": -6.2, "pump_cpu_s": 500.0}
+
+
+def test_report_prints_the_figures():
+    out = io.StringIO()
+    assert pump.report(good_figures(), out=out, err=io.StringIO()) == 0
+    assert "static_phase_error_ps = 6" in out.getvalue()
+
+
+@pytest.mark.parametrize("garble", [None, float("nan"), "6.0"])
+def test_report_fails_on_a_missing_or_garbled_figure(garble):
+    figures = good_figures()
+    if garble is None:
+        del figures["static_phase_error_ps"]
+    else:
+        figures["static_phase_error_ps"] = garble
+    out, err = io.StringIO(), io.StringIO()
+    assert pump.report(figures, out=out, err=err) == 1
+    assert "static_phase_error_ps" in err.getvalue()
+    assert "static_phase_error_ps =" not in out.getvalue()
+
+
+# RUN SEED
+def fake_ngspice(args, cwd, stdout, **kwargs):
+    stdout.write("END_OF_RUN\n")
+    return 0
+
+
+def test_run_seed_replaces_the_header_seed(tmp_path, monkeypatch):
+    monkeypatch.setattr(subprocess, "call", fake_ngspice)
+    header = tmp_path / "corner_header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n")
+    netlist = tmp_path / "corner_cells.spice"
+    netlist.write_text("")
+    run = Run(tmp_path / "run", header, netlist, top=False)
+    run.simulate("pump_static.sp", {"t_stop": 1e-9}, "a", seed=7, options={"reltol": 1e-4})
+    assert ".option seed" not in (run.folder / "header.spice").read_text()
+    bench = (run.folder / "bench.spice").read_text().splitlines()
+    assert ".option seed=7" in bench and ".option reltol=0.0001" in bench
+    # a later run without a seed keeps the header as it came
+    run.simulate("pump_static.sp", {"t_stop": 1e-9}, "b")
+    assert (run.folder / "header.spice").read_text() == header.read_text()
+    assert ".option" not in (run.folder / "bench.spice").read_text()
