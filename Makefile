@@ -4,7 +4,7 @@ STAMP := build/.deps
 # ring fitted at tt in band 2 (benches/vco_tune.sp), and the code the loop bench picks there
 RING_FIT := --f0-ghz 3.177 --kvco-ghz 4.2 --band 2 --code 37
 
-.PHONY: all deps lock test unit signoff limits bringup fits drift logic wire-study
+.PHONY: all deps lock test unit signoff limits bringup fits drift logic wire-study pump-dc leakage noise-plot
 
 all: test
 
@@ -38,6 +38,18 @@ DRIFT_DIR ?= build/drift
 
 drift: $(STAMP)
 	$(PYTHON) -m edeclk.blocks --drift doc/drift.md --dir $(DRIFT_DIR)
+
+# PUMP DC OVER 30 SEEDS, OUTSIDE CI
+pump-dc: $(STAMP)
+	$(PYTHON) -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc
+
+# FILTER LEAKAGE AT FF AND 125 C, OUTSIDE CI
+leakage: $(STAMP)
+	$(PYTHON) -m edeclk.pump --corner ff_n40C_0v735 --temp 125 --dir build/leakage
+
+# PHASE NOISE BY SOURCE AT TT
+noise-plot: $(STAMP)
+	$(PYTHON) -m edeclk.noise --corner tt_25C_0v70 --fit tests/cases/fit_tt_25C_0v70.json --dir build/noise --plot doc/phase_noise.png
 
 # DOUBLED WIRE LOADS, OUTSIDE CI
 WIRE_DIR ?= build/wire_study

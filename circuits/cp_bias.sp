@@ -27,6 +27,7 @@ Cvbn vbn vss {1p*cap_scale} $ takes the charge of a gain-step gate line as it is
 Cvbp vbp vdd {1p*cap_scale}
 
 Cstart start vss {wire_cap*wire_scale}
+Cstart_slow start vss {20f*cap_scale} $ the bare node stalled the time step at ff as the start device let go
 Csrc src vss {wire_cap*wire_scale}
 Ccore_gate core_gate vss {wire_cap*wire_scale}
 Cmirror_source mirror_source vss {wire_cap*wire_scale}

@@ -54,7 +54,23 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The pump's DC operating point failed at ff.** `benches/cp_dc.sp` gave NaN at code 8, as it did at code 125 before, because the dump follower does not converge there. The blocks bench reads each leg's UP and DN currents from a 3 µs transient from a supply ramp (`benches/cp_legs.sp`), which matches the DC bench within 0.05% at tt.
 - **Bandwidth at ss fell to 6.30 MHz and two bands left a gap.** With the first ring, band search at ratio 6 kept a band that locks near the window top, where the local slope is well below the secant that the gain counts measure. Both went with the resized ring and filter (8.73 to 9.73 MHz and 63.9% least overlap at ss).
 - **The slow pole at ff read 2 ns.** The model took the slowest real root, and at ff the two slow roots form a complex pair. The slowest pole is now taken by its real part.
-- **The bias starts slowly from a supply ramp.** It takes 917 ns at tt and 1442 ns at ss, because the start node sits near 0.1 V and the start device never conducts, so the core creeps up on leakage. The sequencer's first wait is now 2 µs, and the start-up branch is still to be mended.
+- **The bias starts slowly from a supply ramp.** It takes 917 ns at tt and 1442 ns at ss, because the start node sits near 0.1 V and the start device never conducts, so the core creeps up on leakage. The sequencer's first wait is now 2 µs. The pump's bias rework (below) mended the start-up branch.
+
+## Pump, bias and static phase
+
+- **The bias spread 3.4:1 over 30 seeds.** The first beta multiplier ran on about 10 µA with 8-fin devices, so its pair's offset sat against a PTAT drop of about 50 mV, and the offset of its p mirror copied straight into the vbn diode. The core now has K of 64 (2048 fins against 32) and a mirror of 128 fins a side with 6 kΩ source resistors, and vbp comes from its own branch. Code 24's DN current spans -7.8/+7.5% over 30 seeds at tt.
+- **The bias start device never conducted.** Its 1-fin, 2 µm pull-up was weaker than the sense device's leakage, so the start node stayed at 37 mV. The pull-up is now gated by vbn, and the bias starts from a 100 ps ramp in 28 to 74 ns at every corner and at ss and -40 °C.
+- **A two-stage dump follower clamped at the window bottom.** With both input pairs summed into the gate of a p output device, the follower sat 98 mV (tt) to 344 mV (ss) above vctrl at 0.2 V, because the p pair's output side rides on its own tail. The follower is again a single stage whose output is vdump, scaled up to 256-unit pairs.
+- **Weak-inversion slvt inputs went into triode at the window ends.** In a follower the output-side input device has its Vds equal to the pair's Vgs, only 40 to 60 mV for large slvt devices. The input pairs are now rvt at 40 nm, and the mirror loads are 100 nm so that the p pair keeps its headroom at 0.2 V.
+- **A run's own seed option did not change the draws.** ngspice keeps the first `.option seed` it reads and only warns about a second, so a seed placed after the corner header repeated seed 1. A run that sets a seed now drops the header's seed line or reads its own seed file ahead of the header, and the phases bench fails when two seeds give identical spacings.
+- **The pump bench stalled on PFD edges.** With a step limit over 6 ps the time step grew across the PFD's edges, because trap's default charge tolerance is larger than the charge on a PFD node. The deck sets chgtol to 1e-18 and places breakpoints every 20 ps around each edge while the PFD runs. At ff one seed stalled with 1e-17.
+- **Releasing held bias lines kicked vbn by 55 mV.** The new bias core's inner nodes started at zero under uic while vbn and vbp were held, so the bench now settles every block with the PFD in reset and holds only the filter nodes.
+- **One ff seed stalls in the DC bench's supply ramp.** Seed 28 at 0.535 V stops at 185 ns with the time step at the bias's start node. A 5 fF capacitor on that node did not cure it, so the DC table at ff holds 29 seeds.
+
+## Noise estimate
+
+- **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
+- **The pump's .noise lost its operating point.** With UP and DN both on it does not converge at ff, so UP alone and DN alone are run and their densities added, which errs high.
 
 ## Logic
 
