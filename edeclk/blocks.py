@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import model
-from edeclk.spice import ROOT, Run, SimError, corners, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, write_corner
 
 TUNING_POINTS = 7
 LEGS = 7
@@ -197,14 +197,10 @@ def dynamics_figures(fit):
     bandwidths, margins = [], []
     problems = []
     for ratio in model.RATIOS:
-        bands = set()
-        for error in (-1, 0, 1):
-            band, failed = model.band_search(fit, ratio, error)
-            if not failed:
-                bands.add(band)
+        bands = model.searchable_bands(fit, ratio)
         if not bands:
             problems.append(f"ratio {ratio}: band search fails")
-        for band in sorted(bands):
+        for band in bands:
             vctrl = fit.vctrl_for(band, ratio * model.FREF)
             if vctrl is None:
                 problems.append(f"ratio {ratio} band {band}: {ratio * model.FREF / 1e9:.1f} GHz is outside "
@@ -397,19 +393,10 @@ def main(argv=None):
                                                f"python3 -m edeclk.blocks --drift {args.drift}"))
         return 0
 
-    if args.corner:
-        folder = Path(args.dir).resolve()
-        header, netlist = write_corner(args.corner, folder)
-        vdd = float(corners()[args.corner]["vdd"])
-        corner = args.corner
-    else:
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ["SIGNOFF_CORNER"]
-        except KeyError as missing:
-            parser.error(f"{missing} is not set; give --corner for a standalone run")
+    try:
+        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
+    except SimError as failure:
+        parser.error(str(failure))
 
     # the run folder is left out, so that a committed fit does not name one
     command = "python3 -m edeclk.blocks"

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from edeclk import measure, model
 from edeclk.blocks import BlocksError, characterise
-from edeclk.spice import Run, SimError, corners, read_columns, write_corner
+from edeclk.spice import bench_corner, Run, SimError, read_columns
 
 FREF = model.FREF
 RATIO = 8
@@ -231,19 +230,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = args.corner
-        folder = Path(args.dir).resolve()
-        header, netlist = write_corner(corner, folder)
-        vdd = float(corners()[corner]["vdd"])
-    else:
-        try:
-            corner = os.environ["SIGNOFF_CORNER"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            parser.error(f"{missing} is not set; give --corner for a standalone run")
+    try:
+        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
+    except SimError as failure:
+        parser.error(str(failure))
 
     try:
         figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers)

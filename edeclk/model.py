@@ -246,6 +246,16 @@ def band_search(fit, ratio, search_error=0):
     return band, False
 
 
+def searchable_bands(fit, ratio):
+    """Every band that band search can end at with its counts one off either way."""
+    bands = set()
+    for error in (-1, 0, 1):
+        band, failed = band_search(fit, ratio, error)
+        if not failed:
+            bands.add(band)
+    return sorted(bands)
+
+
 @dataclass
 class Calibration:
     band: int

@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 import time
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import measure, model
-from edeclk.spice import ROOT, Run, SimError, corners, read_columns, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, read_columns
 
 F_TARGET = 3.2e9
 RATIO = 8
@@ -211,21 +210,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = args.corner
-        if corner not in corners():
-            parser.error(f"unknown corner {corner!r}")
-        folder = Path(args.dir).resolve()
-        header, netlist = write_corner(corner, folder)
-        vdd = float(corners()[corner]["vdd"])
-    else:
-        try:
-            corner = os.environ["SIGNOFF_CORNER"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            parser.error(f"{missing} is not set; give --corner for a standalone run")
+    try:
+        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
+    except SimError as failure:
+        parser.error(str(failure))
 
     try:
         figures = quadrature(folder, header, netlist, vdd, corner, args.workers)

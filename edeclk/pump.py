@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import resource
 import sys
 import time
@@ -13,7 +12,7 @@ import numpy as np
 from edeclk import measure, model
 from edeclk.blocks import moved_header
 from edeclk.loop import bits
-from edeclk.spice import ROOT, Run, SimError, corners, read_columns, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, read_columns
 
 PERIOD = model.T_REF
 SEEDS = tuple(range(1, 31))
@@ -55,12 +54,7 @@ def codes_in_use(fit):
     """Least, typical and greatest pump code that calibration chooses on a fit."""
     codes = set()
     for ratio in model.RATIOS:
-        bands = set()
-        for error in (-1, 0, 1):
-            band, failed = model.band_search(fit, ratio, error)
-            if not failed:
-                bands.add(band)
-        for band in bands:
+        for band in model.searchable_bands(fit, ratio):
             for low in (-1, 0, 1):
                 for high in (-1, 0, 1):
                     cal = model.calibrate(fit, ratio, (low, high), band=band)
@@ -373,26 +367,14 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="standalone run with the corner moved to this temperature")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = args.corner
-        if corner not in corners():
-            parser.error(f"unknown corner {corner!r}")
-        folder = Path(args.dir).resolve()
-        vdd = float(corners()[corner]["vdd"])
-        if args.temp is None:
-            header, netlist = write_corner(corner, folder, CELLS)
-        else:
-            header, netlist = moved_header(corner, folder, args.temp, vdd)
-    else:
-        if args.temp is not None:
-            parser.error("--temp needs --corner")
-        try:
-            corner = os.environ["SIGNOFF_CORNER"]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            parser.error(f"{missing} is not set; give --corner for a standalone run")
+    if args.temp is not None and not args.corner:
+        parser.error("--temp needs --corner")
+    try:
+        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir, CELLS)
+    except SimError as failure:
+        parser.error(str(failure))
+    if args.temp is not None:
+        header, netlist = moved_header(corner, folder, args.temp, vdd)
 
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -54,6 +54,21 @@ def write_corner(name, folder, cells=None):
     return header, netlist
 
 
+def bench_corner(corner, folder, cells=None):
+    """Corner, run folder, header, netlist and vdd: standalone at a named corner, else from signoff's environment."""
+    if corner:
+        if corner not in corners():
+            raise SimError(f"unknown corner {corner!r}")
+        folder = Path(folder).resolve()
+        header, netlist = write_corner(corner, folder, cells)
+        return corner, folder, header, netlist, float(corners()[corner]["vdd"])
+    try:
+        return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SimError(f"{missing} is not set; give --corner for a standalone run")
+
+
 class Run:
     """One ngspice run folder holding header.spice, cells.spice, spine_stage.sp, top.spice and bench.spice."""
 

@@ -59,3 +59,10 @@ def test_scaled_header_sets_the_later_wire_scale(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(Exception):
         wire_study.scaled_header("nokit_corner", tmp_path, 2)
+
+
+def test_garbled_figures_file_fails(tmp_path):
+    broken = tmp_path / "figures.json"
+    broken.write_text("{not json")
+    assert wire_study.main(["--from-json", str(broken), "--out", str(tmp_path / "note.md")]) == 1
+    assert not (tmp_path / "note.md").exists()

@@ -1,0 +1,26 @@
+import pytest
+
+from edeclk import spice
+
+
+def test_bench_corner_standalone_writes_the_corner(tmp_path):
+    corner, folder, header, netlist, vdd = spice.bench_corner("ss_125C_0v665", tmp_path)
+    assert (corner, folder, vdd) == ("ss_125C_0v665", tmp_path.resolve(), 0.665)
+    text = header.read_text()
+    assert ".temp 125" in text and "7nm_SS.pm" in text
+    assert ".subckt cp_bias" in netlist.read_text()
+
+
+def test_bench_corner_reads_signoff_environment(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_CORNER": "ff_n40C_0v735", "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "0.735"}.items():
+        monkeypatch.setenv(name, value)
+    assert spice.bench_corner(None, "unused") == ("ff_n40C_0v735", tmp_path, "h.spice", "n.spice", 0.735)
+
+
+def test_bench_corner_fails_without_corner_or_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(spice.SimError, match="SIGNOFF_CORNER"):
+        spice.bench_corner(None, "unused")
+    with pytest.raises(spice.SimError, match="unknown corner"):
+        spice.bench_corner("nokit_25C_0v70", "unused")
