@@ -65,7 +65,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A run's own seed option did not change the draws.** ngspice keeps the first `.option seed` it reads and only warns about a second, so a seed placed after the corner header repeated seed 1. A run that sets a seed now drops the header's seed line or reads its own seed file ahead of the header, and the phases bench fails when two seeds give identical spacings.
 - **The pump bench stalled on PFD edges.** With a step limit over 6 ps the time step grew across the PFD's edges, because trap's default charge tolerance is larger than the charge on a PFD node. The deck sets chgtol to 1e-18 and places breakpoints every 20 ps around each edge while the PFD runs. At ff one seed stalled with 1e-17.
 - **Releasing held bias lines kicked vbn by 55 mV.** The new bias core's inner nodes started at zero under uic while vbn and vbp were held, so the bench now settles every block with the PFD in reset and holds only the filter nodes.
-- **One ff seed stalls in the DC bench's supply ramp.** Seed 28 at 0.535 V stops at 185 ns with the time step at the bias's start node. A 5 fF capacitor on that node did not cure it, so the DC table at ff holds 29 seeds.
+- **The time step stalled at the bias's start node at ff.** Seed 28 of the DC bench at 0.535 V stopped at 185 ns in its supply ramp, and the leg bench stopped at 0.5 ns with no mismatch, both at the start node, a bare node of 0.15 fF between two devices. 5 fF on it cured the leg bench but not the seed. 20 fF cures both and leaves the start-up time as it was (47, 67 and 26 ns at tt, ss and ff).
 
 ## Noise estimate
 
