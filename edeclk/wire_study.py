@@ -49,9 +49,37 @@ def run_bench(bench, corner, scale, folder, workers):
     with open(folder / "command.log", "w") as out, open(folder / "command.err", "w") as err:
         code = subprocess.call(command, cwd=ROOT, env=env, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
     figures = parse_figures((folder / "command.log").read_text())
-    return {"bench": bench["name"], "corner": corner, "scale": scale, "exit": code, "figures": figures,
-            "wall_s": round(time.monotonic() - start, 1),
-            "errors": (folder / "command.err").read_text().strip().splitlines()[-3:]}
+    result = {"bench": bench["name"], "corner": corner, "scale": scale, "exit": code, "figures": figures,
+              "wall_s": round(time.monotonic() - start, 1),
+              "errors": (folder / "command.err").read_text().strip().splitlines()[-3:]}
+    (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def collect(folders):
+    """Results of finished runs under the study folders, read back from their logs."""
+    names = {f"{bench}_{corner}_x{scale}": (bench, corner, scale)
+             for bench in benches() for corner in corners() for scale in SCALES}
+    results = []
+    for top in folders:
+        for folder in sorted(Path(top).iterdir()):
+            if folder.name not in names:
+                continue
+            bench, corner, scale = names[folder.name]
+            log, err = folder / "command.log", folder / "command.err"
+            if not log.exists() or not err.exists():
+                raise StudyError(f"{folder}: no command log")
+            errors = err.read_text().strip().splitlines()
+            if (folder / "result.json").exists():
+                result = json.loads((folder / "result.json").read_text())
+            else:
+                # a run from before results were written keeps its figures but not its exit status
+                result = {"bench": bench, "corner": corner, "scale": scale, "exit": "not recorded",
+                          "figures": parse_figures(log.read_text()), "wall_s": "not recorded",
+                          "errors": errors[-3:]}
+            result["folder"] = folder.name
+            results.append(result)
+    return results
 
 
 # TABLE
@@ -126,6 +154,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once inside each bench")
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--from-json", help="write the note again from a study's figures.json, running nothing")
+    parser.add_argument("--collect", nargs="+", help="write the note from the finished runs under these folders")
     args = parser.parse_args(argv)
 
     if args.from_json:
@@ -133,6 +162,13 @@ def main(argv=None):
             results = json.loads(Path(args.from_json).read_text())
         except (OSError, json.JSONDecodeError) as failure:
             print(f"wire study: cannot read {args.from_json}: {failure}", file=sys.stderr)
+            return 1
+        return write_note(results, args.out)
+    if args.collect:
+        try:
+            results = collect(args.collect)
+        except (StudyError, SimError, OSError, json.JSONDecodeError) as failure:
+            print(f"wire study: {failure}", file=sys.stderr)
             return 1
         return write_note(results, args.out)
 

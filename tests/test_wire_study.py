@@ -66,3 +66,21 @@ def test_garbled_figures_file_fails(tmp_path):
     broken.write_text("{not json")
     assert wire_study.main(["--from-json", str(broken), "--out", str(tmp_path / "note.md")]) == 1
     assert not (tmp_path / "note.md").exists()
+
+
+def test_collect_reads_finished_runs(tmp_path):
+    run = tmp_path / "phases_tt_25C_0v70_x2"
+    run.mkdir()
+    (run / "command.log").write_text("quadrature_error_ps = 3.5\n")
+    (run / "command.err").write_text("")
+    (tmp_path / "unrelated").mkdir()
+    [result] = wire_study.collect([tmp_path])
+    assert (result["bench"], result["corner"], result["scale"]) == ("phases", "tt_25C_0v70", 2)
+    assert result["figures"] == {"quadrature_error_ps": 3.5}
+    assert result["exit"] == "not recorded"
+
+
+def test_collect_fails_on_a_run_without_log(tmp_path):
+    (tmp_path / "pump_ss_125C_0v665_x1").mkdir()
+    with pytest.raises(wire_study.StudyError):
+        wire_study.collect([tmp_path])
