@@ -109,6 +109,8 @@ Cfb fb_pin 0 0.5f
 .ic v(vdd)={vdd} v(vbench)={vdd}
 .ic v(xdut.vbn)={ic_vbn} v(xdut.vbp)={ic_vbp} v(xdut.vbpr)={ic_vbpr} v(xdut.vdump)={ic_vdump}
 .ic v(xdut.vctrl)={ic_vctrl} v(xdut.xlpf.zero)={ic_zero} v(xdut.xlpf.divider)={ic_divider}
+.ic v(xdut.xbias.core_gate)={ic_bias_core_gate} v(xdut.xbias.src)={ic_bias_src} v(xdut.xbias.mirror_source)={ic_bias_mirror_source} v(xdut.xbias.diode_source)={ic_bias_diode_source} v(xdut.xbias.start)={ic_bias_start}
+.ic v(xdut.xcp.xfollow.load_n)={ic_follow_load_n} v(xdut.xcp.xfollow.tail_n)={ic_follow_tail_n} v(xdut.xcp.xfollow.load_p)={ic_follow_load_p} v(xdut.xcp.xfollow.tail_p)={ic_follow_tail_p}
 
 * A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, so the limit is 4 ps (78 steps a ring cycle).
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.

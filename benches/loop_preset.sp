@@ -44,6 +44,16 @@ meas tran vdump_end find v(vdump) at=4u
 meas tran vctrl_end find v(vctrl) at=4u
 meas tran zero_end find v(xlpf.zero) at=4u
 meas tran divider_end find v(xlpf.divider) at=4u
+* the inner nodes of the bias core and the dump follower start the lock run too, or they kick vbn and vdump
+meas tran bias_core_gate_end find v(xbias.core_gate) at=4u
+meas tran bias_src_end find v(xbias.src) at=4u
+meas tran bias_mirror_source_end find v(xbias.mirror_source) at=4u
+meas tran bias_diode_source_end find v(xbias.diode_source) at=4u
+meas tran bias_start_end find v(xbias.start) at=4u
+meas tran follow_load_n_end find v(xcp.xfollow.load_n) at=4u
+meas tran follow_tail_n_end find v(xcp.xfollow.tail_n) at=4u
+meas tran follow_load_p_end find v(xcp.xfollow.load_p) at=4u
+meas tran follow_tail_p_end find v(xcp.xfollow.tail_p) at=4u
 meas tran vbn_early find v(vbn) at=3.8u
 meas tran vbp_early find v(vbp) at=3.8u
 meas tran vbpr_early find v(vbpr) at=3.8u
@@ -59,6 +69,15 @@ echo "ic_vdump = $&vdump_end"
 echo "ic_vctrl = $&vctrl_end"
 echo "ic_zero = $&zero_end"
 echo "ic_divider = $&divider_end"
+echo "ic_bias_core_gate = $&bias_core_gate_end"
+echo "ic_bias_src = $&bias_src_end"
+echo "ic_bias_mirror_source = $&bias_mirror_source_end"
+echo "ic_bias_diode_source = $&bias_diode_source_end"
+echo "ic_bias_start = $&bias_start_end"
+echo "ic_follow_load_n = $&follow_load_n_end"
+echo "ic_follow_tail_n = $&follow_tail_n_end"
+echo "ic_follow_load_p = $&follow_load_p_end"
+echo "ic_follow_tail_p = $&follow_tail_p_end"
 echo "preset_drift_mv = $&drift_mv"
 echo END_OF_RUN
 .endc

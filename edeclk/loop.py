@@ -19,7 +19,9 @@ DIVIDER_START_EDGES = 3
 DIVIDER_DELAY = 50e-12
 REF_DELAY = 20e-12
 PRESET_CYCLES = 6
-PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
+PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider", "bias_core_gate", "bias_src",
+                "bias_mirror_source", "bias_diode_source", "bias_start", "follow_load_n", "follow_tail_n",
+                "follow_load_p", "follow_tail_p")
 PRESET_DRIFT_MAX_MV = 0.5
 RING_SETTLED = 5e-9
 
