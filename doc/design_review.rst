@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The static phase bench left out leakage through the off preset gates. With the divider node at a rail, 290 nA of leakage uses the whole 25 ps at code 24, and the gates are wide.
      - serious
      - While preset is low the divider node is held at the dump amplifier's output, so the off gates see almost no voltage. The pump bench includes the filter and its preset network, also at ff and 125 °C.
-     - The hold switch is built in the filter. The pump bench with the filter is not built (``edeclk:spec:static_phase``, ``review-preset-leakage``).
+     - The pump bench runs the filter with its preset network off and reads the leakage into it in an idle window at each level. Run once at ff moved to 125 °C over 30 seeds (``make leakage``, schematic), the largest leakage into the filter was 11.6 nA, worth 0.50 ps at the least code in use, and the static phase error was at most 14.96 ps. That figure is the whole idle leakage (pump switches, preset gates and amplifier inputs), not the preset gates alone.
 
 Review of the first loop
 ------------------------
@@ -111,12 +111,12 @@ The first loop was reviewed after it locked at tt, by reading every circuit and 
      - The dump follower does not hold vdump at vctrl. Its single-instance devices give +18 mV at 0.2 V and −30 mV at 0.465 V at ss (−66 mV at code 125), and 55 mV over 30 seeds at tt. Each parked drain node dumps C·(vdump − vctrl) onto vctrl at every pulse, 21 ps of static phase at ss with no mismatch and 33 to 37 ps at an ss seed.
      - serious
      - A follower of merged multi-unit devices with the gain and current to absorb the idle imbalance, less parked capacitance, and Cpark·(vdump − vctrl) budgeted in the static phase stack within 3 ps over 30 seeds.
-     - The follower's offset over 30 seeds at both window ends and codes 24 and 125, and static_phase with the follower's mismatch in its seeds, both from the pump bench, which is not built (``bench-pump``, ``edeclk:spec:static_phase``).
+     - Fixed. The follower is a single stage of 256-unit rvt pairs on 460 µA tails. Over 30 seeds its offset times the parked charge is worth at most 1.83 ps at tt, 2.42 ps at ss and 1.46 ps at ff at both window ends and codes 24 and 125 (``make pump-dc``, doc/pump.md, schematic). static_phase is measured through the real PFD with the follower's mismatch in every seed by the ``pump`` bench (STATIC_PHASE_FIGURES).
    * - LR2
      - The constant-gm bias spreads 3.4:1 under mismatch. At code 24 the UP current runs from 11.6 to 39.4 µA over 30 seeds at tt, low-bias seeds reach 21.8% UP−DN mismatch and high-bias seeds land the trimmed current 21% high at ff.
      - serious
      - A bias core whose unit current holds within about ±15% over 30 seeds, with the least code judged as a current as well as a count.
-     - The bias current and gain step over 30 seeds at every corner from the pump bench, which is not built (``bench-pump``, ``edeclk:spec:static_phase``).
+     - Fixed. The bias core has K of 64 with a degenerated 128-unit mirror, and the unit current spans -12/+8% at tt, -7/+5% at ss and -16/+11% at ff over 30 seeds, the cold corner just outside ±15% (doc/pump.md, schematic). The gain-step currents over 30 seeds are in the same table. The ``pump`` bench prints the unit current's spread and the static phase at the lowest-bias seed at every corner.
    * - LR3
      - The band plan cannot close at ss. Band 0 at ss starts 13.4% fast, the loop slips cycles for 30 cycles and is still 396 ps off after 100.
      - serious
