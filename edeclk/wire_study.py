@@ -82,6 +82,25 @@ def collect(folders):
     return results
 
 
+def collect_signoff(build):
+    """The wire_scale 1 runs of a signoff run, from its build folder's spec/BENCH/CORNER logs."""
+    results = []
+    for bench in benches():
+        for corner in corners():
+            folder = Path(build) / "spec" / bench / corner
+            if not folder.is_dir():
+                continue
+            log = folder / "command.log"
+            if not log.exists():
+                raise StudyError(f"{folder}: no command log")
+            results.append({"bench": bench, "corner": corner, "scale": 1, "exit": "see the signoff report",
+                            "figures": parse_figures(log.read_text()), "wall_s": "not recorded", "errors": [],
+                            "folder": f"signoff spec/{bench}/{corner}"})
+    if not results:
+        raise StudyError(f"{build}: no bench run of signoff")
+    return results
+
+
 # TABLE
 def margin(row, value):
     """Distance inside the limit in the row's unit, negative where the figure misses."""
@@ -155,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", help="only this bench (repeatable)")
     parser.add_argument("--from-json", help="write the note again from a study's figures.json, running nothing")
     parser.add_argument("--collect", nargs="+", help="write the note from the finished runs under these folders")
+    parser.add_argument("--signoff", help="with --collect, take the wire_scale 1 runs from this signoff build folder")
+    parser.add_argument("--scales", type=int, nargs="+", default=list(SCALES), choices=SCALES)
     args = parser.parse_args(argv)
 
     if args.from_json:
@@ -167,12 +188,16 @@ def main(argv=None):
     if args.collect:
         try:
             results = collect(args.collect)
+            if args.signoff:
+                results = [r for r in results if r["scale"] != 1] + collect_signoff(args.signoff)
         except (StudyError, SimError, OSError, json.JSONDecodeError) as failure:
             print(f"wire study: {failure}", file=sys.stderr)
             return 1
         benches_run = " and ".join(sorted({result["bench"] for result in results}))
-        return write_note(results, args.out, f"runs of `python3 -m edeclk.wire_study` for benches {benches_run}, "
-                                             "gathered with `--collect`")
+        command = f"runs of `python3 -m edeclk.wire_study` for benches {benches_run}, gathered with `--collect`"
+        if args.signoff:
+            command += ", with the wire_scale 1 figures from a whole `signoff run` of the same revision"
+        return write_note(results, args.out, command)
 
     folder = Path(args.dir).resolve()
     chosen = {name: bench for name, bench in benches().items()
@@ -182,7 +207,7 @@ def main(argv=None):
         return 1
     # the lock runs are the longest, so they start first
     order = sorted(chosen.values(), key=lambda bench: -bench.get("minutes", 0))
-    jobs = [(bench, corner, scale) for bench in order for corner in corners() for scale in SCALES]
+    jobs = [(bench, corner, scale) for bench in order for corner in corners() for scale in args.scales]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [(pool.submit(run_bench, bench, corner, scale,
                                 folder / f"{bench['name']}_{corner}_x{scale}", args.workers),

@@ -84,3 +84,20 @@ def test_collect_fails_on_a_run_without_log(tmp_path):
     (tmp_path / "pump_ss_125C_0v665_x1").mkdir()
     with pytest.raises(wire_study.StudyError):
         wire_study.collect([tmp_path])
+
+
+def test_collect_signoff_takes_scale_one(tmp_path):
+    run = tmp_path / "spec" / "pump" / "ss_125C_0v665"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("static_phase_error_ps = 23.5\n")
+    [result] = wire_study.collect_signoff(tmp_path)
+    assert (result["bench"], result["corner"], result["scale"]) == ("pump", "ss_125C_0v665", 1)
+    assert result["figures"] == {"static_phase_error_ps": 23.5}
+
+
+def test_collect_signoff_fails_on_an_empty_build(tmp_path):
+    with pytest.raises(wire_study.StudyError):
+        wire_study.collect_signoff(tmp_path)
+    (tmp_path / "spec" / "loop" / "tt_25C_0v70").mkdir(parents=True)
+    with pytest.raises(wire_study.StudyError):
+        wire_study.collect_signoff(tmp_path)
