@@ -10,7 +10,7 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
                 └─► logic (reference clock): sequencer, band search, gain count, pump trim, lock, APB
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `circuits/edeclk.sp`. The calibration and lock logic is SystemVerilog in `rtl/` (`doc/logic.md`). The Python model of the loop, its calibration and its relock is `edeclk/model.py`, fitted at each corner to the block runs that the `blocks` bench makes. The noise estimate and the pump, phases and flow benches are not built yet, and `signoff/pending` lists them with every figure not yet met.
+Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `circuits/edeclk.sp`. The calibration and lock logic is SystemVerilog in `rtl/` (`doc/logic.md`). The Python model of the loop, its calibration and its relock is `edeclk/model.py`, fitted at each corner to the block runs that the `blocks` bench makes. The blocks bench also estimates jitter and the reference spur from the ring's impulse sensitivity and device noise (`doc/noise.md`). The pump and its bias are described with their 30-seed DC figures in `doc/pump.md`. The logic's flow is not built yet, and `signoff/pending` lists it with every figure not yet met.
 
 ## Results
 
@@ -73,6 +73,10 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | `make logic` | Runs the logic bench (synthesis, reset test and cocotb bench) outside signoff |
 | `make fits` | Characterises the blocks at the three corners and writes the fits in `tests/cases/` that the logic bench uses |
 | `make drift` | Runs the drift study and writes `doc/drift.md` |
+| `make pump-dc` | Runs the pump's DC bench over 30 seeds at every corner and writes `doc/pump.md` |
+| `make leakage` | Runs the pump bench at ff moved to 125 °C, for the filter's leakage |
+| `make noise-plot` | Writes `doc/phase_noise.png`, the jitter estimate by source at tt on the committed fit |
+| `make wire-study` | Reruns every corner bench at every corner with the wire loads doubled and writes `doc/wire_study.md` |
 | `make bringup` | Reruns the behavioural bring-up, one block group at a time (`edeclk/bringup.py`) |
 | `make limits` | Copies the locked limits into `signoff/` |
 
@@ -80,13 +84,19 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model | range, overlap, bandwidth, phase margin, relock |
-| `loop` (`edeclk/loop.py`) | the same characterisation, then the whole transistor deck locking at ratio 8, and the model on the same start | lock, model agreement, power |
+| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
+| `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8, and the model on the same start | lock, model agreement, power |
+| `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at the least, typical and greatest code that calibration chooses on the corner's committed fit | static phase |
+| `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band from the committed fit and vctrl tuned on the nominal ring | quadrature |
 | `logic` (`edeclk/logic_bench.py`) | yosys synthesis with a latch count, the Icarus reset test and the cocotb bench around the model | logic rows |
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built.
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 240 cycles. Phase error is read at the PFD inputs, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+
+The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, then runs one reference cycle each with fb 0, +30 and −30 ps behind the reference. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
+
+The `phases` bench measures the four quarter-cycle spacings of ck0, ck2, ck4 and ck6 on rising edges at the spine stage inputs, averaged over ten cycles, against a quarter of each seed's own mean period, with 200 time steps a cycle. It also prints the largest error of all eight 45° steps and the quarter-cycle error on falling edges, which carries the buffers' duty-cycle spread.
 
 The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed checks by name, and a failing case stays in as a listed miss.
 
@@ -100,4 +110,4 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 | `edeclk/` | The run folder helper, the measurements, the model and the benches' scripts |
 | `tests/` | Unit tests, the logic's cocotb bench and reset test in `tests/logic/`, fits and other inputs in `tests/cases/`, and fault patches in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design failures, the logic, the drift study, the bring-up steps and the lock transient |
+| `doc/` | Design review table, design failures, the logic, the pump, the noise estimate, the doubled-wire study, the drift study, the bring-up steps, the lock transient and the phase noise plot |
