@@ -111,7 +111,7 @@ The first loop was reviewed after it locked at tt, by reading every circuit and 
      - The dump follower does not hold vdump at vctrl. Its single-instance devices give +18 mV at 0.2 V and −30 mV at 0.465 V at ss (−66 mV at code 125), and 55 mV over 30 seeds at tt. Each parked drain node dumps C·(vdump − vctrl) onto vctrl at every pulse, 21 ps of static phase at ss with no mismatch and 33 to 37 ps at an ss seed.
      - serious
      - A follower of merged multi-unit devices with the gain and current to absorb the idle imbalance, less parked capacitance, and Cpark·(vdump − vctrl) budgeted in the static phase stack within 3 ps over 30 seeds.
-     - Fixed. The follower is a single stage of 256-unit rvt pairs on 460 µA tails. Over 30 seeds its offset times the parked charge is worth at most 1.83 ps at tt, 2.42 ps at ss and 1.46 ps at ff at both window ends and codes 24 and 125 (``make pump-dc``, doc/pump.md, schematic). static_phase is measured through the real PFD with the follower's mismatch in every seed by the ``pump`` bench (STATIC_PHASE_FIGURES).
+     - Fixed. The follower is a single stage of 256-unit rvt pairs on 460 µA tails. Over 30 seeds its offset times the parked charge is worth at most 1.83 ps at tt, 2.42 ps at ss and 1.46 ps at ff at both window ends and codes 24 and 125 (``make pump-dc``, doc/pump.md, schematic). static_phase is measured through the real PFD with the follower's mismatch in every seed by the ``pump`` bench, at most 17.1 ps at tt, 24.0 ps at ss and 14.7 ps at ff over 30 seeds in the runs of the doubled-wire study at single load (schematic).
    * - LR2
      - The constant-gm bias spreads 3.4:1 under mismatch. At code 24 the UP current runs from 11.6 to 39.4 µA over 30 seeds at tt, low-bias seeds reach 21.8% UP−DN mismatch and high-bias seeds land the trimmed current 21% high at ff.
      - serious
