@@ -113,22 +113,26 @@ def margin(row, value):
 
 def table(results):
     found = {(r["bench"], r["corner"], r["scale"]): r for r in results}
+    corner_benches = {name for name, bench in benches().items() if "no_corners" not in bench}
     lines = []
     for row in rows():
         bench, figure = row["figure"].split(".", 1)
+        if bench not in corner_benches:
+            continue
         for corner in row.get("corners", list(corners())):
-            cells = []
-            for scale in SCALES:
-                result = found.get((bench, corner, scale))
-                if result is None:
-                    break
-                cells.append(result["figures"].get(figure))
-            else:
-                lines.append((row, corner, cells))
+            runs = [found.get((bench, corner, scale)) for scale in SCALES]
+            if not any(runs):
+                continue
+            lines.append((row, corner, [NOT_RUN if run is None else run["figures"].get(figure) for run in runs]))
     return lines
 
 
+NOT_RUN = "not run"
+
+
 def fmt(value, digits=4):
+    if value is NOT_RUN:
+        return value
     return "not printed" if value is None else f"{value:.{digits}g}"
 
 
@@ -143,21 +147,27 @@ def note(results, command):
              "The logic's rows (its bench and flow) carry no analog wire load and were not rerun.", "",
              "| Row | Corner | Limit | 1x | 2x | Margin 1x | Margin 2x | Moved |",
              "|---|---|---|---|---|---|---|---|"]
-    misses = []
+    misses, not_run = [], []
     for row, corner, (single, double) in table(results):
         limit = f"≤ {row['max']}" if "max" in row else f"≥ {row['min']}"
         unit = row.get("unit", "")
         if unit:
             limit += f" {unit}"
-        m1, m2 = margin(row, single), margin(row, double)
+        m1 = None if single is NOT_RUN else margin(row, single)
+        m2 = None if double is NOT_RUN else margin(row, double)
         moved = None if m1 is None or m2 is None else m2 - m1
+        if double is NOT_RUN:
+            m2 = moved = NOT_RUN
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {corner} | {limit} | {fmt(single)} | {fmt(double)} | "
                      f"{fmt(m1, 3)} | {fmt(m2, 3)} | {fmt(moved, 3)} |")
-        if not row.get("stretch") and (m2 is None or m2 < 0):
+        if double is NOT_RUN:
+            not_run.append(f"{row['name']} at {corner}")
+        elif not row.get("stretch") and (m2 is None or m2 < 0):
             misses.append(f"{row['name']} at {corner} ({fmt(double)})")
     lines += ["", "A negative margin is a miss. " + ("Rows that miss or print nothing at 2x: " + ", ".join(misses)
                                                      + "." if misses else "No row misses at 2x."), "",
+              "Rows not run at 2x: " + ", ".join(not_run) + "." if not_run else "Every row ran at both loads.", "",
               "| Bench | Corner | Scale | Exit | Wall s | Run folder |", "|---|---|---|---|---|---|"]
     for r in sorted(results, key=lambda r: (r["bench"], r["corner"], r["scale"])):
         lines.append(f"| {r['bench']} | {r['corner']} | {r['scale']} | {r['exit']} | {r['wall_s']} | "
@@ -193,7 +203,7 @@ def main(argv=None):
         except (StudyError, SimError, OSError, json.JSONDecodeError) as failure:
             print(f"wire study: {failure}", file=sys.stderr)
             return 1
-        benches_run = " and ".join(sorted({result["bench"] for result in results}))
+        benches_run = ", ".join(sorted({result["bench"] for result in results if result["scale"] == 2}))
         command = f"runs of `python3 -m edeclk.wire_study` for benches {benches_run}, gathered with `--collect`"
         if args.signoff:
             command += ", with the wire_scale 1 figures from a whole `signoff run` of the same revision"
