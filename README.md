@@ -14,49 +14,55 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 ## Results
 
-The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, benches `blocks`, `loop` and `logic`) on this revision. Its verdict was SIGNOFF OPEN, with every failed row listed in `signoff/pending`, and it took 2267 s of wall time, over the 30 minutes that CI aims at and under 60. Standalone runs of `python3 -m edeclk.blocks --corner CORNER` gave the same blocks figures.
+The table gives every row of `signoff/edeclk.limits.toml` at the three corners. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing is drawn on this kit. Every figure comes from one clean-clone run of `.ci/run` (`signoff run signoff/edeclk.toml`, benches `blocks`, `loop`, `pump`, `phases` and `logic`) on this revision. Its verdict was SIGNOFF OPEN, with every failed row listed in `signoff/pending`, all three planted faults caught, and it took 3029 s of wall time, over the 30 minutes that CI aims at and under 60. The pump bench, at about half an hour of CPU a corner, is now its largest share.
 
 | Row | Source | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Limit |
 |---|---|---|---|---|---|
 | range_low, slowest band's bottom (GHz) | schematic | 0.520 | 0.328 | 0.883 | at most 1.6 |
 | range_high, fastest band's top (GHz) | schematic | 6.21 | 4.62 | 7.90 | at least 3.2 |
 | band_overlap, least overlap of neighbours (%) | schematic | 72.8 | 64.0 | 78.0 | at least 10 |
-| bandwidth_low (MHz) | model | 8.95 | 8.86 | 9.11 | at least 6.5 |
-| bandwidth_high (MHz) | model | 9.85 | 10.00 | 10.34 | at most 14 |
-| phase_margin (deg) | model | 64.6 | 63.5 | 61.8 | at least 55 |
+| bandwidth_low (MHz) | model | 8.96 | 8.93 | 9.15 | at least 6.5 |
+| bandwidth_high (MHz) | model | 9.78 | 9.73 | 10.27 | at most 14 |
+| phase_margin (deg) | model | 64.6 | 63.8 | 61.8 | at least 55 |
 | relock, ratio 6 to 8 (µs) | model | 2.29 | 2.42 | 2.21 | at most 3 |
-| jitter (ps rms) | model estimate | not built | not built | not built | at most 4 |
-| ref_spur (dBc), stretch | model | not built | not built | not built | below -35 |
-| static_phase (ps) | schematic | not built | not built | not built | at most 25 |
-| quadrature (ps) | schematic | not built | not built | not built | at most 6 |
-| power, locked at 3.2 GHz (mW) | schematic | 0.82 | 0.47 | 1.28 | at most 20, at tt |
-| lock_typical and lock_corners, last 20 cycles (ps) | schematic | 6.83 | 6.62 | 4.99 | at most 25 |
-| model_agreement, step error (%) | model against schematic | 1.9 | 26.7 | 1.8 | at most 20 |
+| jitter (ps rms) | model estimate from simulated sensitivities and device noise | 1.47 | 2.33 | 1.11 | at most 4 |
+| ref_spur (dBc), stretch | model estimate, 13% UP-DN mismatch | -93.2 | -90.3 | -95.0 | below -35 |
+| static_phase, 30 seeds (ps) | schematic | 17.1 | 24.0 | 14.7 | at most 25 |
+| quadrature, 30 seeds (ps) | schematic | 2.97 | 3.33 | 2.76 | at most 6 |
+| power, locked at 3.2 GHz (mW) | schematic | 1.27 | 0.88 | 1.77 | at most 20, at tt |
+| lock_typical and lock_corners, last 20 cycles (ps) | schematic | 7.09 | 9.31 | 12.3 | at most 25 |
+| model_agreement, step error (%) | model against schematic | 48.7 | not printed | 55.3 | at most 20 |
 | logic_bench, failed checks | RTL around the model | 0 | | | 0 |
 | logic_unreachable | RTL around the model | 1 | | | 1 |
 | logic_reset, unknown outputs | RTL | 0 | | | 0 |
 | flow_routing, flow_setup, flow_hold | routed logic | not built | | | |
 
-model_agreement is unmet at ss after three recorded attempts, and stays in `signoff/pending` with its figure. There the loop closes from the lower gain level 7.0% slow, so the response is mostly a frequency step. Its phase error swells from 458 ps to 1153 ps before it turns (1046 ps in the model), and the gap is about a tenth of that peak but 26.7% of the start step (25.9% in a standalone run).
+model_agreement is unmet at every corner and stays in `signoff/pending` with its figures. At ss it missed after three recorded attempts before this revision (26.7%), because the loop closes from the lower gain level 7% slow, so the response is mostly a frequency step. Since the pump's bias core was replaced to hold its unit current over mismatch, tt and ff miss as well (they were 1.9% and 1.8%). The filter's zero node rises about 1.45 times faster in the first closed cycles than the fitted DC pump current allows, so the transistor loop turns the start error round sooner than the model. At ss the model's own response from the lock run's start loses an fb edge (the ring starts 9.0% slow), so no figure is printed there. Two tt runs with one block swapped back put most of it on the bias core (44.7% with the first dump follower and the new core, 10.8% with the new follower and the first core). The cause is not found yet, and the lock rows still hold.
+
+The static phase error is largest at the least code in use with vctrl at the window top, where both pump amplifiers lose headroom. The pump bench run once at ff moved to 125 °C (`make leakage`, schematic, 30 seeds) read at most 11.6 nA of leakage into the filter, worth 0.50 ps at the least code, and a static phase error of at most 14.96 ps.
 
 The lock run's own figures follow. The run starts at the band, code and closing level that the model's calibration chooses from the corner's block runs.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| band, gain count difference, pump code | 2, 74, 33 | 0, 85, 29 | 5, 61, 40 |
+| band, gain count difference, pump code | 2, 74, 33 | 0, 86, 28 | 5, 59, 42 |
 | closing level (-1, 0 or +1 gain steps from the preset level) | 0 | -1 | 0 |
-| ring frequency at the closing level, from 3.2 GHz (%) | -4.68 | -7.03 | -3.00 |
+| ring frequency at the closing level, from 3.2 GHz (%) | -4.57 | -8.98 | -2.85 |
 | closed reference cycles | 158 | 240 | 85 |
-| start phase error (ps) | 548 | 458 | 465 |
-| CPU time of the lock run (s) | 794 | 1133 | 480 |
+| start phase error (ps) | 508 | 478 | 423 |
+| CPU time of the lock run (s) | 861 | 1162 | 502 |
 
-Every lock run stays under 30 minutes of CPU, so the whole transistor deck serves at every corner and the two-run fallback is not needed. The blocks bench also prints the model's slowest closed-loop pole, which sets the decay after a phase step. It is 61 ns at tt, 100 ns at ss and 33 ns at ff, where the two slow poles form a complex pair. The ring starts from a supply ramp and from the latched 0,1,0,1 pattern in bands 0 and 15 at every corner.
+Every lock run stays under 30 minutes of CPU, so the whole transistor deck serves at every corner and the two-run fallback is not needed. The blocks bench also prints the model's slowest closed-loop pole, which sets the decay after a phase step. It is 61 ns at tt, 100 ns at ss and 32 ns at ff, where the two slow poles form a complex pair. The ring starts from a supply ramp and from the latched 0,1,0,1 pattern in bands 0 and 15 at every corner, and the bias starts from a supply ramp in 47, 67 and 26 ns at tt, ss and ff.
 
 The model agreement figure (`step_error_pct`) compares the model with the transistors on the same start. The model's closed loop starts from the lock run's vctrl, zero-node voltage and phase error at the first reference edge after closure, at the same band and code. At each reference edge both give the phase error at the PFD, and `step_error_pct` is the largest difference between the two, as a percentage of the start phase error.
 
 ### Drift after lock
 
 A calibrated loop keeps its band and code while the supply and temperature move. `make drift` holds the codes that calibration chose at ss and ff, reruns the ring on the schematic in that band at the other ends of the supply and temperature ranges, and lets the model find the control voltage and loop response there (`doc/drift.md`). Every ss case holds lock inside the window. A loop calibrated at ff at ratio 4 or 8 cannot hold lock once the die reaches 125 °C at 0.665 V, so vctrl rails, the lock detector reports loss of lock and calibration runs again. Heated to 125 °C at 0.735 V it holds, but the held code then gives 4.7 MHz and 52.5° at ratio 8. The transistor check point at ss (ratio 8, moved to -40 °C and 0.735 V) ran at 3.1915 GHz at the model's predicted 0.2319 V, 0.26% from the target.
+
+### Doubled wire loads
+
+Nothing analog is drawn on this kit, so `make wire-study` reruns the corner benches with every estimated wire load doubled (`doc/wire_study.md`). In this revision's study the pump, phases and blocks benches ran at 2x at every corner, against the single-load figures of the CI run above. Quadrature, jitter and the dynamics rows barely move. The static phase error rises by 3.8 ps at tt and 6.2 ps at ss, where it reaches 30.1 ps against 25, so the pump's headroom at the window top is a finding for the layout. The loop bench was not rerun at 2x, and the blocks bench at ff stopped in its leg bench at 2x before that bench's supply ramp was slowed. Both are listed in `signoff/pending`.
 
 The lock transient at tt, transistors against the model, is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
 
