@@ -1,10 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
-# ring fitted at tt in band 2 (benches/vco_tune.sp), and the code the loop bench picks there
-RING_FIT := --f0-ghz 3.177 --kvco-ghz 4.2 --band 2 --code 37
-
-.PHONY: all deps lock test unit signoff limits bringup fits drift logic wire-study pump-dc leakage noise-plot
+.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot
 
 all: test
 
@@ -51,6 +48,10 @@ leakage: $(STAMP)
 noise-plot: $(STAMP)
 	$(PYTHON) -m edeclk.noise --corner tt_25C_0v70 --fit tests/cases/fit_tt_25C_0v70.json --dir build/noise --plot doc/phase_noise.png
 
+# TUNING CURVES OF EVERY BAND FROM THE COMMITTED FITS
+tuning-plot: $(STAMP)
+	$(PYTHON) -m edeclk.tuning_plot --out doc/tuning_curves.png
+
 # DOUBLED WIRE LOADS, OUTSIDE CI
 WIRE_DIR ?= build/wire_study
 
@@ -69,10 +70,6 @@ unit: $(STAMP)
 
 signoff: $(STAMP)
 	signoff run signoff/edeclk.toml
-
-# BEHAVIOURAL BRING-UP, ONE BLOCK GROUP AT A TIME
-bringup: $(STAMP)
-	for step in 0 1 2 3; do $(PYTHON) -m edeclk.bringup --step $$step $(RING_FIT) --dir build/bringup || exit 1; done
 
 # LOCKED LIMITS
 limits:

@@ -265,10 +265,24 @@ def report(figures, problems, out=None, err=None):
 
 
 # DRIFT AFTER LOCK
-DRIFT_CORNERS = ("ss_125C_0v665", "ff_n40C_0v735")
+DRIFT_CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
 DRIFT_RATIOS = (4, 8)
 SUPPLIES = (0.665, 0.735)
 TEMPERATURES = (-40, 125)
+# steps between the ends, where a corner's far end loses lock
+INNER_TEMPERATURES = (25, 75)
+
+
+def drift_moves(info):
+    """Supply and temperature pairs that a loop calibrated at this corner is moved to."""
+    if info["temp"] == 25:
+        return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
+    temp_other = TEMPERATURES[0] if info["temp"] > 25 else TEMPERATURES[1]
+    vdd_other = SUPPLIES[1] if info["vdd"] < 0.7 else SUPPLIES[0]
+    moves = [(temp_other, info["vdd"]), (info["temp"], vdd_other), (temp_other, vdd_other)]
+    if info["temp"] < 25:
+        moves += [(temp, vdd_other) for temp in INNER_TEMPERATURES]
+    return moves
 
 
 def moved_header(corner, folder, temp, vdd):
@@ -289,13 +303,10 @@ def drift_study(folder, workers=2):
     folder = Path(folder)
     plans = []
     for corner in DRIFT_CORNERS:
-        info = corners()[corner]
         fit = model.Fit.from_json(ROOT / "tests" / "cases" / f"fit_{corner}.json")
-        temp_other = TEMPERATURES[0] if info["temp"] > 25 else TEMPERATURES[1]
-        vdd_other = SUPPLIES[1] if info["vdd"] < 0.7 else SUPPLIES[0]
         for ratio in DRIFT_RATIOS:
             band = model.calibrate(fit, ratio).band
-            for temp, vdd in ((temp_other, info["vdd"]), (info["temp"], vdd_other), (temp_other, vdd_other)):
+            for temp, vdd in drift_moves(corners()[corner]):
                 plans.append((corner, fit, ratio, band, temp, vdd))
 
     def tune(corner, band, temp, vdd, vctrl, name):

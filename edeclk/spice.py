@@ -10,6 +10,8 @@ LIMITS = ROOT / "signoff" / "edeclk.limits.toml"
 CONFIG = ROOT / "signoff" / "edeclk.toml"
 END_MARK = "END_OF_RUN"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# ngspice's own line for a measure that found no answer
+FAILED_MEASURE = re.compile(r"error: measure\s+(\S+)\s")
 SEED_OPTION = re.compile(r"^\s*\.option\s+seed\s*=", re.IGNORECASE)
 
 
@@ -83,7 +85,7 @@ class Run:
         (self.folder / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")
         self.header = (self.folder / "header.spice").read_text()
 
-    def simulate(self, deck, params, name, seed=None, options=None):
+    def simulate(self, deck, params, name, seed=None, options=None, may_fail=()):
         bench = [f".param {key}={value}" for key, value in params.items()]
         header = self.header
         if seed is not None:
@@ -101,15 +103,20 @@ class Run:
         text = log.read_text(errors="replace")
         if code != 0:
             raise SimError(f"{deck}: ngspice exit {code}, see {log}")
-        check_log(text, f"{deck} ({log})")
+        check_log(text, f"{deck} ({log})", may_fail)
         return parse_figures(text)
 
 
-def check_log(text, what):
+def check_log(text, what, may_fail=()):
+    """Rejects a run on any error line, except a failed measure that the caller names in may_fail."""
     if END_MARK not in text:
         raise SimError(f"{what}: the run stopped before its end mark")
+    expected = {name.lower() for name in may_fail}
     for line in text.splitlines():
         low = line.lower()
+        failed_measure = FAILED_MEASURE.match(low)
+        if failed_measure and failed_measure.group(1) in expected:
+            continue
         if low.startswith("error") or "fatal" in low or "timestep too small" in low:
             raise SimError(f"{what}: {line.strip()}")
 

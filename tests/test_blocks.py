@@ -128,3 +128,15 @@ def test_tuning_point_agreeing_and_broken():
     assert blocks.ring_frequency(3.2, 3.201) == (3.201, False)
     with pytest.raises(blocks.BlocksError):
         blocks.ring_frequency(float("nan"), 3.2)
+
+
+# DRIFT MOVES
+def test_drift_moves_reach_the_far_ends_from_each_corner():
+    from edeclk.blocks import drift_moves
+    typical = drift_moves({"temp": 25, "vdd": 0.7})
+    assert sorted(typical) == [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
+    slow = drift_moves({"temp": 125, "vdd": 0.665})
+    assert slow == [(-40, 0.665), (125, 0.735), (-40, 0.735)]
+    fast = drift_moves({"temp": -40, "vdd": 0.735})
+    assert fast[:3] == [(125, 0.735), (-40, 0.665), (125, 0.665)]
+    assert (25, 0.665) in fast and (75, 0.665) in fast

@@ -24,3 +24,25 @@ def test_bench_corner_fails_without_corner_or_environment(monkeypatch):
         spice.bench_corner(None, "unused")
     with pytest.raises(spice.SimError, match="unknown corner"):
         spice.bench_corner("nokit_25C_0v70", "unused")
+
+
+# FAILED MEASURES
+FAILED_LOG = """Error: measure  tcross  when(WHEN) : out of interval
+ .meas tran tcross when v(a)=2 rise=1 failed!
+tok_ns = 1.5
+END_OF_RUN
+"""
+
+
+def test_failed_measure_rejects_run_unless_expected():
+    with pytest.raises(spice.SimError, match="tcross"):
+        spice.check_log(FAILED_LOG, "deck")
+    spice.check_log(FAILED_LOG, "deck", may_fail=["TCROSS"])
+    assert "tcross" not in spice.parse_figures(FAILED_LOG)
+
+
+def test_expected_failure_of_one_measure_keeps_other_errors():
+    with pytest.raises(spice.SimError, match="tcross"):
+        spice.check_log(FAILED_LOG, "deck", may_fail=["tcros"])
+    with pytest.raises(spice.SimError, match="singular"):
+        spice.check_log("Error: singular matrix\n" + FAILED_LOG, "deck", may_fail=["tcross"])

@@ -1,3 +1,0 @@
-.subckt divbuf in out vdd vss
-Bout out vss V={vdd/2}*(1+tanh(20*(v(in)/{vdd}-0.5)))
-.ends

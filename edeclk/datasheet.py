@@ -1,0 +1,178 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from edeclk.spice import LIMITS, ROOT, SimError, parse_figures
+
+COMMAND = "python3 -m edeclk.datasheet"
+JITTER_SOURCES = (("ring, thermal and flicker", "jitter_ring_ps"), ("pump", "jitter_pump_ps"),
+                  ("loop filter resistor", "jitter_resistor_ps"), ("refbuf, PFD and divider", "jitter_edges_ps"),
+                  ("root sum of squares", "jitter_ps"))
+LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delta_count", "{:.0f}"),
+                ("pump code", "pump_code", "{:.0f}"),
+                ("closing level, gain steps from the preset level", "start_level", "{:+.0f}"),
+                ("ring frequency at the closing level, from 3.2 GHz (%)", "start_freq_error_pct", "{:+.2f}"),
+                ("start phase error (ps)", "start_error_ps", "{:.0f}"),
+                ("closed reference cycles", "closed_cycles", "{:.0f}"),
+                ("phase error over the last 20 cycles (ps)", "lock_error_ps", "{:.1f}"),
+                ("locked control voltage (V)", "vctrl_locked_v", "{:.3f}"),
+                ("supply power in lock (mW)", "power_mw", "{:.2f}"),
+                ("CPU time of the lock run (s)", "loop_cpu_s", "{:.0f}"))
+
+RELOCK_FIGURES = (("relock, ratio 6 to 8, to within 25 ps (us)", "relock_us", "{:.2f}"),
+                  ("band chosen at ratio 8", "relock_band", "{:.0f}"),
+                  ("pump code chosen at ratio 8", "relock_code", "{:.0f}"),
+                  ("slowest closed-loop pole (ns)", "slow_pole_ns", "{:.0f}"),
+                  ("bias start from a supply ramp (ns)", "bias_start_ns", "{:.0f}"))
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def corner_names(limits):
+    return [corner["name"] for corner in limits["corner"]]
+
+
+def bench_figures(build, bench, corner):
+    """Every figure a bench printed at one corner of a whole signoff run; None when the bench has no log there."""
+    log = Path(build) / "spec" / bench / corner / "command.log"
+    if not log.exists():
+        return None
+    try:
+        return parse_figures(log.read_text(errors="replace"))
+    except SimError as failure:
+        raise DatasheetError(f"{log}: {failure}")
+
+
+def read_values(build, limits):
+    """Each row's figure at each corner from the benches' logs, as {(row, corner): value}."""
+    values = {}
+    for spec in limits["spec"]:
+        bench, figure = spec["figure"].split(".", 1)
+        for corner in spec.get("corners", corner_names(limits)):
+            figures = bench_figures(build, bench, corner) or {}
+            if figure in figures and math.isfinite(figures[figure]):
+                values[(spec["name"], corner)] = figures[figure]
+    if not values:
+        raise DatasheetError(f"{build}: no bench log holds a row's figure")
+    return values
+
+
+# ROWS
+def margin(spec, value):
+    """Distance from the limit on the safe side, negative when the row is missed."""
+    if "max" in spec:
+        return spec["max"] - value
+    if "min" in spec:
+        return value - spec["min"]
+    raise DatasheetError(f"{spec['name']} has no limit")
+
+
+def source(spec):
+    return spec.get("about", "").rsplit(";", 1)[-1].strip() or "not stated"
+
+
+def number(value):
+    return "not printed" if value is None else f"{value:.4g}"
+
+
+def table(limits, values):
+    corners = corner_names(limits)
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Least margin | Source |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
+    for spec in limits["spec"]:
+        limit = f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}"
+        if spec.get("stretch"):
+            limit += " (stretch)"
+        at = spec.get("corners", corners)
+        cells, margins = [], []
+        for corner in corners:
+            if corner not in at:
+                cells.append("")
+                continue
+            value = values.get((spec["name"], corner))
+            cells.append(number(value))
+            if value is not None:
+                margins.append(margin(spec, value))
+        missing = any(values.get((spec["name"], corner)) is None for corner in at)
+        least = "unmet, not printed" if missing else f"{min(margins):.4g}"
+        if not missing and min(margins) < 0:
+            least += " (unmet)"
+        lines.append(f"| {spec['name']} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {least} | {source(spec)} |")
+    return lines
+
+
+# BENCH TABLES
+def figure_table(build, corners, bench, entries, first):
+    """A table of one bench's figures, one row an entry of (label, figure, format), one column a corner."""
+    columns = [bench_figures(build, bench, corner) for corner in corners]
+    if all(column is None for column in columns):
+        raise DatasheetError(f"{build}: the {bench} bench has no log at any corner")
+    lines = [f"| {first} | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for label, figure, form in entries:
+        cells = ["not run" if column is None else
+                 "not printed" if figure not in column else form.format(column[figure]) for column in columns]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def jitter_table(build, corners):
+    entries = [(label, figure, "{:.2f}") for label, figure in JITTER_SOURCES]
+    return figure_table(build, corners, "blocks", entries, "Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms)")
+
+
+def relock_table(build, corners):
+    return figure_table(build, corners, "blocks", RELOCK_FIGURES, "Calibration")
+
+
+def lock_table(build, corners):
+    return figure_table(build, corners, "loop", LOCK_FIGURES, "Lock run")
+
+
+# DOCUMENT
+def fill(document, name, block):
+    begin, end = f"<!-- generated {name} by {COMMAND}", f"<!-- end of generated {name} -->"
+    if begin not in document or end not in document:
+        raise DatasheetError(f"the datasheet has no markers for {name}")
+    head, rest = document.split(begin, 1)
+    marker_line, _ = rest.split("\n", 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + marker_line + "\n" + "\n".join(block) + "\n" + end + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fill the datasheet's generated tables from a whole signoff run")
+    parser.add_argument("--build", required=True, help="the build folder of a whole signoff run (build/signoff/edeclk)")
+    parser.add_argument("--run", required=True, help="the run that made the figures, as the tables name it")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+    try:
+        with open(LIMITS, "rb") as f:
+            limits = tomllib.load(f)
+        corners = corner_names(limits)
+        named = f"From {args.run}."
+        blocks = {
+            "rows": [named, ""] + table(limits, read_values(args.build, limits)),
+            "jitter": [named + " Model estimate from simulated sensitivities and device noise.", ""]
+            + jitter_table(args.build, corners),
+            "relock": [named + " Model with the logic's sequence, fitted to the schematic's block runs.", ""]
+            + relock_table(args.build, corners),
+            "lock": [named + " Transistor schematic.", ""] + lock_table(args.build, corners),
+        }
+        path = Path(args.doc)
+        document = path.read_text()
+        for name, block in blocks.items():
+            document = fill(document, name, block)
+        path.write_text(document)
+    except (OSError, DatasheetError, tomllib.TOMLDecodeError) as failure:
+        print(f"datasheet failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

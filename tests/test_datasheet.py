@@ -1,0 +1,72 @@
+import pytest
+
+from edeclk import datasheet
+
+LIMITS = {
+    "corner": [{"name": "tt_25C_0v70"}, {"name": "ss_125C_0v665"}],
+    "spec": [
+        {"name": "jitter", "figure": "blocks.jitter_ps", "max": 4, "unit": "ps", "about": "rms jitter; model estimate"},
+        {"name": "range_high", "figure": "blocks.f_high_ghz", "min": 3.2, "unit": "GHz",
+         "about": "top; transistors, schematic"},
+        {"name": "power", "figure": "loop.power_mw", "max": 20, "corners": ["tt_25C_0v70"], "about": "power"},
+    ],
+}
+
+
+def write_log(build, bench, corner, text):
+    folder = build / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_margin_sign_for_both_limits():
+    assert datasheet.margin({"name": "a", "max": 4}, 1.5) == pytest.approx(2.5)
+    assert datasheet.margin({"name": "a", "max": 4}, 6.0) == pytest.approx(-2.0)
+    assert datasheet.margin({"name": "b", "min": 3.2}, 4.0) == pytest.approx(0.8)
+    assert datasheet.margin({"name": "b", "min": 3.2}, 3.0) == pytest.approx(-0.2)
+
+
+def test_table_takes_the_least_margin_over_corners_in_both_orders(tmp_path):
+    write_log(tmp_path, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\nf_high_ghz = 3.0\n")
+    write_log(tmp_path, "blocks", "ss_125C_0v665", "jitter_ps = 2.5\nf_high_ghz = 4.6\n")
+    write_log(tmp_path, "loop", "tt_25C_0v70", "power_mw = 1.27\n")
+    rows = datasheet.table(LIMITS, datasheet.read_values(tmp_path, LIMITS))
+    jitter = next(row for row in rows if row.startswith("| jitter"))
+    high = next(row for row in rows if row.startswith("| range_high"))
+    assert "| 1.5 | model estimate |" in jitter
+    assert "| -0.2 (unmet) | transistors, schematic |" in high
+    power = next(row for row in rows if row.startswith("| power"))
+    assert "| 1.27 |  | 18.73 |" in power
+
+
+def test_a_missing_figure_is_unmet(tmp_path):
+    write_log(tmp_path, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\n")
+    rows = datasheet.table(LIMITS, datasheet.read_values(tmp_path, LIMITS))
+    jitter = next(row for row in rows if row.startswith("| jitter"))
+    assert "not printed" in jitter and "unmet, not printed" in jitter
+
+
+def test_garbled_log_and_empty_build_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no bench log"):
+        datasheet.read_values(tmp_path, LIMITS)
+    write_log(tmp_path, "blocks", "tt_25C_0v70", "jitter_ps = 1.5.2\n")
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.read_values(tmp_path, LIMITS)
+
+
+def test_fill_replaces_only_the_marked_block():
+    begin = f"<!-- generated rows by {datasheet.COMMAND}"
+    document = f"intro\n{begin} from X -->\nold\n<!-- end of generated rows -->\noutro\n"
+    filled = datasheet.fill(document, "rows", ["new"])
+    assert filled == f"intro\n{begin} from X -->\nnew\n<!-- end of generated rows -->\noutro\n"
+    with pytest.raises(datasheet.DatasheetError, match="jitter"):
+        datasheet.fill(document, "jitter", ["new"])
+
+
+def test_bench_table_marks_a_corner_not_run_and_a_figure_not_printed(tmp_path):
+    write_log(tmp_path, "blocks", "tt_25C_0v70", "jitter_ring_ps = 1.04\njitter_ps = 1.47\n")
+    rows = datasheet.jitter_table(tmp_path, ["tt_25C_0v70", "ss_125C_0v665"])
+    assert "| ring, thermal and flicker | 1.04 | not run |" in rows
+    assert "| pump | not printed | not run |" in rows
+    with pytest.raises(datasheet.DatasheetError, match="loop"):
+        datasheet.lock_table(tmp_path, ["tt_25C_0v70"])

@@ -64,7 +64,7 @@ A calibrated loop keeps its band and code while the supply and temperature move.
 
 Nothing analog is drawn on this kit, so `make wire-study` reruns the corner benches with every estimated wire load doubled (`doc/wire_study.md`). In this revision's study the pump, phases and blocks benches ran at 2x at every corner, against the single-load figures of the CI run above. Quadrature, jitter and the dynamics rows barely move. The static phase error rises by 3.8 ps at tt and 6.2 ps at ss, where it reaches 30.1 ps against 25, so the pump's headroom at the window top is a finding for the layout. The loop bench was not rerun at 2x, and the blocks bench at ff stopped in its leg bench at 2x before that bench's supply ramp was slowed. Both are listed in `signoff/pending`.
 
-The lock transient at tt, transistors against the model, is in `doc/lock_transient.png`, and `doc/bringup.md` gives the bring-up steps.
+The lock transient at tt, transistors against the model, is in `doc/lock_transient.png`, and `doc/bringup.md` records how the first loop was brought up.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -83,7 +83,6 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | `make leakage` | Runs the pump bench at ff moved to 125 °C, for the filter's leakage |
 | `make noise-plot` | Writes `doc/phase_noise.png`, the jitter estimate by source at tt on the committed fit |
 | `make wire-study` | Reruns every corner bench at every corner with the wire loads doubled and writes `doc/wire_study.md` |
-| `make bringup` | Reruns the behavioural bring-up, one block group at a time (`edeclk/bringup.py`) |
 | `make limits` | Copies the locked limits into `signoff/` |
 
 ## The benches
