@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The preset reached C1 only through R, a time constant of 100 ns (144 ns at ss). C1 is still 36 to 52 mV off when the loop closes.
      - moderate
      - Preset gates on both vctrl and the node between R and C1, about 21 ns (30 ns at ss).
-     - The blocks bench measures the preset settling at every corner and the model's relock uses it. With C1 doubled for the resized ring it settles in 196 ns at tt and 256 ns at ss, longer than the wait before each gain count (``gain-settle``).
+     - The blocks bench measures the preset settling at every corner and the model's relock uses it. With C1 doubled for the resized ring it settles in 197 ns at tt and 257 ns at ss. The logic waits 72 cycles before each gain count and 72 + 8 before the first band count after a relock, and the logic bench requires the unsettled part of the step to move every count by under half an edge (0.32 at most, at ss).
    * - DR5
      - 128-cycle gain counts are too coarse. Δcount near 17 with two counts of ±1 gives ±12%, ±17% at ff and -40 °C, so bandwidth_low falls to 6.2 MHz and bandwidth_high reaches 14.1 MHz at ss.
      - serious

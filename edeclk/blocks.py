@@ -349,7 +349,7 @@ def drift_note(rows, check, measured, command):
         "# Drift after lock",
         "",
         "A calibrated loop keeps its band and pump code while the supply and temperature move. We hold the "
-        "codes that calibration chose at each process extreme and move the ring to the other end of the "
+        "codes that calibration chose at each corner and move the ring to the other end of the "
         "supply and temperature ranges, one at a time and together. The ring is rerun on transistors "
         "(benches/vco_tune.sp, schematic) in the chosen band at the moved conditions, and the model finds "
         "the control voltage that holds the locked frequency and the loop response there with the held code.",

@@ -1,6 +1,6 @@
 // Calibration, lock detection and register block of edeclk, clocked from the reference.
 module edeclk_logic #(
-  parameter int STARTUP_CYCLES = 800  // 2 us, over the bias start-up from a supply ramp (1.5 us at ss)
+  parameter int STARTUP_CYCLES = 800  // 2 us, well over the bias start-up from a supply ramp (67 ns at ss)
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

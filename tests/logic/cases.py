@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
+from edeclk import model
 from edeclk.model import FREF, K_TRIM, CODE_MAX, CODE_MIN, Fit, Plant, calibrate
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,10 +21,13 @@ FB_HIGH_PS = 150
 CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 ENABLE, RECALIBRATE, BAND_OVERRIDE = 1 << 0, 1 << 8, 1 << 12
 LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
-STATE_IDLE, STATE_DOWN_COUNTING, STATE_UP_COUNTING, STATE_LOCKED, STATE_FAILED = 0, 5, 7, 11, 12
+STATE_IDLE, STATE_BAND_COUNTING, STATE_DOWN_COUNTING, STATE_UP_COUNTING, STATE_LOCKED, STATE_FAILED = 0, 3, 5, 7, 11, 12
 GAIN_WINDOW = 256
 
 LOCK_TIMEOUT_CYCLES = 800
+SETTLED_COUNTS = 0.5  # a count's own resolution is one
+# the write's setup and access cycles and the registered restart request
+WRITE_TO_CLOSING_EXTRA = 3
 
 
 def fit_for(corner):
@@ -40,6 +44,12 @@ def ideal_count(plant, band, level, window, ratio):
 
 def nearest_code(k_trim, delta):
     return int((2 * k_trim + delta) // (2 * delta))
+
+
+def model_open_cycles():
+    """Cycles from a ratio write to closing in the model's sequence."""
+    return (model.RELOCK_WAIT + model.SEARCH_STEPS * (model.SEARCH_WAIT + model.SEARCH_COUNT)
+            + 2 * (model.GAIN_WAIT + model.GAIN_COUNT) + model.TRIM_CYCLES + model.PRESET_WAIT)
 
 
 def scale_for(fit, band, ratio, fraction):
@@ -74,6 +84,10 @@ class Bench:
         self.first_fail = None
         self.edge_counts = []
         self.window_starts = {}
+        self.preset_targets = []        # each cycle's preset level, or None, and the step that led to it
+        self.vctrl_cycles = []
+        self.residuals = []             # unsettled part of the last preset step where each count's span opens
+        self.count_errors = []          # fb edges that the unsettled part adds to or takes from each count
 
     # CHECKS
     def check(self, name, ok, detail=""):
@@ -84,6 +98,16 @@ class Bench:
         with open(os.environ["LOGIC_CHECKS"], "a") as stream:
             stream.write(json.dumps(record) + "\n")
         return ok
+
+    def check_settled(self):
+        """Every count so far was moved by under half an edge by the preset's unsettled part."""
+        worst = max(self.count_errors, default=None)
+        self.check("unsettled preset moves every count by under half an edge", worst is not None
+                   and worst <= SETTLED_COUNTS, "no count seen" if worst is None else
+                   f"worst {worst:.2f} edges over {len(self.count_errors)} counts")
+        if worst is not None:
+            self.figure("preset_count_error", round(worst, 3))
+            self.figure("preset_residual_pct", round(100 * max(self.residuals), 2))
 
     def figure(self, name, value):
         with open(os.environ["LOGIC_CHECKS"], "a") as stream:
@@ -133,7 +157,50 @@ class Bench:
                 self.window_starts["down"] = self.cycle
             if pins["state"] == STATE_UP_COUNTING:
                 self.window_starts["up"] = self.cycle
+            # the count's span opens two cycles before its state, as in plant_edges
+            if pins["state"] in (STATE_BAND_COUNTING, STATE_DOWN_COUNTING, STATE_UP_COUNTING):
+                self.residuals.append(self.residual(self.cycle - 2))
+                self.count_errors.append(self.count_error(self.cycle - 2, pins["band"]))
         self.pins = pins
+
+    # PRESET SETTLING
+    def preset_target(self, pins):
+        if not pins["preset"]:
+            return None
+        level = self.fit.preset_level_v
+        if pins["gain_up"]:
+            return level + self.fit.gain_step_up_v
+        if pins["gain_dn"]:
+            return level + self.fit.gain_step_dn_v
+        return level
+
+    def follow_preset(self, pins, before):
+        target = self.preset_target(pins)
+        last = self.preset_targets[-1] if self.preset_targets else (None, 0.0)
+        step = last[1] if target == last[0] else (0.0 if target is None else abs(before - target))
+        self.preset_targets.append((target, step))
+        self.vctrl_cycles.append(self.plant.vctrl)
+
+    def residual(self, cycle):
+        """Part of the last preset step still unsettled in that cycle, as a fraction of the step."""
+        if cycle < 0 or cycle >= len(self.vctrl_cycles) or self.preset_targets[cycle][0] is None:
+            return float("inf")
+        target, step = self.preset_targets[cycle]
+        if step == 0.0:
+            return 0.0
+        return abs(self.vctrl_cycles[cycle] - target) / step
+
+    def count_error(self, cycle, band):
+        """fb edges that a preset still settling at that cycle adds to a count opened there.
+
+        The preset settles exponentially, so the rest of its step integrates to the frequency error at the
+        count's opening times the preset's time constant, over the divider ratio.
+        """
+        if cycle < 0 or cycle >= len(self.vctrl_cycles) or self.preset_targets[cycle][0] is None:
+            return float("inf")
+        target = self.preset_targets[cycle][0]
+        error_hz = self.plant.ring_frequency(band, self.vctrl_cycles[cycle]) - self.plant.ring_frequency(band, target)
+        return abs(error_hz) * self.plant.tau_preset / self.plant.ratio
 
     # CLOCK AND FB
     async def tick(self):
@@ -151,9 +218,11 @@ class Bench:
         self.monitor(pins)
         if self.on_cycle is not None:
             self.on_cycle(self)
+        before = self.plant.vctrl
         edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
                                  pins["pfd_en"], pins["restart"], pins["ratio"] + 4)
         self.edge_counts.append(len(edges))
+        self.follow_preset(pins, before)
 
         rises = sorted({min(max(round(t * 1e12), 2), PERIOD_PS - 3) for t in edges})
         events = [(HALF_PS, "clock", 0)]
@@ -330,6 +399,7 @@ async def known_gain_code(dut):
     low, high = nearest_code(K_TRIM, expected.delta + 2), nearest_code(K_TRIM, expected.delta - 2)
     bench.check("code within two counts of the model's", low <= registers["code"] <= high,
                 f"code {registers['code']}, model {expected.code} (delta {expected.delta})")
+    bench.check_settled()
 
     # K_trim one and a half times the default must raise the code by as much
     k_trim = K_TRIM * 3 // 2
@@ -444,14 +514,20 @@ async def drift_after_lock(dut):
 
 # RATIO 6 TO 8
 @cocotb.test()
-async def ratio_six_to_eight(dut):
-    bench = await start(dut, "ratio_six_to_eight", "tt_25C_0v70", 6)
+@cocotb.parametrize(corner=list(CORNERS))
+async def ratio_six_to_eight(dut, corner):
+    bench = await start(dut, f"ratio_six_to_eight_{corner}", corner, 6)
     await lock_at(bench, 6, "locked at ratio 6")
     await bench.run(64)
     written = bench.cycle
     await bench.write(CTRL, control(8))
     await bench.run(8)
     locked = await bench.settle()
+    closed = bench.closings[-1] - written if len(bench.closings) > 1 else None
+    expected_closing = model_open_cycles() + WRITE_TO_CLOSING_EXTRA
+    bench.check("closed after the model's sequence", closed == expected_closing,
+                f"closed {closed} cycles after the write, model {model_open_cycles()} and {WRITE_TO_CLOSING_EXTRA}")
+    bench.check_settled()
     rise = bench.lock_rises[-1] if len(bench.lock_rises) > 1 else None
     relock = None if rise is None else (rise - written) / FREF
     bench.check("relocked at ratio 8", locked and bench.pins["ratio"] == 4,
@@ -483,6 +559,16 @@ async def corner_ratio(dut, corner, ratio):
                 f"(delta {expected.delta}, code {expected.code})")
     if not registers["cal_fail"]:
         bench.check_trim(registers)
+    if not expected.cal_fail:
+        # each count may be one off the model's, which counts from the settled levels
+        bench.check("count difference within two of the model's", abs(registers["delta"] - expected.delta) <= 2,
+                    f"delta {registers['delta']}, model {expected.delta}")
+        low, high = nearest_code(K_TRIM, expected.delta + 2), nearest_code(K_TRIM, expected.delta - 2)
+        bench.check("code within two counts of the model's", low <= registers["code"] <= high,
+                    f"code {registers['code']}, model {expected.code}")
+        bench.figure("count_difference_logic_model", f"{registers['delta']} {expected.delta}")
+        bench.figure("code_logic_model", f"{registers['code']} {expected.code}")
+    bench.check_settled()
     bench.finish()
 
 
@@ -508,7 +594,7 @@ async def fastest_fb(dut):
 
 # GAIN NO CODE CAN REACH
 @cocotb.test()
-@cocotb.parametrize(gain_scale=[4.0, 0.25])
+@cocotb.parametrize(gain_scale=[4.0, 0.2])
 async def unreachable_gain(dut, gain_scale):
     case = f"unreachable_gain_{gain_scale}"
     bench = await start(dut, case, "tt_25C_0v70", 8, gain_scale=gain_scale)

@@ -1,21 +1,33 @@
 # Drift after lock
 
-A calibrated loop keeps its band and pump code while the supply and temperature move. We hold the codes that calibration chose at each process extreme and move the ring to the other end of the supply and temperature ranges, one at a time and together. The ring is rerun on transistors (benches/vco_tune.sp, schematic) in the chosen band at the moved conditions, and the model finds the control voltage that holds the locked frequency and the loop response there with the held code.
+A calibrated loop keeps its band and pump code while the supply and temperature move. We hold the codes that calibration chose at each corner and move the ring to the other end of the supply and temperature ranges, one at a time and together. The ring is rerun on transistors (benches/vco_tune.sp, schematic) in the chosen band at the moved conditions, and the model finds the control voltage that holds the locked frequency and the loop response there with the held code.
 
 | Calibrated at | N | Band | Code | Moved to | vctrl before (V) | vctrl after (V) | Window (V) | In window | fc (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_125C_0v665 | 4 | 3 | 27 | -40 C, 0.665 V | 0.303 | 0.300 | 0.200 to 0.465 | yes | 12.56 | 60.4 |
-| ss_125C_0v665 | 4 | 3 | 27 | 125 C, 0.735 V | 0.303 | 0.271 | 0.200 to 0.535 | yes | 8.05 | 65.3 |
-| ss_125C_0v665 | 4 | 3 | 27 | -40 C, 0.735 V | 0.303 | 0.264 | 0.200 to 0.535 | yes | 8.36 | 65.1 |
-| ss_125C_0v665 | 8 | 0 | 28 | -40 C, 0.665 V | 0.293 | 0.278 | 0.200 to 0.465 | yes | 11.07 | 62.3 |
-| ss_125C_0v665 | 8 | 0 | 28 | 125 C, 0.735 V | 0.293 | 0.267 | 0.200 to 0.535 | yes | 7.59 | 65.6 |
-| ss_125C_0v665 | 8 | 0 | 28 | -40 C, 0.735 V | 0.293 | 0.232 | 0.200 to 0.535 | yes | 5.37 | 65.8 |
-| ff_n40C_0v735 | 4 | 12 | 37 | 125 C, 0.735 V | 0.359 | 0.418 | 0.200 to 0.535 | yes | 5.45 | 55.2 |
-| ff_n40C_0v735 | 4 | 12 | 37 | -40 C, 0.665 V | 0.359 | 0.386 | 0.200 to 0.465 | yes | 8.80 | 61.5 |
-| ff_n40C_0v735 | 4 | 12 | 37 | 125 C, 0.665 V | 0.359 | none | 0.200 to 0.465 | no | n/a | n/a |
-| ff_n40C_0v735 | 8 | 5 | 40 | 125 C, 0.735 V | 0.375 | 0.463 | 0.200 to 0.535 | yes | 4.73 | 52.5 |
-| ff_n40C_0v735 | 8 | 5 | 40 | -40 C, 0.665 V | 0.375 | 0.399 | 0.200 to 0.465 | yes | 8.75 | 61.5 |
-| ff_n40C_0v735 | 8 | 5 | 40 | 125 C, 0.665 V | 0.375 | none | 0.200 to 0.465 | no | n/a | n/a |
+| tt_25C_0v70 | 4 | 7 | 31 | -40 C, 0.665 V | 0.349 | 0.349 | 0.200 to 0.465 | yes | 11.38 | 63.8 |
+| tt_25C_0v70 | 4 | 7 | 31 | -40 C, 0.735 V | 0.349 | 0.323 | 0.200 to 0.535 | yes | 10.66 | 64.2 |
+| tt_25C_0v70 | 4 | 7 | 31 | 125 C, 0.665 V | 0.349 | 0.382 | 0.200 to 0.465 | yes | 6.52 | 64.1 |
+| tt_25C_0v70 | 4 | 7 | 31 | 125 C, 0.735 V | 0.349 | 0.349 | 0.200 to 0.535 | yes | 7.42 | 64.6 |
+| tt_25C_0v70 | 8 | 2 | 33 | -40 C, 0.665 V | 0.362 | 0.354 | 0.200 to 0.465 | yes | 11.70 | 63.6 |
+| tt_25C_0v70 | 8 | 2 | 33 | -40 C, 0.735 V | 0.362 | 0.333 | 0.200 to 0.535 | yes | 11.17 | 64.0 |
+| tt_25C_0v70 | 8 | 2 | 33 | 125 C, 0.665 V | 0.362 | 0.404 | 0.200 to 0.465 | yes | 6.27 | 63.8 |
+| tt_25C_0v70 | 8 | 2 | 33 | 125 C, 0.735 V | 0.362 | 0.376 | 0.200 to 0.535 | yes | 7.03 | 64.4 |
+| ss_125C_0v665 | 4 | 3 | 27 | -40 C, 0.665 V | 0.303 | 0.300 | 0.200 to 0.465 | yes | 12.65 | 60.3 |
+| ss_125C_0v665 | 4 | 3 | 27 | 125 C, 0.735 V | 0.303 | 0.271 | 0.200 to 0.535 | yes | 8.11 | 65.3 |
+| ss_125C_0v665 | 4 | 3 | 27 | -40 C, 0.735 V | 0.303 | 0.264 | 0.200 to 0.535 | yes | 8.42 | 65.0 |
+| ss_125C_0v665 | 8 | 0 | 28 | -40 C, 0.665 V | 0.295 | 0.278 | 0.200 to 0.465 | yes | 11.16 | 62.2 |
+| ss_125C_0v665 | 8 | 0 | 28 | 125 C, 0.735 V | 0.295 | 0.267 | 0.200 to 0.535 | yes | 7.65 | 65.6 |
+| ss_125C_0v665 | 8 | 0 | 28 | -40 C, 0.735 V | 0.295 | 0.232 | 0.200 to 0.535 | yes | 5.41 | 65.9 |
+| ff_n40C_0v735 | 4 | 12 | 38 | 125 C, 0.735 V | 0.359 | 0.418 | 0.200 to 0.535 | yes | 5.47 | 55.3 |
+| ff_n40C_0v735 | 4 | 12 | 38 | -40 C, 0.665 V | 0.359 | 0.386 | 0.200 to 0.465 | yes | 8.84 | 61.5 |
+| ff_n40C_0v735 | 4 | 12 | 38 | 125 C, 0.665 V | 0.359 | none | 0.200 to 0.465 | no | n/a | n/a |
+| ff_n40C_0v735 | 4 | 12 | 38 | 25 C, 0.665 V | 0.359 | 0.418 | 0.200 to 0.465 | yes | 6.34 | 57.7 |
+| ff_n40C_0v735 | 4 | 12 | 38 | 75 C, 0.665 V | 0.359 | 0.445 | 0.200 to 0.465 | yes | 4.95 | 53.4 |
+| ff_n40C_0v735 | 8 | 5 | 42 | 125 C, 0.735 V | 0.375 | 0.463 | 0.200 to 0.535 | yes | 4.83 | 52.9 |
+| ff_n40C_0v735 | 8 | 5 | 42 | -40 C, 0.665 V | 0.375 | 0.399 | 0.200 to 0.465 | yes | 8.97 | 61.6 |
+| ff_n40C_0v735 | 8 | 5 | 42 | 125 C, 0.665 V | 0.375 | none | 0.200 to 0.465 | no | n/a | n/a |
+| ff_n40C_0v735 | 8 | 5 | 42 | 25 C, 0.665 V | 0.375 | 0.440 | 0.200 to 0.465 | yes | 6.05 | 57.0 |
+| ff_n40C_0v735 | 8 | 5 | 42 | 75 C, 0.665 V | 0.375 | none | 0.200 to 0.465 | no | n/a | n/a |
 
 Where vctrl after reads none, the band cannot reach the locked frequency inside the control window at the moved conditions, so vctrl rails and the lock detector reports loss of lock. The unity-gain frequency and phase margin are those of the held code with the moved ring's slope, and no new trim.
 

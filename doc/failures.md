@@ -77,4 +77,5 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A failed search left the old band in the BAND register.** A search that ended at band 15 still fast went to the failed state without writing the band it stopped at. Both failing ends now write it.
 - **A band 15 count of exactly 32 set cal_fail.** A count of 32 is on target, so band 15 now fails only above 32, as band 0 fails only below it.
 - **A second CTRL write could cut the bias start-up wait.** A ratio write during the start-up wait reloaded the shorter relock wait. The wait now keeps whichever of the two ends later.
+- **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.

@@ -20,16 +20,22 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 | Step | Cycles | Pins |
 |---|---|---|
 | start-up wait after `enable` | 800 (`STARTUP_CYCLES`, 2 µs) | restart high, ratio loaded |
-| wait after a ratio write, recalibration or loss of lock | 32 | restart high, ratio loaded |
+| wait after a ratio write, recalibration or loss of lock | 72 | restart high, ratio loaded |
 | band search, five steps of settling and a count | 5 × (8 + 32) | restart low, band under test |
-| gain count at vdd/2 - step | 32 + 256 | gain_dn high |
-| gain count at vdd/2 + step | 32 + 256 | gain_up high |
+| gain count at vdd/2 - step | 72 + 256 | gain_dn high |
+| gain count at vdd/2 + step | 72 + 256 | gain_up high |
 | trim division | 16 | gain_up high |
 | preset at the chosen level | 32 | restart high, gain_up or gain_dn as chosen |
 | closing | 1 edge | restart low, pfd_en high, preset low, code applied |
 | lock detection | 16 windows of 16 | loop closed |
 
-From a ratio write to closing takes 856 cycles (2.14 µs), and from `enable` 889 cycles. The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 917 ns at tt, 1442 ns at ss and 478 ns at ff (schematic, standalone runs of `python3 -m edeclk.blocks`). It is a parameter of `edeclk_logic`.
+From a ratio write to closing takes 976 cycles (2.44 µs), and from `enable` 1704 cycles. The model's relock follows the same sequence and gives 2.59 µs at tt, 2.72 µs at ss and 2.51 µs at ff against the specification's 3 µs (model on the fits in `tests/cases`, which the blocks bench made on the schematic). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
+
+Every count waits for the preset to settle. The blocks bench times the preset network to within 1 mV of a gain step in 197 ns at tt, 257 ns at ss and 120 ns at ff (schematic, the fits in `tests/cases`). A count's span opens 1.5 cycles before its state starts, because the fb count is sampled on a falling edge and passes a second flip-flop. What matters is the count, not the level where it opens. The preset settles exponentially, so whatever is left of a step when a count opens adds the frequency error at that moment times the settling time constant, over the divider ratio, to that count. The gain counts therefore wait 72 cycles, and the relock wait of 72 cycles with the first band step's 8 gives the first band count at least as much. At ss up to 4.1% of the step is left where a count opens, and it moves the count by at most 0.32 of an edge (logic bench, on the fits). The later band steps change only the band while preset holds vdd/2, so their 8 cycles carry no preset settling.
+
+Waits of 106 and 98 cycles, which leave under 1% of the step at every count, were tried first. They took the model's relock at ss to 2.95 µs, 50 ns inside the specification's 3 µs and over it with the wire loads doubled, for a count error that is already a third of the count's own resolution at 72.
+
+The preset wait before closing stays at 32 cycles. No count follows it, and the model starts its closed loop from the level those 32 cycles leave, so logic and model agree on it. At ss the loop closes with up to 24% of the last step left. A longer wait does not shorten relock. With the earlier gain and relock waits of 106 and 98 cycles, the model on the ss fit in `tests/cases` gave 3.05 µs with 24 cycles, 2.95 µs with 32, 3.04 µs with 48 and 3.26 µs with 104.
 
 The band search is binary over the four bits, from band 8 down. A band whose fb count over 32 cycles is 32 or more is fast enough and its bit is kept. The search leaves a pair of neighbouring bands, one counted at 32 or more and one below, and the fifth step counts whichever of the pair was not counted in the fourth. The band whose count lies nearer 32 is chosen, and a tie keeps the faster band. A search that ends at band 0 with a count below 32, or at band 15 with a count above 32, sets cal_fail.
 
@@ -129,18 +135,18 @@ The cocotb cases (`tests/logic/cases.py`) close the logic's loops around the loo
 | Case | Plant | Checks |
 |---|---|---|
 | register access | none | TRIM and CTRL reset values, pslverr on a ratio above 4 and on an unmapped address with nothing written, an override written and read back |
-| known gain and code | tt, ratio 8 | band as the model's, code within two counts of the model's, gain counts, code = K_trim / Δ rounded, again with K_trim 3675 |
+| known gain and code | tt, ratio 8 | band as the model's, code within two counts of the model's, gain counts, code = K_trim / Δ rounded, preset settled to under half an edge at every count, again with K_trim 3675 |
 | target between two bands | slower band 1.5% slow | the neighbour count picks the slower band |
 | count on the boundary | chosen band exactly on the target | band kept, gain counts, code |
 | 1% offset | ring held 1% fast after closing | never locked, cal_fail after the timeout |
 | lock timeout | ring held 5% fast after closing | cal_fail exactly 800 cycles after closing, loop opened |
 | 3% drift after lock | ring held 3% slow once locked | lock lost within two windows, sticky bit set and cleared by a write, calibration restarted |
-| ratio 6 to 8 | tt | relock at ratio 8 in the model's band |
-| each corner at ratios 4 and 8 | the three fitted rings | band and outcome as the model's, gain counts, code |
+| ratio 6 to 8 | the three fitted rings | relock at ratio 8 in the model's band, closing after the model's sequence, preset settled to under half an edge at every count |
+| each corner at ratios 4 and 8 | the three fitted rings | band and outcome as the model's, gain counts, code, count difference and code within two counts of the model's, preset settled to under half an edge at every count |
 | highest fb | ff, band 0 by override, ring scaled to its window-top rate (at least 1.9 GHz at fb) with the gain step up | fb at that rate, gain counts |
-| unreachable gain | gain scaled by 4 and by 1/4 | code outside 24 to 125, cal_fail, never locked, loop never closed |
+| unreachable gain | gain scaled by 4 and by 1/5 | code outside 24 to 125, cal_fail, never locked, loop never closed |
 
-A gain count must match within one the fb edges that the plant gave over 256 cycles. The count's sample is two falling edges old, so that span starts two cycles before the window opens. That check is blind to preset settling, so the case with the known gain also compares the code with the model's, which counts from the settled levels. A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when pfd_en rises, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
+A gain count must match within one the fb edges that the plant gave over 256 cycles. The count's sample is two falling edges old, so that span starts two cycles before the window opens. That check is blind to preset settling. The cases therefore follow the plant's vctrl, and where each band or gain count's span opens they take the part of the last preset step still left, as a frequency error times the preset's time constant over the ratio, and require it to move the count by under half an edge. The corner cases and the case with the known gain also compare the count difference and the code with the model's, which counts from the settled levels. The ratio case requires the loop to close exactly the model's sequence of cycles after the write, plus the 3 cycles that the write takes to reach the sequencer. A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when pfd_en rises, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
 
 The fault `tests/faults/logic_neighbour_farther.patch` makes the neighbour check keep the farther count, which the case with the target between two bands catches.
 
@@ -150,19 +156,19 @@ The figures below come from one run of `signoff sim signoff/edeclk.toml logic --
 
 | Figure | Value | Limit |
 |---|---|---|
-| failed checks (121 checks in 17 cases) | 0 | 0 |
+| failed checks (158 checks in 19 cases) | 0 | 0 |
 | unreachable gain reported without lock | 1 | 1 |
 | outputs unknown after reset | 0 | 0 |
 | latches after yosys synthesis | 0 | 0 |
-| yosys generic cells, of which flip-flops | 2077, 316 | |
+| yosys generic cells | 2084 | |
 
 | Corner and ratio | Band, logic and model | Count difference, logic and model | Code, logic and model |
 |---|---|---|---|
-| tt, 4 | 7, 7 | 76, 78 | 32, 31 |
-| tt, 8 | 2, 2 | 73, 74 | 34, 33 |
-| ss, 4 | 3, 3 | 86, 90 | 28, 27 |
-| ss, 8 | 0, 0 | 83, 86 | 30, 28 |
-| ff, 4 | 12, 12 | 65, 66 | 38, 37 |
-| ff, 8 | 5, 5 | 61, 61 | 40, 40 |
+| tt, 4 | 7, 7 | 77, 78 | 32, 31 |
+| tt, 8 | 2, 2 | 74, 74 | 33, 33 |
+| ss, 4 | 3, 3 | 91, 90 | 27, 27 |
+| ss, 8 | 0, 0 | 87, 86 | 28, 28 |
+| ff, 4 | 12, 12 | 64, 64 | 38, 38 |
+| ff, 8 | 5, 5 | 60, 59 | 41, 42 |
 
-Every corner's band matches the model's calibration. The logic's count difference is up to 4 counts below the model's, which counts from the settled preset levels. The preset network settles to 1% in 196 ns at tt and 256 ns at ss in the fits, so 32 cycles (80 ns) after each gain step both counts still carry part of the step. The difference reads low, and the code comes out up to two above the model's (up to 4% of bandwidth at ss). At tt the lock flag rose 2.83 µs after the write that changed the ratio from 6 to 8. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 207 (code 12), and with the gain scaled by 1/4 it was 19 (code 129). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
+Every corner's band matches the model's calibration, and every count difference and code lies within one of the model's, which counts from the settled preset levels. Where each count opened, the plant had at most 1.6% of the last preset step left at tt, 4.1% at ss and 0.11% at ff, which moved a count by at most 0.07, 0.32 and 0.003 of an edge. The same bench on a copy with the first waits of 32 cycles found 16% at tt, 25% at ss and 5% at ff, and count differences up to 2 below the model's on these fits. In the ratio case the loop closed 979 cycles after the write at every corner, and the lock flag rose 3.13 µs after it. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 209 (code 12), and with the gain scaled by 1/5 it was 15 (code 163). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
