@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
-.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot
+.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table
 
 all: test
 
@@ -51,6 +51,12 @@ noise-plot: $(STAMP)
 # TUNING CURVES OF EVERY BAND FROM THE COMMITTED FITS
 tuning-plot: $(STAMP)
 	$(PYTHON) -m edeclk.tuning_plot --out doc/tuning_curves.png
+
+# PHASES INTO THE CLOCK SPINE AT EVERY RATIO AND CORNER, OUTSIDE CI
+PHASES_TABLE_DIR ?= build/phases_table
+
+phases-table: $(STAMP)
+	$(PYTHON) -m edeclk.phases_table --dir $(PHASES_TABLE_DIR) --out doc/phases.md --plot doc/phases_spacing.png
 
 # DOUBLED WIRE LOADS, OUTSIDE CI
 WIRE_DIR ?= build/wire_study

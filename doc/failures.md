@@ -79,3 +79,11 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A second CTRL write could cut the bias start-up wait.** A ratio write during the start-up wait reloaded the shorter relock wait. The wait now keeps whichever of the two ends later.
 - **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
+
+## Phases table
+
+- **Tuning at ss and 1.6 GHz stopped the time step.** A limit of 50 steps a cycle (12.5 ps) is too coarse for the kit's models there, so the tuning runs use the quadrature bench's 1.5625 ps limit.
+- **The spacing still moved at ss in band 0.** The bank nodes behind open switches take about 1 ns to find their level after the latched start, and the period moved from 302.9 to 313.7 ps over 4.5 ns. The ring now settles for 2.5 ns (or 4 cycles) before the 12 measured cycles.
+- **The 20 to 80% edges read 10 to 25% long.** At 200 steps a cycle the interpolation spans the whole edge, so the figure run uses a 0.5 ps step limit, within 1% of a 0.25 ps run.
+- **The rest of the IP read 0.78 mW at tt over 30 ns.** Under uic the first step throws the bias core's gate line from its preset state, and the supply current comes back to 0.525 mW over about 150 ns. The run now lasts 80 reference cycles and averages the last 8, with a check that the two halves of those agree within 0.5%.
+- **The rest run stopped at a 20 ps step limit.** The 100 Ω, 20 fF reference input is stiff at its edges, so it takes the loop bench's 4 ps limit.
