@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
-.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table
+.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table crossings
 
 all: test
 
@@ -57,6 +57,12 @@ PHASES_TABLE_DIR ?= build/phases_table
 
 phases-table: $(STAMP)
 	$(PYTHON) -m edeclk.phases_table --dir $(PHASES_TABLE_DIR) --out doc/phases.md --plot doc/phases_spacing.png
+
+# CROSSINGS OF THE CORNERS, OUTSIDE CI
+CROSSINGS_DIR ?= build/crossings
+
+crossings: $(STAMP)
+	$(PYTHON) -m edeclk.crossings --dir $(CROSSINGS_DIR) --out doc/crossings.md
 
 # DOUBLED WIRE LOADS, OUTSIDE CI
 WIRE_DIR ?= build/wire_study

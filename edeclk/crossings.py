@@ -1,0 +1,727 @@
+import argparse
+import dataclasses
+import json
+import math
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from edeclk import blocks, measure, model, phases, pump
+from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, read_columns
+
+PASSIVES = ("res_scale", "cap_scale")
+CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
+PFD_STEP_PS = 10
+SPARE_COUNTS = 2
+REACH_PCT = 27
+FAILURES = (SimError, blocks.BlocksError, model.ModelError, measure.MeasureError, pump.PumpError)
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str           # own (the process corner's), fast (lowest) or slow (highest)
+
+
+CROSSINGS = (
+    Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own"),
+    Crossing("ss_n40C_0v735", "ss", 0.735, -40, "own"),
+    Crossing("ff_125C_0v665", "ff", 0.665, 125, "own"),
+    Crossing("ss_125C_0v665_fast_passives", "ss", 0.665, 125, "fast"),
+    Crossing("ff_n40C_0v735_slow_passives", "ff", 0.735, -40, "slow"),
+)
+
+
+# HEADER
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CrossingError(f"{what} = {value!r} is not a finite number")
+    return float(value)
+
+
+def base_corner(process, table):
+    found = [name for name, corner in table.items() if corner.get("process") == process]
+    if len(found) != 1:
+        raise CrossingError(f"process {process!r} has {len(found)} corners, so no crossing can take its parameters")
+    return found[0]
+
+
+def span(table, key):
+    values = [number(corner.get(key), f"{name} {key}") for name, corner in table.items()]
+    return min(values), max(values)
+
+
+def crossing_params(crossing, table=None):
+    """The process corner a crossing starts from, and the parameters it runs with."""
+    table = corners() if table is None else table
+    base = base_corner(crossing.process, table)
+    for key, value in (("vdd", crossing.vdd), ("temp", crossing.temp)):
+        low, high = span(table, key)
+        if not low <= number(value, f"{crossing.name} {key}") <= high:
+            raise CrossingError(f"{crossing.name}: {key} {value} lies outside the corners' {low} to {high}")
+    params = {}
+    for key in CORNER_PARAMS:
+        value = number(table[base].get("params", {}).get(key), f"{base} {key}")
+        if value <= 0:
+            raise CrossingError(f"{base} {key} = {value} is not positive")
+        params[key] = value
+    if crossing.passives != "own":
+        pick = {"fast": min, "slow": max}.get(crossing.passives)
+        if pick is None:
+            raise CrossingError(f"{crossing.name}: passives {crossing.passives!r} is not own, fast or slow")
+        for key in PASSIVES:
+            params[key] = pick(number(corner.get("params", {}).get(key), f"{name} {key}")
+                               for name, corner in table.items())
+    return base, params
+
+
+def write_crossing(crossing, folder, cells=None):
+    """Header and netlist of a crossing, written as bench_corner writes its process corner and then moved."""
+    base, params = crossing_params(crossing)
+    _, folder, header, netlist, _ = bench_corner(base, folder, cells)
+    moved = {".temp ": f".temp {crossing.temp:g}", ".param vdd=": f".param vdd={crossing.vdd:g}"}
+    moved.update({f".param {key}=": f".param {key}={value:g}" for key, value in params.items()})
+    found = dict.fromkeys(moved, 0)
+    lines = []
+    for line in header.read_text().splitlines():
+        for start, replacement in moved.items():
+            if line.startswith(start):
+                found[start] += 1
+                line = replacement
+        if line.startswith(".include") and line.endswith(".pm") and not Path(line.split()[1]).exists():
+            raise CrossingError(f"{crossing.name}: no model file {line.split()[1]}")
+        lines.append(line)
+    wrong = [start.strip() for start, count in found.items() if count != 1]
+    if wrong:
+        raise CrossingError(f"{crossing.name}: the {base} header holds {', '.join(wrong)} other than once")
+    lines[0] = f"* {crossing.name}, moved from {base}"
+    header.write_text("\n".join(lines) + "\n")
+    return folder, header, netlist
+
+
+# RUNS
+def band_counts(fit):
+    """32-cycle band search counts of the bank's ends at the preset level: band 0 at N = 8, band 15 at N = 4."""
+    level = fit.preset_level_v
+    fast = model.count(fit, max(model.RATIOS), 0, level, model.SEARCH_COUNT)
+    slow = model.count(fit, min(model.RATIOS), model.BANDS - 1, level, model.SEARCH_COUNT)
+    return fast - model.SEARCH_COUNT, model.SEARCH_COUNT - slow
+
+
+def least_reach(fit, bands=None):
+    """Least reach of the bands (every band unless given) from vdd/2 to either end of the window, in percent."""
+    low, high = fit.window
+    reach = []
+    for band in range(model.BANDS) if bands is None else bands:
+        middle = fit.freq(band, fit.vdd / 2)
+        reach += [100 * (fit.freq(band, high) / middle - 1), 100 * (1 - fit.freq(band, low) / middle)]
+    return min(reach)
+
+
+def fit_figures(fit):
+    """Every figure that the fitted blocks give, the loop model's rows among them, and the model's problems."""
+    rows, problems = blocks.all_figures(fit)
+    figures = {key: value for key, value in rows.items() if value is not None}
+    figures["band0_spare_counts"], figures["band15_spare_counts"] = band_counts(fit)
+    figures["f_band0_preset_ghz"] = fit.freq(0, fit.preset_level_v) / 1e9
+    figures["f_band15_preset_ghz"] = fit.freq(model.BANDS - 1, fit.preset_level_v) / 1e9
+    figures["least_reach_pct"] = least_reach(fit)
+    searchable = sorted({band for ratio in model.RATIOS for band in model.searchable_bands(fit, ratio)})
+    if searchable:
+        figures["least_reach_searchable_pct"] = least_reach(fit, searchable)
+    if "iunit_bias_ua" in fit.extra:
+        figures["iunit_bias_ua"] = fit.extra["iunit_bias_ua"]
+    figures["leg_unit_ua"] = fit.leg_up_a[0] * 1e6
+    figures["leg_mismatch_pct"] = max(100 * abs(up - dn) / up for up, dn in zip(fit.leg_up_a, fit.leg_dn_a))
+    figures["preset_settle_ns"] = fit.preset_settle_s * 1e9
+    figures["preset_offset_mv"] = (fit.preset_level_v - fit.vdd / 2) * 1e3
+    figures["gain_step_up_mv"] = fit.gain_step_up_v * 1e3
+    figures["gain_step_dn_mv"] = fit.gain_step_dn_v * 1e3
+    figures["reset_pulse_ps"] = fit.pfd_overlap_s * 1e12
+    # the same cycle count as model.relock's open-loop sequence, so that the closing time can be read apart
+    open_cycles = (model.RELOCK_WAIT + model.SEARCH_STEPS * (model.SEARCH_WAIT + model.SEARCH_COUNT)
+                   + 2 * (model.GAIN_WAIT + model.GAIN_COUNT) + model.TRIM_CYCLES + model.PRESET_WAIT)
+    figures["relock_open_us"] = open_cycles * model.T_REF * 1e6
+    cal = model.calibrate(fit, max(model.RATIOS))
+    if not cal.cal_fail:
+        target = max(model.RATIOS) * model.FREF
+        figures["relock_level_error_pct"] = 100 * (fit.freq(cal.band, cal.preset_level_v) / target - 1)
+    return figures, problems
+
+
+def pfd_gain(lead, lag):
+    """Net UP width against the phase at the pins, between a lagging and a leading fb edge."""
+    step = lag["phase_pin_ps"] - lead["phase_pin_ps"]
+    if not step > 0:
+        raise CrossingError(f"the PFD runs were {step} ps apart at the pins")
+    return (lag["net_width_ps"] - lead["net_width_ps"]) / step
+
+
+def pump_nominal(folder, header, netlist, vdd, codes):
+    """One nominal static phase run over the pump bench's levels and codes."""
+    bench = pump.SeedBench(folder, header, netlist, vdd, codes)
+    start = bench.nominal()
+    run = Run(Path(folder) / "static", header, netlist, top=False)
+    plan = pump.schedule(vdd, bench.blocks)
+    (run.folder / "schedule.spice").write_text(plan.text)
+    params = {"ic_" + node: value for node, value in start.items()}
+    params.update({"t_stop": plan.t_stop, "step_max": pump.STEP_MAX, "mismatch": 0})
+    figures = run.simulate("pump_static.sp", params, "static")
+    t, waves = read_columns(run.folder / "static_wave.txt", 4)
+    cases, leaks, _ = pump.analyse(plan, bench.blocks, 0, t, waves, figures["c1_f"], figures["c2_f"], vdd)
+    top = pump.worst(cases)
+    return {"static_phase_ps": abs(top.phase_s) * 1e12, "static_level_v": top.level, "static_code": top.code,
+            "filter_leak_na": max(leaks, key=abs) * 1e9}
+
+
+# CHECKS THE CHARACTERISATION LEAVES OUT
+def extra_checks(folder, header, netlist, vdd, fit, workers):
+    """The short benches that the blocks characterisation does not run, and the runs that failed."""
+    folder = Path(folder)
+    figures, failures = {}, {}
+
+    def simulate(deck, bench_params, name):
+        return Run(folder / name, header, netlist, top=False).simulate(deck, bench_params, name)
+
+    jobs = {
+        "refbuf": lambda: simulate("refbuf_edges.sp", {}, "refbuf"),
+        "pfd lead": lambda: simulate("pfd_transfer.sp", {"phase_ps": -PFD_STEP_PS, "load_fins": blocks.PFD_LOAD_FINS},
+                                     "pfd_lead"),
+        "pfd lag": lambda: simulate("pfd_transfer.sp", {"phase_ps": PFD_STEP_PS, "load_fins": blocks.PFD_LOAD_FINS},
+                                    "pfd_lag"),
+        "bias op": lambda: simulate("cp_bias_op.sp", {}, "bias_op"),
+    }
+    if fit is not None:
+        f_top = fit.freq(0, fit.window[1])
+        figures["f_top_ghz"] = f_top / 1e9
+        for ratio in (min(model.RATIOS), max(model.RATIOS)):
+            jobs[f"divider {ratio}"] = (lambda ratio=ratio: simulate(
+                "div_ratio.sp", {"ratio": ratio - 4, "fin_ghz": f"{f_top / 1e9:.4f}"}, f"divider_top_n{ratio}"))
+        jobs["pump"] = lambda: pump_nominal(folder / "pump", header, netlist, vdd, pump.codes_in_use(fit))
+        band = model.calibrate(fit, phases.RATIO).band
+        jobs["phases"] = lambda: phases.PhasesBench(folder / "phases", header, netlist, vdd, band).tune(fit)
+
+    done = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        for name, future in futures.items():
+            try:
+                done[name] = future.result()
+            except FAILURES + (CrossingError, KeyError) as failure:
+                failures[name] = f"{type(failure).__name__}: {failure}"
+
+    def take(job, names):
+        for key, name in names.items():
+            value = done.get(job, {}).get(name)
+            if value is not None:
+                figures[key] = value
+
+    take("refbuf", {"ref_rise_ps": "ref_rise_ps", "ref_fall_ps": "ref_fall_ps", "refbuf_delay_ps": "delay_rise_ps"})
+    take("bias op", {"iunit_op_ua": "iunit_n_ua", "start_mv": "start_mv"})
+    take("pump", {"static_phase_nominal_ps": "static_phase_ps", "static_level_v": "static_level_v",
+                  "static_code": "static_code", "filter_leak_na": "filter_leak_na"})
+    if "pfd lead" in done and "pfd lag" in done:
+        try:
+            figures["pfd_gain"] = pfd_gain(done["pfd lead"], done["pfd lag"])
+        except CrossingError as failure:
+            failures["pfd gain"] = str(failure)
+        figures["pfd_lag_net_ps"] = done["pfd lag"].get("net_width_ps")
+    for ratio in (min(model.RATIOS), max(model.RATIOS)):
+        run = done.get(f"divider {ratio}")
+        if run is not None:
+            figures[f"div_error_top_n{ratio}"] = max(abs(run["div_ratio"] - ratio), run["period_error_max"])
+    if "phases" in done:
+        vctrl, nominal, _ = done["phases"]
+        figures["quadrature_nominal_ps"] = float(np.max(np.abs(nominal["quadrature"]))) * 1e12
+        figures["phases_vctrl_v"] = vctrl
+
+    return figures, failures
+
+
+def window_legs(folder, header, netlist, vdd, fit, workers):
+    """UP against DN at the typical N = 8 code at both ends of the control window, in percent of DN."""
+    code = model.calibrate(fit, max(model.RATIOS)).code
+    ends = {"bottom": model.WINDOW_MARGIN, "top": vdd - model.WINDOW_MARGIN}
+
+    def run(end):
+        name = f"legs_{end}"
+        figures = Run(Path(folder) / name, header, netlist, top=False).simulate(
+            "cp_legs.sp", {"code": code, "vctrl_v": ends[end]}, name)
+        return 100 * (figures["iup_ua"] - figures["idn_ua"]) / figures["idn_ua"]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(zip(ends, pool.map(run, ends)))
+    return {"pump_mismatch_bottom_pct": found["bottom"], "pump_mismatch_top_pct": found["top"]}
+
+
+def run_crossing(crossing, top, workers):
+    """Every block's bench at one crossing: the blocks characterisation, then the checks it leaves out."""
+    wall, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name)
+    base, params = crossing_params(crossing)
+    vdd = crossing.vdd
+    figures, failures = {}, {}
+
+    # BLOCKS CHARACTERISATION
+    raw = {}
+    try:
+        fit = blocks.characterise(folder, header, netlist, vdd, base, workers, "python3 -m edeclk.crossings",
+                                  results=raw)
+    except FAILURES as failure:
+        failures["characterisation"] = str(failure)
+        fit = None
+    if fit is not None:
+        r_ohm, c1_f, c2_f = blocks.filter_values(Path(netlist).read_text())
+        fit = dataclasses.replace(fit, corner=crossing.name, temp=float(crossing.temp),
+                                  r_ohm=r_ohm * params["res_scale"], c1_f=c1_f * params["cap_scale"],
+                                  c2_f=c2_f * params["cap_scale"])
+        fit.to_json(folder / "fit.json")
+        fitted, problems = fit_figures(fit)
+        figures.update(fitted)
+        if problems:
+            failures["loop model"] = "; ".join(problems)
+        figures["div_ratio_3g2"] = raw[("divider",)]["div_ratio"]
+        figures["start_ns_max"] = max(raw[("start", band, latched)].get("start_ns", math.inf)
+                                      for band in blocks.START_BANDS for latched in (0, 1))
+        tunes = [value for key, value in raw.items() if key[0] == "tune"]
+        figures["swing_ck0_min"] = min(run["swing_ck0_v"] for run in tunes) / vdd
+
+    extra, extra_failures = extra_checks(folder, header, netlist, vdd, fit, workers)
+    figures.update(extra)
+    failures.update(extra_failures)
+    if fit is not None:
+        try:
+            figures.update(window_legs(folder, header, netlist, vdd, fit, workers))
+        except FAILURES + (KeyError,) as failure:
+            failures["window legs"] = f"{type(failure).__name__}: {failure}"
+
+    return {"crossing": dataclasses.asdict(crossing), "base": base, "params": params,
+            "figures": {key: float(value) for key, value in figures.items()}, "failures": failures,
+            "wall_s": round(time.monotonic() - wall, 1),
+            "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}
+
+
+def pump_seeds(crossing, top, workers):
+    """The pump bench's 30 mismatch seeds at one crossing, with the codes that its own fit chooses."""
+    wall = time.monotonic()
+    folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name / "pump_seeds", pump.CELLS)
+    codes = pump.codes_in_use(model.Fit.from_json(Path(top) / crossing.name / "fit.json"))
+    figures = pump.figures_of(pump.run_seeds(folder, header, netlist, crossing.vdd, codes, pump.SEEDS, workers), codes)
+    figures["wall_s"] = round(time.monotonic() - wall, 1)
+    return figures
+
+
+def committed_fit(corner):
+    return ROOT / "tests" / "cases" / f"fit_{corner}.json"
+
+
+def run_corner(name, top, workers):
+    """A signed-off corner for reference: its committed fit, and the short benches beside it run again."""
+    wall, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    info = corners()[name]
+    _, folder, header, netlist, vdd = bench_corner(name, Path(top) / name)
+    fit = model.Fit.from_json(committed_fit(name))
+    figures, problems = fit_figures(fit)
+    failures = {"loop model": "; ".join(problems)} if problems else {}
+    extra, extra_failures = extra_checks(folder, header, netlist, vdd, fit, workers)
+    figures.update(extra)
+    failures.update(extra_failures)
+    try:
+        figures.update(window_legs(folder, header, netlist, vdd, fit, workers))
+    except FAILURES + (KeyError,) as failure:
+        failures["window legs"] = f"{type(failure).__name__}: {failure}"
+    crossing = {"name": name, "process": info["process"], "vdd": info["vdd"], "temp": info["temp"],
+                "passives": "own"}
+    return {"crossing": crossing, "base": name, "params": info["params"], "corner": True,
+            "figures": {key: float(value) for key, value in figures.items()}, "failures": failures,
+            "wall_s": round(time.monotonic() - wall, 1),
+            "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}
+
+
+# CHECKS
+@dataclass(frozen=True)
+class Check:
+    block: str
+    what: str
+    figure: str
+    unit: str
+    low: float = None
+    high: float = None
+    digits: int = 3
+    optional: bool = False      # run at some crossings only
+
+
+CHECKS = (
+    Check("refbuf", "reference rise time, 10 to 90%", "ref_rise_ps", "ps", high=20),
+    Check("refbuf", "reference fall time, 90 to 10%", "ref_fall_ps", "ps", high=20),
+    Check("pfd", "reset pulse at zero phase", "reset_pulse_ps", "ps"),
+    Check("pfd", f"net UP width per ps of phase over ±{PFD_STEP_PS} ps", "pfd_gain", "", low=0.8, high=1.2),
+    Check("cp_bias", "start-up from a supply ramp", "bias_start_ns", "ns", high=2000),
+    Check("cp_bias", "unit current after start-up", "iunit_bias_ua", "µA", low=0.5),
+    Check("cp", "UP current of the 1-unit leg", "leg_unit_ua", "µA"),
+    Check("cp", "largest UP to DN mismatch of a leg at vdd/2", "leg_mismatch_pct", "%"),
+    Check("cp", "nominal static phase over the window and codes", "static_phase_nominal_ps", "ps", high=25),
+    Check("cp", "UP against DN at the N = 8 code, window bottom", "pump_mismatch_bottom_pct", "%"),
+    Check("cp", "UP against DN at the N = 8 code, window top", "pump_mismatch_top_pct", "%"),
+    Check("cp", "static phase over 30 mismatch seeds", "static_phase_seeds_ps", "ps", high=25, optional=True),
+    Check("cp", "unit current over 30 seeds, least", "unit_current_min_ua", "µA", optional=True),
+    Check("cp", "filter leakage, pump idle", "filter_leak_na", "nA"),
+    Check("lpf", "preset settling to 1 mV", "preset_settle_ns", "ns"),
+    Check("lpf", "preset level above vdd/2", "preset_offset_mv", "mV"),
+    Check("lpf", "gain step up", "gain_step_up_mv", "mV"),
+    Check("lpf", "gain step down", "gain_step_dn_mv", "mV"),
+    Check("vco", "ring start-up failures (bands 0 and 15)", "startup_failures", "", high=0, digits=0),
+    Check("vco", "slowest start to the first ck0 edge", "start_ns_max", "ns"),
+    Check("vco", "band 0 counts to spare at N = 8", "band0_spare_counts", "", low=SPARE_COUNTS, digits=0),
+    Check("vco", "band 15 counts to spare at N = 4", "band15_spare_counts", "", low=SPARE_COUNTS, digits=0),
+    Check("vco", "band 0 at the preset level", "f_band0_preset_ghz", "GHz"),
+    Check("vco", "band 15 at the preset level", "f_band15_preset_ghz", "GHz"),
+    Check("vco", "least reach from vdd/2, bands that search can choose", "least_reach_searchable_pct", "%",
+          low=REACH_PCT),
+    Check("vco", "least reach from vdd/2, every band", "least_reach_pct", "%"),
+    Check("vco", "range, lowest frequency", "f_low_ghz", "GHz", high=1.6),
+    Check("vco", "range, highest frequency", "f_high_ghz", "GHz", low=3.2),
+    Check("vco", "least band overlap", "band_overlap_pct", "%", low=10),
+    Check("phase_buf", "least ck0 swing, share of vdd", "swing_ck0_min", "", low=0.9),
+    Check("phase_buf", "nominal quadrature error at 3.2 GHz", "quadrature_nominal_ps", "ps", high=6),
+    Check("div", "ratio 8 at 3.2 GHz", "div_ratio_3g2", "", low=7.99, high=8.01),
+    Check("div", "count error at N = 4, band 0 window top", "div_error_top_n4", "", high=0.01),
+    Check("div", "count error at N = 8, band 0 window top", "div_error_top_n8", "", high=0.01),
+    Check("loop model", "calibration cases that fail", "calibration_problems", "", high=0, digits=0),
+    Check("loop model", "least bandwidth", "bw_min_mhz", "MHz", low=6.5),
+    Check("loop model", "greatest bandwidth", "bw_max_mhz", "MHz", high=14),
+    Check("loop model", "least phase margin", "pm_min_deg", "deg", low=55),
+    Check("loop model", "relock from N = 6 to N = 8", "relock_us", "µs", high=3),
+    Check("loop model", "relock, open-loop sequence before closing", "relock_open_us", "µs"),
+    Check("loop model", "ring frequency error at the closing level, N = 8", "relock_level_error_pct", "%"),
+    Check("loop model", "slow closed-loop pole at N = 8", "slow_pole_ns", "ns"),
+)
+
+
+def judge(check, figures):
+    """'pass', 'miss', 'not run' or 'not printed' for one check against one crossing's figures."""
+    value = figures.get(check.figure)
+    if value is None and check.optional:
+        return "not run"
+    if value is None or not math.isfinite(value):
+        return "not printed"
+    if check.low is not None and value < check.low:
+        return "miss"
+    if check.high is not None and value > check.high:
+        return "miss"
+    return "pass"
+
+
+def close(check, figures, share=0.1):
+    """Whether a passing figure lies within share of its limit's magnitude."""
+    if judge(check, figures) != "pass":
+        return False
+    value = figures[check.figure]
+    if check.low is not None and check.high is not None:
+        return min(value - check.low, check.high - value) < share * (check.high - check.low)
+    near_low = check.low is not None and check.low != 0 and value - check.low < share * abs(check.low)
+    near_high = check.high is not None and check.high != 0 and check.high - value < share * abs(check.high)
+    return near_low or near_high
+
+
+def limit_text(check):
+    unit = f" {check.unit}" if check.unit else ""
+    if check.low is not None and check.high is not None:
+        return f"{check.low:g} to {check.high:g}{unit}"
+    if check.low is not None:
+        return f"≥ {check.low:g}{unit}"
+    if check.high == 0 and check.low is None:
+        return "none"
+    if check.high is not None:
+        return f"≤ {check.high:g}{unit}"
+    return "shown"
+
+
+def cell(check, figures, corner=False):
+    verdict = judge(check, figures)
+    if verdict == "not run":
+        return "not run"
+    if verdict == "not printed":
+        return "not rerun" if corner else "not printed"
+    text = f"{figures[check.figure]:.{check.digits}g}" if check.digits else f"{figures[check.figure]:.0f}"
+    return f"**{text}** miss" if verdict == "miss" else text
+
+
+def misses(results):
+    found = []
+    for result in results:
+        if result.get("corner"):
+            continue
+        for check in CHECKS:
+            verdict = judge(check, result["figures"])
+            if verdict in ("miss", "not printed"):
+                value = result["figures"].get(check.figure)
+                shown = "not printed" if verdict == "not printed" else f"{value:.4g}"
+                found.append(f"{check.block} {check.figure} at {result['crossing']['name']} ({shown})")
+    return found
+
+
+# NOTE
+BASIS = {
+    "ref_rise_ps": "function", "ref_fall_ps": "function", "pfd_gain": "function",
+    "bias_start_ns": "logic's start-up wait", "iunit_bias_ua": "function",
+    "static_phase_nominal_ps": "static_phase row, nominal part", "static_phase_seeds_ps": "static_phase row",
+    "startup_failures": "function",
+    "band0_spare_counts": "plan", "band15_spare_counts": "plan", "least_reach_searchable_pct": "plan",
+    "f_low_ghz": "range_low row", "f_high_ghz": "range_high row", "band_overlap_pct": "band_overlap row",
+    "swing_ck0_min": "function", "quadrature_nominal_ps": "quadrature row, nominal part",
+    "div_ratio_3g2": "function", "div_error_top_n4": "function", "div_error_top_n8": "function",
+    "calibration_problems": "function", "bw_min_mhz": "bandwidth_low row", "bw_max_mhz": "bandwidth_high row",
+    "pm_min_deg": "phase_margin row", "relock_us": "relock row",
+}
+
+BENCHES = [
+    ("refbuf", "`benches/refbuf_edges.sp` into the PFD and the logic's clock pin"),
+    ("pfd", "`benches/pfd_transfer.sp` at 0 ps (in the characterisation) and with fb 10 ps early and 10 ps late"),
+    ("cp_bias", "`benches/bias_start.sp` from a supply ramp, and `benches/cp_bias_op.sp` at its operating point"),
+    ("cp", "`benches/cp_legs.sp` for each leg at vdd/2, and one nominal run of `benches/pump_static.sp` over the "
+           "pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and its least, typical and greatest codes, "
+           "which calibration on this crossing's fit chooses"),
+    ("lpf", "`benches/lpf_preset.sp`"),
+    ("vco", "`benches/vco_tune.sp` in every band at seven points over the control window, and "
+            "`benches/vco_startup.sp` in bands 0 and 15 from a supply ramp and from the latched pattern"),
+    ("phase_buf", "`benches/phases_quad.sp` with mismatch off at 3.2 GHz, in the band that calibration chooses "
+                  "at N = 8, tuned as the phases bench tunes it"),
+    ("div", "`benches/div_ratio.sp` at N = 8 and 3.2 GHz, and at N = 4 and N = 8 clocked at band 0's frequency "
+            "at the window top, the fastest the ring can run"),
+    ("loop model", "the loop model fitted to those runs, for the bandwidth, phase margin and relock rows"),
+]
+
+# a cause for each kind of miss, printed under the results only where that miss occurs
+CAUSES = {
+    "relock_us": "Relock is the open-loop sequence before closing (band search, the two gain counts, trim and "
+                 "preset) and then the closing. The closing is longest where the closing level that calibration "
+                 "chooses leaves the ring far from its target, because C1 must first be charged by the summed "
+                 "phase error, and the slow pole sets the rest. The open-loop sequence takes the logic's waits "
+                 "as the model carries them when this note is written.",
+    "static_phase_seeds_ps": "The static phase is worst at the top of the control window, where the UP sources "
+                             "have the least headroom and UP falls below DN (the window-top row above). With the "
+                             "resistors at their low extreme the bias resistor raises the unit current, so UP "
+                             "falls further below DN there and the nominal offset grows, and the seeds add to "
+                             "it as they do at the corner, where the sign-off run gives 24.0 ps. The pump or "
+                             "its bias must change to hold 25 ps here.",
+}
+
+
+def note(results, command):
+    names = [result["crossing"]["name"] + (" (corner)" if result.get("corner") else "") for result in results]
+    crossing_results = [result for result in results if not result.get("corner")]
+    lines = [
+        "# Crossings",
+        "",
+        "The design is signed off at three corners, each of which ties a process to one end of the supply, "
+        "temperature and passive ranges. Here every block's shortest bench runs once at the crossings of "
+        "those ranges that no corner holds: slow and cold, fast and hot at the low supply, and each process "
+        "with the opposite spread of the ideal resistors and capacitors. Every run is nominal, with mismatch "
+        "off, and every figure comes from the schematic. The loop rows come from the model fitted to each "
+        "crossing's own block runs, as the blocks bench fits it at a corner, and are taken from those fits "
+        "with the model as it stands when this note is written. The signed-off corners stand beside them "
+        "for reference, with their figures from the committed fits in tests/cases and the benches outside "
+        "the characterisation run again, so their CPU time covers those benches alone.",
+        "",
+        "| Crossing | Process | vdd (V) | Temperature (C) | res_scale | cap_scale | Moved from | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        crossing, params = result["crossing"], result["params"]
+        base = "its own corner" if result.get("corner") else result["base"]
+        lines.append(f"| {crossing['name']} | {crossing['process']} | {crossing['vdd']:g} | {crossing['temp']:g} | "
+                     f"{params['res_scale']:g} | {params['cap_scale']:g} | {base} | {result['cpu_s']:.0f} |")
+    lines += ["", "## Benches", "", "Each block ran these benches at each crossing:", ""]
+    lines += [f"- {block}: {text}." for block, text in BENCHES]
+    lines += [
+        "",
+        "The pump bench's 30 mismatch seeds run once more at the crossing whose nominal static phase is "
+        "largest, with the codes that its own fit chooses. The jitter and spur estimates and the quadrature's "
+        "30 seeds were not run at the crossings.",
+        "",
+        "## Results",
+        "",
+        "A check's basis is a row of the specification, the plan's band and start-up budget, or the block's "
+        "own function where no row applies. A figure in bold misses its check. Figures without a limit are shown "
+        "for the reader and are not judged.",
+        "",
+        "| Block | Check | Limit | Basis | " + " | ".join(names) + " |",
+        "|---|---|---|---|" + "---|" * len(names),
+    ]
+    for check in CHECKS:
+        basis = BASIS.get(check.figure, "shown") if check.low is not None or check.high is not None else "shown"
+        cells = " | ".join(cell(check, result["figures"], result.get("corner", False)) for result in results)
+        unit = f" ({check.unit})" if check.unit else ""
+        lines.append(f"| {check.block} | {check.what}{unit} | {limit_text(check)} | {basis} | {cells} |")
+
+    judged = [check for check in CHECKS if check.low is not None or check.high is not None]
+    verdicts = [(result["crossing"]["name"], [judge(check, result["figures"]) for check in judged])
+                for result in crossing_results]
+    lines += ["", "Judged checks passed: " + ", ".join(
+        f"{found.count('pass')} of {len(found) - found.count('not run')} at {name}" for name, found in verdicts) + "."]
+    near = [f"{check.block} {check.figure} at {result['crossing']['name']} "
+            f"({result['figures'][check.figure]:.4g} against {limit_text(check)})"
+            for result in crossing_results for check in judged if close(check, result["figures"])]
+    if near:
+        lines += ["", "These pass within 10% of their limit:", ""] + [f"- {item}" for item in near]
+
+    found = misses(results)
+    lines += ["", "## Misses", ""]
+    if found:
+        lines.append("These checks miss or print nothing:")
+        lines.append("")
+        lines += [f"- {miss}" for miss in found]
+        causes = [CAUSES[figure] for figure in CAUSES if any(f" {figure} at " in miss for miss in found)]
+        if causes:
+            lines += [""] + causes
+    else:
+        lines.append("Every check passes at every crossing.")
+    failed = [(names[k], job, text) for k, result in enumerate(results)
+              for job, text in result["failures"].items()]
+    if failed:
+        lines += ["", "These runs failed or printed a problem:", ""]
+        lines += [f"- {name}, {job}: {text}" for name, job, text in failed]
+    lines += [
+        "",
+        f"Generated by `{command}`, which `make crossings` runs after every crossing's and corner's runs. "
+        "Each crossing's runs sit in a folder of its own name "
+        "under the run folder (--dir, build/crossings by default), with the fitted blocks in fit.json and the "
+        "figures in result.json.",
+    ]
+    return "\n".join(lines) + "\n", found
+
+
+def collect(top, reference=None):
+    """Results of the crossings, then of the reference corners, with the fits' figures taken again."""
+    results = []
+    reference = list(corners()) if reference is None else reference
+    for name in [crossing.name for crossing in CROSSINGS] + list(reference):
+        path = Path(top) / name / "result.json"
+        if not path.exists():
+            raise CrossingError(f"{name} has no result at {path}")
+        result = json.loads(path.read_text())
+        if result.get("crossing", {}).get("name") != name or "figures" not in result:
+            raise CrossingError(f"{path} is not a result of {name}")
+        # the fit's figures are taken again, so that the loop rows follow the model as it now stands
+        fit_path = committed_fit(name) if result.get("corner") else path.parent / "fit.json"
+        if fit_path.exists():
+            fitted, problems = fit_figures(model.Fit.from_json(fit_path))
+            result["figures"].update({key: float(value) for key, value in fitted.items()})
+            result["failures"].pop("loop model", None)
+            if problems:
+                result["failures"]["loop model"] = "; ".join(problems)
+        seeds_path = path.parent / "pump_seeds.json"
+        if seeds_path.exists():
+            seeds = json.loads(seeds_path.read_text())
+            result["figures"]["static_phase_seeds_ps"] = float(seeds["static_phase_error_ps"])
+            result["figures"]["unit_current_min_ua"] = float(seeds["unit_current_min_ua"])
+        results.append(result)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="every block's shortest bench at the crossings of the corners")
+    parser.add_argument("--dir", default="build/crossings")
+    parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--only", action="append", help="run this crossing alone and write no note")
+    parser.add_argument("--collect", action="store_true", help="write the note from finished runs")
+    parser.add_argument("--seeds", help="run the pump's 30 seeds at this crossing alone, after its own runs")
+    parser.add_argument("--legs", action="store_true",
+                        help="run only the pump legs at the window ends again, into every finished result")
+    args = parser.parse_args(argv)
+
+    known = {crossing.name: crossing for crossing in CROSSINGS}
+    known.update({name: name for name in corners()})
+    unknown = [name for name in args.only or [] if name not in known]
+    if unknown:
+        parser.error(f"unknown crossing {', '.join(unknown)}")
+    if args.collect and args.only:
+        parser.error("--collect writes the note from every crossing, so it takes no --only")
+    if args.seeds and args.seeds not in {crossing.name for crossing in CROSSINGS}:
+        parser.error(f"unknown crossing {args.seeds}")
+    alone = args.collect or args.seeds or args.legs
+    chosen = [] if alone else [known[name] for name in args.only] if args.only else list(known.values())
+    top = Path(args.dir).resolve()
+    for crossing in chosen:
+        name = crossing if isinstance(crossing, str) else crossing.name
+        print(f"{name}: running", flush=True)
+        try:
+            if isinstance(crossing, str):
+                result = run_corner(crossing, top, args.workers)
+            else:
+                result = run_crossing(crossing, top, args.workers)
+        except (CrossingError,) + FAILURES as failure:
+            print(f"crossings failed at {name}: {failure}", file=sys.stderr)
+            return 1
+        (top / name / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        for job, text in result["failures"].items():
+            print(f"{name}, {job}: {text}", file=sys.stderr)
+    if args.only:
+        return 0
+
+    # PUMP LEGS AT THE WINDOW ENDS
+    if args.legs:
+        for name, crossing in known.items():
+            path = top / name / "result.json"
+            if not path.exists():
+                continue
+            if isinstance(crossing, str):
+                _, folder, header, netlist, vdd = bench_corner(name, top / name)
+                fit = model.Fit.from_json(committed_fit(name))
+            else:
+                folder, header, netlist = write_crossing(crossing, top / name)
+                vdd, fit = crossing.vdd, model.Fit.from_json(top / name / "fit.json")
+            result = json.loads(path.read_text())
+            try:
+                result["figures"].update(window_legs(folder, header, netlist, vdd, fit, args.workers))
+            except FAILURES + (KeyError,) as failure:
+                result["failures"]["window legs"] = f"{type(failure).__name__}: {failure}"
+            path.write_text(json.dumps(result, indent=1) + "\n")
+        return 0
+
+    # PUMP SEEDS AT THE WORST CROSSING
+    if not args.collect:
+        if args.seeds:
+            worst = known[args.seeds]
+        else:
+            nominal = {crossing: json.loads((top / crossing.name / "result.json").read_text())["figures"].get(
+                "static_phase_nominal_ps", math.inf) for crossing in CROSSINGS}
+            worst = max(nominal, key=nominal.get)
+        print(f"{worst.name}: pump seeds", flush=True)
+        try:
+            seeds = pump_seeds(worst, top, args.workers)
+        except (CrossingError,) + FAILURES as failure:
+            print(f"pump seeds failed at {worst.name}: {failure}", file=sys.stderr)
+            return 1
+        (top / worst.name / "pump_seeds.json").write_text(json.dumps(seeds, indent=1) + "\n")
+        if args.seeds:
+            return 0
+    try:
+        # the run folder is left out, so that the committed note does not name one
+        command = f"python3 -m edeclk.crossings --out {args.out}" + (" --collect" if args.collect else "")
+        text, found = note(collect(top), command)
+    except (CrossingError, json.JSONDecodeError) as failure:
+        print(f"crossings note failed: {failure}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(text)
+    for miss in found:
+        print(f"miss: {miss}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

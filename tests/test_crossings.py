@@ -1,0 +1,234 @@
+import json
+
+import numpy as np
+import pytest
+
+from edeclk import crossings, model
+from edeclk.crossings import Check, Crossing, CrossingError
+
+TABLE = {
+    "tt_25C_0v70": {"process": "tt", "vdd": 0.70, "temp": 25,
+                    "params": {"res_scale": 1.0, "cap_scale": 1.0, "vt_sigma": 0.015, "wire_cap": 0.15e-15}},
+    "ss_125C_0v665": {"process": "ss", "vdd": 0.665, "temp": 125,
+                      "params": {"res_scale": 1.2, "cap_scale": 1.2, "vt_sigma": 0.015, "wire_cap": 0.15e-15}},
+    "ff_n40C_0v735": {"process": "ff", "vdd": 0.735, "temp": -40,
+                      "params": {"res_scale": 0.8, "cap_scale": 0.8, "vt_sigma": 0.015, "wire_cap": 0.15e-15}},
+}
+
+
+def copy():
+    return json.loads(json.dumps(TABLE))
+
+
+# PARAMETERS
+def test_crossing_takes_its_process_corner_and_the_passive_extremes():
+    assert crossings.crossing_params(Crossing("x", "ss", 0.665, -40, "own"), TABLE) == (
+        "ss_125C_0v665", {"res_scale": 1.2, "cap_scale": 1.2, "vt_sigma": 0.015, "wire_cap": 0.15e-15})
+    base, fast = crossings.crossing_params(Crossing("x", "ss", 0.665, 125, "fast"), TABLE)
+    assert (base, fast["res_scale"], fast["cap_scale"]) == ("ss_125C_0v665", 0.8, 0.8)
+    base, slow = crossings.crossing_params(Crossing("x", "ff", 0.735, -40, "slow"), TABLE)
+    assert (base, slow["res_scale"], slow["cap_scale"]) == ("ff_n40C_0v735", 1.2, 1.2)
+
+
+def test_extremes_follow_the_corners_not_the_order():
+    table = copy()
+    table["tt_25C_0v70"]["params"]["cap_scale"] = 1.3
+    table["ff_n40C_0v735"]["params"]["res_scale"] = 0.7
+    _, slow = crossings.crossing_params(Crossing("x", "ff", 0.735, -40, "slow"), table)
+    _, fast = crossings.crossing_params(Crossing("x", "ss", 0.665, 125, "fast"), table)
+    assert (slow["res_scale"], slow["cap_scale"], fast["res_scale"], fast["cap_scale"]) == (1.2, 1.3, 0.7, 0.8)
+
+
+def test_unknown_process_fails():
+    with pytest.raises(CrossingError, match="'nokit' has 0 corners"):
+        crossings.crossing_params(Crossing("x", "nokit", 0.7, 25, "own"), TABLE)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t["ss_125C_0v665"]["params"].pop("wire_cap"),
+    lambda t: t["ss_125C_0v665"]["params"].update(vt_sigma="0.015"),
+    lambda t: t["ss_125C_0v665"]["params"].update(res_scale=float("nan")),
+    lambda t: t["ss_125C_0v665"]["params"].update(cap_scale=0.0),
+    lambda t: t["tt_25C_0v70"]["params"].pop("res_scale"),
+])
+def test_missing_or_wrong_corner_parameter_fails(change):
+    table = copy()
+    change(table)
+    with pytest.raises(CrossingError):
+        crossings.crossing_params(Crossing("x", "ss", 0.665, 125, "fast"), table)
+
+
+@pytest.mark.parametrize("crossing", [Crossing("x", "ss", 0.60, -40, "own"), Crossing("x", "ff", 0.7, 150, "own"),
+                                      Crossing("x", "ff", 0.7, 25, "typical")])
+def test_crossing_outside_the_ranges_or_with_unknown_passives_fails(crossing):
+    with pytest.raises(CrossingError):
+        crossings.crossing_params(crossing, TABLE)
+
+
+def test_header_moves_the_corner(tmp_path):
+    folder, header, netlist = crossings.write_crossing(Crossing("ff_125C_0v665", "ff", 0.665, 125, "slow"), tmp_path)
+    lines = header.read_text().splitlines()
+    assert lines[0] == "* ff_125C_0v665, moved from ff_n40C_0v735"
+    assert "7nm_FF.pm" in lines[1]
+    for line in (".temp 125", ".param vdd=0.665", ".param res_scale=1.2", ".param cap_scale=1.2"):
+        assert lines.count(line) == 1
+    assert ".temp -40" not in lines and ".param vdd=0.735" not in lines
+    assert ".subckt vco " in netlist.read_text()
+
+
+def test_header_without_a_line_to_move_fails(tmp_path, monkeypatch):
+    original = crossings.bench_corner
+
+    def without_temp(corner, folder, cells=None):
+        result = original(corner, folder, cells)
+        header = result[2]
+        header.write_text("".join(line for line in header.read_text().splitlines(keepends=True)
+                                  if not line.startswith(".temp")))
+        return result
+
+    monkeypatch.setattr(crossings, "bench_corner", without_temp)
+    with pytest.raises(CrossingError, match=".temp"):
+        crossings.write_crossing(Crossing("x", "ss", 0.665, -40, "own"), tmp_path)
+
+
+# FIGURES
+def fit(freq_hz=None, preset=0.35):
+    points = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    rows = freq_hz or [[1e9 * (4 - 0.2 * band) * (1 + (v - 0.35)) for v in points] for band in range(16)]
+    return model.Fit(corner="x", process="ss", vdd=0.7, temp=25, vctrl=points, freq_hz=rows,
+                     leg_up_a=[1e-6 * 2 ** k for k in range(7)], leg_dn_a=[1e-6 * 2 ** k for k in range(7)],
+                     r_ohm=1300, c1_f=64e-12, c2_f=2.2e-12, preset_level_v=preset, gain_step_up_v=0.05,
+                     gain_step_dn_v=-0.05, preset_settle_s=2e-7, pfd_overlap_s=4e-11, pfd_delay_s=6e-11,
+                     divider_delay_s=3e-11, generated_by="test")
+
+
+def test_band_counts_at_the_bank_ends():
+    # band 0 at 4.0 GHz counts 40 of 32 at N = 8, band 15 at 1.0 GHz counts 20 at N = 4
+    assert crossings.band_counts(fit()) == (8, 12)
+    # 3.3 GHz leaves one count at N = 8, and 1.55 GHz one at N = 4
+    points = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    rows = [[f * (1 + (v - 0.35)) for v in points] for f in np.linspace(3.3e9, 1.55e9, 16)]
+    assert crossings.band_counts(fit(rows)) == (1, 1)
+
+
+def test_least_reach_takes_the_narrower_side():
+    # every band spans -15% to +15% about vdd/2 with a linear curve
+    assert crossings.least_reach(fit()) == pytest.approx(15, abs=1e-6)
+    points = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    rows = [[1e9 * (4 - 0.2 * band) * (1 + (v - 0.35)) for v in points] for band in range(16)]
+    rows[5] = [1e9 * 3 * (1 + 2 * (v - 0.35)) if v > 0.35 else 1e9 * 3 * (1 + 0.5 * (v - 0.35)) for v in points]
+    assert crossings.least_reach(fit(rows)) == pytest.approx(7.5, abs=1e-6)
+    assert crossings.least_reach(fit(rows), [4, 6]) == pytest.approx(15, abs=1e-6)
+
+
+def test_pfd_gain_from_two_phases():
+    lead = {"phase_pin_ps": -10.0, "net_width_ps": -9.0}
+    lag = {"phase_pin_ps": 10.0, "net_width_ps": 11.0}
+    assert crossings.pfd_gain(lead, lag) == pytest.approx(1.0)
+    # a dead zone leaves the net width flat
+    assert crossings.pfd_gain({"phase_pin_ps": -10.0, "net_width_ps": 0.0},
+                              {"phase_pin_ps": 10.0, "net_width_ps": 0.0}) == 0
+    # swapped runs give a negative step, which cannot be read
+    with pytest.raises(CrossingError):
+        crossings.pfd_gain(lag, lead)
+    with pytest.raises(KeyError):
+        crossings.pfd_gain({"net_width_ps": 1.0}, lag)
+
+
+# JUDGEMENT
+def test_judge_against_each_side():
+    low = Check("vco", "spare", "spare", "", low=2)
+    high = Check("refbuf", "rise", "rise", "ps", high=20)
+    both = Check("pfd", "gain", "gain", "", low=0.8, high=1.2)
+    assert [crossings.judge(low, {"spare": v}) for v in (1, 2, 3)] == ["miss", "pass", "pass"]
+    assert [crossings.judge(high, {"rise": v}) for v in (19, 20, 40)] == ["pass", "pass", "miss"]
+    assert [crossings.judge(both, {"gain": v}) for v in (0.5, 1.0, 2.0)] == ["miss", "pass", "miss"]
+
+
+def test_missing_or_garbled_figure_is_not_printed():
+    check = Check("refbuf", "rise", "rise", "ps", high=20)
+    assert crossings.judge(check, {}) == "not printed"
+    assert crossings.judge(check, {"rise": float("nan")}) == "not printed"
+    shown = Check("lpf", "settle", "settle", "ns")
+    assert crossings.judge(shown, {"settle": 200}) == "pass"
+    assert crossings.judge(shown, {}) == "not printed"
+
+
+def result(name, **figures):
+    return {"crossing": {"name": name, "process": "ss", "vdd": 0.665, "temp": -40, "passives": "own"},
+            "base": "ss_125C_0v665", "params": {"res_scale": 1.2, "cap_scale": 1.2}, "figures": figures,
+            "failures": {}, "wall_s": 1.0, "cpu_s": 2.0}
+
+
+def test_note_marks_a_miss_and_a_missing_figure(monkeypatch):
+    monkeypatch.setattr(crossings, "CHECKS", (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                                              Check("vco", "spare", "band0_spare_counts", "", low=2, digits=0)))
+    text, found = crossings.note([result("a", ref_rise_ps=30.0, band0_spare_counts=4.0),
+                                  result("b", ref_rise_ps=12.0)], "make crossings")
+    assert found == ["refbuf ref_rise_ps at a (30)", "vco band0_spare_counts at b (not printed)"]
+    assert "| refbuf | rise (ps) | ≤ 20 ps | function | **30** miss | 12 |" in text
+    assert "| vco | spare | ≥ 2 | plan | 4 | not printed |" in text
+
+
+def test_collect_fails_without_a_result(tmp_path):
+    with pytest.raises(CrossingError, match="no result"):
+        crossings.collect(tmp_path)
+
+
+def test_collect_takes_the_loop_rows_again_from_the_fit(tmp_path, monkeypatch):
+    crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    folder = tmp_path / crossing.name
+    folder.mkdir()
+    stored = result(crossing.name, relock_us=99.0, ref_rise_ps=12.0)
+    stored["failures"]["loop model"] = "stale"
+    (folder / "result.json").write_text(json.dumps(stored))
+    fit().to_json(folder / "fit.json")
+    figures = crossings.collect(tmp_path, reference=())[0]["figures"]
+    assert figures["ref_rise_ps"] == 12.0
+    assert figures["band0_spare_counts"] == 8
+    assert figures["relock_us"] == pytest.approx(crossings.fit_figures(fit())[0]["relock_us"])
+    assert figures["relock_us"] != 99.0
+
+
+def test_collect_fails_on_a_result_of_another_crossing(tmp_path, monkeypatch):
+    crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    (tmp_path / crossing.name).mkdir()
+    (tmp_path / crossing.name / "result.json").write_text(json.dumps(result("ff_125C_0v665")))
+    with pytest.raises(CrossingError, match="not a result"):
+        crossings.collect(tmp_path, reference=())
+
+
+def test_close_to_a_limit_on_either_side():
+    low = Check("vco", "spare", "spare", "", low=2)
+    high = Check("loop model", "relock", "relock", "µs", high=3)
+    assert [crossings.close(low, {"spare": v}) for v in (1, 2, 2.1, 3)] == [False, True, True, False]
+    assert [crossings.close(high, {"relock": v}) for v in (2.5, 2.8, 3.0, 3.1)] == [False, True, True, False]
+    assert not crossings.close(Check("vco", "failures", "failures", "", high=0), {"failures": 0})
+    assert not crossings.close(Check("lpf", "settle", "settle", "ns"), {"settle": 1})
+    both = Check("div", "ratio", "ratio", "", low=7.99, high=8.01)
+    assert [crossings.close(both, {"ratio": v}) for v in (7.991, 8.0, 8.0095)] == [True, False, True]
+
+
+def test_corner_column_is_shown_but_not_judged(monkeypatch):
+    monkeypatch.setattr(crossings, "CHECKS", (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                                              Check("div", "ratio", "div_ratio_3g2", "", low=7.99, high=8.01)))
+    corner = dict(result("tt_25C_0v70", ref_rise_ps=30.0), corner=True)
+    text, found = crossings.note([result("a", ref_rise_ps=12.0, div_ratio_3g2=8.0), corner], "make crossings")
+    assert found == []
+    assert "| refbuf | rise (ps) | ≤ 20 ps | function | 12 | **30** miss |" in text
+    assert "| div | ratio | 7.99 to 8.01 | function | 8 | not rerun |" in text
+    assert "tt_25C_0v70 (corner)" in text and "1 of 2 at" not in text
+
+
+def test_optional_check_not_run_is_no_miss_but_a_garbled_one_is(monkeypatch):
+    check = Check("cp", "seeds", "static_phase_seeds_ps", "ps", high=25, optional=True)
+    assert crossings.judge(check, {}) == "not run"
+    assert crossings.judge(check, {"static_phase_seeds_ps": float("nan")}) == "not printed"
+    assert crossings.judge(check, {"static_phase_seeds_ps": 27.0}) == "miss"
+    monkeypatch.setattr(crossings, "CHECKS", (check,))
+    text, found = crossings.note([result("a"), result("b", static_phase_seeds_ps=27.0)], "make crossings")
+    assert found == ["cp static_phase_seeds_ps at b (27)"]
+    assert "| not run | **27** miss |" in text
+    assert "0 of 0 at a, 0 of 1 at b" in text

@@ -80,6 +80,10 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
 
+## Crossings
+
+- **The pump's static phase misses 25 ps at ss with the fast passive spread.** At ss, 125 °C and 0.665 V with res_scale and cap_scale at 0.8, 30 seeds give 26.7 ps at the window top (24.0 ps at the ss corner). The bias resistor at its low extreme raises the unit current by a third, and UP then falls 17.9% below DN at 0.465 V (12.1% at the ss corner). Still open.
+
 ## Phases table
 
 - **Tuning at ss and 1.6 GHz stopped the time step.** A limit of 50 steps a cycle (12.5 ps) is too coarse for the kit's models there, so the tuning runs use the quadrature bench's 1.5625 ps limit.
