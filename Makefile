@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
-.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table crossings
+.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table crossings flow-layout
 
 all: test
 
@@ -63,6 +63,14 @@ CROSSINGS_DIR ?= build/crossings
 
 crossings: $(STAMP)
 	$(PYTHON) -m edeclk.crossings --dir $(CROSSINGS_DIR) --out doc/crossings.md
+
+# ROUTED LOGIC, OUTSIDE CI
+# doc/logic_layout.png is generated here by flow/layout_image.py from the routed GDS
+FLOW_DIR ?= build/flow
+
+flow-layout: $(STAMP)
+	$(PYTHON) -m edeclk.flow --dir $(FLOW_DIR)
+	$(PYTHON_EXE) flow/layout_image.py $(FLOW_DIR)/flow/work/results/asap7/edeclk_logic/base/6_final.gds doc/logic_layout.png
 
 # DOUBLED WIRE LOADS, OUTSIDE CI
 WIRE_DIR ?= build/wire_study

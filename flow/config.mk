@@ -1,0 +1,33 @@
+PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM    = asap7
+export DESIGN_NAME = edeclk_logic
+
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# The platform's adder map chains half adders bit by bit, 530 ps on the fb count at the slow corner and
+# 3.3 ns from the Gray count to the band register. Left to yosys and abc the two take 450 ps and 2.4 ns.
+export ADDER_MAP_FILE =
+
+# CORNERS
+# Synthesis maps at the slow corner, and every repair sees both.
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# LVT cells beside RVT. With RVT alone the half-cycle path from the Gray synchroniser into the
+# sequencer misses by 21 ps at the slow corner.
+export ASAP7_USE_VT = RVT LVT
+
+# FLOORPLAN
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+# REPAIR
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 20

@@ -80,6 +80,12 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
 
+## Logic flow
+
+- **The platform's adder map made the logic 60% too slow.** The flow maps every adder on asap7 to a ripple chain of half and full adder cells, so the fb count's increment took 530 ps at the slow corner against a 500 ps period, and the path from the Gray synchroniser through the count subtraction into the band register took 3.3 ns against 1.25 ns. With ADDER_MAP_FILE empty, yosys and abc map the adders as logic, in 450 ps and 2.4 ns at floorplan.
+- **rst_n's bound included its own input delay.** A max delay of 30% of the period from rst_n counted the 30% input delay too, and failed by 16 ps. The bound is now one reference period.
+- **The half-cycle path from the Gray synchroniser missed by about 20 ps with the 5% derate.** The synchroniser samples on the falling reference edge, and the decoded count feeds the sequencer's window subtraction on the next rising edge. The falling-edge flip-flops (asap7 has no negative-edge flip-flop with a reset, so they take an inverted clock) see about 50 ps more clock latency than the sequencer, and a derate in the SDC did not close it (-21.5 ps). LVT cells beside RVT close it (+41.4 ps). Registering the decoded count on the rising edge would close it with RVT alone (+31.8 ps in a copy), at one more cycle on every count read, and is not done.
+
 ## Crossings
 
 - **The pump's static phase misses 25 ps at ss with the fast passive spread.** At ss, 125 °C and 0.665 V with res_scale and cap_scale at 0.8, 30 seeds give 26.7 ps at the window top (24.0 ps at the ss corner). The bias resistor at its low extreme raises the unit current by a third, and UP then falls 17.9% below DN at 0.465 V (12.1% at the ss corner). Still open.
