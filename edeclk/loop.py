@@ -18,19 +18,28 @@ START_LAG = 450e-12
 DIVIDER_START_EDGES = 3
 DIVIDER_DELAY = 50e-12
 REF_DELAY = 20e-12
-PRESET_CYCLES = 6
 PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider", "bias_core_gate", "bias_src",
                 "bias_mirror_source", "bias_diode_source", "bias_start", "follow_load_n", "follow_tail_n",
                 "follow_load_p", "follow_tail_p")
 PRESET_DRIFT_MAX_MV = 0.5
 RING_SETTLED = 5e-9
+# the ring's start frequency is read at the end of preset, where the filter has settled
+START_WINDOW = 20e-9
+
+# PRESET
+# Under uic ngspice does not start the transistors' charges at the .ic voltages, and the first step throws the
+# bias core's gate line from its preset state to near 0 V. The core takes about 150 ns to bring the pump current
+# back within 1%, and at a gain-step level the filter needs as long again at ss to return to its level, so the
+# lock run holds preset for 300 ns before the loop closes.
+PRESET_TIME = 300e-9
+PRESET_CYCLES = round(PRESET_TIME * FREF)
 
 # RUN LENGTH
 # The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
 # transistors, and the count is stretched by a fifth for the same reason.
 SETTLE_TOLERANCE = 12.5e-12
 RUN_MARGIN = 1.2
-MAX_CLOSED_CYCLES = 240           # 600 ns, about 1250 s of CPU at tt
+MAX_CLOSED_CYCLES = 240           # 600 ns, about 1600 s of CPU at ss with the preset
 
 
 def bits(value, width, name):
@@ -38,7 +47,7 @@ def bits(value, width, name):
 
 
 def sequence(f_start, closed_cycles):
-    # preset for six reference cycles, then the divider is released so that its first fb edge
+    # preset for PRESET_CYCLES reference cycles, then the divider is released so that its first fb edge
     # lags the first enabled reference edge by START_LAG, give or take half a ring period
     period = 1 / FREF
     t_ref0 = 0.2e-9
@@ -132,7 +141,8 @@ def analyse(params, t, waves, vdd):
     fb_window = fb_edges[(fb_edges >= window_start) & (fb_edges <= window_stop)]
     f_locked = RATIO * (len(fb_window) - 1) / (fb_window[-1] - fb_window[0])
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
-    f_preset = measure.frequency(t, ck0, level, RING_SETTLED, params["t_preset_off"])
+    f_preset = measure.frequency(t, ck0, level, max(RING_SETTLED, params["t_preset_off"] - START_WINDOW),
+                                 params["t_preset_off"])
 
     # response at each reference edge, for the model comparison
     edges = ref_edges[ref_edges <= t[-1] - period / 2]

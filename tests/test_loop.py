@@ -44,6 +44,14 @@ def test_analyse_reads_lag_and_power():
     assert closure["zero"] == pytest.approx(0.34)
 
 
+def test_analyse_reads_the_start_frequency_at_the_end_of_preset():
+    params, t, waves = fake_run(400e-12, 8e-12)
+    # the ring runs 4.3% slower until 30 ns before preset ends
+    waves[5] = np.where(t < params["t_preset_off"] - 30e-9, clock(t, 1 / 3.0e9, 0.0), waves[5])
+    figures, _, _ = loop.analyse(params, t, waves, 0.7)
+    assert figures["start_freq_error_pct"] == pytest.approx(-2.0, abs=0.02)
+
+
 def test_analyse_sign_follows_fb():
     params, t, waves = fake_run(-400e-12, -8e-12)
     figures, response, _ = loop.analyse(params, t, waves, 0.7)
@@ -77,6 +85,12 @@ def test_sequence_length_follows_cycles():
     short, long = loop.sequence(3.2e9, 80), loop.sequence(3.2e9, 160)
     assert long["t_stop"] - short["t_stop"] == pytest.approx(80 * 2.5e-9)
     assert short["t_preset_off"] < short["t_close"] < short["t_restart"] < short["t_stop"]
+
+
+def test_loop_closes_after_the_preset_settles():
+    params = loop.sequence(3.2e9, 100)
+    assert params["t_preset_off"] >= loop.PRESET_TIME
+    assert params["t_close"] < params["t_preset_off"] + 2 / loop.FREF
 
 
 # PRESET LEVEL

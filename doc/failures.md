@@ -80,6 +80,10 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
 
+## Model agreement
+
+- **The transistor loop took about 1.45 times the fitted pump charge in its first closed cycles.** At tt the charge that reached the filter in each reference cycle was 1.20 times the fitted I·t at the first closed edge and 1.61 times at the eighth, and came back to 1.0 after about 35 cycles, so the transistor run turned its start error round sooner than the model (48.7% of the step at tt, 55.3% at ff). The lock deck starts under uic, and ngspice does not start the BSIM-CMG device charges at the .ic voltages. A lone 256-fin device whose gate node is set to 0.4 V starts at 0.51 V with 1 fF beside it, 0.47 V with 100 fF and 0.415 V with 1 pF, and exactly at 0.4 V without uic. In the lock deck this threw the bias core's gate line from its preset 0.322 V to 0.012 V in the first step, and the core took about 150 ns to bring the pump current back within 1%, while the loop closed at 18.7 ns. The first bias core came back faster, which is why swapping it back seemed to point at the core. The pump itself is sound. After a supply ramp and 4 µs of preset, 590 ps UP and 42 ps DN pulses deliver 21.98 fC a cycle against 21.95 fC from the fitted DC legs. The lock run now holds preset for 300 ns (120 reference cycles) before closing, since at a gain-step level at ss the filter needs a further 150 ns to return to its level, and the start frequency is read over the last 20 ns of preset.
+
 ## Logic flow
 
 - **The platform's adder map made the logic 60% too slow.** The flow maps every adder on asap7 to a ripple chain of half and full adder cells, so the fb count's increment took 530 ps at the slow corner against a 500 ps period, and the path from the Gray synchroniser through the count subtraction into the band register took 3.3 ns against 1.25 ns. With ADDER_MAP_FILE empty, yosys and abc map the adders as logic, in 450 ps and 2.4 ns at floorplan.
