@@ -146,7 +146,7 @@ def analyse(params, t, waves, vdd):
 
     # response at each reference edge, for the model comparison
     edges = ref_edges[ref_edges <= t[-1] - period / 2]
-    response = measure.errors_at_reference(edges, fb_edges)
+    response = measure.errors_in_order(edges, fb_edges)
     closure = {"vctrl": float(np.interp(edges[0], t, vctrl)), "zero": float(np.interp(edges[0], t, zero)),
                "vctrl_cycles": np.interp(edges, t, vctrl)}
     figures = {

@@ -90,19 +90,21 @@ def settling_time(t, v, final, tolerance, start):
     return float(t[last + 1] - start)
 
 
-def errors_at_reference(ref_edges, fb_edges):
-    """For each ref edge, the nearest fb edge minus it (positive when fb lags), NaN where none lies within half a period."""
+def errors_in_order(ref_edges, fb_edges):
+    """fb edge k minus ref edge k, paired in order from the first edge of each as the PFD pairs them.
+
+    Positive when fb lags. The error may exceed half a period, as a PFD's range does. A ref edge without its
+    fb edge, or a pair a whole period apart (a slip), gives NaN.
+    """
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
     if len(ref) < 2 or len(fb) < 1:
         raise MeasureError(f"need edges of both clocks, got {len(ref)} ref and {len(fb)} fb")
     period = np.median(np.diff(ref))
-    position = np.clip(np.searchsorted(fb, ref), 1, max(len(fb) - 1, 1))
-    before = fb[np.minimum(position - 1, len(fb) - 1)]
-    after = fb[np.minimum(position, len(fb) - 1)]
-    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
-    error = nearest - ref
-    return np.where(np.abs(error) <= period / 2, error, np.nan)
+    paired = min(len(ref), len(fb))
+    error = np.full(len(ref), np.nan)
+    error[:paired] = fb[:paired] - ref[:paired]
+    return np.where(np.abs(error) < period, error, np.nan)
 
 
 def step_error(modelled, measured, step):

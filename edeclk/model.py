@@ -465,7 +465,7 @@ def run_closed(plant, band, code, cycles):
         fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio)]
     fb = np.array(sorted(carried + fb_edges))
     try:
-        errors = measure.errors_at_reference(ref_edges, fb)
+        errors = measure.errors_in_order(ref_edges, fb)
     except measure.MeasureError as failure:
         raise ModelError(f"closed loop: {failure}")
     return errors, np.array(vctrl)

@@ -118,19 +118,27 @@ def test_unsettled_waveform_fails():
 
 
 # MODEL COMPARISON
-def test_errors_at_reference_sign_and_missing_edge():
+def test_errors_in_order_follow_the_pfd_past_half_a_period():
     ref = np.arange(10) * 2.5e-9
-    fb = np.delete(ref + 40e-12, 4)
-    fb[6:] -= 70e-12
-    error = measure.errors_at_reference(ref, fb)
-    assert np.allclose(error[:4], 40e-12)
-    assert np.isnan(error[4])
-    assert np.allclose(error[6:], -30e-12)
+    lag = np.array([450, 900, 1240, 1400, 1100, 600, 200, -40, -10, 5]) * 1e-12
+    error = measure.errors_in_order(ref, ref + lag)
+    assert np.allclose(error, lag)
+    leading = measure.errors_in_order(ref, ref - lag)
+    assert np.allclose(leading, -lag)
 
 
-def test_errors_at_reference_fails_without_fb():
+def test_errors_in_order_mark_missing_edges_and_slips():
+    ref = np.arange(10) * 2.5e-9
+    error = measure.errors_in_order(ref, ref[:7] + 30e-12)
+    assert np.allclose(error[:7], 30e-12) and np.all(np.isnan(error[7:]))
+    slipped = ref + 30e-12
+    slipped[5:] += 2.5e-9
+    assert np.all(np.isnan(measure.errors_in_order(ref, slipped)[5:]))
+
+
+def test_errors_in_order_fail_without_fb():
     with pytest.raises(measure.MeasureError):
-        measure.errors_at_reference(np.arange(10) * 2.5e-9, [])
+        measure.errors_in_order(np.arange(10) * 2.5e-9, [])
 
 
 def test_step_error_of_known_pair_in_either_order():
