@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A supply or temperature change after calibration can break lock. At ss the search can leave the band 12.6% fast, and a supply drop to 0.665 V speeds the ring by about 5%, so the loop needs 18% of tuning and has 15%.
      - serious
      - Band span and steps cover the worst search error plus the full supply and temperature drift, checked by holding the calibrated codes and sweeping supply and temperature from each extreme.
-     - ``make drift`` holds the calibrated codes and moves supply and temperature from each extreme (``doc/drift.md``). Every ss case holds, but a loop calibrated at ff loses lock at 125 °C and 0.665 V and then recalibrates (``drift-after-lock``).
+     - ``make drift`` holds the codes calibrated at each corner and moves supply and temperature to the ends of their ranges (``doc/drift.md``). Every tt and ss case holds. A loop calibrated at ff and -40 °C holds to 125 °C at 0.735 V, but at 0.665 V only to 25 °C at ratio 8 and 75 °C at ratio 4, and then loses lock and recalibrates (``drift-after-lock``).
    * - SR3
      - Nothing could restart the divider for the aligned start. pfd_en resets only the PFD, so a free-running divider closes the loop with up to 2.5 ns of phase error on top of the frequency error.
      - moderate
