@@ -39,7 +39,8 @@ PRESET_CYCLES = round(PRESET_TIME * FREF)
 # transistors, and the count is stretched by a fifth for the same reason.
 SETTLE_TOLERANCE = 12.5e-12
 RUN_MARGIN = 1.2
-MAX_CLOSED_CYCLES = 240           # 600 ns, about 1600 s of CPU at ss with the preset
+# 550 ns, about 1700 s of CPU at ss with the preset, inside the 30 minutes a corner that the run may take
+MAX_CLOSED_CYCLES = 220
 
 
 def bits(value, width, name):

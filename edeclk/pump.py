@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import resource
 import sys
 import time
@@ -367,8 +366,6 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--temp", type=float, help="standalone run with the corner moved to this temperature")
     args = parser.parse_args(argv)
-    # Lower priority, so that the loop bench's single-threaded lock run, the longest job, keeps its core
-    os.nice(10)
 
     if args.temp is not None and not args.corner:
         parser.error("--temp needs --corner")

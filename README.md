@@ -66,7 +66,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built.
 
-The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. Preset then holds for 300 ns, because under uic ngspice does not start the transistors' charges at the .ic voltages, which throws the bias core off its preset state for about 150 ns, and at a gain-step level at ss the filter needs as long again. The start frequency is read over the last 20 ns of preset. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 240 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. Preset then holds for 300 ns, because under uic ngspice does not start the transistors' charges at the .ic voltages, which throws the bias core off its preset state for about 150 ns, and at a gain-step level at ss the filter needs as long again. The start frequency is read over the last 20 ns of preset. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 220 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
 The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, then runs one reference cycle each with fb 0, +30 and −30 ps behind the reference. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 
