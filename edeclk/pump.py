@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import resource
 import sys
 import time
@@ -363,9 +364,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="static phase error of the PFD and pump over 30 seeds")
     parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
     parser.add_argument("--dir", default="build/pump")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--temp", type=float, help="standalone run with the corner moved to this temperature")
     args = parser.parse_args(argv)
+    # Lower priority, so that the loop bench's single-threaded lock run, the longest job, keeps its core
+    os.nice(10)
 
     if args.temp is not None and not args.corner:
         parser.error("--temp needs --corner")
