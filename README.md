@@ -16,12 +16,16 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 `doc/datasheet.md` gives every row of `signoff/edeclk.limits.toml` at every corner with its limit, margin and source, from the clean-clone CI run it names, together with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics.
 
+In the clean-clone CI run on commit 294fb9b (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner. The least margins are the static phase error (23.98 ps at ss against 25), relock (2.73 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.49 / 2.34 / 1.12 ps at tt / ss / ff (model estimate), model agreement 1.8 / 8.8 / 1.9%, and the IP draws 1.27 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top (1.76 mW). Its verdict was SIGNOFF PASS, all four planted faults were caught, and it took 3186 s of wall time, under 60 minutes but over the 30 that CI aims at. The lock runs took 1404, 1626 and 1128 s of CPU at tt, ss and ff, each under 30 minutes.
+
+The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision. A whole run takes close to an hour, and the clean-clone CI run above took the time there was. Its verdict is therefore not known and is not claimed here.
+
 ### Open items
 
-`signoff/pending` lists what is not met. Every specification row is met at every corner in CI. The open items are the project's own:
+`signoff/pending` lists what is not met. The open items are the project's own:
 
 - The static phase error is the row with the least margin (1.0 ps at ss). Its worst case is the least pump code with vctrl at the window top, where both pump amplifiers lose headroom. With the wire loads doubled it reaches 30.1 ps at ss, and at the crossing of ss with the fast passive spread 26.7 ps, both against 25 (`doc/wire_study.md`, `doc/crossings.md`). The UP-DN mismatch there reaches -30.8% at code 125 over 30 seeds against the plan's 13%.
-- CI aims at 30 minutes and takes about 55.
+- CI aims at 30 minutes and took 3186 s. The pump bench costs about 28 minutes of CPU a corner and the lock run at ss 27.
 - A loop calibrated at ff and -40 °C holds lock to 25 °C at 0.665 V at ratio 8 (75 °C at ratio 4), and then recalibrates (`doc/drift.md`).
 
 ### Studies outside CI

@@ -134,66 +134,66 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. From a ratio write the loop closes 976 cycles (2.44 µs) later, and the relock figure below adds the closed loop's settling to 25 ps.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on commit d4d6adb, before this revision's changes. Model with the logic's sequence, fitted to the schematic's block runs.
+From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit 294fb9b. Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| relock, ratio 6 to 8, to within 25 ps (us) | 2.29 | 2.42 | 2.21 |
+| relock, ratio 6 to 8, to within 25 ps (us) | 2.58 | 2.73 | 2.51 |
 | band chosen at ratio 8 | 2 | 0 | 5 |
-| pump code chosen at ratio 8 | 33 | 28 | 42 |
+| pump code chosen at ratio 8 | 33 | 28 | 41 |
 | slowest closed-loop pole (ns) | 61 | 100 | 32 |
 | bias start from a supply ramp (ns) | 47 | 67 | 26 |
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From the clean-clone CI run on commit d4d6adb, before this revision's changes. Transistor schematic.
+From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit 294fb9b. Transistor schematic.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | band | 2 | 0 | 5 |
-| gain count difference | 74 | 86 | 59 |
-| pump code | 33 | 28 | 42 |
+| gain count difference | 75 | 87 | 60 |
+| pump code | 33 | 28 | 41 |
 | closing level, gain steps from the preset level | +0 | -1 | +0 |
-| ring frequency at the closing level, from 3.2 GHz (%) | -4.57 | -8.98 | -2.85 |
-| start phase error (ps) | 508 | 478 | 423 |
-| closed reference cycles | 158 | 240 | 85 |
-| phase error over the last 20 cycles (ps) | 7.1 | 9.3 | 12.3 |
-| locked control voltage (V) | 0.362 | 0.295 | 0.375 |
+| ring frequency at the closing level, from 3.2 GHz (%) | -4.64 | -7.59 | -2.97 |
+| start phase error (ps) | 570 | 492 | 421 |
+| closed reference cycles | 158 | 220 | 85 |
+| phase error over the last 20 cycles (ps) | 6.6 | 12.9 | 6.6 |
+| locked control voltage (V) | 0.362 | 0.294 | 0.375 |
 | supply power in lock (mW) | 1.27 | 0.88 | 1.77 |
-| CPU time of the lock run (s) | 860 | 1162 | 502 |
+| CPU time of the lock run (s) | 1404 | 1626 | 1128 |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run on commit d4d6adb, before this revision's changes.
+From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit 294fb9b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.883 | 0.717 | transistors, schematic |
-| range_high | at least 3.2 | GHz | 6.214 | 4.621 | 7.902 | 1.421 | transistors, schematic |
-| band_overlap | at least 10 | % | 72.85 | 64.04 | 78.01 | 54.04 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 8.956 | 8.93 | 9.146 | 2.43 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 9.781 | 9.727 | 10.27 | 3.731 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.61 | 63.79 | 61.78 | 6.78 | model |
-| relock | at most 3 | us | 2.288 | 2.415 | 2.208 | 0.585 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.473 | 2.334 | 1.108 | 1.666 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -93.16 | -90.33 | -95.01 | 55.33 | model |
+| range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.8828 | 0.7172 | transistors, schematic |
+| range_high | at least 3.2 | GHz | 6.228 | 4.63 | 7.926 | 1.43 | transistors, schematic |
+| band_overlap | at least 10 | % | 72.9 | 64.02 | 78.02 | 54.02 | transistors, schematic |
+| bandwidth_low | at least 6.5 | MHz | 8.957 | 8.903 | 9.167 | 2.403 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 9.793 | 9.74 | 10.26 | 3.741 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.6 | 63.78 | 61.8 | 6.796 | model |
+| relock | at most 3 | us | 2.585 | 2.725 | 2.507 | 0.275 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.489 | 2.34 | 1.124 | 1.66 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -93.14 | -90.35 | -95.21 | 55.35 | model |
 | static_phase | at most 25 | ps | 17.08 | 23.98 | 14.69 | 1.02 | transistors, schematic |
-| quadrature | at most 6 | ps | 2.965 | 3.331 | 2.762 | 2.669 | transistors, schematic |
-| power | at most 20 | mW | 1.27 |  |  | 18.73 | transistors, schematic |
-| lock_typical | at most 25 | ps | 7.092 |  |  | 17.91 | transistors, schematic |
-| lock_corners | at most 25 | ps | 7.092 | 9.308 | 12.33 | 12.67 | transistors, schematic |
-| model_agreement | at most 20 | % | 48.69 | not printed | 55.34 | unmet, not printed | model against schematic |
+| quadrature | at most 6 | ps | 3.682 | 4.254 | 3.256 | 1.746 | transistors, schematic |
+| power | at most 20 | mW | 1.268 |  |  | 18.73 | transistors, schematic |
+| lock_typical | at most 25 | ps | 6.572 |  |  | 18.43 | transistors, schematic |
+| lock_corners | at most 25 | ps | 6.572 | 12.93 | 6.551 | 12.07 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.764 | 8.818 | 1.937 | 11.18 | model against schematic |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
-| flow_routing | at most 0 |  | not printed |  |  | unmet, not printed | routed layout |
-| flow_setup | at least 0 | ns | not printed |  |  | unmet, not printed | extracted layout |
-| flow_hold | at least 0 | ns | not printed |  |  | unmet, not printed | extracted layout |
+| flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
+| flow_setup | at least 0 | ns | 0.0438 |  |  | 0.0438 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0211 |  |  | 0.0211 | extracted layout |
 <!-- end of generated rows -->
 
-The static phase error has the least margin, 1.0 ps at ss, at the least pump code with vctrl at the window top, where both pump amplifiers have the least headroom. Relock, jitter and the lock rows keep at least a third of their limits. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
+Every row is met at every corner. The static phase error has the least margin, 1.0 ps at ss, at the least pump code with vctrl at the window top, where both pump amplifiers have the least headroom. Relock keeps 0.28 µs at ss since the logic waits 72 cycles for the preset before each gain count, and the quadrature keeps 1.75 ps at ss since the phase buffer was skewed for its duty cycle. Jitter, the lock rows and model agreement keep at least two fifths of their limits. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
 
 ## Doubled wire loads
 
@@ -212,7 +212,7 @@ Nothing analog is drawn on this kit, so the layout's effect is judged by doublin
 | lock_corners (ps) | 12.7 | 17.5 | ff at 1x, tt at 2x |
 | power (mW) | 18.73 | 18.71 | tt |
 
-Only the static phase error misses at doubled load, 30.1 ps at ss against 25, at the least pump code with vctrl at the window top, where the pump's amplifiers have the least headroom. The layout must therefore keep the pump's dump node, its steering switches and the filter's control node within the estimated wire load at ss. The longer waits of this revision add 0.30 µs to relock at every corner, which puts relock at doubled load at about 2.92 µs at ss (model estimate from the two runs). model_agreement misses at both loads.
+Only the static phase error misses at doubled load, 30.1 ps at ss against 25, at the least pump code with vctrl at the window top, where the pump's amplifiers have the least headroom. The layout must therefore keep the pump's dump node, its steering switches and the filter's control node within the estimated wire load at ss. The longer waits of this revision add 0.30 to 0.31 µs to relock at every corner, which puts relock at doubled load at about 2.93 µs at ss (model estimate from the two runs). model_agreement misses at both loads.
 
 ## The eight phases
 
@@ -233,15 +233,15 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on commit d4d6adb, before this revision's changes. Model estimate from simulated sensitivities and device noise.
+From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit 294fb9b. Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| ring, thermal and flicker | 1.04 | 1.98 | 0.72 |
-| pump | 0.51 | 0.41 | 0.45 |
-| loop filter resistor | 0.91 | 1.16 | 0.71 |
+| ring, thermal and flicker | 1.06 | 1.98 | 0.74 |
+| pump | 0.51 | 0.40 | 0.44 |
+| loop filter resistor | 0.91 | 1.16 | 0.72 |
 | refbuf, PFD and divider | 0.08 | 0.14 | 0.05 |
-| root sum of squares | 1.47 | 2.33 | 1.11 |
+| root sum of squares | 1.49 | 2.34 | 1.12 |
 <!-- end of generated jitter -->
 
 ## Temperature and supply drift after calibration
@@ -285,7 +285,7 @@ The logic goes through the kit's stock OpenROAD flow for asap7 (`flow/run.sh`, `
 | worst hold slack, fast corner | +21.1 ps |
 | power, flow's report with fb toggling at 2 GHz | 0.488 mW at the fast corner, 0.311 mW at the slow |
 
-These figures come from the flow bench run of the logic as committed with the flow (`python3 -m edeclk.flow`, extracted layout), and the rows table above gives CI's own run.
+These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layout) in the CI run on commit 294fb9b.
 
 ## Plots
 
@@ -303,6 +303,6 @@ The items below stand open in `signoff/pending`, each with its figure.
 
 - The static phase error at the window top at ss has 1.0 ps of margin, and misses with the wire loads doubled (30.1 ps) and at ss with the fast passive spread (26.7 ps). The UP-DN mismatch there reaches -30.8% at code 125 over 30 seeds, against the plan's 13%.
 - A loop calibrated at ff and -40 °C loses lock when the die heats past 25 °C (ratio 8) or 75 °C (ratio 4) at 0.665 V, and then recalibrates.
-- CI takes close to an hour against its aim of 30 minutes.
+- CI took 3186 s against its aim of 30 minutes.
 
-The crossings, the doubled-wire study and the drift study were run before the phase buffer was skewed for its duty cycle, and the doubled-wire study and drift study also before the logic's waits grew to 72 cycles. The buffer change moved the ring's frequency by under 0.2%, and the wait change adds 0.30 µs to relock at every corner, which the rows table includes. The 30-seed quadrature and jitter estimates were not run at the crossings.
+The crossings, the doubled-wire study and the drift study were run before the phase buffer was skewed for its duty cycle, and the doubled-wire study and drift study also before the logic's waits grew to 72 cycles. The buffer change moved the ring's frequency by under 0.2%, and the wait change adds 0.30 to 0.31 µs to relock at every corner, which the rows table includes. The 30-seed quadrature and jitter estimates were not run at the crossings.
