@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import model
-from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
 TUNING_POINTS = 7
 LEGS = 7
@@ -287,13 +287,7 @@ def drift_moves(info):
 
 def moved_header(corner, folder, temp, vdd):
     header, netlist = write_corner(corner, folder)
-    lines = []
-    for line in header.read_text().splitlines():
-        if line.startswith(".temp "):
-            line = f".temp {temp}"
-        elif line.startswith(".param vdd="):
-            line = f".param vdd={vdd}"
-        lines.append(line)
+    lines = move_header(header, {".temp ": f".temp {temp}", ".param vdd=": f".param vdd={vdd}"})
     header.write_text("\n".join(lines) + "\n")
     return header, netlist
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import blocks, measure, model, phases, pump
-from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, read_columns
+from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, move_header, read_columns
 
 PASSIVES = ("res_scale", "cap_scale")
 CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
@@ -93,19 +93,13 @@ def write_crossing(crossing, folder, cells=None):
     _, folder, header, netlist, _ = bench_corner(base, folder, cells)
     moved = {".temp ": f".temp {crossing.temp:g}", ".param vdd=": f".param vdd={crossing.vdd:g}"}
     moved.update({f".param {key}=": f".param {key}={value:g}" for key, value in params.items()})
-    found = dict.fromkeys(moved, 0)
-    lines = []
-    for line in header.read_text().splitlines():
-        for start, replacement in moved.items():
-            if line.startswith(start):
-                found[start] += 1
-                line = replacement
+    try:
+        lines = move_header(header, moved)
+    except SimError as failure:
+        raise CrossingError(f"{crossing.name}: the {base} header: {failure}")
+    for line in lines:
         if line.startswith(".include") and line.endswith(".pm") and not Path(line.split()[1]).exists():
             raise CrossingError(f"{crossing.name}: no model file {line.split()[1]}")
-        lines.append(line)
-    wrong = [start.strip() for start, count in found.items() if count != 1]
-    if wrong:
-        raise CrossingError(f"{crossing.name}: the {base} header holds {', '.join(wrong)} other than once")
     lines[0] = f"* {crossing.name}, moved from {base}"
     header.write_text("\n".join(lines) + "\n")
     return folder, header, netlist

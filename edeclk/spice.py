@@ -71,6 +71,25 @@ def bench_corner(corner, folder, cells=None):
         raise SimError(f"{missing} is not set; give --corner for a standalone run")
 
 
+def move_header(header, moved):
+    """Lines of a written corner header with each line that starts with a key of moved replaced by its value.
+
+    Every key must start exactly one line, so that a header of another shape fails instead of running unmoved.
+    """
+    found = dict.fromkeys(moved, 0)
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        for start, replacement in moved.items():
+            if line.startswith(start):
+                found[start] += 1
+                line = replacement
+        lines.append(line)
+    wrong = [start.strip() for start, count in found.items() if count != 1]
+    if wrong:
+        raise SimError(f"{header} holds {', '.join(wrong)} other than once")
+    return lines
+
+
 class Run:
     """One ngspice run folder holding header.spice, cells.spice, spine_stage.sp, top.spice and bench.spice."""
 

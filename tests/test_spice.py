@@ -46,3 +46,20 @@ def test_expected_failure_of_one_measure_keeps_other_errors():
         spice.check_log(FAILED_LOG, "deck", may_fail=["tcros"])
     with pytest.raises(spice.SimError, match="singular"):
         spice.check_log("Error: singular matrix\n" + FAILED_LOG, "deck", may_fail=["tcross"])
+
+
+# MOVED HEADERS
+def test_move_header_replaces_each_key_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.7\n.param vddx=1\n")
+    lines = spice.move_header(header, {".temp ": ".temp -40", ".param vdd=": ".param vdd=0.665"})
+    assert lines == [".temp -40", ".param vdd=0.665", ".param vddx=1"]
+
+
+def test_move_header_fails_on_a_missing_or_repeated_line(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.temp 27\n")
+    with pytest.raises(spice.SimError, match=r"\.temp"):
+        spice.move_header(header, {".temp ": ".temp -40"})
+    with pytest.raises(spice.SimError, match=r"\.param vdd="):
+        spice.move_header(header, {".param vdd=": ".param vdd=0.665"})
