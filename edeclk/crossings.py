@@ -2,6 +2,7 @@ import argparse
 import dataclasses
 import json
 import math
+import re
 import resource
 import sys
 import time
@@ -180,6 +181,16 @@ def pump_nominal(folder, header, netlist, vdd, codes):
             "filter_leak_na": max(leaks, key=abs) * 1e9}
 
 
+def phases_nominal(folder, header, netlist, vdd, fit):
+    """The phases bench's nominal tuning, in the band that calibration at N = 8 chooses on the crossing's fit."""
+    band = model.calibrate(fit, phases.RATIO).band
+    vctrl = fit.vctrl_for(band, phases.F_TARGET)
+    if vctrl is None:
+        raise model.ModelError(f"band {band} does not reach {phases.F_TARGET / 1e9} GHz in the window")
+    points = [(v, fit.freq(band, v)) for v in (vctrl - 0.01, vctrl + 0.01)]
+    return phases.PhasesBench(folder, header, netlist, vdd, band).tune(points)
+
+
 # CHECKS THE CHARACTERISATION LEAVES OUT
 def extra_checks(folder, header, netlist, vdd, fit, workers):
     """The short benches that the blocks characterisation does not run, and the runs that failed."""
@@ -196,6 +207,7 @@ def extra_checks(folder, header, netlist, vdd, fit, workers):
         "pfd lag": lambda: simulate("pfd_transfer.sp", {"phase_ps": PFD_STEP_PS, "load_fins": blocks.PFD_LOAD_FINS},
                                     "pfd_lag"),
         "bias op": lambda: simulate("cp_bias_op.sp", {}, "bias_op"),
+        "pump": lambda: pump_nominal(folder / "pump", header, netlist, vdd, pump.CODES),
     }
     if fit is not None:
         f_top = fit.freq(0, fit.window[1])
@@ -203,9 +215,7 @@ def extra_checks(folder, header, netlist, vdd, fit, workers):
         for ratio in (min(model.RATIOS), max(model.RATIOS)):
             jobs[f"divider {ratio}"] = (lambda ratio=ratio: simulate(
                 "div_ratio.sp", {"ratio": ratio - 4, "fin_ghz": f"{f_top / 1e9:.4f}"}, f"divider_top_n{ratio}"))
-        jobs["pump"] = lambda: pump_nominal(folder / "pump", header, netlist, vdd, pump.codes_in_use(fit))
-        band = model.calibrate(fit, phases.RATIO).band
-        jobs["phases"] = lambda: phases.PhasesBench(folder / "phases", header, netlist, vdd, band).tune(fit)
+        jobs["phases"] = lambda: phases_nominal(folder / "phases", header, netlist, vdd, fit)
 
     done = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -308,11 +318,11 @@ def run_crossing(crossing, top, workers):
 
 
 def pump_seeds(crossing, top, workers):
-    """The pump bench's 30 mismatch seeds at one crossing, with the codes that its own fit chooses."""
+    """The pump bench's 30 mismatch seeds at one crossing, at the pump bench's own codes."""
     wall = time.monotonic()
     folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name / "pump_seeds", pump.CELLS)
-    codes = pump.codes_in_use(model.Fit.from_json(Path(top) / crossing.name / "fit.json"))
-    figures = pump.figures_of(pump.run_seeds(folder, header, netlist, crossing.vdd, codes, pump.SEEDS, workers), codes)
+    results = pump.run_seeds(folder, header, netlist, crossing.vdd, pump.CODES, pump.SEEDS, workers)
+    figures = pump.figures_of(results, pump.CODES)
     figures["wall_s"] = round(time.monotonic() - wall, 1)
     return figures
 
@@ -453,17 +463,30 @@ def cell(check, figures, corner=False):
     return f"**{text}** miss" if verdict == "miss" else text
 
 
+def miss_item(check, name, figures):
+    """The misses list's line for one check at one crossing, or None where it passes or was not run."""
+    verdict = judge(check, figures)
+    if verdict not in ("miss", "not printed"):
+        return None
+    shown = "not printed" if verdict == "not printed" else f"{figures[check.figure]:.4g}"
+    return f"{check.block} {check.figure} at {name} ({shown})"
+
+
+def near_item(check, name, figures):
+    if not close(check, figures):
+        return None
+    return f"{check.block} {check.figure} at {name} ({figures[check.figure]:.4g} against {limit_text(check)})"
+
+
 def misses(results):
     found = []
     for result in results:
         if result.get("corner"):
             continue
         for check in CHECKS:
-            verdict = judge(check, result["figures"])
-            if verdict in ("miss", "not printed"):
-                value = result["figures"].get(check.figure)
-                shown = "not printed" if verdict == "not printed" else f"{value:.4g}"
-                found.append(f"{check.block} {check.figure} at {result['crossing']['name']} ({shown})")
+            item = miss_item(check, result["crossing"]["name"], result["figures"])
+            if item:
+                found.append(item)
     return found
 
 
@@ -486,8 +509,8 @@ BENCHES = [
     ("pfd", "`benches/pfd_transfer.sp` at 0 ps (in the characterisation) and with fb 10 ps early and 10 ps late"),
     ("cp_bias", "`benches/bias_start.sp` from a supply ramp, and `benches/cp_bias_op.sp` at its operating point"),
     ("cp", "`benches/cp_legs.sp` for each leg at vdd/2, and one nominal run of `benches/pump_static.sp` over the "
-           "pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and its least, typical and greatest codes, "
-           "which calibration on this crossing's fit chooses"),
+           "pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and its codes "
+           + ", ".join(str(code) for code in pump.CODES[:-1]) + f" and {pump.CODES[-1]}"),
     ("lpf", "`benches/lpf_preset.sp`"),
     ("vco", "`benches/vco_tune.sp` in every band at seven points over the control window, and "
             "`benches/vco_startup.sp` in bands 0 and 15 from a supply ramp and from the latched pattern"),
@@ -505,13 +528,17 @@ CAUSES = {
                  "chooses leaves the ring far from its target, because C1 must first be charged by the summed "
                  "phase error, and the slow pole sets the rest. The open-loop sequence takes the logic's waits "
                  "as the model carries them when this note is written.",
-    "static_phase_seeds_ps": "The static phase is worst at the top of the control window, where the UP sources "
-                             "have the least headroom and UP falls below DN (the window-top row above). With the "
-                             "resistors at their low extreme the bias resistor raises the unit current, so UP "
-                             "falls further below DN there and the nominal offset grows, and the seeds add to "
-                             "it as they do at the corner, where the sign-off run gives 24.0 ps. The pump or "
-                             "its bias must change to hold 25 ps here.",
+    "static_phase_seeds_ps": "With the resistors at their low extreme the bias resistor raises the unit "
+                             "current, so the pump's sources lose headroom at the ends of the control window and "
+                             "the nominal UP to DN mismatch there grows (the window-end rows above). The seeds add "
+                             "to it as they do at the corner. The pump or its bias must change to hold 25 ps here.",
 }
+
+
+SEEDS_NOTE = "The pump bench's 30 mismatch seeds"
+NOT_AT_CROSSINGS = "The jitter and spur estimates and the quadrature's 30 seeds were not run at the crossings."
+MISSES = "These checks miss or print nothing:"
+NEAR = "These pass within 10% of their limit:"
 
 
 def note(results, command):
@@ -542,9 +569,8 @@ def note(results, command):
     lines += [f"- {block}: {text}." for block, text in BENCHES]
     lines += [
         "",
-        "The pump bench's 30 mismatch seeds run once more at the crossing whose nominal static phase is "
-        "largest, with the codes that its own fit chooses. The jitter and spur estimates and the quadrature's "
-        "30 seeds were not run at the crossings.",
+        f"{SEEDS_NOTE} run once more at the crossing whose nominal static phase is largest, at the pump "
+        f"bench's codes. {NOT_AT_CROSSINGS}",
         "",
         "## Results",
         "",
@@ -566,21 +592,19 @@ def note(results, command):
                 for result in crossing_results]
     lines += ["", "Judged checks passed: " + ", ".join(
         f"{found.count('pass')} of {len(found) - found.count('not run')} at {name}" for name, found in verdicts) + "."]
-    near = [f"{check.block} {check.figure} at {result['crossing']['name']} "
-            f"({result['figures'][check.figure]:.4g} against {limit_text(check)})"
-            for result in crossing_results for check in judged if close(check, result["figures"])]
+    near = [near_item(check, result["crossing"]["name"], result["figures"])
+            for result in crossing_results for check in judged]
+    near = [item for item in near if item]
     if near:
-        lines += ["", "These pass within 10% of their limit:", ""] + [f"- {item}" for item in near]
+        lines += ["", NEAR, ""] + [f"- {item}" for item in near]
 
     found = misses(results)
     lines += ["", "## Misses", ""]
     if found:
-        lines.append("These checks miss or print nothing:")
+        lines.append(MISSES)
         lines.append("")
         lines += [f"- {miss}" for miss in found]
-        causes = [CAUSES[figure] for figure in CAUSES if any(f" {figure} at " in miss for miss in found)]
-        if causes:
-            lines += [""] + causes
+        lines += causes_of(found)
     else:
         lines.append("Every check passes at every crossing.")
     failed = [(names[k], job, text) for k, result in enumerate(results)
@@ -596,6 +620,164 @@ def note(results, command):
         "figures in result.json.",
     ]
     return "\n".join(lines) + "\n", found
+
+
+def causes_of(found):
+    causes = [CAUSES[figure] for figure in CAUSES if any(f" {figure} at " in miss for miss in found)]
+    return [""] + causes if causes else []
+
+
+# SEED ROWS
+SEED_FIGURES = ("static_phase_seeds_ps", "unit_current_min_ua")
+ITEM = re.compile(r"^- (.+) (\w+) at (\S+) \(")
+
+
+def table_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def cell_verdict(text):
+    """The verdict that cell() wrote into a table cell."""
+    if text in ("not run", "not printed"):
+        return text
+    if text.endswith(" miss"):
+        return "miss"
+    try:
+        float(text)
+    except ValueError:
+        raise CrossingError(f"the note's cell {text!r} is not a figure")
+    return "pass"
+
+
+def ordered(items, names):
+    """Items of a note's list sorted as note() orders them, by crossing and then by check."""
+    order = {check.figure: k for k, check in enumerate(CHECKS)}
+
+    def key(item):
+        match = ITEM.match("- " + item)
+        if not match or match.group(3) not in names or match.group(2) not in order:
+            raise CrossingError(f"the note's item {item!r} names no known check and crossing")
+        return names.index(match.group(3)), order[match.group(2)]
+
+    return sorted(items, key=key)
+
+
+def list_items(lines, heading):
+    """Index of a list's heading and the items under it, or None and no items."""
+    if heading not in lines:
+        return None, []
+    start = lines.index(heading) + 2
+    end = start
+    while end < len(lines) and lines[end].startswith("- "):
+        end += 1
+    return lines.index(heading), [line[2:] for line in lines[start:end]]
+
+
+def seed_rows(text, name, seeds, command):
+    """The note with the 30-seed rows of one crossing taken from a seeds run, and every other line kept."""
+    if name not in {crossing.name for crossing in CROSSINGS}:
+        raise CrossingError(f"unknown crossing {name}")
+    figures = {}
+    for figure in SEED_FIGURES:
+        figures[figure] = number(seeds.get("static_phase_error_ps" if figure == "static_phase_seeds_ps"
+                                           else figure), f"the seeds run's {figure}")
+    lines = text.splitlines()
+    header = next((k for k, line in enumerate(lines) if line.startswith("| Block | Check | Limit | Basis |")), None)
+    if header is None:
+        raise CrossingError("the note has no results table")
+    columns = table_cells(lines[header])
+    if name not in columns:
+        raise CrossingError(f"the note's results table has no column for {name}")
+    column = columns.index(name)
+    crossing_columns = [k for k, title in enumerate(columns[4:], 4) if not title.endswith(" (corner)")]
+    checks = {(check.block, check.what + (f" ({check.unit})" if check.unit else "")): check for check in CHECKS}
+    rows, end = {}, header + 2
+    while end < len(lines) and lines[end].startswith("|"):
+        row = table_cells(lines[end])
+        if len(row) != len(columns) or (row[0], row[1]) not in checks:
+            raise CrossingError(f"the note's results row {lines[end]!r} does not match the checks")
+        rows[checks[(row[0], row[1])].figure] = end
+        end += 1
+    missing = [figure for figure in SEED_FIGURES if figure not in rows]
+    if missing:
+        raise CrossingError(f"the note has no row for {', '.join(missing)}")
+    kept_elsewhere = False
+    for figure in SEED_FIGURES:
+        check = next(check for check in CHECKS if check.figure == figure)
+        row = table_cells(lines[rows[figure]])
+        kept_elsewhere |= any(row[k] != "not run" for k in crossing_columns if k != column)
+        row[column] = cell(check, figures)
+        lines[rows[figure]] = "| " + " | ".join(row) + " |"
+
+    # JUDGED CHECKS AND NEAR ONES
+    judged = [check for check in CHECKS if check.low is not None or check.high is not None]
+    absent = [check.figure for check in judged if check.figure not in rows]
+    if absent:
+        raise CrossingError(f"the note has no row for the judged {', '.join(absent)}")
+    verdicts = [cell_verdict(table_cells(lines[rows[check.figure]])[column]) for check in judged]
+    count = f"{verdicts.count('pass')} of {len(verdicts) - verdicts.count('not run')} at {name}"
+    at = next((k for k, line in enumerate(lines) if line.startswith("Judged checks passed: ")), None)
+    if at is None or not re.search(rf"\d+ of \d+ at {re.escape(name)}\b", lines[at]):
+        raise CrossingError(f"the note does not count the judged checks at {name}")
+    lines[at] = re.sub(rf"\d+ of \d+ at {re.escape(name)}\b", count, lines[at])
+    names = [columns[k] for k in crossing_columns]
+    changed = [check for check in CHECKS if check.figure in SEED_FIGURES]
+    stale = tuple(f" {check.figure} at {name} (" for check in changed)
+
+    heading, near = list_items(lines, NEAR)
+    if heading is not None:
+        # the blank line above the heading, the heading, the blank line below and the items
+        del lines[heading - 1:heading + 2 + len(near)]
+    near = [item for item in near if not any(mark in item for mark in stale)]
+    near = ordered(near + [item for check in changed if (item := near_item(check, name, figures))], names)
+    if near:
+        lines[at + 1:at + 1] = ["", NEAR, ""] + [f"- {item}" for item in near]
+
+    # MISSES
+    start = lines.index("## Misses") if "## Misses" in lines else None
+    if start is None:
+        raise CrossingError("the note has no misses section")
+    end = next((k for k in range(start + 1, len(lines))
+                if lines[k].startswith("These runs failed") or lines[k].startswith("Generated by")), None)
+    if end is None:
+        raise CrossingError("the note's misses section has no end")
+    _, found = list_items(lines[start:end], MISSES)
+    found = [item for item in found if not any(mark in item for mark in stale)]
+    found = ordered(found + [item for check in changed if (item := miss_item(check, name, figures))], names)
+    body = [MISSES, ""] + [f"- {item}" for item in found] + causes_of(found) if found else \
+        ["Every check passes at every crossing."]
+    lines[start + 1:end] = [""] + body + [""]
+
+    # WHICH RUN MADE WHICH ROWS
+    at = next((k for k, line in enumerate(lines) if line.startswith(SEEDS_NOTE)), None)
+    if at is None:
+        raise CrossingError("the note does not say where the pump's seeds ran")
+    codes = [number(seeds.get(key), f"the seeds run's {key}") for key in ("least_code", "typical_code",
+                                                                          "greatest_code")]
+    shown = ", ".join(f"{code:.0f}" for code in codes[:-1]) + f" and {codes[-1]:.0f}"
+    seed, level, code = (number(seeds.get(key), f"the seeds run's {key}")
+                         for key in ("worst_seed", "worst_level_v", "worst_code"))
+    others = (" The other crossings' cells in those rows are kept from earlier runs." if kept_elsewhere else "")
+    lines[at] = (f"{SEEDS_NOTE} ran once more at {name}, at the pump bench's codes {shown}, in a later run "
+                 f"({command}) that made that crossing's two rows of 30 seeds. Its worst case is seed {seed:.0f} "
+                 f"at {level:.3f} V and code {code:.0f}.{others} Every other figure comes from the runs named "
+                 f"above. {NOT_AT_CROSSINGS}")
+    return "\n".join(lines) + "\n", found
+
+
+def write_seed_rows(top, name, out):
+    path = Path(top) / name / "pump_seeds.json"
+    if not path.exists():
+        raise CrossingError(f"{name} has no seeds run at {path}")
+    note_path = Path(out)
+    if not note_path.exists():
+        raise CrossingError(f"no note at {out} to take the seed rows")
+    command = f"`python3 -m edeclk.crossings --seeds {name}`"
+    text, found = seed_rows(note_path.read_text(), name, json.loads(path.read_text()), command)
+    note_path.write_text(text)
+    for miss in found:
+        print(f"miss: {miss}")
+    return 0
 
 
 def collect(top, reference=None):
@@ -633,7 +815,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--only", action="append", help="run this crossing alone and write no note")
     parser.add_argument("--collect", action="store_true", help="write the note from finished runs")
-    parser.add_argument("--seeds", help="run the pump's 30 seeds at this crossing alone, after its own runs")
+    parser.add_argument("--seeds", help="run the pump's 30 seeds at this crossing alone into --dir, and rewrite "
+                                         "only that crossing's rows of 30 seeds in the note")
+    parser.add_argument("--seed-rows", help="rewrite only this crossing's rows of 30 seeds in the note from its "
+                                            "finished --seeds run in --dir")
     parser.add_argument("--legs", action="store_true",
                         help="run only the pump legs at the window ends again, into every finished result")
     args = parser.parse_args(argv)
@@ -645,8 +830,17 @@ def main(argv=None):
         parser.error(f"unknown crossing {', '.join(unknown)}")
     if args.collect and args.only:
         parser.error("--collect writes the note from every crossing, so it takes no --only")
-    if args.seeds and args.seeds not in {crossing.name for crossing in CROSSINGS}:
-        parser.error(f"unknown crossing {args.seeds}")
+    for name in (args.seeds, args.seed_rows):
+        if name and name not in {crossing.name for crossing in CROSSINGS}:
+            parser.error(f"unknown crossing {name}")
+    if args.seed_rows:
+        if args.seeds or args.collect or args.only or args.legs:
+            parser.error("--seed-rows runs nothing, so it takes no --seeds, --collect, --only or --legs")
+        try:
+            return write_seed_rows(Path(args.dir).resolve(), args.seed_rows, args.out)
+        except (CrossingError, OSError, json.JSONDecodeError) as failure:
+            print(f"crossings note failed: {failure}", file=sys.stderr)
+            return 1
     alone = args.collect or args.seeds or args.legs
     chosen = [] if alone else [known[name] for name in args.only] if args.only else list(known.values())
     top = Path(args.dir).resolve()
@@ -703,7 +897,11 @@ def main(argv=None):
             return 1
         (top / worst.name / "pump_seeds.json").write_text(json.dumps(seeds, indent=1) + "\n")
         if args.seeds:
-            return 0
+            try:
+                return write_seed_rows(top, worst.name, args.out)
+            except (CrossingError, OSError, json.JSONDecodeError) as failure:
+                print(f"crossings note failed: {failure}", file=sys.stderr)
+                return 1
     try:
         # the run folder is left out, so that the committed note does not name one
         command = f"python3 -m edeclk.crossings --out {args.out}" + (" --collect" if args.collect else "")

@@ -27,6 +27,9 @@ LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 16, 16
 LOCK_TIMEOUT = 2e-6
 RESTART_RING_CYCLES = 3
 LOCK_TOLERANCE = 25e-12
+# Relock is judged with the pump bench's static phase target left at the lock point, because an offset near
+# LOCK_TOLERANCE stretches the tail without bound.
+STATIC_OFFSET = 15e-12
 WINDOW_MARGIN = 0.2
 
 SUBSTEPS = 32
@@ -294,11 +297,12 @@ def calibrate(fit, ratio, count_error=(0, 0), search_error=0, band=None):
 class Plant:
     """Ring, divider, pump and filter, advanced one reference period at a time."""
 
-    def __init__(self, fit, ratio, freq_scale=1.0, gain_scale=1.0):
+    def __init__(self, fit, ratio, freq_scale=1.0, gain_scale=1.0, offset_a=0.0):
         self.fit = fit
         self.ratio = ratio
         self.freq_scale = freq_scale
         self.gain_scale = gain_scale
+        self.offset_a = offset_a        # steady current into the filter while the loop is closed
         self.vctrl = fit.preset_level_v
         self.vzero = fit.preset_level_v
         self.ring_cycles = 0.0          # ring cycles since the last divider output
@@ -330,7 +334,7 @@ class Plant:
         """Advance by h with the pump state held; returns the absolute time of any divider output."""
         current = 0.0
         if closed:
-            current = self.up * self.fit.pump_up(code) - self.dn * self.fit.pump_dn(code)
+            current = self.up * self.fit.pump_up(code) - self.dn * self.fit.pump_dn(code) + self.offset_a
         start = self.ring_frequency(band, self.vctrl)
         vctrl_half, _ = self._filter(current, h / 2)
         vctrl_end, vzero_end = self._filter(current, h)
@@ -430,12 +434,22 @@ class Plant:
 
 
 # CLOSED LOOP
-def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_scale=1.0):
+def offset_current(fit, code, offset_s):
+    """Steady current into the filter that moves the lock point to offset_s (positive when fb lags)."""
+    # at the lock point UP is on for the overlap plus a lag and DN for the overlap plus a lead
+    overlap = fit.pfd_overlap_s
+    charge = fit.pump_up(code) * (overlap + max(offset_s, 0.0)) - fit.pump_dn(code) * (overlap + max(-offset_s, 0.0))
+    return -charge / T_REF
+
+
+def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_scale=1.0, offset_s=None):
     """Phase error at the PFD (s, positive when fb lags) and vctrl at each reference edge after closing.
 
-    The loop starts with its first fb edge phase0_s after the first reference edge.
+    The loop starts with its first fb edge phase0_s after the first reference edge. With offset_s given, a
+    steady current into the filter moves the lock point there from where the fitted legs leave it.
     """
-    plant = Plant(fit, ratio, freq_scale=freq_scale)
+    offset = 0.0 if offset_s is None else offset_current(fit, code, offset_s)
+    plant = Plant(fit, ratio, freq_scale=freq_scale, offset_a=offset)
     plant.vctrl, plant.vzero = vctrl0, vzero0
     frequency = plant.ring_frequency(band, vctrl0)
     crossing = phase0_s - fit.divider_delay_s
@@ -497,8 +511,12 @@ def decay_time(errors, first, last):
 
 
 # RELOCK
-def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0)):
-    """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration."""
+def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
+    """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration.
+
+    The lock point sits at offset_s, or at STATIC_OFFSET on whichever side gives the longer relock when
+    offset_s is None.
+    """
     cal = calibrate(fit, ratio_to, count_error)
     if cal.cal_fail:
         raise ModelError(f"calibration at ratio {ratio_to} fails (band {cal.band}, delta {cal.delta}, "
@@ -520,11 +538,16 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0)):
     # and the divider's delay.
     phase0 = RESTART_RING_CYCLES / fit.freq(cal.band, start) + fit.divider_delay_s
     cycles = int(LOCK_TIMEOUT / T_REF)
-    errors, _ = closed_loop(fit, ratio_to, cal.band, cal.code, start, start, phase0, cycles)
-    settled = settled_after(errors)
-    if settled is None:
-        raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing")
-    return (open_cycles + settled) * T_REF, cal
+    offsets = (STATIC_OFFSET, -STATIC_OFFSET) if offset_s is None else (offset_s,)
+    settled = []
+    for offset in offsets:
+        errors, _ = closed_loop(fit, ratio_to, cal.band, cal.code, start, start, phase0, cycles,
+                                offset_s=offset)
+        settled.append(settled_after(errors))
+        if settled[-1] is None:
+            raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
+                             f"{offset * 1e12:+.1f} ps")
+    return (open_cycles + max(settled)) * T_REF, cal
 
 
 # DRIFT AFTER LOCK

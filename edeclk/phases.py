@@ -1,4 +1,5 @@
 import argparse
+import math
 import resource
 import sys
 import time
@@ -7,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import measure, model
-from edeclk.spice import bench_corner, ROOT, Run, SimError, read_columns
+from edeclk import blocks, measure, model
+from edeclk.spice import bench_corner, Run, SimError, read_columns
 
 F_TARGET = 3.2e9
 RATIO = 8
@@ -101,13 +102,64 @@ def analyse(t, waves, vdd):
     }
 
 
+# BAND
+def choose_band(freq, vdd, target=F_TARGET):
+    """Band nearest target at vdd/2 of those that reach it inside the window, and two points on its curve.
+
+    freq(band, vctrl) gives the ring frequency in Hz. The search is binary over the four band bits at vdd/2,
+    band 0 fastest, as the logic's band search is, and it leaves the slowest band that is not slower than
+    target, so that band and the next slower one hold the nearest vdd/2 frequency.
+    """
+    low, mid, high = model.WINDOW_MARGIN, vdd / 2, vdd - model.WINDOW_MARGIN
+    measured = {}
+
+    def at(band, vctrl):
+        if (band, vctrl) not in measured:
+            f = freq(band, vctrl)
+            if isinstance(f, bool) or not isinstance(f, (int, float)) or not math.isfinite(f) or f <= 0:
+                raise SimError(f"band {band} at {vctrl:.4f} V gave a ring frequency of {f!r}")
+            measured[(band, vctrl)] = float(f)
+        return measured[(band, vctrl)]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if at(band | bit, mid) >= target:
+            band |= bit
+    candidates = [band]
+    if at(band, mid) >= target and band + 1 < model.BANDS:
+        candidates.append(band + 1)
+    # a band that falls short stays short in every band beyond it, so two candidates are enough
+    for band in sorted(candidates, key=lambda b: abs(at(b, mid) - target)):
+        end = low if at(band, mid) >= target else high
+        if (at(band, end) - target) * (at(band, mid) - target) <= 0:
+            return band, sorted([(mid, at(band, mid)), (end, at(band, end))]), len(measured)
+    found = ", ".join(f"band {b} {f / 1e9:.3f} GHz at {v:.3f} V" for (b, v), f in sorted(measured.items()))
+    raise model.ModelError(f"no band reaches {target / 1e9} GHz inside the window: {found}")
+
+
 # RUNS
 class PhasesBench:
-    def __init__(self, folder, header, netlist, vdd, band):
+    def __init__(self, folder, header, netlist, vdd, band=None):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
         self.vdd = vdd
         self.band = band
+
+    def ring_frequency(self, band, vctrl):
+        name = f"tune_b{band}_{vctrl:.4f}"
+        figures = Run(self.folder / name, self.header, self.netlist, top=False).simulate(
+            "vco_tune.sp", {"band": band, "vctrl_v": f"{vctrl:.6f}"}, name)
+        if "f_ghz" not in figures or "f_p0_ghz" not in figures:
+            raise SimError(f"vco_tune printed no f_ghz or f_p0_ghz for band {band} at {vctrl:.4f} V")
+        try:
+            return blocks.ring_frequency(figures["f_ghz"], figures["f_p0_ghz"])[0] * 1e9
+        except blocks.BlocksError as failure:
+            raise SimError(str(failure))
+
+    def find_band(self):
+        """The band for the target from the nominal ring's own runs, and two points on its curve."""
+        self.band, points, runs = choose_band(self.ring_frequency, self.vdd)
+        return points, runs
 
     def run(self, name, vctrl, seed=None):
         bench = Run(self.folder / name, self.header, self.netlist, top=False)
@@ -118,11 +170,13 @@ class PhasesBench:
         t, waves = read_columns(bench.folder / WAVE, PHASES)
         return analyse(t, waves, self.vdd)
 
-    def tune(self, fit):
-        """Nominal runs, a secant on vctrl at most TUNING_RUNS long, until the ring is within tolerance."""
-        vctrl = fit.vctrl_for(self.band, F_TARGET)
-        if vctrl is None:
-            raise model.ModelError(f"band {self.band} does not reach {F_TARGET / 1e9} GHz in the window")
+    def tune(self, points):
+        """Nominal runs, a secant on vctrl at most TUNING_RUNS long from two points on the band's curve."""
+        (v0, f0), (v1, f1) = points
+        slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
+        if not slope > 0:
+            raise SimError(f"band {self.band} does not rise from {v0:.4f} to {v1:.4f} V")
+        vctrl = v0 + (F_TARGET - f0) / slope
         tried = []
         for k in range(TUNING_RUNS):
             result = self.run(f"nominal{k}", vctrl)
@@ -130,7 +184,8 @@ class PhasesBench:
             if abs(result["freq"] / F_TARGET - 1) <= FREQ_TOLERANCE:
                 return vctrl, result, tried
             if len(tried) == 1:
-                slope = fit.kvco(self.band, vctrl) * result["freq"] / fit.freq(self.band, vctrl)
+                # the curve's slope, scaled to this deck's frequency
+                slope *= result["freq"] / F_TARGET
             else:
                 (v0, f0), (v1, f1) = tried[-2], tried[-1]
                 slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 0.0
@@ -159,17 +214,12 @@ def distinct(results):
         raise SimError("two seeds gave identical spacings, so the seed option did not take")
 
 
-def quadrature(folder, header, netlist, vdd, corner, workers):
-    fit_path = ROOT / "tests" / "cases" / f"fit_{corner}.json"
-    if not fit_path.exists():
-        raise model.ModelError(f"corner {corner} has no committed fit {fit_path.name}")
-    fit = model.Fit.from_json(fit_path)
-    band = model.calibrate(fit, RATIO).band
-
+def quadrature(folder, header, netlist, vdd, workers):
     wall = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    bench = PhasesBench(folder, header, netlist, vdd, band)
-    vctrl, nominal, tried = bench.tune(fit)
+    bench = PhasesBench(folder, header, netlist, vdd)
+    points, band_runs = bench.find_band()
+    vctrl, nominal, tried = bench.tune(points)
     results = bench.seeds(vctrl, workers)
     distinct(results)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -192,7 +242,9 @@ def quadrature(folder, header, netlist, vdd, corner, workers):
         "phase_step_error_ps": step * 1e12,
         "quadrature_falling_error_ps": fall * 1e12,
         "quadrature_falling_worst_seed": SEEDS[fall_index],
-        "band": band,
+        "band": bench.band,
+        "band_mid_ghz": dict(points)[vdd / 2] / 1e9,
+        "band_runs": band_runs,
         "vctrl_v": vctrl,
         "tuning_runs": len(tried),
         "f_ghz": nominal["freq"] / 1e9,
@@ -211,12 +263,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
+        _, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
     except SimError as failure:
         parser.error(str(failure))
 
     try:
-        figures = quadrature(folder, header, netlist, vdd, corner, args.workers)
+        figures = quadrature(folder, header, netlist, vdd, args.workers)
     except (SimError, model.ModelError, measure.MeasureError) as failure:
         print(f"phases bench failed: {failure}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ import numpy as np
 from edeclk import measure, model
 from edeclk.blocks import moved_header
 from edeclk.loop import bits
-from edeclk.spice import bench_corner, ROOT, Run, SimError, read_columns
+from edeclk.spice import bench_corner, Run, SimError, read_columns
 
 PERIOD = model.T_REF
 SEEDS = tuple(range(1, 31))
@@ -51,27 +51,12 @@ class PumpError(RuntimeError):
 
 
 # CODES AND LEVELS
-def codes_in_use(fit):
-    """Least, typical and greatest pump code that calibration chooses on a fit."""
-    codes = set()
-    for ratio in model.RATIOS:
-        for band in model.searchable_bands(fit, ratio):
-            for low in (-1, 0, 1):
-                for high in (-1, 0, 1):
-                    cal = model.calibrate(fit, ratio, (low, high), band=band)
-                    if not cal.cal_fail:
-                        codes.add(cal.code)
-    typical = model.calibrate(fit, 8)
-    if typical.cal_fail or not codes:
-        raise PumpError(f"{fit.corner}: calibration chooses no code at ratio 8")
-    return min(codes), typical.code, max(codes)
-
-
-def fit_codes(corner):
-    path = ROOT / "tests" / "cases" / f"fit_{corner}.json"
-    if not path.exists():
-        raise PumpError(f"corner {corner} has no committed fit {path.name}; run make fits")
-    return codes_in_use(model.Fit.from_json(path))
+# The ends of the range that calibration may choose and the typical code, fixed, so that the bench does not
+# follow a committed fit that goes stale when a block changes.
+CODES = (model.CODE_MIN, model.CODE_TYPICAL, model.CODE_MAX)
+# The design target at the worst corner and seed with single wire loads is printed beside the figure and is
+# not a gate. The relock model leaves the same offset at its lock point.
+TARGET_PS = model.STATIC_OFFSET * 1e12
 
 
 def levels(vdd):
@@ -339,6 +324,8 @@ def figures_of(results, codes):
         "leak_phase_least_code_ps": -leak * PERIOD / least_up * 1e12,
         "settle_drift_mv": max(drift for _, _, drift in results) * 1e3,
         "seeds": len(results),
+        "static_phase_target_ps": TARGET_PS,
+        "static_phase_target_margin_ps": TARGET_PS - abs(top.phase_s) * 1e12,
     }
 
 
@@ -366,12 +353,16 @@ def main(argv=None):
     parser.add_argument("--dir", default="build/pump")
     parser.add_argument("--workers", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--temp", type=float, help="standalone run with the corner moved to this temperature")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), choices=range(1, len(SEEDS) + 1),
+                        metavar="COUNT", help="run the first COUNT seeds only, outside signoff")
     args = parser.parse_args(argv)
-    # Lower priority, so that the loop bench's single-threaded lock run, the longest job, keeps its core
-    os.nice(10)
-
     if args.temp is not None and not args.corner:
         parser.error("--temp needs --corner")
+    if args.seeds != len(SEEDS) and not args.corner:
+        parser.error("--seeds needs --corner, because signoff judges all of them")
+
+    # Lower priority, so that the loop bench's single-threaded lock run, the longest job, keeps its core
+    os.nice(10)
     try:
         corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir, CELLS)
     except SimError as failure:
@@ -382,9 +373,8 @@ def main(argv=None):
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        codes = fit_codes(corner)
-        results = run_seeds(folder, header, netlist, vdd, codes, SEEDS, args.workers)
-        figures = figures_of(results, codes)
+        results = run_seeds(folder, header, netlist, vdd, CODES, SEEDS[:args.seeds], args.workers)
+        figures = figures_of(results, CODES)
     except (SimError, PumpError, model.ModelError, measure.MeasureError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         return 1

@@ -232,3 +232,149 @@ def test_optional_check_not_run_is_no_miss_but_a_garbled_one_is(monkeypatch):
     assert found == ["cp static_phase_seeds_ps at b (27)"]
     assert "| not run | **27** miss |" in text
     assert "0 of 0 at a, 0 of 1 at b" in text
+
+
+# SEED ROWS
+SMALL_CHECKS = (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                Check("cp", "seeds", "static_phase_seeds_ps", "ps", high=25, optional=True),
+                Check("cp", "least unit", "unit_current_min_ua", "µA", optional=True),
+                Check("loop model", "relock", "relock_us", "µs", high=3))
+SMALL_CROSSINGS = (Crossing("a", "ss", 0.665, -40, "own"), Crossing("b", "ss", 0.665, 125, "fast"))
+
+
+def seeds_run(phase, unit=1.48, seed=17):
+    return {"static_phase_error_ps": phase, "unit_current_min_ua": unit, "least_code": 24, "typical_code": 33,
+            "greatest_code": 125, "worst_seed": seed, "worst_level_v": 0.465, "worst_code": 24, "wall_s": 9.0}
+
+
+@pytest.fixture
+def small_note(monkeypatch):
+    monkeypatch.setattr(crossings, "CHECKS", SMALL_CHECKS)
+    monkeypatch.setattr(crossings, "CROSSINGS", SMALL_CROSSINGS)
+    corner = dict(result("tt_25C_0v70", ref_rise_ps=12.0, relock_us=2.5), corner=True)
+    corner["params"] = {"res_scale": 1.0, "cap_scale": 1.0}
+    text, found = crossings.note([result("a", ref_rise_ps=12.0, relock_us=2.9),
+                                  result("b", ref_rise_ps=19.0, relock_us=2.0, static_phase_seeds_ps=27.0,
+                                         unit_current_min_ua=1.51), corner], "make crossings")
+    assert found == ["cp static_phase_seeds_ps at b (27)"]
+    return text
+
+
+def changed(before, after):
+    old, new = before.splitlines(), after.splitlines()
+    return [line for line in old if line not in new], [line for line in new if line not in old]
+
+
+def test_seed_rows_rewrite_one_column_and_what_follows_from_it(small_note):
+    text, found = crossings.seed_rows(small_note, "b", seeds_run(23.0), "`seeds run`")
+    assert found == []
+    assert "| cp | seeds (ps) | ≤ 25 ps | static_phase row | not run | 23 | not run |" in text
+    assert "| cp | least unit (µA) | shown | shown | not run | 1.48 | not run |" in text
+    assert "Judged checks passed: 2 of 2 at a, 3 of 3 at b." in text
+    # 23 ps lies within 10% of 25 ps, after b's 19 ps rise and a's 2.9 us relock
+    near = text.split(crossings.NEAR + "\n\n")[1].split("\n\n")[0].splitlines()
+    assert near == ["- loop model relock_us at a (2.9 against ≤ 3 µs)",
+                    "- refbuf ref_rise_ps at b (19 against ≤ 20 ps)",
+                    "- cp static_phase_seeds_ps at b (23 against ≤ 25 ps)"]
+    assert "Every check passes at every crossing." in text and crossings.MISSES not in text
+    assert crossings.CAUSES["static_phase_seeds_ps"] not in text
+    paragraph = [line for line in text.splitlines() if line.startswith(crossings.SEEDS_NOTE)]
+    assert len(paragraph) == 1
+    assert "at b, at the pump bench's codes 24, 33 and 125" in paragraph[0] and "(`seeds run`)" in paragraph[0]
+    assert "seed 17 at 0.465 V and code 24" in paragraph[0] and "kept from earlier runs" not in paragraph[0]
+    gone, added = changed(small_note, text)
+    assert not any(line.startswith("| refbuf") or line.startswith("| loop model") or line.startswith("| a ")
+                   for line in gone)
+
+
+def test_seed_rows_keep_a_miss_with_its_cause_and_rewrite_again(small_note):
+    first, found = crossings.seed_rows(small_note, "b", seeds_run(28.5), "`seeds run`")
+    assert found == ["cp static_phase_seeds_ps at b (28.5)"]
+    assert "| **28.5** miss |" in first and "2 of 3 at b" in first
+    assert f"{crossings.MISSES}\n\n- cp static_phase_seeds_ps at b (28.5)\n\n" in first
+    assert crossings.CAUSES["static_phase_seeds_ps"] in first
+    assert "static_phase_seeds_ps at b (28.5 against" not in first
+    again, _ = crossings.seed_rows(first, "b", seeds_run(28.5), "`seeds run`")
+    assert again == first
+    # a later run at the other crossing keeps b's cells and says so
+    other, found = crossings.seed_rows(first, "a", seeds_run(10.0, unit=1.6, seed=3), "`other run`")
+    assert found == ["cp static_phase_seeds_ps at b (28.5)"]
+    assert "| cp | seeds (ps) | ≤ 25 ps | static_phase row | 10 | **28.5** miss | not run |" in other
+    assert "3 of 3 at a, 2 of 3 at b" in other
+    assert "kept from earlier runs" in other and "seed 3 at" in other
+
+
+def test_seed_rows_refuse_a_garbled_run_or_note(small_note):
+    broken = seeds_run(23.0)
+    del broken["unit_current_min_ua"]
+    with pytest.raises(CrossingError):
+        crossings.seed_rows(small_note, "b", broken, "`seeds run`")
+    with pytest.raises(CrossingError):
+        crossings.seed_rows(small_note, "b", dict(seeds_run(23.0), static_phase_error_ps=float("nan")), "`run`")
+    with pytest.raises(CrossingError):
+        crossings.seed_rows(small_note, "c", seeds_run(23.0), "`seeds run`")
+    with pytest.raises(CrossingError):
+        crossings.seed_rows(small_note.replace("| 12 | 19 |", "| 12 | nineteen |"), "b", seeds_run(23.0), "`run`")
+    with pytest.raises(CrossingError):
+        crossings.seed_rows("# Crossings\n", "b", seeds_run(23.0), "`seeds run`")
+
+
+def test_seed_rows_from_a_finished_run(tmp_path, small_note):
+    note = tmp_path / "crossings.md"
+    note.write_text(small_note)
+    assert crossings.main(["--seed-rows", "b", "--dir", str(tmp_path), "--out", str(note)]) == 1
+    assert note.read_text() == small_note
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "pump_seeds.json").write_text(json.dumps(seeds_run(21.0)))
+    assert crossings.main(["--seed-rows", "b", "--dir", str(tmp_path), "--out", str(note)]) == 0
+    assert "| 21 |" in note.read_text()
+    assert "`python3 -m edeclk.crossings --seeds b`" in note.read_text()
+    with pytest.raises(SystemExit):
+        crossings.main(["--seed-rows", "b", "--seeds", "b", "--dir", str(tmp_path), "--out", str(note)])
+
+
+def test_seed_rows_of_the_committed_note():
+    before = (crossings.ROOT / "doc" / "crossings.md").read_text()
+    name = "ss_125C_0v665_fast_passives"
+    text, found = crossings.seed_rows(before, name, seeds_run(24.0), "`seeds run`")
+    assert found == []
+    gone, added = changed(before, text)
+    for line in gone + added:
+        assert (line.startswith("| cp |") or line.startswith("Judged") or line.startswith(crossings.SEEDS_NOTE)
+                or line.startswith("- cp static_phase_seeds_ps at " + name) or line.startswith(crossings.MISSES)
+                or line.startswith("Every check passes") or line == ""
+                or line == crossings.CAUSES["static_phase_seeds_ps"] or line.startswith("The static phase is")), line
+
+
+def test_pump_seeds_take_the_fixed_codes_without_a_fit(tmp_path, monkeypatch):
+    taken = []
+
+    def fake_seeds(folder, header, netlist, vdd, codes, seeds, workers):
+        taken.append((codes, seeds, vdd))
+        cases = [crossings.pump.Case(seed, level, code, 3e-12, 1.2e-6 * code)
+                 for seed in seeds for level, code in crossings.pump.blocks(vdd, codes)]
+        return [([case for case in cases if case.seed == seed], [-6e-9], 1e-3) for seed in seeds]
+
+    monkeypatch.setattr(crossings.pump, "run_seeds", fake_seeds)
+    crossing = next(c for c in crossings.CROSSINGS if c.name == "ss_125C_0v665_fast_passives")
+    figures = crossings.pump_seeds(crossing, tmp_path, 2)
+    assert taken == [((24, 33, 125), crossings.pump.SEEDS, 0.665)]
+    assert (figures["least_code"], figures["typical_code"], figures["greatest_code"]) == (24, 33, 125)
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0)
+
+
+def test_phases_nominal_tunes_the_calibrated_band_from_the_fit(monkeypatch):
+    fitted = fit()
+    band = model.calibrate(fitted, 8).band
+    runs = []
+
+    def fake_run(self, name, vctrl, seed=None):
+        runs.append((self.band, vctrl))
+        return {"freq": 0.98 * fitted.freq(band, vctrl)}
+
+    monkeypatch.setattr(crossings.phases.PhasesBench, "run", fake_run)
+    vctrl, result, tried = crossings.phases_nominal("unused", None, None, 0.7, fitted)
+    assert {run_band for run_band, _ in runs} == {band}
+    assert runs[0][1] == pytest.approx(fitted.vctrl_for(band, 3.2e9), abs=2e-3)
+    assert abs(result["freq"] / 3.2e9 - 1) <= crossings.phases.FREQ_TOLERANCE
+    assert vctrl > runs[0][1]

@@ -153,6 +153,45 @@ def test_relock_is_the_sequence_plus_settling():
     assert seconds < open_cycles * model.T_REF + 1.5e-6
 
 
+# STATIC OFFSET AT THE LOCK POINT
+def test_offset_current_known_answer_on_both_sides():
+    # code 40 gives 48 uA UP and 52 uA DN; with a 40 ps overlap a lag of 10 ps leaves
+    # 48u * 50p - 52u * 40p = 0.32 fC a cycle, and a lead of 10 ps 48u * 40p - 52u * 50p = -0.68 fC
+    fit = synthetic(leg_dn_a=[1.3e-6 * 2 ** k for k in range(7)])
+    assert model.offset_current(fit, 40, 10e-12) == pytest.approx(-0.32e-15 / model.T_REF, rel=1e-9)
+    assert model.offset_current(fit, 40, -10e-12) == pytest.approx(0.68e-15 / model.T_REF, rel=1e-9)
+    assert model.offset_current(synthetic(), 40, 0.0) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset", [12e-12, -12e-12])
+def test_closed_loop_settles_at_the_offset(offset):
+    fit = synthetic(leg_dn_a=[1.3e-6 * 2 ** k for k in range(7)])
+    vctrl = fit.vctrl_for(5, 3.2e9)
+    errors, _ = model.closed_loop(fit, 8, 5, 40, vctrl, vctrl, 300e-12, 400, offset_s=offset)
+    assert errors[-1] == pytest.approx(offset, abs=0.05e-12)
+    plain, _ = model.closed_loop(fit, 8, 5, 40, vctrl, vctrl, 300e-12, 400)
+    # the fitted legs alone leave 40 ps * (52/48 - 1) = 3.3 ps
+    assert plain[-1] == pytest.approx(40e-12 * (52 / 48 - 1), abs=0.05e-12)
+
+
+def test_relock_takes_the_side_that_lengthens_the_tail():
+    # the synthetic loop's tail approaches from a lagging fb, so a lag left at lock lengthens it
+    fit = synthetic()
+    lag, cal = model.relock(fit, offset_s=model.STATIC_OFFSET)
+    lead, _ = model.relock(fit, offset_s=-model.STATIC_OFFSET)
+    assert lag > lead
+    assert model.relock(fit) == (lag, cal)
+    # a larger lag left at lock lengthens it further
+    assert model.relock(fit, offset_s=24e-12)[0] > lag
+
+
+def test_relock_fails_with_the_lock_point_outside_the_tolerance():
+    with pytest.raises(model.ModelError):
+        model.relock(synthetic(), offset_s=30e-12)
+    with pytest.raises(model.ModelError):
+        model.relock(synthetic(), offset_s=-30e-12)
+
+
 # PLANT
 def test_plant_restart_and_divider():
     fit = synthetic()

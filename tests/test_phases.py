@@ -2,10 +2,9 @@ import numpy as np
 import pytest
 
 from edeclk import measure, model, phases
-from edeclk.spice import ROOT, SimError
+from edeclk.spice import SimError
 
 PERIOD = 1 / 3.2e9
-FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
 
 
 def ideal_edges(shift=None, cycles=12):
@@ -140,6 +139,69 @@ def test_identical_seeds_fail():
         phases.distinct([same, other, dict(same)])
 
 
+# BAND CHOICE
+# vdd/2 frequencies of a made-up ring in GHz, fastest first
+CENTRES_GHZ = [6.0, 5.6, 5.0, 4.4, 3.9, 3.4, 3.1, 2.8, 2.5, 2.2, 2.0, 1.8, 1.6, 1.45, 1.3, 1.2]
+
+
+class FakeRing:
+    """Frequency of each band rising linearly over the window by its own reach from vdd/2."""
+
+    def __init__(self, centres=CENTRES_GHZ, reach=0.3, vdd=0.7):
+        self.centres, self.vdd, self.calls = list(centres), vdd, []
+        self.reach = reach if isinstance(reach, dict) else {}
+        self.default = reach if not isinstance(reach, dict) else 0.3
+
+    def __call__(self, band, vctrl):
+        self.calls.append((band, round(vctrl, 4)))
+        span = self.vdd / 2 - 0.2
+        return self.centres[band] * 1e9 * (1 + self.reach.get(band, self.default) * (vctrl - self.vdd / 2) / span)
+
+
+def test_band_search_is_binary_and_keeps_the_nearer_neighbour():
+    ring = FakeRing()
+    band, points, runs = phases.choose_band(ring, 0.7)
+    # bands 5 and 6 run at 3.4 and 3.1 GHz at vdd/2, and band 6 is the nearer
+    assert band == 6
+    assert ring.calls == [(8, 0.35), (4, 0.35), (6, 0.35), (5, 0.35), (6, 0.5)]
+    assert runs == 5
+    assert points == [(pytest.approx(0.35), pytest.approx(3.1e9)), (pytest.approx(0.5), pytest.approx(4.03e9))]
+
+
+def test_band_choice_takes_the_faster_neighbour_when_nearer():
+    centres = list(CENTRES_GHZ)
+    centres[5], centres[6] = 3.25, 2.9
+    band, points, _ = phases.choose_band(FakeRing(centres), 0.7)
+    assert band == 5
+    assert points == [(pytest.approx(0.2), pytest.approx(3.25e9 * 0.7)), (pytest.approx(0.35), pytest.approx(3.25e9))]
+
+
+def test_band_choice_passes_over_a_nearer_band_that_cannot_reach():
+    # band 6 reaches only 3.1 * 1.02 = 3.16 GHz at the window top
+    band, _, _ = phases.choose_band(FakeRing(reach={6: 0.02}), 0.7)
+    assert band == 5
+
+
+def test_band_choice_fails_when_neither_neighbour_reaches():
+    with pytest.raises(model.ModelError):
+        phases.choose_band(FakeRing(reach={5: 0.02, 6: 0.02}), 0.7)
+
+
+def test_band_choice_at_the_bank_ends():
+    slow = [f * 0.5 for f in CENTRES_GHZ]
+    assert phases.choose_band(FakeRing(slow), 0.7)[0] == 0
+    with pytest.raises(model.ModelError):
+        phases.choose_band(FakeRing([f * 0.4 for f in CENTRES_GHZ]), 0.7)
+    fast = [f * 2.8 for f in CENTRES_GHZ]
+    assert phases.choose_band(FakeRing(fast), 0.7)[0] == 15
+
+
+@pytest.mark.parametrize("garble", [float("nan"), 0.0, -3.2e9, None])
+def test_band_choice_fails_on_a_garbled_frequency(garble):
+    with pytest.raises(SimError):
+        phases.choose_band(lambda band, vctrl: garble if band == 4 else 3e9, 0.7)
+
+
 # TUNING
 class FakeBench(phases.PhasesBench):
     def __init__(self, ring):
@@ -152,23 +214,39 @@ class FakeBench(phases.PhasesBench):
         return {"freq": self.ring(vctrl)}
 
 
+def curve(v):
+    return 3.1e9 * (1 + 2 * (v - 0.35))
+
+
 def test_tuning_reaches_the_target():
-    fit = model.Fit.from_json(FIT)
-    bench = FakeBench(lambda v: 0.97 * fit.freq(2, v))
-    vctrl, result, tried = bench.tune(fit)
+    bench = FakeBench(lambda v: 0.97 * curve(v))
+    vctrl, result, tried = bench.tune([(0.35, curve(0.35)), (0.5, curve(0.5))])
     assert abs(result["freq"] / 3.2e9 - 1) <= phases.FREQ_TOLERANCE
     assert len(bench.calls) <= phases.TUNING_RUNS
-    assert vctrl > fit.vctrl_for(2, 3.2e9)
+    # the guide curve alone puts 3.2 GHz at 0.366 V, and the slower ring needs more
+    assert bench.calls[0] == pytest.approx(0.35 + 0.1 / 6.2, abs=1e-9)
+    assert vctrl > bench.calls[0]
 
 
 def test_tuning_fails_after_its_count():
-    fit = model.Fit.from_json(FIT)
     bench = FakeBench(lambda v: 3.1e9 + 1e7 * np.arctan(v))
     with pytest.raises(SimError):
-        bench.tune(fit)
+        bench.tune([(0.35, curve(0.35)), (0.5, curve(0.5))])
     assert len(bench.calls) == phases.TUNING_RUNS
 
 
-def test_corner_without_fit_fails(tmp_path):
-    with pytest.raises(model.ModelError):
-        phases.quadrature(tmp_path, None, None, 0.7, "nokit_25C_0v70", 2)
+def test_tuning_refuses_a_falling_curve():
+    bench = FakeBench(curve)
+    with pytest.raises(SimError):
+        bench.tune([(0.35, curve(0.5)), (0.5, curve(0.35))])
+    assert bench.calls == []
+
+
+def test_find_band_sets_the_band_from_the_ring_runs():
+    class Ring(phases.PhasesBench):
+        ring_frequency = staticmethod(FakeRing())
+
+    bench = Ring("unused", None, None, 0.7)
+    points, runs = bench.find_band()
+    assert (bench.band, runs) == (6, 5)
+    assert points[0] == (pytest.approx(0.35), pytest.approx(3.1e9))

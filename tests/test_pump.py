@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from edeclk import pump
+from edeclk import model, pump
 from edeclk.spice import Run
 
 PS = 1e-12
@@ -61,21 +61,17 @@ def test_worst_fails_without_a_finite_phase():
         pump.worst([case(1, 4 * PS), case(2, float("nan"))])
 
 
-# CODES IN USE
-def test_codes_from_the_committed_fit():
-    least, typical, greatest = pump.fit_codes("tt_25C_0v70")
-    assert (least, typical, greatest) == (27, 33, 35)
-
-
-def test_a_corner_without_a_fit_fails():
-    with pytest.raises(pump.PumpError):
-        pump.fit_codes("nokit_25C_0v70")
+# CODES AND LEVELS
+def test_codes_are_the_range_ends_and_the_typical_code():
+    assert pump.CODES == (24, 33, 125)
+    assert pump.CODES == (model.CODE_MIN, model.CODE_TYPICAL, model.CODE_MAX)
 
 
 def test_blocks_cover_the_window_and_end_each_level_on_the_least_code():
-    cases = pump.blocks(0.7, (27, 33, 35))
+    cases = pump.blocks(0.7, pump.CODES)
+    assert len(cases) == 9
     assert sorted({level for level, _ in cases}) == pytest.approx([0.2, 0.35, 0.5])
-    assert [code for level, code in cases if level == 0.2] == [33, 35, 27]
+    assert [code for level, code in cases if level == 0.2] == [33, 125, 24]
 
 
 # ANALYSIS OF A SYNTHETIC RUN
@@ -97,7 +93,7 @@ def synthetic(plan, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12):
 
 @pytest.mark.parametrize("x0", [-6 * PS, 11 * PS])
 def test_analyse_reads_the_static_phase_and_its_sign(x0):
-    plan_blocks = pump.blocks(0.7, (27, 33, 35))[:3]
+    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
     plan = pump.schedule(0.7, plan_blocks)
     t, waves, c1, c2 = synthetic(plan, x0)
     cases, leaks, skew = pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7)
@@ -111,7 +107,7 @@ def test_analyse_reads_the_static_phase_and_its_sign(x0):
 
 
 def test_analyse_fails_on_a_missing_fb_edge():
-    plan_blocks = pump.blocks(0.7, (27, 33, 35))[:3]
+    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
     plan = pump.schedule(0.7, plan_blocks)
     t, waves, c1, c2 = synthetic(plan, 0.0)
     k = plan.measured[1][0]
@@ -143,6 +139,54 @@ def test_report_fails_on_a_missing_or_garbled_figure(garble):
     assert pump.report(figures, out=out, err=err) == 1
     assert "static_phase_error_ps" in err.getvalue()
     assert "static_phase_error_ps =" not in out.getvalue()
+
+
+# FIGURES OF THE SEEDS
+def seed_result(seed, phases, unit=1.2e-6, leak=-6e-9):
+    # one seed's cases over the bench's blocks, phases given per (level index, code)
+    levels = list(pump.levels(0.7))
+    cases = [pump.Case(seed, level, code, phases.get((levels.index(level), code), 1e-12), unit * code)
+             for level, code in pump.blocks(0.7, pump.CODES)]
+    return cases, [leak, leak / 2, leak / 3], 1e-3
+
+
+def test_figures_name_the_worst_seed_and_the_target_in_either_order():
+    first = seed_result(1, {(2, 24): -9 * PS})
+    second = seed_result(2, {(0, 125): 12 * PS, (0, 24): 7 * PS}, unit=1.1e-6)
+    for results in ([first, second], [second, first]):
+        figures = pump.figures_of(results, pump.CODES)
+        assert figures["static_phase_error_ps"] == pytest.approx(12)
+        assert (figures["worst_seed"], figures["worst_code"]) == (2, 125)
+        assert figures["worst_level_v"] == pytest.approx(0.2)
+        assert figures["least_code_phase_ps"] == pytest.approx(-9)
+        assert figures["least_code_worst_seed"] == 1
+        assert (figures["least_code"], figures["typical_code"], figures["greatest_code"]) == (24, 33, 125)
+        assert figures["unit_current_min_ua"] == pytest.approx(1.1)
+        assert figures["low_bias_seed"] == 2
+        assert figures["static_phase_target_ps"] == pytest.approx(15)
+        assert figures["static_phase_target_margin_ps"] == pytest.approx(3)
+        assert figures["seeds"] == 2
+
+
+def test_figures_over_the_target_give_a_negative_margin():
+    figures = pump.figures_of([seed_result(1, {(1, 33): -18 * PS})], pump.CODES)
+    assert figures["static_phase_target_margin_ps"] == pytest.approx(-3)
+
+
+def test_figures_fail_without_the_typical_code():
+    cases, leaks, drift = seed_result(1, {})
+    cases = [case for case in cases if case.code != 33]
+    with pytest.raises(pump.PumpError):
+        pump.figures_of([(cases, leaks, drift)], pump.CODES)
+
+
+def test_seed_count_needs_a_standalone_corner(capsys):
+    with pytest.raises(SystemExit):
+        pump.main(["--seeds", "2"])
+    with pytest.raises(SystemExit):
+        pump.main(["--corner", "tt_25C_0v70", "--seeds", "0"])
+    with pytest.raises(SystemExit):
+        pump.main(["--corner", "tt_25C_0v70", "--seeds", "31"])
 
 
 # RUN SEED
