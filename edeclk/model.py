@@ -428,8 +428,9 @@ class Plant:
                 if closed:
                     self._pfd_edge("fb")
         self.time = end
+        # an edge within the loop's 1e-18 s tolerance past the end belongs to the next period
         edges = sorted(t - start for t in self.fired if t < end)
-        self.fired = []
+        self.fired = [t for t in self.fired if t >= end]
         return [min(max(t, 0.0), np.nextafter(T_REF, 0)) for t in edges]
 
 

@@ -312,3 +312,13 @@ def test_decay_time_needs_a_decay():
         model.decay_time(np.exp(-np.arange(100) / 10), 10, 95)
     rising = 1 - np.exp(-np.arange(400) * model.T_REF / 40e-9)
     assert model.decay_time(rising, 10, 60) == pytest.approx(40e-9, rel=0.01)
+
+
+def test_lock_point_on_the_reference_edge_keeps_every_fb_edge():
+    # fb edges that land within the step tolerance past a period's end carry into the next period
+    fit = model.Fit.from_json(Path(__file__).parent / "cases" / "fit_tt_25C_0v70.json")
+    cal = model.calibrate(fit, 8)
+    errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, fit.preset_level_v, fit.preset_level_v,
+                                  100e-12, 700, offset_s=0.0)
+    assert np.all(np.isfinite(errors))
+    assert abs(errors[-1]) < 1e-15
