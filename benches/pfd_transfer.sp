@@ -31,17 +31,21 @@ Xfb fb_in fb vdd 0 refbuf
 Cref ref 0 2f
 Cfb fb 0 2f
 
-Xpfd ref fb en up upb dn dnb vdd 0 pfd
+* PUMP BIAS
+Xbias vbn vbp vdd 0 cp_bias
+Cw_vbn vbn 0 {wire_cap*wire_scale}
+
+Xpfd ref fb en vbn up upb dn dnb vdd 0 pfd
 
 * PUMP SWITCH GATES
-Nup_n mid up mid 0 nmos_rvt nfin={load_fins/2}
-Nup_p mid up mid vdd pmos_rvt nfin={load_fins/2}
-Nupb_n mid upb mid 0 nmos_rvt nfin={load_fins/2}
-Nupb_p mid upb mid vdd pmos_rvt nfin={load_fins/2}
-Ndn_n mid dn mid 0 nmos_rvt nfin={load_fins/2}
-Ndn_p mid dn mid vdd pmos_rvt nfin={load_fins/2}
-Ndnb_n mid dnb mid 0 nmos_rvt nfin={load_fins/2}
-Ndnb_p mid dnb mid vdd pmos_rvt nfin={load_fins/2}
+Nup_n mid up mid 0 nmos_slvt nfin={load_fins/2}
+Nup_p mid up mid vdd pmos_slvt nfin={load_fins/2}
+Nupb_n mid upb mid 0 nmos_slvt nfin={load_fins/2}
+Nupb_p mid upb mid vdd pmos_slvt nfin={load_fins/2}
+Ndn_n mid dn mid 0 nmos_slvt nfin={load_fins/2}
+Ndn_p mid dn mid vdd pmos_slvt nfin={load_fins/2}
+Ndnb_n mid dnb mid 0 nmos_slvt nfin={load_fins/2}
+Ndnb_p mid dnb mid vdd pmos_slvt nfin={load_fins/2}
 
 .option method=trap
 * Leakage at -40 C is too small to fix every node at the operating point.
@@ -65,6 +69,10 @@ meas tran t_upb_f when v(upb)=half fall=1 td=window
 meas tran t_upb_r when v(upb)=half rise=1 td=window
 meas tran t_dnb_f when v(dnb)=half fall=1 td=window
 meas tran t_dnb_r when v(dnb)=half rise=1 td=window
+meas tran up_peak max v(up) from=$&window to=$&tstop
+meas tran dn_peak max v(dn) from=$&window to=$&tstop
+meas tran upb_low min v(upb) from=$&window to=$&tstop
+meas tran dnb_low min v(dnb) from=$&window to=$&tstop
 meas tran up_rise trig v(up) val=$&low rise=1 td=window targ v(up) val=$&high rise=1 td=window
 meas tran up_fall trig v(up) val=$&high fall=1 td=window targ v(up) val=$&low fall=1 td=window
 meas tran upb_fall trig v(upb) val=$&high fall=1 td=window targ v(upb) val=$&low fall=1 td=window
@@ -91,6 +99,8 @@ let up_fall_ps = up_fall/1p
 let upb_fall_ps = upb_fall/1p
 let dn_rise_ps = dn_rise/1p
 let hold_mv = 1000*max(hold_up, hold_dn)
+* the lagging output's pulse is the shorter one, so the least swing of the four lines is its swing
+let pulse_swing_pct = 100*min(min(up_peak, dn_peak), supply - max(upb_low, dnb_low))/supply
 echo "phase_pin_ps = $&phase_pin_ps"
 echo "up_width_ps = $&up_width_ps"
 echo "dn_width_ps = $&dn_width_ps"
@@ -108,6 +118,7 @@ echo "up_fall_ps = $&up_fall_ps"
 echo "upb_fall_ps = $&upb_fall_ps"
 echo "dn_rise_ps = $&dn_rise_ps"
 echo "hold_mv = $&hold_mv"
+echo "pulse_swing_pct = $&pulse_swing_pct"
 echo END_OF_RUN
 .endc
 .end

@@ -35,7 +35,7 @@ Vgain_up gain_up 0 0
 Vgain_dn gain_dn 0 0
 
 * DEVICE UNDER TEST
-Xpfd refclk fb pfd_en up upb dn dnb vdd 0 pfd
+Xpfd refclk fb pfd_en vbn up upb dn dnb vdd 0 pfd
 Xbias vbn vbp vdd 0 cp_bias
 Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd 0 cp
 Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd 0 lpf

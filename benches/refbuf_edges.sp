@@ -18,7 +18,9 @@ Rref ref_src ref_in 100
 Xbuf ref_in ref vdd 0 refbuf
 
 * PFD INPUT AND LOGIC CLOCK PIN
-Xpfd ref fb en up upb dn dnb vdd 0 pfd
+Xbias vbn vbp vdd 0 cp_bias
+Cw_vbn vbn 0 {wire_cap*wire_scale}
+Xpfd ref fb en vbn up upb dn dnb vdd 0 pfd
 Cclock ref 0 2f
 
 .option method=trap

@@ -5,7 +5,7 @@
 
 * REFERENCE AND PFD
 Xrefbuf ref refclk vdd vss refbuf
-Xpfd refclk fb pfd_en up upb dn dnb vdd vss pfd
+Xpfd refclk fb pfd_en vbn up upb dn dnb vdd vss pfd
 
 * PUMP AND FILTER
 Xbias vbn vbp vdd vss cp_bias

@@ -14,7 +14,7 @@ from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header
 
 TUNING_POINTS = 7
 LEGS = 7
-PFD_LOAD_FINS = 48      # UP or DN drives an n and a p steering gate of 24 fins each
+PFD_LOAD_FINS = 254     # each of up, upb, dn and dnb drives 127 n-fins and 127 p-fins of slvt switch gate
 DIVIDER_TEST_RATIO = 8
 DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
