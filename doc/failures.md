@@ -28,7 +28,11 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The enable polarity was inverted after the reset rework.** With en low the reset was released instead of held. The enable NAND now sits inside the inverting delay chain.
 - **The twisted-ring divider had a second cycle at ratio 4.** A plain four-stage twisted ring also has an 8-state cycle with three edges a period, and N = 8 could lock into it. An extra feedback term leaves one cycle at every ratio.
 - **The operating point failed at ff_n40C_0v735.** The TSPC dynamic nodes float and cold leakage is too small to define them. Decks that hold the divider set `rshunt=1e9`.
-- **The reset pulse spreads 2:1 over corners.** A gate-delay reset gives 30.6 ps at ff and 59.5 ps at ss, so it cannot stay inside 30 to 50 ps at all three corners. This is still open.
+- **The reset pulse spread 2:1 over corners.** A gate-delay reset gave 30.6 ps at ff and 59.5 ps at ss. The enable now gates the last reset gate (a NOR with its inversion off the path), which drops two stages, and a single inverter starved by a device on the pump's bias sets the delay, so the overlap is 30.9, 35.6 and 31.2 ps at tt, ss and ff (benches/pfd_transfer.sp, schematic). With the wire loads doubled it is 42.2 ps at ss, and at ff with the slow passive spread 44.9 ps, because the bias current scales about as 1/R.
+- **A starved reset stack remembered which input led.** In a starved four-input stack each inner node kept charge from the earlier edge. At ss the overlap fell from 36.6 ps at zero phase to 26 ps at 30 ps, the gain near zero was 1.65, and the lagging complement stayed at 149 mV. The detect stays with the mirrored NAND2 and NOR2 gates, and the starved stage is one inverter whose only inner node starts at ground every cycle.
+- **A starved ramp on the flip-flops' reset lost the lagging pulse.** Driving rstd with the slow ramp weakened the NAND3's bottom device, so ubar stalled at 0.15 V at ss. An inverter and the enable NOR now sharpen the edge.
+- **The starving device was out-driven by its own stack or drain.** An rvt stack halved the current at ss, so the delay tracked gate delay again, and a long-channel starving device (800 nm or 1 µm) put enough drain capacitance on the tail to end the reset early. The device is 12 slvt fins at 200 nm.
+- **The lagging output needs settling time at ss.** With rvt flip-flops, 33.6 ps of overlap still gave a gain of 1.26 at ±10 ps. lvt NAND3 pull-downs and lvt drivers bring it to 1.12 at 35.6 ps.
 
 ## Loop bring-up
 
