@@ -14,9 +14,10 @@ cp leg currents from a supply ramp
 * SUPPLY RAMP
 * The pump starts from a ramp because its operating point does not converge at ff for every code.
 * The bias takes up to 1.5 us to start from the ramp, so UP is read after 3 us.
-* A 1 ns ramp stalled the time step on the bias start node at ff with the wire loads doubled, so the ramp takes 10 ns.
-vdd vdd 0 pwl(0 0 10n {vdd})
-vctrl vctrl 0 pwl(0 0 10n {vctrl_v})
+* A 1 ns ramp stalled the time step on the bias start node at ff with the wire loads doubled, and a 10 ns ramp
+* stalled there with the per-leg pump at tt, so the ramp takes 100 ns.
+vdd vdd 0 pwl(0 0 100n {vdd})
+vctrl vctrl 0 pwl(0 0 100n {vctrl_v})
 
 * UP FOR THE FIRST HALF, DN FOR THE SECOND
 vup up 0 pwl(0 0 1n {vdd} 3000n {vdd} 3000.05n 0)

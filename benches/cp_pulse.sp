@@ -26,22 +26,23 @@ vc6 c6 0 pwl(0 0 1n {bit6})
 * DUMP NODE FORCED 10 MV ABOVE VCTRL, THEN 10 MV BELOW
 * The source overrides the follower, so the difference in charge per pulse between the two halves is the
 * parked charge for 20 mV, with the pump's own mismatch and switch charge taken out.
-vdump vdump 0 pwl(0 0 1n {vctrl_v+0.01} 1850n {vctrl_v+0.01} 1850.1n {vctrl_v-0.01})
+vdump vdump 0 pwl(0 0 1n {vctrl_v+0.01} 2850n {vctrl_v+0.01} 2850.1n {vctrl_v-0.01})
 
-* EQUAL UP AND DN PULSES AT 400 MHZ FROM 1.8 US
-vup up 0 pulse(0 {vdd} 1800n 20p 20p 100p 2.5n)
-vupb upb 0 pulse({vdd} 0 1800n 20p 20p 100p 2.5n)
-vdn dn 0 pulse(0 {vdd} 1800n 20p 20p 100p 2.5n)
-vdnb dnb 0 pulse({vdd} 0 1800n 20p 20p 100p 2.5n)
+* EQUAL UP AND DN PULSES AT 400 MHZ FROM 2.8 US
+* The replica amplifier slews vbpr down from the supply in up to 1.7 us at ss, so the pulses start late.
+vup up 0 pulse(0 {vdd} 2800n 20p 20p 100p 2.5n)
+vupb upb 0 pulse({vdd} 0 2800n 20p 20p 100p 2.5n)
+vdn dn 0 pulse(0 {vdd} 2800n 20p 20p 100p 2.5n)
+vdnb dnb 0 pulse({vdd} 0 2800n 20p 20p 100p 2.5n)
 
 xbias vbn vbp vdd 0 cp_bias
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
 
 .control
 set num_threads=1
-tran 2p 1900n 0 50p uic
-meas tran charge_above integ i(vctrl) from=1825n to=1850n
-meas tran charge_below integ i(vctrl) from=1875n to=1900n
+tran 2p 2900n 0 50p uic
+meas tran charge_above integ i(vctrl) from=2825n to=2850n
+meas tran charge_below integ i(vctrl) from=2875n to=2900n
 let parked_af_per_mv = (charge_above-charge_below)/10/20*1e18
 let pump_fc = (charge_above+charge_below)/20*1e15
 echo "parked_af_per_mv = $&parked_af_per_mv"

@@ -28,7 +28,8 @@ vc5 c5 0 {bit5}
 vc6 c6 0 {bit6}
 xbias vbn vbp vdd 0 cp_bias
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
-.nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v}
+* With UP on, the operating point at ff converges only once vbpr starts near its level.
+.nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2}
 
 * OUTPUT CURRENT AS A VOLTAGE
 Hsense sense 0 vctrl 1

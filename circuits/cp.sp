@@ -28,163 +28,112 @@ Csource_p4 source_p4 vss {wire_cap*wire_scale}
 .ends
 
 .subckt cp_replica_amp inp inn out vbn vbp vdd vss
+* Both pairs fold into mirrors, so the output reaches the p bias that either window end needs at ss
+* whatever the input level.
 * N INPUT PAIR
-Nn1 load_n inp tail_n vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ n pair serves the upper part of the window
-Nn2 out inn tail_n vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np3 load_n load_n vdd vdd pmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np4 out load_n vdd vdd pmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn5 tail_n vbn vss vss nmos_slvt nfin=4 l=1u delvtrand={mismatch*agauss(0,vt_sigma,1)} $ about 2.4 uA keeps the replica loop slow against its second pole
+Nn1 fold_a inp tail_n vss nmos_slvt nfin=256 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ n pair serves the upper part of the window, 32 units
+Nn2 fold_b inn tail_n vss nmos_slvt nfin=256 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ 32 units
+Nn5 tail_n vbn vss vss nmos_slvt nfin=20 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(5),1)} $ about 12 uA, so that the mirrors run in strong inversion, 5 units
+Np6 fold_a fold_a vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ long enough for strong inversion, short enough that the pairs keep their headroom at the window ends at ss, 8 units
+Np7 fold_b fold_b vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Np8 out fold_a vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Np9 turn_n fold_b vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nn10 turn_n turn_n vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nn11 out turn_n vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
 
 * P INPUT PAIR
-Np1 load_p inp tail_p vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ p pair serves the lower part
-Np2 out inn tail_p vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn3 load_p load_p vss vss nmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nn4 out load_p vss vss nmos_slvt nfin=4 l=100n delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Np5 tail_p vbp vdd vdd pmos_slvt nfin=4 l=500n delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1 fold_c inp tail_p vdd pmos_slvt nfin=256 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ p pair serves the lower part, 32 units
+Np2 fold_d inn tail_p vdd pmos_slvt nfin=256 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ 32 units
+Np5 tail_p vbp vdd vdd pmos_slvt nfin=20 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(5),1)} $ 5 units
+Nn6 fold_c fold_c vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nn7 fold_d fold_d vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nn8 out fold_c vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nn9 turn_p fold_d vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Np10 turn_p turn_p vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Np11 out turn_p vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
 
-Cload_n load_n vss {wire_cap*wire_scale}
 Ctail_n tail_n vss {wire_cap*wire_scale}
-Cload_p load_p vss {wire_cap*wire_scale}
+Cfold_a fold_a vss {wire_cap*wire_scale}
+Cfold_b fold_b vss {wire_cap*wire_scale}
+Cturn_n turn_n vss {wire_cap*wire_scale}
 Ctail_p tail_p vss {wire_cap*wire_scale}
+Cfold_c fold_c vss {wire_cap*wire_scale}
+Cfold_d fold_d vss {wire_cap*wire_scale}
+Cturn_p turn_p vss {wire_cap*wire_scale}
+.ends
+
+.subckt cp_leg up upb dn dnb code vctrl vdump vbn vbpr vdd vss params: weight=1
+* CODE INVERTER
+Nci1 code_b code vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nci2 code_b code vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* GATE ENABLES
+Nen1 gate_n code vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ static, so minimum size
+Nen2 gate_n code_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nen3 gate_n code_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nep1 gate_p code vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nep2 gate_p code_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nep3 gate_p code vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* SWITCH GATE ENABLES
+* A leg that is off holds its dump switches on and its output switches off, so that only the legs in use
+* move their drains between vdump and vctrl and park charge on the follower's offset.
+Npu1 up_leg code up vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)} $ one fin a weight, so every leg's switch edges see the same RC, 1 unit a weight
+Npu2 up_leg code_b up vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npu3 up_leg code_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npub1 upb_leg code upb vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npub2 upb_leg code_b upb vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npub3 upb_leg code vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npd1 dn_leg code dn vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npd2 dn_leg code_b dn vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npd3 dn_leg code_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npdb1 dnb_leg code dnb vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npdb2 dnb_leg code_b dnb vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Npdb3 dnb_leg code vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* SOURCES
+Nsource_n drain_n gate_n vss vss nmos_slvt nfin={2*weight} l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2*weight),1)} $ long channel for gm/Id near 10 at 0.6 uA a fin, 2 units a weight
+Nsource_p drain_p gate_p vdd vdd pmos_slvt nfin={2*weight} l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2*weight),1)} $ gm/Id near 8 at 0.6 uA a fin, 2 units a weight
+
+* STEERING
+Nsu1 drain_p up_leg vctrl vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)} $ one fin a weight, about 10 mV at 1.2 uA, the density code 24 saw on the shared pair, 1 unit a weight
+Nsu2 drain_p upb_leg vctrl vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsu3 drain_p upb_leg vdump vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsu4 drain_p up_leg vdump vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsd1 drain_n dn_leg vctrl vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsd2 drain_n dnb_leg vctrl vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsd3 drain_n dnb_leg vdump vss nmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+Nsd4 drain_n dn_leg vdump vdd pmos_slvt nfin={weight} delvtrand={mismatch*agauss(0,vt_sigma/sqrt(weight),1)}
+
+Ccode_b code_b vss {wire_cap*wire_scale}
+Cgate_n gate_n vss {wire_cap*wire_scale}
+Cgate_p gate_p vss {wire_cap*wire_scale}
+Cdrain_n drain_n vss {wire_cap*wire_scale}
+Cdrain_p drain_p vss {wire_cap*wire_scale}
+Cup_leg up_leg vss {wire_cap*wire_scale}
+Cupb_leg upb_leg vss {wire_cap*wire_scale}
+Cdn_leg dn_leg vss {wire_cap*wire_scale}
+Cdnb_leg dnb_leg vss {wire_cap*wire_scale}
 .ends
 
 .subckt cp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd vss
-* CODE INVERTERS
-Ncn0 code0_b code0 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp0 code0_b code0 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn1 code1_b code1 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp1 code1_b code1 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn2 code2_b code2 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp2 code2_b code2 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn3 code3_b code3 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp3 code3_b code3 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn4 code4_b code4 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp4 code4_b code4 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn5 code5_b code5 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp5 code5_b code5 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncn6 code6_b code6 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Ncp6 code6_b code6 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-
-* GATE ENABLES
-Nen0a gate_n0 code0 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ static, so minimum size
-Nen0b gate_n0 code0_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen0c gate_n0 code0_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep0a gate_p0 code0 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep0b gate_p0 code0_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep0c gate_p0 code0 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen1a gate_n1 code1 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen1b gate_n1 code1_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen1c gate_n1 code1_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep1a gate_p1 code1 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep1b gate_p1 code1_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep1c gate_p1 code1 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen2a gate_n2 code2 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen2b gate_n2 code2_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen2c gate_n2 code2_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep2a gate_p2 code2 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep2b gate_p2 code2_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep2c gate_p2 code2 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen3a gate_n3 code3 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen3b gate_n3 code3_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen3c gate_n3 code3_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep3a gate_p3 code3 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep3b gate_p3 code3_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep3c gate_p3 code3 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen4a gate_n4 code4 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen4b gate_n4 code4_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen4c gate_n4 code4_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep4a gate_p4 code4 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep4b gate_p4 code4_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep4c gate_p4 code4 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen5a gate_n5 code5 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen5b gate_n5 code5_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen5c gate_n5 code5_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep5a gate_p5 code5 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep5b gate_p5 code5_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep5c gate_p5 code5 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen6a gate_n6 code6 vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen6b gate_n6 code6_b vbn vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nen6c gate_n6 code6_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep6a gate_p6 code6 vbpr vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep6b gate_p6 code6_b vbpr vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nep6c gate_p6 code6 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-
-* LEG 0 (WEIGHT 1)
-Nun0_0 drain_n gate_n0 vss vss nmos_slvt nfin=2 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ long channel for gm/Id near 10 at 0.6 uA, 2 units
-Nup0_0 drain_p gate_p0 vdd vdd pmos_slvt nfin=2 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ gm/Id near 8 at 0.6 uA, 2 units
-
-* LEG 1 (WEIGHT 2)
-Nun1_0 drain_n gate_n1 vss vss nmos_slvt nfin=4 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
-Nup1_0 drain_p gate_p1 vdd vdd pmos_slvt nfin=4 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
-
-* LEG 2 (WEIGHT 4)
-Nun2_0 drain_n gate_n2 vss vss nmos_slvt nfin=8 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-Nup2_0 drain_p gate_p2 vdd vdd pmos_slvt nfin=8 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-
-* LEG 3 (WEIGHT 8)
-Nun3_0 drain_n gate_n3 vss vss nmos_slvt nfin=16 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ 16 units
-Nup3_0 drain_p gate_p3 vdd vdd pmos_slvt nfin=16 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(16),1)} $ 16 units
-
-* LEG 4 (WEIGHT 16)
-Nun4_0 drain_n gate_n4 vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ 32 units
-Nup4_0 drain_p gate_p4 vdd vdd pmos_slvt nfin=32 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ 32 units
-
-* LEG 5 (WEIGHT 32)
-Nun5_0 drain_n gate_n5 vss vss nmos_slvt nfin=64 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(64),1)} $ 64 units
-Nup5_0 drain_p gate_p5 vdd vdd pmos_slvt nfin=64 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(64),1)} $ 64 units
-
-* LEG 6 (WEIGHT 64)
-Nun6_0 drain_n gate_n6 vss vss nmos_slvt nfin=128 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
-Nup6_0 drain_p gate_p6 vdd vdd pmos_slvt nfin=128 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
-
-* STEERING
-Nsu1 drain_p up vctrl vss nmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ under 50 mV at 150 uA at the window edge
-Nsu2 drain_p upb vctrl vdd pmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsu3 drain_p upb vdump vss nmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsu4 drain_p up vdump vdd pmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsd1 drain_n dn vctrl vss nmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsd2 drain_n dnb vctrl vdd pmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsd3 drain_n dnb vdump vss nmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nsd4 drain_n dn vdump vdd pmos_slvt nfin=24 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+* LEGS
+Xleg0 up upb dn dnb code0 vctrl vdump vbn vbpr vdd vss cp_leg weight=1
+Xleg1 up upb dn dnb code1 vctrl vdump vbn vbpr vdd vss cp_leg weight=2
+Xleg2 up upb dn dnb code2 vctrl vdump vbn vbpr vdd vss cp_leg weight=4
+Xleg3 up upb dn dnb code3 vctrl vdump vbn vbpr vdd vss cp_leg weight=8
+Xleg4 up upb dn dnb code4 vctrl vdump vbn vbpr vdd vss cp_leg weight=16
+Xleg5 up upb dn dnb code5 vctrl vdump vbn vbpr vdd vss cp_leg weight=32
+Xleg6 up upb dn dnb code6 vctrl vdump vbn vbpr vdd vss cp_leg weight=64
 
 * REPLICA
-Nrn0 replica_n vbn vss vss nmos_slvt nfin=24 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(24),1)} $ 24 instances, the replica sets the UP-DN ratio, 24 units
-Nrp0 replica_p vbpr vdd vdd pmos_slvt nfin=24 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(24),1)} $ 24 units
-Nrs1 replica_p vdd replica vss nmos_slvt nfin=12 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ half the steering switch for half the current, so the drop matches code 24
-Nrs2 replica_p vss replica vdd pmos_slvt nfin=12 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nrs3 replica_n vdd replica vss nmos_slvt nfin=12 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nrs4 replica_n vss replica vdd pmos_slvt nfin=12 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+* One leg with its switches held on into the replica node, so that its drop is that of every leg in use.
+Xreplica_leg vdd vss vdd vss vdd replica replica vbn vbpr vdd vss cp_leg weight=64 $ weight 64 keeps the replica's share of the mismatch under that of code 24's legs
 Xreplica replica vctrl vbpr vbn vbp vdd vss cp_replica_amp
-Cbpr vbpr vdd {5p*cap_scale} $ dominant pole of the replica loop
+Cbpr vbpr vdd {25p*cap_scale} $ dominant pole of the replica loop, 15 pF rang at ff
 Creplica replica vss {wire_cap*wire_scale}
-Creplica_n replica_n vss {wire_cap*wire_scale}
-Creplica_p replica_p vss {wire_cap*wire_scale}
 
 * DUMP AMPLIFIER
 Xfollow vctrl vdump vdump vbn vbp vdd vss cp_amp
 Cdump vdump vss {2p*cap_scale} $ holds vdump while the amplifier slews
-
-Ccode0_b code0_b vss {wire_cap*wire_scale}
-Ccode1_b code1_b vss {wire_cap*wire_scale}
-Ccode2_b code2_b vss {wire_cap*wire_scale}
-Ccode3_b code3_b vss {wire_cap*wire_scale}
-Ccode4_b code4_b vss {wire_cap*wire_scale}
-Ccode5_b code5_b vss {wire_cap*wire_scale}
-Ccode6_b code6_b vss {wire_cap*wire_scale}
-Cgate_n0 gate_n0 vss {wire_cap*wire_scale}
-Cgate_n1 gate_n1 vss {wire_cap*wire_scale}
-Cgate_n2 gate_n2 vss {wire_cap*wire_scale}
-Cgate_n3 gate_n3 vss {wire_cap*wire_scale}
-Cgate_n4 gate_n4 vss {wire_cap*wire_scale}
-Cgate_n5 gate_n5 vss {wire_cap*wire_scale}
-Cgate_n6 gate_n6 vss {wire_cap*wire_scale}
-Cgate_p0 gate_p0 vss {wire_cap*wire_scale}
-Cgate_p1 gate_p1 vss {wire_cap*wire_scale}
-Cgate_p2 gate_p2 vss {wire_cap*wire_scale}
-Cgate_p3 gate_p3 vss {wire_cap*wire_scale}
-Cgate_p4 gate_p4 vss {wire_cap*wire_scale}
-Cgate_p5 gate_p5 vss {wire_cap*wire_scale}
-Cgate_p6 gate_p6 vss {wire_cap*wire_scale}
-Cdrain_n drain_n vss {wire_cap*wire_scale}
-Cdrain_p drain_p vss {wire_cap*wire_scale}
 .ends

@@ -5,16 +5,19 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .model import CODE_MAX, CODE_MIN, CODE_TYPICAL
 from .spice import Run, SimError, check_log, corners, parse_figures, write_corner
 
 DC_DECK = "cp_dc.sp"
 PARK_DECK = "cp_pulse.sp"
 CELLS = ["cp_bias", "cp", "lpf"]
 CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
-CODES = (24, 125)
+CODES = (CODE_MIN, CODE_TYPICAL, CODE_MAX)
+SUFFIXES = ("a", "b", "c")
 SEEDS = tuple(range(1, 31))
 WINDOW_EDGE_V = 0.2
 PARKED_LIMIT_PS = 3.0
+MISMATCH_LIMIT_PCT = 13.0
 COMMAND = "python3 -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc"
 STATES = ("off", "up", "dn")
 PER_CODE = ("iup", "idn", "offset_off", "offset_up", "offset_dn")
@@ -75,7 +78,7 @@ def spread(values):
 def split_codes(figures):
     """One DC run's figures as {code: {name: value}} plus the figures that do not depend on the code."""
     by_code = {}
-    for code, suffix in zip(CODES, ("a", "b")):
+    for code, suffix in zip(CODES, SUFFIXES):
         by_code[code] = {}
         for name in PER_CODE:
             key = f"{name}_{suffix}_{'ua' if name.startswith('i') else 'mv'}"
@@ -120,8 +123,8 @@ def dc_run(folder, header, netlist, seed, vctrl, reuse=False):
     bench = Run(folder, header, netlist, top=False)
     # The seed option is read before the header's, because ngspice keeps the first one it meets.
     (bench.folder / "seed.spice").write_text(f".option seed={seed}\n")
-    figures = bench.simulate(DC_DECK, {"vctrl_v": f"{vctrl:.4f}", "code_a": CODES[0], "code_b": CODES[1],
-                                       "mismatch": 1}, "dc")
+    codes = {f"code_{suffix}": code for code, suffix in zip(CODES, SUFFIXES)}
+    figures = bench.simulate(DC_DECK, {"vctrl_v": f"{vctrl:.4f}", **codes, "mismatch": 1}, "dc")
     by_code, common = split_codes(figures)
     by_code.update(common)
     return by_code
@@ -208,20 +211,54 @@ def summarise(points, parked, records):
 # NOTE
 NOTE = """# Charge pump
 
-The pump drives the loop filter from seven binary legs of 1 to 64 units. A unit is a pair of one-fin devices
-(nmos_slvt at 1 µm for DN, pmos_slvt at 500 nm for UP), about 1.2 µA each, and the trimmed codes in use run
-from 24 to 125 (about 29 to 155 µA). Each leg's gates are enabled by a transmission gate that passes the bias
-line or ties the gate to its rail, so an unused leg carries no current but still hangs on its drain node.
+The pump drives the loop filter from seven binary legs of weight 1 to 64, and the trimmed codes in use run from
+24 to 125 (about 29 to 155 µA). A weight is about 1.2 µA from a pair of two-fin sources (nmos_slvt at 1 µm for DN,
+pmos_slvt at 500 nm for UP). Every leg is one instance of `cp_leg` whose devices scale with its weight, so every
+leg runs its sources and its own switches at the same current density.
 
-- **Steering.** All n legs share one drain node and all p legs another. Transmission-gate switches of 24 fins
-  steer each node to vctrl while its pulse is high and to vdump otherwise, so the legs never turn off and
-  their current is ready at the next edge.
+| Device in a leg | Size | Purpose |
+|---|---|---|
+| n and p sources | 2 fins a weight, slvt, 1 µm and 500 nm | the leg's current |
+| UP and DN transmission gates to vctrl and to vdump | 1 n-fin and 1 p-fin a weight each, slvt | about 10 mV of drop at every code |
+| switch gate enables on up, upb, dn and dnb | 1 n-fin and 1 p-fin a weight each, slvt | an unused leg gets no pulses |
+| code inverter, bias gate enables, gate ties | 1 fin, lvt | static |
+
+- **Steering.** Each leg steers its drains to vctrl while its pulse is high and to vdump otherwise, so its
+  current is ready at the next edge. Because every leg has one switch fin a weight, every leg sees the same
+  switch drop at its own current, and one replica serves every code.
+- **Switch gate enables.** A leg that is off passes no pulses to its switches. Its dump switches stay on and
+  its drains stay at vdump, so only the legs in use move their drains between vdump and vctrl.
+- **Gate load.** up, upb, dn and dnb each carry the diffusion of 127 n-fins and 127 p-fins of switch gate
+  enables, and through them the gates of the legs in use, up to 127 n-fins and 127 p-fins.
+- **Replica.** A leg of weight 64 with its switches held on into the replica node is held at vctrl by an
+  amplifier that sets the p legs' gate bias (vbpr). With 128 fins on each side, its mismatch is under half
+  that of code 24's legs.
+- **Replica amplifier.** Both input pairs (256 fins) fold into mirrors of 32 fins at 500 nm (p) and 1 µm (n),
+  so the output can reach the p bias that either window end needs at ss, whatever the input level. Each
+  pair runs on 12 µA so that the mirrors add less offset than the pairs, and 25 pF on vbpr sets the loop's
+  dominant pole. The replica and its amplifier draw about 100 µA, small next to the follower's 0.9 mA.
 - **Dump follower.** vdump is held at vctrl by a unity-gain amplifier with complementary input pairs and 2 pF
-  on its output. While idle it takes the difference of the UP and DN currents, up to 31 µA at code 125 at ss
-  at the window top. A drain node parked at vdump carries C·(vdump − vctrl), which it dumps onto vctrl at
-  every pulse, and the charges of both nodes add.
-- **Replica.** A 24-unit replica of both legs, with switches of half the size, is held at vctrl by a slow
-  amplifier that sets the p legs' gate bias (vbpr), so UP matches DN at code 24 wherever vctrl sits.
+  on its output. While idle it takes the difference of the UP and DN currents. A drain node parked at vdump
+  carries C·(vdump − vctrl), which it dumps onto vctrl at every pulse, and the charges of both nodes add.
+
+## Shared switches and the first replica
+
+The first pump shared one pair of 24-fin switches among all legs, and its replica of 24 units had switches of
+half that size, so UP matched DN at code 24 only. At code 125 at ss with vctrl at 0.465 V the shared switch
+dropped 40 to 48 mV, and UP fell 24% below DN on average and 31% at the worst of 30 seeds. At code 24 the
+replica's 24-fin sources gave most of the random mismatch, and UP-DN reached +22% at ff mid-window.
+
+Two further faults showed once the legs had their own switches.
+
+- The first replica amplifier drove vbpr straight from its input pairs' mirrors, so its output could not go
+  below the n pair's tail or above the p pair's. At ss with no mismatch the replica sat 77 mV below vctrl at
+  0.465 V, and UP-DN was −12% at 0.465 V and +5% at 0.2 V at every code (`benches/cp_dc.sp`, schematic). The
+  folded amplifier holds the replica within 4 mV of vctrl with no mismatch, and within 6.7 to 8.4 mV sigma
+  over 30 seeds at the ss window ends.
+- With every leg's switches toggling, the idle legs' drains also moved between vdump and vctrl. The parked
+  charge at code 24 and 0.2 V rose to 24.6 aC/mV at tt and 26.8 aC/mV at ss, and the follower's share of the
+  static phase reached 3.39 ps at tt and 5.07 ps at ss against its 3 ps (this script on that netlist,
+  schematic). The switch gate enables take the idle legs out of it.
 
 ## Dump follower
 
@@ -237,14 +274,13 @@ stack allows. The follower is now sized for that term:
 
 - In a follower the output-side input device runs with its Vds equal to the pair's Vgs. Large slvt devices in
   weak inversion left only 40 to 60 mV there and went into triode at the window ends, so the pairs are rvt.
-- At 0.2 V only the n pair works and at vdd − 0.2 V only the p pair, so each pair alone must meet the offset.
-  The closed-loop output conductance is about 7 mS at ss with one pair.
-- The closed-loop output conductance is 6 to 9 mS at ss with one pair, from the offsets with UP and with DN.
-- The follower adds 77 fF to vctrl at mid-rail, under 4% of C2. The pump and bias draw 734 µA idle at tt,
-  against 141 µA with the first follower, so the follower costs about 0.4 mW.
+- At 0.2 V only the p pair works and at vdd − 0.2 V only the n pair, so each pair alone must meet the offset.
+  The closed-loop output conductance is 6 to 9 mS at ss with one pair, from the offsets with UP and with DN.
+- The follower adds 77 fF to vctrl at mid-rail, under 4% of C2, and costs about 0.4 mW.
 
 We measure the parked charge with vdump forced 10 mV above and then below vctrl while equal 100 ps UP and DN
-pulses run at 400 MHz (`benches/cp_pulse.sp`). The difference in charge per pulse over the 20 mV step is the
+pulses run at 400 MHz (`benches/cp_pulse.sp`). The pulses start 2.8 µs after the supply ramp, once the
+replica amplifier has brought vbpr down from the supply at every corner. The difference in charge per pulse over the 20 mV step is the
 charge per mV of both nodes, with the pump's own mismatch and switch charge taken out. The static phase from
 the follower is that charge times the follower's idle offset over the mean of the UP and DN currents at that
 code (aC over µA is ps). The architecture gives this term 3 ps within the 5 ps for charge injection,
@@ -291,8 +327,7 @@ diode, as the least code sees them.
 
 The n unit spans -12/+8% at tt, -7/+5% at ss and -16/+11% at ff about its mean. The cold corner is the worst,
 since its PTAT drop is smallest and gm/Id largest. The UP and DN currents at code 24 over the same seeds are in the
-pump's DC table below. UP keeps about 6.5% sigma at ff from the replica and p legs alone, with the bias's mismatch
-turned off.
+pump's DC table below.
 
 Start-up from a supply ramp of 100 ps (benches/bias_start.sp, schematic), time until the unit current stays within
 5% of its final value.
@@ -337,8 +372,11 @@ def note(results, seeds):
               f"phase is the follower's share, whose budget is {PARKED_LIMIT_PS:g} ps.", ""]
     for corner, (vdd, rows, bias, failed) in results.items():
         worst_phase = max(abs(r["phase_worst"]) for r in rows)
+        worst_mismatch = worst([r["mismatch_worst"] for r in rows])
         lines += [f"### {corner}", "",
-                  f"Worst static phase from the parked charge is {worst_phase:.2f} ps.", ""]
+                  f"Worst static phase from the parked charge is {worst_phase:.2f} ps, and the worst UP-DN "
+                  f"mismatch is {worst_mismatch:+.1f}% (the pump's share of the static phase allows "
+                  f"{MISMATCH_LIMIT_PCT:g}%).", ""]
         for seed, vctrl, why in failed:
             lines += [f"Seed {seed} at {vctrl} V did not run and is left out of the tables ({why}).", ""]
         lines += table_rows(rows)

@@ -2,15 +2,16 @@ import math
 
 import pytest
 
-from edeclk import pump_dc
+from edeclk import model, pump_dc
 from edeclk.pump_dc import PumpError
 
 
-def figures(offset_a=1.5, offset_b=-4.0):
+def figures(offset_a=1.5, offset_b=0.8, offset_c=-4.0):
     return {"iup_a_ua": 28.0, "idn_a_ua": 27.0, "offset_off_a_mv": offset_a, "offset_up_a_mv": -3.0,
-            "offset_dn_a_mv": 5.0, "iup_b_ua": 145.0, "idn_b_ua": 139.0, "offset_off_b_mv": offset_b,
-            "offset_up_b_mv": -18.0, "offset_dn_b_mv": 20.0, "iunit_ua": 1.2, "divider_ohm": 790.0,
-            "gain_sink_ua": 63.0, "gain_source_ua": 59.0}
+            "offset_dn_a_mv": 5.0, "iup_b_ua": 40.0, "idn_b_ua": 39.0, "offset_off_b_mv": offset_b,
+            "offset_up_b_mv": -4.0, "offset_dn_b_mv": 6.0, "iup_c_ua": 145.0, "idn_c_ua": 139.0,
+            "offset_off_c_mv": offset_c, "offset_up_c_mv": -18.0, "offset_dn_c_mv": 20.0, "iunit_ua": 1.2,
+            "divider_ohm": 790.0, "gain_sink_ua": 63.0, "gain_source_ua": 59.0}
 
 
 # STATIC PHASE FROM THE PARKED CHARGE
@@ -74,14 +75,20 @@ def test_spread_needs_two_values():
 
 
 # RUN FIGURES
+def test_codes_are_the_least_typical_and_greatest():
+    assert pump_dc.CODES == (24, model.CODE_TYPICAL, 125)
+    assert model.CODE_TYPICAL == 33
+
+
 def test_split_codes_maps_suffixes_to_codes():
     by_code, common = pump_dc.split_codes(figures())
-    assert by_code[24]["iup"] == 28.0 and by_code[125]["iup"] == 145.0
-    assert by_code[24]["offset_off"] == 1.5 and by_code[125]["offset_off"] == -4.0
+    assert by_code[24]["iup"] == 28.0 and by_code[33]["iup"] == 40.0 and by_code[125]["iup"] == 145.0
+    assert by_code[24]["offset_off"] == 1.5 and by_code[33]["offset_off"] == 0.8
+    assert by_code[125]["offset_off"] == -4.0
     assert common["iunit_ua"] == 1.2
 
 
-@pytest.mark.parametrize("key", ["offset_off_b_mv", "idn_a_ua", "gain_sink_ua"])
+@pytest.mark.parametrize("key", ["offset_off_b_mv", "idn_a_ua", "iup_c_ua", "gain_sink_ua"])
 def test_split_codes_fails_on_a_missing_figure(key):
     run = figures()
     del run[key]
@@ -98,7 +105,7 @@ def test_split_codes_fails_on_a_garbled_figure():
 
 def test_identical_seeds_fail():
     one = pump_dc.split_codes(figures())[0]
-    other = pump_dc.split_codes(figures(offset_a=2.5))[0]
+    other = pump_dc.split_codes(figures(offset_c=-2.5))[0]
     pump_dc.distinct([one, other])
     with pytest.raises(PumpError):
         pump_dc.distinct([one, dict(one)])

@@ -1,19 +1,53 @@
 # Charge pump
 
-The pump drives the loop filter from seven binary legs of 1 to 64 units. A unit is a pair of one-fin devices
-(nmos_slvt at 1 µm for DN, pmos_slvt at 500 nm for UP), about 1.2 µA each, and the trimmed codes in use run
-from 24 to 125 (about 29 to 155 µA). Each leg's gates are enabled by a transmission gate that passes the bias
-line or ties the gate to its rail, so an unused leg carries no current but still hangs on its drain node.
+The pump drives the loop filter from seven binary legs of weight 1 to 64, and the trimmed codes in use run from
+24 to 125 (about 29 to 155 µA). A weight is about 1.2 µA from a pair of two-fin sources (nmos_slvt at 1 µm for DN,
+pmos_slvt at 500 nm for UP). Every leg is one instance of `cp_leg` whose devices scale with its weight, so every
+leg runs its sources and its own switches at the same current density.
 
-- **Steering.** All n legs share one drain node and all p legs another. Transmission-gate switches of 24 fins
-  steer each node to vctrl while its pulse is high and to vdump otherwise, so the legs never turn off and
-  their current is ready at the next edge.
+| Device in a leg | Size | Purpose |
+|---|---|---|
+| n and p sources | 2 fins a weight, slvt, 1 µm and 500 nm | the leg's current |
+| UP and DN transmission gates to vctrl and to vdump | 1 n-fin and 1 p-fin a weight each, slvt | about 10 mV of drop at every code |
+| switch gate enables on up, upb, dn and dnb | 1 n-fin and 1 p-fin a weight each, slvt | an unused leg gets no pulses |
+| code inverter, bias gate enables, gate ties | 1 fin, lvt | static |
+
+- **Steering.** Each leg steers its drains to vctrl while its pulse is high and to vdump otherwise, so its
+  current is ready at the next edge. Because every leg has one switch fin a weight, every leg sees the same
+  switch drop at its own current, and one replica serves every code.
+- **Switch gate enables.** A leg that is off passes no pulses to its switches. Its dump switches stay on and
+  its drains stay at vdump, so only the legs in use move their drains between vdump and vctrl.
+- **Gate load.** up, upb, dn and dnb each carry the diffusion of 127 n-fins and 127 p-fins of switch gate
+  enables, and through them the gates of the legs in use, up to 127 n-fins and 127 p-fins.
+- **Replica.** A leg of weight 64 with its switches held on into the replica node is held at vctrl by an
+  amplifier that sets the p legs' gate bias (vbpr). With 128 fins on each side, its mismatch is under half
+  that of code 24's legs.
+- **Replica amplifier.** Both input pairs (256 fins) fold into mirrors of 32 fins at 500 nm (p) and 1 µm (n),
+  so the output can reach the p bias that either window end needs at ss, whatever the input level. Each
+  pair runs on 12 µA so that the mirrors add less offset than the pairs, and 25 pF on vbpr sets the loop's
+  dominant pole. The replica and its amplifier draw about 100 µA, small next to the follower's 0.9 mA.
 - **Dump follower.** vdump is held at vctrl by a unity-gain amplifier with complementary input pairs and 2 pF
-  on its output. While idle it takes the difference of the UP and DN currents, up to 31 µA at code 125 at ss
-  at the window top. A drain node parked at vdump carries C·(vdump − vctrl), which it dumps onto vctrl at
-  every pulse, and the charges of both nodes add.
-- **Replica.** A 24-unit replica of both legs, with switches of half the size, is held at vctrl by a slow
-  amplifier that sets the p legs' gate bias (vbpr), so UP matches DN at code 24 wherever vctrl sits.
+  on its output. While idle it takes the difference of the UP and DN currents. A drain node parked at vdump
+  carries C·(vdump − vctrl), which it dumps onto vctrl at every pulse, and the charges of both nodes add.
+
+## Shared switches and the first replica
+
+The first pump shared one pair of 24-fin switches among all legs, and its replica of 24 units had switches of
+half that size, so UP matched DN at code 24 only. At code 125 at ss with vctrl at 0.465 V the shared switch
+dropped 40 to 48 mV, and UP fell 24% below DN on average and 31% at the worst of 30 seeds. At code 24 the
+replica's 24-fin sources gave most of the random mismatch, and UP-DN reached +22% at ff mid-window.
+
+Two further faults showed once the legs had their own switches.
+
+- The first replica amplifier drove vbpr straight from its input pairs' mirrors, so its output could not go
+  below the n pair's tail or above the p pair's. At ss with no mismatch the replica sat 77 mV below vctrl at
+  0.465 V, and UP-DN was −12% at 0.465 V and +5% at 0.2 V at every code (`benches/cp_dc.sp`, schematic). The
+  folded amplifier holds the replica within 4 mV of vctrl with no mismatch, and within 6.7 to 8.4 mV sigma
+  over 30 seeds at the ss window ends.
+- With every leg's switches toggling, the idle legs' drains also moved between vdump and vctrl. The parked
+  charge at code 24 and 0.2 V rose to 24.6 aC/mV at tt and 26.8 aC/mV at ss, and the follower's share of the
+  static phase reached 3.39 ps at tt and 5.07 ps at ss against its 3 ps (this script on that netlist,
+  schematic). The switch gate enables take the idle legs out of it.
 
 ## Dump follower
 
@@ -29,14 +63,13 @@ stack allows. The follower is now sized for that term:
 
 - In a follower the output-side input device runs with its Vds equal to the pair's Vgs. Large slvt devices in
   weak inversion left only 40 to 60 mV there and went into triode at the window ends, so the pairs are rvt.
-- At 0.2 V only the n pair works and at vdd − 0.2 V only the p pair, so each pair alone must meet the offset.
-  The closed-loop output conductance is about 7 mS at ss with one pair.
-- The closed-loop output conductance is 6 to 9 mS at ss with one pair, from the offsets with UP and with DN.
-- The follower adds 77 fF to vctrl at mid-rail, under 4% of C2. The pump and bias draw 734 µA idle at tt,
-  against 141 µA with the first follower, so the follower costs about 0.4 mW.
+- At 0.2 V only the p pair works and at vdd − 0.2 V only the n pair, so each pair alone must meet the offset.
+  The closed-loop output conductance is 6 to 9 mS at ss with one pair, from the offsets with UP and with DN.
+- The follower adds 77 fF to vctrl at mid-rail, under 4% of C2, and costs about 0.4 mW.
 
 We measure the parked charge with vdump forced 10 mV above and then below vctrl while equal 100 ps UP and DN
-pulses run at 400 MHz (`benches/cp_pulse.sp`). The difference in charge per pulse over the 20 mV step is the
+pulses run at 400 MHz (`benches/cp_pulse.sp`). The pulses start 2.8 µs after the supply ramp, once the
+replica amplifier has brought vbpr down from the supply at every corner. The difference in charge per pulse over the 20 mV step is the
 charge per mV of both nodes, with the pump's own mismatch and switch charge taken out. The static phase from
 the follower is that charge times the follower's idle offset over the mean of the UP and DN currents at that
 code (aC over µA is ps). The architecture gives this term 3 ps within the 5 ps for charge injection,
@@ -83,8 +116,7 @@ diode, as the least code sees them.
 
 The n unit spans -12/+8% at tt, -7/+5% at ss and -16/+11% at ff about its mean. The cold corner is the worst,
 since its PTAT drop is smallest and gm/Id largest. The UP and DN currents at code 24 over the same seeds are in the
-pump's DC table below. UP keeps about 6.5% sigma at ff from the replica and p legs alone, with the bias's mismatch
-turned off.
+pump's DC table below.
 
 Start-up from a supply ramp of 100 ps (benches/bias_start.sp, schematic), time until the unit current stays within
 5% of its final value.
@@ -106,89 +138,109 @@ Schematic runs over seeds 1 to 30 at every corner, each from a supply ramp (`ben
 
 ### tt_25C_0v70
 
-Worst static phase from the parked charge is 1.83 ps.
+Worst static phase from the parked charge is 1.43 ps, and the worst UP-DN mismatch is -9.4% (the pump's share of the static phase allows 13%).
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 13.0 | +1.03 | 1.10 | +2.83 | +1.40 | -5.1 | +6.6 |
-| 0.200 | 125 | 39.9 | +1.81 | 1.36 | +4.09 | +1.12 | -20.6 | +23.5 |
-| 0.350 | 24 | 10.6 | +0.02 | 0.95 | +1.86 | +0.63 | -4.3 | +4.6 |
-| 0.350 | 125 | 15.8 | +0.06 | 1.11 | +2.68 | +0.26 | -15.8 | +17.3 |
-| 0.500 | 24 | 14.1 | -0.83 | 1.47 | -3.73 | -1.83 | -7.0 | +5.9 |
-| 0.500 | 125 | 40.0 | -2.21 | 1.46 | -4.76 | -1.39 | -21.4 | +19.3 |
+| 0.200 | 24 | 9.3 | +0.71 | 1.59 | +3.46 | +1.19 | -6.8 | +7.2 |
+| 0.200 | 33 | 12.5 | +0.73 | 1.55 | +3.42 | +1.10 | -8.4 | +8.9 |
+| 0.200 | 125 | 48.5 | +0.72 | 1.70 | +4.20 | +1.43 | -22.9 | +24.3 |
+| 0.350 | 24 | 6.3 | -0.38 | 1.19 | -2.79 | -0.63 | -5.5 | +4.5 |
+| 0.350 | 33 | 8.4 | -0.37 | 1.17 | -2.94 | -0.62 | -6.7 | +5.4 |
+| 0.350 | 125 | 31.4 | -0.36 | 1.24 | -2.69 | -0.57 | -17.1 | +16.1 |
+| 0.500 | 24 | 10.3 | -1.17 | 1.15 | -3.18 | -1.12 | -6.7 | +4.9 |
+| 0.500 | 33 | 13.9 | -1.15 | 1.15 | -3.21 | -1.10 | -8.1 | +6.3 |
+| 0.500 | 125 | 57.1 | -1.12 | 1.21 | -2.93 | -1.11 | -21.5 | +19.9 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 27.8 | 24.9 to 31.3 | 27.1 | 25.1 to 29.0 | 5.7 | +16.3 |
-| 0.200 | 125 | 144.4 | 128.9 to 165.2 | 137.5 | 127.6 to 145.9 | 5.0 | +15.8 |
-| 0.350 | 24 | 28.9 | 25.7 to 32.7 | 28.4 | 26.2 to 30.6 | 5.7 | +15.8 |
-| 0.350 | 125 | 149.3 | 132.5 to 169.9 | 148.3 | 136.5 to 158.9 | 4.8 | +12.4 |
-| 0.500 | 24 | 28.5 | 25.5 to 31.9 | 29.2 | 26.9 to 31.4 | 5.3 | -11.4 |
-| 0.500 | 125 | 139.2 | 126.4 to 153.7 | 152.0 | 139.9 to 162.7 | 4.0 | -15.3 |
+| 0.200 | 24 | 27.4 | 25.3 to 30.0 | 27.2 | 24.4 to 29.7 | 4.4 | -9.3 |
+| 0.200 | 33 | 37.7 | 34.7 to 41.2 | 37.4 | 33.4 to 40.9 | 3.8 | +8.8 |
+| 0.200 | 125 | 142.1 | 131.7 to 155.7 | 141.8 | 129.4 to 153.4 | 2.6 | -6.6 |
+| 0.350 | 24 | 28.7 | 26.5 to 31.5 | 28.6 | 25.5 to 31.4 | 4.3 | -9.0 |
+| 0.350 | 33 | 39.5 | 36.2 to 43.0 | 39.3 | 34.9 to 43.2 | 3.6 | +8.1 |
+| 0.350 | 125 | 149.3 | 137.5 to 163.2 | 149.0 | 135.3 to 161.8 | 2.4 | -5.8 |
+| 0.500 | 24 | 29.5 | 27.3 to 32.4 | 29.3 | 26.2 to 32.2 | 4.1 | -9.4 |
+| 0.500 | 33 | 40.5 | 37.2 to 44.1 | 40.3 | 35.8 to 44.3 | 3.7 | +7.4 |
+| 0.500 | 125 | 153.1 | 141.1 to 168.0 | 152.8 | 138.9 to 165.8 | 2.6 | -6.4 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.21 | 0.12 | 1.02 | 1.48 |
-| gain step sink (µA) | 63.7 | 3.1 | 56.7 | 69.5 |
-| gain step source (µA) | 63.2 | 4.4 | 55.1 | 71.8 |
-| preset divider (Ω) | 789 | 1.4 | 787 | 792 |
+| unit current (µA) | 1.18 | 0.16 | 0.809 | 1.49 |
+| gain step sink (µA) | 63 | 3.2 | 58 | 68.5 |
+| gain step source (µA) | 62.9 | 3.3 | 56.5 | 70.5 |
+| preset divider (Ω) | 789 | 1.5 | 786 | 791 |
 
 ### ss_125C_0v665
 
-Worst static phase from the parked charge is 2.42 ps.
+Worst static phase from the parked charge is 2.04 ps, and the worst UP-DN mismatch is -9.0% (the pump's share of the static phase allows 13%).
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 14.9 | +2.48 | 0.92 | +4.05 | +2.36 | -3.6 | +8.3 |
-| 0.200 | 125 | 40.8 | +4.42 | 1.11 | +6.33 | +1.91 | -19.6 | +26.9 |
-| 0.333 | 24 | 11.5 | +0.40 | 0.93 | +2.18 | +0.86 | -4.7 | +5.7 |
-| 0.333 | 125 | 26.9 | +0.13 | 1.02 | +2.49 | +0.45 | -19.2 | +20.4 |
-| 0.465 | 24 | 14.9 | -1.97 | 1.18 | -4.28 | -2.42 | -7.6 | +4.4 |
-| 0.465 | 125 | 32.0 | -5.53 | 1.10 | -7.51 | -1.92 | -23.3 | +16.2 |
+| 0.200 | 24 | 11.6 | +1.96 | 1.46 | +4.37 | +2.01 | -5.7 | +8.6 |
+| 0.200 | 33 | 15.1 | +1.96 | 1.43 | +4.33 | +1.85 | -7.4 | +10.3 |
+| 0.200 | 125 | 54.9 | +1.82 | 1.59 | +4.89 | +2.04 | -23.2 | +26.7 |
+| 0.333 | 24 | 7.8 | +0.02 | 1.20 | -2.47 | -0.71 | -5.9 | +5.6 |
+| 0.333 | 33 | 10.3 | +0.02 | 1.18 | -2.63 | -0.72 | -7.4 | +6.8 |
+| 0.333 | 125 | 38.4 | -0.00 | 1.24 | -2.45 | -0.67 | -20.8 | +20.3 |
+| 0.465 | 24 | 13.0 | -1.97 | 1.11 | -3.72 | -1.78 | -7.5 | +4.1 |
+| 0.465 | 33 | 16.7 | -1.96 | 1.11 | -3.90 | -1.71 | -9.1 | +5.5 |
+| 0.465 | 125 | 58.6 | -2.03 | 1.21 | -3.88 | -1.59 | -23.5 | +20.1 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 26.3 | 23.8 to 28.4 | 24.8 | 23.8 to 25.6 | 4.6 | +15.0 |
-| 0.200 | 125 | 135.0 | 123.8 to 147.4 | 120.4 | 116.4 to 124.1 | 4.3 | +18.7 |
-| 0.333 | 24 | 27.7 | 25.7 to 30.3 | 27.4 | 26.2 to 28.5 | 4.2 | +11.5 |
-| 0.333 | 125 | 139.8 | 131.5 to 151.0 | 141.4 | 135.6 to 146.6 | 3.5 | +7.5 |
-| 0.465 | 24 | 25.0 | 23.3 to 27.1 | 27.9 | 26.7 to 29.1 | 3.7 | -17.8 |
-| 0.465 | 125 | 114.1 | 108.3 to 122.4 | 145.0 | 138.9 to 150.4 | 2.9 | -30.8 |
+| 0.200 | 24 | 24.8 | 23.6 to 26.3 | 24.8 | 23.4 to 26.0 | 3.5 | -9.0 |
+| 0.200 | 33 | 34.2 | 32.4 to 36.7 | 34.1 | 32.3 to 35.8 | 3.3 | +7.0 |
+| 0.200 | 125 | 129.0 | 122.6 to 136.6 | 129.3 | 124.2 to 134.4 | 2.6 | -7.2 |
+| 0.333 | 24 | 27.5 | 26.4 to 29.0 | 27.4 | 25.6 to 28.9 | 3.1 | -7.0 |
+| 0.333 | 33 | 37.8 | 36.1 to 40.0 | 37.7 | 35.4 to 39.8 | 2.7 | +5.7 |
+| 0.333 | 125 | 143.0 | 137.0 to 150.4 | 142.9 | 136.4 to 149.4 | 1.8 | -4.7 |
+| 0.465 | 24 | 27.9 | 26.3 to 29.7 | 28.0 | 26.2 to 29.5 | 3.5 | -8.8 |
+| 0.465 | 33 | 38.3 | 36.6 to 41.4 | 38.5 | 36.1 to 40.6 | 3.3 | +6.1 |
+| 0.465 | 125 | 144.9 | 138.0 to 155.7 | 145.8 | 139.2 to 152.6 | 2.8 | -6.4 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.15 | 0.082 | 1.02 | 1.37 |
-| gain step sink (µA) | 56 | 1.5 | 52.6 | 59 |
-| gain step source (µA) | 54.1 | 2.2 | 50.2 | 58.5 |
-| preset divider (Ω) | 1.02e+03 | 3.4 | 1.01e+03 | 1.03e+03 |
+| unit current (µA) | 1.13 | 0.11 | 0.882 | 1.37 |
+| gain step sink (µA) | 55.6 | 1.6 | 52.8 | 58.5 |
+| gain step source (µA) | 54.1 | 1.6 | 51.4 | 57.6 |
+| preset divider (Ω) | 1.02e+03 | 2.9 | 1.02e+03 | 1.03e+03 |
 
 ### ff_n40C_0v735
 
-Worst static phase from the parked charge is 1.46 ps.
+Worst static phase from the parked charge is 1.04 ps, and the worst UP-DN mismatch is -12.7% (the pump's share of the static phase allows 13%).
+
+Seed 22 at 0.535 V did not run and is left out of the tables (time step too small, with node "xbias.start").
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 11.4 | +0.66 | 1.21 | +2.74 | +1.19 | -4.9 | +5.9 |
-| 0.200 | 125 | 27.0 | +1.01 | 1.57 | +3.84 | +0.69 | -18.3 | +20.1 |
-| 0.367 | 24 | 10.8 | -0.11 | 0.96 | -1.87 | -0.72 | -3.8 | +3.9 |
-| 0.367 | 125 | 12.0 | -0.01 | 1.15 | +2.74 | -0.20 | -12.1 | +13.7 |
-| 0.535 | 24 | 12.6 | -0.19 | 1.60 | -3.37 | -1.46 | -6.2 | +6.3 |
-| 0.535 | 125 | 35.0 | -0.42 | 1.75 | +3.94 | -0.83 | -18.8 | +19.6 |
+| 0.200 | 24 | 7.6 | +0.38 | 1.64 | -3.47 | -1.00 | -6.5 | +6.4 |
+| 0.200 | 33 | 10.4 | +0.40 | 1.60 | -3.70 | -1.02 | -7.9 | +7.8 |
+| 0.200 | 125 | 36.0 | +0.40 | 1.76 | +4.11 | +1.04 | -19.7 | +20.9 |
+| 0.367 | 24 | 5.6 | -0.51 | 1.18 | -2.85 | -0.58 | -4.9 | +3.7 |
+| 0.367 | 33 | 7.4 | -0.50 | 1.16 | -3.00 | -0.57 | -5.8 | +4.3 |
+| 0.367 | 125 | 28.5 | -0.49 | 1.23 | -2.73 | -0.54 | -13.4 | +12.3 |
+| 0.535 | 24 | 8.0 | -0.68 | 1.20 | -2.90 | -0.80 | -5.9 | +4.9 |
+| 0.535 | 33 | 10.8 | -0.66 | 1.21 | -2.94 | -0.79 | -7.1 | +6.1 |
+| 0.535 | 125 | 42.5 | -0.64 | 1.26 | -2.67 | -0.76 | -18.8 | +17.5 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 27.7 | 23.4 to 32.8 | 26.9 | 24.1 to 29.6 | 7.8 | +22.4 |
-| 0.200 | 125 | 144.0 | 121.0 to 171.4 | 139.8 | 125.2 to 152.9 | 6.6 | +18.5 |
-| 0.367 | 24 | 28.6 | 24.1 to 33.8 | 28.0 | 25.1 to 30.8 | 7.8 | +21.6 |
-| 0.367 | 125 | 148.5 | 125.1 to 176.5 | 146.4 | 130.9 to 160.5 | 6.6 | +17.3 |
-| 0.535 | 24 | 29.4 | 25.0 to 34.5 | 28.9 | 25.9 to 31.8 | 7.6 | +20.4 |
-| 0.535 | 125 | 149.4 | 127.9 to 175.2 | 151.2 | 135.2 to 165.6 | 6.1 | +14.2 |
+| 0.200 | 24 | 27.3 | 24.2 to 30.9 | 27.1 | 23.2 to 30.6 | 6.1 | -12.7 |
+| 0.200 | 33 | 37.5 | 33.3 to 42.3 | 37.2 | 31.7 to 42.2 | 5.1 | +11.8 |
+| 0.200 | 125 | 141.5 | 126.6 to 159.7 | 141.0 | 123.9 to 157.3 | 3.4 | -8.0 |
+| 0.367 | 24 | 28.4 | 25.3 to 32.1 | 28.2 | 24.2 to 31.9 | 6.0 | -12.5 |
+| 0.367 | 33 | 39.1 | 34.7 to 44.0 | 38.7 | 33.0 to 43.9 | 5.0 | +11.5 |
+| 0.367 | 125 | 147.4 | 131.9 to 166.1 | 146.9 | 129.1 to 163.9 | 3.3 | -7.8 |
+| 0.535 | 24 | 29.4 | 26.3 to 33.2 | 29.1 | 25.0 to 32.9 | 5.6 | -11.8 |
+| 0.535 | 33 | 40.5 | 35.9 to 45.1 | 40.1 | 34.1 to 45.4 | 5.0 | +10.9 |
+| 0.535 | 125 | 152.5 | 136.4 to 171.8 | 152.0 | 133.4 to 169.2 | 3.3 | -8.0 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.19 | 0.15 | 0.952 | 1.57 |
-| gain step sink (µA) | 64.9 | 4.2 | 55.4 | 72.8 |
-| gain step source (µA) | 64.8 | 6.2 | 53.7 | 77.1 |
-| preset divider (Ω) | 612 | 0.73 | 611 | 614 |
+| unit current (µA) | 1.16 | 0.21 | 0.693 | 1.58 |
+| gain step sink (µA) | 64 | 4.3 | 57.3 | 71.4 |
+| gain step source (µA) | 64.5 | 4.7 | 55.7 | 75.6 |
+| preset divider (Ω) | 612 | 0.87 | 610 | 613 |
 
 Generated by `python3 -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc` from the schematic; rerun it whenever the circuits change.
