@@ -71,6 +71,12 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Releasing held bias lines kicked vbn by 55 mV.** The new bias core's inner nodes started at zero under uic while vbn and vbp were held, so the bench now settles every block with the PFD in reset and holds only the filter nodes.
 - **The time step stalled at the bias's start node at ff.** Seed 28 of the DC bench at 0.535 V stopped at 185 ns in its supply ramp, and the leg bench stopped at 0.5 ns with no mismatch, both at the start node, a bare node of 0.15 fF between two devices. 5 fF on it cured the leg bench but not the seed. 20 fF cures both and leaves the start-up time as it was (47, 67 and 26 ns at tt, ss and ff).
 
+- **A shared switch pair matched code 24 only.** All legs shared one 24-fin switch pair while the replica's half-size switch matched code 24's drop. At code 125 at ss with vctrl at 0.465 V the switch dropped 40 to 48 mV and UP fell 24% below DN on average and 31% at the worst of 30 seeds. Every leg now has its own UP and DN switches at one fin per weight, and the replica is a weight-64 leg at the same density, which also cuts its share of the random mismatch to under half of code 24's legs.
+- **The first replica amplifier could not reach the p bias at the window ends at ss.** Its output was bounded by its pairs' tails, so with no mismatch the replica sat 77 mV below vctrl at 0.465 V, and UP-DN was -12% there and +5% at 0.2 V. A folded amplifier holds the replica within 4 mV with no mismatch and 6 to 8 mV sigma over seeds.
+- **Toggling every leg's switches parked the idle legs' drain charge.** At code 24 the parked charge was 24.6 aC/mV at tt and 26.8 aC/mV at ss, worth 3.39 and 5.07 ps against 3 ps. Per-leg gate enables on the switch lines keep an idle leg parked on vdump, which brings code 24 to 6 to 13 aC/mV.
+- **The replica loop was too slow at ss with 50 pF and long mirrors.** The pairs lost headroom to the diode mirrors, seed 2 read UP 2.5% low at 2.8 µs, and the pulse bench read 3.5 aC/mV instead of about 38. The mirrors are now 500 nm and 1 µm, vbpr carries 25 pF, and the pulse bench starts its pulses at 2.8 µs.
+- **A 10 ns supply ramp stalled the DC bench at the bias start node.** It stopped at tt for codes 32 and 64 and at ff for seven seeds. A 100 ns ramp cures all but seed 22 at ff at 0.535 V, which still stops and is left out of the DC table.
+
 ## Noise estimate
 
 - **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
