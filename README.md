@@ -1,6 +1,6 @@
 # edeclk
 
-edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET kit. It multiplies a 400 MHz reference by N = 4 to 8 and delivers 1.6 to 3.2 GHz in eight phases 45° apart, from a 0.7 V ± 5% supply over -40 to 125 °C. The ring's gain spreads several times over corners and bands, so the pump current is trimmed after every band search. A 7-bit binary-weighted charge pump, with gate-enabled legs of repeated unit sources and transmission-gate steering to the control node or to a dump node held at its voltage, is set to a constant divided by the measured gain count. The gain step that the count measures is made by a mirror of the pump's own unit current through the preset divider, so the trimmed bandwidth depends only on ratios.
+edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET kit. It multiplies a 400 MHz reference by N = 4 to 8 and delivers 1.6 to 3.2 GHz in eight phases 45° apart, from a 0.7 V ± 5% supply over -40 to 125 °C. The ring's gain spreads several times over corners and bands, so the pump current is trimmed after every band search. A 7-bit binary-weighted charge pump, with gate-enabled legs of repeated unit sources, each steered by its own transmission gates to the control node or to a dump node held at its voltage, is set to a constant divided by the measured gain count. The gain step that the count measures is made by a mirror of the pump's own unit current through the preset divider, so the trimmed bandwidth depends only on ratios.
 
 ```
  ref ─► refbuf ─┬───────────► pfd ─up/dn─► cp ───► lpf ──vctrl──► vco (4 stages, 4-bit band bank)
@@ -63,12 +63,12 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 |---|---|---|
 | `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
 | `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8, and the model on the same start | lock, model agreement, power |
-| `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at the least, typical and greatest code that calibration chooses on the corner's committed fit | static phase |
-| `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band from the committed fit and vctrl tuned on the nominal ring | quadrature |
+| `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at codes 24, 33 and 125 (the least and greatest code that calibration may choose, and the typical code) | static phase |
+| `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band found by a binary search of the nominal ring's own runs at vdd/2 and vctrl tuned on the nominal ring | quadrature |
 | `logic` (`edeclk/logic_bench.py`) | yosys synthesis with a latch count, the Icarus reset test and the cocotb bench around the model | logic rows |
 | `flow` (`edeclk/flow.py`) | the kit's stock OpenROAD flow on the logic by `flow/run.sh`, then the routed layout timed with its parasitics at the slow and fast Liberty corners, one at a time, with a 5% derate | flow rows |
 
-The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built.
+The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. Preset then holds for 300 ns, because under uic ngspice does not start the transistors' charges at the .ic voltages, which throws the bias core off its preset state for about 150 ns, and at a gain-step level at ss the filter needs as long again. The start frequency is read over the last 20 ns of preset. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 220 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
