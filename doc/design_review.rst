@@ -172,3 +172,88 @@ The changes made after the first loop were reviewed by reading and hand arithmet
      - moderate
      - A unit keeps its first-loop size, and k counts fins over that unit's fins.
      - The sizing comments in ``circuits/`` give k for every merged device. The mismatch benches that use it are the pump and phases benches, not built (``bench-pump``, ``bench-phases``).
+
+Review of the release candidate
+-------------------------------
+
+The release candidate that signed off at three corners was reviewed by reading its circuits, benches and logic, and by separate runs of single blocks. Its cases are RR1 to RR6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR1
+     - Every leg shared one 24-fin switch pair, while the replica's half-size switch matched code 24 only. At code 125 at ss with vctrl at 0.465 V the switch dropped 40 to 48 mV, and UP fell 24% below DN on average and 31% at the worst of 30 seeds. The reset overlap at ss was 59.5 ps, so mismatch alone was worth 11.6 ps at code 24 and 21.6 ps at code 125.
+     - serious
+     - Each leg has its own UP and DN transmission gates at one fin per weight, and the replica is one leg at the same density with its own switches, so the switch drop is the same at every code. A weight-64 replica with a folded amplifier holds the replica within a few mV of vctrl at both window ends. The PFD's reset is one gate shorter and its delay is starved from the pump's bias, so the overlap barely moves over the corners.
+     - The pump's 30-seed DC run at codes 24, 33 and 125 at both window ends and mid-window at every corner (``make pump-dc``, doc/pump.md, schematic): worst UP-DN mismatch -9.4% at tt, -9.0% at ss and -12.7% at ff, with seed 22 at ff at 0.535 V not run (``cp-window-top``). The PFD's reset overlap from benches/pfd_transfer.sp is 30.9, 35.6 and 31.2 ps at tt, ss and ff (schematic). static_phase from the ``pump`` bench at every corner, and its doubled-wire and crossing reruns (``wire-static-phase``, ``crossing-static-phase``).
+   * - RR2
+     - The preset bench times settling to 1 mV of a 58 mV step, and the model and the logic bench divide that time by ln 100. At ss the time constant is 63.2 ns, not 55.7 ns, and the count error when a gain count opens is 0.527 edges against the bench's 0.5.
+     - serious
+     - Fit the time constant as t / ln(step / criterion), size the waits from it, and halve the preset divider's resistance with the gain-step current doubled so the wait falls to about 40 cycles.
+     - Not built. The logic bench's settling case and the relock and locked_flag rows (``edeclk:spec:locked_flag``, ``preset-settle``).
+   * - RR3
+     - The relock figure assumed no static phase error. At ss a constant offset of −20 ps makes relock 2.90 µs and −24 ps 3.44 µs, so static_phase and relock cannot both sit at their limits.
+     - serious
+     - The model's relock puts the lock point 15 ps off on whichever side gives the longer relock, and the pump bench's worst seed must stay within that design target of 15 ps at single wire load.
+     - relock from the blocks bench at every corner, with the offset (2.645, 2.802 and 2.585 µs on the committed fits, model). The ``pump`` bench prints static_phase_target_ps and its margin at every corner, and the README records the figure.
+   * - RR4
+     - STATUS.locked follows 16 exact windows of 16 cycles after closing, so it rises 3.08 µs after a ratio write at the earliest, and the first window miscounts across the restart.
+     - serious
+     - Locked after 8 exact windows, the first opened after the restart's first fb edge, with the faster preset of RR2.
+     - Not built (``edeclk:spec:locked_flag``).
+   * - RR5
+     - The lock run is capped at 220 closed cycles and returns the cap even when the model never settles. At ss the plan asks for 257 cycles, and the error is still falling across the judged cycles (12.93 ps against the bench's own 12.5 ps plan).
+     - moderate
+     - The run lasts its whole plan and fails where the model does not settle. Where the plan exceeds 30 minutes of CPU the two-run route serves, each figure naming its run.
+     - Not built (``lock-run-cap``, ``ci-time``). lock_corners and loop_cpu_s from the loop bench.
+   * - RR6
+     - The drift study held the pump at its calibration corner's current, yet at code 33 and vdd/2 the pump gives 32.2, 40.0 and 49.2 µA at −40, 25 and 125 °C at tt, which partly cancels the ring's falling gain.
+     - moderate
+     - Every drift case measures the held code's pump current at its moved supply and temperature.
+     - Not built (``drift-after-lock``, ``edeclk:spec:drift_bandwidth_low``, ``edeclk:spec:drift_bandwidth_high``, ``edeclk:spec:drift_phase_margin``).
+
+Review of the revision for drift and the fractional mode
+--------------------------------------------------------
+
+The revised plan for drift and the fractional mode was reviewed by reading and hand arithmetic, with a Python run of a 16-bit MASH 1-1 over 200,000 cycles of the default spread. Nothing was simulated in ngspice or Icarus for it. Its cases are FR1 to FR5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FR1
+     - A phase lock detector with a 15 to 40 ps threshold sits below the static error the plan accepts (about 20 ps with doubled wires on the 15 ps target), so every cycle is flagged, locked never rises and the timeout sets cal_fail.
+     - serious
+     - No phase lock detector. Locked comes from 8 exact count windows after a faster preset.
+     - Not built (``edeclk:spec:locked_flag``). Logic bench cases with a 20 ps static offset and with a loop 1% off are to come with it.
+   * - FR2
+     - The tracking path holds vctrl, not the ring's gain. At tt in band 7 with vctrl unmoved, fc went from about 9.4 MHz to 7.42 MHz at 125 °C and 0.735 V and to 11.38 MHz at −40 °C and 0.665 V, which the ×/÷1.36 trim budget leaves no room for.
+     - serious
+     - The bandwidth window splits into ×/÷1.21 for drift at fixed vctrl and ×/÷1.21 for the trim (8.9 to 10.3 MHz as built), and the drift rows judge the result at every corner.
+     - Not built (``edeclk:spec:drift_unlocked``, ``edeclk:spec:drift_bandwidth_low``, ``edeclk:spec:drift_bandwidth_high``, ``edeclk:spec:drift_phase_margin``, ``drift-after-lock``).
+   * - FR3
+     - With the default spread at DDR5-3200 the modulator leaves 29.5 ps rms and 73 ps peak at the PFD, so a pulse-width lock detector would flag 43% of cycles.
+     - serious
+     - Locked is judged on the count windows alone, which a phase excursion of an eighth of a VCO period or two does not disturb.
+     - Not built (``edeclk:spec:locked_flag``). A logic bench case with the spread on at N = 4 comes with the fractional mode.
+   * - FR4
+     - A select written from the fb domain changes 50 to 100 ps after copy p's edge while copy p + 4 is still low 167 ps later at N = 7.5, so fb falls and rises again and the accumulator advances twice.
+     - serious
+     - The fractional divider retimes its select and ratio words on a ring phase chosen from the current select, so a change lands where the old and new copies agree.
+     - The fractional mode is still to come. Its divider bench will step every select and ratio 3 to 9 at the fastest band.
+   * - FR5
+     - A fractional lock at N = 7.5 on the whole deck would take about 2300 s of CPU at ss and would exercise neither the dither nor the phase steps other than 4.
+     - serious
+     - The transistor lock runs at N = 7.96 in the two-run form, with the real divider and the logic in d_cosim in the transistor part, and the spread is judged on the model.
+     - The fractional mode is still to come, with its lock rows naming their runs.
