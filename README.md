@@ -16,17 +16,22 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 `doc/datasheet.md` gives every row of `signoff/edeclk.limits.toml` at every corner with its limit, margin and source, from the clean-clone CI run it names, together with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics.
 
-In the clean-clone CI run on commit 294fb9b (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner. The least margins are the static phase error (23.98 ps at ss against 25), relock (2.73 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.49 / 2.34 / 1.12 ps at tt / ss / ff (model estimate), model agreement 1.8 / 8.8 / 1.9%, and the IP draws 1.27 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top (1.76 mW). Its verdict was SIGNOFF PASS, all four planted faults were caught, and it took 3186 s of wall time, under 60 minutes but over the 30 that CI aims at. The lock runs took 1404, 1626 and 1128 s of CPU at tt, ss and ff, each under 30 minutes.
+In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. @WALL@
 
-The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision. A whole run takes close to an hour, and the clean-clone CI run above took the time there was. Its verdict is therefore not known and is not claimed here.
+### Static phase error and its design target
+
+The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. The pump bench (30 seeds, codes 24, 33 and 125, three levels, schematic) gave 9.54 ps at tt, 9.96 ps at ss and 11.03 ps at ff in the run above, so the target holds with 4.0 ps to spare at ff. The shared-switch pump before it gave 17.1 / 24.0 / 14.7 ps. Each leg now has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap is 30.9 / 35.6 / 31.2 ps at tt / ss / ff (it was 59.5 ps at ss). Over 30 seeds the UP-DN mismatch is within 13% at codes 24, 33 and 125 at both window ends and mid-window at every corner (worst -12.7% at ff, `doc/pump.md`), except one seed at ff at the window top that the DC bench could not run.
+
+The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
 
 ### Open items
 
-`signoff/pending` lists what is not met. The open items are the project's own:
+`signoff/pending` lists what is not met or not built:
 
-- The static phase error is the row with the least margin (1.0 ps at ss). Its worst case is the least pump code with vctrl at the window top, where both pump amplifiers lose headroom. With the wire loads doubled it reaches 30.1 ps at ss, and at the crossing of ss with the fast passive spread 26.7 ps, both against 25 (`doc/wire_study.md`, `doc/crossings.md`). The UP-DN mismatch there reaches -30.8% at code 125 over 30 seeds against the plan's 13%.
-- CI aims at 30 minutes and took 3186 s. The pump bench costs about 28 minutes of CPU a corner and the lock run at ss 27.
-- A loop calibrated at ff and -40 °C holds lock to 25 °C at 0.665 V at ratio 8 (75 °C at ratio 4), and then recalibrates (`doc/drift.md`).
+- The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
+- The static phase error with the wire loads doubled and at the crossing of ss with the fast passive spread. The shared-switch pump gave 30.1 ps and 26.7 ps against 25 (`doc/wire_study.md`, `doc/crossings.md`), and the reruns on the present pump are listed there as @RERUN@.
+- The lock run is capped at 220 closed cycles, which cuts the ss run short of its plan, and the preset's time constant is fitted with ln 100.
+- CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
 
 ### Studies outside CI
 
@@ -36,6 +41,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 | `make crossings` | `doc/crossings.md`: every block's shortest bench at ss and -40 °C, ff at 125 °C and 0.665 V, and each process with the opposite passive spread | schematic, loop rows from the model |
 | `make wire-study` | `doc/wire_study.md`: every corner bench with the wire loads doubled | schematic and model |
 | `make drift` | `doc/drift.md`: the codes calibration chose, held while supply and temperature move | model with ring runs on the schematic |
+| `python3 -m edeclk.wire_study --pump`, `python3 -m edeclk.crossings --seeds NAME` | the pump bench alone with the wire loads doubled, or its 30 seeds at one crossing, each rewriting only its own rows of the note | schematic |
 | `make pump-dc` | `doc/pump.md`: the pump's DC currents and bias over 30 seeds | schematic |
 | `make leakage` | the pump bench at ff moved to 125 °C, for the filter's leakage (11.6 nA, 0.50 ps) | schematic |
 | `make noise-plot` | `doc/phase_noise.png`, the jitter estimate by source at tt | model estimate |
