@@ -28,8 +28,9 @@ vc5 c5 0 {bit5}
 vc6 c6 0 {bit6}
 xbias vbn vbp vdd 0 cp_bias
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
-* With UP on, the operating point at ff converges only once vbpr starts near its level.
-.nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2}
+* The operating point at ff converges only from some starting levels of the bias lines, which the script
+* sets and, on a failed run, tries again with others.
+.include nodeset.spice
 
 * OUTPUT CURRENT AS A VOLTAGE
 Hsense sense 0 vctrl 1

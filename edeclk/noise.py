@@ -254,6 +254,14 @@ def locked_point(fit):
     return cal.band, cal.code, vctrl
 
 
+# Starting levels for the pump's operating point, tried in turn. Newton's method at ff lands on no solution
+# from some of them, with a different one failing for different codes, and a failed run prints no figure.
+PUMP_NODESETS = (
+    ".nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2}",
+    ".nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2} v(vbn)={0.46*vdd} v(vbp)={0.53*vdd}",
+    ".nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2} v(vbn)={0.53*vdd} v(vbp)={0.48*vdd}",
+)
+
 def need(figures, name, what):
     value = figures.get(name)
     if value is None or not math.isfinite(value):
@@ -275,8 +283,20 @@ def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUD
     def job(deck, params, name):
         return lambda: Run(folder / f"noise_{name}", header, netlist, top=False).simulate(deck, params, name)
 
+    def pump_job():
+        failures = []
+        for attempt, nodeset in enumerate(PUMP_NODESETS):
+            run = Run(folder / ("noise_pump" if attempt == 0 else f"noise_pump_{attempt}"), header, netlist,
+                      top=False)
+            (run.folder / "nodeset.spice").write_text(nodeset + "\n")
+            try:
+                return run.simulate("noise_cp.sp", pump_params, "pump")
+            except SimError as failure:
+                failures.append(str(failure))
+        raise BlocksError("noise_cp found no operating point from any start: " + "; ".join(failures))
+
     jobs = {"isf": job("vco_isf.sp", kick_params, "isf"),
-            "pump": job("noise_cp.sp", pump_params, "pump"),
+            "pump": pump_job,
             "edges": job("noise_edges.sp", {}, "edges"),
             "refbuf": job("refbuf_edges.sp", {}, "refbuf")}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
