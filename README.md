@@ -16,11 +16,11 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 `doc/datasheet.md` gives every row of `signoff/edeclk.limits.toml` at every corner with its limit, margin and source, from the clean-clone CI run it names, together with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics.
 
-In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. @WALL@
+In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. Its spec phase took 2637 s and its fault phase 944 s. The fault phase failed: the planted half-size leg took bandwidth_low to 4.88 MHz at tt and 5.67 MHz at ff, but at ff the blocks bench then stopped in the pump's noise bench, whose operating point did not converge, so the row gave no figure there. The noise bench now tries two more starting levels for that operating point (commit 4e5138f), and the faulted blocks bench at ff then prints 5.67 MHz with unchanged figures on the unfaulted design. The whole CI was not run again after that change.
 
 ### Static phase error and its design target
 
-The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. The pump bench (30 seeds, codes 24, 33 and 125, three levels, schematic) gave 9.54 ps at tt, 9.96 ps at ss and 11.03 ps at ff in the run above, so the target holds with 4.0 ps to spare at ff. The shared-switch pump before it gave 17.1 / 24.0 / 14.7 ps. Each leg now has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap is 30.9 / 35.6 / 31.2 ps at tt / ss / ff (it was 59.5 ps at ss). Over 30 seeds the UP-DN mismatch is within 13% at codes 24, 33 and 125 at both window ends and mid-window at every corner (worst -12.7% at ff, `doc/pump.md`), except one seed at ff at the window top that the DC bench could not run.
+The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. With the wire loads doubled the pump bench gives 11.4 / 11.8 / 13.2 ps (`python3 -m edeclk.wire_study --pump`, `doc/wire_study.md`), and at ss, 125 °C and 0.665 V with the fast passive spread 8.83 ps over 30 seeds (`python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, `doc/crossings.md`), both schematic. The shared-switch pump gave 30.1 and 26.7 ps there. The pump bench (30 seeds, codes 24, 33 and 125, three levels, schematic) gave 9.54 ps at tt, 9.96 ps at ss and 11.03 ps at ff in the run above, so the target holds with 4.0 ps to spare at ff. The shared-switch pump before it gave 17.1 / 24.0 / 14.7 ps. Each leg now has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap is 30.9 / 35.6 / 31.2 ps at tt / ss / ff (it was 59.5 ps at ss). Over 30 seeds the UP-DN mismatch is within 13% at codes 24, 33 and 125 at both window ends and mid-window at every corner (worst -12.7% at ff, `doc/pump.md`), except one seed at ff at the window top that the DC bench could not run.
 
 The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
 
@@ -29,7 +29,6 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 `signoff/pending` lists what is not met or not built:
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
-- The static phase error with the wire loads doubled and at the crossing of ss with the fast passive spread. The shared-switch pump gave 30.1 ps and 26.7 ps against 25 (`doc/wire_study.md`, `doc/crossings.md`), and the reruns on the present pump are listed there as @RERUN@.
 - The lock run is capped at 220 closed cycles, which cuts the ss run short of its plan, and the preset's time constant is fitted with ln 100.
 - CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
 

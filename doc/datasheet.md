@@ -306,7 +306,7 @@ These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layo
 
 The items below stand open in `signoff/pending`, each with its figure.
 
-- The static phase error is 9.5 / 10.0 / 11.0 ps at tt / ss / ff over 30 seeds with the per-leg pump, against a design target of 15 ps. With the wire loads doubled and at ss with the fast passive spread it was measured only on the shared-switch pump (30.1 ps and 26.7 ps against 25), and the reruns on the present pump are still open.
+- The static phase error is 9.5 / 10.0 / 11.0 ps at tt / ss / ff over 30 seeds with the per-leg pump, against a design target of 15 ps. With the wire loads doubled it is 11.4 / 11.8 / 13.2 ps, and at ss with the fast passive spread 8.83 ps (schematic, `doc/wire_study.md`, `doc/crossings.md`); the other rows of those two studies predate the per-leg pump.
 - The locked flag and the four drift rows are not built.
 - A loop calibrated at ff and -40 °C loses lock when the die heats past 25 °C (ratio 8) or 75 °C (ratio 4) at 0.665 V, and then recalibrates.
 - CI takes close to an hour against its aim of 30 minutes, and the lock run at ss is capped at 220 closed cycles.
