@@ -30,6 +30,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
 - The lock run is capped at 220 closed cycles, which cuts the ss run short of its plan, and the preset's time constant is fitted with ln 100.
+- One seed of the pump's DC table at ff at the window top does not run (the bias start node stalls in the supply ramp), so the 13% mismatch budget is shown on 29 of its 30 seeds there.
 - CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
 
 ### Studies outside CI
