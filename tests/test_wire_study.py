@@ -208,7 +208,8 @@ def test_pump_rows_of_the_committed_note():
     for line in gone + added:
         assert (line.startswith("| static_phase |") or line.startswith("| pump |") or line.startswith("A negative")
                 or line.startswith(wire_study.PUMP_NOTE) or line == ""), line
-    assert "static_phase at ss_125C_0v665" not in [line for line in added if line.startswith("A negative")][0]
+    summary = [line for line in text.splitlines() if line.startswith("A negative")]
+    assert len(summary) == 1 and "static_phase at ss_125C_0v665" not in summary[0]
 
 
 def test_pump_rows_from_a_finished_run(tmp_path, monkeypatch, small_note):
