@@ -103,7 +103,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 ## Crossings
 
-- **The pump's static phase misses 25 ps at ss with the fast passive spread.** At ss, 125 °C and 0.665 V with res_scale and cap_scale at 0.8, 30 seeds give 26.7 ps at the window top (24.0 ps at the ss corner). The bias resistor at its low extreme raises the unit current by a third, and UP then falls 17.9% below DN at 0.465 V (12.1% at the ss corner). Still open.
+- **The pump's static phase misses 25 ps at ss with the fast passive spread.** At ss, 125 °C and 0.665 V with res_scale and cap_scale at 0.8, 30 seeds give 26.7 ps at the window top (24.0 ps at the ss corner). The bias resistor at its low extreme raises the unit current by a third, and UP then falls 17.9% below DN at 0.465 V (12.1% at the ss corner). The per-leg pump and the bias-starved PFD reset bring it to 8.83 ps over 30 seeds (`python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, schematic).
 
 ## Phases table
 
