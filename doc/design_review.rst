@@ -191,7 +191,7 @@ The release candidate that signed off at three corners was reviewed by reading i
      - Every leg shared one 24-fin switch pair, while the replica's half-size switch matched code 24 only. At code 125 at ss with vctrl at 0.465 V the switch dropped 40 to 48 mV, and UP fell 24% below DN on average and 31% at the worst of 30 seeds. The reset overlap at ss was 59.5 ps, so mismatch alone was worth 11.6 ps at code 24 and 21.6 ps at code 125.
      - serious
      - Each leg has its own UP and DN transmission gates at one fin per weight, and the replica is one leg at the same density with its own switches, so the switch drop is the same at every code. A weight-64 replica with a folded amplifier holds the replica within a few mV of vctrl at both window ends. The PFD's reset is one gate shorter and its delay is starved from the pump's bias, so the overlap barely moves over the corners.
-     - The pump's 30-seed DC run at codes 24, 33 and 125 at both window ends and mid-window at every corner (``make pump-dc``, doc/pump.md, schematic): worst UP-DN mismatch -9.4% at tt, -9.0% at ss and -12.7% at ff, with seed 22 at ff at 0.535 V not run (``cp-window-top``). The PFD's reset overlap from benches/pfd_transfer.sp is 30.9, 35.6 and 31.2 ps at tt, ss and ff (schematic). static_phase from the ``pump`` bench at every corner, 9.54 / 9.96 / 11.03 ps at tt / ss / ff in the clean-clone CI run on da370eb, 11.4 / 11.8 / 13.2 ps with the wire loads doubled and 8.83 ps at ss with the fast passive spread (schematic).
+     - The pump's 30-seed DC run at codes 24, 33 and 125 at both window ends and mid-window at every corner (``make pump-dc``, doc/pump.md, schematic): worst UP-DN mismatch -9.4% at tt, -9.0% at ss and -12.7% at ff, every seed included (seed 22 at ff at 0.535 V run with a 200 ps largest step after its 1 ns run stalled). The PFD's reset overlap from benches/pfd_transfer.sp is 30.9, 35.6 and 31.2 ps at tt, ss and ff (schematic). static_phase from the ``pump`` bench at every corner, 9.54 / 9.96 / 11.03 ps at tt / ss / ff in the clean-clone CI run on da370eb, 11.4 / 11.8 / 13.2 ps with the wire loads doubled and 8.83 ps at ss with the fast passive spread (schematic).
    * - RR2
      - The preset bench times settling to 1 mV of a 58 mV step, and the model and the logic bench divide that time by ln 100. At ss the time constant is 63.2 ns, not 55.7 ns, and the count error when a gain count opens is 0.527 edges against the bench's 0.5.
      - serious

@@ -9,6 +9,10 @@ from .model import CODE_MAX, CODE_MIN, CODE_TYPICAL
 from .spice import Run, SimError, check_log, corners, parse_figures, write_corner
 
 DC_DECK = "cp_dc.sp"
+# A run whose time step stalls on the bias start node is run once more with its largest step cut from 1 ns to
+# 200 ps, which costs about five times the CPU; on a seed that runs either way the figures agree to 1e-5 relative.
+DC_STEP = "tran 100p 5300n 0 1n uic"
+DC_FINE_STEP = "tran 100p 5300n 0 200p uic"
 PARK_DECK = "cp_pulse.sp"
 CELLS = ["cp_bias", "cp", "lpf"]
 CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
@@ -119,14 +123,30 @@ def dc_run(folder, header, netlist, seed, vctrl, reuse=False):
     if figures is not None:
         by_code, common = split_codes(figures)
         by_code.update(common)
+        by_code["fine_step"] = (Path(folder) / "cp_dc_fine_step.sp").exists()
         return by_code
     bench = Run(folder, header, netlist, top=False)
     # The seed option is read before the header's, because ngspice keeps the first one it meets.
     (bench.folder / "seed.spice").write_text(f".option seed={seed}\n")
     codes = {f"code_{suffix}": code for code, suffix in zip(CODES, SUFFIXES)}
-    figures = bench.simulate(DC_DECK, {"vctrl_v": f"{vctrl:.4f}", **codes, "mismatch": 1}, "dc")
+    params = {"vctrl_v": f"{vctrl:.4f}", **codes, "mismatch": 1}
+    try:
+        figures = bench.simulate(DC_DECK, params, "dc")
+        fine = False
+    except SimError:
+        if "timestep too small" not in (bench.folder / "dc.log").read_text(errors="replace").lower():
+            raise
+        deck = (Path(__file__).resolve().parent.parent / "benches" / DC_DECK).read_text()
+        if DC_STEP not in deck:
+            raise PumpError(f"{DC_DECK} no longer holds the line '{DC_STEP}' that the finer-step retry replaces")
+        fine_deck = bench.folder / "cp_dc_fine_step.sp"
+        fine_deck.write_text(deck.replace(DC_STEP, DC_FINE_STEP))
+        (bench.folder / "dc.log").rename(bench.folder / "dc_stalled.log")
+        figures = bench.simulate(fine_deck, params, "dc")
+        fine = True
     by_code, common = split_codes(figures)
     by_code.update(common)
+    by_code["fine_step"] = fine
     return by_code
 
 
@@ -182,7 +202,9 @@ def characterise(folder, corner, seeds, workers, reuse=False):
                for vctrl in points}
     for vctrl in points:
         distinct(records[vctrl])
-    return vdd, points, parked, records, failed
+    fine = [(seed, vctrl) for vctrl in points for seed in seeds
+            if ("dc", seed, vctrl) in results and results[("dc", seed, vctrl)]["fine_step"]]
+    return vdd, points, parked, records, failed, fine
 
 
 def summarise(points, parked, records):
@@ -370,7 +392,7 @@ def note(results, seeds):
               f"Schematic runs over seeds {seeds[0]} to {seeds[-1]} at every corner, each from a supply ramp "
               "(`benches/cp_dc.sp`). The idle offset is vdump − vctrl with both pulses low, and the static "
               f"phase is the follower's share, whose budget is {PARKED_LIMIT_PS:g} ps.", ""]
-    for corner, (vdd, rows, bias, failed) in results.items():
+    for corner, (vdd, rows, bias, failed, fine) in results.items():
         worst_phase = max(abs(r["phase_worst"]) for r in rows)
         worst_mismatch = worst([r["mismatch_worst"] for r in rows])
         lines += [f"### {corner}", "",
@@ -379,6 +401,9 @@ def note(results, seeds):
                   f"{MISMATCH_LIMIT_PCT:g}%).", ""]
         for seed, vctrl, why in failed:
             lines += [f"Seed {seed} at {vctrl} V did not run and is left out of the tables ({why}).", ""]
+        for seed, vctrl in fine:
+            lines += [f"Seed {seed} at {vctrl} V stalled its time step on the bias start node with a largest step "
+                      "of 1 ns and was run again with 200 ps; its figures are in the tables.", ""]
         lines += table_rows(rows)
         lines += ["", "| Bias at vdd/2 | mean | sd | min | max |", "|---|---|---|---|---|"]
         names = {"iunit_ua": "unit current (µA)", "gain_sink_ua": "gain step sink (µA)",
@@ -405,10 +430,10 @@ def main(argv=None):
     results = {}
     try:
         for corner in args.corner or CORNERS:
-            vdd, points, parked, records, failed = characterise(Path(args.dir).resolve(), corner, seeds,
-                                                                args.workers, args.reuse)
+            vdd, points, parked, records, failed, fine = characterise(Path(args.dir).resolve(), corner, seeds,
+                                                                      args.workers, args.reuse)
             rows, bias = summarise(points, parked, records)
-            results[corner] = (vdd, rows, bias, failed)
+            results[corner] = (vdd, rows, bias, failed, fine)
     except (SimError, PumpError) as failure:
         print(f"pump DC run failed: {failure}", file=sys.stderr)
         return 1

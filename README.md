@@ -20,7 +20,7 @@ In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every
 
 ### Static phase error and its design target
 
-The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. With the wire loads doubled the pump bench gives 11.4 / 11.8 / 13.2 ps (`python3 -m edeclk.wire_study --pump`, `doc/wire_study.md`), and at ss, 125 °C and 0.665 V with the fast passive spread 8.83 ps over 30 seeds (`python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, `doc/crossings.md`), both schematic. The shared-switch pump gave 30.1 and 26.7 ps there. The pump bench (30 seeds, codes 24, 33 and 125, three levels, schematic) gave 9.54 ps at tt, 9.96 ps at ss and 11.03 ps at ff in the run above, so the target holds with 4.0 ps to spare at ff. The shared-switch pump before it gave 17.1 / 24.0 / 14.7 ps. Each leg now has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap is 30.9 / 35.6 / 31.2 ps at tt / ss / ff (it was 59.5 ps at ss). Over 30 seeds the UP-DN mismatch is within 13% at codes 24, 33 and 125 at both window ends and mid-window at every corner (worst -12.7% at ff, `doc/pump.md`), except one seed at ff at the window top that the DC bench could not run.
+The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. With the wire loads doubled the pump bench gives 11.4 / 11.8 / 13.2 ps (`python3 -m edeclk.wire_study --pump`, `doc/wire_study.md`), and at ss, 125 °C and 0.665 V with the fast passive spread 8.83 ps over 30 seeds (`python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, `doc/crossings.md`), both schematic. The shared-switch pump gave 30.1 and 26.7 ps there. The pump bench (30 seeds, codes 24, 33 and 125, three levels, schematic) gave 9.54 ps at tt, 9.96 ps at ss and 11.03 ps at ff in the run above, so the target holds with 4.0 ps to spare at ff. The shared-switch pump before it gave 17.1 / 24.0 / 14.7 ps. Each leg now has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap is 30.9 / 35.6 / 31.2 ps at tt / ss / ff (it was 59.5 ps at ss). Over 30 seeds the UP-DN mismatch is within 13% at codes 24, 33 and 125 at both window ends and mid-window at every corner (worst -12.7% at ff, `doc/pump.md`, every seed; one seed at ff at the window top ran with a 200 ps largest step after the 1 ns step stalled).
 
 The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
 
@@ -30,7 +30,6 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
 - The lock run is capped at 220 closed cycles, which cuts the ss run short of its plan, and the preset's time constant is fitted with ln 100.
-- One seed of the pump's DC table at ff at the window top does not run (the bias start node stalls in the supply ramp), so the 13% mismatch budget is shown on 29 of its 30 seeds there.
 - CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
 
 ### Studies outside CI

@@ -75,7 +75,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The first replica amplifier could not reach the p bias at the window ends at ss.** Its output was bounded by its pairs' tails, so with no mismatch the replica sat 77 mV below vctrl at 0.465 V, and UP-DN was -12% there and +5% at 0.2 V. A folded amplifier holds the replica within 4 mV with no mismatch and 6 to 8 mV sigma over seeds.
 - **Toggling every leg's switches parked the idle legs' drain charge.** At code 24 the parked charge was 24.6 aC/mV at tt and 26.8 aC/mV at ss, worth 3.39 and 5.07 ps against 3 ps. Per-leg gate enables on the switch lines keep an idle leg parked on vdump, which brings code 24 to 6 to 13 aC/mV.
 - **The replica loop was too slow at ss with 50 pF and long mirrors.** The pairs lost headroom to the diode mirrors, seed 2 read UP 2.5% low at 2.8 µs, and the pulse bench read 3.5 aC/mV instead of about 38. The mirrors are now 500 nm and 1 µm, vbpr carries 25 pF, and the pulse bench starts its pulses at 2.8 µs.
-- **A 10 ns supply ramp stalled the DC bench at the bias start node.** It stopped at tt for codes 32 and 64 and at ff for seven seeds. A 100 ns ramp cures all but seed 22 at ff at 0.535 V, which still stops and is left out of the DC table.
+- **A 10 ns supply ramp stalled the DC bench at the bias start node.** It stopped at tt for codes 32 and 64 and at ff for seven seeds. A 100 ns ramp cures all but seed 22 at ff at 0.535 V, which still stops; the DC bench (edeclk/pump_dc.py) now runs a stalled case once more with its largest step cut from 1 ns to 200 ps, which runs seed 22 to its end (UP-DN -8.3% at code 24), and on seed 21 the two steps agree to 1e-5.
 
 ## Noise estimate
 

@@ -210,7 +210,7 @@ Worst static phase from the parked charge is 2.04 ps, and the worst UP-DN mismat
 
 Worst static phase from the parked charge is 1.04 ps, and the worst UP-DN mismatch is -12.7% (the pump's share of the static phase allows 13%).
 
-Seed 22 at 0.535 V did not run and is left out of the tables (time step too small, with node "xbias.start").
+Seed 22 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps; its figures are in the tables.
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -220,9 +220,9 @@ Seed 22 at 0.535 V did not run and is left out of the tables (time step too smal
 | 0.367 | 24 | 5.6 | -0.51 | 1.18 | -2.85 | -0.58 | -4.9 | +3.7 |
 | 0.367 | 33 | 7.4 | -0.50 | 1.16 | -3.00 | -0.57 | -5.8 | +4.3 |
 | 0.367 | 125 | 28.5 | -0.49 | 1.23 | -2.73 | -0.54 | -13.4 | +12.3 |
-| 0.535 | 24 | 8.0 | -0.68 | 1.20 | -2.90 | -0.80 | -5.9 | +4.9 |
-| 0.535 | 33 | 10.8 | -0.66 | 1.21 | -2.94 | -0.79 | -7.1 | +6.1 |
-| 0.535 | 125 | 42.5 | -0.64 | 1.26 | -2.67 | -0.76 | -18.8 | +17.5 |
+| 0.535 | 24 | 8.0 | -0.66 | 1.18 | -2.90 | -0.80 | -5.9 | +4.9 |
+| 0.535 | 33 | 10.8 | -0.64 | 1.19 | -2.94 | -0.79 | -7.1 | +6.1 |
+| 0.535 | 125 | 42.5 | -0.62 | 1.25 | -2.67 | -0.76 | -18.8 | +17.5 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
@@ -232,9 +232,9 @@ Seed 22 at 0.535 V did not run and is left out of the tables (time step too smal
 | 0.367 | 24 | 28.4 | 25.3 to 32.1 | 28.2 | 24.2 to 31.9 | 6.0 | -12.5 |
 | 0.367 | 33 | 39.1 | 34.7 to 44.0 | 38.7 | 33.0 to 43.9 | 5.0 | +11.5 |
 | 0.367 | 125 | 147.4 | 131.9 to 166.1 | 146.9 | 129.1 to 163.9 | 3.3 | -7.8 |
-| 0.535 | 24 | 29.4 | 26.3 to 33.2 | 29.1 | 25.0 to 32.9 | 5.6 | -11.8 |
-| 0.535 | 33 | 40.5 | 35.9 to 45.1 | 40.1 | 34.1 to 45.4 | 5.0 | +10.9 |
-| 0.535 | 125 | 152.5 | 136.4 to 171.8 | 152.0 | 133.4 to 169.2 | 3.3 | -8.0 |
+| 0.535 | 24 | 29.4 | 26.3 to 33.2 | 29.2 | 25.0 to 32.9 | 5.8 | -11.8 |
+| 0.535 | 33 | 40.4 | 35.9 to 45.1 | 40.0 | 34.1 to 45.4 | 4.9 | +10.9 |
+| 0.535 | 125 | 152.3 | 136.4 to 171.8 | 151.8 | 133.4 to 169.2 | 3.2 | -8.0 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
