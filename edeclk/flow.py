@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ DESIGN = "edeclk_logic"
 CORNERS = ("slow", "fast")
 POWER_CORNER = "fast"
 DERATE = 0.05
+MIN_CORES = 2
 
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
@@ -186,6 +188,13 @@ def time_corner(folder, results, corner, libraries):
     return corner_slacks(result.stdout)
 
 
+def free_cores(cores=None, load=None):
+    """Cores left idle by the benches running beside the flow, and never fewer than two."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    load = os.getloadavg()[0] if load is None else load
+    return max(MIN_CORES, cores - math.ceil(load))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
@@ -205,9 +214,12 @@ def main(argv=None):
         # a result left by an earlier run must never stand for this one
         shutil.rmtree(work, ignore_errors=True)
         folder.mkdir(parents=True, exist_ok=True)
+        environment = dict(os.environ, NUM_CORES=str(free_cores()))
         with open(folder / "flow.log", "w") as log:
+            log.write(f"NUM_CORES={environment['NUM_CORES']}\n")
+            log.flush()
             code = subprocess.call([str(SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
+                                   stdin=subprocess.DEVNULL, env=environment)
         if code != 0:
             raise FlowError(f"the flow stopped with exit code {code}, see {folder / 'flow.log'}")
     results = work / "results" / "asap7" / DESIGN / "base"

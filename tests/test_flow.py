@@ -1,6 +1,6 @@
 import pytest
 
-from edeclk.flow import FlowError, corner_power, corner_slacks, route_violations, timing_script, worst
+from edeclk.flow import FlowError, corner_power, corner_slacks, free_cores, route_violations, timing_script, worst
 
 ROUTE_LOG = """[INFO DRT-0195] Start 1st optimization iteration.
 [INFO DRT-0199]   Number of violations = 591.
@@ -96,3 +96,10 @@ def test_power_missing_corner_or_garbled_total_fails():
                            (power_report().replace("finish report_power", ""), "fast")):
         with pytest.raises(FlowError):
             corner_power(report, corner)
+
+
+def test_flow_takes_the_idle_cores_and_never_fewer_than_two():
+    assert free_cores(cores=8, load=0.0) == 8
+    assert free_cores(cores=8, load=3.2) == 4
+    assert free_cores(cores=8, load=7.5) == 2
+    assert free_cores(cores=8, load=12.0) == 2
