@@ -77,34 +77,74 @@ Cpre_out pre 0 {1f*cap_scale}
 
 .control
 set num_threads=1
+* TIMED EDGES
+* Two periods are timed at ck0 and at p0 from the first rising edge after 2 ns. A rising edge just after td is
+* misplaced before td by the measure, so such an edge is skipped.
+* The run stops once both have their edges, by 12 ns for band 15 at ss at 0.2 V. A pause moves the step grid,
+* which alone moved a two-period reading of band 0 by 0.04%, so the first pause waits until 4 ns, when every
+* point above about 1.5 GHz has been timed. Later pauses come every 100 ps.
+* An edge whose samples straddle td is left out of the count, since the measure counts it in some runs only.
+stop when time > 4n
 run
 meas tran vdd_v find v(vdd_ring) at=1n
 let half = vdd_v/2
+let ck0_skip = 0
+let p0_skip = 0
+let waiting = 1
+while waiting > 0
+  let last = length(time) - 1
+  let previous = last - 1
+  let late = time[0,$&previous] ge 2n
+  let ck0_up = v(ck0) gt half
+  let p0_up = v(p0) gt half
+  let ck0_rises = late * ck0_up[1,$&last] * (1 - ck0_up[0,$&previous])
+  let p0_rises = late * p0_up[1,$&last] * (1 - p0_up[0,$&previous])
+  let ck0_count = mean(ck0_rises)*length(ck0_rises)
+  let p0_count = mean(p0_rises)*length(p0_rises)
+  if ck0_count ge 1
+    meas tran ck0_first when v(ck0)=half rise=1 td=2n
+    let ck0_skip = ck0_first lt 2n
+  end
+  if p0_count ge 1
+    meas tran p0_first when v(p0)=half rise=1 td=2n
+    let p0_skip = p0_first lt 2n
+  end
+  let waiting = (ck0_count lt 3 + ck0_skip) + (p0_count lt 3 + p0_skip)
+  let t_now = time[last]
+  * a run that reaches 12 ns without its edges stops here, and its measures below fail
+  if t_now ge 11.99n
+    let waiting = 0
+  end
+  if waiting > 0
+    delete all
+    let t_next = t_now + 100p
+    stop when time > $&t_next
+    resume
+  end
+end
+
+* FREQUENCY
+let ck0_start = 1 + ck0_skip
+let ck0_end = 3 + ck0_skip
+let p0_start = 1 + p0_skip
+let p0_end = 3 + p0_skip
 meas tran t_first when v(ck0)=half rise=1
-* Two periods are timed. The 12 ns run holds them for every band down to 0.33 GHz, band 15 at ss at 0.2 V.
-* A rising edge just after td is misplaced before td by the measure, so such an edge is skipped.
-meas tran t_start when v(ck0)=half rise=1 td=2n
-meas tran t_end when v(ck0)=half rise=3 td=2n
-if t_start lt 2e-9
-  meas tran t_start when v(ck0)=half rise=2 td=2n
-  meas tran t_end when v(ck0)=half rise=4 td=2n
-end
-meas tran tp_start when v(p0)=half rise=1 td=2n
-meas tran tp_end when v(p0)=half rise=3 td=2n
-if tp_start lt 2e-9
-  meas tran tp_start when v(p0)=half rise=2 td=2n
-  meas tran tp_end when v(p0)=half rise=4 td=2n
-end
-meas tran i_ring avg i(Vring) from=2n to=8n
-meas tran i_buf avg i(Vbuf) from=2n to=8n
-meas tran i_div avg i(Vdiv) from=2n to=8n
-meas tran i_spine avg i(Vspine) from=2n to=8n
-meas tran ck0_hi max v(ck0) from=2n to=8n
-meas tran ck0_lo min v(ck0) from=2n to=8n
-meas tran p0_hi max v(p0) from=2n to=8n
-meas tran p0_lo min v(p0) from=2n to=8n
+meas tran t_start when v(ck0)=half rise=$&ck0_start td=2n
+meas tran t_end when v(ck0)=half rise=$&ck0_end td=2n
+meas tran tp_start when v(p0)=half rise=$&p0_start td=2n
+meas tran tp_end when v(p0)=half rise=$&p0_end td=2n
 let f_ghz = 2/(t_end - t_start)/1e9
 let f_p0_ghz = 2/(tp_end - tp_start)/1e9
+
+* POWER AND SWING OVER THE TIMED PERIODS
+meas tran i_ring avg i(Vring) from=$&t_start to=$&t_end
+meas tran i_buf avg i(Vbuf) from=$&t_start to=$&t_end
+meas tran i_div avg i(Vdiv) from=$&t_start to=$&t_end
+meas tran i_spine avg i(Vspine) from=$&t_start to=$&t_end
+meas tran ck0_hi max v(ck0) from=$&t_start to=$&t_end
+meas tran ck0_lo min v(ck0) from=$&t_start to=$&t_end
+meas tran p0_hi max v(p0) from=$&tp_start to=$&tp_end
+meas tran p0_lo min v(p0) from=$&tp_start to=$&tp_end
 let p_ring_mw = -i_ring*vdd_v*1e3
 let p_buf_mw = -i_buf*vdd_v*1e3
 let p_div_mw = -i_div*vdd_v*1e3
@@ -112,6 +152,7 @@ let p_spine_mw = -i_spine*vdd_v*1e3
 let start_ns = t_first*1e9
 let swing_ck0_v = ck0_hi - ck0_lo
 let swing_p0_v = p0_hi - p0_lo
+let stop_ns = t_now*1e9
 echo "f_ghz = $&f_ghz"
 echo "f_p0_ghz = $&f_p0_ghz"
 echo "p_ring_mw = $&p_ring_mw"
@@ -121,6 +162,7 @@ echo "p_spine_mw = $&p_spine_mw"
 echo "start_ns = $&start_ns"
 echo "swing_ck0_v = $&swing_ck0_v"
 echo "swing_p0_v = $&swing_p0_v"
+echo "stop_ns = $&stop_ns"
 echo END_OF_RUN
 .endc
 .end

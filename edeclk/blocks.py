@@ -2,14 +2,17 @@ import argparse
 import math
 import os
 import re
+import resource
 import shlex
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-from edeclk import model
+from edeclk import model, noise
+from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
 TUNING_POINTS = 7
@@ -18,10 +21,6 @@ PFD_LOAD_FINS = 254     # each of up, upb, dn and dnb drives 127 n-fins and 127 
 DIVIDER_TEST_RATIO = 8
 DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
-
-
-class BlocksError(RuntimeError):
-    pass
 
 
 def tuning_points(vdd):
@@ -73,18 +72,13 @@ def ring_frequency(at_buffer, at_ring):
 
 
 # CHARACTERISATION
-def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, bands=None, results=None):
-    """Run every block bench at the corner and return the fitted blocks.
+FIT_RUNS = (("preset",), ("pfd",), ("divider",)) + tuple(("leg", leg) for leg in range(LEGS))
 
-    With bands given, only those bands are tuned and the start-up and bias runs are left out, so the fit
-    holds no curve for the other bands. Runs already in results are not repeated, and new ones are added.
-    """
-    folder = Path(folder)
+
+def block_runs(folder, header, netlist, vdd, bands, whole):
+    """Every block bench's run at the corner by key, the slow tuning runs first so that the pool stays full."""
     points = tuning_points(vdd)
     mid = points[len(points) // 2]
-    whole = bands is None
-    bands = range(model.BANDS) if whole else sorted(bands)
-    results = {} if results is None else results
 
     def job(deck, params, name):
         return lambda: Run(folder / name, header, netlist, top=False).simulate(deck, params, name)
@@ -107,16 +101,35 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
                              "divider")
     if whole:
         jobs[("bias",)] = job("bias_start.sp", {}, "bias")
+    return jobs
 
-    # the slow tuning runs go first so that the pool stays full at the end
+
+def run_all(jobs, workers, results, arrange=None):
+    """Run every job that results does not yet hold on a few workers, in the order of jobs.
+
+    After each run, arrange(pending) may reorder the keys still waiting, or add jobs and put their keys in.
+    """
+    pending = [key for key in jobs if key not in results]
+    running = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(run) for key, run in jobs.items() if key not in results}
         try:
-            results.update({key: future.result() for key, future in futures.items()})
+            while pending or running:
+                while pending and len(running) < workers:
+                    key = pending.pop(0)
+                    running[pool.submit(jobs[key])] = key
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    results[running.pop(future)] = future.result()
+                if arrange:
+                    arrange(pending)
         except Exception:
-            for future in futures.values():
+            for future in running:
                 future.cancel()
             raise
+
+
+def assemble(results, bands, vdd, corner, netlist, command, whole):
+    """The fit from the runs in results, with a tuning curve for each band in bands."""
 
     def figure(key, name):
         value = results[key].get(name)
@@ -125,6 +138,7 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
         return value
 
     # TUNING TABLE
+    points = tuning_points(vdd)
     table = [None] * model.BANDS
     disagreements = 0
     for band in bands:
@@ -170,6 +184,74 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
         fit.extra["bias_start_ns"] = figure(("bias",), "bias_start_ns")
         fit.extra["iunit_bias_ua"] = figure(("bias",), "iunit_ua")
     return fit
+
+
+def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, bands=None, results=None):
+    """Run every block bench at the corner and return the fitted blocks.
+
+    With bands given, only those bands are tuned and the start-up and bias runs are left out, so the fit
+    holds no curve for the other bands. Runs already in results are not repeated, and new ones are added.
+    """
+    whole = bands is None
+    bands = range(model.BANDS) if whole else sorted(bands)
+    results = {} if results is None else results
+    run_all(block_runs(Path(folder), header, netlist, vdd, bands, whole), workers, results)
+    return assemble(results, bands, vdd, corner, netlist, command, whole)
+
+
+def kept(run):
+    # a failed noise run leaves the estimate out, and the block benches carry on
+    def guarded():
+        try:
+            return run()
+        except (SimError, BlocksError, model.ModelError) as failure:
+            return failure
+    return guarded
+
+
+def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, command=None):
+    """The whole fit, and the noise figures or the failure that stopped them.
+
+    The noise estimate's runs share the pool with the block benches. They start as soon as calibration at the
+    noise ratio has the bands it searches, so that the long ISF run does not wait for the rest of the table.
+    """
+    folder = Path(folder)
+    bands = range(model.BANDS)
+    jobs = block_runs(folder, header, netlist, vdd, bands, True)
+    jobs = {key: jobs[key] for key in list(FIT_RUNS) + [key for key in jobs if key not in FIT_RUNS]}
+    results, state = {}, {}
+
+    def arrange(pending):
+        if state or any(key not in results for key in FIT_RUNS):
+            return
+        measured = [band for band in bands if all(("tune", band, k) in results for k in range(TUNING_POINTS))]
+        try:
+            point = noise.locked_point(assemble(results, measured, vdd, corner, netlist, command, False))
+        except model.BandNotMeasured as missing:
+            wanted = [key for key in pending if key[:2] == ("tune", missing.band)]
+            pending[:] = wanted + [key for key in pending if key not in wanted]
+            return
+        except (BlocksError, model.ModelError) as failure:
+            state["failure"] = failure
+            return
+        state["point"] = point
+        runs = noise.runs(folder, header, netlist, vdd, *point)
+        jobs.update({("noise", name): kept(run) for name, run in runs.items()})
+        pending[:0] = [("noise", name) for name in runs]
+
+    run_all(jobs, workers, results, arrange)
+    fit = assemble(results, bands, vdd, corner, netlist, command, True)
+    if "failure" in state:
+        return fit, None, state["failure"]
+    noise_results = {key[1]: value for key, value in results.items() if key[0] == "noise"}
+    for value in noise_results.values():
+        if isinstance(value, Exception):
+            return fit, None, value
+    try:
+        estimates, _ = noise.finish(folder, fit, state["point"], noise_results)
+    except (SimError, BlocksError, model.ModelError) as failure:
+        return fit, None, failure
+    return fit, estimates, None
 
 
 # FIGURES
@@ -409,22 +491,23 @@ def main(argv=None):
         command += f" --corner {args.corner}"
     if args.fit:
         command += f" --fit {shlex.quote(args.fit)}"
+    started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        fit = characterise(folder, header, netlist, vdd, corner, args.workers, command)
+        fit, estimates, noise_failure = characterise_with_noise(folder, header, netlist, vdd, corner,
+                                                                args.workers, command)
     except (SimError, BlocksError, model.ModelError) as failure:
         print(f"blocks bench failed: {failure}", file=sys.stderr)
         return 1
     if args.fit:
         fit.to_json(args.fit)
     figures, problems = all_figures(fit)
-    # imported here, since the noise estimate takes BlocksError from this module
-    from edeclk import noise
-    try:
-        estimates, _ = noise.estimate(folder, header, netlist, fit, vdd, args.workers)
-    except (SimError, BlocksError, model.ModelError) as failure:
-        problems.append(f"noise estimate: {failure}")
-    else:
+    if noise_failure is None:
         figures.update(estimates)
+    else:
+        problems.append(f"noise estimate: {noise_failure}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["blocks_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    figures["blocks_wall_s"] = time.time() - started
     return report(figures, problems)
 
 

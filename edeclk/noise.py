@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from edeclk import model
-from edeclk.blocks import BlocksError
+from edeclk.errors import BlocksError
 from edeclk.spice import Run, SimError, corners, write_corner
 
 BOLTZMANN = 1.380649e-23
@@ -269,11 +269,10 @@ def need(figures, name, what):
     return value
 
 
-def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUDGET):
-    """Jitter by source and the reference spur at the fit's corner, as (figures, spectrum)."""
-    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+def runs(folder, header, netlist, vdd, band, code, vctrl):
+    """The estimate's ngspice runs at the locked point, by name. The ring's returns its ISF and the noise at its
+    bias points, because the second of its two runs takes those points from the first."""
     folder = Path(folder)
-    band, code, vctrl = locked_point(fit)
     period_guess = 1 / F_OUT
     kick_params = {"band": band, "vctrl_v": round(vctrl, 5), "kick_fc": KICK_FC, "kick_edge": KICK_EDGE,
                    "kick_start": KICK_START, "kick_period": KICK_CYCLES * period_guess, "kicks": KICKS,
@@ -282,6 +281,22 @@ def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUD
 
     def job(deck, params, name):
         return lambda: Run(folder / f"noise_{name}", header, netlist, top=False).simulate(deck, params, name)
+
+    def ring_job():
+        Run(folder / "noise_isf", header, netlist, top=False).simulate("vco_isf.sp", kick_params, "isf")
+        kicks = KICK_START + KICK_EDGE + np.arange(KICKS) * kick_params["kick_period"]
+        phases, isf, period, data, rise = isf_from_waveforms(folder / "noise_isf" / "edges.txt", vdd / 2,
+                                                             KICK_FC * 1e-15, kicks)
+        points = bias_points(data, rise, kicks, period)
+        ring_params = {"vctrl_v": round(vctrl, 5)}
+        for k in range(POINTS):
+            for name, values in points.items():
+                ring_params[f"{name}_{k}"] = round(float(values[k]), 6)
+        ring_run = folder / "noise_ring"
+        Run(ring_run, header, netlist, top=False).simulate("noise_ring.sp", ring_params, "ring")
+        fits = [white_and_flicker(*read_spectrum(ring_run / f"ring_noise_{k}")) for k in range(POINTS)]
+        return {"phases": phases, "isf": isf, "white": np.array([w for w, _ in fits]),
+                "flicker": np.array([b for _, b in fits])}
 
     def pump_job():
         failures = []
@@ -295,10 +310,17 @@ def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUD
                 failures.append(str(failure))
         raise BlocksError("noise_cp found no operating point from any start: " + "; ".join(failures))
 
-    jobs = {"isf": job("vco_isf.sp", kick_params, "isf"),
+    return {"ring": ring_job,
             "pump": pump_job,
             "edges": job("noise_edges.sp", {}, "edges"),
             "refbuf": job("refbuf_edges.sp", {}, "refbuf")}
+
+
+def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUDGET):
+    """Jitter by source and the reference spur at the fit's corner, as (figures, spectrum)."""
+    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    band, code, vctrl = locked_point(fit)
+    jobs = runs(folder, header, netlist, vdd, band, code, vctrl)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {key: pool.submit(run) for key, run in jobs.items()}
         try:
@@ -307,21 +329,21 @@ def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUD
             for future in futures.values():
                 future.cancel()
             raise
+    figures, spectrum = finish(folder, fit, (band, code, vctrl), results, mismatch)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["noise_cpu_s"] = after.ru_utime + after.ru_stime - cpu.ru_utime - cpu.ru_stime
+    figures["noise_wall_s"] = time.time() - started
+    return figures, spectrum
 
-    # RING
-    kicks = KICK_START + KICK_EDGE + np.arange(KICKS) * kick_params["kick_period"]
-    phases, isf, period, data, rise = isf_from_waveforms(folder / "noise_isf" / "edges.txt", vdd / 2,
-                                                         KICK_FC * 1e-15, kicks)
-    points = bias_points(data, rise, kicks, period)
-    ring_params = {"vctrl_v": round(vctrl, 5)}
-    for k in range(POINTS):
-        for name, values in points.items():
-            ring_params[f"{name}_{k}"] = round(float(values[k]), 6)
-    ring_run = folder / "noise_ring"
-    Run(ring_run, header, netlist, top=False).simulate("noise_ring.sp", ring_params, "ring")
-    fits = [white_and_flicker(*read_spectrum(ring_run / f"ring_noise_{k}")) for k in range(POINTS)]
-    points_white = np.array([w for w, _ in fits])
-    points_flicker = np.array([b for _, b in fits])
+
+def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
+    """Figures and spectrum from the runs at the locked point (band, code, vctrl)."""
+    folder = Path(folder)
+    band, code, vctrl = point
+    if locked_point(fit) != point:
+        raise BlocksError(f"the noise runs were made at {point}, but the fit locks at {locked_point(fit)}")
+    phases, isf = results["ring"]["phases"], results["ring"]["isf"]
+    points_white, points_flicker = results["ring"]["white"], results["ring"]["flicker"]
 
     f = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
     gain, vco, s = loop_terms(fit, band, code, vctrl, f)
@@ -397,9 +419,6 @@ def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUD
     figures["leak_off_na"] = leak * 1e9
     figures["noise_band"] = band
     figures["noise_code"] = code
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["noise_cpu_s"] = after.ru_utime + after.ru_stime - cpu.ru_utime - cpu.ru_stime
-    figures["noise_wall_s"] = time.time() - started
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BlocksError(f"noise estimate gives {name} = {value}")

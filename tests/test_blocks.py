@@ -1,9 +1,11 @@
 import io
+import threading
 
 import numpy as np
 import pytest
 
-from edeclk import blocks, model
+from edeclk import blocks, model, noise
+from edeclk.spice import ROOT, Run, SimError, write_corner
 from test_model import synthetic
 
 
@@ -140,3 +142,175 @@ def test_drift_moves_reach_the_far_ends_from_each_corner():
     fast = drift_moves({"temp": -40, "vdd": 0.735})
     assert fast[:3] == [(125, 0.735), (-40, 0.665), (125, 0.665)]
     assert (25, 0.665) in fast and (75, 0.665) in fast
+
+
+# TUNING DECK
+# The ring, its buffers and the divider buffer are replaced by pulse sources of known period, so that the deck's
+# own edge timing is what is tested.
+STAND_INS = """.subckt vco vctrl b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+Vp0 p0 vss pulse(0 {vdd} {ring_delay} 10p 10p {ring_period/2-10p} {ring_period})
+Rp1 p1 vss 1k
+Rp2 p2 vss 1k
+Rp3 p3 vss 1k
+Rp4 p4 vss 1k
+Rp5 p5 vss 1k
+Rp6 p6 vss 1k
+Rp7 p7 vss 1k
+.ends
+.subckt phase_buf in out vdd vss
+Vout out vss pulse(0 {vdd} {buffer_delay} 10p 10p {buffer_period/2-10p} {buffer_period})
+.ends
+.subckt divbuf in out vdd vss
+Rout out vss 1k
+.ends
+.subckt divbuf_load in vdd vss
+.ends
+"""
+
+
+def tune_stand_in(tmp_path, ring_period, buffer_period, ring_delay=0.3e-9, buffer_delay=0.35e-9):
+    header, _ = write_corner("tt_25C_0v70", tmp_path)
+    netlist = tmp_path / "stand_ins.spice"
+    netlist.write_text(STAND_INS)
+    params = {"band": 0, "vctrl_v": 0.35, "ring_period": ring_period, "buffer_period": buffer_period,
+              "ring_delay": ring_delay, "buffer_delay": buffer_delay}
+    return Run(tmp_path / "run", header, netlist, top=False).simulate("vco_tune.sp", params, "tune")
+
+
+def test_tuning_deck_times_each_node_and_ends_early(tmp_path):
+    figures = tune_stand_in(tmp_path, ring_period=160e-12, buffer_period=250e-12)
+    assert figures["f_p0_ghz"] == pytest.approx(6.25, rel=1e-4)
+    assert figures["f_ghz"] == pytest.approx(4.0, rel=1e-4)
+    assert figures["stop_ns"] < 4.2
+
+
+def test_tuning_deck_waits_for_slow_edges(tmp_path):
+    figures = tune_stand_in(tmp_path, ring_period=2.5e-9, buffer_period=3e-9, ring_delay=1e-9, buffer_delay=1.5e-9)
+    assert figures["f_p0_ghz"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["f_ghz"] == pytest.approx(1 / 3, rel=1e-4)
+    # the third ck0 edge after 2 ns is at 10.5 ns
+    assert 10.5 < figures["stop_ns"] < 10.7
+
+
+def test_tuning_deck_without_edges_fails(tmp_path):
+    with pytest.raises(SimError):
+        tune_stand_in(tmp_path, ring_period=40e-9, buffer_period=0.2e-9)
+
+
+# RUN ORDER
+def test_run_all_skips_known_runs_and_takes_added_ones_first():
+    order = []
+    jobs = {key: (lambda key=key: order.append(key) or key) for key in "abcd"}
+
+    def arrange(pending):
+        if "x" not in jobs:
+            jobs["x"] = lambda: order.append("x") or "x"
+            pending.insert(0, "x")
+
+    results = {"b": "known"}
+    blocks.run_all(jobs, 1, results, arrange)
+    assert order == ["a", "x", "c", "d"]
+    assert results == {"a": "a", "b": "known", "c": "c", "d": "d", "x": "x"}
+
+
+def test_run_all_passes_a_failure_on():
+    def broken():
+        raise SimError("no end mark")
+
+    with pytest.raises(SimError):
+        blocks.run_all({"a": lambda: 1, "b": broken, "c": lambda: 3}, 2, {})
+
+
+# CHARACTERISATION WITH THE NOISE RUNS
+FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
+
+
+def fake_bench(monkeypatch, tmp_path, broken_noise=False):
+    """Block benches that print the committed fit's figures, noise runs that only note their turn."""
+    fit = model.Fit.from_json(FIT)
+    order, lock = [], threading.Lock()
+
+    def simulate(run, deck, params, name):
+        with lock:
+            order.append(name)
+        if deck == "vco_tune.sp":
+            ghz = fit.freq(params["band"], params["vctrl_v"]) / 1e9
+            return {"f_ghz": ghz, "f_p0_ghz": ghz}
+        leg = int(np.log2(params["code"])) if deck == "cp_legs.sp" else 0
+        return {
+            "vco_startup.sp": {"oscillating": 1},
+            "cp_legs.sp": {"iup_ua": fit.leg_up_a[leg] * 1e6, "idn_ua": fit.leg_dn_a[leg] * 1e6, "up_drift_pct": 0},
+            "lpf_preset.sp": {"preset_offset_mv": (fit.preset_level_v - fit.vdd / 2) * 1e3,
+                              "gain_step_up_v": fit.gain_step_up_v, "gain_step_dn_v": fit.gain_step_dn_v,
+                              "preset_settle_ns": fit.preset_settle_s * 1e9},
+            "pfd_transfer.sp": {"reset_pulse_ps": fit.pfd_overlap_s * 1e12, "ref_to_up_ps": fit.pfd_delay_s * 1e12},
+            "div_ratio.sp": {"restart_delay_ps": fit.divider_delay_s * 1e12},
+            "bias_start.sp": {"bias_start_ns": 50.0, "iunit_ua": 1.2},
+        }[deck]
+
+    def runs(folder, header, netlist, vdd, band, code, vctrl):
+        def note(name):
+            def run():
+                with lock:
+                    order.append(f"noise_{name}")
+                if broken_noise and name == "pump":
+                    raise SimError("noise_cp found no operating point")
+                return name
+            return run
+        return {name: note(name) for name in ("ring", "pump", "edges", "refbuf")}
+
+    finished = {}
+
+    def finish(folder, fit, point, results, mismatch=noise.MISMATCH_BUDGET):
+        finished.update(point=point, results=results)
+        return {"jitter_ps": 1.5}, {}
+
+    monkeypatch.setattr(Run, "simulate", simulate)
+    monkeypatch.setattr(noise, "runs", runs)
+    monkeypatch.setattr(noise, "finish", finish)
+    header = tmp_path / "header.spice"
+    header.write_text("* stand-in\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF)
+    return fit, header, netlist, order, finished
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", workers)
+    assert failure is None and estimates == {"jitter_ps": 1.5}
+    assert np.allclose(fit.freq_hz, committed.freq_hz, rtol=1e-12, atol=0)
+    assert finished["point"] == noise.locked_point(committed)
+    assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
+    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 15 + 4
+
+
+def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd, "tt_25C_0v70", 1)
+    # the fixed parts of the fit first, then band search from band 8, and the ISF run well before the last band
+    assert order[:len(blocks.FIT_RUNS)] == ["preset", "pfd", "divider"] + [f"leg{leg}" for leg in range(7)]
+    tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
+    assert all(order[k].startswith("tune_b8_") for k in tunes[:blocks.TUNING_POINTS])
+    assert order.index("noise_ring") < tunes[len(tunes) // 2]
+
+
+def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path, broken_noise=True)
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", 2)
+    assert estimates is None and "operating point" in str(failure)
+    assert not finished
+    # every block run and the four noise runs
+    assert fit.extra["startup_failures"] == 0 and len(order) == 16 * blocks.TUNING_POINTS + 15 + 4
+
+
+def test_calibration_failure_leaves_the_noise_out(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(model, "CODE_MAX", 30)
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", 2)
+    assert estimates is None and "calibration" in str(failure)
+    assert not any(name.startswith("noise_") for name in order)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from edeclk import model, noise
-from edeclk.blocks import BlocksError
+from edeclk.errors import BlocksError
 from edeclk.spice import ROOT, SimError
 
 FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"

@@ -1,0 +1,2 @@
+class BlocksError(RuntimeError):
+    pass
