@@ -102,24 +102,44 @@ Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
 Cfb fb_pin 0 0.5f
 
 * PRESET STATE
-* The whole deck has no operating point that ngspice can find, and the bias takes over a microsecond to start
-* from a supply ramp. The run therefore starts under uic from the preset state of the bias, pump and filter,
-* which benches/loop_preset.sp settles without the ring. Every other node starts at zero, the supplies included
-* so that the capacitors hung from vdd keep their charge.
-.ic v(vdd)={vdd} v(vbench)={vdd}
+* The whole deck has no operating point that ngspice finds unaided, and the bias takes over a microsecond to
+* start from a supply ramp. The operating point is therefore found with the bias, pump and filter held at the
+* preset state that benches/loop_preset.sp settles without the ring. Under uic ngspice does not start the
+* transistors' charges at the .ic voltages, and the first step threw the bias core's gate to near 0 V.
 .ic v(xdut.vbn)={ic_vbn} v(xdut.vbp)={ic_vbp} v(xdut.vbpr)={ic_vbpr} v(xdut.vdump)={ic_vdump}
 .ic v(xdut.vctrl)={ic_vctrl} v(xdut.xlpf.zero)={ic_zero} v(xdut.xlpf.divider)={ic_divider}
 .ic v(xdut.xbias.core_gate)={ic_bias_core_gate} v(xdut.xbias.src)={ic_bias_src} v(xdut.xbias.mirror_source)={ic_bias_mirror_source} v(xdut.xbias.diode_source)={ic_bias_diode_source} v(xdut.xbias.start)={ic_bias_start}
 .ic v(xdut.xcp.xfollow.load_n)={ic_follow_load_n} v(xdut.xcp.xfollow.tail_n)={ic_follow_tail_n} v(xdut.xcp.xfollow.load_p)={ic_follow_load_p} v(xdut.xcp.xfollow.tail_p)={ic_follow_tail_p}
 
-* A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, so the limit is 4 ps (78 steps a ring cycle).
+* HOLD WINDOW
+* The state at the end of preset is averaged over a nanosecond of ring ripple.
+.csparam t_hold_from={t_preset_off-1n}
+.csparam t_hold_to={t_preset_off}
+
+* A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, and 5 ps stalled at ff at 0.8 ns and
+* moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle).
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
-.tran 1p {t_stop} 0 4p uic
+.tran 1p {t_stop} 0 4p
 
 .control
 set num_threads=1
+* only the written and measured vectors are kept, a few MB where every node took gigabytes
+save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0)
+save v(xdut.vbn) v(xdut.vbp) v(xdut.vbpr) v(xdut.vdump)
 run
+rusage all
+* HOLD
+meas tran vbn_hold avg v(xdut.vbn) from=$&t_hold_from to=$&t_hold_to
+meas tran vbp_hold avg v(xdut.vbp) from=$&t_hold_from to=$&t_hold_to
+meas tran vbpr_hold avg v(xdut.vbpr) from=$&t_hold_from to=$&t_hold_to
+meas tran vdump_hold avg v(xdut.vdump) from=$&t_hold_from to=$&t_hold_to
+meas tran vctrl_hold avg v(xdut.vctrl) from=$&t_hold_from to=$&t_hold_to
+echo "hold_vbn = $&vbn_hold"
+echo "hold_vbp = $&vbp_hold"
+echo "hold_vbpr = $&vbpr_hold"
+echo "hold_vdump = $&vdump_hold"
+echo "hold_vctrl = $&vctrl_hold"
 wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0)
 echo END_OF_RUN
 .endc

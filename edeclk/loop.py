@@ -22,16 +22,16 @@ PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider", "bias
                 "bias_mirror_source", "bias_diode_source", "bias_start", "follow_load_n", "follow_tail_n",
                 "follow_load_p", "follow_tail_p")
 PRESET_DRIFT_MAX_MV = 0.5
+HOLD_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl")
 RING_SETTLED = 5e-9
 # the ring's start frequency is read at the end of preset, where the filter has settled
 START_WINDOW = 20e-9
 
 # PRESET
-# Under uic ngspice does not start the transistors' charges at the .ic voltages, and the first step throws the
-# bias core's gate line from its preset state to near 0 V. The core takes about 150 ns to bring the pump current
-# back within 1%, and at a gain-step level the filter needs as long again at ss to return to its level, so the
-# lock run holds preset for 300 ns before the loop closes.
-PRESET_TIME = 300e-9
+# The lock run starts from an operating point found with the bias, pump and filter held at their preset state,
+# so preset need only last until the ring has settled and its start frequency has been read over START_WINDOW.
+# The bench fails if those nodes move by more than PRESET_DRIFT_MAX_MV meanwhile.
+PRESET_TIME = 30e-9
 PRESET_CYCLES = round(PRESET_TIME * FREF)
 
 # RUN LENGTH
@@ -39,8 +39,15 @@ PRESET_CYCLES = round(PRESET_TIME * FREF)
 # transistors, and the count is stretched by a fifth for the same reason.
 SETTLE_TOLERANCE = 12.5e-12
 RUN_MARGIN = 1.2
-# 550 ns, about 1700 s of CPU at ss with the preset, inside the 30 minutes a corner that the run may take
-MAX_CLOSED_CYCLES = 220
+MODEL_HORIZON = 2000               # reference cycles of the planning model
+
+# ROUTE
+# Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner, a tenth short of the 30
+# that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. The lock
+# runs with the 30 ns preset took 3.10, 2.87 and 3.64 s of CPU per simulated nanosecond at tt, ss and ff, which
+# is 7.8, 7.2 and 9.1 s per reference cycle after 35 ns before closure. A longer plan takes the two-run route
+# with behavioural ring and divider.
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 194, "ss_125C_0v665": 211, "ff_n40C_0v735": 163}
 
 
 def bits(value, width, name):
@@ -77,10 +84,27 @@ def start_level(fit, cal):
 
 def closed_cycles(planned_errors):
     """Closed reference cycles for the lock run from the model's phase-error response to the same start."""
-    settled = model.settled_after(np.asarray(planned_errors, dtype=float), SETTLE_TOLERANCE)
-    if settled is None:
-        return MAX_CLOSED_CYCLES
-    return min(math.ceil(RUN_MARGIN * settled) + LOCK_WINDOW, MAX_CLOSED_CYCLES)
+    try:
+        errors = np.asarray(planned_errors, dtype=float)
+    except (TypeError, ValueError):
+        errors = np.array([np.nan])
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise model.ModelError("the planned response is not a series of finite phase errors")
+    settled = model.settled_after(errors, SETTLE_TOLERANCE)
+    cycles = None if settled is None else math.ceil(RUN_MARGIN * settled) + LOCK_WINDOW
+    # the model must hold the error inside the tolerance over the whole run it plans, not only reach it
+    if cycles is None or cycles > len(errors):
+        raise model.ModelError(f"the model's response from the measured start does not settle to "
+                               f"{SETTLE_TOLERANCE * 1e12:.1f} ps and hold over its plan within "
+                               f"{len(errors)} cycles (last error {errors[-1] * 1e12:.1f} ps)")
+    return cycles
+
+
+def single_run(corner, cycles):
+    """Whether a plan of this many closed cycles runs on the whole transistor deck at this corner."""
+    if corner not in SINGLE_RUN_CYCLES:
+        raise model.ModelError(f"no single-run cycle count for corner {corner!r}")
+    return cycles <= SINGLE_RUN_CYCLES[corner]
 
 
 class LoopBench:
@@ -117,10 +141,22 @@ class LoopBench:
         params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
         params.update({"ic_" + name: value for name, value in state.items()})
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        self.loop.simulate("loop_lock.sp", params, "lock")
+        figures = self.loop.simulate("loop_lock.sp", params, "lock")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        drift = hold_drift(figures, state)
         t, waves = read_columns(self.loop.folder / "loop_wave.txt", 6)
-        return params, t, waves, cpu
+        return params, t, waves, cpu, drift
+
+
+def hold_drift(figures, state):
+    """Largest move (mV) of the bias, pump and filter from their preset state by the end of preset."""
+    missing = [node for node in HOLD_NODES if "hold_" + node not in figures]
+    if missing:
+        raise SimError(f"loop_lock printed no hold figure for {', '.join(missing)}")
+    drift = float(np.max(np.abs([figures["hold_" + node] - state[node] for node in HOLD_NODES]))) * 1e3
+    if not drift <= PRESET_DRIFT_MAX_MV:
+        raise SimError(f"the bias, pump and filter moved {drift:.2f} mV from their preset state during preset")
+    return drift
 
 
 # ANALYSIS
@@ -167,13 +203,13 @@ def model_response(fit, band, code, closure, response):
                              len(response))
 
 
-def plot(path, response, vctrl, modelled, title):
+def plot(path, response, vctrl, modelled, title, label="transistor schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
     cycles = np.arange(len(response))
-    top.plot(cycles, response * 1e12, ".", ms=3, label="transistor schematic")
+    top.plot(cycles, response * 1e12, ".", ms=3, label=label)
     bottom.plot(cycles, vctrl, ".", ms=3)
     if modelled is not None:
         top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
@@ -203,8 +239,12 @@ def search(folder, header, netlist, vdd, corner, workers):
     raise model.ModelError(f"calibration still asks for a band after tuning {sorted(bands)}")
 
 
-def lock(folder, header, netlist, vdd, corner, workers):
-    """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them."""
+def lock(folder, header, netlist, vdd, corner, workers, two_run=None):
+    """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them.
+
+    A plan longer than the corner's single-run count goes to two_run(folder, header, netlist, vdd, corner,
+    workers, fit), whose answer is returned in place of the lock run's.
+    """
     fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
         raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
@@ -217,11 +257,19 @@ def lock(folder, header, netlist, vdd, corner, workers):
     # the model plans the run from the measured start frequency and the designed start lag
     scale = f_start / fit.freq(cal.band, state["vctrl"])
     planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, state["vctrl"], state["zero"], START_LAG,
-                                   MAX_CLOSED_CYCLES, freq_scale=scale)
+                                   MODEL_HORIZON, freq_scale=scale)
     cycles = closed_cycles(planned)
+    if not single_run(corner, cycles):
+        if two_run is None:
+            raise model.ModelError(f"the plan of {cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
+                                   f"that the transistor deck runs in 30 minutes of CPU at {corner}, "
+                                   "and no two-run route is given")
+        return two_run(folder, header, netlist, vdd, corner, workers, fit)
 
-    params, t, waves, cpu = bench.lock_run(cal.band, cal.code, level, state, f_start, cycles)
+    params, t, waves, cpu, drift = bench.lock_run(cal.band, cal.code, level, state, f_start, cycles)
     figures, response, closure = analyse(params, t, waves, vdd)
+    if len(response) != cycles:
+        raise SimError(f"the lock run covered {len(response)} closed cycles of the {cycles} planned")
     head = {
         "band": cal.band,
         "pump_code": cal.code,
@@ -229,11 +277,25 @@ def lock(folder, header, netlist, vdd, corner, workers):
         "start_level": level,
         "preset_vctrl_v": state["vctrl"],
         "ring_bench_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
-        "closed_cycles": cycles,
+        "hold_drift_mv": drift,
+        "planned_cycles": cycles,
+        "closed_cycles": len(response),
     }
     head.update(figures)
     head["loop_cpu_s"] = cpu
     return head, response, (fit, cal, closure)
+
+
+def two_run_lock(folder, header, netlist, vdd, corner, workers, fit):
+    """The settling run with behavioural ring and divider, then ten cycles of the whole deck started in lock."""
+    from edeclk import settle
+    head, response, closure, _, _ = settle.settle(folder, header, netlist, vdd, corner, workers, fit)
+    if head["locked_pulled_back"] != 1:
+        raise measure.MeasureError("the whole deck started in lock did not take back its planted offset")
+    # the settling run's ring draws nothing, so the IP's power is read in lock on the whole deck
+    head["power_mw"] = head["locked_power_mw"]
+    head["two_run"] = 1
+    return head, response, (fit, model.calibrate(fit, RATIO), closure)
 
 
 def main(argv=None):
@@ -249,7 +311,8 @@ def main(argv=None):
         parser.error(str(failure))
 
     try:
-        figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers)
+        figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers,
+                                                      two_run=two_run_lock)
     except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
@@ -268,10 +331,22 @@ def main(argv=None):
     except (model.ModelError, measure.MeasureError) as failure:
         print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
 
+    two_run = figures.get("two_run") == 1
+    if two_run:
+        print("lock_error_ps, step_error_pct and the start figures come from the settling run with behavioural "
+              "ring and divider; the locked_ figures and power_mw from ten reference cycles of the whole "
+              "transistor deck started in lock")
+    else:
+        print("every figure comes from one lock run of the whole transistor deck")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
-         f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")
+    if two_run:
+        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
+             f"Settling at ratio {RATIO}, {corner}, behavioural ring and divider against the model",
+             label="settling run, ring and divider behavioural")
+    else:
+        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
+             f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     return 0
 
 

@@ -145,9 +145,34 @@ def test_closed_cycles_slower_decay_runs_longer():
     assert slow > fast
 
 
-def test_closed_cycles_is_capped():
-    assert loop.closed_cycles(np.full(300, 40e-12)) == loop.MAX_CLOSED_CYCLES
-    assert loop.closed_cycles(400e-12 * np.exp(-np.arange(300) / 100)) == loop.MAX_CLOSED_CYCLES
+def test_closed_cycles_plans_a_slow_decay_in_full():
+    # 400 ps decaying over 70 cycles stays under 12.5 ps from cycle 243
+    errors = 400e-12 * np.exp(-np.arange(loop.MODEL_HORIZON) / 70)
+    assert math.ceil(70 * math.log(32)) == 243
+    assert loop.closed_cycles(errors) == math.ceil(1.2 * 243) + 20
+
+
+def test_closed_cycles_fails_where_the_model_never_settles():
+    with pytest.raises(model.ModelError, match="does not settle"):
+        loop.closed_cycles(np.full(loop.MODEL_HORIZON, 40e-12))
+    ringing = 400e-12 * np.cos(np.arange(loop.MODEL_HORIZON) / 3)
+    with pytest.raises(model.ModelError, match="does not settle"):
+        loop.closed_cycles(ringing)
+
+
+def test_closed_cycles_fails_when_the_plan_outruns_the_horizon():
+    # settled at cycle 84 is a plan of 121 cycles, which 100 cycles of response cannot show to hold
+    errors = 400e-12 * np.exp(-np.arange(100) / 24)
+    with pytest.raises(model.ModelError):
+        loop.closed_cycles(errors)
+    assert loop.closed_cycles(400e-12 * np.exp(-np.arange(121) / 24)) == 121
+
+
+@pytest.mark.parametrize("errors", [[], [[1e-12, 2e-12]], [400e-12, np.nan, 1e-12, 1e-12], [1e-12, np.inf],
+                                    ["late", "early"]])
+def test_closed_cycles_rejects_a_garbled_response(errors):
+    with pytest.raises(model.ModelError):
+        loop.closed_cycles(errors)
 
 
 # PRESET STATE AND WAVEFORM FILES
@@ -191,9 +216,39 @@ def test_preset_state_fails_while_moving(tmp_path):
 
 def test_lock_run_fails_without_waveform(tmp_path):
     bench = bench_with(tmp_path, {})
+    bench.loop = FakeRun(tmp_path, {f"hold_{node}": 0.35 for node in loop.HOLD_NODES})
     state = {name: 0.35 for name in loop.PRESET_NODES}
-    with pytest.raises(SimError):
+    with pytest.raises(SimError, match="missing waveform"):
         bench.lock_run(2, 36, 0, state, 3.2e9, 100)
+
+
+# HOLD
+HELD = {name: 0.35 for name in loop.PRESET_NODES}
+
+
+def test_hold_drift_reads_the_largest_move():
+    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
+    figures.update(hold_vbpr=0.35 + 0.2e-3, hold_vdump=0.35 - 0.3e-3)
+    assert loop.hold_drift(figures, HELD) == pytest.approx(0.3)
+    figures.update(hold_vbpr=0.35 - 0.3e-3, hold_vdump=0.35 + 0.2e-3)
+    assert loop.hold_drift(figures, HELD) == pytest.approx(0.3)
+
+
+def test_hold_drift_fails_on_a_thrown_node():
+    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
+    figures["hold_vbn"] = 0.35 - 0.6e-3
+    with pytest.raises(SimError, match="moved 0.60 mV"):
+        loop.hold_drift(figures, HELD)
+
+
+def test_hold_drift_fails_on_a_missing_or_garbled_figure():
+    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
+    del figures["hold_vctrl"]
+    with pytest.raises(SimError, match="vctrl"):
+        loop.hold_drift(figures, HELD)
+    figures["hold_vctrl"] = float("nan")
+    with pytest.raises(SimError):
+        loop.hold_drift(figures, HELD)
 
 
 # SEARCH ON A PARTIAL FIT
@@ -244,3 +299,78 @@ def test_search_gives_up_after_every_band(monkeypatch):
     with pytest.raises(model.ModelError, match="still asks"):
         loop.search("unused", "h", "n", full.vdd, "tt_25C_0v70", 1)
     assert len(tuned) == model.BANDS
+
+
+# ROUTE
+def test_single_run_by_count_at_each_corner():
+    for corner, count in loop.SINGLE_RUN_CYCLES.items():
+        assert loop.single_run(corner, count)
+        assert not loop.single_run(corner, count + 1)
+    assert loop.SINGLE_RUN_CYCLES["ff_n40C_0v735"] < loop.SINGLE_RUN_CYCLES["tt_25C_0v70"]
+
+
+def test_single_run_fails_at_an_unknown_corner():
+    with pytest.raises(model.ModelError, match="no single-run"):
+        loop.single_run("tt_85C_0v70", 10)
+
+
+class Ran(Exception):
+    pass
+
+
+class FakeLoopBench:
+    def __init__(self, folder, header, netlist, vdd):
+        pass
+
+    def preset_state(self, code, level):
+        return {name: 0.35 for name in loop.PRESET_NODES}
+
+    def ring_frequency(self, band, vctrl):
+        return 3.15e9
+
+    def lock_run(self, *args):
+        raise Ran
+
+
+def fake_lock(monkeypatch, planned_cycles):
+    fit = ring_fit(3.2 / 3.1 * 1.01)
+    monkeypatch.setattr(loop, "search", lambda *args: (fit, model.calibrate(fit, loop.RATIO)))
+    monkeypatch.setattr(loop, "LoopBench", FakeLoopBench)
+    monkeypatch.setattr(loop.model, "closed_loop", lambda *args, **kwargs: (np.zeros(10), np.zeros(10)))
+    monkeypatch.setattr(loop, "closed_cycles", lambda planned: planned_cycles)
+    return fit
+
+
+def test_lock_runs_a_short_plan_on_transistors(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"])
+    with pytest.raises(Ran):
+        loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1)
+
+
+def test_lock_fails_on_a_long_plan_without_the_two_run_route(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"] + 1)
+    with pytest.raises(model.ModelError, match="no two-run route"):
+        loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1)
+
+
+def test_lock_hands_a_long_plan_to_the_two_run_route(monkeypatch, tmp_path):
+    fit = fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["tt_25C_0v70"] + 1)
+    calls = []
+
+    def two_run(*args):
+        calls.append(args)
+        return "settled"
+    assert loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1, two_run=two_run) == "settled"
+    assert calls == [(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1, fit)]
+
+
+def test_lock_fails_on_a_run_shorter_than_its_plan(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, 120)
+
+    class ShortBench(FakeLoopBench):
+        def lock_run(self, *args):
+            params, t, waves = fake_run(400e-12, 8e-12, cycles=100)
+            return params, t, waves, 1.0, 0.01
+    monkeypatch.setattr(loop, "LoopBench", ShortBench)
+    with pytest.raises(SimError, match="covered 100 closed cycles of the 120"):
+        loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)

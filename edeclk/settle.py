@@ -1,0 +1,363 @@
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from edeclk import loop, measure, model
+from edeclk.blocks import BlocksError
+from edeclk.spice import bench_corner, Run, SimError, read_columns
+
+RATIO = loop.RATIO
+FREF = loop.FREF
+
+# BEHAVIOURAL RING AND DIVIDER
+EDGE = 20e-12                   # 10 to 90% of ck0 and fb
+TRACK = 10e-12                  # the divider's hold of the ring phase while restart is high
+# A 10 ps limit stalled the time step at tt at the first reference edge, so the limit is the whole deck's 4 ps.
+MAX_STEP = 4e-12
+
+# LOCKED RUN
+LOCKED_RESTART = loop.RING_SETTLED
+LOCKED_CYCLES = 10
+PLANTED_OFFSET = 20e-12
+# the probe sits in the middle of the reference's low half, where the restarted source agrees with the old one
+PROBE_PHASE = 0.75
+# the first new reference edge comes within one fb period after this lead from the probe
+PROBE_LEAD = 2e-9
+PLACEMENT_TOLERANCE = 5e-12
+MIN_OFFSET = 5e-12
+
+
+# RING CURVE
+def ring_curve(fit, band):
+    """Knots, cubic coefficients of each interval (highest power first, in powers of the distance from its lower
+    knot) and the end slopes of the band's fitted tuning curve, PCHIP inside the table as in the model."""
+    if fit.freq_hz[band] is None:
+        raise model.BandNotMeasured(band)
+    curve = PchipInterpolator(np.asarray(fit.vctrl, dtype=float), np.asarray(fit.freq_hz[band], dtype=float))
+    slope = curve.derivative()
+    knots = np.asarray(curve.x)
+    return knots, curve.c.T, (float(slope(knots[0])), float(slope(knots[-1])))
+
+
+def curve_value(knots, coefficients, slopes, vctrl):
+    """The curve as the deck evaluates it."""
+    v = np.asarray(vctrl, dtype=float)
+    piece = np.clip(np.searchsorted(knots, v, side="right") - 1, 0, len(knots) - 2)
+    d = v - knots[piece]
+    c = np.asarray(coefficients)[piece]
+    inside = ((c[..., 0] * d + c[..., 1]) * d + c[..., 2]) * d + c[..., 3]
+    low = coefficients[0][3] + slopes[0] * (v - knots[0])
+    last = coefficients[-1]
+    width = knots[-1] - knots[-2]
+    high = ((last[0] * width + last[1]) * width + last[2]) * width + last[3] + slopes[1] * (v - knots[-1])
+    return np.where(v < knots[0], low, np.where(v > knots[-1], high, inside))
+
+
+def ring_source(knots, coefficients, slopes):
+    """Node ring_ghz at the ring's frequency for the voltage on vctrl: straight lines with the end slopes outside
+    the knots, each interval's cubic inside."""
+    knots = np.asarray(knots, dtype=float)
+    coefficients = np.asarray(coefficients, dtype=float)
+    if knots.ndim != 1 or len(knots) < 2 or coefficients.shape != (len(knots) - 1, 4):
+        raise model.ModelError(f"ring curve needs n knots and n - 1 rows of 4 coefficients, got {knots.shape} "
+                               f"and {coefficients.shape}")
+    if not (np.all(np.isfinite(knots)) and np.all(np.isfinite(coefficients)) and np.all(np.isfinite(slopes))):
+        raise model.ModelError("ring curve holds a non-finite value")
+    if np.any(np.diff(knots) <= 0):
+        raise model.ModelError("ring curve's knots do not rise")
+    ghz = lambda value: f"{value / 1e9:+.9g}"
+    top = float(curve_value(knots, coefficients, slopes, knots[-1]))
+    terms = [f"x<{knots[0]:.6f} ? {ghz(coefficients[0][3])}{ghz(slopes[0])}*(x-{knots[0]:.6f})"]
+    for k, (c3, c2, c1, c0) in enumerate(coefficients):
+        d = f"(x-{knots[k]:.6f})"
+        terms.append(f"x<{knots[k + 1]:.6f} ? (({ghz(c3)}*{d}{ghz(c2)})*{d}{ghz(c1)})*{d}{ghz(c0)}")
+    terms.append(f"{ghz(top)}{ghz(slopes[1])}*(x-{knots[-1]:.6f})")
+    lines = ["+ " + term + " :" for term in terms[:-1]] + ["+ " + terms[-1]]
+    return "Bring ring_ghz 0 V=\n" + "\n".join(lines).replace("x", "v(vctrl)") + "\n"
+
+
+def sharpness(rate, edge=EDGE):
+    """Gain of tanh(gain sin(2 pi x)) that gives a 10 to 90% edge of the given time at the given rate of x."""
+    return math.atanh(0.8) / (math.pi * rate * edge)
+
+
+def behaviour_params(fit, ratio=RATIO):
+    return {"ratio": ratio, "start_edges": loop.DIVIDER_START_EDGES, "divider_delay_s": fit.divider_delay_s,
+            "track_s": TRACK, "ck_sharpness": sharpness(ratio * FREF), "fb_sharpness": sharpness(FREF)}
+
+
+# COUNT AND CORRECTION
+def ring_counts(t, ck0, fb, level, start, stop):
+    """Rising ck0 edges in each fb period that starts and ends between start and stop."""
+    fb_edges = measure.crossings(t, fb, level)
+    fb_edges = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+    if len(fb_edges) < 2:
+        raise measure.MeasureError(f"{len(fb_edges)} fb edges between {start} and {stop}")
+    ck_edges = measure.crossings(t, ck0, level)
+    return np.diff(np.searchsorted(ck_edges, fb_edges))
+
+
+def count_check(counts, ratio=RATIO):
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise measure.MeasureError("no fb period to count ring cycles in")
+    wrong = np.nonzero(counts != ratio)[0]
+    if len(wrong):
+        raise measure.MeasureError(f"fb period {wrong[0]} holds {counts[wrong[0]]} ring cycles, not {ratio}")
+    return int(counts.min()), int(counts.max())
+
+
+def correction(errors, lock_point, vctrl, drift):
+    """Figures of a planted offset's correction from the phase errors and vctrl at each closed reference edge.
+
+    drift is the free-running ring's phase error gain a reference cycle. The correction is what the loop moved
+    the error against the free ring by the last edge. Its sign is right when it takes back at least half the start
+    offset and the first pump cycle moves vctrl the way that cuts the offset (up for a late fb, since the ring
+    speeds up with vctrl).
+    """
+    errors = np.asarray(errors, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if errors.ndim != 1 or errors.shape != vctrl.shape or len(errors) < 3:
+        raise measure.MeasureError(f"need equal series of at least 3 errors and vctrl values, got "
+                                   f"{errors.shape} and {vctrl.shape}")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vctrl)) and np.isfinite(lock_point)
+            and np.isfinite(drift)):
+        raise measure.MeasureError("a closed cycle has no fb edge or no vctrl value")
+    start = errors[0] - lock_point
+    end = errors[-1] - lock_point
+    if abs(start) < MIN_OFFSET:
+        raise measure.MeasureError(f"start offset of {start * 1e12:.1f} ps is too small to show a correction")
+    pulled = end - (start + (len(errors) - 1) * drift)
+    step = vctrl[1] - vctrl[0]
+    right = pulled * start < 0 and abs(pulled) >= abs(start) / 2 and step * start > 0
+    return {"start_offset_ps": start * 1e12, "end_offset_ps": end * 1e12, "correction_ps": pulled * 1e12,
+            "vctrl_step_mv": step * 1e3, "pulled_back": int(right)}
+
+
+# SETTLING RUN ANALYSIS
+def analyse(params, t, waves, vdd):
+    """The lock run's analysis, with the supply power renamed: the behavioural ring and divider draw nothing."""
+    figures, response, closure = loop.analyse(params, t, waves, vdd)
+    figures["settle_transistor_power_mw"] = figures.pop("power_mw")
+    _, fb, _, _, _, ck0 = waves
+    counts = ring_counts(t, ck0, fb, vdd / 2, params["t_close"], t[-1])
+    figures["settle_ring_cycles_min"], figures["settle_ring_cycles_max"] = count_check(counts)
+    return figures, response, closure
+
+
+def locked_state(params, t, waves, vdd, cycles=loop.LOCK_WINDOW):
+    """vctrl, the zero node and the phase error, each the mean over the last cycles of a settled run."""
+    ref, fb, vctrl, zero, _, _ = waves
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    ref_edges = ref_edges[ref_edges > params["t_close"]]
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    if len(ref_edges) < cycles + 1:
+        raise measure.MeasureError(f"run holds {len(ref_edges)} closed reference edges, fewer than {cycles + 1}")
+    start, stop = ref_edges[-(cycles + 1)], ref_edges[-1]
+    at, error = measure.phase_errors(ref_edges, fb_edges)
+    window = (at >= start) & (at < stop)
+    if np.count_nonzero(window) != cycles:
+        raise measure.MeasureError(f"{np.count_nonzero(window)} fb edges in the last {cycles} reference cycles")
+    inside = (t >= start) & (t <= stop)
+    return {"vctrl": float(np.mean(vctrl[inside])), "zero": float(np.mean(zero[inside])),
+            "lock_point": float(np.mean(error[window]))}
+
+
+# LOCKED RUN ANALYSIS
+def locked_analyse(params, printed, t, waves, vdd):
+    """Figures of the run started in lock over its closed cycles, and the phase error at each reference edge."""
+    ref, fb, vctrl, _, current, ck0, vbn = waves
+    level = vdd / 2
+    missing = [name for name in ("t_close", "free_period_ps", "planted_ps") if name not in printed]
+    if missing:
+        raise SimError(f"lock_hold printed no {', '.join(missing)}")
+    ref_edges = measure.crossings(t, ref, level)
+    ref_edges = ref_edges[ref_edges > printed["t_close"]][:LOCKED_CYCLES + 1]
+    fb_edges = measure.crossings(t, fb, level)
+    fb_edges = fb_edges[fb_edges > printed["t_close"]][:LOCKED_CYCLES + 1]
+    if len(ref_edges) < LOCKED_CYCLES + 1 or len(fb_edges) < LOCKED_CYCLES + 1:
+        raise measure.MeasureError(f"{len(ref_edges)} reference and {len(fb_edges)} fb edges after the loop "
+                                   f"closed, fewer than {LOCKED_CYCLES + 1}")
+    errors = measure.errors_in_order(ref_edges, fb_edges)
+    counts = ring_counts(t, ck0, fb, level, fb_edges[0], fb_edges[-1])
+    low, high = count_check(counts)
+    drift = printed["free_period_ps"] * 1e-12 - 1 / FREF
+    found = correction(errors, params["lock_point_s"], np.interp(ref_edges, t, vctrl), drift)
+    misplaced = found["start_offset_ps"] - printed["planted_ps"]
+    if abs(misplaced) > PLACEMENT_TOLERANCE * 1e12:
+        raise measure.MeasureError(f"the first closed fb edge lands {misplaced:+.1f} ps from its planted place")
+    figures = {
+        "locked_ring_cycles_min": low,
+        "locked_ring_cycles_max": high,
+        "locked_fb_mhz": LOCKED_CYCLES / (fb_edges[-1] - fb_edges[0]) / 1e6,
+        "locked_free_freq_error_ppm": (1 / (FREF * printed["free_period_ps"] * 1e-12) - 1) * 1e6,
+        "locked_lock_point_ps": params["lock_point_s"] * 1e12,
+        "locked_planted_ps": printed["planted_ps"],
+        "locked_start_offset_ps": found["start_offset_ps"],
+        "locked_end_offset_ps": found["end_offset_ps"],
+        "locked_correction_ps": found["correction_ps"],
+        "locked_vctrl_step_mv": found["vctrl_step_mv"],
+        "locked_pulled_back": found["pulled_back"],
+        "locked_bias_error_mv": (float(np.interp(ref_edges[0], t, vbn)) - params["ic_vbn"]) * 1e3,
+        "locked_power_mw": measure.average_power(t, -current, vdd, ref_edges[0], ref_edges[-1]) * 1e3,
+    }
+    return figures, errors
+
+
+class SettleBench:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.settle = Run(self.folder / "settle", header, netlist, top=False)
+        self.locked = Run(self.folder / "locked", header, netlist)
+
+    def settle_run(self, fit, band, code, level, state, f_start, cycles):
+        """Run (a): the lock run's sequence and preset state with the ring and divider behavioural."""
+        params = loop.sequence(f_start, cycles)
+        params.update(loop.bits(code, 7, "code"))
+        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
+        params.update({"ic_" + name: value for name, value in state.items()})
+        params.update(behaviour_params(fit))
+        params["max_step"] = MAX_STEP
+        (self.settle.folder / "ring.spice").write_text(ring_source(*ring_curve(fit, band)))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        figures = self.settle.simulate("settle_lock.sp", params, "settle")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        drift = loop.hold_drift(figures, state)
+        t, waves = read_columns(self.settle.folder / "settle_wave.txt", 6)
+        return params, t, waves, cpu, drift
+
+    def locked_run(self, band, code, state, locked, hold_cycles=None):
+        """Run (b): the whole transistor deck from the locked state, closed for ten reference cycles."""
+        hold_cycles = loop.PRESET_CYCLES if hold_cycles is None else hold_cycles
+        period = 1 / FREF
+        t_ref0 = loop.sequence(RATIO * FREF, 0)["t_ref0"]
+        t_probe = t_ref0 + (hold_cycles + PROBE_PHASE) * period
+        params = {
+            "t_ref0": t_ref0,
+            "t_restart": LOCKED_RESTART,
+            "t_probe": t_probe,
+            "probe_lead": PROBE_LEAD,
+            "t_stop": t_probe + PROBE_LEAD + (LOCKED_CYCLES + 1.5) * period,
+            "offset_s": PLANTED_OFFSET,
+            "lock_point_s": locked["lock_point"],
+        }
+        params.update(loop.bits(band, 4, "band"))
+        params.update(loop.bits(code, 7, "code"))
+        params.update(loop.bits(RATIO - 4, 3, "ratio"))
+        held = dict(state, vctrl=locked["vctrl"], zero=locked["zero"], divider=locked["vctrl"],
+                    vdump=locked["vctrl"])
+        params.update({"ic_" + name: value for name, value in held.items()})
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        printed = self.locked.simulate("lock_hold.sp", params, "locked")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        t, waves = read_columns(self.locked.folder / "locked_wave.txt", 7)
+        return params, printed, t, waves, cpu
+
+
+def plot(path, response, vctrl, modelled, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
+    cycles = np.arange(len(response))
+    top.plot(cycles, response * 1e12, ".", ms=3, label="settling run, behavioural ring and divider")
+    bottom.plot(cycles, vctrl, ".", ms=3)
+    top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
+    bottom.plot(cycles, modelled[1], "-", lw=0.9)
+    top.axhspan(-25, 25, color="0.9")
+    top.set_ylabel("phase error (ps)")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("reference cycles after loop closure")
+    for axis in (top, bottom):
+        axis.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# CORNER
+def settle(folder, header, netlist, vdd, corner, workers, fit=None):
+    """Both runs at one corner: figures of each, the settling response and the model's on the same start."""
+    if fit is None:
+        fit, cal = loop.search(folder / "blocks", header, netlist, vdd, corner, workers)
+    else:
+        cal = model.calibrate(fit, RATIO)
+    if cal.cal_fail:
+        raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
+    level = loop.start_level(fit, cal)
+    state = loop.LoopBench(folder, header, netlist, vdd).preset_state(cal.code, level)
+
+    # the behavioural ring starts exactly on the fit, so the plan needs no frequency scale
+    f_start = fit.freq(cal.band, state["vctrl"])
+    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, state["vctrl"], state["zero"], loop.START_LAG,
+                                   loop.MODEL_HORIZON)
+    cycles = loop.closed_cycles(planned)
+
+    bench = SettleBench(folder, header, netlist, vdd)
+    params, t, waves, settle_cpu, drift = bench.settle_run(fit, cal.band, cal.code, level, state, f_start, cycles)
+    figures, response, closure = analyse(params, t, waves, vdd)
+    if len(response) != cycles:
+        raise SimError(f"the settling run covered {len(response)} closed cycles of the {cycles} planned")
+    head = {"band": cal.band, "pump_code": cal.code, "start_level": level, "preset_vctrl_v": state["vctrl"],
+            "hold_drift_mv": drift, "planned_cycles": cycles, "closed_cycles": len(response)}
+    head.update(figures)
+    head["settle_cpu_s"] = settle_cpu
+
+    # a response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck
+    modelled = None
+    try:
+        modelled = loop.model_response(fit, cal.band, cal.code, closure, response)
+        head["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
+    except (model.ModelError, measure.MeasureError) as failure:
+        print(f"settle bench: no model comparison: {failure}", file=sys.stderr)
+
+    locked = locked_state(params, t, waves, vdd)
+    locked_params, printed, t_locked, locked_waves, locked_cpu = bench.locked_run(cal.band, cal.code, state, locked)
+    figures, locked_errors = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd)
+    head.update(figures)
+    head["locked_cpu_s"] = locked_cpu
+    return head, response, closure, modelled, locked_errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="settling run with behavioural ring and divider, then ten "
+                                                 "reference cycles of the whole transistor deck started in lock")
+    parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
+    parser.add_argument("--dir", default="build/settle")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
+    parser.add_argument("--fit", help="take the fitted blocks from this JSON file instead of characterising")
+    args = parser.parse_args(argv)
+
+    try:
+        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
+        fit = None if args.fit is None else model.Fit.from_json(args.fit)
+        figures, response, closure, modelled, _ = settle(folder, header, netlist, vdd, corner, args.workers, fit)
+    except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
+        print(f"settle bench failed: {failure}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if modelled is not None:
+        plot(folder / "settle_transient.png", response, closure["vctrl_cycles"], modelled,
+             f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors")
+    if not abs(figures["start_error_ps"]) >= loop.START_ERROR_MIN * 1e12:
+        print(f"settle bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least "
+              f"{loop.START_ERROR_MIN * 1e12:.0f} ps", file=sys.stderr)
+        return 1
+    if not figures["locked_pulled_back"]:
+        print("settle bench failed: the run started in lock did not take back its planted offset", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
