@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt_25C_0v70
 STAMP := build/.deps
-.PHONY: all deps lock test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table crossings flow-layout
+.PHONY: all deps lock model test unit signoff limits fits drift logic wire-study pump-dc leakage noise-plot tuning-plot phases-table crossings flow-layout
 
 all: test
 
@@ -15,6 +15,10 @@ deps: $(STAMP)
 lock: $(STAMP)
 	$(PYTHON) -m edeclk.loop --corner $(CORNER) --dir build/lock
 	cp build/lock/lock_transient.png doc/lock_transient.png
+
+# MODEL LOCK ON THE COMMITTED FITS
+model: $(STAMP)
+	$(PYTHON) -m edeclk.model_plot --dir build/model
 
 # FITTED BLOCKS FOR THE LOGIC BENCH
 FIT_CORNERS := tt_25C_0v70 ss_125C_0v665 ff_n40C_0v735
