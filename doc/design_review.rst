@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The closed-loop run would not fit its time. About 1500 instances at a fixed 1 ps step is two hours a corner.
      - serious
      - Trap with steps of up to 6 ps from a small preset error, with the two-run fallback where a corner cannot settle in 30 minutes.
-     - The loop bench prints ``loop_cpu_s`` at every corner. With merged devices the whole transistor run took 794 s of CPU at tt, 1133 s at ss and 480 s at ff in a clean-clone CI run, so the two-run fallback is not needed.
+     - The loop bench prints ``loop_cpu_s`` at every corner. With merged devices the whole transistor run took 794 s of CPU at tt, 1133 s at ss and 480 s at ff in a clean-clone CI run, so the two-run fallback was not needed then. With the per-leg pump and whole plans the ss plan of 259 cycles needs 1960 s of CPU, so ss takes the two-run route (RR5).
    * - DR11
      - Quadrature spacing with single-instance devices. A 15 mV offset moves a device's current by 22%, and the worst of 30 seeds is near 9 ps against 6 ps.
      - serious
@@ -211,7 +211,7 @@ The release candidate that signed off at three corners was reviewed by reading i
      - The lock run is capped at 220 closed cycles and returns the cap even when the model never settles. At ss the plan asks for 257 cycles, and the error is still falling across the judged cycles (12.93 ps against the bench's own 12.5 ps plan).
      - moderate
      - The run lasts its whole plan and fails where the model does not settle. Where the plan exceeds 30 minutes of CPU the two-run route serves, each figure naming its run.
-     - Not built (``lock-run-cap``, ``ci-time``). lock_corners and loop_cpu_s from the loop bench.
+     - The loop bench prints planned_cycles and closed_cycles at every corner and fails if they differ or the model does not settle. The whole deck runs plans up to 194, 211 and 163 closed cycles at tt, ss and ff (27 minutes of CPU); a longer plan takes the two-run route, whose figures name their runs (ss, 259 cycles). lock_corners, loop_cpu_s; ``ci-time`` while CI is over 30 minutes.
    * - RR6
      - The drift study held the pump at its calibration corner's current, yet at code 33 and vdd/2 the pump gives 32.2, 40.0 and 49.2 µA at −40, 25 and 125 °C at tt, which partly cancels the ring's falling gain.
      - moderate

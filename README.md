@@ -29,7 +29,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 `signoff/pending` lists what is not met or not built:
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
-- The lock run is capped at 220 closed cycles, which cuts the ss run short of its plan, and the preset's time constant is fitted with ln 100.
+- The preset's time constant is fitted with ln 100.
 - CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
 
 ### Studies outside CI
@@ -47,6 +47,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 | `make tuning-plot` | `doc/tuning_curves.png`, every band's tuning curve at three corners from the fits | schematic |
 | `make flow-layout` | `doc/logic_layout.png`, the routed logic | routed layout |
 | `make lock` | `doc/lock_transient.png`, the loop bench at tt | schematic against the model |
+| `make model` | `build/model/lock_model_<corner>.png`, the model calibrated and locked on the committed fits at each corner, in about 10 s | model |
 
 ## Tools
 
@@ -55,7 +56,8 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | Command | What it does |
 |---|---|
 | `make test` | Runs the unit tests and `signoff run signoff/edeclk.toml` whole |
-| `make lock` | Runs the loop bench at the typical corner outside signoff and writes `doc/lock_transient.png` |
+| `make lock` | Runs the loop bench at the typical corner outside signoff and writes `doc/lock_transient.png` (about 25 minutes) |
+| `make model` | Calibrates and locks the model on the committed fits at the three corners and plots the phase error and vctrl, in seconds, for a first look |
 | `make logic` | Runs the logic bench (synthesis, reset test and cocotb bench) outside signoff |
 | `make fits` | Characterises the blocks at the three corners and writes the fits in `tests/cases/` that the logic bench uses |
 | `make phases-table`, `make crossings`, `make wire-study`, `make drift`, `make pump-dc`, `make leakage`, `make noise-plot`, `make tuning-plot`, `make flow-layout` | The studies above |
@@ -67,7 +69,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | Bench | What it runs | Rows |
 |---|---|---|
 | `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
-| `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8, and the model on the same start | lock, model agreement, power |
+| `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8 for the model's whole plan (or the two-run route where the plan is too long), and the model on the same start | lock, model agreement, power |
 | `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at codes 24, 33 and 125 (the least and greatest code that calibration may choose, and the typical code) | static phase |
 | `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band found by a binary search of the nominal ring's own runs at vdd/2 and vctrl tuned on the nominal ring | quadrature |
 | `logic` (`edeclk/logic_bench.py`) | yosys synthesis with a latch count, the Icarus reset test and the cocotb bench around the model | logic rows |
@@ -75,7 +77,9 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
 
-The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. ngspice finds no operating point for the whole deck, so `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then starts under uic from that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level. Preset then holds for 300 ns, because under uic ngspice does not start the transistors' charges at the .ic voltages, which throws the bias core off its preset state for about 150 ns, and at a gain-step level at ss the filter needs as long again. The start frequency is read over the last 20 ns of preset. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, and at most 220 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. `benches/loop_preset.sp` first settles bias, pump and filter alone from a supply ramp. The lock run (`benches/loop_lock.sp`) then finds its operating point with those nodes held at that state, with preset, restart and the PFD reset held and gain_up or gain_dn raised for the chosen level, and preset holds for 30 ns while the ring settles. The bench fails if bias, pump and filter move by more than 0.5 mV from their preset state by the end of preset (printed as hold_drift_mv). The start frequency is read over the last 20 ns of preset. The divider is released so that its first edge lags the reference by about 450 ps, and the loop closes. The run lasts the model's plan: the cycles until the model's response to that start stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window. The bench prints planned_cycles and closed_cycles and fails if they differ, or if the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+
+A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner (194, 211 and 163 at tt, ss and ff, measured at 7.8, 7.2 and 9.1 s a reference cycle) takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same preset start. lock_error_ps, step_error_pct and the start figures come from it. Then ten reference cycles of the whole transistor deck (`benches/lock_hold.sp`) start in lock at the settling run's vctrl with fb 20 ps off its lock point, and must show exactly 8 ring cycles in every fb period and the offset pulled back (the locked_ figures); power_mw comes from that run. The bench prints which run each figure comes from. At present only ss takes this route (plan of 259 cycles).
 
 The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, then runs one reference cycle each with fb 0, +30 and −30 ps behind the reference. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 

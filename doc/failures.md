@@ -47,7 +47,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 ## Loop on merged devices
 
-- **The lock run stopped at "trouble with node band0".** With every repeated device merged, ngspice found no operating point for the whole deck at tt, and at ff not even for bias, pump and filter alone. Gmin and source stepping, a transient operating point and nodesets on the filter all failed, and band0 was only where ngspice gave up. `benches/loop_preset.sp` now settles bias, pump and filter by a 4 µs transient from a supply ramp, and the lock deck starts under uic from that state with .ic on the bias lines, the filter nodes and the preset divider.
+- **The lock run stopped at "trouble with node band0".** With every repeated device merged, ngspice found no operating point for the whole deck at tt, and at ff not even for bias, pump and filter alone. Gmin and source stepping, a transient operating point and nodesets on the filter all failed, and band0 was only where ngspice gave up. `benches/loop_preset.sp` now settles bias, pump and filter by a 4 µs transient from a supply ramp, and the lock deck started under uic from that state with .ic on the bias lines, the filter nodes and the preset divider (it now finds its operating point with those .ic held, below).
 - **A ramped supply under uic threw the p-side bias lines to 1.02 V.** vbp and vbpr are decoupled to vdd, so they rose with it and the pump stayed off for tens of ns. Both supplies are now DC and carry .ic at vdd.
 - **The preset deck stalled at ff.** "Timestep too small" on the bias start-up device came first with a 5 ns step limit and again with a 1 ns supply ramp once the filter was rescaled. A 1 ns step limit and a 10 ns ramp run cleanly at all three corners.
 - **The model and the transistors disagreed by 19.9% of the step at tt.** The ring inside the whole deck ran 0.57% slower than the ring bench, because the top level puts wire_cap on each ring node and `benches/vco_tune.sp` did not. The ring benches now carry the same capacitors, and the gap is 1.7% at tt and 1.9% at ff. At ss it is still 25.9%, as `signoff/pending` says.
@@ -94,6 +94,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 ## Model agreement
 
 - **The transistor loop took about 1.45 times the fitted pump charge in its first closed cycles.** At tt the charge that reached the filter in each reference cycle was 1.20 times the fitted I·t at the first closed edge and 1.61 times at the eighth, and came back to 1.0 after about 35 cycles, so the transistor run turned its start error round sooner than the model (48.7% of the step at tt, 55.3% at ff). The lock deck starts under uic, and ngspice does not start the BSIM-CMG device charges at the .ic voltages. A lone 256-fin device whose gate node is set to 0.4 V starts at 0.51 V with 1 fF beside it, 0.47 V with 100 fF and 0.415 V with 1 pF, and exactly at 0.4 V without uic. In the lock deck this threw the bias core's gate line from its preset 0.322 V to 0.012 V in the first step, and the core took about 150 ns to bring the pump current back within 1%, while the loop closed at 18.7 ns. The first bias core came back faster, which is why swapping it back seemed to point at the core. The pump itself is sound. After a supply ramp and 4 µs of preset, 590 ps UP and 42 ps DN pulses deliver 21.98 fC a cycle against 21.95 fC from the fitted DC legs. The lock run now holds preset for 300 ns (120 reference cycles) before closing, since at a gain-step level at ss the filter needs a further 150 ns to return to its level, and the start frequency is read over the last 20 ns of preset.
+- **The 300 ns preset cost 43% of the lock run, and the ss plan was cut at 220 cycles.** The hold only waited for the uic throw above to die out. Adding .ic on all 720 nodes that loop_preset.sp settles, the devices' internal nodes included, did not stop the throw. The lock deck now finds an operating point with the same .ic held (at ff through gmin stepping), preset lasts 30 ns, and bias, pump and filter stay within 0.08 mV of their preset state at closure at every corner. The tt lock error moved from 2.166 to 2.109 ps and its CPU from 2033 to 1335 s (build/h_lock, schematic). Every run now lasts its whole plan, and at ss the 259-cycle plan gives 2.92 ps on the whole deck in 1960 s of CPU, over the 30 minutes, so ss takes the two-run route.
+- **A 5 ps step limit stalled the lock run at ff at 0.81 ns and moved the tt lock error by 1.1 ps.** The limit stays at 4 ps, about 80 steps a ring cycle, where device evaluation takes 90% of the CPU and the linear solve under 2%, so the KLU solver saved nothing worth keeping.
+- **The settling run's first oscillator stalled the time step.** XSPICE d_osc queues a fresh event at a slightly moved time on every call, and ngspice stopped with "timestep too small". The behavioural ring is a B-source phase integrator on the fitted tuning curve instead. A 10 ps step limit stalled that deck too, so it keeps 4 ps and saves only the ring's devices, about 2.2 times at ss.
 
 ## Logic flow
 
