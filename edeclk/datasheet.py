@@ -15,11 +15,21 @@ LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delt
                 ("closing level, gain steps from the preset level", "start_level", "{:+.0f}"),
                 ("ring frequency at the closing level, from 3.2 GHz (%)", "start_freq_error_pct", "{:+.2f}"),
                 ("start phase error (ps)", "start_error_ps", "{:.0f}"),
+                ("two-run route (1) or one run of the whole deck (not printed)", "two_run", "{:.0f}"),
+                ("planned reference cycles", "planned_cycles", "{:.0f}"),
                 ("closed reference cycles", "closed_cycles", "{:.0f}"),
+                ("bias, pump and filter moved by the end of preset (mV)", "hold_drift_mv", "{:.2f}"),
                 ("phase error over the last 20 cycles (ps)", "lock_error_ps", "{:.1f}"),
                 ("locked control voltage (V)", "vctrl_locked_v", "{:.3f}"),
                 ("supply power in lock (mW)", "power_mw", "{:.2f}"),
-                ("CPU time of the lock run (s)", "loop_cpu_s", "{:.0f}"))
+                ("CPU time of the lock run (s)", "loop_cpu_s", "{:.0f}"),
+                ("CPU time of the settling run (s)", "settle_cpu_s", "{:.0f}"),
+                ("ring cycles per fb period started in lock, least", "locked_ring_cycles_min", "{:.0f}"),
+                ("ring cycles per fb period started in lock, most", "locked_ring_cycles_max", "{:.0f}"),
+                ("planted fb offset started in lock (ps)", "locked_start_offset_ps", "{:+.1f}"),
+                ("offset after ten cycles (ps)", "locked_end_offset_ps", "{:+.1f}"),
+                ("offset pulled back (1)", "locked_pulled_back", "{:.0f}"),
+                ("CPU time of the ten cycles started in lock (s)", "locked_cpu_s", "{:.0f}"))
 
 RELOCK_FIGURES = (("relock, ratio 6 to 8, to within 25 ps (us)", "relock_us", "{:.2f}"),
                   ("band chosen at ratio 8", "relock_band", "{:.0f}"),
@@ -161,7 +171,10 @@ def main(argv=None):
             + jitter_table(args.build, corners),
             "relock": [named + " Model with the logic's sequence, fitted to the schematic's block runs.", ""]
             + relock_table(args.build, corners),
-            "lock": [named + " Transistor schematic.", ""] + lock_table(args.build, corners),
+            "lock": [named + " Transistor schematic. Where the two-run route serves, the start and lock figures "
+                     "come from the settling run with behavioural ring and divider, and the power and the figures "
+                     "started in lock from ten reference cycles of the whole transistor deck.", ""]
+            + lock_table(args.build, corners),
         }
         path = Path(args.doc)
         document = path.read_text()

@@ -203,14 +203,16 @@ def model_response(fit, band, code, closure, response):
                              len(response))
 
 
-def plot(path, response, vctrl, modelled, title, label="transistor schematic"):
+def plot(path, response, vctrl, modelled, title, label="transistor schematic", line=False, note=None):
+    """Phase error and vctrl at each reference edge after closure, with the model's from the same start."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
     cycles = np.arange(len(response))
-    top.plot(cycles, response * 1e12, ".", ms=3, label=label)
-    bottom.plot(cycles, vctrl, ".", ms=3)
+    marks = {"ls": "-", "lw": 0.9} if line else {"ls": "none", "marker": ".", "ms": 3}
+    top.plot(cycles, response * 1e12, label=label, **marks)
+    bottom.plot(cycles, vctrl, **marks)
     if modelled is not None:
         top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
         bottom.plot(cycles, modelled[1], "-", lw=0.9)
@@ -222,6 +224,8 @@ def plot(path, response, vctrl, modelled, title, label="transistor schematic"):
     bottom.set_xlabel("reference cycles after loop closure")
     for axis in (top, bottom):
         axis.grid(True, lw=0.3)
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=6, color="0.4")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -2,8 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from edeclk import loop, model
 from edeclk.spice import ROOT
 
@@ -52,28 +50,6 @@ def describe(row):
             f"final error {row['final_ps']:.2f} ps")
 
 
-def plot(path, errors, vctrl, shown, title, command):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
-    cycles = np.arange(shown)
-    top.plot(cycles, errors[:shown] * 1e12, "-", lw=0.9, label="model")
-    bottom.plot(cycles, vctrl[:shown], "-", lw=0.9)
-    top.axhspan(-25, 25, color="0.9")
-    top.set_ylabel("phase error (ps)")
-    top.set_title(title, fontsize=9)
-    top.legend(fontsize=8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("reference cycles after loop closure")
-    for axis in (top, bottom):
-        axis.grid(True, lw=0.3)
-    fig.text(0.01, 0.01, command, fontsize=6, color="0.4")
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the model's lock at ratio 8 on committed fits, as plotted "
                                                  "by the loop bench")
@@ -97,8 +73,9 @@ def main(argv=None):
             continue
         row = summary(fit, cal, level, errors)
         path = folder / f"lock_model_{fit.corner}.png"
-        plot(path, errors, vctrl, row["shown"], f"Lock at ratio {loop.RATIO}, {fit.corner}, model on "
-             f"{Path(name).name} (no transistor run)", command)
+        shown = row["shown"]
+        loop.plot(path, errors[:shown], vctrl[:shown], None, f"Lock at ratio {loop.RATIO}, {fit.corner}, model on "
+                  f"{Path(name).name} (no transistor run)", label="model", line=True, note=command)
         print(f"{describe(row)}, figure {path}")
     return status
 

@@ -260,29 +260,6 @@ class SettleBench:
         return params, printed, t, waves, cpu
 
 
-def plot(path, response, vctrl, modelled, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=110)
-    cycles = np.arange(len(response))
-    top.plot(cycles, response * 1e12, ".", ms=3, label="settling run, behavioural ring and divider")
-    bottom.plot(cycles, vctrl, ".", ms=3)
-    top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
-    bottom.plot(cycles, modelled[1], "-", lw=0.9)
-    top.axhspan(-25, 25, color="0.9")
-    top.set_ylabel("phase error (ps)")
-    top.set_title(title, fontsize=9)
-    top.legend(fontsize=8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("reference cycles after loop closure")
-    for axis in (top, bottom):
-        axis.grid(True, lw=0.3)
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
 # CORNER
 def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     """Both runs at one corner: figures of each, the settling response and the model's on the same start."""
@@ -347,8 +324,9 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if modelled is not None:
-        plot(folder / "settle_transient.png", response, closure["vctrl_cycles"], modelled,
-             f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors")
+        loop.plot(folder / "settle_transient.png", response, closure["vctrl_cycles"], modelled,
+                  f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors",
+                  label="settling run, behavioural ring and divider")
     if not abs(figures["start_error_ps"]) >= loop.START_ERROR_MIN * 1e12:
         print(f"settle bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least "
               f"{loop.START_ERROR_MIN * 1e12:.0f} ps", file=sys.stderr)
