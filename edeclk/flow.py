@@ -200,8 +200,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
     parser.add_argument("--no-run", action="store_true", help="time the layout already in --dir")
     args = parser.parse_args(argv)
-    # Lower priority, so that the loop bench's single-threaded lock run, the longest job, keeps its core
-    os.nice(10)
+    # The flow keeps normal priority: at low priority beside the pump bench's nine runs it did not finish within
+    # its 30 minutes. The pump bench runs at low priority and fills the cores that the flow and the lock runs leave.
     if "FLOW_HOME" not in os.environ:
         raise FlowError("FLOW_HOME is not set")
     for tool in ("make", "openroad", "yosys"):

@@ -16,7 +16,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 `doc/datasheet.md` gives every row of `signoff/edeclk.limits.toml` at every corner with its limit, margin and source, from the clean-clone CI run it names, together with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout. Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics.
 
-In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. Its spec phase took 2637 s and its fault phase 944 s. The fault phase failed: the planted half-size leg took bandwidth_low to 4.88 MHz at tt and 5.67 MHz at ff, but at ff the blocks bench then stopped in the pump's noise bench, whose operating point did not converge, so the row gave no figure there. The noise bench now tries two more starting levels for that operating point (commit 4e5138f), and the faulted blocks bench at ff then prints 5.67 MHz with unchanged figures on the unfaulted design. The whole CI was not run again after that change.
+In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. Its spec phase took 2637 s and its fault phase 944 s. The fault phase failed: the planted half-size leg took bandwidth_low to 4.88 MHz at tt and 5.67 MHz at ff, but at ff the blocks bench then stopped in the pump's noise bench, whose operating point did not converge, so the row gave no figure there. The noise bench now tries two more starting levels for that operating point (commit 4e5138f), and the faulted blocks bench at ff then prints 5.67 MHz with unchanged figures on the unfaulted design. A clean-clone CI run on 2f4888f, which carries that change, ended SIGNOFF OPEN with the same figures and its fault phase passed 4 of 4.
+
+The clean-clone CI run on 6b575b0 ran every lock for its whole plan. tt and ff ran on the whole transistor deck (158 and 85 closed cycles as planned, lock error 2.109 and 5.729 ps, 1701 and 1071 s of CPU). ss took the two-run route: the settling run with behavioural ring and divider ran its 259 planned cycles to a lock error of 4.41 ps in 1044 s of CPU, and ten reference cycles of the whole transistor deck started in lock counted 8 ring cycles in every fb period and pulled back a 20 ps fb offset, in 249 s. Every other row met its limit as before, but that run ended SIGNOFF ERROR: its flow bench, at low priority beside the pump bench, had not finished after its 30 minutes, so the three flow rows gave no figure. The flow now runs at normal priority, which no clean-clone run has shown yet. `doc/datasheet.md` still holds the tables of the run on da370eb.
 
 ### Static phase error and its design target
 
@@ -30,7 +32,8 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
 - The preset's time constant is fitted with ln 100.
-- CI aims at 30 minutes and takes close to an hour. The pump bench costs 43 to 56 minutes of CPU a corner and the lock run at ss 34.
+- CI aims at 30 minutes and takes close to an hour. The pump bench costs about an hour of CPU a corner, almost all of it in the cycles where the PFD runs.
+- The flow bench ran out of its 30 minutes at low priority in the last clean-clone run, and the pump bench reads the ss window top before its replica settles (fix on branch pump-settle).
 
 ### Studies outside CI
 
