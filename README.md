@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. Its spec phase took 2637 s and its fault phase 944 s. The fault phase failed: the planted half-size leg took bandwidth_low to 4.88 MHz at tt and 5.67 MHz at ff, but at ff the blocks bench then stopped in the pump's noise bench, whose operating point did not converge, so the row gave no figure there. The noise bench now tries two more starting levels for that operating point (commit 4e5138f), and the faulted blocks bench at ff then prints 5.67 MHz with unchanged figures on the unfaulted design. A clean-clone CI run on 2f4888f, which carries that change, ended SIGNOFF OPEN with the same figures and its fault phase passed 4 of 4.
 
-The clean-clone CI run on 6b575b0 ran every lock for its whole plan. tt and ff ran on the whole transistor deck (158 and 85 closed cycles as planned, lock error 2.109 and 5.729 ps, 1701 and 1071 s of CPU). ss took the two-run route: the settling run with behavioural ring and divider ran its 259 planned cycles to a lock error of 4.41 ps in 1044 s of CPU, and ten reference cycles of the whole transistor deck started in lock counted 8 ring cycles in every fb period and pulled back a 20 ps fb offset, in 249 s. Every other row met its limit as before, but that run ended SIGNOFF ERROR: its flow bench, at low priority beside the pump bench, had not finished after its 30 minutes, so the three flow rows gave no figure. The flow now runs at normal priority, which no clean-clone run has shown yet. `doc/datasheet.md` still holds the tables of the run on da370eb.
+The clean-clone CI run on 6b575b0 ran every lock for its whole plan. tt and ff ran on the whole transistor deck (158 and 85 closed cycles as planned, lock error 2.109 and 5.729 ps, 1701 and 1071 s of CPU). ss took the two-run route: the settling run with behavioural ring and divider ran its 259 planned cycles to a lock error of 4.41 ps in 1044 s of CPU, and ten reference cycles of the whole transistor deck started in lock counted 8 ring cycles in every fb period and pulled back a 20 ps fb offset, in 249 s. Every other row met its limit, but that run ended SIGNOFF FAIL. Its flow bench, at low priority beside the pump bench, had not finished after its 30 minutes, so the three flow rows gave no figure (spec phase 3385 s), and the planted flow fault could then catch nothing (fault phase 3 of 4 in 732 s). The flow now runs at normal priority. Run alone that way it took 9 min 38 s of wall time with 0 route violations and +43.8 ps setup and +21.1 ps hold slack (`python3 -m edeclk.flow`, routed layout), but no clean-clone run has shown it yet. `doc/datasheet.md` still holds the tables of the run on da370eb.
 
 ### Static phase error and its design target
 
