@@ -102,4 +102,4 @@ the PFD are not in it.
   a stage share, is counted on each side.
 - The band switches, the bias and the supply are noiseless. The reference input is noiseless.
 - The edge path takes one refbuf stage as every gate's noise and counts white noise only.
-- The estimate runs in about one minute of wall time on two workers and prints noise_cpu_s.
+- The estimate runs in about one minute of wall time on two workers. Run alone (`python3 -m edeclk.noise`) it prints noise_cpu_s; inside the blocks bench its runs share the block pool, and the bench prints blocks_cpu_s and blocks_wall_s for the whole.
