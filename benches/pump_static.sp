@@ -61,8 +61,9 @@ Bhold_ctrl vctrl 0 I={v(hold)*(v(vctrl)-v(level))}
 Bhold_zero xlpf.zero 0 I={v(hold)*(v(xlpf.zero)-v(level))}
 
 * STEP PACING
-* Breakpoints every 20 ps around each edge while the PFD runs keep the step short there, and the step grows
-* to 1 ns while the pump settles with the PFD in reset.
+* Breakpoints every 20 ps from 60 ps before each edge while the PFD runs keep the step short as the edges arrive,
+* and the step grows to 1 ns while the pump settles with the PFD in reset. Without them, or at 40 ps, the UP
+* current read 0.7 to 0.9% high against a converged run.
 Rpace pace 0 1k
 
 * START
@@ -73,6 +74,9 @@ Rpace pace 0 1k
 
 * Trap's default charge tolerance is larger than the charge on a PFD node, which let the step grow across
 * the PFD's edges and stall. 1e-17 C still stalled one ff seed on a falling reference edge, so it is 1e-18 C.
+* A converged run (a hundredth of reltol, abstol and chgtol, breakpoints every 2.5 ps) reads every case within
+* 0.1 ps and 0.4% of UP of these settings on four seeds. 3e-18 C, trtol=12 or gear moved a case by 0.13 to 0.4 ps,
+* and reltol=2e-3 stalled.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
 .tran 1p {t_stop} 0 {step_max} uic
 

@@ -29,19 +29,25 @@ HOLD_START = 0.3e-9           # and the next settling begins this long before th
 RAMP = 100e-12
 CODE_RAMP = 20e-12
 PACE = 20e-12
-PACE_RISE = (-60e-12, 260e-12)
-PACE_FALL = (-40e-12, 100e-12)
+PACE_RISE = (-60e-12, 60e-12)
+PACE_FALL = (-60e-12, 40e-12)
 STEP_MAX = "1n"
 PIN_TOLERANCE = 3e-12
 
 # SETTLING
-# Each block settles with the PFD in reset and the clocks stopped. The largest move of the bias, replica and dump
-# nodes over the last 50 ns of any settling is printed as settle_drift_mv.
-FIRST_SETTLE_CYCLES = 120
-LEVEL_SETTLE_CYCLES = 80
-CODE_SETTLE_CYCLES = 40
+# Each block settles with the PFD in reset and the clocks stopped. The replica's bias vbpr settles with a time
+# constant of 40 to 50 reference cycles at ss, slowest at the window top, so a new level gets 240 cycles. A code
+# that turns legs on loads vbpr and vbn with their gates and gets 160, and one that only turns legs off moves vbpr
+# by under 0.1 mV and gets 60.
+FIRST_SETTLE_CYCLES = 240
+LEVEL_SETTLE_CYCLES = 240
+CODE_SETTLE_CYCLES = 160
+LEGS_OFF_SETTLE_CYCLES = 60
 IDLE_CYCLES = 8
-DRIFT_SPAN = 50e-9
+# The largest move of the bias, replica and dump nodes over the last 100 ns of any settling is printed as
+# settle_drift_mv. Any node settling with a time constant under 58 reference cycles moves further over that span
+# than it still has to go, so the figure bounds what the replica has left.
+DRIFT_SPAN = 100e-9
 SLOW_NODES = ("vbn", "vbp", "vbpr", "vdump")
 PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
 
@@ -61,6 +67,17 @@ TARGET_PS = model.STATIC_OFFSET * 1e12
 
 def levels(vdd):
     return (model.WINDOW_MARGIN, vdd / 2, vdd - model.WINDOW_MARGIN)
+
+
+def settle_cycles(previous, block):
+    """Reference cycles of settling before a (level, code) block, after the block before it or None."""
+    if previous is None:
+        return FIRST_SETTLE_CYCLES
+    if previous[0] != block[0]:
+        return LEVEL_SETTLE_CYCLES
+    if block[1] & ~previous[1]:
+        return CODE_SETTLE_CYCLES
+    return LEGS_OFF_SETTLE_CYCLES
 
 
 def blocks(vdd, codes):
@@ -157,10 +174,7 @@ def schedule(vdd, plan_blocks):
         level.append((start, volts))
         for bit in range(7):
             code_bits[bit].append((start, vdd * ((code >> bit) & 1)))
-        if previous is None:
-            k += FIRST_SETTLE_CYCLES
-        else:
-            k += LEVEL_SETTLE_CYCLES if previous[0] != volts else CODE_SETTLE_CYCLES
+        k += settle_cycles(previous, (volts, code))
         previous = (volts, code)
         # one cycle of PFD pulses into the held filter before the release
         enable.append((edge(k - 1) - HOLD_START, vdd))
@@ -184,13 +198,15 @@ def schedule(vdd, plan_blocks):
     count = k + 1
     times = edge(np.arange(count))
     shift = np.array([offsets.get(j, 0.0) for j in range(count)])
-    # both clocks run only while the PFD does, so that the settling takes long steps
+    # Both clocks run only while the PFD does, so that the settling takes long steps. They fall together whatever
+    # the offset, because the PFD acts on rising edges only and one falling edge takes fewer time steps than two.
     ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
     for j in sorted(active):
+        fall = times[j] + PERIOD / 2 - EDGE
         for clock, s in ((ref, 0.0), (fb, shift[j])):
-            rise = times[j] + s - EDGE / 2
-            clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2 - EDGE, vdd), (rise + PERIOD / 2, 0.0)]
-    # breakpoints around the edges while the PFD runs, and at every charge sample
+            rise = times[j] + s
+            clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    # breakpoints as the edges arrive while the PFD runs, and at every charge sample
     marks = set()
     for j in active:
         for low, high, centre in (PACE_RISE + (times[j],), PACE_FALL + (times[j] + PERIOD / 2,)):
@@ -202,6 +218,19 @@ def schedule(vdd, plan_blocks):
     text = sources(pwl(ref), pwl(fb), steps(hold, RAMP), steps(level, RAMP), steps(enable, CODE_RAMP),
                    [steps(points, CODE_RAMP) for points in code_bits], pace)
     return Plan(text, t_stop, times, shift, measured, idle, settled, sorted(active))
+
+
+def settle_drift(t, waves, settled):
+    """Largest move of any slow node over the drift span that ends at each time a settling is judged."""
+    t = np.asarray(t, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if len(t) < 2 or not waves or any(wave.shape != t.shape for wave in waves):
+        raise PumpError("the slow nodes' waveforms are missing or of unequal length")
+    if not (np.all(np.isfinite(t)) and all(np.all(np.isfinite(wave)) for wave in waves)):
+        raise PumpError("a slow node's waveform is not finite")
+    if len(settled) == 0 or min(settled) - DRIFT_SPAN < t[0] or max(settled) > t[-1]:
+        raise PumpError("a settling is judged outside the slow nodes' waveforms")
+    return max(abs(np.interp(at, t, wave) - np.interp(at - DRIFT_SPAN, t, wave)) for at in settled for wave in waves)
 
 
 def filter_charge(t, vctrl, zero, c1, c2, at):
@@ -271,9 +300,7 @@ class SeedBench:
         t, waves = read_columns(run.folder / "static_wave.txt", 4)
         cases, leaks, skew = analyse(plan, self.blocks, seed, t, waves, figures["c1_f"], figures["c2_f"], self.vdd)
         t, waves = read_columns(run.folder / "slow_wave.txt", len(SLOW_NODES))
-        drift = max(abs(np.interp(at, t, wave) - np.interp(at - DRIFT_SPAN, t, wave))
-                    for at in plan.settled for wave in waves)
-        return cases, leaks, float(drift)
+        return cases, leaks, float(settle_drift(t, waves, plan.settled))
 
 
 def run_seeds(folder, header, netlist, vdd, codes, seeds, workers):

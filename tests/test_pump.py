@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from edeclk import model, pump
+from edeclk import measure, model, pump
 from edeclk.spice import Run
 
 PS = 1e-12
@@ -72,6 +72,83 @@ def test_blocks_cover_the_window_and_end_each_level_on_the_least_code():
     assert len(cases) == 9
     assert sorted({level for level, _ in cases}) == pytest.approx([0.2, 0.35, 0.5])
     assert [code for level, code in cases if level == 0.2] == [33, 125, 24]
+
+
+# SETTLING
+def test_settling_follows_the_change_before_each_block():
+    assert pump.settle_cycles(None, (0.2, 33)) == pump.FIRST_SETTLE_CYCLES
+    assert pump.settle_cycles((0.2, 24), (0.35, 33)) == pump.LEVEL_SETTLE_CYCLES
+    assert pump.settle_cycles((0.35, 125), (0.2, 24)) == pump.LEVEL_SETTLE_CYCLES
+    # 33 to 125 turns on the legs of weight 4, 8, 16 and 64, and 125 to 33 only turns legs off
+    assert pump.settle_cycles((0.2, 33), (0.2, 125)) == pump.CODE_SETTLE_CYCLES
+    assert pump.settle_cycles((0.2, 125), (0.2, 33)) == pump.LEGS_OFF_SETTLE_CYCLES
+    assert pump.settle_cycles((0.2, 125), (0.2, 24)) == pump.LEGS_OFF_SETTLE_CYCLES
+    assert pump.settle_cycles((0.2, 24), (0.2, 33)) == pump.CODE_SETTLE_CYCLES
+    assert pump.LEGS_OFF_SETTLE_CYCLES < pump.CODE_SETTLE_CYCLES < pump.LEVEL_SETTLE_CYCLES
+
+
+def test_schedule_settles_each_block_for_its_change():
+    plan_blocks = pump.blocks(0.7, pump.CODES)
+    plan = pump.schedule(0.7, plan_blocks)
+    assert plan.measured[0][0] == pump.FIRST_SETTLE_CYCLES
+    gaps = [later[0] - earlier[-1] - 1 for earlier, later in zip(plan.measured, plan.measured[1:])]
+    idle = pump.IDLE_CYCLES
+    level, code, off = pump.LEVEL_SETTLE_CYCLES, pump.CODE_SETTLE_CYCLES, pump.LEGS_OFF_SETTLE_CYCLES
+    assert gaps == [code, off, idle + level, code, off, idle + level, code, off]
+    # the drift is judged just before each warm-up cycle
+    for at, block in zip(plan.settled, plan.measured):
+        assert plan.edges[block[0] - 1] - pump.HOLD_START - 0.1e-9 < at < plan.edges[block[0] - 1] - pump.HOLD_START
+
+
+def clock_edges(text, name, vdd=0.7):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    values = np.array(line[line.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    t, v = values[:, 0], values[:, 1]
+    return measure.crossings(t, v, vdd / 2), measure.crossings(t, v, vdd / 2, rising=False)
+
+
+def test_clocks_rise_at_their_offsets_and_fall_together():
+    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
+    plan = pump.schedule(0.7, plan_blocks)
+    ref_rise, ref_fall = clock_edges(plan.text, "Vref")
+    fb_rise, fb_fall = clock_edges(plan.text, "Vfb")
+    active = np.array(plan.active)
+    assert ref_rise == pytest.approx(plan.edges[active], abs=1e-15)
+    assert fb_rise - ref_rise == pytest.approx(plan.offsets[active], abs=1e-15)
+    assert sorted(set(np.round(plan.offsets[active] * 1e12))) == [-30, 0, 30]
+    assert fb_fall == pytest.approx(ref_fall, abs=1e-15)
+    assert ref_fall - ref_rise == pytest.approx(np.full(len(active), pump.PERIOD / 2 - pump.EDGE), abs=1e-15)
+
+
+def test_settle_drift_reads_the_largest_move_over_the_span():
+    t = np.linspace(0.0, 1e-6, 1001)
+    # 1 mV/us and -3 mV/us: the steeper node moves 0.3 mV over 100 ns, in either order
+    slow, fast = 0.3 + 1e-3 * t / 1e-6, 0.4 - 3e-3 * t / 1e-6
+    for waves in ([slow, fast], [fast, slow]):
+        assert pump.settle_drift(t, waves, [0.5e-6, 0.9e-6]) == pytest.approx(0.3e-3 * pump.DRIFT_SPAN / 100e-9)
+    # an exponential with the replica's 125 ns moves further over the span than it has left
+    tau, at = 125e-9, 0.6e-6
+    wave = 0.3 + 1e-3 * np.exp(-t / tau)
+    left = 1e-3 * np.exp(-at / tau)
+    assert pump.settle_drift(t, [wave], [at]) > left
+    assert pump.settle_drift(t, [wave], [at]) == pytest.approx(left * (np.exp(pump.DRIFT_SPAN / tau) - 1), rel=1e-3)
+
+
+def test_settle_drift_fails_on_a_missing_or_garbled_wave():
+    t = np.linspace(0.0, 1e-6, 1001)
+    wave = 0.3 + 0 * t
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [], [0.5e-6])
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [wave[:-1]], [0.5e-6])
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [np.where(t > 0.4e-6, np.nan, wave)], [0.5e-6])
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [wave], [1.2e-6])
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [wave], [0.05e-6])
+    with pytest.raises(pump.PumpError):
+        pump.settle_drift(t, [wave], [])
 
 
 # ANALYSIS OF A SYNTHETIC RUN
