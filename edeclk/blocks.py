@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import model, noise
+from edeclk import clock_jitter, model, noise
 from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
@@ -248,10 +248,19 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
         if isinstance(value, Exception):
             return fit, None, value
     try:
-        estimates, _ = noise.finish(folder, fit, state["point"], noise_results)
+        estimates, spectrum = noise.finish(folder, fit, state["point"], noise_results)
+        estimates.update(clock_jitter_figures(spectrum))
     except (SimError, BlocksError, model.ModelError) as failure:
         return fit, None, failure
     return fit, estimates, None
+
+
+def clock_jitter_figures(spectrum):
+    """Period, cycle-to-cycle and accumulated N-UI jitter at 3.2 GHz from the same phase-noise estimate."""
+    table = clock_jitter.table(spectrum["offset_hz"], spectrum["total"], noise.F_OUT)
+    figures = {"jitter_period_ps": table["period_ps"], "jitter_cycle_to_cycle_ps": table["cycle_to_cycle_ps"]}
+    figures.update({f"jitter_ui{n}_ps": value for n, value in table["n_ui_ps"].items()})
+    return figures
 
 
 # FIGURES

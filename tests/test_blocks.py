@@ -263,7 +263,8 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
 
     def finish(folder, fit, point, results, mismatch=noise.MISMATCH_BUDGET):
         finished.update(point=point, results=results)
-        return {"jitter_ps": 1.5}, {}
+        offsets = np.geomspace(1e4, 2e8, 50)
+        return {"jitter_ps": 1.5}, {"offset_hz": offsets, "total": 1e-2 / offsets ** 2}
 
     monkeypatch.setattr(Run, "simulate", simulate)
     monkeypatch.setattr(noise, "runs", runs)
@@ -280,7 +281,8 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
     fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
                                                              "tt_25C_0v70", workers)
-    assert failure is None and estimates == {"jitter_ps": 1.5}
+    assert failure is None and estimates["jitter_ps"] == 1.5
+    assert estimates["jitter_ui2_ps"] == pytest.approx(estimates["jitter_period_ps"], rel=1e-6)
     assert np.allclose(fit.freq_hz, committed.freq_hz, rtol=1e-12, atol=0)
     assert finished["point"] == noise.locked_point(committed)
     assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
