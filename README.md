@@ -18,7 +18,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 In the clean-clone CI run on commit da370eb (`.ci/run` with an empty HOME) every one of the 20 specification rows passed at every corner, with the per-leg pump and the bias-starved PFD reset. The five rows of edeclk's own beyond the specification (the locked flag and the four drift rows) are not built yet and stand in `signoff/pending`, so the verdict was SIGNOFF OPEN. The least margins are relock (2.82 µs at ss against 3), the quadrature (4.25 ps at ss against 6) and the flow's hold slack (+21.1 ps). Jitter is 1.47 / 2.34 / 1.14 ps at tt / ss / ff (model estimate), model agreement 2.4 / 7.1 / 2.2%, lock error 2.17 / 5.44 / 5.87 ps, and the IP draws 1.35 mW at tt in lock at 3.2 GHz, with the logic's 0.49 mW from the flow's report on top. Its spec phase took 2637 s and its fault phase 944 s. The fault phase failed: the planted half-size leg took bandwidth_low to 4.88 MHz at tt and 5.67 MHz at ff, but at ff the blocks bench then stopped in the pump's noise bench, whose operating point did not converge, so the row gave no figure there. The noise bench now tries two more starting levels for that operating point (commit 4e5138f), and the faulted blocks bench at ff then prints 5.67 MHz with unchanged figures on the unfaulted design. A clean-clone CI run on 2f4888f, which carries that change, ended SIGNOFF OPEN with the same figures and its fault phase passed 4 of 4.
 
-The clean-clone CI run on 6b575b0 ran every lock for its whole plan. tt and ff ran on the whole transistor deck (158 and 85 closed cycles as planned, lock error 2.109 and 5.729 ps, 1701 and 1071 s of CPU). ss took the two-run route: the settling run with behavioural ring and divider ran its 259 planned cycles to a lock error of 4.41 ps in 1044 s of CPU, and ten reference cycles of the whole transistor deck started in lock counted 8 ring cycles in every fb period and pulled back a 20 ps fb offset, in 249 s. Every other row met its limit, but that run ended SIGNOFF FAIL. Its flow bench, at low priority beside the pump bench, had not finished after its 30 minutes, so the three flow rows gave no figure (spec phase 3385 s), and the planted flow fault could then catch nothing (fault phase 3 of 4 in 732 s). The flow now runs at normal priority. Run alone that way it took 9 min 38 s of wall time with 0 route violations and +43.8 ps setup and +21.1 ps hold slack (`python3 -m edeclk.flow`, routed layout), but no clean-clone run has shown it yet. `doc/datasheet.md` still holds the tables of the run on da370eb.
+The clean-clone CI run on 6b575b0 ran every lock for its whole plan. tt and ff ran on the whole transistor deck (158 and 85 closed cycles as planned, lock error 2.109 and 5.729 ps, 1701 and 1071 s of CPU). ss took the two-run route: the settling run with behavioural ring and divider ran its 259 planned cycles to a lock error of 4.41 ps in 1044 s of CPU, and ten reference cycles of the whole transistor deck started in lock counted 8 ring cycles in every fb period and pulled back a 20 ps fb offset, in 249 s. Every other row met its limit, but that run ended SIGNOFF FAIL. Its flow bench, at low priority beside the pump bench, had not finished after its 30 minutes, so the three flow rows gave no figure (spec phase 3385 s), and the planted flow fault could then catch nothing (fault phase 3 of 4 in 732 s). The flow now runs at normal priority. Run alone that way it took 9 min 38 s of wall time with 0 route violations and +43.8 ps setup and +21.1 ps hold slack (`python3 -m edeclk.flow`, routed layout), as the clean-clone run on 6e6032c below also shows. `doc/datasheet.md` still holds the tables of the run on da370eb.
+
+The clean-clone CI run on 6e6032c ended SIGNOFF OPEN, with only the five unbuilt rows open, and its fault phase passed 4 of 4 in 617 s. Its spec phase took 3435 s and the whole run 4079 s. The flow bench, now at normal priority, finished with 0 route violations, +43.8 ps setup and +21.1 ps hold slack and 0.488 mW. The pump bench settles 240 reference cycles at a new level and 160 when a code turns legs on, and gave 9.56 / 10.05 / 11.02 ps at tt / ss / ff (worst seeds 11, 7 and 11). Lock error was 2.109 / 4.412 / 5.729 ps over 158 / 259 / 85 closed cycles (ss by the two-run route), model agreement 3.1 / 3.9 / 2.5%, jitter 1.47 / 2.34 / 1.14 ps, quadrature 3.69 / 4.25 / 3.27 ps and power 1.35 mW at tt. The blocks bench now also prints period, cycle-to-cycle and accumulated N-UI jitter at 3.2 GHz from the same phase-noise estimate (period 0.19 / 0.33 / 0.14 ps, cycle-to-cycle 0.26 / 0.46 / 0.20 ps, 30 UI 0.91 / 1.45 / 0.71 ps at tt / ss / ff, model estimates from simulated sensitivities and device noise, UI being half the clock period).
 
 ### Static phase error and its design target
 
@@ -32,8 +34,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
 - The preset's time constant is fitted with ln 100.
-- CI aims at 30 minutes and takes close to an hour. The pump bench costs about an hour of CPU a corner, almost all of it in the cycles where the PFD runs.
-- The flow bench ran out of its 30 minutes at low priority in the last clean-clone run, and the pump bench reads the ss window top before its replica settles (fix on branch pump-settle).
+- CI aims at 30 minutes and took 68 minutes in the last clean-clone run. The pump bench is the longest job, at 3100 to 4000 s of CPU a corner, almost all of it in the cycles where the PFD runs, and a converged reference shows that no looser time step holds its answer.
 
 ### Studies outside CI
 
@@ -84,7 +85,7 @@ The `loop` bench takes its band, pump code and closing level from the model's ca
 
 A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner (194, 211 and 163 at tt, ss and ff, measured at 7.8, 7.2 and 9.1 s a reference cycle) takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same preset start. lock_error_ps, step_error_pct and the start figures come from it. Then ten reference cycles of the whole transistor deck (`benches/lock_hold.sp`) start in lock at the settling run's vctrl with fb 20 ps off its lock point, and must show exactly 8 ring cycles in every fb period and the offset pulled back (the locked_ figures); power_mw comes from that run. The bench prints which run each figure comes from. At present only ss takes this route (plan of 259 cycles).
 
-The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, then runs one reference cycle each with fb 0, +30 and −30 ps behind the reference. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
+The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. The PFD then runs one cycle with fb at the reference and one reference cycle each with fb 0, +30 and −30 ps behind the reference, and both clocks fall together in every cycle. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads. A seed takes 89 to 121 s of CPU run alone (ss to ff), and 30 seeds with four runs at once took 3366 to 4115 s a corner beside a CI run. Against a converged run on four seeds (a hundredth of the tolerances) every case reads within 0.1 ps and 0.4% of UP, which is the bench's own numerical error, and the cycles where the PFD runs take about 80% of the CPU.
 
 The `phases` bench measures the four quarter-cycle spacings of ck0, ck2, ck4 and ck6 on rising edges at the spine stage inputs, averaged over ten cycles, against a quarter of each seed's own mean period, with 200 time steps a cycle. It also prints the largest error of all eight 45° steps and the quarter-cycle error on falling edges, which carries the buffers' duty-cycle spread.
 
