@@ -8,8 +8,9 @@ edeclk static phase of the PFD, pump and filter
 Vdd vdd 0 {vdd}
 
 * REFERENCE AND FEEDBACK
-* Both clocks pass through a reference buffer so that the PFD sees alike edges, and the phase is read at the
-* PFD pins. The sources drive the buffers directly, since an RC at their inputs stalled the time step.
+* Both clocks come from one source waveform and pass through a reference buffer each, so that the PFD sees
+* alike edges, and the phase is read at the PFD pins. The sources drive the buffers directly, since an RC at
+* their inputs stalled the time step.
 Xrefbuf ref_src refclk vdd 0 refbuf
 Xfbbuf fb_src fb vdd 0 refbuf
 
@@ -80,6 +81,14 @@ Rpace pace 0 1k
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
 .tran 1p {t_stop} 0 {step_max} uic
 
+* Only the written vectors are kept: the clocks at the PFD pins, the filter, the slow nodes, and each leg's
+* source drain currents, which give the UP and DN currents of the enabled legs.
+.save v(refclk) v(fb) v(vctrl) v(xlpf.zero) v(vbn) v(vbp) v(vbpr) v(vdump)
+.save @n.xcp.xleg0.nsource_p[ids] @n.xcp.xleg0.nsource_n[ids] @n.xcp.xleg1.nsource_p[ids] @n.xcp.xleg1.nsource_n[ids]
+.save @n.xcp.xleg2.nsource_p[ids] @n.xcp.xleg2.nsource_n[ids] @n.xcp.xleg3.nsource_p[ids] @n.xcp.xleg3.nsource_n[ids]
+.save @n.xcp.xleg4.nsource_p[ids] @n.xcp.xleg4.nsource_n[ids] @n.xcp.xleg5.nsource_p[ids] @n.xcp.xleg5.nsource_n[ids]
+.save @n.xcp.xleg6.nsource_p[ids] @n.xcp.xleg6.nsource_n[ids]
+
 .control
 set num_threads=1
 run
@@ -89,6 +98,7 @@ echo "c1_f = $&c1_f"
 echo "c2_f = $&c2_f"
 wrdata static_wave.txt v(refclk) v(fb) v(vctrl) v(xlpf.zero)
 wrdata slow_wave.txt v(vbn) v(vbp) v(vbpr) v(vdump)
+wrdata source_wave.txt @n.xcp.xleg0.nsource_p[ids] @n.xcp.xleg0.nsource_n[ids] @n.xcp.xleg1.nsource_p[ids] @n.xcp.xleg1.nsource_n[ids] @n.xcp.xleg2.nsource_p[ids] @n.xcp.xleg2.nsource_n[ids] @n.xcp.xleg3.nsource_p[ids] @n.xcp.xleg3.nsource_n[ids] @n.xcp.xleg4.nsource_p[ids] @n.xcp.xleg4.nsource_n[ids] @n.xcp.xleg5.nsource_p[ids] @n.xcp.xleg5.nsource_n[ids] @n.xcp.xleg6.nsource_p[ids] @n.xcp.xleg6.nsource_n[ids]
 echo END_OF_RUN
 .endc
 .end

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import blocks, measure, model, phases, pump
-from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, move_header, read_columns
+from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, move_header
 
 PASSIVES = ("res_scale", "cap_scale")
 CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
@@ -167,15 +167,7 @@ def pfd_gain(lead, lag):
 def pump_nominal(folder, header, netlist, vdd, codes):
     """One nominal static phase run over the pump bench's levels and codes."""
     bench = pump.SeedBench(folder, header, netlist, vdd, codes)
-    start = bench.nominal()
-    run = Run(Path(folder) / "static", header, netlist, top=False)
-    plan = pump.schedule(vdd, bench.blocks)
-    (run.folder / "schedule.spice").write_text(plan.text)
-    params = {"ic_" + node: value for node, value in start.items()}
-    params.update({"t_stop": plan.t_stop, "step_max": pump.STEP_MAX, "mismatch": 0})
-    figures = run.simulate("pump_static.sp", params, "static")
-    t, waves = read_columns(run.folder / "static_wave.txt", 4)
-    cases, leaks, _ = pump.analyse(plan, bench.blocks, 0, t, waves, figures["c1_f"], figures["c2_f"], vdd)
+    cases, leaks, _ = bench.static("static", bench.nominal())
     top = pump.worst(cases)
     return {"static_phase_ps": abs(top.phase_s) * 1e12, "static_level_v": top.level, "static_code": top.code,
             "filter_leak_na": max(leaks, key=abs) * 1e9}

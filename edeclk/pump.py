@@ -17,7 +17,6 @@ from edeclk.spice import bench_corner, Run, SimError, read_columns
 
 PERIOD = model.T_REF
 SEEDS = tuple(range(1, 31))
-OFFSETS = (0.0, 30e-12, -30e-12)
 CELLS = ["refbuf", "pfd", "cp_bias", "cp", "lpf"]
 
 # MEASUREMENT TIMING
@@ -88,21 +87,20 @@ def blocks(vdd, codes):
 
 
 # ANALYSIS
-def zero_crossing(offsets, charges):
-    """Phase offset at which the net charge per cycle is zero, piecewise linear between measured offsets."""
-    x = np.asarray(offsets, dtype=float)
-    q = np.asarray(charges, dtype=float)
-    if x.ndim != 1 or x.shape != q.shape or len(x) < 2:
-        raise PumpError(f"need two or more offsets with a charge each, got {x.shape} and {q.shape}")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(q))):
-        raise PumpError("an offset or a charge is not finite")
-    order = np.argsort(x)
-    x, q = x[order], q[order]
-    if np.any(np.diff(x) <= 0) or np.any(np.diff(q) <= 0):
-        raise PumpError("net charge does not rise with the phase offset")
-    segment = int(np.clip(np.searchsorted(q, 0.0), 1, len(q) - 1))
-    x0, x1, q0, q1 = x[segment - 1], x[segment], q[segment - 1], q[segment]
-    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+def static_phase(charge, up_a, dn_a, skew):
+    """Phase offset at the PFD pins at which the net charge per cycle is zero.
+
+    The charge is measured with the pins skew apart, where the UP and DN pulses are nearly equal. The net charge
+    per cycle rises with the offset at the UP current where fb lags and at the DN current where it leads, so a
+    net DN charge is cancelled by lagging fb further at the UP current, and a net UP charge by leading it at the
+    DN current.
+    """
+    values = (charge, up_a, dn_a, skew)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise PumpError("a charge, current or skew is not finite")
+    if up_a <= 0 or dn_a <= 0:
+        raise PumpError(f"the UP and DN currents must be positive, got {up_a:.3g} and {dn_a:.3g} A")
+    return skew - charge / (up_a if charge < 0 else dn_a)
 
 
 @dataclass
@@ -111,7 +109,8 @@ class Case:
     level: float
     code: int
     phase_s: float
-    up_a: float        # slope of the net charge against a lagging fb, the UP current
+    up_a: float        # UP current of the enabled legs, the slope of the net charge against a lagging fb
+    dn_a: float        # DN current, the slope against a leading fb
 
 
 def worst(cases):
@@ -139,8 +138,8 @@ def steps(changes, ramp):
     return points
 
 
-def sources(ref, fb, hold, level, enable, codes, pace):
-    lines = [f"Vref ref_src 0 {ref}", f"Vfb fb_src 0 {fb}", f"Vhold hold 0 {pwl(hold)}",
+def sources(clock, hold, level, enable, codes, pace):
+    lines = [f"Vref ref_src 0 {clock}", f"Vfb fb_src 0 {clock}", f"Vhold hold 0 {pwl(hold)}",
              f"Vlevel level 0 {pwl(level)}", f"Vpfd_en pfd_en_src 0 {pwl(enable)}",
              f"Vpace pace 0 {pwl(pace)}"]
     lines += [f"Vcode{bit} code{bit}_src 0 {pwl(points)}" for bit, points in enumerate(codes)]
@@ -152,19 +151,18 @@ class Plan:
     text: str
     t_stop: float
     edges: np.ndarray        # reference edge times at the sources
-    offsets: np.ndarray      # fb offset at the source for each edge
-    measured: list           # per block, the indexes of its measured edges
+    measured: list           # per block, the index of its measured edge
     idle: list               # per level, the first and last edge of the idle window
     settled: list            # per block, the time at which its settling is judged
     active: list             # edges at which both clocks run
 
 
 def schedule(vdd, plan_blocks):
-    """Settling, codes, holds and fb offsets for every block of one seed in a single transient."""
+    """Settling, codes, holds and the measured cycle of every block of one seed in a single transient."""
     edge = lambda k: FIRST_EDGE + k * PERIOD
     hold, level, enable = [], [], []
     code_bits = [[] for _ in range(7)]
-    offsets, active, measured, idle, settled = {}, [], [], [], []
+    active, measured, idle, settled = [], [], [], []
     k = 0
     previous = None
     for index, (volts, code) in enumerate(plan_blocks):
@@ -176,18 +174,13 @@ def schedule(vdd, plan_blocks):
             code_bits[bit].append((start, vdd * ((code >> bit) & 1)))
         k += settle_cycles(previous, (volts, code))
         previous = (volts, code)
-        # one cycle of PFD pulses into the held filter before the release
+        # one cycle of PFD pulses into the held filter before the release, then the measured cycle
         enable.append((edge(k - 1) - HOLD_START, vdd))
         settled.append(edge(k - 1) - HOLD_START - 0.05e-9)
-        active.append(k - 1)
         hold.append((edge(k) - RELEASE_LEAD, 0.0))
-        block = []
-        for offset in OFFSETS:
-            offsets[k] = offset
-            block.append(k)
-            active.append(k)
-            k += 1
-        measured.append(block)
+        active += [k - 1, k]
+        measured.append(k)
+        k += 1
         last_at_level = index + 1 == len(plan_blocks) or plan_blocks[index + 1][0] != volts
         if last_at_level:
             # the pump idle with the PFD in reset, for the leakage into the filter
@@ -195,29 +188,24 @@ def schedule(vdd, plan_blocks):
             idle.append((k, k + IDLE_CYCLES))
             k += IDLE_CYCLES
     t_stop = edge(k) - SAMPLE_LEAD + 0.05e-9
-    count = k + 1
-    times = edge(np.arange(count))
-    shift = np.array([offsets.get(j, 0.0) for j in range(count)])
-    # Both clocks run only while the PFD does, so that the settling takes long steps. They fall together whatever
-    # the offset, because the PFD acts on rising edges only and one falling edge takes fewer time steps than two.
-    ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
-    for j in sorted(active):
-        fall = times[j] + PERIOD / 2 - EDGE
-        for clock, s in ((ref, 0.0), (fb, shift[j])):
-            rise = times[j] + s
-            clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    times = edge(np.arange(k + 1))
+    # Both clocks come from one waveform and run only while the PFD does, so that the settling takes long steps.
+    # Their phase at the PFD pins is the reference buffers' skew, read from the run.
+    clock = [(0.0, 0.0)]
+    for j in active:
+        rise, fall = times[j], times[j] + PERIOD / 2 - EDGE
+        clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     # breakpoints as the edges arrive while the PFD runs, and at every charge sample
     marks = set()
     for j in active:
         for low, high, centre in (PACE_RISE + (times[j],), PACE_FALL + (times[j] + PERIOD / 2,)):
             marks.update(np.round((centre + np.arange(low, high, PACE)) * 1e15))
-    samples = [j for block in measured for j in block] + [block[-1] + 1 for block in measured]
-    samples += [j for window in idle for j in window]
+    samples = measured + [j + 1 for j in measured] + [j for window in idle for j in window]
     marks.update(np.round((times[samples] - SAMPLE_LEAD) * 1e15))
     pace = [(0.0, 0.0)] + [(mark * 1e-15, 1e-3 * (n % 2)) for n, mark in enumerate(sorted(marks))]
-    text = sources(pwl(ref), pwl(fb), steps(hold, RAMP), steps(level, RAMP), steps(enable, CODE_RAMP),
+    text = sources(pwl(clock), steps(hold, RAMP), steps(level, RAMP), steps(enable, CODE_RAMP),
                    [steps(points, CODE_RAMP) for points in code_bits], pace)
-    return Plan(text, t_stop, times, shift, measured, idle, settled, sorted(active))
+    return Plan(text, t_stop, times, measured, idle, settled, active)
 
 
 def settle_drift(t, waves, settled):
@@ -237,8 +225,24 @@ def filter_charge(t, vctrl, zero, c1, c2, at):
     return c1 * np.interp(at, t, zero) + c2 * np.interp(at, t, vctrl)
 
 
-def analyse(plan, plan_blocks, seed, t, waves, c1, c2, vdd):
-    """Static phase and UP current of each block, and the leakage into the filter at each level."""
+def leg_currents(t, waves, code, at):
+    """UP and DN currents of the legs that a code enables, from the sources' drain currents at a time.
+
+    waves holds, for each leg in weight order, the drain current of its p source and then of its n source; the
+    p device's is negative. At the time read the switches steer every enabled leg to the dump node, which the
+    dump amplifier holds at the filter's voltage, so each source carries the current it gives when steered to
+    the filter.
+    """
+    if len(waves) != 14:
+        raise PumpError(f"need the drain currents of 7 legs' two sources, got {len(waves)} waves")
+    enabled = [bit for bit in range(7) if (code >> bit) & 1]
+    up = sum(-np.interp(at, t, waves[2 * bit]) for bit in enabled)
+    dn = sum(np.interp(at, t, waves[2 * bit + 1]) for bit in enabled)
+    return float(up), float(dn)
+
+
+def analyse(plan, plan_blocks, seed, t, waves, c1, c2, vdd, currents):
+    """Static phase, UP and DN currents of each block, and the leakage into the filter at each level."""
     ref, fb, vctrl, zero = waves
     ref_edges = measure.crossings(t, ref, vdd / 2)
     fb_edges = measure.crossings(t, fb, vdd / 2)
@@ -248,25 +252,20 @@ def analyse(plan, plan_blocks, seed, t, waves, c1, c2, vdd):
 
     def pin_offset(k):
         ref_k = ref_edges[np.argmin(np.abs(ref_edges - plan.edges[k]))]
-        fb_k = fb_edges[np.argmin(np.abs(fb_edges - ref_k - plan.offsets[k]))]
+        fb_k = fb_edges[np.argmin(np.abs(fb_edges - ref_k))]
         return fb_k - ref_k
 
     # the two buffers' delays differ by a constant, read over every measured edge
-    indexes = [k for block in plan.measured for k in block]
-    pins = np.array([pin_offset(k) for k in indexes])
-    skew = float(np.median(pins - plan.offsets[indexes]))
-    if np.max(np.abs(pins - plan.offsets[indexes] - skew)) > PIN_TOLERANCE:
-        raise PumpError(f"seed {seed}: the phase at the PFD pins strays from the sources' by over "
-                        f"{PIN_TOLERANCE * 1e12:.0f} ps")
+    pins = np.array([pin_offset(k) for k in plan.measured])
+    skew = float(np.median(pins))
+    if np.max(np.abs(pins - skew)) > PIN_TOLERANCE:
+        raise PumpError(f"seed {seed}: the phase at the PFD pins strays by over {PIN_TOLERANCE * 1e12:.0f} ps")
     sample = lambda k: filter_charge(t, vctrl, zero, c1, c2, plan.edges[k] - SAMPLE_LEAD)
     cases = []
-    for (volts, code), block in zip(plan_blocks, plan.measured):
-        x = plan.offsets[block] + skew
-        q = np.array([sample(k + 1) - sample(k) for k in block])
-        phase = zero_crossing(x, q)
-        order = np.argsort(x)
-        up = float((q[order[-1]] - q[order[-2]]) / (x[order[-1]] - x[order[-2]]))
-        cases.append(Case(seed, volts, code, phase, up))
+    for (volts, code), k in zip(plan_blocks, plan.measured):
+        up, dn = leg_currents(currents[0], currents[1], code, plan.edges[k] - SAMPLE_LEAD)
+        phase = static_phase(float(sample(k + 1) - sample(k)), up, dn, skew)
+        cases.append(Case(seed, volts, code, phase, up, dn))
     leaks = [float((sample(last) - sample(first)) / ((last - first) * PERIOD)) for first, last in plan.idle]
     return cases, leaks, skew
 
@@ -289,16 +288,23 @@ class SeedBench:
         return {node: figures["ic_" + node] for node in PRESET_NODES}
 
     def seed(self, seed, start):
-        run = Run(self.folder / f"seed{seed}", self.header, self.netlist, top=False)
+        """One mismatch seed's cases, leakages and settling drift."""
+        return self.static(f"seed{seed}", start, seed)
+
+    def static(self, name, start, seed=None):
+        """One static phase run over every block; without a seed the devices have no mismatch."""
+        run = Run(self.folder / name, self.header, self.netlist, top=False)
         plan = schedule(self.vdd, self.blocks)
         (run.folder / "schedule.spice").write_text(plan.text)
         params = {"ic_" + node: value for node, value in start.items()}
-        params.update({"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 1})
+        params.update({"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 0 if seed is None else 1})
         figures = run.simulate("pump_static.sp", params, "static", seed=seed)
         if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):
-            raise PumpError(f"seed {seed}: the deck printed no filter capacitance")
+            raise PumpError(f"{name}: the deck printed no filter capacitance")
         t, waves = read_columns(run.folder / "static_wave.txt", 4)
-        cases, leaks, skew = analyse(plan, self.blocks, seed, t, waves, figures["c1_f"], figures["c2_f"], self.vdd)
+        currents = read_columns(run.folder / "source_wave.txt", 14)
+        cases, leaks, skew = analyse(plan, self.blocks, seed or 0, t, waves, figures["c1_f"], figures["c2_f"], self.vdd,
+                                     currents)
         t, waves = read_columns(run.folder / "slow_wave.txt", len(SLOW_NODES))
         return cases, leaks, float(settle_drift(t, waves, plan.settled))
 

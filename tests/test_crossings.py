@@ -351,7 +351,7 @@ def test_pump_seeds_take_the_fixed_codes_without_a_fit(tmp_path, monkeypatch):
 
     def fake_seeds(folder, header, netlist, vdd, codes, seeds, workers):
         taken.append((codes, seeds, vdd))
-        cases = [crossings.pump.Case(seed, level, code, 3e-12, 1.2e-6 * code)
+        cases = [crossings.pump.Case(seed, level, code, 3e-12, 1.2e-6 * code, 1.3e-6 * code)
                  for seed in seeds for level, code in crossings.pump.blocks(vdd, codes)]
         return [([case for case in cases if case.seed == seed], [-6e-9], 1e-3) for seed in seeds]
 

@@ -12,39 +12,70 @@ UP = 33e-6
 DN = 36e-6
 
 
-def charge(x, x0):
+def charge(x, x0, up=UP, dn=DN):
     # net charge per cycle with the UP slope for a lagging fb and the DN slope for a leading one
     x = np.asarray(x, dtype=float)
-    at_zero = -(UP if x0 >= 0 else DN) * x0
-    return at_zero + np.where(x >= 0, UP * x, DN * x)
+    at_zero = -(up if x0 >= 0 else dn) * x0
+    return at_zero + np.where(x >= 0, up * x, dn * x)
 
 
-# ZERO CROSSING
+# STATIC PHASE FROM ONE CYCLE
 @pytest.mark.parametrize("x0", [-7 * PS, 5 * PS, -22 * PS, 18 * PS])
-def test_zero_crossing_known_answer(x0):
-    offsets = np.array([0.0, 30 * PS, -30 * PS])
-    assert pump.zero_crossing(offsets, charge(offsets, x0)) == pytest.approx(x0, abs=1e-15)
+def test_static_phase_known_answer_at_zero_skew(x0):
+    assert pump.static_phase(float(charge(0.0, x0)), UP, DN, 0.0) == pytest.approx(x0, abs=1e-16)
 
 
-def test_zero_crossing_extrapolates_beyond_the_offsets():
-    offsets = np.array([0.0, 30 * PS, -30 * PS])
-    assert pump.zero_crossing(offsets, charge(offsets, -40 * PS)) == pytest.approx(-40 * PS, abs=1e-15)
-    assert pump.zero_crossing(offsets, charge(offsets, 45 * PS)) == pytest.approx(45 * PS, abs=1e-15)
+@pytest.mark.parametrize("x0", [-7 * PS, 5 * PS, -22 * PS, 18 * PS])
+@pytest.mark.parametrize("skew", [-1.5 * PS, 1.5 * PS])
+def test_static_phase_known_answer_beside_the_slope_change(x0, skew):
+    # exact where the skew and the answer lie on one side of zero; across it the two slopes' difference over the
+    # skew is the error, here 3 uA of 33 over 1.5 ps
+    found = pump.static_phase(float(charge(skew, x0)), UP, DN, skew)
+    if (skew > 0) == (x0 > 0):
+        assert found == pytest.approx(x0, abs=1e-16)
+    assert found == pytest.approx(x0, abs=(DN - UP) / UP * abs(skew) * 1.01)
 
 
-def test_zero_crossing_rejects_a_falling_or_garbled_charge():
-    offsets = [0.0, 30 * PS, -30 * PS]
+def test_static_phase_sign_follows_the_net_charge():
+    # a net DN charge is cancelled by a lagging fb, a net UP charge by a leading one
+    assert pump.static_phase(-1e-16, UP, DN, 0.0) > 0
+    assert pump.static_phase(1e-16, UP, DN, 0.0) < 0
+
+
+@pytest.mark.parametrize("values", [(np.nan, UP, DN, 0.0), (1e-16, UP, float("inf"), 0.0), (1e-16, UP, DN, np.nan),
+                                    (1e-16, 0.0, DN, 0.0), (1e-16, UP, -DN, 0.0)])
+def test_static_phase_rejects_a_garbled_charge_or_current(values):
     with pytest.raises(pump.PumpError):
-        pump.zero_crossing(offsets, [1e-16, -1e-15, 1e-15])
+        pump.static_phase(*values)
+
+
+# LEG CURRENTS
+def leg_waves(t, up_unit, dn_unit):
+    # each leg's p source drain current (negative) and n source drain current, in weight order
+    waves = []
+    for bit in range(7):
+        waves += [np.full_like(t, -up_unit * 2 ** bit), np.full_like(t, dn_unit * 2 ** bit)]
+    return waves
+
+
+def test_leg_currents_sum_the_enabled_legs_only():
+    t = np.linspace(0.0, 1e-6, 11)
+    waves = leg_waves(t, 1e-6, 1.1e-6)
+    waves[2] = np.full_like(t, -50e-6)       # leg 1 is off at code 65 and must not count
+    up, dn = pump.leg_currents(t, waves, 0b1000001, 0.5e-6)
+    assert up == pytest.approx(65e-6)
+    assert dn == pytest.approx(71.5e-6)
+
+
+def test_leg_currents_need_all_fourteen_waves():
+    t = np.linspace(0.0, 1e-6, 11)
     with pytest.raises(pump.PumpError):
-        pump.zero_crossing(offsets, [1e-16, np.nan, -1e-15])
-    with pytest.raises(pump.PumpError):
-        pump.zero_crossing(offsets, [1e-16])
+        pump.leg_currents(t, leg_waves(t, 1e-6, 1e-6)[:13], 33, 0.5e-6)
 
 
 # WORST CASE
 def case(seed, phase):
-    return pump.Case(seed, 0.35, 33, phase, UP)
+    return pump.Case(seed, 0.35, 33, phase, UP, DN)
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
@@ -90,14 +121,15 @@ def test_settling_follows_the_change_before_each_block():
 def test_schedule_settles_each_block_for_its_change():
     plan_blocks = pump.blocks(0.7, pump.CODES)
     plan = pump.schedule(0.7, plan_blocks)
-    assert plan.measured[0][0] == pump.FIRST_SETTLE_CYCLES
-    gaps = [later[0] - earlier[-1] - 1 for earlier, later in zip(plan.measured, plan.measured[1:])]
+    assert plan.measured[0] == pump.FIRST_SETTLE_CYCLES
+    gaps = [later - earlier - 1 for earlier, later in zip(plan.measured, plan.measured[1:])]
     idle = pump.IDLE_CYCLES
     level, code, off = pump.LEVEL_SETTLE_CYCLES, pump.CODE_SETTLE_CYCLES, pump.LEGS_OFF_SETTLE_CYCLES
     assert gaps == [code, off, idle + level, code, off, idle + level, code, off]
-    # the drift is judged just before each warm-up cycle
-    for at, block in zip(plan.settled, plan.measured):
-        assert plan.edges[block[0] - 1] - pump.HOLD_START - 0.1e-9 < at < plan.edges[block[0] - 1] - pump.HOLD_START
+    # each block runs one warm-up cycle and its measured cycle, and the drift is judged just before the warm-up
+    assert plan.active == [k for measured in plan.measured for k in (measured - 1, measured)]
+    for at, k in zip(plan.settled, plan.measured):
+        assert plan.edges[k - 1] - pump.HOLD_START - 0.1e-9 < at < plan.edges[k - 1] - pump.HOLD_START
 
 
 def clock_edges(text, name, vdd=0.7):
@@ -107,15 +139,14 @@ def clock_edges(text, name, vdd=0.7):
     return measure.crossings(t, v, vdd / 2), measure.crossings(t, v, vdd / 2, rising=False)
 
 
-def test_clocks_rise_at_their_offsets_and_fall_together():
+def test_clocks_run_together_on_the_active_edges_only():
     plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
     plan = pump.schedule(0.7, plan_blocks)
     ref_rise, ref_fall = clock_edges(plan.text, "Vref")
     fb_rise, fb_fall = clock_edges(plan.text, "Vfb")
     active = np.array(plan.active)
     assert ref_rise == pytest.approx(plan.edges[active], abs=1e-15)
-    assert fb_rise - ref_rise == pytest.approx(plan.offsets[active], abs=1e-15)
-    assert sorted(set(np.round(plan.offsets[active] * 1e12))) == [-30, 0, 30]
+    assert fb_rise == pytest.approx(ref_rise, abs=1e-15)
     assert fb_fall == pytest.approx(ref_fall, abs=1e-15)
     assert ref_fall - ref_rise == pytest.approx(np.full(len(active), pump.PERIOD / 2 - pump.EDGE), abs=1e-15)
 
@@ -152,33 +183,35 @@ def test_settle_drift_fails_on_a_missing_or_garbled_wave():
 
 
 # ANALYSIS OF A SYNTHETIC RUN
-def synthetic(plan, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12):
+def synthetic(plan, plan_blocks, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12):
+    # the clocks skew apart at the pins, each block's net charge on the filter's zero node, and leg currents
+    # that give UP and DN in proportion to the code
     t = np.arange(0.0, plan.t_stop, 5 * PS)
     ref = np.zeros_like(t)
     fb = np.zeros_like(t)
     for k in plan.active:
-        for wave, at in ((ref, plan.edges[k]), (fb, plan.edges[k] + plan.offsets[k] + skew)):
+        for wave, at in ((ref, plan.edges[k]), (fb, plan.edges[k] + skew)):
             wave += vdd * np.clip((t - at) / 20e-12 + 0.5, 0, 1)
             wave -= vdd * np.clip((t - at - pump.PERIOD / 2) / 20e-12 + 0.5, 0, 1)
     zero = np.full_like(t, 0.35)
-    for block in plan.measured:
-        for k in block:
-            q = charge(plan.offsets[k] + skew, x0)
-            zero += q / c1 * (t > plan.edges[k] + 0.2e-9)
-    return t, [ref, fb, np.full_like(t, 0.35), zero], c1, c2
+    for (_, code), k in zip(plan_blocks, plan.measured):
+        q = charge(skew, x0, UP * code / 33, DN * code / 33)
+        zero += q / c1 * (t > plan.edges[k] + 0.2e-9)
+    currents = (t, leg_waves(t, UP / 33, DN / 33))
+    return t, [ref, fb, np.full_like(t, 0.35), zero], c1, c2, currents
 
 
 @pytest.mark.parametrize("x0", [-6 * PS, 11 * PS])
 def test_analyse_reads_the_static_phase_and_its_sign(x0):
     plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
     plan = pump.schedule(0.7, plan_blocks)
-    t, waves, c1, c2 = synthetic(plan, x0)
-    cases, leaks, skew = pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7)
+    t, waves, c1, c2, currents = synthetic(plan, plan_blocks, x0)
+    cases, leaks, skew = pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7, currents)
     assert len(cases) == len(plan_blocks)
-    # the buffers' skew puts the middle offset beside the slope change, which costs under 0.1 ps here
-    for found in cases:
+    # the buffers' skew lies beside the slope change, which costs under 0.15 ps here
+    for (_, code), found in zip(plan_blocks, cases):
         assert found.phase_s == pytest.approx(x0, abs=0.15 * PS)
-        assert found.up_a == pytest.approx(UP, rel=0.01)
+        assert (found.up_a, found.dn_a) == pytest.approx((UP * code / 33, DN * code / 33), rel=1e-9)
     assert skew == pytest.approx(1.5 * PS, abs=0.05 * PS)
     assert leaks == pytest.approx([0.0])
 
@@ -186,11 +219,11 @@ def test_analyse_reads_the_static_phase_and_its_sign(x0):
 def test_analyse_fails_on_a_missing_fb_edge():
     plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
     plan = pump.schedule(0.7, plan_blocks)
-    t, waves, c1, c2 = synthetic(plan, 0.0)
-    k = plan.measured[1][0]
+    t, waves, c1, c2, currents = synthetic(plan, plan_blocks, 0.0)
+    k = plan.measured[1]
     waves[1][(t > plan.edges[k] - 0.5e-9) & (t < plan.edges[k] + 1.5e-9)] = 0.0
     with pytest.raises(pump.PumpError):
-        pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7)
+        pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7, currents)
 
 
 # REPORT
@@ -222,7 +255,8 @@ def test_report_fails_on_a_missing_or_garbled_figure(garble):
 def seed_result(seed, phases, unit=1.2e-6, leak=-6e-9):
     # one seed's cases over the bench's blocks, phases given per (level index, code)
     levels = list(pump.levels(0.7))
-    cases = [pump.Case(seed, level, code, phases.get((levels.index(level), code), 1e-12), unit * code)
+    cases = [pump.Case(seed, level, code, phases.get((levels.index(level), code), 1e-12), unit * code,
+                       1.1 * unit * code)
              for level, code in pump.blocks(0.7, pump.CODES)]
     return cases, [leak, leak / 2, leak / 3], 1e-3
 

@@ -85,7 +85,9 @@ The `loop` bench takes its band, pump code and closing level from the model's ca
 
 A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner (194, 211 and 163 at tt, ss and ff, measured at 7.8, 7.2 and 9.1 s a reference cycle) takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same preset start. lock_error_ps, step_error_pct and the start figures come from it. Then ten reference cycles of the whole transistor deck (`benches/lock_hold.sp`) start in lock at the settling run's vctrl with fb 20 ps off its lock point, and must show exactly 8 ring cycles in every fb period and the offset pulled back (the locked_ figures); power_mw comes from that run. The bench prints which run each figure comes from. At present only ss takes this route (plan of 259 cycles).
 
-The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. The PFD then runs one cycle with fb at the reference and one reference cycle each with fb 0, +30 and −30 ps behind the reference, and both clocks fall together in every cycle. The net charge into the filter over a cycle is C1·Δv(zero) + C2·Δv(vctrl), and the static phase error is the offset at the PFD pins at which it crosses zero. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads. A seed takes 89 to 121 s of CPU run alone (ss to ff), and 30 seeds with four runs at once took 3366 to 4115 s a corner beside a CI run. Against a converged run on four seeds (a hundredth of the tolerances) every case reads within 0.1 ps and 0.4% of UP, which is the bench's own numerical error, and the cycles where the PFD runs take about 80% of the CPU.
+The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. The PFD then runs one warm-up cycle and one measured cycle. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
+
+The bench measured three cycles a block before (fb 0, +30 and −30 ps behind the reference, and the zero of the net charge between them). Four seeds at each corner ran side by side with both benches (`python3 -m edeclk.pump --corner NAME --seeds 4`, schematic). The one-cycle bench used 57% of the CPU (250 against 441 s at ss, 289 against 498 s at tt, 315 against 563 s at ff), and its worst case moved from 9.28 to 9.34 ps at tt, 9.13 to 9.45 ps at ss and 10.53 to 10.43 ps at ff. Every case at codes 24 and 33 read within 0.33 ps of the three-cycle bench. At code 125 a cycle with fb 30 ps off delivered up to 15% more charge per ps than the DC current at ss, so those cases read up to 0.89 ps larger now. With fb 0 and ±6 ps the first two seeds give a worst case of 7.95, 8.49 and 8.01 ps at tt, ss and ff, 1.0 to 2.4 ps below both benches, because near zero phase the net charge per cycle rises about 30% faster per ps than the DC current, and slower further out. The bench therefore reads the worst cases large, and is kept because it needs no guess of where the zero lies.
 
 The `phases` bench measures the four quarter-cycle spacings of ck0, ck2, ck4 and ck6 on rising edges at the spine stage inputs, averaged over ten cycles, against a quarter of each seed's own mean period, with 200 time steps a cycle. It also prints the largest error of all eight 45° steps and the quarter-cycle error on falling edges, which carries the buffers' duty-cycle spread.
 
