@@ -159,6 +159,7 @@ def main(argv=None):
     parser.add_argument("--build", required=True, help="the build folder of a whole signoff run (build/signoff/edeclk)")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the tables name it")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--readme", help="also fill this document's rows table, as the README opens with it")
     args = parser.parse_args(argv)
     try:
         with open(LIMITS, "rb") as f:
@@ -180,7 +181,12 @@ def main(argv=None):
         document = path.read_text()
         for name, block in blocks.items():
             document = fill(document, name, block)
+        if args.readme:
+            readme = Path(args.readme)
+            opening = fill(readme.read_text(), "rows", blocks["rows"])
         path.write_text(document)
+        if args.readme:
+            readme.write_text(opening)
     except (OSError, DatasheetError, tomllib.TOMLDecodeError) as failure:
         print(f"datasheet failed: {failure}", file=sys.stderr)
         return 1

@@ -70,3 +70,34 @@ def test_bench_table_marks_a_corner_not_run_and_a_figure_not_printed(tmp_path):
     assert "| pump | not printed | not run |" in rows
     with pytest.raises(datasheet.DatasheetError, match="loop"):
         datasheet.lock_table(tmp_path, ["tt_25C_0v70"])
+
+
+def marked(*names):
+    return "".join(f"<!-- generated {name} by {datasheet.COMMAND} -->\nold\n<!-- end of generated {name} -->\n"
+                   for name in names)
+
+
+def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
+    build = tmp_path / "build"
+    write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\nrelock_us = 2.7\n")
+    write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
+    doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
+    doc.write_text(marked("rows", "jitter", "relock", "lock"))
+    readme.write_text("# edeclk\n" + marked("rows") + "## Set-up\n")
+    assert datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)]) == 0
+    rows = readme.read_text().split("\n")
+    assert rows[0] == "# edeclk" and rows[-2] == "## Set-up"
+    assert "From run R." in rows and any(line.startswith("| power |") and "1.35" in line for line in rows)
+    assert readme.read_text().count("| power |") == doc.read_text().count("| power |") == 1
+
+
+def test_main_without_readme_markers_fails_and_writes_neither(tmp_path):
+    build = tmp_path / "build"
+    write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\n")
+    write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
+    doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
+    doc.write_text(marked("rows", "jitter", "relock", "lock"))
+    readme.write_text("# edeclk\n")
+    assert datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)]) == 1
+    assert doc.read_text() == marked("rows", "jitter", "relock", "lock")
+    assert readme.read_text() == "# edeclk\n"
