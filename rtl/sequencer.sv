@@ -383,8 +383,13 @@ module sequencer #(
         band_next    = band_chosen_next;
         gain_up_next = 1'b1;
       end
+      // The code goes on while the legs still dump into vdump, so the replica's bias has recovered from
+      // their gate charge by closing. pfd_en rises on the last cycle because the pins change just after an
+      // edge, and the first edge the PFD compares must be the one on which restart falls.
       PRESETTING: begin
         band_next    = band_chosen_next;
+        code_next    = code_chosen_next;
+        pfd_en_next  = (timer_next == 10'd0);
         restart_next = 1'b1;
         gain_dn_next = (level_next == LEVEL_DOWN);
         gain_up_next = (level_next == LEVEL_UP);
