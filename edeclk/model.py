@@ -308,6 +308,8 @@ class Plant:
         self.ring_cycles = 0.0          # ring cycles since the last divider output
         self.divider_target = None      # None while restart holds the divider
         self.up = self.dn = False
+        self.pfd_en = False             # the pin as written on the last reference edge
+        self.compared = False           # pfd_en high across the last reference edge
         self.reset_at = None
         self.pending = []               # fb edges already timed, absolute seconds
         self.fired = []
@@ -371,11 +373,17 @@ class Plant:
             self.reset_at = self.time + self.fit.pfd_overlap_s
 
     def cycle(self, band, code, preset, gain_up, gain_dn, pfd_en, restart, ratio):
-        """One reference period from a reference rising edge; fb rising edges in seconds from its start."""
+        """One reference period from a reference rising edge; fb rising edges in seconds from its start.
+
+        The pins are those the logic writes on this edge. They take effect just after it, so the PFD
+        compares this edge only if pfd_en was already high, and a divider released here counts from it.
+        """
         start = self.time
         end = start + T_REF
-        closed = bool(pfd_en) and not preset
-        if not closed:
+        self.compared = self.pfd_en and bool(pfd_en)
+        self.pfd_en = bool(pfd_en)
+        closed = self.pfd_en and not preset
+        if not self.pfd_en:
             self.up = self.dn = False
             self.reset_at = None
 
@@ -401,7 +409,7 @@ class Plant:
             self.vctrl += (level - self.vctrl) * settle
             self.vzero += (level - self.vzero) * settle
 
-        if closed:
+        if self.compared:
             self._pfd_edge("ref")
 
         # PERIOD
@@ -425,7 +433,7 @@ class Plant:
                 self.reset_at = None
             while self.pending and self.pending[0] <= self.time + 1e-18:
                 self.fired.append(self.pending.pop(0))
-                if closed:
+                if self.pfd_en:
                     self._pfd_edge("fb")
         self.time = end
         # an edge within the loop's 1e-18 s tolerance past the end belongs to the next period
@@ -452,6 +460,7 @@ def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_s
     offset = 0.0 if offset_s is None else offset_current(fit, code, offset_s)
     plant = Plant(fit, ratio, freq_scale=freq_scale, offset_a=offset)
     plant.vctrl, plant.vzero = vctrl0, vzero0
+    plant.pfd_en = True             # out of reset before the first reference edge
     frequency = plant.ring_frequency(band, vctrl0)
     crossing = phase0_s - fit.divider_delay_s
     plant.divider_target = ratio
@@ -528,22 +537,22 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
     gain_cycles = 2 * (GAIN_WAIT + GAIN_COUNT)
     open_cycles = RELOCK_WAIT + search_cycles + gain_cycles + TRIM_CYCLES + PRESET_WAIT
 
-    # CLOSING
-    # Preset moves both filter nodes from the upper gain level to the chosen one in PRESET_WAIT cycles,
-    # and whatever is left of that step is where the loop starts.
-    tau = fit.preset_settle_s / math.log(100.0)
+    # PRESET AND CLOSING
+    # The trim leaves both filter nodes at the upper gain level. The pins step as the logic steps them: the
+    # code from the first preset cycle, pfd_en from the last, and restart and preset falling on the next
+    # edge, which is the first one the PFD compares.
     upper = fit.preset_level_v + fit.gain_step_up_v
-    start = cal.preset_level_v + (upper - cal.preset_level_v) * math.exp(-PRESET_WAIT * T_REF / tau)
-
-    # The divider restarts on a reference edge, so the first fb edge lags by three ring cycles
-    # and the divider's delay.
-    phase0 = RESTART_RING_CYCLES / fit.freq(cal.band, start) + fit.divider_delay_s
+    gain_up = cal.preset_level_v > fit.preset_level_v
+    gain_dn = cal.preset_level_v < fit.preset_level_v
     cycles = int(LOCK_TIMEOUT / T_REF)
     offsets = (STATIC_OFFSET, -STATIC_OFFSET) if offset_s is None else (offset_s,)
     settled = []
     for offset in offsets:
-        errors, _ = closed_loop(fit, ratio_to, cal.band, cal.code, start, start, phase0, cycles,
-                                offset_s=offset)
+        plant = Plant(fit, ratio_to, offset_a=offset_current(fit, cal.code, offset))
+        plant.vctrl = plant.vzero = upper
+        for k in range(PRESET_WAIT):
+            plant.cycle(cal.band, cal.code, True, gain_up, gain_dn, k == PRESET_WAIT - 1, True, ratio_to)
+        errors, _ = run_closed(plant, cal.band, cal.code, cycles)
         settled.append(settled_after(errors))
         if settled[-1] is None:
             raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "

@@ -243,6 +243,46 @@ def test_plant_closes_and_locks():
     assert fit.freq(6, plant.vctrl) == pytest.approx(3.2e9, rel=1e-4)
 
 
+# PIN TIMING
+def close(plant, early):
+    """Preset with restart high, then restart falls with pfd_en raised on that edge or on the one before."""
+    for k in range(40):
+        plant.cycle(5, 40, True, False, False, early and k == 39, True, 8)
+    held = plant.vctrl
+    edges = plant.cycle(5, 40, False, False, False, True, False, 8)
+    return held, edges
+
+
+def test_pfd_en_raised_as_restart_falls_compares_the_next_edge():
+    fit = synthetic(divider_delay_s=30e-12)
+    plant = model.Plant(fit, 8)
+    held, edges = close(plant, early=False)
+    assert not plant.compared
+    # fb arrives first, with the pump still off, and DN runs until the next reference edge
+    assert edges[0] == pytest.approx(3 / fit.freq(5, held) + 30e-12, rel=1e-3)
+    assert plant.vctrl < held
+    plant.cycle(5, 40, False, False, False, True, False, 8)
+    assert plant.compared
+
+
+def test_pfd_en_raised_a_cycle_early_compares_the_restart_edge():
+    fit = synthetic(divider_delay_s=30e-12)
+    plant = model.Plant(fit, 8)
+    held, edges = close(plant, early=True)
+    assert plant.compared
+    # UP from the restart edge speeds the ring a little before fb's first edge
+    lag = 3 / fit.freq(5, held) + 30e-12
+    assert 0.95 * lag < edges[0] < lag
+    assert plant.vctrl > held
+
+
+def test_pfd_en_falling_resets_the_pfd():
+    plant = model.Plant(synthetic(), 8)
+    close(plant, early=False)
+    plant.cycle(5, 40, False, False, False, False, False, 8)
+    assert not plant.compared and not plant.up and not plant.dn
+
+
 # FILE
 def test_json_round_trip(tmp_path):
     fit = synthetic()
