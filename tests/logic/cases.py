@@ -4,7 +4,8 @@ from collections import deque
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import Edge, Timer
+from cocotb.utils import get_sim_time
 
 from edeclk import model
 from edeclk.model import FREF, K_TRIM, CODE_MAX, CODE_MIN, Fit, Plant, calibrate
@@ -22,6 +23,7 @@ CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10
 ENABLE, RECALIBRATE, BAND_OVERRIDE = 1 << 0, 1 << 8, 1 << 12
 LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
 STATE_IDLE, STATE_BAND_COUNTING, STATE_DOWN_COUNTING, STATE_UP_COUNTING, STATE_LOCKED, STATE_FAILED = 0, 3, 5, 7, 11, 12
+STATE_STARTING, STATE_PRESETTING, STATE_ACQUIRING = 1, 9, 10
 GAIN_WINDOW = 256
 
 LOCK_TIMEOUT_CYCLES = 800
@@ -89,6 +91,13 @@ class Bench:
         self.residuals = []             # unsettled part of the last preset step where each count's span opens
         self.count_errors = []          # fb edges that the unsettled part adds to or takes from each count
 
+        # closing order
+        self.pin_cycles = []
+        self.edge_times = []            # reference rising edges, ps
+        self.pin_changes = []           # (pin, new value, ps)
+        self.compared = []              # the plant's PFD took that cycle's reference edge
+        self.fb_cycles = []             # fb edges in each cycle, s from its reference edge
+
     # CHECKS
     def check(self, name, ok, detail=""):
         ok = bool(ok)
@@ -130,7 +139,7 @@ class Bench:
             "gain_up": int(dut.gain_up.value), "gain_dn": int(dut.gain_dn.value),
             "restart": int(dut.restart.value),
             "locked": int(dut.sequencer.locked.value), "cal_fail": int(dut.sequencer.cal_fail.value),
-            "state": int(dut.sequencer.state.value),
+            "state": int(dut.sequencer.state.value), "code_chosen": int(dut.sequencer.code_chosen.value),
         }
 
     def monitor(self, pins):
@@ -142,7 +151,8 @@ class Bench:
                 self.ratio_changes += 1
                 if not (previous["restart"] and pins["restart"]):
                     self.ratio_without_restart += 1
-            if pins["pfd_en"] and not previous["pfd_en"]:
+            # the loop closes on the edge where restart falls with the PFD already enabled
+            if previous["restart"] and not pins["restart"] and pins["pfd_en"]:
                 self.closings.append(self.cycle)
         if pins["locked"] and (previous is None or not previous["locked"]):
             self.lock_rises.append(self.cycle)
@@ -162,6 +172,13 @@ class Bench:
                 self.residuals.append(self.residual(self.cycle - 2))
                 self.count_errors.append(self.count_error(self.cycle - 2, pins["band"]))
         self.pins = pins
+        self.pin_cycles.append(pins)
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await Edge(signal)
+            self.pin_changes.append((name, int(signal.value), get_sim_time("ps")))
 
     # PRESET SETTLING
     def preset_target(self, pins):
@@ -211,6 +228,7 @@ class Bench:
             self.current["done"] = True
             self.phase = "done"
 
+        self.edge_times.append(get_sim_time("ps"))
         dut.ref_clk.value = 1
         await Timer(1, "ps")
         now = 1
@@ -222,6 +240,8 @@ class Bench:
         edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
                                  pins["pfd_en"], pins["restart"], pins["ratio"] + 4)
         self.edge_counts.append(len(edges))
+        self.compared.append(self.plant.compared)
+        self.fb_cycles.append(edges)
         self.follow_preset(pins, before)
 
         rises = sorted({min(max(round(t * 1e12), 2), PERIOD_PS - 3) for t in edges})
@@ -335,6 +355,57 @@ class Bench:
             return None
         return sum(self.edge_counts[start - 2:start + GAIN_WINDOW - 2])
 
+    def pin_change(self, name, cycle):
+        """Time and value of the last change of a pin up to that cycle's sample, or None."""
+        changes = [(time, value) for pin, value, time in self.pin_changes
+                   if pin == name and time <= self.edge_times[cycle] + 1]
+        return changes[-1] if changes else None
+
+    def check_closing_order(self, expected):
+        """Pins and plant at every closing, where the state goes from preset to acquiring."""
+        pins = self.pin_cycles
+        closings = [k for k in range(1, len(pins))
+                    if pins[k]["state"] == STATE_ACQUIRING and pins[k - 1]["state"] == STATE_PRESETTING]
+        self.check("closings seen", len(closings) == expected, f"closed at cycles {closings}")
+        for closing in closings:
+            first = closing
+            while pins[first - 1]["state"] == STATE_PRESETTING:
+                first -= 1
+            code = pins[closing]["code_chosen"]
+            codes = [pins[k]["code"] for k in range(first - 1, closing + 1)]
+            self.check("trimmed code from the first preset cycle",
+                       code > 0 and codes == [0] + [code] * (closing + 1 - first),
+                       f"closing at {closing}, code {code}, pins {codes[0]} then {sorted(set(codes[1:]))}")
+
+            window = [(pins[k]["pfd_en"], pins[k]["restart"], pins[k]["preset"])
+                      for k in range(closing - 2, closing + 1)]
+            self.check("pfd_en high one cycle before restart and preset fall",
+                       window == [(0, 1, 1), (1, 1, 1), (1, 0, 0)],
+                       f"closing at {closing}, (pfd_en, restart, preset) {window}")
+            restart = self.pin_change("restart", closing)
+            enable = self.pin_change("pfd_en", closing)
+            self.check("restart falls on the closing edge and pfd_en on the one before",
+                       restart == (self.edge_times[closing], 0) and enable == (self.edge_times[closing - 1], 1),
+                       f"restart {restart}, pfd_en {enable}, edges at {self.edge_times[closing - 1]} and "
+                       f"{self.edge_times[closing]} ps")
+
+            # first edge compared and first fb edge from the last preset cycle on, in s from the closing edge
+            later = range(closing - 1, len(self.compared))
+            compared = next(((k - closing) * model.T_REF for k in later if self.compared[k]), None)
+            fb = next(((k - closing) * model.T_REF + self.fb_cycles[k][0] for k in later if self.fb_cycles[k]), None)
+            self.check("plant's PFD first compares the restart edge", compared == 0.0,
+                       f"closing at {closing}, first compared edge "
+                       f"{None if compared is None else round(compared * 1e12)} ps after it")
+            level = self.vctrl_cycles[closing - 1]
+            delay = (model.RESTART_RING_CYCLES / self.plant.ring_frequency(pins[closing]["band"], level)
+                     + self.fit.divider_delay_s)
+            lag = None if compared is None or fb is None else fb - compared
+            self.check("fb's first edge lags the first compared edge by the divider's restart delay",
+                       lag is not None and 0.9 * delay <= lag <= 1.02 * delay,
+                       f"lag {None if lag is None else round(lag * 1e12, 1)} ps, restart delay {delay * 1e12:.1f} ps")
+            if lag is not None:
+                self.figure("closing_fb_lag_ps", round(lag * 1e12, 1))
+
     def check_counts(self, registers):
         for level in ("down", "up"):
             edges = self.plant_edges(level)
@@ -446,10 +517,18 @@ async def count_on_boundary(dut):
     bench.finish()
 
 
+def loop_open(pins):
+    return not pins["pfd_en"] and pins["code"] == 0 and pins["preset"] and pins["restart"]
+
+
+def loop_pins(pins):
+    return ", ".join(f"{name} {pins[name]}" for name in ("pfd_en", "code", "preset", "restart"))
+
+
 def hold_frequency(fraction):
     """At loop closure, pins the ring at fraction of the target whatever vctrl does (a railed control)."""
     def hook(bench):
-        if bench.pins["pfd_en"] and bench.plant.gain_scale != 0.0:
+        if bench.pins["pfd_en"] and not bench.pins["restart"] and bench.plant.gain_scale != 0.0:
             ratio = bench.pins["ratio"] + 4
             bench.plant.gain_scale = 0.0
             bench.plant.freq_scale = fraction * ratio * FREF / bench.fit.freq(bench.pins["band"], bench.fit.vdd / 2)
@@ -502,6 +581,7 @@ async def drift_after_lock(dut):
     lost = await bench.run(200, lambda bench: not bench.pins["locked"])
     bench.check("lock lost within two windows", lost and bench.cycle - drifted <= 40,
                 f"{bench.cycle - drifted} cycles after the drift")
+    bench.check("loop opened as the lock flag falls", loop_open(bench.pins), loop_pins(bench.pins))
     registers = await bench.registers()
     bench.check("loss of lock sticky", registers["loss_of_lock"])
     bench.check("calibration restarted", registers["state"] not in (STATE_IDLE, STATE_LOCKED, STATE_FAILED),
@@ -539,6 +619,45 @@ async def ratio_six_to_eight(dut, corner):
     expected = calibrate(bench.fit, 8)
     bench.check("band as the model's at ratio 8", registers["band"] == expected.band,
                 f"band {registers['band']}, model {expected.band}")
+    bench.finish()
+
+
+# CLOSING EDGE ORDER
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNERS))
+async def closing_edge_order(dut, corner):
+    bench = await start(dut, f"closing_edge_order_{corner}", corner, 6)
+    for name in ("restart", "pfd_en"):
+        cocotb.start_soon(bench.watch(name))
+    await lock_at(bench, 6, "locked at ratio 6")
+    await bench.run(64)
+    await bench.write(CTRL, control(8))
+    await bench.run(8)
+    locked = await bench.settle()
+    bench.check("relocked at ratio 8", locked, f"lock flag at cycle {bench.lock_rises[-1]}")
+
+    # a second request reaches the sequencer on the edge that would close the loop
+    written = bench.cycle
+    await bench.write(CTRL, control(8, recalibrate=True))
+    await bench.run(written + model_open_cycles() - bench.cycle)
+    await bench.write(CTRL, control(8, recalibrate=True))
+    locked = await bench.settle()
+    bench.check("relocked after the interrupted closing", locked, f"lock flag at cycle {bench.lock_rises[-1]}")
+    pins = bench.pin_cycles
+    cut = [k for k in range(1, len(pins))
+           if pins[k - 1]["state"] == STATE_PRESETTING and pins[k]["state"] == STATE_STARTING]
+    window = None if len(cut) != 1 else [(pins[k]["pfd_en"], pins[k]["code"] > 0, pins[k]["restart"], pins[k]["preset"])
+                                         for k in (cut[0] - 1, cut[0])]
+    bench.check("request in the last preset cycle drops pfd_en and code", window == [(1, True, 1, 1), (0, False, 1, 1)],
+                f"preset cut at cycles {cut}, (pfd_en, code on, restart, preset) {window}")
+    compared = None if len(cut) != 1 else bench.compared[cut[0] - 1:cut[0] + 1]
+    bench.check("no edge compared before the cut", compared == [False, False], f"compared {compared}")
+    bench.check_closing_order(3)
+
+    await bench.write(CTRL, control(8, enable=False))
+    await bench.run(2)
+    bench.check("enable cleared opens the loop", bench.pins["state"] == STATE_IDLE and loop_open(bench.pins),
+                f"state {bench.pins['state']}, {loop_pins(bench.pins)}")
     bench.finish()
 
 
