@@ -15,7 +15,7 @@ Every register has an asynchronous reset (`rst_n`, active low), and every output
 
 ## Sequence
 
-Calibration starts when `enable` is set, on a write that changes the ratio, on a write of `recalibrate`, and after any loss of lock. While it runs, pfd_en is low, the pump code is 0 and preset is high. The ratio pin changes only in a cycle after restart is already high, so the divider never sees a new ratio while it runs.
+Calibration starts when `enable` is set, on a write that changes the ratio, on a write of `recalibrate`, and after any loss of lock. While it runs, preset is high, and pfd_en and the pump code stay low until the preset step before closing. The ratio pin changes only in a cycle after restart is already high, so the divider never sees a new ratio while it runs.
 
 | Step | Cycles | Pins |
 |---|---|---|
@@ -25,17 +25,17 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 | gain count at vdd/2 - step | 72 + 256 | gain_dn high |
 | gain count at vdd/2 + step | 72 + 256 | gain_up high |
 | trim division | 16 | gain_up high |
-| preset at the chosen level | 32 | restart high, gain_up or gain_dn as chosen |
-| closing | 1 edge | restart low, pfd_en high, preset low, code applied |
+| preset at the chosen level | 32 | restart high, gain_up or gain_dn as chosen, code applied, pfd_en high in the last cycle |
+| closing | 1 edge | restart, preset and the gain step fall |
 | lock detection | 16 windows of 16 | loop closed |
 
-From a ratio write to closing takes 976 cycles (2.44 µs), and from `enable` 1704 cycles. The model's relock follows the same sequence and gives 2.59 µs at tt, 2.72 µs at ss and 2.51 µs at ff against the specification's 3 µs (model on the fits in `tests/cases`, which the blocks bench made on the schematic). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
+From a ratio write to closing takes 976 cycles (2.44 µs), and from `enable` 1704 cycles. The model's relock follows the same sequence and gives 2.645 µs at tt, 2.802 µs at ss and 2.585 µs at ff against the specification's 3 µs (model on the fits in `tests/cases`, which the blocks bench made on the schematic, commit a0b3d90). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
 
 Every count waits for the preset to settle. The blocks bench times the preset network to within 1 mV of a gain step in 197 ns at tt, 257 ns at ss and 120 ns at ff (schematic, the fits in `tests/cases`). A count's span opens 1.5 cycles before its state starts, because the fb count is sampled on a falling edge and passes a second flip-flop. What matters is the count, not the level where it opens. The preset settles exponentially, so whatever is left of a step when a count opens adds the frequency error at that moment times the settling time constant, over the divider ratio, to that count. The gain counts therefore wait 72 cycles, and the relock wait of 72 cycles with the first band step's 8 gives the first band count at least as much. At ss up to 4.1% of the step is left where a count opens, and it moves the count by at most 0.32 of an edge (logic bench, on the fits). The later band steps change only the band while preset holds vdd/2, so their 8 cycles carry no preset settling.
 
 Waits of 106 and 98 cycles, which leave under 1% of the step at every count, were tried first. They took the model's relock at ss to 2.95 µs, 50 ns inside the specification's 3 µs and over it with the wire loads doubled, for a count error that is already a third of the count's own resolution at 72.
 
-The preset wait before closing stays at 32 cycles. No count follows it, and the model starts its closed loop from the level those 32 cycles leave, so logic and model agree on it. At ss the loop closes with up to 24% of the last step left. A longer wait does not shorten relock. With the earlier gain and relock waits of 106 and 98 cycles, the model on the ss fit in `tests/cases` gave 3.05 µs with 24 cycles, 2.95 µs with 32, 3.04 µs with 48 and 3.26 µs with 104.
+The preset wait before closing stays at 32 cycles. No count follows it, and the model runs those 32 cycles through its plant, so logic and model agree on the level where the loop starts. At ss the loop closes with up to 24% of the last step left. A longer wait does not shorten relock. With the earlier gain and relock waits of 106 and 98 cycles, the model on the ss fit in `tests/cases` gave 3.05 µs with 24 cycles, 2.95 µs with 32, 3.04 µs with 48 and 3.26 µs with 104.
 
 The band search is binary over the four bits, from band 8 down. A band whose fb count over 32 cycles is 32 or more is fast enough and its bit is kept. The search leaves a pair of neighbouring bands, one counted at 32 or more and one below, and the fifth step counts whichever of the pair was not counted in the fourth. The band whose count lies nearer 32 is chosen, and a tie keeps the faster band. A search that ends at band 0 with a count below 32, or at band 15 with a count above 32, sets cal_fail.
 
@@ -44,6 +44,26 @@ The count difference is the up count minus the down count. The code is K_trim di
 Before closing, preset holds one of three levels: vdd/2 (no gain step), vdd/2 - step or vdd/2 + step. We pick the one whose count lies nearest the 256-cycle target, taking the band search's 32-cycle count times 8 for vdd/2. A tie prefers vdd/2, then the lower level. gain_up and gain_dn are high only while preset is high, and both fall on the edge that closes the loop.
 
 Lock is declared after 16 consecutive windows of 16 reference cycles with exactly 16 fb edges each. Before lock a window with another count restarts the run of 16. Once locked, any such window sets the sticky loss-of-lock bit, clears locked and starts a new calibration. A loop that has not locked 800 cycles (2 µs) after closing sets cal_fail and is opened again. The logic then waits in its failed state until software writes `recalibrate`, changes the ratio or clears `enable`.
+
+### Closing
+
+Every pin is a flip-flop output, so it changes just after the reference edge that writes it, and the PFD compares an edge only if pfd_en was already high before that edge. The loop therefore closes in this order:
+
+- The trimmed code is applied on the first preset cycle. The PFD is held and the legs dump into vdump, so the replica's bias recovers from the legs' gate charge before closing.
+- pfd_en rises on the last preset cycle, which takes the PFD out of reset with restart still high, so neither clock reaches it in that cycle.
+- restart, preset and the gain step fall on the next edge. That edge is the first one the PFD compares, and the divider released on it gives its first fb edge three ring cycles and its own delay later, about 1 ns.
+
+The loop thus starts with fb lagging by the divider's restart delay. The first sequencer raised pfd_en on the same edge as restart fell. The PFD was then still in reset on that edge and first compared the next one, after fb's first edge, so the loop started with fb about 1.5 ns early. A restart request, loss of lock, cal_fail or a cleared `enable` drops pfd_en and the code on the next edge, in the last preset cycle too.
+
+The model's plant (`Plant.cycle`) takes each cycle's pins as written on the edge that starts it. Its PFD takes that edge only if pfd_en was high in the cycle before, and a divider released on it counts ring cycles from that edge. The preset, code and restart pins also act from the edge, which ignores the logic's clock-to-output delay. In this order that delay touches only the first UP pulse, which starts on the closing edge while preset is still high for that delay. The model's relock starts the filter at the upper gain level, where the trim leaves it, and steps the pins through the 32 preset cycles and the closing edge as the logic does.
+
+| Corner | Relock before, µs | Relock after, µs |
+|---|---|---|
+| tt | 2.645 | 2.645 |
+| ss | 2.802 | 2.802 |
+| ff | 2.585 | 2.585 |
+
+Both columns are the model on the committed fits in `tests/cases`, from `python3 -c "from edeclk import model; [print(c, round(model.relock(model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0] * 1e6, 3)) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"`. "Before" is commit cd35183, where relock started the loop from a formula for the divider's restart lag, and "after" is commit a0b3d90, where the preset and closing run through the plant. They agree because the formula already assumed the order the logic now builds.
 
 ## Ports
 
@@ -130,7 +150,7 @@ The counter's reset is released without regard to fb. From reset only the binary
 
 The reset test (`tests/logic/reset_test.sv`) holds reset for 16 cycles with every other input unknown, then 16 cycles with random inputs, and then releases it and drives random APB cycles and a randomly toggling fb for 4000 cycles. It counts the outputs that were unknown or floating at any sample.
 
-The cocotb cases (`tests/logic/cases.py`) close the logic's loops around the loop model's plant (`edeclk/model.py`) fitted at each corner (`tests/cases/fit_*.json`). Each reference cycle the driver reads the pins, advances the plant by one period and toggles fb at the edge times it returns. Every case also checks that gain_up and gain_dn never rise while preset is low and that restart is high across every ratio change.
+The cocotb cases (`tests/logic/cases.py`) close the logic's loops around the loop model's plant (`edeclk/model.py`) fitted at each corner (`tests/cases/fit_*.json`). Each reference cycle the driver reads the pins 1 ps after the rising edge, advances the plant by one period and toggles fb at the edge times it returns. Every case also checks that gain_up and gain_dn never rise while preset is low and that restart is high across every ratio change. A closing is counted on the edge where restart falls with pfd_en already high.
 
 | Case | Plant | Checks |
 |---|---|---|
@@ -140,27 +160,30 @@ The cocotb cases (`tests/logic/cases.py`) close the logic's loops around the loo
 | count on the boundary | chosen band exactly on the target | band kept, gain counts, code |
 | 1% offset | ring held 1% fast after closing | never locked, cal_fail after the timeout |
 | lock timeout | ring held 5% fast after closing | cal_fail exactly 800 cycles after closing, loop opened |
-| 3% drift after lock | ring held 3% slow once locked | lock lost within two windows, sticky bit set and cleared by a write, calibration restarted |
+| 3% drift after lock | ring held 3% slow once locked | lock lost within two windows, loop opened as the lock flag falls, sticky bit set and cleared by a write, calibration restarted |
 | ratio 6 to 8 | the three fitted rings | relock at ratio 8 in the model's band, closing after the model's sequence, preset settled to under half an edge at every count |
+| closing edge order | the three fitted rings, locked at ratio 6, relocked at 8, then a recalibration cut in its last preset cycle | order of code, pfd_en, restart and preset at every closing, the plant's first compared edge and fb's lag behind it, the pins at the cut and with `enable` cleared |
 | each corner at ratios 4 and 8 | the three fitted rings | band and outcome as the model's, gain counts, code, count difference and code within two counts of the model's, preset settled to under half an edge at every count |
 | highest fb | ff, band 0 by override, ring scaled to its window-top rate (at least 1.9 GHz at fb) with the gain step up | fb at that rate, gain counts |
 | unreachable gain | gain scaled by 4 and by 1/5 | code outside 24 to 125, cal_fail, never locked, loop never closed |
 
-A gain count must match within one the fb edges that the plant gave over 256 cycles. The count's sample is two falling edges old, so that span starts two cycles before the window opens. That check is blind to preset settling. The cases therefore follow the plant's vctrl, and where each band or gain count's span opens they take the part of the last preset step still left, as a frequency error times the preset's time constant over the ratio, and require it to move the count by under half an edge. The corner cases and the case with the known gain also compare the count difference and the code with the model's, which counts from the settled levels. The ratio case requires the loop to close exactly the model's sequence of cycles after the write, plus the 3 cycles that the write takes to reach the sequencer. A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when pfd_en rises, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
+A gain count must match within one the fb edges that the plant gave over 256 cycles. The count's sample is two falling edges old, so that span starts two cycles before the window opens. That check is blind to preset settling. The cases therefore follow the plant's vctrl, and where each band or gain count's span opens they take the part of the last preset step still left, as a frequency error times the preset's time constant over the ratio, and require it to move the count by under half an edge. The corner cases and the case with the known gain also compare the count difference and the code with the model's, which counts from the settled levels. The ratio case requires the loop to close exactly the model's sequence of cycles after the write, plus the 3 cycles that the write takes to reach the sequencer. A ring "held" at a frequency stands in for a railed control voltage. The case sets the plant's gain scale to zero when the loop closes, so the loop cannot pull it. unreachable_reported is 1 only when both unreachable cases reported their failure and never locked.
+
+The closing case checks every closing in its run. The code must be 0 in the cycle before the first preset cycle and equal the trimmed code from that cycle on. pfd_en must rise exactly one cycle before restart and preset fall, and the pins must change at the times of those two reference edges. In the plant, the first edge compared from the last preset cycle on must be the closing edge, and fb's first edge must lag it by 0.9 to 1.02 times the divider's restart delay, taken as three ring cycles at the closing level plus the divider's fitted delay. A second recalibration request is timed to reach the sequencer in the last preset cycle, and there pfd_en and the code must drop with restart and preset still high and no edge compared. Clearing `enable` after the last lock must open the loop.
 
 The fault `tests/faults/logic_neighbour_farther.patch` makes the neighbour check keep the farther count, which the case with the target between two bands catches.
 
 ## Results
 
-The figures below come from one run of `signoff sim signoff/edeclk.toml logic --corner tt_25C_0v70`, with the RTL in Icarus 13 around the model fitted to the schematic at each corner (`tests/cases/fit_*.json` as generated by `make fits`). The corner names only the run, since the bench has no corners of its own.
+The figures below come from one run of `signoff sim signoff/edeclk.toml logic --corner tt_25C_0v70` on commit 0396e55, with the RTL in Icarus 13 around the model fitted to the schematic at each corner (`tests/cases/fit_*.json` as generated by `make fits`). The corner names only the run, since the bench has no corners of its own.
 
 | Figure | Value | Limit |
 |---|---|---|
-| failed checks (158 checks in 19 cases) | 0 | 0 |
+| failed checks (231 checks in 22 cases) | 0 | 0 |
 | unreachable gain reported without lock | 1 | 1 |
 | outputs unknown after reset | 0 | 0 |
 | latches after yosys synthesis | 0 | 0 |
-| yosys generic cells | 2084 | |
+| yosys generic cells | 2086 | |
 
 | Corner and ratio | Band, logic and model | Count difference, logic and model | Code, logic and model |
 |---|---|---|---|
@@ -171,4 +194,4 @@ The figures below come from one run of `signoff sim signoff/edeclk.toml logic --
 | ff, 4 | 12, 12 | 64, 64 | 38, 38 |
 | ff, 8 | 5, 5 | 60, 59 | 41, 42 |
 
-Every corner's band matches the model's calibration, and every count difference and code lies within one of the model's, which counts from the settled preset levels. Where each count opened, the plant had at most 1.6% of the last preset step left at tt, 4.1% at ss and 0.11% at ff, which moved a count by at most 0.07, 0.32 and 0.003 of an edge. The same bench on a copy with the first waits of 32 cycles found 16% at tt, 25% at ss and 5% at ff, and count differences up to 2 below the model's on these fits. In the ratio case the loop closed 979 cycles after the write at every corner, and the lock flag rose 3.13 µs after it. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. With the gain scaled by 4 the count difference was 209 (code 12), and with the gain scaled by 1/5 it was 15 (code 163). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
+Every corner's band matches the model's calibration, and every count difference and code lies within one of the model's, which counts from the settled preset levels. Where each count opened, the plant had at most 1.6% of the last preset step left at tt, 4.1% at ss and 0.11% at ff, which moved a count by at most 0.07, 0.32 and 0.003 of an edge. The same bench on a copy with the first waits of 32 cycles found 16% at tt, 25% at ss and 5% at ff, and count differences up to 2 below the model's on these fits. In the ratio case the loop closed 979 cycles after the write at every corner, and the lock flag rose 3.13 µs after it. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. In the closing case, fb's first edge at ratio 8 lagged the first compared edge by 968.2 ps at tt, 956.2 ps at ss and 953.9 ps at ff, 2 to 3% under the restart delay with the pump off (989.8, 970.9 and 984.1 ps), because the first UP pulse speeds the ring. The same case on a copy of commit 0396e55 with the sequencer of commit cd35183 failed every order check at every corner (`python3 tests/logic/runner.py DIR closing_edge_order`, model plant). There the plant first compared the edge after the closing one, and fb led it by 1510 ps at tt, 1529 ps at ss and 1516 ps at ff at ratio 8. With the gain scaled by 4 the count difference was 209 (code 12), and with the gain scaled by 1/5 it was 15 (code 163). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
