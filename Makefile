@@ -24,15 +24,17 @@ model: $(STAMP)
 FIT_CORNERS := tt_25C_0v70 ss_125C_0v665 ff_n40C_0v735
 FITS_DIR ?= build/fits
 
-# The blocks bench exits non-zero on an unmet figure too, so success is the new fit's presence.
+# The blocks bench exits non-zero on an unmet figure too, so success is the new fit's presence. The old fit goes
+# first, so that a run that stops early leaves none, and the new ones are then checked against the tree.
 fits: $(STAMP)
 	mkdir -p tests/cases
 	for corner in $(FIT_CORNERS); do \
 		fit=tests/cases/fit_$$corner.json; \
-		rm -f $$fit.new; \
-		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit $$fit.new; \
-		test -s $$fit.new && mv $$fit.new $$fit || exit 1; \
+		rm -f $$fit; \
+		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit $$fit; \
+		test -s $$fit || exit 1; \
 	done
+	$(PYTHON) -m edeclk.provenance $(FIT_CORNERS:%=tests/cases/fit_%.json)
 
 # DRIFT AFTER LOCK, OUTSIDE CI
 DRIFT_DIR ?= build/drift

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import clock_jitter, model, noise
+from edeclk import clock_jitter, model, noise, provenance
 from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
@@ -21,6 +21,10 @@ PFD_LOAD_FINS = 254     # each of up, upb, dn and dnb drives 127 n-fins and 127 
 DIVIDER_TEST_RATIO = 8
 DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
+PFD_STEP_PS = 10
+# every deck that the characterisation runs, with the ring stage that the tuning decks include
+FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",
+             "div_ratio.sp", "bias_start.sp")
 
 
 def tuning_points(vdd):
@@ -72,7 +76,8 @@ def ring_frequency(at_buffer, at_ring):
 
 
 # CHARACTERISATION
-FIT_RUNS = (("preset",), ("pfd",), ("divider",)) + tuple(("leg", leg) for leg in range(LEGS))
+FIT_RUNS = ((("preset",), ("pfd",), ("pfd", "lead"), ("pfd", "lag"), ("divider",))
+            + tuple(("leg", leg) for leg in range(LEGS)))
 
 
 def block_runs(folder, header, netlist, vdd, bands, whole):
@@ -94,9 +99,12 @@ def block_runs(folder, header, netlist, vdd, bands, whole):
                 name = f"start_b{band}_{'latched' if latched else 'ramp'}"
                 jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
     for leg in range(LEGS):
-        jobs[("leg", leg)] = job("cp_legs.sp", {"code": 1 << leg, "vctrl_v": vdd / 2}, f"leg{leg}")
+        params = {"code": 1 << leg, "vctrl_v": vdd / 2, "bottom_v": points[0], "top_v": points[-1]}
+        jobs[("leg", leg)] = job("cp_legs.sp", params, f"leg{leg}")
     jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
     jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
+    for side, phase in (("lead", -PFD_STEP_PS), ("lag", PFD_STEP_PS)):
+        jobs[("pfd", side)] = job("pfd_transfer.sp", {"phase_ps": phase, "load_fins": PFD_LOAD_FINS}, f"pfd_{side}")
     jobs[("divider",)] = job("div_ratio.sp", {"ratio": DIVIDER_TEST_RATIO - 4, "fin_ghz": DIVIDER_TEST_GHZ},
                              "divider")
     if whole:
@@ -128,8 +136,19 @@ def run_all(jobs, workers, results, arrange=None):
             raise
 
 
-def assemble(results, bands, vdd, corner, netlist, command, whole):
-    """The fit from the runs in results, with a tuning curve for each band in bands."""
+def pfd_gain(lead, lag):
+    """Net UP width against the phase at the pins, between a leading and a lagging fb edge."""
+    step = lag["phase_pin_ps"] - lead["phase_pin_ps"]
+    if not step > 0:
+        raise BlocksError(f"the PFD runs were {step} ps apart at the pins")
+    return (lag["net_width_ps"] - lead["net_width_ps"]) / step
+
+
+def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None):
+    """The fit from the runs in results, with a tuning curve for each band in bands.
+
+    sources is the stamp of the circuits and decks taken before the runs, or now when not given.
+    """
 
     def figure(key, name):
         value = results[key].get(name)
@@ -148,11 +167,25 @@ def assemble(results, bands, vdd, corner, netlist, command, whole):
             table[band].append(f * 1e9)
             disagreements += differs
 
+    # PUMP LEGS AT THE WINDOW'S BOTTOM, VDD/2 AND ITS TOP
     for leg in range(LEGS):
-        if abs(figure(("leg", leg), "up_drift_pct")) > 1:
-            raise BlocksError(f"leg {leg}: the UP current still moves when it is read")
-    legs_up = [figure(("leg", leg), "iup_ua") * 1e-6 for leg in range(LEGS)]
-    legs_dn = [figure(("leg", leg), "idn_ua") * 1e-6 for leg in range(LEGS)]
+        for name in ("up_drift_pct", "up_bottom_drift_pct", "dn_bottom_drift_pct", "up_top_drift_pct",
+                     "dn_top_drift_pct"):
+            value = figure(("leg", leg), name)
+            if abs(value) > 1:
+                raise BlocksError(f"leg {leg}: a current still moves when it is read ({name} = {value:.3g})")
+    levels = [points[0], vdd / 2, points[-1]]
+    suffixes = ("_bottom", "", "_top")
+    legs_up = [[figure(("leg", leg), f"iup{suffix}_ua") * 1e-6 for leg in range(LEGS)] for suffix in suffixes]
+    legs_dn = [[figure(("leg", leg), f"idn{suffix}_ua") * 1e-6 for leg in range(LEGS)] for suffix in suffixes]
+
+    # PFD GAIN NEAR ZERO
+    lead, lag = ({name: figure(("pfd", side), name) for name in ("phase_pin_ps", "net_width_ps")}
+                 for side in ("lead", "lag"))
+    gain = pfd_gain(lead, lag)
+    if not gain > 0:
+        raise BlocksError(f"the PFD's net pulse moves {gain:.3g} ps per ps of phase")
+
     res_scale, cap_scale = corner_scales(corner)
     r_ohm, c1_f, c2_f = filter_values(Path(netlist).read_text())
     info = corners().get(corner, {})
@@ -163,8 +196,8 @@ def assemble(results, bands, vdd, corner, netlist, command, whole):
         temp=float(info.get("temp", os.environ.get("SIGNOFF_TEMP", "nan"))),
         vctrl=points,
         freq_hz=table,
-        leg_up_a=legs_up,
-        leg_dn_a=legs_dn,
+        leg_up_a=legs_up[1],
+        leg_dn_a=legs_dn[1],
         r_ohm=r_ohm * res_scale,
         c1_f=c1_f * cap_scale,
         c2_f=c2_f * cap_scale,
@@ -175,6 +208,12 @@ def assemble(results, bands, vdd, corner, netlist, command, whole):
         pfd_overlap_s=figure(("pfd",), "reset_pulse_ps") * 1e-12,
         pfd_delay_s=figure(("pfd",), "ref_to_up_ps") * 1e-12,
         divider_delay_s=figure(("divider",), "restart_delay_ps") * 1e-12,
+        leg_levels_v=levels,
+        leg_up_levels_a=legs_up,
+        leg_dn_levels_a=legs_dn,
+        pfd_gain=gain,
+        pfd_gain_span_s=(lag["phase_pin_ps"] - lead["phase_pin_ps"]) / 2 * 1e-12,
+        sources=sources or provenance.stamp(FIT_DECKS),
         generated_by=command or "python3 -m edeclk.blocks",
         extra={"tuning_disagreements": disagreements},
     )
@@ -195,8 +234,9 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
     whole = bands is None
     bands = range(model.BANDS) if whole else sorted(bands)
     results = {} if results is None else results
+    sources = provenance.stamp(FIT_DECKS)
     run_all(block_runs(Path(folder), header, netlist, vdd, bands, whole), workers, results)
-    return assemble(results, bands, vdd, corner, netlist, command, whole)
+    return assemble(results, bands, vdd, corner, netlist, command, whole, sources)
 
 
 def kept(run):
@@ -217,6 +257,7 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
     """
     folder = Path(folder)
     bands = range(model.BANDS)
+    sources = provenance.stamp(FIT_DECKS)
     jobs = block_runs(folder, header, netlist, vdd, bands, True)
     jobs = {key: jobs[key] for key in list(FIT_RUNS) + [key for key in jobs if key not in FIT_RUNS]}
     results, state = {}, {}
@@ -226,7 +267,7 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
             return
         measured = [band for band in bands if all(("tune", band, k) in results for k in range(TUNING_POINTS))]
         try:
-            point = noise.locked_point(assemble(results, measured, vdd, corner, netlist, command, False))
+            point = noise.locked_point(assemble(results, measured, vdd, corner, netlist, command, False, sources))
         except model.BandNotMeasured as missing:
             wanted = [key for key in pending if key[:2] == ("tune", missing.band)]
             pending[:] = wanted + [key for key in pending if key not in wanted]
@@ -240,7 +281,7 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
         pending[:0] = [("noise", name) for name in runs]
 
     run_all(jobs, workers, results, arrange)
-    fit = assemble(results, bands, vdd, corner, netlist, command, True)
+    fit = assemble(results, bands, vdd, corner, netlist, command, True, sources)
     if "failure" in state:
         return fit, None, state["failure"]
     noise_results = {key[1]: value for key, value in results.items() if key[0] == "noise"}

@@ -158,10 +158,10 @@ def fit_figures(fit):
 
 def pfd_gain(lead, lag):
     """Net UP width against the phase at the pins, between a lagging and a leading fb edge."""
-    step = lag["phase_pin_ps"] - lead["phase_pin_ps"]
-    if not step > 0:
-        raise CrossingError(f"the PFD runs were {step} ps apart at the pins")
-    return (lag["net_width_ps"] - lead["net_width_ps"]) / step
+    try:
+        return blocks.pfd_gain(lead, lag)
+    except blocks.BlocksError as failure:
+        raise CrossingError(str(failure))
 
 
 def pump_nominal(folder, header, netlist, vdd, codes):
@@ -249,17 +249,11 @@ def extra_checks(folder, header, netlist, vdd, fit, workers):
 def window_legs(folder, header, netlist, vdd, fit, workers):
     """UP against DN at the typical N = 8 code at both ends of the control window, in percent of DN."""
     code = model.calibrate(fit, max(model.RATIOS)).code
-    ends = {"bottom": model.WINDOW_MARGIN, "top": vdd - model.WINDOW_MARGIN}
-
-    def run(end):
-        name = f"legs_{end}"
-        figures = Run(Path(folder) / name, header, netlist, top=False).simulate(
-            "cp_legs.sp", {"code": code, "vctrl_v": ends[end]}, name)
-        return 100 * (figures["iup_ua"] - figures["idn_ua"]) / figures["idn_ua"]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = dict(zip(ends, pool.map(run, ends)))
-    return {"pump_mismatch_bottom_pct": found["bottom"], "pump_mismatch_top_pct": found["top"]}
+    params = {"code": code, "vctrl_v": vdd / 2, "bottom_v": model.WINDOW_MARGIN, "top_v": vdd - model.WINDOW_MARGIN}
+    figures = Run(Path(folder) / "legs_window", header, netlist, top=False).simulate("cp_legs.sp", params,
+                                                                                     "legs_window")
+    return {f"pump_mismatch_{end}_pct": 100 * (figures[f"iup_{end}_ua"] - figures[f"idn_{end}_ua"])
+            / figures[f"idn_{end}_ua"] for end in ("bottom", "top")}
 
 
 def run_crossing(crossing, top, workers):
@@ -500,8 +494,9 @@ BENCHES = [
     ("refbuf", "`benches/refbuf_edges.sp` into the PFD and the logic's clock pin"),
     ("pfd", "`benches/pfd_transfer.sp` at 0 ps (in the characterisation) and with fb 10 ps early and 10 ps late"),
     ("cp_bias", "`benches/bias_start.sp` from a supply ramp, and `benches/cp_bias_op.sp` at its operating point"),
-    ("cp", "`benches/cp_legs.sp` for each leg at vdd/2, and one nominal run of `benches/pump_static.sp` over the "
-           "pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and its codes "
+    ("cp", "`benches/cp_legs.sp` for each leg at vdd/2 and at both ends of the control window, and one nominal "
+           "run of `benches/pump_static.sp` over the pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and "
+           "its codes "
            + ", ".join(str(code) for code in pump.CODES[:-1]) + f" and {pump.CODES[-1]}"),
     ("lpf", "`benches/lpf_preset.sp`"),
     ("vco", "`benches/vco_tune.sp` in every band at seven points over the control window, and "

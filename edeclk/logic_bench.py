@@ -7,7 +7,10 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from edeclk import model
+
 ROOT = Path(__file__).resolve().parents[1]
+FITS = ROOT / "tests" / "cases"
 TOP = "edeclk_logic"
 LATCH_TYPES = re.compile(r"latch|^\$_?sr", re.IGNORECASE)
 CHECKS_FAILED = "checks failed in"  # the cases' own message when a recorded check failed
@@ -105,6 +108,19 @@ def unreachable(figures):
     return int(bool(values) and min(values) == 1)
 
 
+def check_fits():
+    """The committed fits that the cases run on, each made from the circuits as they are now."""
+    fits = sorted(FITS.glob("fit_*.json"))
+    if not fits:
+        raise BenchError(f"no fits in {FITS}; make them with `make fits`")
+    for path in fits:
+        try:
+            model.Fit.from_json(path)
+        except model.ModelError as failure:
+            raise BenchError(str(failure))
+    return fits
+
+
 def run_cases(folder):
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
     import runner
@@ -123,6 +139,7 @@ def main():
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
 
+    check_fits()
     latches, cells = synthesise(folder)
     print(f"synthesis: {cells} cells, {latches} latches")
     reset_output, checks, results = run_cases(folder)

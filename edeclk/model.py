@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from edeclk import measure
+from edeclk import measure, provenance
 
 FREF = 400e6
 T_REF = 1 / FREF
@@ -39,6 +39,10 @@ class ModelError(ValueError):
     pass
 
 
+class StaleFit(ModelError):
+    pass
+
+
 class BandNotMeasured(ModelError):
     def __init__(self, band):
         super().__init__(f"band {band} was not measured")
@@ -66,6 +70,12 @@ class Fit:
     pfd_overlap_s: float
     pfd_delay_s: float
     divider_delay_s: float
+    leg_levels_v: list = None       # vctrl of the leg runs, rising (none holds the legs at vdd/2)
+    leg_up_levels_a: list = None    # [level][leg], the vdd/2 row repeating leg_up_a
+    leg_dn_levels_a: list = None
+    pfd_gain: float = 1.0           # net pulse width per unit of phase near zero
+    pfd_gain_span_s: float = 10e-12  # phase either side of zero over which the gain was measured
+    sources: dict = None            # hashes of the circuits and benches that the fit was made from
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -95,12 +105,23 @@ class Fit:
         legs = np.asarray([self.leg_up_a, self.leg_dn_a], dtype=float)
         if legs.shape != (2, 7) or not np.all(np.isfinite(legs)) or np.any(legs <= 0):
             raise ModelError(f"{self.corner}: need seven positive UP and DN leg currents")
+        if self.leg_levels_v is not None:
+            levels = np.asarray(self.leg_levels_v, dtype=float)
+            rows = np.asarray([self.leg_up_levels_a, self.leg_dn_levels_a], dtype=float)
+            if levels.ndim != 1 or len(levels) < 2 or np.any(np.diff(levels) <= 0):
+                raise ModelError(f"{self.corner}: leg levels {self.leg_levels_v} do not rise")
+            if rows.shape != (2, len(levels), 7) or not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+                raise ModelError(f"{self.corner}: need seven positive UP and DN leg currents at each leg level")
+            if not any(np.array_equal(rows[:, k], legs) for k in range(len(levels))):
+                raise ModelError(f"{self.corner}: no leg level repeats the vdd/2 leg currents")
         scalars = ("vdd", "r_ohm", "c1_f", "c2_f", "preset_level_v", "gain_step_up_v", "preset_settle_s",
-                   "pfd_overlap_s", "pfd_delay_s", "divider_delay_s")
+                   "pfd_overlap_s", "pfd_delay_s", "divider_delay_s", "pfd_gain", "pfd_gain_span_s")
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
                 raise ModelError(f"{self.corner}: {name} = {value!r} is not a non-negative number")
+        if not self.pfd_gain > 0:
+            raise ModelError(f"{self.corner}: PFD gain {self.pfd_gain} is not positive")
         if not self.gain_step_dn_v < 0 < self.gain_step_up_v:
             raise ModelError(f"{self.corner}: gain steps {self.gain_step_dn_v}, {self.gain_step_up_v} "
                              "must straddle the preset level")
@@ -139,27 +160,52 @@ class Fit:
         return brentq(lambda v: self.freq(band, v) - f, low, high, xtol=1e-7)
 
     # PUMP
-    def pump_up(self, code):
-        return float(sum(i for k, i in enumerate(self.leg_up_a) if (code >> k) & 1))
+    # Between the leg levels the current follows straight lines, and beyond them it holds the end value.
+    def pump_up(self, code, vctrl=None):
+        return self._pump(self.leg_up_a, self.leg_up_levels_a, code, vctrl)
 
-    def pump_dn(self, code):
-        return float(sum(i for k, i in enumerate(self.leg_dn_a) if (code >> k) & 1))
+    def pump_dn(self, code, vctrl=None):
+        return self._pump(self.leg_dn_a, self.leg_dn_levels_a, code, vctrl)
 
-    def pump(self, code):
-        return 0.5 * (self.pump_up(code) + self.pump_dn(code))
+    def pump(self, code, vctrl=None):
+        return 0.5 * (self.pump_up(code, vctrl) + self.pump_dn(code, vctrl))
+
+    def _pump(self, legs, levels, code, vctrl):
+        if vctrl is None or self.leg_levels_v is None:
+            return float(sum(i for k, i in enumerate(legs) if (code >> k) & 1))
+        totals = [sum(i for k, i in enumerate(row) if (code >> k) & 1) for row in levels]
+        return float(np.interp(vctrl, self.leg_levels_v, totals))
+
+    # PFD
+    def pfd_excess(self, phase_s):
+        """Net pulse width beyond the phase itself. The gain holds over its measured span and no further."""
+        span = self.pfd_gain_span_s
+        return (self.pfd_gain - 1) * min(max(phase_s, -span), span)
+
+    def pfd_net(self, phase_s):
+        return phase_s + self.pfd_excess(phase_s)
 
     # FILE
     def to_json(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+        # written whole or not at all, since make fits takes a fit's presence as its run's success
+        path = Path(path)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(json.dumps(asdict(self), indent=1) + "\n")
+        partial.replace(path)
 
     @classmethod
-    def from_json(cls, path):
+    def from_json(cls, path, root=provenance.ROOT):
+        """The fit in path, which must have been made from the circuits and benches now under root."""
         try:
             data = json.loads(Path(path).read_text())
         except (OSError, json.JSONDecodeError) as failure:
             raise ModelError(f"cannot read fit {path}: {failure}")
         if not isinstance(data, dict):
             raise ModelError(f"{path}: fit is not a JSON object")
+        problems = provenance.stale(data.get("sources"), root)
+        if problems:
+            raise StaleFit(f"{path} is stale: {'; '.join(problems)}. Make it again (`make fits` for the fits "
+                           "in tests/cases)")
         names = set(cls.__dataclass_fields__)
         missing = sorted(names - set(data) - {"extra", "generated_by"})
         unknown = sorted(set(data) - names)
@@ -183,9 +229,13 @@ def loop_delay(fit):
 
 
 def open_loop(fit, ratio, band, code, vctrl, f):
-    """Loop gain at frequency f (Hz). The pump's mean current is Icp times the phase error over 2 pi."""
+    """Loop gain at frequency f (Hz) about the lock point vctrl.
+
+    The pump's mean current is Icp times the PFD's net pulse per unit of phase times the phase error over 2 pi.
+    """
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    gain = fit.pump(code) * fit.kvco(band, vctrl) * filter_impedance(fit, s) / (ratio * s)
+    icp = fit.pump(code, vctrl) * fit.pfd_gain
+    gain = icp * fit.kvco(band, vctrl) * filter_impedance(fit, s) / (ratio * s)
     sampling = np.exp(-s * T_REF / 2)
     return gain * sampling * np.exp(-s * loop_delay(fit))
 
@@ -207,7 +257,7 @@ def closed_loop_poles(fit, ratio, band, code, vctrl):
     # ratio s^2 Ctot (1 + s tau_pole) + Icp Kvco (1 + s R C1) = 0, delays left out
     c_total = fit.c1_f + fit.c2_f
     tau_pole = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
-    k = fit.pump(code) * fit.kvco(band, vctrl)
+    k = fit.pump(code, vctrl) * fit.pfd_gain * fit.kvco(band, vctrl)
     return np.roots([ratio * c_total * tau_pole, ratio * c_total, k * fit.r_ohm * fit.c1_f, k])
 
 
@@ -309,6 +359,9 @@ class Plant:
         self.divider_target = None      # None while restart holds the divider
         self.up = self.dn = False
         self.reset_at = None
+        self.first_edge_at = None       # the PFD's leading edge while it waits for the other
+        self.switch = None              # (time, output, level) of one PFD output moved off its edge
+        self.pump_totals = {}           # code: leg levels and the code's UP and DN current at each
         self.pending = []               # fb edges already timed, absolute seconds
         self.fired = []
         self.time = 0.0
@@ -330,11 +383,32 @@ class Plant:
         difference = (self.vctrl - self.vzero) * decay + charge_current * tau / fit.c2_f * (1 - decay)
         return (charge + fit.c1_f * difference) / c_total, (charge - fit.c2_f * difference) / c_total
 
+    def _pump(self, code):
+        if code not in self.pump_totals:
+            fit = self.fit
+            levels = fit.leg_levels_v or [fit.vdd / 2]
+            self.pump_totals[code] = (levels, [fit.pump_up(code, v) for v in levels],
+                                      [fit.pump_dn(code, v) for v in levels])
+        levels, up, dn = self.pump_totals[code]
+        return float(np.interp(self.vctrl, levels, up)), float(np.interp(self.vctrl, levels, dn))
+
+    def _switch_due(self):
+        if self.switch is not None and self.time >= self.switch[0] - 1e-18:
+            setattr(self, self.switch[1], self.switch[2])
+            self.switch = None
+
     def _advance(self, band, code, h, closed):
-        """Advance by h with the pump state held; returns the absolute time of any divider output."""
+        """Advance by h, or to the next PFD output switch, with the pump state held; returns the absolute time
+        of any divider output."""
         current = 0.0
-        if closed:
-            current = self.up * self.fit.pump_up(code) - self.dn * self.fit.pump_dn(code) + self.offset_a
+        if not closed:
+            self.switch = None
+        else:
+            self._switch_due()
+            if self.switch is not None:
+                h = min(h, max(self.switch[0] - self.time, 0.0))
+            up, dn = self._pump(code)
+            current = self.up * up - self.dn * dn + self.offset_a
         start = self.ring_frequency(band, self.vctrl)
         vctrl_half, _ = self._filter(current, h / 2)
         vctrl_end, vzero_end = self._filter(current, h)
@@ -354,21 +428,39 @@ class Plant:
             self.ring_cycles = 0.0
             self.divider_target = self.ratio
             self.time += dt
+            self._switch_due()
             return self.time
         self.vctrl, self.vzero = vctrl_end, vzero_end
         self.ring_cycles += gained
         self.time += h
+        self._switch_due()
         return None
 
     def _pfd_edge(self, which):
         if self.reset_at is not None:
             return
-        if which == "ref":
-            self.up = True
+        if not (self.up or self.dn):
+            self.first_edge_at = self.time
+        leading, lagging = ("dn", "up") if which == "ref" else ("up", "dn")
+        setattr(self, lagging, True)
+        if not (self.up and self.dn):
+            return
+
+        # The net pulse follows the PFD's gain: the lagging output rises late where the gain exceeds one, and
+        # the leading output falls early where it is below. An output already on when the plant was set up
+        # is taken as older than the gain's span.
+        overlap = self.fit.pfd_overlap_s
+        lag = math.inf if self.first_edge_at is None else self.time - self.first_edge_at
+        excess = self.fit.pfd_excess(lag)
+        self.first_edge_at = None
+        if excess > 0:
+            setattr(self, lagging, False)
+            self.switch = (self.time + excess, lagging, True)
+            self.reset_at = self.time + excess + overlap
         else:
-            self.dn = True
-        if self.up and self.dn:
-            self.reset_at = self.time + self.fit.pfd_overlap_s
+            if excess < 0:
+                self.switch = (self.time + max(overlap + excess, 0.0), leading, False)
+            self.reset_at = self.time + overlap
 
     def cycle(self, band, code, preset, gain_up, gain_dn, pfd_en, restart, ratio):
         """One reference period from a reference rising edge; fb rising edges in seconds from its start."""
@@ -435,11 +527,14 @@ class Plant:
 
 
 # CLOSED LOOP
-def offset_current(fit, code, offset_s):
-    """Steady current into the filter that moves the lock point to offset_s (positive when fb lags)."""
-    # at the lock point UP is on for the overlap plus a lag and DN for the overlap plus a lead
-    overlap = fit.pfd_overlap_s
-    charge = fit.pump_up(code) * (overlap + max(offset_s, 0.0)) - fit.pump_dn(code) * (overlap + max(-offset_s, 0.0))
+def offset_current(fit, code, offset_s, vctrl=None):
+    """Steady current into the filter that moves the lock point to offset_s (positive when fb lags), with the
+    pump at vctrl (its vdd/2 current when None)."""
+    # at the lock point UP is on for the overlap plus the net pulse of a lag, and DN for the overlap plus that of
+    # a lead
+    overlap, net = fit.pfd_overlap_s, fit.pfd_net(offset_s)
+    charge = (fit.pump_up(code, vctrl) * (overlap + max(net, 0.0))
+              - fit.pump_dn(code, vctrl) * (overlap + max(-net, 0.0)))
     return -charge / T_REF
 
 
@@ -449,7 +544,8 @@ def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_s
     The loop starts with its first fb edge phase0_s after the first reference edge. With offset_s given, a
     steady current into the filter moves the lock point there from where the fitted legs leave it.
     """
-    offset = 0.0 if offset_s is None else offset_current(fit, code, offset_s)
+    offset = 0.0 if offset_s is None else offset_current(fit, code, offset_s,
+                                                         fit.vctrl_for(band, ratio * FREF / freq_scale))
     plant = Plant(fit, ratio, freq_scale=freq_scale, offset_a=offset)
     plant.vctrl, plant.vzero = vctrl0, vzero0
     frequency = plant.ring_frequency(band, vctrl0)

@@ -355,7 +355,7 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
     # PUMP
     pump = results["pump"]
     i_up, i_dn = need(pump, "iup_ua", "noise_cp") * 1e-6, need(pump, "idn_ua", "noise_cp") * 1e-6
-    for measured, fitted, side in ((i_up, fit.pump_up(code), "UP"), (i_dn, fit.pump_dn(code), "DN")):
+    for measured, fitted, side in ((i_up, fit.pump_up(code, vctrl), "UP"), (i_dn, fit.pump_dn(code, vctrl), "DN")):
         if not 0.7 < measured / fitted < 1.3:
             raise BlocksError(f"the noise bench's {side} current {measured * 1e6:.2f} uA is far from the "
                               f"fit's {fitted * 1e6:.2f} uA at code {code}")
@@ -402,9 +402,10 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
     # SPUR
     leak = need(pump, "leak_off_na", "noise_cp") * 1e-9
     spurs = {}
-    for label, up, dn in (("nominal", fit.pump_up(code), fit.pump_dn(code)),
-                          ("high", fit.pump(code) * (1 + mismatch / 2), fit.pump(code) * (1 - mismatch / 2)),
-                          ("low", fit.pump(code) * (1 - mismatch / 2), fit.pump(code) * (1 + mismatch / 2))):
+    icp = fit.pump(code, vctrl)
+    for label, up, dn in (("nominal", fit.pump_up(code, vctrl), fit.pump_dn(code, vctrl)),
+                          ("high", icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)),
+                          ("low", icp * (1 - mismatch / 2), icp * (1 + mismatch / 2))):
         spurs[label] = spur_dbc(fit, band, code, vctrl, up, dn, leak)
 
     figures = {f"jitter_{name}_ps": jitter_ps(f, spectrum[name]) for name in sources}

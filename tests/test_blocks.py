@@ -236,14 +236,25 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
         if deck == "vco_tune.sp":
             ghz = fit.freq(params["band"], params["vctrl_v"]) / 1e9
             return {"f_ghz": ghz, "f_p0_ghz": ghz}
-        leg = int(np.log2(params["code"])) if deck == "cp_legs.sp" else 0
+        if deck == "cp_legs.sp":
+            leg = int(np.log2(params["code"]))
+            figures = {"up_drift_pct": 0}
+            for level, suffix in zip(fit.leg_levels_v, ("_bottom", "", "_top")):
+                assert params[f"{suffix[1:] or 'vctrl'}_v"] == pytest.approx(level)
+                figures[f"iup{suffix}_ua"] = fit.pump_up(1 << leg, level) * 1e6
+                figures[f"idn{suffix}_ua"] = fit.pump_dn(1 << leg, level) * 1e6
+                figures[f"up{suffix}_drift_pct"] = figures[f"dn{suffix}_drift_pct"] = 0
+            return figures
+        if deck == "pfd_transfer.sp":
+            # fb arrives at the committed fit's span from ref at the PFD's pins
+            phase = float(np.sign(params["phase_ps"])) * fit.pfd_gain_span_s
+            return {"reset_pulse_ps": fit.pfd_overlap_s * 1e12, "ref_to_up_ps": fit.pfd_delay_s * 1e12,
+                    "phase_pin_ps": phase * 1e12, "net_width_ps": fit.pfd_net(phase) * 1e12}
         return {
             "vco_startup.sp": {"oscillating": 1},
-            "cp_legs.sp": {"iup_ua": fit.leg_up_a[leg] * 1e6, "idn_ua": fit.leg_dn_a[leg] * 1e6, "up_drift_pct": 0},
             "lpf_preset.sp": {"preset_offset_mv": (fit.preset_level_v - fit.vdd / 2) * 1e3,
                               "gain_step_up_v": fit.gain_step_up_v, "gain_step_dn_v": fit.gain_step_dn_v,
                               "preset_settle_ns": fit.preset_settle_s * 1e9},
-            "pfd_transfer.sp": {"reset_pulse_ps": fit.pfd_overlap_s * 1e12, "ref_to_up_ps": fit.pfd_delay_s * 1e12},
             "div_ratio.sp": {"restart_delay_ps": fit.divider_delay_s * 1e12},
             "bias_start.sp": {"bias_start_ns": 50.0, "iunit_ua": 1.2},
         }[deck]
@@ -284,16 +295,22 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert failure is None and estimates["jitter_ps"] == 1.5
     assert estimates["jitter_ui2_ps"] == pytest.approx(estimates["jitter_period_ps"], rel=1e-6)
     assert np.allclose(fit.freq_hz, committed.freq_hz, rtol=1e-12, atol=0)
+    assert fit.leg_levels_v == pytest.approx(committed.leg_levels_v)
+    assert np.allclose(fit.leg_up_levels_a, committed.leg_up_levels_a, rtol=1e-12, atol=0)
+    assert np.allclose(fit.leg_dn_levels_a, committed.leg_dn_levels_a, rtol=1e-12, atol=0)
+    assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
+    assert fit.sources == committed.sources
     assert finished["point"] == noise.locked_point(committed)
     assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
-    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 15 + 4
+    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + 4
 
 
 def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
     committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
     blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd, "tt_25C_0v70", 1)
     # the fixed parts of the fit first, then band search from band 8, and the ISF run well before the last band
-    assert order[:len(blocks.FIT_RUNS)] == ["preset", "pfd", "divider"] + [f"leg{leg}" for leg in range(7)]
+    assert order[:len(blocks.FIT_RUNS)] == (["preset", "pfd", "pfd_lead", "pfd_lag", "divider"]
+                                            + [f"leg{leg}" for leg in range(7)])
     tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
     assert all(order[k].startswith("tune_b8_") for k in tunes[:blocks.TUNING_POINTS])
     assert order.index("noise_ring") < tunes[len(tunes) // 2]
@@ -306,7 +323,7 @@ def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
     assert estimates is None and "operating point" in str(failure)
     assert not finished
     # every block run and the four noise runs
-    assert fit.extra["startup_failures"] == 0 and len(order) == 16 * blocks.TUNING_POINTS + 15 + 4
+    assert fit.extra["startup_failures"] == 0 and len(order) == 16 * blocks.TUNING_POINTS + 17 + 4
 
 
 def test_calibration_failure_leaves_the_noise_out(monkeypatch, tmp_path):

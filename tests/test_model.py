@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edeclk import model
+from edeclk import blocks, model, provenance
 
 # Band centres of a made-up ring, fastest first, at a preset level of 0.35 V
 CENTRES_GHZ = [6.0, 5.6, 5.0, 4.4, 3.9, 3.4, 3.1, 2.8, 2.5, 2.2, 2.0, 1.8, 1.6, 1.45, 1.3, 1.2]
@@ -27,6 +27,13 @@ def synthetic(slope=1.0, **change):
     )
     fields.update(change)
     return model.Fit(**fields)
+
+
+def levelled(up=(0.9, 1.0, 1.1), dn=(0.95, 1.0, 1.05), **change):
+    # legs at the window's bottom, vdd/2 and top, each level a scale of the synthetic vdd/2 legs
+    legs = [1.2e-6 * 2 ** k for k in range(7)]
+    return synthetic(leg_levels_v=[0.2, 0.35, 0.5], leg_up_levels_a=[[a * i for i in legs] for a in up],
+                     leg_dn_levels_a=[[a * i for i in legs] for a in dn], **change)
 
 
 # LOOP RESPONSE
@@ -61,6 +68,96 @@ def test_bandwidth_follows_pump_current():
     low, _ = model.unity_gain(fit, 8, 5, 30, 0.35)
     high, _ = model.unity_gain(fit, 8, 5, 60, 0.35)
     assert 1.6 < high / low < 2.0
+
+
+# PUMP AT VCTRL AND PFD GAIN
+def test_pump_follows_vctrl_between_the_leg_levels():
+    fit = levelled()
+    # code 40 is legs 3 and 5, 48 uA at vdd/2
+    assert fit.pump_up(40) == pytest.approx(48e-6)
+    assert fit.pump_up(40, 0.35) == pytest.approx(48e-6)
+    assert fit.pump_up(40, 0.275) == pytest.approx(0.95 * 48e-6)
+    assert fit.pump_dn(40, 0.5) == pytest.approx(1.05 * 48e-6)
+    assert fit.pump(40, 0.425) == pytest.approx(0.5 * (1.05 + 1.025) * 48e-6)
+    # held beyond the window's ends
+    assert fit.pump_up(40, 0.1) == pytest.approx(0.9 * 48e-6)
+    assert fit.pump_up(40, 0.6) == pytest.approx(1.1 * 48e-6)
+    assert synthetic().pump_up(40, 0.2) == pytest.approx(48e-6)
+
+
+@pytest.mark.parametrize("damage", ["falling", "short", "no_vdd_half_row", "zero"])
+def test_bad_leg_levels_fail(damage):
+    legs = [1.2e-6 * 2 ** k for k in range(7)]
+    rows = [[0.9 * i for i in legs], legs, [1.1 * i for i in legs]]
+    levels = [0.2, 0.35, 0.5]
+    if damage == "falling":
+        levels = levels[::-1]
+    elif damage == "short":
+        rows = [row[:6] for row in rows]
+    elif damage == "no_vdd_half_row":
+        rows[1] = [1.01 * i for i in legs]
+    else:
+        rows[0][2] = 0.0
+    with pytest.raises(model.ModelError):
+        synthetic(leg_levels_v=levels, leg_up_levels_a=rows, leg_dn_levels_a=rows)
+
+
+def test_loop_gain_takes_the_pump_at_vctrl_and_the_pfd_gain():
+    f = np.array([1e6, 1e7])
+    plain = model.open_loop(synthetic(), 8, 5, 40, 0.3, f)
+    # at 0.3 V the levelled legs give 0.9667 of UP and 0.9833 of DN, so 0.975 of the vdd/2 current
+    assert model.open_loop(levelled(), 8, 5, 40, 0.3, f) == pytest.approx(0.975 * plain, rel=1e-9)
+    assert model.open_loop(synthetic(pfd_gain=1.12), 8, 5, 40, 0.3, f) == pytest.approx(1.12 * plain, rel=1e-9)
+    fc, _ = model.unity_gain(synthetic(pfd_gain=1.12), 8, 5, 40, 0.3)
+    stronger, _ = model.unity_gain(synthetic(leg_up_a=[1.12 * 1.2e-6 * 2 ** k for k in range(7)],
+                                             leg_dn_a=[1.12 * 1.2e-6 * 2 ** k for k in range(7)]), 8, 5, 40, 0.3)
+    assert fc == pytest.approx(stronger, rel=1e-6)
+    poles = model.closed_loop_poles(synthetic(pfd_gain=1.12), 8, 5, 40, 0.3)
+    assert np.allclose(np.sort_complex(poles), np.sort_complex(model.closed_loop_poles(
+        synthetic(leg_up_a=[1.12 * 1.2e-6 * 2 ** k for k in range(7)],
+                  leg_dn_a=[1.12 * 1.2e-6 * 2 ** k for k in range(7)]), 8, 5, 40, 0.3)))
+
+
+def test_pfd_net_pulse_holds_its_gain_over_the_span():
+    fit = synthetic(pfd_gain=1.2, pfd_gain_span_s=10e-12)
+    assert fit.pfd_net(5e-12) == pytest.approx(6e-12)
+    assert fit.pfd_net(-5e-12) == pytest.approx(-6e-12)
+    assert fit.pfd_net(100e-12) == pytest.approx(102e-12)
+    assert fit.pfd_net(-100e-12) == pytest.approx(-102e-12)
+    assert synthetic().pfd_net(7e-12) == 7e-12
+
+
+def plant_charge(fit, lag, band=5, code=40, vctrl=None):
+    """Charge that the plant's pump puts into the filter in one reference period with fb lagging by about lag,
+    and the lag at the PFD, which the UP pulse shortens a little."""
+    vctrl = fit.vctrl_for(band, 3.2e9) if vctrl is None else vctrl
+    plant = model.Plant(fit, 8)
+    plant.vctrl = plant.vzero = vctrl
+    plant.divider_target = 8
+    plant.ring_cycles = 8 - lag * plant.ring_frequency(band, vctrl)
+    before = fit.c1_f * plant.vzero + fit.c2_f * plant.vctrl
+    edges = plant.cycle(band, code, False, False, False, True, False, 8)
+    assert edges == [pytest.approx(lag, abs=0.5e-12)]
+    return fit.c1_f * plant.vzero + fit.c2_f * plant.vctrl - before, edges[0]
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.0, 1.2])
+@pytest.mark.parametrize("lag", [4e-12, 60e-12])
+def test_plant_pulse_follows_the_pfd_gain(gain, lag):
+    fit = synthetic(pfd_gain=gain, pfd_gain_span_s=10e-12, leg_dn_a=[1.3e-6 * 2 ** k for k in range(7)])
+    charge, lag = plant_charge(fit, lag)
+    net = lag + (gain - 1) * min(lag, 10e-12)
+    expected = 48e-6 * (net + fit.pfd_overlap_s) - 52e-6 * fit.pfd_overlap_s
+    assert charge == pytest.approx(expected, rel=1e-9)
+
+
+def test_plant_pulse_takes_the_pump_at_vctrl():
+    # band 7 runs near 3.1 GHz at 0.45 V, where UP is 16/15 and DN 31/30 of their vdd/2 current; the pulse
+    # itself moves vctrl by a few mV, hence the looser tolerance
+    fit = levelled()
+    charge, lag = plant_charge(fit, 30e-12, band=7, vctrl=0.45)
+    expected = 48e-6 * (16 / 15 * (lag + 40e-12) - 31 / 30 * 40e-12)
+    assert charge == pytest.approx(expected, rel=3e-3)
 
 
 # CLOSED LOOP
@@ -163,6 +260,30 @@ def test_offset_current_known_answer_on_both_sides():
     assert model.offset_current(synthetic(), 40, 0.0) == pytest.approx(0.0, abs=1e-15)
 
 
+def test_offset_current_takes_the_pfd_gain_and_vctrl():
+    # a lag of 5 ps gives 6 ps of net UP at a gain of 1.2; at 0.5 V UP is 52.8 uA and DN 50.4 uA
+    fit = levelled(pfd_gain=1.2)
+    charge = 52.8e-6 * (40e-12 + 6e-12) - 50.4e-6 * 40e-12
+    assert model.offset_current(fit, 40, 5e-12, 0.5) == pytest.approx(-charge / model.T_REF, rel=1e-9)
+    charge = 48e-6 * 40e-12 - 48e-6 * (40e-12 + 6e-12)
+    assert model.offset_current(fit, 40, -5e-12) == pytest.approx(-charge / model.T_REF, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [0.85, 1.15])
+@pytest.mark.parametrize("offset", [12e-12, -12e-12])
+def test_closed_loop_settles_at_the_offset_away_from_vdd_half(gain, offset):
+    # band 5 locks near 0.29 V, where the levelled legs are 0.96 and 0.98 of their vdd/2 current
+    fit = levelled(pfd_gain=gain)
+    vctrl = fit.vctrl_for(5, 3.2e9)
+    assert vctrl == pytest.approx(0.2912, abs=1e-4)
+    errors, _ = model.closed_loop(fit, 8, 5, 40, vctrl, vctrl, 300e-12, 400, offset_s=offset)
+    assert errors[-1] == pytest.approx(offset, abs=0.05e-12)
+    plain, _ = model.closed_loop(fit, 8, 5, 40, vctrl, vctrl, 300e-12, 400)
+    # the legs alone leave a lag whose net UP pulse balances the DN excess over the overlap
+    up, dn = fit.pump_up(40, vctrl), fit.pump_dn(40, vctrl)
+    assert plain[-1] == pytest.approx(40e-12 * (dn / up - 1) / gain, abs=0.05e-12)
+
+
 @pytest.mark.parametrize("offset", [12e-12, -12e-12])
 def test_closed_loop_settles_at_the_offset(offset):
     fit = synthetic(leg_dn_a=[1.3e-6 * 2 ** k for k in range(7)])
@@ -245,19 +366,20 @@ def test_plant_closes_and_locks():
 
 # FILE
 def test_json_round_trip(tmp_path):
-    fit = synthetic()
+    fit = levelled(pfd_gain=1.1, sources=provenance.stamp(blocks.FIT_DECKS))
     path = tmp_path / "fit.json"
     fit.to_json(path)
     again = model.Fit.from_json(path)
     assert again.freq(7, 0.33) == fit.freq(7, 0.33)
-    assert again.pump(37) == fit.pump(37)
+    assert again.pump(37, 0.3) == fit.pump(37, 0.3)
+    assert again.pfd_net(3e-12) == fit.pfd_net(3e-12)
     assert json.loads(path.read_text())["generated_by"] == "tests/test_model.py"
 
 
 @pytest.mark.parametrize("damage", ["garbled", "missing", "short", "falling", "no_source"])
 def test_bad_json_fails(tmp_path, damage):
     path = tmp_path / "fit.json"
-    synthetic().to_json(path)
+    synthetic(sources=provenance.stamp(blocks.FIT_DECKS)).to_json(path)
     data = json.loads(path.read_text())
     if damage == "garbled":
         path.write_text(path.read_text()[:-40])

@@ -153,6 +153,8 @@ def test_estimate_fails_when_calibration_fails(tmp_path):
     fit = model.Fit.from_json(FIT)
     fit.leg_up_a = [i * 1e-3 for i in fit.leg_up_a]
     fit.leg_dn_a = [i * 1e-3 for i in fit.leg_dn_a]
+    fit.leg_up_levels_a = [[i * 1e-3 for i in row] for row in fit.leg_up_levels_a]
+    fit.leg_dn_levels_a = [[i * 1e-3 for i in row] for row in fit.leg_dn_levels_a]
     fit.freq_hz = [[f * 0.1 for f in row] for row in fit.freq_hz]
     fit.__post_init__()
     with pytest.raises(BlocksError):
