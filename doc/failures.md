@@ -98,6 +98,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The 300 ns preset cost 43% of the lock run, and the ss plan was cut at 220 cycles.** The hold only waited for the uic throw above to die out. Adding .ic on all 720 nodes that loop_preset.sp settles, the devices' internal nodes included, did not stop the throw. The lock deck now finds an operating point with the same .ic held (at ff through gmin stepping), preset lasts 30 ns, and bias, pump and filter stay within 0.08 mV of their preset state at closure at every corner. The tt lock error moved from 2.166 to 2.109 ps and its CPU from 2033 to 1335 s (build/h_lock, schematic). Every run now lasts its whole plan, and at ss the 259-cycle plan gives 2.92 ps on the whole deck in 1960 s of CPU, over the 30 minutes, so ss takes the two-run route.
 - **A 5 ps step limit stalled the lock run at ff at 0.81 ns and moved the tt lock error by 1.1 ps.** The limit stays at 4 ps, about 80 steps a ring cycle, where device evaluation takes 90% of the CPU and the linear solve under 2%, so the KLU solver saved nothing worth keeping.
 - **The settling run's first oscillator stalled the time step.** XSPICE d_osc queues a fresh event at a slightly moved time on every call, and ngspice stopped with "timestep too small". The behavioural ring is a B-source phase integrator on the fitted tuning curve instead. A 10 ps step limit stalled that deck too, so it keeps 4 ps and saves only the ring's devices, about 2.2 times at ss.
+- **The model's loop gain took the pump at vdd/2 and a PFD of unit gain.** From the window's bottom to its top the legs' current rises 7.7% at tt, 12.2% at ss and 7.6% at ff, and the PFD's net pulse moves 1.066, 1.115 and 1.023 ps per ps of phase within 10 ps of zero. The model now takes each leg at the window's ends and vdd/2, interpolated at the lock point's vctrl, and that gain. The least bandwidth rose from 8.94 / 8.45 / 9.16 MHz to 9.39 / 9.10 / 9.37 MHz at tt / ss / ff, the greatest from 9.79 / 9.61 / 10.26 MHz to 10.43 / 10.52 / 10.41 MHz, and the least phase margin moved from 64.6 / 63.9 / 61.8° to 64.3 / 62.9 / 61.9°, while relock held (2.64 / 2.82 / 2.59 µs). These are the blocks bench's model figures on the schematic fits, `python3 -m edeclk.blocks --corner C` on cd35183 before and `make fits` on d2dc127 after. The gain holds over the 10 ps it is measured across and no further, because the excess saturates: at ss_125C_0v665 the net pulse exceeds the phase by 1.15 ps at 10 ps, 1.73 ps at 30 ps and 1.74 ps at 100 ps (`benches/pfd_transfer.sp`, schematic), where a constant gain would add 11.5 ps at 100 ps.
+- **The committed fits predated the per-leg pump, the starved reset and the buffer change.** They still drove the logic bench, `make model`, `make drift` and the crossings' corner columns, with leg 0's UP 19% above DN at ss and a 59.45 ps overlap against 35.6 ps as built. Each fit now carries a hash of circuits/ and of the decks that the characterisation runs, and every reader of a fit fails on a stale one with a message that names `make fits`.
 
 ## Logic flow
 
