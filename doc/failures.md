@@ -105,6 +105,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 ## Logic flow
 
 - **The platform's adder map made the logic 60% too slow.** The flow maps every adder on asap7 to a ripple chain of half and full adder cells, so the fb count's increment took 530 ps at the slow corner against a 500 ps period, and the path from the Gray synchroniser through the count subtraction into the band register took 3.3 ns against 1.25 ns. With ADDER_MAP_FILE empty, yosys and abc map the adders as logic, in 450 ps and 2.4 ns at floorplan.
+- **The flow ran out of its 30 minutes at low priority.** In the clean-clone run on 6b575b0 the flow bench ran at nice 10 beside the pump bench's seeds and had not finished after its 30 minutes, so the three flow rows gave no figure and the planted flow fault caught nothing. The flow now runs at normal priority and finished in 9 min 38 s alone.
 - **rst_n's bound included its own input delay.** A max delay of 30% of the period from rst_n counted the 30% input delay too, and failed by 16 ps. The bound is now one reference period.
 - **The half-cycle path from the Gray synchroniser missed by about 20 ps with the 5% derate.** The synchroniser samples on the falling reference edge, and the decoded count feeds the sequencer's window subtraction on the next rising edge. The falling-edge flip-flops (asap7 has no negative-edge flip-flop with a reset, so they take an inverted clock) see about 50 ps more clock latency than the sequencer, and a derate in the SDC did not close it (-21.5 ps). LVT cells beside RVT close it (+41.4 ps). Registering the decoded count on the rising edge would close it with RVT alone (+31.8 ps in a copy), at one more cycle on every count read, and is not done.
 
