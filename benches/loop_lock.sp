@@ -16,7 +16,7 @@ Vref ref_src 0 PULSE(0 {vdd} {t_ref0-15p} 30p 30p {1.25n-30p} 2.5n)
 Rref ref_src ref 100
 Cref ref 0 20f
 
-* STATIC CODES
+* CODES
 Vband0 band0_src 0 {band_b0*vdd}
 Vband1 band1_src 0 {band_b1*vdd}
 Vband2 band2_src 0 {band_b2*vdd}
@@ -25,13 +25,13 @@ Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 Rband3 band3_src band3 1k
-Vcode0 code0_src 0 {code_b0*vdd}
-Vcode1 code1_src 0 {code_b1*vdd}
-Vcode2 code2_src 0 {code_b2*vdd}
-Vcode3 code3_src 0 {code_b3*vdd}
-Vcode4 code4_src 0 {code_b4*vdd}
-Vcode5 code5_src 0 {code_b5*vdd}
-Vcode6 code6_src 0 {code_b6*vdd}
+Vcode0 code0_src 0 PWL(0 {start_code_b0*vdd} {t_code} {start_code_b0*vdd} {t_code+20p} {code_b0*vdd})
+Vcode1 code1_src 0 PWL(0 {start_code_b1*vdd} {t_code} {start_code_b1*vdd} {t_code+20p} {code_b1*vdd})
+Vcode2 code2_src 0 PWL(0 {start_code_b2*vdd} {t_code} {start_code_b2*vdd} {t_code+20p} {code_b2*vdd})
+Vcode3 code3_src 0 PWL(0 {start_code_b3*vdd} {t_code} {start_code_b3*vdd} {t_code+20p} {code_b3*vdd})
+Vcode4 code4_src 0 PWL(0 {start_code_b4*vdd} {t_code} {start_code_b4*vdd} {t_code+20p} {code_b4*vdd})
+Vcode5 code5_src 0 PWL(0 {start_code_b5*vdd} {t_code} {start_code_b5*vdd} {t_code+20p} {code_b5*vdd})
+Vcode6 code6_src 0 PWL(0 {start_code_b6*vdd} {t_code} {start_code_b6*vdd} {t_code+20p} {code_b6*vdd})
 Rcode0 code0_src code0 1k
 Rcode1 code1_src code1 1k
 Rcode2 code2_src code2 1k
@@ -64,11 +64,14 @@ Cratio1 ratio1 0 10f
 Cratio2 ratio2 0 10f
 
 * SEQUENCE
-Vpreset preset_src 0 PWL(0 {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
-Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
+* The pins change PIN_DELAY after a reference edge, as the logic's. The run starts at the level of the last gain
+* count with start_code, and presetting applies the code and the closing level at t_code. pfd_en rises a reference
+* cycle before restart and preset fall together at t_release.
+Vpreset preset_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
+Vrestart restart_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
 Vpfd_en pfd_en_src 0 PWL(0 0 {t_close} 0 {t_close+20p} {vdd})
-Vgain_up gain_up_src 0 PWL(0 {gain_up*vdd} {t_preset_off} {gain_up*vdd} {t_preset_off+20p} 0)
-Vgain_dn gain_dn_src 0 PWL(0 {gain_dn*vdd} {t_preset_off} {gain_dn*vdd} {t_preset_off+20p} 0)
+Vgain_up gain_up_src 0 PWL(0 {start_gain_up*vdd} {t_code} {start_gain_up*vdd} {t_code+20p} {gain_up*vdd} {t_release} {gain_up*vdd} {t_release+20p} 0)
+Vgain_dn gain_dn_src 0 PWL(0 {start_gain_dn*vdd} {t_code} {start_gain_dn*vdd} {t_code+20p} {gain_dn*vdd} {t_release} {gain_dn*vdd} {t_release+20p} 0)
 Rpreset preset_src preset 1k
 Rrestart restart_src restart 1k
 Rpfd_en pfd_en_src pfd_en 1k
@@ -101,20 +104,21 @@ Nfbn fb_pin fb 0 0 nmos_rvt nfin=2
 Nfbp fb_pin fb vbench vbench pmos_rvt nfin=2
 Cfb fb_pin 0 0.5f
 
-* PRESET STATE
+* START STATE
 * The whole deck has no operating point that ngspice finds unaided, and the bias takes over a microsecond to
 * start from a supply ramp. The operating point is therefore found with the bias, pump and filter held at the
-* preset state that benches/loop_preset.sp settles without the ring. Under uic ngspice does not start the
-* transistors' charges at the .ic voltages, and the first step threw the bias core's gate to near 0 V.
+* state that benches/loop_preset.sp settles without the ring, with start_code at the level of the last gain count.
+* Under uic ngspice does not start the transistors' charges at the .ic voltages, and the first step threw the bias
+* core's gate to near 0 V.
 .ic v(xdut.vbn)={ic_vbn} v(xdut.vbp)={ic_vbp} v(xdut.vbpr)={ic_vbpr} v(xdut.vdump)={ic_vdump}
 .ic v(xdut.vctrl)={ic_vctrl} v(xdut.xlpf.zero)={ic_zero} v(xdut.xlpf.divider)={ic_divider}
 .ic v(xdut.xbias.core_gate)={ic_bias_core_gate} v(xdut.xbias.src)={ic_bias_src} v(xdut.xbias.mirror_source)={ic_bias_mirror_source} v(xdut.xbias.diode_source)={ic_bias_diode_source} v(xdut.xbias.start)={ic_bias_start}
 .ic v(xdut.xcp.xfollow.load_n)={ic_follow_load_n} v(xdut.xcp.xfollow.tail_n)={ic_follow_tail_n} v(xdut.xcp.xfollow.load_p)={ic_follow_load_p} v(xdut.xcp.xfollow.tail_p)={ic_follow_tail_p}
 
-* HOLD WINDOW
-* The state at the end of preset is averaged over a nanosecond of ring ripple.
-.csparam t_hold_from={t_preset_off-1n}
-.csparam t_hold_to={t_preset_off}
+* CLOSING WINDOW
+* The bias and replica nodes are averaged over the nanosecond of ring ripple before the first compared edge.
+.csparam t_closing_from={t_edge-1n}
+.csparam t_closing_to={t_edge}
 
 * A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, and 5 ps stalled at ff at 0.8 ns and
 * moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle).
@@ -129,17 +133,17 @@ save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0)
 save v(xdut.vbn) v(xdut.vbp) v(xdut.vbpr) v(xdut.vdump)
 run
 rusage all
-* HOLD
-meas tran vbn_hold avg v(xdut.vbn) from=$&t_hold_from to=$&t_hold_to
-meas tran vbp_hold avg v(xdut.vbp) from=$&t_hold_from to=$&t_hold_to
-meas tran vbpr_hold avg v(xdut.vbpr) from=$&t_hold_from to=$&t_hold_to
-meas tran vdump_hold avg v(xdut.vdump) from=$&t_hold_from to=$&t_hold_to
-meas tran vctrl_hold avg v(xdut.vctrl) from=$&t_hold_from to=$&t_hold_to
-echo "hold_vbn = $&vbn_hold"
-echo "hold_vbp = $&vbp_hold"
-echo "hold_vbpr = $&vbpr_hold"
-echo "hold_vdump = $&vdump_hold"
-echo "hold_vctrl = $&vctrl_hold"
+* CLOSING
+meas tran vbn_closing avg v(xdut.vbn) from=$&t_closing_from to=$&t_closing_to
+meas tran vbp_closing avg v(xdut.vbp) from=$&t_closing_from to=$&t_closing_to
+meas tran vbpr_closing avg v(xdut.vbpr) from=$&t_closing_from to=$&t_closing_to
+meas tran vdump_closing avg v(xdut.vdump) from=$&t_closing_from to=$&t_closing_to
+meas tran vctrl_closing avg v(xdut.vctrl) from=$&t_closing_from to=$&t_closing_to
+echo "closing_vbn = $&vbn_closing"
+echo "closing_vbp = $&vbp_closing"
+echo "closing_vbpr = $&vbpr_closing"
+echo "closing_vdump = $&vdump_closing"
+echo "closing_vctrl = $&vctrl_closing"
 wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0)
 echo END_OF_RUN
 .endc

@@ -19,46 +19,52 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 
 * CODES AND PRESET
-Vcode0 code0 0 {code_b0*vdd}
-Vcode1 code1 0 {code_b1*vdd}
-Vcode2 code2 0 {code_b2*vdd}
-Vcode3 code3 0 {code_b3*vdd}
-Vcode4 code4 0 {code_b4*vdd}
-Vcode5 code5 0 {code_b5*vdd}
-Vcode6 code6 0 {code_b6*vdd}
+* The run settles with the code and level that the lock run starts from, and at t_step takes the code and level
+* that presetting applies, as the logic does when presetting begins.
+Vcode0 code0 0 PWL(0 {start_code_b0*vdd} {t_step} {start_code_b0*vdd} {t_step+20p} {code_b0*vdd})
+Vcode1 code1 0 PWL(0 {start_code_b1*vdd} {t_step} {start_code_b1*vdd} {t_step+20p} {code_b1*vdd})
+Vcode2 code2 0 PWL(0 {start_code_b2*vdd} {t_step} {start_code_b2*vdd} {t_step+20p} {code_b2*vdd})
+Vcode3 code3 0 PWL(0 {start_code_b3*vdd} {t_step} {start_code_b3*vdd} {t_step+20p} {code_b3*vdd})
+Vcode4 code4 0 PWL(0 {start_code_b4*vdd} {t_step} {start_code_b4*vdd} {t_step+20p} {code_b4*vdd})
+Vcode5 code5 0 PWL(0 {start_code_b5*vdd} {t_step} {start_code_b5*vdd} {t_step+20p} {code_b5*vdd})
+Vcode6 code6 0 PWL(0 {start_code_b6*vdd} {t_step} {start_code_b6*vdd} {t_step+20p} {code_b6*vdd})
 Vpreset preset 0 {vdd}
-Vgain_up gain_up 0 {gain_up*vdd}
-Vgain_dn gain_dn 0 {gain_dn*vdd}
+Vgain_up gain_up 0 PWL(0 {start_gain_up*vdd} {t_step} {start_gain_up*vdd} {t_step+20p} {gain_up*vdd})
+Vgain_dn gain_dn 0 PWL(0 {start_gain_dn*vdd} {t_step} {start_gain_dn*vdd} {t_step+20p} {gain_dn*vdd})
+
+.csparam t_step={t_step}
+.csparam t_early={t_step-200n}
+.csparam t_closing={t_closing}
 
 * A 5 ns step limit stalled the bias start-up node at ff, so the limit is 1 ns.
 .option method=trap abstol=1e-10
-.tran 1n 4u 0 1n
+.tran 1n {t_closing} 0 1n
 
 .control
 set num_threads=1
 run
-meas tran vbn_end find v(vbn) at=4u
-meas tran vbp_end find v(vbp) at=4u
-meas tran vbpr_end find v(vbpr) at=4u
-meas tran vdump_end find v(vdump) at=4u
-meas tran vctrl_end find v(vctrl) at=4u
-meas tran zero_end find v(xlpf.zero) at=4u
-meas tran divider_end find v(xlpf.divider) at=4u
+meas tran vbn_end find v(vbn) at=$&t_step
+meas tran vbp_end find v(vbp) at=$&t_step
+meas tran vbpr_end find v(vbpr) at=$&t_step
+meas tran vdump_end find v(vdump) at=$&t_step
+meas tran vctrl_end find v(vctrl) at=$&t_step
+meas tran zero_end find v(xlpf.zero) at=$&t_step
+meas tran divider_end find v(xlpf.divider) at=$&t_step
 * the inner nodes of the bias core and the dump follower start the lock run too, or they kick vbn and vdump
-meas tran bias_core_gate_end find v(xbias.core_gate) at=4u
-meas tran bias_src_end find v(xbias.src) at=4u
-meas tran bias_mirror_source_end find v(xbias.mirror_source) at=4u
-meas tran bias_diode_source_end find v(xbias.diode_source) at=4u
-meas tran bias_start_end find v(xbias.start) at=4u
-meas tran follow_load_n_end find v(xcp.xfollow.load_n) at=4u
-meas tran follow_tail_n_end find v(xcp.xfollow.tail_n) at=4u
-meas tran follow_load_p_end find v(xcp.xfollow.load_p) at=4u
-meas tran follow_tail_p_end find v(xcp.xfollow.tail_p) at=4u
-meas tran vbn_early find v(vbn) at=3.8u
-meas tran vbp_early find v(vbp) at=3.8u
-meas tran vbpr_early find v(vbpr) at=3.8u
-meas tran vdump_early find v(vdump) at=3.8u
-meas tran vctrl_early find v(vctrl) at=3.8u
+meas tran bias_core_gate_end find v(xbias.core_gate) at=$&t_step
+meas tran bias_src_end find v(xbias.src) at=$&t_step
+meas tran bias_mirror_source_end find v(xbias.mirror_source) at=$&t_step
+meas tran bias_diode_source_end find v(xbias.diode_source) at=$&t_step
+meas tran bias_start_end find v(xbias.start) at=$&t_step
+meas tran follow_load_n_end find v(xcp.xfollow.load_n) at=$&t_step
+meas tran follow_tail_n_end find v(xcp.xfollow.tail_n) at=$&t_step
+meas tran follow_load_p_end find v(xcp.xfollow.load_p) at=$&t_step
+meas tran follow_tail_p_end find v(xcp.xfollow.tail_p) at=$&t_step
+meas tran vbn_early find v(vbn) at=$&t_early
+meas tran vbp_early find v(vbp) at=$&t_early
+meas tran vbpr_early find v(vbpr) at=$&t_early
+meas tran vdump_early find v(vdump) at=$&t_early
+meas tran vctrl_early find v(vctrl) at=$&t_early
 let drift_bias = max(abs(vbn_end-vbn_early), abs(vbp_end-vbp_early))
 let drift_pump = max(abs(vbpr_end-vbpr_early), abs(vdump_end-vdump_early))
 let drift_mv = max(drift_bias, max(drift_pump, abs(vctrl_end-vctrl_early)))*1e3
@@ -79,6 +85,17 @@ echo "ic_follow_tail_n = $&follow_tail_n_end"
 echo "ic_follow_load_p = $&follow_load_p_end"
 echo "ic_follow_tail_p = $&follow_tail_p_end"
 echo "preset_drift_mv = $&drift_mv"
+* CLOSING
+meas tran vctrl_closing find v(vctrl) at=$&t_closing
+meas tran zero_closing find v(xlpf.zero) at=$&t_closing
+meas tran vbn_closing find v(vbn) at=$&t_closing
+meas tran vbpr_closing find v(vbpr) at=$&t_closing
+meas tran vdump_closing find v(vdump) at=$&t_closing
+echo "closing_vctrl = $&vctrl_closing"
+echo "closing_zero = $&zero_closing"
+echo "closing_vbn = $&vbn_closing"
+echo "closing_vbpr = $&vbpr_closing"
+echo "closing_vdump = $&vdump_closing"
 echo END_OF_RUN
 .endc
 .end

@@ -13,14 +13,14 @@ Vref ref_src 0 PULSE(0 {vdd} {t_ref0-15p} 30p 30p {1.25n-30p} 2.5n)
 Rref ref_src ref 100
 Cref ref 0 20f
 
-* STATIC CODES
-Vcode0 code0_src 0 {code_b0*vdd}
-Vcode1 code1_src 0 {code_b1*vdd}
-Vcode2 code2_src 0 {code_b2*vdd}
-Vcode3 code3_src 0 {code_b3*vdd}
-Vcode4 code4_src 0 {code_b4*vdd}
-Vcode5 code5_src 0 {code_b5*vdd}
-Vcode6 code6_src 0 {code_b6*vdd}
+* CODES
+Vcode0 code0_src 0 PWL(0 {start_code_b0*vdd} {t_code} {start_code_b0*vdd} {t_code+20p} {code_b0*vdd})
+Vcode1 code1_src 0 PWL(0 {start_code_b1*vdd} {t_code} {start_code_b1*vdd} {t_code+20p} {code_b1*vdd})
+Vcode2 code2_src 0 PWL(0 {start_code_b2*vdd} {t_code} {start_code_b2*vdd} {t_code+20p} {code_b2*vdd})
+Vcode3 code3_src 0 PWL(0 {start_code_b3*vdd} {t_code} {start_code_b3*vdd} {t_code+20p} {code_b3*vdd})
+Vcode4 code4_src 0 PWL(0 {start_code_b4*vdd} {t_code} {start_code_b4*vdd} {t_code+20p} {code_b4*vdd})
+Vcode5 code5_src 0 PWL(0 {start_code_b5*vdd} {t_code} {start_code_b5*vdd} {t_code+20p} {code_b5*vdd})
+Vcode6 code6_src 0 PWL(0 {start_code_b6*vdd} {t_code} {start_code_b6*vdd} {t_code+20p} {code_b6*vdd})
 Rcode0 code0_src code0 1k
 Rcode1 code1_src code1 1k
 Rcode2 code2_src code2 1k
@@ -37,11 +37,14 @@ Ccode5 code5 0 10f
 Ccode6 code6 0 10f
 
 * SEQUENCE
-Vpreset preset_src 0 PWL(0 {vdd} {t_preset_off} {vdd} {t_preset_off+20p} 0)
-Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
+* The pins change PIN_DELAY after a reference edge, as the logic's. The run starts at the level of the last gain
+* count with start_code, and presetting applies the code and the closing level at t_code. pfd_en rises a reference
+* cycle before restart and preset fall together at t_release.
+Vpreset preset_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
+Vrestart restart_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
 Vpfd_en pfd_en_src 0 PWL(0 0 {t_close} 0 {t_close+20p} {vdd})
-Vgain_up gain_up_src 0 PWL(0 {gain_up*vdd} {t_preset_off} {gain_up*vdd} {t_preset_off+20p} 0)
-Vgain_dn gain_dn_src 0 PWL(0 {gain_dn*vdd} {t_preset_off} {gain_dn*vdd} {t_preset_off+20p} 0)
+Vgain_up gain_up_src 0 PWL(0 {start_gain_up*vdd} {t_code} {start_gain_up*vdd} {t_code+20p} {gain_up*vdd} {t_release} {gain_up*vdd} {t_release+20p} 0)
+Vgain_dn gain_dn_src 0 PWL(0 {start_gain_dn*vdd} {t_code} {start_gain_dn*vdd} {t_code+20p} {gain_dn*vdd} {t_release} {gain_dn*vdd} {t_release+20p} 0)
 Rpreset preset_src preset 1k
 Rrestart restart_src restart 1k
 Rpfd_en pfd_en_src pfd_en 1k
@@ -95,19 +98,19 @@ Chold held 0 1u
 Bhold 0 held I=1e3*(v(ring_ghz)+1e-9*(v(phase)-v(held))/{track_s})*u(v(restart)-{vdd/2})
 Bfb fb 0 V={vdd/2}*(1+tanh({fb_sharpness}*sin(2*pi*(v(phase)-floor(v(held))-{start_edges}-1e9*v(ring_ghz)*{divider_delay_s})/{ratio})))
 
-* PRESET STATE
-* As in the lock run on the whole deck, the operating point is found with bias, pump and filter held at their
-* preset state. The phase and its hold start at zero, since nothing else ties them down at DC.
+* START STATE
+* As in the lock run on the whole deck, the operating point is found with bias, pump and filter held at the state
+* that the last gain count leaves. The phase and its hold start at zero, since nothing else ties them down at DC.
 .ic v(vbn)={ic_vbn} v(vbp)={ic_vbp} v(vbpr)={ic_vbpr} v(vdump)={ic_vdump}
 .ic v(vctrl)={ic_vctrl} v(xlpf.zero)={ic_zero} v(xlpf.divider)={ic_divider}
 .ic v(xbias.core_gate)={ic_bias_core_gate} v(xbias.src)={ic_bias_src} v(xbias.mirror_source)={ic_bias_mirror_source} v(xbias.diode_source)={ic_bias_diode_source} v(xbias.start)={ic_bias_start}
 .ic v(xcp.xfollow.load_n)={ic_follow_load_n} v(xcp.xfollow.tail_n)={ic_follow_tail_n} v(xcp.xfollow.load_p)={ic_follow_load_p} v(xcp.xfollow.tail_p)={ic_follow_tail_p}
 .ic v(phase)=0 v(held)=0
 
-* HOLD WINDOW
-* As in the lock run, the state at the end of preset is averaged over its last nanosecond.
-.csparam t_hold_from={t_preset_off-1n}
-.csparam t_hold_to={t_preset_off}
+* CLOSING WINDOW
+* As in the lock run, the nodes are averaged over the nanosecond before the first compared edge.
+.csparam t_closing_from={t_edge-1n}
+.csparam t_closing_to={t_edge}
 
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
 .tran 1p {t_stop} 0 {max_step}
@@ -118,17 +121,17 @@ save v(refclk) v(fb) v(vctrl) v(xlpf.zero) vdd#branch v(ck0)
 save v(vbn) v(vbp) v(vbpr) v(vdump)
 run
 rusage all
-* HOLD
-meas tran vbn_hold avg v(vbn) from=$&t_hold_from to=$&t_hold_to
-meas tran vbp_hold avg v(vbp) from=$&t_hold_from to=$&t_hold_to
-meas tran vbpr_hold avg v(vbpr) from=$&t_hold_from to=$&t_hold_to
-meas tran vdump_hold avg v(vdump) from=$&t_hold_from to=$&t_hold_to
-meas tran vctrl_hold avg v(vctrl) from=$&t_hold_from to=$&t_hold_to
-echo "hold_vbn = $&vbn_hold"
-echo "hold_vbp = $&vbp_hold"
-echo "hold_vbpr = $&vbpr_hold"
-echo "hold_vdump = $&vdump_hold"
-echo "hold_vctrl = $&vctrl_hold"
+* CLOSING
+meas tran vbn_closing avg v(vbn) from=$&t_closing_from to=$&t_closing_to
+meas tran vbp_closing avg v(vbp) from=$&t_closing_from to=$&t_closing_to
+meas tran vbpr_closing avg v(vbpr) from=$&t_closing_from to=$&t_closing_to
+meas tran vdump_closing avg v(vdump) from=$&t_closing_from to=$&t_closing_to
+meas tran vctrl_closing avg v(vctrl) from=$&t_closing_from to=$&t_closing_to
+echo "closing_vbn = $&vbn_closing"
+echo "closing_vbp = $&vbp_closing"
+echo "closing_vbpr = $&vbpr_closing"
+echo "closing_vdump = $&vdump_closing"
+echo "closing_vctrl = $&vctrl_closing"
 wrdata settle_wave.txt v(refclk) v(fb) v(vctrl) v(xlpf.zero) i(vdd) v(ck0)
 echo END_OF_RUN
 .endc

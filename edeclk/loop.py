@@ -14,25 +14,26 @@ FREF = model.FREF
 RATIO = 8
 LOCK_WINDOW = 20
 START_ERROR_MIN = 250e-12
-START_LAG = 450e-12
 DIVIDER_START_EDGES = 3
-DIVIDER_DELAY = 50e-12
 REF_DELAY = 20e-12
 PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider", "bias_core_gate", "bias_src",
                 "bias_mirror_source", "bias_diode_source", "bias_start", "follow_load_n", "follow_tail_n",
                 "follow_load_p", "follow_tail_p")
 PRESET_DRIFT_MAX_MV = 0.5
-HOLD_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl")
+BIAS_NODES = ("vbn", "vbpr", "vdump")
 RING_SETTLED = 5e-9
-# the ring's start frequency is read at the end of preset, where the filter has settled
+# the ring's start frequency is read at the end of preset
 START_WINDOW = 20e-9
 
-# PRESET
-# The lock run starts from an operating point found with the bias, pump and filter held at their preset state,
-# so preset need only last until the ring has settled and its start frequency has been read over START_WINDOW.
-# The bench fails if those nodes move by more than PRESET_DRIFT_MAX_MV meanwhile.
-PRESET_TIME = 30e-9
-PRESET_CYCLES = round(PRESET_TIME * FREF)
+# SEQUENCE
+# The run starts in the state that the gain measurement leaves: the pump code 0 and preset at the upper level of
+# the last count. Presetting applies the trimmed code and the closing level PRESET_CYCLES reference cycles before
+# restart falls, pfd_en rises a cycle before that, and the pins change PIN_DELAY after each reference edge.
+GAIN_LEVEL = 1
+LEAD_CYCLES = 2                    # the ring starts from its operating point
+PRESET_CYCLES = model.PRESET_WAIT
+PIN_DELAY = 100e-12
+PRESET_SETTLE = 4e-6               # loop_preset.sp settles this long before the code step
 
 # RUN LENGTH
 # The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
@@ -44,30 +45,51 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # ROUTE
 # Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner, a tenth short of the 30
 # that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. The lock
-# runs with the 30 ns preset took 3.10, 2.87 and 3.64 s of CPU per simulated nanosecond at tt, ss and ff, which
-# is 7.8, 7.2 and 9.1 s per reference cycle after 35 ns before closure. A longer plan takes the two-run route
-# with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 194, "ss_125C_0v665": 211, "ff_n40C_0v735": 163}
+# runs with a 30 ns preset took 3.10, 2.87 and 3.64 s of CPU per simulated nanosecond at tt, ss and ff, which
+# is 7.8, 7.2 and 9.1 s per reference cycle, and the 85 ns before closing take 264, 244 and 309 s of that.
+# A longer plan takes the two-run route with behavioural ring and divider.
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 173, "ss_125C_0v665": 191, "ff_n40C_0v735": 144}
 
 
 def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
 
 
-def sequence(f_start, closed_cycles):
-    # preset for PRESET_CYCLES reference cycles, then the divider is released so that its first fb edge
-    # lags the first enabled reference edge by START_LAG, give or take half a ring period
+def sequence(closed_cycles):
+    """Times of the logic's pins in the lock run, and of the reference edge on which the divider restarts."""
     period = 1 / FREF
     t_ref0 = 0.2e-9
-    first_edge = t_ref0 + (PRESET_CYCLES + 2) * period
-    latency = (DIVIDER_START_EDGES - 0.5) / f_start + DIVIDER_DELAY
+    t_edge = t_ref0 + (LEAD_CYCLES + PRESET_CYCLES) * period
     return {
         "t_ref0": t_ref0,
-        "t_preset_off": t_ref0 + PRESET_CYCLES * period,
-        "t_restart": first_edge + REF_DELAY + START_LAG - latency,
-        "t_close": first_edge - 0.6 * period,
-        "t_stop": first_edge + closed_cycles * period,
+        "t_code": t_ref0 + LEAD_CYCLES * period + PIN_DELAY,
+        "t_close": t_edge - period + PIN_DELAY,
+        "t_release": t_edge + PIN_DELAY,
+        "t_edge": t_edge,
+        "t_stop": t_edge + closed_cycles * period,
     }
+
+
+def restart_lag(f_start, divider_delay):
+    """fb's first edge after the reference edge on which the divider restarts, at the PFD's inputs."""
+    return PIN_DELAY - REF_DELAY + (DIVIDER_START_EDGES - 0.5) / f_start + divider_delay
+
+
+def level_bits(level, name="gain"):
+    return {f"{name}_up": int(level > 0), f"{name}_dn": int(level < 0)}
+
+
+def pins(band, start_code, code, level, state, closed_cycles):
+    """Parameters of a lock deck: the sequence, the codes before and after the code step, and the start state."""
+    params = sequence(closed_cycles)
+    params.update(bits(band, 4, "band"))
+    params.update(bits(start_code, 7, "start_code"))
+    params.update(bits(code, 7, "code"))
+    params.update(bits(RATIO - 4, 3, "ratio"))
+    params.update(level_bits(GAIN_LEVEL, "start_gain"))
+    params.update(level_bits(level))
+    params.update({"ic_" + name: value for name, value in state.items()})
+    return params
 
 
 # CALIBRATION
@@ -122,41 +144,49 @@ class LoopBench:
         return figures["f_ghz"] * 1e9
 
     def preset_state(self, code, level):
-        params = bits(code, 7, "code")
-        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
-        figures = self.preset.simulate("loop_preset.sp", params, f"preset_{level:+d}")
-        missing = [name for name in ["ic_" + node for node in PRESET_NODES] + ["preset_drift_mv"]
-                   if name not in figures]
+        """Nodes settled with the code at the level."""
+        state, _ = self.preset_step(code, level, code, level, f"preset_{level:+d}")
+        return state
+
+    def preset_step(self, start_code, start_level, code, level, name):
+        """Nodes settled with start_code at start_level, and the filter, bias and replica nodes when the divider
+        restarts after presetting with code at level."""
+        params = bits(start_code, 7, "start_code")
+        params.update(bits(code, 7, "code"))
+        params.update(level_bits(start_level, "start_gain"))
+        params.update(level_bits(level))
+        params.update({"t_step": PRESET_SETTLE, "t_closing": PRESET_SETTLE + PRESET_CYCLES / FREF})
+        figures = self.preset.simulate("loop_preset.sp", params, name)
+        closing = ("vctrl", "zero") + BIAS_NODES
+        missing = [name for name in ["ic_" + node for node in PRESET_NODES] + ["closing_" + node for node in closing]
+                   + ["preset_drift_mv"] if name not in figures]
         if missing:
             raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")
-        if figures["preset_drift_mv"] > PRESET_DRIFT_MAX_MV:
+        if not figures["preset_drift_mv"] <= PRESET_DRIFT_MAX_MV:
             raise SimError(f"the preset state still moves {figures['preset_drift_mv']:.2f} mV at its end")
-        return {name: figures["ic_" + name] for name in PRESET_NODES}
+        return ({node: figures["ic_" + node] for node in PRESET_NODES},
+                {node: figures["closing_" + node] for node in closing})
 
-    def lock_run(self, band, code, level, state, f_start, cycles):
-        params = sequence(f_start, cycles)
-        params.update(bits(band, 4, "band"))
-        params.update(bits(code, 7, "code"))
-        params.update(bits(RATIO - 4, 3, "ratio"))
-        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
-        params.update({"ic_" + name: value for name, value in state.items()})
+    def lock_run(self, band, start_code, code, level, state, settled, cycles):
+        params = pins(band, start_code, code, level, state, cycles)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures = self.loop.simulate("loop_lock.sp", params, "lock")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        drift = hold_drift(figures, state)
+        unsettled = bias_unsettled(figures, settled)
         t, waves = read_columns(self.loop.folder / "loop_wave.txt", 6)
-        return params, t, waves, cpu, drift
+        return params, t, waves, cpu, unsettled
 
 
-def hold_drift(figures, state):
-    """Largest move (mV) of the bias, pump and filter from their preset state by the end of preset."""
-    missing = [node for node in HOLD_NODES if "hold_" + node not in figures]
+def bias_unsettled(figures, settled):
+    """How far (mV) the bias and replica nodes are at closing from where a run that held the code leaves them."""
+    missing = [node for node in BIAS_NODES if "closing_" + node not in figures or node not in settled]
     if missing:
-        raise SimError(f"loop_lock printed no hold figure for {', '.join(missing)}")
-    drift = float(np.max(np.abs([figures["hold_" + node] - state[node] for node in HOLD_NODES]))) * 1e3
-    if not drift <= PRESET_DRIFT_MAX_MV:
-        raise SimError(f"the bias, pump and filter moved {drift:.2f} mV from their preset state during preset")
-    return drift
+        raise SimError(f"no closing or settled value for {', '.join(missing)}")
+    unsettled = {f"unsettled_{node}_mv": (figures["closing_" + node] - settled[node]) * 1e3 for node in BIAS_NODES}
+    wrong = [name for name, value in unsettled.items() if not math.isfinite(value)]
+    if wrong:
+        raise SimError(f"{', '.join(wrong)} is not finite")
+    return unsettled
 
 
 # ANALYSIS
@@ -178,8 +208,8 @@ def analyse(params, t, waves, vdd):
     fb_window = fb_edges[(fb_edges >= window_start) & (fb_edges <= window_stop)]
     f_locked = RATIO * (len(fb_window) - 1) / (fb_window[-1] - fb_window[0])
     locked_vctrl = float(np.mean(vctrl[(t >= window_start) & (t <= window_stop)]))
-    f_preset = measure.frequency(t, ck0, level, max(RING_SETTLED, params["t_preset_off"] - START_WINDOW),
-                                 params["t_preset_off"])
+    f_preset = measure.frequency(t, ck0, level, max(RING_SETTLED, params["t_release"] - START_WINDOW),
+                                 params["t_release"])
 
     # response at each reference edge, for the model comparison
     edges = ref_edges[ref_edges <= t[-1] - period / 2]
@@ -243,11 +273,25 @@ def search(folder, header, netlist, vdd, corner, workers):
     raise model.ModelError(f"calibration still asks for a band after tuning {sorted(bands)}")
 
 
-def lock(folder, header, netlist, vdd, corner, workers, two_run=None):
+def start_states(bench, code, level, held=False):
+    """The lock run's start code and state, and its closing state with the code stepped as the logic steps it
+    (or held), with the closing state of a run that held the code throughout beside it.
+
+    The start is the gain measurement's last state, with the pump code 0 or, held, already the trimmed code.
+    """
+    state_held, closing_held = bench.preset_step(code, GAIN_LEVEL, code, level, "preset_held")
+    if held:
+        return code, state_held, closing_held, closing_held
+    state, closing = bench.preset_step(0, GAIN_LEVEL, code, level, "preset_stepped")
+    return 0, state, closing, closing_held
+
+
+def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False):
     """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them.
 
     A plan longer than the corner's single-run count goes to two_run(folder, header, netlist, vdd, corner,
-    workers, fit), whose answer is returned in place of the lock run's.
+    workers, fit), whose answer is returned in place of the lock run's. held starts the run with the trimmed
+    code already applied, for comparison with the logic's order.
     """
     fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
@@ -255,13 +299,13 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None):
     level = start_level(fit, cal)
 
     bench = LoopBench(folder, header, netlist, vdd)
-    state = bench.preset_state(cal.code, level)
-    f_start = bench.ring_frequency(cal.band, state["vctrl"])
+    start_code, state, closing, settled = start_states(bench, cal.code, level, held)
+    f_start = bench.ring_frequency(cal.band, closing["vctrl"])
 
-    # the model plans the run from the measured start frequency and the designed start lag
-    scale = f_start / fit.freq(cal.band, state["vctrl"])
-    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, state["vctrl"], state["zero"], START_LAG,
-                                   MODEL_HORIZON, freq_scale=scale)
+    # the model plans the run from the closing state and the divider's restart at the measured start frequency
+    scale = f_start / fit.freq(cal.band, closing["vctrl"])
+    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, closing["vctrl"], closing["zero"],
+                                   restart_lag(f_start, fit.divider_delay_s), MODEL_HORIZON, freq_scale=scale)
     cycles = closed_cycles(planned)
     if not single_run(corner, cycles):
         if two_run is None:
@@ -270,36 +314,37 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None):
                                    "and no two-run route is given")
         return two_run(folder, header, netlist, vdd, corner, workers, fit)
 
-    params, t, waves, cpu, drift = bench.lock_run(cal.band, cal.code, level, state, f_start, cycles)
+    params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled, cycles)
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != cycles:
         raise SimError(f"the lock run covered {len(response)} closed cycles of the {cycles} planned")
     head = {
         "band": cal.band,
         "pump_code": cal.code,
+        "start_pump_code": start_code,
         "gain_delta_count": cal.delta,
         "start_level": level,
-        "preset_vctrl_v": state["vctrl"],
+        "closing_vctrl_v": closing["vctrl"],
         "ring_bench_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
-        "hold_drift_mv": drift,
         "planned_cycles": cycles,
         "closed_cycles": len(response),
     }
+    head.update(unsettled)
     head.update(figures)
     head["loop_cpu_s"] = cpu
     return head, response, (fit, cal, closure)
 
 
 def two_run_lock(folder, header, netlist, vdd, corner, workers, fit):
-    """The settling run with behavioural ring and divider, then ten cycles of the whole deck started in lock."""
+    """The settling run with behavioural ring and divider, then the whole deck started in lock with a phase step."""
     from edeclk import settle
-    head, response, closure, _, _ = settle.settle(folder, header, netlist, vdd, corner, workers, fit)
+    head, response, closure, _, step = settle.settle(folder, header, netlist, vdd, corner, workers, fit)
     if head["locked_pulled_back"] != 1:
-        raise measure.MeasureError("the whole deck started in lock did not take back its planted offset")
+        raise measure.MeasureError("the whole deck started in lock did not take back its planted step")
     # the settling run's ring draws nothing, so the IP's power is read in lock on the whole deck
     head["power_mw"] = head["locked_power_mw"]
     head["two_run"] = 1
-    return head, response, (fit, model.calibrate(fit, RATIO), closure)
+    return head, (response, step), (fit, model.calibrate(fit, RATIO), closure)
 
 
 def main(argv=None):
@@ -307,6 +352,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
     parser.add_argument("--dir", default="build/lock")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
+    parser.add_argument("--code-held", action="store_true",
+                        help="start the lock run with the trimmed code already applied, for comparison only")
     args = parser.parse_args(argv)
 
     try:
@@ -316,7 +363,7 @@ def main(argv=None):
 
     try:
         figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers,
-                                                      two_run=two_run_lock)
+                                                      two_run=two_run_lock, held=args.code_held)
     except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
@@ -326,28 +373,37 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
+    two_run = figures.get("two_run") == 1
+    if two_run:
+        response, step = response
+        print("lock_error_ps and the start figures come from the settling run with behavioural ring and divider "
+              "(settle_step_error_pct is that run against the model, whose ring and divider it shares); "
+              "step_error_pct, the locked_ figures and power_mw come from the whole transistor deck started in "
+              "lock with a planted phase step")
+    else:
+        print("every figure comes from one lock run of the whole transistor deck")
+    if args.code_held:
+        print("the pump code is held from the start of the run, not stepped when presetting begins as the logic "
+              "does")
+
     # MODEL AGREEMENT
     # A response the model cannot follow leaves step_error_pct unprinted, so its row fails.
     modelled = None
-    try:
-        modelled = model_response(fit, cal.band, cal.code, closure, response)
-        figures["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
-    except (model.ModelError, measure.MeasureError) as failure:
-        print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
+    if not two_run:
+        try:
+            modelled = model_response(fit, cal.band, cal.code, closure, response)
+            figures["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
+        except (model.ModelError, measure.MeasureError) as failure:
+            print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
 
-    two_run = figures.get("two_run") == 1
-    if two_run:
-        print("lock_error_ps, step_error_pct and the start figures come from the settling run with behavioural "
-              "ring and divider; the locked_ figures and power_mw from ten reference cycles of the whole "
-              "transistor deck started in lock")
-    else:
-        print("every figure comes from one lock run of the whole transistor deck")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     if two_run:
-        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
-             f"Settling at ratio {RATIO}, {corner}, behavioural ring and divider against the model",
+        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], None,
+             f"Settling at ratio {RATIO}, {corner}, behavioural ring and divider",
              label="settling run, ring and divider behavioural")
+        plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
+             f"Phase step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     else:
         plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
              f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")

@@ -16,9 +16,11 @@ def model_lock(fit):
                                f"code {cal.code})")
     level = loop.start_level(fit, cal)
 
-    # preset leaves both filter nodes at the chosen level, and the divider restarts START_LAG behind
+    # preset leaves both filter nodes at the chosen level, and fb's first edge comes the divider's restart delay
+    # after the first compared reference edge
+    lag = loop.restart_lag(fit.freq(cal.band, cal.preset_level_v), fit.divider_delay_s)
     errors, vctrl = model.closed_loop(fit, loop.RATIO, cal.band, cal.code, cal.preset_level_v,
-                                      cal.preset_level_v, loop.START_LAG, loop.MODEL_HORIZON)
+                                      cal.preset_level_v, lag, loop.MODEL_HORIZON)
     return cal, level, errors, vctrl
 
 

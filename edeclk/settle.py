@@ -20,10 +20,11 @@ TRACK = 10e-12                  # the divider's hold of the ring phase while res
 # A 10 ps limit stalled the time step at tt at the first reference edge, so the limit is the whole deck's 4 ps.
 MAX_STEP = 4e-12
 
-# LOCKED RUN
+# STEP RUN
+# The whole deck starts in lock with fb STEP off its lock point and runs until the model's response to that step
+# has settled, stretched as the lock run's plan is.
 LOCKED_RESTART = loop.RING_SETTLED
-LOCKED_CYCLES = 10
-PLANTED_OFFSET = 20e-12
+STEP = 250e-12
 # the probe sits in the middle of the reference's low half, where the restarted source agrees with the old one
 PROBE_PHASE = 0.75
 # the first new reference edge comes within one fb period after this lead from the probe
@@ -168,33 +169,52 @@ def locked_state(params, t, waves, vdd, cycles=loop.LOCK_WINDOW):
             "lock_point": float(np.mean(error[window]))}
 
 
-# LOCKED RUN ANALYSIS
-def locked_analyse(params, printed, t, waves, vdd):
-    """Figures of the run started in lock over its closed cycles, and the phase error at each reference edge."""
-    ref, fb, vctrl, _, current, ck0, vbn = waves
+# STEP RUN ANALYSIS
+def step_cycles(fit, band, code, locked):
+    """Closed cycles of the step run: the model's response to a step either way, settled and stretched."""
+    longest = 0
+    for sign in (1, -1):
+        errors, _ = model.closed_loop(fit, RATIO, band, code, locked["vctrl"], locked["zero"],
+                                      locked["lock_point"] + sign * STEP, loop.MODEL_HORIZON)
+        settled = model.settled_after(errors, loop.SETTLE_TOLERANCE)
+        if settled is None:
+            raise model.ModelError(f"the model's response to a {sign * STEP * 1e12:+.0f} ps step does not settle "
+                                   f"to {loop.SETTLE_TOLERANCE * 1e12:.1f} ps within {len(errors)} cycles")
+        longest = max(longest, math.ceil(loop.RUN_MARGIN * settled))
+    return longest
+
+
+def locked_analyse(params, printed, t, waves, vdd, cycles):
+    """Figures of the run started in lock over its closed cycles, the phase error at each reference edge, and
+    vctrl and the zero node there."""
+    ref, fb, vctrl, zero, current, ck0, vbn = waves
     level = vdd / 2
     missing = [name for name in ("t_close", "free_period_ps", "planted_ps") if name not in printed]
     if missing:
         raise SimError(f"lock_hold printed no {', '.join(missing)}")
     ref_edges = measure.crossings(t, ref, level)
-    ref_edges = ref_edges[ref_edges > printed["t_close"]][:LOCKED_CYCLES + 1]
+    ref_edges = ref_edges[ref_edges > printed["t_close"]][:cycles + 1]
     fb_edges = measure.crossings(t, fb, level)
-    fb_edges = fb_edges[fb_edges > printed["t_close"]][:LOCKED_CYCLES + 1]
-    if len(ref_edges) < LOCKED_CYCLES + 1 or len(fb_edges) < LOCKED_CYCLES + 1:
+    fb_edges = fb_edges[fb_edges > printed["t_close"]][:cycles + 1]
+    if len(ref_edges) < cycles + 1 or len(fb_edges) < cycles + 1:
         raise measure.MeasureError(f"{len(ref_edges)} reference and {len(fb_edges)} fb edges after the loop "
-                                   f"closed, fewer than {LOCKED_CYCLES + 1}")
+                                   f"closed, fewer than {cycles + 1}")
     errors = measure.errors_in_order(ref_edges, fb_edges)
     counts = ring_counts(t, ck0, fb, level, fb_edges[0], fb_edges[-1])
     low, high = count_check(counts)
     drift = printed["free_period_ps"] * 1e-12 - 1 / FREF
-    found = correction(errors, params["lock_point_s"], np.interp(ref_edges, t, vctrl), drift)
+    vctrl_cycles = np.interp(ref_edges, t, vctrl)
+    found = correction(errors, params["lock_point_s"], vctrl_cycles, drift)
     misplaced = found["start_offset_ps"] - printed["planted_ps"]
     if abs(misplaced) > PLACEMENT_TOLERANCE * 1e12:
         raise measure.MeasureError(f"the first closed fb edge lands {misplaced:+.1f} ps from its planted place")
+    # power over the settled end of the run
+    window = ref_edges[-min(loop.LOCK_WINDOW, cycles) - 1:]
     figures = {
+        "locked_closed_cycles": cycles,
         "locked_ring_cycles_min": low,
         "locked_ring_cycles_max": high,
-        "locked_fb_mhz": LOCKED_CYCLES / (fb_edges[-1] - fb_edges[0]) / 1e6,
+        "locked_fb_mhz": cycles / (fb_edges[-1] - fb_edges[0]) / 1e6,
         "locked_free_freq_error_ppm": (1 / (FREF * printed["free_period_ps"] * 1e-12) - 1) * 1e6,
         "locked_lock_point_ps": params["lock_point_s"] * 1e12,
         "locked_planted_ps": printed["planted_ps"],
@@ -204,9 +224,11 @@ def locked_analyse(params, printed, t, waves, vdd):
         "locked_vctrl_step_mv": found["vctrl_step_mv"],
         "locked_pulled_back": found["pulled_back"],
         "locked_bias_error_mv": (float(np.interp(ref_edges[0], t, vbn)) - params["ic_vbn"]) * 1e3,
-        "locked_power_mw": measure.average_power(t, -current, vdd, ref_edges[0], ref_edges[-1]) * 1e3,
+        "locked_power_mw": measure.average_power(t, -current, vdd, window[0], window[-1]) * 1e3,
     }
-    return figures, errors
+    closure = {"vctrl": float(vctrl_cycles[0]), "zero": float(np.interp(ref_edges[0], t, zero)),
+               "vctrl_cycles": vctrl_cycles}
+    return figures, errors, closure
 
 
 class SettleBench:
@@ -216,41 +238,38 @@ class SettleBench:
         self.settle = Run(self.folder / "settle", header, netlist, top=False)
         self.locked = Run(self.folder / "locked", header, netlist)
 
-    def settle_run(self, fit, band, code, level, state, f_start, cycles):
-        """Run (a): the lock run's sequence and preset state with the ring and divider behavioural."""
-        params = loop.sequence(f_start, cycles)
-        params.update(loop.bits(code, 7, "code"))
-        params.update({"gain_up": int(level > 0), "gain_dn": int(level < 0)})
-        params.update({"ic_" + name: value for name, value in state.items()})
+    def settle_run(self, fit, band, start_code, code, level, state, closing_held, cycles):
+        """Run (a): the lock run's sequence and start state with the ring and divider behavioural."""
+        params = loop.pins(band, start_code, code, level, state, cycles)
         params.update(behaviour_params(fit))
         params["max_step"] = MAX_STEP
         (self.settle.folder / "ring.spice").write_text(ring_source(*ring_curve(fit, band)))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures = self.settle.simulate("settle_lock.sp", params, "settle")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        drift = loop.hold_drift(figures, state)
+        unsettled = loop.bias_unsettled(figures, closing_held)
         t, waves = read_columns(self.settle.folder / "settle_wave.txt", 6)
-        return params, t, waves, cpu, drift
+        return params, t, waves, cpu, unsettled
 
-    def locked_run(self, band, code, state, locked, hold_cycles=None):
-        """Run (b): the whole transistor deck from the locked state, closed for ten reference cycles."""
+    def locked_run(self, band, code, settled, locked, cycles, hold_cycles=None):
+        """Run (b): the whole transistor deck from the locked state, bias settled with the code, fb STEP off."""
         hold_cycles = loop.PRESET_CYCLES if hold_cycles is None else hold_cycles
         period = 1 / FREF
-        t_ref0 = loop.sequence(RATIO * FREF, 0)["t_ref0"]
+        t_ref0 = loop.sequence(0)["t_ref0"]
         t_probe = t_ref0 + (hold_cycles + PROBE_PHASE) * period
         params = {
             "t_ref0": t_ref0,
             "t_restart": LOCKED_RESTART,
             "t_probe": t_probe,
             "probe_lead": PROBE_LEAD,
-            "t_stop": t_probe + PROBE_LEAD + (LOCKED_CYCLES + 1.5) * period,
-            "offset_s": PLANTED_OFFSET,
+            "t_stop": t_probe + PROBE_LEAD + (cycles + 1.5) * period,
+            "offset_s": STEP,
             "lock_point_s": locked["lock_point"],
         }
         params.update(loop.bits(band, 4, "band"))
         params.update(loop.bits(code, 7, "code"))
         params.update(loop.bits(RATIO - 4, 3, "ratio"))
-        held = dict(state, vctrl=locked["vctrl"], zero=locked["zero"], divider=locked["vctrl"],
+        held = dict(settled, vctrl=locked["vctrl"], zero=locked["zero"], divider=locked["vctrl"],
                     vdump=locked["vctrl"])
         params.update({"ic_" + name: value for name, value in held.items()})
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -262,7 +281,7 @@ class SettleBench:
 
 # CORNER
 def settle(folder, header, netlist, vdd, corner, workers, fit=None):
-    """Both runs at one corner: figures of each, the settling response and the model's on the same start."""
+    """Both runs at one corner: figures of each, and each run's response with the model's from the same start."""
     if fit is None:
         fit, cal = loop.search(folder / "blocks", header, netlist, vdd, corner, workers)
     else:
@@ -270,43 +289,61 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     if cal.cal_fail:
         raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
     level = loop.start_level(fit, cal)
-    state = loop.LoopBench(folder, header, netlist, vdd).preset_state(cal.code, level)
+    presets = loop.LoopBench(folder, header, netlist, vdd)
+    start_code, state, closing, closing_held = loop.start_states(presets, cal.code, level)
 
     # the behavioural ring starts exactly on the fit, so the plan needs no frequency scale
-    f_start = fit.freq(cal.band, state["vctrl"])
-    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, state["vctrl"], state["zero"], loop.START_LAG,
-                                   loop.MODEL_HORIZON)
+    f_start = fit.freq(cal.band, closing["vctrl"])
+    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, closing["vctrl"], closing["zero"],
+                                   loop.restart_lag(f_start, fit.divider_delay_s), loop.MODEL_HORIZON)
     cycles = loop.closed_cycles(planned)
 
     bench = SettleBench(folder, header, netlist, vdd)
-    params, t, waves, settle_cpu, drift = bench.settle_run(fit, cal.band, cal.code, level, state, f_start, cycles)
+    params, t, waves, settle_cpu, unsettled = bench.settle_run(fit, cal.band, start_code, cal.code, level, state,
+                                                               closing_held, cycles)
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != cycles:
         raise SimError(f"the settling run covered {len(response)} closed cycles of the {cycles} planned")
-    head = {"band": cal.band, "pump_code": cal.code, "start_level": level, "preset_vctrl_v": state["vctrl"],
-            "hold_drift_mv": drift, "planned_cycles": cycles, "closed_cycles": len(response)}
+    head = {"band": cal.band, "pump_code": cal.code, "start_pump_code": start_code, "start_level": level,
+            "closing_vctrl_v": closing["vctrl"], "planned_cycles": cycles, "closed_cycles": len(response)}
+    head.update(unsettled)
     head.update(figures)
     head["settle_cpu_s"] = settle_cpu
 
-    # a response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck
+    # The settling run's ring and divider are the model's own fits, so its agreement is printed apart and never
+    # stands for the model agreement.
     modelled = None
     try:
         modelled = loop.model_response(fit, cal.band, cal.code, closure, response)
-        head["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
+        head["settle_step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
     except (model.ModelError, measure.MeasureError) as failure:
-        print(f"settle bench: no model comparison: {failure}", file=sys.stderr)
+        print(f"settle bench: no model comparison on the settling run: {failure}", file=sys.stderr)
 
+    # STEP RUN
+    # A response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck.
     locked = locked_state(params, t, waves, vdd)
-    locked_params, printed, t_locked, locked_waves, locked_cpu = bench.locked_run(cal.band, cal.code, state, locked)
-    figures, locked_errors = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd)
+    locked_cycles = step_cycles(fit, cal.band, cal.code, locked)
+    settled = presets.preset_state(cal.code, level)
+    locked_params, printed, t_locked, locked_waves, locked_cpu = bench.locked_run(cal.band, cal.code, settled,
+                                                                                  locked, locked_cycles)
+    figures, step_response, step_closure = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd,
+                                                          locked_cycles)
+    head["locked_planned_cycles"] = locked_cycles
     head.update(figures)
     head["locked_cpu_s"] = locked_cpu
-    return head, response, closure, modelled, locked_errors
+    step_modelled = None
+    try:
+        step_modelled = loop.model_response(fit, cal.band, cal.code, step_closure, step_response)
+        head["step_error_pct"] = 100 * measure.step_error(step_modelled[0], step_response, step_response[0])
+    except (model.ModelError, measure.MeasureError) as failure:
+        print(f"settle bench: no model comparison on the step run: {failure}", file=sys.stderr)
+    step = {"response": step_response, "vctrl_cycles": step_closure["vctrl_cycles"], "modelled": step_modelled}
+    return head, response, closure, modelled, step
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="settling run with behavioural ring and divider, then ten "
-                                                 "reference cycles of the whole transistor deck started in lock")
+    parser = argparse.ArgumentParser(description="settling run with behavioural ring and divider, then the "
+                                                 "whole transistor deck started in lock with a phase step")
     parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
     parser.add_argument("--dir", default="build/settle")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
@@ -316,17 +353,18 @@ def main(argv=None):
     try:
         corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
         fit = None if args.fit is None else model.Fit.from_json(args.fit)
-        figures, response, closure, modelled, _ = settle(folder, header, netlist, vdd, corner, args.workers, fit)
+        figures, response, closure, modelled, step = settle(folder, header, netlist, vdd, corner, args.workers, fit)
     except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
         print(f"settle bench failed: {failure}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if modelled is not None:
-        loop.plot(folder / "settle_transient.png", response, closure["vctrl_cycles"], modelled,
-                  f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors",
-                  label="settling run, behavioural ring and divider")
+    loop.plot(folder / "settle_transient.png", response, closure["vctrl_cycles"], modelled,
+              f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors",
+              label="settling run, behavioural ring and divider")
+    loop.plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
+              f"Phase step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     if not abs(figures["start_error_ps"]) >= loop.START_ERROR_MIN * 1e12:
         print(f"settle bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least "
               f"{loop.START_ERROR_MIN * 1e12:.0f} ps", file=sys.stderr)

@@ -15,13 +15,14 @@ def clock(t, period, delay, high=0.7, edge=20e-12):
 
 
 def fake_run(lag_start, lag_end, current=2e-3, cycles=100):
-    params = loop.sequence(3.2e9, cycles)
+    params = loop.sequence(cycles)
     t = np.arange(0.0, params["t_stop"], 2e-12)
     ref = clock(t, 2.5e-9, params["t_ref0"])
     # fb lag decays from lag_start to lag_end after the loop closes
     closed = np.clip(t - params["t_close"], 0, None)
     lag = lag_end + (lag_start - lag_end) * np.exp(-closed / 20e-9)
-    fb = clock(t - lag, 2.5e-9, params["t_ref0"])
+    # restart holds fb low until shortly before the first compared reference edge
+    fb = np.where(t < params["t_edge"] - 0.5e-9, 0.0, clock(t - lag, 2.5e-9, params["t_ref0"]))
     vctrl = 0.35 + 0.01 * (t > params["t_close"])
     zero = np.full_like(t, 0.34)
     ring = clock(t, 1 / 3.136e9, 0.0)
@@ -33,8 +34,8 @@ def test_analyse_reads_lag_and_power():
     params, t, waves = fake_run(400e-12, 8e-12)
     figures, response, closure = loop.analyse(params, t, waves, 0.7)
     assert figures["lock_error_ps"] == pytest.approx(8.0, abs=0.5)
-    # the lag at the first fb edge, 1.5 ns plus the lag itself after closure
-    lag = 8 + 392 * math.exp(-(1.5 + 0.365) / 20)
+    # the lag at the first fb edge, 2.4 ns plus the lag itself after pfd_en rises
+    lag = 8 + 392 * math.exp(-(2.4 + 0.4) / 20)
     assert figures["start_error_ps"] == pytest.approx(lag, abs=1)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert figures["f_locked_ghz"] == pytest.approx(3.2, rel=1e-3)
@@ -47,7 +48,7 @@ def test_analyse_reads_lag_and_power():
 def test_analyse_reads_the_start_frequency_at_the_end_of_preset():
     params, t, waves = fake_run(400e-12, 8e-12)
     # the ring runs 4.3% slower until 30 ns before preset ends
-    waves[5] = np.where(t < params["t_preset_off"] - 30e-9, clock(t, 1 / 3.0e9, 0.0), waves[5])
+    waves[5] = np.where(t < params["t_release"] - 30e-9, clock(t, 1 / 3.0e9, 0.0), waves[5])
     figures, _, _ = loop.analyse(params, t, waves, 0.7)
     assert figures["start_freq_error_pct"] == pytest.approx(-2.0, abs=0.02)
 
@@ -76,21 +77,45 @@ def test_analyse_fails_on_garbled_waveform():
 
 def test_analyse_fails_when_the_ring_is_still_during_preset():
     params, t, waves = fake_run(400e-12, 8e-12)
-    waves[5] = np.where(t < params["t_preset_off"], 0.0, waves[5])
+    waves[5] = np.where(t < params["t_release"], 0.0, waves[5])
     with pytest.raises(measure.MeasureError):
         loop.analyse(params, t, waves, 0.7)
 
 
 def test_sequence_length_follows_cycles():
-    short, long = loop.sequence(3.2e9, 80), loop.sequence(3.2e9, 160)
+    short, long = loop.sequence(80), loop.sequence(160)
     assert long["t_stop"] - short["t_stop"] == pytest.approx(80 * 2.5e-9)
-    assert short["t_preset_off"] < short["t_close"] < short["t_restart"] < short["t_stop"]
+    assert short["t_code"] < short["t_close"] < short["t_edge"] < short["t_release"] < short["t_stop"]
 
 
-def test_loop_closes_after_the_preset_settles():
-    params = loop.sequence(3.2e9, 100)
-    assert params["t_preset_off"] >= loop.PRESET_TIME
-    assert params["t_close"] < params["t_preset_off"] + 2 / loop.FREF
+def test_sequence_follows_the_logic():
+    params = loop.sequence(100)
+    period = 1 / loop.FREF
+    # every pin changes the pin delay after a reference edge
+    for name in ("t_code", "t_close", "t_release"):
+        cycles = (params[name] - loop.PIN_DELAY - params["t_ref0"]) / period
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert params["t_release"] - params["t_code"] == pytest.approx(loop.PRESET_CYCLES * period)
+    assert params["t_release"] - params["t_close"] == pytest.approx(period)
+    assert params["t_release"] - params["t_edge"] == pytest.approx(loop.PIN_DELAY)
+    assert params["t_code"] >= loop.RING_SETTLED - period
+    assert loop.PRESET_CYCLES == 32
+
+
+def test_pins_step_the_code_and_the_level():
+    params = loop.pins(2, 0, 33, -1, {"vbn": 0.37}, 100)
+    assert [params[f"start_code_b{k}"] for k in range(7)] == [0] * 7
+    assert [params[f"code_b{k}"] for k in range(7)] == [1, 0, 0, 0, 0, 1, 0]
+    assert (params["start_gain_up"], params["start_gain_dn"]) == (1, 0)
+    assert (params["gain_up"], params["gain_dn"]) == (0, 1)
+    assert params["ic_vbn"] == 0.37
+    assert [params[f"ratio_b{k}"] for k in range(3)] == [0, 0, 1]
+
+
+def test_restart_lag_is_about_a_nanosecond():
+    assert loop.restart_lag(3.2e9, 30e-12) == pytest.approx(0.1e-9 - 20e-12 + 2.5 / 3.2e9 + 30e-12)
+    assert 0.8e-9 < loop.restart_lag(3.2e9, 30e-12) < 1.1e-9
+    assert loop.restart_lag(3.2e9, 30e-12) >= loop.START_ERROR_MIN
 
 
 # PRESET LEVEL
@@ -180,8 +205,10 @@ class FakeRun:
     def __init__(self, folder, figures):
         self.folder = folder
         self.figures = figures
+        self.params = []
 
     def simulate(self, deck, params, name):
+        self.params.append(dict(params))
         return dict(self.figures)
 
 
@@ -193,7 +220,8 @@ def bench_with(tmp_path, figures):
     return bench
 
 
-STATE = {f"ic_{name}": 0.35 for name in loop.PRESET_NODES}
+STATE = dict({f"ic_{name}": 0.35 for name in loop.PRESET_NODES}, closing_vctrl=0.356, closing_zero=0.357,
+             closing_vbn=0.37, closing_vbpr=0.33, closing_vdump=0.356)
 
 
 def test_preset_state_reads_every_node(tmp_path):
@@ -202,53 +230,78 @@ def test_preset_state_reads_every_node(tmp_path):
     assert set(state) == set(loop.PRESET_NODES)
 
 
+def test_preset_step_reads_the_closing_state(tmp_path):
+    bench = bench_with(tmp_path, dict(STATE, preset_drift_mv=0.01))
+    state, closing = bench.preset_step(0, 1, 36, -1, "start")
+    assert closing == {"vctrl": 0.356, "zero": 0.357, "vbn": 0.37, "vbpr": 0.33, "vdump": 0.356}
+    params = bench.preset.params[-1]
+    assert [params[f"start_code_b{k}"] for k in range(7)] == [0] * 7
+    assert [params[f"code_b{k}"] for k in range(7)] == [0, 0, 1, 0, 0, 1, 0]
+    assert (params["start_gain_up"], params["gain_up"], params["gain_dn"]) == (1, 0, 1)
+    assert params["t_closing"] - params["t_step"] == pytest.approx(loop.PRESET_CYCLES / loop.FREF)
+
+
+def test_start_states_step_the_code_from_zero_or_hold_it(tmp_path):
+    bench = bench_with(tmp_path, dict(STATE, preset_drift_mv=0.01))
+    start_code, _, _, _ = loop.start_states(bench, 36, 0)
+    held, stepped = bench.preset.params
+    assert start_code == 0
+    assert held["start_code_b2"] == held["code_b2"] == 1 and held["start_gain_up"] == 1
+    assert stepped["start_code_b2"] == 0 and stepped["code_b2"] == 1 and stepped["start_gain_up"] == 1
+    assert held["gain_up"] == stepped["gain_up"] == 0
+    start_code, _, _, _ = loop.start_states(bench, 36, 0, held=True)
+    assert start_code == 36
+    assert bench.preset.params[-1]["start_code_b2"] == 1 and bench.preset.params[-1]["start_gain_up"] == 1
+
+
 def test_preset_state_fails_on_missing_node(tmp_path):
     figures = dict(STATE, preset_drift_mv=0.01)
     del figures["ic_vbpr"]
     with pytest.raises(SimError):
         bench_with(tmp_path, figures).preset_state(36, 0)
+    figures = dict(STATE, preset_drift_mv=0.01)
+    del figures["closing_zero"]
+    with pytest.raises(SimError, match="closing_zero"):
+        bench_with(tmp_path, figures).preset_step(0, 1, 36, 0, "start")
 
 
 def test_preset_state_fails_while_moving(tmp_path):
     with pytest.raises(SimError):
         bench_with(tmp_path, dict(STATE, preset_drift_mv=2.0)).preset_state(36, 0)
+    with pytest.raises(SimError):
+        bench_with(tmp_path, dict(STATE, preset_drift_mv=float("nan"))).preset_state(36, 0)
 
 
 def test_lock_run_fails_without_waveform(tmp_path):
     bench = bench_with(tmp_path, {})
-    bench.loop = FakeRun(tmp_path, {f"hold_{node}": 0.35 for node in loop.HOLD_NODES})
+    bench.loop = FakeRun(tmp_path, {f"closing_{node}": 0.35 for node in loop.BIAS_NODES})
     state = {name: 0.35 for name in loop.PRESET_NODES}
     with pytest.raises(SimError, match="missing waveform"):
-        bench.lock_run(2, 36, 0, state, 3.2e9, 100)
+        bench.lock_run(2, 0, 36, 0, state, state, 100)
 
 
-# HOLD
-HELD = {name: 0.35 for name in loop.PRESET_NODES}
+# BIAS AT CLOSING
+SETTLED = {name: 0.35 for name in loop.PRESET_NODES}
 
 
-def test_hold_drift_reads_the_largest_move():
-    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
-    figures.update(hold_vbpr=0.35 + 0.2e-3, hold_vdump=0.35 - 0.3e-3)
-    assert loop.hold_drift(figures, HELD) == pytest.approx(0.3)
-    figures.update(hold_vbpr=0.35 - 0.3e-3, hold_vdump=0.35 + 0.2e-3)
-    assert loop.hold_drift(figures, HELD) == pytest.approx(0.3)
+def test_bias_unsettled_reads_each_node():
+    figures = {f"closing_{node}": 0.35 for node in loop.BIAS_NODES}
+    figures.update(closing_vbpr=0.35 + 2.5e-3, closing_vdump=0.35 - 0.3e-3)
+    unsettled = loop.bias_unsettled(figures, SETTLED)
+    assert unsettled == pytest.approx({"unsettled_vbn_mv": 0.0, "unsettled_vbpr_mv": 2.5, "unsettled_vdump_mv": -0.3})
 
 
-def test_hold_drift_fails_on_a_thrown_node():
-    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
-    figures["hold_vbn"] = 0.35 - 0.6e-3
-    with pytest.raises(SimError, match="moved 0.60 mV"):
-        loop.hold_drift(figures, HELD)
-
-
-def test_hold_drift_fails_on_a_missing_or_garbled_figure():
-    figures = {f"hold_{node}": 0.35 for node in loop.HOLD_NODES}
-    del figures["hold_vctrl"]
-    with pytest.raises(SimError, match="vctrl"):
-        loop.hold_drift(figures, HELD)
-    figures["hold_vctrl"] = float("nan")
-    with pytest.raises(SimError):
-        loop.hold_drift(figures, HELD)
+def test_bias_unsettled_fails_on_a_missing_or_garbled_figure():
+    figures = {f"closing_{node}": 0.35 for node in loop.BIAS_NODES}
+    del figures["closing_vdump"]
+    with pytest.raises(SimError, match="vdump"):
+        loop.bias_unsettled(figures, SETTLED)
+    figures["closing_vdump"] = float("nan")
+    with pytest.raises(SimError, match="not finite"):
+        loop.bias_unsettled(figures, SETTLED)
+    figures["closing_vdump"] = 0.35
+    with pytest.raises(SimError, match="vbn"):
+        loop.bias_unsettled(figures, {"vbpr": 0.35, "vdump": 0.35})
 
 
 # SEARCH ON A PARTIAL FIT
@@ -325,6 +378,10 @@ class FakeLoopBench:
     def preset_state(self, code, level):
         return {name: 0.35 for name in loop.PRESET_NODES}
 
+    def preset_step(self, start_code, start_level, code, level, name):
+        return {name: 0.35 for name in loop.PRESET_NODES}, {"vctrl": 0.356, "zero": 0.357, "vbn": 0.37,
+                                                            "vbpr": 0.33, "vdump": 0.356}
+
     def ring_frequency(self, band, vctrl):
         return 3.15e9
 
@@ -370,7 +427,7 @@ def test_lock_fails_on_a_run_shorter_than_its_plan(monkeypatch, tmp_path):
     class ShortBench(FakeLoopBench):
         def lock_run(self, *args):
             params, t, waves = fake_run(400e-12, 8e-12, cycles=100)
-            return params, t, waves, 1.0, 0.01
+            return params, t, waves, 1.0, {"unsettled_vbn_mv": 0.01}
     monkeypatch.setattr(loop, "LoopBench", ShortBench)
     with pytest.raises(SimError, match="covered 100 closed cycles of the 120"):
         loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)

@@ -11,7 +11,8 @@ def test_lock_starts_where_the_loop_bench_does():
     cal, level, errors, vctrl = model_plot.model_lock(fit)
     assert cal == model.calibrate(fit, loop.RATIO)
     # UP speeds the ring up before the first fb edge, so that edge comes a little earlier than the lag
-    assert 0.97 * loop.START_LAG < errors[0] < loop.START_LAG
+    lag = loop.restart_lag(fit.freq(cal.band, cal.preset_level_v), fit.divider_delay_s)
+    assert 0.97 * lag < errors[0] < lag
     assert vctrl[0] == pytest.approx(cal.preset_level_v)
     assert len(errors) == len(vctrl) == loop.MODEL_HORIZON
 

@@ -225,7 +225,7 @@ def test_correction_fails_on_garbled_input():
 
 # SETTLING RUN
 def settling_run(lag_end=4e-12, cycles=60):
-    params = {"t_ref0": 0.2e-9, "t_preset_off": 10.2e-9, "t_close": 13.7e-9}
+    params = {"t_ref0": 0.2e-9, "t_close": 13.7e-9, "t_release": 16.2e-9}
     t = np.arange(0.0, 15.2e-9 + cycles * PERIOD, 2e-12)
     ref = clock(t, PERIOD, params["t_ref0"])
     lag = lag_end + 300e-12 * np.exp(-np.clip(t - params["t_close"], 0, None) / 20e-9)
@@ -268,18 +268,21 @@ def test_locked_state_fails_without_fb():
         settle.locked_state(params, t, waves, 0.7)
 
 
-# LOCKED RUN
-def locked_run(start=22e-12, lock_point=2e-12):
+# STEP RUN
+def locked_run(start=22e-12, lock_point=2e-12, cycles=10, onset=0.0):
     t_close = 5e-9
     first = t_close + 1.5e-9
-    t = np.arange(0.0, first + 11.5 * PERIOD, 2e-12)
+    t = np.arange(0.0, first + (cycles + 1.5) * PERIOD, 2e-12)
     ref = clock(t, PERIOD, first)
-    lag = lock_point + (start - lock_point) * np.exp(-np.clip(t - first, 0, None) / 10e-9)
+    lag = lock_point + (start - lock_point) * np.exp(-np.clip(t - first - onset, 0, None) / 10e-9)
     fb = clock(t - lag, PERIOD, first)
     ck0 = clock(t - lag, PERIOD / 8, first - 20e-12)
     vctrl = 0.36 + 2e-4 * np.sign(start - lock_point) * (t > first + 0.5e-9)
+    zero = np.full_like(t, 0.359)
+    # the supply current falls to 1.5 mA after the first 20 ns
+    current = np.where(t < 20e-9, -2.5e-3, -1.5e-3)
     vbn = np.full_like(t, 0.3702)
-    waves = [ref, fb, vctrl, np.full_like(t, 0.36), np.full_like(t, -2e-3), ck0, vbn]
+    waves = [ref, fb, vctrl, zero, current, ck0, vbn]
     params = {"lock_point_s": lock_point, "ic_vbn": 0.37}
     printed = {"t_close": t_close, "free_period_ps": 2500.5, "planted_ps": round((start - lock_point) * 1e12)}
     return params, printed, t, waves
@@ -287,7 +290,7 @@ def locked_run(start=22e-12, lock_point=2e-12):
 
 def test_locked_analysis_reads_the_count_the_correction_and_the_power():
     params, printed, t, waves = locked_run()
-    figures, errors = settle.locked_analyse(params, printed, t, waves, 0.7)
+    figures, errors, closure = settle.locked_analyse(params, printed, t, waves, 0.7, 10)
     assert len(errors) == 11
     assert (figures["locked_ring_cycles_min"], figures["locked_ring_cycles_max"]) == (8, 8)
     assert figures["locked_start_offset_ps"] == pytest.approx(20.0, abs=0.1)
@@ -295,14 +298,28 @@ def test_locked_analysis_reads_the_count_the_correction_and_the_power():
     assert figures["locked_free_freq_error_ppm"] == pytest.approx(-200, abs=0.1)
     assert figures["locked_vctrl_step_mv"] == pytest.approx(0.2)
     assert figures["locked_pulled_back"] == 1
-    assert figures["locked_power_mw"] == pytest.approx(1.4)
     assert figures["locked_bias_error_mv"] == pytest.approx(0.2)
     assert figures["locked_fb_mhz"] == pytest.approx(400, rel=1e-3)
+    assert figures["locked_closed_cycles"] == 10
+    assert closure["vctrl"] == pytest.approx(0.36)
+    assert closure["zero"] == pytest.approx(0.359)
+    assert len(closure["vctrl_cycles"]) == 11
+
+
+def test_locked_analysis_reads_power_over_the_settled_end():
+    params, printed, t, waves = locked_run(start=252e-12, cycles=40, onset=0.5e-9)
+    figures, errors, _ = settle.locked_analyse(params, printed, t, waves, 0.7, 40)
+    assert len(errors) == 41
+    assert figures["locked_start_offset_ps"] == pytest.approx(250.0, abs=0.1)
+    assert figures["locked_power_mw"] == pytest.approx(1.05)
+    # ten cycles read the first 20 ns too
+    figures, _, _ = settle.locked_analyse(params, printed, t, waves, 0.7, 10)
+    assert figures["locked_power_mw"] > 1.05
 
 
 def test_locked_analysis_sign_follows_the_offset():
     params, printed, t, waves = locked_run(start=-18e-12)
-    figures, _ = settle.locked_analyse(params, printed, t, waves, 0.7)
+    figures, _, _ = settle.locked_analyse(params, printed, t, waves, 0.7, 10)
     assert figures["locked_start_offset_ps"] == pytest.approx(-20.0, abs=0.1)
     assert figures["locked_vctrl_step_mv"] == pytest.approx(-0.2)
     assert figures["locked_pulled_back"] == 1
@@ -312,15 +329,39 @@ def test_locked_analysis_fails_when_the_start_misses_its_planted_place():
     params, printed, t, waves = locked_run()
     printed["planted_ps"] = -20.0
     with pytest.raises(measure.MeasureError, match="planted"):
-        settle.locked_analyse(params, printed, t, waves, 0.7)
+        settle.locked_analyse(params, printed, t, waves, 0.7, 10)
 
 
 def test_locked_analysis_fails_on_missing_input():
     params, printed, t, waves = locked_run()
     del printed["free_period_ps"]
     with pytest.raises(SimError):
-        settle.locked_analyse(params, printed, t, waves, 0.7)
+        settle.locked_analyse(params, printed, t, waves, 0.7, 10)
     params, printed, t, waves = locked_run()
     keep = t < 20e-9
     with pytest.raises(measure.MeasureError):
-        settle.locked_analyse(params, printed, t[keep], [wave[keep] for wave in waves], 0.7)
+        settle.locked_analyse(params, printed, t[keep], [wave[keep] for wave in waves], 0.7, 10)
+    params, printed, t, waves = locked_run()
+    with pytest.raises(measure.MeasureError):
+        settle.locked_analyse(params, printed, t, waves, 0.7, 12)
+
+
+def test_step_runs_until_the_model_settles_either_way():
+    fit = model.Fit.from_json(ROOT / "tests" / "cases" / "fit_ss_125C_0v665.json")
+    cal = model.calibrate(fit, 8)
+    vctrl = fit.vctrl_for(cal.band, 3.2e9)
+    locked = {"vctrl": vctrl, "zero": vctrl, "lock_point": 0.0}
+    cycles = settle.step_cycles(fit, cal.band, cal.code, locked)
+    settled = []
+    for sign in (1, -1):
+        errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, vctrl, vctrl, sign * settle.STEP, 2000)
+        settled.append(model.settled_after(errors, 12.5e-12))
+    assert cycles == max(int(np.ceil(1.2 * count)) for count in settled)
+    assert 40 < cycles < 150
+
+
+def test_step_run_fails_where_the_model_never_settles(monkeypatch):
+    fit = model.Fit.from_json(ROOT / "tests" / "cases" / "fit_ss_125C_0v665.json")
+    monkeypatch.setattr(settle.model, "closed_loop", lambda *args, **kwargs: (np.full(2000, 40e-12), None))
+    with pytest.raises(model.ModelError, match="does not settle"):
+        settle.step_cycles(fit, 0, 28, {"vctrl": 0.35, "zero": 0.35, "lock_point": 0.0})
