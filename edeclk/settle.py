@@ -24,6 +24,7 @@ MAX_STEP = 4e-12
 # The whole deck starts in lock with fb STEP off its lock point and runs until the model's response to that step
 # has settled, stretched as the lock run's plan is.
 LOCKED_RESTART = loop.RING_SETTLED
+LOCKED_HOLD_CYCLES = 12            # free fb periods timed before the probe
 STEP = 250e-12
 # the probe sits in the middle of the reference's low half, where the restarted source agrees with the old one
 PROBE_PHASE = 0.75
@@ -253,7 +254,7 @@ class SettleBench:
 
     def locked_run(self, band, code, settled, locked, cycles, hold_cycles=None):
         """Run (b): the whole transistor deck from the locked state, bias settled with the code, fb STEP off."""
-        hold_cycles = loop.PRESET_CYCLES if hold_cycles is None else hold_cycles
+        hold_cycles = LOCKED_HOLD_CYCLES if hold_cycles is None else hold_cycles
         period = 1 / FREF
         t_ref0 = loop.sequence(0)["t_ref0"]
         t_probe = t_ref0 + (hold_cycles + PROBE_PHASE) * period
