@@ -46,9 +46,10 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner, a tenth short of the 30
 # that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. The lock
 # runs with a 30 ns preset took 3.10, 2.87 and 3.64 s of CPU per simulated nanosecond at tt, ss and ff, which
-# is 7.8, 7.2 and 9.1 s per reference cycle, and the 85 ns before closing take 264, 244 and 309 s of that.
+# is 7.8, 7.2 and 9.1 s per reference cycle. The run holds the 4 ps step limit throughout (636 steps a reference
+# cycle at tt, preset or closed), so the 34 cycles before closing cost as much as closed ones.
 # A longer plan takes the two-run route with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 173, "ss_125C_0v665": 191, "ff_n40C_0v735": 144}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 173, "ss_125C_0v665": 191, "ff_n40C_0v735": 143}
 
 
 def bits(value, width, name):
