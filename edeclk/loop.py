@@ -33,6 +33,9 @@ GAIN_LEVEL = 1
 LEAD_CYCLES = 2                    # the ring starts from its operating point
 PRESET_CYCLES = model.PRESET_WAIT
 PIN_DELAY = 100e-12
+# The divider's first edge comes between two and three ring cycles after restart falls, as the ring's phase then
+# falls, and the plan's length swings with it (59 to 77 cycles at tt), so the run takes the longest of these.
+RESTART_PHASES = 16
 PRESET_SETTLE = 4e-6               # loop_preset.sp settles this long before the code step
 
 # RUN LENGTH
@@ -71,9 +74,15 @@ def sequence(closed_cycles):
     }
 
 
-def restart_lag(f_start, divider_delay):
+def restart_lag(f_start, divider_delay, ring_cycles=DIVIDER_START_EDGES - 0.5):
     """fb's first edge after the reference edge on which the divider restarts, at the PFD's inputs."""
-    return PIN_DELAY - REF_DELAY + (DIVIDER_START_EDGES - 0.5) / f_start + divider_delay
+    return PIN_DELAY - REF_DELAY + ring_cycles / f_start + divider_delay
+
+
+def restart_lags(f_start, divider_delay):
+    """Every restart lag that the ring's phase when restart falls can give, a sixteenth of a ring cycle apart."""
+    cycles = DIVIDER_START_EDGES - 1 + np.arange(RESTART_PHASES + 1) / RESTART_PHASES
+    return [restart_lag(f_start, divider_delay, count) for count in cycles]
 
 
 def level_bits(level, name="gain"):
@@ -120,6 +129,27 @@ def closed_cycles(planned_errors):
         raise model.ModelError(f"the model's response from the measured start does not settle to "
                                f"{SETTLE_TOLERANCE * 1e12:.1f} ps and hold over its plan within "
                                f"{len(errors)} cycles (last error {errors[-1] * 1e12:.1f} ps)")
+    return cycles
+
+
+def plan(fit, band, code, closing, f_start, scale=1.0):
+    """Closed cycles for the lock run: the longest plan over the restart lags from the closing state."""
+    plans = []
+    for lag in restart_lags(f_start, fit.divider_delay_s):
+        planned, _ = model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag, MODEL_HORIZON,
+                                       freq_scale=scale)
+        plans.append(closed_cycles(planned))
+    return max(plans)
+
+
+def replan(fit, band, code, closure, response, scale=1.0):
+    """The plan from the run's own start, which its length must cover."""
+    planned, _ = model.closed_loop(fit, RATIO, band, code, closure["vctrl"], closure["zero"], float(response[0]),
+                                   MODEL_HORIZON, freq_scale=scale)
+    cycles = closed_cycles(planned)
+    if cycles > len(response):
+        raise SimError(f"the run of {len(response)} closed cycles is shorter than the {cycles} that the model plans "
+                       f"from its measured start of {response[0] * 1e12:.0f} ps")
     return cycles
 
 
@@ -305,9 +335,7 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
 
     # the model plans the run from the closing state and the divider's restart at the measured start frequency
     scale = f_start / fit.freq(cal.band, closing["vctrl"])
-    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, closing["vctrl"], closing["zero"],
-                                   restart_lag(f_start, fit.divider_delay_s), MODEL_HORIZON, freq_scale=scale)
-    cycles = closed_cycles(planned)
+    cycles = plan(fit, cal.band, cal.code, closing, f_start, scale)
     if not single_run(corner, cycles):
         if two_run is None:
             raise model.ModelError(f"the plan of {cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
@@ -319,6 +347,7 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != cycles:
         raise SimError(f"the lock run covered {len(response)} closed cycles of the {cycles} planned")
+    start_plan = replan(fit, cal.band, cal.code, closure, response, scale)
     head = {
         "band": cal.band,
         "pump_code": cal.code,
@@ -328,6 +357,7 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
         "closing_vctrl_v": closing["vctrl"],
         "ring_bench_freq_error_pct": 100 * (f_start / (RATIO * FREF) - 1),
         "planned_cycles": cycles,
+        "start_plan_cycles": start_plan,
         "closed_cycles": len(response),
     }
     head.update(unsettled)

@@ -295,9 +295,7 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
 
     # the behavioural ring starts exactly on the fit, so the plan needs no frequency scale
     f_start = fit.freq(cal.band, closing["vctrl"])
-    planned, _ = model.closed_loop(fit, RATIO, cal.band, cal.code, closing["vctrl"], closing["zero"],
-                                   loop.restart_lag(f_start, fit.divider_delay_s), loop.MODEL_HORIZON)
-    cycles = loop.closed_cycles(planned)
+    cycles = loop.plan(fit, cal.band, cal.code, closing, f_start)
 
     bench = SettleBench(folder, header, netlist, vdd)
     params, t, waves, settle_cpu, unsettled = bench.settle_run(fit, cal.band, start_code, cal.code, level, state,
@@ -305,8 +303,10 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != cycles:
         raise SimError(f"the settling run covered {len(response)} closed cycles of the {cycles} planned")
+    start_plan = loop.replan(fit, cal.band, cal.code, closure, response)
     head = {"band": cal.band, "pump_code": cal.code, "start_pump_code": start_code, "start_level": level,
-            "closing_vctrl_v": closing["vctrl"], "planned_cycles": cycles, "closed_cycles": len(response)}
+            "closing_vctrl_v": closing["vctrl"], "planned_cycles": cycles, "start_plan_cycles": start_plan,
+            "closed_cycles": len(response)}
     head.update(unsettled)
     head.update(figures)
     head["settle_cpu_s"] = settle_cpu

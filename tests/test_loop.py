@@ -431,3 +431,40 @@ def test_lock_fails_on_a_run_shorter_than_its_plan(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "LoopBench", ShortBench)
     with pytest.raises(SimError, match="covered 100 closed cycles of the 120"):
         loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)
+
+
+# PLAN OVER THE RESTART PHASE
+def test_restart_lags_cover_one_ring_cycle():
+    lags = loop.restart_lags(3.2e9, 30e-12)
+    assert len(lags) == loop.RESTART_PHASES + 1
+    assert lags[0] == pytest.approx(loop.restart_lag(3.2e9, 30e-12, loop.DIVIDER_START_EDGES - 1))
+    assert lags[-1] - lags[0] == pytest.approx(1 / 3.2e9)
+    assert np.all(np.diff(lags) > 0)
+
+
+def test_plan_takes_the_longest_over_the_restart_lags(monkeypatch):
+    fit = ring_fit(1.0)
+    lags = []
+
+    def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0, cycles, freq_scale=1.0):
+        lags.append(phase0)
+        return np.full(3, phase0), None
+    monkeypatch.setattr(loop.model, "closed_loop", closed_loop)
+    monkeypatch.setattr(loop, "closed_cycles", lambda errors: int(errors[0] * 1e12))
+    cycles = loop.plan(fit, 6, 33, {"vctrl": 0.35, "zero": 0.35}, 3.2e9)
+    assert lags == pytest.approx(loop.restart_lags(3.2e9, fit.divider_delay_s))
+    assert cycles == int(max(lags) * 1e12)
+
+
+def test_replan_fails_on_a_run_shorter_than_the_plan_from_its_start():
+    fit = model.Fit.from_json("tests/cases/fit_tt_25C_0v70.json")
+    cal = model.calibrate(fit, loop.RATIO)
+    closure = {"vctrl": cal.preset_level_v, "zero": cal.preset_level_v}
+    planned, _ = model.closed_loop(fit, loop.RATIO, cal.band, cal.code, cal.preset_level_v, cal.preset_level_v,
+                                   800e-12, loop.MODEL_HORIZON)
+    cycles = loop.closed_cycles(planned)
+    response = np.full(cycles, 1e-12)
+    response[0] = 800e-12
+    assert loop.replan(fit, cal.band, cal.code, closure, response) == cycles
+    with pytest.raises(SimError, match="shorter than"):
+        loop.replan(fit, cal.band, cal.code, closure, response[:-1])
