@@ -434,7 +434,7 @@ def main(argv=None):
              f"Settling at ratio {RATIO}, {corner}, behavioural ring and divider",
              label="settling run, ring and divider behavioural")
         plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
-             f"Phase step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
+             f"Step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     else:
         plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
              f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")

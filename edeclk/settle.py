@@ -365,7 +365,7 @@ def main(argv=None):
               f"Settling run at ratio {RATIO}, {corner}: ring and divider behavioural, other blocks transistors",
               label="settling run, behavioural ring and divider")
     loop.plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
-              f"Phase step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
+              f"Step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
     if not abs(figures["start_error_ps"]) >= loop.START_ERROR_MIN * 1e12:
         print(f"settle bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least "
               f"{loop.START_ERROR_MIN * 1e12:.0f} ps", file=sys.stderr)
