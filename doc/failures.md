@@ -96,7 +96,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 - **The transistor loop took about 1.45 times the fitted pump charge in its first closed cycles.** At tt the charge that reached the filter in each reference cycle was 1.20 times the fitted I·t at the first closed edge and 1.61 times at the eighth, and came back to 1.0 after about 35 cycles, so the transistor run turned its start error round sooner than the model (48.7% of the step at tt, 55.3% at ff). The lock deck starts under uic, and ngspice does not start the BSIM-CMG device charges at the .ic voltages. A lone 256-fin device whose gate node is set to 0.4 V starts at 0.51 V with 1 fF beside it, 0.47 V with 100 fF and 0.415 V with 1 pF, and exactly at 0.4 V without uic. In the lock deck this threw the bias core's gate line from its preset 0.322 V to 0.012 V in the first step, and the core took about 150 ns to bring the pump current back within 1%, while the loop closed at 18.7 ns. The first bias core came back faster, which is why swapping it back seemed to point at the core. The pump itself is sound. After a supply ramp and 4 µs of preset, 590 ps UP and 42 ps DN pulses deliver 21.98 fC a cycle against 21.95 fC from the fitted DC legs. The lock run now holds preset for 300 ns (120 reference cycles) before closing, since at a gain-step level at ss the filter needs a further 150 ns to return to its level, and the start frequency is read over the last 20 ns of preset.
 - **The 300 ns preset cost 43% of the lock run, and the ss plan was cut at 220 cycles.** The hold only waited for the uic throw above to die out. Adding .ic on all 720 nodes that loop_preset.sp settles, the devices' internal nodes included, did not stop the throw. The lock deck now finds an operating point with the same .ic held (at ff through gmin stepping), preset lasts 30 ns, and bias, pump and filter stay within 0.08 mV of their preset state at closure at every corner. The tt lock error moved from 2.166 to 2.109 ps and its CPU from 2033 to 1335 s (build/h_lock, schematic). Every run now lasts its whole plan, and at ss the 259-cycle plan gives 2.92 ps on the whole deck in 1960 s of CPU, over the 30 minutes, so ss takes the two-run route.
-- **The lock run closed in the logic's order was shorter than the plan from its own start.** With the code stepped when presetting begins and restart falling just after a reference edge, fb's first edge lags by two to three ring cycles plus the pin and divider delays, as the ring's phase falls when restart is released. The plan was made for the middle of that range (905 ps at tt), while the run started at 779 ps, from which the model plans 72 cycles against the 58 run, and the lock error read 8.69 ps on the decaying tail (`python3 -m edeclk.loop --corner tt_25C_0v70`, 35270a4, schematic). The plan now takes the longest over 17 restart lags across one ring cycle (79 cycles at tt), and the bench fails a run shorter than the plan from its measured start. The same start then gave 2.46 ps (f1a96ab).
+- **The lock run closed in the logic's order was shorter than the plan from its own start.** With the code stepped when presetting begins and restart falling just after a reference edge, fb's first edge lags by two to three ring cycles plus the pin and divider delays, as the ring's phase falls when restart is released. The plan was made for the middle of that range (905 ps at tt), while the run started at 779 ps, from which the model plans 70 cycles against the 58 run, and the lock error read 8.69 ps on the decaying tail (`python3 -m edeclk.loop --corner tt_25C_0v70`, 35270a4, schematic). The plan now takes the longest over 17 restart lags across one ring cycle (79 cycles at tt), and the bench fails a run shorter than the plan from its measured start. The same start then gave 2.46 ps (f1a96ab).
 - **A 5 ps step limit stalled the lock run at ff at 0.81 ns and moved the tt lock error by 1.1 ps.** The limit stays at 4 ps, about 80 steps a ring cycle, where device evaluation takes 90% of the CPU and the linear solve under 2%, so the KLU solver saved nothing worth keeping.
 - **The settling run's first oscillator stalled the time step.** XSPICE d_osc queues a fresh event at a slightly moved time on every call, and ngspice stopped with "timestep too small". The behavioural ring is a B-source phase integrator on the fitted tuning curve instead. A 10 ps step limit stalled that deck too, so it keeps 4 ps and saves only the ring's devices, about 2.2 times at ss.
 
