@@ -4,6 +4,7 @@ import json
 import math
 import re
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,11 +14,12 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import blocks, measure, model, phases, pump
-from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, move_header
+from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, leaf_cells, move_header
 
 PASSIVES = ("res_scale", "cap_scale")
 CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
 PFD_STEP_PS = 10
+PFD_PHASES = {"pfd zero": 0, "pfd lead": -PFD_STEP_PS, "pfd lag": PFD_STEP_PS}
 SPARE_COUNTS = 2
 REACH_PCT = 27
 FAILURES = (SimError, blocks.BlocksError, model.ModelError, measure.MeasureError, pump.PumpError)
@@ -42,6 +44,14 @@ CROSSINGS = (
     Crossing("ff_125C_0v665", "ff", 0.665, 125, "own"),
     Crossing("ss_125C_0v665_fast_passives", "ss", 0.665, 125, "fast"),
     Crossing("ff_n40C_0v735_slow_passives", "ff", 0.735, -40, "slow"),
+)
+
+# The reset delay is starved from the pump's bias, whose current rises with temperature and falls with the
+# bias resistor, so each case takes the passive spread that moves the overlap further the way heat or cold does.
+PFD_CROSSINGS = (
+    Crossing("tt_n40C_0v70_slow_passives", "tt", 0.70, -40, "slow"),
+    Crossing("tt_125C_0v70_fast_passives", "tt", 0.70, 125, "fast"),
+    Crossing("ff_125C_0v735", "ff", 0.735, 125, "own"),
 )
 
 
@@ -164,6 +174,50 @@ def pfd_gain(lead, lag):
     return (lag["net_width_ps"] - lead["net_width_ps"]) / step
 
 
+def pfd_figures(runs):
+    """The PFD's figures from its transfer runs at zero phase and with fb early and late."""
+    missing = [name for name in PFD_PHASES if name not in runs]
+    if missing:
+        raise CrossingError(f"no PFD run {', '.join(missing)}")
+    for name, run in runs.items():
+        for key in ("phase_pin_ps", "reset_pulse_ps", "net_width_ps", "pulse_swing_pct", "skew_ps"):
+            number(run.get(key), f"the {name} run's {key}")
+    zero, lead, lag = (runs[name] for name in PFD_PHASES)
+    return {"pfd_overlap_ps": zero["reset_pulse_ps"],
+            "pfd_overlap_lead_ps": lead["reset_pulse_ps"], "pfd_overlap_lag_ps": lag["reset_pulse_ps"],
+            "pfd_lead_net_ps": lead["net_width_ps"], "pfd_lag_net_ps": lag["net_width_ps"],
+            "pfd_gain": pfd_gain(lead, lag),
+            "pfd_swing_pct": min(run["pulse_swing_pct"] for run in runs.values()),
+            "pfd_skew_ps": max(abs(run["skew_ps"]) for run in runs.values())}
+
+
+def pfd_jobs(folder, header, netlist):
+    """The PFD's transfer runs as jobs, one folder each."""
+    def job(name, phase):
+        folder_name = name.replace(" ", "_")
+        return lambda: Run(Path(folder) / folder_name, header, netlist, top=False).simulate(
+            "pfd_transfer.sp", {"phase_ps": phase, "load_fins": blocks.PFD_LOAD_FINS}, folder_name)
+    return {name: job(name, phase) for name, phase in PFD_PHASES.items()}
+
+
+def pfd_runs(folder, header, netlist, workers):
+    """The PFD's figures and the runs that failed."""
+    done, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(job) for name, job in pfd_jobs(folder, header, netlist).items()}
+        for name, future in futures.items():
+            try:
+                done[name] = future.result()
+            except FAILURES as failure:
+                failures[name] = f"{type(failure).__name__}: {failure}"
+    if failures:
+        return {}, failures
+    try:
+        return pfd_figures(done), {}
+    except CrossingError as failure:
+        return {}, {"pfd": str(failure)}
+
+
 def pump_nominal(folder, header, netlist, vdd, codes):
     """One nominal static phase run over the pump bench's levels and codes."""
     bench = pump.SeedBench(folder, header, netlist, vdd, codes)
@@ -194,13 +248,10 @@ def extra_checks(folder, header, netlist, vdd, fit, workers):
 
     jobs = {
         "refbuf": lambda: simulate("refbuf_edges.sp", {}, "refbuf"),
-        "pfd lead": lambda: simulate("pfd_transfer.sp", {"phase_ps": -PFD_STEP_PS, "load_fins": blocks.PFD_LOAD_FINS},
-                                     "pfd_lead"),
-        "pfd lag": lambda: simulate("pfd_transfer.sp", {"phase_ps": PFD_STEP_PS, "load_fins": blocks.PFD_LOAD_FINS},
-                                    "pfd_lag"),
         "bias op": lambda: simulate("cp_bias_op.sp", {}, "bias_op"),
         "pump": lambda: pump_nominal(folder / "pump", header, netlist, vdd, pump.CODES),
     }
+    jobs.update(pfd_jobs(folder, header, netlist))
     if fit is not None:
         f_top = fit.freq(0, fit.window[1])
         figures["f_top_ghz"] = f_top / 1e9
@@ -228,12 +279,11 @@ def extra_checks(folder, header, netlist, vdd, fit, workers):
     take("bias op", {"iunit_op_ua": "iunit_n_ua", "start_mv": "start_mv"})
     take("pump", {"static_phase_nominal_ps": "static_phase_ps", "static_level_v": "static_level_v",
                   "static_code": "static_code", "filter_leak_na": "filter_leak_na"})
-    if "pfd lead" in done and "pfd lag" in done:
+    if all(name in done for name in PFD_PHASES):
         try:
-            figures["pfd_gain"] = pfd_gain(done["pfd lead"], done["pfd lag"])
+            figures.update(pfd_figures({name: done[name] for name in PFD_PHASES}))
         except CrossingError as failure:
-            failures["pfd gain"] = str(failure)
-        figures["pfd_lag_net_ps"] = done["pfd lag"].get("net_width_ps")
+            failures["pfd"] = str(failure)
     for ratio in (min(model.RATIOS), max(model.RATIOS)):
         run = done.get(f"divider {ratio}")
         if run is not None:
@@ -309,6 +359,18 @@ def run_crossing(crossing, top, workers):
             "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}
 
 
+def run_pfd_crossing(crossing, top, workers):
+    """The PFD's transfer runs alone at one condition."""
+    wall, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name)
+    base, params = crossing_params(crossing)
+    figures, failures = pfd_runs(folder, header, netlist, workers)
+    return {"crossing": dataclasses.asdict(crossing), "base": base, "params": params, "pfd_only": True,
+            "figures": {key: float(value) for key, value in figures.items()}, "failures": failures,
+            "wall_s": round(time.monotonic() - wall, 1),
+            "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}
+
+
 def pump_seeds(crossing, top, workers):
     """The pump bench's 30 mismatch seeds at one crossing, at the pump bench's own codes."""
     wall = time.monotonic()
@@ -362,8 +424,6 @@ class Check:
 CHECKS = (
     Check("refbuf", "reference rise time, 10 to 90%", "ref_rise_ps", "ps", high=20),
     Check("refbuf", "reference fall time, 90 to 10%", "ref_fall_ps", "ps", high=20),
-    Check("pfd", "reset pulse at zero phase", "reset_pulse_ps", "ps"),
-    Check("pfd", f"net UP width per ps of phase over ±{PFD_STEP_PS} ps", "pfd_gain", "", low=0.8, high=1.2),
     Check("cp_bias", "start-up from a supply ramp", "bias_start_ns", "ns", high=2000),
     Check("cp_bias", "unit current after start-up", "iunit_bias_ua", "µA", low=0.5),
     Check("cp", "UP current of the 1-unit leg", "leg_unit_ua", "µA"),
@@ -403,6 +463,18 @@ CHECKS = (
     Check("loop model", "relock, open-loop sequence before closing", "relock_open_us", "µs"),
     Check("loop model", "ring frequency error at the closing level, N = 8", "relock_level_error_pct", "%"),
     Check("loop model", "slow closed-loop pole at N = 8", "slow_pole_ns", "ns"),
+)
+
+# judged at every condition, the PFD-only ones among them, in a table of their own
+PFD_CHECKS = (
+    Check("pfd", "reset overlap at zero phase", "pfd_overlap_ps", "ps", low=25, high=45, digits=4),
+    Check("pfd", f"shorter pulse, fb {PFD_STEP_PS} ps early", "pfd_overlap_lead_ps", "ps", digits=4),
+    Check("pfd", f"shorter pulse, fb {PFD_STEP_PS} ps late", "pfd_overlap_lag_ps", "ps", digits=4),
+    Check("pfd", f"net UP width, fb {PFD_STEP_PS} ps early", "pfd_lead_net_ps", "ps", digits=4),
+    Check("pfd", f"net UP width, fb {PFD_STEP_PS} ps late", "pfd_lag_net_ps", "ps", digits=4),
+    Check("pfd", f"net UP width per ps of phase over ±{PFD_STEP_PS} ps", "pfd_gain", "", low=1.0, high=1.2),
+    Check("pfd", "least pulse swing, share of vdd", "pfd_swing_pct", "%", low=90, digits=4),
+    Check("pfd", "largest UP to DN rise skew", "pfd_skew_ps", "ps", high=5, digits=2),
 )
 
 
@@ -470,12 +542,16 @@ def near_item(check, name, figures):
     return f"{check.block} {check.figure} at {name} ({figures[check.figure]:.4g} against {limit_text(check)})"
 
 
+def checks_of(result):
+    return PFD_CHECKS if result.get("pfd_only") else CHECKS + PFD_CHECKS
+
+
 def misses(results):
     found = []
     for result in results:
         if result.get("corner"):
             continue
-        for check in CHECKS:
+        for check in checks_of(result):
             item = miss_item(check, result["crossing"]["name"], result["figures"])
             if item:
                 found.append(item)
@@ -484,7 +560,7 @@ def misses(results):
 
 # NOTE
 BASIS = {
-    "ref_rise_ps": "function", "ref_fall_ps": "function", "pfd_gain": "function",
+    "ref_rise_ps": "function", "ref_fall_ps": "function",
     "bias_start_ns": "logic's start-up wait", "iunit_bias_ua": "function",
     "static_phase_nominal_ps": "static_phase row, nominal part", "static_phase_seeds_ps": "static_phase row",
     "startup_failures": "function",
@@ -498,7 +574,7 @@ BASIS = {
 
 BENCHES = [
     ("refbuf", "`benches/refbuf_edges.sp` into the PFD and the logic's clock pin"),
-    ("pfd", "`benches/pfd_transfer.sp` at 0 ps (in the characterisation) and with fb 10 ps early and 10 ps late"),
+    ("pfd", f"`benches/pfd_transfer.sp` at 0 ps and with fb {PFD_STEP_PS} ps early and {PFD_STEP_PS} ps late"),
     ("cp_bias", "`benches/bias_start.sp` from a supply ramp, and `benches/cp_bias_op.sp` at its operating point"),
     ("cp", "`benches/cp_legs.sp` for each leg at vdd/2, and one nominal run of `benches/pump_static.sp` over the "
            "pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and its codes "
@@ -528,14 +604,94 @@ CAUSES = {
 
 
 SEEDS_NOTE = "The pump bench's 30 mismatch seeds"
-NOT_AT_CROSSINGS = "The jitter and spur estimates and the quadrature's 30 seeds were not run at the crossings."
+NOT_AT_CROSSINGS = ("The jitter and spur estimates, the quadrature's 30 seeds, the lock and loop benches and the "
+                    "doubled wire loads were not run at the crossings, and at the PFD-only conditions nothing "
+                    "but the PFD ran.")
 MISSES = "These checks miss or print nothing:"
 NEAR = "These pass within 10% of their limit:"
 
 
-def note(results, command):
-    names = [result["crossing"]["name"] + (" (corner)" if result.get("corner") else "") for result in results]
-    crossing_results = [result for result in results if not result.get("corner")]
+def commit_of_circuits():
+    """The last commit that changed circuits/, and whether the checkout's circuits differ from it."""
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "circuits"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as failure:
+        raise CrossingError(f"git cannot name the circuits' commit: {failure}")
+    if not commit:
+        raise CrossingError("git names no commit of circuits/")
+    return commit, bool(changed)
+
+
+def netlist_text(cells):
+    """A run's netlist as write_corner writes it from the circuits now in the checkout."""
+    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+
+
+def stale_netlists(folder):
+    """Netlists under a run folder that differ from the circuits now in the checkout."""
+    current = {netlist_text(leaf_cells()), netlist_text(pump.CELLS)}
+    return [path for path in sorted(Path(folder).rglob("*cells.spice")) if path.read_text() not in current]
+
+
+def circuits_text(results, circuits):
+    """The sentence that names the circuits every run was made on."""
+    commit, changed = circuits
+    stale = [result["crossing"]["name"] for result in results if result.get("stale_netlists")]
+    if stale:
+        return ("These conditions' runs were made on circuits other than those in circuits/ as this note was "
+                f"written: {', '.join(stale)}. The others ran on the circuits of commit {commit}.")
+    if changed:
+        return f"Every run was made on circuits/ as it stood with changes after commit {commit}."
+    return f"Every run was made on the circuits of commit {commit}."
+
+
+def seeds_text(results):
+    """The paragraph that says where the pump's seeds ran."""
+    runs = [(result["crossing"]["name"], result["seeds"]) for result in results if result.get("seeds")]
+    if not runs:
+        return f"{SEEDS_NOTE} were not run at any crossing. {NOT_AT_CROSSINGS}"
+    codes = [number(runs[0][1].get(key), f"the seeds run's {key}")
+             for key in ("least_code", "typical_code", "greatest_code")]
+    shown = ", ".join(f"{code:.0f}" for code in codes[:-1]) + f" and {codes[-1]:.0f}"
+    worst = []
+    for name, seeds in runs:
+        seed, level, code = (number(seeds.get(key), f"the seeds run's {key} at {name}")
+                             for key in ("worst_seed", "worst_level_v", "worst_code"))
+        worst.append(f"seed {seed:.0f} at {level:.3f} V and code {code:.0f} at {name}")
+    names = [name for name, _ in runs]
+    where = ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+    commands = ", ".join(f"`python3 -m edeclk.crossings --seeds {name}`" for name in names)
+    others = [crossing.name for crossing in CROSSINGS if crossing.name not in names]
+    skipped = f" They were not run at {', '.join(others)}." if others else ""
+    return (f"{SEEDS_NOTE} ran at {where}, at the pump bench's codes {shown}, in separate runs ({commands}) "
+            f"that made those crossings' two rows of 30 seeds. The worst cases are {', '.join(worst)}.{skipped} "
+            f"{NOT_AT_CROSSINGS}")
+
+
+def pfd_table(results):
+    """The PFD's rows, one for each condition."""
+    lines = ["| Condition | vdd (V) | Temperature (C) | res_scale | cap_scale | "
+             + " | ".join(f"{check.what}{f' ({check.unit})' if check.unit else ''}" for check in PFD_CHECKS) + " |",
+             "|---|---|---|---|---|" + "---|" * len(PFD_CHECKS)]
+    for result in results:
+        crossing, params, corner = result["crossing"], result["params"], result.get("corner", False)
+        name = crossing["name"] + (" (corner)" if corner else "")
+        cells = " | ".join(cell(check, result["figures"], corner) for check in PFD_CHECKS)
+        lines.append(f"| {name} | {crossing['vdd']:g} | {crossing['temp']:g} | {params['res_scale']:g} | "
+                     f"{params['cap_scale']:g} | {cells} |")
+    return lines
+
+
+def note(results, command, circuits=None):
+    circuits = commit_of_circuits() if circuits is None else circuits
+    main = [result for result in results if not result.get("pfd_only")]
+    names = [result["crossing"]["name"] + (" (corner)" if result.get("corner") else "") for result in main]
+    crossing_results = [result for result in main if not result.get("corner")]
+    judged_results = [result for result in results if not result.get("corner")]
+    pfd_only = [result["crossing"]["name"] for result in results if result.get("pfd_only")]
     lines = [
         "# Crossings",
         "",
@@ -549,33 +705,38 @@ def note(results, command):
         "for reference, with their figures from the committed fits in tests/cases and the benches outside "
         "the characterisation run again, so their CPU time covers those benches alone.",
         "",
-        "| Crossing | Process | vdd (V) | Temperature (C) | res_scale | cap_scale | Moved from | CPU (s) |",
-        "|---|---|---|---|---|---|---|---|",
+        "The PFD's reset delay is starved from the pump's bias, whose current rises with temperature and falls "
+        "as the bias resistor grows. The PFD alone therefore also runs at typical process and 0.7 V at -40 C "
+        "with the slow passive spread and at 125 C with the fast one, and at fast process, 125 C and 0.735 V "
+        "with its own passives, which are the fast extreme. Each takes the spread that moves the overlap "
+        "further the way the temperature does, so these are the longest and shortest overlaps that the "
+        "supply, temperature and passive ranges give at those processes.",
+        "",
+        circuits_text(results, circuits),
+        "",
+        "| Crossing | Process | vdd (V) | Temperature (C) | res_scale | cap_scale | Moved from | Runs | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         crossing, params = result["crossing"], result["params"]
         base = "its own corner" if result.get("corner") else result["base"]
+        runs = ("PFD only" if result.get("pfd_only") else "benches outside the characterisation"
+                if result.get("corner") else "every block")
         lines.append(f"| {crossing['name']} | {crossing['process']} | {crossing['vdd']:g} | {crossing['temp']:g} | "
-                     f"{params['res_scale']:g} | {params['cap_scale']:g} | {base} | {result['cpu_s']:.0f} |")
+                     f"{params['res_scale']:g} | {params['cap_scale']:g} | {base} | {runs} | "
+                     f"{result['cpu_s']:.0f} |")
     lines += ["", "## Benches", "", "Each block ran these benches at each crossing:", ""]
     lines += [f"- {block}: {text}." for block, text in BENCHES]
-    lines += [
-        "",
-        f"{SEEDS_NOTE} run once more at the crossing whose nominal static phase is largest, at the pump "
-        f"bench's codes. {NOT_AT_CROSSINGS}",
-        "",
-        "## Results",
-        "",
-        "A check's basis is a row of the specification, the plan's band and start-up budget, or the block's "
-        "own function where no row applies. A figure in bold misses its check. Figures without a limit are shown "
-        "for the reader and are not judged.",
-        "",
-        "| Block | Check | Limit | Basis | " + " | ".join(names) + " |",
-        "|---|---|---|---|" + "---|" * len(names),
-    ]
+    lines += ["", seeds_text(results), "", "## Results", "",
+              "A check's basis is a row of the specification, the plan's band, start-up and PFD budgets, or the "
+              "block's own function where no row applies. A figure in bold misses its check. Figures without a "
+              "limit are shown for the reader and are not judged.",
+              "",
+              "| Block | Check | Limit | Basis | " + " | ".join(names) + " |",
+              "|---|---|---|---|" + "---|" * len(names)]
     for check in CHECKS:
         basis = BASIS.get(check.figure, "shown") if check.low is not None or check.high is not None else "shown"
-        cells = " | ".join(cell(check, result["figures"], result.get("corner", False)) for result in results)
+        cells = " | ".join(cell(check, result["figures"], result.get("corner", False)) for result in main)
         unit = f" ({check.unit})" if check.unit else ""
         lines.append(f"| {check.block} | {check.what}{unit} | {limit_text(check)} | {basis} | {cells} |")
 
@@ -585,10 +746,28 @@ def note(results, command):
     lines += ["", "Judged checks passed: " + ", ".join(
         f"{found.count('pass')} of {len(found) - found.count('not run')} at {name}" for name, found in verdicts) + "."]
     near = [near_item(check, result["crossing"]["name"], result["figures"])
-            for result in crossing_results for check in judged]
+            for result in judged_results for check in checks_of(result)
+            if check.low is not None or check.high is not None]
     near = [item for item in near if item]
     if near:
         lines += ["", NEAR, ""] + [f"- {item}" for item in near]
+
+    pfd_judged = [check for check in PFD_CHECKS if check.low is not None or check.high is not None]
+    pfd_verdicts = [(result["crossing"]["name"], [judge(check, result["figures"]) for check in pfd_judged])
+                    for result in judged_results]
+    where = f", at the PFD-only conditions ({', '.join(pfd_only)})" if pfd_only else ""
+    lines += ["", "## PFD", "",
+              f"The PFD's transfer runs at every crossing{where} and at the corners. The shorter pulse is the "
+              "time UP and DN are both on, and at zero phase it is the reset overlap that multiplies every UP to "
+              "DN mismatch. The plan's PFD budget sets these limits at every crossing, and the corners are shown "
+              "beside them:",
+              ""]
+    lines += [f"- {check.what}: {limit_text(check)}" for check in pfd_judged]
+    lines += [""]
+    lines += pfd_table(results)
+    lines += ["", "PFD checks passed: " + ", ".join(
+        f"{found.count('pass')} of {len(found) - found.count('not run')} at {name}"
+        for name, found in pfd_verdicts) + "."]
 
     found = misses(results)
     lines += ["", "## Misses", ""]
@@ -599,7 +778,7 @@ def note(results, command):
         lines += causes_of(found)
     else:
         lines.append("Every check passes at every crossing.")
-    failed = [(names[k], job, text) for k, result in enumerate(results)
+    failed = [(result["crossing"]["name"], job, text) for result in results
               for job, text in result["failures"].items()]
     if failed:
         lines += ["", "These runs failed or printed a problem:", ""]
@@ -643,7 +822,7 @@ def cell_verdict(text):
 
 def ordered(items, names):
     """Items of a note's list sorted as note() orders them, by crossing and then by check."""
-    order = {check.figure: k for k, check in enumerate(CHECKS)}
+    order = {check.figure: k for k, check in enumerate(CHECKS + PFD_CHECKS)}
 
     def key(item):
         match = ITEM.match("- " + item)
@@ -712,7 +891,7 @@ def seed_rows(text, name, seeds, command):
     if at is None or not re.search(rf"\d+ of \d+ at {re.escape(name)}\b", lines[at]):
         raise CrossingError(f"the note does not count the judged checks at {name}")
     lines[at] = re.sub(rf"\d+ of \d+ at {re.escape(name)}\b", count, lines[at])
-    names = [columns[k] for k in crossing_columns]
+    names = [columns[k] for k in crossing_columns] + [crossing.name for crossing in PFD_CROSSINGS]
     changed = [check for check in CHECKS if check.figure in SEED_FIGURES]
     stale = tuple(f" {check.figure} at {name} (" for check in changed)
 
@@ -773,10 +952,11 @@ def write_seed_rows(top, name, out):
 
 
 def collect(top, reference=None):
-    """Results of the crossings, then of the reference corners, with the fits' figures taken again."""
+    """Results of the crossings, the PFD-only conditions and the reference corners, with the fits' figures taken
+    again and the seeds runs' figures added."""
     results = []
     reference = list(corners()) if reference is None else reference
-    for name in [crossing.name for crossing in CROSSINGS] + list(reference):
+    for name in [crossing.name for crossing in CROSSINGS + PFD_CROSSINGS] + list(reference):
         path = Path(top) / name / "result.json"
         if not path.exists():
             raise CrossingError(f"{name} has no result at {path}")
@@ -785,7 +965,7 @@ def collect(top, reference=None):
             raise CrossingError(f"{path} is not a result of {name}")
         # the fit's figures are taken again, so that the loop rows follow the model as it now stands
         fit_path = committed_fit(name) if result.get("corner") else path.parent / "fit.json"
-        if fit_path.exists():
+        if not result.get("pfd_only") and fit_path.exists():
             fitted, problems = fit_figures(model.Fit.from_json(fit_path))
             result["figures"].update({key: float(value) for key, value in fitted.items()})
             result["failures"].pop("loop model", None)
@@ -796,8 +976,41 @@ def collect(top, reference=None):
             seeds = json.loads(seeds_path.read_text())
             result["figures"]["static_phase_seeds_ps"] = float(seeds["static_phase_error_ps"])
             result["figures"]["unit_current_min_ua"] = float(seeds["unit_current_min_ua"])
+            result["seeds"] = seeds
+        result["stale_netlists"] = [str(stale) for stale in stale_netlists(path.parent)]
         results.append(result)
     return results
+
+
+def pfd_again(top, known, workers):
+    """The PFD's transfer runs into every finished result, and the PFD-only conditions run whole."""
+    for name, crossing in known.items():
+        if crossing in PFD_CROSSINGS:
+            print(f"{name}: PFD", flush=True)
+            try:
+                result = run_pfd_crossing(crossing, top, workers)
+            except (CrossingError,) + FAILURES as failure:
+                print(f"crossings failed at {name}: {failure}", file=sys.stderr)
+                return 1
+            (top / name / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+            continue
+        path = top / name / "result.json"
+        if not path.exists():
+            continue
+        print(f"{name}: PFD into its result", flush=True)
+        if isinstance(crossing, str):
+            _, folder, header, netlist, _ = bench_corner(name, top / name)
+        else:
+            folder, header, netlist = write_crossing(crossing, top / name)
+        figures, failures = pfd_runs(folder, header, netlist, workers)
+        result = json.loads(path.read_text())
+        for job in list(result["failures"]):
+            if job in PFD_PHASES or job in ("pfd", "pfd gain"):
+                del result["failures"][job]
+        result["figures"].update({key: float(value) for key, value in figures.items()})
+        result["failures"].update(failures)
+        path.write_text(json.dumps(result, indent=1) + "\n")
+    return 0
 
 
 def main(argv=None):
@@ -813,9 +1026,12 @@ def main(argv=None):
                                             "finished --seeds run in --dir")
     parser.add_argument("--legs", action="store_true",
                         help="run only the pump legs at the window ends again, into every finished result")
+    parser.add_argument("--pfd", action="store_true",
+                        help="run only the PFD's transfer runs again, into every finished result and at the "
+                             "PFD-only conditions")
     args = parser.parse_args(argv)
 
-    known = {crossing.name: crossing for crossing in CROSSINGS}
+    known = {crossing.name: crossing for crossing in CROSSINGS + PFD_CROSSINGS}
     known.update({name: name for name in corners()})
     unknown = [name for name in args.only or [] if name not in known]
     if unknown:
@@ -826,14 +1042,16 @@ def main(argv=None):
         if name and name not in {crossing.name for crossing in CROSSINGS}:
             parser.error(f"unknown crossing {name}")
     if args.seed_rows:
-        if args.seeds or args.collect or args.only or args.legs:
-            parser.error("--seed-rows runs nothing, so it takes no --seeds, --collect, --only or --legs")
+        if args.seeds or args.collect or args.only or args.legs or args.pfd:
+            parser.error("--seed-rows runs nothing, so it takes no --seeds, --collect, --only, --legs or --pfd")
         try:
             return write_seed_rows(Path(args.dir).resolve(), args.seed_rows, args.out)
         except (CrossingError, OSError, json.JSONDecodeError) as failure:
             print(f"crossings note failed: {failure}", file=sys.stderr)
             return 1
-    alone = args.collect or args.seeds or args.legs
+    if sum(map(bool, (args.collect, args.seeds, args.legs, args.pfd))) > 1:
+        parser.error("--collect, --seeds, --legs and --pfd each run alone")
+    alone = args.collect or args.seeds or args.legs or args.pfd
     chosen = [] if alone else [known[name] for name in args.only] if args.only else list(known.values())
     top = Path(args.dir).resolve()
     for crossing in chosen:
@@ -842,6 +1060,8 @@ def main(argv=None):
         try:
             if isinstance(crossing, str):
                 result = run_corner(crossing, top, args.workers)
+            elif crossing in PFD_CROSSINGS:
+                result = run_pfd_crossing(crossing, top, args.workers)
             else:
                 result = run_crossing(crossing, top, args.workers)
         except (CrossingError,) + FAILURES as failure:
@@ -853,11 +1073,15 @@ def main(argv=None):
     if args.only:
         return 0
 
+    # PFD AGAIN
+    if args.pfd:
+        return pfd_again(top, known, args.workers)
+
     # PUMP LEGS AT THE WINDOW ENDS
     if args.legs:
         for name, crossing in known.items():
             path = top / name / "result.json"
-            if not path.exists():
+            if not path.exists() or crossing in PFD_CROSSINGS:
                 continue
             if isinstance(crossing, str):
                 _, folder, header, netlist, vdd = bench_corner(name, top / name)

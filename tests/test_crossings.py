@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,6 +19,16 @@ TABLE = {
 
 def copy():
     return json.loads(json.dumps(TABLE))
+
+
+@pytest.fixture(autouse=True)
+def known_circuits(monkeypatch):
+    monkeypatch.setattr(crossings, "commit_of_circuits", lambda: ("abc1234", False))
+
+
+def only(monkeypatch, checks, pfd_checks=()):
+    monkeypatch.setattr(crossings, "CHECKS", checks)
+    monkeypatch.setattr(crossings, "PFD_CHECKS", pfd_checks)
 
 
 # PARAMETERS
@@ -161,8 +172,8 @@ def result(name, **figures):
 
 
 def test_note_marks_a_miss_and_a_missing_figure(monkeypatch):
-    monkeypatch.setattr(crossings, "CHECKS", (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
-                                              Check("vco", "spare", "band0_spare_counts", "", low=2, digits=0)))
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                       Check("vco", "spare", "band0_spare_counts", "", low=2, digits=0)))
     text, found = crossings.note([result("a", ref_rise_ps=30.0, band0_spare_counts=4.0),
                                   result("b", ref_rise_ps=12.0)], "make crossings")
     assert found == ["refbuf ref_rise_ps at a (30)", "vco band0_spare_counts at b (not printed)"]
@@ -178,6 +189,7 @@ def test_collect_fails_without_a_result(tmp_path):
 def test_collect_takes_the_loop_rows_again_from_the_fit(tmp_path, monkeypatch):
     crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
     monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", ())
     folder = tmp_path / crossing.name
     folder.mkdir()
     stored = result(crossing.name, relock_us=99.0, ref_rise_ps=12.0)
@@ -212,8 +224,8 @@ def test_close_to_a_limit_on_either_side():
 
 
 def test_corner_column_is_shown_but_not_judged(monkeypatch):
-    monkeypatch.setattr(crossings, "CHECKS", (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
-                                              Check("div", "ratio", "div_ratio_3g2", "", low=7.99, high=8.01)))
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                       Check("div", "ratio", "div_ratio_3g2", "", low=7.99, high=8.01)))
     corner = dict(result("tt_25C_0v70", ref_rise_ps=30.0), corner=True)
     text, found = crossings.note([result("a", ref_rise_ps=12.0, div_ratio_3g2=8.0), corner], "make crossings")
     assert found == []
@@ -227,7 +239,7 @@ def test_optional_check_not_run_is_no_miss_but_a_garbled_one_is(monkeypatch):
     assert crossings.judge(check, {}) == "not run"
     assert crossings.judge(check, {"static_phase_seeds_ps": float("nan")}) == "not printed"
     assert crossings.judge(check, {"static_phase_seeds_ps": 27.0}) == "miss"
-    monkeypatch.setattr(crossings, "CHECKS", (check,))
+    only(monkeypatch, (check,))
     text, found = crossings.note([result("a"), result("b", static_phase_seeds_ps=27.0)], "make crossings")
     assert found == ["cp static_phase_seeds_ps at b (27)"]
     assert "| not run | **27** miss |" in text
@@ -249,8 +261,9 @@ def seeds_run(phase, unit=1.48, seed=17):
 
 @pytest.fixture
 def small_note(monkeypatch):
-    monkeypatch.setattr(crossings, "CHECKS", SMALL_CHECKS)
+    only(monkeypatch, SMALL_CHECKS)
     monkeypatch.setattr(crossings, "CROSSINGS", SMALL_CROSSINGS)
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", ())
     corner = dict(result("tt_25C_0v70", ref_rise_ps=12.0, relock_us=2.5), corner=True)
     corner["params"] = {"res_scale": 1.0, "cap_scale": 1.0}
     text, found = crossings.note([result("a", ref_rise_ps=12.0, relock_us=2.9),
@@ -378,3 +391,208 @@ def test_phases_nominal_tunes_the_calibrated_band_from_the_fit(monkeypatch):
     assert runs[0][1] == pytest.approx(fitted.vctrl_for(band, 3.2e9), abs=2e-3)
     assert abs(result["freq"] / 3.2e9 - 1) <= crossings.phases.FREQ_TOLERANCE
     assert vctrl > runs[0][1]
+
+
+# PFD
+def transfer(phase, reset, net, swing=100.5, skew=0.0):
+    return {"phase_pin_ps": phase, "reset_pulse_ps": reset, "net_width_ps": net, "pulse_swing_pct": swing,
+            "skew_ps": skew}
+
+
+def test_pfd_figures_from_the_three_runs():
+    runs = {"pfd zero": transfer(0.0, 25.3, 0.0, swing=100.8),
+            "pfd lead": transfer(-10.0, 24.0, -11.06, swing=92.0, skew=0.03),
+            "pfd lag": transfer(10.0, 24.1, 11.06, skew=-0.2)}
+    figures = crossings.pfd_figures(runs)
+    assert figures["pfd_overlap_ps"] == 25.3
+    assert (figures["pfd_overlap_lead_ps"], figures["pfd_overlap_lag_ps"]) == (24.0, 24.1)
+    assert (figures["pfd_lead_net_ps"], figures["pfd_lag_net_ps"]) == (-11.06, 11.06)
+    assert figures["pfd_gain"] == pytest.approx(1.106)
+    assert figures["pfd_swing_pct"] == 92.0 and figures["pfd_skew_ps"] == 0.2
+
+
+@pytest.mark.parametrize("change", [lambda runs: runs.pop("pfd zero"),
+                                    lambda runs: runs["pfd lag"].pop("pulse_swing_pct"),
+                                    lambda runs: runs["pfd lead"].update(reset_pulse_ps=float("nan"))])
+def test_pfd_figures_refuse_a_missing_run_or_figure(change):
+    runs = {"pfd zero": transfer(0.0, 30.0, 0.0), "pfd lead": transfer(-10.0, 29.0, -10.5),
+            "pfd lag": transfer(10.0, 29.0, 10.5)}
+    change(runs)
+    with pytest.raises(CrossingError):
+        crossings.pfd_figures(runs)
+
+
+def test_pfd_checks_hold_the_plan_window():
+    overlap, gain, swing, skew = (next(check for check in crossings.PFD_CHECKS if check.figure == figure)
+                                  for figure in ("pfd_overlap_ps", "pfd_gain", "pfd_swing_pct", "pfd_skew_ps"))
+    assert [crossings.judge(overlap, {"pfd_overlap_ps": v}) for v in (24.9, 25.3, 45.0, 45.1)] == [
+        "miss", "pass", "pass", "miss"]
+    assert [crossings.judge(gain, {"pfd_gain": v}) for v in (0.99, 1.0, 1.2, 1.21)] == [
+        "miss", "pass", "pass", "miss"]
+    assert crossings.judge(swing, {"pfd_swing_pct": 85.0}) == "miss"
+    assert crossings.judge(skew, {"pfd_skew_ps": 5.5}) == "miss"
+    assert not {check.figure for check in crossings.PFD_CHECKS} & {check.figure for check in crossings.CHECKS}
+
+
+def test_pfd_conditions_take_the_spread_that_follows_the_temperature():
+    found = {crossing.name: crossings.crossing_params(crossing, TABLE) for crossing in crossings.PFD_CROSSINGS}
+    assert {name: (base, params["res_scale"], params["cap_scale"]) for name, (base, params) in found.items()} == {
+        "tt_n40C_0v70_slow_passives": ("tt_25C_0v70", 1.2, 1.2),
+        "tt_125C_0v70_fast_passives": ("tt_25C_0v70", 0.8, 0.8),
+        "ff_125C_0v735": ("ff_n40C_0v735", 0.8, 0.8)}
+    assert not {crossing.name for crossing in crossings.PFD_CROSSINGS} & {c.name for c in crossings.CROSSINGS}
+
+
+def test_pfd_crossing_runs_the_three_phases_alone(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_simulate(self, deck, params, name, seed=None, options=None, may_fail=()):
+        runs.append((deck, params["phase_ps"], self.folder.name))
+        return transfer(params["phase_ps"], 30.0 - abs(params["phase_ps"]) / 10, 1.1 * params["phase_ps"])
+
+    monkeypatch.setattr(crossings.Run, "simulate", fake_simulate)
+    crossing = crossings.PFD_CROSSINGS[0]
+    result = crossings.run_pfd_crossing(crossing, tmp_path, 2)
+    assert sorted(runs) == [("pfd_transfer.sp", -10, "pfd_lead"), ("pfd_transfer.sp", 0, "pfd_zero"),
+                            ("pfd_transfer.sp", 10, "pfd_lag")]
+    assert result["pfd_only"] and result["failures"] == {}
+    assert result["figures"]["pfd_overlap_ps"] == 30.0 and result["figures"]["pfd_gain"] == pytest.approx(1.1)
+    assert result["params"]["res_scale"] == max(corner["params"]["res_scale"] for corner in
+                                                crossings.corners().values())
+
+
+def test_pfd_crossing_records_a_failed_run(tmp_path, monkeypatch):
+    def fake_simulate(self, deck, params, name, seed=None, options=None, may_fail=()):
+        if params["phase_ps"] > 0:
+            raise crossings.SimError("the run stopped before its end mark")
+        return transfer(params["phase_ps"], 30.0, params["phase_ps"])
+
+    monkeypatch.setattr(crossings.Run, "simulate", fake_simulate)
+    result = crossings.run_pfd_crossing(crossings.PFD_CROSSINGS[1], tmp_path, 1)
+    assert result["figures"] == {} and list(result["failures"]) == ["pfd lag"]
+
+
+PFD_SMALL = (Check("pfd", "overlap", "pfd_overlap_ps", "ps", low=25, high=45),
+             Check("pfd", "gain", "pfd_gain", "", low=1.0, high=1.2))
+
+
+def test_note_puts_the_pfd_conditions_in_their_own_table(monkeypatch):
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),), PFD_SMALL)
+    pfd = dict(result("tt_125C_0v70_fast_passives", pfd_overlap_ps=24.5, pfd_gain=1.13), pfd_only=True)
+    pfd["crossing"].update(process="tt", vdd=0.7, temp=125, passives="fast")
+    corner = dict(result("tt_25C_0v70", ref_rise_ps=12.0, pfd_overlap_ps=30.9, pfd_gain=1.1), corner=True)
+    text, found = crossings.note([result("a", ref_rise_ps=12.0, pfd_overlap_ps=37.3, pfd_gain=1.01), pfd, corner],
+                                 "make crossings")
+    assert found == ["pfd pfd_overlap_ps at tt_125C_0v70_fast_passives (24.5)"]
+    assert "| Block | Check | Limit | Basis | a | tt_25C_0v70 (corner) |" in text
+    assert "| tt_125C_0v70_fast_passives | tt | 0.7 | 125 | 1.2 | 1.2 | ss_125C_0v665 | PFD only | 2 |" in text
+    assert "| a | 0.665 | -40 | 1.2 | 1.2 | 37.3 | 1.01 |" in text
+    assert "| tt_125C_0v70_fast_passives | 0.7 | 125 | 1.2 | 1.2 | **24.5** miss | 1.13 |" in text
+    assert "| tt_25C_0v70 (corner) | 0.665 | -40 | 1.2 | 1.2 | 30.9 | 1.1 |" in text
+    assert "Judged checks passed: 1 of 1 at a." in text
+    assert "PFD checks passed: 2 of 2 at a, 1 of 2 at tt_125C_0v70_fast_passives." in text
+    assert "- pfd pfd_gain at a (1.01 against 1 to 1.2)" in text
+    assert "Every run was made on the circuits of commit abc1234." in text
+
+
+def test_note_names_runs_on_other_circuits(monkeypatch):
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),))
+    stale = dict(result("b", ref_rise_ps=12.0), stale_netlists=["b/cells.spice"])
+    text, _ = crossings.note([result("a", ref_rise_ps=12.0), stale], "make crossings")
+    assert "written: b. The others ran on the circuits of commit abc1234." in text
+    text, _ = crossings.note([result("a", ref_rise_ps=12.0)], "make crossings", ("abc1234", True))
+    assert "with changes after commit abc1234" in text
+
+
+def test_stale_netlists_against_the_checkout(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "corner_cells.spice").write_text(crossings.netlist_text(crossings.leaf_cells()))
+    (tmp_path / "run" / "cells.spice").write_text(crossings.netlist_text(crossings.pump.CELLS))
+    assert crossings.stale_netlists(tmp_path) == []
+    (tmp_path / "old").mkdir()
+    (tmp_path / "old" / "cells.spice").write_text(crossings.netlist_text(crossings.pump.CELLS).replace("nfin=12", "nfin=9"))
+    assert crossings.stale_netlists(tmp_path) == [tmp_path / "old" / "cells.spice"]
+
+
+def test_seeds_paragraph_names_every_seeds_run():
+    a = dict(result("a"), seeds=seeds_run(12.0, seed=4))
+    b = dict(result("b"), seeds=dict(seeds_run(14.0, seed=9), worst_level_v=0.2, worst_code=125))
+    text = crossings.seeds_text([a, b, result("c")])
+    assert text.startswith(crossings.SEEDS_NOTE + " ran at a and b, at the pump bench's codes 24, 33 and 125")
+    assert "seed 4 at 0.465 V and code 24 at a, seed 9 at 0.200 V and code 125 at b." in text
+    assert "`python3 -m edeclk.crossings --seeds a`, `python3 -m edeclk.crossings --seeds b`" in text
+    assert text.endswith(crossings.NOT_AT_CROSSINGS)
+    assert crossings.seeds_text([result("a")]) == (f"{crossings.SEEDS_NOTE} were not run at any crossing. "
+                                                    f"{crossings.NOT_AT_CROSSINGS}")
+    with pytest.raises(CrossingError):
+        crossings.seeds_text([dict(result("a"), seeds=dict(seeds_run(12.0), worst_seed=None))])
+
+
+def test_collect_takes_a_pfd_condition_without_a_fit_and_the_seeds(tmp_path, monkeypatch):
+    crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
+    pfd_crossing = Crossing("tt_125C_0v70_fast_passives", "tt", 0.7, 125, "fast")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", (pfd_crossing,))
+    for name, stored in ((crossing.name, result(crossing.name, ref_rise_ps=12.0)),
+                         (pfd_crossing.name, dict(result(pfd_crossing.name, pfd_overlap_ps=27.9), pfd_only=True))):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "result.json").write_text(json.dumps(stored))
+    fit().to_json(tmp_path / crossing.name / "fit.json")
+    fit().to_json(tmp_path / pfd_crossing.name / "fit.json")
+    (tmp_path / crossing.name / "pump_seeds.json").write_text(json.dumps(seeds_run(13.5, seed=8)))
+    first, second = crossings.collect(tmp_path, reference=())
+    assert first["figures"]["static_phase_seeds_ps"] == 13.5 and first["seeds"]["worst_seed"] == 8
+    assert "relock_us" in first["figures"] and first["stale_netlists"] == []
+    assert second["figures"] == {"pfd_overlap_ps": 27.9} and "seeds" not in second
+    (tmp_path / pfd_crossing.name / "result.json").unlink()
+    with pytest.raises(CrossingError, match="no result"):
+        crossings.collect(tmp_path, reference=())
+
+
+def test_pfd_again_fills_every_result_and_runs_the_pfd_conditions(tmp_path, monkeypatch):
+    crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
+    pfd_crossing = Crossing("tt_125C_0v70_fast_passives", "tt", 0.7, 125, "fast")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", (pfd_crossing,))
+    (tmp_path / crossing.name).mkdir()
+    stored = result(crossing.name, ref_rise_ps=12.0, pfd_gain=1.16)
+    stored["failures"] = {"pfd lead": "old failure", "bias op": "kept"}
+    (tmp_path / crossing.name / "result.json").write_text(json.dumps(stored))
+    ran = []
+
+    def fake_runs(folder, header, netlist, workers):
+        ran.append(Path(folder).name)
+        return {"pfd_overlap_ps": 33.0, "pfd_gain": 1.05}, {}
+
+    monkeypatch.setattr(crossings, "pfd_runs", fake_runs)
+    known = {crossing.name: crossing, pfd_crossing.name: pfd_crossing, "ff_n40C_0v735": "ff_n40C_0v735"}
+    assert crossings.pfd_again(tmp_path, known, 2) == 0
+    assert ran == [crossing.name, pfd_crossing.name]
+    updated = json.loads((tmp_path / crossing.name / "result.json").read_text())
+    assert updated["figures"] == {"ref_rise_ps": 12.0, "pfd_overlap_ps": 33.0, "pfd_gain": 1.05}
+    assert updated["failures"] == {"bias op": "kept"}
+    made = json.loads((tmp_path / pfd_crossing.name / "result.json").read_text())
+    assert made["pfd_only"] and made["figures"]["pfd_overlap_ps"] == 33.0
+    assert not (tmp_path / "ff_n40C_0v735").exists()
+
+
+def test_seed_rows_keep_a_pfd_miss_at_a_pfd_condition(monkeypatch):
+    only(monkeypatch, SMALL_CHECKS, PFD_SMALL)
+    monkeypatch.setattr(crossings, "CROSSINGS", SMALL_CROSSINGS)
+    pfd_crossing = Crossing("p", "tt", 0.7, 125, "fast")
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", (pfd_crossing,))
+    pfd = dict(result("p", pfd_overlap_ps=24.0, pfd_gain=1.1), pfd_only=True)
+    text, found = crossings.note([result("a", ref_rise_ps=12.0, relock_us=2.5, pfd_overlap_ps=30.0, pfd_gain=1.1),
+                                  result("b", ref_rise_ps=12.0, relock_us=2.5, pfd_overlap_ps=31.0, pfd_gain=1.1),
+                                  pfd], "make crossings")
+    assert found == ["pfd pfd_overlap_ps at p (24)"]
+    again, found = crossings.seed_rows(text, "a", seeds_run(26.0), "`seeds run`")
+    assert found == ["cp static_phase_seeds_ps at a (26)", "pfd pfd_overlap_ps at p (24)"]
+
+
+def test_pfd_option_runs_alone():
+    for other in ("--collect", "--legs", "--seeds=ss_n40C_0v665"):
+        with pytest.raises(SystemExit):
+            crossings.main(["--pfd", other])
+    with pytest.raises(SystemExit):
+        crossings.main(["--seed-rows", "ss_n40C_0v665", "--pfd"])
