@@ -596,3 +596,16 @@ def test_pfd_option_runs_alone():
             crossings.main(["--pfd", other])
     with pytest.raises(SystemExit):
         crossings.main(["--seed-rows", "ss_n40C_0v665", "--pfd"])
+
+
+def test_note_says_what_a_stopped_characterisation_leaves_out(monkeypatch):
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),
+                       Check("loop model", "relock", "relock_us", "µs", high=3)))
+    stopped = result("a", ref_rise_ps=12.0)
+    stopped["failures"]["characterisation"] = "cp_legs.sp: ngspice exit 1"
+    text, found = crossings.note([stopped, result("b", ref_rise_ps=12.0, relock_us=2.5)], "make crossings")
+    assert found == ["loop model relock_us at a (not printed)"]
+    assert "- a, characterisation: cp_legs.sp: ngspice exit 1" in text
+    assert "so at a no fit was made" in text
+    again, _ = crossings.note([result("b", ref_rise_ps=12.0, relock_us=2.5)], "make crossings")
+    assert "no fit was made" not in again
