@@ -609,6 +609,7 @@ NOT_AT_CROSSINGS = ("The jitter and spur estimates, the quadrature's 30 seeds, t
                     "but the PFD ran.")
 MISSES = "These checks miss or print nothing:"
 NEAR = "These pass within 10% of their limit:"
+STALE_OVERLAP_PS = 1.0
 
 
 def commit_of_circuits():
@@ -660,15 +661,34 @@ def seeds_text(results):
     for name, seeds in runs:
         seed, level, code = (number(seeds.get(key), f"the seeds run's {key} at {name}")
                              for key in ("worst_seed", "worst_level_v", "worst_code"))
-        worst.append(f"seed {seed:.0f} at {level:.3f} V and code {code:.0f} at {name}")
+        worst.append(f"seed {seed:.0f} at {level:g} V and code {code:.0f} at {name}")
     names = [name for name, _ in runs]
-    where = ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
     commands = ", ".join(f"`python3 -m edeclk.crossings --seeds {name}`" for name in names)
     others = [crossing.name for crossing in CROSSINGS if crossing.name not in names]
-    skipped = f" They were not run at {', '.join(others)}." if others else ""
-    return (f"{SEEDS_NOTE} ran at {where}, at the pump bench's codes {shown}, in separate runs ({commands}) "
-            f"that made those crossings' two rows of 30 seeds. The worst cases are {', '.join(worst)}.{skipped} "
+    skipped = f" They were not run at {listed(others)}." if others else ""
+    return (f"{SEEDS_NOTE} ran at {listed(names)}, at the pump bench's codes {shown}, in separate runs ({commands}) "
+            f"that made those crossings' two rows of 30 seeds. The worst cases are {listed(worst)}.{skipped} "
             f"{NOT_AT_CROSSINGS}")
+
+
+def listed(items):
+    return ", ".join(items[:-1]) + f" and {items[-1]}" if len(items) > 1 else items[0]
+
+
+def stale_fits_text(results):
+    """The sentence that names the corners whose committed fit disagrees with the PFD's own run there."""
+    stale = [(result["crossing"]["name"], result["figures"]["reset_pulse_ps"], result["figures"]["pfd_overlap_ps"])
+             for result in results if result.get("corner")
+             and "reset_pulse_ps" in result["figures"] and "pfd_overlap_ps" in result["figures"]
+             and abs(result["figures"]["reset_pulse_ps"] - result["figures"]["pfd_overlap_ps"]) > STALE_OVERLAP_PS]
+    if not stale:
+        return []
+    shown = listed([f"{fitted:.4g} against {run:.4g} ps at {name}" for name, fitted, run in stale])
+    return ["", f"The committed fits of {listed([name for name, _, _ in stale])} predate these circuits, because "
+                f"the reset overlap they hold differs from the PFD's own run ({shown}). The corner columns' rows "
+                "that come from those fits (the legs, filter, ring and loop model) are therefore stale and are "
+                "shown only as they stand. A fit holds no record of the circuits it came from, so an overlap "
+                "that agrees does not show that a fit is current."]
 
 
 def pfd_table(results):
@@ -709,10 +729,12 @@ def note(results, command, circuits=None):
         "as the bias resistor grows. The PFD alone therefore also runs at typical process and 0.7 V at -40 C "
         "with the slow passive spread and at 125 C with the fast one, and at fast process, 125 C and 0.735 V "
         "with its own passives, which are the fast extreme. Each takes the spread that moves the overlap "
-        "further the way the temperature does, so these are the longest and shortest overlaps that the "
-        "supply, temperature and passive ranges give at those processes.",
+        "further the way the temperature does. The typical cases hold the supply at its nominal 0.7 V.",
         "",
         circuits_text(results, circuits),
+    ]
+    lines += stale_fits_text(results)
+    lines += [
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | res_scale | cap_scale | Moved from | Runs | CPU (s) |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -984,6 +1006,9 @@ def collect(top, reference=None):
             result["figures"]["unit_current_min_ua"] = float(seeds["unit_current_min_ua"])
             result["seeds"] = seeds
         result["stale_netlists"] = [str(stale) for stale in stale_netlists(path.parent)]
+        # the run folder is left out of the failures, so that the committed note does not name one
+        result["failures"] = {job: text.replace(f"{Path(top).resolve()}/", "")
+                              for job, text in result["failures"].items()}
         results.append(result)
     return results
 

@@ -350,7 +350,8 @@ def test_seed_rows_of_the_committed_note():
     before = (crossings.ROOT / "doc" / "crossings.md").read_text()
     name = "ss_125C_0v665_fast_passives"
     text, found = crossings.seed_rows(before, name, seeds_run(24.0), "`seeds run`")
-    assert found == []
+    assert not any(f"static_phase_seeds_ps at {name} " in item for item in found)
+    assert found == crossings.list_items(before.splitlines(), crossings.MISSES)[1]
     gone, added = changed(before, text)
     for line in gone + added:
         assert (line.startswith("| cp |") or line.startswith("Judged") or line.startswith(crossings.SEEDS_NOTE)
@@ -519,7 +520,7 @@ def test_seeds_paragraph_names_every_seeds_run():
     b = dict(result("b"), seeds=dict(seeds_run(14.0, seed=9), worst_level_v=0.2, worst_code=125))
     text = crossings.seeds_text([a, b, result("c")])
     assert text.startswith(crossings.SEEDS_NOTE + " ran at a and b, at the pump bench's codes 24, 33 and 125")
-    assert "seed 4 at 0.465 V and code 24 at a, seed 9 at 0.200 V and code 125 at b." in text
+    assert "seed 4 at 0.465 V and code 24 at a and seed 9 at 0.2 V and code 125 at b." in text
     assert "`python3 -m edeclk.crossings --seeds a`, `python3 -m edeclk.crossings --seeds b`" in text
     assert text.endswith(crossings.NOT_AT_CROSSINGS)
     assert crossings.seeds_text([result("a")]) == (f"{crossings.SEEDS_NOTE} were not run at any crossing. "
@@ -609,3 +610,26 @@ def test_note_says_what_a_stopped_characterisation_leaves_out(monkeypatch):
     assert "so at a no fit was made" in text
     again, _ = crossings.note([result("b", ref_rise_ps=12.0, relock_us=2.5)], "make crossings")
     assert "no fit was made" not in again
+
+
+def test_note_flags_a_corner_fit_that_predates_the_circuits(monkeypatch):
+    only(monkeypatch, (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20),))
+    stale = dict(result("ss_125C_0v665", ref_rise_ps=18.5, reset_pulse_ps=59.45, pfd_overlap_ps=35.59), corner=True)
+    fresh = dict(result("tt_25C_0v70", ref_rise_ps=12.0, reset_pulse_ps=30.9, pfd_overlap_ps=30.92), corner=True)
+    text, _ = crossings.note([result("a", ref_rise_ps=12.0), fresh, stale], "make crossings")
+    assert "The committed fits of ss_125C_0v665 predate these circuits" in text
+    assert "(59.45 against 35.59 ps at ss_125C_0v665)" in text and "at tt_25C_0v70)" not in text
+    text, _ = crossings.note([result("a", ref_rise_ps=12.0), fresh], "make crossings")
+    assert "predate" not in text
+
+
+def test_collect_leaves_the_run_folder_out_of_the_failures(tmp_path, monkeypatch):
+    crossing = Crossing("ss_n40C_0v665", "ss", 0.665, -40, "own")
+    monkeypatch.setattr(crossings, "CROSSINGS", (crossing,))
+    monkeypatch.setattr(crossings, "PFD_CROSSINGS", ())
+    (tmp_path / crossing.name).mkdir()
+    stored = result(crossing.name)
+    stored["failures"]["characterisation"] = f"cp_legs.sp: ngspice exit 1, see {tmp_path}/{crossing.name}/leg0/leg0.log"
+    (tmp_path / crossing.name / "result.json").write_text(json.dumps(stored))
+    found = crossings.collect(tmp_path, reference=())[0]
+    assert found["failures"]["characterisation"] == f"cp_legs.sp: ngspice exit 1, see {crossing.name}/leg0/leg0.log"
