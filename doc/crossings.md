@@ -36,7 +36,7 @@ Each block ran these benches at each crossing:
 - div: `benches/div_ratio.sp` at N = 8 and 3.2 GHz, and at N = 4 and N = 8 clocked at band 0's frequency at the window top, the fastest the ring can run.
 - loop model: the loop model fitted to those runs, for the bandwidth, phase margin and relock rows.
 
-The pump bench's 30 mismatch seeds ran at ss_n40C_0v665 and ff_125C_0v665, at the pump bench's codes 24, 33 and 125, in separate runs (`python3 -m edeclk.crossings --seeds ss_n40C_0v665`, `python3 -m edeclk.crossings --seeds ff_125C_0v665`) that made those crossings' two rows of 30 seeds. The worst cases are seed 11 at 0.3325 V and code 33 at ss_n40C_0v665 and seed 7 at 0.2 V and code 24 at ff_125C_0v665. They were not run at ss_n40C_0v735, ss_125C_0v665_fast_passives and ff_n40C_0v735_slow_passives. The jitter and spur estimates, the quadrature's 30 seeds, the lock and loop benches and the doubled wire loads were not run at the crossings, and at the PFD-only conditions nothing but the PFD ran.
+The pump bench's 30 mismatch seeds ran at ss_n40C_0v665, ff_125C_0v665, ss_125C_0v665_fast_passives and ff_n40C_0v735_slow_passives, at the pump bench's codes 24, 33 and 125, in separate runs (`python3 -m edeclk.crossings --seeds ss_n40C_0v665`, `python3 -m edeclk.crossings --seeds ff_125C_0v665`, `python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, `python3 -m edeclk.crossings --seeds ff_n40C_0v735_slow_passives`) that made those crossings' two rows of 30 seeds. The worst cases are seed 11 at 0.3325 V and code 33 at ss_n40C_0v665, seed 7 at 0.2 V and code 24 at ff_125C_0v665, seed 21 at 0.465 V and code 125 at ss_125C_0v665_fast_passives and seed 11 at 0.3675 V and code 33 at ff_n40C_0v735_slow_passives. They were not run at ss_n40C_0v735. The jitter and spur estimates, the quadrature's 30 seeds, the lock and loop benches and the doubled wire loads were not run at the crossings, and at the PFD-only conditions nothing but the PFD ran.
 
 ## Results
 
@@ -53,8 +53,8 @@ A check's basis is a row of the specification, the plan's band, start-up and PFD
 | cp | nominal static phase over the window and codes (ps) | ≤ 25 ps | static_phase row, nominal part | 1.58 | 4.95 | 3.73 | 4.24 | 5.71 | 3.22 | 4.92 | 3.39 |
 | cp | UP against DN at the N = 8 code, window bottom (%) | shown | shown | not printed | not printed | -0.288 | -0.814 | 0.0338 | -0.0304 | -0.42 | 0.0167 |
 | cp | UP against DN at the N = 8 code, window top (%) | shown | shown | not printed | not printed | -0.656 | -2.14 | 0.0493 | -0.0974 | -0.908 | 0.027 |
-| cp | static phase over 30 mismatch seeds (ps) | ≤ 25 ps | static_phase row | 11.7 | not run | 8.06 | not run | not run | not run | not run | not run |
-| cp | unit current over 30 seeds, least (µA) | shown | shown | 0.733 | not run | 1.66 | not run | not run | not run | not run | not run |
+| cp | static phase over 30 mismatch seeds (ps) | ≤ 25 ps | static_phase row | 11.7 | not run | 8.06 | 10.2 | 18.9 | not run | not run | not run |
+| cp | unit current over 30 seeds, least (µA) | shown | shown | 0.733 | not run | 1.66 | 1.47 | 0.599 | not run | not run | not run |
 | cp | filter leakage, pump idle (nA) | shown | shown | -16 | -18.5 | -18.6 | -17.1 | -19 | -17.4 | -17.1 | -19.1 |
 | lpf | preset settling to 1 mV (ns) | shown | shown | not printed | not printed | 140 | 151 | 219 | 197 | 257 | 120 |
 | lpf | preset level above vdd/2 (mV) | shown | shown | not printed | not printed | -4.2 | -8.84 | -1.79 | -3.82 | -5.94 | -2.66 |
@@ -85,7 +85,7 @@ A check's basis is a row of the specification, the plan's band, start-up and PFD
 | loop model | ring frequency error at the closing level, N = 8 (%) | shown | shown | not printed | not printed | 2.62 | 8.96 | 4.24 | -4.62 | -7.25 | -2.93 |
 | loop model | slow closed-loop pole at N = 8 (ns) | shown | shown | not printed | not printed | 31.5 | 34.3 | 101 | 61.2 | 100 | 31.6 |
 
-Judged checks passed: 4 of 23 at ss_n40C_0v665, 3 of 22 at ss_n40C_0v735, 23 of 23 at ff_125C_0v665, 22 of 22 at ss_125C_0v665_fast_passives, 22 of 22 at ff_n40C_0v735_slow_passives.
+Judged checks passed: 4 of 23 at ss_n40C_0v665, 3 of 22 at ss_n40C_0v735, 23 of 23 at ff_125C_0v665, 23 of 23 at ss_125C_0v665_fast_passives, 23 of 23 at ff_n40C_0v735_slow_passives.
 
 These pass within 10% of their limit:
 
