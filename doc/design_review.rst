@@ -257,3 +257,43 @@ The revised plan for drift and the fractional mode was reviewed by reading and h
      - serious
      - The transistor lock runs at N = 7.96 in the two-run form, with the real divider and the logic in d_cosim in the transistor part, and the spread is judged on the model.
      - The fractional mode is still to come, with its lock rows naming their runs.
+
+Review of the per-leg pump and the two-run route
+------------------------------------------------
+
+The revision with the per-leg pump, the bias-starved PFD reset and the two-run lock route was reviewed by reading its benches, logic and model against the clean-clone run on fea884c, with one separate nominal run of ``benches/pfd_transfer.sp`` at nine conditions. Its cases are PR1 to PR5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR1
+     - The reset delay is starved from vbn, whose current rises with temperature, and the crossings were never rerun on the current PFD and pump, so nothing on record showed the reset or the pump off the corners.
+     - moderate
+     - Rerun the crossings on the current PFD and pump, add tt at −40 and 125 °C and ff at 125 °C with the high supply, and keep the overlap within 25 to 45 ps.
+     - ``make crossings`` (``doc/crossings.md``, schematic): the overlap spans 25.30 ps (ff, 125 °C, 0.735 V) to 44.85 ps (ff, −40 °C, slow passives), the net pulse gain at ±10 ps 1.000 to 1.14, full-swing pulses everywhere, so the reset was not changed. The pump's 30 seeds give 8.06 ps at ff, 125 °C, 0.665 V and 11.75 ps at ss, −40 °C, 0.665 V. The blocks characterisation stops at both cold ss crossings on a time-step stall in the leg bench (``crossings-cold-ss``).
+   * - PR2
+     - The model took the pump's current at vdd/2 and a PFD of unit gain, while the pump rises 7.6 to 12.2% over the window and the PFD gives 1.02 to 1.12 ps of net pulse per ps near zero.
+     - moderate
+     - The model takes the pump at the lock point's vctrl, interpolated from legs measured at the window ends and vdd/2, and the PFD's gain from ``pfd_transfer`` at ±10 ps.
+     - Blocks bench before and after on the same runs (model): least bandwidth 8.94 / 8.45 / 9.17 MHz to 9.39 / 9.10 / 9.37 MHz at tt / ss / ff, greatest 9.79 / 9.61 / 10.26 to 10.43 / 10.52 / 10.41 MHz, least phase margin 64.6 / 63.9 / 61.8° to 64.4 / 62.9 / 61.9°. Model agreement from the loop bench in the clean-clone run that the README names.
+   * - PR3
+     - The logic raised pfd_en, dropped restart and applied the code on one edge. The PFD was still in reset on that edge, so the loop started with fb about 1.5 ns early, while the model and the lock bench started it about 1 ns late.
+     - serious
+     - The code goes on when presetting begins, and pfd_en rises a cycle before restart falls. The model's plant takes a pin just after its edge, and the lock decks step code, pfd_en and restart as the logic does.
+     - The logic bench's closing edge order case at three corners (fb's first edge 953 to 968 ps after the first compared edge; the old sequencer fails it with fb 1.51 ns early). Relock 2.645 / 2.802 / 2.585 µs before and after on the old fits, 2.643 / 2.825 / 2.590 µs on the fresh ones (model). The lock bench at tt with the code stepped against held (2.46 and 6.01 ps, 0.12 mV of bias left at closing, both whole deck).
+   * - PR4
+     - On the two-run route the settling run's ring and divider are the model's own fits, so model agreement at ss compared the model with itself.
+     - serious
+     - model_agreement at ss comes from the whole transistor deck started in lock with a planted step of about 250 ps, run until the model's response has settled.
+     - The loop bench at ss: step_error_pct 3.67% from the whole-deck step run of 78 cycles, with the settling run's own comparison printed apart (2.69%).
+   * - PR5
+     - The committed fits predated the per-leg pump, the starved reset and the buffer change (reset overlap 59.45 ps at ss against 35.6 ps as built), yet drove the logic bench, ``make drift``, ``make model`` and the crossings.
+     - moderate
+     - Each fit carries a hash of ``circuits/`` and the decks it was made from, and whatever reads a fit fails on a stale one, naming ``make fits``.
+     - ``tests/test_provenance.py`` (a fresh fit passes, an edited, added or removed circuit or an edited deck fails). ``make fits`` rerun, then the logic bench, ``make model`` and ``make drift`` on the fresh fits.
