@@ -12,6 +12,7 @@ import numpy as np
 
 from edeclk import measure, model
 from edeclk.blocks import moved_header
+from edeclk import loop
 from edeclk.loop import bits
 from edeclk.spice import bench_corner, Run, SimError, read_columns
 
@@ -279,8 +280,12 @@ class SeedBench:
 
     def nominal(self):
         run = Run(self.folder / "nominal", self.header, self.netlist, top=False)
+        # the typical code held through the preset deck's code step, at vdd/2
         params = bits(self.codes[1], 7, "code")
-        params.update({"gain_up": 0, "gain_dn": 0})
+        params.update(bits(self.codes[1], 7, "start_code"))
+        params.update(loop.level_bits(0))
+        params.update(loop.level_bits(0, "start_gain"))
+        params.update({"t_step": loop.PRESET_SETTLE, "t_closing": loop.PRESET_SETTLE + loop.PRESET_CYCLES / loop.FREF})
         figures = run.simulate("loop_preset.sp", params, "preset")
         missing = [node for node in PRESET_NODES if "ic_" + node not in figures]
         if missing:

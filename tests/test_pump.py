@@ -321,3 +321,29 @@ def test_run_seed_replaces_the_header_seed(tmp_path, monkeypatch):
     run.simulate("pump_static.sp", {"t_stop": 1e-9}, "b")
     assert (run.folder / "header.spice").read_text() == header.read_text()
     assert ".option" not in (run.folder / "bench.spice").read_text()
+
+
+# NOMINAL START
+def test_nominal_start_gives_the_preset_deck_every_parameter_it_reads(tmp_path, monkeypatch):
+    import re
+    from edeclk.spice import ROOT
+    taken = {}
+
+    def fake_simulate(self, deck, params, name, **kwargs):
+        taken.update(params)
+        return {"ic_" + node: 0.35 for node in pump.PRESET_NODES}
+
+    monkeypatch.setattr(Run, "simulate", fake_simulate)
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    bench = pump.SeedBench(tmp_path / "run", header, cells, 0.7, pump.CODES)
+    bench.nominal()
+    deck = (ROOT / "benches" / "loop_preset.sp").read_text()
+    defined = set(re.findall(r"^\.param\s+(\w+)", deck, re.MULTILINE)) | {"vdd"}
+    names = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
+    read = {name for expression in re.findall(r"\{([^}]*)\}", deck) for name in names.findall(expression)}
+    assert read - defined - set(taken) <= {"res_scale", "cap_scale", "vt_sigma", "wire_cap"}
+    # the typical code is held through the deck's code step, at vdd/2
+    assert all(taken[f"code_b{k}"] == taken[f"start_code_b{k}"] for k in range(7))
+    assert taken["gain_up"] == taken["gain_dn"] == taken["start_gain_up"] == taken["start_gain_dn"] == 0
