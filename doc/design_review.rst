@@ -286,7 +286,7 @@ The revision with the per-leg pump, the bias-starved PFD reset and the two-run l
      - The logic raised pfd_en, dropped restart and applied the code on one edge. The PFD was still in reset on that edge, so the loop started with fb about 1.5 ns early, while the model and the lock bench started it about 1 ns late.
      - serious
      - The code goes on when presetting begins, and pfd_en rises a cycle before restart falls. The model's plant takes a pin just after its edge, and the lock decks step code, pfd_en and restart as the logic does.
-     - The logic bench's closing edge order case at three corners (fb's first edge 953 to 968 ps after the first compared edge; the old sequencer fails it with fb 1.51 ns early). Relock 2.645 / 2.802 / 2.585 µs before and after on the old fits, 2.643 / 2.825 / 2.590 µs on the fresh ones (model). The lock bench at tt with the code stepped against held (2.46 and 6.01 ps, 0.12 mV of bias left at closing, both whole deck).
+     - The logic bench's closing edge order case at three corners (fb's first edge 953 to 968 ps after the first compared edge; the old sequencer fails it with fb 1.51 ns early). Relock 2.645 / 2.802 / 2.585 µs before and after on the old fits, 2.643 / 2.825 / 2.590 µs on the fresh ones (model). The lock bench at tt with the code stepped against held (2.46 and 6.01 ps, 0.12 mV of bias left at closing, both whole deck). Lock error before and after, whole deck at tt and ff and the settling run at ss (schematic): 2.109 / 4.412 / 5.729 ps on fea884c, 2.382 / 10.95 / 8.222 ps in the clean-clone run on 6230947, the ss tail being the unsettled preset (``preset-settle``).
    * - PR4
      - On the two-run route the settling run's ring and divider are the model's own fits, so model agreement at ss compared the model with itself.
      - serious

@@ -13,7 +13,39 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
+From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME).
+
+| Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
+|---|---|---|---|---|---|---|---|
+| power | at most 20 | mW | 1.353 |  |  | 18.65 | transistors, schematic |
+| lock_typical | at most 25 | ps | 2.382 |  |  | 22.62 | transistors, schematic |
+| lock_corners | at most 25 | ps | 2.382 | 10.95 | 8.222 | 14.05 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.769 | 3.519 | 2.742 | 16.48 | model against schematic |
+| static_phase | at most 25 | ps | 9.773 | 10.3 | 11.06 | 13.94 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.693 | 4.245 | 3.266 | 1.755 | transistors, schematic |
+| range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.8828 | 0.7172 | transistors, schematic |
+| range_high | at least 3.2 | GHz | 6.228 | 4.63 | 7.926 | 1.43 | transistors, schematic |
+| band_overlap | at least 10 | % | 72.9 | 64.02 | 78.02 | 54.02 | transistors, schematic |
+| bandwidth_low | at least 6.5 | MHz | 9.389 | 9.096 | 9.368 | 2.596 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.43 | 10.52 | 10.41 | 3.483 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.35 | 62.93 | 61.94 | 6.937 | model |
+| relock | at most 3 | us | 2.643 | 2.825 | 2.59 | 0.175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.433 | 2.271 | 1.125 | 1.729 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.44 | -99.6 | -94.86 | 59.86 | model |
+| logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
+| logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
+| logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
+| flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
+| flow_setup | at least 0 | ns | 0.0415 |  |  | 0.0415 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0203 |  |  | 0.0203 | extracted layout |
+| locked_flag | at most 3 | us | not printed | not printed | not printed | unmet, not printed | model with the logic's sequence |
+| drift_unlocked | at most 0 |  | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
+| drift_bandwidth_low | at least 6.5 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
+| drift_bandwidth_high | at most 14 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
+| drift_phase_margin | at least 55 | deg | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
 <!-- end of generated rows -->
+
+That run ended SIGNOFF OPEN: every specification row passed at every corner, and the five rows of edeclk's own that are not built yet (the locked flag and the four drift rows) stand in `signoff/pending`. Its fault phase passed 4 of 4. It took 2574 s of wall time (spec phase 1802 s, faults 725 s).
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
@@ -68,6 +100,7 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
 - The preset's time constant is fitted with ln 100, and 32 preset cycles leave part of the gain step at closing.
 - CI's wall time, while it is over 30 minutes.
+- At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
 
 The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
 

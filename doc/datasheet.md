@@ -134,63 +134,78 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. From a ratio write the loop closes 976 cycles (2.44 µs) later, and the relock figure below adds the closed loop's settling to 25 ps.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit da370eb. Model with the logic's sequence, fitted to the schematic's block runs.
+From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| relock, ratio 6 to 8, to within 25 ps (us) | 2.64 | 2.82 | 2.59 |
+| relock, ratio 6 to 8, to within 25 ps (us) | 2.64 | 2.83 | 2.59 |
 | band chosen at ratio 8 | 2 | 0 | 5 |
 | pump code chosen at ratio 8 | 33 | 28 | 41 |
-| slowest closed-loop pole (ns) | 61 | 100 | 32 |
+| slowest closed-loop pole (ns) | 63 | 102 | 32 |
 | bias start from a supply ramp (ns) | 47 | 67 | 26 |
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit da370eb. Transistor schematic.
+From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | band | 2 | 0 | 5 |
-| gain count difference | 75 | 88 | 60 |
+| gain count difference | 75 | not printed | 60 |
 | pump code | 33 | 28 | 41 |
 | closing level, gain steps from the preset level | +0 | -1 | +0 |
-| ring frequency at the closing level, from 3.2 GHz (%) | -4.65 | -7.58 | -2.97 |
-| start phase error (ps) | 563 | 377 | 414 |
-| closed reference cycles | 158 | 220 | 85 |
-| phase error over the last 20 cycles (ps) | 2.2 | 5.4 | 5.9 |
+| ring frequency at the closing level, from 3.2 GHz (%) | -1.02 | +5.36 | -1.68 |
+| start phase error (ps) | 779 | 860 | 857 |
+| two-run route (1) or one run of the whole deck (not printed) | not printed | 1 | not printed |
+| planned reference cycles | 76 | 246 | 94 |
+| closed reference cycles | 76 | 246 | 94 |
+| vbn from its level settled with the code, at closing (mV) | -0.21 | -0.24 | -0.15 |
+| vbpr from its level settled with the code, at closing (mV) | +0.26 | +0.38 | +0.14 |
+| vdump from its level settled with the code, at closing (mV) | +0.11 | +0.51 | +0.05 |
+| phase error over the last 20 cycles (ps) | 2.4 | 10.9 | 8.2 |
 | locked control voltage (V) | 0.362 | 0.294 | 0.375 |
 | supply power in lock (mW) | 1.35 | 0.96 | 1.86 |
-| CPU time of the lock run (s) | 1795 | 2023 | 1458 |
+| CPU time of the lock run (s) | 837 | not printed | 1060 |
+| CPU time of the settling run (s) | not printed | 872 | not printed |
+| model agreement of the settling run, not the row's figure (%) | not printed | 1.5 | not printed |
+| reference cycles started in lock | not printed | 76 | not printed |
+| ring cycles per fb period started in lock, least | not printed | 8 | not printed |
+| ring cycles per fb period started in lock, most | not printed | 8 | not printed |
+| planted phase step started in lock (ps) | not printed | -247.5 | not printed |
+| step left at the end of the run started in lock (ps) | not printed | +11.4 | not printed |
+| step pulled back (1) | not printed | 1 | not printed |
+| model agreement (%) | 1.8 | 3.5 | 2.7 |
+| CPU time of the run started in lock (s) | not printed | 618 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit da370eb.
+From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME).
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
+| power | at most 20 | mW | 1.353 |  |  | 18.65 | transistors, schematic |
+| lock_typical | at most 25 | ps | 2.382 |  |  | 22.62 | transistors, schematic |
+| lock_corners | at most 25 | ps | 2.382 | 10.95 | 8.222 | 14.05 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.769 | 3.519 | 2.742 | 16.48 | model against schematic |
+| static_phase | at most 25 | ps | 9.773 | 10.3 | 11.06 | 13.94 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.693 | 4.245 | 3.266 | 1.755 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.8828 | 0.7172 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 6.228 | 4.63 | 7.926 | 1.43 | transistors, schematic |
 | band_overlap | at least 10 | % | 72.9 | 64.02 | 78.02 | 54.02 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 8.942 | 8.454 | 9.165 | 1.954 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 9.791 | 9.605 | 10.26 | 3.743 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.61 | 63.93 | 61.79 | 6.794 | model |
-| relock | at most 3 | us | 2.643 | 2.82 | 2.59 | 0.18 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.474 | 2.344 | 1.138 | 1.656 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -98.45 | -99.36 | -94.87 | 59.87 | model |
-| static_phase | at most 25 | ps | 9.535 | 9.964 | 11.03 | 13.97 | transistors, schematic |
-| quadrature | at most 6 | ps | 3.693 | 4.245 | 3.266 | 1.755 | transistors, schematic |
-| power | at most 20 | mW | 1.353 |  |  | 18.65 | transistors, schematic |
-| lock_typical | at most 25 | ps | 2.166 |  |  | 22.83 | transistors, schematic |
-| lock_corners | at most 25 | ps | 2.166 | 5.437 | 5.866 | 19.13 | transistors, schematic |
-| model_agreement | at most 20 | % | 2.422 | 7.123 | 2.249 | 12.88 | model against schematic |
+| bandwidth_low | at least 6.5 | MHz | 9.389 | 9.096 | 9.368 | 2.596 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.43 | 10.52 | 10.41 | 3.483 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.35 | 62.93 | 61.94 | 6.937 | model |
+| relock | at most 3 | us | 2.643 | 2.825 | 2.59 | 0.175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.433 | 2.271 | 1.125 | 1.729 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.44 | -99.6 | -94.86 | 59.86 | model |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0438 |  |  | 0.0438 | extracted layout |
-| flow_hold | at least 0 | ns | 0.0211 |  |  | 0.0211 | extracted layout |
+| flow_setup | at least 0 | ns | 0.0415 |  |  | 0.0415 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0203 |  |  | 0.0203 | extracted layout |
 | locked_flag | at most 3 | us | not printed | not printed | not printed | unmet, not printed | model with the logic's sequence |
 | drift_unlocked | at most 0 |  | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
 | drift_bandwidth_low | at least 6.5 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
@@ -238,15 +253,15 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run (.ci/run, `signoff run signoff/edeclk.toml`) on commit da370eb. Model estimate from simulated sensitivities and device noise.
+From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| ring, thermal and flicker | 1.06 | 2.00 | 0.74 |
-| pump | 0.46 | 0.35 | 0.48 |
-| loop filter resistor | 0.91 | 1.17 | 0.72 |
-| refbuf, PFD and divider | 0.08 | 0.13 | 0.05 |
-| root sum of squares | 1.47 | 2.34 | 1.14 |
+| ring, thermal and flicker | 1.03 | 1.94 | 0.73 |
+| pump | 0.45 | 0.33 | 0.47 |
+| loop filter resistor | 0.89 | 1.13 | 0.71 |
+| refbuf, PFD and divider | 0.08 | 0.14 | 0.05 |
+| root sum of squares | 1.43 | 2.27 | 1.12 |
 <!-- end of generated jitter -->
 
 ## Temperature and supply drift after calibration
