@@ -264,6 +264,20 @@ def model_response(fit, band, code, closure, response):
                              len(response))
 
 
+def model_agreement(fit, band, code, closure, response, failed):
+    """The model's response from the run's start and its step error against the run (%), or None for both.
+
+    A response the model cannot follow prints its reason after the failed prefix and leaves no figure, so the
+    row that needs it fails.
+    """
+    try:
+        modelled = model_response(fit, band, code, closure, response)
+        return modelled, 100 * measure.step_error(modelled[0], response, response[0])
+    except (model.ModelError, measure.MeasureError) as failure:
+        print(f"{failed}: {failure}", file=sys.stderr)
+        return None, None
+
+
 def plot(path, response, vctrl, modelled, title, label="transistor schematic", line=False, note=None):
     """Phase error and vctrl at each reference edge after closure, with the model's from the same start."""
     import matplotlib
@@ -418,14 +432,11 @@ def main(argv=None):
               "does")
 
     # MODEL AGREEMENT
-    # A response the model cannot follow leaves step_error_pct unprinted, so its row fails.
     modelled = None
     if not two_run:
-        try:
-            modelled = model_response(fit, cal.band, cal.code, closure, response)
-            figures["step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
-        except (model.ModelError, measure.MeasureError) as failure:
-            print(f"loop bench: no model comparison: {failure}", file=sys.stderr)
+        modelled, error = model_agreement(fit, cal.band, cal.code, closure, response, "loop bench: no model comparison")
+        if error is not None:
+            figures["step_error_pct"] = error
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")

@@ -313,12 +313,10 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
 
     # The settling run's ring and divider are the model's own fits, so its agreement is printed apart and never
     # stands for the model agreement.
-    modelled = None
-    try:
-        modelled = loop.model_response(fit, cal.band, cal.code, closure, response)
-        head["settle_step_error_pct"] = 100 * measure.step_error(modelled[0], response, response[0])
-    except (model.ModelError, measure.MeasureError) as failure:
-        print(f"settle bench: no model comparison on the settling run: {failure}", file=sys.stderr)
+    modelled, error = loop.model_agreement(fit, cal.band, cal.code, closure, response,
+                                           "settle bench: no model comparison on the settling run")
+    if error is not None:
+        head["settle_step_error_pct"] = error
 
     # STEP RUN
     # A response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck.
@@ -332,12 +330,10 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     head["locked_planned_cycles"] = locked_cycles
     head.update(figures)
     head["locked_cpu_s"] = locked_cpu
-    step_modelled = None
-    try:
-        step_modelled = loop.model_response(fit, cal.band, cal.code, step_closure, step_response)
-        head["step_error_pct"] = 100 * measure.step_error(step_modelled[0], step_response, step_response[0])
-    except (model.ModelError, measure.MeasureError) as failure:
-        print(f"settle bench: no model comparison on the step run: {failure}", file=sys.stderr)
+    step_modelled, error = loop.model_agreement(fit, cal.band, cal.code, step_closure, step_response,
+                                                "settle bench: no model comparison on the step run")
+    if error is not None:
+        head["step_error_pct"] = error
     step = {"response": step_response, "vctrl_cycles": step_closure["vctrl_cycles"], "modelled": step_modelled}
     return head, response, closure, modelled, step
 
