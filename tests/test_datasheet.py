@@ -77,14 +77,21 @@ def marked(*names):
                    for name in names)
 
 
-def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
+def run_main(tmp_path, readme_text):
+    # one blocks and one loop log at tt, a datasheet with every marker, and a README as given
     build = tmp_path / "build"
     write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\nrelock_us = 2.7\n")
     write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
     doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
     doc.write_text(marked("rows", "jitter", "relock", "lock"))
-    readme.write_text("# edeclk\n" + marked("rows") + "## Set-up\n")
-    assert datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)]) == 0
+    readme.write_text(readme_text)
+    status = datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)])
+    return status, doc, readme
+
+
+def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
+    status, doc, readme = run_main(tmp_path, "# edeclk\n" + marked("rows") + "## Set-up\n")
+    assert status == 0
     rows = readme.read_text().split("\n")
     assert rows[0] == "# edeclk" and rows[-2] == "## Set-up"
     assert "From run R." in rows and any(line.startswith("| power |") and "1.35" in line for line in rows)
@@ -92,12 +99,7 @@ def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
 
 
 def test_main_without_readme_markers_fails_and_writes_neither(tmp_path):
-    build = tmp_path / "build"
-    write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\n")
-    write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
-    doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
-    doc.write_text(marked("rows", "jitter", "relock", "lock"))
-    readme.write_text("# edeclk\n")
-    assert datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)]) == 1
+    status, doc, readme = run_main(tmp_path, "# edeclk\n")
+    assert status == 1
     assert doc.read_text() == marked("rows", "jitter", "relock", "lock")
     assert readme.read_text() == "# edeclk\n"
