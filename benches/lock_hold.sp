@@ -72,11 +72,13 @@ Cratio1 ratio1 0 10f
 Cratio2 ratio2 0 10f
 
 * SEQUENCE
-* Preset and the gain steps stay low, so the filter holds the locked state it starts from. The divider runs from
-* t_restart, and the PFD is enabled at the probe, in the last free fb period before the first new reference edge.
+* Preset, the gain steps and track_en stay low, so the filter holds the locked state it starts from and the
+* tracking capacitor its reset level. The divider runs from t_restart, and the PFD is enabled at the probe, in the
+* last free fb period before the first new reference edge.
 Vpreset preset 0 0
 Vgain_up gain_up 0 0
 Vgain_dn gain_dn 0 0
+Vtrack_en track_en 0 0
 Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
 Vpfd_en pfd_en_src 0 PULSE(0 {vdd} {2*t_stop} 20p 20p 1 2)
 Rrestart restart_src restart 1k
@@ -88,7 +90,7 @@ Cpfd_en pfd_en 0 10f
 Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
 + ratio0 ratio1 ratio2 band0 band1 band2 band3
 + code0 code1 code2 code3 code4 code5 code6
-+ pfd_en preset gain_up gain_dn restart edeclk
++ pfd_en preset gain_up gain_dn restart track_en edeclk
 
 * CLOCK-SPINE LOADS
 Xspine0 ck0 spine0 vbench 0 spine_stage

@@ -83,11 +83,18 @@ Cpfd_en pfd_en 0 10f
 Cgain_up gain_up 0 10f
 Cgain_dn gain_dn 0 10f
 
+* TRACKING HELD
+* track_en rises only with locked, after the window this run judges, so the tracking capacitor stays at its
+* reset level.
+Vtrack_en track_en_src 0 0
+Rtrack_en track_en_src track_en 1k
+Ctrack_en track_en 0 10f
+
 * DEVICE UNDER TEST
 Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
 + ratio0 ratio1 ratio2 band0 band1 band2 band3
 + code0 code1 code2 code3 code4 code5 code6
-+ pfd_en preset gain_up gain_dn restart edeclk
++ pfd_en preset gain_up gain_dn restart track_en edeclk
 
 * CLOCK-SPINE LOADS
 Xspine0 ck0 spine0 vbench 0 spine_stage

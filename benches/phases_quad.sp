@@ -4,6 +4,7 @@ ring and phase buffers at 3.2 GHz over mismatch seeds
 .include header.spice
 .include cells.spice
 .param mismatch=1
+.param vtrack_v={vdd/2}
 .include bench.spice
 .include spine_stage.sp
 
@@ -21,6 +22,13 @@ Vspine vdd_spine 0 {vdd}
 Vctrl vctrl_src 0 {vctrl_v}
 Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
+
+* TRACKING INPUT
+* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
+Vtrack vtrack_src 0 {vtrack_v}
+Rtrack vtrack_src vtrack {1.6k*res_scale}
+Ctrack vtrack 0 {18p*cap_scale}
+
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -31,7 +39,7 @@ Vb2 band2 0 {bit2*vdd}
 Vb3 band3 0 {bit3*vdd}
 
 * RING
-Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
+Xvco vctrl vtrack band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
 
 * TOP-LEVEL WIRE
 Cw_p0 p0 0 {wire_cap*wire_scale}
@@ -76,7 +84,9 @@ Nmpre_n pre divck 0 0 nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)} 
 Cpre_wire divck 0 {1f*cap_scale}
 Cpre_out pre 0 {1f*cap_scale}
 
-.option method=trap
+* A 1 TOhm shunt on every node lets the first time step converge. Without it seed 26 at ss failed there, at the
+* divider buffer's nodes, once the ring had its tracking device. It draws under 1 pA a node.
+.option method=trap rshunt=1e12
 * The step limit gives 200 steps a cycle at 3.2 GHz. The first 1.5 ns are not stored.
 .tran 1p 4.8n 1.5n 1.5625p
 

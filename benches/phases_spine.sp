@@ -1,6 +1,7 @@
 ring, phase buffers and divider at one ratio into the clock-spine stages
 .include header.spice
 .include cells.spice
+.param vtrack_v={vdd/2}
 .include bench.spice
 .include spine_stage.sp
 
@@ -28,6 +29,13 @@ Vbench vbench 0 {vdd}
 Vctrl vctrl_src 0 {vctrl_v}
 Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
+
+* TRACKING INPUT
+* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
+Vtrack vtrack_src 0 {vtrack_v}
+Rtrack vtrack_src vtrack {1.6k*res_scale}
+Ctrack vtrack 0 {18p*cap_scale}
+
 Vb0 band0_src 0 {bit0*vdd}
 Vb1 band1_src 0 {bit1*vdd}
 Vb2 band2_src 0 {bit2*vdd}
@@ -56,7 +64,7 @@ Rrestart restart_src restart 1k
 Crestart restart 0 10f
 
 * RING
-Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
+Xvco vctrl vtrack band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
 
 * TOP-LEVEL WIRE
 Cw_p0 p0 0 {wire_cap*wire_scale}

@@ -65,6 +65,13 @@ Xbias vbn vbp vdd 0 cp_bias
 Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd 0 cp
 Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd 0 lpf
 
+* TRACKING PATH
+* Held in reset, as track_en is in the whole deck, so that vctrl carries the tracking input's load.
+Vtrack_en track_en_src 0 0
+Rtrack_en track_en_src track_en 1k
+Ctrack_en track_en 0 10f
+Xtrack vctrl vtrack track_en vbn vdd 0 track
+
 * WIRE LOAD
 Cw_refclk refclk 0 {wire_cap*wire_scale}
 Cw_up up 0 {wire_cap*wire_scale}
@@ -76,11 +83,12 @@ Cw_vbp vbp 0 {wire_cap*wire_scale}
 Cw_vbpr vbpr 0 {wire_cap*wire_scale}
 Cw_vctrl vctrl 0 {wire_cap*wire_scale}
 Cw_vdump vdump 0 {wire_cap*wire_scale}
+Cw_vtrack vtrack 0 {wire_cap*wire_scale}
 
 * RING LOAD ON VCTRL
 * The four control devices of the ring with drain and source grounded. At tt in band 2, a vctrl ramp near 0.35 V
-* drew 9.9 fF into these gates and 9.7 fF into the oscillating ring on transistors.
-Nring_load 0 vctrl 0 0 nmos_slvt nfin=104 l=42n $ four stages of 26 fins
+* drew 9.9 fF into the gates of the 26-fin control devices then in use and 9.7 fF into the oscillating ring.
+Nring_load 0 vctrl 0 0 nmos_slvt nfin=64 l=42n $ four stages of 16 fins
 
 * BEHAVIOURAL RING
 * ring.spice sets node ring_ghz to the corner's fitted tuning curve of the band in use, interpolated as in the

@@ -1,6 +1,7 @@
 vco impulse sensitivity by charge kicks
 .include header.spice
 .include cells.spice
+.param vtrack_v={vdd/2}
 .include bench.spice
 .include spine_stage.sp
 
@@ -15,6 +16,13 @@ Vspine vdd_spine 0 pwl(0 0 100p {vdd})
 Vctrl vctrl_src 0 {vctrl_v}
 Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
+
+* TRACKING INPUT
+* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
+Vtrack vtrack_src 0 {vtrack_v}
+Rtrack vtrack_src vtrack {1.6k*res_scale}
+Ctrack vtrack 0 {18p*cap_scale}
+
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -25,7 +33,7 @@ Vb2 band2 0 {bit2*vdd}
 Vb3 band3 0 {bit3*vdd}
 
 * RING
-Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
+Xvco vctrl vtrack band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd_ring 0 vco
 
 * TOP-LEVEL WIRE
 * The top level puts wire_cap on each ring node, and without it the ring ran 0.57% fast against the whole deck at tt.

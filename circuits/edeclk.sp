@@ -1,7 +1,7 @@
 .subckt edeclk vdd vss ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
 + ratio0 ratio1 ratio2 band0 band1 band2 band3
 + code0 code1 code2 code3 code4 code5 code6
-+ pfd_en preset gain_up gain_dn restart
++ pfd_en preset gain_up gain_dn restart track_en
 
 * REFERENCE AND PFD
 Xrefbuf ref refclk vdd vss refbuf
@@ -12,8 +12,11 @@ Xbias vbn vbp vdd vss cp_bias
 Xcp up upb dn dnb code0 code1 code2 code3 code4 code5 code6 vctrl vdump vbn vbp vbpr vdd vss cp
 Xlpf vctrl vdump preset gain_up gain_dn vbn vbpr vdd vss lpf
 
+* TRACKING PATH
+Xtrack vctrl vtrack track_en vbn vdd vss track
+
 * RING
-Xvco vctrl band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss vco
+Xvco vctrl vtrack band0 band1 band2 band3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss vco
 
 * PHASE BUFFERS
 Xbuf0 p0 ck0 vdd vss phase_buf
@@ -47,6 +50,7 @@ Cw_vbp vbp vss {wire_cap*wire_scale}
 Cw_vbpr vbpr vss {wire_cap*wire_scale}
 Cw_vctrl vctrl vss {wire_cap*wire_scale}
 Cw_vdump vdump vss {wire_cap*wire_scale}
+Cw_vtrack vtrack vss {wire_cap*wire_scale}
 Cw_p0 p0 vss {wire_cap*wire_scale}
 Cw_p1 p1 vss {wire_cap*wire_scale}
 Cw_p2 p2 vss {wire_cap*wire_scale}
