@@ -25,7 +25,9 @@ KICKS = 32
 KICK_FC = 0.5
 KICK_EDGE = 4e-12
 KICK_START = 3e-9
-KICK_CYCLES = 4 + 1 / KICKS
+# The kicks walk 1.125 cycles of the ring, so that a ring a little slow of 3.2 GHz, or delayed on average by the
+# kicks themselves, still has every part of its cycle sampled. A walk of one cycle left 0.12 of it unsampled at ss.
+KICK_CYCLES = 4 + 1.125 / KICKS
 SETTLE_CYCLES = 1.5
 STEP_MAX = 1.5e-12
 

@@ -147,7 +147,7 @@ def test_drift_moves_reach_the_far_ends_from_each_corner():
 # TUNING DECK
 # The ring, its buffers and the divider buffer are replaced by pulse sources of known period, so that the deck's
 # own edge timing is what is tested.
-STAND_INS = """.subckt vco vctrl b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+STAND_INS = """.subckt vco vctrl vtrack b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 Vp0 p0 vss pulse(0 {vdd} {ring_delay} 10p 10p {ring_period/2-10p} {ring_period})
 Rp1 p1 vss 1k
 Rp2 p2 vss 1k
