@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import shlex
+import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import clock_jitter, model, noise, provenance
+from edeclk import clock_jitter, drift, model, noise, provenance
 from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
@@ -377,7 +378,8 @@ def all_figures(fit):
 
 
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc")
+            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc", "drift_unlocked",
+            "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_pm_min_deg")
 
 
 def report(figures, problems, out=None, err=None):
@@ -398,23 +400,9 @@ def report(figures, problems, out=None, err=None):
 
 # DRIFT AFTER LOCK
 DRIFT_CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
-DRIFT_RATIOS = (4, 8)
-SUPPLIES = (0.665, 0.735)
-TEMPERATURES = (-40, 125)
-# steps between the ends, where a corner's far end loses lock
-INNER_TEMPERATURES = (25, 75)
-
-
-def drift_moves(info):
-    """Supply and temperature pairs that a loop calibrated at this corner is moved to."""
-    if info["temp"] == 25:
-        return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
-    temp_other = TEMPERATURES[0] if info["temp"] > 25 else TEMPERATURES[1]
-    vdd_other = SUPPLIES[1] if info["vdd"] < 0.7 else SUPPLIES[0]
-    moves = [(temp_other, info["vdd"]), (info["temp"], vdd_other), (temp_other, vdd_other)]
-    if info["temp"] < 25:
-        moves += [(temp, vdd_other) for temp in INNER_TEMPERATURES]
-    return moves
+# the transistor point, with the tracking path driving vtrack
+CHECK_CORNER, CHECK_RATIO, CHECK_MOVE = "ss_125C_0v665", 8, (-40, 0.735)
+CHECK_TOLERANCE = 0.01
 
 
 def moved_header(corner, folder, temp, vdd):
@@ -423,90 +411,136 @@ def moved_header(corner, folder, temp, vdd):
     header.write_text("\n".join(lines) + "\n")
     return header, netlist
 
+def drift_figures(folder, header, netlist, fit, workers):
+    """The drift rows of this corner's calibration, with the rows of every case and the CPU they took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rows = drift.study(folder, header, netlist, fit, workers)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = drift.figures(rows)
+    figures["drift_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return figures, rows
+
+
+def drift_check(folder, header, netlist, row):
+    """Ring frequency (Hz) and vtrack's figures with the tracking path driving vtrack from the case's prediction."""
+    folder = Path(folder)
+    moved = drift.moved_header(header, folder, row["temp"], row["vdd"])
+    params = {"band": row["band"], "vctrl_v": round(row["vctrl_after"], 4), "vtrack_v": round(row["vtrack_after"], 4)}
+    figures = Run(folder, moved, netlist, top=False).simulate("drift_track.sp", params, "drift_track")
+    for name in ("vtrack_start_v", "vtrack_move_mv"):
+        if name not in figures:
+            raise SimError(f"drift_track printed no {name}")
+    return drift.ring_frequency(figures), figures
+
 
 def drift_study(folder, workers=2):
-    """Rows of the drift table: each corner's calibrated codes with the ring at moved supply and temperature."""
+    """Every corner's drift rows from its committed fit, and the transistor point."""
     folder = Path(folder)
-    plans = []
+    rows = []
     for corner in DRIFT_CORNERS:
         fit = model.Fit.from_json(ROOT / "tests" / "cases" / f"fit_{corner}.json")
-        for ratio in DRIFT_RATIOS:
-            band = model.calibrate(fit, ratio).band
-            for temp, vdd in drift_moves(corners()[corner]):
-                plans.append((corner, fit, ratio, band, temp, vdd))
-
-    def tune(corner, band, temp, vdd, vctrl, name):
-        run_folder = folder / name
-        header, netlist = moved_header(corner, run_folder, temp, vdd)
-        figures = Run(run_folder, header, netlist, top=False).simulate("vco_tune.sp", {"band": band,
-                                                                                      "vctrl_v": vctrl}, name)
-        if "f_ghz" not in figures or "f_p0_ghz" not in figures:
-            raise SimError(f"{name}: vco_tune printed no f_ghz or f_p0_ghz")
-        return ring_frequency(figures["f_ghz"], figures["f_p0_ghz"])[0] * 1e9
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = []
-        for corner, fit, ratio, band, temp, vdd in plans:
-            points = tuning_points(vdd)
-            names = [f"{corner}_n{ratio}_{temp}C_{vdd}_{k}" for k in range(len(points))]
-            futures.append([pool.submit(tune, corner, band, temp, vdd, v, n) for v, n in zip(points, names)])
-        curves = [[f.result() for f in row] for row in futures]
-
-    rows = []
-    for (corner, fit, ratio, band, temp, vdd), freqs in zip(plans, curves):
-        result = model.drift(fit, ratio, tuning_points(vdd), freqs, vdd)
-        rows.append({"corner": corner, "ratio": ratio, "temp": temp, "vdd": vdd, **result})
-
-    # one transistor point against the model's prediction, at ss with both moved
-    def both_moved(row):
-        info = corners()[row["corner"]]
-        return row["temp"] != info["temp"] and row["vdd"] != info["vdd"]
-
-    check = next(row for row in rows if row["corner"].startswith("ss") and row["ratio"] == 8 and both_moved(row))
-    if check["vctrl_after"] is None:
-        raise BlocksError("the ss check point has no predicted lock voltage")
-    measured = tune(check["corner"], check["band"], check["temp"], check["vdd"], round(check["vctrl_after"], 4),
-                    "ss_check")
-    return rows, check, measured
+        header, netlist = write_corner(corner, folder / corner)
+        figures, corner_rows = drift_figures(folder / corner, header, netlist, fit, workers)
+        rows.append((corner, figures, corner_rows))
+    row = next(row for corner, _, corner_rows in rows for row in corner_rows
+               if corner == CHECK_CORNER and row["ratio"] == CHECK_RATIO and (row["temp"], row["vdd"]) == CHECK_MOVE)
+    if not row["locked"]:
+        raise BlocksError("the ss check point does not lock, so it has no prediction to check")
+    header, netlist = write_corner(CHECK_CORNER, folder / "check")
+    measured, figures = drift_check(folder / "check", header, netlist, row)
+    return rows, row, measured, figures
 
 
-def drift_note(rows, check, measured, command):
+def source_commit():
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+
+
+def _volts(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
+def drift_note(rows, check, measured, check_figures, command, commit="an unnamed tree"):
     lines = [
         "# Drift after lock",
         "",
-        "A calibrated loop keeps its band and pump code while the supply and temperature move. We hold the "
-        "codes that calibration chose at each corner and move the ring to the other end of the "
-        "supply and temperature ranges, one at a time and together. The ring is rerun on transistors "
-        "(benches/vco_tune.sp, schematic) in the chosen band at the moved conditions, and the model finds "
-        "the control voltage that holds the locked frequency and the loop response there with the held code.",
+        "A calibrated loop keeps its band and pump code while the supply and temperature drift. With the loop "
+        "locked, track_en is high and the tracking path integrates vctrl against vdd/2 onto vtrack, which drives "
+        "a second starving device in every ring stage. The tracking path therefore holds vctrl at vdd/2 plus its "
+        "own offset, and vtrack takes up the drift of the ring.",
         "",
-        "| Calibrated at | N | Band | Code | Moved to | vctrl before (V) | vctrl after (V) | Window (V) "
-        "| In window | fc (MHz) | Phase margin (deg) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "We calibrate the model on each corner's committed fit at ratios 4 and 8 and move the supply to "
+        "0.665 V and 0.735 V and the temperature to -40 C and 125 C, one at a time and together, which gives "
+        "every condition other than the corner's own. At each condition:",
+        "",
+        "- The tracking path's offset and usable vtrack range come from benches/track_dc.sp at that condition. "
+        "An end of the range is where the output's current at 30 mV of drive falls to half its value at vdd/2.",
+        "- The ring (benches/vco_tune.sp) runs in the held band with vctrl at the held level, and a secant search "
+        "over vtrack finds the locked frequency within 0.1%. Where no vtrack inside the usable range reaches it, "
+        "vtrack rails at that end and the search moves vctrl inside the control window (0.2 V to vdd - 0.2 V). "
+        "A case that neither can hold is unlocked.",
+        "- KVCO is the slope between two ring runs 20 mV either side of the lock point's vctrl.",
+        "- The held code's UP and DN currents come from the pump's operating point at vdd/2 (benches/cp_held.sp).",
+        "- The unity-gain frequency and phase margin come from the model with that KVCO, the mean of UP and DN, "
+        "and the corner's "
+        "filter, PFD gain and delays. The tracking path's own pole and zero are not in this model.",
+        "",
+        "The blocks bench runs the same cases on the fit that it has just made and prints drift_unlocked, "
+        "drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg.",
+        "",
+        "## Results",
+        "",
+        "| Calibrated at | N | Band | Code | Moved to | vtrack before (V) | vtrack after (V) | Usable vtrack (V) "
+        "| In reach | vctrl after (V) | KVCO before, after (GHz/V) | UP, DN before (uA) | UP, DN after (uA) "
+        "| fc before, after (MHz) | Phase margin after (deg) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for row in rows:
-        after = "none" if row["vctrl_after"] is None else f"{row['vctrl_after']:.3f}"
-        before = "none" if row["vctrl_before"] is None else f"{row['vctrl_before']:.3f}"
-        fc = f"{row['fc'] / 1e6:.2f}" if "fc" in row else "n/a"
-        pm = f"{row['pm']:.1f}" if "pm" in row else "n/a"
-        inside = "yes" if row["in_window"] else "no"
-        lines.append(f"| {row['corner']} | {row['ratio']} | {row['band']} | {row['code']} | "
-                     f"{row['temp']} C, {row['vdd']:.3f} V | {before} | {after} | "
-                     f"{row['low']:.3f} to {row['high']:.3f} | {inside} | {fc} | {pm} |")
+    for corner, figures, corner_rows in rows:
+        for row in corner_rows:
+            before = f"{row['iup_before'] * 1e6:.1f}, {row['idn_before'] * 1e6:.1f}"
+            after = f"{row['iup'] * 1e6:.1f}, {row['idn'] * 1e6:.1f}" if "iup" in row else "n/a"
+            kvco = f"{row['kvco_before'] / 1e9:.2f}, " + (f"{row['kvco'] / 1e9:.2f}" if "kvco" in row else "n/a")
+            fc = f"{row['fc_before'] / 1e6:.2f}, " + (f"{row['fc'] / 1e6:.2f}" if "fc" in row else "n/a")
+            pm = f"{row['pm']:.1f}" if "pm" in row else "n/a"
+            reach = "yes" if row["in_reach"] else ("no, vctrl moves" if row["locked"] else "no, unlocked")
+            lines.append(f"| {corner} | {row['ratio']} | {row['band']} | {row['code']} | "
+                         f"{row['temp']:g} C, {row['vdd']:.3f} V | {row['vtrack_before']:.3f} | "
+                         f"{_volts(row['vtrack_after'])} | {row['track_low']:.3f} to {row['track_high']:.3f} | "
+                         f"{reach} | {_volts(row['vctrl_after'])} | {kvco} | {before} | {after} | {fc} | {pm} |")
+    lines += [
+        "",
+        "| Calibrated at | Cases | Unlocked | Least fc (MHz) | Greatest fc (MHz) | Least phase margin (deg) "
+        "| CPU (s) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures, _ in rows:
+        cells = [f"{figures[name]:.2f}" if name in figures else "none"
+                 for name in ("drift_bw_min_mhz", "drift_bw_max_mhz", "drift_pm_min_deg")]
+        lines.append(f"| {corner} | {figures['drift_cases']} | {figures['drift_unlocked']} | {' | '.join(cells)} "
+                     f"| {figures['drift_cpu_s']:.0f} |")
     error = 100 * (measured / (check["ratio"] * model.FREF) - 1)
     lines += [
         "",
-        "Where vctrl after reads none, the band cannot reach the locked frequency inside the control window at "
-        "the moved conditions, so vctrl rails and the lock detector reports loss of lock. The unity-gain "
-        "frequency and phase margin are those of the held code with the moved ring's slope, and no new trim.",
+        "Before is the loop as calibration leaves it at the corner, with vtrack at its reset level of vdd/2, vctrl "
+        "at the calibrated lock point and the pump at the corner's vdd/2 (model on the fit). After is the moved "
+        "loop with the tracking path settled, and KVCO after is the slope at its lock point.",
         "",
-        f"The transistor check point is {check['corner']} at ratio {check['ratio']}, moved to "
-        f"{check['temp']} C and {check['vdd']:.3f} V. The ring run at the predicted "
-        f"{check['vctrl_after']:.4f} V gives {measured / 1e9:.4f} GHz against "
-        f"{check['ratio'] * model.FREF / 1e9:.1f} GHz ({error:+.2f}%).",
+        "## Ring and tracking path together",
         "",
-        f"Generated by `make drift` ({command}) from the fits in tests/cases. "
-        "The table comes from the model with ring runs on the schematic.",
+        f"At {check['corner']} and ratio {check['ratio']}, moved to {check['temp']:g} C and {check['vdd']:.3f} V, "
+        f"benches/drift_track.sp runs the ring in band {check['band']} with the tracking path's own block "
+        f"driving vtrack, track_en high, its capacitor started at the predicted {check['vtrack_after']:.4f} V "
+        f"and vctrl held at the predicted {check['vctrl_after']:.4f} V. The ring gives "
+        f"{measured / 1e9:.4f} GHz against {check['ratio'] * model.FREF / 1e9:.1f} GHz ({error:+.2f}%, "
+        f"limit ±{CHECK_TOLERANCE:.0%}), and vtrack moves {check_figures['vtrack_move_mv']:.3f} mV over the two "
+        "timed periods.",
+        "",
+        f"Generated by `make drift` ({command}) on {commit} from the fits in tests/cases. The table comes from "
+        "the model with ring, pump and tracking path runs on the schematic, and the check point from the "
+        "schematic alone.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -522,12 +556,16 @@ def main(argv=None):
 
     if args.drift:
         try:
-            rows, check, measured = drift_study(Path(args.dir).resolve(), args.workers)
+            rows, check, measured, check_figures = drift_study(Path(args.dir).resolve(), args.workers)
         except (SimError, BlocksError, model.ModelError) as failure:
             print(f"drift study failed: {failure}", file=sys.stderr)
             return 1
-        Path(args.drift).write_text(drift_note(rows, check, measured,
-                                               f"python3 -m edeclk.blocks --drift {args.drift}"))
+        Path(args.drift).write_text(drift_note(rows, check, measured, check_figures,
+                                               f"python3 -m edeclk.blocks --drift {args.drift}", source_commit()))
+        error = measured / (check["ratio"] * model.FREF) - 1
+        if abs(error) > CHECK_TOLERANCE:
+            print(f"drift study: the check point is {error:+.2%} off the locked frequency", file=sys.stderr)
+            return 1
         return 0
 
     try:
@@ -555,6 +593,10 @@ def main(argv=None):
         figures.update(estimates)
     else:
         problems.append(f"noise estimate: {noise_failure}")
+    try:
+        figures.update(drift_figures(Path(folder) / "drift", header, netlist, fit, args.workers)[0])
+    except (SimError, BlocksError, model.ModelError) as failure:
+        problems.append(f"drift cases: {failure}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["blocks_cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     figures["blocks_wall_s"] = time.time() - started

@@ -233,23 +233,32 @@ def open_loop(fit, ratio, band, code, vctrl, f):
 
     The pump's mean current is Icp times the PFD's net pulse per unit of phase times the phase error over 2 pi.
     """
+    return loop_gain(fit, ratio, fit.pump(code, vctrl), fit.kvco(band, vctrl), f)
+
+
+def loop_gain(fit, ratio, icp, kvco, f):
+    """Loop gain at frequency f (Hz) with a pump current icp (A) and a ring gain kvco (Hz/V)."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    icp = fit.pump(code, vctrl) * fit.pfd_gain
-    gain = icp * fit.kvco(band, vctrl) * filter_impedance(fit, s) / (ratio * s)
+    gain = icp * fit.pfd_gain * kvco * filter_impedance(fit, s) / (ratio * s)
     sampling = np.exp(-s * T_REF / 2)
     return gain * sampling * np.exp(-s * loop_delay(fit))
 
 
 def unity_gain(fit, ratio, band, code, vctrl):
     """Unity-gain frequency (Hz) and phase margin (degrees)."""
-    magnitude = lambda f: np.log(abs(open_loop(fit, ratio, band, code, vctrl, f)))
+    return response(fit, ratio, fit.pump(code, vctrl), fit.kvco(band, vctrl))
+
+
+def response(fit, ratio, icp, kvco):
+    """Unity-gain frequency (Hz) and phase margin (degrees) with the fit's filter, PFD and delays."""
+    magnitude = lambda f: np.log(abs(loop_gain(fit, ratio, icp, kvco, f)))
     low, high = 1e3, FREF / 2
     if magnitude(low) < 0 or magnitude(high) > 0:
         raise ModelError(f"loop gain does not cross unity between {low:.0f} and {high:.0f} Hz")
     fc = brentq(magnitude, low, high, xtol=1.0)
     # the margin is the phase of -L, which starts near zero at low frequency and needs no branch choice
     grid = np.linspace(0, fc, 2001)[1:]
-    margin = np.unwrap(np.angle(-open_loop(fit, ratio, band, code, vctrl, grid)))
+    margin = np.unwrap(np.angle(-loop_gain(fit, ratio, icp, kvco, grid)))
     return fc, float(np.degrees(margin[-1]))
 
 
@@ -654,33 +663,3 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
             raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
                              f"{offset * 1e12:+.1f} ps")
     return (open_cycles + max(settled)) * T_REF, cal
-
-
-# DRIFT AFTER LOCK
-def drift(fit, ratio, vctrl_points, freq_points, vdd):
-    """Codes held from calibration at the fit's corner, ring moved to another supply and temperature.
-
-    vctrl_points and freq_points are the chosen band's tuning curve at the moved conditions.
-    """
-    cal = calibrate(fit, ratio)
-    if cal.cal_fail:
-        raise ModelError(f"calibration at ratio {ratio} fails at {fit.corner}")
-    points = np.asarray(vctrl_points, dtype=float)
-    curve = PchipInterpolator(points, np.asarray(freq_points, dtype=float))
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    target = ratio * FREF
-    before = fit.vctrl_for(cal.band, target)
-    if curve(points[0]) <= target <= curve(points[-1]):
-        after = brentq(lambda v: curve(v) - target, points[0], points[-1], xtol=1e-7)
-    else:
-        after = None
-    result = {"band": cal.band, "code": cal.code, "vctrl_before": before, "vctrl_after": after,
-              "in_window": after is not None and low <= after <= high, "low": low, "high": high,
-              "f_low": float(curve(low)), "f_high": float(curve(high))}
-    if after is not None:
-        # the moved ring in every band slot, so that the loop response reads the chosen band's curve
-        moved = Fit(**{**asdict(fit), "vdd": vdd, "vctrl": points.tolist(),
-                       "freq_hz": [list(map(float, freq_points))] * BANDS})
-        fc, pm = unity_gain(moved, ratio, cal.band, cal.code, after)
-        result.update(kvco=moved.kvco(cal.band, after), fc=fc, pm=pm)
-    return result

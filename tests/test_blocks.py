@@ -75,7 +75,7 @@ def test_missing_figure_fails(broken):
     out, err = io.StringIO(), io.StringIO()
     assert blocks.report(figures, [], out, err) == 1
     assert "bw_min_mhz" in err.getvalue()
-    assert "bw_min_mhz" not in out.getvalue()
+    assert "\nbw_min_mhz =" not in "\n" + out.getvalue()
 
 
 def test_dynamics_cover_count_errors():
@@ -130,18 +130,6 @@ def test_tuning_point_agreeing_and_broken():
     assert blocks.ring_frequency(3.2, 3.201) == (3.201, False)
     with pytest.raises(blocks.BlocksError):
         blocks.ring_frequency(float("nan"), 3.2)
-
-
-# DRIFT MOVES
-def test_drift_moves_reach_the_far_ends_from_each_corner():
-    from edeclk.blocks import drift_moves
-    typical = drift_moves({"temp": 25, "vdd": 0.7})
-    assert sorted(typical) == [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
-    slow = drift_moves({"temp": 125, "vdd": 0.665})
-    assert slow == [(-40, 0.665), (125, 0.735), (-40, 0.735)]
-    fast = drift_moves({"temp": -40, "vdd": 0.735})
-    assert fast[:3] == [(125, 0.735), (-40, 0.665), (125, 0.665)]
-    assert (25, 0.665) in fast and (75, 0.665) in fast
 
 
 # TUNING DECK

@@ -50,6 +50,12 @@ def test_unity_gain_second_order():
     assert fc == pytest.approx(omega / (2 * math.pi), rel=1e-4)
     expected = math.degrees(math.atan(omega * tau) - omega * model.T_REF / 2)
     assert pm == pytest.approx(expected, abs=0.05)
+    # the same loop from its current and gain alone, and with their product doubled
+    assert model.response(fit, ratio, fit.pump(code), fit.kvco(band, vctrl)) == (fc, pm)
+    a *= 2
+    omega = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    fc, _ = model.response(fit, ratio, 2 * fit.pump(code), fit.kvco(band, vctrl))
+    assert fc == pytest.approx(omega / (2 * math.pi), rel=1e-4)
 
 
 def test_phase_margin_counts_the_pole_and_delays():
@@ -440,29 +446,6 @@ def test_bad_json_fails(tmp_path, damage):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.Fit.from_json(tmp_path / "none.json")
-
-
-# DRIFT
-def test_drift_finds_the_moved_lock_voltage():
-    fit = synthetic()
-    points = np.linspace(0.2, 0.5, 7)
-    faster = 1.6e9 * 1.05 * (1 + (points - 0.35))
-    result = model.drift(fit, 4, points, faster, 0.7)
-    assert (result["band"], result["code"]) == (12, 48)
-    assert result["vctrl_before"] == pytest.approx(0.35, abs=1e-6)
-    assert result["vctrl_after"] == pytest.approx(0.35 + 1 / 1.05 - 1, abs=1e-5)
-    assert result["in_window"]
-
-
-def test_drift_out_of_window():
-    fit = synthetic()
-    points = np.linspace(0.2, 0.5, 7)
-    result = model.drift(fit, 4, points, 1.6e9 * 1.2 * (1 + (points - 0.35)), 0.7)
-    assert result["vctrl_after"] is None and not result["in_window"]
-    # 4% slow locks at 0.392 V, inside the narrower window of a 0.665 V supply
-    result = model.drift(fit, 4, points, 1.6e9 * 0.96 * (1 + (points - 0.35)), 0.665)
-    assert result["vctrl_after"] == pytest.approx(0.35 + 1 / 0.96 - 1, abs=1e-5)
-    assert result["in_window"] and result["high"] == pytest.approx(0.465)
 
 
 def test_decay_time_needs_a_decay():

@@ -1,0 +1,316 @@
+import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from edeclk import model
+from edeclk.errors import BlocksError
+from edeclk.spice import Run, SimError, move_header, read_columns
+
+SUPPLIES = (0.665, 0.735)
+TEMPERATURES = (-40, 125)
+RATIOS = (4, 8)
+USABLE_SHARE = 0.5          # an end of vtrack is usable while the output gives half its mid-range current
+TRACK_GAIN_GUESS = 1.25     # tracking device fins over control device fins, the first guess of K_track / KVCO
+KVCO_STEP = 0.02            # vctrl either side of the lock point for KVCO, V
+LOCK_TOLERANCE = 1e-3       # a search stops within this share of the locked frequency
+SEARCH_RUNS = 10
+PUMP_BOUND = 3.0            # a held code's current beyond this factor of its calibrated value is a bias fault
+
+
+# CASES
+def conditions(temp, vdd):
+    """Every supply and temperature pair other than the corner's own: each moved alone, then both."""
+    temps = [temp] + [t for t in TEMPERATURES if t != temp]
+    supplies = [vdd] + [v for v in SUPPLIES if not math.isclose(v, vdd)]
+    alone = [(t, vdd) for t in temps[1:]] + [(temp, v) for v in supplies[1:]]
+    together = [(t, v) for t in temps[1:] for v in supplies[1:]]
+    return alone + together
+
+
+def moved_header(header, folder, temp, vdd):
+    """The corner header moved to temp and vdd, written into folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = move_header(header, {".temp ": f".temp {temp:g}", ".param vdd=": f".param vdd={vdd:g}"})
+    lines[0] = f"{lines[0]}, moved to {temp:g} C and {vdd:g} V"
+    moved = folder / "moved_header.spice"
+    moved.write_text("\n".join(lines) + "\n")
+    return moved
+
+
+# TRACKING PATH AT DC
+def _sweep(x, y, what):
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise BlocksError(f"{what}: need two equal sweeps of three or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BlocksError(f"{what}: the sweep holds a non-finite value")
+    if np.any(np.diff(x) <= 0):
+        raise BlocksError(f"{what}: the swept voltage does not rise")
+    return x, y
+
+
+def track_offset(vctrl, current, mid):
+    """vctrl at which the net current onto the tracking capacitor is zero, less mid (V)."""
+    vctrl, current = _sweep(vctrl, current, "track offset")
+    crossings = np.nonzero(np.sign(current[:-1]) * np.sign(current[1:]) <= 0)[0]
+    if len(crossings) != 1:
+        raise BlocksError(f"track offset: the current crosses zero {len(crossings)} times over the sweep")
+    k = crossings[0]
+    if current[k + 1] == current[k]:
+        return float(vctrl[k] - mid)
+    if not current[k + 1] > current[k]:
+        raise BlocksError("track offset: the current falls as vctrl rises, so the tracking loop has the wrong sign")
+    return float(vctrl[k] - current[k] * (vctrl[k + 1] - vctrl[k]) / (current[k + 1] - current[k]) - mid)
+
+
+def track_range(vtrack, sourcing, sinking, mid, share=USABLE_SHARE):
+    """Lowest and highest vtrack (V) at which the output still gives share of its mid-range current.
+
+    sourcing is swept with vctrl above the reference and is positive, sinking with vctrl below and negative.
+    """
+    vtrack, sourcing = _sweep(vtrack, sourcing, "track sourcing")
+    _, sinking = _sweep(vtrack, sinking, "track sinking")
+    if not vtrack[0] <= mid <= vtrack[-1]:
+        raise BlocksError(f"track range: {mid:.3f} V is outside the sweep")
+    source_mid = float(np.interp(mid, vtrack, sourcing))
+    sink_mid = -float(np.interp(mid, vtrack, sinking))
+    if not (source_mid > 0 and sink_mid > 0):
+        raise BlocksError(f"track range: the output gives {source_mid:.3g} A sourcing and {-sink_mid:.3g} A "
+                          "sinking at mid-range")
+
+    def end(values, threshold, upward):
+        order = np.nonzero(vtrack >= mid)[0] if upward else np.nonzero(vtrack <= mid)[0][::-1]
+        previous = None
+        for k in order:
+            if values[k] < threshold:
+                if previous is None:
+                    return float(vtrack[k])
+                v0, v1, y0, y1 = vtrack[previous], vtrack[k], values[previous], values[k]
+                return float(v0 + (threshold - y0) * (v1 - v0) / (y1 - y0))
+            previous = k
+        return float(vtrack[order[-1]])
+
+    return end(-sinking, share * sink_mid, False), end(sourcing, share * source_mid, True)
+
+
+def track_dc(folder, header, netlist, vdd):
+    """Offset and usable vtrack range of the tracking path from benches/track_dc.sp."""
+    folder = Path(folder)
+    Run(folder, header, netlist, top=False).simulate("track_dc.sp", {}, "track_dc")
+    x, (gm,) = read_columns(folder / "track_gm.txt", 1)
+    vtrack, (sourcing,) = read_columns(folder / "track_source.txt", 1)
+    other, (sinking,) = read_columns(folder / "track_sink.txt", 1)
+    if len(other) != len(vtrack) or not np.allclose(other, vtrack):
+        raise BlocksError("track_dc: the sourcing and sinking sweeps of vtrack differ")
+    low, high = track_range(vtrack, sourcing, sinking, vdd / 2)
+    return {"offset_v": track_offset(x, gm, vdd / 2), "low_v": low, "high_v": high}
+
+
+# SEARCH
+def solve(frequency, target, start, guess, low, high, tolerance=LOCK_TOLERANCE, runs=SEARCH_RUNS):
+    """x within low to high at which frequency(x) reaches target, from runs at start and guess.
+
+    frequency must rise with x. Each step is a secant in log frequency through the nearest runs either side of
+    the target, or through the two runs nearest it until they straddle it. Returns x and the runs by x, or None
+    and the runs when the target lies beyond an end.
+    """
+    if not low < high:
+        raise BlocksError(f"search: empty range {low:.4f} to {high:.4f} V")
+    seen = {}
+
+    def at(x):
+        if x not in seen:
+            if len(seen) >= runs:
+                tried = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in sorted(seen.items()))
+                raise BlocksError(f"search: no x within {tolerance:.1%} of {target / 1e9:.4f} GHz in {runs} runs "
+                                  f"({tried})")
+            value = frequency(x)
+            if not (math.isfinite(value) and value > 0):
+                raise BlocksError(f"search: {value} Hz at {x:.4f} V")
+            seen[x] = value
+        return seen[x]
+
+    clip = lambda x: min(max(x, low), high)
+    at(clip(start))
+    x = clip(guess)
+    if x in seen:
+        x = clip(x + (0.01 if seen[x] < target else -0.01))
+    at(x)
+    while True:
+        points = sorted(seen.items())
+        rates = np.diff([math.log(f) for _, f in points])
+        if np.any(rates <= 0):
+            tried = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in points)
+            raise BlocksError(f"search: the frequency does not rise ({tried})")
+        below = [(v, f) for v, f in points if f < target]
+        above = [(v, f) for v, f in points if f >= target]
+        if below and above:
+            (x0, f0), (x1, f1) = below[-1], above[0]
+        else:
+            (x0, f0), (x1, f1) = sorted(points, key=lambda point: abs(math.log(point[1] / target)))[:2]
+        x = x0 + math.log(target / f0) * (x1 - x0) / math.log(f1 / f0)
+        if below and above and min(abs(f / target - 1) for _, f in points) > tolerance:
+            # a quarter of the bracket from either end, so that it shrinks at every run
+            x = min(max(x, x0 + (x1 - x0) / 4), x1 - (x1 - x0) / 4)
+        if x > high or x < low:
+            end = high if x > high else low
+            if end in seen:
+                return None, seen
+            x = end
+        elif min(abs(f / target - 1) for _, f in points) <= tolerance:
+            return x, seen
+        at(x)
+
+
+# ONE CASE
+class Case:
+    """A loop calibrated at the corner, held while supply and temperature move, with the tracking path on."""
+
+    def __init__(self, fit, ratio, temp, vdd):
+        cal = model.calibrate(fit, ratio)
+        if cal.cal_fail:
+            raise model.ModelError(f"{fit.corner}: calibration at ratio {ratio} fails")
+        self.fit, self.ratio, self.temp, self.vdd = fit, ratio, temp, vdd
+        self.band, self.code = cal.band, cal.code
+        self.target = ratio * model.FREF
+        self.vctrl_before = fit.vctrl_for(self.band, self.target)
+        if self.vctrl_before is None:
+            raise model.ModelError(f"{fit.corner}: ratio {ratio} does not lock inside the window in band {self.band}")
+
+    def evaluate(self, ring, pump, track):
+        """The case's row from ring(vctrl, vtrack), pump(vctrl) and the tracking path's figures.
+
+        ring gives the held band's frequency in Hz at the moved conditions, pump the held code's UP and DN in A,
+        and track holds offset_v, low_v and high_v, the offset and usable range at the moved conditions.
+        """
+        fit, mid = self.fit, self.vdd / 2
+        held = mid + track["offset_v"]
+        low, high = track["low_v"], track["high_v"]
+        window = (model.WINDOW_MARGIN, self.vdd - model.WINDOW_MARGIN)
+        if not low < mid < high:
+            raise BlocksError(f"tracking range {low:.3f} to {high:.3f} V does not hold vdd/2")
+        kvco_guess = fit.kvco(self.band, self.vctrl_before)
+        row = {"corner": fit.corner, "ratio": self.ratio, "band": self.band, "code": self.code, "temp": self.temp,
+               "vdd": self.vdd, "vctrl_before": self.vctrl_before, "vtrack_before": fit.vdd / 2,
+               "offset_v": track["offset_v"], "track_low": low, "track_high": high, "window": window,
+               "kvco_before": kvco_guess, "iup_before": fit.pump_up(self.code, fit.vdd / 2),
+               "idn_before": fit.pump_dn(self.code, fit.vdd / 2)}
+        row["fc_before"], row["pm_before"] = model.unity_gain(fit, self.ratio, self.band, self.code,
+                                                              self.vctrl_before)
+
+        # VTRACK WITH VCTRL HELD
+        start = ring(held, mid)
+        guess = mid + (self.target - start) / (kvco_guess * TRACK_GAIN_GUESS)
+        vtrack, runs = solve(lambda v: start if v == mid else ring(held, v), self.target, mid, guess, low, high)
+        row["in_reach"] = vtrack is not None
+        vctrl = held
+        railed_runs = {}
+        if vtrack is None:
+            # vtrack rails at the end it ran to, and vctrl takes up the rest if the window allows
+            vtrack = max(runs) if self.target > runs[max(runs)] else min(runs)
+            railed = runs[vtrack]
+            vctrl, railed_runs = solve(lambda v: railed if v == held else ring(v, vtrack), self.target, held,
+                                       held + (self.target - railed) / kvco_guess, *window)
+            railed_runs = {v: f for v, f in railed_runs.items() if v != held}
+        row["vtrack_after"] = vtrack
+        row["vctrl_after"] = vctrl
+        row["locked"] = vctrl is not None
+        if vctrl is None:
+            return row
+
+        # KVCO AND PUMP AT THE LOCK POINT
+        below, above = ring(vctrl - KVCO_STEP, vtrack), ring(vctrl + KVCO_STEP, vtrack)
+        row["ring_runs"] = len(runs) + len(railed_runs) + 2
+        row["kvco"] = (above - below) / (2 * KVCO_STEP)
+        row["lock_error"] = (below + above) / 2 / self.target - 1
+        up, down = pump(mid if row["in_reach"] else vctrl)
+        bound = [row["iup_before"] / PUMP_BOUND, row["iup_before"] * PUMP_BOUND]
+        if not (bound[0] < up < bound[1] and bound[0] < down < bound[1]):
+            raise BlocksError(f"code {self.code} gives UP {up * 1e6:.3g} and DN {down * 1e6:.3g} uA at "
+                              f"{self.temp:g} C and {self.vdd:g} V against {row['iup_before'] * 1e6:.3g} uA "
+                              "calibrated, so the bias may have started in its zero-current state")
+        row["iup"], row["idn"] = up, down
+        if not row["kvco"] > 0:
+            raise BlocksError(f"KVCO {row['kvco']:.3g} Hz/V at {self.temp:g} C and {self.vdd:g} V")
+        row["fc"], row["pm"] = model.response(fit, self.ratio, (up + down) / 2, row["kvco"])
+        return row
+
+
+def figures(rows):
+    """Unlocked count and the worst bandwidth and margin of the locked cases."""
+    if not rows:
+        raise BlocksError("no drift cases")
+    locked = [row for row in rows if row.get("locked")]
+    out = {"drift_cases": len(rows), "drift_unlocked": len(rows) - len(locked)}
+    for row in locked:
+        for name in ("fc", "pm"):
+            if not math.isfinite(row.get(name, math.nan)):
+                raise BlocksError(f"drift case {row['ratio']} at {row['temp']} C {row['vdd']} V has no {name}")
+    if locked:
+        out["drift_bw_min_mhz"] = min(row["fc"] for row in locked) / 1e6
+        out["drift_bw_max_mhz"] = max(row["fc"] for row in locked) / 1e6
+        out["drift_pm_min_deg"] = min(row["pm"] for row in locked)
+    return out
+
+
+# RUNS
+def ring_frequency(figures_of_run):
+    from edeclk.blocks import ring_frequency as pair
+    if "f_ghz" not in figures_of_run or "f_p0_ghz" not in figures_of_run:
+        raise SimError("vco_tune printed no f_ghz or f_p0_ghz")
+    return pair(figures_of_run["f_ghz"], figures_of_run["f_p0_ghz"])[0] * 1e9
+
+
+def study(folder, header, netlist, fit, workers=2, temp=None, vdd=None, ratios=RATIOS):
+    """Rows of every drift case of a loop calibrated on fit, with the runs at each moved condition.
+
+    temp and vdd are the corner's own (the fit's when not given). The tracking path's DC run and the pump's
+    operating point are shared by the cases of one condition.
+    """
+    folder = Path(folder)
+    temp = fit.temp if temp is None else temp
+    vdd = fit.vdd if vdd is None else vdd
+    cases = [Case(fit, ratio, t, v) for t, v in conditions(temp, vdd) for ratio in ratios]
+    shared, locks = {}, {}
+    guard = threading.Lock()
+
+    def once(key, make):
+        with guard:
+            lock = locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in shared:
+                shared[key] = make()
+        return shared[key]
+
+    def place(t, v):
+        name = f"{t:g}C_{v:g}V"
+        return once(("header", name), lambda: (folder / name, moved_header(header, folder / name, t, v)))
+
+    def run(case):
+        where, moved = place(case.temp, case.vdd)
+        track = once(("track", where), lambda: track_dc(where / "track", moved, netlist, case.vdd))
+        prefix = f"n{case.ratio}_b{case.band}"
+
+        def ring(vctrl, vtrack):
+            name = f"{prefix}_c{vctrl:.4f}_t{vtrack:.4f}"
+            params = {"band": case.band, "vctrl_v": round(vctrl, 4), "vtrack_v": round(vtrack, 4)}
+            return ring_frequency(Run(where / name, moved, netlist, top=False).simulate("vco_tune.sp", params, name))
+
+        def pump(vctrl):
+            def make():
+                name = f"cp_{case.code}_{vctrl:.4f}"
+                got = Run(where / name, moved, netlist, top=False).simulate(
+                    "cp_held.sp", {"code": case.code, "vctrl_v": round(vctrl, 4)}, name)
+                if "iup_ua" not in got or "idn_ua" not in got:
+                    raise SimError(f"{name}: cp_held printed no iup_ua or idn_ua")
+                return got["iup_ua"] * 1e-6, got["idn_ua"] * 1e-6
+            return once(("pump", where, case.code, round(vctrl, 4)), make)
+
+        return case.evaluate(ring, pump, track)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, cases))

@@ -1,0 +1,221 @@
+import math
+
+import numpy as np
+import pytest
+
+from edeclk import blocks, drift, model
+from edeclk.errors import BlocksError
+from test_model import synthetic
+
+
+# CASE LIST
+def test_typical_corner_moves_to_every_other_condition():
+    moved = drift.conditions(25, 0.7)
+    assert moved[:4] == [(-40, 0.7), (125, 0.7), (25, 0.665), (25, 0.735)]
+    assert sorted(moved[4:]) == [(-40, 0.665), (-40, 0.735), (125, 0.665), (125, 0.735)]
+    assert len(set(moved)) == 8
+
+
+@pytest.mark.parametrize("corner, expected", [
+    ((125, 0.665), [(-40, 0.665), (125, 0.735), (-40, 0.735)]),
+    ((-40, 0.735), [(125, 0.735), (-40, 0.665), (125, 0.665)]),
+])
+def test_corner_at_the_ends_moves_to_the_three_others(corner, expected):
+    assert drift.conditions(*corner) == expected
+    assert corner not in drift.conditions(*corner)
+
+
+def test_moved_header_replaces_temperature_and_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_125C_0v665\n.temp 125\n.param vdd=0.665\n.param res_scale=1.2\n")
+    moved = drift.moved_header(header, tmp_path / "moved", -40, 0.735).read_text().splitlines()
+    assert moved[1:] == [".temp -40", ".param vdd=0.735", ".param res_scale=1.2"]
+    header.write_text("* garbled\n.param vdd=0.665\n")
+    with pytest.raises(Exception):
+        drift.moved_header(header, tmp_path / "garbled", -40, 0.735)
+
+
+# TRACKING PATH AT DC
+def test_offset_is_where_the_current_crosses_zero():
+    vctrl = np.linspace(0.29, 0.41, 61)
+    current = 0.8e-6 * (vctrl - 0.355)
+    assert drift.track_offset(vctrl, current, 0.35) == pytest.approx(0.005, abs=1e-9)
+    assert drift.track_offset(vctrl, 0.8e-6 * (vctrl - 0.347), 0.35) == pytest.approx(-0.003, abs=1e-9)
+
+
+def test_offset_of_a_reversed_or_missing_crossing_fails():
+    vctrl = np.linspace(0.29, 0.41, 61)
+    with pytest.raises(BlocksError):
+        drift.track_offset(vctrl, -0.8e-6 * (vctrl - 0.355), 0.35)
+    with pytest.raises(BlocksError):
+        drift.track_offset(vctrl, 0.8e-6 * (vctrl - 0.5), 0.35)
+    with pytest.raises(BlocksError):
+        drift.track_offset(vctrl, np.where(vctrl > 0.4, np.nan, vctrl - 0.355), 0.35)
+    with pytest.raises(BlocksError):
+        drift.track_offset(vctrl[:-1], vctrl - 0.355, 0.35)
+
+
+def test_usable_range_ends_at_half_the_mid_range_current():
+    vtrack = np.linspace(0, 0.7, 141)
+    # sourcing falls linearly to zero at 0.6 V from 20 nA, sinking to zero at 0.1 V from -10 nA
+    sourcing = 20e-9 * np.clip((0.6 - vtrack) / 0.25, 0, 1)
+    sinking = -10e-9 * np.clip((vtrack - 0.1) / 0.25, 0, 1)
+    low, high = drift.track_range(vtrack, sourcing, sinking, 0.35)
+    assert low == pytest.approx(0.225, abs=1e-6)
+    assert high == pytest.approx(0.475, abs=1e-6)
+
+
+def test_usable_range_of_a_wrong_or_garbled_sweep_fails():
+    vtrack = np.linspace(0, 0.7, 141)
+    sourcing = 20e-9 * np.clip((0.6 - vtrack) / 0.25, 0, 1)
+    sinking = -10e-9 * np.clip((vtrack - 0.1) / 0.25, 0, 1)
+    with pytest.raises(BlocksError):
+        drift.track_range(vtrack, -sourcing, sinking, 0.35)
+    with pytest.raises(BlocksError):
+        drift.track_range(vtrack, sourcing, sinking[:-1], 0.35)
+    with pytest.raises(BlocksError):
+        drift.track_range(vtrack, sourcing, sinking, 0.8)
+    with pytest.raises(BlocksError):
+        drift.track_range(vtrack[::-1], sourcing, sinking, 0.35)
+
+
+# SEARCH
+def ring_like(x):
+    # a floor and a device in weak inversion, strongly convex like the ring's vtrack curve
+    return 1.45e9 + 0.15e9 * math.exp((x - 0.2) / 0.1)
+
+
+def test_search_finds_the_target_on_a_convex_curve():
+    target = 1.6e9
+    expected = 0.2
+    x, runs = drift.solve(ring_like, target, 0.35, 0.3, 0.03, 0.65)
+    assert x == pytest.approx(expected, abs=2e-4)
+    assert len(runs) <= drift.SEARCH_RUNS
+    # from below too
+    x, _ = drift.solve(ring_like, 2.0e9, 0.05, 0.1, 0.03, 0.65)
+    assert ring_like(x) == pytest.approx(2.0e9, rel=drift.LOCK_TOLERANCE)
+
+
+def test_search_beyond_an_end_gives_none():
+    x, runs = drift.solve(ring_like, 1.4e9, 0.35, 0.3, 0.03, 0.65)
+    assert x is None and 0.03 in runs
+    x, runs = drift.solve(ring_like, 20e9, 0.35, 0.4, 0.03, 0.65)
+    assert x is None and 0.65 in runs
+
+
+def test_search_of_a_falling_or_broken_curve_fails():
+    with pytest.raises(BlocksError):
+        drift.solve(lambda x: 3e9 - 1e9 * x, 2.7e9, 0.35, 0.3, 0.0, 0.7)
+    with pytest.raises(BlocksError):
+        drift.solve(lambda x: float("nan"), 1.6e9, 0.35, 0.3, 0.0, 0.7)
+    with pytest.raises(BlocksError):
+        drift.solve(ring_like, 1.6e9, 0.35, 0.3, 0.03, 0.65, runs=2)
+
+
+# ONE CASE
+def linear_ring(scale, control=1.0, track=1.25):
+    # the held band's frequency at the moved conditions, scale times 1.6 GHz at 0.35 V on both inputs
+    return lambda vctrl, vtrack: 1.6e9 * scale * (1 + control * (vctrl - 0.35) + track * (vtrack - 0.35))
+
+
+TRACK = {"offset_v": 0.002, "low_v": 0.05, "high_v": 0.62}
+
+
+def test_case_in_reach_holds_vctrl_and_reads_kvco_and_pump():
+    fit = synthetic()
+    case = drift.Case(fit, 4, -40, 0.7)
+    assert (case.band, case.code) == (12, 48)
+    pump_calls = []
+
+    def pump(vctrl):
+        pump_calls.append(vctrl)
+        return 40e-6, 44e-6
+
+    row = case.evaluate(linear_ring(1.05), pump, TRACK)
+    held = 0.352
+    expected = 0.35 + (1 / 1.05 - 1 - (held - 0.35)) / 1.25
+    assert row["in_reach"] and row["locked"]
+    assert row["vctrl_after"] == pytest.approx(held)
+    assert row["vtrack_after"] == pytest.approx(expected, abs=2e-4)
+    assert row["kvco"] == pytest.approx(1.6e9 * 1.05, rel=1e-9)
+    assert pump_calls == [0.35]
+    assert (row["iup"], row["idn"]) == (40e-6, 44e-6)
+    fc, pm = model.response(fit, 4, 42e-6, 1.6e9 * 1.05)
+    assert (row["fc"], row["pm"]) == (pytest.approx(fc), pytest.approx(pm))
+    assert row["iup_before"] == pytest.approx(fit.pump_up(48))
+
+
+def test_case_beyond_reach_moves_vctrl_inside_the_window():
+    fit = synthetic()
+    case = drift.Case(fit, 4, 125, 0.7)
+    # too slow for vtrack at 0.62 V with vctrl held, so vctrl rises
+    ring = linear_ring(0.72)
+    row = case.evaluate(ring, lambda vctrl: (50e-6, 50e-6), TRACK)
+    assert not row["in_reach"] and row["locked"]
+    assert row["vtrack_after"] == 0.62
+    assert ring(row["vctrl_after"], 0.62) == pytest.approx(1.6e9, rel=drift.LOCK_TOLERANCE)
+    assert 0.352 < row["vctrl_after"] < 0.5
+
+
+def test_case_beyond_reach_and_window_is_unlocked():
+    fit = synthetic()
+    case = drift.Case(fit, 4, 125, 0.7)
+    row = case.evaluate(linear_ring(0.3), lambda vctrl: (50e-6, 50e-6), TRACK)
+    assert not row["locked"] and "fc" not in row
+    assert drift.figures([row])["drift_unlocked"] == 1
+
+
+def test_case_with_a_dead_bias_fails():
+    fit = synthetic()
+    case = drift.Case(fit, 4, -40, 0.7)
+    with pytest.raises(BlocksError):
+        case.evaluate(linear_ring(1.05), lambda vctrl: (1e-9, 1e-9), TRACK)
+
+
+def test_case_with_a_range_off_mid_fails():
+    fit = synthetic()
+    case = drift.Case(fit, 4, -40, 0.7)
+    with pytest.raises(BlocksError):
+        case.evaluate(linear_ring(1.05), lambda vctrl: (40e-6, 40e-6), dict(TRACK, high_v=0.3))
+
+
+# WORST CASES
+def rows_of(*pairs):
+    return [{"ratio": 4, "temp": -40, "vdd": 0.7, "locked": True, "fc": fc * 1e6, "pm": pm} for fc, pm in pairs]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cases_in_both_orders(order):
+    rows = rows_of((7.0, 61.0), (12.5, 56.0), (9.0, 64.0))[::order]
+    found = drift.figures(rows + [{"ratio": 8, "temp": 125, "vdd": 0.665, "locked": False}])
+    assert found["drift_bw_min_mhz"] == pytest.approx(7.0)
+    assert found["drift_bw_max_mhz"] == pytest.approx(12.5)
+    assert found["drift_pm_min_deg"] == pytest.approx(56.0)
+    assert (found["drift_cases"], found["drift_unlocked"]) == (4, 1)
+
+
+def test_no_cases_or_a_missing_figure_fails():
+    with pytest.raises(BlocksError):
+        drift.figures([])
+    broken = rows_of((7.0, 61.0))
+    broken[0]["pm"] = float("nan")
+    with pytest.raises(BlocksError):
+        drift.figures(broken)
+    del broken[0]["pm"]
+    with pytest.raises(BlocksError):
+        drift.figures(broken)
+
+
+def test_every_case_unlocked_leaves_the_bandwidth_rows_unprinted():
+    found = drift.figures([{"ratio": 4, "temp": 125, "vdd": 0.665, "locked": False}])
+    assert found["drift_unlocked"] == 1 and "drift_bw_min_mhz" not in found
+
+
+# BENCH
+def test_bench_fails_without_drift_figures():
+    figures = {name: 1.0 for name in blocks.REQUIRED}
+    del figures["drift_pm_min_deg"]
+    import io
+    err = io.StringIO()
+    assert blocks.report(figures, [], io.StringIO(), err) == 1
+    assert "drift_pm_min_deg" in err.getvalue()
