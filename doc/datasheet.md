@@ -266,15 +266,17 @@ From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model est
 
 ## Temperature and supply drift after calibration
 
-A calibrated loop keeps its band and pump code while the die's supply and temperature move. We hold the codes that calibration chose at each corner at ratios 4 and 8, rerun the ring on the schematic in that band at the moved conditions, and let the model find the control voltage and loop response there (`make drift`, model with ring runs on the schematic, `doc/drift.md`).
+A calibrated loop keeps its band and pump code while the die's supply and temperature move. Once locked, the tracking path holds vctrl at vdd/2 through the ring's second starving device, so the loop stays in lock as long as vtrack can take up the drift. The bandwidth window of 6.5 to 14 MHz about the trimmed 9.5 MHz (×/÷1.47) is shared as ×/÷1.21 for the drift of KVCO at fixed vctrl after calibration and ×/÷1.21 for the trim itself, which spreads ×/÷1.08 as built.
 
-| Calibrated at | Holds lock when moved to | Loses lock at | Least fc and phase margin while held |
-|---|---|---|---|
-| tt_25C_0v70 | -40 and 125 °C at 0.665 and 0.735 V | none of the four ends | 6.27 MHz, 63.6° |
-| ss_125C_0v665 | -40 °C at 0.665 V, 125 and -40 °C at 0.735 V | none | 5.41 MHz, 60.3° |
-| ff_n40C_0v735 | 125 °C at 0.735 V, -40 °C and 25 °C at 0.665 V, and at ratio 4 also 75 °C at 0.665 V | 125 °C at 0.665 V, and 75 °C at 0.665 V at ratio 8 | 4.83 MHz, 52.9° |
+We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current (`make drift`, `doc/drift.md`, on 3c083fb).
 
-A loop calibrated at ff and -40 °C therefore holds a temperature rise of at least 65 °C at the low supply, and the whole range at the nominal supply or above. A larger drift rails vctrl, the lock detector reports loss of lock, and the loop calibrates again (relock below). While the held code rides the drift, the unity-gain frequency can fall below the trimmed window (to 4.8 MHz at ff heated to 125 °C), and the phase margin to 52.9°. The trim rows hold after every calibration. A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, ran at 3.1915 GHz at the model's predicted control voltage, 0.26% from the target.
+| Calibrated at | Cases | Unlocked | fc while held (MHz) | Least phase margin (°) |
+|---|---|---|---|---|
+| tt_25C_0v70 | 16 | 0 | 6.72 to 10.75 | 64.2 |
+| ss_125C_0v665 | 6 | 0 | 12.01 to 14.51 | 57.7 |
+| ff_n40C_0v735 | 6 | 0 | 5.67 to 8.94 | 55.9 |
+
+Every case holds lock. The tracking path holds vctrl but not the ring's gain, and KVCO at vdd/2 drifts far more than its share: a loop calibrated at ss and cooled to -40 °C at 0.735 V reaches 14.51 MHz with vtrack at the bottom of its range, and one calibrated at ff and heated to 125 °C at 0.665 V falls to 5.67 MHz. Both bandwidth rows for drift are therefore unmet at those corners (doc/failures.md). A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, with the tracking block driving vtrack from the predicted level, ran at 3.2009 GHz against 3.2 GHz.
 
 ## Power
 
@@ -322,8 +324,7 @@ These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layo
 The items below stand open in `signoff/pending`, each with its figure.
 
 - The static phase error is 9.5 / 10.0 / 11.0 ps at tt / ss / ff over 30 seeds with the per-leg pump, against a design target of 15 ps. With the wire loads doubled it is 11.4 / 11.8 / 13.2 ps, and at ss with the fast passive spread 8.83 ps (schematic, `doc/wire_study.md`, `doc/crossings.md`); the other rows of those two studies predate the per-leg pump.
-- The locked flag and the four drift rows are not built.
-- A loop calibrated at ff and -40 °C loses lock when the die heats past 25 °C (ratio 8) or 75 °C (ratio 4) at 0.665 V, and then recalibrates.
+- The locked flag is not built, and the drift bandwidth rows are unmet at ss (drift_bandwidth_high) and ff (drift_bandwidth_low).
 - CI takes close to an hour against its aim of 30 minutes, and the lock run at ss is capped at 220 closed cycles.
 
-The crossings, the doubled-wire study and the drift study were run before the phase buffer was skewed for its duty cycle, and the doubled-wire study and drift study also before the logic's waits grew to 72 cycles. The buffer change moved the ring's frequency by under 0.2%, and the wait change adds 0.30 to 0.31 µs to relock at every corner, which the rows table includes. The 30-seed quadrature and jitter estimates were not run at the crossings.
+The crossings and the doubled-wire study were run before the phase buffer was skewed for its duty cycle, and the doubled-wire study also before the logic's waits grew to 72 cycles. The buffer change moved the ring's frequency by under 0.2%, and the wait change adds 0.30 to 0.31 µs to relock at every corner, which the rows table includes. The 30-seed quadrature and jitter estimates were not run at the crossings.

@@ -122,3 +122,11 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The rest of the IP read 0.78 mW at tt over 30 ns.** Under uic the first step throws the bias core's gate line from its preset state, and the supply current comes back to 0.525 mW over about 150 ns. The run now lasts 80 reference cycles and averages the last 8, with a check that the two halves of those agree within 0.5%.
 - **The rest run stopped at a 20 ps step limit.** The 100 Ω, 20 fF reference input is stiff at its edges, so it takes the loop bench's 4 ps limit.
 - **The duty cycle at the spine input was 59.7 to 63.3% at every corner and ratio.** The ring node rises in 29 ps and falls in 51 ps (tt, N = 8), so it stays above vdd/2 for 57 to 59% of the cycle, and the 8/8 rvt input inverter (threshold 0.50 vdd) added about 4% on its slow rising output. The input stage is now 8 slvt p-fins and 6 sram n-fins (threshold 0.63 to 0.67 vdd) and the output stage 10 p-fins and 22 n-fins (0.47 vdd). The duty is 50.8 to 53.0%, the ring frequency moved under 0.2%, and the quadrature over 30 seeds rose to 3.68 ps at tt and 4.25 ps at ss (it was 2.97 and 3.33), because the weaker devices now drive the rising ck edge.
+
+## Drift after lock
+
+- **The leg bench stalled at ss cooled to -40 °C.** benches/cp_legs.sp stopped 0.3 ns into its supply ramp on the bias start node, as it does at the cold ss crossings. The held code's current is read from the pump's operating point instead (benches/cp_held.sp), which gives the leg bench's currents at vdd/2 to four digits at the three corners and converges at every drift condition in about 2 s.
+- **A plain secant over vtrack ran out of runs at ss cooled.** The ring's frequency against vtrack is strongly convex (a floor and a device in weak inversion), so every step from vdd/2 landed on the same side of 1.6 GHz, and six runs ended 0.13% short. The search now steps in log frequency and keeps the bracket once it has one, and takes two to six runs a case before the two runs for KVCO.
+- **The held code's bandwidth leaves the window at ss cooled and at ff heated.** The tracking path holds vctrl at vdd/2, but the ring's gain at that vctrl is set by the control device's share of the starving current and by its weak-inversion slope, and both move with the drift. Calibrated at ss and cooled to -40 °C at 0.735 V, band 0 is too fast even with the tracking device off, so vtrack rails at 0.037 V, vctrl settles at 0.364 V, KVCO rises from 5.44 GHz/V at the calibrated lock point to 12.34 GHz/V, the pump falls from 50.8 to 37.2 µA at code 44, and fc rises from 8.76 to 14.51 MHz at ratio 8 (limit 14). Calibrated at ff and heated to 125 °C at 0.665 V, vtrack rises to 0.527 V, KVCO in band 12 falls from 3.19 to 1.16 GHz/V, the pump rises from 72.3 to 105.5 µA at code 60, and fc falls from 9.79 to 5.67 MHz at ratio 4 (limit 6.5). Against the corner's own fc with vctrl at vdd/2 (10.16 MHz at ss, 9.67 MHz at ff) that is ×1.43 and ÷1.71, where the architecture gives drift at fixed vctrl ×/÷1.21. The tt calibration holds at 6.72 to 10.75 MHz, every case locks, and the least phase margin is 55.9° (ff, 125 °C, 0.665 V). Figures from `make drift` on 3c083fb (model with ring, pump and tracking path runs on the schematic).
+- **Checks of that figure.** A KVCO step of 10 mV instead of 20 mV either side of the lock point, with the pump read at the lock point's vctrl instead of vdd/2, gives 14.50 MHz at the ss case and 5.70 MHz at the ff case, so neither the slope's step nor the pump's level explains the miss. The ss case's prediction holds on transistors with the tracking block driving vtrack (3.2009 GHz against 3.2 GHz, benches/drift_track.sp).
+- **Not mended.** No circuit or logic change was made for it. The fix belongs in the ring's starving stage or the pump's bias: a pump unit current that follows the control device's gain at vdd/2, or a tracking input that scales the ring's current rather than adding to it, so that the control device's share stays fixed. A recalibration flag raised from vtrack near the ends of its range would let the PHY restore the trim, but it does not hold the bandwidth while the drift lasts. drift_bandwidth_low and drift_bandwidth_high stay on the pending list.
