@@ -1,10 +1,13 @@
+import io
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from edeclk import blocks, drift, model
 from edeclk.errors import BlocksError
+from edeclk.spice import SimError
 from test_model import synthetic
 
 
@@ -215,7 +218,74 @@ def test_every_case_unlocked_leaves_the_bandwidth_rows_unprinted():
 def test_bench_fails_without_drift_figures():
     figures = {name: 1.0 for name in blocks.REQUIRED}
     del figures["drift_pm_min_deg"]
-    import io
     err = io.StringIO()
     assert blocks.report(figures, [], io.StringIO(), err) == 1
     assert "drift_pm_min_deg" in err.getvalue()
+
+
+# PLUMBING
+class FakeRun:
+    """Stands in for a run folder: the ring is linear_ring(1.05), the pump gives fixed currents and the tracking
+    path's sweeps cross zero 2 mV above vdd/2 with a range of 0.05 V to vdd - 0.05 V."""
+
+    printed = {"iup_ua": 40.0, "idn_ua": 44.0}
+
+    def __init__(self, folder, header, netlist, top=True):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(next(line.split("=")[1] for line in Path(header).read_text().splitlines()
+                              if line.startswith(".param vdd=")))
+
+    def simulate(self, deck, params, name):
+        if deck == "vco_tune.sp":
+            f = linear_ring(1.05)(params["vctrl_v"], params["vtrack_v"]) / 1e9
+            return {"f_ghz": f, "f_p0_ghz": f}
+        if deck == "cp_held.sp":
+            return dict(FakeRun.printed)
+        mid = self.vdd / 2
+        vctrl = np.linspace(mid - 0.06, mid + 0.06, 61)
+        np.savetxt(self.folder / "track_gm.txt", np.column_stack([vctrl, 0.8e-6 * (vctrl - mid - 0.002)]))
+        vtrack = np.linspace(0, self.vdd, 141)
+        source = 20e-9 * np.clip((self.vdd - vtrack) / 0.1, 0, 1)
+        sink = -20e-9 * np.clip(vtrack / 0.1, 0, 1)
+        np.savetxt(self.folder / "track_source.txt", np.column_stack([vtrack, source]))
+        np.savetxt(self.folder / "track_sink.txt", np.column_stack([vtrack, sink]))
+        return {}
+
+
+def fake_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* synthetic\n.temp 25\n.param vdd=0.7\n")
+    return header
+
+
+def test_study_runs_every_case_with_shared_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "Run", FakeRun)
+    fit = synthetic()
+    rows = drift.study(tmp_path / "drift", fake_header(tmp_path), tmp_path / "cells.spice", fit, workers=3, ratios=(4,))
+    assert [(row["temp"], row["vdd"]) for row in rows] == drift.conditions(25, 0.7)
+    for row in rows:
+        assert row["locked"] and row["in_reach"]
+        assert row["offset_v"] == pytest.approx(0.002, abs=1e-6)
+        assert (row["track_low"], row["track_high"]) == (pytest.approx(0.05), pytest.approx(row["vdd"] - 0.05))
+        assert (row["iup"], row["idn"]) == (pytest.approx(40e-6), pytest.approx(44e-6))
+    assert drift.figures(rows)["drift_unlocked"] == 0
+
+
+def test_study_fails_on_a_pump_run_that_prints_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "Run", FakeRun)
+    monkeypatch.setattr(FakeRun, "printed", {"iup_ua": 40.0})
+    with pytest.raises(SimError):
+        drift.study(tmp_path / "drift", fake_header(tmp_path), tmp_path / "cells.spice", synthetic(), ratios=(4,))
+
+
+def test_study_fails_on_a_missing_sweep(tmp_path, monkeypatch):
+    class NoSweep(FakeRun):
+        def simulate(self, deck, params, name):
+            figures = super().simulate(deck, params, name)
+            if deck == "track_dc.sp":
+                (self.folder / "track_sink.txt").unlink()
+            return figures
+    monkeypatch.setattr(drift, "Run", NoSweep)
+    with pytest.raises(SimError):
+        drift.study(tmp_path / "drift", fake_header(tmp_path), tmp_path / "cells.spice", synthetic(), ratios=(4,))
