@@ -215,8 +215,8 @@ The release candidate that signed off at three corners was reviewed by reading i
    * - RR6
      - The drift study held the pump at its calibration corner's current, yet at code 33 and vdd/2 the pump gives 32.2, 40.0 and 49.2 µA at −40, 25 and 125 °C at tt, which partly cancels the ring's falling gain.
      - moderate
-     - Every drift case measures the held code's pump current at its moved supply and temperature.
-     - Not built (``drift-after-lock``, ``edeclk:spec:drift_bandwidth_low``, ``edeclk:spec:drift_bandwidth_high``, ``edeclk:spec:drift_phase_margin``).
+     - Every drift case measures the held code's pump current at its moved supply and temperature, from the pump's operating point (benches/cp_held.sp), because the leg bench stalls at ss cooled to -40 °C.
+     - drift_unlocked, drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin from the blocks bench at every corner, with calibration at ratios 4 and 8 and every other supply and temperature end (doc/drift.md, model with ring, pump and tracking path runs on the schematic). The held code's current moves from 50.8 to 37.2 µA at ss cooled to -40 °C and from 72.3 to 105.5 µA at ff heated to 125 °C. No case unlocks and the least phase margin is 55.9°, but fc reaches 14.51 MHz at ss and 5.67 MHz at ff, so drift_bandwidth_high and drift_bandwidth_low stay pending (FR2).
 
 Review of the revision for drift and the fractional mode
 --------------------------------------------------------
@@ -241,7 +241,7 @@ The revised plan for drift and the fractional mode was reviewed by reading and h
      - The tracking path holds vctrl, not the ring's gain. At tt in band 7 with vctrl unmoved, fc went from about 9.4 MHz to 7.42 MHz at 125 °C and 0.735 V and to 11.38 MHz at −40 °C and 0.665 V, which the ×/÷1.36 trim budget leaves no room for.
      - serious
      - The bandwidth window splits into ×/÷1.21 for drift at fixed vctrl and ×/÷1.21 for the trim (8.9 to 10.3 MHz as built), and the drift rows judge the result at every corner.
-     - Not built (``edeclk:spec:drift_unlocked``, ``edeclk:spec:drift_bandwidth_low``, ``edeclk:spec:drift_bandwidth_high``, ``edeclk:spec:drift_phase_margin``, ``drift-after-lock``).
+     - The blocks bench runs every drift case with the tracking path on: vtrack found on the ring at the moved conditions with vctrl at vdd/2 plus the tracking path's offset, KVCO there, and the held code's pump current. Against the corner's own fc with vctrl at vdd/2, fc drifts ÷1.44 to ×1.11 at tt, up to ×1.43 at ss cooled to -40 °C (14.51 MHz) and down to ÷1.71 at ff heated to 125 °C at 0.665 V (5.67 MHz), because KVCO at vdd/2 follows the control device's share of the starving current and its weak-inversion slope. drift_unlocked (0) and drift_phase_margin (55.9° least) are met, and drift_bandwidth_low and drift_bandwidth_high are missed and pending, with the fix left to the ring's starving stage or the pump's bias (doc/failures.md).
    * - FR3
      - With the default spread at DDR5-3200 the modulator leaves 29.5 ps rms and 73 ps peak at the PFD, so a pulse-width lock detector would flag 43% of cycles.
      - serious

@@ -72,7 +72,7 @@ The static phase error is designed to 15 ps at the worst corner and seed with si
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
+| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`), and the drift cases with the tracking path on (`edeclk/drift.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur, drift |
 | `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8 for the model's whole plan (or the two-run route where the plan is too long), and the model on the same start | lock, model agreement, power |
 | `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at codes 24, 33 and 125 (the least and greatest code that calibration may choose, and the typical code) | static phase |
 | `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band found by a binary search of the nominal ring's own runs at vdd/2 and vctrl tuned on the nominal ring | quadrature |
@@ -80,6 +80,8 @@ The static phase error is designed to 15 ps at the worst corner and seed with si
 | `flow` (`edeclk/flow.py`) | the kit's stock OpenROAD flow on the logic by `flow/run.sh`, then the routed layout timed with its parasitics at the slow and fast Liberty corners, one at a time, with a 5% derate | flow rows |
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
+
+The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`). A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
@@ -97,12 +99,13 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 `signoff/pending` lists what is not met or not built, and CI prints it:
 
-- The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
+- The locked flag, which is not built.
+- The two bandwidth rows for drift. With the tracking path on, every drift case holds lock with at least 55.9° of phase margin, but the held code's bandwidth reaches 14.51 MHz at ss cooled to -40 °C and falls to 5.67 MHz at ff heated to 125 °C at 0.665 V (`doc/drift.md`, `doc/failures.md`).
 - The preset's time constant is fitted with ln 100, and 32 preset cycles leave part of the gain step at closing.
 - CI's wall time, while it is over 30 minutes.
 - At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
 
-The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
+The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and two drift rows are still open and the release bars allow nothing open.
 
 ## Studies outside CI
 
@@ -111,7 +114,7 @@ The release run (`signoff run signoff/edeclk.toml --release`) was not made on th
 | `make phases-table` | `doc/phases.md`, `doc/phases_spacing.png`: the eight phases into the spine load at every ratio and corner | schematic |
 | `make crossings` | `doc/crossings.md`: every block's shortest bench at ss and -40 °C, ff at 125 °C and 0.665 V, and each process with the opposite passive spread | schematic, loop rows from the model |
 | `make wire-study` | `doc/wire_study.md`: every corner bench with the wire loads doubled | schematic and model |
-| `make drift` | `doc/drift.md`: the codes calibration chose, held while supply and temperature move | model with ring runs on the schematic |
+| `make drift` | `doc/drift.md`: the blocks bench's drift cases on the committed fits at the three corners, and a ring run at ss with the tracking block driving vtrack | model with ring, pump and tracking path runs on the schematic |
 | `python3 -m edeclk.wire_study --pump`, `python3 -m edeclk.crossings --seeds NAME` | the pump bench alone with the wire loads doubled, or its 30 seeds at one crossing, each rewriting only its own rows of the note | schematic |
 | `make pump-dc` | `doc/pump.md`: the pump's DC currents and bias over 30 seeds | schematic |
 | `make leakage` | the pump bench at ff moved to 125 °C, for the filter's leakage (11.6 nA, 0.50 ps) | schematic |
