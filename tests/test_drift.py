@@ -289,3 +289,15 @@ def test_study_fails_on_a_missing_sweep(tmp_path, monkeypatch):
     monkeypatch.setattr(drift, "Run", NoSweep)
     with pytest.raises(SimError):
         drift.study(tmp_path / "drift", fake_header(tmp_path), tmp_path / "cells.spice", synthetic(), ratios=(4,))
+
+
+def test_note_names_each_case_and_the_check_point():
+    fit = synthetic()
+    rows = [drift.Case(fit, 4, t, 0.7).evaluate(linear_ring(scale), lambda vctrl: (40e-6, 44e-6), TRACK)
+            for t, scale in ((-40, 1.05), (125, 0.72), (125, 0.3))]
+    found = dict(drift.figures(rows), drift_cpu_s=1.0)
+    note = blocks.drift_note([("synthetic", found, rows)], rows[1], 1.6016e9, {"vtrack_move_mv": 2e-4}, "cmd", "abc")
+    assert note.count("| synthetic | 4 | 12 | 48 |") == 3
+    assert "| yes |" in note and "| no, vctrl moves |" in note and "| no, unlocked |" in note
+    assert "(+0.10%, limit ±1%)" in note and "0.2 uV" in note and "sits at the end of its range" in note
+    assert "on abc from the fits" in note
