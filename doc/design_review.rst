@@ -216,7 +216,7 @@ The release candidate that signed off at three corners was reviewed by reading i
      - The drift study held the pump at its calibration corner's current, yet at code 33 and vdd/2 the pump gives 32.2, 40.0 and 49.2 µA at −40, 25 and 125 °C at tt, which partly cancels the ring's falling gain.
      - moderate
      - Every drift case measures the held code's pump current at its moved supply and temperature, from the pump's operating point (benches/cp_held.sp), because the leg bench stalls at ss cooled to -40 °C.
-     - drift_unlocked, drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin from the blocks bench at every corner, with calibration at ratios 4 and 8 and every other supply and temperature end (doc/drift.md, model with ring, pump and tracking path runs on the schematic). The held code's current moves from 50.8 to 37.2 µA at ss cooled to -40 °C and from 72.3 to 105.5 µA at ff heated to 125 °C. No case unlocks and the least phase margin is 55.9°, but fc reaches 14.51 MHz at ss and 5.67 MHz at ff, so drift_bandwidth_high and drift_bandwidth_low stay pending (FR2).
+     - drift_unlocked, drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin from the blocks bench at every corner, with calibration at ratios 4 and 8 and every other supply and temperature end (doc/drift.md, model with ring, pump and tracking path runs on the schematic). The rows printed at all three corners on 53f39b3 (``python3 -m edeclk.blocks --corner NAME --workers 3`` at tt and ff, ``signoff sim signoff/edeclk.toml blocks --corner ss_125C_0v665`` at ss). The held code's current moves from 50.8 to 37.2 µA at ss cooled to -40 °C and from 72.3 to 105.5 µA at ff heated to 125 °C. No case unlocks and the least phase margin is 55.9°, but fc reaches 14.51 MHz at ss and 5.67 MHz at ff, so drift_bandwidth_high and drift_bandwidth_low stay pending (FR2).
 
 Review of the revision for drift and the fractional mode
 --------------------------------------------------------
