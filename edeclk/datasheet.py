@@ -38,10 +38,29 @@ LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delt
                 ("CPU time of the run started in lock (s)", "locked_cpu_s", "{:.0f}"))
 
 RELOCK_FIGURES = (("relock, ratio 6 to 8, to within 25 ps (us)", "relock_us", "{:.2f}"),
+                  ("STATUS.locked, ratio 6 to 8 (us)", "locked_us", "{:.2f}"),
                   ("band chosen at ratio 8", "relock_band", "{:.0f}"),
                   ("pump code chosen at ratio 8", "relock_code", "{:.0f}"),
                   ("slowest closed-loop pole (ns)", "slow_pole_ns", "{:.0f}"),
                   ("bias start from a supply ramp (ns)", "bias_start_ns", "{:.0f}"))
+
+CLOCK_JITTER_FIGURES = ((("period", "jitter_period_ps"), ("cycle to cycle", "jitter_cycle_to_cycle_ps"))
+                        + tuple((f"{n} UI accumulated", f"jitter_ui{n}_ps") for n in range(1, 31)))
+PUMP_FIGURES = (("static phase error, worst over seeds, codes and levels (ps)", "static_phase_error_ps", "{:.2f}"),
+                ("worst seed", "worst_seed", "{:.0f}"),
+                ("its control voltage (V)", "worst_level_v", "{:.3f}"),
+                ("its pump code", "worst_code", "{:.0f}"),
+                ("worst at the least code (ps)", "least_code_phase_ps", "{:+.2f}"),
+                ("unit current over seeds, least (uA)", "unit_current_min_ua", "{:.3f}"),
+                ("unit current over seeds, greatest (uA)", "unit_current_max_ua", "{:.3f}"),
+                ("filter leakage (nA)", "filter_leak_na", "{:+.1f}"),
+                ("design target (ps)", "static_phase_target_ps", "{:.0f}"),
+                ("seeds", "seeds", "{:.0f}"),
+                ("CPU time (s)", "pump_cpu_s", "{:.0f}"))
+DRIFT_FIGURES = (("cases unlocked", "drift_unlocked", "{:.0f}"),
+                 ("least unity-gain frequency (MHz)", "drift_bw_min_mhz", "{:.2f}"),
+                 ("greatest unity-gain frequency (MHz)", "drift_bw_max_mhz", "{:.2f}"),
+                 ("least phase margin (deg)", "drift_pm_min_deg", "{:.1f}"))
 
 
 class DatasheetError(RuntimeError):
@@ -141,6 +160,19 @@ def jitter_table(build, corners):
     return figure_table(build, corners, "blocks", entries, "Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms)")
 
 
+def clock_jitter_table(build, corners):
+    entries = [(label, figure, "{:.3f}") for label, figure in CLOCK_JITTER_FIGURES]
+    return figure_table(build, corners, "blocks", entries, "Jitter at 3.2 GHz (ps rms)")
+
+
+def pump_table(build, corners):
+    return figure_table(build, corners, "pump", PUMP_FIGURES, "Pump bench, 30 seeds")
+
+
+def drift_table(build, corners):
+    return figure_table(build, corners, "blocks", DRIFT_FIGURES, "Calibration held, supply and temperature moved")
+
+
 def relock_table(build, corners):
     return figure_table(build, corners, "blocks", RELOCK_FIGURES, "Calibration")
 
@@ -176,6 +208,12 @@ def main(argv=None):
             "rows": [named, ""] + table(limits, read_values(args.build, limits)),
             "jitter": [named + " Model estimate from simulated sensitivities and device noise.", ""]
             + jitter_table(args.build, corners),
+            "clock jitter": [named + " Model estimate from simulated sensitivities and device noise, from the "
+                             "same phase-noise spectrum as the integrated jitter.", ""]
+            + clock_jitter_table(args.build, corners),
+            "pump": [named + " Transistor schematic with mismatch.", ""] + pump_table(args.build, corners),
+            "drift": [named + " Model with ring and pump runs on the schematic at the moved conditions.", ""]
+            + drift_table(args.build, corners),
             "relock": [named + " Model with the logic's sequence, fitted to the schematic's block runs.", ""]
             + relock_table(args.build, corners),
             "lock": [named + " Transistor schematic. Where the two-run route serves, the start and lock figures "

@@ -72,6 +72,18 @@ def test_bench_table_marks_a_corner_not_run_and_a_figure_not_printed(tmp_path):
         datasheet.lock_table(tmp_path, ["tt_25C_0v70"])
 
 
+def test_clock_jitter_table_gives_period_cycle_to_cycle_and_thirty_ui_rows(tmp_path):
+    write_log(tmp_path, "blocks", "ff_n40C_0v735", "jitter_period_ps = 0.14\njitter_ui30_ps = 0.702\n")
+    rows = datasheet.clock_jitter_table(tmp_path, ["tt_25C_0v70", "ff_n40C_0v735"])
+    assert "| period | not run | 0.140 |" in rows
+    assert "| 30 UI accumulated | not run | 0.702 |" in rows
+    assert "| 7 UI accumulated | not run | not printed |" in rows
+    assert len(rows) == 2 + 2 + 30
+
+
+MARKERS = ("rows", "jitter", "clock jitter", "pump", "drift", "relock", "lock")
+
+
 def marked(*names):
     return "".join(f"<!-- generated {name} by {datasheet.COMMAND} -->\nold\n<!-- end of generated {name} -->\n"
                    for name in names)
@@ -82,8 +94,9 @@ def run_main(tmp_path, readme_text):
     build = tmp_path / "build"
     write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\nrelock_us = 2.7\n")
     write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
+    write_log(build, "pump", "tt_25C_0v70", "static_phase_error_ps = 9.8\n")
     doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
-    doc.write_text(marked("rows", "jitter", "relock", "lock"))
+    doc.write_text(marked(*MARKERS))
     readme.write_text(readme_text)
     status = datasheet.main(["--build", str(build), "--run", "run R", "--doc", str(doc), "--readme", str(readme)])
     return status, doc, readme
@@ -101,5 +114,5 @@ def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
 def test_main_without_readme_markers_fails_and_writes_neither(tmp_path):
     status, doc, readme = run_main(tmp_path, "# edeclk\n")
     assert status == 1
-    assert doc.read_text() == marked("rows", "jitter", "relock", "lock")
+    assert doc.read_text() == marked(*MARKERS)
     assert readme.read_text() == "# edeclk\n"
