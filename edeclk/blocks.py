@@ -13,7 +13,7 @@ import numpy as np
 
 from edeclk import clock_jitter, model, noise, provenance
 from edeclk.errors import BlocksError
-from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, simulate_or_refine, write_corner
 
 TUNING_POINTS = 7
 LEGS = 7
@@ -22,6 +22,10 @@ DIVIDER_TEST_RATIO = 8
 DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
 PFD_STEP_PS = 10
+# At ss and -40 C the leg bench's time step can stall on the bias start node in the supply ramp. Such a run is
+# repeated with its largest step cut from 1 ns to 100 ps, about nine times the CPU.
+LEG_STEP = "tran 100p 5000n 0 1n uic"
+LEG_FINE_STEP = "tran 100p 5000n 0 100p uic"
 # every deck that the characterisation runs, with the ring stage that the tuning decks include
 FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",
              "div_ratio.sp", "bias_start.sp")
@@ -100,7 +104,7 @@ def block_runs(folder, header, netlist, vdd, bands, whole):
                 jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
     for leg in range(LEGS):
         params = {"code": 1 << leg, "vctrl_v": vdd / 2, "bottom_v": points[0], "top_v": points[-1]}
-        jobs[("leg", leg)] = job("cp_legs.sp", params, f"leg{leg}")
+        jobs[("leg", leg)] = leg_job(folder / f"leg{leg}", header, netlist, params, f"leg{leg}")
     jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
     jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
     for side, phase in (("lead", -PFD_STEP_PS), ("lag", PFD_STEP_PS)):
@@ -110,6 +114,14 @@ def block_runs(folder, header, netlist, vdd, bands, whole):
     if whole:
         jobs[("bias",)] = job("bias_start.sp", {}, "bias")
     return jobs
+
+
+def leg_job(folder, header, netlist, params, name):
+    def run():
+        figures, _ = simulate_or_refine(Run(folder, header, netlist, top=False), "cp_legs.sp", params, name,
+                                        LEG_STEP, LEG_FINE_STEP)
+        return figures
+    return run
 
 
 def run_all(jobs, workers, results, arrange=None):

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import blocks, measure, model, phases, pump
-from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, leaf_cells, move_header
+from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, leaf_cells, move_header, simulate_or_refine
 
 PASSIVES = ("res_scale", "cap_scale")
 CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
@@ -300,8 +300,8 @@ def window_legs(folder, header, netlist, vdd, fit, workers):
     """UP against DN at the typical N = 8 code at both ends of the control window, in percent of DN."""
     code = model.calibrate(fit, max(model.RATIOS)).code
     params = {"code": code, "vctrl_v": vdd / 2, "bottom_v": model.WINDOW_MARGIN, "top_v": vdd - model.WINDOW_MARGIN}
-    figures = Run(Path(folder) / "legs_window", header, netlist, top=False).simulate("cp_legs.sp", params,
-                                                                                     "legs_window")
+    figures, _ = simulate_or_refine(Run(Path(folder) / "legs_window", header, netlist, top=False), "cp_legs.sp",
+                                    params, "legs_window", blocks.LEG_STEP, blocks.LEG_FINE_STEP)
     return {f"pump_mismatch_{end}_pct": 100 * (figures[f"iup_{end}_ua"] - figures[f"idn_{end}_ua"])
             / figures[f"idn_{end}_ua"] for end in ("bottom", "top")}
 

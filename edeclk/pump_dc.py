@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .model import CODE_MAX, CODE_MIN, CODE_TYPICAL
-from .spice import Run, SimError, check_log, corners, parse_figures, write_corner
+from .spice import Run, SimError, check_log, corners, parse_figures, simulate_or_refine, write_corner
 
 DC_DECK = "cp_dc.sp"
 # A run whose time step stalls on the bias start node is run once more with its largest step cut from 1 ns to
@@ -130,20 +130,7 @@ def dc_run(folder, header, netlist, seed, vctrl, reuse=False):
     (bench.folder / "seed.spice").write_text(f".option seed={seed}\n")
     codes = {f"code_{suffix}": code for code, suffix in zip(CODES, SUFFIXES)}
     params = {"vctrl_v": f"{vctrl:.4f}", **codes, "mismatch": 1}
-    try:
-        figures = bench.simulate(DC_DECK, params, "dc")
-        fine = False
-    except SimError:
-        if "timestep too small" not in (bench.folder / "dc.log").read_text(errors="replace").lower():
-            raise
-        deck = (Path(__file__).resolve().parent.parent / "benches" / DC_DECK).read_text()
-        if DC_STEP not in deck:
-            raise PumpError(f"{DC_DECK} no longer holds the line '{DC_STEP}' that the finer-step retry replaces")
-        fine_deck = bench.folder / "cp_dc_fine_step.sp"
-        fine_deck.write_text(deck.replace(DC_STEP, DC_FINE_STEP))
-        (bench.folder / "dc.log").rename(bench.folder / "dc_stalled.log")
-        figures = bench.simulate(fine_deck, params, "dc")
-        fine = True
+    figures, fine = simulate_or_refine(bench, DC_DECK, params, "dc", DC_STEP, DC_FINE_STEP)
     by_code, common = split_codes(figures)
     by_code.update(common)
     by_code["fine_step"] = fine

@@ -126,6 +126,27 @@ class Run:
         return parse_figures(text)
 
 
+def simulate_or_refine(run, deck, params, name, step_line, fine_line):
+    """Figures of a run, and whether it needed the finer step.
+
+    A run whose time step stalls (on the pump bias's start node in the supply ramp) is run once more from a copy
+    of its deck with step_line replaced by fine_line, which caps the largest step.
+    """
+    try:
+        return run.simulate(deck, params, name), False
+    except SimError:
+        log = run.folder / f"{name}.log"
+        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+    text = (ROOT / "benches" / deck).read_text()
+    if step_line not in text:
+        raise SimError(f"{deck} no longer holds the line '{step_line}' that the finer-step retry replaces")
+    fine_deck = run.folder / f"{Path(deck).stem}_fine_step.sp"
+    fine_deck.write_text(text.replace(step_line, fine_line))
+    log.rename(run.folder / f"{name}_stalled.log")
+    return run.simulate(fine_deck, params, name), True
+
+
 def check_log(text, what, may_fail=()):
     """Rejects a run on any error line, except a failed measure that the caller names in may_fail."""
     if END_MARK not in text:

@@ -63,3 +63,43 @@ def test_move_header_fails_on_a_missing_or_repeated_line(tmp_path):
         spice.move_header(header, {".temp ": ".temp -40"})
     with pytest.raises(spice.SimError, match=r"\.param vdd="):
         spice.move_header(header, {".param vdd=": ".param vdd=0.665"})
+
+
+# FINER-STEP RETRY
+class StallingRun:
+    def __init__(self, folder, stall=True, message="timestep too small"):
+        self.folder, self.stall, self.message, self.decks = folder, stall, message, []
+
+    def simulate(self, deck, params, name):
+        self.decks.append(str(deck))
+        log = self.folder / f"{name}.log"
+        if str(deck) == "cp_legs.sp" and self.stall:
+            log.write_text(f"doAnalyses: {self.message}\n")
+            raise spice.SimError("stalled")
+        log.write_text("END_OF_RUN\n")
+        return {"iup_ua": 0.83}
+
+
+def test_a_stalled_run_is_repeated_with_the_finer_step(tmp_path):
+    step, fine = "tran 100p 5000n 0 1n uic", "tran 100p 5000n 0 100p uic"
+    run = StallingRun(tmp_path)
+    figures, refined = spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg3", step, fine)
+    assert figures == {"iup_ua": 0.83} and refined
+    deck = (tmp_path / "cp_legs_fine_step.sp").read_text()
+    assert fine in deck and step not in deck
+    assert (tmp_path / "leg3_stalled.log").exists() and run.decks[1].endswith("cp_legs_fine_step.sp")
+
+
+def test_a_run_that_runs_is_not_repeated(tmp_path):
+    run = StallingRun(tmp_path, stall=False)
+    assert spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg0", "tran 100p 5000n 0 1n uic", "x") == \
+        ({"iup_ua": 0.83}, False)
+    assert run.decks == ["cp_legs.sp"]
+
+
+def test_another_failure_or_a_missing_step_line_fails(tmp_path):
+    with pytest.raises(spice.SimError, match="stalled"):
+        spice.simulate_or_refine(StallingRun(tmp_path, message="singular matrix"), "cp_legs.sp", {}, "leg1",
+                                 "tran 100p 5000n 0 1n uic", "x")
+    with pytest.raises(spice.SimError, match="no longer holds"):
+        spice.simulate_or_refine(StallingRun(tmp_path), "cp_legs.sp", {}, "leg2", "tran 1p 2n", "x")
