@@ -8,7 +8,7 @@ module sequencer #(
   parameter int GAIN_WINDOW    = 256,
   parameter int PRESET_CYCLES  = 32,
   parameter int LOCK_WINDOW    = 16,
-  parameter int LOCK_WINDOWS   = 16,
+  parameter int LOCK_WINDOWS   = 8,    // 128 cycles, longer than the slip period of a loop 1% off
   parameter int LOCK_TIMEOUT   = 800
 ) (
   input  logic        clk,
@@ -83,6 +83,7 @@ module sequencer #(
   logic [11:0] count_slow, count_slow_next;
   logic [11:0] count_middle, count_middle_next;
   logic [4:0]  good_windows, good_windows_next;
+  logic        window_open, window_open_next;  // the first lock window has started
   level_t      level, level_next;
 
   logic [3:0]  band_chosen_next;
@@ -136,6 +137,7 @@ module sequencer #(
     count_slow_next       = count_slow;
     count_middle_next     = count_middle;
     good_windows_next     = good_windows;
+    window_open_next      = window_open;
     level_next            = level;
     band_chosen_next      = band_chosen;
     code_chosen_next      = code_chosen;
@@ -306,17 +308,25 @@ module sequencer #(
       PRESETTING: begin
         if (timer == 10'd0) begin
           state_next        = ACQUIRING;
-          timer_next        = 10'(LOCK_WINDOW - 1);
           lock_timer_next   = 10'd0;
           base_next         = fb_count;
           good_windows_next = 5'd0;
+          window_open_next  = 1'b0;
         end
       end
 
       // LOCK DETECTION
+      // The first window opens only once the count shows the restart's first fb edge, because a window
+      // that spans the divider's hold always comes up short.
       ACQUIRING, LOCKED: begin
         lock_timer_next = (lock_timer == 10'd1023) ? lock_timer : lock_timer + 10'd1;
-        if (timer == 10'd0) begin
+        if (!window_open) begin
+          if (fb_count != base) begin
+            window_open_next = 1'b1;
+            timer_next       = 10'(LOCK_WINDOW - 1);
+            base_next        = fb_count;
+          end
+        end else if (timer == 10'd0) begin
           timer_next = 10'(LOCK_WINDOW - 1);
           base_next  = fb_count;
           if (window_count == 12'(LOCK_WINDOW)) begin
@@ -419,6 +429,7 @@ module sequencer #(
       count_slow       <= '0;
       count_middle     <= '0;
       good_windows     <= '0;
+      window_open      <= 1'b0;
       level            <= LEVEL_MIDDLE;
       band_chosen      <= '0;
       code_chosen      <= '0;
@@ -450,6 +461,7 @@ module sequencer #(
       count_slow       <= count_slow_next;
       count_middle     <= count_middle_next;
       good_windows     <= good_windows_next;
+      window_open      <= window_open_next;
       level            <= level_next;
       band_chosen      <= band_chosen_next;
       code_chosen      <= code_chosen_next;
