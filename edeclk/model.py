@@ -23,9 +23,11 @@ SEARCH_WAIT, SEARCH_COUNT, SEARCH_STEPS = 8, 32, 5
 GAIN_WAIT, GAIN_COUNT = 72, 256
 TRIM_CYCLES = 16
 PRESET_WAIT = 32
-LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 16, 16
+LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 8, 16
 LOCK_TIMEOUT = 2e-6
 RESTART_RING_CYCLES = 3
+WRITE_CYCLES = 3                # APB setup and access, then the registered restart request
+SAMPLE_DELAY = 1.5              # the fb count is sampled on the falling edge and passes a second flip-flop
 LOCK_TOLERANCE = 25e-12
 # Relock is judged with the pump bench's static phase target left at the lock point, because an offset near
 # LOCK_TOLERANCE stretches the tail without bound.
@@ -575,7 +577,8 @@ def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_s
     return run_closed(plant, band, code, cycles)
 
 
-def run_closed(plant, band, code, cycles):
+def run_edges(plant, band, code, cycles):
+    """Reference edges, every fb edge and vctrl at each reference edge, over cycles closed periods."""
     ref_edges, fb_edges, vctrl = [], [], []
     carried = list(plant.fired)
     plant.fired = []
@@ -584,7 +587,11 @@ def run_closed(plant, band, code, cycles):
         vctrl.append(plant.vctrl)
         start = plant.time
         fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio)]
-    fb = np.array(sorted(carried + fb_edges))
+    return ref_edges, np.array(sorted(carried + fb_edges)), vctrl
+
+
+def run_closed(plant, band, code, cycles):
+    ref_edges, fb, vctrl = run_edges(plant, band, code, cycles)
     try:
         errors = measure.errors_in_order(ref_edges, fb)
     except measure.MeasureError as failure:
@@ -617,21 +624,22 @@ def decay_time(errors, first, last):
 
 
 # RELOCK
-def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
-    """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration.
+def open_cycles():
+    """Reference cycles from the sequencer's restart to closing."""
+    search_cycles = SEARCH_STEPS * (SEARCH_WAIT + SEARCH_COUNT)
+    gain_cycles = 2 * (GAIN_WAIT + GAIN_COUNT)
+    return RELOCK_WAIT + search_cycles + gain_cycles + TRIM_CYCLES + PRESET_WAIT
 
-    The lock point sits at offset_s, or at STATIC_OFFSET on whichever side gives the longer relock when
-    offset_s is None.
+
+def closing_runs(fit, ratio_to, count_error, offset_s):
+    """Calibration, and the reference and fb edges after closing at each lock-point offset.
+
+    The lock point sits at offset_s, or at STATIC_OFFSET on both sides when offset_s is None.
     """
     cal = calibrate(fit, ratio_to, count_error)
     if cal.cal_fail:
         raise ModelError(f"calibration at ratio {ratio_to} fails (band {cal.band}, delta {cal.delta}, "
                          f"code {cal.code})")
-
-    # SEQUENCE BEFORE CLOSING
-    search_cycles = SEARCH_STEPS * (SEARCH_WAIT + SEARCH_COUNT)
-    gain_cycles = 2 * (GAIN_WAIT + GAIN_COUNT)
-    open_cycles = RELOCK_WAIT + search_cycles + gain_cycles + TRIM_CYCLES + PRESET_WAIT
 
     # PRESET AND CLOSING
     # The trim leaves both filter nodes at the upper gain level. The pins step as the logic steps them: the
@@ -642,18 +650,87 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
     gain_dn = cal.preset_level_v < fit.preset_level_v
     cycles = int(LOCK_TIMEOUT / T_REF)
     offsets = (STATIC_OFFSET, -STATIC_OFFSET) if offset_s is None else (offset_s,)
-    settled = []
+    runs = []
     for offset in offsets:
         plant = Plant(fit, ratio_to, offset_a=offset_current(fit, cal.code, offset))
         plant.vctrl = plant.vzero = upper
         for k in range(PRESET_WAIT):
             plant.cycle(cal.band, cal.code, True, gain_up, gain_dn, k == PRESET_WAIT - 1, True, ratio_to)
-        errors, _ = run_closed(plant, cal.band, cal.code, cycles)
+        ref_edges, fb_edges, _ = run_edges(plant, cal.band, cal.code, cycles)
+        runs.append((offset, np.asarray(ref_edges), fb_edges))
+    return cal, runs
+
+
+def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
+    """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration.
+
+    The lock point sits at offset_s, or at STATIC_OFFSET on whichever side gives the longer relock when
+    offset_s is None.
+    """
+    cal, runs = closing_runs(fit, ratio_to, count_error, offset_s)
+    settled = []
+    for offset, ref_edges, fb_edges in runs:
+        try:
+            errors = measure.errors_in_order(ref_edges, fb_edges)
+        except measure.MeasureError as failure:
+            raise ModelError(f"closed loop: {failure}")
         settled.append(settled_after(errors))
         if settled[-1] is None:
             raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
                              f"{offset * 1e12:+.1f} ps")
-    return (open_cycles + max(settled)) * T_REF, cal
+    return (open_cycles() + max(settled)) * T_REF, cal
+
+
+# LOCK DETECTOR
+def lock_rise(fb_edges, cycles):
+    """Reference edge after closing on which the sequencer raises locked, or None by edge cycles.
+
+    fb_edges are in seconds from the closing edge. The count that the logic reads on edge k holds the fb edges
+    before the falling edge SAMPLE_DELAY cycles earlier. The first window opens on the first edge whose count
+    differs from the one at closing, and locked rises on the edge that ends LOCK_WINDOWS exact windows in a row.
+    """
+    edges = np.sort(np.asarray(fb_edges, dtype=float))
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ModelError("fb edges must be a list of finite times")
+
+    def seen(k):
+        return int(np.searchsorted(edges, (k - SAMPLE_DELAY) * T_REF, side="left"))
+
+    # FIRST WINDOW
+    base, k = seen(0), 1
+    while k <= cycles and seen(k) == base:
+        k += 1
+    if k > cycles:
+        return None
+
+    # EXACT WINDOWS
+    base, good = seen(k), 0
+    k += LOCK_WINDOW_CYCLES
+    while k <= cycles:
+        count = seen(k) - base
+        base = seen(k)
+        good = good + 1 if count == LOCK_WINDOW_CYCLES else 0
+        if good >= LOCK_WINDOWS:
+            return k
+        k += LOCK_WINDOW_CYCLES
+    return None
+
+
+def locked_flag(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
+    """Seconds from a ratio write until STATUS.locked rises, and the calibration.
+
+    The loop closes as in relock, with the lock point at offset_s, or at STATIC_OFFSET on whichever side
+    raises locked later when offset_s is None. The write takes WRITE_CYCLES before the sequencer restarts.
+    """
+    cal, runs = closing_runs(fit, ratio_to, count_error, offset_s)
+    rises = []
+    cycles = int(LOCK_TIMEOUT / T_REF)
+    for offset, ref_edges, fb_edges in runs:
+        rises.append(lock_rise(fb_edges - ref_edges[0], cycles))
+        if rises[-1] is None:
+            raise ModelError(f"locked does not rise within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock "
+                             f"point at {offset * 1e12:+.1f} ps")
+    return (WRITE_CYCLES + open_cycles() + max(rises)) * T_REF, cal
 
 
 # DRIFT AFTER LOCK

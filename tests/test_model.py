@@ -250,6 +250,95 @@ def test_relock_is_the_sequence_plus_settling():
     assert seconds < open_cycles * model.T_REF + 1.5e-6
 
 
+# LOCK DETECTOR
+def edges_at(phase_cycles, cycles=900, rate=1.0):
+    return (np.arange(cycles) * rate + phase_cycles) * model.T_REF
+
+
+def test_lock_rises_eight_windows_after_the_first_edge():
+    # an edge 0.4 cycles after closing is sampled on the falling edge at 0.5 and read on edge 2
+    assert model.lock_rise(edges_at(0.4), 800) == 2 + 8 * 16
+    # one 0.6 cycles after closing misses that falling edge and is read a cycle later
+    assert model.lock_rise(edges_at(0.6), 800) == 3 + 8 * 16
+
+
+def test_edge_on_the_falling_edge_is_read_a_cycle_later():
+    assert model.lock_rise(edges_at(0.5), 800) == 3 + 8 * 16
+    assert model.lock_rise(edges_at(0.5 - 1e-6), 800) == 2 + 8 * 16
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_window_one_edge_off_starts_the_run_again(change):
+    # the third window spans the edges read on 34 to 50, so the eight exact windows start at 50
+    edges = edges_at(0.4)
+    if change == "missing":
+        edges = np.delete(edges, 40)
+    else:
+        edges = np.sort(np.append(edges, 40.2 * model.T_REF))
+    assert model.lock_rise(edges, 800) == 2 + 3 * 16 + 8 * 16
+
+
+def test_first_window_opens_after_the_restart():
+    # the divider held for five cycles after closing, so the window that would have opened at closing counts
+    # 10 edges, and the detector waits for the first edge instead
+    edges = edges_at(5.4)
+    assert model.lock_rise(edges, 800) == 7 + 8 * 16
+    # an early stray edge opens the first window, which then misses
+    stray = np.sort(np.append(edges, 0.2 * model.T_REF))
+    assert model.lock_rise(stray, 800) == 2 + 16 + 8 * 16
+
+
+@pytest.mark.parametrize("rate", [1.01, 1 / 1.01])
+def test_loop_one_percent_off_never_locks(rate):
+    assert model.lock_rise(edges_at(0.4, rate=rate), 800) is None
+
+
+def test_lock_rise_within_the_timeout_only():
+    assert model.lock_rise(edges_at(0.4), 2 + 8 * 16) == 2 + 8 * 16
+    assert model.lock_rise(edges_at(0.4), 1 + 8 * 16) is None
+
+
+def test_no_fb_edge_never_locks():
+    assert model.lock_rise(np.array([]), 800) is None
+    assert model.lock_rise(edges_at(0.4)[:50], 800) is None
+
+
+@pytest.mark.parametrize("damage", [[float("nan")], [[0.1e-9, 2.6e-9]], "edges"])
+def test_garbled_edges_fail(damage):
+    with pytest.raises((model.ModelError, ValueError)):
+        model.lock_rise(damage, 800)
+
+
+def test_locked_flag_is_the_write_the_sequence_and_the_windows():
+    fit = synthetic()
+    seconds, cal = model.locked_flag(fit)
+    cycles = seconds / model.T_REF
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    assert round(cycles) >= model.WRITE_CYCLES + model.open_cycles() + 2 + 8 * 16
+    assert round(cycles) <= model.WRITE_CYCLES + model.open_cycles() + model.LOCK_TIMEOUT / model.T_REF
+    assert cal == model.relock(fit)[1]
+
+
+@pytest.mark.parametrize("phases", [(0.4, 5.4), (5.4, 0.4)])
+def test_locked_flag_takes_the_later_side(monkeypatch, phases):
+    fit = synthetic()
+    cal = model.calibrate(fit, 8)
+    closing = 100 * model.T_REF
+    runs = [(offset, np.array([closing]), closing + edges_at(phase))
+            for offset, phase in zip((model.STATIC_OFFSET, -model.STATIC_OFFSET), phases)]
+    monkeypatch.setattr(model, "closing_runs", lambda *args: (cal, runs))
+    seconds, _ = model.locked_flag(fit)
+    assert round(seconds / model.T_REF) == model.WRITE_CYCLES + model.open_cycles() + 7 + 8 * 16
+
+
+def test_locked_flag_fails_without_lock(monkeypatch):
+    fit = synthetic()
+    runs = [(model.STATIC_OFFSET, np.array([0.0]), edges_at(0.4, rate=1.01))]
+    monkeypatch.setattr(model, "closing_runs", lambda *args: (model.calibrate(fit, 8), runs))
+    with pytest.raises(model.ModelError):
+        model.locked_flag(fit)
+
+
 # STATIC OFFSET AT THE LOCK POINT
 def test_offset_current_known_answer_on_both_sides():
     # code 40 gives 48 uA UP and 52 uA DN; with a 40 ps overlap a lag of 10 ps leaves
