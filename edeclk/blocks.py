@@ -351,6 +351,12 @@ def dynamics_figures(fit):
     return bandwidths, margins, problems
 
 
+def locked_figures(fit):
+    """Time from the write of ratio 8 while locked at ratio 6 until STATUS.locked rises."""
+    seconds, _ = model.locked_flag(fit)
+    return {"locked_us": seconds * 1e6}
+
+
 def all_figures(fit):
     figures = dict(range_figures(fit))
     # a case that cannot calibrate or lock leaves the loop rows without a figure
@@ -370,6 +376,10 @@ def all_figures(fit):
         figures["relock_code"] = cal.code
     except model.ModelError as failure:
         problems.append(f"relock: {failure}")
+    try:
+        figures.update(locked_figures(fit))
+    except model.ModelError as failure:
+        problems.append(f"locked flag: {failure}")
     figures["startup_failures"] = fit.extra.get("startup_failures")
     figures["tuning_disagreements"] = fit.extra.get("tuning_disagreements")
     figures["bias_start_ns"] = fit.extra.get("bias_start_ns")
@@ -377,7 +387,7 @@ def all_figures(fit):
 
 
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc")
+            "relock_us", "locked_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc")
 
 
 def report(figures, problems, out=None, err=None):

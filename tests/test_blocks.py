@@ -1,5 +1,7 @@
 import io
+import math
 import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -76,6 +78,26 @@ def test_missing_figure_fails(broken):
     assert blocks.report(figures, [], out, err) == 1
     assert "bw_min_mhz" in err.getvalue()
     assert "bw_min_mhz" not in out.getvalue()
+
+
+@pytest.mark.parametrize("corner", ["tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735"])
+def test_locked_figure_on_the_committed_fits(corner):
+    fit = model.Fit.from_json(Path(__file__).parent / "cases" / f"fit_{corner}.json")
+    figures = blocks.locked_figures(fit)
+    assert set(figures) == {"locked_us"} and math.isfinite(figures["locked_us"])
+    cycles = figures["locked_us"] * 1e-6 / model.T_REF
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    assert round(cycles) >= model.WRITE_CYCLES + model.open_cycles() + 2 + 8 * 16
+
+
+def test_locked_flag_failure_is_a_problem(monkeypatch):
+    def failing(fit):
+        raise model.ModelError("locked does not rise")
+    monkeypatch.setattr(model, "locked_flag", failing)
+    figures, problems = blocks.all_figures(synthetic())
+    assert "locked_us" not in figures
+    assert any(problem.startswith("locked flag:") for problem in problems)
+    assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
 
 
 def test_dynamics_cover_count_errors():
