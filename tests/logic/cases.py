@@ -28,8 +28,10 @@ GAIN_WINDOW = 256
 
 LOCK_TIMEOUT_CYCLES = 800
 SETTLED_COUNTS = 0.5  # a count's own resolution is one
-# the write's setup and access cycles and the registered restart request
-WRITE_TO_CLOSING_EXTRA = 3
+# STATUS.locked may follow the model's locked_us by one cycle, where the first fb edge after closing falls on the
+# other side of a falling reference edge, and a missed window would move it by 16
+LOCKED_TOLERANCE_CYCLES = 1
+STATIC_OFFSET_S = 20e-12
 
 
 def fit_for(corner):
@@ -46,12 +48,6 @@ def ideal_count(plant, band, level, window, ratio):
 
 def nearest_code(k_trim, delta):
     return int((2 * k_trim + delta) // (2 * delta))
-
-
-def model_open_cycles():
-    """Cycles from a ratio write to closing in the model's sequence."""
-    return (model.RELOCK_WAIT + model.SEARCH_STEPS * (model.SEARCH_WAIT + model.SEARCH_COUNT)
-            + 2 * (model.GAIN_WAIT + model.GAIN_COUNT) + model.TRIM_CYCLES + model.PRESET_WAIT)
 
 
 def scale_for(fit, band, ratio, fraction):
@@ -537,13 +533,23 @@ def hold_frequency(fraction):
 
 # 1% OFFSET
 @cocotb.test()
-async def offset_one_percent(dut):
-    bench = await start(dut, "offset_one_percent", "tt_25C_0v70", 8)
-    bench.on_cycle = hold_frequency(1.01)
+@cocotb.parametrize(corner=list(CORNERS), fraction=[1.01, 0.99])
+async def offset_one_percent(dut, corner, fraction):
+    bench = await start(dut, f"offset_one_percent_{corner}_{fraction}", corner, 8)
+    hold = hold_frequency(fraction)
+    longest = [0]
+
+    def hook(bench):
+        hold(bench)
+        longest[0] = max(longest[0], int(bench.dut.sequencer.good_windows.value))
+
+    bench.on_cycle = hook
     await bench.write(CTRL, control(8))
     await bench.settle()
     registers = await bench.registers()
-    bench.check("never locked while slipping", bench.locked_cycles == 0, f"{bench.locked_cycles} locked cycles")
+    bench.check("never locked while slipping", bench.locked_cycles == 0,
+                f"{bench.locked_cycles} locked cycles, at most {longest[0]} exact windows in a row")
+    bench.figure("slipping_exact_windows", longest[0])
     bench.check("cal_fail after the timeout", registers["cal_fail"] and not registers["locked"],
                 f"cal_fail at cycle {bench.first_fail}, closed at {bench.closings}")
     bench.finish()
@@ -604,17 +610,23 @@ async def ratio_six_to_eight(dut, corner):
     await bench.run(8)
     locked = await bench.settle()
     closed = bench.closings[-1] - written if len(bench.closings) > 1 else None
-    expected_closing = model_open_cycles() + WRITE_TO_CLOSING_EXTRA
+    expected_closing = model.open_cycles() + model.WRITE_CYCLES
     bench.check("closed after the model's sequence", closed == expected_closing,
-                f"closed {closed} cycles after the write, model {model_open_cycles()} and {WRITE_TO_CLOSING_EXTRA}")
+                f"closed {closed} cycles after the write, model {model.open_cycles()} and {model.WRITE_CYCLES}")
     bench.check_settled()
-    rise = bench.lock_rises[-1] if len(bench.lock_rises) > 1 else None
-    relock = None if rise is None else (rise - written) / FREF
+    rise = bench.lock_rises[-1] - written if len(bench.lock_rises) > 1 else None
     bench.check("relocked at ratio 8", locked and bench.pins["ratio"] == 4,
-                f"ratio pin {bench.pins['ratio']}, lock flag after {relock} s")
+                f"ratio pin {bench.pins['ratio']}, lock flag {rise} cycles after the write")
     bench.check("ratio pin changed", bench.ratio_changes >= 1, f"{bench.ratio_changes} changes")
-    if relock is not None:
-        bench.figure("relock_flag_us", round(relock * 1e6, 3))
+
+    # STATUS.LOCKED AGAINST THE MODEL
+    seconds, _ = model.locked_flag(bench.fit)
+    expected = round(seconds * FREF)
+    bench.check("locked as the model's locked_us",
+                rise is not None and abs(rise - expected) <= LOCKED_TOLERANCE_CYCLES,
+                f"locked {rise} cycles after the write, model {expected}")
+    if rise is not None:
+        bench.figure("locked_us_logic_model", f"{rise / FREF * 1e6:.4f} {seconds * 1e6:.4f}")
     registers = await bench.registers()
     expected = calibrate(bench.fit, 8)
     bench.check("band as the model's at ratio 8", registers["band"] == expected.band,
@@ -639,7 +651,7 @@ async def closing_edge_order(dut, corner):
     # a second request reaches the sequencer on the edge that would close the loop
     written = bench.cycle
     await bench.write(CTRL, control(8, recalibrate=True))
-    await bench.run(written + model_open_cycles() - bench.cycle)
+    await bench.run(written + model.open_cycles() - bench.cycle)
     await bench.write(CTRL, control(8, recalibrate=True))
     locked = await bench.settle()
     bench.check("relocked after the interrupted closing", locked, f"lock flag at cycle {bench.lock_rises[-1]}")
@@ -658,6 +670,44 @@ async def closing_edge_order(dut, corner):
     await bench.run(2)
     bench.check("enable cleared opens the loop", bench.pins["state"] == STATE_IDLE and loop_open(bench.pins),
                 f"state {bench.pins['state']}, {loop_pins(bench.pins)}")
+    bench.finish()
+
+
+# STATIC OFFSET AT THE LOCK POINT
+def hold_offset(offset_s):
+    """From the edge that enables the PFD, a steady current into the filter that moves the lock point to
+    offset_s (positive when fb lags)."""
+    def hook(bench):
+        pins = bench.pins
+        if pins["pfd_en"] and bench.plant.offset_a == 0.0:
+            vctrl = bench.fit.vctrl_for(pins["band"], (pins["ratio"] + 4) * FREF)
+            bench.plant.offset_a = model.offset_current(bench.fit, pins["code"], offset_s, vctrl)
+    return hook
+
+
+def lock_phase(bench):
+    """fb's lag behind the reference edge in the last cycle, or None without exactly one fb edge there."""
+    edges = bench.fb_cycles[-1] if bench.fb_cycles else []
+    if len(edges) != 1:
+        return None
+    return edges[0] if edges[0] < model.T_REF / 2 else edges[0] - model.T_REF
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNERS), sign=[1, -1])
+async def static_offset(dut, corner, sign):
+    offset = sign * STATIC_OFFSET_S
+    bench = await start(dut, f"static_offset_{corner}_{offset * 1e12:+.0f}ps", corner, 8)
+    bench.on_cycle = hold_offset(offset)
+    locked = await lock_at(bench, 8)
+    lost = await bench.run(200, lambda bench: not bench.pins["locked"])
+    phase = lock_phase(bench)
+    bench.check("offset in effect at the lock point", phase is not None and abs(phase - offset) < 2e-12,
+                f"fb {None if phase is None else round(phase * 1e12, 2)} ps behind the reference")
+    bench.check("lock held 200 cycles with the offset", locked and not lost and not bench.pins["cal_fail"],
+                f"locked {locked}, lost {lost}, cal_fail {bench.pins['cal_fail']}")
+    if phase is not None:
+        bench.figure("static_offset_ps", round(phase * 1e12, 2))
     bench.finish()
 
 
