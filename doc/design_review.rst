@@ -205,8 +205,8 @@ The release candidate that signed off at three corners was reviewed by reading i
    * - RR4
      - STATUS.locked follows 16 exact windows of 16 cycles after closing, so it rises 3.08 µs after a ratio write at the earliest, and the first window miscounts across the restart.
      - serious
-     - Locked after 8 exact windows, the first opened after the restart's first fb edge, with the faster preset of RR2.
-     - Not built (``edeclk:spec:locked_flag``).
+     - Locked after 8 exact windows of 16 cycles, the first opened on the reference edge where the fb count first shows the restart's first edge. The shorter waits of RR2 shorten the time to closing, and locked_us with it.
+     - locked_flag from the blocks bench at every corner, where the model runs the sequencer's detector on its own fb edges after relock's closing (2.7725 µs at tt, ss and ff on the committed fits, model). The logic bench's ratio case times STATUS.locked from the write at each corner's fit and requires it within one cycle of the model's locked_us. It read 1109 cycles at every corner, against 1251 cycles (3.1275 µs) for the earlier sequencer on the same fits. The model's detector has unit tests with known edge trains, a window one edge off either way and a first window after a held divider.
    * - RR5
      - The lock run is capped at 220 closed cycles and returns the cap even when the model never settles. At ss the plan asks for 257 cycles, and the error is still falling across the judged cycles (12.93 ps against the bench's own 12.5 ps plan).
      - moderate
@@ -235,8 +235,8 @@ The revised plan for drift and the fractional mode was reviewed by reading and h
    * - FR1
      - A phase lock detector with a 15 to 40 ps threshold sits below the static error the plan accepts (about 20 ps with doubled wires on the 15 ps target), so every cycle is flagged, locked never rises and the timeout sets cal_fail.
      - serious
-     - No phase lock detector. Locked comes from 8 exact count windows after a faster preset.
-     - Not built (``edeclk:spec:locked_flag``). Logic bench cases with a 20 ps static offset and with a loop 1% off are to come with it.
+     - No phase lock detector. Locked comes from 8 exact count windows (RR4).
+     - locked_flag from the blocks bench. The logic bench locks each corner's fit with the lock point held 20 ps late and 20 ps early and keeps lock for 200 cycles after it, and holds each corner's ring 1% fast and 1% slow after closing, where locked never rises (at most 6 exact windows in a row) and the timeout sets cal_fail.
    * - FR2
      - The tracking path holds vctrl, not the ring's gain. At tt in band 7 with vctrl unmoved, fc went from about 9.4 MHz to 7.42 MHz at 125 °C and 0.735 V and to 11.38 MHz at −40 °C and 0.665 V, which the ×/÷1.36 trim budget leaves no room for.
      - serious
@@ -246,7 +246,7 @@ The revised plan for drift and the fractional mode was reviewed by reading and h
      - With the default spread at DDR5-3200 the modulator leaves 29.5 ps rms and 73 ps peak at the PFD, so a pulse-width lock detector would flag 43% of cycles.
      - serious
      - Locked is judged on the count windows alone, which a phase excursion of an eighth of a VCO period or two does not disturb.
-     - Not built (``edeclk:spec:locked_flag``). A logic bench case with the spread on at N = 4 comes with the fractional mode.
+     - The count windows are the only lock test, covered by locked_flag and the logic bench cases of FR1. The fractional mode is not built, so the logic bench case with the spread on at N = 4 is not built either.
    * - FR4
      - A select written from the fb domain changes 50 to 100 ps after copy p's edge while copy p + 4 is still low 167 ps later at N = 7.5, so fb falls and rises again and the accumulator advances twice.
      - serious

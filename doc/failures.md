@@ -91,6 +91,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Gain counts were taken before the preset settled.** The logic waited 32 cycles before each gain count, while the preset with C1 doubled settles in 257 ns at ss, so the count difference read up to 4 low and the code up to 2 high against the model. Waits of 106 and 98 cycles that leave under 1% of the step brought the model's relock at ss to 2.95 µs, too close to 3 µs. The gain and relock waits are now 72 cycles in the logic and the model alike, and the logic bench checks that the rest of the step moves each count by under half an edge.
 - **The unreachable-gain case relied on the unsettled counts.** With the gain scaled by 1/4 the settled count difference is 20 and the code 123, inside 24 to 125, so the loop calibrated and locked. It had read 19 (code 129) only because the counts were taken before the preset settled. The case now scales the gain by 1/5 (difference 15, code 163).
 - **The loop closed with fb about 1.5 ns early.** The sequencer raised pfd_en, dropped restart and applied the code on one edge. The pins change just after that edge, so the PFD was still in reset on it and first compared the next reference edge, after the divider's first fb edge. The model let a pin act on the edge that wrote it, so the logic bench never saw this. The code now goes on when presetting begins and pfd_en rises a cycle before restart falls, the model's plant lets its PFD take an edge only with pfd_en already high, and the logic bench checks the closing edge order.
+- **The first lock window always came up short.** It opened on the closing edge, from a count sampled while restart still held the divider, and the restarted divider gives its first fb edge only about 1 ns after that edge. The window therefore counted 15 edges, and locked rose only after 17 windows, 1251 cycles (3.1275 µs) after a ratio write at every corner in the logic bench. The first window now opens on the edge where the fb count first shows the restart's first edge, and locked needs 8 exact windows, so it rises 1109 cycles (2.7725 µs) after the write.
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
 
 ## Model agreement
