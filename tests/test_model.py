@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -307,6 +308,17 @@ def test_no_fb_edge_never_locks():
 def test_garbled_edges_fail(damage):
     with pytest.raises((model.ModelError, ValueError)):
         model.lock_rise(damage, 800)
+
+
+def test_cycle_counts_match_the_sequencer():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
+    parameters = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
+    assert parameters["RELOCK_CYCLES"] == model.RELOCK_WAIT
+    assert (parameters["BAND_SETTLE"], parameters["BAND_WINDOW"]) == (model.SEARCH_WAIT, model.SEARCH_COUNT)
+    assert (parameters["GAIN_SETTLE"], parameters["GAIN_WINDOW"]) == (model.GAIN_WAIT, model.GAIN_COUNT)
+    assert parameters["PRESET_CYCLES"] == model.PRESET_WAIT
+    assert (parameters["LOCK_WINDOW"], parameters["LOCK_WINDOWS"]) == (model.LOCK_WINDOW_CYCLES, model.LOCK_WINDOWS)
+    assert parameters["LOCK_TIMEOUT"] == round(model.LOCK_TIMEOUT / model.T_REF)
 
 
 def test_locked_flag_is_the_write_the_sequence_and_the_windows():
