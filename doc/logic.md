@@ -81,6 +81,8 @@ The model runs the same detector (`model.lock_rise`) on the fb edges of the clos
 
 The model columns come from `blocks.all_figures` on the fits committed in `tests/cases` at commit 845d7d3 (made by `make fits` from the schematic), run on commit 79ebe4b with `python3 -c "from edeclk import blocks, model; [print(c, blocks.all_figures(model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0]['locked_us']) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"`. The logic bench column is the ratio case of `python3 -m edeclk.logic_bench` on commit f262e5e, the RTL in Icarus around the model's plant on the same fits. The two agree to the cycle at every corner. The bench's plant has no static offset, and at ratio 8 the logic's count difference is one below the model's at tt and ss (code one higher, corner cases of the same run), and neither moved the rise.
 
+The same run covers the two cases that a lock detector on count windows must get right. With each corner's ring held 1% fast or 1% slow after closing, the longest run of exact windows was 6 at every corner, so locked never rose and the timeout set cal_fail. With the lock point held 20 ps late and 20 ps early, every corner locked and kept lock for the 200 cycles that followed, with fb at +20.0 and −20.0 ps at tt, +19.72 and −20.26 ps at ss and +20.0 and −20.0 ps at ff in the last cycle.
+
 ## Ports
 
 | Port | Direction | Width | Meaning |
