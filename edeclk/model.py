@@ -665,7 +665,7 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
     """Seconds from a ratio write until the phase error stays within 25 ps, and the calibration.
 
     The lock point sits at offset_s, or at STATIC_OFFSET on whichever side gives the longer relock when
-    offset_s is None.
+    offset_s is None. The write takes WRITE_CYCLES before the sequencer restarts.
     """
     cal, runs = closing_runs(fit, ratio_to, count_error, offset_s)
     settled = []
@@ -678,7 +678,7 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
         if settled[-1] is None:
             raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
                              f"{offset * 1e12:+.1f} ps")
-    return (open_cycles() + max(settled)) * T_REF, cal
+    return (WRITE_CYCLES + open_cycles() + max(settled)) * T_REF, cal
 
 
 # LOCK DETECTOR
