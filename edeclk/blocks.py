@@ -14,7 +14,7 @@ import numpy as np
 
 from edeclk import clock_jitter, drift, model, noise, provenance
 from edeclk.errors import BlocksError
-from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
+from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, simulate_or_refine, write_corner
 
 TUNING_POINTS = 7
 LEGS = 7
@@ -23,6 +23,10 @@ DIVIDER_TEST_RATIO = 8
 DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
 PFD_STEP_PS = 10
+# At ss and -40 C the leg bench's time step can stall on the bias start node in the supply ramp. Such a run is
+# repeated with its largest step cut from 1 ns to 100 ps, about nine times the CPU.
+LEG_STEP = "tran 100p 5000n 0 1n uic"
+LEG_FINE_STEP = "tran 100p 5000n 0 100p uic"
 # every deck that the characterisation runs, with the ring stage that the tuning decks include
 FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",
              "div_ratio.sp", "bias_start.sp")
@@ -101,7 +105,7 @@ def block_runs(folder, header, netlist, vdd, bands, whole):
                 jobs[("start", band, latched)] = job("vco_startup.sp", params, name)
     for leg in range(LEGS):
         params = {"code": 1 << leg, "vctrl_v": vdd / 2, "bottom_v": points[0], "top_v": points[-1]}
-        jobs[("leg", leg)] = job("cp_legs.sp", params, f"leg{leg}")
+        jobs[("leg", leg)] = leg_job(folder / f"leg{leg}", header, netlist, params, f"leg{leg}")
     jobs[("preset",)] = job("lpf_preset.sp", {}, "preset")
     jobs[("pfd",)] = job("pfd_transfer.sp", {"phase_ps": 0, "load_fins": PFD_LOAD_FINS}, "pfd")
     for side, phase in (("lead", -PFD_STEP_PS), ("lag", PFD_STEP_PS)):
@@ -111,6 +115,14 @@ def block_runs(folder, header, netlist, vdd, bands, whole):
     if whole:
         jobs[("bias",)] = job("bias_start.sp", {}, "bias")
     return jobs
+
+
+def leg_job(folder, header, netlist, params, name):
+    def run():
+        figures, _ = simulate_or_refine(Run(folder, header, netlist, top=False), "cp_legs.sp", params, name,
+                                        LEG_STEP, LEG_FINE_STEP)
+        return figures
+    return run
 
 
 def run_all(jobs, workers, results, arrange=None):
@@ -352,6 +364,12 @@ def dynamics_figures(fit):
     return bandwidths, margins, problems
 
 
+def locked_figures(fit):
+    """Time from the write of ratio 8 while locked at ratio 6 until STATUS.locked rises."""
+    seconds, _ = model.locked_flag(fit)
+    return {"locked_us": seconds * 1e6}
+
+
 def all_figures(fit):
     figures = dict(range_figures(fit))
     # a case that cannot calibrate or lock leaves the loop rows without a figure
@@ -371,6 +389,10 @@ def all_figures(fit):
         figures["relock_code"] = cal.code
     except model.ModelError as failure:
         problems.append(f"relock: {failure}")
+    try:
+        figures.update(locked_figures(fit))
+    except model.ModelError as failure:
+        problems.append(f"locked flag: {failure}")
     figures["startup_failures"] = fit.extra.get("startup_failures")
     figures["tuning_disagreements"] = fit.extra.get("tuning_disagreements")
     figures["bias_start_ns"] = fit.extra.get("bias_start_ns")
@@ -378,8 +400,8 @@ def all_figures(fit):
 
 
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc", "drift_unlocked",
-            "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_pm_min_deg")
+            "relock_us", "locked_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc",
+            "drift_unlocked", "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_pm_min_deg")
 
 
 def report(figures, problems, out=None, err=None):

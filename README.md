@@ -79,7 +79,7 @@ The static phase error is designed to 15 ps at the worst corner and seed with si
 | `logic` (`edeclk/logic_bench.py`) | yosys synthesis with a latch count, the Icarus reset test and the cocotb bench around the model | logic rows |
 | `flow` (`edeclk/flow.py`) | the kit's stock OpenROAD flow on the logic by `flow/run.sh`, then the routed layout timed with its parasitics at the slow and fast Liberty corners, one at a time, with a 5% derate | flow rows |
 
-The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
+The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built, and locked_us the time from the same write until STATUS.locked rises after 8 exact count windows. Both count the write's three cycles before the sequencer restarts. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
 
 The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`). A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
 
@@ -99,13 +99,12 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 `signoff/pending` lists what is not met or not built, and CI prints it:
 
-- The locked flag, which is not built.
 - The two bandwidth rows for drift. With the tracking path on, every drift case holds lock with at least 55.9° of phase margin, but the held code's bandwidth reaches 14.51 MHz at ss cooled to -40 °C and falls to 5.67 MHz at ff heated to 125 °C at 0.665 V (`doc/drift.md`, `doc/failures.md`).
 - The preset's time constant is fitted with ln 100, and 32 preset cycles leave part of the gain step at closing.
 - CI's wall time, while it is over 30 minutes.
 - At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
 
-The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and two drift rows are still open and the release bars allow nothing open.
+The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because two drift rows are still open and the release bars allow nothing open.
 
 ## Studies outside CI
 

@@ -324,7 +324,7 @@ These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layo
 The items below stand open in `signoff/pending`, each with its figure.
 
 - The static phase error is 9.5 / 10.0 / 11.0 ps at tt / ss / ff over 30 seeds with the per-leg pump, against a design target of 15 ps. With the wire loads doubled it is 11.4 / 11.8 / 13.2 ps, and at ss with the fast passive spread 8.83 ps (schematic, `doc/wire_study.md`, `doc/crossings.md`); the other rows of those two studies predate the per-leg pump.
-- The locked flag is not built, and the drift bandwidth rows are unmet at ss (drift_bandwidth_high) and ff (drift_bandwidth_low).
+- The drift bandwidth rows are unmet at ss (drift_bandwidth_high) and ff (drift_bandwidth_low).
 - CI takes close to an hour against its aim of 30 minutes, and the lock run at ss is capped at 220 closed cycles.
 
 The crossings and the doubled-wire study were run before the phase buffer was skewed for its duty cycle, and the doubled-wire study also before the logic's waits grew to 72 cycles. The buffer change moved the ring's frequency by under 0.2%, and the wait change adds 0.30 to 0.31 µs to relock at every corner, which the rows table includes. The 30-seed quadrature and jitter estimates were not run at the crossings.
