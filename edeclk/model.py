@@ -78,6 +78,14 @@ class Fit:
     sources: dict = None            # hashes of the circuits and benches that the fit was made from
     generated_by: str = ""
     extra: dict = field(default_factory=dict)
+    # TRACKING PATH, left out of the loop while track_gm_s is zero
+    track_gm_s: float = 0.0         # OTA transconductance at vdd/2
+    track_c_f: float = 0.0          # from the integration slope
+    track_k_hz_per_v: float = 0.0   # ring gain from vtrack, ratio-8 band at its lock point
+    track_kvco_hz_per_v: float = 0.0  # ring gain from vctrl at the same point and step
+    track_vtrack_low_v: float = 0.0   # usable vtrack, where the OTA's output current has fallen to half
+    track_vtrack_high_v: float = 0.0
+    track_offset_v: float = 0.0     # vctrl less vdd/2 where the net current onto C is zero
 
     def __post_init__(self):
         self.check()
@@ -125,6 +133,23 @@ class Fit:
         if not self.gain_step_dn_v < 0 < self.gain_step_up_v:
             raise ModelError(f"{self.corner}: gain steps {self.gain_step_dn_v}, {self.gain_step_up_v} "
                              "must straddle the preset level")
+        self.check_tracking()
+
+    def check_tracking(self):
+        names = ("track_gm_s", "track_c_f", "track_k_hz_per_v", "track_kvco_hz_per_v", "track_vtrack_low_v",
+                 "track_vtrack_high_v", "track_offset_v")
+        for name in names:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ModelError(f"{self.corner}: {name} = {value!r} is not a number")
+        if self.track_gm_s == 0 and not any(getattr(self, name) for name in names):
+            return
+        if not (self.track_gm_s > 0 and self.track_c_f > 0 and self.track_k_hz_per_v > 0
+                and self.track_kvco_hz_per_v > 0):
+            raise ModelError(f"{self.corner}: a tracking path needs a positive gm, capacitor, K_track and KVCO")
+        if not 0 <= self.track_vtrack_low_v < self.track_vtrack_high_v <= self.vdd:
+            raise ModelError(f"{self.corner}: usable vtrack {self.track_vtrack_low_v} to "
+                             f"{self.track_vtrack_high_v} V is not inside the supply")
 
     # RING
     @property
@@ -207,13 +232,16 @@ class Fit:
             raise StaleFit(f"{path} is stale: {'; '.join(problems)}. Make it again (`make fits` for the fits "
                            "in tests/cases)")
         names = set(cls.__dataclass_fields__)
-        missing = sorted(names - set(data) - {"extra", "generated_by"})
+        missing = sorted(names - set(data) - {"extra", "generated_by"} - set(TRACK_FIELDS))
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise ModelError(f"{path}: missing fields {missing}, unknown fields {unknown}")
         if not data.get("generated_by"):
             raise ModelError(f"{path}: fit does not say what generated it")
         return cls(**data)
+
+
+TRACK_FIELDS = tuple(name for name in Fit.__dataclass_fields__ if name.startswith("track_"))
 
 
 # LOOP RESPONSE
@@ -228,37 +256,88 @@ def loop_delay(fit):
     return fit.pfd_delay_s + fit.divider_delay_s
 
 
-def open_loop(fit, ratio, band, code, vctrl, f):
+def tracking_frequency(fit):
+    """Unity-gain angular frequency of the tracking loop, w_t = gm K_track / (C KVCO) in rad/s, 0 without it."""
+    # K_track / KVCO is taken as the same in every band, because the tracking and control devices are of one
+    # kind and share each stage's tail.
+    if fit.track_gm_s <= 0:
+        return 0.0
+    return fit.track_gm_s * fit.track_k_hz_per_v / (fit.track_c_f * fit.track_kvco_hz_per_v)
+
+
+def open_loop(fit, ratio, band, code, vctrl, f, tracking=True):
     """Loop gain at frequency f (Hz) about the lock point vctrl.
 
     The pump's mean current is Icp times the PFD's net pulse per unit of phase times the phase error over 2 pi.
+    Once locked, the tracking path integrates vctrl's offset onto vtrack, so the ring's gain becomes
+    KVCO (1 + w_t / s). tracking=False leaves that doublet out, as while track_en is low.
     """
     s = 2j * np.pi * np.asarray(f, dtype=float)
     icp = fit.pump(code, vctrl) * fit.pfd_gain
     gain = icp * fit.kvco(band, vctrl) * filter_impedance(fit, s) / (ratio * s)
+    if tracking:
+        gain = gain * (1 + tracking_frequency(fit) / s)
     sampling = np.exp(-s * T_REF / 2)
     return gain * sampling * np.exp(-s * loop_delay(fit))
 
 
-def unity_gain(fit, ratio, band, code, vctrl):
+def unity_gain(fit, ratio, band, code, vctrl, tracking=True):
     """Unity-gain frequency (Hz) and phase margin (degrees)."""
-    magnitude = lambda f: np.log(abs(open_loop(fit, ratio, band, code, vctrl, f)))
+    magnitude = lambda f: np.log(abs(open_loop(fit, ratio, band, code, vctrl, f, tracking)))
     low, high = 1e3, FREF / 2
     if magnitude(low) < 0 or magnitude(high) > 0:
         raise ModelError(f"loop gain does not cross unity between {low:.0f} and {high:.0f} Hz")
     fc = brentq(magnitude, low, high, xtol=1.0)
     # the margin is the phase of -L, which starts near zero at low frequency and needs no branch choice
     grid = np.linspace(0, fc, 2001)[1:]
-    margin = np.unwrap(np.angle(-open_loop(fit, ratio, band, code, vctrl, grid)))
+    margin = np.unwrap(np.angle(-open_loop(fit, ratio, band, code, vctrl, grid, tracking)))
     return fc, float(np.degrees(margin[-1]))
 
 
-def closed_loop_poles(fit, ratio, band, code, vctrl):
-    # ratio s^2 Ctot (1 + s tau_pole) + Icp Kvco (1 + s R C1) = 0, delays left out
+def loop_gain_terms(fit, ratio, band, code, vctrl):
+    """Open-loop polynomials in s, highest power first, delays left out: L = gain / (s loop)."""
     c_total = fit.c1_f + fit.c2_f
     tau_pole = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
     k = fit.pump(code, vctrl) * fit.pfd_gain * fit.kvco(band, vctrl)
-    return np.roots([ratio * c_total * tau_pole, ratio * c_total, k * fit.r_ohm * fit.c1_f, k])
+    return np.array([k * fit.r_ohm * fit.c1_f, k]), np.array([ratio * c_total * tau_pole, ratio * c_total, 0.0])
+
+
+def characteristic(fit, ratio, band, code, vctrl, tracking=False):
+    """Closed loop's characteristic polynomial, highest power first, delays left out.
+
+    ratio s^2 Ctot (1 + s tau_pole) + Icp Kvco (1 + s R C1) = 0. With the tracking path every term of the loop
+    gains a factor s and the gain's terms a factor (s + w_t).
+    """
+    gain, loop = loop_gain_terms(fit, ratio, band, code, vctrl)
+    loop = np.append(loop, 0.0)
+    if not tracking:
+        return np.polyadd(loop, gain)
+    return np.polyadd(np.append(loop, 0.0), np.polymul(gain, [1.0, tracking_frequency(fit)]))
+
+
+def closed_loop_poles(fit, ratio, band, code, vctrl, tracking=False):
+    return np.roots(characteristic(fit, ratio, band, code, vctrl, tracking))
+
+
+def tracking_tail(fit, ratio, band, code, vctrl):
+    """Share of a phase step left in the slow tail that the tracking doublet adds, and its time constant (s).
+
+    The phase error after a step is 1 - H, and the tail is its residue at the closed-loop pole near w_t, delays
+    left out. (0, 0) without a tracking path.
+    """
+    w_t = tracking_frequency(fit)
+    if w_t <= 0:
+        return 0.0, 0.0
+    gain, _ = loop_gain_terms(fit, ratio, band, code, vctrl)
+    denominator = characteristic(fit, ratio, band, code, vctrl, True)
+    poles = np.roots(denominator)
+    slow = poles[np.argmin(np.abs(poles))]
+    if not slow.real < 0:
+        raise ModelError(f"the tracking doublet leaves a closed-loop pole at {slow:.4g} rad/s")
+    numerator = np.polymul(gain, [1.0, w_t])
+    # the step's error 1 - H = (D - N) / D over s has residue (D - N) / (s D') at the slow pole
+    residue = np.polyval(np.polysub(denominator, numerator), slow) / (slow * np.polyval(np.polyder(denominator), slow))
+    return float(abs(residue)), float(-1 / slow.real)
 
 
 def slow_pole(fit, ratio, band, code, vctrl):

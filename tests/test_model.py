@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -68,6 +69,105 @@ def test_bandwidth_follows_pump_current():
     low, _ = model.unity_gain(fit, 8, 5, 30, 0.35)
     high, _ = model.unity_gain(fit, 8, 5, 60, 0.35)
     assert 1.6 < high / low < 2.0
+
+
+# TRACKING DOUBLET
+def tracked(fit, w_t, ratio=1.2, c=18e-12):
+    """The fit with a tracking path whose unity-gain angular frequency is w_t."""
+    return dataclasses.replace(fit, track_gm_s=w_t * c / ratio, track_c_f=c, track_k_hz_per_v=ratio * 4e9,
+                               track_kvco_hz_per_v=4e9, track_vtrack_low_v=0.05, track_vtrack_high_v=0.65)
+
+
+def test_tracking_frequency_known_answer():
+    # 1 uS onto 18 pF with K_track 1.2 times KVCO is 1.2e-6 / 18e-12 rad/s, 10.6 kHz
+    fit = dataclasses.replace(synthetic(), track_gm_s=1e-6, track_c_f=18e-12, track_k_hz_per_v=7.2e9,
+                              track_kvco_hz_per_v=6e9, track_vtrack_low_v=0.05, track_vtrack_high_v=0.65)
+    assert model.tracking_frequency(fit) == pytest.approx(1.2e-6 / 18e-12, rel=1e-12)
+    assert 10.5e3 < model.tracking_frequency(fit) / (2 * math.pi) < 10.7e3
+
+
+def test_doublet_off_leaves_the_loop_as_it_was():
+    fit = synthetic()
+    plain = model.unity_gain(fit, 8, 5, 40, 0.35)
+    assert model.tracking_frequency(fit) == 0
+    assert model.unity_gain(fit, 8, 5, 40, 0.35, tracking=False) == plain
+    assert model.unity_gain(tracked(fit, 2 * math.pi * 10e3), 8, 5, 40, 0.35, tracking=False) == plain
+    assert model.tracking_tail(fit, 8, 5, 40, 0.35) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("share", [30, 300, 1000])
+def test_doublet_costs_atan_of_its_share_of_fc(share):
+    fit = synthetic()
+    fc, pm = model.unity_gain(fit, 8, 5, 40, 0.35)
+    moved = tracked(fit, 2 * math.pi * fc / share)
+    fc_tracked, pm_tracked = model.unity_gain(moved, 8, 5, 40, 0.35)
+    assert pm - pm_tracked == pytest.approx(math.degrees(math.atan(1 / share)), rel=0.03)
+    assert fc_tracked == pytest.approx(fc, rel=2 / share ** 2)
+    # far below w_t the loop gain rises by w_t / f
+    f = fc / share / 100
+    gain = model.open_loop(moved, 8, 5, 40, 0.35, f) / model.open_loop(fit, 8, 5, 40, 0.35, f)
+    assert abs(gain) == pytest.approx(100, rel=0.01)
+
+
+@pytest.mark.parametrize("share", [100, 300])
+def test_doublet_tail_matches_the_step_response(share):
+    from scipy import signal
+    fit = synthetic()
+    fc, _ = model.unity_gain(fit, 8, 5, 40, 0.35)
+    w_t = 2 * math.pi * fc / share
+    moved = tracked(fit, w_t)
+    tail, tau = model.tracking_tail(moved, 8, 5, 40, 0.35)
+    assert tau == pytest.approx(1 / w_t, rel=0.1)
+    # the phase error after a unit step, simulated from the same polynomials
+    gain, _ = model.loop_gain_terms(moved, 8, 5, 40, 0.35)
+    denominator = model.characteristic(moved, 8, 5, 40, 0.35, True)
+    error = signal.lti(np.polysub(denominator, np.polymul(gain, [1, w_t])), denominator)
+    t = np.linspace(0, 4 * tau, 40001)
+    # after 30 of the main loop's slowest time constants only the tail is left
+    late = (t > 30 * model.slow_pole(fit, 8, 5, 40, 0.35)) & (t < 3 * tau)
+    assert late.sum() > 1000
+    response = signal.step(error, T=t)[1]
+    assert np.allclose(np.abs(response[late]), tail * np.exp(-t[late] / tau), rtol=0.03)
+    # without the doublet the error has long gone by then
+    plain = signal.lti(np.polysub(model.characteristic(moved, 8, 5, 40, 0.35), gain),
+                       model.characteristic(moved, 8, 5, 40, 0.35))
+    assert np.max(np.abs(signal.step(plain, T=t)[1][late])) < 1e-3 * tail
+    # the tail grows with the square of w_t, so a doublet three times faster leaves about nine times as much
+    faster, _ = model.tracking_tail(tracked(fit, 3 * w_t), 8, 5, 40, 0.35)
+    assert 8 < faster / tail < 10
+
+
+def test_characteristic_without_tracking_has_the_plain_roots():
+    fit = synthetic()
+    c_total = fit.c1_f + fit.c2_f
+    tau_pole = fit.r_ohm * fit.c1_f * fit.c2_f / c_total
+    k = fit.pump(40) * fit.kvco(5, 0.35)
+    expected = [8 * c_total * tau_pole, 8 * c_total, k * fit.r_ohm * fit.c1_f, k]
+    assert np.allclose(model.characteristic(fit, 8, 5, 40, 0.35), expected, rtol=1e-12)
+    assert len(model.characteristic(tracked(fit, 1e5), 8, 5, 40, 0.35, True)) == 5
+
+
+@pytest.mark.parametrize("damage", ["no_capacitor", "no_kvco", "negative_gm", "ends_reversed", "nan"])
+def test_half_a_tracking_path_fails(damage):
+    fit = tracked(synthetic(), 2 * math.pi * 10e3)
+    change = {"no_capacitor": {"track_c_f": 0.0}, "no_kvco": {"track_kvco_hz_per_v": 0.0},
+              "negative_gm": {"track_gm_s": -1e-6},
+              "ends_reversed": {"track_vtrack_low_v": 0.65, "track_vtrack_high_v": 0.05},
+              "nan": {"track_offset_v": float("nan")}}[damage]
+    with pytest.raises(model.ModelError):
+        dataclasses.replace(fit, **change)
+
+
+def test_fit_without_tracking_fields_loads_without_the_doublet(tmp_path):
+    path = tmp_path / "fit.json"
+    fit = tracked(synthetic(sources=provenance.stamp(blocks.FIT_DECKS)), 2 * math.pi * 10e3)
+    fit.to_json(path)
+    assert model.tracking_frequency(model.Fit.from_json(path)) == pytest.approx(2 * math.pi * 10e3)
+    data = json.loads(path.read_text())
+    for name in model.TRACK_FIELDS:
+        del data[name]
+    path.write_text(json.dumps(data))
+    assert model.tracking_frequency(model.Fit.from_json(path)) == 0
 
 
 # PUMP AT VCTRL AND PFD GAIN
