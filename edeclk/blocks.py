@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import clock_jitter, model, noise, provenance
+from edeclk import clock_jitter, model, noise, provenance, track
 from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, write_corner
 
@@ -24,7 +24,7 @@ START_BANDS = (0, 15)
 PFD_STEP_PS = 10
 # every deck that the characterisation runs, with the ring stage that the tuning decks include
 FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",
-             "div_ratio.sp", "bias_start.sp")
+             "div_ratio.sp", "bias_start.sp", "track_dc.sp", "track_step.sp")
 
 
 def tuning_points(vdd):
@@ -222,6 +222,17 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
                                             for band in START_BANDS for latched in (0, 1))
         fit.extra["bias_start_ns"] = figure(("bias",), "bias_start_ns")
         fit.extra["iunit_bias_ua"] = figure(("bias",), "iunit_ua")
+    if ("track", "ring") in results:
+        found, fields = track.figures(vdd, results[("track", "dc")], results[("track", "step")],
+                                      results[("track", "ring")])
+        moved = {key[2]: value for key, value in results.items() if key[:2] == ("track", "drift")}
+        drift, worst = track.drift_figures(DRIFT_TARGET, results[("track", "ring")], moved)
+        found.update(drift)
+        fit.extra["track_drift_worst"] = worst
+        for name, value in fields.items():
+            setattr(fit, name, value)
+        fit.check_tracking()
+        fit.extra.update(found)
     return fit
 
 
@@ -239,6 +250,35 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
     return assemble(results, bands, vdd, corner, netlist, command, whole, sources)
 
 
+# TRACKING PATH
+DRIFT_TARGET = noise.F_OUT
+
+
+def track_ring_ghz(figures):
+    return ring_frequency(track.need(figures, "f_ghz", "vco_tune"), track.need(figures, "f_p0_ghz", "vco_tune"))[0] * 1e9
+
+
+def track_moves(corner):
+    """The far ends of supply and temperature that a loop calibrated at this corner may drift to."""
+    if corner not in corners():
+        raise BlocksError(f"no supply and temperature of corner {corner!r} to move from")
+    return [(temp, vdd) for temp, vdd in drift_moves(corners()[corner]) if temp in TEMPERATURES]
+
+
+def track_jobs(folder, header, netlist, vdd, corner, point, dc):
+    """The tracking path's ring runs at the ratio-8 lock point and at every move, once its DC run is in."""
+    band, _, vctrl = point
+    low, high = track.ends(vdd, dc)
+    jobs = {("track", "ring"): track.ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, track_ring_ghz)}
+    for temp, moved_vdd in track_moves(corner):
+        label = f"{temp}C_{moved_vdd}V"
+        run_folder = folder / f"track_drift_{label}"
+        moved_header_file, moved_netlist = moved_header(corner, run_folder, temp, moved_vdd)
+        jobs[("track", "drift", label)] = track.drift_run(run_folder, moved_header_file, moved_netlist, moved_vdd,
+                                                          band, track_ring_ghz)
+    return jobs
+
+
 def kept(run):
     # a failed noise run leaves the estimate out, and the block benches carry on
     def guarded():
@@ -250,20 +290,32 @@ def kept(run):
 
 
 def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, command=None):
-    """The whole fit, and the noise figures or the failure that stopped them.
+    """The whole fit with the tracking path, and the noise figures or the failure that stopped them.
 
     The noise estimate's runs share the pool with the block benches. They start as soon as calibration at the
     noise ratio has the bands it searches, so that the long ISF run does not wait for the rest of the table.
+    The tracking path's ring runs start at the same lock point once its DC run gives the usable ends.
     """
     folder = Path(folder)
     bands = range(model.BANDS)
     sources = provenance.stamp(FIT_DECKS)
     jobs = block_runs(folder, header, netlist, vdd, bands, True)
-    jobs = {key: jobs[key] for key in list(FIT_RUNS) + [key for key in jobs if key not in FIT_RUNS]}
+    jobs.update({("track", name): run for name, run in track.block_runs(folder, header, netlist).items()})
+    first = list(FIT_RUNS) + [("track", "dc"), ("track", "step")]
+    jobs = {key: jobs[key] for key in first + [key for key in jobs if key not in first]}
     results, state = {}, {}
 
+    def add_track(pending):
+        if "point" not in state or "track" in state or ("track", "dc") not in results:
+            return
+        state["track"] = True
+        added = track_jobs(folder, header, netlist, vdd, corner, state["point"], results[("track", "dc")])
+        jobs.update(added)
+        pending[:0] = list(added)
+
     def arrange(pending):
-        if state or any(key not in results for key in FIT_RUNS):
+        add_track(pending)
+        if "point" in state or "failure" in state or any(key not in results for key in FIT_RUNS):
             return
         measured = [band for band in bands if all(("tune", band, k) in results for k in range(TUNING_POINTS))]
         try:
@@ -279,11 +331,14 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
         runs = noise.runs(folder, header, netlist, vdd, *point)
         jobs.update({("noise", name): kept(run) for name, run in runs.items()})
         pending[:0] = [("noise", name) for name in runs]
+        add_track(pending)
 
     run_all(jobs, workers, results, arrange)
     fit = assemble(results, bands, vdd, corner, netlist, command, True, sources)
     if "failure" in state:
         return fit, None, state["failure"]
+    if ("track", "ring") not in results:
+        raise BlocksError("the tracking path's ring runs never started")
     noise_results = {key[1]: value for key, value in results.items() if key[0] == "noise"}
     for value in noise_results.values():
         if isinstance(value, Exception):
@@ -324,9 +379,15 @@ def range_figures(fit):
     }
 
 
-def dynamics_figures(fit):
-    """Bandwidth and phase margin over every ratio, every band the search can choose and every count error."""
+def dynamics_figures(fit, changes=None, tails=None):
+    """Bandwidth and phase margin over every ratio, every band the search can choose and every count error.
+
+    With a tracking path in the fit, changes and tails collect in each case the phase margin that its doublet
+    takes (degrees, positive when the margin falls) and the slow tail's share of a phase step.
+    """
     bandwidths, margins = [], []
+    changes = [] if changes is None else changes
+    tails = [] if tails is None else tails
     problems = []
     for ratio in model.RATIOS:
         bands = model.searchable_bands(fit, ratio)
@@ -348,17 +409,24 @@ def dynamics_figures(fit):
                     fc, pm = model.unity_gain(fit, ratio, band, cal.code, vctrl)
                     bandwidths.append(fc)
                     margins.append(pm)
+                    if model.tracking_frequency(fit) > 0:
+                        _, untracked = model.unity_gain(fit, ratio, band, cal.code, vctrl, tracking=False)
+                        changes.append(untracked - pm)
+                        tails.append(model.tracking_tail(fit, ratio, band, cal.code, vctrl)[0])
     return bandwidths, margins, problems
 
 
 def all_figures(fit):
     figures = dict(range_figures(fit))
     # a case that cannot calibrate or lock leaves the loop rows without a figure
-    bandwidths, margins, problems = dynamics_figures(fit)
+    changes, tails = [], []
+    bandwidths, margins, problems = dynamics_figures(fit, changes, tails)
     if bandwidths and not problems:
         figures["bw_min_mhz"] = min(bandwidths) / 1e6
         figures["bw_max_mhz"] = max(bandwidths) / 1e6
         figures["pm_min_deg"] = min(margins)
+        if changes:
+            figures.update(track_figures(fit, min(bandwidths), changes, tails, problems))
     figures["calibration_problems"] = len(problems)
     try:
         seconds, cal = model.relock(fit)
@@ -376,12 +444,33 @@ def all_figures(fit):
     return figures, problems
 
 
+def track_figures(fit, fc_min, changes, tails, problems):
+    """The tracking path's figures from the fit and the doublet's worst cases, with its budget's problems."""
+    figures = {name: value for name, value in fit.extra.items()
+               if name.startswith("track_") and isinstance(value, (int, float))}
+    figures["track_pm_change_deg"] = max(changes, key=abs)
+    figures["track_tail_pct"] = 100 * max(tails)
+    figures["track_fc_share"] = fc_min / (figures["track_ft_khz"] * 1e3)
+    found = track.problems(figures, fc_min, fit.extra.get("track_drift_worst"))
+    if abs(figures["track_pm_change_deg"]) >= TRACK_PM_CHANGE_DEG:
+        found.append(f"the tracking doublet moves the phase margin by {figures['track_pm_change_deg']:.3f} deg")
+    if figures["track_tail_pct"] >= TRACK_TAIL_PCT:
+        found.append(f"the tracking doublet leaves {figures['track_tail_pct']:.3f}% of a phase step in its tail")
+    problems += [f"tracking path: {problem}" for problem in found]
+    return figures
+
+
+TRACK_PM_CHANGE_DEG = 0.5
+TRACK_TAIL_PCT = 1.0
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
-            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc")
+            "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc",
+            "track_gm_ns", "track_c_pf", "track_ft_khz", "track_reach_up_pct", "track_reach_down_pct",
+            "track_drift_margin_pct", "track_leak_na", "track_leak_hot_na", "track_reset_ns", "track_pm_change_deg",
+            "track_tail_pct", "jitter_tracking_ps")
 
 
 def report(figures, problems, out=None, err=None):
-    """Print the figures; returns the exit status, non-zero when a figure is missing."""
+    """Print the figures; returns the exit status, non-zero when a figure is missing or a problem is listed."""
     out, err = out or sys.stdout, err or sys.stderr
     status = 0
     for name, value in figures.items():
@@ -392,6 +481,9 @@ def report(figures, problems, out=None, err=None):
     missing = [name for name in REQUIRED if figures.get(name) is None or not math.isfinite(figures[name])]
     if missing:
         print(f"blocks bench failed: no figure for {', '.join(missing)}", file=err)
+        status = 1
+    if problems:
+        print(f"blocks bench failed: {len(problems)} problems", file=err)
         status = 1
     return status
 

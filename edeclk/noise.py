@@ -215,6 +215,20 @@ def jitter_ps(f, s_phi, f_out=F_OUT):
     return math.sqrt(area) / (2 * np.pi * f_out) * 1e12
 
 
+def tracking_spectrum(f, white, flicker, k_track, c, gain):
+    """Phase noise (rad^2/Hz, single-sided) from the tracking OTA's output noise current A + B/f (A^2/Hz).
+
+    The current integrates on c, vtrack moves the ring by k_track (Hz/V), and the closed loop, whose gain
+    includes the tracking doublet, high-passes the phase.
+    """
+    f = np.asarray(f, dtype=float)
+    if not (k_track > 0 and c > 0 and white > 0 and flicker >= 0):
+        raise BlocksError(f"tracking noise needs a positive gain, capacitor and noise, got K_track {k_track}, "
+                          f"C {c}, A {white} and B {flicker}")
+    omega = 2 * np.pi * f
+    return (white + flicker / f) * (2 * np.pi * k_track / (omega ** 2 * c)) ** 2 / np.abs(1 + gain) ** 2
+
+
 # SPUR
 def spur_dbc(fit, band, code, vctrl, i_up, i_dn, i_leak):
     """First reference sideband (dBc) from the pump's UP and DN currents, the overlap and the leakage.
@@ -315,7 +329,8 @@ def runs(folder, header, netlist, vdd, band, code, vctrl):
     return {"ring": ring_job,
             "pump": pump_job,
             "edges": job("noise_edges.sp", {}, "edges"),
-            "refbuf": job("refbuf_edges.sp", {}, "refbuf")}
+            "refbuf": job("refbuf_edges.sp", {}, "refbuf"),
+            "track": job("track_noise.sp", {}, "track")}
 
 
 def estimate(folder, header, netlist, fit, vdd, workers=2, mismatch=MISMATCH_BUDGET):
@@ -390,6 +405,15 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
     edge_variance = float(np.mean(ratios)) * path
     edge_time_psd = 2 * edge_variance / model.FREF
 
+    # TRACKING PATH
+    # K_track is scaled from the point where it was measured by the ring's own gain here, which is the same
+    # point at ratio 8.
+    if not model.tracking_frequency(fit) > 0:
+        raise BlocksError(f"the fit at {fit.corner} carries no tracking path")
+    need(results["track"], "i_out_na", "track_noise")
+    track_white, track_flicker = white_and_flicker(*read_spectrum(folder / "noise_track" / "track_noise.txt"))
+    k_track = fit.track_k_hz_per_v * fit.kvco(band, vctrl) / fit.track_kvco_hz_per_v
+
     spectrum = {
         "offset_hz": f,
         "ring_free": ring_free,
@@ -397,8 +421,9 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
         "pump": pump_psd * np.abs(impedance) ** 2 * to_output,
         "resistor": resistor_psd * to_output,
         "edges": (2 * np.pi * F_OUT) ** 2 * edge_time_psd * np.abs(gain / (1 + gain)) ** 2,
+        "tracking": tracking_spectrum(f, track_white, track_flicker, k_track, fit.track_c_f, gain),
     }
-    sources = ("ring", "pump", "resistor", "edges")
+    sources = ("ring", "pump", "resistor", "edges", "tracking")
     spectrum["total"] = sum(spectrum[name] for name in sources)
 
     # SPUR
@@ -417,6 +442,7 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
     figures["isf_dc_mrad_per_fc"] = float(np.mean(h_grid)) * 1e-15 * 1e3
     figures["ring_flicker_corner_mhz"] = ring_flicker / ring_white / 1e6
     figures["pump_noise_pa"] = math.sqrt(pump_white) * 1e12
+    figures["track_noise_fa"] = math.sqrt(track_white) * 1e15
     figures["spur_dbc"] = max(spurs["high"][0], spurs["low"][0])
     figures["spur_nominal_dbc"] = spurs["nominal"][0]
     figures["leak_off_na"] = leak * 1e9
@@ -439,7 +465,7 @@ def plot(spectrum, path, corner, command):
     f = spectrum["offset_hz"]
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for name, style in (("total", "k-"), ("ring", "C0-"), ("pump", "C1-"), ("resistor", "C2-"),
-                        ("edges", "C3-"), ("ring_free", "C0:")):
+                        ("edges", "C3-"), ("tracking", "C4-"), ("ring_free", "C0:")):
         label = "ring, free running" if name == "ring_free" else name
         axes.semilogx(f, 10 * np.log10(spectrum[name] / 2), style, label=label, linewidth=1.2)
     axes.set_xlabel("offset from 3.2 GHz (Hz)")

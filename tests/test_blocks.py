@@ -4,7 +4,7 @@ import threading
 import numpy as np
 import pytest
 
-from edeclk import blocks, model, noise
+from edeclk import blocks, model, noise, track
 from edeclk.spice import ROOT, Run, SimError, write_corner
 from test_model import synthetic
 
@@ -223,6 +223,8 @@ def test_run_all_passes_a_failure_on():
 
 # CHARACTERISATION WITH THE NOISE RUNS
 FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
+NOISE_RUNS = ("ring", "pump", "edges", "refbuf", "track")
+TRACK_RUNS = 2 + 1 + 4          # DC and step, the ring at the lock point, and tt's four moves
 
 
 def fake_bench(monkeypatch, tmp_path, broken_noise=False):
@@ -268,7 +270,35 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
                     raise SimError("noise_cp found no operating point")
                 return name
             return run
-        return {name: note(name) for name in ("ring", "pump", "edges", "refbuf")}
+        return {name: note(name) for name in NOISE_RUNS}
+
+    def track_note(name, value):
+        def run():
+            with lock:
+                order.append(f"track_{name}")
+            return value
+        return run
+
+    def track_block_runs(folder, header, netlist):
+        return {name: track_note(name, name) for name in ("dc", "step")}
+
+    def ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, frequency):
+        finished["track_point"] = (band, vctrl, low, high)
+        return track_note("ring", "ring")
+
+    def drift_run(folder, header, netlist, vdd, band, frequency):
+        assert band == finished["track_point"][0]
+        return track_note(folder.name, "moved")
+
+    def track_figures(vdd, dc, step, ring=None):
+        assert (dc, step, ring) == ("dc", "step", "ring")
+        return {"track_gm_ns": 800.0}, {"track_gm_s": 0.8e-6, "track_c_f": 18e-12, "track_k_hz_per_v": 7e9,
+                                        "track_kvco_hz_per_v": 6e9, "track_vtrack_low_v": 0.05,
+                                        "track_vtrack_high_v": 0.65, "track_offset_v": 0.002}
+
+    def drift_figures(target, ring, moved):
+        finished["moved"] = moved
+        return {"track_drift_margin_pct": 2.0}, "corner"
 
     finished = {}
 
@@ -280,6 +310,12 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
     monkeypatch.setattr(Run, "simulate", simulate)
     monkeypatch.setattr(noise, "runs", runs)
     monkeypatch.setattr(noise, "finish", finish)
+    monkeypatch.setattr(track, "block_runs", track_block_runs)
+    monkeypatch.setattr(track, "ring_runs", ring_runs)
+    monkeypatch.setattr(track, "drift_run", drift_run)
+    monkeypatch.setattr(track, "figures", track_figures)
+    monkeypatch.setattr(track, "drift_figures", drift_figures)
+    monkeypatch.setattr(track, "ends", lambda vdd, dc: (0.05, 0.65))
     header = tmp_path / "header.spice"
     header.write_text("* stand-in\n")
     netlist = tmp_path / "cells.spice"
@@ -301,8 +337,14 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
     assert fit.sources == committed.sources
     assert finished["point"] == noise.locked_point(committed)
-    assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
-    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + 4
+    assert finished["results"] == {name: name for name in NOISE_RUNS}
+    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + len(NOISE_RUNS) + TRACK_RUNS
+    # the tracking path's ring runs at the noise's lock point, between the usable ends, and at the four moves
+    band, _, vctrl = finished["point"]
+    assert finished["track_point"] == (band, vctrl, 0.05, 0.65)
+    assert sorted(finished["moved"]) == ["-40C_0.665V", "-40C_0.735V", "125C_0.665V", "125C_0.735V"]
+    assert (fit.track_gm_s, fit.track_c_f, fit.track_k_hz_per_v) == (0.8e-6, 18e-12, 7e9)
+    assert fit.extra["track_drift_margin_pct"] == 2.0 and fit.extra["track_gm_ns"] == 800.0
 
 
 def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
@@ -314,6 +356,8 @@ def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
     tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
     assert all(order[k].startswith("tune_b8_") for k in tunes[:blocks.TUNING_POINTS])
     assert order.index("noise_ring") < tunes[len(tunes) // 2]
+    # the ring runs need the usable ends from the DC run
+    assert order.index("track_dc") < order.index("track_ring")
 
 
 def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
@@ -321,9 +365,10 @@ def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
     fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
                                                              "tt_25C_0v70", 2)
     assert estimates is None and "operating point" in str(failure)
-    assert not finished
-    # every block run and the four noise runs
-    assert fit.extra["startup_failures"] == 0 and len(order) == 16 * blocks.TUNING_POINTS + 17 + 4
+    assert "results" not in finished
+    # every block run, the noise runs and the tracking path's runs
+    assert fit.extra["startup_failures"] == 0
+    assert len(order) == 16 * blocks.TUNING_POINTS + 17 + len(NOISE_RUNS) + TRACK_RUNS
 
 
 def test_calibration_failure_leaves_the_noise_out(monkeypatch, tmp_path):
