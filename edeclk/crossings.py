@@ -21,7 +21,8 @@ CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
 PFD_STEP_PS = 10
 PFD_PHASES = {"pfd zero": 0, "pfd lead": -PFD_STEP_PS, "pfd lag": PFD_STEP_PS}
 SPARE_COUNTS = 2
-REACH_PCT = 27
+# vctrl covers half the widest band step and a count, and the tracking path takes the supply and temperature drift
+REACH_PCT = 18
 FAILURES = (SimError, blocks.BlocksError, model.ModelError, measure.MeasureError, pump.PumpError)
 
 

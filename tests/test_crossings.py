@@ -132,6 +132,19 @@ def test_least_reach_takes_the_narrower_side():
     assert crossings.least_reach(fit(rows), [4, 6]) == pytest.approx(15, abs=1e-6)
 
 
+@pytest.mark.parametrize("slope, verdict", [(1.8, "pass"), (18.5 / 15, "pass"), (17 / 15, "miss")])
+def test_reach_check_leaves_the_drift_to_the_tracking_path(slope, verdict):
+    # a linear band moves by slope times 0.15 V either side of vdd/2, so a slope of 18.5/15 reaches 18.5% (the
+    # ring at ss); the 27% that vctrl once had to reach alone would fail all but the first
+    points = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+    rows = [[1e9 * (4 - 0.2 * band) * (1 + slope * (v - 0.35)) for v in points] for band in range(16)]
+    reach = crossings.least_reach(fit(rows))
+    assert reach == pytest.approx(15 * slope, abs=1e-6)
+    check = next(check for check in crossings.CHECKS if check.figure == "least_reach_searchable_pct")
+    assert check.low == 18
+    assert crossings.judge(check, {"least_reach_searchable_pct": reach}) == verdict
+
+
 def test_pfd_gain_from_two_phases():
     lead = {"phase_pin_ps": -10.0, "net_width_ps": -9.0}
     lag = {"phase_pin_ps": 10.0, "net_width_ps": 11.0}

@@ -159,3 +159,25 @@ def test_estimate_fails_when_calibration_fails(tmp_path):
     fit.__post_init__()
     with pytest.raises(BlocksError):
         noise.estimate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", fit, 0.7)
+
+
+# TRACKING PATH
+def test_tracking_spectrum_integrates_the_current_onto_the_capacitor():
+    # 1 pA/rtHz on 18 pF with K_track 7 GHz/V, open loop, at 100 kHz: vtrack moves 88.4 nV/rtHz,
+    # the ring 0.619 kHz/rtHz and the phase 6.19e-3 rad/rtHz
+    f = np.array([1e5, 2e5])
+    open_loop = noise.tracking_spectrum(f, 1e-24, 0.0, 7e9, 18e-12, np.zeros(2))
+    assert math.sqrt(open_loop[0]) == pytest.approx(1e-12 * 7e9 / (2 * math.pi * 1e5 ** 2 * 18e-12), rel=1e-9)
+    assert 6.1e-3 < math.sqrt(open_loop[0]) < 6.3e-3
+    # the phase falls as 1/f^2, and the loop divides it by |1 + L|
+    assert open_loop[0] / open_loop[1] == pytest.approx(16, rel=1e-9)
+    closed = noise.tracking_spectrum(f, 1e-24, 0.0, 7e9, 18e-12, np.array([9.0, 3.0]))
+    assert closed / open_loop == pytest.approx([0.01, 1 / 16], rel=1e-9)
+    flicker = noise.tracking_spectrum(f, 1e-24, 1e-19, 7e9, 18e-12, np.zeros(2))
+    assert flicker[0] / open_loop[0] == pytest.approx(2, rel=1e-9)
+
+
+@pytest.mark.parametrize("k_track, c, white", [(7e9, 0.0, 1e-24), (0.0, 18e-12, 1e-24), (7e9, 18e-12, float("nan"))])
+def test_tracking_spectrum_fails_without_a_path(k_track, c, white):
+    with pytest.raises(BlocksError):
+        noise.tracking_spectrum(np.array([1e5]), white, 0.0, k_track, c, np.zeros(1))
