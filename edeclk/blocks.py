@@ -450,7 +450,7 @@ def track_figures(fit, fc_min, changes, tails, problems):
                if name.startswith("track_") and isinstance(value, (int, float))}
     figures["track_pm_change_deg"] = max(changes, key=abs)
     figures["track_tail_pct"] = 100 * max(tails)
-    figures["track_fc_share"] = fc_min / (figures["track_ft_khz"] * 1e3)
+    figures["track_fc_over_ft"] = fc_min / (figures["track_ft_khz"] * 1e3)
     found = track.problems(figures, fc_min, fit.extra.get("track_drift_worst"))
     if abs(figures["track_pm_change_deg"]) >= TRACK_PM_CHANGE_DEG:
         found.append(f"the tracking doublet moves the phase margin by {figures['track_pm_change_deg']:.3f} deg")

@@ -119,6 +119,41 @@ def test_calibration_problem_leaves_no_loop_figure():
     assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
 
 
+# TRACKING PATH FIGURES
+def tracked_fit(ft_khz=10.0, margin=2.0):
+    fit = synthetic()
+    fit.extra.update(track_ft_khz=ft_khz, track_drift_margin_pct=margin, track_gm_ns=800.0, track_drift_worst="hot")
+    return fit
+
+
+@pytest.mark.parametrize("changes, tails", [([0.05, -0.2], [1e-5, 3e-5]), ([-0.2, 0.05], [3e-5, 1e-5])])
+def test_track_figures_take_the_largest_change_and_tail_either_way(changes, tails):
+    problems = []
+    figures = blocks.track_figures(tracked_fit(), 8e6, changes, tails, problems)
+    assert figures["track_pm_change_deg"] == -0.2
+    assert figures["track_tail_pct"] == pytest.approx(3e-3)
+    assert figures["track_fc_over_ft"] == pytest.approx(800)
+    assert figures["track_gm_ns"] == 800.0 and "track_drift_worst" not in figures
+    assert problems == []
+
+
+@pytest.mark.parametrize("case", ["slow", "fast", "near_fc", "reach", "margin", "tail"])
+def test_track_figures_outside_the_budget_fail_the_bench(case):
+    fit = tracked_fit(ft_khz={"slow": 4.0, "fast": 21.0}.get(case, 10.0), margin=-1.0 if case == "reach" else 2.0)
+    fc_min = 2.5e6 if case == "near_fc" else 8e6
+    changes = [0.6] if case == "margin" else [0.05]
+    tails = [0.02] if case == "tail" else [1e-5]
+    problems = []
+    figures = blocks.track_figures(fit, fc_min, changes, tails, problems)
+    assert len(problems) == 1 and problems[0].startswith("tracking path")
+    if case == "reach":
+        assert "hot" in problems[0]
+    everything = {name: 1.0 for name in blocks.REQUIRED}
+    everything.update(figures)
+    assert blocks.report(everything, problems, io.StringIO(), io.StringIO()) == 1
+    assert blocks.report(everything, [], io.StringIO(), io.StringIO()) == 0
+
+
 # TUNING POINT
 @pytest.mark.parametrize("pair", [(2.28063, 2.61502), (2.61502, 2.28063)])
 def test_tuning_point_keeps_the_faster_timing(pair):

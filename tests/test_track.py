@@ -292,3 +292,14 @@ def test_decks_read_a_known_transconductor(tmp_path, gm):
     # 2 kOhm from the reset divider and the switch onto 18 pF, from 0.25 V to 1 mV
     assert figures["track_reset_ns"] == pytest.approx(2e3 * 18e-3 * math.log(250), rel=0.05)
     assert (found["track_vtrack_low_v"], found["track_vtrack_high_v"]) == (pytest.approx(0.0), pytest.approx(0.7))
+
+
+@pytest.mark.parametrize("up_tau, down_tau", [(30e-9, 40e-9), (40e-9, 30e-9)])
+def test_reset_time_takes_the_slower_copy_either_way(up_tau, down_tau):
+    dc, step, ring = synthetic_runs()
+    t = step["t"]
+    after = np.clip(t - track.RELEASE, 0, None)
+    step["up"] = 0.35 - 0.25 * np.exp(-t / up_tau) + (1e-6 * track.DRIVE - 2e-9) / 18e-12 * after
+    step["down"] = 0.35 + 0.25 * np.exp(-t / down_tau) + (-1e-6 * track.DRIVE - 2e-9) / 18e-12 * after
+    figures, _ = track.figures(0.7, dc, step, ring)
+    assert figures["track_reset_ns"] == pytest.approx(40 * math.log(250), abs=0.5)
