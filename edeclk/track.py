@@ -242,9 +242,9 @@ def drift_run(folder, header, netlist, vdd, band, frequency):
         dc = dc_run(folder, header, netlist)
         low, high = ends(vdd, dc)
         vctrl = balance(*dc["sweeps"]["gm"])
-        ends = {name: tune(folder, header, netlist, band, vctrl, level, f"track_{name}", frequency)
-                for name, level in (("end_low", low), ("end_high", high))}
-        return {"low_v": low, "high_v": high, "vctrl_v": vctrl, **ends}
+        found = {name: tune(folder, header, netlist, band, vctrl, level, f"track_{name}", frequency)
+                 for name, level in (("end_low", low), ("end_high", high))}
+        return {"low_v": low, "high_v": high, "vctrl_v": vctrl, **found}
     return run
 
 
