@@ -226,9 +226,9 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
         found, fields = track.figures(vdd, results[("track", "dc")], results[("track", "step")],
                                       results[("track", "ring")])
         moved = {key[2]: value for key, value in results.items() if key[:2] == ("track", "drift")}
-        drift, worst = track.drift_figures(DRIFT_TARGET, results[("track", "ring")], moved)
+        drift, (worst_drift, worst_hold) = track.drift_figures(DRIFT_TARGET, results[("track", "ring")], moved)
         found.update(drift)
-        fit.extra["track_drift_worst"] = worst
+        fit.extra.update(track_drift_worst=worst_drift, track_hold_worst=worst_hold)
         for name, value in fields.items():
             setattr(fit, name, value)
         fit.check_tracking()
@@ -421,13 +421,13 @@ def all_figures(fit):
     # a case that cannot calibrate or lock leaves the loop rows without a figure
     changes, tails = [], []
     bandwidths, margins, problems = dynamics_figures(fit, changes, tails)
+    figures["calibration_problems"] = len(problems)
     if bandwidths and not problems:
         figures["bw_min_mhz"] = min(bandwidths) / 1e6
         figures["bw_max_mhz"] = max(bandwidths) / 1e6
         figures["pm_min_deg"] = min(margins)
         if changes:
             figures.update(track_figures(fit, min(bandwidths), changes, tails, problems))
-    figures["calibration_problems"] = len(problems)
     try:
         seconds, cal = model.relock(fit)
         figures["relock_us"] = seconds * 1e6

@@ -305,18 +305,22 @@ def figures(vdd, dc, step, ring=None):
 
 
 def drift_figures(target, ring, moved):
-    """Worst cover (%) of the target by the usable ends, at the corner and at every moved supply and temperature.
+    """Worst covers (%) by the usable ends of vtrack, over every moved supply and temperature.
 
-    ring holds the corner's reach runs, and moved maps a label to a drift_run result. Returns the figures and
-    the label of the worst case.
+    ring holds the corner's reach runs, and moved maps a label to a drift_run result. The drift margin is the
+    cover of the ring's own frequency at the corner with vctrl and vtrack at vdd/2, so it judges the drift
+    alone, because vctrl takes the band residual that calibration leaves. The hold margin is the cover of the
+    target, at the corner too, which says whether vctrl can be held at vdd/2 with that residual added.
+    Returns the figures and the labels of the two worst cases.
     """
-    cases = {"corner": cover(ring["reach_low"], ring["reach_high"], target)}
     if not moved:
         raise BlocksError("no moved supply and temperature to judge the reach against")
-    for label, run in moved.items():
-        cases[label] = cover(run["end_low"], run["end_high"], target)
-    worst = min(cases, key=cases.get)
-    return {"track_drift_margin_pct": cases[worst]}, worst
+    drift = {label: cover(run["end_low"], run["end_high"], ring["reach_mid"]) for label, run in moved.items()}
+    hold = {label: cover(run["end_low"], run["end_high"], target) for label, run in moved.items()}
+    hold["corner"] = cover(ring["reach_low"], ring["reach_high"], target)
+    worst_drift, worst_hold = min(drift, key=drift.get), min(hold, key=hold.get)
+    figures = {"track_drift_margin_pct": drift[worst_drift], "track_hold_margin_pct": hold[worst_hold]}
+    return figures, (worst_drift, worst_hold)
 
 
 def problems(out, fc_min_hz, worst=None):

@@ -333,7 +333,7 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
 
     def drift_figures(target, ring, moved):
         finished["moved"] = moved
-        return {"track_drift_margin_pct": 2.0}, "corner"
+        return {"track_drift_margin_pct": 2.0, "track_hold_margin_pct": -1.0}, ("hot", "cold")
 
     finished = {}
 
@@ -380,6 +380,7 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert sorted(finished["moved"]) == ["-40C_0.665V", "-40C_0.735V", "125C_0.665V", "125C_0.735V"]
     assert (fit.track_gm_s, fit.track_c_f, fit.track_k_hz_per_v) == (0.8e-6, 18e-12, 7e9)
     assert fit.extra["track_drift_margin_pct"] == 2.0 and fit.extra["track_gm_ns"] == 800.0
+    assert (fit.extra["track_drift_worst"], fit.extra["track_hold_worst"]) == ("hot", "cold")
 
 
 def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):

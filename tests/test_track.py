@@ -159,12 +159,17 @@ def test_cover_takes_the_nearer_end_and_goes_negative_outside():
 
 @pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
 def test_drift_figures_pick_the_worst_case_in_either_order(order):
-    ring = {"reach_low": 2.4e9, "reach_mid": 3.2e9, "reach_high": 4.4e9}
-    runs = {"cold": {"end_low": 3.0e9, "end_high": 5.0e9}, "hot": {"end_low": 2.0e9, "end_high": 3.3e9}}
+    # the corner's ring runs at 3.4 GHz at vdd/2, so 3.2 GHz leaves a band residual of 5.9% to vctrl
+    ring = {"reach_low": 2.4e9, "reach_mid": 3.4e9, "reach_high": 4.4e9}
+    runs = {"cold": {"end_low": 3.25e9, "end_high": 5.0e9}, "hot": {"end_low": 2.0e9, "end_high": 3.5e9}}
     moved = {label: runs[label] for label in order}
-    figures, worst = track.drift_figures(3.2e9, ring, moved)
-    assert worst == "hot"
-    assert figures["track_drift_margin_pct"] == pytest.approx(100 * 0.1 / 3.2)
+    figures, (worst_drift, worst_hold) = track.drift_figures(3.2e9, ring, moved)
+    # the hot ring reaches 3.5 GHz, 0.1 GHz past the corner's own 3.4 GHz, and the cold one 0.15 GHz
+    assert worst_drift == "hot"
+    assert figures["track_drift_margin_pct"] == pytest.approx(100 * 0.1 / 3.4)
+    # the cold ring cannot come down to 3.2 GHz, so vctrl takes the last 1.6% off vdd/2
+    assert worst_hold == "cold"
+    assert figures["track_hold_margin_pct"] == pytest.approx(-100 * 0.05 / 3.2)
     with pytest.raises(BlocksError):
         track.drift_figures(3.2e9, ring, {})
     with pytest.raises(KeyError):
@@ -303,3 +308,47 @@ def test_reset_time_takes_the_slower_copy_either_way(up_tau, down_tau):
     step["down"] = 0.35 + 0.25 * np.exp(-t / down_tau) + (-1e-6 * track.DRIVE - 2e-9) / 18e-12 * after
     figures, _ = track.figures(0.7, dc, step, ring)
     assert figures["track_reset_ns"] == pytest.approx(40 * math.log(250), abs=0.5)
+
+
+# The ring stand-in runs at a fixed 4 GHz at its buffers, so the drift run's plumbing is what is tested.
+RING_STAND_INS = """.subckt vco vctrl vtrack b0 b1 b2 b3 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+Vp0 p0 vss pulse(0 {vdd} 0.3n 10p 10p 115p 250p)
+Rp1 p1 vss 1k
+Rp2 p2 vss 1k
+Rp3 p3 vss 1k
+Rp4 p4 vss 1k
+Rp5 p5 vss 1k
+Rp6 p6 vss 1k
+Rp7 p7 vss 1k
+.ends
+.subckt phase_buf in out vdd vss
+Vout out vss pulse(0 {vdd} 0.35n 10p 10p 115p 250p)
+.ends
+.subckt divbuf in out vdd vss
+Rout out vss 1k
+.ends
+.subckt divbuf_load in vdd vss
+.ends
+"""
+
+
+def test_drift_run_tunes_at_the_balance_between_the_ends(tmp_path):
+    from edeclk.spice import write_corner
+    header, _ = write_corner("tt_25C_0v70", tmp_path)
+    header.write_text(header.read_text() + ".param stand_in_gm=1e-6\n")
+    netlist = tmp_path / "stand_ins.spice"
+    netlist.write_text(STAND_INS + RING_STAND_INS)
+    tuned = []
+
+    def frequency(figures):
+        tuned.append(figures)
+        return figures["f_ghz"] * 1e9
+
+    found = track.drift_run(tmp_path, header, netlist, 0.7, 3, frequency)()
+    assert (found["low_v"], found["high_v"]) == (pytest.approx(0.0), pytest.approx(0.7))
+    # 2 nA of leakage onto the capacitor balances 2 mV below vdd/2 at 1 uS
+    assert found["vctrl_v"] == pytest.approx(0.348, abs=2e-5)
+    assert found["end_low"] == found["end_high"] == pytest.approx(4e9, rel=1e-4)
+    assert len(tuned) == 2
+    params = (tmp_path / "track_end_high" / "bench.spice").read_text()
+    assert "vtrack_v=0.7" in params.replace(" ", "") and "band=3" in params.replace(" ", "")

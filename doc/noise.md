@@ -13,7 +13,8 @@ source by the model's loop response at ratio 8. The blocks bench prints the figu
   that give 3.2 GHz in that band set every run below.
 - Ring ISF. benches/vco_isf.sp runs the ring with its phase buffers, spine stages, divider buffer, dummies and
   wire loads at the locked point. It injects 32 triangular kicks of 0.5 fC with 4 ps edges into p0, one every
-  4 + 1/32 ring cycles, so the kicks walk once through the cycle. For each kick we fit the edge times of all
+  4 + 1.125/32 ring cycles, so the kicks walk 1.125 times through the cycle and still cover it when the ring
+  runs a little slow of 3.2 GHz or is delayed by the kicks themselves. For each kick we fit the edge times of all
   eight nodes, both edges, from 1.5 cycles after one kick to the next, with one level per edge train, a
   common drift and a step at the kick. The step is the kick's phase shift, and over the charge it gives the
   ISF in rad/fC against the kick's phase after the last rising p0 edge. The extraction fails when the kicks
@@ -34,9 +35,15 @@ source by the model's loop response at ratio 8. The blocks bench prints the figu
   measured delay, the PFD delay twice and the divider's delay), which counts every gate's transition as its
   whole delay and so errs high. The edges are white time noise sampled at 400 MHz and reach the output
   through the closed-loop transfer.
-- Loop shaping and integration. The ring is shaped by 1/(1+L), the pump current by Z·2πKVCO/(s(1+L)), the
-  resistor by the same through its divider, and the edges by L/(1+L), with L the model's open-loop gain
-  (sampling and loop delay included). Each is integrated from 10 kHz to 200 MHz.
+- Tracking path. benches/track_noise.sp holds vctrl at vdd/2 and vtrack at vdd/2 with sources, the ring's four
+  tracking devices on vtrack, and reads the OTA's short-circuit output noise current with .noise, fitted as
+  white plus flicker. The current integrates on the tracking capacitor, and vtrack moves the ring through
+  K_track, so the free-running phase is 2π·K_track·i/(ω²·C). K_track is the fit's, scaled by the ring's own
+  gain at the locked point.
+- Loop shaping and integration. The ring and the tracking path are shaped by 1/(1+L), the pump current by
+  Z·2πKVCO/(s(1+L)), the resistor by the same through its divider, and the edges by L/(1+L), with L the model's
+  open-loop gain (sampling, loop delay and the tracking doublet included). Each is integrated from 10 kHz to
+  200 MHz.
 
 ## ISF
 
