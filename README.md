@@ -68,11 +68,50 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, assembled in `cir
 
 The static phase error is designed to 15 ps at the worst corner and seed with single wire loads, which leaves 10 ps of the specification's 25 ps for doubled wires, the crossings and the relock tail. The doubled-wire study (`doc/wire_study.md`) and the crossings (`doc/crossings.md`) give the pump bench's figures away from the corners. Each leg has its own switches at one fin per weight, the replica is a weight-64 leg at the same density, and the PFD's reset overlap sets how much of every UP-DN mismatch reaches the filter (`doc/pump.md`).
 
+### Tracking path
+
+Once locked rises, track_en rises and the tracking path (`circuits/track.sp`) holds vctrl near vdd/2 while the supply and temperature drift, so the band and pump code that calibration chose keep the loop inside its bandwidth window. A symmetrical OTA compares vctrl with vdd/2 from its own divider and integrates its output current onto an 18 pF capacitor (node vtrack). vtrack drives a second starving device in each ring stage, 20 slvt fins beside the control device's 16. While track_en is low a reset divider holds vtrack at vdd/2. The split between the two inputs is that vctrl covers the band residual that calibration leaves (half the widest band step and a count) and vtrack covers the drift.
+
+The tracking loop's unity-gain frequency is f_t = gm · K_track / (2π · C · KVCO). Once locked the model's loop gain becomes KVCO · (1 + ω_t/s) / s in place of KVCO / s, a pole at zero and a zero at ω_t. Relock leaves it out, because track_en is low until locked rises.
+
+The blocks bench measures the path at its corner (`edeclk/track.py`):
+
+- gm at vdd/2 from a DC sweep of vctrl, sourcing and sinking apart, and the net current onto the capacitor at vdd/2 with the vctrl offset that balances it, at the corner and again at 125 °C;
+- C from the integration slope after the reset, with vctrl 30 mV either side of vdd/2;
+- K_track and KVCO from ring runs 25 mV either side of the ratio-8 lock point, in the band that calibration chooses there;
+- the usable vtrack range, where the OTA's output current has fallen to half of its mid-range value, and the reach in frequency from the reset level to each end with vctrl at vdd/2;
+- at every far end of supply and temperature that the drift study moves the corner to, the DC run again and the ring at the OTA's balance with vtrack at each usable end.
+
+The drift margin is how far the corner's own frequency at vdd/2 lies inside the moved ring's range over the usable vtrack, worst over the moves. The hold margin asks the same of 3.2 GHz, at the corner too, so it adds the band residual and says whether vctrl can still be held at vdd/2. The bench fails when f_t lies outside 5 to 20 kHz, when the least fc of the bandwidth rows is less than 300 times f_t, when the doublet moves the phase margin by 0.5° or more in any case of the bandwidth rows, when its slow tail holds 1% or more of a phase step, or when the drift margin is negative. The hold margin is printed and gates nothing.
+
+| Figure | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| gm at vdd/2, sourcing / sinking (nS) | 791 / 777 | 553 / 540 | 1050 / 1040 |
+| C from the integration slope (pF) | 18.04 | 21.66 | 14.44 |
+| band at ratio 8, K_track / KVCO at its lock point (GHz/V) | 2, 7.15 / 6.09 | 0, 8.72 / 5.35 | 4, 8.76 / 6.41 |
+| f_t (kHz) | 8.12 | 6.54 | 15.75 |
+| least fc of the bandwidth rows over f_t | 954 | 1267 | 551 |
+| usable vtrack (V) | 0.047 to 0.634 | 0.105 to 0.586 | 0.036 to 0.687 |
+| reach from vdd/2, up / down (%) | 46.5 / 30.4 | 38.3 / 28.6 | 43.8 / 30.3 |
+| drift margin, worst move (%) | 19.3 at −40 °C, 0.735 V | 7.5 at −40 °C, 0.735 V | 2.2 at 125 °C, 0.665 V |
+| hold margin, worst case (%) | 15.4 at 125 °C, 0.665 V | −2.2 at −40 °C, 0.735 V | 8.5 at 125 °C, 0.665 V |
+| net current onto C at vdd/2, at the corner / at 125 °C (nA) | −2.14 / 5.03 | 5.52 / 5.52 | −2.71 / 3.74 |
+| vctrl offset that balances it, at the corner / at 125 °C (mV) | 2.7 / −6.9 | −10.2 / −10.2 | 2.6 / −3.8 |
+| reset from a usable end to within 1 mV (ns) | 166 | 248 | 102 |
+| power while tracking / in reset (µW) | 1.03 / 109 | 0.83 / 79 | 1.30 / 153 |
+| phase margin taken by the doublet, worst case (deg, model) | 0.060 | 0.045 | 0.104 |
+| slow tail of a phase step (%, model) | 0.00046 | 0.00039 | 0.0010 |
+| jitter from the tracking path (ps, model estimate) | 0.055 | 0.077 | 0.075 |
+
+The figures come from `python3 -m edeclk.blocks --corner <corner> --workers 2 --fit tests/cases/fit_<corner>.json`, standalone on 3f3103a, on the schematic unless marked model. A positive current sources onto C. The runs at 125 °C keep each corner's own process and supply. The tracking runs cost 43 s of CPU at tt (22 ngspice runs, 23 s of wall time on two workers), against 596 s for the whole bench.
+
+At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 already runs 10.5% fast of 3.2 GHz at vdd/2 there, and vctrl then settles about 13 mV below vdd/2 (`doc/failures.md`). The drift rows judge what that offset does to the loop. Not run here: the OTA's offset over mismatch seeds, K_track in bands other than the one chosen at ratio 8 (the model scales it with KVCO), and the tracking path acting in a transistor lock run, where the lock decks hold track_en low.
+
 ## The benches
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump and edges (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
+| `blocks` (`edeclk/blocks.py`) | all 16 bands at seven points over the window, the pump legs, the filter's preset and gain step, PFD and divider delays, ring and bias start-up, the tracking path's DC, reset and ring runs at the corner and at the far ends of supply and temperature (`edeclk/track.py`), then the model, and the noise estimate from charge kicks into the locked ring and .noise of ring, pump, edges and tracking path (`edeclk/noise.py`) | range, overlap, bandwidth, phase margin, relock, jitter, ref_spur |
 | `loop` (`edeclk/loop.py`) | the same characterisation of pump, filter, PFD and divider, with the ring tuned only in the bands that band search asks for, then the whole transistor deck locking at ratio 8 for the model's whole plan (or the two-run route where the plan is too long), and the model on the same start | lock, model agreement, power |
 | `pump` (`edeclk/pump.py`) | reference buffers, PFD, bias, pump and filter with the preset network off, over 30 seeds, at 0.2 V, vdd/2 and vdd − 0.2 V and at codes 24, 33 and 125 (the least and greatest code that calibration may choose, and the typical code) | static phase |
 | `phases` (`edeclk/phases.py`) | ring, eight phase buffers into their spine stages, divider buffer and dummies at 3.2 GHz over 30 seeds, with the band found by a binary search of the nominal ring's own runs at vdd/2 and vctrl tuned on the nominal ring | quadrature |
@@ -101,6 +140,7 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - The preset's time constant is fitted with ln 100, and 32 preset cycles leave part of the gain step at closing.
 - CI's wall time, while it is over 30 minutes.
 - At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
+- A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl settles about 13 mV below vdd/2 (the hold margin under Tracking path).
 
 The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because the locked flag and drift rows are still open and the release bars allow nothing open.
 

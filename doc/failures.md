@@ -21,6 +21,10 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The tuning run was too short for the slowest band.** The 8 ns run ended before two periods of band 13 to 15 at ss at 0.2 V (0.33 GHz), and the failed measure stopped the sweep. The run is now 12 ns.
 - **A comparison in the start-up bench's control script broke the run.** ngspice read `>` in a `let` line as an output redirect ("ambiguous output redirect") and the figure was never set. The script uses `gt` and `and`.
 
+## Tracking path
+
+- **At ss the tracking path cannot hold vctrl at vdd/2 once the ring is cooled at the high supply.** Band 0 is the only band that reaches 3.2 GHz at ss, and at vdd/2 it runs at 3.536 GHz, a band residual of 10.5% that calibration leaves to vctrl. Cooled to -40 °C at 0.735 V with vtrack at its usable low end (0.037 V, the tracking devices nearly off) the ring still runs at 3.271 GHz with vctrl at the OTA's balance, so vtrack rails low and vctrl settles about 13 mV below vdd/2 (71 MHz over a KVCO of 5.35 GHz/V). The drift alone is covered with 7.5% to spare, which is the split that the ring was sized for. No fix was made in the circuits, which the drift study shares. The blocks bench gates the drift margin and prints the hold margin (-2.2% at ss, `python3 -m edeclk.blocks --corner ss_125C_0v665` on 3f3103a, schematic), and the drift rows judge what the 13 mV does to the loop.
+
 ## PFD and divider
 
 - **Reset onset depended on which input fired last.** A single NAND4 reset gate gave 35 ps against 43 ps and bent the transfer. A NAND2 on each side into a NOR2 with mirrored pull-up stacks replaced it.
@@ -81,6 +85,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 ## Noise estimate
 
 - **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
+- **The kicks left part of the cycle unsampled at ss once the ring had its tracking device.** The blocks bench at ss stopped its noise estimate with "the kicks leave 0.120 of the cycle unsampled", because a ring a little slow of 3.2 GHz, delayed further by the kicks, let 32 kicks a thirty-second of a cycle apart walk only 0.88 of it. The kicks now walk 1.125 cycles, and the same bench at ss on 845d7d3 ran its estimate (2.27 ps).
 - **The pump's .noise lost its operating point.** With UP and DN both on it does not converge at ff, so UP alone and DN alone are run and their densities added, which errs high.
 
 ## Logic

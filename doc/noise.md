@@ -49,9 +49,12 @@ source by the model's loop response at ratio 8. The blocks bench prints the figu
 
 | Corner | Band | ISF rms (mrad/fC) | ISF mean (mrad/fC) | Ring phase noise at 1 MHz, free running (dBc/Hz) | Ring 1/f³ corner (kHz) |
 |---|---|---|---|---|---|
-| tt_25C_0v70 | 2 | 13.4 | -2.94 | -89.7 | 79 |
-| ss_125C_0v665 | 0 | 27.5 | -6.28 | -84.5 | 54 |
-| ff_n40C_0v735 | 5 | 8.56 | -2.01 | -92.5 | 127 |
+| tt_25C_0v70 | 2 | 13.9 | -3.28 | -89.1 | 70 |
+| ss_125C_0v665 | 0 | 28.2 | -6.41 | -84.0 | 43 |
+| ff_n40C_0v735 | 4 | 9.85 | -2.42 | -91.1 | 104 |
+
+The rows come from the blocks bench (`python3 -m edeclk.blocks --corner C --workers 2`) on 3f3103a, on the
+schematic ring with its tracking devices held at vdd/2.
 
 The ISF peaks near -36 mrad/fC at tt on the falling edge of p0, where the starving device slows the pull-down,
 and under half that on the rising edge. That asymmetry is the ISF's mean, which turns the starving device's
@@ -63,19 +66,20 @@ a single shift four times its neighbours', so we use 0.5 fC in 4 ps edges.
 ## Jitter by source
 
 Rms jitter in ps at 3.2 GHz, 10 kHz to 200 MHz, model estimate from simulated sensitivities and device noise.
-Each row was made by `python3 -m edeclk.noise --corner C --fit tests/cases/fit_C.json --dir D` with C the
-corner, on the schematic blocks and the committed fits.
+Each row comes from the blocks bench (`python3 -m edeclk.blocks --corner C --workers 2`) on 3f3103a, with C
+the corner, on the schematic blocks.
 
-| Corner | Ring | Pump | Filter resistor | Refbuf, PFD, divider | Total | Limit |
-|---|---|---|---|---|---|---|
-| tt_25C_0v70 | 1.04 | 0.51 | 0.91 | 0.08 | 1.47 | 4 |
-| ss_125C_0v665 | 1.95 | 0.41 | 1.15 | 0.14 | 2.31 | 4 |
-| ff_n40C_0v735 | 0.73 | 0.44 | 0.72 | 0.05 | 1.11 | 4 |
+| Corner | Ring | Pump | Filter resistor | Refbuf, PFD, divider | Tracking path | Total | Limit |
+|---|---|---|---|---|---|---|---|
+| tt_25C_0v70 | 1.09 | 0.42 | 0.58 | 0.08 | 0.055 | 1.31 | 4 |
+| ss_125C_0v665 | 2.14 | 0.31 | 0.69 | 0.13 | 0.077 | 2.27 | 4 |
+| ff_n40C_0v735 | 0.85 | 0.46 | 0.51 | 0.05 | 0.075 | 1.10 | 4 |
 
 The worst corner is ss, 2.3 ps against the specification's 4 ps, with the ring first. The architecture's budget
-was ring 1.5, pump 0.8, resistor 1.0 and edges 0.5 ps. At ss the ring is over its share, with an ISF twice the
-typical one, and the resistor is at its share. The pump's white
-noise is 14, 8.2 and 17 pA/√Hz (UP and DN added) at tt, ss and ff.
+was ring 1.5, pump 0.8, resistor 1.0, edges 0.5 and tracking path 0.1 ps. At ss the ring is over its share,
+with an ISF twice the typical one. The pump's white noise is 21, 14 and 25 pA/√Hz (UP and DN added) at tt, ss
+and ff, and the tracking OTA's output noise is 185, 188 and 190 fA/√Hz. The tracking path acts below about
+20 kHz, where the loop gain is large, so its share stays small.
 
 ![Phase noise by source at tt](phase_noise.png)
 
@@ -95,9 +99,11 @@ and prints the worse. spur_nominal_dbc uses the fit's nominal UP and DN currents
 
 | Corner | Leakage (nA) | Spur, 13% mismatch (dBc) | Spur, nominal (dBc) | Stretch limit |
 |---|---|---|---|---|
-| tt_25C_0v70 | 0.081 | -93.2 | -129.4 | -35 |
-| ss_125C_0v665 | 0.244 | -90.1 | -105.9 | -35 |
-| ff_n40C_0v735 | 0.028 | -95.2 | -135.1 | -35 |
+| tt_25C_0v70 | -0.029 | -98.5 | -141.5 | -35 |
+| ss_125C_0v665 | 0.285 | -100.6 | -124.5 | -35 |
+| ff_n40C_0v735 | -0.016 | -94.8 | -144.3 | -35 |
+
+The rows come from the same blocks bench runs as the jitter.
 
 With zero net charge a mismatch leaves two close pulses of opposite charge, so its 400 MHz component is small.
 The estimate holds only the mismatch and the leakage. Charge injection, clock feedthrough and UP-DN skew in
