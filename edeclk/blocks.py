@@ -252,10 +252,13 @@ def characterise(folder, header, netlist, vdd, corner, workers=2, command=None, 
 
 # TRACKING PATH
 DRIFT_TARGET = noise.F_OUT
+TRACK_PM_CHANGE_DEG = 0.5       # largest phase margin change by the doublet
+TRACK_TAIL_PCT = 1.0            # largest share of a phase step in its slow tail
 
 
-def track_ring_ghz(figures):
-    return ring_frequency(track.need(figures, "f_ghz", "vco_tune"), track.need(figures, "f_p0_ghz", "vco_tune"))[0] * 1e9
+def track_ring_hz(figures):
+    at_buffer, at_ring = (track.need(figures, name, "vco_tune") for name in ("f_ghz", "f_p0_ghz"))
+    return ring_frequency(at_buffer, at_ring)[0] * 1e9
 
 
 def track_moves(corner):
@@ -269,13 +272,13 @@ def track_jobs(folder, header, netlist, vdd, corner, point, dc):
     """The tracking path's ring runs at the ratio-8 lock point and at every move, once its DC run is in."""
     band, _, vctrl = point
     low, high = track.ends(vdd, dc)
-    jobs = {("track", "ring"): track.ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, track_ring_ghz)}
+    jobs = {("track", "ring"): track.ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, track_ring_hz)}
     for temp, moved_vdd in track_moves(corner):
         label = f"{temp}C_{moved_vdd}V"
         run_folder = folder / f"track_drift_{label}"
         moved_header_file, moved_netlist = moved_header(corner, run_folder, temp, moved_vdd)
         jobs[("track", "drift", label)] = track.drift_run(run_folder, moved_header_file, moved_netlist, moved_vdd,
-                                                          band, track_ring_ghz)
+                                                          band, track_ring_hz)
     return jobs
 
 
@@ -460,8 +463,6 @@ def track_figures(fit, fc_min, changes, tails, problems):
     return figures
 
 
-TRACK_PM_CHANGE_DEG = 0.5
-TRACK_TAIL_PCT = 1.0
 REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
             "relock_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc",
             "track_gm_ns", "track_c_pf", "track_ft_khz", "track_reach_up_pct", "track_reach_down_pct",

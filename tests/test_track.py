@@ -227,7 +227,8 @@ def test_figures_from_known_runs():
     assert figures["track_reset_ns"] == pytest.approx(30 * math.log(250), abs=0.5)
     assert figures["track_power_uw"] == pytest.approx(1.05)
     assert figures["track_reset_power_uw"] == pytest.approx(112)
-    assert found["track_gm_s"] == pytest.approx(1e-6, rel=1e-6) and found["track_c_f"] == pytest.approx(18e-12, rel=1e-3)
+    assert found["track_gm_s"] == pytest.approx(1e-6, rel=1e-6)
+    assert found["track_c_f"] == pytest.approx(18e-12, rel=1e-3)
     assert found["track_k_hz_per_v"] == pytest.approx(7.2e9) and found["track_kvco_hz_per_v"] == pytest.approx(6e9)
     assert found["track_offset_v"] == pytest.approx(2e-3, rel=1e-6)
     # the fields make a fit whose tracking loop is the bench's own
