@@ -353,3 +353,19 @@ def test_drift_run_tunes_at_the_balance_between_the_ends(tmp_path):
     assert len(tuned) == 2
     params = (tmp_path / "track_end_high" / "bench.spice").read_text()
     assert "vtrack_v=0.7" in params.replace(" ", "") and "band=3" in params.replace(" ", "")
+
+
+def test_sweep_files_missing_or_garbled_fail(tmp_path):
+    from edeclk.spice import SimError
+    path = tmp_path / "track_gm.txt"
+    with pytest.raises(SimError):
+        track.read_sweep(path)
+    path.write_text("0.29 1e-9\n0.30 x\n0.31 3e-9\n")
+    with pytest.raises(SimError):
+        track.read_sweep(path)
+    path.write_text("0.29 0.29 1e-9\n0.30 0.30 2e-9\n")
+    with pytest.raises(SimError):
+        track.read_sweep(path)
+    path.write_text("0.29 1e-9\n0.30 2e-9\n0.31 3e-9\n")
+    x, y = track.read_sweep(path)
+    assert list(x) == [0.29, 0.30, 0.31] and y[2] == pytest.approx(3e-9)
