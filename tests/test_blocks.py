@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edeclk import blocks, model, noise
+from edeclk import blocks, model, noise, track
 from edeclk.spice import ROOT, Run, SimError, write_corner
 from test_model import synthetic
 
@@ -141,6 +141,41 @@ def test_calibration_problem_leaves_no_loop_figure():
     assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
 
 
+# TRACKING PATH FIGURES
+def tracked_fit(ft_khz=10.0, margin=2.0):
+    fit = synthetic()
+    fit.extra.update(track_ft_khz=ft_khz, track_drift_margin_pct=margin, track_gm_ns=800.0, track_drift_worst="hot")
+    return fit
+
+
+@pytest.mark.parametrize("changes, tails", [([0.05, -0.2], [1e-5, 3e-5]), ([-0.2, 0.05], [3e-5, 1e-5])])
+def test_track_figures_take_the_largest_change_and_tail_either_way(changes, tails):
+    problems = []
+    figures = blocks.track_figures(tracked_fit(), 8e6, changes, tails, problems)
+    assert figures["track_pm_change_deg"] == -0.2
+    assert figures["track_tail_pct"] == pytest.approx(3e-3)
+    assert figures["track_fc_over_ft"] == pytest.approx(800)
+    assert figures["track_gm_ns"] == 800.0 and "track_drift_worst" not in figures
+    assert problems == []
+
+
+@pytest.mark.parametrize("case", ["slow", "fast", "near_fc", "reach", "margin", "tail"])
+def test_track_figures_outside_the_budget_fail_the_bench(case):
+    fit = tracked_fit(ft_khz={"slow": 4.0, "fast": 21.0}.get(case, 10.0), margin=-1.0 if case == "reach" else 2.0)
+    fc_min = 2.5e6 if case == "near_fc" else 8e6
+    changes = [0.6] if case == "margin" else [0.05]
+    tails = [0.02] if case == "tail" else [1e-5]
+    problems = []
+    figures = blocks.track_figures(fit, fc_min, changes, tails, problems)
+    assert len(problems) == 1 and problems[0].startswith("tracking path")
+    if case == "reach":
+        assert "hot" in problems[0]
+    everything = {name: 1.0 for name in blocks.REQUIRED}
+    everything.update(figures)
+    assert blocks.report(everything, problems, io.StringIO(), io.StringIO()) == 1
+    assert blocks.report(everything, [], io.StringIO(), io.StringIO()) == 0
+
+
 # TUNING POINT
 @pytest.mark.parametrize("pair", [(2.28063, 2.61502), (2.61502, 2.28063)])
 def test_tuning_point_keeps_the_faster_timing(pair):
@@ -233,6 +268,8 @@ def test_run_all_passes_a_failure_on():
 
 # CHARACTERISATION WITH THE NOISE RUNS
 FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
+NOISE_RUNS = ("ring", "pump", "edges", "refbuf", "track")
+TRACK_RUNS = 2 + 1 + 4          # DC and step, the ring at the lock point, and tt's four moves
 
 
 def fake_bench(monkeypatch, tmp_path, broken_noise=False):
@@ -278,7 +315,35 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
                     raise SimError("noise_cp found no operating point")
                 return name
             return run
-        return {name: note(name) for name in ("ring", "pump", "edges", "refbuf")}
+        return {name: note(name) for name in NOISE_RUNS}
+
+    def track_note(name, value):
+        def run():
+            with lock:
+                order.append(f"track_{name}")
+            return value
+        return run
+
+    def track_block_runs(folder, header, netlist):
+        return {name: track_note(name, name) for name in ("dc", "step")}
+
+    def ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, frequency):
+        finished["track_point"] = (band, vctrl, low, high)
+        return track_note("ring", "ring")
+
+    def drift_run(folder, header, netlist, vdd, band, frequency):
+        assert band == finished["track_point"][0]
+        return track_note(folder.name, "moved")
+
+    def track_figures(vdd, dc, step, ring=None):
+        assert (dc, step, ring) == ("dc", "step", "ring")
+        return {"track_gm_ns": 800.0}, {"track_gm_s": 0.8e-6, "track_c_f": 18e-12, "track_k_hz_per_v": 7e9,
+                                        "track_kvco_hz_per_v": 6e9, "track_vtrack_low_v": 0.05,
+                                        "track_vtrack_high_v": 0.65, "track_offset_v": 0.002}
+
+    def drift_figures(target, ring, moved):
+        finished["moved"] = moved
+        return {"track_drift_margin_pct": 2.0, "track_hold_margin_pct": -1.0}, ("hot", "cold")
 
     finished = {}
 
@@ -290,6 +355,12 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
     monkeypatch.setattr(Run, "simulate", simulate)
     monkeypatch.setattr(noise, "runs", runs)
     monkeypatch.setattr(noise, "finish", finish)
+    monkeypatch.setattr(track, "block_runs", track_block_runs)
+    monkeypatch.setattr(track, "ring_runs", ring_runs)
+    monkeypatch.setattr(track, "drift_run", drift_run)
+    monkeypatch.setattr(track, "figures", track_figures)
+    monkeypatch.setattr(track, "drift_figures", drift_figures)
+    monkeypatch.setattr(track, "ends", lambda vdd, dc: (0.05, 0.65))
     header = tmp_path / "header.spice"
     header.write_text("* stand-in\n")
     netlist = tmp_path / "cells.spice"
@@ -311,8 +382,15 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
     assert fit.sources == committed.sources
     assert finished["point"] == noise.locked_point(committed)
-    assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
-    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + 4
+    assert finished["results"] == {name: name for name in NOISE_RUNS}
+    assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + len(NOISE_RUNS) + TRACK_RUNS
+    # the tracking path's ring runs at the noise's lock point, between the usable ends, and at the four moves
+    band, _, vctrl = finished["point"]
+    assert finished["track_point"] == (band, vctrl, 0.05, 0.65)
+    assert sorted(finished["moved"]) == ["-40C_0.665V", "-40C_0.735V", "125C_0.665V", "125C_0.735V"]
+    assert (fit.track_gm_s, fit.track_c_f, fit.track_k_hz_per_v) == (0.8e-6, 18e-12, 7e9)
+    assert fit.extra["track_drift_margin_pct"] == 2.0 and fit.extra["track_gm_ns"] == 800.0
+    assert (fit.extra["track_drift_worst"], fit.extra["track_hold_worst"]) == ("hot", "cold")
 
 
 def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
@@ -324,6 +402,8 @@ def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
     tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
     assert all(order[k].startswith("tune_b8_") for k in tunes[:blocks.TUNING_POINTS])
     assert order.index("noise_ring") < tunes[len(tunes) // 2]
+    # the ring runs need the usable ends from the DC run
+    assert order.index("track_dc") < order.index("track_ring")
 
 
 def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
@@ -331,9 +411,10 @@ def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):
     fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
                                                              "tt_25C_0v70", 2)
     assert estimates is None and "operating point" in str(failure)
-    assert not finished
-    # every block run and the four noise runs
-    assert fit.extra["startup_failures"] == 0 and len(order) == 16 * blocks.TUNING_POINTS + 17 + 4
+    assert "results" not in finished
+    # every block run, the noise runs and the tracking path's runs
+    assert fit.extra["startup_failures"] == 0
+    assert len(order) == 16 * blocks.TUNING_POINTS + 17 + len(NOISE_RUNS) + TRACK_RUNS
 
 
 def test_calibration_failure_leaves_the_noise_out(monkeypatch, tmp_path):
