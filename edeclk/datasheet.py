@@ -9,6 +9,7 @@ from edeclk.spice import LIMITS, ROOT, SimError, parse_figures
 COMMAND = "python3 -m edeclk.datasheet"
 JITTER_SOURCES = (("ring, thermal and flicker", "jitter_ring_ps"), ("pump", "jitter_pump_ps"),
                   ("loop filter resistor", "jitter_resistor_ps"), ("refbuf, PFD and divider", "jitter_edges_ps"),
+                  ("tracking path", "jitter_tracking_ps"),
                   ("root sum of squares", "jitter_ps"))
 LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delta_count", "{:.0f}"),
                 ("pump code", "pump_code", "{:.0f}"),

@@ -215,6 +215,13 @@ From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME).
 
 Every row is met at every corner. The static phase error has the least margin, 1.0 ps at ss, at the least pump code with vctrl at the window top, where both pump amplifiers have the least headroom. Relock keeps 0.28 µs at ss since the logic waits 72 cycles for the preset before each gain count, and the quadrature keeps 1.75 ps at ss since the phase buffer was skewed for its duty cycle. Jitter, the lock rows and model agreement keep at least two fifths of their limits. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
 
+### Static phase error over mismatch
+
+The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
+
+<!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
+<!-- end of generated pump -->
+
 ## Doubled wire loads
 
 Nothing analog is drawn on this kit, so the layout's effect is judged by doubling every estimated wire load (wire_scale = 2) and rerunning the blocks, loop, pump and phases benches at every corner (`make wire-study`, `doc/wire_study.md`, schematic and model). The single-load figures there come from the clean-clone CI run on commit d4d6adb, and the doubled runs were made on the same circuits, before the logic's waits grew from 32 to 72 cycles.
@@ -264,17 +271,19 @@ From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model est
 | root sum of squares | 1.43 | 2.27 | 1.12 |
 <!-- end of generated jitter -->
 
+A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
+
+<!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
+<!-- end of generated clock jitter -->
+
 ## Temperature and supply drift after calibration
 
 A calibrated loop keeps its band and pump code while the die's supply and temperature move. Once locked, the tracking path holds vctrl at vdd/2 through the ring's second starving device, so the loop stays in lock as long as vtrack can take up the drift. The bandwidth window of 6.5 to 14 MHz about the trimmed 9.5 MHz (×/÷1.47) is shared as ×/÷1.21 for the drift of KVCO at fixed vctrl after calibration and ×/÷1.21 for the trim itself, which spreads ×/÷1.08 as built.
 
 We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current (`make drift`, `doc/drift.md`, on 3c083fb).
 
-| Calibrated at | Cases | Unlocked | fc while held (MHz) | Least phase margin (°) |
-|---|---|---|---|---|
-| tt_25C_0v70 | 16 | 0 | 6.72 to 10.75 | 64.2 |
-| ss_125C_0v665 | 6 | 0 | 12.01 to 14.51 | 57.7 |
-| ff_n40C_0v735 | 6 | 0 | 5.67 to 8.94 | 55.9 |
+<!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
+<!-- end of generated drift -->
 
 Every case holds lock. The tracking path holds vctrl but not the ring's gain, and KVCO at vdd/2 drifts far more than its share: a loop calibrated at ss and cooled to -40 °C at 0.735 V reaches 14.51 MHz with vtrack at the bottom of its range, and one calibrated at ff and heated to 125 °C at 0.665 V falls to 5.67 MHz. Both bandwidth rows for drift are therefore unmet at those corners (doc/failures.md). A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, with the tracking block driving vtrack from the predicted level, ran at 3.2009 GHz against 3.2 GHz.
 
