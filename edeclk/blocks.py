@@ -75,6 +75,35 @@ def ring_frequency(at_buffer, at_ring):
     return max(at_buffer, at_ring), abs(at_buffer - at_ring) > 0.005 * max(at_buffer, at_ring)
 
 
+# PRESET SETTLING
+PRESET_STEPS = ("down", "up", "release")
+# the release must come back within this part of its criterion, or the levels the steps were timed to had not settled
+PRESET_RETURN_SHARE = 0.25
+
+
+def preset_settling(figures):
+    """Settling time, step and criterion of the preset step with the longest time constant."""
+    def value(name):
+        number = figures.get(name)
+        if number is None or not math.isfinite(number):
+            raise BlocksError(f"preset run printed no {name}")
+        return number
+
+    share = value("preset_criterion_pct") / 100
+    if not 0 < share < 1:
+        raise BlocksError(f"preset criterion of {share * 100:.3g}% of the step")
+    steps = []
+    for name in PRESET_STEPS:
+        settle, step = value(f"preset_{name}_ns") * 1e-9, value(f"preset_{name}_step_mv") * 1e-3
+        steps.append((model.preset_time_constant(settle, step, share * step), settle, step, share * step))
+    criterion = steps[-1][3]
+    back = value("preset_return_mv") * 1e-3
+    if abs(back) > PRESET_RETURN_SHARE * criterion:
+        raise BlocksError(f"the preset released from the upper gain level ends {back * 1e3:+.3f} mV from where it "
+                          f"started, over a quarter of its {criterion * 1e3:.3f} mV criterion")
+    return max(steps)[1:]
+
+
 # CHARACTERISATION
 FIT_RUNS = ((("preset",), ("pfd",), ("pfd", "lead"), ("pfd", "lag"), ("divider",))
             + tuple(("leg", leg) for leg in range(LEGS)))
@@ -186,6 +215,7 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
     if not gain > 0:
         raise BlocksError(f"the PFD's net pulse moves {gain:.3g} ps per ps of phase")
 
+    preset_settle, preset_step, preset_criterion = preset_settling(results[("preset",)])
     res_scale, cap_scale = corner_scales(corner)
     r_ohm, c1_f, c2_f = filter_values(Path(netlist).read_text())
     info = corners().get(corner, {})
@@ -204,7 +234,9 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
         preset_level_v=vdd / 2 + figure(("preset",), "preset_offset_mv") * 1e-3,
         gain_step_up_v=figure(("preset",), "gain_step_up_v"),
         gain_step_dn_v=figure(("preset",), "gain_step_dn_v"),
-        preset_settle_s=figure(("preset",), "preset_settle_ns") * 1e-9,
+        preset_settle_s=preset_settle,
+        preset_step_v=preset_step,
+        preset_criterion_v=preset_criterion,
         pfd_overlap_s=figure(("pfd",), "reset_pulse_ps") * 1e-12,
         pfd_delay_s=figure(("pfd",), "ref_to_up_ps") * 1e-12,
         divider_delay_s=figure(("divider",), "restart_delay_ps") * 1e-12,
@@ -370,6 +402,8 @@ def all_figures(fit):
         figures["relock_code"] = cal.code
     except model.ModelError as failure:
         problems.append(f"relock: {failure}")
+    figures["preset_tau_ns"] = fit.preset_tau_s * 1e9
+    figures["preset_cycles"] = fit.preset_settle_s * model.FREF
     figures["startup_failures"] = fit.extra.get("startup_failures")
     figures["tuning_disagreements"] = fit.extra.get("tuning_disagreements")
     figures["bias_start_ns"] = fit.extra.get("bias_start_ns")

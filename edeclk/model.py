@@ -49,6 +49,13 @@ class BandNotMeasured(ModelError):
         self.band = band
 
 
+def preset_time_constant(settle_s, step_v, criterion_v):
+    """Time constant of a preset step that took settle_s to come within criterion_v of its level."""
+    if not (settle_s > 0 and step_v > criterion_v > 0):
+        raise ModelError(f"a step of {step_v} V timed to {criterion_v} V in {settle_s} s gives no time constant")
+    return settle_s / math.log(step_v / criterion_v)
+
+
 # FITTED BLOCKS
 @dataclass
 class Fit:
@@ -66,7 +73,9 @@ class Fit:
     preset_level_v: float
     gain_step_up_v: float
     gain_step_dn_v: float
-    preset_settle_s: float
+    preset_settle_s: float          # the slowest preset step's time to within preset_criterion_v of its level
+    preset_step_v: float            # that step
+    preset_criterion_v: float
     pfd_overlap_s: float
     pfd_delay_s: float
     divider_delay_s: float
@@ -115,16 +124,24 @@ class Fit:
             if not any(np.array_equal(rows[:, k], legs) for k in range(len(levels))):
                 raise ModelError(f"{self.corner}: no leg level repeats the vdd/2 leg currents")
         scalars = ("vdd", "r_ohm", "c1_f", "c2_f", "preset_level_v", "gain_step_up_v", "preset_settle_s",
-                   "pfd_overlap_s", "pfd_delay_s", "divider_delay_s", "pfd_gain", "pfd_gain_span_s")
+                   "preset_step_v", "preset_criterion_v", "pfd_overlap_s", "pfd_delay_s", "divider_delay_s", "pfd_gain", "pfd_gain_span_s")
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
                 raise ModelError(f"{self.corner}: {name} = {value!r} is not a non-negative number")
+        if not (self.preset_settle_s > 0 and self.preset_step_v > self.preset_criterion_v > 0):
+            raise ModelError(f"{self.corner}: preset settling of {self.preset_settle_s} s from a step of "
+                             f"{self.preset_step_v} V to {self.preset_criterion_v} V gives no time constant")
         if not self.pfd_gain > 0:
             raise ModelError(f"{self.corner}: PFD gain {self.pfd_gain} is not positive")
         if not self.gain_step_dn_v < 0 < self.gain_step_up_v:
             raise ModelError(f"{self.corner}: gain steps {self.gain_step_dn_v}, {self.gain_step_up_v} "
                              "must straddle the preset level")
+
+    # PRESET
+    @property
+    def preset_tau_s(self):
+        return preset_time_constant(self.preset_settle_s, self.preset_step_v, self.preset_criterion_v)
 
     # RING
     @property
@@ -367,7 +384,7 @@ class Plant:
         self.pending = []               # fb edges already timed, absolute seconds
         self.fired = []
         self.time = 0.0
-        self.tau_preset = fit.preset_settle_s / math.log(100.0)
+        self.tau_preset = fit.preset_tau_s
 
     def ring_frequency(self, band, vctrl):
         mid = self.fit.vdd / 2

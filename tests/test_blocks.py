@@ -1,4 +1,5 @@
 import io
+import math
 import threading
 
 import numpy as np
@@ -198,6 +199,61 @@ def test_tuning_deck_without_edges_fails(tmp_path):
 
 
 # RUN ORDER
+# PRESET SETTLING
+def preset_figures(fit):
+    # the fit's own step is the slowest, the down step settles faster and the release twice as fast
+    share = fit.preset_criterion_v / fit.preset_step_v
+    step_mv, settle_ns = fit.preset_step_v * 1e3, fit.preset_settle_s * 1e9
+    return {"preset_down_ns": 0.8 * settle_ns, "preset_down_step_mv": step_mv / 2,
+            "preset_up_ns": settle_ns, "preset_up_step_mv": step_mv,
+            "preset_release_ns": settle_ns / 2, "preset_release_step_mv": step_mv / 2,
+            "preset_criterion_pct": 100 * share, "preset_return_mv": 0.0}
+
+
+def exponential_step(tau_ns, step_mv, share=0.01):
+    # the time an exponential step of that size takes to come within share of it
+    return tau_ns * math.log(1 / share), step_mv
+
+
+@pytest.mark.parametrize("order", [(20.0, 15.0), (15.0, 20.0)])
+def test_preset_settling_takes_the_longest_time_constant(order):
+    down_tau, release_tau = order
+    figures = {"preset_criterion_pct": 1, "preset_return_mv": 0.0}
+    for name, tau, step in (("down", down_tau, 58.0), ("up", 10.0, 116.0), ("release", release_tau, 60.0)):
+        figures[f"preset_{name}_ns"], figures[f"preset_{name}_step_mv"] = exponential_step(tau, step)
+    settle, step, criterion = blocks.preset_settling(figures)
+    slowest = max(order)
+    assert settle == pytest.approx(slowest * math.log(100) * 1e-9)
+    assert step == pytest.approx((58e-3 if down_tau > release_tau else 60e-3))
+    assert criterion == pytest.approx(step / 100)
+    assert model.preset_time_constant(settle, step, criterion) == pytest.approx(slowest * 1e-9)
+
+
+def test_preset_settling_of_a_step_twice_as_large():
+    # the same time to 1% is the same time constant whatever the step, and ln 100 is not ln of the step in mV
+    figures = {"preset_criterion_pct": 1, "preset_return_mv": 0.0, "preset_down_ns": 92.1, "preset_down_step_mv": 58,
+               "preset_up_ns": 92.1, "preset_up_step_mv": 116, "preset_release_ns": 50, "preset_release_step_mv": 60}
+    settle, step, criterion = blocks.preset_settling(figures)
+    assert model.preset_time_constant(settle, step, criterion) == pytest.approx(92.1e-9 / math.log(100))
+
+
+@pytest.mark.parametrize("broken", [("preset_up_ns", None), ("preset_down_step_mv", float("nan")),
+                                    ("preset_criterion_pct", 0), ("preset_criterion_pct", 100),
+                                    ("preset_release_ns", 0.0), ("preset_return_mv", 0.2),
+                                    ("preset_return_mv", -0.2)])
+def test_preset_settling_broken_fails(broken):
+    figures = {"preset_criterion_pct": 1, "preset_return_mv": 0.1, "preset_down_ns": 80, "preset_down_step_mv": 58,
+               "preset_up_ns": 70, "preset_up_step_mv": 116, "preset_release_ns": 75, "preset_release_step_mv": 60}
+    blocks.preset_settling(figures)
+    name, value = broken
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    with pytest.raises((blocks.BlocksError, model.ModelError)):
+        blocks.preset_settling(figures)
+
+
 def test_run_all_skips_known_runs_and_takes_added_ones_first():
     order = []
     jobs = {key: (lambda key=key: order.append(key) or key) for key in "abcd"}
@@ -252,9 +308,9 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
                     "phase_pin_ps": phase * 1e12, "net_width_ps": fit.pfd_net(phase) * 1e12}
         return {
             "vco_startup.sp": {"oscillating": 1},
-            "lpf_preset.sp": {"preset_offset_mv": (fit.preset_level_v - fit.vdd / 2) * 1e3,
-                              "gain_step_up_v": fit.gain_step_up_v, "gain_step_dn_v": fit.gain_step_dn_v,
-                              "preset_settle_ns": fit.preset_settle_s * 1e9},
+            "lpf_preset.sp": dict(preset_figures(fit),
+                                  preset_offset_mv=(fit.preset_level_v - fit.vdd / 2) * 1e3,
+                                  gain_step_up_v=fit.gain_step_up_v, gain_step_dn_v=fit.gain_step_dn_v),
             "div_ratio.sp": {"restart_delay_ps": fit.divider_delay_s * 1e12},
             "bias_start.sp": {"bias_start_ns": 50.0, "iunit_ua": 1.2},
         }[deck]
@@ -300,6 +356,8 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert np.allclose(fit.leg_dn_levels_a, committed.leg_dn_levels_a, rtol=1e-12, atol=0)
     assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
     assert fit.sources == committed.sources
+    assert (fit.preset_settle_s, fit.preset_step_v, fit.preset_criterion_v) == pytest.approx(
+        (committed.preset_settle_s, committed.preset_step_v, committed.preset_criterion_v))
     assert finished["point"] == noise.locked_point(committed)
     assert finished["results"] == {name: name for name in ("ring", "pump", "edges", "refbuf")}
     assert len(order) == len(set(order)) == 16 * blocks.TUNING_POINTS + 17 + 4

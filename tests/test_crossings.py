@@ -109,7 +109,8 @@ def fit(freq_hz=None, preset=0.35):
     return model.Fit(corner="x", process="ss", vdd=0.7, temp=25, vctrl=points, freq_hz=rows,
                      leg_up_a=[1e-6 * 2 ** k for k in range(7)], leg_dn_a=[1e-6 * 2 ** k for k in range(7)],
                      r_ohm=1300, c1_f=64e-12, c2_f=2.2e-12, preset_level_v=preset, gain_step_up_v=0.05,
-                     gain_step_dn_v=-0.05, preset_settle_s=2e-7, pfd_overlap_s=4e-11, pfd_delay_s=6e-11,
+                     gain_step_dn_v=-0.05, preset_settle_s=2e-7, preset_step_v=0.1, preset_criterion_v=1e-3,
+                     pfd_overlap_s=4e-11, pfd_delay_s=6e-11,
                      divider_delay_s=3e-11, sources=provenance.stamp(blocks.FIT_DECKS), generated_by="test")
 
 

@@ -130,7 +130,8 @@ def ring_fit(shift):
         freq_hz=[(f * shift * 1e9 * (1 + 0.5 * (points - 0.35))).tolist() for f in CENTRES_GHZ],
         leg_up_a=[1.2e-6 * 2 ** k for k in range(7)], leg_dn_a=[1.2e-6 * 2 ** k for k in range(7)],
         r_ohm=2.6e3, c1_f=32e-12, c2_f=1.1e-12, preset_level_v=0.35, gain_step_up_v=0.1,
-        gain_step_dn_v=-0.1, preset_settle_s=100e-9, pfd_overlap_s=40e-12, pfd_delay_s=0.0,
+        gain_step_dn_v=-0.1, preset_settle_s=100e-9, preset_step_v=0.1, preset_criterion_v=1e-3,
+        pfd_overlap_s=40e-12, pfd_delay_s=0.0,
         divider_delay_s=0.0, generated_by="tests/test_loop.py")
 
 

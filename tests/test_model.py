@@ -22,7 +22,8 @@ def synthetic(slope=1.0, **change):
         leg_dn_a=[1.2e-6 * 2 ** k for k in range(7)],
         r_ohm=2.6e3, c1_f=32e-12, c2_f=1.1e-12,
         preset_level_v=0.35, gain_step_up_v=0.1, gain_step_dn_v=-0.1,
-        preset_settle_s=100e-9, pfd_overlap_s=40e-12, pfd_delay_s=0.0, divider_delay_s=0.0,
+        preset_settle_s=100e-9, preset_step_v=0.1, preset_criterion_v=1e-3,
+        pfd_overlap_s=40e-12, pfd_delay_s=0.0, divider_delay_s=0.0,
         generated_by="tests/test_model.py",
     )
     fields.update(change)
@@ -340,6 +341,34 @@ def test_plant_preset_gain_step_and_scales():
     plant.freq_scale = 1.05
     assert plant.ring_frequency(5, 0.45) == pytest.approx(1.05 * fit.freq(5, 0.40), rel=1e-9)
     assert base == pytest.approx(fit.freq(5, 0.45))
+
+
+def test_preset_time_constant_known():
+    # 20 ns from 58 mV to 1 mV takes 20 ln 58 ns, and to 1% of the step 20 ln 100 ns
+    assert model.preset_time_constant(20e-9 * math.log(58), 58e-3, 1e-3) == pytest.approx(20e-9)
+    assert model.preset_time_constant(20e-9 * math.log(100), 58e-3, 0.58e-3) == pytest.approx(20e-9)
+    assert model.preset_time_constant(20e-9 * math.log(58), 58e-3, 0.58e-3) < 18e-9
+
+
+@pytest.mark.parametrize("settle, step, criterion", [(0.0, 0.1, 1e-3), (1e-7, 1e-3, 1e-3), (1e-7, 1e-3, 2e-3),
+                                                     (1e-7, 0.1, 0.0), (float("nan"), 0.1, 1e-3)])
+def test_preset_time_constant_rejects_a_step_it_cannot_time(settle, step, criterion):
+    with pytest.raises(model.ModelError):
+        model.preset_time_constant(settle, step, criterion)
+    with pytest.raises(model.ModelError):
+        synthetic(preset_settle_s=settle, preset_step_v=step, preset_criterion_v=criterion)
+
+
+def test_plant_preset_settles_with_the_fitted_time_constant():
+    # 50 ns from a 58 mV step to 1 mV is a time constant of 12.3 ns
+    fit = synthetic(preset_settle_s=50e-9, preset_step_v=58e-3, preset_criterion_v=1e-3)
+    tau = 50e-9 / math.log(58)
+    plant = model.Plant(fit, 8)
+    assert plant.tau_preset == pytest.approx(tau)
+    for _ in range(8):
+        plant.cycle(5, 40, True, True, False, False, True, 8)
+    rest = (fit.preset_level_v + fit.gain_step_up_v - plant.vzero) / fit.gain_step_up_v
+    assert rest == pytest.approx(math.exp(-8 * model.T_REF / tau), rel=1e-6)
 
 
 def test_plant_pump_off_holds_vctrl():

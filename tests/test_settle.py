@@ -26,7 +26,8 @@ def curved_fit(missing=()):
         corner="synthetic", process="tt", vdd=0.7, temp=25.0, vctrl=points.tolist(), freq_hz=rows,
         leg_up_a=[1.2e-6 * 2 ** k for k in range(7)], leg_dn_a=[1.2e-6 * 2 ** k for k in range(7)],
         r_ohm=1.3e3, c1_f=64e-12, c2_f=2.2e-12, preset_level_v=0.35, gain_step_up_v=0.05,
-        gain_step_dn_v=-0.05, preset_settle_s=200e-9, pfd_overlap_s=40e-12, pfd_delay_s=50e-12,
+        gain_step_dn_v=-0.05, preset_settle_s=200e-9, preset_step_v=0.1, preset_criterion_v=1e-3,
+        pfd_overlap_s=40e-12, pfd_delay_s=50e-12,
         divider_delay_s=30e-12, generated_by="tests/test_settle.py")
 
 
