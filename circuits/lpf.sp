@@ -5,42 +5,44 @@ C1 zero vss {64p*cap_scale}
 C2 vctrl vss {2.2p*cap_scale} $ C1/29
 
 * CONTROL INVERTERS
-Nip1 preset_b preset vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nip2 preset_b preset vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Niu1 gain_up_b gain_up vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Niu2 gain_up_b gain_up vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nid1 gain_dn_b gain_dn vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nid2 gain_dn_b gain_dn vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nip1 preset_b preset vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives 736 fins of rail, preset gate and hold switch, 4 units
+Nip2 preset_b preset vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
+Niu1 gain_up_b gain_up vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives a 320-fin steering gate, 4 units
+Niu2 gain_up_b gain_up vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
+Nid1 gain_dn_b gain_dn vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives a 160-fin steering gate, 4 units
+Nid2 gain_dn_b gain_dn vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
 
 * DIVIDER
-Nrail_p0 top preset_b vdd vdd pmos_lvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ about 1% of the divider resistance, 8 units
-Rtop top divider {1.3k*res_scale}
-Rbottom divider bottom {1.3k*res_scale}
-Nrail_n0 bottom preset vss vss nmos_lvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nrail_p0 top preset_b vdd vdd pmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ same share of Rtop as the 64-fin rail had of the first divider, 40 units
+Rtop top divider {260*res_scale} $ a fifth of the first divider, so that C1 presets to 1% in about 30 reference cycles at ss
+Rbottom divider bottom {260*res_scale}
+Nrail_n0 bottom preset vss vss nmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
 
 * PRESET GATES
-Ngn_ctrl0 vctrl preset divider vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 64 fins a side, about 90 ohm at mid-rail, 130 ohm at ss, 8 units
+* C1 charges through the zero gates, so only they are scaled with the divider. The vctrl gates keep their
+* first size, because a larger gate on C2 kicks vctrl by several mV when preset falls at closing.
+Ngn_ctrl0 vctrl preset divider vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ about 130 ohm at ss into 2.6 pF, under 1 ns, 8 units
 Ngp_ctrl0 vctrl preset_b divider vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-Ngn_zero0 zero preset divider vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-Ngp_zero0 zero preset_b divider vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Ngn_zero0 zero preset divider vss nmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ scaled with the divider, 40 units
+Ngp_zero0 zero preset_b divider vdd pmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
 
 * HOLD SWITCH
-Nhold1 divider preset_b vdump vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)} $ keeps the open preset gates at almost zero volts
-Nhold2 divider preset vdump vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-
-* GAIN STEP ENABLES
-Nes1 gate_sink gain_dn vbn vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nes2 gate_sink gain_dn_b vbn vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Nes3 gate_sink gain_dn_b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Neu1 gate_source gain_up vbp vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Neu2 gate_source gain_up_b vbp vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
-Neu3 gate_source gain_up vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nhold1 divider preset_b vdump vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ holds the divider near vdump against the leakage of the rails and steering switches at 125 C, 8 units
+Nhold2 divider preset vdump vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
 
 * GAIN STEP SINK
-Nsink1 divider gate_sink vss vss nmos_slvt nfin=120 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(15),1)} $ step of 0.05 V at tt, half the first ring's, 15 units
+* The sink and source always run and are steered to the divider or to a supply. Switching a device this large
+* at its gate or drain moved vbn by over 10 mV when the gain step ended at closing. Each dump device works as a
+* follower, sized so that the mirror's drain sits within about 40 mV of its level on the divider, because a
+* larger swing couples through the mirror's gate-drain capacitance and leaves a slow tail on vbn.
+Nsink1 sink_drain vbn vss vss nmos_slvt nfin=600 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(75),1)} $ step of 0.05 V at tt, five times the first current into a fifth of the divider, 75 units
+Nsink_on divider gain_dn sink_drain vss nmos_lvt nfin=160 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(20),1)} $ lvt, because slvt leaks into the divider at 125 C, 20 units
+Nsink_off vdd gain_dn_b sink_drain vss nmos_rvt nfin=80 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(10),1)} $ rvt at this density drops the mirror's drain to its level at the lower gain step, 10 units
 
 * GAIN STEP SOURCE
-Nsource1 divider gate_source vdd vdd pmos_slvt nfin=120 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(15),1)} $ step of 0.05 V at tt against the replica offset, 15 units
+Nsource1 source_drain vbp vdd vdd pmos_slvt nfin=600 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(75),1)} $ step of 0.05 V at tt against the replica offset, 75 units
+Nsource_on divider gain_up_b source_drain vdd pmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ twice the sink's switch for the p mobility, 40 units
+Nsource_off vss gain_up source_drain vdd pmos_rvt nfin=80 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(10),1)} $ rvt at this density lifts the mirror's drain to its level at the upper gain step, 10 units
 
 Czero zero vss {wire_cap*wire_scale}
 Cpreset_b preset_b vss {wire_cap*wire_scale}
@@ -49,6 +51,6 @@ Cgain_dn_b gain_dn_b vss {wire_cap*wire_scale}
 Ctop top vss {wire_cap*wire_scale}
 Cbottom bottom vss {wire_cap*wire_scale}
 Cdivider divider vss {wire_cap*wire_scale}
-Cgate_sink gate_sink vss {wire_cap*wire_scale}
-Cgate_source gate_source vss {wire_cap*wire_scale}
+Csink_drain sink_drain vss {wire_cap*wire_scale}
+Csource_drain source_drain vss {wire_cap*wire_scale}
 .ends
