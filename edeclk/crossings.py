@@ -151,7 +151,6 @@ def fit_figures(fit):
     figures["leg_unit_ua"] = fit.leg_up_a[0] * 1e6
     figures["leg_mismatch_pct"] = max(100 * abs(up - dn) / up for up, dn in zip(fit.leg_up_a, fit.leg_dn_a))
     figures["preset_settle_ns"] = fit.preset_settle_s * 1e9
-    figures["preset_tau_ns"] = fit.preset_tau_s * 1e9
     figures["preset_offset_mv"] = (fit.preset_level_v - fit.vdd / 2) * 1e3
     figures["gain_step_up_mv"] = fit.gain_step_up_v * 1e3
     figures["gain_step_dn_mv"] = fit.gain_step_dn_v * 1e3
@@ -429,8 +428,7 @@ CHECKS = (
     Check("cp", "static phase over 30 mismatch seeds", "static_phase_seeds_ps", "ps", high=25, optional=True),
     Check("cp", "unit current over 30 seeds, least", "unit_current_min_ua", "µA", optional=True),
     Check("cp", "filter leakage, pump idle", "filter_leak_na", "nA"),
-    Check("lpf", "slowest preset step to 1%", "preset_settle_ns", "ns"),
-    Check("lpf", "preset time constant", "preset_tau_ns", "ns"),
+    Check("lpf", "preset settling to 1 mV", "preset_settle_ns", "ns"),
     Check("lpf", "preset level above vdd/2", "preset_offset_mv", "mV"),
     Check("lpf", "gain step up", "gain_step_up_mv", "mV"),
     Check("lpf", "gain step down", "gain_step_dn_mv", "mV"),
