@@ -18,9 +18,11 @@ BANDS = 16
 RATIOS = (4, 5, 6, 7, 8)
 
 # LOGIC CYCLE COUNTS
-RELOCK_WAIT = 72
+# The slowest preset step at ss comes within 1% of its level in 32.4 reference cycles, so every count waits 36.
+# The closing level gets 32, which leaves about 1% of a move across both gain steps at ss for the loop to take up.
+RELOCK_WAIT = 36
 SEARCH_WAIT, SEARCH_COUNT, SEARCH_STEPS = 8, 32, 5
-GAIN_WAIT, GAIN_COUNT = 72, 256
+GAIN_WAIT, GAIN_COUNT = 36, 256
 TRIM_CYCLES = 16
 PRESET_WAIT = 32
 LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 16, 16

@@ -1,12 +1,12 @@
 // Searches the band, trims the pump, closes the loop and watches lock.
 module sequencer #(
   parameter int STARTUP_CYCLES = 800,  // must cover the measured bias start-up
-  parameter int RELOCK_CYCLES  = 72,   // preset settling before the first band count, as GAIN_SETTLE
+  parameter int RELOCK_CYCLES  = 36,   // preset settling before the first band count, as GAIN_SETTLE
   parameter int BAND_SETTLE    = 8,
   parameter int BAND_WINDOW    = 32,
-  parameter int GAIN_SETTLE    = 72,  // leaves under half an edge of the preset's settling in a count at ss
+  parameter int GAIN_SETTLE    = 36,  // the slowest preset step is within 1% of its level after 32.4 cycles at ss
   parameter int GAIN_WINDOW    = 256,
-  parameter int PRESET_CYCLES  = 32,
+  parameter int PRESET_CYCLES  = 32,  // closes with about 1% of a two-step move left at ss
   parameter int LOCK_WINDOW    = 16,
   parameter int LOCK_WINDOWS   = 16,
   parameter int LOCK_TIMEOUT   = 800

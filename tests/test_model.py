@@ -246,7 +246,7 @@ def test_band_search_ends_still_slow():
 
 def test_relock_is_the_sequence_plus_settling():
     seconds, cal = model.relock(synthetic())
-    open_cycles = 72 + 200 + 2 * (72 + 256) + 16 + 32
+    open_cycles = 36 + 200 + 2 * (36 + 256) + 16 + 32
     assert seconds > open_cycles * model.T_REF
     assert seconds < open_cycles * model.T_REF + 1.5e-6
 
