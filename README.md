@@ -98,7 +98,6 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 `signoff/pending` lists what is not met or not built, and CI prints it:
 
 - The locked flag and the four drift rows, and the drift of a calibrated loop (`doc/drift.md`), which the tracking path is to hold.
-- The preset's time constant is fitted with ln 100, and 32 preset cycles leave part of the gain step at closing.
 - CI's wall time, while it is over 30 minutes.
 - At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
 

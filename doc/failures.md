@@ -78,6 +78,13 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A 10 ns supply ramp stalled the DC bench at the bias start node.** It stopped at tt for codes 32 and 64 and at ff for seven seeds. A 100 ns ramp cures all but seed 22 at ff at 0.535 V, which still stops; the DC bench (edeclk/pump_dc.py) now runs a stalled case once more with its largest step cut from 1 ns to 200 ps, which runs seed 22 to its end (UP-DN -8.3% at code 24), and on seed 21 the two steps agree to 1e-5.
 - **The pump bench read the ss window top before the replica had settled.** The replica's bias vbpr settles with a time constant of 40 to 50 reference cycles at ss, and the bench settled only 80 cycles at a new level and 40 at a new code. Seed 1 at 0.465 V and code 33 read its static phase 0.93 ps small and its UP current 2.2% low, and the drift the bench printed, the move over the last 50 ns, was about half of what vbpr still had to go. The bench now settles 240 cycles at a new level, 160 when a code turns legs on and 60 when it only turns legs off (240 and 160 cycles read every case of that seed within 0.05 ps and 0.11% of UP of 600-cycle settling), and it judges the drift over the last 100 ns, which bounds what is left for any time constant under 58 cycles.
 
+## Preset network
+
+- **The preset's time constant was fitted from the wrong criterion.** The preset bench timed the release from the upper gain level to within 1 mV of the level 298 ns later, which at ss had itself not settled, and the model divided that time by ln 100 although the step was 58 mV. The time constant read 55.7 ns at ss where the waveform decays with about 76 ns. The bench now times every step of the sequence (down, down to up, release) on both filter nodes to 1% of its own step over 500 ns windows, the fit carries the slowest step's time, step and criterion with τ = t / ln(step / criterion), and the blocks bench fails when the release ends more than a quarter of its criterion from where it started.
+- **The first divider needed 140 reference cycles to 1% at ss.** Timed by the new bench, the steps took 343, 350 and 346 ns at ss (`lpf_preset.sp` at 845d7d3, schematic), against the 40 cycles that the relock budget allows. An earlier trial with the divider halved and the gain-step current doubled still needed about 80 cycles, because the divider's own resistance sets most of the time constant. The divider is now a fifth of its first resistance, with the gain-step current five times larger and the rails and the zero node's preset gates scaled with it. A quarter of the divider left the down step at 38.9 cycles at ss, too close to 40.
+- **Switching the large gain-step mirrors disturbed the bias lines at closing.** In an earlier trial with a quartered divider and the mirrors switched at their drains, vbn was pulled 13 mV for about 80 ns when gain_dn fell at closing, and the larger preset gates on vctrl kicked it by 4.6 mV, so the ss settling run disagreed with the model by 13.7% against 3.9% before. The mirrors now run all the time and are steered to the divider or to a supply, with dump followers sized to hold each mirror's drain within about 40 mV of its level on the divider, and only the zero node's preset gates were enlarged.
+- **The down step settles slowest.** vbn dips by 2 to 3 mV while vctrl steps and recovers over about 100 ns, and only the down step takes its current from vbn, so it needs 81 ns at ss against 72 ns for the release (74 against 48 ns at tt). The fit carries the slowest step, so the waits and the model include this tail.
+
 ## Noise estimate
 
 - **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
@@ -102,6 +109,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The settling run's first oscillator stalled the time step.** XSPICE d_osc queues a fresh event at a slightly moved time on every call, and ngspice stopped with "timestep too small". The behavioural ring is a B-source phase integrator on the fitted tuning curve instead. A 10 ps step limit stalled that deck too, so it keeps 4 ps and saves only the ring's devices, about 2.2 times at ss.
 - **The model's loop gain took the pump at vdd/2 and a PFD of unit gain.** From the window's bottom to its top the legs' current rises 7.7% at tt, 12.2% at ss and 7.6% at ff, and the PFD's net pulse moves 1.066, 1.115 and 1.023 ps per ps of phase within 10 ps of zero. The model now takes each leg at the window's ends and vdd/2, interpolated at the lock point's vctrl, and that gain. The least bandwidth rose from 8.94 / 8.45 / 9.16 MHz to 9.39 / 9.10 / 9.37 MHz at tt / ss / ff, the greatest from 9.79 / 9.61 / 10.26 MHz to 10.43 / 10.52 / 10.41 MHz, and the least phase margin moved from 64.6 / 63.9 / 61.8° to 64.3 / 62.9 / 61.9°, while relock held (2.64 / 2.82 / 2.59 µs). These are the blocks bench's model figures on the schematic fits, `python3 -m edeclk.blocks --corner C` on cd35183 before and `make fits` on d2dc127 after. The gain holds over the 10 ps it is measured across and no further, because the excess saturates: at ss_125C_0v665 the net pulse exceeds the phase by 1.15 ps at 10 ps, 1.73 ps at 30 ps and 1.74 ps at 100 ps (`benches/pfd_transfer.sp`, schematic), where a constant gain would add 11.5 ps at 100 ps.
 - **The committed fits predated the per-leg pump, the starved reset and the buffer change.** They still drove the logic bench, `make model`, `make drift` and the crossings' corner columns, with leg 0's UP 19% above DN at ss and a 59.45 ps overlap against 35.6 ps as built. Each fit now carries a hash of circuits/ and of the decks that the characterisation runs, and every reader of a fit fails on a stale one with a message that names `make fits`.
+- **At ss the whole deck locked 5.9 mV above the model.** With the faster preset the model plans 77 closed cycles at ss, so ss takes the single run of the whole transistor deck instead of the two-run route. At closing the deck's ring ran 1.69% below the target while the ring bench at the same vctrl gave 0.89% below, and the loop locked at vctrl 0.2816 V against the model's 0.2757 V. The phase error then crept in on the slow pole and read 57.1 ps of lock error against the specification's 25 ps, with 14.5% step error against the model (`python3 -m edeclk.loop --corner ss_125C_0v665` at commit 7bde568, schematic). The preset is not the cause: the closing level was within 1.3 mV and the bias lines within 0.8 mV of their settled levels. The step run of the two-run route at commit 845d7d3 shows the same slow ring (locked_free_freq_error_ppm of -8751) with a step error of 60.4%. This is not mended yet. The ring in the deck and the ring bench that the fit comes from must agree at ss.
 
 ## Logic flow
 

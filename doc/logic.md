@@ -20,22 +20,22 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 | Step | Cycles | Pins |
 |---|---|---|
 | start-up wait after `enable` | 800 (`STARTUP_CYCLES`, 2 µs) | restart high, ratio loaded |
-| wait after a ratio write, recalibration or loss of lock | 72 | restart high, ratio loaded |
+| wait after a ratio write, recalibration or loss of lock | 36 | restart high, ratio loaded |
 | band search, five steps of settling and a count | 5 × (8 + 32) | restart low, band under test |
-| gain count at vdd/2 - step | 72 + 256 | gain_dn high |
-| gain count at vdd/2 + step | 72 + 256 | gain_up high |
+| gain count at vdd/2 - step | 36 + 256 | gain_dn high |
+| gain count at vdd/2 + step | 36 + 256 | gain_up high |
 | trim division | 16 | gain_up high |
 | preset at the chosen level | 32 | restart high, gain_up or gain_dn as chosen, code applied, pfd_en high in the last cycle |
 | closing | 1 edge | restart, preset and the gain step fall |
 | lock detection | 16 windows of 16 | loop closed |
 
-From a ratio write to closing takes 976 cycles (2.44 µs), and from `enable` 1704 cycles. The model's relock follows the same sequence and gives 2.643 µs at tt, 2.825 µs at ss and 2.590 µs at ff against the specification's 3 µs (model on the fits in `tests/cases` that `make fits` made on the schematic at commit d2dc127, with the pump at the lock point's vctrl and the PFD's measured gain, relock from the model at commit ded94dc). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
+From a ratio write to closing takes 868 cycles (2.17 µs), and from `enable` 1632 cycles. The model's relock follows the same sequence and gives 2.488 µs at tt, 2.248 µs at ss and 2.310 µs at ff against the specification's 3 µs (model on the fits in `tests/cases` that the blocks bench made on the schematic at commit 7bde568, `python3 -c "from edeclk import model; [print(c, model.relock(model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0]) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"`). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
 
-Every count waits for the preset to settle. The blocks bench times the preset network to within 1 mV of a gain step in 197 ns at tt, 257 ns at ss and 120 ns at ff (schematic, the fits in `tests/cases`). A count's span opens 1.5 cycles before its state starts, because the fb count is sampled on a falling edge and passes a second flip-flop. What matters is the count, not the level where it opens. The preset settles exponentially, so whatever is left of a step when a count opens adds the frequency error at that moment times the settling time constant, over the divider ratio, to that count. The gain counts therefore wait 72 cycles, and the relock wait of 72 cycles with the first band step's 8 gives the first band count at least as much. At ss up to 4.1% of the step is left where a count opens, and it moves the count by at most 0.32 of an edge (logic bench, on the fits). The later band steps change only the band while preset holds vdd/2, so their 8 cycles carry no preset settling.
+Every count waits for the preset to settle. The blocks bench times each step of the preset sequence (down, down to up, release) on both filter nodes to 1% of its own step, and the fit keeps the slowest, which is the down step at every corner: 73.7 ns at tt, 81.0 ns at ss and 61.8 ns at ff, time constants of 16.0, 17.6 and 13.4 ns (schematic, the fits in `tests/cases`). The slowest step at ss is within 1% of its level after 32.4 reference cycles, so the gain counts wait 36 cycles, and the relock wait of 36 cycles with the first band step's 8 gives the first band count at least as much. A count's span opens 1.5 cycles before its state starts, because the fb count is sampled on a falling edge and passes a second flip-flop. What matters is the count, not the level where it opens. The preset settles exponentially, so whatever is left of a step when a count opens adds the frequency error at that moment times the settling time constant, over the divider ratio, to that count. The logic bench finds at most 0.69% of the step left where a count opens and a count moved by at most 0.012 of an edge. The later band steps change only the band while preset holds vdd/2, so their 8 cycles carry no preset settling.
 
-Waits of 106 and 98 cycles, which leave under 1% of the step at every count, were tried first. They took the model's relock at ss to 2.95 µs, 50 ns inside the specification's 3 µs and over it with the wire loads doubled, for a count error that is already a third of the count's own resolution at 72.
+The waits were 72 cycles while the preset's divider was five times its present resistance. That preset needed 140 reference cycles to 1% at ss, and its time constant had been fitted from a 1 mV criterion on a 58 mV step divided by ln 100 (see the failure notes).
 
-The preset wait before closing stays at 32 cycles. No count follows it, and the model runs those 32 cycles through its plant, so logic and model agree on the level where the loop starts. At ss the loop closes with up to 24% of the last step left. A longer wait does not shorten relock. With the earlier gain and relock waits of 106 and 98 cycles, the model on the ss fit in `tests/cases` gave 3.05 µs with 24 cycles, 2.95 µs with 32, 3.04 µs with 48 and 3.26 µs with 104.
+The preset wait before closing stays at 32 cycles. No count follows it, and the model runs those 32 cycles through its plant, so logic and model agree on the level where the loop starts. At ss the loop closes from the upper gain level to the lower one, and the loop bench measured vctrl 1.3 mV from the closing level at closing (about 1% of the 116 mV move), where the earlier preset left 37 mV.
 
 The band search is binary over the four bits, from band 8 down. A band whose fb count over 32 cycles is 32 or more is fast enough and its bit is kept. The search leaves a pair of neighbouring bands, one counted at 32 or more and one below, and the fifth step counts whichever of the pair was not counted in the fourth. The band whose count lies nearer 32 is chosen, and a tie keeps the faster band. A search that ends at band 0 with a count below 32, or at band 15 with a count above 32, sets cal_fail.
 
@@ -194,4 +194,4 @@ The figures below come from one run of `signoff sim signoff/edeclk.toml logic --
 | ff, 4 | 12, 12 | 64, 64 | 38, 38 |
 | ff, 8 | 5, 5 | 60, 59 | 41, 42 |
 
-Every corner's band matches the model's calibration, and every count difference and code lies within one of the model's, which counts from the settled preset levels. Where each count opened, the plant had at most 1.6% of the last preset step left at tt, 4.1% at ss and 0.11% at ff, which moved a count by at most 0.07, 0.32 and 0.003 of an edge. The same bench on a copy with the first waits of 32 cycles found 16% at tt, 25% at ss and 5% at ff, and count differences up to 2 below the model's on these fits. In the ratio case the loop closed 979 cycles after the write at every corner, and the lock flag rose 3.13 µs after it. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. In the closing case, fb's first edge at ratio 8 lagged the first compared edge by 968.2 ps at tt, 956.2 ps at ss and 953.9 ps at ff, 2 to 3% under the restart delay with the pump off (989.8, 970.9 and 984.1 ps), because the first UP pulse speeds the ring. The same case on a copy of commit 0396e55 with the sequencer of commit cd35183 failed every order check at every corner (`python3 tests/logic/runner.py DIR closing_edge_order`, model plant). There the plant first compared the edge after the closing one, and fb led it by 1510 ps at tt, 1529 ps at ss and 1516 ps at ff at ratio 8. With the gain scaled by 4 the count difference was 209 (code 12), and with the gain scaled by 1/5 it was 15 (code 163). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
+Every corner's band matches the model's calibration, and every count difference and code lies within one of the model's, which counts from the settled preset levels. Where each count opened, the plant had at most 0.42% of the last preset step left at tt, 0.69% at ss and 0.15% at ff, which moved a count by at most 0.006, 0.012 and 0.001 of an edge (`make logic` on the fits of commit b4507ca, with the waits of 36 cycles). In the ratio case the loop closed 871 cycles after the write at every corner, and the lock flag rose 2.858 µs after it. That time includes the 16 windows that lock detection needs after the loop settles, and is not the relock figure of the specification, which the model gives. In the closing case, fb's first edge at ratio 8 lagged the first compared edge by 968.2 ps at tt, 956.2 ps at ss and 953.9 ps at ff, 2 to 3% under the restart delay with the pump off (989.8, 970.9 and 984.1 ps), because the first UP pulse speeds the ring. The same case on a copy of commit 0396e55 with the sequencer of commit cd35183 failed every order check at every corner (`python3 tests/logic/runner.py DIR closing_edge_order`, model plant). There the plant first compared the edge after the closing one, and fb led it by 1510 ps at tt, 1529 ps at ss and 1516 ps at ff at ratio 8. With the gain scaled by 4 the count difference was 209 (code 12), and with the gain scaled by 1/5 it was 15 (code 163). Both ended in cal_fail with the loop never closed. In the highest-rate case fb ran at 1.975 GHz, the rate of the fitted ff ring's band 0 at the window top, and the up count read 1264 edges in 256 cycles. Both counts matched the plant's edges.
