@@ -92,16 +92,17 @@ def preset_settling(figures):
     share = value("preset_criterion_pct") / 100
     if not 0 < share < 1:
         raise BlocksError(f"preset criterion of {share * 100:.3g}% of the step")
-    steps = []
+    steps = {}
     for name in PRESET_STEPS:
         settle, step = value(f"preset_{name}_ns") * 1e-9, value(f"preset_{name}_step_mv") * 1e-3
-        steps.append((model.preset_time_constant(settle, step, share * step), settle, step, share * step))
-    criterion = steps[-1][3]
+        steps[name] = (model.preset_time_constant(settle, step, share * step), settle, step, share * step)
+
+    criterion = steps["release"][3]
     back = value("preset_return_mv") * 1e-3
     if abs(back) > PRESET_RETURN_SHARE * criterion:
         raise BlocksError(f"the preset released from the upper gain level ends {back * 1e3:+.3f} mV from where it "
                           f"started, over a quarter of its {criterion * 1e3:.3f} mV criterion")
-    return max(steps)[1:]
+    return max(steps.values())[1:]
 
 
 # CHARACTERISATION

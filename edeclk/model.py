@@ -126,7 +126,8 @@ class Fit:
             if not any(np.array_equal(rows[:, k], legs) for k in range(len(levels))):
                 raise ModelError(f"{self.corner}: no leg level repeats the vdd/2 leg currents")
         scalars = ("vdd", "r_ohm", "c1_f", "c2_f", "preset_level_v", "gain_step_up_v", "preset_settle_s",
-                   "preset_step_v", "preset_criterion_v", "pfd_overlap_s", "pfd_delay_s", "divider_delay_s", "pfd_gain", "pfd_gain_span_s")
+                   "preset_step_v", "preset_criterion_v", "pfd_overlap_s", "pfd_delay_s", "divider_delay_s",
+                   "pfd_gain", "pfd_gain_span_s")
         for name in scalars:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
