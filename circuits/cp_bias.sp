@@ -7,7 +7,7 @@ Nst3 core_gate start vbn vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0,vt_sig
 * CORE
 Nd1 vbn vbn vss vss nmos_slvt nfin=32 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ pump n unit density, 32 units
 Nk1 core_gate vbn src vss nmos_slvt nfin=2048 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2048),1)} $ K of 64, 2048 units
-Rs src vss {16k*res_scale} $ keeps the core near weak inversion, where the unit current rises faster with temperature
+Rs src vss {10.4k*res_scale}
 
 * CORE MIRROR
 * The mirror's offset copies straight into vbn, so its devices run at a quarter of the pump density and their
