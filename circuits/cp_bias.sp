@@ -11,10 +11,10 @@ Rs src vss {10.4k*res_scale}
 
 * CORE MIRROR
 * The mirror's offset copies straight into vbn, so its devices run at a quarter of the pump density and their
-* sources are degenerated. The resistors stay at 2 kOhm because larger ones take the headroom of Nk1 at ss and
-* 125 C and flatten the unit current's rise with temperature, which offsets the ring's falling gain as a locked loop heats.
-Rmirror vdd mirror_source {2k*res_scale}
-Rdiode vdd diode_source {2k*res_scale}
+* sources are degenerated. The 6 kOhm resistors also set the headroom of Nk1 at ss, which holds the unit
+* current's corner spread where the loop's trim expects it.
+Rmirror vdd mirror_source {6k*res_scale}
+Rdiode vdd diode_source {6k*res_scale}
 Npm1 vbn core_gate mirror_source vdd pmos_slvt nfin=128 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
 Npd1 core_gate core_gate diode_source vdd pmos_slvt nfin=128 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(128),1)} $ 128 units
 

@@ -23,11 +23,8 @@ Nmkn0 outp outn tail vss nmos_lvt nfin=48 l=42n delvtrand={mismatch*agauss(0,vt_
 * The tracking device is the control device's own kind, so at its reset level of vdd/2 the pair acts as one device
 * and the ratio of their gains is near the ratio of their fins. The floor was halved to give the tracking device
 * its reach, and the starving fins grew from 26 to 36 to hold band 0 at ss above 3.4 GHz.
-* The control device takes two thirds of the switched fins. The ring's gain at the lock point follows the control
-* device's share of the current, so a weaker tracking device rails sooner under drift and leaves vctrl to move the
-* way that holds the loop's bandwidth.
-Nmt0 tail vctrl vss vss nmos_slvt nfin=24 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(12),1)} $ control, 12 units
-Nmk0 tail vtrack vss vss nmos_slvt nfin=12 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(6),1)} $ tracking, 6 units
+Nmt0 tail vctrl vss vss nmos_slvt nfin=16 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ control, 8 units
+Nmk0 tail vtrack vss vss nmos_slvt nfin=20 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(10),1)} $ tracking, undoes the ring's 1.29 rise cooled at ss and its 1.31 fall heated at ff, 10 units
 Nmb0 tail vdd vss vss nmos_rvt nfin=4 l=42n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ always-on floor, rvt so that the control and tracking devices set the reach, 4 units
 Ctail tail vss {wire_cap*wire_scale}
 .ends vco_stage

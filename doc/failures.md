@@ -129,4 +129,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A plain secant over vtrack ran out of runs at ss cooled.** The ring's frequency against vtrack is strongly convex (a floor and a device in weak inversion), so every step from vdd/2 landed on the same side of 1.6 GHz, and six runs ended 0.13% short. The search now steps in log frequency and keeps the bracket once it has one, and takes two to six runs a case before the two runs for KVCO.
 - **The held code's bandwidth leaves the window at ss cooled and at ff heated.** The tracking path holds vctrl at vdd/2, but the ring's gain at that vctrl is set by the control device's share of the starving current and by its weak-inversion slope, and both move with the drift. Calibrated at ss and cooled to -40 °C at 0.735 V, band 0 is too fast even with the tracking device off, so vtrack rails at 0.037 V, vctrl settles at 0.364 V, KVCO rises from 5.44 GHz/V at the calibrated lock point to 12.34 GHz/V, the pump falls from 50.8 to 37.2 µA at code 44, and fc rises from 8.76 to 14.51 MHz at ratio 8 (limit 14). Calibrated at ff and heated to 125 °C at 0.665 V, vtrack rises to 0.527 V, KVCO in band 12 falls from 3.19 to 1.16 GHz/V, the pump rises from 72.3 to 105.5 µA at code 60, and fc falls from 9.79 to 5.67 MHz at ratio 4 (limit 6.5). Against the corner's own fc with vctrl at vdd/2 (10.16 MHz at ss, 9.67 MHz at ff) that is ×1.43 and ÷1.71, where the architecture gives drift at fixed vctrl ×/÷1.21. The tt calibration holds at 6.72 to 10.75 MHz, every case locks, and the least phase margin is 55.9° (ff, 125 °C, 0.665 V). Figures from `make drift` on 3c083fb (model with ring, pump and tracking path runs on the schematic).
 - **Checks of that figure.** A KVCO step of 10 mV instead of 20 mV either side of the lock point, with the pump read at the lock point's vctrl instead of vdd/2, gives 14.50 MHz at the ss case and 5.70 MHz at the ff case, so neither the slope's step nor the pump's level explains the miss. The ss case's prediction holds on transistors with the tracking block driving vtrack (3.2009 GHz against 3.2 GHz, benches/drift_track.sp).
-- **Not mended.** No circuit or logic change was made for it. The fix belongs in the ring's starving stage or the pump's bias: a pump unit current that follows the control device's gain at vdd/2, or a tracking input that scales the ring's current rather than adding to it, so that the control device's share stays fixed. A recalibration flag raised from vtrack near the ends of its range would let the PHY restore the trim, but it does not hold the bandwidth while the drift lasts. drift_bandwidth_low and drift_bandwidth_high stay on the pending list.
+- **First attempt, a steeper pump bias.** The mirror resistors of the bias core (circuits/cp_bias.sp) went from 6 kΩ to 2 kΩ. At 6 kΩ they take the headroom of Nk1 at ss and 125 °C and flatten the unit current's rise with temperature. The held code's current now moves by 0.656 instead of 0.733 from ss at 125 °C and 0.665 V to -40 °C and 0.735 V (code 44), and by 1.582 instead of 1.460 from ff at -40 °C and 0.735 V to 125 °C and 0.665 V (code 60), on benches/cp_held.sp. The blocks bench gave drift bandwidth 10.93 to 13.36 MHz at ss (14.51 before), 6.01 to 8.86 MHz at ff (5.67 before) and 7.50 to 10.99 MHz at tt, with every other row held at the three corners (`python3 -m edeclk.blocks --corner C --dir DIR --fit FILE --workers 3`, 2 at ss and tt, on de6656f with that change alone, model with ring, pump and tracking path runs on the schematic). ss now holds, ff does not.
+- **Second attempt, a larger control share.** On top of the first, the ring's control device went from 16 to 24 slvt fins and the tracking device from 20 to 12 (circuits/vco.sp), so the switched fins and the ring's frequency at vdd/2 are unchanged. The ring's gain at the lock point follows the control device's share of the current. With less reach, vtrack rails at 0.579 V at ff heated and vctrl rises from vdd/2 to 0.371 V, where the control device is further on. At ff the blocks bench gave 6.30 to 8.78 MHz with every other row held. At ss it failed two rows: relock took 3.03 µs (limit 3, band 0, code 26), and the drift search stopped because band 0 no longer rises with vtrack below about 0.07 V (3.8625 GHz at 0.037 and 0.072 V), so no drift figure was printed (same command with 1 worker, on 5b5a0ae). A scratch screen with 28 and 8 fins gave the same ratio of fc after to fc before at ff (0.596 against 0.568 with 16 and 20), because the tracking device rails in both.
+- **Third attempt, the bias core nearer weak inversion.** On top of the second, the core resistor went from 10.4 kΩ to 16 kΩ, which raised the held code's rise from ff cooled to heated from 1.58 to 1.63 (benches/cp_held.sp, code 60) but cut the unit current by about 40%. At ff the drift bandwidth was 6.30 MHz again, because the trim scales the code with the unit current and only the ratio of its temperature drift is left, and the pump noise bench found no operating point, so the jitter and spur rows printed nothing (blocks bench at ff on 11ac4d3). It was dropped.
+- **Not kept.** The circuits are those of de6656f again, and the fits in tests/cases are unchanged. The first attempt is the best, since it holds drift_bandwidth_high at every corner, lifts the ff figure from 5.67 to 6.01 MHz and holds every other blocks row, but its fits could not be remade at the three corners and the drift note rerun in the time left. It also needs the pump bench at ss over a few seeds, to show that the lighter mirror degeneration leaves the static phase and headroom as they were, which was not run. The gap left at ff heated is the control device's weak-inversion slope, whose gm over current falls as 1/T (×1.71 from -40 to 125 °C), against a pump that rises 1.58 at most. Holding it needs a pump unit current taken from a replica of the ring's control device, or a tracking input that scales the ring's current rather than adding to it.
