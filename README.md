@@ -3,10 +3,11 @@
 edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET kit. It multiplies a 400 MHz reference by N = 4 to 8 and delivers 1.6 to 3.2 GHz in eight phases 45° apart, from a 0.7 V ± 5% supply over -40 to 125 °C. The ring's gain spreads several times over corners and bands, so the pump current is trimmed after every band search. A 7-bit binary-weighted charge pump, with gate-enabled legs of repeated unit sources, each steered by its own transmission gates to the control node or to a dump node held at its voltage, is set to a constant divided by the measured gain count. The gain step that the count measures is made by a mirror of the pump's own unit current through the preset divider, so the trimmed bandwidth depends only on ratios.
 
 ```
- ref ─► refbuf ─┬───────────► pfd ─up/dn─► cp ───► lpf ──vctrl──► vco (4 stages, 4-bit band bank)
-                │              ▲            ▲ code[6:0] ▲ preset      │ band[3:0]     │ p0..p7
-                │              └── fb ◄── div ◄── divbuf ◄────────────┤               │
-                │                  │    ratio[2:0], restart           │        phase_buf x8 ─► ck0..ck7
+ ref ─► refbuf ─┬───────────► pfd ─up/dn─► cp ───► lpf ──vctrl──────┬─► vco (4 stages, 4-bit band bank, track input)
+                │              ▲            ▲ code[6:0] ▲ preset    │       │ band[3:0]     │ p0..p7
+                │              │                           track ◄──┘       │               │
+                │              └── fb ◄── div ◄── divbuf ◄──────────────────┤               │
+                │                  │    ratio[2:0], restart                 │        phase_buf x8 ─► ck0..ck7
                 └─► logic (reference clock): sequencer, band search, gain count, pump trim, lock, APB
 ```
 
