@@ -1,7 +1,8 @@
 vco tuning point
 .include header.spice
 .include cells.spice
-.param vtrack_v={vdd/2}
+* A vtrack_v below zero leaves vtrack to the tracking path in reset, as in the IP while track_en is low.
+.param vtrack_v=-1
 .include bench.spice
 .include spine_stage.sp
 
@@ -18,10 +19,16 @@ Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
 
 * TRACKING INPUT
-* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
-Vtrack vtrack_src 0 {vtrack_v}
-Rtrack vtrack_src vtrack {1.6k*res_scale}
-Ctrack vtrack 0 {18p*cap_scale}
+* In reset the tracking path's own divider sets vtrack, because its level is off vdd/2 by -3.4 mV at ss and
+* +0.9 mV at ff, which moves the ring by 0.9% at ss. A given vtrack_v is held through about the reset path's
+* resistance with the block enabled. The pair's tail is left off, since its output moves vtrack by under 40 uV.
+.param track_reset={vtrack_v < 0 ? 1 : 0}
+Vtrack_supply vdd_track 0 {vdd}
+Vtrack_en track_en 0 {(1 - track_reset)*vdd}
+Vtrack_bias track_vbn 0 0
+Xtrack vctrl vtrack track_en track_vbn vdd_track 0 track
+Vtrack vtrack_src 0 {max(vtrack_v, 0)}
+Rtrack vtrack_src vtrack {track_reset > 0 ? 1e12 : 1.6k*res_scale}
 
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
