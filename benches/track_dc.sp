@@ -57,10 +57,17 @@ alter vctrl dc = $&mid
 alter ven dc = 0
 op
 let i_reset_ua = -i(vtrack_supply)*1e6
-let reset_mv = (v(xtrack.reset) - mid)*1e3
 echo "vdd_v = $&vdd_v"
 echo "i_track_ua = $&i_track_ua"
 echo "i_reset_ua = $&i_reset_ua"
+
+* The level is read where the holding source carries no current. The divider's own node reads short of it,
+* because the source at vdd/2 pulls it back through the switches (-1.08 mV at ss against -3.4 mV).
+let low_reset = mid - 0.01
+let high_reset = mid + 0.01
+dc vout $&low_reset $&high_reset 0.1m
+meas dc reset_level when i(vout)=0
+let reset_mv = (reset_level - mid)*1e3
 echo "reset_mv = $&reset_mv"
 
 * LEAKAGE AT 125 C
