@@ -24,6 +24,15 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 ## Tracking path
 
 - **At ss the tracking path cannot hold vctrl at vdd/2 once the ring is cooled at the high supply.** Band 0 is the only band that reaches 3.2 GHz at ss, and at vdd/2 it runs at 3.536 GHz, a band residual of 10.5% that calibration leaves to vctrl. Cooled to -40 °C at 0.735 V with vtrack at its usable low end (0.037 V, the tracking devices nearly off) the ring still runs at 3.271 GHz with vctrl at the OTA's balance, so vtrack rails low and vctrl settles about 13 mV below vdd/2 (71 MHz over a KVCO of 5.35 GHz/V). The drift alone is covered with 7.5% to spare, which is the split that the ring was sized for. No fix was made in the circuits, which the drift study shares. The blocks bench gates the drift margin and prints the hold margin (-2.2% at ss, `python3 -m edeclk.blocks --corner ss_125C_0v665` on 3f3103a, schematic), and the drift rows judge what the 13 mV does to the loop.
+- **The ring ran 0.9% slower in the whole deck at ss than in its fit.** The ring bench held vtrack at vdd/2 through 1.6 kOhm, while in the IP the tracking path's reset divider sets it with track_en low. The divider's rail switches do not track over process, so the reset level is 3.4 mV below vdd/2 at ss, 0.8 mV below at tt and 0.9 mV above at ff, and the tracking devices turn 3.4 mV into 0.9% of band 0 at ss. The tracking bench had read -1.08 mV at ss, because its source at vdd/2 pulled the divider's node back through the switches. The ring bench now leaves vtrack to the tracking path in reset, and a given vtrack_v is still held through the resistor with the block enabled. The tracking bench reads the reset level where its holding source carries no current (-3.37 mV at ss). The whole deck with the loop open (benches/ring_open.sp, band 0, vctrl started at 0.28 V, bias lines started at the ss preset state, mean of ten-period ck0 readings from 40 to 55 ns) and the ring bench at the same point gave these frequencies (schematic, deck and bench before on 46331a1, bench after on 8dc9e26):
+
+| Corner | Whole deck | Bench before | Bench after |
+|---|---|---|---|
+| ss_125C_0v665 | 3.1930 GHz | 3.2225 GHz | 3.1931 GHz |
+| tt_25C_0v70 | 3.9878 GHz | 3.9988 GHz | 3.9874 GHz |
+| ff_n40C_0v735 | 4.9980 GHz | 4.9822 GHz | 5.0005 GHz |
+
+  Note that the whole deck started from its operating point runs about 0.5% fast at ss for the first few nanoseconds and settles within 20 ns, while vtrack and vctrl stay within 0.1 mV.
 
 ## PFD and divider
 
