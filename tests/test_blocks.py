@@ -210,6 +210,9 @@ Rout out vss 1k
 .ends
 .subckt divbuf_load in vdd vss
 .ends
+.subckt track vctrl vtrack track_en vbn vdd vss
+Rreset vtrack vss 1k
+.ends
 """
 
 
