@@ -22,6 +22,7 @@ Cctrl vctrl 0 {2.2p*cap_scale}
 * In reset the tracking path's own divider sets vtrack, because its level is off vdd/2 by -3.4 mV at ss and
 * +0.9 mV at ff, which moves the ring by 0.9% at ss. A given vtrack_v is held through about the reset path's
 * resistance with the block enabled. The pair's tail is left off, since its output moves vtrack by under 40 uV.
+* The block's supply does not ramp, because the reset takes about 250 ns to settle vtrack from zero.
 .param track_reset={vtrack_v < 0 ? 1 : 0}
 Vtrack_supply vdd_track 0 {vdd}
 Vtrack_en track_en 0 {(1 - track_reset)*vdd}
