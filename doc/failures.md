@@ -34,6 +34,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
   Note that the whole deck started from its operating point runs about 0.5% fast at ss for the first few nanoseconds and settles within 20 ns, while vtrack and vctrl stay within 0.1 mV.
 
+  With the ring bench mended, the loop bench at ss (`python3 -m edeclk.loop --corner ss_125C_0v665 --workers 1` on 8dc9e26, two-run route, schematic) found the free ring in the step run 340 ppm from its target against 8751 ppm on 845d7d3, and a step error of 2.78% against 60.4%. The settling run read 10.07 ps of lock error, started 773 ps and 5.72% off, and locked at vctrl 0.281 V.
+
 ## PFD and divider
 
 - **Reset onset depended on which input fired last.** A single NAND4 reset gate gave 35 ps against 43 ps and bent the transfer. A NAND2 on each side into a NOR2 with mirrored pull-up stacks replaced it.
