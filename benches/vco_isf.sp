@@ -1,7 +1,6 @@
 vco impulse sensitivity by charge kicks
 .include header.spice
 .include cells.spice
-.param vtrack_v={vdd/2}
 .include bench.spice
 .include spine_stage.sp
 
@@ -18,10 +17,13 @@ Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
 
 * TRACKING INPUT
-* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
-Vtrack vtrack_src 0 {vtrack_v}
-Rtrack vtrack_src vtrack {1.6k*res_scale}
-Ctrack vtrack 0 {18p*cap_scale}
+* The tracking path's own divider sets vtrack in reset, as in the tuning bench that the lock point comes from.
+* At ff its level sits 0.9 mV above vdd/2, and a ring held at vdd/2 ran 0.22% slow, which walked the kicks over
+* only 0.84 of a cycle. The pair's tail is off, and the block's supply does not ramp.
+Vtrack_supply vdd_track 0 {vdd}
+Vtrack_en track_en 0 0
+Vtrack_bias track_vbn 0 0
+Xtrack vctrl vtrack track_en track_vbn vdd_track 0 track
 
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
