@@ -128,7 +128,8 @@ Cfb fb_pin 0 0.5f
 .csparam t_closing_to={t_edge}
 
 * A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, and 5 ps stalled at ff at 0.8 ns and
-* moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle).
+* moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle). The loop bench repeats a run
+* that stalls with a 3 ps limit, which ran past the PFD's first reset after closing at ff.
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
 .tran 1p {t_stop} 0 4p

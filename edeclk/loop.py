@@ -8,7 +8,7 @@ import numpy as np
 
 from edeclk import measure, model
 from edeclk.blocks import BlocksError, characterise
-from edeclk.spice import bench_corner, Run, SimError, read_columns
+from edeclk.spice import bench_corner, Run, SimError, read_columns, simulate_or_refine
 
 FREF = model.FREF
 RATIO = 8
@@ -52,6 +52,10 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # is 7.8, 7.2 and 9.1 s per reference cycle. The run holds the 4 ps step limit throughout (636 steps a reference
 # cycle at tt, preset or closed), so the 34 cycles before closing cost as much as closed ones.
 # A longer plan takes the two-run route with behavioural ring and divider.
+# The whole deck's time step stalled at ff at the PFD's first reset after closing with the preset network of a
+# fifth of the first divider's resistance. Such a run is repeated with a 3 ps step limit, which ran past it.
+LOCK_STEP = ".tran 1p {t_stop} 0 4p"
+LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
 SINGLE_RUN_CYCLES = {"tt_25C_0v70": 173, "ss_125C_0v665": 191, "ff_n40C_0v735": 143}
 
 
@@ -201,9 +205,10 @@ class LoopBench:
     def lock_run(self, band, start_code, code, level, state, settled, cycles):
         params = pins(band, start_code, code, level, state, cycles)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        figures = self.loop.simulate("loop_lock.sp", params, "lock")
+        figures, refined = simulate_or_refine(self.loop, "loop_lock.sp", params, "lock", LOCK_STEP, LOCK_FINE_STEP)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         unsettled = bias_unsettled(figures, settled)
+        unsettled["lock_fine_step"] = int(refined)
         t, waves = read_columns(self.loop.folder / "loop_wave.txt", 6)
         return params, t, waves, cpu, unsettled
 

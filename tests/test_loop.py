@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from edeclk import loop, measure, model
-from edeclk.spice import SimError
+from edeclk.spice import ROOT, SimError
 
 
 def clock(t, period, delay, high=0.7, edge=20e-12):
@@ -469,3 +469,19 @@ def test_replan_fails_on_a_run_shorter_than_the_plan_from_its_start():
     assert loop.replan(fit, cal.band, cal.code, closure, response) == cycles
     with pytest.raises(SimError, match="shorter than"):
         loop.replan(fit, cal.band, cal.code, closure, response[:-1])
+
+
+
+def test_lock_deck_holds_the_step_line_that_the_retry_replaces():
+    deck = (ROOT / "benches" / "loop_lock.sp").read_text()
+    assert deck.count(loop.LOCK_STEP) == 1 and loop.LOCK_FINE_STEP not in deck
+    assert loop.LOCK_STEP.split()[-1] == "4p" and loop.LOCK_FINE_STEP.split()[-1] == "3p"
+
+
+def test_lock_run_reports_whether_it_needed_the_finer_step(tmp_path, monkeypatch):
+    bench = bench_with(tmp_path, {})
+    bench.loop = FakeRun(tmp_path, {f"closing_{node}": 0.35 for node in loop.BIAS_NODES})
+    state = {name: 0.35 for name in loop.PRESET_NODES}
+    monkeypatch.setattr(loop, "read_columns", lambda path, columns: (np.zeros(4), np.zeros((columns, 4))))
+    _, _, _, _, unsettled = bench.lock_run(2, 0, 36, 0, state, state, 100)
+    assert unsettled["lock_fine_step"] == 0
