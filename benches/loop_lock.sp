@@ -130,9 +130,8 @@ Cfb fb_pin 0 0.5f
 * A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, and 5 ps stalled at ff at 0.8 ns and
 * moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle).
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
-* Trap's default charge tolerance let the step grow across the PFD's edges, and the run stalled at the first
-* reset after closing at ff (or at the first reference edge, with one gate delay added to the preset network).
-* chgtol is 1e-18 C, as in the pump bench.
+* Trap's default charge tolerance let the step grow across the PFD's edges and stalled the run at the first
+* reset after closing at ff, so chgtol is 1e-18 C as in the pump bench.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
 .tran 1p {t_stop} 0 4p
 
