@@ -131,9 +131,7 @@ Cfb fb_pin 0 0.5f
 * moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle). The loop bench repeats a run
 * that stalls with a 3 ps limit, which ran past the PFD's first reset after closing at ff.
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
-* Trap's default charge tolerance let the step grow across the PFD's edges and stalled the run at the first
-* reset after closing at ff, so chgtol is 1e-18 C as in the pump bench.
-.option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
+.option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
 .tran 1p {t_stop} 0 4p
 
 .control
