@@ -21,12 +21,11 @@ Cctrl vctrl 0 {2.2p*cap_scale}
 * TRACKING INPUT
 * In reset the tracking path's own divider sets vtrack, because its level is off vdd/2 by -3.4 mV at ss and
 * +0.9 mV at ff, which moves the ring by 0.9% at ss. A given vtrack_v is held through about the reset path's
-* resistance, and the block, still in reset, is then cut off from vtrack. An enabled block with its tail off
-* left its output mirrors floating, and the operating point failed at ss cooled to -40 C. The pair's tail is
-* off, since its output moves vtrack by under 40 uV. The block's supply does not ramp, because the reset takes
-* about 250 ns to settle vtrack from zero.
+* resistance, and the block is then unpowered and cut off from vtrack, because with it powered the operating
+* point failed at ss cooled to -40 C with vtrack held low. The pair's tail is off, since its output moves vtrack
+* by under 40 uV. The block's supply does not ramp, because the reset takes about 250 ns to settle vtrack from zero.
 .param track_reset={vtrack_v < 0 ? 1 : 0}
-Vtrack_supply vdd_track 0 {vdd}
+Vtrack_supply vdd_track 0 {track_reset*vdd}
 Vtrack_en track_en 0 0
 Vtrack_bias track_vbn 0 0
 Xtrack vctrl track_out track_en track_vbn vdd_track 0 track
