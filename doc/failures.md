@@ -91,6 +91,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Toggling every leg's switches parked the idle legs' drain charge.** At code 24 the parked charge was 24.6 aC/mV at tt and 26.8 aC/mV at ss, worth 3.39 and 5.07 ps against 3 ps. Per-leg gate enables on the switch lines keep an idle leg parked on vdump, which brings code 24 to 6 to 13 aC/mV.
 - **The replica loop was too slow at ss with 50 pF and long mirrors.** The pairs lost headroom to the diode mirrors, seed 2 read UP 2.5% low at 2.8 µs, and the pulse bench read 3.5 aC/mV instead of about 38. The mirrors are now 500 nm and 1 µm, vbpr carries 25 pF, and the pulse bench starts its pulses at 2.8 µs.
 - **A 10 ns supply ramp stalled the DC bench at the bias start node.** It stopped at tt for codes 32 and 64 and at ff for seven seeds. A 100 ns ramp cures all but seed 22 at ff at 0.535 V, which still stops; the DC bench (edeclk/pump_dc.py) now runs a stalled case once more with its largest step cut from 1 ns to 200 ps, which runs seed 22 to its end (UP-DN -8.3% at code 24), and on seed 21 the two steps agree to 1e-5.
+- **The leg bench stalled at ss and -40 °C.** At both cold ss crossings benches/cp_legs.sp stopped 0.3 ns into its supply ramp on the bias start node, and gear, rshunt, gmin and a stepped ramp all stalled too. The blocks bench and the crossings now repeat a stalled leg run with its largest step cut from 1 ns to 100 ps, as the pump DC bench does, at about nine times the CPU of that run. Every leg at both crossings stalled and ran through on the repeat (UP 0.8269 µA at 0.665 V), and neither crossing then reported a failed check (`python3 -m edeclk.crossings --only ss_n40C_0v665` on ff47886 and `--only ss_n40C_0v735` on cc2edb8, schematic and model, 1709 to 1717 s of CPU each).
 - **The pump bench read the ss window top before the replica had settled.** The replica's bias vbpr settles with a time constant of 40 to 50 reference cycles at ss, and the bench settled only 80 cycles at a new level and 40 at a new code. Seed 1 at 0.465 V and code 33 read its static phase 0.93 ps small and its UP current 2.2% low, and the drift the bench printed, the move over the last 50 ns, was about half of what vbpr still had to go. The bench now settles 240 cycles at a new level, 160 when a code turns legs on and 60 when it only turns legs off (240 and 160 cycles read every case of that seed within 0.05 ps and 0.11% of UP of 600-cycle settling), and it judges the drift over the last 100 ns, which bounds what is left for any time constant under 58 cycles.
 
 ## Preset network
