@@ -5,14 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from edeclk import model
+from edeclk import model, track
 from edeclk.errors import BlocksError
 from edeclk.spice import Run, SimError, move_header, read_columns
 
 SUPPLIES = (0.665, 0.735)
 TEMPERATURES = (-40, 125)
 RATIOS = (4, 8)
-USABLE_SHARE = 0.5          # an end of vtrack is usable while the output gives half its mid-range current
 TRACK_GAIN_GUESS = 1.25     # tracking device fins over control device fins, the first guess of K_track / KVCO
 KVCO_STEP = 0.02            # vctrl either side of the lock point for KVCO, V
 LOCK_TOLERANCE = 1e-3       # a search stops within this share of the locked frequency
@@ -42,59 +41,15 @@ def moved_header(header, folder, temp, vdd):
 
 
 # TRACKING PATH AT DC
-def _sweep(x, y, what):
-    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
-        raise BlocksError(f"{what}: need two equal sweeps of three or more points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise BlocksError(f"{what}: the sweep holds a non-finite value")
-    if np.any(np.diff(x) <= 0):
-        raise BlocksError(f"{what}: the swept voltage does not rise")
-    return x, y
-
-
 def track_offset(vctrl, current, mid):
     """vctrl at which the net current onto the tracking capacitor is zero, less mid (V)."""
-    vctrl, current = _sweep(vctrl, current, "track offset")
-    crossings = np.nonzero(np.sign(current[:-1]) * np.sign(current[1:]) <= 0)[0]
-    if len(crossings) != 1:
-        raise BlocksError(f"track offset: the current crosses zero {len(crossings)} times over the sweep")
-    k = crossings[0]
-    if current[k + 1] == current[k]:
-        return float(vctrl[k] - mid)
-    if not current[k + 1] > current[k]:
+    offset = track.balance(vctrl, current) - mid
+    if not current[-1] > current[0]:
         raise BlocksError("track offset: the current falls as vctrl rises, so the tracking loop has the wrong sign")
-    return float(vctrl[k] - current[k] * (vctrl[k + 1] - vctrl[k]) / (current[k + 1] - current[k]) - mid)
+    return offset
 
 
-def track_range(vtrack, sourcing, sinking, mid, share=USABLE_SHARE):
-    """Lowest and highest vtrack (V) at which the output still gives share of its mid-range current.
-
-    sourcing is swept with vctrl above the reference and is positive, sinking with vctrl below and negative.
-    """
-    vtrack, sourcing = _sweep(vtrack, sourcing, "track sourcing")
-    _, sinking = _sweep(vtrack, sinking, "track sinking")
-    if not vtrack[0] <= mid <= vtrack[-1]:
-        raise BlocksError(f"track range: {mid:.3f} V is outside the sweep")
-    source_mid = float(np.interp(mid, vtrack, sourcing))
-    sink_mid = -float(np.interp(mid, vtrack, sinking))
-    if not (source_mid > 0 and sink_mid > 0):
-        raise BlocksError(f"track range: the output gives {source_mid:.3g} A sourcing and {-sink_mid:.3g} A "
-                          "sinking at mid-range")
-
-    def end(values, threshold, upward):
-        order = np.nonzero(vtrack >= mid)[0] if upward else np.nonzero(vtrack <= mid)[0][::-1]
-        previous = None
-        for k in order:
-            if values[k] < threshold:
-                if previous is None:
-                    return float(vtrack[k])
-                v0, v1, y0, y1 = vtrack[previous], vtrack[k], values[previous], values[k]
-                return float(v0 + (threshold - y0) * (v1 - v0) / (y1 - y0))
-            previous = k
-        return float(vtrack[order[-1]])
-
-    return end(-sinking, share * sink_mid, False), end(sourcing, share * source_mid, True)
+track_range = track.usable_ends
 
 
 def track_dc(folder, header, netlist, vdd):
