@@ -122,16 +122,16 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 | Step | Reference cycles | Time (ns) |
 |---|---|---|
 | start-up wait after `enable`, over the bias start-up | 800 | 2000 |
-| wait after a ratio write, recalibration or loss of lock | 72 | 180 |
+| wait after a ratio write, recalibration or loss of lock | 36 | 90 |
 | band search, five steps of 8 cycles' settling and a 32-cycle count of fb against 32 | 5 × (8 + 32) | 500 |
-| gain count at vdd/2 - 0.1 V, after 72 cycles' settling | 72 + 256 | 820 |
-| gain count at vdd/2 + 0.1 V | 72 + 256 | 820 |
+| gain count at vdd/2 - 0.1 V, after 36 cycles' settling | 36 + 256 | 730 |
+| gain count at vdd/2 + 0.1 V | 36 + 256 | 730 |
 | pump code = K_trim / count difference, rounded, in a sequential divider | 16 | 40 |
 | preset at whichever of the three levels counted nearest the target | 32 | 80 |
 | closing, with the divider restarted on a reference edge | 1 | 2.5 |
-| lock detection, 16 windows of 16 cycles with the exact count | 256 | 640 |
+| lock detection, 8 windows of 16 cycles with the exact count, the first opened on the restart's first fb edge | 2 + 128 | 325 |
 
-The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. From a ratio write the loop closes 976 cycles (2.44 µs) later, and the relock figure below adds the closed loop's settling to 25 ps.
+The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. From a ratio write, counting the write's three cycles, the loop closes 871 cycles (2.18 µs) later. The relock figure below adds the closed loop's settling to 25 ps, and STATUS.locked rises 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
 From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model with the logic's sequence, fitted to the schematic's block runs.
