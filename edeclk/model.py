@@ -13,7 +13,9 @@ FREF = 400e6
 T_REF = 1 / FREF
 K_TRIM = 2450
 CODE_MIN, CODE_MAX = 24, 125
-CODE_TYPICAL = 33               # calibration's code at tt and ratio 8, count difference 74
+# A code between the least and greatest for the pump bench. Calibration chose it at tt and ratio 8 before the
+# ring had its tracking device, and chooses 49 since.
+CODE_TYPICAL = 33
 BANDS = 16
 RATIOS = (4, 5, 6, 7, 8)
 
