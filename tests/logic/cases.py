@@ -38,6 +38,21 @@ def fit_for(corner):
     return Fit.from_json(FITS / f"fit_{corner}.json")
 
 
+def model_searches(fit, ratio):
+    """The model's calibration with every band count read as the model reads it and one higher.
+
+    The model floors each band count, while the logic counts the fb edges in a window whose start falls at any
+    phase of fb, so a count can read one higher. At ff and ratio 8 the counts are 33.9 and 30.6 in bands 4 and 5,
+    and the logic can choose either band.
+    """
+    return [calibrate(fit, ratio, search_error=error) for error in (0, 1)]
+
+
+def model_for_band(fit, ratio, band):
+    searches = model_searches(fit, ratio)
+    return next((cal for cal in searches if cal.band == band), searches[0]), sorted({cal.band for cal in searches})
+
+
 def control(ratio, enable=True, recalibrate=False):
     return (ENABLE if enable else 0) | ((ratio - 4) << 4) | (RECALIBRATE if recalibrate else 0)
 
@@ -628,9 +643,9 @@ async def ratio_six_to_eight(dut, corner):
     if rise is not None:
         bench.figure("locked_us_logic_model", f"{rise / FREF * 1e6:.4f} {seconds * 1e6:.4f}")
     registers = await bench.registers()
-    expected = calibrate(bench.fit, 8)
-    bench.check("band as the model's at ratio 8", registers["band"] == expected.band,
-                f"band {registers['band']}, model {expected.band}")
+    expected, bands = model_for_band(bench.fit, 8, registers["band"])
+    bench.check("band as the model's at ratio 8", registers["band"] in bands,
+                f"band {registers['band']}, model {bands}")
     bench.finish()
 
 
@@ -717,12 +732,11 @@ async def static_offset(dut, corner, sign):
 async def corner_ratio(dut, corner, ratio):
     case = f"corner_{corner}_ratio_{ratio}"
     bench = await start(dut, case, corner, ratio)
-    expected = calibrate(bench.fit, ratio)
     await bench.write(CTRL, control(ratio))
     locked = await bench.settle()
     registers = await bench.registers()
-    bench.check("band as the model's", registers["band"] == expected.band,
-                f"band {registers['band']}, model {expected.band}")
+    expected, bands = model_for_band(bench.fit, ratio, registers["band"])
+    bench.check("band as the model's", registers["band"] in bands, f"band {registers['band']}, model {bands}")
     bench.check("outcome as the model's", locked == (not expected.cal_fail),
                 f"locked {locked}, cal_fail {registers['cal_fail']}, model cal_fail {expected.cal_fail} "
                 f"(delta {expected.delta}, code {expected.code})")
