@@ -117,7 +117,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The unreachable-gain case relied on the unsettled counts.** With the gain scaled by 1/4 the settled count difference is 20 and the code 123, inside 24 to 125, so the loop calibrated and locked. It had read 19 (code 129) only because the counts were taken before the preset settled. The case now scales the gain by 1/5 (difference 15, code 163).
 - **The loop closed with fb about 1.5 ns early.** The sequencer raised pfd_en, dropped restart and applied the code on one edge. The pins change just after that edge, so the PFD was still in reset on it and first compared the next reference edge, after the divider's first fb edge. The model let a pin act on the edge that wrote it, so the logic bench never saw this. The code now goes on when presetting begins and pfd_en rises a cycle before restart falls, the model's plant lets its PFD take an edge only with pfd_en already high, and the logic bench checks the closing edge order.
 - **The first lock window always came up short.** It opened on the closing edge, from a count sampled while restart still held the divider, and the restarted divider gives its first fb edge only about 1 ns after that edge. The window therefore counted 15 edges, and locked rose only after 17 windows, 1251 cycles (3.1275 µs) after a ratio write at every corner in the logic bench. The first window now opens on the edge where the fb count first shows the restart's first edge, and locked needs 8 exact windows, so it rises 1109 cycles (2.7725 µs) after the write.
-- **The logic chose band 5 at ff and ratio 8 where the model chose band 4.** On the fits of the merged design the band counts there are 33.9 in band 4 and 30.6 in band 5. The model floors a count to 33 and 30 and keeps band 4, while the logic counts the fb edges in a window that starts at any phase of fb and read 34 and 31, so band 5 counted nearer 32. Both bands are searchable there, and the bandwidth rows cover both. The logic bench now accepts the band of the model's search with its counts read either way and checks the count difference and code against the model's calibration in that band (`make logic` on the fits of commit 8fd7a7e and later).
+- **The logic chose band 5 at ff and ratio 8 where the model chose band 4.** On the fits of the merged design the band counts there are 33.9 in band 4 and 30.6 in band 5. The model floors a count to 33 and 30 and keeps band 4, while the logic counts the fb edges in a window that starts at any phase of fb and read 34 and 31, so band 5 counted nearer 32. Both bands are searchable there, and the bandwidth rows cover both. The logic bench now accepts the band of the model's search with its counts read either way and checks the count difference and code against the model's calibration in that band (`make logic` on the fits of commit b11bb06).
 - **The cocotb test module was not found.** cocotb's runner hands the simulator its own sys.path and ignores a PYTHONPATH given in its environment, so the runner puts the project root and `tests/logic` on sys.path itself.
 
 ## Model agreement
