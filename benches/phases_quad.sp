@@ -4,7 +4,6 @@ ring and phase buffers at 3.2 GHz over mismatch seeds
 .include header.spice
 .include cells.spice
 .param mismatch=1
-.param vtrack_v={vdd/2}
 .include bench.spice
 .include spine_stage.sp
 
@@ -24,10 +23,12 @@ Rctrl vctrl_src vctrl {1.3k*res_scale}
 Cctrl vctrl 0 {2.2p*cap_scale}
 
 * TRACKING INPUT
-* Held at the tracking path's reset level through its capacitor and about the resistance of its reset path.
-Vtrack vtrack_src 0 {vtrack_v}
-Rtrack vtrack_src vtrack {1.6k*res_scale}
-Ctrack vtrack 0 {18p*cap_scale}
+* The tracking path's own reset sets vtrack, as in the IP while track_en is low and in the tuning bench. Held
+* at vdd/2 by a source instead, the ring would run off the frequency that its fit gives. The pair's tail is off.
+Vtrack_supply vdd_track 0 {vdd}
+Vtrack_en track_en 0 0
+Vtrack_bias track_vbn 0 0
+Xtrack vctrl vtrack track_en track_vbn vdd_track 0 track
 
 .param bit0={floor(band/1)-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
@@ -84,9 +85,10 @@ Nmpre_n pre divck 0 0 nmos_rvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)} 
 Cpre_wire divck 0 {1f*cap_scale}
 Cpre_out pre 0 {1f*cap_scale}
 
-* A 1 TOhm shunt on every node lets the first time step converge. Without it seed 26 at ss failed there, at the
-* divider buffer's nodes, once the ring had its tracking device. It draws under 1 pA a node.
-.option method=trap rshunt=1e12
+* A 1 GOhm shunt on every node lets the first time step converge, as in the lock decks. Without a shunt seed 26
+* at ss failed there, at the divider buffer's nodes, once the ring had its tracking device, and with 1 TOhm seeds
+* 15 and 25 at ff still did. It draws under 1 nA a node.
+.option method=trap rshunt=1e9
 * The step limit gives 200 steps a cycle at 3.2 GHz. The first 1.5 ns are not stored.
 .tran 1p 4.8n 1.5n 1.5625p
 

@@ -206,7 +206,7 @@ The release candidate that signed off at three corners was reviewed by reading i
      - STATUS.locked follows 16 exact windows of 16 cycles after closing, so it rises 3.08 µs after a ratio write at the earliest, and the first window miscounts across the restart.
      - serious
      - Locked after 8 exact windows of 16 cycles, the first opened on the reference edge where the fb count first shows the restart's first edge. The shorter waits of RR2 shorten the time to closing, and locked_us with it.
-     - locked_flag from the blocks bench at every corner, where the model runs the sequencer's detector on its own fb edges after relock's closing (2.7725 µs at tt, ss and ff on the committed fits, model). The logic bench's ratio case times STATUS.locked from the write at each corner's fit and requires it within one cycle of the model's locked_us. It read 1109 cycles at every corner, against 1251 cycles (3.1275 µs) for the earlier sequencer on the same fits. The model's detector has unit tests with known edge trains, a window one edge off either way and a first window after a held divider.
+     - locked_flag from the blocks bench at every corner, where the model runs the sequencer's detector on its own fb edges after relock's closing (2.5025 µs at tt, ss and ff on the fits of b11bb06, model, with the waits of 36 cycles). The logic bench's ratio case times STATUS.locked from the write at each corner's fit and requires it within one cycle of the model's locked_us. It read 1001 cycles at every corner (1109 with the waits of 72 cycles), against 1251 cycles (3.1275 µs) for the earlier sequencer on the same fits. The model's detector has unit tests with known edge trains, a window one edge off either way and a first window after a held divider.
    * - RR5
      - The lock run is capped at 220 closed cycles and returns the cap even when the model never settles. At ss the plan asks for 257 cycles, and the error is still falling across the judged cycles (12.93 ps against the bench's own 12.5 ps plan).
      - moderate

@@ -71,7 +71,7 @@ The static phase error is designed to 15 ps at the worst corner and seed with si
 
 ### Tracking path
 
-Once locked rises, track_en rises and the tracking path (`circuits/track.sp`) holds vctrl near vdd/2 while the supply and temperature drift, so the band and pump code that calibration chose keep the loop inside its bandwidth window. A symmetrical OTA compares vctrl with vdd/2 from its own divider and integrates its output current onto an 18 pF capacitor (node vtrack). vtrack drives a second starving device in each ring stage, 20 slvt fins beside the control device's 16. While track_en is low a reset divider holds vtrack at vdd/2. The split between the two inputs is that vctrl covers the band residual that calibration leaves (half the widest band step and a count) and vtrack covers the drift.
+Once locked rises, track_en rises and the tracking path (`circuits/track.sp`) holds vctrl near vdd/2 while the supply and temperature drift, so the band and pump code that calibration chose keep the loop inside its bandwidth window. A symmetrical OTA compares vctrl with vdd/2 from its own divider and integrates its output current onto an 18 pF capacitor (node vtrack). vtrack drives a second starving device in each ring stage, 20 slvt fins beside the control device's 16. While track_en is low a reset divider holds vtrack near vdd/2 (0.8 mV below it at tt, 3.4 mV below at ss and 0.9 mV above at ff), and the ring's tuning bench lets that reset set vtrack, so the ring is fitted as the IP runs it. The split between the two inputs is that vctrl covers the band residual that calibration leaves (half the widest band step and a count) and vtrack covers the drift.
 
 The tracking loop's unity-gain frequency is f_t = gm · K_track / (2π · C · KVCO). Once locked the model's loop gain becomes KVCO · (1 + ω_t/s) / s in place of KVCO / s, a pole at zero and a zero at ω_t. Relock leaves it out, because track_en is low until locked rises.
 

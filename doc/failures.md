@@ -150,6 +150,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The rest of the IP read 0.78 mW at tt over 30 ns.** Under uic the first step throws the bias core's gate line from its preset state, and the supply current comes back to 0.525 mW over about 150 ns. The run now lasts 80 reference cycles and averages the last 8, with a check that the two halves of those agree within 0.5%.
 - **The rest run stopped at a 20 ps step limit.** The 100 Ω, 20 fF reference input is stiff at its edges, so it takes the loop bench's 4 ps limit.
 - **The duty cycle at the spine input was 59.7 to 63.3% at every corner and ratio.** The ring node rises in 29 ps and falls in 51 ps (tt, N = 8), so it stays above vdd/2 for 57 to 59% of the cycle, and the 8/8 rvt input inverter (threshold 0.50 vdd) added about 4% on its slow rising output. The input stage is now 8 slvt p-fins and 6 sram n-fins (threshold 0.63 to 0.67 vdd) and the output stage 10 p-fins and 22 n-fins (0.47 vdd). The duty is 50.8 to 53.0%, the ring frequency moved under 0.2%, and the quadrature over 30 seeds rose to 3.68 ps at tt and 4.25 ps at ss (it was 2.97 and 3.33), because the weaker devices now drive the rising ck edge.
+- **The quadrature bench failed its first time step at ff.** In the clean-clone CI run on 1ddeee1, seed 25 at ff in band 5 stopped at the initial time point on vctrl, and a standalone rerun with vtrack set by the tracking block's reset stopped at seed 15. A 1 GOhm shunt on every node, as in the lock decks, ran both seeds either way (1 TOhm before). benches/phases_quad.sp now has both: the block's reset sets vtrack as in the tuning bench, and the shunt is 1 GOhm.
 
 ## Drift after lock
 

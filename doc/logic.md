@@ -73,15 +73,15 @@ In lock the fb edges sit near the reference's rising edges while the count is sa
 
 The model runs the same detector (`model.lock_rise`) on the fb edges of the closed loop that its relock runs, from the same preset cycles and closing edge. The count read on reference edge k holds the fb edges before the falling edge 1.5 cycles earlier. As for relock, the lock point is put 15 ps late and 15 ps early, and the later rise is kept. locked_us adds the 3 cycles that a CTRL write takes to reach the sequencer and the cycles of the sequence up to closing, which come from the model's wait constants, so it moves with them cycle for cycle. The blocks bench prints it as locked_us, the figure of the locked_flag row.
 
-| Corner | locked_us, model | Cycles from closing to locked | STATUS.locked, logic bench | Relock from the sequencer's restart, model |
+| Corner | locked_us, model | Cycles from closing to locked | STATUS.locked, logic bench | Relock, model |
 |---|---|---|---|---|
-| tt | 2.7725 µs | 130 | 1109 cycles (2.7725 µs) | 2.7575 µs |
-| ss | 2.7725 µs | 130 | 1109 cycles (2.7725 µs) | 2.925 µs |
-| ff | 2.7725 µs | 130 | 1109 cycles (2.7725 µs) | 2.595 µs |
+| tt | 2.5025 µs | 130 | 1001 cycles (2.5025 µs) | 2.495 µs |
+| ss | 2.5025 µs | 130 | 1001 cycles (2.5025 µs) | 2.5825 µs |
+| ff | 2.5025 µs | 130 | 1001 cycles (2.5025 µs) | 2.3275 µs |
 
-The model columns come from `blocks.all_figures` on the fits committed in `tests/cases` at commit 845d7d3 (made by `make fits` from the schematic), run on commit 79ebe4b with `python3 -c "from edeclk import blocks, model; [print(c, blocks.all_figures(model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0]['locked_us']) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"`. The logic bench column is the ratio case of `python3 -m edeclk.logic_bench` on commit f262e5e, the RTL in Icarus around the model's plant on the same fits. The two agree to the cycle at every corner. The bench's plant has no static offset, and at ratio 8 the logic's count difference is one below the model's at tt and ss (code one higher, corner cases of the same run), and neither moved the rise.
+Both model columns count from the write. They come from the blocks bench at each corner on commit b11bb06, whose runs made the fits committed there (`python3 -m edeclk.blocks --corner C --fit tests/cases/fit_C.json`, model fitted to the schematic), with the waits of 36 cycles. The logic bench column is the ratio case of `make logic` on commit 45fa997, the RTL in Icarus around the model's plant on the same fits. The two agree to the cycle at every corner. At ff the logic chose band 5 where the model's floored counts choose band 4 (see the band search note in `doc/failures.md`), and the rise did not move.
 
-The same run covers the two cases that a lock detector on count windows must get right. With each corner's ring held 1% fast or 1% slow after closing, the longest run of exact windows was 6 at every corner, so locked never rose and the timeout set cal_fail. With the lock point held 20 ps late and 20 ps early, every corner locked and kept lock for the 200 cycles that followed, with fb at +20.0 and −20.0 ps at tt, +19.72 and −20.26 ps at ss and +20.0 and −20.0 ps at ff in the last cycle.
+The same run covers the two cases that a lock detector on count windows must get right. With each corner's ring held 1% fast or 1% slow after closing, the longest run of exact windows was 6 at every corner, so locked never rose and the timeout set cal_fail. With the lock point held 20 ps late and 20 ps early, every corner locked and kept lock for the 200 cycles that followed, with fb at +20.0 and −20.0 ps at tt, +20.12 and −19.88 ps at ss and +20.0 and −20.0 ps at ff in the last cycle.
 
 ## Ports
 
