@@ -196,7 +196,7 @@ The release candidate that signed off at three corners was reviewed by reading i
      - The preset bench times settling to 1 mV of a 58 mV step, and the model and the logic bench divide that time by ln 100. At ss the time constant is 63.2 ns, not 55.7 ns, and the count error when a gain count opens is 0.527 edges against the bench's 0.5.
      - serious
      - The preset bench times each step (down, down to up, release) on both filter nodes to 1% of its own step, and the fit carries the slowest step's time, step and criterion with τ = t / ln(step / criterion). Halving the divider was not enough, so the divider is a fifth of its first resistance with the gain-step current five times larger, and the gain-step mirrors run all the time, steered to the divider or to a supply, so that vbn and vbpr see no step at closing. The slowest step takes 32.4 reference cycles at ss (τ 17.6 ns), and the logic and the model wait 36 cycles before each count.
-     - The logic bench's settling case at every corner (at most 0.69% of the step left and 0.012 of an edge, ``make logic``), relock from the blocks bench (2.488, 2.248 and 2.310 µs at tt, ss and ff on the fits of commit b4507ca, model), and the loop bench at ss, which closed 1.3 mV from the closing level (37 mV before). That run now takes the whole transistor deck at ss and misses its lock error for a ring that runs slower in the deck than in its bench (``ss-deck-ring``), and the ff lock run stalls just after closing on the new network (``ff-lock-stall``). The locked_flag row is not built (``edeclk:spec:locked_flag``).
+     - The logic bench's settling case at every corner (at most 0.69% of the step left and 0.012 of an edge, ``make logic``), relock from the blocks bench (2.488, 2.248 and 2.310 µs at tt, ss and ff on the fits of commit b4507ca, model), and the loop bench at ss, which closed 1.3 mV from the closing level (37 mV before). The ring's tuning bench now lets the tracking block's reset set vtrack, as the IP does, after the deck's ring ran 0.8% slower than its fit at ss, and the loop bench repeats a lock run that stalls with a 3 ps step limit. In the clean-clone CI run on 1ddeee1 relock was 2.495, 2.583 and 2.328 µs, locked_us 2.5025 µs, and the lock runs read 7.41, 3.43 and 8.97 ps with model agreement of 2.4, 3.2 and 3.2% at tt, ss and ff, the ff run without the retry.
    * - RR3
      - The relock figure assumed no static phase error. At ss a constant offset of −20 ps makes relock 2.90 µs and −24 ps 3.44 µs, so static_phase and relock cannot both sit at their limits.
      - serious

@@ -14,39 +14,39 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME).
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds).
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.353 |  |  | 18.65 | transistors, schematic |
-| lock_typical | at most 25 | ps | 2.382 |  |  | 22.62 | transistors, schematic |
-| lock_corners | at most 25 | ps | 2.382 | 10.95 | 8.222 | 14.05 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.769 | 3.519 | 2.742 | 16.48 | model against schematic |
-| static_phase | at most 25 | ps | 9.773 | 10.3 | 11.06 | 13.94 | transistors, schematic |
-| quadrature | at most 6 | ps | 3.693 | 4.245 | 3.266 | 1.755 | transistors, schematic |
-| range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.8828 | 0.7172 | transistors, schematic |
-| range_high | at least 3.2 | GHz | 6.228 | 4.63 | 7.926 | 1.43 | transistors, schematic |
-| band_overlap | at least 10 | % | 72.9 | 64.02 | 78.02 | 54.02 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 9.389 | 9.096 | 9.368 | 2.596 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 10.43 | 10.52 | 10.41 | 3.483 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.35 | 62.93 | 61.94 | 6.937 | model |
-| relock | at most 3 | us | 2.643 | 2.825 | 2.59 | 0.175 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.433 | 2.271 | 1.125 | 1.729 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -98.44 | -99.6 | -94.86 | 59.86 | model |
+| power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
+| lock_typical | at most 25 | ps | 7.409 |  |  | 17.59 | transistors, schematic |
+| lock_corners | at most 25 | ps | 7.409 | 3.433 | 8.967 | 16.03 | transistors, schematic |
+| model_agreement | at most 20 | % | 2.409 | 3.178 | 3.155 | 16.82 | model against schematic |
+| static_phase | at most 25 | ps | 9.514 | 9.94 | 10.8 | 14.2 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.42 | 4.137 | not printed | unmet, not printed | transistors, schematic |
+| range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
+| range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
+| band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
+| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.553 | 8.593 | 1.373 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.64 | 11.23 | 10.47 | 2.77 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.2 | 62.05 | 61.2 | 6.201 | model |
+| relock | at most 3 | us | 2.495 | 2.583 | 2.328 | 0.4175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.308 | 2.189 | 1.055 | 1.811 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.65 | -100.9 | -95.24 | 60.24 | model |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0415 |  |  | 0.0415 | extracted layout |
-| flow_hold | at least 0 | ns | 0.0203 |  |  | 0.0203 | extracted layout |
-| locked_flag | at most 3 | us | not printed | not printed | not printed | unmet, not printed | model with the logic's sequence |
-| drift_unlocked | at most 0 |  | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_bandwidth_low | at least 6.5 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_bandwidth_high | at most 14 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_phase_margin | at least 55 | deg | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
+| flow_setup | at least 0 | ns | 0.0443 |  |  | 0.0443 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0234 |  |  | 0.0234 | extracted layout |
+| locked_flag | at most 3 | us | 2.502 | 2.502 | 2.502 | 0.4975 | model with the logic's sequence |
+| drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
+| drift_bandwidth_low | at least 6.5 | MHz | 7.36 | 10.93 | 6.006 | -0.494 (unmet) | model with ring runs on the schematic |
+| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.36 | 8.884 | 0.6367 | model with ring runs on the schematic |
+| drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run ended SIGNOFF OPEN: every specification row passed at every corner, and the five rows of edeclk's own that are not built yet (the locked flag and the four drift rows) stand in `signoff/pending`. Its fault phase passed 4 of 4. It took 2574 s of wall time (spec phase 1802 s, faults 725 s).
+That run ended with every specification row met at every corner except two. The quadrature bench at ff stopped at seed 25's first time step, which the commit after it mends (above), and drift_bandwidth_low reads 6.01 MHz at ff against 6.5, the one row still on `signoff/pending`, after three recorded attempts (`doc/failures.md`, drift after lock). Its spec phase took 2456 s. Since that run only benches/phases_quad.sp, the pending list and the documents have changed.
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
@@ -87,24 +87,25 @@ The drift margin is how far the corner's own frequency at vdd/2 lies inside the 
 
 | Figure | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| gm at vdd/2, sourcing / sinking (nS) | 791 / 777 | 553 / 540 | 1050 / 1040 |
+| gm at vdd/2, sourcing / sinking (nS) | 802 / 788 | 593 / 577 | 1067 / 1056 |
 | C from the integration slope (pF) | 18.04 | 21.66 | 14.44 |
-| band at ratio 8, K_track / KVCO at its lock point (GHz/V) | 2, 7.15 / 6.09 | 0, 8.72 / 5.35 | 4, 8.76 / 6.41 |
-| f_t (kHz) | 8.12 | 6.54 | 15.75 |
-| least fc of the bandwidth rows over f_t | 954 | 1267 | 551 |
-| usable vtrack (V) | 0.047 to 0.634 | 0.105 to 0.586 | 0.036 to 0.687 |
-| reach from vdd/2, up / down (%) | 46.5 / 30.4 | 38.3 / 28.6 | 43.8 / 30.3 |
-| drift margin, worst move (%) | 19.3 at −40 °C, 0.735 V | 7.5 at −40 °C, 0.735 V | 2.2 at 125 °C, 0.665 V |
-| hold margin, worst case (%) | 15.4 at 125 °C, 0.665 V | −2.2 at −40 °C, 0.735 V | 8.5 at 125 °C, 0.665 V |
-| net current onto C at vdd/2, at the corner / at 125 °C (nA) | −2.14 / 5.03 | 5.52 / 5.52 | −2.71 / 3.74 |
-| vctrl offset that balances it, at the corner / at 125 °C (mV) | 2.7 / −6.9 | −10.2 / −10.2 | 2.6 / −3.8 |
+| band at ratio 8, K_track / KVCO at its lock point (GHz/V) | 2, 7.15 / 6.07 | 0, 8.62 / 5.50 | 4, 8.81 / 6.41 |
+| f_t (kHz) | 8.26 | 6.74 | 16.09 |
+| least fc of the bandwidth rows over f_t | 953 | 1269 | 534 |
+| usable vtrack (V) | 0.048 to 0.633 | 0.102 to 0.583 | 0.036 to 0.687 |
+| reach from the reset level, up / down (%) | 46.5 / 30.4 | 38.2 / 28.6 | 43.8 / 30.4 |
+| drift margin, worst move (%) | 19.2 | 7.5 | 2.1 |
+| hold margin, worst case (%) | 15.2 | −2.2 | 8.4 |
+| reset level from vdd/2 (mV) | −0.7 | −3.4 | +0.9 |
+| net current onto C at vdd/2, at the corner / at 125 °C (nA) | −2.17 / 4.91 | 5.42 / 5.42 | −2.75 / 3.61 |
+| vctrl offset that balances it, at the corner / at 125 °C (mV) | 2.7 / −6.4 | −9.4 / −9.4 | 2.6 / −3.6 |
 | reset from a usable end to within 1 mV (ns) | 166 | 248 | 102 |
-| power while tracking / in reset (µW) | 1.03 / 109 | 0.83 / 79 | 1.30 / 153 |
-| phase margin taken by the doublet, worst case (deg, model) | 0.060 | 0.045 | 0.104 |
-| slow tail of a phase step (%, model) | 0.00046 | 0.00039 | 0.0010 |
-| jitter from the tracking path (ps, model estimate) | 0.055 | 0.077 | 0.075 |
+| power while tracking / in reset (µW) | 1.03 / 109 | 0.86 / 79 | 1.31 / 153 |
+| phase margin taken by the doublet, worst case (deg, model) | 0.060 | 0.045 | 0.107 |
+| slow tail of a phase step (%, model) | 0.00046 | 0.00040 | 0.00107 |
+| jitter from the tracking path (ps, model estimate) | 0.055 | 0.075 | 0.077 |
 
-The figures come from `python3 -m edeclk.blocks --corner <corner> --workers 2 --fit tests/cases/fit_<corner>.json`, standalone on 3f3103a, on the schematic unless marked model. A positive current sources onto C. The runs at 125 °C keep each corner's own process and supply. The tracking runs cost 43 s of CPU at tt (22 ngspice runs, 23 s of wall time on two workers), against 596 s for the whole bench.
+The figures come from the blocks bench of the clean-clone CI run on 1ddeee1, on the schematic unless marked model. A positive current sources onto C. The runs at 125 °C keep each corner's own process and supply.
 
 At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 already runs 10.5% fast of 3.2 GHz at vdd/2 there, and vctrl then settles about 13 mV below vdd/2 (`doc/failures.md`). The drift rows judge what that offset does to the loop. Not run here: the OTA's offset over mismatch seeds, K_track in bands other than the one chosen at ratio 8 (the model scales it with KVCO), and the tracking path acting in a transistor lock run, where the lock decks hold track_en low.
 
@@ -137,14 +138,14 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it:
+`signoff/pending` lists what is not met, and CI prints it:
 
-- The two bandwidth rows for drift. With the tracking path on, every drift case holds lock with at least 55.9° of phase margin, but the held code's bandwidth reaches 14.51 MHz at ss cooled to -40 °C and falls to 5.67 MHz at ff heated to 125 °C at 0.665 V (`doc/drift.md`, `doc/failures.md`).
+- drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - CI's wall time, while it is over 30 minutes.
-- At ss and −40 °C the blocks characterisation of `make crossings` stalls in the leg bench, so those two crossings print no loop rows (`doc/crossings.md`).
-- A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl settles about 13 mV below vdd/2 (the hold margin under Tracking path).
 
-The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because two drift rows are still open and the release bars allow nothing open.
+A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
+
+The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because drift_bandwidth_low is unmet and the clean-clone CI run above left no time for it.
 
 ## Studies outside CI
 

@@ -134,92 +134,108 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. From a ratio write, counting the write's three cycles, the loop closes 871 cycles (2.18 µs) later. The relock figure below adds the closed loop's settling to 25 ps, and STATUS.locked rises 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model with the logic's sequence, fitted to the schematic's block runs.
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| relock, ratio 6 to 8, to within 25 ps (us) | 2.64 | 2.83 | 2.59 |
-| band chosen at ratio 8 | 2 | 0 | 5 |
-| pump code chosen at ratio 8 | 33 | 28 | 41 |
-| slowest closed-loop pole (ns) | 63 | 102 | 32 |
-| bias start from a supply ramp (ns) | 47 | 67 | 26 |
+| relock, ratio 6 to 8, to within 25 ps (us) | 2.50 | 2.58 | 2.33 |
+| STATUS.locked, ratio 6 to 8 (us) | 2.50 | 2.50 | 2.50 |
+| band chosen at ratio 8 | 2 | 0 | 4 |
+| pump code chosen at ratio 8 | 49 | 39 | 56 |
+| slowest closed-loop pole (ns) | 63 | 100 | 32 |
+| bias start from a supply ramp (ns) | 45 | 69 | 24 |
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| band | 2 | 0 | 5 |
-| gain count difference | 75 | not printed | 60 |
-| pump code | 33 | 28 | 41 |
-| closing level, gain steps from the preset level | +0 | -1 | +0 |
-| ring frequency at the closing level, from 3.2 GHz (%) | -1.02 | +5.36 | -1.68 |
-| start phase error (ps) | 779 | 860 | 857 |
+| band | 2 | 0 | 4 |
+| gain count difference | 50 | not printed | 44 |
+| pump code | 49 | 39 | 56 |
+| closing level, gain steps from the preset level | +1 | -1 | -1 |
+| ring frequency at the closing level, from 3.2 GHz (%) | +3.46 | -2.75 | -2.25 |
+| start phase error (ps) | 1000 | 916 | 1040 |
 | two-run route (1) or one run of the whole deck (not printed) | not printed | 1 | not printed |
-| planned reference cycles | 76 | 246 | 94 |
-| closed reference cycles | 76 | 246 | 94 |
-| vbn from its level settled with the code, at closing (mV) | -0.21 | -0.24 | -0.15 |
-| vbpr from its level settled with the code, at closing (mV) | +0.26 | +0.38 | +0.14 |
-| vdump from its level settled with the code, at closing (mV) | +0.11 | +0.51 | +0.05 |
-| phase error over the last 20 cycles (ps) | 2.4 | 10.9 | 8.2 |
-| locked control voltage (V) | 0.362 | 0.294 | 0.375 |
-| supply power in lock (mW) | 1.35 | 0.96 | 1.86 |
-| CPU time of the lock run (s) | 837 | not printed | 1060 |
-| CPU time of the settling run (s) | not printed | 872 | not printed |
-| model agreement of the settling run, not the row's figure (%) | not printed | 1.5 | not printed |
-| reference cycles started in lock | not printed | 76 | not printed |
+| planned reference cycles | 166 | 202 | 91 |
+| closed reference cycles | 166 | 202 | 91 |
+| vbn from its level settled with the code, at closing (mV) | -0.34 | -0.52 | -0.34 |
+| vbpr from its level settled with the code, at closing (mV) | +0.45 | +0.96 | +0.41 |
+| vdump from its level settled with the code, at closing (mV) | -0.32 | +0.30 | +0.21 |
+| phase error over the last 20 cycles (ps) | 7.4 | 3.4 | 9.0 |
+| locked control voltage (V) | 0.380 | 0.281 | 0.336 |
+| supply power in lock (mW) | 2.01 | 1.58 | 2.46 |
+| CPU time of the lock run (s) | 1826 | not printed | 1285 |
+| CPU time of the settling run (s) | not printed | 934 | not printed |
+| model agreement of the settling run, not the row's figure (%) | not printed | 2.8 | not printed |
+| reference cycles started in lock | not printed | 86 | not printed |
 | ring cycles per fb period started in lock, least | not printed | 8 | not printed |
 | ring cycles per fb period started in lock, most | not printed | 8 | not printed |
-| planted phase step started in lock (ps) | not printed | -247.5 | not printed |
-| step left at the end of the run started in lock (ps) | not printed | +11.4 | not printed |
+| planted phase step started in lock (ps) | not printed | -247.4 | not printed |
+| step left at the end of the run started in lock (ps) | not printed | +6.0 | not printed |
 | step pulled back (1) | not printed | 1 | not printed |
-| model agreement (%) | 1.8 | 3.5 | 2.7 |
-| CPU time of the run started in lock (s) | not printed | 618 | not printed |
+| model agreement (%) | 2.4 | 3.2 | 3.2 |
+| CPU time of the run started in lock (s) | not printed | 843 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME).
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds).
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.353 |  |  | 18.65 | transistors, schematic |
-| lock_typical | at most 25 | ps | 2.382 |  |  | 22.62 | transistors, schematic |
-| lock_corners | at most 25 | ps | 2.382 | 10.95 | 8.222 | 14.05 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.769 | 3.519 | 2.742 | 16.48 | model against schematic |
-| static_phase | at most 25 | ps | 9.773 | 10.3 | 11.06 | 13.94 | transistors, schematic |
-| quadrature | at most 6 | ps | 3.693 | 4.245 | 3.266 | 1.755 | transistors, schematic |
-| range_low | at most 1.6 | GHz | 0.5202 | 0.3279 | 0.8828 | 0.7172 | transistors, schematic |
-| range_high | at least 3.2 | GHz | 6.228 | 4.63 | 7.926 | 1.43 | transistors, schematic |
-| band_overlap | at least 10 | % | 72.9 | 64.02 | 78.02 | 54.02 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 9.389 | 9.096 | 9.368 | 2.596 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 10.43 | 10.52 | 10.41 | 3.483 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.35 | 62.93 | 61.94 | 6.937 | model |
-| relock | at most 3 | us | 2.643 | 2.825 | 2.59 | 0.175 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.433 | 2.271 | 1.125 | 1.729 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -98.44 | -99.6 | -94.86 | 59.86 | model |
+| power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
+| lock_typical | at most 25 | ps | 7.409 |  |  | 17.59 | transistors, schematic |
+| lock_corners | at most 25 | ps | 7.409 | 3.433 | 8.967 | 16.03 | transistors, schematic |
+| model_agreement | at most 20 | % | 2.409 | 3.178 | 3.155 | 16.82 | model against schematic |
+| static_phase | at most 25 | ps | 9.514 | 9.94 | 10.8 | 14.2 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.42 | 4.137 | not printed | unmet, not printed | transistors, schematic |
+| range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
+| range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
+| band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
+| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.553 | 8.593 | 1.373 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.64 | 11.23 | 10.47 | 2.77 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.2 | 62.05 | 61.2 | 6.201 | model |
+| relock | at most 3 | us | 2.495 | 2.583 | 2.328 | 0.4175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.308 | 2.189 | 1.055 | 1.811 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.65 | -100.9 | -95.24 | 60.24 | model |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0415 |  |  | 0.0415 | extracted layout |
-| flow_hold | at least 0 | ns | 0.0203 |  |  | 0.0203 | extracted layout |
-| locked_flag | at most 3 | us | not printed | not printed | not printed | unmet, not printed | model with the logic's sequence |
-| drift_unlocked | at most 0 |  | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_bandwidth_low | at least 6.5 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_bandwidth_high | at most 14 | MHz | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
-| drift_phase_margin | at least 55 | deg | not printed | not printed | not printed | unmet, not printed | model with ring runs on the schematic |
+| flow_setup | at least 0 | ns | 0.0443 |  |  | 0.0443 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0234 |  |  | 0.0234 | extracted layout |
+| locked_flag | at most 3 | us | 2.502 | 2.502 | 2.502 | 0.4975 | model with the logic's sequence |
+| drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
+| drift_bandwidth_low | at least 6.5 | MHz | 7.36 | 10.93 | 6.006 | -0.494 (unmet) | model with ring runs on the schematic |
+| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.36 | 8.884 | 0.6367 | model with ring runs on the schematic |
+| drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-Every row is met at every corner. The static phase error has the least margin, 1.0 ps at ss, at the least pump code with vctrl at the window top, where both pump amplifiers have the least headroom. Relock keeps 0.28 µs at ss since the logic waits 72 cycles for the preset before each gain count, and the quadrature keeps 1.75 ps at ss since the phase buffer was skewed for its duty cycle. Jitter, the lock rows and model agreement keep at least two fifths of their limits. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
+Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz against 6.5, listed after three recorded attempts) and the quadrature cell at ff, whose bench stopped at its first time step in that run and met the row after its fix (3.36 ps). Relock now keeps 0.42 µs and the locked flag 0.50 µs at their worst corners, since the faster preset shortened the logic's waits from 72 to 36 cycles. The static phase error keeps 14.2 ps and the quadrature 1.9 ps. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
 
 ### Static phase error over mismatch
 
 The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
 
 <!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Transistor schematic with mismatch.
+
+| Pump bench, 30 seeds | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| static phase error, worst over seeds, codes and levels (ps) | 9.51 | 9.94 | 10.80 |
+| worst seed | 11 | 5 | 11 |
+| its control voltage (V) | 0.350 | 0.200 | 0.367 |
+| its pump code | 33 | 24 | 33 |
+| worst at the least code (ps) | -9.05 | -9.94 | -10.06 |
+| unit current over seeds, least (uA) | 1.127 | 1.233 | 1.077 |
+| unit current over seeds, greatest (uA) | 1.408 | 1.412 | 1.448 |
+| filter leakage (nA) | -18.1 | -20.9 | -20.1 |
+| design target (ps) | 15 | 15 | 15 |
+| seeds | 30 | 30 | 30 |
+| CPU time (s) | 2263 | 2015 | 2441 |
 <!-- end of generated pump -->
 
 ## Doubled wire loads
@@ -260,32 +276,77 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 6230947 (`.ci/run` with an empty HOME). Model estimate from simulated sensitivities and device noise.
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| ring, thermal and flicker | 1.03 | 1.94 | 0.73 |
-| pump | 0.45 | 0.33 | 0.47 |
-| loop filter resistor | 0.89 | 1.13 | 0.71 |
-| refbuf, PFD and divider | 0.08 | 0.14 | 0.05 |
-| root sum of squares | 1.43 | 2.27 | 1.12 |
+| ring, thermal and flicker | 1.08 | 2.04 | 0.78 |
+| pump | 0.45 | 0.35 | 0.48 |
+| loop filter resistor | 0.58 | 0.69 | 0.51 |
+| refbuf, PFD and divider | 0.08 | 0.13 | 0.05 |
+| tracking path | 0.06 | 0.08 | 0.08 |
+| root sum of squares | 1.31 | 2.19 | 1.06 |
 <!-- end of generated jitter -->
 
 A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
 
 <!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
+
+| Jitter at 3.2 GHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| period | 0.193 | 0.336 | 0.145 |
+| cycle to cycle | 0.268 | 0.471 | 0.201 |
+| 1 UI accumulated | 0.135 | 0.236 | 0.102 |
+| 2 UI accumulated | 0.193 | 0.336 | 0.145 |
+| 3 UI accumulated | 0.238 | 0.413 | 0.180 |
+| 4 UI accumulated | 0.278 | 0.479 | 0.210 |
+| 5 UI accumulated | 0.313 | 0.538 | 0.237 |
+| 6 UI accumulated | 0.345 | 0.592 | 0.263 |
+| 7 UI accumulated | 0.376 | 0.642 | 0.287 |
+| 8 UI accumulated | 0.404 | 0.689 | 0.309 |
+| 9 UI accumulated | 0.432 | 0.733 | 0.331 |
+| 10 UI accumulated | 0.459 | 0.776 | 0.352 |
+| 11 UI accumulated | 0.484 | 0.817 | 0.372 |
+| 12 UI accumulated | 0.509 | 0.856 | 0.392 |
+| 13 UI accumulated | 0.533 | 0.894 | 0.411 |
+| 14 UI accumulated | 0.556 | 0.931 | 0.430 |
+| 15 UI accumulated | 0.579 | 0.967 | 0.448 |
+| 16 UI accumulated | 0.601 | 1.002 | 0.465 |
+| 17 UI accumulated | 0.623 | 1.036 | 0.483 |
+| 18 UI accumulated | 0.644 | 1.070 | 0.500 |
+| 19 UI accumulated | 0.665 | 1.102 | 0.516 |
+| 20 UI accumulated | 0.685 | 1.134 | 0.532 |
+| 21 UI accumulated | 0.705 | 1.165 | 0.548 |
+| 22 UI accumulated | 0.725 | 1.195 | 0.564 |
+| 23 UI accumulated | 0.744 | 1.225 | 0.579 |
+| 24 UI accumulated | 0.763 | 1.255 | 0.594 |
+| 25 UI accumulated | 0.781 | 1.283 | 0.609 |
+| 26 UI accumulated | 0.800 | 1.312 | 0.623 |
+| 27 UI accumulated | 0.817 | 1.339 | 0.637 |
+| 28 UI accumulated | 0.835 | 1.367 | 0.651 |
+| 29 UI accumulated | 0.852 | 1.393 | 0.664 |
+| 30 UI accumulated | 0.869 | 1.420 | 0.677 |
 <!-- end of generated clock jitter -->
 
 ## Temperature and supply drift after calibration
 
 A calibrated loop keeps its band and pump code while the die's supply and temperature move. Once locked, the tracking path holds vctrl at vdd/2 through the ring's second starving device, so the loop stays in lock as long as vtrack can take up the drift. The bandwidth window of 6.5 to 14 MHz about the trimmed 9.5 MHz (×/÷1.47) is shared as ×/÷1.21 for the drift of KVCO at fixed vctrl after calibration and ×/÷1.21 for the trim itself, which spreads ×/÷1.08 as built.
 
-We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current (`make drift`, `doc/drift.md`, on 3c083fb).
+We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current. The blocks bench runs these cases at its own corner. `make drift` writes the same cases for the three corners with the ring and tracking path check into `doc/drift.md`, whose table was made on de6656f, before the faster preset and the bias change, so its figures differ from those below.
 
 <!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
+From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model with ring and pump runs on the schematic at the moved conditions.
+
+| Calibration held, supply and temperature moved | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| cases unlocked | 0 | 0 | 0 |
+| least unity-gain frequency (MHz) | 7.36 | 10.93 | 6.01 |
+| greatest unity-gain frequency (MHz) | 10.78 | 13.36 | 8.88 |
+| least phase margin (deg) | 64.1 | 59.3 | 56.7 |
 <!-- end of generated drift -->
 
-Every case holds lock. The tracking path holds vctrl but not the ring's gain, and KVCO at vdd/2 drifts far more than its share: a loop calibrated at ss and cooled to -40 °C at 0.735 V reaches 14.51 MHz with vtrack at the bottom of its range, and one calibrated at ff and heated to 125 °C at 0.665 V falls to 5.67 MHz. Both bandwidth rows for drift are therefore unmet at those corners (doc/failures.md). A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, with the tracking block driving vtrack from the predicted level, ran at 3.2009 GHz against 3.2 GHz.
+Every case holds lock. The tracking path holds vctrl but not the ring's gain, and KVCO at vdd/2 drifts more than its share. A loop calibrated at ff and heated to 125 °C at 0.665 V falls to 6.01 MHz, so drift_bandwidth_low is unmet there, and one calibrated at ss and cooled to -40 °C at 0.735 V reaches 13.36 MHz with vtrack at the bottom of its range (`doc/failures.md`). A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, with the tracking block driving vtrack from the predicted level, ran at 3.2009 GHz against 3.2 GHz (`make drift` on de6656f, before the bias change).
 
 ## Power
 
@@ -301,7 +362,7 @@ The loop bench measures the supply power of the whole IP in lock at 3.2 GHz, pha
 | logic, flow's report at the fast corner with fb at 2 GHz | 0.488 |
 | total | 1.75 |
 
-The specification allows 20 mW at typical. The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
+The specification allows 20 mW at typical. The clean-clone CI run on 1ddeee1 measured 2.01 mW at tt in lock (rows table). The split by block above comes from the earlier phases table, made before the preset's gain-step mirrors, which now run all the time, and before the tracking path, whose reset divider the lock decks draw because they hold track_en low (0.11 mW at tt). The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
 
 ## Logic implementation
 
