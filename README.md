@@ -46,7 +46,7 @@ From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadr
 | drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run ended SIGNOFF FAIL: every specification row was met at every corner except two, and two of the four faults could not be judged. The quadrature bench at ff stopped at seed 25's first time step, which the commit after it mends (above), and drift_bandwidth_low reads 6.01 MHz at ff against 6.5, the one row still on `signoff/pending`, after three recorded attempts (`doc/failures.md`, drift after lock). Its spec phase took 2456 s. Since that run only benches/phases_quad.sp, the pending list and the documents have changed.
+That run ended SIGNOFF FAIL: every specification row was met at every corner except two, and two of the four faults could not be judged. The quadrature bench at ff stopped at seed 25's first time step, which the commit after it mends (above), and drift_bandwidth_low reads 6.01 MHz at ff against 6.5, the one row still on `signoff/pending`, after three recorded attempts (`doc/failures.md`, drift after lock). It took about 3890 s of wall time (spec phase 2456 s, faults 1340 s), over the 45 minutes that CI must keep. Since that run only benches/phases_quad.sp, the pending list and the documents have changed.
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
