@@ -129,8 +129,8 @@ class Run:
 def simulate_or_refine(run, deck, params, name, step_line, fine_line):
     """Figures of a run, and whether it needed the finer step.
 
-    A run whose time step stalls (on the pump bias's start node in the supply ramp) is run once more from a copy
-    of its deck with step_line replaced by fine_line, which caps the largest step.
+    A run whose time step stalls is run once more from a copy of its deck with step_line replaced by fine_line,
+    which caps the largest step.
     """
     try:
         return run.simulate(deck, params, name), False

@@ -129,7 +129,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The settling run's first oscillator stalled the time step.** XSPICE d_osc queues a fresh event at a slightly moved time on every call, and ngspice stopped with "timestep too small". The behavioural ring is a B-source phase integrator on the fitted tuning curve instead. A 10 ps step limit stalled that deck too, so it keeps 4 ps and saves only the ring's devices, about 2.2 times at ss.
 - **The model's loop gain took the pump at vdd/2 and a PFD of unit gain.** From the window's bottom to its top the legs' current rises 7.7% at tt, 12.2% at ss and 7.6% at ff, and the PFD's net pulse moves 1.066, 1.115 and 1.023 ps per ps of phase within 10 ps of zero. The model now takes each leg at the window's ends and vdd/2, interpolated at the lock point's vctrl, and that gain. The least bandwidth rose from 8.94 / 8.45 / 9.16 MHz to 9.39 / 9.10 / 9.37 MHz at tt / ss / ff, the greatest from 9.79 / 9.61 / 10.26 MHz to 10.43 / 10.52 / 10.41 MHz, and the least phase margin moved from 64.6 / 63.9 / 61.8° to 64.3 / 62.9 / 61.9°, while relock held (2.64 / 2.82 / 2.59 µs). These are the blocks bench's model figures on the schematic fits, `python3 -m edeclk.blocks --corner C` on cd35183 before and `make fits` on d2dc127 after. The gain holds over the 10 ps it is measured across and no further, because the excess saturates: at ss_125C_0v665 the net pulse exceeds the phase by 1.15 ps at 10 ps, 1.73 ps at 30 ps and 1.74 ps at 100 ps (`benches/pfd_transfer.sp`, schematic), where a constant gain would add 11.5 ps at 100 ps.
 - **The committed fits predated the per-leg pump, the starved reset and the buffer change.** They still drove the logic bench, `make model`, `make drift` and the crossings' corner columns, with leg 0's UP 19% above DN at ss and a 59.45 ps overlap against 35.6 ps as built. Each fit now carries a hash of circuits/ and of the decks that the characterisation runs, and every reader of a fit fails on a stale one with a message that names `make fits`.
-- **At ss the whole deck locked 5.9 mV above the model.** With the faster preset the model plans 77 closed cycles at ss, so ss takes the single run of the whole transistor deck instead of the two-run route. At closing the deck's ring ran 1.69% below the target while the ring bench at the same vctrl gave 0.89% below, and the loop locked at vctrl 0.2816 V against the model's 0.2757 V. The phase error then crept in on the slow pole and read 57.1 ps of lock error against the specification's 25 ps, with 14.5% step error against the model (`python3 -m edeclk.loop --corner ss_125C_0v665` at commit 7bde568, schematic). The preset is not the cause: the closing level was within 1.3 mV and the bias lines within 0.8 mV of their settled levels. The step run of the two-run route at commit 845d7d3 shows the same slow ring (locked_free_freq_error_ppm of -8751) with a step error of 60.4%. This is not mended yet. The ring in the deck and the ring bench that the fit comes from must agree at ss.
+- **At ss the whole deck locked 5.9 mV above the model.** With the faster preset the model plans 77 closed cycles at ss, so ss takes the single run of the whole transistor deck instead of the two-run route. At closing the deck's ring ran 1.69% below the target while the ring bench at the same vctrl gave 0.89% below, and the loop locked at vctrl 0.2816 V against the model's 0.2757 V. The phase error then crept in on the slow pole and read 57.1 ps of lock error against the specification's 25 ps, with 14.5% step error against the model (`python3 -m edeclk.loop --corner ss_125C_0v665` at commit 7bde568, schematic). The preset is not the cause: the closing level was within 1.3 mV and the bias lines within 0.8 mV of their settled levels. The step run of the two-run route at commit 845d7d3 shows the same slow ring (locked_free_freq_error_ppm of -8751) with a step error of 60.4%. It was mended in the ring's tuning bench, which now lets the tracking block's reset set vtrack as the IP does (3.4 mV below vdd/2 at ss), so the deck's ring and its fit agree within 0.04% at every corner, and the clean-clone CI run on 1ddeee1 read 3.43 ps of lock error and 3.2% step error at ss.
 
 ## Logic flow
 
