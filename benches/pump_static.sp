@@ -63,7 +63,7 @@ Bhold_zero xlpf.zero 0 I={v(hold)*(v(xlpf.zero)-v(level))}
 
 * STEP PACING
 * Breakpoints every 20 ps from 60 ps before each edge while the PFD runs keep the step short as the edges arrive,
-* and the step grows to 1 ns while the pump settles with the PFD in reset. Without them, or at 40 ps, the UP
+* and the step grows to its largest while the pump settles with the PFD in reset. Without them, or at 40 ps, the UP
 * current read 0.7 to 0.9% high against a converged run.
 Rpace pace 0 1k
 

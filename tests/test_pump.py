@@ -1,10 +1,9 @@
 import io
-import subprocess
 
 import numpy as np
 import pytest
 
-from edeclk import measure, model, pump
+from edeclk import measure, model, pump, spice
 from edeclk.spice import Run
 
 PS = 1e-12
@@ -126,8 +125,8 @@ def test_schedule_settles_each_block_for_its_change():
     idle = pump.IDLE_CYCLES
     level, code, off = pump.LEVEL_SETTLE_CYCLES, pump.CODE_SETTLE_CYCLES, pump.LEGS_OFF_SETTLE_CYCLES
     assert gaps == [code, off, idle + level, code, off, idle + level, code, off]
-    # each block runs one warm-up cycle and its measured cycle, and the drift is judged just before the warm-up
-    assert plan.active == [k for measured in plan.measured for k in (measured - 1, measured)]
+    # the clocks run for each block's measured cycle alone, and the drift is judged a cycle before it
+    assert plan.active == plan.measured
     for at, k in zip(plan.settled, plan.measured):
         assert plan.edges[k - 1] - pump.HOLD_START - 0.1e-9 < at < plan.edges[k - 1] - pump.HOLD_START
 
@@ -301,13 +300,13 @@ def test_seed_count_needs_a_standalone_corner(capsys):
 
 
 # RUN SEED
-def fake_ngspice(args, cwd, stdout, **kwargs):
-    stdout.write("END_OF_RUN\n")
-    return 0
+def fake_ngspice(deck, folder, out):
+    out.write("END_OF_RUN\n")
+    return 0, 0.0
 
 
 def test_run_seed_replaces_the_header_seed(tmp_path, monkeypatch):
-    monkeypatch.setattr(subprocess, "call", fake_ngspice)
+    monkeypatch.setattr(spice, "run_ngspice", fake_ngspice)
     header = tmp_path / "corner_header.spice"
     header.write_text("* tt\n.option seed=1\n.temp 25\n")
     netlist = tmp_path / "corner_cells.spice"
