@@ -90,6 +90,18 @@ def move_header(header, moved):
     return lines
 
 
+def run_ngspice(deck, folder, out):
+    """Exit code and CPU time of one batch run.
+
+    The child is reaped with its own usage, so that runs on parallel threads each know their CPU time.
+    """
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime
+
+
 class Run:
     """One ngspice run folder holding header.spice, cells.spice, spine_stage.sp, top.spice and bench.spice."""
 
@@ -116,9 +128,7 @@ class Run:
         (self.folder / "bench.spice").write_text("\n".join(bench) + "\n")
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
-            code = subprocess.call(["ngspice", "-b", str(ROOT / "benches" / deck)],
-                                   cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
+            code, self.cpu_s = run_ngspice(ROOT / "benches" / deck, self.folder, out)
         text = log.read_text(errors="replace")
         if code != 0:
             raise SimError(f"{deck}: ngspice exit {code}, see {log}")
