@@ -89,7 +89,9 @@ logic: $(STAMP)
 	$(PYTHON) -m edeclk.logic_bench
 
 # TESTS
-test: unit signoff
+# The unit tests run beside the sign-off rather than ahead of it, to shorten the wall time.
+test: $(STAMP)
+	$(MAKE) -j2 unit signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
