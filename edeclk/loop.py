@@ -47,16 +47,17 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 
 # ROUTE
 # Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner, a tenth short of the 30
-# that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. The lock
-# runs with a 30 ns preset took 3.10, 2.87 and 3.64 s of CPU per simulated nanosecond at tt, ss and ff, which
-# is 7.8, 7.2 and 9.1 s per reference cycle. The run holds the 4 ps step limit throughout (636 steps a reference
-# cycle at tt, preset or closed), so the 34 cycles before closing cost as much as closed ones.
+# that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. With the
+# tracking path and the faster preset, the lock runs of the clean-clone CI run on 1ddeee1 took 1826 s at tt
+# (166 closed cycles) and 1285 s at ff (91), and the ss run started in lock 843 s (about 102 cycles), which is
+# 8.95, 9.96 and 8.26 s per reference cycle. The run holds the 4 ps step limit throughout (636 steps a
+# reference cycle at tt, preset or closed), so the 38 cycles before closing cost as much as closed ones.
 # A longer plan takes the two-run route with behavioural ring and divider.
 # The whole deck's time step stalled at ff at the PFD's first reset after closing with the preset network of a
 # fifth of the first divider's resistance. Such a run is repeated with a 3 ps step limit, which ran past it.
 LOCK_STEP = ".tran 1p {t_stop} 0 4p"
 LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 173, "ss_125C_0v665": 191, "ff_n40C_0v735": 143}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 143, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
 
 
 def bits(value, width, name):

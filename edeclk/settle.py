@@ -1,7 +1,7 @@
 import argparse
 import math
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -170,6 +170,17 @@ def locked_state(params, t, waves, vdd, cycles=loop.LOCK_WINDOW):
             "lock_point": float(np.mean(error[window]))}
 
 
+def model_locked_state(fit, band, code, closing, f_start, cycles=loop.LOCK_WINDOW):
+    """vctrl, the zero node and the phase error of the model's lock, from the lock run's closing state."""
+    lag = loop.restart_lags(f_start, fit.divider_delay_s)[0]
+    errors, vctrls = model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag,
+                                       loop.MODEL_HORIZON)
+    if model.settled_after(errors, loop.SETTLE_TOLERANCE) is None:
+        raise model.ModelError(f"the model does not settle within {len(errors)} cycles from the closing state")
+    vctrl = float(np.mean(vctrls[-cycles:]))
+    return {"vctrl": vctrl, "zero": vctrl, "lock_point": float(np.mean(errors[-cycles:]))}
+
+
 # STEP RUN ANALYSIS
 def step_cycles(fit, band, code, locked):
     """Closed cycles of the step run: the model's response to a step either way, settled and stretched."""
@@ -245,9 +256,8 @@ class SettleBench:
         params.update(behaviour_params(fit))
         params["max_step"] = MAX_STEP
         (self.settle.folder / "ring.spice").write_text(ring_source(*ring_curve(fit, band)))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures = self.settle.simulate("settle_lock.sp", params, "settle")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        cpu = self.settle.cpu_s
         unsettled = loop.bias_unsettled(figures, closing_held)
         t, waves = read_columns(self.settle.folder / "settle_wave.txt", 6)
         return params, t, waves, cpu, unsettled
@@ -273,9 +283,8 @@ class SettleBench:
         held = dict(settled, vctrl=locked["vctrl"], zero=locked["zero"], divider=locked["vctrl"],
                     vdump=locked["vctrl"])
         params.update({"ic_" + name: value for name, value in held.items()})
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         printed = self.locked.simulate("lock_hold.sp", params, "locked")
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        cpu = self.locked.cpu_s
         t, waves = read_columns(self.locked.folder / "locked_wave.txt", 7)
         return params, printed, t, waves, cpu
 
@@ -297,9 +306,22 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     f_start = fit.freq(cal.band, closing["vctrl"])
     cycles = loop.plan(fit, cal.band, cal.code, closing, f_start)
 
+    # STEP RUN START
+    # The step run starts from the model's lock rather than from the end of the settling run, so that the two
+    # runs go side by side. The settling run's ring and divider are the model's own fits, so both reach the same
+    # vctrl, and the settling run's own lock state is printed beside the model's.
+    locked = model_locked_state(fit, cal.band, cal.code, closing, f_start)
+    locked_cycles = step_cycles(fit, cal.band, cal.code, locked)
+    settled = presets.preset_state(cal.code, level)
+
     bench = SettleBench(folder, header, netlist, vdd)
-    params, t, waves, settle_cpu, unsettled = bench.settle_run(fit, cal.band, start_code, cal.code, level, state,
-                                                               closing_held, cycles)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(bench.settle_run, fit, cal.band, start_code, cal.code, level, state, closing_held,
+                               cycles)
+        stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, locked_cycles)
+        params, t, waves, settle_cpu, unsettled = settling.result()
+        locked_params, printed, t_locked, locked_waves, locked_cpu = stepping.result()
+
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != cycles:
         raise SimError(f"the settling run covered {len(response)} closed cycles of the {cycles} planned")
@@ -317,14 +339,14 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
                                            "settle bench: no model comparison on the settling run")
     if error is not None:
         head["settle_step_error_pct"] = error
+    reached = locked_state(params, t, waves, vdd)
+    head["settle_locked_vctrl_v"] = reached["vctrl"]
+    head["settle_lock_point_ps"] = reached["lock_point"] * 1e12
+    head["model_locked_vctrl_v"] = locked["vctrl"]
+    head["model_lock_point_ps"] = locked["lock_point"] * 1e12
 
     # STEP RUN
     # A response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck.
-    locked = locked_state(params, t, waves, vdd)
-    locked_cycles = step_cycles(fit, cal.band, cal.code, locked)
-    settled = presets.preset_state(cal.code, level)
-    locked_params, printed, t_locked, locked_waves, locked_cpu = bench.locked_run(cal.band, cal.code, settled,
-                                                                                  locked, locked_cycles)
     figures, step_response, step_closure = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd,
                                                           locked_cycles)
     head["locked_planned_cycles"] = locked_cycles
