@@ -126,7 +126,7 @@ The `blocks` bench then runs the drift cases on the fit it has just made. It cal
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
-A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner, counting the 38 cycles before closing (143, 158 and 124 at tt, ss and ff, from the CPU per cycle of the clean-clone CI run on 1ddeee1, where the tt lock run took 1826 s), takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from. The plans at tt (166 closed cycles) and ss (202) take this route and ff (91) takes the single run. At tt the settling run read 9.09 ps of lock error and the step run 1.22% of step error, in 702 and 719 s of CPU side by side, and both runs reached vctrl 0.3798 V; the settling run's lock point was −8.06 ps against the model's 0.01 ps (`python3 -m edeclk.loop --corner tt_25C_0v70` on this change, schematic). The single run on 1ddeee1 read 7.41 ps and 2.41% in 1826 s.
+A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner, counting the 38 cycles before closing (143, 158 and 124 at tt, ss and ff, from the CPU per cycle of the clean-clone CI run on 1ddeee1, where the tt lock run took 1826 s), takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from. The plans at tt (166 closed cycles) and ss (202) take this route and ff (91) takes the single run. At tt the settling run read 9.09 ps of lock error and the step run 1.22% of step error, in 702 and 719 s of CPU side by side, and both runs reached vctrl 0.3798 V; the settling run's lock point was −8.06 ps against the model's 0.01 ps (`python3 -m edeclk.loop --corner tt_25C_0v70` on this change, schematic). The single run on 1ddeee1 read 7.41 ps and 2.41% in 1826 s. At ss the step run from the model's lock read 3.23% of step error in 798 s of CPU beside the 817 s settling run (3.18% on 1ddeee1, started from the settling run's lock), and the lock error was unchanged at 3.43 ps (same command at ss).
 
 The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. The PFD is enabled a cycle ahead of the release and runs one measured cycle, and the settling takes steps of up to 5 ns. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 
