@@ -32,10 +32,15 @@ vc6 c6 0 {bit6}
 
 xbias vbn vbp vdd 0 cp_bias
 xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
+* A run whose operating point fails on one side is repeated with nodesets here at the levels that the other
+* side reached, which each side writes out.
+.include nodeset.spice
 
 .control
 set num_threads=1
+set filetype=ascii
 op
+write held_up.raw
 let iup_ua = i(vctrl)*1e6
 let vdd_v = v(vdd)
 alter vup dc = 0
@@ -43,6 +48,7 @@ alter vupb dc = $&vdd_v
 alter vdn dc = $&vdd_v
 alter vdnb dc = 0
 op
+write held_dn.raw
 let idn_ua = -i(vctrl)*1e6
 echo "iup_ua = $&op1.iup_ua"
 echo "idn_ua = $&idn_ua"

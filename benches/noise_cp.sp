@@ -39,7 +39,9 @@ Hsense sense 0 vctrl 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
 op
+write pump_off.raw
 let supply = v(vdd)
 set vdd_val = "$&supply"
 let ileak = i(vctrl)*1e9

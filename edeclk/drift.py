@@ -7,7 +7,7 @@ import numpy as np
 
 from edeclk import model, track
 from edeclk.errors import BlocksError
-from edeclk.spice import Run, SimError, move_header, read_columns
+from edeclk.spice import Run, SimError, move_header, nodeset_lines, read_columns, read_levels
 
 SUPPLIES = (0.665, 0.735)
 TEMPERATURES = (-40, 125)
@@ -213,6 +213,31 @@ def figures(rows):
 
 
 # RUNS
+SWITCH_LINES = ("up", "upb", "dn", "dnb")
+
+
+def held_pump(run, params, name):
+    """UP and DN currents (A) of a held code from benches/cp_held.sp.
+
+    The two sides' operating points are found from scratch, and under a weaker pump one of them can fail on the
+    bias start node. The run is then repeated with every node but the switch lines set to the levels of the
+    side that converged, so that Newton's method starts at a running bias.
+    """
+    (run.folder / "nodeset.spice").write_text("* none\n")
+    try:
+        got = run.simulate("cp_held.sp", params, name)
+    except SimError:
+        levels = read_levels(run.folder / "held_up.raw") or read_levels(run.folder / "held_dn.raw")
+        if levels is None:
+            raise
+        (run.folder / f"{name}.log").rename(run.folder / f"{name}_no_start.log")
+        (run.folder / "nodeset.spice").write_text(nodeset_lines(levels, SWITCH_LINES))
+        got = run.simulate("cp_held.sp", params, name)
+    if "iup_ua" not in got or "idn_ua" not in got:
+        raise SimError(f"{name}: cp_held printed no iup_ua or idn_ua")
+    return got["iup_ua"] * 1e-6, got["idn_ua"] * 1e-6
+
+
 def ring_frequency(figures_of_run):
     from edeclk.blocks import ring_frequency as pair
     if "f_ghz" not in figures_of_run or "f_p0_ghz" not in figures_of_run:
@@ -258,11 +283,8 @@ def study(folder, header, netlist, fit, workers=2, temp=None, vdd=None, ratios=R
         def pump(vctrl):
             def make():
                 name = f"cp_{case.code}_{vctrl:.4f}"
-                got = Run(where / name, moved, netlist, top=False).simulate(
-                    "cp_held.sp", {"code": case.code, "vctrl_v": round(vctrl, 4)}, name)
-                if "iup_ua" not in got or "idn_ua" not in got:
-                    raise SimError(f"{name}: cp_held printed no iup_ua or idn_ua")
-                return got["iup_ua"] * 1e-6, got["idn_ua"] * 1e-6
+                run = Run(where / name, moved, netlist, top=False)
+                return held_pump(run, {"code": case.code, "vctrl_v": round(vctrl, 4)}, name)
             return once(("pump", where, case.code, round(vctrl, 4)), make)
 
         return case.evaluate(ring, pump, track)

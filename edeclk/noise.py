@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from edeclk import model
 from edeclk.errors import BlocksError
-from edeclk.spice import Run, SimError, corners, write_corner
+from edeclk.spice import Run, SimError, corners, nodeset_lines, read_levels, write_corner
 
 BOLTZMANN = 1.380649e-23
 RATIO = 8
@@ -272,6 +272,9 @@ def locked_point(fit):
 
 # Starting levels for the pump's operating point, tried in turn. Newton's method at ff lands on no solution
 # from some of them, with a different one failing for different codes, and a failed run prints no figure.
+# After the first, every node but the driven ones starts at the levels that the first run's operating point
+# with both sides off reached, when it reached one, because the bias then starts already running.
+PUMP_DRIVEN = ("up", "upb", "dn", "dnb", "sense")
 PUMP_NODESETS = (
     ".nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2}",
     ".nodeset v(vdump)={vctrl_v} v(xcp.replica)={vctrl_v} v(vbpr)={vdd/2} v(vbn)={0.46*vdd} v(vbp)={0.53*vdd}",
@@ -315,15 +318,21 @@ def runs(folder, header, netlist, vdd, band, code, vctrl):
                 "flicker": np.array([b for _, b in fits])}
 
     def pump_job():
-        failures = []
-        for attempt, nodeset in enumerate(PUMP_NODESETS):
+        failures, levels = [], None
+        starts = [PUMP_NODESETS[0], None, *PUMP_NODESETS[1:]]
+        for attempt, nodeset in enumerate(starts):
+            if nodeset is None:
+                if levels is None:
+                    continue
+                nodeset = nodeset_lines(levels, PUMP_DRIVEN)
             run = Run(folder / ("noise_pump" if attempt == 0 else f"noise_pump_{attempt}"), header, netlist,
                       top=False)
             (run.folder / "nodeset.spice").write_text(nodeset + "\n")
             try:
-                return run.simulate("noise_cp.sp", pump_params, "pump")
+                return run.simulate("noise_cp.sp", pump_params, "pump"), run.folder
             except SimError as failure:
                 failures.append(str(failure))
+                levels = levels or read_levels(run.folder / "pump_off.raw")
         raise BlocksError("noise_cp found no operating point from any start: " + "; ".join(failures))
 
     return {"ring": ring_job,
@@ -370,14 +379,14 @@ def finish(folder, fit, point, results, mismatch=MISMATCH_BUDGET):
     h_grid = periodic(phases, isf, grid)
 
     # PUMP
-    pump = results["pump"]
+    pump, pump_folder = results["pump"]
     i_up, i_dn = need(pump, "iup_ua", "noise_cp") * 1e-6, need(pump, "idn_ua", "noise_cp") * 1e-6
     for measured, fitted, side in ((i_up, fit.pump_up(code, vctrl), "UP"), (i_dn, fit.pump_dn(code, vctrl), "DN")):
         if not 0.7 < measured / fitted < 1.3:
             raise BlocksError(f"the noise bench's {side} current {measured * 1e6:.2f} uA is far from the "
                               f"fit's {fitted * 1e6:.2f} uA at code {code}")
     # UP and DN are taken as independent, so their densities add
-    sides = [white_and_flicker(*read_spectrum(folder / "noise_pump" / f"pump_noise_{side}.txt"))
+    sides = [white_and_flicker(*read_spectrum(pump_folder / f"pump_noise_{side}.txt"))
              for side in ("up", "dn")]
     pump_white, pump_flicker = sum(w for w, _ in sides), sum(b for _, b in sides)
     duty = fit.pfd_overlap_s / model.T_REF

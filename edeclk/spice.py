@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -183,3 +184,52 @@ def read_columns(path, count):
     if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 2:
         raise SimError(f"{path}: expected {2 * count} columns, got shape {data.shape}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+# OPERATING POINT LEVELS
+def read_levels(path):
+    """Node voltages of an operating point that ngspice wrote as an ASCII raw file, by node name.
+
+    Returns None for a missing file or for one that holds another plot, such as the constants that ngspice
+    writes when no operating point was found. A garbled or non-finite file fails.
+    """
+    path = Path(path)
+    if not path.exists():
+        return None
+    lines = path.read_text(errors="replace").splitlines()
+    plot = next((line.split(":", 1)[1].strip() for line in lines if line.startswith("Plotname:")), None)
+    if plot != "Operating Point":
+        return None
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimError(f"{path}: not an ngspice raw file")
+    names = [line.split() for line in lines[start:start + count]]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(names) != count or any(len(fields) < 3 for fields in names) or len(numbers) != count + 1:
+        raise SimError(f"{path}: expected {count} variables and one point")
+    levels = {}
+    for (_, name, kind, *_), number in zip(names, numbers[1:]):
+        try:
+            value = float(number)
+        except ValueError:
+            raise SimError(f"{path}: unparsed value {number!r} of {name}")
+        if not math.isfinite(value):
+            raise SimError(f"{path}: {name} is {value}")
+        if kind == "voltage":
+            levels[name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name] = value
+    if not levels:
+        raise SimError(f"{path}: no node voltages")
+    return levels
+
+
+def nodeset_lines(levels, skip=()):
+    """.nodeset lines for the circuit's own nodes, leaving out those in skip and the devices' internal nodes."""
+    skip = {name.lower() for name in skip}
+    chosen = [(name, value) for name, value in levels.items()
+              if name.lower() not in skip and "#" not in name]
+    if not chosen:
+        raise SimError("no nodes are left to set")
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in chosen)
