@@ -327,7 +327,7 @@ def runs(folder, header, netlist, vdd, band, code, vctrl):
                 nodeset = nodeset_lines(levels, PUMP_DRIVEN)
             run = Run(folder / ("noise_pump" if attempt == 0 else f"noise_pump_{attempt}"), header, netlist,
                       top=False)
-            (run.folder / "nodeset.spice").write_text(nodeset + "\n")
+            (run.folder / "nodeset.spice").write_text(nodeset.rstrip("\n") + "\n")
             try:
                 return run.simulate("noise_cp.sp", pump_params, "pump"), run.folder
             except SimError as failure:

@@ -301,3 +301,53 @@ def test_note_names_each_case_and_the_check_point():
     assert "| yes |" in note and "| no, vctrl moves |" in note and "| no, unlocked |" in note
     assert "(+0.10%, limit ±1%)" in note and "0.2 uV" in note and "sits at the end of its range" in note
     assert "on abc from the fits" in note
+
+
+# HELD CODE RETRY
+class HeldRun:
+    """A cp_held run whose DN side finds no operating point unless the nodesets are present."""
+
+    def __init__(self, folder, up_converges=True):
+        self.folder, self.up_converges, self.nodesets = Path(folder), up_converges, []
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def simulate(self, deck, params, name):
+        nodeset = (self.folder / "nodeset.spice").read_text()
+        self.nodesets.append(nodeset)
+        (self.folder / f"{name}.log").write_text("run\n")
+        if self.up_converges:
+            (self.folder / "held_up.raw").write_text(RAW_UP)
+        if ".nodeset" not in nodeset:
+            raise SimError("cp_held.sp: ngspice exit 1")
+        return {"iup_ua": 17.6161, "idn_ua": 17.6175}
+
+
+RAW_UP = """Title: cp held code at its operating point
+Plotname: Operating Point
+No. Variables: 4
+Variables:
+\t0\tv(dn)\tvoltage
+\t1\tv(vbn)\tvoltage
+\t2\tv(xbias.start)\tvoltage
+\t3\ti(vctrl)\tcurrent
+Values:
+ 0\t0.0
+\t0.36355
+\t0.1
+\t1.76e-05
+"""
+
+
+def test_held_code_repeats_from_the_side_that_converged(tmp_path):
+    run = HeldRun(tmp_path / "cp_37_0.3325")
+    assert drift.held_pump(run, {"code": 37, "vctrl_v": 0.3325}, "cp_37") == \
+        (pytest.approx(17.6161e-6), pytest.approx(17.6175e-6))
+    assert run.nodesets == ["* none\n", ".nodeset v(vbn)=0.36355\n.nodeset v(xbias.start)=0.1\n"]
+    assert (run.folder / "cp_37_no_start.log").exists()
+
+
+def test_held_code_with_no_side_converged_fails(tmp_path):
+    run = HeldRun(tmp_path / "cp_37_0.3325", up_converges=False)
+    with pytest.raises(SimError, match="exit 1"):
+        drift.held_pump(run, {"code": 37, "vctrl_v": 0.3325}, "cp_37")
+    assert run.nodesets == ["* none\n"]

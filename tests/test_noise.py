@@ -181,3 +181,52 @@ def test_tracking_spectrum_integrates_the_current_onto_the_capacitor():
 def test_tracking_spectrum_fails_without_a_path(k_track, c, white):
     with pytest.raises(BlocksError):
         noise.tracking_spectrum(np.array([1e5]), white, 0.0, k_track, c, np.zeros(1))
+
+
+# PUMP OPERATING POINT
+RAW_OFF = """Title: cp output noise with UP on and with DN on, and the currents
+Plotname: Operating Point
+No. Variables: 3
+Variables:
+\t0\tv(up)\tvoltage
+\t1\tv(sense)\tvoltage
+\t2\tv(xbias.start)\tvoltage
+Values:
+ 0\t0.0
+\t1e-12
+\t0.2
+"""
+
+
+def pump_attempts(monkeypatch, tmp_path, off_converges):
+    tried = []
+
+    def simulate(run, deck, params, name):
+        nodeset = (run.folder / "nodeset.spice").read_text()
+        tried.append((run.folder.name, nodeset))
+        if run.folder.name == "noise_pump" and off_converges:
+            (run.folder / "pump_off.raw").write_text(RAW_OFF)
+        if "xbias.start" not in nodeset:
+            raise SimError("noise_cp.sp: the run stopped before its end mark")
+        return {"iup_ua": 48.89, "idn_ua": 48.88, "leak_off_na": 0.0}
+
+    monkeypatch.setattr(noise.Run, "simulate", simulate)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* stand-in\n")
+    netlist.write_text("* stand-in\n")
+    return noise.runs(tmp_path, header, netlist, 0.735, 12, 56, 0.33656)["pump"], tried
+
+
+def test_pump_repeats_from_the_levels_with_both_sides_off(monkeypatch, tmp_path):
+    pump, tried = pump_attempts(monkeypatch, tmp_path, off_converges=True)
+    figures, folder = pump()
+    assert figures["iup_ua"] == 48.89 and folder == tmp_path / "noise_pump_1"
+    assert [name for name, _ in tried] == ["noise_pump", "noise_pump_1"]
+    assert tried[1][1] == ".nodeset v(xbias.start)=0.2\n"
+
+
+def test_pump_without_any_operating_point_fails_after_every_start(monkeypatch, tmp_path):
+    pump, tried = pump_attempts(monkeypatch, tmp_path, off_converges=False)
+    with pytest.raises(BlocksError, match="no operating point from any start"):
+        pump()
+    assert [name for name, _ in tried] == ["noise_pump", "noise_pump_2", "noise_pump_3"]
