@@ -635,7 +635,9 @@ def drift_note(rows, check, measured, check_figures, command, commit="an unnamed
         "vtrack rails at that end and the search moves vctrl inside the control window (0.2 V to vdd - 0.2 V). "
         "A case that neither can hold is unlocked.",
         "- KVCO is the slope between two ring runs 20 mV either side of the lock point's vctrl.",
-        "- The held code's UP and DN currents come from the pump's operating point at vdd/2 (benches/cp_held.sp).",
+        "- The held code's UP and DN currents come from the pump's operating point at vdd/2 (benches/cp_held.sp). "
+        "When one side finds no operating point, the run is repeated with its nodes set to the levels of the side "
+        "that did.",
         "- The unity-gain frequency and phase margin come from the model with that KVCO, the mean of UP and DN, "
         "and the corner's "
         "filter, PFD gain and delays. The tracking path's own pole and zero are not in this model.",

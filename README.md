@@ -122,7 +122,7 @@ At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 alr
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built, and locked_us the time from the same write until STATUS.locked rises after 8 exact count windows. Both count the write's three cycles before the sequencer restarts. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
 
-The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`). A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
+The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`), repeated from the levels of the side that converged when the other finds no operating point. A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 

@@ -7,7 +7,7 @@ We calibrate the model on each corner's committed fit at ratios 4 and 8 and move
 - The tracking path's offset and usable vtrack range come from benches/track_dc.sp at that condition. An end of the range is where the output's current at 30 mV of drive falls to half its value at vdd/2.
 - The ring (benches/vco_tune.sp) runs in the held band with vctrl at the held level, and a secant search over vtrack finds the locked frequency within 0.1%. Where no vtrack inside the usable range reaches it, vtrack rails at that end and the search moves vctrl inside the control window (0.2 V to vdd - 0.2 V). A case that neither can hold is unlocked.
 - KVCO is the slope between two ring runs 20 mV either side of the lock point's vctrl.
-- The held code's UP and DN currents come from the pump's operating point at vdd/2 (benches/cp_held.sp).
+- The held code's UP and DN currents come from the pump's operating point at vdd/2 (benches/cp_held.sp). When one side finds no operating point, the run is repeated with its nodes set to the levels of the side that did.
 - The unity-gain frequency and phase margin come from the model with that KVCO, the mean of UP and DN, and the corner's filter, PFD gain and delays. The tracking path's own pole and zero are not in this model.
 
 The blocks bench runs the same cases on the fit that it has just made and prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg.

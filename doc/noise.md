@@ -26,7 +26,9 @@ source by the model's loop response at ratio 8. The blocks bench prints the figu
   the eight ring nodes are taken as alike and independent.
 - Pump. benches/noise_cp.sp reads the pump's output noise current at the locked code and control voltage with
   UP on and with DN on, at the same bias as the pump's DC bench. The operating point with both on does not
-  converge at ff, so the two densities are added. In lock the pump conducts only during the PFD's reset
+  converge at ff, so the two densities are added. Each operating point is found from scratch, and where one
+  fails the run is repeated with every node set to the levels that its operating point with both sides off
+  reached, then from two fixed levels of the bias lines. In lock the pump conducts only during the PFD's reset
   overlap, so white noise is scaled by the overlap's share of the reference cycle d and flicker by d².
 - Filter resistor. 4kTR of the fit's R at the corner's temperature, divided onto the control node by C1 and C2.
 - Refbuf, PFD and divider. benches/noise_edges.sp holds the refbuf's output stage at half supply, pulling up
