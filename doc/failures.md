@@ -107,6 +107,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
 - **The kicks left part of the cycle unsampled at ss once the ring had its tracking device.** The blocks bench at ss stopped its noise estimate with "the kicks leave 0.120 of the cycle unsampled", because a ring a little slow of 3.2 GHz, delayed further by the kicks, let 32 kicks a thirty-second of a cycle apart walk only 0.88 of it. The kicks now walk 1.125 cycles, and the same bench at ss on 845d7d3 ran its estimate (2.27 ps).
 - **The pump's .noise lost its operating point.** With UP and DN both on it does not converge at ff, so UP alone and DN alone are run and their densities added, which errs high.
+- **The pump noise retry read the first run's spectra.** Under the same fault the locked code at ff is 56, and the UP operating point of benches/noise_cp.sp failed from the first starting levels. The second levels converged, but the estimate read the spectra from the first run's folder, which held no UP spectrum, so jitter and spur printed nothing and the bench exited non-zero. The spectra are now read from the run that found its point. The first retry also starts every node but the driven ones at the levels that the first run's operating point with both sides off reached, which at code 56 converges on every side with 48.8903 µA UP and 48.8839 µA DN, the currents that the second fixed levels gave. The faulted bench at ff exited 0 with bw_min_mhz 6.24301 and jitter_ps 1.17195 (`python3 -m edeclk.blocks --corner ff_n40C_0v735 --workers 2` on a patched copy of 828bb88, model from the block runs on the schematic).
 
 ## Logic
 
@@ -155,6 +156,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 ## Drift after lock
 
 - **The leg bench stalled at ss cooled to -40 °C.** benches/cp_legs.sp stopped 0.3 ns into its supply ramp on the bias start node, as it does at the cold ss crossings. The held code's current is read from the pump's operating point instead (benches/cp_held.sp), which gives the leg bench's currents at vdd/2 to four digits at the three corners and converges at every drift condition in about 2 s.
+- **The held code lost its DN operating point at ss cooled under a weaker pump.** With the weight-32 leg at half its fins (the cp_leg32_half_fins fault), the drift cases at ss hold codes 37 and 39, and at -40 °C and 0.665 V their DN operating point failed from scratch in benches/cp_held.sp. Gmin and source stepping failed and the transient operating point stopped on the bias start node, so the blocks bench printed no drift figure and exited non-zero. Each side's operating point is now written out, and a run that fails is repeated with every node but the switch lines set to the levels of the side that converged. Both codes then converge at once, with 17.6161 and 17.6175 µA (code 37) and 19.2938 and 19.2954 µA (code 39) for UP and DN. The faulted bench at ss exited 0 with bw_min_mhz 4.83131 (`python3 -m edeclk.blocks --corner ss_125C_0v665 --workers 2` on a patched copy of 25e7e11, model from the block runs on the schematic). The unfaulted design finds both points at the first try, so its figures do not move.
 - **A plain secant over vtrack ran out of runs at ss cooled.** The ring's frequency against vtrack is strongly convex (a floor and a device in weak inversion), so every step from vdd/2 landed on the same side of 1.6 GHz, and six runs ended 0.13% short. The search now steps in log frequency and keeps the bracket once it has one, and takes two to six runs a case before the two runs for KVCO.
 - **The held code's bandwidth leaves the window at ss cooled and at ff heated.** The tracking path holds vctrl at vdd/2, but the ring's gain at that vctrl is set by the control device's share of the starving current and by its weak-inversion slope, and both move with the drift. Calibrated at ss and cooled to -40 °C at 0.735 V, band 0 is too fast even with the tracking device off, so vtrack rails at 0.037 V, vctrl settles at 0.364 V, KVCO rises from 5.44 GHz/V at the calibrated lock point to 12.34 GHz/V, the pump falls from 50.8 to 37.2 µA at code 44, and fc rises from 8.76 to 14.51 MHz at ratio 8 (limit 14). Calibrated at ff and heated to 125 °C at 0.665 V, vtrack rises to 0.527 V, KVCO in band 12 falls from 3.19 to 1.16 GHz/V, the pump rises from 72.3 to 105.5 µA at code 60, and fc falls from 9.79 to 5.67 MHz at ratio 4 (limit 6.5). Against the corner's own fc with vctrl at vdd/2 (10.16 MHz at ss, 9.67 MHz at ff) that is ×1.43 and ÷1.71, where the architecture gives drift at fixed vctrl ×/÷1.21. The tt calibration holds at 6.72 to 10.75 MHz, every case locks, and the least phase margin is 55.9° (ff, 125 °C, 0.665 V). Figures from `make drift` on 3c083fb (model with ring, pump and tracking path runs on the schematic).
 - **Checks of that figure.** A KVCO step of 10 mV instead of 20 mV either side of the lock point, with the pump read at the lock point's vctrl instead of vdd/2, gives 14.50 MHz at the ss case and 5.70 MHz at the ff case, so neither the slope's step nor the pump's level explains the miss. The ss case's prediction holds on transistors with the tracking block driving vtrack (3.2009 GHz against 3.2 GHz, benches/drift_track.sp).
