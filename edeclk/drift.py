@@ -223,6 +223,8 @@ def held_pump(run, params, name):
     bias start node. The run is then repeated with every node but the switch lines set to the levels of the
     side that converged, so that Newton's method starts at a running bias.
     """
+    for side in ("up", "dn"):
+        (run.folder / f"held_{side}.raw").unlink(missing_ok=True)
     (run.folder / "nodeset.spice").write_text("* none\n")
     try:
         got = run.simulate("cp_held.sp", params, name)

@@ -328,6 +328,7 @@ def runs(folder, header, netlist, vdd, band, code, vctrl):
             run = Run(folder / ("noise_pump" if attempt == 0 else f"noise_pump_{attempt}"), header, netlist,
                       top=False)
             (run.folder / "nodeset.spice").write_text(nodeset.rstrip("\n") + "\n")
+            (run.folder / "pump_off.raw").unlink(missing_ok=True)
             try:
                 return run.simulate("noise_cp.sp", pump_params, "pump"), run.folder
             except SimError as failure:

@@ -346,8 +346,9 @@ def test_held_code_repeats_from_the_side_that_converged(tmp_path):
     assert (run.folder / "cp_37_no_start.log").exists()
 
 
-def test_held_code_with_no_side_converged_fails(tmp_path):
+def test_held_code_with_no_side_converged_fails_even_beside_an_earlier_run(tmp_path):
     run = HeldRun(tmp_path / "cp_37_0.3325", up_converges=False)
+    (run.folder / "held_up.raw").write_text(RAW_UP)
     with pytest.raises(SimError, match="exit 1"):
         drift.held_pump(run, {"code": 37, "vctrl_v": 0.3325}, "cp_37")
     assert run.nodesets == ["* none\n"]

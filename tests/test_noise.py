@@ -227,6 +227,8 @@ def test_pump_repeats_from_the_levels_with_both_sides_off(monkeypatch, tmp_path)
 
 def test_pump_without_any_operating_point_fails_after_every_start(monkeypatch, tmp_path):
     pump, tried = pump_attempts(monkeypatch, tmp_path, off_converges=False)
+    (tmp_path / "noise_pump").mkdir()
+    (tmp_path / "noise_pump" / "pump_off.raw").write_text(RAW_OFF)
     with pytest.raises(BlocksError, match="no operating point from any start"):
         pump()
     assert [name for name, _ in tried] == ["noise_pump", "noise_pump_2", "noise_pump_3"]
