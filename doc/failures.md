@@ -107,7 +107,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Large charge kicks pulled the ring.** At ss, 2 fC kicks at the falling edge delayed the ring by about as much as the kicks' walk along the cycle, so the kick phases bunched and every kick read the same sensitivity. The kicks are now 0.5 fC with 4 ps edges, and the extraction fails when the kicks leave more than 3/32 of the cycle unsampled.
 - **The kicks left part of the cycle unsampled at ss once the ring had its tracking device.** The blocks bench at ss stopped its noise estimate with "the kicks leave 0.120 of the cycle unsampled", because a ring a little slow of 3.2 GHz, delayed further by the kicks, let 32 kicks a thirty-second of a cycle apart walk only 0.88 of it. The kicks now walk 1.125 cycles, and the same bench at ss on 845d7d3 ran its estimate (2.27 ps).
 - **The pump's .noise lost its operating point.** With UP and DN both on it does not converge at ff, so UP alone and DN alone are run and their densities added, which errs high.
-- **The pump noise retry read the first run's spectra.** Under the same fault the locked code at ff is 56, and the UP operating point of benches/noise_cp.sp failed from the first starting levels. The second levels converged, but the estimate read the spectra from the first run's folder, which held no UP spectrum, so jitter and spur printed nothing and the bench exited non-zero. The spectra are now read from the run that found its point. The first retry also starts every node but the driven ones at the levels that the first run's operating point with both sides off reached, which at code 56 converges on every side with 48.8903 µA UP and 48.8839 µA DN, the currents that the second fixed levels gave. The faulted bench at ff exited 0 with bw_min_mhz 6.24301 and jitter_ps 1.17195 (`python3 -m edeclk.blocks --corner ff_n40C_0v735 --workers 2` on a patched copy of 828bb88, model from the block runs on the schematic). Without the fault, the same bench at ss and at ff printed every figure of 3321820 unchanged on 828bb88, except the CPU and wall times.
+- **The pump noise retry read the first run's spectra.** Under the same fault the locked code at ff is 56, and the UP operating point of benches/noise_cp.sp failed from the first starting levels. The second levels converged, but the estimate read the spectra from the first run's folder, which held no UP spectrum, so jitter and spur printed nothing and the bench exited non-zero. The spectra are now read from the run that found its point. The first retry also starts every node but the driven ones at the levels that the first run's operating point with both sides off reached, which at code 56 converges on every side with 48.8903 µA UP and 48.8839 µA DN, the currents that the second fixed levels gave. The faulted bench at ff exited 0 with bw_min_mhz 6.24301 and jitter_ps 1.17195 (`python3 -m edeclk.blocks --corner ff_n40C_0v735 --workers 2` on a patched copy of 828bb88, model from the block runs on the schematic). At tt the faulted bench needed neither retry and exited 0 with bw_min_mhz 4.94883 on the same copy. Without the fault, the same bench at ss and at ff printed every figure of 3321820 unchanged on 828bb88, except the CPU and wall times.
 
 ## Logic
 
