@@ -142,7 +142,6 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - CI's wall time, while it is over 30 minutes.
-- The fault cp_leg32_half_fins. Its faulted blocks bench printed bandwidth below 6.5 MHz at every corner, but at ss the drift case at -40 °C and 0.665 V stopped in the held-code pump deck and at ff the pump noise run found no operating point, so the bench exited non-zero and the fault run read no value there. The planted fault bank6_bits_crossed could not be judged in that run either, because the quadrature bench failed at ff without the fault; its fix is in, but no whole run has judged it since.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
 
