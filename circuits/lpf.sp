@@ -4,31 +4,49 @@ Rzero vctrl zero {1.3k*res_scale} $ halved with C1 and C2 doubled, because the r
 C1 zero vss {64p*cap_scale}
 C2 vctrl vss {2.2p*cap_scale} $ C1/29
 
-* CONTROL INVERTERS
-Nip1 preset_b preset vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives 736 fins of rail, preset gate and hold switch, 4 units
-Nip2 preset_b preset vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
+* GAIN STEP INVERTERS
 Niu1 gain_up_b gain_up vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives a 320-fin steering gate, 4 units
 Niu2 gain_up_b gain_up vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
 Nid1 gain_dn_b gain_dn vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives a 160-fin steering gate, 4 units
 Nid2 gain_dn_b gain_dn vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
 
+* PRESET DRIVE
+* Every preset switch takes its n and p gates from one pair of lines of matched delay, and the rails and hold
+* switch take theirs from the next stage. As preset falls, both gates onto the filter therefore open before the
+* divider leaves its level. Driving the p side through one more inverter let the n rail open a gate delay early
+* and lift the divider by 0.2 V while the vctrl gates were still on.
+Nin1 preset_b preset vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ light load on the logic's pin, 2 units
+Nin2 preset_b preset vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
+Nsplit1 preset_true preset_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ fanout of 8 into a gate driver, 2 units
+Nsplit2 preset_true preset_b vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
+Npass1 preset_b vdd preset_late vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ pass gate stands in for the split inverter's delay, 2 units
+Npass2 preset_b vss preset_late vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
+Ngate1 gate_on preset_late vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ drives 384 fins of preset gate and 64 of rail driver, 8 units
+Ngate2 gate_on preset_late vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Ngate3 gate_on_b preset_true vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ the same load in the other sense, 8 units
+Ngate4 gate_on_b preset_true vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nrail1 rail_on gate_on_b vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ drives 320 fins of rail and 32 of hold switch, 8 units
+Nrail2 rail_on gate_on_b vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nrail3 rail_on_b gate_on vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ the same load in the other sense, 8 units
+Nrail4 rail_on_b gate_on vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+
 * DIVIDER
-Nrail_p0 top preset_b vdd vdd pmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ same share of Rtop as the 64-fin rail had of the first divider, 40 units
+Nrail_p0 top rail_on_b vdd vdd pmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ same share of Rtop as the 64-fin rail had of the first divider, 40 units
 Rtop top divider {260*res_scale} $ a fifth of the first divider, so that C1 presets to 1% in about 30 reference cycles at ss
 Rbottom divider bottom {260*res_scale}
-Nrail_n0 bottom preset vss vss nmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
+Nrail_n0 bottom rail_on vss vss nmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
 
 * PRESET GATES
 * C1 charges through the zero gates, so only they are scaled with the divider. The vctrl gates keep their
 * first size, because a larger gate on C2 kicks vctrl by several mV when preset falls at closing.
-Ngn_ctrl0 vctrl preset divider vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ about 130 ohm at ss into 2.6 pF, under 1 ns, 8 units
-Ngp_ctrl0 vctrl preset_b divider vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-Ngn_zero0 zero preset divider vss nmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ scaled with the divider, 40 units
-Ngp_zero0 zero preset_b divider vdd pmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
+Ngn_ctrl0 vctrl gate_on divider vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ about 130 ohm at ss into 2.6 pF, under 1 ns, 8 units
+Ngp_ctrl0 vctrl gate_on_b divider vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Ngn_zero0 zero gate_on divider vss nmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ scaled with the divider, 40 units
+Ngp_zero0 zero gate_on_b divider vdd pmos_slvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ 40 units
 
 * HOLD SWITCH
-Nhold1 divider preset_b vdump vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ holds the divider near vdump against the leakage of the rails and steering switches at 125 C, 8 units
-Nhold2 divider preset vdump vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
+Nhold1 divider rail_on_b vdump vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ holds the divider near vdump against the leakage of the rails and steering switches at 125 C, 8 units
+Nhold2 divider rail_on vdump vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
 
 * GAIN STEP SINK
 * The sink and source always run and are steered to the divider or to a supply. Switching a device this large
@@ -46,6 +64,12 @@ Nsource_off vss gain_up source_drain vdd pmos_rvt nfin=80 delvtrand={mismatch*ag
 
 Czero zero vss {wire_cap*wire_scale}
 Cpreset_b preset_b vss {wire_cap*wire_scale}
+Cpreset_true preset_true vss {wire_cap*wire_scale}
+Cpreset_late preset_late vss {wire_cap*wire_scale}
+Cgate_on gate_on vss {wire_cap*wire_scale}
+Cgate_on_b gate_on_b vss {wire_cap*wire_scale}
+Crail_on rail_on vss {wire_cap*wire_scale}
+Crail_on_b rail_on_b vss {wire_cap*wire_scale}
 Cgain_up_b gain_up_b vss {wire_cap*wire_scale}
 Cgain_dn_b gain_dn_b vss {wire_cap*wire_scale}
 Ctop top vss {wire_cap*wire_scale}
