@@ -99,7 +99,19 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The preset's time constant was fitted from the wrong criterion.** The preset bench timed the release from the upper gain level to within 1 mV of the level 298 ns later, which at ss had itself not settled, and the model divided that time by ln 100 although the step was 58 mV. The time constant read 55.7 ns at ss where the waveform decays with about 76 ns. The bench now times every step of the sequence (down, down to up, release) on both filter nodes to 1% of its own step over 500 ns windows, the fit carries the slowest step's time, step and criterion with τ = t / ln(step / criterion), and the blocks bench fails when the release ends more than a quarter of its criterion from where it started.
 - **The first divider needed 140 reference cycles to 1% at ss.** Timed by the new bench, the steps took 343, 350 and 346 ns at ss (`lpf_preset.sp` at 845d7d3, schematic), against the 40 cycles that the relock budget allows. An earlier trial with the divider halved and the gain-step current doubled still needed about 80 cycles, because the divider's own resistance sets most of the time constant. The divider is now a fifth of its first resistance, with the gain-step current five times larger and the rails and the zero node's preset gates scaled with it. A quarter of the divider left the down step at 38.9 cycles at ss, too close to 40.
 - **Switching the large gain-step mirrors disturbed the bias lines at closing.** In an earlier trial with a quartered divider and the mirrors switched at their drains, vbn was pulled 13 mV for about 80 ns when gain_dn fell at closing, and the larger preset gates on vctrl kicked it by 4.6 mV, so the ss settling run disagreed with the model by 13.7% against 3.9% before. The mirrors now run all the time and are steered to the divider or to a supply, with dump followers sized to hold each mirror's drain within about 40 mV of its level on the divider, and only the zero node's preset gates were enlarged. The mirrors therefore draw current all the time, 0.67 mA at ss with the bias lines held at their ss levels, and the whole deck at ss drew 1.49 mW in lock against 1.05 mW before (loop bench at ss on commits 7bde568 and 845d7d3, schematic), and the whole deck at tt drew 1.99 mW with 7.04 ps of lock error and 1.9% step error (loop bench at tt on commit 7bde568). With preset off the filter alone leaks 43 pA into vctrl at ss and 0.25 nA at ff and 125 °C, against 11 and 81 pA before (DC run of the filter with vctrl and vdump held, schematic).
-- **The ff lock run stalled just after closing.** On the new preset network the whole deck at ff stopped at 86.2 ns, 0.9 ns after preset fell, with "timestep too small" on node ref after singular-matrix warnings at the PFD (`python3 -m edeclk.loop --corner ff_n40C_0v735` at commit 7bde568, schematic). The same deck and start state with the first preset network swapped in ran through to 100 ns. A rerun of `benches/loop_lock.sp` alone to 88 ns in a copy of that run's folder at ff, with the preset and PFD nodes saved (ngspice on the schematic), placed the stall 20 ps after the first fb edge after closing (86.19 ns), as the PFD's reset began. Every node of the preset network was driven at that time. With the first network the same edge came at 86.08 ns and passed. The preset network seems to change only where that edge falls, since one gate delay added to the n rail's gate moved the stall to the first reference edge at 0.23 ns. The cause is the deck's charge tolerance. Trap's default chgtol is larger than the charge on a PFD node, so the step grew across the PFD's edges, as the pump bench had found. A chgtol of 1e-18 C took the variant with the extra gate delay past its stall and the stalled deck itself past 86.2 ns to 88.00 ns, the end of the shortened rerun, but made the deck about 3.5 times slower, which the lock runs at every corner cannot afford. A 3 ps step limit in place of 4 ps also ran the stalled deck to 88 ns with the same closing state (vctrl 0.325719 V), and a gear run stopped at 8.9 ns. The loop bench therefore runs the lock deck as before and repeats a run that stalls with the 3 ps limit, and prints lock_fine_step. The same rerun showed a hazard in the network itself, which is not mended. As preset falls, the n rail opens a gate delay before the p rail, so the divider rises from 0.33 V to 0.53 V for about 50 ps while the vctrl gates are still partly on, and vctrl rises about 4 mV more than the pump alone gives.
+- **The ff lock run stalled just after closing.** On the new preset network the whole deck at ff stopped at 86.2 ns, 0.9 ns after preset fell, with "timestep too small" on node ref after singular-matrix warnings at the PFD (`python3 -m edeclk.loop --corner ff_n40C_0v735` at commit 7bde568, schematic). The same deck and start state with the first preset network swapped in ran through to 100 ns. A rerun of `benches/loop_lock.sp` alone to 88 ns in a copy of that run's folder at ff, with the preset and PFD nodes saved (ngspice on the schematic), placed the stall 20 ps after the first fb edge after closing (86.19 ns), as the PFD's reset began. Every node of the preset network was driven at that time. With the first network the same edge came at 86.08 ns and passed. The preset network seems to change only where that edge falls, since one gate delay added to the n rail's gate moved the stall to the first reference edge at 0.23 ns. The cause is the deck's charge tolerance. Trap's default chgtol is larger than the charge on a PFD node, so the step grew across the PFD's edges, as the pump bench had found. A chgtol of 1e-18 C took the variant with the extra gate delay past its stall and the stalled deck itself past 86.2 ns to 88.00 ns, the end of the shortened rerun, but made the deck about 3.5 times slower, which the lock runs at every corner cannot afford. A 3 ps step limit in place of 4 ps also ran the stalled deck to 88 ns with the same closing state (vctrl 0.325719 V), and a gear run stopped at 8.9 ns. The loop bench therefore runs the lock deck as before and repeats a run that stalls with the 3 ps limit, and prints lock_fine_step. The same rerun showed a hazard in the network itself, mended as the next entry describes. As preset fell, the n rail opened a gate delay before the p rail, so the divider rose from 0.33 V to 0.53 V for about 50 ps while the vctrl gates were still partly on, and vctrl rose about 4 mV more than the pump alone gives.
+- **The preset rails opened a gate delay apart at closing.** The n rail, the n preset gates and the p hold switch took preset straight from the logic's pin, and their p counterparts took it through one inverter of 16 fins that drove 736 fins, so as preset fell the n side crossed vdd/2 about 40 ps before the p side. The pin now drives one 8-fin inverter, which splits into a second inverter and a pass gate that stands in for its delay, and those drive one pair of lines for the n and p gates of every preset switch. The rails and the hold switch take a second pair, driven from the first, so both gates onto the filter open about 10 ps before the divider leaves its level. At ff the gate lines cross vdd/2 1.2 ps apart and the rail lines together (`benches/lpf_closing.sp`, level -1). In a rerun of `benches/loop_lock.sp` to 88 ns from the start state of the ff lock run of the clean-clone CI run on 1ddeee1 (ngspice on the schematic), vctrl rose 3.9 mV more than the pump's rate over the 200 ps of closing on 3321820 and 0.6 mV more on 553fa26, and the divider peaked at 0.58 and 0.37 V. Both reruns held the 4 ps step limit to 88 ns, so on 3321820 the skew no longer stalled the deck, as the CI run's lock_fine_step of 0 had shown. `benches/lpf_closing.sp` releases preset and the gain level together with the pump idle, so every move of vctrl is the network's own (schematic, before on 3321820 and after on 553fa26):
+
+| Corner | Level | Kick at 1 ns, before (mV) | Kick at 1 ns, after (mV) | Kick at 20 ns, before (mV) | Kick at 20 ns, after (mV) |
+|---|---|---|---|---|---|
+| ff_n40C_0v735 | -1 | 2.30 | 0.23 | 0.72 | 0.08 |
+| ff_n40C_0v735 | 0 | 1.72 | -0.03 | 0.53 | -0.01 |
+| ff_n40C_0v735 | +1 | 1.97 | 0.05 | 0.60 | 0.01 |
+| ss_125C_0v665 | -1 | 1.65 | 0.48 | 0.42 | 0.13 |
+| ss_125C_0v665 | 0 | 1.24 | -0.05 | 0.31 | -0.01 |
+| ss_125C_0v665 | +1 | 1.48 | -0.11 | 0.38 | -0.03 |
+
+  With the new drive the loop bench at ff ran its lock run through closing without the finer-step retry (lock_fine_step 0) and read 8.73 ps of lock error, 2.463 mW, 3.35% step error and the same 91 planned cycles as the clean-clone CI run (8.97 ps, 2.463 mW, 3.16%), and the blocks bench at ss read preset_tau_ns 18.34 and preset_cycles 33.78 with every other figure as before (`python3 -m edeclk.loop --corner ff_n40C_0v735` and `python3 -m edeclk.blocks --corner ss_125C_0v665` on 553fa26, schematic and model). The kick that remains at the lower level comes from the gain step's sink, whose steering switch still takes gain_dn straight from the pin and releases the divider's current before the preset gates open. It was not mended here.
 - **The down step settles slowest.** vbn dips by 2 to 3 mV while vctrl steps and recovers over about 100 ns, and only the down step takes its current from vbn, so it needs 81 ns at ss against 72 ns for the release (74 against 48 ns at tt). The fit carries the slowest step, so the waits and the model include this tail.
 
 ## Noise estimate
