@@ -17,7 +17,7 @@ Nid2 gain_dn_b gain_dn vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_s
 * and lift the divider by 0.2 V while the vctrl gates were still on.
 Nin1 preset_b preset vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ light load on the logic's pin, 2 units
 Nin2 preset_b preset vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
-Nsplit1 preset_true preset_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ fanout of 8 into a gate driver, 2 units
+Nsplit1 preset_true preset_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ fanout of 4 into a gate driver, 2 units
 Nsplit2 preset_true preset_b vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 Npass1 preset_b vdd preset_late vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ pass gate stands in for the split inverter's delay, 2 units
 Npass2 preset_b vss preset_late vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
