@@ -96,14 +96,13 @@ Cpre_out pre 0 {1f*cap_scale}
 .control
 set num_threads=1
 * TIMED EDGES
-* Two periods are timed at ck0 and at p0 from the first rising edge after 1 ns that is not the node's first,
-* because the first period of a slow band is up to 0.05% long while the ring settles from rest. A rising edge
-* just after td is misplaced before td by the measure, so such an edge is skipped.
+* Two periods are timed at ck0 and at p0 from the first rising edge after 2 ns. A rising edge just after td is
+* misplaced before td by the measure, so such an edge is skipped.
 * The run stops once both have their edges, by 12 ns for band 15 at ss at 0.2 V. A pause moves the step grid,
-* which alone moved a two-period reading of band 0 by 0.04%, so the first pause waits until 2.5 ns, when every
-* point above about 2 GHz has been timed. Later pauses come every 100 ps.
+* which alone moved a two-period reading of band 0 by 0.04%, so the first pause waits until 4 ns, when every
+* point above about 1.5 GHz has been timed. Later pauses come every 100 ps.
 * An edge whose samples straddle td is left out of the count, since the measure counts it in some runs only.
-stop when time > 2.5n
+stop when time > 4n
 run
 meas tran vdd_v find v(vdd_ring) at=1n
 let half = vdd_v/2
@@ -113,40 +112,20 @@ let waiting = 1
 while waiting > 0
   let last = length(time) - 1
   let previous = last - 1
+  let late = time[0,$&previous] ge 2n
   let ck0_up = v(ck0) gt half
   let p0_up = v(p0) gt half
-  let ck0_edges = ck0_up[1,$&last] * (1 - ck0_up[0,$&previous])
-  let p0_edges = p0_up[1,$&last] * (1 - p0_up[0,$&previous])
-
-  * START OF EACH WINDOW
-  let ck0_td = 12n
-  if mean(ck0_edges) gt 0
-    meas tran ck0_edge when v(ck0)=half rise=1
-    let ck0_td = ck0_edge + 10p
-  end
-  if ck0_td lt 1n
-    let ck0_td = 1n
-  end
-  let p0_td = 12n
-  if mean(p0_edges) gt 0
-    meas tran p0_edge when v(p0)=half rise=1
-    let p0_td = p0_edge + 10p
-  end
-  if p0_td lt 1n
-    let p0_td = 1n
-  end
-
-  let ck0_rises = (time[0,$&previous] ge ck0_td) * ck0_edges
-  let p0_rises = (time[0,$&previous] ge p0_td) * p0_edges
+  let ck0_rises = late * ck0_up[1,$&last] * (1 - ck0_up[0,$&previous])
+  let p0_rises = late * p0_up[1,$&last] * (1 - p0_up[0,$&previous])
   let ck0_count = mean(ck0_rises)*length(ck0_rises)
   let p0_count = mean(p0_rises)*length(p0_rises)
   if ck0_count ge 1
-    meas tran ck0_first when v(ck0)=half rise=1 td=$&ck0_td
-    let ck0_skip = ck0_first lt ck0_td
+    meas tran ck0_first when v(ck0)=half rise=1 td=2n
+    let ck0_skip = ck0_first lt 2n
   end
   if p0_count ge 1
-    meas tran p0_first when v(p0)=half rise=1 td=$&p0_td
-    let p0_skip = p0_first lt p0_td
+    meas tran p0_first when v(p0)=half rise=1 td=2n
+    let p0_skip = p0_first lt 2n
   end
   let waiting = (ck0_count lt 3 + ck0_skip) + (p0_count lt 3 + p0_skip)
   let t_now = time[last]
@@ -168,10 +147,10 @@ let ck0_end = 3 + ck0_skip
 let p0_start = 1 + p0_skip
 let p0_end = 3 + p0_skip
 meas tran t_first when v(ck0)=half rise=1
-meas tran t_start when v(ck0)=half rise=$&ck0_start td=$&ck0_td
-meas tran t_end when v(ck0)=half rise=$&ck0_end td=$&ck0_td
-meas tran tp_start when v(p0)=half rise=$&p0_start td=$&p0_td
-meas tran tp_end when v(p0)=half rise=$&p0_end td=$&p0_td
+meas tran t_start when v(ck0)=half rise=$&ck0_start td=2n
+meas tran t_end when v(ck0)=half rise=$&ck0_end td=2n
+meas tran tp_start when v(p0)=half rise=$&p0_start td=2n
+meas tran tp_end when v(p0)=half rise=$&p0_end td=2n
 let f_ghz = 2/(t_end - t_start)/1e9
 let f_p0_ghz = 2/(tp_end - tp_start)/1e9
 
