@@ -81,7 +81,7 @@ class StallingRun:
 
 
 def test_a_stalled_run_is_repeated_with_the_finer_step(tmp_path):
-    step, fine = "tran 100p 5000n 0 1n uic", "tran 100p 5000n 0 100p uic"
+    step, fine = "tran 100p 5000n 0 3n uic", "tran 100p 5000n 0 100p uic"
     run = StallingRun(tmp_path)
     figures, refined = spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg3", step, fine)
     assert figures == {"iup_ua": 0.83} and refined
@@ -92,7 +92,7 @@ def test_a_stalled_run_is_repeated_with_the_finer_step(tmp_path):
 
 def test_a_run_that_runs_is_not_repeated(tmp_path):
     run = StallingRun(tmp_path, stall=False)
-    assert spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg0", "tran 100p 5000n 0 1n uic", "x") == \
+    assert spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg0", "tran 100p 5000n 0 3n uic", "x") == \
         ({"iup_ua": 0.83}, False)
     assert run.decks == ["cp_legs.sp"]
 
@@ -100,6 +100,6 @@ def test_a_run_that_runs_is_not_repeated(tmp_path):
 def test_another_failure_or_a_missing_step_line_fails(tmp_path):
     with pytest.raises(spice.SimError, match="stalled"):
         spice.simulate_or_refine(StallingRun(tmp_path, message="singular matrix"), "cp_legs.sp", {}, "leg1",
-                                 "tran 100p 5000n 0 1n uic", "x")
+                                 "tran 100p 5000n 0 3n uic", "x")
     with pytest.raises(spice.SimError, match="no longer holds"):
         spice.simulate_or_refine(StallingRun(tmp_path), "cp_legs.sp", {}, "leg2", "tran 1p 2n", "x")
