@@ -38,9 +38,7 @@ xcp up upb dn dnb c0 c1 c2 c3 c4 c5 c6 vctrl vdump vbn vbp vbpr vdd 0 cp
 
 .control
 set num_threads=1
-* Every reading is a 50 ns average of a settled current, so a 3 ns step limit gives the currents of a 1 ns limit
-* to six digits at about a third of the CPU. A 5 ns limit stalled leg 4 at tt on the bias start node at 4.22 us.
-tran 100p 5000n 0 3n uic
+tran 100p 5000n 0 1n uic
 meas tran i_up avg i(vctrl) from=2950n to=3000n
 meas tran i_dn avg i(vctrl) from=3350n to=3400n
 meas tran i_up_early avg i(vctrl) from=2900n to=2950n

@@ -24,8 +24,8 @@ DIVIDER_TEST_GHZ = 3.2
 START_BANDS = (0, 15)
 PFD_STEP_PS = 10
 # At ss and -40 C the leg bench's time step can stall on the bias start node in the supply ramp. Such a run is
-# repeated with its largest step cut from 3 ns to 100 ps, about thirty times the CPU.
-LEG_STEP = "tran 100p 5000n 0 3n uic"
+# repeated with its largest step cut from 1 ns to 100 ps, about nine times the CPU.
+LEG_STEP = "tran 100p 5000n 0 1n uic"
 LEG_FINE_STEP = "tran 100p 5000n 0 100p uic"
 # every deck that the characterisation runs, with the ring stage that the tuning decks include
 FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",

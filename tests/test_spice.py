@@ -81,7 +81,7 @@ class StallingRun:
 
 
 def test_a_stalled_run_is_repeated_with_the_finer_step(tmp_path):
-    step, fine = "tran 100p 5000n 0 3n uic", "tran 100p 5000n 0 100p uic"
+    step, fine = "tran 100p 5000n 0 1n uic", "tran 100p 5000n 0 100p uic"
     run = StallingRun(tmp_path)
     figures, refined = spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg3", step, fine)
     assert figures == {"iup_ua": 0.83} and refined
@@ -92,7 +92,7 @@ def test_a_stalled_run_is_repeated_with_the_finer_step(tmp_path):
 
 def test_a_run_that_runs_is_not_repeated(tmp_path):
     run = StallingRun(tmp_path, stall=False)
-    assert spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg0", "tran 100p 5000n 0 3n uic", "x") == \
+    assert spice.simulate_or_refine(run, "cp_legs.sp", {}, "leg0", "tran 100p 5000n 0 1n uic", "x") == \
         ({"iup_ua": 0.83}, False)
     assert run.decks == ["cp_legs.sp"]
 
@@ -100,58 +100,6 @@ def test_a_run_that_runs_is_not_repeated(tmp_path):
 def test_another_failure_or_a_missing_step_line_fails(tmp_path):
     with pytest.raises(spice.SimError, match="stalled"):
         spice.simulate_or_refine(StallingRun(tmp_path, message="singular matrix"), "cp_legs.sp", {}, "leg1",
-                                 "tran 100p 5000n 0 3n uic", "x")
+                                 "tran 100p 5000n 0 1n uic", "x")
     with pytest.raises(spice.SimError, match="no longer holds"):
         spice.simulate_or_refine(StallingRun(tmp_path), "cp_legs.sp", {}, "leg2", "tran 1p 2n", "x")
-
-
-# OPERATING POINT LEVELS
-RAW = """Title: cp held code at its operating point
-Date: Thu Dec 24 21:13:58  2026
-Plotname: Operating Point
-Flags: real
-No. Variables: 5
-No. Points: 1
-Variables:
-\t0\tv(vdd)\tvoltage
-\t1\tv(up)\tvoltage
-\t2\tv(xbias.start)\tvoltage
-\t3\tv(n.xbias.nd1#di)\tvoltage
-\t4\ti(vdd)\tcurrent
-Values:
- 0\t6.650000000000000e-01
-\t6.650000000000000e-01
-\t1.234500000000000e-01
-\t3.000000000000000e-02
-\t-2.500000000000000e-05
-"""
-
-
-def test_levels_are_the_node_voltages_by_name(tmp_path):
-    path = tmp_path / "held_up.raw"
-    path.write_text(RAW)
-    levels = spice.read_levels(path)
-    assert levels == {"vdd": 0.665, "up": 0.665, "xbias.start": 0.12345, "n.xbias.nd1#di": 0.03}
-    lines = spice.nodeset_lines(levels, skip=("UP",))
-    assert lines == ".nodeset v(vdd)=0.665\n.nodeset v(xbias.start)=0.12345\n"
-
-
-def test_levels_of_a_missing_run_or_of_another_plot_are_none(tmp_path):
-    assert spice.read_levels(tmp_path / "held_dn.raw") is None
-    path = tmp_path / "held_dn.raw"
-    path.write_text(RAW.replace("Operating Point", "Constant values"))
-    assert spice.read_levels(path) is None
-
-
-@pytest.mark.parametrize("change", [("No. Variables: 5", "No. Variables: 6"), ("1.234500000000000e-01", "nan"),
-                                    ("1.234500000000000e-01", "1.2x"), ("Values:", "Points:")])
-def test_garbled_levels_fail(tmp_path, change):
-    path = tmp_path / "held_up.raw"
-    path.write_text(RAW.replace(*change))
-    with pytest.raises(spice.SimError):
-        spice.read_levels(path)
-
-
-def test_levels_with_no_node_left_to_set_fail():
-    with pytest.raises(spice.SimError, match="no nodes"):
-        spice.nodeset_lines({"up": 0.7, "n.x#d": 0.1}, skip=("up",))

@@ -124,7 +124,7 @@ The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and
 
 The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`), repeated from the levels of the side that converged when the other finds no operating point. A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
 
-Most of the `blocks` bench's CPU goes to ring runs on `benches/vco_tune.sp`. At tt the 112 tuning points took 371 s, the drift cases 313 s (112 runs, with their pump and DC runs) and the tracking path's ring runs 57 s, against 258 s for the other block runs and 105 s for the noise runs (`python3 -m edeclk.blocks --corner tt_25C_0v70 --workers 1` on 3321820, schematic, with every ngspice run timed). The leg runs now limit their step to 3 ns and the preset run to 1 ns, because their readings are averages of settled currents and 1% settling times. That took the leg and preset runs from 166 to 42 s of CPU at tt and from 139 to 46 s at ss. Every leg current stayed within 0.005% and every preset settling time within 0.25 ns. Run side by side at tt, the whole bench took 1032 s of CPU on f58a4a7 against 1147 s on 3321820 (10% less), which is far short of the third that CI needs. Every other figure it printed was unchanged to six digits except preset_tau_ns and preset_cycles (0.011% longer), jitter_ring_ps (0.001% less) and spur_nominal_dbc (0.001 dB lower).
+Most of the `blocks` bench's CPU goes to ring runs on `benches/vco_tune.sp`. At tt the 112 tuning points took 371 s, the drift cases 313 s (112 runs, with their pump and DC runs) and the tracking path's ring runs 57 s, against 258 s for the other block runs and 105 s for the noise runs (`python3 -m edeclk.blocks --corner tt_25C_0v70 --workers 1` on 3321820, schematic, with every ngspice run timed). The preset run now limits its step to 1 ns instead of 100 ps, because its readings are 1% settling times. A 3 ns limit on the leg runs was tried too, since their readings are averages of settled currents. That took the leg and preset runs from 166 to 42 s of CPU at tt and from 139 to 46 s at ss. Every leg current stayed within 0.005% and every preset settling time within 0.25 ns. Run side by side at tt, the whole bench took 1032 s of CPU on f58a4a7 against 1147 s on 3321820 (10% less), which is far short of the third that CI needs. The 3 ns leg limit then stalled every leg at ff on the bias start node, so that each ran again at 100 ps and the ff legs cost about 140 s each (fits made on 8e460f1), and the leg runs went back to 1 ns. Every other figure it printed was unchanged to six digits except preset_tau_ns and preset_cycles (0.011% longer), jitter_ring_ps (0.001% less) and spur_nominal_dbc (0.001 dB lower).
 
 A ring run that timed its periods from 1 ns after its first edge and paused first at 2.5 ns cut the whole bench by 30% at tt and 18% at ss (771 against 1108 s and 868 against 1056 s, side by side). It moved tuning points by up to 0.08% in band 0 at tt, which is the spread of a two-period reading on the 4 ps step grid, since ck0 and p0 of one run already differ by up to 0.06%. Through the slope of the fit this moved bw_min_mhz from 7.873 to 7.779 MHz at tt and the ratio-8 code at ss from 39 to 38, so the deck keeps its 2 ns window and its first pause at 4 ns.
 
