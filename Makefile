@@ -89,9 +89,7 @@ logic: $(STAMP)
 	$(PYTHON) -m edeclk.logic_bench
 
 # TESTS
-# The unit tests run beside the sign-off rather than ahead of it, to shorten the wall time.
-test: $(STAMP)
-	$(MAKE) -j2 unit signoff
+test: unit signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests

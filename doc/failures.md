@@ -151,6 +151,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **rst_n's bound included its own input delay.** A max delay of 30% of the period from rst_n counted the 30% input delay too, and failed by 16 ps. The bound is now one reference period.
 - **The half-cycle path from the Gray synchroniser missed by about 20 ps with the 5% derate.** The synchroniser samples on the falling reference edge, and the decoded count feeds the sequencer's window subtraction on the next rising edge. The falling-edge flip-flops (asap7 has no negative-edge flip-flop with a reset, so they take an inverted clock) see about 50 ps more clock latency than the sequencer, and a derate in the SDC did not close it (-21.5 ps). LVT cells beside RVT close it (+41.4 ps). Registering the decoded count on the rising edge would close it with RVT alone (+31.8 ps in a copy), at one more cycle on every count read, and is not done.
 
+- **The flow broke under a parallel make.** With `make test` running the unit tests and the sign-off side by side (`make -j2`), the jobserver flags reached the flow's own make through the environment, and the stock flow stopped at once with no rule for its floorplan SDC (clean-clone run on 15d36e2, stopped there). make test runs them one after the other again.
+
 ## Crossings
 
 - **The pump's static phase misses 25 ps at ss with the fast passive spread.** At ss, 125 °C and 0.665 V with res_scale and cap_scale at 0.8, 30 seeds give 26.7 ps at the window top (24.0 ps at the ss corner). The bias resistor at its low extreme raises the unit current by a third, and UP then falls 17.9% below DN at 0.465 V (12.1% at the ss corner). The per-leg pump and the bias-starved PFD reset bring it to 8.83 ps over 30 seeds (`python3 -m edeclk.crossings --seeds ss_125C_0v665_fast_passives`, schematic).
