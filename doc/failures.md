@@ -150,7 +150,6 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The flow ran out of its 30 minutes at low priority.** In the clean-clone run on 6b575b0 the flow bench ran at nice 10 beside the pump bench's seeds and had not finished after its 30 minutes, so the three flow rows gave no figure and the planted flow fault caught nothing. The flow now runs at normal priority and finished in 9 min 38 s alone.
 - **rst_n's bound included its own input delay.** A max delay of 30% of the period from rst_n counted the 30% input delay too, and failed by 16 ps. The bound is now one reference period.
 - **The half-cycle path from the Gray synchroniser missed by about 20 ps with the 5% derate.** The synchroniser samples on the falling reference edge, and the decoded count feeds the sequencer's window subtraction on the next rising edge. The falling-edge flip-flops (asap7 has no negative-edge flip-flop with a reset, so they take an inverted clock) see about 50 ps more clock latency than the sequencer, and a derate in the SDC did not close it (-21.5 ps). LVT cells beside RVT close it (+41.4 ps). Registering the decoded count on the rising edge would close it with RVT alone (+31.8 ps in a copy), at one more cycle on every count read, and is not done.
-
 - **The flow broke under a parallel make.** With `make test` running the unit tests and the sign-off side by side (`make -j2`), the jobserver flags reached the flow's own make through the environment, and the stock flow stopped at once with no rule for its floorplan SDC (clean-clone run on 15d36e2, stopped there). make test runs them one after the other again.
 
 ## Crossings
