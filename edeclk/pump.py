@@ -34,6 +34,9 @@ PACE_FALL = (-60e-12, 40e-12)
 # The settling takes steps of up to 5 ns. Four seeds at each corner read every case within 0.17 ps of 1 ns
 # steps and a warm-up cycle before each measured one, in 54% of the CPU at tt.
 STEP_MAX = "5n"
+# Seed 8 at ff stalled on refclk 51 ns into its first settling with 5 ns steps (clean-clone CI run on e1e3cee), so
+# a seed whose time step stalls runs again with the 1 ns steps that every seed took before.
+FINE_STEP_MAX = "1n"
 PIN_TOLERANCE = 3e-12
 
 # SETTLING
@@ -305,7 +308,15 @@ class SeedBench:
         (run.folder / "schedule.spice").write_text(plan.text)
         params = {"ic_" + node: value for node, value in start.items()}
         params.update({"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 0 if seed is None else 1})
-        figures = run.simulate("pump_static.sp", params, "static", seed=seed)
+        try:
+            figures = run.simulate("pump_static.sp", params, "static", seed=seed)
+        except SimError:
+            log = run.folder / "static.log"
+            if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+            log.rename(run.folder / "static_stalled.log")
+            params["step_max"] = FINE_STEP_MAX
+            figures = run.simulate("pump_static.sp", params, "static", seed=seed)
         if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):
             raise PumpError(f"{name}: the deck printed no filter capacitance")
         t, waves = read_columns(run.folder / "static_wave.txt", 4)
@@ -418,6 +429,7 @@ def main(argv=None):
     except (SimError, PumpError, model.ModelError, measure.MeasureError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         return 1
+    figures["fine_step_seeds"] = sum(1 for _ in Path(folder).glob("seed*/static_stalled.log"))
     figures["pump_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures["pump_wall_s"] = time.monotonic() - start
     return report(figures)
