@@ -14,16 +14,16 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds).
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI).
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
 | power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
-| lock_typical | at most 25 | ps | 7.409 |  |  | 17.59 | transistors, schematic |
-| lock_corners | at most 25 | ps | 7.409 | 3.433 | 8.967 | 16.03 | transistors, schematic |
-| model_agreement | at most 20 | % | 2.409 | 3.178 | 3.155 | 16.82 | model against schematic |
-| static_phase | at most 25 | ps | 9.514 | 9.94 | 10.8 | 14.2 | transistors, schematic |
-| quadrature | at most 6 | ps | 3.42 | 4.137 | not printed | unmet, not printed | transistors, schematic |
+| lock_typical | at most 25 | ps | 9.022 |  |  | 15.98 | transistors, schematic |
+| lock_corners | at most 25 | ps | 9.022 | 3.373 | 8.726 | 15.98 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.217 | 3.222 | 3.352 | 16.65 | model against schematic |
+| static_phase | at most 25 | ps | 9.451 | 9.942 | 10.75 | 14.25 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
 | band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
@@ -46,7 +46,7 @@ From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadr
 | drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run ended SIGNOFF FAIL: every specification row was met at every corner except two, and two of the four faults could not be judged. The quadrature bench at ff stopped at seed 25's first time step, which the commit after it mends (above), and drift_bandwidth_low reads 6.01 MHz at ff against 6.5, the one row still on `signoff/pending`, after three recorded attempts (`doc/failures.md`, drift after lock). It took about 3890 s of wall time (spec phase 2456 s, faults 1340 s), over the 45 minutes that CI must keep. Since that run only benches/phases_quad.sp, the pending list and the documents have changed.
+That run ended SIGNOFF FAIL, held by one row alone: drift_bandwidth_low reads 6.01 MHz at ff against 6.5, on `signoff/pending` after three recorded attempts (`doc/failures.md`, drift after lock), and a release run allows nothing open. The other 24 items of the specification passed at every corner and the four planted faults were all caught (spec phase 2074 s, faults 1103 s). The run took 3275 s from the start of the unit tests to the verdict, over the 45 minutes that CI must keep, so the CI time stays on the pending list. The pump bench at ff took 1617 s of CPU, because 14 of its 30 seeds stalled on the reference buffer with 5 ns settling steps and ran again with 1 ns steps. A clean-clone CI run on e1e3cee, the commit before, was stopped when its pump bench at ff failed on the first such stall (seed 8), which fe7e236 mends; an earlier one on 15d36e2 was stopped when a parallel make broke the flow (`doc/failures.md`, logic flow). The landing's own CI run is the first clean-clone CI run of fe7e236.
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
@@ -145,11 +145,11 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 `signoff/pending` lists what is not met, and CI prints it:
 
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
-- CI's wall time, while it is over 30 minutes.
+- CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, tt takes the two-run route with both runs side by side, and the faulted blocks bench runs through, but the pump bench at ff repeats about half its seeds with 1 ns settling steps, and the whole run is bound by its total CPU on the 8 cores.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
 
-The release run (`signoff run signoff/edeclk.toml --release`) was not made on this revision, because drift_bandwidth_low is unmet and the clean-clone CI run above left no time for it.
+The release run (`signoff run signoff/edeclk.toml --release`, outside CI, in a clean clone with an empty HOME) on fe7e236, 2026-12-24 23:59 to 2026-12-25 00:54 UTC, ended SIGNOFF FAIL, held by drift_bandwidth_low alone (6.01 MHz at ff against 6.5, on the pending list after three recorded attempts). Every other row and the four faults passed.
 
 ## Studies outside CI
 

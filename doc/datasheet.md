@@ -134,7 +134,7 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. From a ratio write, counting the write's three cycles, the loop closes 871 cycles (2.18 µs) later. The relock figure below adds the closed loop's settling to 25 ps, and STATUS.locked rises 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model with the logic's sequence, fitted to the schematic's block runs.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -147,51 +147,51 @@ From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadr
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | band | 2 | 0 | 4 |
-| gain count difference | 50 | not printed | 44 |
+| gain count difference | not printed | not printed | 44 |
 | pump code | 49 | 39 | 56 |
 | closing level, gain steps from the preset level | +1 | -1 | -1 |
-| ring frequency at the closing level, from 3.2 GHz (%) | +3.46 | -2.75 | -2.25 |
-| start phase error (ps) | 1000 | 916 | 1040 |
-| two-run route (1) or one run of the whole deck (not printed) | not printed | 1 | not printed |
+| ring frequency at the closing level, from 3.2 GHz (%) | +3.46 | -2.75 | -2.26 |
+| start phase error (ps) | 940 | 918 | 1004 |
+| two-run route (1) or one run of the whole deck (not printed) | 1 | 1 | not printed |
 | planned reference cycles | 166 | 202 | 91 |
 | closed reference cycles | 166 | 202 | 91 |
-| vbn from its level settled with the code, at closing (mV) | -0.34 | -0.52 | -0.34 |
+| vbn from its level settled with the code, at closing (mV) | -0.34 | -0.52 | -0.33 |
 | vbpr from its level settled with the code, at closing (mV) | +0.45 | +0.96 | +0.41 |
 | vdump from its level settled with the code, at closing (mV) | -0.32 | +0.30 | +0.21 |
-| phase error over the last 20 cycles (ps) | 7.4 | 3.4 | 9.0 |
+| phase error over the last 20 cycles (ps) | 9.0 | 3.4 | 8.7 |
 | locked control voltage (V) | 0.380 | 0.281 | 0.336 |
 | supply power in lock (mW) | 2.01 | 1.58 | 2.46 |
-| CPU time of the lock run (s) | 1826 | not printed | 1285 |
-| CPU time of the settling run (s) | not printed | 934 | not printed |
-| model agreement of the settling run, not the row's figure (%) | not printed | 2.8 | not printed |
-| reference cycles started in lock | not printed | 86 | not printed |
-| ring cycles per fb period started in lock, least | not printed | 8 | not printed |
-| ring cycles per fb period started in lock, most | not printed | 8 | not printed |
-| planted phase step started in lock (ps) | not printed | -247.4 | not printed |
-| step left at the end of the run started in lock (ps) | not printed | +6.0 | not printed |
-| step pulled back (1) | not printed | 1 | not printed |
-| model agreement (%) | 2.4 | 3.2 | 3.2 |
-| CPU time of the run started in lock (s) | not printed | 843 | not printed |
+| CPU time of the lock run (s) | not printed | not printed | 1378 |
+| CPU time of the settling run (s) | 860 | 994 | not printed |
+| model agreement of the settling run, not the row's figure (%) | 2.2 | 2.1 | not printed |
+| reference cycles started in lock | 69 | 82 | not printed |
+| ring cycles per fb period started in lock, least | 8 | 8 | not printed |
+| ring cycles per fb period started in lock, most | 8 | 8 | not printed |
+| planted phase step started in lock (ps) | +250.0 | -247.7 | not printed |
+| step left at the end of the run started in lock (ps) | -9.7 | +3.5 | not printed |
+| step pulled back (1) | 1 | 1 | not printed |
+| model agreement (%) | 1.2 | 3.2 | 3.4 |
+| CPU time of the run started in lock (s) | 891 | 957 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds).
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI).
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
 | power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
-| lock_typical | at most 25 | ps | 7.409 |  |  | 17.59 | transistors, schematic |
-| lock_corners | at most 25 | ps | 7.409 | 3.433 | 8.967 | 16.03 | transistors, schematic |
-| model_agreement | at most 20 | % | 2.409 | 3.178 | 3.155 | 16.82 | model against schematic |
-| static_phase | at most 25 | ps | 9.514 | 9.94 | 10.8 | 14.2 | transistors, schematic |
-| quadrature | at most 6 | ps | 3.42 | 4.137 | not printed | unmet, not printed | transistors, schematic |
+| lock_typical | at most 25 | ps | 9.022 |  |  | 15.98 | transistors, schematic |
+| lock_corners | at most 25 | ps | 9.022 | 3.373 | 8.726 | 15.98 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.217 | 3.222 | 3.352 | 16.65 | model against schematic |
+| static_phase | at most 25 | ps | 9.451 | 9.942 | 10.75 | 14.25 | transistors, schematic |
+| quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
 | band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
@@ -214,28 +214,28 @@ From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadr
 | drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz against 6.5, listed after three recorded attempts) and the quadrature cell at ff, whose bench stopped at its first time step in that run and met the row after its fix (3.36 ps). Relock now keeps 0.42 µs and the locked flag 0.50 µs at their worst corners, since the faster preset shortened the logic's waits from 72 to 36 cycles. The static phase error keeps 14.2 ps and the quadrature 1.9 ps. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same CI run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
+Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz against 6.5, listed after three recorded attempts). Relock now keeps 0.42 µs and the locked flag 0.50 µs at their worst corners, since the faster preset shortened the logic's waits from 72 to 36 cycles. The static phase error keeps 14.25 ps and the quadrature 2.1 ps. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
 
 ### Static phase error over mismatch
 
 The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
 
 <!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Transistor schematic with mismatch.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Transistor schematic with mismatch.
 
 | Pump bench, 30 seeds | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| static phase error, worst over seeds, codes and levels (ps) | 9.51 | 9.94 | 10.80 |
+| static phase error, worst over seeds, codes and levels (ps) | 9.45 | 9.94 | 10.75 |
 | worst seed | 11 | 5 | 11 |
 | its control voltage (V) | 0.350 | 0.200 | 0.367 |
 | its pump code | 33 | 24 | 33 |
-| worst at the least code (ps) | -9.05 | -9.94 | -10.06 |
+| worst at the least code (ps) | -9.06 | -9.94 | -10.14 |
 | unit current over seeds, least (uA) | 1.127 | 1.233 | 1.077 |
 | unit current over seeds, greatest (uA) | 1.408 | 1.412 | 1.448 |
-| filter leakage (nA) | -18.1 | -20.9 | -20.1 |
+| filter leakage (nA) | -18.1 | -20.7 | -20.1 |
 | design target (ps) | 15 | 15 | 15 |
 | seeds | 30 | 30 | 30 |
-| CPU time (s) | 2263 | 2015 | 2441 |
+| CPU time (s) | 1221 | 1086 | 1617 |
 <!-- end of generated pump -->
 
 ## Doubled wire loads
@@ -276,7 +276,7 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model estimate from simulated sensitivities and device noise.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -291,7 +291,7 @@ From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadr
 A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
 
 <!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
 
 | Jitter at 3.2 GHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -336,7 +336,7 @@ A calibrated loop keeps its band and pump code while the die's supply and temper
 We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current. The blocks bench runs these cases at its own corner. `make drift` writes the same cases for the three corners with the ring and tracking path check into `doc/drift.md`, whose table was made on de6656f, before the faster preset and the bias change, so its figures differ from those below.
 
 <!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From the clean-clone CI run on 1ddeee1 (`.ci/run` with an empty HOME). Its quadrature bench failed at ff (seed 25 stopped at its first time step), so that cell is not printed; with the bench's fix, `python3 -m edeclk.phases --corner C` on c6fe88c gave 3.60, 3.90 and 3.36 ps at tt, ss and ff (schematic, 30 seeds). Model with ring and pump runs on the schematic at the moved conditions.
+From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model with ring and pump runs on the schematic at the moved conditions.
 
 | Calibration held, supply and temperature moved | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -362,7 +362,7 @@ The loop bench measures the supply power of the whole IP in lock at 3.2 GHz, pha
 | logic, flow's report at the fast corner with fb at 2 GHz | 0.488 |
 | total | 1.75 |
 
-The specification allows 20 mW at typical. The clean-clone CI run on 1ddeee1 measured 2.01 mW at tt in lock (rows table). The split by block above comes from the earlier phases table, made before the preset's gain-step mirrors, which now run all the time, and before the tracking path, whose reset divider the lock decks draw because they hold track_en low (0.11 mW at tt). The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
+The specification allows 20 mW at typical. The release run on fe7e236 measured 2.01 mW at tt in lock (rows table, the step run of the two-run route). The split by block above comes from the earlier phases table, made before the preset's gain-step mirrors, which now run all the time, and before the tracking path, whose reset divider the lock decks draw because they hold track_en low (0.11 mW at tt). The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
 
 ## Logic implementation
 
