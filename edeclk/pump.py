@@ -14,7 +14,7 @@ from edeclk import measure, model
 from edeclk.blocks import moved_header
 from edeclk import loop
 from edeclk.loop import bits
-from edeclk.spice import bench_corner, Run, SimError, read_columns
+from edeclk.spice import bench_corner, Run, SimError, read_columns, stalled
 
 PERIOD = model.T_REF
 SEEDS = tuple(range(1, 31))
@@ -311,10 +311,8 @@ class SeedBench:
         try:
             figures = run.simulate("pump_static.sp", params, "static", seed=seed)
         except SimError:
-            log = run.folder / "static.log"
-            if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+            if not stalled(run, "static"):
                 raise
-            log.rename(run.folder / "static_stalled.log")
             params["step_max"] = FINE_STEP_MAX
             figures = run.simulate("pump_static.sp", params, "static", seed=seed)
         if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):

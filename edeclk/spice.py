@@ -146,16 +146,23 @@ def simulate_or_refine(run, deck, params, name, step_line, fine_line):
     try:
         return run.simulate(deck, params, name), False
     except SimError:
-        log = run.folder / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+        if not stalled(run, name):
             raise
     text = (ROOT / "benches" / deck).read_text()
     if step_line not in text:
         raise SimError(f"{deck} no longer holds the line '{step_line}' that the finer-step retry replaces")
     fine_deck = run.folder / f"{Path(deck).stem}_fine_step.sp"
     fine_deck.write_text(text.replace(step_line, fine_line))
-    log.rename(run.folder / f"{name}_stalled.log")
     return run.simulate(fine_deck, params, name), True
+
+
+def stalled(run, name):
+    """Whether the run's log shows a stalled time step, in which case the log is kept as NAME_stalled.log."""
+    log = run.folder / f"{name}.log"
+    if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+        return False
+    log.rename(run.folder / f"{name}_stalled.log")
+    return True
 
 
 def check_log(text, what, may_fail=()):
