@@ -101,6 +101,12 @@ class Fit:
     track_vtrack_low_v: float = 0.0   # usable vtrack, where the OTA's output current has fallen to half
     track_vtrack_high_v: float = 0.0
     track_offset_v: float = 0.0     # vctrl less vdd/2 where the net current onto C is zero
+    # The OTA's output limit and the reset. A zero limit leaves the current unbounded, a zero reset time makes
+    # the reset instant, and a zero reset offset puts the reset level at vdd/2.
+    track_source_max_a: float = 0.0   # greatest current onto C over the DC sweep of vctrl
+    track_sink_max_a: float = 0.0     # greatest current off C, as a positive number
+    track_reset_tau_s: float = 0.0
+    track_reset_offset_v: float = 0.0  # reset level less vdd/2
 
     def __post_init__(self):
         self.check()
@@ -156,7 +162,8 @@ class Fit:
 
     def check_tracking(self):
         names = ("track_gm_s", "track_c_f", "track_k_hz_per_v", "track_kvco_hz_per_v", "track_vtrack_low_v",
-                 "track_vtrack_high_v", "track_offset_v")
+                 "track_vtrack_high_v", "track_offset_v", "track_source_max_a", "track_sink_max_a",
+                 "track_reset_tau_s", "track_reset_offset_v")
         for name in names:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -169,6 +176,30 @@ class Fit:
         if not 0 <= self.track_vtrack_low_v < self.track_vtrack_high_v <= self.vdd:
             raise ModelError(f"{self.corner}: usable vtrack {self.track_vtrack_low_v} to "
                              f"{self.track_vtrack_high_v} V is not inside the supply")
+        limits = (self.track_source_max_a, self.track_sink_max_a)
+        if any(limit < 0 for limit in limits) or (0 in limits and any(limits)):
+            raise ModelError(f"{self.corner}: the OTA's output limit {limits} A needs both sides positive, "
+                             "or neither given")
+        if self.track_reset_tau_s < 0:
+            raise ModelError(f"{self.corner}: tracking reset time {self.track_reset_tau_s} s is negative")
+        reset = self.vdd / 2 + self.track_reset_offset_v
+        if not self.track_vtrack_low_v < reset < self.track_vtrack_high_v:
+            raise ModelError(f"{self.corner}: the reset level {reset} V lies outside the usable vtrack "
+                             f"{self.track_vtrack_low_v} to {self.track_vtrack_high_v} V")
+
+    # TRACKING
+    def track_current(self, vctrl):
+        """The OTA's net current onto C (A) with vctrl at its input, within the output limit."""
+        current = self.track_gm_s * (vctrl - self.vdd / 2 - self.track_offset_v)
+        if self.track_source_max_a > 0:
+            current = min(max(current, -self.track_sink_max_a), self.track_source_max_a)
+        return current
+
+    @property
+    def track_span_v(self):
+        """vtrack's reach (V) down and up from its reset level."""
+        reset = self.vdd / 2 + self.track_reset_offset_v
+        return self.track_vtrack_low_v - reset, self.track_vtrack_high_v - reset
 
     # PRESET
     @property
@@ -480,10 +511,32 @@ class Plant:
         self.fired = []
         self.time = 0.0
         self.tau_preset = fit.preset_tau_s
+        self.track_en = False           # the pin as written on the last reference edge
+        self.vtrack_v = 0.0             # vtrack less its reset level
 
-    def ring_frequency(self, band, vctrl):
-        mid = self.fit.vdd / 2
-        return self.fit.freq(band, mid + self.gain_scale * (vctrl - mid)) * self.freq_scale
+    def ring_frequency(self, band, vctrl, vtrack_v=None):
+        # The tracking device's gain is K_track / KVCO times the band's KVCO at vctrl, as in the loop response.
+        fit = self.fit
+        mid = fit.vdd / 2
+        level = mid + self.gain_scale * (vctrl - mid)
+        f = fit.freq(band, level)
+        vtrack_v = self.vtrack_v if vtrack_v is None else vtrack_v
+        if vtrack_v and fit.track_gm_s > 0:
+            share = fit.track_k_hz_per_v / fit.track_kvco_hz_per_v
+            f = max(f + share * fit.kvco(band, level) * self.gain_scale * vtrack_v, 1e6)
+        return f * self.freq_scale
+
+    # TRACKING
+    def _track(self, h):
+        """vtrack_v after h from now, integrating from vctrl now while track_en is high, decaying while low."""
+        fit = self.fit
+        if fit.track_gm_s <= 0:
+            return 0.0
+        if not self.track_en:
+            tau = fit.track_reset_tau_s
+            return 0.0 if tau <= 0 else self.vtrack_v * math.exp(-h / tau)
+        low, high = fit.track_span_v
+        return min(max(self.vtrack_v + fit.track_current(self.vctrl) * h / fit.track_c_f, low), high)
 
     # FILTER
     def _filter(self, charge_current, h):
@@ -526,8 +579,9 @@ class Plant:
         start = self.ring_frequency(band, self.vctrl)
         vctrl_half, _ = self._filter(current, h / 2)
         vctrl_end, vzero_end = self._filter(current, h)
-        middle = self.ring_frequency(band, vctrl_half)
-        end = self.ring_frequency(band, vctrl_end)
+        vtrack_half, vtrack_end = self._track(h / 2), self._track(h)
+        middle = self.ring_frequency(band, vctrl_half, vtrack_half)
+        end = self.ring_frequency(band, vctrl_end, vtrack_end)
         gained = h * (start + 4 * middle + end) / 6
         if self.divider_target is not None and self.ring_cycles + gained >= self.divider_target:
             # crossing time from a frequency that moves linearly over the step
@@ -538,6 +592,7 @@ class Plant:
             else:
                 dt = (-start + math.sqrt(max(start * start + 2 * slope * need, 0.0))) / slope
             dt = min(max(dt, 0.0), h)
+            self.vtrack_v = self._track(dt)
             self.vctrl, self.vzero = self._filter(current, dt)
             self.ring_cycles = 0.0
             self.divider_target = self.ratio
@@ -545,6 +600,7 @@ class Plant:
             self._switch_due()
             return self.time
         self.vctrl, self.vzero = vctrl_end, vzero_end
+        self.vtrack_v = vtrack_end
         self.ring_cycles += gained
         self.time += h
         self._switch_due()
@@ -576,7 +632,7 @@ class Plant:
                 self.switch = (self.time + max(overlap + excess, 0.0), leading, False)
             self.reset_at = self.time + overlap
 
-    def cycle(self, band, code, preset, gain_up, gain_dn, pfd_en, restart, ratio):
+    def cycle(self, band, code, preset, gain_up, gain_dn, pfd_en, restart, ratio, track_en=False):
         """One reference period from a reference rising edge; fb rising edges in seconds from its start.
 
         The pins are those the logic writes on this edge. They take effect just after it, so the PFD
@@ -584,6 +640,7 @@ class Plant:
         """
         start = self.time
         end = start + T_REF
+        self.track_en = bool(track_en)
         self.compared = self.pfd_en and bool(pfd_en)
         self.pfd_en = bool(pfd_en)
         closed = self.pfd_en and not preset

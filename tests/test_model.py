@@ -155,15 +155,26 @@ def test_characteristic_without_tracking_has_the_plain_roots():
     assert len(model.characteristic(tracked(fit, 1e5), 8, 5, 40, 0.35, True)) == 5
 
 
-@pytest.mark.parametrize("damage", ["no_capacitor", "no_kvco", "negative_gm", "ends_reversed", "nan"])
+@pytest.mark.parametrize("damage", ["no_capacitor", "no_kvco", "negative_gm", "ends_reversed", "nan",
+                                    "half_a_limit", "negative_limit", "negative_reset_time",
+                                    "reset_outside_range"])
 def test_half_a_tracking_path_fails(damage):
     fit = tracked(synthetic(), 2 * math.pi * 10e3)
     change = {"no_capacitor": {"track_c_f": 0.0}, "no_kvco": {"track_kvco_hz_per_v": 0.0},
               "negative_gm": {"track_gm_s": -1e-6},
               "ends_reversed": {"track_vtrack_low_v": 0.65, "track_vtrack_high_v": 0.05},
-              "nan": {"track_offset_v": float("nan")}}[damage]
+              "nan": {"track_offset_v": float("nan")},
+              "half_a_limit": {"track_source_max_a": 40e-9},
+              "negative_limit": {"track_source_max_a": 40e-9, "track_sink_max_a": -40e-9},
+              "negative_reset_time": {"track_reset_tau_s": -1e-9},
+              "reset_outside_range": {"track_reset_offset_v": 0.31}}[damage]
     with pytest.raises(model.ModelError):
         dataclasses.replace(fit, **change)
+
+
+def test_reset_time_without_a_tracking_path_fails():
+    with pytest.raises(model.ModelError):
+        synthetic(track_reset_tau_s=30e-9)
 
 
 def test_fit_without_tracking_fields_loads_without_the_doublet(tmp_path):
@@ -598,6 +609,113 @@ def test_plant_closes_and_locks():
         counts.append(len(plant.cycle(6, 37, False, False, False, True, False, 8)))
     assert counts[-100:] == [1] * 100
     assert fit.freq(6, plant.vctrl) == pytest.approx(3.2e9, rel=1e-4)
+
+
+# TRACKING IN THE PLANT
+def held_plant(fit, vctrl):
+    """A plant with the pump off and both filter nodes at vctrl, so that vctrl holds."""
+    plant = model.Plant(fit, 8)
+    plant.vctrl = plant.vzero = vctrl
+    return plant
+
+
+def idle(plant, cycles, track_en):
+    for _ in range(cycles):
+        plant.cycle(5, 40, False, False, False, False, False, 8, track_en=track_en)
+
+
+def test_vtrack_integrates_gm_times_the_offset_onto_c():
+    # 1 uS at 20 mV onto 18 pF is 1.11 mV/us, so 400 cycles give 1.11 mV
+    fit = tracked(synthetic(), 2 * math.pi * 10e3)
+    fit = dataclasses.replace(fit, track_gm_s=1e-6, track_c_f=18e-12, track_offset_v=0.0)
+    plant = held_plant(fit, 0.37)
+    idle(plant, 400, True)
+    assert plant.vtrack_v == pytest.approx(1e-6 * 0.02 / 18e-12 * 400 * model.T_REF, rel=1e-9)
+    below = held_plant(fit, 0.33)
+    idle(below, 400, True)
+    assert below.vtrack_v == pytest.approx(-plant.vtrack_v, rel=1e-9)
+
+
+def test_vtrack_slope_takes_the_input_offset_and_the_output_limit():
+    fit = dataclasses.replace(tracked(synthetic(), 2 * math.pi * 10e3), track_gm_s=1e-6, track_c_f=18e-12,
+                              track_offset_v=0.005, track_source_max_a=10e-9, track_sink_max_a=4e-9)
+    # 15 mV past the offset asks 15 nA and the source gives 10, 40 mV below it asks 40 and the sink gives 4
+    up, down, small = held_plant(fit, 0.37), held_plant(fit, 0.315), held_plant(fit, 0.357)
+    for plant in (up, down, small):
+        idle(plant, 400, True)
+    assert up.vtrack_v == pytest.approx(10e-9 / 18e-12 * 1e-6, rel=1e-9)
+    assert down.vtrack_v == pytest.approx(-4e-9 / 18e-12 * 1e-6, rel=1e-9)
+    assert small.vtrack_v == pytest.approx(2e-9 / 18e-12 * 1e-6, rel=1e-9)
+
+
+def test_vtrack_stops_at_the_usable_ends():
+    fit = dataclasses.replace(tracked(synthetic(), 2 * math.pi * 10e3), track_gm_s=1e-6, track_c_f=0.1e-12,
+                              track_reset_offset_v=-0.01)
+    up, down = held_plant(fit, 0.45), held_plant(fit, 0.25)
+    for plant in (up, down):
+        idle(plant, 1000, True)
+    assert up.vtrack_v == pytest.approx(0.65 - 0.34)
+    assert down.vtrack_v == pytest.approx(0.05 - 0.34)
+
+
+def test_vtrack_decays_with_the_reset_time_constant():
+    fit = dataclasses.replace(tracked(synthetic(), 2 * math.pi * 10e3), track_reset_tau_s=20e-9)
+    plant = held_plant(fit, 0.45)
+    plant.vtrack_v = 0.05
+    idle(plant, 8, False)
+    assert plant.vtrack_v == pytest.approx(0.05 * math.exp(-8 * model.T_REF / 20e-9), rel=1e-9)
+    instant = held_plant(dataclasses.replace(fit, track_reset_tau_s=0.0), 0.45)
+    instant.vtrack_v = 0.05
+    idle(instant, 1, False)
+    assert instant.vtrack_v == 0
+
+
+def test_vtrack_above_its_reset_speeds_the_ring():
+    # K_track is 1.2 times KVCO, and band 5 has KVCO 3.4 GHz/V at 0.35 V, so 10 mV adds 40.8 MHz
+    fit = tracked(synthetic(), 2 * math.pi * 10e3)
+    plant = model.Plant(fit, 8)
+    base = plant.ring_frequency(5, 0.35)
+    plant.vtrack_v = 0.01
+    assert plant.ring_frequency(5, 0.35) - base == pytest.approx(1.2 * 3.4e9 * 0.01, rel=1e-6)
+    plant.vtrack_v = -0.01
+    assert plant.ring_frequency(5, 0.35) - base == pytest.approx(-1.2 * 3.4e9 * 0.01, rel=1e-6)
+    plant.gain_scale, plant.freq_scale = 0.5, 1.05
+    assert plant.ring_frequency(5, 0.35) == pytest.approx(1.05 * (base - 0.5 * 1.2 * 3.4e9 * 0.01), rel=1e-6)
+
+
+def test_tracking_draws_a_locked_loop_towards_vdd_half():
+    # locked above vdd/2, the onset moves vtrack up and the loop brings vctrl down by K_track / KVCO of it
+    fit = dataclasses.replace(tracked(synthetic(), 2 * math.pi * 10e3), track_gm_s=1e-6, track_c_f=1e-12)
+    plant = model.Plant(fit, 8)
+    for _ in range(60):
+        plant.cycle(6, 37, True, False, False, False, True, 8)
+    for _ in range(600):
+        plant.cycle(6, 37, False, False, False, True, False, 8)
+    locked = plant.vctrl
+    assert locked > 0.36
+    for _ in range(2000):
+        plant.cycle(6, 37, False, False, False, True, False, 8, track_en=True)
+    assert 0 < plant.vtrack_v
+    assert plant.vctrl - 0.35 < 0.2 * (locked - 0.35)
+    assert plant.vctrl - 0.35 == pytest.approx(locked - 0.35 - 1.2 * plant.vtrack_v, abs=2e-3)
+
+
+@pytest.mark.parametrize("track_en", [False, True])
+def test_plant_without_a_tracking_path_ignores_track_en(track_en):
+    runs = []
+    for fit, enable in ((synthetic(), track_en), (tracked(synthetic(), 2 * math.pi * 10e3), False)):
+        plant = model.Plant(fit, 8)
+        edges = []
+        for _ in range(60):
+            edges.append(plant.cycle(6, 37, True, False, False, False, True, 8, track_en=enable))
+        for _ in range(300):
+            edges.append(plant.cycle(6, 37, False, False, False, True, False, 8, track_en=enable))
+        assert plant.vtrack_v == 0
+        runs.append((edges, plant.vctrl))
+    plain = model.Plant(synthetic(), 8)
+    edges = [plain.cycle(6, 37, True, False, False, False, True, 8) for _ in range(60)]
+    edges += [plain.cycle(6, 37, False, False, False, True, False, 8) for _ in range(300)]
+    assert runs[0] == runs[1] == (edges, plain.vctrl)
 
 
 # PIN TIMING
