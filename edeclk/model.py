@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -20,14 +21,17 @@ BANDS = 16
 RATIOS = (4, 5, 6, 7, 8)
 
 # LOGIC CYCLE COUNTS
-# The slowest preset step at ss comes within 1% of its level in 32.4 reference cycles, so every count waits 36.
-# The closing level gets 32, which leaves about 1% of a move across both gain steps at ss for the loop to take up.
-RELOCK_WAIT = 36
+# The slowest preset step at ss comes within 1% of its level in 32.4 reference cycles, so every gain count waits
+# 36. The first band count waits 96, because vtrack must also come back within 2 mV of its reset level from
+# either end of its usable range, about 215 ns at ss. The closing level gets 32, which leaves about 1% of a move
+# across both gain steps at ss for the loop to take up.
+RELOCK_WAIT = 96
 SEARCH_WAIT, SEARCH_COUNT, SEARCH_STEPS = 8, 32, 5
 GAIN_WAIT, GAIN_COUNT = 36, 256
 TRIM_CYCLES = 16
 PRESET_WAIT = 32
 LOCK_WINDOWS, LOCK_WINDOW_CYCLES = 8, 16
+TRACK_WINDOWS = 0               # lock windows from locked rising to track_en rising
 LOCK_TIMEOUT = 2e-6
 RESTART_RING_CYCLES = 3
 WRITE_CYCLES = 3                # APB setup and access, then the registered restart request
@@ -37,6 +41,10 @@ LOCK_TOLERANCE = 25e-12
 # LOCK_TOLERANCE stretches the tail without bound.
 STATIC_OFFSET = 15e-12
 WINDOW_MARGIN = 0.2
+TRACK_RESET_TOLERANCE = 2e-3    # vtrack from its reset level at the first band count
+# The onset's standing offset is judged on the phase error averaged over each lock window, from the onset to
+# this many cycles after it, which passes the offset's peak by several times the loop's settling.
+ONSET_CYCLES = 1200
 
 SUBSTEPS = 32
 
@@ -514,6 +522,12 @@ class Plant:
         self.track_en = False           # the pin as written on the last reference edge
         self.vtrack_v = 0.0             # vtrack less its reset level
 
+    def copy(self):
+        """A plant in the same state that runs on apart from this one."""
+        twin = copy.copy(self)
+        twin.pending, twin.fired = list(self.pending), list(self.fired)
+        return twin
+
     def ring_frequency(self, band, vctrl, vtrack_v=None):
         # The tracking device's gain is K_track / KVCO times the band's KVCO at vctrl, as in the loop response.
         fit = self.fit
@@ -744,17 +758,56 @@ def closed_loop(fit, ratio, band, code, vctrl0, vzero0, phase0_s, cycles, freq_s
     return run_closed(plant, band, code, cycles)
 
 
-def run_edges(plant, band, code, cycles):
-    """Reference edges, every fb edge and vctrl at each reference edge, over cycles closed periods."""
+def run_edges(plant, band, code, cycles, track_en=False, copies=None):
+    """Reference edges, every fb edge and vctrl at each reference edge, over cycles closed periods.
+
+    copies, when given, collects a copy of the plant at each reference edge before the logic writes its pins.
+    """
     ref_edges, fb_edges, vctrl = [], [], []
     carried = list(plant.fired)
     plant.fired = []
     for k in range(cycles):
+        if copies is not None:
+            copies.append(plant.copy())
         ref_edges.append(plant.time)
         vctrl.append(plant.vctrl)
         start = plant.time
-        fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio)]
+        fb_edges += [start + t for t in plant.cycle(band, code, False, False, False, True, False, plant.ratio,
+                                                    track_en)]
     return ref_edges, np.array(sorted(carried + fb_edges)), vctrl
+
+
+def onset_run(plant, band, code, cycles, after=0):
+    """Closed periods with track_en raised as the logic raises it, and the edge on which it rises.
+
+    Returns the reference and fb edges over cycles periods, or up to after periods past the onset if that is
+    later, the onset's reference edge (None when locked does not rise in time), and the plant at the onset with
+    track_en still low, from which the loop may run on without tracking.
+    """
+    # The lock detector is causal, so the run without tracking gives the edge, and the copy taken there runs on.
+    copies = []
+    ref_edges, fb_edges, _ = run_edges(plant, band, code, cycles, copies=copies)
+    rise = lock_rise(fb_edges - ref_edges[0], cycles)
+    onset = None if rise is None else rise + TRACK_WINDOWS * LOCK_WINDOW_CYCLES
+    if onset is None or onset >= cycles:
+        return np.asarray(ref_edges), fb_edges, None, None
+    untracked = copies[onset]
+    tracked = untracked.copy()
+    before = fb_edges[fb_edges < tracked.time]
+    more, later, _ = run_edges(tracked, band, code, max(cycles, onset + after) - onset, track_en=True)
+    return np.asarray(ref_edges[:onset] + more), np.sort(np.concatenate([before, later])), onset, untracked
+
+
+def lock_lost(fb_edges, rise, cycles):
+    """First reference edge after locked rose on rise whose window misses the count, or None by edge cycles."""
+    edges = np.sort(np.asarray(fb_edges, dtype=float))
+    seen = lambda k: int(np.searchsorted(edges, (k - SAMPLE_DELAY) * T_REF, side="left"))
+    k = rise + LOCK_WINDOW_CYCLES
+    while k <= cycles:
+        if seen(k) - seen(k - LOCK_WINDOW_CYCLES) != LOCK_WINDOW_CYCLES:
+            return k
+        k += LOCK_WINDOW_CYCLES
+    return None
 
 
 def run_closed(plant, band, code, cycles):
@@ -798,33 +851,38 @@ def open_cycles():
     return RELOCK_WAIT + search_cycles + gain_cycles + TRIM_CYCLES + PRESET_WAIT
 
 
+def closing(fit, ratio_to, cal, offset_s):
+    """The plant at the closing edge after the logic's preset, with the lock point at offset_s."""
+    # The trim leaves both filter nodes at the upper gain level. The pins step as the logic steps them: the
+    # code from the first preset cycle, pfd_en from the last, and restart and preset falling on the next
+    # edge, which is the first one the PFD compares. vtrack has reset during the wait before the first count.
+    upper = fit.preset_level_v + fit.gain_step_up_v
+    gain_up = cal.preset_level_v > fit.preset_level_v
+    gain_dn = cal.preset_level_v < fit.preset_level_v
+    plant = Plant(fit, ratio_to, offset_a=offset_current(fit, cal.code, offset_s))
+    plant.vctrl = plant.vzero = upper
+    for k in range(PRESET_WAIT):
+        plant.cycle(cal.band, cal.code, True, gain_up, gain_dn, k == PRESET_WAIT - 1, True, ratio_to)
+    return plant
+
+
 def closing_runs(fit, ratio_to, count_error, offset_s):
     """Calibration, and the reference and fb edges after closing at each lock-point offset.
 
-    The lock point sits at offset_s, or at STATIC_OFFSET on both sides when offset_s is None.
+    The lock point sits at offset_s, or at STATIC_OFFSET on both sides when offset_s is None. track_en rises
+    TRACK_WINDOWS lock windows after locked, and each run holds the onset's edge after closing, or None.
     """
     cal = calibrate(fit, ratio_to, count_error)
     if cal.cal_fail:
         raise ModelError(f"calibration at ratio {ratio_to} fails (band {cal.band}, delta {cal.delta}, "
                          f"code {cal.code})")
-
-    # PRESET AND CLOSING
-    # The trim leaves both filter nodes at the upper gain level. The pins step as the logic steps them: the
-    # code from the first preset cycle, pfd_en from the last, and restart and preset falling on the next
-    # edge, which is the first one the PFD compares.
-    upper = fit.preset_level_v + fit.gain_step_up_v
-    gain_up = cal.preset_level_v > fit.preset_level_v
-    gain_dn = cal.preset_level_v < fit.preset_level_v
     cycles = int(LOCK_TIMEOUT / T_REF)
     offsets = (STATIC_OFFSET, -STATIC_OFFSET) if offset_s is None else (offset_s,)
     runs = []
     for offset in offsets:
-        plant = Plant(fit, ratio_to, offset_a=offset_current(fit, cal.code, offset))
-        plant.vctrl = plant.vzero = upper
-        for k in range(PRESET_WAIT):
-            plant.cycle(cal.band, cal.code, True, gain_up, gain_dn, k == PRESET_WAIT - 1, True, ratio_to)
-        ref_edges, fb_edges, _ = run_edges(plant, cal.band, cal.code, cycles)
-        runs.append((offset, np.asarray(ref_edges), fb_edges))
+        plant = closing(fit, ratio_to, cal, offset)
+        ref_edges, fb_edges, onset, _ = onset_run(plant, cal.band, cal.code, cycles)
+        runs.append((offset, ref_edges, fb_edges, onset))
     return cal, runs
 
 
@@ -836,7 +894,7 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
     """
     cal, runs = closing_runs(fit, ratio_to, count_error, offset_s)
     settled = []
-    for offset, ref_edges, fb_edges in runs:
+    for offset, ref_edges, fb_edges, *_ in runs:
         try:
             errors = measure.errors_in_order(ref_edges, fb_edges)
         except measure.MeasureError as failure:
@@ -892,9 +950,68 @@ def locked_flag(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None
     cal, runs = closing_runs(fit, ratio_to, count_error, offset_s)
     rises = []
     cycles = int(LOCK_TIMEOUT / T_REF)
-    for offset, ref_edges, fb_edges in runs:
-        rises.append(lock_rise(fb_edges - ref_edges[0], cycles))
+    for offset, ref_edges, fb_edges, *_ in runs:
+        fb_edges = fb_edges - ref_edges[0]
+        rises.append(lock_rise(fb_edges, cycles))
         if rises[-1] is None:
             raise ModelError(f"locked does not rise within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock "
                              f"point at {offset * 1e12:+.1f} ps")
+        lost = lock_lost(fb_edges, rises[-1], len(ref_edges))
+        if lost is not None:
+            raise ModelError(f"locked falls {lost - rises[-1]} cycles after it rose, with the tracking onset and "
+                             f"the lock point at {offset * 1e12:+.1f} ps")
     return (WRITE_CYCLES + open_cycles() + max(rises)) * T_REF, cal
+
+
+# TRACKING ONSET AND RESET
+def reset_wait():
+    """Seconds from track_en's fall to the opening of the first band count."""
+    return (RELOCK_WAIT + SEARCH_WAIT - SAMPLE_DELAY) * T_REF
+
+
+def standing_offset(tracked, untracked, cycles=LOCK_WINDOW_CYCLES):
+    """Standing phase offset (s, positive when fb lags) that tracking adds where it is greatest, and the cycle
+    after the onset where it peaks.
+
+    tracked and untracked are the phase errors at each reference edge from the onset, run on with and without
+    tracking. Their difference is averaged over each run of cycles edges, so that the PFD's cycle-to-cycle
+    ripple drops out, and a peak in the last quarter of the run has not been passed and fails.
+    """
+    tracked, untracked = np.asarray(tracked, dtype=float), np.asarray(untracked, dtype=float)
+    if tracked.ndim != 1 or tracked.shape != untracked.shape:
+        raise ModelError("the runs with and without tracking must give one error per edge each")
+    if not (np.all(np.isfinite(tracked)) and np.all(np.isfinite(untracked))):
+        raise ModelError("a phase error is not finite")
+    if len(tracked) < 4 * cycles:
+        raise ModelError(f"{len(tracked)} edges hold fewer than four averages of {cycles}")
+    added = np.convolve(tracked - untracked, np.ones(cycles) / cycles, mode="valid")
+    peak = int(np.argmax(np.abs(added)))
+    if peak >= 0.75 * len(added):
+        raise ModelError(f"the offset still grows {peak} cycles into a run of {len(tracked)}")
+    return float(added[peak]), peak
+
+
+def onset_offset(fit, ratio, cycles=ONSET_CYCLES):
+    """Standing phase offset (s, positive when fb lags) that the tracking onset adds at the ratio where it is
+    greatest, and the calibration.
+
+    The loop closes as in relock with no static offset, in the band that calibration chooses, and runs on from
+    the onset's edge with and without tracking.
+    """
+    cal = calibrate(fit, ratio)
+    if cal.cal_fail:
+        raise ModelError(f"calibration at ratio {ratio} fails (band {cal.band}, delta {cal.delta}, code {cal.code})")
+    plant = closing(fit, ratio, cal, 0.0)
+    ref_edges, fb_edges, onset, untracked = onset_run(plant, cal.band, cal.code, int(LOCK_TIMEOUT / T_REF),
+                                                       cycles)
+    if onset is None:
+        raise ModelError(f"locked does not rise at ratio {ratio}, so track_en never rises")
+    before = fb_edges[fb_edges < untracked.time]
+    ref_plain, fb_plain, _ = run_edges(untracked, cal.band, cal.code, len(ref_edges) - onset)
+    try:
+        errors = measure.errors_in_order(ref_edges, fb_edges)
+        plain = measure.errors_in_order(np.concatenate([ref_edges[:onset], ref_plain]),
+                                        np.concatenate([before, fb_plain]))
+    except measure.MeasureError as failure:
+        raise ModelError(f"onset at ratio {ratio}: {failure}")
+    return standing_offset(errors[onset:], plain[onset:])[0], cal
