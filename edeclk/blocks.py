@@ -29,7 +29,7 @@ LEG_STEP = "tran 100p 5000n 0 1n uic"
 LEG_FINE_STEP = "tran 100p 5000n 0 100p uic"
 # every deck that the characterisation runs, with the ring stage that the tuning decks include
 FIT_DECKS = ("vco_tune.sp", "vco_startup.sp", "spine_stage.sp", "cp_legs.sp", "lpf_preset.sp", "pfd_transfer.sp",
-             "div_ratio.sp", "bias_start.sp", "track_dc.sp", "track_step.sp")
+             "div_ratio.sp", "bias_start.sp", "track_dc.sp", "track_step.sp", "track_reset.sp")
 
 
 def tuning_points(vdd):
@@ -269,8 +269,10 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
         fit.extra["bias_start_ns"] = figure(("bias",), "bias_start_ns")
         fit.extra["iunit_bias_ua"] = figure(("bias",), "iunit_ua")
     if ("track", "ring") in results:
+        if ("track", "reset") not in results:
+            raise BlocksError("the tracking path's ring runs are in but its reset run is not")
         found, fields = track.figures(vdd, results[("track", "dc")], results[("track", "step")],
-                                      results[("track", "ring")])
+                                      results[("track", "ring")], results[("track", "reset")])
         moved = {key[2]: value for key, value in results.items() if key[:2] == ("track", "drift")}
         drift, (worst_drift, worst_hold) = track.drift_figures(DRIFT_TARGET, results[("track", "ring")], moved)
         found.update(drift)
@@ -357,7 +359,14 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
     results, state = {}, {}
 
     def add_track(pending):
-        if "point" not in state or "track" in state or ("track", "dc") not in results:
+        if ("track", "dc") not in results:
+            return
+        if "reset" not in state:
+            state["reset"] = True
+            low, high = track.ends(vdd, results[("track", "dc")])
+            jobs[("track", "reset")] = track.reset_run(folder, header, netlist, low, high)
+            pending.insert(0, ("track", "reset"))
+        if "point" not in state or "track" in state:
             return
         state["track"] = True
         added = track_jobs(folder, header, netlist, vdd, corner, state["point"], results[("track", "dc")])
@@ -388,8 +397,8 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
     fit = assemble(results, bands, vdd, corner, netlist, command, True, sources)
     if "failure" in state:
         return fit, None, state["failure"]
-    if ("track", "ring") not in results:
-        raise BlocksError("the tracking path's ring runs never started")
+    if ("track", "ring") not in results or ("track", "reset") not in results:
+        raise BlocksError("the tracking path's ring or reset runs never started")
     noise_results = {key[1]: value for key, value in results.items() if key[0] == "noise"}
     for value in noise_results.values():
         if isinstance(value, Exception):
@@ -473,6 +482,15 @@ def locked_figures(fit):
     return {"locked_us": seconds * 1e6}
 
 
+def onset_figures(fit):
+    """The greatest standing phase offset that the tracking onset adds over every ratio, and where."""
+    found = {ratio: model.onset_offset(fit, ratio) for ratio in model.RATIOS}
+    worst = max(found, key=lambda ratio: abs(found[ratio][0]))
+    offset, cal = found[worst]
+    return {"track_onset_offset_ps": abs(offset) * 1e12, "track_onset_signed_ps": offset * 1e12,
+            "track_onset_ratio": worst, "track_onset_band": cal.band}
+
+
 def all_figures(fit):
     figures = dict(range_figures(fit))
     # a case that cannot calibrate or lock leaves the loop rows without a figure
@@ -499,6 +517,11 @@ def all_figures(fit):
         figures.update(locked_figures(fit))
     except model.ModelError as failure:
         problems.append(f"locked flag: {failure}")
+    if model.tracking_frequency(fit) > 0:
+        try:
+            figures.update(onset_figures(fit))
+        except model.ModelError as failure:
+            problems.append(f"tracking onset: {failure}")
     figures["preset_tau_ns"] = fit.preset_tau_s * 1e9
     figures["preset_cycles"] = fit.preset_settle_s * model.FREF
     figures["startup_failures"] = fit.extra.get("startup_failures")
@@ -527,8 +550,8 @@ REQUIRED = ("f_low_ghz", "f_high_ghz", "band_overlap_pct", "bw_min_mhz", "bw_max
             "relock_us", "locked_us", "slow_pole_ns", "startup_failures", "bias_start_ns", "jitter_ps", "spur_dbc",
             "drift_unlocked", "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_pm_min_deg",
             "track_gm_ns", "track_c_pf", "track_ft_khz", "track_reach_up_pct", "track_reach_down_pct",
-            "track_drift_margin_pct", "track_leak_na", "track_leak_hot_na", "track_reset_ns", "track_pm_change_deg",
-            "track_tail_pct", "jitter_tracking_ps")
+            "track_drift_margin_pct", "track_leak_na", "track_leak_hot_na", "track_reset_ns", "track_reset_wait_ns",
+            "track_pm_change_deg", "track_tail_pct", "track_onset_offset_ps", "jitter_tracking_ps")
 
 
 def report(figures, problems, out=None, err=None):
@@ -678,7 +701,7 @@ def drift_note(rows, check, measured, check_figures, command, commit="an unnamed
     error = 100 * (measured / (check["ratio"] * model.FREF) - 1)
     lines += [
         "",
-        "Before is the loop as calibration leaves it at the corner, with vtrack at its reset level of vdd/2, vctrl "
+        "Before is the loop as calibration leaves it at the corner, with vtrack at its reset level, vctrl "
         "at the calibrated lock point and the pump at the corner's vdd/2 (model on the fit). After is the moved "
         "loop with the tracking path settled, and KVCO after is the slope at its lock point.",
         "",

@@ -150,7 +150,7 @@ class Case:
             raise BlocksError(f"tracking range {low:.3f} to {high:.3f} V does not hold vdd/2")
         kvco_guess = fit.kvco(self.band, self.vctrl_before)
         row = {"corner": fit.corner, "ratio": self.ratio, "band": self.band, "code": self.code, "temp": self.temp,
-               "vdd": self.vdd, "vctrl_before": self.vctrl_before, "vtrack_before": fit.vdd / 2,
+               "vdd": self.vdd, "vctrl_before": self.vctrl_before, "vtrack_before": fit.vdd / 2 + fit.track_reset_offset_v,
                "offset_v": track["offset_v"], "track_low": low, "track_high": high, "window": window,
                "kvco_before": kvco_guess, "iup_before": fit.pump_up(self.code, fit.vdd / 2),
                "idn_before": fit.pump_dn(self.code, fit.vdd / 2)}

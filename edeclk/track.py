@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from edeclk import model
 from edeclk.errors import BlocksError
 from edeclk.spice import Run, SimError, read_columns
 
@@ -13,6 +14,9 @@ TRACK_STEP = 0.025      # step of vtrack and vctrl for the ring's two gains, V
 SETTLE_TOLERANCE = 1e-3
 RELEASE = 400e-9        # track_en rises, as in benches/track_step.sp
 SLOPE_FROM = 1e-6       # the integration's slope is fitted from here to the end of the run
+RESET_TOLERANCE = model.TRACK_RESET_TOLERANCE
+# The reset run's two copies must end within this of the DC run's reset level, or they had not settled.
+RESET_AGREEMENT = 1e-3
 
 # BUDGET
 FT_LOW, FT_HIGH = 5e3, 20e3
@@ -126,6 +130,52 @@ def slope(t, v, start, stop=None):
     return float(np.polyfit(t[chosen], v[chosen], 1)[0])
 
 
+def reset_time(t, v, level, tolerance=RESET_TOLERANCE):
+    """Time (s) from the start until v comes within tolerance of level for good, and the span it started at.
+
+    A run that settles only in the last fifth of its time may still be moving, and fails, as does one that
+    starts within the tolerance.
+    """
+    t, v = _sweep(t, v, "reset")
+    away = np.abs(v - level)
+    span = float(away[0])
+    if not span > tolerance:
+        raise BlocksError(f"reset: the run starts {span * 1e3:.2f} mV from the reset level, inside the "
+                          f"{tolerance * 1e3:.1f} mV it is timed to")
+    outside = np.nonzero(away > tolerance)[0]
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise BlocksError(f"reset: still {away[-1] * 1e3:.2f} mV from the reset level at the run's end")
+    a0, a1 = away[last], away[last + 1]
+    settled = float(t[last] + (a0 - tolerance) * (t[last + 1] - t[last]) / (a0 - a1) - t[0])
+    if settled > 0.8 * (t[-1] - t[0]):
+        raise BlocksError(f"reset: within {tolerance * 1e3:.1f} mV only {settled * 1e9:.0f} ns into "
+                          f"{(t[-1] - t[0]) * 1e9:.0f} ns")
+    return settled, span
+
+
+def reset_figures(vdd, dc, reset, tolerance=RESET_TOLERANCE):
+    """Reset time (s) from the worse end of the usable range, and the time constant that the plant takes.
+
+    Each copy is timed to its own final level, which must lie within RESET_AGREEMENT of the DC run's reset level.
+    The time constant is t / ln(span / tolerance) of the copy that gives the larger.
+    """
+    level = vdd / 2 + need(dc["figures"], "reset_mv", "track_dc") * 1e-3
+    times, constants = [], []
+    for side in ("low", "high"):
+        v = np.asarray(reset[side], dtype=float)
+        if not np.all(np.isfinite(v)):
+            raise BlocksError(f"reset from the {side} end holds a non-finite value")
+        final = float(v[-1])
+        if abs(final - level) > RESET_AGREEMENT:
+            raise BlocksError(f"reset from the {side} end ends at {final:.4f} V, {(final - level) * 1e3:+.2f} mV "
+                              f"from the DC run's reset level")
+        settled, span = reset_time(reset["t"], v, final, tolerance)
+        times.append(settled)
+        constants.append(model.preset_time_constant(settled, span, tolerance))
+    return max(times), max(constants)
+
+
 def capacitance(current_up, current_down, slope_up, slope_down):
     """The capacitor (F) from the currents at the two drives and the slopes they give, averaged."""
     if not (slope_up > 0 > slope_down) or not (current_up > 0 > current_down):
@@ -212,6 +262,25 @@ def block_runs(folder, header, netlist):
     return {"dc": lambda: dc_run(folder, header, netlist), "step": step}
 
 
+def reset_run(folder, header, netlist, low, high):
+    """The reset from each usable end of vtrack, with track_en low from the start."""
+    folder = Path(folder)
+
+    def run():
+        params = {"start_low_v": round(low, 5), "start_high_v": round(high, 5)}
+        figures = Run(folder / "track_reset", header, netlist, top=False).simulate("track_reset.sp", params,
+                                                                                   "track_reset")
+        for name, level in (("start_low_v", low), ("start_high_v", high)):
+            if abs(need(figures, name, "track_reset") - level) > 1e-4:
+                raise BlocksError(f"track_reset started at {figures[name]:.4f} V, not at {level:.4f} V")
+        try:
+            t, (from_low, from_high) = read_columns(folder / "track_reset" / "track_reset.txt", 2)
+        except ValueError as failure:
+            raise SimError(f"track_reset.txt: {failure}")
+        return {"figures": figures, "t": t, "low": from_low, "high": from_high}
+    return run
+
+
 def ring_points(vdd, vctrl, low, high):
     """vco_tune runs by name: (vctrl, vtrack). Two for each gain at the lock point and three for the reach."""
     mid = vdd / 2
@@ -256,10 +325,10 @@ def need(figures, name, what):
     return value
 
 
-def figures(vdd, dc, step, ring=None):
+def figures(vdd, dc, step, ring=None, reset=None):
     """The tracking path's figures from its runs, and the values that the fit carries.
 
-    ring may be None while the ring runs are still to come.
+    ring and reset may be None while those runs are still to come.
     """
     mid = vdd / 2
     out = {}
@@ -280,15 +349,32 @@ def figures(vdd, dc, step, ring=None):
                track_reset_power_uw=need(dc["figures"], "i_reset_ua", "track_dc") * vdd,
                track_reset_level_mv=need(dc["figures"], "reset_mv", "track_dc"))
 
-    # RESET AND CAPACITOR
-    t = step["t"]
-    out["track_reset_ns"] = 1e9 * max(settle_time(t, step["up"], RELEASE), settle_time(t, step["down"], RELEASE))
+    # OUTPUT LIMIT
+    # the greatest current either way over the sweep of vctrl, 60 mV either side of vdd/2
     x, y = dc["sweeps"]["gm"]
+    source_max, sink_max = float(np.max(y)), -float(np.min(y))
+    if not (source_max > 0 and sink_max > 0):
+        raise BlocksError(f"the OTA gives {source_max:.3g} A sourcing and {sink_max:.3g} A sinking at most")
+    out.update(track_source_max_na=source_max * 1e9, track_sink_max_na=sink_max * 1e9)
+
+    # CAPACITOR
+    # The step's own reset, from 0.1 V off either rail, must have settled before its release.
+    t = step["t"]
+    out["track_step_reset_ns"] = 1e9 * max(settle_time(t, step["up"], RELEASE),
+                                           settle_time(t, step["down"], RELEASE))
     current_up, current_down = float(np.interp(mid + DRIVE, x, y)), float(np.interp(mid - DRIVE, x, y))
     c = capacitance(current_up, current_down, slope(t, step["up"], SLOPE_FROM), slope(t, step["down"], SLOPE_FROM))
     out["track_c_pf"] = c * 1e12
     fields = {"track_gm_s": gm, "track_c_f": c, "track_vtrack_low_v": low, "track_vtrack_high_v": high,
-              "track_offset_v": offset}
+              "track_offset_v": offset, "track_source_max_a": source_max, "track_sink_max_a": sink_max,
+              "track_reset_offset_v": out["track_reset_level_mv"] * 1e-3}
+
+    # RESET FROM THE USABLE ENDS
+    if reset is not None:
+        settled, tau = reset_figures(vdd, dc, reset)
+        out.update(track_reset_ns=settled * 1e9, track_reset_tau_ns=tau * 1e9,
+                   track_reset_wait_ns=model.reset_wait() * 1e9)
+        fields["track_reset_tau_s"] = tau
 
     # RING
     if ring is not None:
@@ -332,6 +418,10 @@ def problems(out, fc_min_hz, worst=None):
     if not fc_min_hz >= FC_SHARE * ft:
         found.append(f"tracking loop at {ft / 1e3:.2f} kHz is only {fc_min_hz / ft:.0f} times below the least "
                      f"fc of {fc_min_hz / 1e6:.2f} MHz")
+    if "track_reset_ns" in out and not out["track_reset_ns"] <= out["track_reset_wait_ns"]:
+        found.append(f"vtrack takes {out['track_reset_ns']:.1f} ns to come within "
+                     f"{RESET_TOLERANCE * 1e3:.0f} mV of its reset level, over the "
+                     f"{out['track_reset_wait_ns']:.1f} ns before the first band count")
     if "track_drift_margin_pct" in out and not out["track_drift_margin_pct"] >= 0:
         found.append(f"the tracking path's usable range misses the locked frequency by "
                      f"{-out['track_drift_margin_pct']:.2f}% at {worst or 'a drift case'}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edeclk import blocks, model, noise, track
+from edeclk import blocks, model, noise, provenance, track
 from edeclk.spice import ROOT, Run, SimError, write_corner
 from test_model import synthetic
 
@@ -97,6 +97,30 @@ def test_locked_flag_failure_is_a_problem(monkeypatch):
     figures, problems = blocks.all_figures(synthetic())
     assert "locked_us" not in figures
     assert any(problem.startswith("locked flag:") for problem in problems)
+    assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
+
+
+def test_onset_figure_is_the_worst_ratio_by_size(monkeypatch):
+    fit = synthetic()
+    offsets = {4: 3e-12, 5: -7.5e-12, 6: 7e-12, 7: 1e-12, 8: -2e-12}
+    monkeypatch.setattr(model, "onset_offset", lambda fit, ratio: (offsets[ratio], model.calibrate(fit, ratio)))
+    figures = blocks.onset_figures(fit)
+    assert figures["track_onset_offset_ps"] == pytest.approx(7.5)
+    assert figures["track_onset_signed_ps"] == pytest.approx(-7.5)
+    assert figures["track_onset_ratio"] == 5
+
+
+def test_onset_failure_is_a_problem(monkeypatch):
+    def failing(fit, ratio):
+        raise model.ModelError("the offset still grows")
+    monkeypatch.setattr(model, "onset_offset", failing)
+    monkeypatch.setattr(model, "tracking_frequency", lambda fit: 1e5)
+    monkeypatch.setattr(model, "relock", lambda fit: (2e-6, model.calibrate(fit, 8)))
+    monkeypatch.setattr(blocks, "locked_figures", lambda fit: {"locked_us": 2.0})
+    monkeypatch.setattr(blocks, "dynamics_figures", lambda fit, changes, tails: ([], [], []))
+    figures, problems = blocks.all_figures(synthetic())
+    assert "track_onset_offset_ps" not in figures
+    assert any(problem.startswith("tracking onset:") for problem in problems)
     assert blocks.report(figures, problems, io.StringIO(), io.StringIO()) == 1
 
 
@@ -327,7 +351,7 @@ def test_run_all_passes_a_failure_on():
 # CHARACTERISATION WITH THE NOISE RUNS
 FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
 NOISE_RUNS = ("ring", "pump", "edges", "refbuf", "track")
-TRACK_RUNS = 2 + 1 + 4          # DC and step, the ring at the lock point, and tt's four moves
+TRACK_RUNS = 3 + 1 + 4          # DC, step and reset, the ring at the lock point, and tt's four moves
 
 
 def fake_bench(monkeypatch, tmp_path, broken_noise=False):
@@ -385,6 +409,10 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
     def track_block_runs(folder, header, netlist):
         return {name: track_note(name, name) for name in ("dc", "step")}
 
+    def reset_run(folder, header, netlist, low, high):
+        finished["reset_ends"] = (low, high)
+        return track_note("reset", "reset")
+
     def ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, frequency):
         finished["track_point"] = (band, vctrl, low, high)
         return track_note("ring", "ring")
@@ -393,11 +421,12 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
         assert band == finished["track_point"][0]
         return track_note(folder.name, "moved")
 
-    def track_figures(vdd, dc, step, ring=None):
-        assert (dc, step, ring) == ("dc", "step", "ring")
+    def track_figures(vdd, dc, step, ring=None, reset=None):
+        assert (dc, step, ring, reset) == ("dc", "step", "ring", "reset")
         return {"track_gm_ns": 800.0}, {"track_gm_s": 0.8e-6, "track_c_f": 18e-12, "track_k_hz_per_v": 7e9,
                                         "track_kvco_hz_per_v": 6e9, "track_vtrack_low_v": 0.05,
-                                        "track_vtrack_high_v": 0.65, "track_offset_v": 0.002}
+                                        "track_vtrack_high_v": 0.65, "track_offset_v": 0.002,
+                                        "track_reset_tau_s": 40e-9}
 
     def drift_figures(target, ring, moved):
         finished["moved"] = moved
@@ -415,6 +444,7 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
     monkeypatch.setattr(noise, "finish", finish)
     monkeypatch.setattr(track, "block_runs", track_block_runs)
     monkeypatch.setattr(track, "ring_runs", ring_runs)
+    monkeypatch.setattr(track, "reset_run", reset_run)
     monkeypatch.setattr(track, "drift_run", drift_run)
     monkeypatch.setattr(track, "figures", track_figures)
     monkeypatch.setattr(track, "drift_figures", drift_figures)
@@ -438,7 +468,9 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert np.allclose(fit.leg_up_levels_a, committed.leg_up_levels_a, rtol=1e-12, atol=0)
     assert np.allclose(fit.leg_dn_levels_a, committed.leg_dn_levels_a, rtol=1e-12, atol=0)
     assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
-    assert fit.sources == committed.sources
+    # the committed fit predates the reset deck, and names every other file with the hash it has now
+    assert fit.sources == provenance.stamp(blocks.FIT_DECKS)
+    assert committed.sources["files"].items() < fit.sources["files"].items()
     assert (fit.preset_settle_s, fit.preset_step_v, fit.preset_criterion_v) == pytest.approx(
         (committed.preset_settle_s, committed.preset_step_v, committed.preset_criterion_v))
     assert finished["point"] == noise.locked_point(committed)
@@ -449,6 +481,7 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert finished["track_point"] == (band, vctrl, 0.05, 0.65)
     assert sorted(finished["moved"]) == ["-40C_0.665V", "-40C_0.735V", "125C_0.665V", "125C_0.735V"]
     assert (fit.track_gm_s, fit.track_c_f, fit.track_k_hz_per_v) == (0.8e-6, 18e-12, 7e9)
+    assert fit.track_reset_tau_s == 40e-9 and finished["reset_ends"] == (0.05, 0.65)
     assert fit.extra["track_drift_margin_pct"] == 2.0 and fit.extra["track_gm_ns"] == 800.0
     assert (fit.extra["track_drift_worst"], fit.extra["track_hold_worst"]) == ("hot", "cold")
 
@@ -462,8 +495,9 @@ def test_noise_runs_start_once_calibration_has_its_bands(monkeypatch, tmp_path):
     tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
     assert all(order[k].startswith("tune_b8_") for k in tunes[:blocks.TUNING_POINTS])
     assert order.index("noise_ring") < tunes[len(tunes) // 2]
-    # the ring runs need the usable ends from the DC run
+    # the ring and reset runs need the usable ends from the DC run
     assert order.index("track_dc") < order.index("track_ring")
+    assert order.index("track_dc") < order.index("track_reset")
 
 
 def test_failed_noise_run_keeps_the_fit(monkeypatch, tmp_path):

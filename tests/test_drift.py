@@ -1,3 +1,4 @@
+import dataclasses
 import io
 import math
 from pathlib import Path
@@ -146,6 +147,15 @@ def test_case_in_reach_holds_vctrl_and_reads_kvco_and_pump():
     fc, pm = model.response(fit, 4, 42e-6, 1.6e9 * 1.05)
     assert (row["fc"], row["pm"]) == (pytest.approx(fc), pytest.approx(pm))
     assert row["iup_before"] == pytest.approx(fit.pump_up(48))
+    assert row["vtrack_before"] == pytest.approx(0.35)
+
+
+def test_case_before_tracking_has_vtrack_at_its_reset_level():
+    fit = dataclasses.replace(synthetic(), track_gm_s=1e-6, track_c_f=18e-12, track_k_hz_per_v=7.2e9,
+                              track_kvco_hz_per_v=6e9, track_vtrack_low_v=0.05, track_vtrack_high_v=0.65,
+                              track_reset_offset_v=-3.4e-3)
+    row = drift.Case(fit, 4, -40, 0.7).evaluate(linear_ring(1.05), lambda vctrl: (40e-6, 44e-6), TRACK)
+    assert row["vtrack_before"] == pytest.approx(0.3466)
 
 
 def test_case_beyond_reach_moves_vctrl_inside_the_window():

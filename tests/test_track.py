@@ -224,7 +224,8 @@ def test_figures_from_known_runs():
     assert figures["track_ft_khz"] == pytest.approx(1.2e-6 / (2 * math.pi * 18e-12) / 1e3, rel=1e-3)
     assert figures["track_reach_up_pct"] == pytest.approx(40) and figures["track_reach_down_pct"] == pytest.approx(30)
     assert figures["track_reach_up_mhz"] == pytest.approx(1200)
-    assert figures["track_reset_ns"] == pytest.approx(30 * math.log(250), abs=0.5)
+    assert figures["track_step_reset_ns"] == pytest.approx(30 * math.log(250), abs=0.5)
+    assert "track_reset_ns" not in figures and "track_reset_tau_s" not in found
     assert figures["track_power_uw"] == pytest.approx(1.05)
     assert figures["track_reset_power_uw"] == pytest.approx(112)
     assert found["track_gm_s"] == pytest.approx(1e-6, rel=1e-6)
@@ -249,6 +250,71 @@ def test_figures_fail_on_a_reversed_block_or_a_missing_figure():
         track.figures(0.7, dc, step, ring)
     dc, step, ring = synthetic_runs()
     del dc["figures"]["i_reset_ua"]
+    with pytest.raises(BlocksError):
+        track.figures(0.7, dc, step, ring)
+
+
+# RESET FROM THE USABLE ENDS
+def resets(low_tau=30e-9, high_tau=40e-9, level=0.3495, low=0.05, high=0.65, stop=1e-6):
+    t = np.linspace(0, stop, 2001)
+    return {"figures": {}, "t": t, "low": level + (low - level) * np.exp(-t / low_tau),
+            "high": level + (high - level) * np.exp(-t / high_tau)}
+
+
+def test_reset_time_of_a_known_exponential():
+    # 40 ns from 0.3005 V to 2 mV is 40 ln(150.25) ns, about 200 ns
+    reset = resets()
+    settled, span = track.reset_time(reset["t"], reset["high"], 0.3495)
+    assert span == pytest.approx(0.3005)
+    assert settled == pytest.approx(40e-9 * math.log(0.3005 / 2e-3), rel=2e-3)
+
+
+@pytest.mark.parametrize("low_tau, high_tau", [(30e-9, 40e-9), (40e-9, 30e-9)])
+def test_reset_figures_take_the_slower_end_either_way(low_tau, high_tau):
+    dc, _, _ = synthetic_runs()
+    settled, tau = track.reset_figures(0.7, dc, resets(low_tau, high_tau))
+    # the DC run's reset level is 0.5 mV below vdd/2, and the slower end starts 0.3005 V or 0.2995 V from it
+    span = 0.3005 if high_tau > low_tau else 0.2995
+    assert settled == pytest.approx(40e-9 * math.log(span / 2e-3), rel=2e-3)
+    assert tau == pytest.approx(40e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("damage", ["unsettled", "late", "inside", "elsewhere", "nan"])
+def test_reset_figures_fail_on_a_run_that_cannot_time_the_reset(damage):
+    dc, _, _ = synthetic_runs()
+    reset = {"unsettled": lambda: resets(high_tau=400e-9), "late": lambda: resets(high_tau=170e-9),
+             "inside": lambda: resets(low=0.3485), "elsewhere": lambda: resets(level=0.352),
+             "nan": lambda: resets()}[damage]()
+    if damage == "nan":
+        reset["low"][700] = math.nan
+    with pytest.raises(BlocksError):
+        if damage == "late":
+            # 170 ns ln(150) is 852 ns of a 1 us run, in its last fifth
+            track.reset_time(reset["t"], reset["high"], 0.3495)
+        track.reset_figures(0.7, dc, reset)
+
+
+def test_figures_carry_the_reset_the_limit_and_the_wait():
+    dc, step, ring = synthetic_runs()
+    figures, found = track.figures(0.7, dc, step, ring, resets())
+    assert figures["track_reset_ns"] == pytest.approx(40 * math.log(0.3005 / 2e-3), rel=2e-3)
+    assert figures["track_reset_wait_ns"] == pytest.approx(102.5 * 2.5)
+    assert found["track_reset_tau_s"] == pytest.approx(40e-9, rel=2e-3)
+    assert found["track_reset_offset_v"] == pytest.approx(-0.5e-3)
+    # the sweep runs 60 mV either side of vdd/2 at 1 uS, less the 2 nA onto the capacitor
+    assert found["track_source_max_a"] == pytest.approx(58e-9, rel=1e-6)
+    assert found["track_sink_max_a"] == pytest.approx(62e-9, rel=1e-6)
+    fit = dataclasses.replace(synthetic(), **found)
+    assert fit.track_current(0.5) == pytest.approx(58e-9) and fit.track_current(0.2) == pytest.approx(-62e-9)
+    assert track.problems(dict(figures, track_drift_margin_pct=1.0), 8e6) == []
+    slow = dict(figures, track_drift_margin_pct=1.0, track_reset_ns=260.0)
+    assert "first band count" in track.problems(slow, 8e6)[0]
+
+
+def test_figures_fail_without_an_output_limit_either_way():
+    dc, step, ring = synthetic_runs()
+    v, current = dc["sweeps"]["gm"]
+    dc["sweeps"]["gm"] = (v, np.abs(current))
     with pytest.raises(BlocksError):
         track.figures(0.7, dc, step, ring)
 
@@ -296,8 +362,13 @@ def test_decks_read_a_known_transconductor(tmp_path, gm):
     assert figures["track_offset_mv"] == pytest.approx(-2, rel=1e-2)
     assert figures["track_c_pf"] == pytest.approx(18, rel=1e-2)
     # 2 kOhm from the reset divider and the switch onto 18 pF, from 0.25 V to 1 mV
-    assert figures["track_reset_ns"] == pytest.approx(2e3 * 18e-3 * math.log(250), rel=0.05)
+    assert figures["track_step_reset_ns"] == pytest.approx(2e3 * 18e-3 * math.log(250), rel=0.05)
     assert (found["track_vtrack_low_v"], found["track_vtrack_high_v"]) == (pytest.approx(0.0), pytest.approx(0.7))
+    # the reset deck from both rails, 0.35 V from the reset level, to 2 mV
+    reset = track.reset_run(tmp_path, header, netlist, *track.ends(0.7, dc))()
+    figures, found = track.figures(0.7, dc, step, reset=reset)
+    assert figures["track_reset_ns"] == pytest.approx(2e3 * 18e-12 * math.log(0.35 / 2e-3) * 1e9, rel=0.05)
+    assert found["track_reset_tau_s"] == pytest.approx(2e3 * 18e-12, rel=0.05)
 
 
 @pytest.mark.parametrize("up_tau, down_tau", [(30e-9, 40e-9), (40e-9, 30e-9)])
@@ -308,7 +379,7 @@ def test_reset_time_takes_the_slower_copy_either_way(up_tau, down_tau):
     step["up"] = 0.35 - 0.25 * np.exp(-t / up_tau) + (1e-6 * track.DRIVE - 2e-9) / 18e-12 * after
     step["down"] = 0.35 + 0.25 * np.exp(-t / down_tau) + (-1e-6 * track.DRIVE - 2e-9) / 18e-12 * after
     figures, _ = track.figures(0.7, dc, step, ring)
-    assert figures["track_reset_ns"] == pytest.approx(40 * math.log(250), abs=0.5)
+    assert figures["track_step_reset_ns"] == pytest.approx(40 * math.log(250), abs=0.5)
 
 
 # The ring stand-in runs at a fixed 4 GHz at its buffers, so the drift run's plumbing is what is tested.
