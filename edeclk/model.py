@@ -43,8 +43,9 @@ STATIC_OFFSET = 15e-12
 WINDOW_MARGIN = 0.2
 TRACK_RESET_TOLERANCE = 2e-3    # vtrack from its reset level at the first band count
 # The onset's standing offset is judged on the phase error averaged over each lock window, from the onset to
-# this many cycles after it, which passes the offset's peak by several times the loop's settling.
-ONSET_CYCLES = 1200
+# this many cycles after it. Where the OTA's output limit clips the ramp, as on the sinking side at ss, the offset
+# stands on a plateau for up to about 2000 cycles before the ramp slows, and the run must pass that.
+ONSET_CYCLES = 4800
 
 SUBSTEPS = 32
 
