@@ -132,6 +132,35 @@ The first core's start device never conducted, and it crept up on leakage in 478
 present core follows the supply and settles within 5% by 855 to 868 ns at ss -40 C and ff (seeds 0 to 3), before
 the ramp ends.
 
+## Tracking onset
+
+track_en rises on the reference edge on which locked rises (no extra lock windows). The OTA then integrates the
+band residual that calibration leaves, vctrl 36 to 50 mV from vdd/2, onto vtrack. To keep the ring on frequency
+while vtrack ramps, the main loop moves vctrl the other way at K_track / KVCO of vtrack's rate, so the pump must
+deliver a steady net current. That is a standing phase offset of about C_total · (K_track / KVCO) · I_OTA ·
+T_ref / (C_track · Icp), which adds to the pump's own static phase. It peaks 220 to 960 reference cycles after
+the onset and fades with the tracking loop's time constant of 10 to 24 µs. At ss the OTA's sinking limit
+(24 nA) clips the ramp, so the offset stands on a plateau instead of a peak.
+
+The blocks bench prints the greatest such offset as track_onset_offset_ps. The model closes the loop as in
+relock, in the band that calibration chooses at each ratio from 4 to 8, and runs on for 4800 reference cycles
+from the onset, once with track_en high and once with it low. The figure is the largest difference between
+the two phase errors, each averaged over a 16-cycle lock window.
+
+| Figure | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
+|---|---|---|---|
+| onset offset, worst ratio (ps) | 7.69 | 6.92 | 6.71 |
+| at ratio, band | 5, 4 | 6, 1 | 6, 7 |
+| pump bench, worst seed (ps) | 9.45 | 9.94 | 10.75 |
+| sum (ps) | 17.14 | 16.86 | 17.46 |
+
+Every sum is under the specification's 25 ps, so track_en rises with locked and the ramp is not limited. The
+onset figures are model figures, fitted to each corner's block runs on the schematic
+(`signoff sim signoff/edeclk.toml blocks --corner C`, on edfb1aa at ss and ff). At tt the blocks bench ran on
+bb6a848, whose onset run was 1200 cycles long. The same figure, 7.69 ps, comes from the model on edfb1aa with
+the committed tt fit and that run's OTA limit and reset level. The pump figures are the static phase rows of the
+release run on fe7e236 (schematic, 30 seeds), and circuits/ has not changed since.
+
 ## Results over seeds
 
 Schematic runs over seeds 1 to 30 at every corner, each from a supply ramp (`benches/cp_dc.sp`). The idle offset is vdump − vctrl with both pulses low, and the static phase is the follower's share, whose budget is 3 ps.
