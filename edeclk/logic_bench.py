@@ -53,11 +53,20 @@ def synthesise(folder):
 
 
 # RESET TEST
-def reset_unknown(output):
-    values = re.findall(r"^reset_unknown_outputs = (\d+)\s*$", output, re.MULTILINE)
+def reset_count(output, name):
+    values = re.findall(rf"^{name} = (\d+)\s*$", output, re.MULTILINE)
     if len(values) != 1:
-        raise BenchError(f"reset test printed {len(values)} counts of unknown outputs")
+        raise BenchError(f"reset test printed {len(values)} values of {name}")
     return int(values[0])
+
+
+def reset_unknown(output):
+    return reset_count(output, "reset_unknown_outputs")
+
+
+def reset_tracking(output):
+    """Samples with track_en not low, under reset and before the sequencer can lock."""
+    return reset_count(output, "reset_track_en_high")
 
 
 # COCOTB CASES
@@ -144,19 +153,21 @@ def main():
     print(f"synthesis: {cells} cells, {latches} latches")
     reset_output, checks, results = run_cases(folder)
     unknown = reset_unknown(reset_output)
+    tracking = reset_tracking(reset_output)
     failed, total, figures = read_checks(checks)
     stopped, tests = stopped_tests(results)
     if total == 0:
         raise BenchError("the cocotb cases recorded no check")
     misses = failed + [f"{name}: stopped before its checks ended" for name in stopped]
     misses += [f"synthesis: {latches} latches"] if latches else []
+    misses += [f"reset test: track_en not low in {tracking} samples out of reset"] if tracking else []
     print(f"cases: {tests} tests, {total} checks")
     for miss in misses:
         print(f"miss: {miss}")
     for name, values in sorted(figures.items()):
         if name != "unreachable_reported":
             print(f"{name}: {', '.join(map(str, values.values()))}")
-    print(f"failures = {len(failed) + len(stopped) + latches}")
+    print(f"failures = {len(failed) + len(stopped) + latches + bool(tracking)}")
     print(f"unreachable_reported = {unreachable(figures)}")
     print(f"reset_unknown_outputs = {unknown}")
 

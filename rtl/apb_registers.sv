@@ -27,6 +27,7 @@ module apb_registers (
   input  logic        calibrated,
   input  logic        cal_fail,
   input  logic        lock_lost,
+  input  logic        track_en,
   input  logic [3:0]  state_code,
   input  logic [3:0]  band_chosen,
   input  logic [6:0]  code_chosen,
@@ -66,7 +67,7 @@ module apb_registers (
   always_comb
     case (paddr)
       CTRL:        read_value = {18'd0, code_override_enable, band_override_enable, 5'd0, ratio_setting, 3'd0, enable};
-      STATUS:      read_value = {20'd0, state_code, 4'd0, loss_of_lock, cal_fail, calibrated, locked};
+      STATUS:      read_value = {20'd0, state_code, 3'd0, track_en, loss_of_lock, cal_fail, calibrated, locked};
       BAND:        read_value = {12'd0, band_override, 12'd0, band_chosen};
       CODE:        read_value = {9'd0, code_override, 9'd0, code_chosen};
       GAIN:        read_value = difference_word;

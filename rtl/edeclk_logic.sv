@@ -1,6 +1,7 @@
 // Calibration, lock detection and register block of edeclk, clocked from the reference.
 module edeclk_logic #(
-  parameter int STARTUP_CYCLES = 800  // 2 us, well over the bias start-up from a supply ramp (67 ns at ss)
+  parameter int STARTUP_CYCLES = 800,  // 2 us, well over the bias start-up from a supply ramp (67 ns at ss)
+  parameter int TRACK_WINDOWS  = 0     // lock windows from locked to track_en
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -22,7 +23,8 @@ module edeclk_logic #(
   output logic        preset,
   output logic        gain_up,
   output logic        gain_dn,
-  output logic        restart
+  output logic        restart,
+  output logic        track_en
 );
   logic        reset_n;
   logic [11:0] fb_count;
@@ -87,6 +89,7 @@ module edeclk_logic #(
     .calibrated           (calibrated),
     .cal_fail             (cal_fail),
     .lock_lost            (lock_lost),
+    .track_en             (track_en),
     .state_code           (state_code),
     .band_chosen          (band_chosen),
     .code_chosen          (code_chosen),
@@ -96,7 +99,8 @@ module edeclk_logic #(
   );
 
   sequencer #(
-    .STARTUP_CYCLES (STARTUP_CYCLES)
+    .STARTUP_CYCLES (STARTUP_CYCLES),
+    .TRACK_WINDOWS  (TRACK_WINDOWS)
   ) sequencer (
     .clk                  (ref_clk),
     .rst_n                (reset_n),
@@ -119,6 +123,7 @@ module edeclk_logic #(
     .gain_up              (gain_up),
     .gain_dn              (gain_dn),
     .restart              (restart),
+    .track_en             (track_en),
     .locked               (locked),
     .calibrated           (calibrated),
     .cal_fail             (cal_fail),

@@ -1,7 +1,7 @@
 // Searches the band, trims the pump, closes the loop and watches lock.
 module sequencer #(
   parameter int STARTUP_CYCLES = 800,  // must cover the measured bias start-up
-  parameter int RELOCK_CYCLES  = 36,   // preset settling before the first band count, as GAIN_SETTLE
+  parameter int RELOCK_CYCLES  = 96,   // with BAND_SETTLE, 260 ns for vtrack's reset to 2 mV (about 250 ns at ss)
   parameter int BAND_SETTLE    = 8,
   parameter int BAND_WINDOW    = 32,
   parameter int GAIN_SETTLE    = 36,  // the slowest preset step is within 1% of its level after 32.4 cycles at ss
@@ -9,7 +9,8 @@ module sequencer #(
   parameter int PRESET_CYCLES  = 32,  // closes with about 1% of a two-step move left at ss
   parameter int LOCK_WINDOW    = 16,
   parameter int LOCK_WINDOWS   = 8,    // 128 cycles, longer than the slip period of a loop 1% off
-  parameter int LOCK_TIMEOUT   = 800
+  parameter int LOCK_TIMEOUT   = 800,
+  parameter int TRACK_WINDOWS  = 0     // lock windows from locked to track_en, 0 for the same edge
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -34,6 +35,7 @@ module sequencer #(
   output logic        gain_up,
   output logic        gain_dn,
   output logic        restart,
+  output logic        track_en,
 
   output logic        locked,
   output logic        calibrated,
@@ -68,7 +70,8 @@ module sequencer #(
     LEVEL_UP     = 2'd2
   } level_t;
 
-  localparam int SCALE = GAIN_WINDOW / BAND_WINDOW;
+  localparam int SCALE       = GAIN_WINDOW / BAND_WINDOW;
+  localparam int TRACK_WIDTH = $clog2(TRACK_WINDOWS + 2);
 
   state_t      state, state_next;
   logic [9:0]  timer, timer_next;
@@ -84,6 +87,7 @@ module sequencer #(
   logic [11:0] count_middle, count_middle_next;
   logic [4:0]  good_windows, good_windows_next;
   logic        window_open, window_open_next;  // the first lock window has started
+  logic [TRACK_WIDTH-1:0] locked_windows, locked_windows_next;  // exact windows since locked rose, held at TRACK_WINDOWS
   level_t      level, level_next;
 
   logic [3:0]  band_chosen_next;
@@ -101,7 +105,7 @@ module sequencer #(
   logic [3:0]  band_next;
   logic [6:0]  code_next;
   logic [2:0]  ratio_next;
-  logic        pfd_en_next, preset_next, gain_up_next, gain_dn_next, restart_next;
+  logic        pfd_en_next, preset_next, gain_up_next, gain_dn_next, restart_next, track_en_next;
 
   assign window_count  = fb_count - base;
   assign state_code    = state;
@@ -138,6 +142,7 @@ module sequencer #(
     count_middle_next     = count_middle;
     good_windows_next     = good_windows;
     window_open_next      = window_open;
+    locked_windows_next   = locked_windows;
     level_next            = level;
     band_chosen_next      = band_chosen;
     code_chosen_next      = code_chosen;
@@ -334,6 +339,10 @@ module sequencer #(
               good_windows_next = good_windows + 5'd1;
             if (good_windows + 5'd1 >= 5'(LOCK_WINDOWS))
               state_next = LOCKED;
+            if (state != LOCKED)
+              locked_windows_next = '0;
+            else if (locked_windows != TRACK_WIDTH'(TRACK_WINDOWS))
+              locked_windows_next = locked_windows + 1'b1;
           end else begin
             good_windows_next = 5'd0;
             if (state == LOCKED) begin
@@ -377,6 +386,7 @@ module sequencer #(
     gain_up_next = 1'b0;
     gain_dn_next = 1'b0;
     restart_next = 1'b0;
+    track_en_next = (state_next == LOCKED) && (locked_windows_next == TRACK_WIDTH'(TRACK_WINDOWS));
 
     // The ratio moves only once restart is already high at the pin.
     if ((state == IDLE || state == STARTING) && restart)
@@ -404,11 +414,15 @@ module sequencer #(
         gain_dn_next = (level_next == LEVEL_DOWN);
         gain_up_next = (level_next == LEVEL_UP);
       end
+      // The gain step falls one edge after preset, so its steering holds the preset divider's current until the
+      // preset gates onto the filter have opened. Released on the closing edge, that current kicked vctrl.
       ACQUIRING, LOCKED: begin
-        band_next   = band_chosen_next;
-        code_next   = code_chosen_next;
-        pfd_en_next = 1'b1;
-        preset_next = 1'b0;
+        band_next    = band_chosen_next;
+        code_next    = code_chosen_next;
+        pfd_en_next  = 1'b1;
+        preset_next  = 1'b0;
+        gain_dn_next = (state == PRESETTING) && (level == LEVEL_DOWN);
+        gain_up_next = (state == PRESETTING) && (level == LEVEL_UP);
       end
       default: ;
     endcase
@@ -430,6 +444,7 @@ module sequencer #(
       count_middle     <= '0;
       good_windows     <= '0;
       window_open      <= 1'b0;
+      locked_windows   <= '0;
       level            <= LEVEL_MIDDLE;
       band_chosen      <= '0;
       code_chosen      <= '0;
@@ -448,6 +463,7 @@ module sequencer #(
       gain_up          <= 1'b0;
       gain_dn          <= 1'b0;
       restart          <= 1'b1;
+      track_en         <= 1'b0;
     end else begin
       state            <= state_next;
       timer            <= timer_next;
@@ -462,6 +478,7 @@ module sequencer #(
       count_middle     <= count_middle_next;
       good_windows     <= good_windows_next;
       window_open      <= window_open_next;
+      locked_windows   <= locked_windows_next;
       level            <= level_next;
       band_chosen      <= band_chosen_next;
       code_chosen      <= code_chosen_next;
@@ -480,5 +497,6 @@ module sequencer #(
       gain_up          <= gain_up_next;
       gain_dn          <= gain_dn_next;
       restart          <= restart_next;
+      track_en         <= track_en_next;
     end
 endmodule

@@ -21,7 +21,7 @@ FB_HIGH_PS = 150
 # REGISTERS
 CTRL, STATUS, BAND, CODE, GAIN, GAIN_COUNTS, TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 ENABLE, RECALIBRATE, BAND_OVERRIDE = 1 << 0, 1 << 8, 1 << 12
-LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK = 1 << 0, 1 << 1, 1 << 2, 1 << 3
+LOCKED, CALIBRATED, CAL_FAIL, LOSS_OF_LOCK, TRACKING = 1 << 0, 1 << 1, 1 << 2, 1 << 3, 1 << 4
 STATE_IDLE, STATE_BAND_COUNTING, STATE_DOWN_COUNTING, STATE_UP_COUNTING, STATE_LOCKED, STATE_FAILED = 0, 3, 5, 7, 11, 12
 STATE_STARTING, STATE_PRESETTING, STATE_ACQUIRING = 1, 9, 10
 GAIN_WINDOW = 256
@@ -88,6 +88,7 @@ class Bench:
 
         # monitors
         self.gain_without_preset = 0
+        self.tracking_unlocked = 0      # cycles with track_en high and locked low
         self.ratio_without_restart = 0
         self.ratio_changes = 0
         self.locked_cycles = 0
@@ -134,8 +135,10 @@ class Bench:
             stream.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
 
     def finish(self):
-        self.check("gain step only under preset", self.gain_without_preset == 0,
-                   f"{self.gain_without_preset} cycles with a gain step and preset low")
+        self.check("gain step only under preset and in the first closed cycle", self.gain_without_preset == 0,
+                   f"{self.gain_without_preset} cycles with a gain step and preset low after the first closed one")
+        self.check("track_en only while locked", self.tracking_unlocked == 0,
+                   f"{self.tracking_unlocked} cycles with track_en high and locked low")
         self.check("restart high across ratio changes", self.ratio_without_restart == 0,
                    f"{self.ratio_without_restart} of {self.ratio_changes} ratio changes with restart low")
         failed = self.results.count(False)
@@ -148,7 +151,7 @@ class Bench:
             "band": int(dut.band.value), "code": int(dut.code.value), "ratio": int(dut.ratio.value),
             "pfd_en": int(dut.pfd_en.value), "preset": int(dut.preset.value),
             "gain_up": int(dut.gain_up.value), "gain_dn": int(dut.gain_dn.value),
-            "restart": int(dut.restart.value),
+            "restart": int(dut.restart.value), "track_en": int(dut.track_en.value),
             "locked": int(dut.sequencer.locked.value), "cal_fail": int(dut.sequencer.cal_fail.value),
             "state": int(dut.sequencer.state.value), "code_chosen": int(dut.sequencer.code_chosen.value),
         }
@@ -156,7 +159,13 @@ class Bench:
     def monitor(self, pins):
         previous = self.pins
         if (pins["gain_up"] or pins["gain_dn"]) and not pins["preset"]:
-            self.gain_without_preset += 1
+            # the gain step keeps its preset level through the first closed cycle
+            held = (previous is not None and previous["preset"]
+                    and (previous["gain_up"], previous["gain_dn"]) == (pins["gain_up"], pins["gain_dn"]))
+            if not held:
+                self.gain_without_preset += 1
+        if pins["track_en"] and not pins["locked"]:
+            self.tracking_unlocked += 1
         if previous is not None:
             if pins["ratio"] != previous["ratio"]:
                 self.ratio_changes += 1
@@ -399,6 +408,20 @@ class Bench:
                        restart == (self.edge_times[closing], 0) and enable == (self.edge_times[closing - 1], 1),
                        f"restart {restart}, pfd_en {enable}, edges at {self.edge_times[closing - 1]} and "
                        f"{self.edge_times[closing]} ps")
+
+            # the gain step holds its preset level through the first closed cycle and falls on the next edge
+            after = closing + 1
+            gains = None if after >= len(pins) else [(pins[k]["gain_up"], pins[k]["gain_dn"])
+                                                     for k in range(closing - 1, after + 1)]
+            level = None if gains is None else gains[0]
+            self.check("gain step falls one edge after preset", gains == [level, level, (0, 0)],
+                       f"closing at {closing}, (gain_up, gain_dn) {gains}")
+            if level is not None and level != (0, 0):
+                name = "gain_up" if level[0] else "gain_dn"
+                fall = self.pin_change(name, after)
+                self.check("gain step falls on the edge after the closing edge", fall == (self.edge_times[after], 0),
+                           f"{name} {fall}, edges at {self.edge_times[closing]} and {self.edge_times[after]} ps")
+                self.figure("closing_gain_step", name)
 
             # first edge compared and first fb edge from the last preset cycle on, in s from the closing edge
             later = range(closing - 1, len(self.compared))
@@ -654,7 +677,7 @@ async def ratio_six_to_eight(dut, corner):
 @cocotb.parametrize(corner=list(CORNERS))
 async def closing_edge_order(dut, corner):
     bench = await start(dut, f"closing_edge_order_{corner}", corner, 6)
-    for name in ("restart", "pfd_en"):
+    for name in ("restart", "pfd_en", "gain_up", "gain_dn"):
         cocotb.start_soon(bench.watch(name))
     await lock_at(bench, 6, "locked at ratio 6")
     await bench.run(64)
@@ -664,9 +687,9 @@ async def closing_edge_order(dut, corner):
     bench.check("relocked at ratio 8", locked, f"lock flag at cycle {bench.lock_rises[-1]}")
 
     # a second request reaches the sequencer on the edge that would close the loop
-    written = bench.cycle
     await bench.write(CTRL, control(8, recalibrate=True))
-    await bench.run(written + model.open_cycles() - bench.cycle)
+    await bench.run(2000, lambda bench: bench.pins["state"] == STATE_PRESETTING)
+    await bench.run(model.PRESET_WAIT - model.WRITE_CYCLES - 1)
     await bench.write(CTRL, control(8, recalibrate=True))
     locked = await bench.settle()
     bench.check("relocked after the interrupted closing", locked, f"lock flag at cycle {bench.lock_rises[-1]}")
@@ -795,4 +818,102 @@ async def unreachable_gain(dut, gain_scale):
         bench.check("loop never closed", not bench.closings, f"closed at {bench.closings}"),
     ]
     bench.figure("unreachable_reported", int(all(reported)))
+    bench.finish()
+
+
+# TRACKING ENABLE
+def first_cycle(bench, start, test):
+    """First cycle from start on whose pins pass test, or None."""
+    return next((k for k in range(start, len(bench.pin_cycles)) if test(bench.pin_cycles[k])), None)
+
+
+def tracking_after(bench, start):
+    """Cycles from start on with track_en high."""
+    return sum(pins["track_en"] for pins in bench.pin_cycles[start:])
+
+
+async def relock_tracking(bench, name):
+    """Waits for lock and checks that track_en rose on the edge where locked rose and stays high with it."""
+    start = bench.cycle
+    locked = await bench.settle()
+    await bench.run(64)
+    rise = bench.lock_rises[-1] if bench.lock_rises and bench.lock_rises[-1] >= start else None
+    tracked = first_cycle(bench, start, lambda pins: pins["track_en"])
+    gaps = sum(1 for pins in bench.pin_cycles[start:] if pins["locked"] and not pins["track_en"])
+    bench.check(f"{name}: track_en rises on the edge where locked rises", locked and tracked == rise,
+                f"locked at cycle {rise}, track_en at {tracked}")
+    bench.check(f"{name}: track_en high while locked", bench.pins["locked"] and gaps == 0,
+                f"locked {bench.pins['locked']}, {gaps} locked cycles with track_en low")
+    return locked
+
+
+def check_fall(bench, name, start, edge):
+    """track_en falls on the first cycle from start whose pins pass edge, and not before."""
+    expected = first_cycle(bench, start, edge)
+    fell = first_cycle(bench, start, lambda pins: not pins["track_en"])
+    bench.check(f"{name}: track_en falls", fell is not None and fell == expected,
+                f"track_en low from cycle {fell}, expected {expected}")
+
+
+@cocotb.test()
+async def tracking_enable(dut):
+    bench = await start(dut, "tracking_enable", "tt_25C_0v70", 6)
+    bench.check("track_en low out of reset", tracking_after(bench, 0) == 0,
+                f"{tracking_after(bench, 0)} cycles high")
+    await bench.write(CTRL, control(6))
+    await relock_tracking(bench, "locked at ratio 6")
+    status = await bench.read(STATUS)
+    bench.check("STATUS shows track_en", status & (LOCKED | TRACKING) == LOCKED | TRACKING, f"status {status:#x}")
+
+    # RATIO WRITE
+    written = bench.cycle
+    await bench.write(CTRL, control(8))
+    await bench.run(8)
+    check_fall(bench, "ratio write", written, lambda pins: pins["restart"])
+    await relock_tracking(bench, "relocked at ratio 8")
+
+    # LOSS OF LOCK
+    scales = bench.plant.freq_scale, bench.plant.gain_scale
+    drifted = bench.cycle
+    bench.plant.gain_scale = 0.0
+    bench.plant.freq_scale = 0.97 * 8 * FREF / bench.fit.freq(bench.pins["band"], bench.fit.vdd / 2)
+    lost = await bench.run(200, lambda bench: not bench.pins["locked"])
+    bench.check("lock lost", lost, f"{bench.cycle - drifted} cycles after the drift")
+    await bench.run(2)
+    check_fall(bench, "missed window", drifted, lambda pins: not pins["locked"] and pins["restart"])
+    bench.plant.freq_scale, bench.plant.gain_scale = scales
+    await relock_tracking(bench, "relocked after the loss")
+
+    # RECALIBRATION
+    written = bench.cycle
+    await bench.write(CTRL, control(8, recalibrate=True))
+    await bench.run(8)
+    check_fall(bench, "recalibration", written, lambda pins: pins["restart"])
+    await relock_tracking(bench, "relocked after the recalibration")
+
+    # FAILED
+    # a ring that does not tune gives a count difference of zero, and the trim fails
+    written = bench.cycle
+    bench.plant.gain_scale = 0.0
+    await bench.write(CTRL, control(8, recalibrate=True))
+    await bench.settle()
+    await bench.run(200)
+    failed = first_cycle(bench, written, lambda pins: pins["state"] == STATE_FAILED)
+    bench.check("FAILED reached", failed is not None and bench.pins["state"] == STATE_FAILED,
+                f"state {bench.pins['state']}, FAILED from cycle {failed}")
+    check_fall(bench, "recalibration before the failure", written, lambda pins: pins["restart"])
+    bench.check("track_en low in FAILED", failed is not None and tracking_after(bench, failed) == 0,
+                f"{tracking_after(bench, failed or 0)} cycles high")
+    bench.plant.gain_scale = scales[1]
+    await bench.write(CTRL, control(8, recalibrate=True))
+    await relock_tracking(bench, "relocked after the failure")
+
+    # ENABLE LOW
+    written = bench.cycle
+    await bench.write(CTRL, control(8, enable=False))
+    await bench.run(100)
+    check_fall(bench, "enable low", written, lambda pins: pins["state"] == STATE_IDLE)
+    idle = first_cycle(bench, written, lambda pins: pins["state"] == STATE_IDLE)
+    bench.check("track_en low while idle", idle is not None and tracking_after(bench, idle) == 0,
+                f"{tracking_after(bench, idle or 0)} cycles high from cycle {idle}")
     bench.finish()

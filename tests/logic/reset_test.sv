@@ -1,7 +1,7 @@
-// Holds reset with every other input unknown, then random, and counts outputs left unknown.
+// Holds reset with every other input unknown, then random, and counts outputs left unknown or track_en high.
 `timescale 1ps / 1ps
 module reset_test;
-  localparam int OUTPUTS = 11;
+  localparam int OUTPUTS = 12;
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
@@ -22,12 +22,14 @@ module reset_test;
   logic        gain_up;
   logic        gain_dn;
   logic        restart;
+  logic        track_en;
 
   integer      seed = 20261222;
   integer      fb_seed = 7;
   logic        random_fb = 1'b0;
   logic [OUTPUTS-1:0] unknown = '0;
   integer      total;
+  integer      tracking = 0;  // samples with track_en not low before the sequencer can lock
 
   edeclk_logic dut (.*);
 
@@ -44,8 +46,13 @@ module reset_test;
     logic [OUTPUTS-1:0] now;
     now = {$isunknown(prdata), $isunknown(pready), $isunknown(pslverr), $isunknown(band), $isunknown(code),
            $isunknown(ratio), $isunknown(pfd_en), $isunknown(preset), $isunknown(gain_up),
-           $isunknown(gain_dn), $isunknown(restart)};
+           $isunknown(gain_dn), $isunknown(restart), $isunknown(track_en)};
     unknown |= now;
+  endtask
+
+  task automatic sample_tracking();
+    if (track_en !== 1'b0)
+      tracking++;
   endtask
 
   task automatic random_inputs();
@@ -69,6 +76,7 @@ module reset_test;
     repeat (16) begin
       @(negedge ref_clk);
       sample();
+      sample_tracking();
     end
 
     // RANDOM INPUTS UNDER RESET
@@ -78,16 +86,20 @@ module reset_test;
       @(negedge ref_clk);
       random_inputs();
       sample();
+      sample_tracking();
     end
 
     // RELEASE WITH RANDOM INPUTS
-    // Random writes enable the sequencer and set any ratio, so outputs move through its states.
+    // Random writes enable the sequencer and set any ratio, so outputs move through its states. No lock can
+    // come before the start-up wait has passed, so track_en must stay low over it.
     rst_n = 1'b1;
-    repeat (4000) begin
+    for (int cycle = 0; cycle < 4000; cycle++) begin
       @(negedge ref_clk);
       random_inputs();
       #1;
       sample();
+      if (cycle < 800)
+        sample_tracking();
     end
 
     total = 0;
@@ -95,6 +107,7 @@ module reset_test;
       total += unknown[i];
     $display("unknown outputs mask = %b", unknown);
     $display("reset_unknown_outputs = %0d", total);
+    $display("reset_track_en_high = %0d", tracking);
     $finish;
   end
 endmodule

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from edeclk.logic_bench import (BenchError, latch_count, read_checks, reset_unknown, stopped_tests,
-                                unreachable)
+from edeclk.logic_bench import (BenchError, latch_count, read_checks, reset_tracking, reset_unknown,
+                                stopped_tests, unreachable)
 
 
 def stat(types):
@@ -46,6 +46,15 @@ def test_reset_count_missing_or_garbled_fails():
     for output in ("", "reset_unknown_outputs = x\n", "reset_unknown_outputs = 1\nreset_unknown_outputs = 0\n"):
         with pytest.raises(BenchError):
             reset_unknown(output)
+
+
+def test_reset_tracking_read_apart_from_unknown_outputs():
+    output = "unknown outputs mask = 000000000000\nreset_unknown_outputs = 0\nreset_track_en_high = 34\n"
+    assert reset_tracking(output) == 34
+    assert reset_unknown(output) == 0
+    for output in ("reset_unknown_outputs = 0\n", "reset_track_en_high = -1\n", "reset_track_en_high =\n"):
+        with pytest.raises(BenchError):
+            reset_tracking(output)
 
 
 # CHECKS
