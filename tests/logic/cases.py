@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from collections import deque
 from pathlib import Path
@@ -100,6 +101,7 @@ class Bench:
         self.window_starts = {}
         self.preset_targets = []        # each cycle's preset level, or None, and the step that led to it
         self.vctrl_cycles = []
+        self.vtrack_cycles = []         # vtrack less its reset level at the end of each cycle
         self.residuals = []             # unsettled part of the last preset step where each count's span opens
         self.count_errors = []          # fb edges that the unsettled part adds to or takes from each count
 
@@ -258,7 +260,8 @@ class Bench:
             self.on_cycle(self)
         before = self.plant.vctrl
         edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
-                                 pins["pfd_en"], pins["restart"], pins["ratio"] + 4)
+                                 pins["pfd_en"], pins["restart"], pins["ratio"] + 4, track_en=pins["track_en"])
+        self.vtrack_cycles.append(self.plant.vtrack_v)
         self.edge_counts.append(len(edges))
         self.compared.append(self.plant.compared)
         self.fb_cycles.append(edges)
@@ -916,4 +919,57 @@ async def tracking_enable(dut):
     idle = first_cycle(bench, written, lambda pins: pins["state"] == STATE_IDLE)
     bench.check("track_en low while idle", idle is not None and tracking_after(bench, idle) == 0,
                 f"{tracking_after(bench, idle or 0)} cycles high from cycle {idle}")
+    bench.finish()
+
+
+# RATIO WRITE WITH VTRACK AWAY FROM ITS RESET LEVEL
+def closing_level(middle, down, up):
+    """The sequencer's preset choice: 0 for vdd/2, 1 for the lower gain level, 2 for the upper."""
+    distances = abs(middle * GAIN_WINDOW // 32 - GAIN_WINDOW), abs(down - GAIN_WINDOW), abs(up - GAIN_WINDOW)
+    if distances[0] <= min(distances[1:]):
+        return 0
+    return 1 if distances[1] <= distances[2] else 2
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=list(CORNERS), end=["low", "high"])
+async def override_after_tracking(dut, corner, end):
+    """A ratio write with the band override on, made while locked with vtrack at an end of its usable range,
+    must count the band as with the capacitor back at its reset level."""
+    bench = await start(dut, f"override_after_tracking_{corner}_{end}", corner, 6)
+    fit = bench.fit
+    band = calibrate(fit, 8).band
+    await bench.write(BAND, band << 16)
+    await lock_at(bench, 6, "locked at ratio 6")
+    await bench.run(64)
+    bench.check("tracking on while locked", bench.pins["track_en"], f"track_en {bench.pins['track_en']}")
+    bench.figure("track_reset_tau_ns", round(fit.track_reset_tau_s * 1e9, 2))
+
+    # vtrack moved to the end of its range just before the write
+    low, high = fit.track_span_v
+    bench.plant.vtrack_v = low if end == "low" else high
+    written = bench.cycle
+    await bench.write(CTRL, control(8) | BAND_OVERRIDE)
+    locked = await bench.settle()
+    bench.check("relocked at ratio 8 in the override band", locked and bench.pins["band"] == band,
+                f"locked {locked}, band {bench.pins['band']}, override {band}")
+
+    # the middle count's span opens two cycles before its state, as in plant_edges
+    opened = first_cycle(bench, written, lambda pins: pins["state"] == STATE_BAND_COUNTING)
+    left = None if opened is None else bench.vtrack_cycles[opened - 2]
+    settled = bench.plant.ring_frequency(band, fit.preset_level_v, vtrack_v=0.0)
+    ideal = 32 * settled / (8 * FREF)
+    middle = int(dut.sequencer.count_middle.value)
+    bench.check("middle count as with vtrack at its reset level", abs(middle - ideal) < 1,
+                f"count {middle}, settled {ideal:.2f}, vtrack {None if left is None else round(left * 1e3, 3)} mV "
+                f"from its reset where the count opened, {(high if end == 'high' else low) * 1e3:.1f} mV at the write")
+    registers = await bench.registers()
+    level = int(dut.sequencer.level.value)
+    expected = {closing_level(count, registers["down"], registers["up"])
+                for count in (math.floor(ideal), math.ceil(ideal)) if abs(count - ideal) < 1}
+    bench.check("closing level as with vtrack at its reset level", level in expected,
+                f"level {level}, settled {sorted(expected)} from counts {ideal:.2f}, {registers['down']}, "
+                f"{registers['up']}")
+    if left is not None:
+        bench.figure("override_vtrack_left_mv", round(left * 1e3, 3))
     bench.finish()
