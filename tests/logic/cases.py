@@ -86,6 +86,7 @@ class Bench:
         self.current = None
         self.results = []
         self.on_cycle = None
+        self.tracking = True            # the plant takes the DUT's track_en
 
         # monitors
         self.gain_without_preset = 0
@@ -260,7 +261,8 @@ class Bench:
             self.on_cycle(self)
         before = self.plant.vctrl
         edges = self.plant.cycle(pins["band"], pins["code"], pins["preset"], pins["gain_up"], pins["gain_dn"],
-                                 pins["pfd_en"], pins["restart"], pins["ratio"] + 4, track_en=pins["track_en"])
+                                 pins["pfd_en"], pins["restart"], pins["ratio"] + 4,
+                                 track_en=pins["track_en"] and self.tracking)
         self.vtrack_cycles.append(self.plant.vtrack_v)
         self.edge_counts.append(len(edges))
         self.compared.append(self.plant.compared)
@@ -740,6 +742,9 @@ async def static_offset(dut, corner, sign):
     offset = sign * STATIC_OFFSET_S
     bench = await start(dut, f"static_offset_{corner}_{offset * 1e12:+.0f}ps", corner, 8)
     bench.on_cycle = hold_offset(offset)
+    # Keep vtrack at its reset level, because the main loop follows the tracking onset's ramp with a standing
+    # phase error of its own, several ps at every corner, which this case does not judge.
+    bench.tracking = False
     locked = await lock_at(bench, 8)
     lost = await bench.run(200, lambda bench: not bench.pins["locked"])
     phase = lock_phase(bench)

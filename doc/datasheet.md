@@ -41,6 +41,7 @@ Nothing is drawn on this kit. Every analog figure comes from the transistor sche
 | pfd_en | in | low holds the PFD in reset |
 | preset, gain_up, gain_dn | in | preset vctrl to vdd/2, then step it up or down |
 | restart | in | high holds the divider in its start state |
+| track_en | in | low holds the tracking capacitor at its reset level |
 
 | Port of the logic | Direction | Width | Meaning |
 |---|---|---|---|
@@ -55,6 +56,7 @@ Nothing is drawn on this kit. Every analog figure comes from the transistor sche
 | pslverr | out | 1 | unmapped address, or a ratio above 4 |
 | band, code, ratio | out | 4, 7, 3 | to the macro's band, code and ratio inputs |
 | pfd_en, preset, gain_up, gain_dn, restart | out | 1 | to the macro's inputs of the same names |
+| track_en | out | 1 | to the macro's track_en, high only while locked |
 
 ## Registers
 
@@ -81,6 +83,7 @@ The APB slave runs on the reference clock. Read data and the error flag are regi
 | STATUS | 1 | calibrated, loop closed with the trimmed code | 0 |
 | STATUS | 2 | cal_fail | 0 |
 | STATUS | 3 | loss of lock, sticky | 0 |
+| STATUS | 4 | track_en, tracking path on | 0 |
 | STATUS | 11:8 | sequencer state | 0 |
 | BAND | 3:0 | chosen band | 0 |
 | BAND | 19:16 | band override | 0 |
