@@ -177,3 +177,11 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Second attempt, a larger control share.** On top of the first, the ring's control device went from 16 to 24 slvt fins and the tracking device from 20 to 12 (circuits/vco.sp), so the switched fins and the ring's frequency at vdd/2 are unchanged. The ring's gain at the lock point follows the control device's share of the current. With less reach, vtrack rails at 0.579 V at ff heated and vctrl rises from vdd/2 to 0.371 V, where the control device is further on. At ff the blocks bench gave 6.30 to 8.78 MHz with every other row held. At ss it failed two rows: relock took 3.03 µs (limit 3, band 0, code 26), and the drift search stopped because band 0 no longer rises with vtrack below about 0.07 V (3.8625 GHz at 0.037 and 0.072 V), so no drift figure was printed (same command with 1 worker, on 5b5a0ae). A scratch screen with 28 and 8 fins gave the same ratio of fc after to fc before at ff (0.596 against 0.568 with 16 and 20), because the tracking device rails in both.
 - **Third attempt, the bias core nearer weak inversion.** On top of the second, the core resistor went from 10.4 kΩ to 16 kΩ, which raised the held code's rise from ff cooled to heated from 1.58 to 1.63 (benches/cp_held.sp, code 60) but cut the unit current by about 40%. At ff the drift bandwidth was 6.30 MHz again, because the trim scales the code with the unit current and only the ratio of its temperature drift is left, and the pump noise bench found no operating point, so the jitter and spur rows printed nothing (blocks bench at ff on 11ac4d3). It was dropped.
 - **The first attempt is kept.** It holds drift_bandwidth_high at every corner, lifts the ff figure from 5.67 to 6.01 MHz and holds every other blocks row, so circuits/cp_bias.sp keeps the 2 kΩ mirror resistors, and the fits were made again with it and with the faster preset. On the pump bench at ss over 4 seeds (`python3 -m edeclk.pump --corner ss_125C_0v665 --seeds 4`, schematic) it gave a static phase error of 8.33 ps against 9.45 ps on de6656f (limit 25), but the unit current spread over the seeds widened from 1.104 to 1.208 µA to 1.233 to 1.390 µA, because the mirror's offset is less degenerated. The 30 seeds at every corner come from the pump bench of the clean-clone CI run (datasheet, static phase error over mismatch). The gap left at ff heated is the control device's weak-inversion slope, whose gm over current falls as 1/T (×1.71 from -40 to 125 °C), against a pump that rises 1.58 at most. Holding it needs a pump unit current taken from a replica of the ring's control device, or a tracking input that scales the ring's current rather than adding to it.
+
+## Tracking enable
+
+- **Nothing drove track_en.** The logic ended at restart, so the tracking path that the drift rows count on never turned on. The sequencer now drives track_en from a flip-flop, high only while locked.
+- **The relock wait did not cover vtrack's reset.** At 36 cycles the first band count opened about 117 ns after a write, while vtrack needs about 220 to 250 ns at ss to come back within 2 mV of its reset level. The band override takes its middle count and the closing level from that count alone. The wait is now 96 cycles, 260 ns to the first count with the band step's 8.
+- **The gain step fell with preset.** The filter's gain-step steering then let go of the preset divider's current before the preset gates had opened, and that current kicked vctrl at closing. The gain step now falls one edge after preset.
+- **The static offset case moved off its offset.** Once the plant took track_en, the main loop followed the tracking onset's ramp, and the lock point 200 cycles after lock moved by −3.65 ps at tt, +7.17 ps at ss and −2.92 ps at ff on both offsets (logic bench on commit 58746dc, model plant on the committed fits). That case judges the lock detector, so it holds vtrack at its reset level. The onset's standing offset belongs to the static phase budget.
+- **The cut closing missed the last preset cycle.** The closing case timed its second request from the model's sequence, which still waited 36 cycles. It now times it from the first preset cycle that it sees.

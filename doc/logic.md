@@ -30,7 +30,7 @@ Calibration starts when `enable` is set, on a write that changes the ratio, on a
 | first closed cycle | 1 | the gain step falls at its end |
 | lock detection | the first fb edge, then 8 windows of 16 | loop closed, track_en rises with locked |
 
-From a ratio write to closing takes 928 cycles (2.32 µs), and from `enable` 1632 cycles. The model's relock follows the same sequence and gives 2.488 µs at tt, 2.248 µs at ss and 2.310 µs at ff against the specification's 3 µs (model on the fits in `tests/cases` that the blocks bench made on the schematic at commit 7bde568, `python3 -c "from edeclk import model; [print(c, model.relock(model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0]) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"`). The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
+From a ratio write to closing takes 928 cycles (2.32 µs), and from `enable` 1632 cycles. The model's relock follows the same sequence. With its relock wait at the sequencer's 96 cycles it gives 2.645 µs at tt, 2.7325 µs at ss and 2.4775 µs at ff against the specification's 3 µs, and locked_us 2.6525 µs at every corner (model on the fits committed in `tests/cases`, made by the blocks bench on the schematic, `python3 -c "from edeclk import model; model.RELOCK_WAIT = 96; [print(c, model.relock(f := model.Fit.from_json(f'tests/cases/fit_{c}.json'))[0], model.locked_flag(f)[0]) for c in ('tt_25C_0v70', 'ss_125C_0v665', 'ff_n40C_0v735')]"` on commit 58746dc). Each is 60 cycles (150 ns) later than with the earlier wait of 36, and none of them takes the tracking onset. The start-up wait must cover the bias start-up from a supply ramp, which the blocks bench measures at 47 ns at tt, 67 ns at ss and 26 ns at ff since the bias core was replaced (schematic, clean-clone CI run on commit d4d6adb), so 800 cycles leave a wide margin. It is a parameter of `edeclk_logic`.
 
 Every count waits for the preset to settle. The blocks bench times each step of the preset sequence (down, down to up, release) on both filter nodes to 1% of its own step, and the fit keeps the slowest, which is the down step at every corner: 73.7 ns at tt, 81.0 ns at ss and 61.8 ns at ff, time constants of 16.0, 17.6 and 13.4 ns (schematic, the fits in `tests/cases`). The slowest step at ss is within 1% of its level after 32.4 reference cycles, so the gain counts wait 36 cycles. The first band count waits longer, because the tracking capacitor must be back at its reset level when it opens (see Tracking enable below). A count's span opens 1.5 cycles before its state starts, because the fb count is sampled on a falling edge and passes a second flip-flop. What matters is the count, not the level where it opens. The preset settles exponentially, so whatever is left of a step when a count opens adds the frequency error at that moment times the settling time constant, over the divider ratio, to that count. The logic bench finds at most 0.69% of the step left where a count opens and a count moved by at most 0.012 of an edge. The later band steps change only the band while preset holds vdd/2, so their 8 cycles carry no preset settling.
 
@@ -81,7 +81,7 @@ The model runs the same detector (`model.lock_rise`) on the fb edges of the clos
 | ss | 2.5025 µs | 130 | 1001 cycles (2.5025 µs) | 2.5825 µs |
 | ff | 2.5025 µs | 130 | 1001 cycles (2.5025 µs) | 2.3275 µs |
 
-Both model columns count from the write. They come from the blocks bench at each corner on commit b11bb06, whose runs made the fits committed there (`python3 -m edeclk.blocks --corner C --fit tests/cases/fit_C.json`, model fitted to the schematic), with the waits of 36 cycles. The logic bench column is the ratio case of `make logic` on commit 45fa997, the RTL in Icarus around the model's plant on the same fits. The two agree to the cycle at every corner. At ff the logic chose band 5 where the model's floored counts choose band 4 (see the band search note in `doc/failures.md`), and the rise did not move.
+Both model columns count from the write. They come from the blocks bench at each corner on commit b11bb06, whose runs made the fits committed there (`python3 -m edeclk.blocks --corner C --fit tests/cases/fit_C.json`, model fitted to the schematic), with the waits of 36 cycles. The logic bench column is the ratio case of `make logic` on commit 45fa997, the RTL in Icarus around the model's plant on the same fits. The two agree to the cycle at every corner. With the relock wait at 96 cycles, the ratio case read STATUS.locked 1061 cycles (2.6525 µs) after the write at every corner (logic bench on commit 58746dc), 60 cycles after the table, as the model's locked_us with the same wait. At ff the logic chose band 5 where the model's floored counts choose band 4 (see the band search note in `doc/failures.md`), and the rise did not move.
 
 The same run covers the two cases that a lock detector on count windows must get right. With each corner's ring held 1% fast or 1% slow after closing, the longest run of exact windows was 6 at every corner, so locked never rose and the timeout set cal_fail. With the lock point held 20 ps late and 20 ps early, every corner locked and kept lock for the 200 cycles that followed, with fb at +20.0 and −20.0 ps at tt, +20.12 and −19.88 ps at ss and +20.0 and −20.0 ps at ff in the last cycle.
 
