@@ -191,3 +191,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
   The first 1200-cycle run found its peak in the last quarter and printed no figure. The run is now 4800
   cycles long (6.92 ps at ss, ratio 6).
 
+## Tracking enable
+
+- **Nothing drove track_en.** The logic ended at restart, so the tracking path that the drift rows count on never turned on. The sequencer now drives track_en from a flip-flop, high only while locked.
+- **The gain step fell with preset.** The filter's gain-step steering then let go of the preset divider's current before the preset gates had opened, and that current kicked vctrl at closing. The gain step now falls one edge after preset.
+- **The static offset case moved off its offset.** Once the plant took track_en, the main loop followed the tracking onset's ramp, and the lock point 200 cycles after lock moved by −3.65 ps at tt, +7.17 ps at ss and −2.92 ps at ff on both offsets (logic bench on commit 58746dc, model plant on the committed fits). That case judges the lock detector, so it holds vtrack at its reset level. The onset's standing offset belongs to the static phase budget.
+- **The cut closing missed the last preset cycle.** The closing case timed its second request from the model's sequence, which still waited 36 cycles. It now times it from the first preset cycle that it sees.
