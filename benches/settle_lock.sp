@@ -39,12 +39,13 @@ Ccode6 code6 0 10f
 * SEQUENCE
 * The pins change PIN_DELAY after a reference edge, as the logic's. The run starts at the level of the last gain
 * count with start_code, and presetting applies the code and the closing level at t_code. pfd_en rises a reference
-* cycle before restart and preset fall together at t_release.
+* cycle before restart and preset fall together at t_release, and the gain level holds for one more reference
+* cycle, to t_gain.
 Vpreset preset_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
 Vrestart restart_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+20p} 0)
 Vpfd_en pfd_en_src 0 PWL(0 0 {t_close} 0 {t_close+20p} {vdd})
-Vgain_up gain_up_src 0 PWL(0 {start_gain_up*vdd} {t_code} {start_gain_up*vdd} {t_code+20p} {gain_up*vdd} {t_release} {gain_up*vdd} {t_release+20p} 0)
-Vgain_dn gain_dn_src 0 PWL(0 {start_gain_dn*vdd} {t_code} {start_gain_dn*vdd} {t_code+20p} {gain_dn*vdd} {t_release} {gain_dn*vdd} {t_release+20p} 0)
+Vgain_up gain_up_src 0 PWL(0 {start_gain_up*vdd} {t_code} {start_gain_up*vdd} {t_code+20p} {gain_up*vdd} {t_gain} {gain_up*vdd} {t_gain+20p} 0)
+Vgain_dn gain_dn_src 0 PWL(0 {start_gain_dn*vdd} {t_code} {start_gain_dn*vdd} {t_code+20p} {gain_dn*vdd} {t_gain} {gain_dn*vdd} {t_gain+20p} 0)
 Rpreset preset_src preset 1k
 Rrestart restart_src restart 1k
 Rpfd_en pfd_en_src pfd_en 1k

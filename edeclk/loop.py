@@ -28,7 +28,8 @@ START_WINDOW = 20e-9
 # SEQUENCE
 # The run starts in the state that the gain measurement leaves: the pump code 0 and preset at the upper level of
 # the last count. Presetting applies the trimmed code and the closing level PRESET_CYCLES reference cycles before
-# restart falls, pfd_en rises a cycle before that, and the pins change PIN_DELAY after each reference edge.
+# restart falls, pfd_en rises a cycle before that, and the pins change PIN_DELAY after each reference edge. The
+# gain level is held for one reference cycle after preset falls.
 GAIN_LEVEL = 1
 LEAD_CYCLES = 2                    # the ring starts from its operating point
 PRESET_CYCLES = model.PRESET_WAIT
@@ -74,6 +75,7 @@ def sequence(closed_cycles):
         "t_code": t_ref0 + LEAD_CYCLES * period + PIN_DELAY,
         "t_close": t_edge - period + PIN_DELAY,
         "t_release": t_edge + PIN_DELAY,
+        "t_gain": t_edge + period + PIN_DELAY,
         "t_edge": t_edge,
         "t_stop": t_edge + closed_cycles * period,
     }

@@ -102,6 +102,24 @@ def test_sequence_follows_the_logic():
     assert loop.PRESET_CYCLES == 32
 
 
+def test_gain_level_holds_one_cycle_after_preset_falls():
+    params = loop.sequence(100)
+    period = 1 / loop.FREF
+    assert params["t_gain"] - params["t_release"] == pytest.approx(period)
+    assert params["t_gain"] - params["t_edge"] == pytest.approx(period + loop.PIN_DELAY)
+
+
+@pytest.mark.parametrize("deck", ["loop_lock.sp", "settle_lock.sp"])
+def test_lock_decks_drop_the_gain_level_a_cycle_after_preset(deck):
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    for pin in ("gain_up", "gain_dn"):
+        source = next(line for line in lines if line.startswith(f"V{pin} "))
+        assert source.endswith("{t_gain} {%s*vdd} {t_gain+20p} 0)" % pin)
+        assert "t_release" not in source
+    preset = next(line for line in lines if line.startswith("Vpreset "))
+    assert "{t_release+20p} 0)" in preset
+
+
 def test_pins_step_the_code_and_the_level():
     params = loop.pins(2, 0, 33, -1, {"vbn": 0.37}, 100)
     assert [params[f"start_code_b{k}"] for k in range(7)] == [0] * 7
