@@ -12,6 +12,9 @@ edeclk whole transistor deck started in lock with a planted phase offset
 .csparam lead={probe_lead}
 .csparam offset={offset_s}
 .csparam lock_point={lock_point_s}
+.csparam pin_delay={pin_delay}
+.csparam track_late={track_cycles_late}
+.csparam track_early={track_cycles_early}
 
 * SUPPLIES
 * The spine stages and the logic-pin load have their own supply, so vdd carries the IP alone.
@@ -72,13 +75,16 @@ Cratio1 ratio1 0 10f
 Cratio2 ratio2 0 10f
 
 * SEQUENCE
-* Preset, the gain steps and track_en stay low, so the filter holds the locked state it starts from and the
-* tracking capacitor its reset level. The divider runs from t_restart, and the PFD is enabled at the probe, in the
-* last free fb period before the first new reference edge.
+* Preset and the gain steps stay low, so the filter holds the locked state it starts from. The divider runs from
+* t_restart, and the PFD is enabled at the probe, in the last free fb period before the first new reference edge.
+* track_en rises PIN_DELAY after closed reference edge track_late or track_early, as the planted step is late or
+* early, counting the first compared edge as 0, or never when that count is 0.
 Vpreset preset 0 0
 Vgain_up gain_up 0 0
 Vgain_dn gain_dn 0 0
-Vtrack_en track_en 0 0
+Vtrack_en track_en_src 0 PWL(0 0 {2*t_stop} 0)
+Rtrack_en track_en_src track_en 1k
+Ctrack_en track_en 0 10f
 Vrestart restart_src 0 PWL(0 {vdd} {t_restart} {vdd} {t_restart+20p} 0)
 Vpfd_en pfd_en_src 0 PULSE(0 {vdd} {2*t_stop} 20p 20p 1 2)
 Rrestart restart_src restart 1k
@@ -87,6 +93,8 @@ Crestart restart 0 10f
 Cpfd_en pfd_en 0 10f
 
 * DEVICE UNDER TEST
+* top.spice here is the copy of the top level that edeclk/settle.py writes, with a zero-volt source in the supply
+* lead of each group of blocks.
 Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
 + ratio0 ratio1 ratio2 band0 band1 band2 band3
 + code0 code1 code2 code3 code4 code5 code6
@@ -120,7 +128,10 @@ Cfb fb_pin 0 0.5f
 
 .control
 set num_threads=1
-save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0) v(xdut.vbn)
+save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0) v(xdut.vbn) v(xdut.vtrack)
+* supply current of each block group, through the zero-volt sources of the top level's sensed copy
+save i(v.xdut.vsense_ring) i(v.xdut.vsense_buffers) i(v.xdut.vsense_divider) i(v.xdut.vsense_refbuf)
+save i(v.xdut.vsense_pfd) i(v.xdut.vsense_pump) i(v.xdut.vsense_track)
 stop when time > $&t_probe
 run
 let half = supply/2
@@ -149,6 +160,18 @@ let t_close = first_ref - 1.5n
 let td = first_ref - refbuf_delay - 15p
 alter @vref[pulse] = [ 0 $&supply $&td 30p 30p 1.22n 2.5n ]
 alter @vpfd_en[pulse] = [ 0 $&supply $&t_close 20p 20p 1 2 ]
+
+* TRACKING RELEASE
+let track_cycles = track_late
+if planted lt 0
+  let track_cycles = track_early
+end
+let t_track = 0
+if track_cycles gt 0
+  let t_track = first_ref - refbuf_delay + track_cycles*2.5n + pin_delay
+  let t_track_end = t_track + 20p
+  alter @vtrack_en[pwl] = [ 0 0 $&t_track 0 $&t_track_end $&supply ]
+end
 delete all
 resume
 
@@ -161,7 +184,11 @@ echo "refbuf_delay_ps = $&refbuf_delay_ps"
 echo "planted_ps = $&planted_ps"
 echo "first_ref = $&first_ref"
 echo "t_close = $&t_close"
+echo "track_cycles = $&track_cycles"
+echo "t_track = $&t_track"
 wrdata locked_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0) v(xdut.vbn)
++ v(xdut.vtrack) i(v.xdut.vsense_ring) i(v.xdut.vsense_buffers) i(v.xdut.vsense_divider) i(v.xdut.vsense_refbuf)
++ i(v.xdut.vsense_pfd) i(v.xdut.vsense_pump) i(v.xdut.vsense_track)
 echo END_OF_RUN
 .endc
 .end

@@ -60,6 +60,13 @@ LOCK_STEP = ".tran 1p {t_stop} 0 4p"
 LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
 SINGLE_RUN_CYCLES = {"tt_25C_0v70": 143, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
 
+# TRACKING
+# track_en rises on the reference edge on which locked rises, delayed by whole lock windows as the logic's
+# parameter of the same name delays it. At these corners the two-run route's step run carries on past its step
+# with track_en high, and its power is read there.
+TRACK_WINDOWS = 0
+TRACK_RUN_CORNERS = ("tt_25C_0v70",)
+
 
 def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
@@ -396,6 +403,8 @@ def two_run_lock(folder, header, netlist, vdd, corner, workers, fit):
         raise measure.MeasureError("the whole deck started in lock did not take back its planted step")
     # the settling run's ring draws nothing, so the IP's power is read in lock on the whole deck
     head["power_mw"] = head["locked_power_mw"]
+    if corner in TRACK_RUN_CORNERS and head.get("power_track_en_high") != 1:
+        raise measure.MeasureError("the run started in lock read its power before track_en rose")
     head["two_run"] = 1
     return head, (response, step), (fit, model.calibrate(fit, RATIO), closure)
 
@@ -433,6 +442,13 @@ def main(argv=None):
               "(settle_step_error_pct is that run against the model, whose ring and divider it shares); "
               "step_error_pct, the locked_ figures and power_mw come from the whole transistor deck started in "
               "lock with a planted phase step")
+        if "track_edge_cycle" in figures:
+            print("the track_ figures come from the same run carried on past its step with track_en high from "
+                  "closed edge track_edge_cycle, and power_mw and the power_ split from its last 20 cycles with "
+                  "track_en high")
+        else:
+            print("power_mw and the power_ split come from the last 20 cycles of the run started in lock, with "
+                  "track_en low")
     else:
         print("every figure comes from one lock run of the whole transistor deck")
     if args.code_held:
@@ -454,6 +470,13 @@ def main(argv=None):
              label="settling run, ring and divider behavioural")
         plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
              f"Step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
+        if corner in TRACK_RUN_CORNERS:
+            from edeclk import settle
+            failures = settle.track_failures(figures)
+            for failure in failures:
+                print(f"loop bench failed after track_en rose: {failure}", file=sys.stderr)
+            if failures:
+                return 1
     else:
         plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
              f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")

@@ -33,6 +33,23 @@ PROBE_LEAD = 2e-9
 PLACEMENT_TOLERANCE = 5e-12
 MIN_OFFSET = 5e-12
 
+# TRACKING RELEASE
+# Where the step run carries on, track_en rises on the edge on which the logic would raise locked, and the run
+# lasts at least TRACK_CYCLES closed reference cycles after it. vtrack must move at least TRACK_MOVE_SHARE of the
+# move that the fitted OTA current onto the fitted capacitor gives over the same time.
+TRACK_CYCLES = 40
+TRACK_MOVE_SHARE = 0.5
+TRACK_ERROR_MAX = 25e-12
+
+# SUPPLY SPLIT
+# The step run's top level is a copy of circuits/edeclk.sp with a zero-volt source in the supply lead of each group
+# of blocks, since ngspice probes the terminal currents of top-level instances only.
+SUPPLY_GROUPS = {"xvco": "ring", "xbuf": "buffers", "xdivbuf": "divider", "xload": "divider", "xdiv": "divider",
+                 "xrefbuf": "refbuf", "xpfd": "pfd", "xbias": "pump", "xcp": "pump", "xlpf": "pump",
+                 "xtrack": "track"}
+GROUPS = ("ring", "buffers", "divider", "refbuf", "pfd", "pump", "track")
+SPLIT_TOLERANCE = 1e-3
+
 
 # RING CURVE
 def ring_curve(fit, band):
@@ -81,6 +98,48 @@ def ring_source(knots, coefficients, slopes):
     terms.append(f"{ghz(top)}{ghz(slopes[1])}*(x-{knots[-1]:.6f})")
     lines = ["+ " + term + " :" for term in terms[:-1]] + ["+ " + terms[-1]]
     return "Bring ring_ghz 0 V=\n" + "\n".join(lines).replace("x", "v(vctrl)") + "\n"
+
+
+# SENSED TOP LEVEL
+def sensed_top(text, subckt="edeclk", supply="vdd"):
+    """The top level with each block instance's supply node moved behind its group's zero-volt source."""
+    lines = text.splitlines()
+    joined, inside, header_done, used = [], False, False, set()
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        words = line.split()
+        low = [word.lower() for word in words]
+        if low[:2] == [".subckt", subckt]:
+            inside = True
+            out.append(line)
+            continue
+        if inside and not header_done:
+            header_done = True
+            out += [f"Vsense_{group} {supply} {supply}_{group} 0" for group in GROUPS]
+        if inside and low[:1] == [".ends"]:
+            inside = False
+        if inside and low and low[0].startswith("x"):
+            group = SUPPLY_GROUPS.get(low[0].rstrip("0123456789"))
+            nodes = [k for k, word in enumerate(low[1:-1], 1) if word == supply]
+            if group is None:
+                raise SimError(f"instance {words[0]} of the top level belongs to no supply group")
+            if len(nodes) != 1:
+                raise SimError(f"instance {words[0]} of the top level has {len(nodes)} supply nodes, not one")
+            words[nodes[0]] = f"{supply}_{group}"
+            used.add(group)
+            line = " ".join(words)
+        out.append(line)
+    if not header_done or inside:
+        raise SimError(f"the top level holds no whole subcircuit {subckt}")
+    empty = [group for group in GROUPS if group not in used]
+    if empty:
+        raise SimError(f"no instance of the top level is in the supply group {', '.join(empty)}")
+    return "\n".join(out) + "\n"
 
 
 def sharpness(rate, edge=EDGE):
@@ -196,21 +255,51 @@ def step_cycles(fit, band, code, locked):
     return longest
 
 
-def locked_analyse(params, printed, t, waves, vdd, cycles):
-    """Figures of the run started in lock over its closed cycles, the phase error at each reference edge, and
-    vctrl and the zero node there."""
-    ref, fb, vctrl, zero, current, ck0, vbn = waves
-    level = vdd / 2
+def track_cycles(fit, band, code, locked):
+    """Closed reference cycles from the step run's first compared edge to the edge on which track_en rises, for a
+    late and an early step: where the logic raises locked on the model's response, TRACK_WINDOWS windows later."""
+    cycles = {}
+    for name, sign in (("late", 1), ("early", -1)):
+        errors, _ = model.closed_loop(fit, RATIO, band, code, locked["vctrl"], locked["zero"],
+                                      locked["lock_point"] + sign * STEP, loop.MODEL_HORIZON)
+        errors = np.asarray(errors, dtype=float)
+        if not np.all(np.isfinite(errors)):
+            raise model.ModelError(f"the model's response to a {sign * STEP * 1e12:+.0f} ps step slips a cycle")
+        fb_edges = np.arange(len(errors)) / FREF + errors
+        rise = model.lock_rise(fb_edges, len(errors) - 1)
+        if rise is None:
+            raise model.ModelError(f"locked does not rise within {len(errors)} cycles of a "
+                                   f"{sign * STEP * 1e12:+.0f} ps step in the model")
+        cycles[name] = rise + loop.TRACK_WINDOWS * model.LOCK_WINDOW_CYCLES
+    return cycles
+
+
+def closed_edges(printed, t, waves, vdd, cycles):
+    """The reference and fb edges at the PFD from the first compared edge, cycles + 1 of each."""
+    ref, fb = waves[0], waves[1]
     missing = [name for name in ("t_close", "free_period_ps", "planted_ps") if name not in printed]
     if missing:
         raise SimError(f"lock_hold printed no {', '.join(missing)}")
-    ref_edges = measure.crossings(t, ref, level)
+    ref_edges = measure.crossings(t, ref, vdd / 2)
     ref_edges = ref_edges[ref_edges > printed["t_close"]][:cycles + 1]
-    fb_edges = measure.crossings(t, fb, level)
+    fb_edges = measure.crossings(t, fb, vdd / 2)
     fb_edges = fb_edges[fb_edges > printed["t_close"]][:cycles + 1]
     if len(ref_edges) < cycles + 1 or len(fb_edges) < cycles + 1:
         raise measure.MeasureError(f"{len(ref_edges)} reference and {len(fb_edges)} fb edges after the loop "
                                    f"closed, fewer than {cycles + 1}")
+    return ref_edges, fb_edges
+
+
+def locked_analyse(params, printed, t, waves, vdd, cycles, total=None):
+    """Figures of the run started in lock over its first cycles closed cycles, the phase error at each reference
+    edge, and vctrl and the zero node there. Power is read over the end of all total closed cycles."""
+    total = cycles if total is None else total
+    if total < cycles:
+        raise measure.MeasureError(f"a run of {total} closed cycles cannot hold a step response of {cycles}")
+    ref, fb, vctrl, zero, current, ck0, vbn = waves[:7]
+    level = vdd / 2
+    all_ref, all_fb = closed_edges(printed, t, waves, vdd, total)
+    ref_edges, fb_edges = all_ref[:cycles + 1], all_fb[:cycles + 1]
     errors = measure.errors_in_order(ref_edges, fb_edges)
     counts = ring_counts(t, ck0, fb, level, fb_edges[0], fb_edges[-1])
     low, high = count_check(counts)
@@ -220,8 +309,9 @@ def locked_analyse(params, printed, t, waves, vdd, cycles):
     misplaced = found["start_offset_ps"] - printed["planted_ps"]
     if abs(misplaced) > PLACEMENT_TOLERANCE * 1e12:
         raise measure.MeasureError(f"the first closed fb edge lands {misplaced:+.1f} ps from its planted place")
-    # power over the settled end of the run
-    window = ref_edges[-min(loop.LOCK_WINDOW, cycles) - 1:]
+    # power over the settled end of the whole run
+    window = all_ref[-min(loop.LOCK_WINDOW, total) - 1:]
+    t_track = printed.get("t_track", 0.0)
     figures = {
         "locked_closed_cycles": cycles,
         "locked_ring_cycles_min": low,
@@ -236,11 +326,92 @@ def locked_analyse(params, printed, t, waves, vdd, cycles):
         "locked_vctrl_step_mv": found["vctrl_step_mv"],
         "locked_pulled_back": found["pulled_back"],
         "locked_bias_error_mv": (float(np.interp(ref_edges[0], t, vbn)) - params["ic_vbn"]) * 1e3,
+        "locked_run_cycles": total,
         "locked_power_mw": measure.average_power(t, -current, vdd, window[0], window[-1]) * 1e3,
+        "power_track_en_high": int(0 < t_track < window[0]),
     }
     closure = {"vctrl": float(vctrl_cycles[0]), "zero": float(np.interp(ref_edges[0], t, zero)),
                "vctrl_cycles": vctrl_cycles}
     return figures, errors, closure
+
+
+def supply_split(t, waves, vdd, start, stop):
+    """Supply power (mW) of each block group between start and stop, which must add up to the IP's."""
+    if len(waves) != 8 + len(GROUPS):
+        raise SimError(f"lock_hold wrote {len(waves)} vectors, not {8 + len(GROUPS)} with each group's current")
+    total = measure.average_power(t, -waves[4], vdd, start, stop) * 1e3
+    split = {f"power_{group}_mw": measure.average_power(t, current, vdd, start, stop) * 1e3
+             for group, current in zip(GROUPS, waves[8:])}
+    summed = sum(split.values())
+    if not (np.isfinite(summed) and abs(summed - total) <= SPLIT_TOLERANCE * abs(total)):
+        raise measure.MeasureError(f"the block groups draw {summed:.4f} mW together, not the IP's {total:.4f} mW")
+    return split
+
+
+def track_analyse(printed, t, waves, vdd, total, fit):
+    """Figures of the run after track_en rose: the edge, vtrack's move against the fit's, the ring count and the
+    phase error from the edge to the end."""
+    ref, fb, vctrl, _, _, ck0 = waves[:6]
+    vtrack = waves[7]
+    if "track_cycles" not in printed:
+        raise SimError("lock_hold printed no track_cycles")
+    edge = int(round(printed["track_cycles"]))
+    ref_edges, fb_edges = closed_edges(printed, t, waves, vdd, total)
+    if edge < 1 or total - edge < TRACK_CYCLES:
+        raise measure.MeasureError(f"track_en rose on closed edge {edge} of {total}, which leaves fewer than "
+                                   f"{TRACK_CYCLES} cycles after it")
+    if not (fit.track_gm_s > 0 and fit.track_c_f > 0):
+        raise model.ModelError(f"the fit at {fit.corner} has no tracking path to predict vtrack's move")
+
+    def mean(wave, start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples between {start} and {stop}")
+        return float(np.mean(wave[inside]))
+
+    # Levels are averaged over a reference cycle, which holds eight ring cycles of ripple. The reset switch kicks
+    # vtrack down by about 50 uV at tt as it lets go, over a third of what the OTA integrates in the 40 cycles
+    # after, so the move is read from the first whole cycle after the release and the kick is printed apart.
+    offset = mean(vctrl, ref_edges[edge - 1], ref_edges[edge]) - vdd / 2
+    held = mean(vtrack, ref_edges[edge - 1], ref_edges[edge])
+    released = mean(vtrack, ref_edges[edge + 1], ref_edges[edge + 2])
+    at_end = mean(vtrack, ref_edges[-2], ref_edges[-1])
+    duration = (ref_edges[-2] + ref_edges[-1] - ref_edges[edge + 1] - ref_edges[edge + 2]) / 2
+    expected = fit.track_gm_s * (offset - fit.track_offset_v) / fit.track_c_f * duration
+    counts = ring_counts(t, ck0, fb, vdd / 2, ref_edges[edge] - 0.5 / FREF, t[-1])
+    errors = measure.errors_in_order(ref_edges, fb_edges)[edge:]
+    worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
+    return {
+        "track_edge_cycle": edge,
+        "track_vctrl_offset_mv": offset * 1e3,
+        "track_vtrack_edge_v": held,
+        "track_release_step_mv": (released - held) * 1e3,
+        "track_vtrack_move_mv": (at_end - released) * 1e3,
+        "track_vtrack_expected_mv": expected * 1e3,
+        "track_counts_exact": int(len(counts) > 0 and np.all(counts == RATIO)),
+        "track_error_max_ps": worst * 1e12,
+    }
+
+
+def track_failures(figures):
+    """Reasons the run after track_en rose fails, none when it holds."""
+    names = ("track_vctrl_offset_mv", "track_vtrack_move_mv", "track_vtrack_expected_mv", "track_counts_exact",
+             "track_error_max_ps")
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        return [f"no finite {', '.join(missing)}"]
+    failures = []
+    move, offset = figures["track_vtrack_move_mv"], figures["track_vctrl_offset_mv"]
+    if offset == 0 or move * offset <= 0:
+        failures.append(f"vtrack moved {move:+.3f} mV with vctrl {offset:+.1f} mV from vdd/2")
+    elif abs(move) < TRACK_MOVE_SHARE * abs(figures["track_vtrack_expected_mv"]):
+        failures.append(f"vtrack moved {move:+.3f} mV, less than {TRACK_MOVE_SHARE:.0%} of the "
+                        f"{figures['track_vtrack_expected_mv']:+.3f} mV that the fit gives")
+    if figures["track_counts_exact"] != 1:
+        failures.append("an fb period after track_en rose does not hold exactly 8 ring cycles")
+    if not figures["track_error_max_ps"] <= TRACK_ERROR_MAX * 1e12:
+        failures.append(f"the phase error after track_en rose reaches {figures['track_error_max_ps']:.1f} ps")
+    return failures
 
 
 class SettleBench:
@@ -262,9 +433,11 @@ class SettleBench:
         t, waves = read_columns(self.settle.folder / "settle_wave.txt", 6)
         return params, t, waves, cpu, unsettled
 
-    def locked_run(self, band, code, settled, locked, cycles, hold_cycles=None):
-        """Run (b): the whole transistor deck from the locked state, bias settled with the code, fb STEP off."""
+    def locked_run(self, band, code, settled, locked, cycles, hold_cycles=None, track=None):
+        """Run (b): the whole transistor deck from the locked state, bias settled with the code, fb STEP off, and
+        track_en rising on the closed edge that track gives for a late or an early step, or never."""
         hold_cycles = LOCKED_HOLD_CYCLES if hold_cycles is None else hold_cycles
+        track = track or {"late": 0, "early": 0}
         period = 1 / FREF
         t_ref0 = loop.sequence(0)["t_ref0"]
         t_probe = t_ref0 + (hold_cycles + PROBE_PHASE) * period
@@ -276,6 +449,9 @@ class SettleBench:
             "t_stop": t_probe + PROBE_LEAD + (cycles + 1.5) * period,
             "offset_s": STEP,
             "lock_point_s": locked["lock_point"],
+            "pin_delay": loop.PIN_DELAY,
+            "track_cycles_late": track["late"],
+            "track_cycles_early": track["early"],
         }
         params.update(loop.bits(band, 4, "band"))
         params.update(loop.bits(code, 7, "code"))
@@ -283,9 +459,11 @@ class SettleBench:
         held = dict(settled, vctrl=locked["vctrl"], zero=locked["zero"], divider=locked["vctrl"],
                     vdump=locked["vctrl"])
         params.update({"ic_" + name: value for name, value in held.items()})
+        top = self.locked.folder / "top.spice"
+        top.write_text(sensed_top(top.read_text()))
         printed = self.locked.simulate("lock_hold.sp", params, "locked")
         cpu = self.locked.cpu_s
-        t, waves = read_columns(self.locked.folder / "locked_wave.txt", 7)
+        t, waves = read_columns(self.locked.folder / "locked_wave.txt", 8 + len(GROUPS))
         return params, printed, t, waves, cpu
 
 
@@ -312,13 +490,15 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     # vctrl, and the settling run's own lock state is printed beside the model's.
     locked = model_locked_state(fit, cal.band, cal.code, closing, f_start)
     locked_cycles = step_cycles(fit, cal.band, cal.code, locked)
+    track = track_cycles(fit, cal.band, cal.code, locked) if corner in loop.TRACK_RUN_CORNERS else None
+    run_cycles = locked_cycles if track is None else max(locked_cycles, max(track.values()) + TRACK_CYCLES)
     settled = presets.preset_state(cal.code, level)
 
     bench = SettleBench(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(bench.settle_run, fit, cal.band, start_code, cal.code, level, state, closing_held,
                                cycles)
-        stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, locked_cycles)
+        stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, run_cycles, track=track)
         params, t, waves, settle_cpu, unsettled = settling.result()
         locked_params, printed, t_locked, locked_waves, locked_cpu = stepping.result()
 
@@ -346,11 +526,22 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     head["model_lock_point_ps"] = locked["lock_point"] * 1e12
 
     # STEP RUN
-    # A response the model cannot follow leaves step_error_pct unprinted, as in the lock run on the whole deck.
+    # The step response is compared up to the edge on which track_en rises. A response the model cannot follow
+    # leaves step_error_pct unprinted, as in the lock run on the whole deck.
+    step_cycles_run = locked_cycles
+    if track is not None:
+        expected = track["late"] if printed.get("planted_ps", 0) > 0 else track["early"]
+        if printed.get("track_cycles") != expected:
+            raise SimError(f"lock_hold raised track_en on closed edge {printed.get('track_cycles')}, not {expected}")
+        step_cycles_run = min(locked_cycles, expected)
     figures, step_response, step_closure = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd,
-                                                          locked_cycles)
+                                                          step_cycles_run, run_cycles)
     head["locked_planned_cycles"] = locked_cycles
     head.update(figures)
+    if track is not None:
+        head.update(track_analyse(printed, t_locked, locked_waves, vdd, run_cycles, fit))
+    window = closed_edges(printed, t_locked, locked_waves, vdd, run_cycles)[0][-min(loop.LOCK_WINDOW, run_cycles) - 1:]
+    head.update(supply_split(t_locked, locked_waves, vdd, window[0], window[-1]))
     head["locked_cpu_s"] = locked_cpu
     step_modelled, error = loop.model_agreement(fit, cal.band, cal.code, step_closure, step_response,
                                                 "settle bench: no model comparison on the step run")
@@ -391,6 +582,12 @@ def main(argv=None):
     if not figures["locked_pulled_back"]:
         print("settle bench failed: the run started in lock did not take back its planted offset", file=sys.stderr)
         return 1
+    if corner in loop.TRACK_RUN_CORNERS:
+        failures = track_failures(figures)
+        for failure in failures:
+            print(f"settle bench failed after track_en rose: {failure}", file=sys.stderr)
+        if failures:
+            return 1
     return 0
 
 

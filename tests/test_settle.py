@@ -366,3 +366,186 @@ def test_step_run_fails_where_the_model_never_settles(monkeypatch):
     monkeypatch.setattr(settle.model, "closed_loop", lambda *args, **kwargs: (np.full(2000, 40e-12), None))
     with pytest.raises(model.ModelError, match="does not settle"):
         settle.step_cycles(fit, 0, 28, {"vctrl": 0.35, "zero": 0.35, "lock_point": 0.0})
+
+
+# TRACKING RELEASE
+def test_track_edge_is_where_the_model_raises_locked(monkeypatch):
+    fit = model.Fit.from_json(ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json")
+    cal = model.calibrate(fit, 8)
+    vctrl = fit.vctrl_for(cal.band, 3.2e9)
+    locked = {"vctrl": vctrl, "zero": vctrl, "lock_point": 0.0}
+    edges = settle.track_cycles(fit, cal.band, cal.code, locked)
+    for name, sign in (("late", 1), ("early", -1)):
+        errors, _ = model.closed_loop(fit, 8, cal.band, cal.code, vctrl, vctrl, sign * settle.STEP, 2000)
+        assert edges[name] == model.lock_rise(np.arange(2000) * PERIOD + errors, 1999)
+    # a step that keeps every window exact opens the first window on edge 2 and ends eight windows later
+    assert edges == {"late": 130, "early": 130}
+    monkeypatch.setattr(settle.loop, "TRACK_WINDOWS", 2)
+    assert settle.track_cycles(fit, cal.band, cal.code, locked) == {"late": 162, "early": 162}
+
+
+def test_track_edge_fails_where_the_model_slips_or_never_locks(monkeypatch):
+    fit = model.Fit.from_json(ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json")
+    locked = {"vctrl": 0.38, "zero": 0.38, "lock_point": 0.0}
+    errors = np.zeros(2000)
+    errors[40] = np.nan
+    monkeypatch.setattr(settle.model, "closed_loop", lambda *args, **kwargs: (errors, None))
+    with pytest.raises(model.ModelError, match="slips"):
+        settle.track_cycles(fit, 2, 33, locked)
+    monkeypatch.setattr(settle.model, "closed_loop", lambda *args, **kwargs: (np.zeros(2000), None))
+    monkeypatch.setattr(settle.model, "lock_rise", lambda *args: None)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        settle.track_cycles(fit, 2, 33, locked)
+
+
+GROUP_MA = (0.9, 0.1, 0.05, 0.02, 0.03, 0.8, 0.1)
+
+
+def tracked_run(cycles=60, edge=15, rate=1200.0, lag_after=2e-12, lost_edge=False, offset=0.03):
+    """A run in lock whose track_en rises on closed edge edge, with vtrack ramping at rate (V/s) from there."""
+    t_close = 5e-9
+    first = t_close + 1.5e-9
+    t = np.arange(0.0, first + (cycles + 1.5) * PERIOD, 2e-12)
+    t_edge = first + edge * PERIOD
+    ref = clock(t, PERIOD, first)
+    lag = np.where(t < t_edge + PERIOD / 2, 2e-12, lag_after)
+    fb = clock(t - lag, PERIOD, first)
+    ck0 = clock(t - lag, PERIOD / 8, first - 20e-12)
+    if lost_edge:
+        ck0[(t > t_edge + 10.2 * PERIOD) & (t < t_edge + 10.2 * PERIOD + PERIOD / 8)] = 0.0
+    vctrl = np.full_like(t, 0.35 + offset)
+    zero = np.full_like(t, 0.359)
+    current = np.full_like(t, -sum(GROUP_MA) * 1e-3)
+    vbn = np.full_like(t, 0.37)
+    vtrack = 0.3492 - 50e-6 * (t > t_edge + 75e-12) + rate * np.clip(t - t_edge - 75e-12, 0, None)
+    groups = [np.full_like(t, ma * 1e-3) for ma in GROUP_MA]
+    waves = [ref, fb, vctrl, zero, current, ck0, vbn, vtrack] + groups
+    printed = {"t_close": t_close, "free_period_ps": 2500.5, "planted_ps": 0.0, "track_cycles": float(edge),
+               "t_track": t_edge + 75e-12}
+    return printed, t, waves
+
+
+TRACK_FIT = model.Fit.__new__(model.Fit)
+TRACK_FIT.__dict__.update(corner="synthetic", track_gm_s=800e-9, track_c_f=18e-12, track_offset_v=0.0027)
+
+
+def test_track_analysis_reads_the_move_the_count_and_the_error():
+    printed, t, waves = tracked_run()
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    duration = (60 - 15 - 2) * PERIOD
+    assert figures["track_edge_cycle"] == 15
+    assert figures["track_vctrl_offset_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["track_vtrack_edge_v"] == pytest.approx(0.3492, abs=1e-7)
+    assert figures["track_release_step_mv"] == pytest.approx(-0.05 + 1200.0 * (1.5 * PERIOD - 75e-12) * 1e3,
+                                                             rel=1e-3)
+    assert figures["track_vtrack_move_mv"] == pytest.approx(1200.0 * duration * 1e3, rel=1e-3)
+    assert figures["track_vtrack_expected_mv"] == pytest.approx(800e-9 * 0.0273 / 18e-12 * duration * 1e3,
+                                                                rel=1e-6)
+    assert figures["track_counts_exact"] == 1
+    assert figures["track_error_max_ps"] == pytest.approx(2.0, abs=0.05)
+    assert settle.track_failures(figures) == []
+
+
+def test_track_analysis_fails_a_wrong_way_still_or_slow_vtrack():
+    for rate, match in ((-1200.0, "moved"), (0.0, "moved"), (300.0, "less than 50%")):
+        printed, t, waves = tracked_run(rate=rate)
+        failures = settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT))
+        assert len(failures) == 1 and match in failures[0]
+    # below vdd/2 vtrack must fall
+    printed, t, waves = tracked_run(rate=-1200.0, offset=-0.03)
+    assert settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)) == []
+
+
+def test_track_analysis_fails_a_lost_ring_edge_and_a_large_error():
+    printed, t, waves = tracked_run(lost_edge=True)
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    assert figures["track_counts_exact"] == 0
+    assert any("8 ring cycles" in failure for failure in settle.track_failures(figures))
+    printed, t, waves = tracked_run(lag_after=30e-12)
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    assert figures["track_error_max_ps"] == pytest.approx(30.0, abs=0.05)
+    assert any("30.0 ps" in failure for failure in settle.track_failures(figures))
+
+
+def test_track_analysis_fails_on_missing_input_or_a_short_carry_on():
+    printed, t, waves = tracked_run()
+    del printed["track_cycles"]
+    with pytest.raises(SimError):
+        settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    printed, t, waves = tracked_run(edge=25)
+    with pytest.raises(measure.MeasureError, match="fewer than 40"):
+        settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    printed, t, waves = tracked_run()
+    untracked = model.Fit.__new__(model.Fit)
+    untracked.__dict__.update(corner="synthetic", track_gm_s=0.0, track_c_f=0.0, track_offset_v=0.0)
+    with pytest.raises(model.ModelError):
+        settle.track_analyse(printed, t, waves, 0.7, 60, untracked)
+    figures = settle.track_analyse(*tracked_run()[:3], 0.7, 60, TRACK_FIT)
+    figures["track_error_max_ps"] = float("nan")
+    assert settle.track_failures(figures) == ["no finite track_error_max_ps"]
+
+
+def test_locked_analysis_reads_power_with_track_en_high_at_the_end_of_the_whole_run():
+    printed, t, waves = tracked_run()
+    waves[4] = np.where(t < printed["t_track"], -2.5e-3, -1.5e-3)
+    params = {"lock_point_s": 2e-12, "ic_vbn": 0.37}
+    printed["planted_ps"] = 0.0
+    with pytest.raises(measure.MeasureError, match="too small"):
+        settle.locked_analyse(params, printed, t, waves, 0.7, 15, 60)
+    params["lock_point_s"] = -18e-12
+    printed["planted_ps"] = 20.0
+    waves[2] = 0.38 + 2e-4 * (t > 7e-9)
+    figures, errors, _ = settle.locked_analyse(params, printed, t, waves, 0.7, 15, 60)
+    assert len(errors) == 16
+    assert figures["locked_run_cycles"] == 60 and figures["locked_closed_cycles"] == 15
+    assert figures["locked_power_mw"] == pytest.approx(1.05)
+    assert figures["power_track_en_high"] == 1
+    printed["t_track"] = 0.0
+    figures, _, _ = settle.locked_analyse(params, printed, t, waves, 0.7, 15, 60)
+    assert figures["power_track_en_high"] == 0
+    with pytest.raises(measure.MeasureError, match="cannot hold"):
+        settle.locked_analyse(params, printed, t, waves, 0.7, 61, 60)
+
+
+# SUPPLY SPLIT
+def test_supply_split_reads_each_group_and_their_sum():
+    printed, t, waves = tracked_run()
+    split = settle.supply_split(t, waves, 0.7, 20e-9, 60e-9)
+    assert list(split) == [f"power_{group}_mw" for group in settle.GROUPS]
+    assert split["power_ring_mw"] == pytest.approx(0.63)
+    assert split["power_pump_mw"] == pytest.approx(0.56)
+    assert sum(split.values()) == pytest.approx(0.7 * sum(GROUP_MA))
+
+
+def test_supply_split_fails_on_a_missing_group_or_a_wrong_sum():
+    printed, t, waves = tracked_run()
+    with pytest.raises(SimError, match="vectors"):
+        settle.supply_split(t, waves[:-1], 0.7, 20e-9, 60e-9)
+    waves[8] = -waves[8]
+    with pytest.raises(measure.MeasureError, match="not the IP's"):
+        settle.supply_split(t, waves, 0.7, 20e-9, 60e-9)
+
+
+def test_sensed_top_moves_every_block_behind_its_group_source():
+    text = (ROOT / "circuits" / "edeclk.sp").read_text()
+    lines = settle.sensed_top(text).splitlines()
+    assert [line for line in lines if line.startswith("Vsense_")] == [
+        f"Vsense_{group} vdd vdd_{group} 0" for group in settle.GROUPS]
+    instances = [line.split() for line in lines if line.startswith("X")]
+    assert len(instances) == sum(line.startswith("X") for line in text.splitlines())
+    assert all("vdd" not in words[1:-1] for words in instances)
+    assert next(words for words in instances if words[0] == "Xload3")[2] == "vdd_divider"
+    assert next(words for words in instances if words[0] == "Xcp")[-3] == "vdd_pump"
+    assert lines[0].startswith(".subckt edeclk vdd vss ref") and lines[0].endswith("restart track_en")
+
+
+def test_sensed_top_fails_on_an_unknown_block_a_missing_supply_or_group():
+    text = (ROOT / "circuits" / "edeclk.sp").read_text()
+    with pytest.raises(SimError, match="no supply group"):
+        settle.sensed_top(text.replace("Xtrack ", "Xtracker "))
+    with pytest.raises(SimError, match="0 supply nodes"):
+        settle.sensed_top(text.replace("Xrefbuf ref refclk vdd vss", "Xrefbuf ref refclk vdd2 vss"))
+    with pytest.raises(SimError, match="supply group track"):
+        settle.sensed_top("\n".join(line for line in text.splitlines() if not line.startswith("Xtrack")))
+    with pytest.raises(SimError, match="no whole subcircuit"):
+        settle.sensed_top(text.replace(".ends", ""))
