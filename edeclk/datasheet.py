@@ -58,6 +58,15 @@ PUMP_FIGURES = (("static phase error, worst over seeds, codes and levels (ps)", 
                 ("design target (ps)", "static_phase_target_ps", "{:.0f}"),
                 ("seeds", "seeds", "{:.0f}"),
                 ("CPU time (s)", "pump_cpu_s", "{:.0f}"))
+POWER_FIGURES = (("ring and band bank", "power_ring_mw", "{:.3f}"),
+                 ("eight phase buffers into spine stages", "power_buffers_mw", "{:.3f}"),
+                 ("divbuf, its seven matching loads and divider", "power_divider_mw", "{:.3f}"),
+                 ("refbuf", "power_refbuf_mw", "{:.3f}"),
+                 ("PFD", "power_pfd_mw", "{:.3f}"),
+                 ("bias, pump and filter", "power_pump_mw", "{:.3f}"),
+                 ("tracking path", "power_track_mw", "{:.3f}"),
+                 ("analog IP, sum", "power_mw", "{:.3f}"),
+                 ("track_en high over the window (1)", "power_track_en_high", "{:.0f}"))
 DRIFT_FIGURES = (("cases unlocked", "drift_unlocked", "{:.0f}"),
                  ("least unity-gain frequency (MHz)", "drift_bw_min_mhz", "{:.2f}"),
                  ("greatest unity-gain frequency (MHz)", "drift_bw_max_mhz", "{:.2f}"),
@@ -178,6 +187,11 @@ def relock_table(build, corners):
     return figure_table(build, corners, "blocks", RELOCK_FIGURES, "Calibration")
 
 
+def power_table(build, corners):
+    """Supply power by block at the typical corner, the first of the limits."""
+    return figure_table(build, corners[:1], "loop", POWER_FIGURES, "Block, 3.2 GHz in lock (mW)")
+
+
 def lock_table(build, corners):
     return figure_table(build, corners, "loop", LOCK_FIGURES, "Lock run")
 
@@ -221,6 +235,9 @@ def main(argv=None):
                      "come from the settling run with behavioural ring and divider, and the power and the figures "
                      "started in lock from ten reference cycles of the whole transistor deck.", ""]
             + lock_table(args.build, corners),
+            "power": [named + " Transistor schematic, the whole deck started in lock and carried on with track_en "
+                      "high, over its last 20 reference cycles, each group of blocks through its own supply lead.",
+                      ""] + power_table(args.build, corners),
         }
         path = Path(args.doc)
         document = path.read_text()

@@ -81,7 +81,22 @@ def test_clock_jitter_table_gives_period_cycle_to_cycle_and_thirty_ui_rows(tmp_p
     assert len(rows) == 2 + 2 + 30
 
 
-MARKERS = ("rows", "jitter", "clock jitter", "pump", "drift", "relock", "lock")
+def test_power_table_splits_the_typical_corner_by_block(tmp_path):
+    write_log(tmp_path, "loop", "tt_25C_0v70", "power_ring_mw = 0.812\npower_track_mw = 0.0011\npower_mw = 1.9\n"
+              "power_track_en_high = 1\n")
+    write_log(tmp_path, "loop", "ss_125C_0v665", "power_ring_mw = 0.5\n")
+    rows = datasheet.power_table(tmp_path, ["tt_25C_0v70", "ss_125C_0v665"])
+    assert rows[0] == "| Block, 3.2 GHz in lock (mW) | tt_25C_0v70 |"
+    assert "| ring and band bank | 0.812 |" in rows
+    assert "| tracking path | 0.001 |" in rows
+    assert "| PFD | not printed |" in rows
+    assert "| analog IP, sum | 1.900 |" in rows and "| track_en high over the window (1) | 1 |" in rows
+    assert len(rows) == 2 + len(datasheet.POWER_FIGURES)
+    with pytest.raises(datasheet.DatasheetError, match="loop"):
+        datasheet.power_table(tmp_path, ["ff_n40C_0v735", "tt_25C_0v70"])
+
+
+MARKERS = ("rows", "jitter", "clock jitter", "pump", "drift", "relock", "lock", "power")
 
 
 def marked(*names):
@@ -109,6 +124,7 @@ def test_main_fills_the_readme_rows_with_the_datasheet(tmp_path):
     assert rows[0] == "# edeclk" and rows[-2] == "## Set-up"
     assert "From run R." in rows and any(line.startswith("| power |") and "1.35" in line for line in rows)
     assert readme.read_text().count("| power |") == doc.read_text().count("| power |") == 1
+    assert "| analog IP, sum | 1.350 |" in doc.read_text().split("\n")
 
 
 def test_main_without_readme_markers_fails_and_writes_neither(tmp_path):
