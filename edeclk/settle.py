@@ -35,10 +35,9 @@ MIN_OFFSET = 5e-12
 
 # TRACKING RELEASE
 # Where the step run carries on, track_en rises on the edge on which the logic would raise locked, and the run
-# lasts at least TRACK_CYCLES closed reference cycles after it. vtrack must move at least TRACK_MOVE_SHARE of the
-# move that the fitted OTA current onto the fitted capacitor gives over the same time.
+# lasts at least TRACK_CYCLES closed reference cycles after it. vtrack must move the way vctrl's offset from vdd/2
+# asks in every reference cycle after the release, since the loop bench's fit has no tracking path to size it.
 TRACK_CYCLES = 40
-TRACK_MOVE_SHARE = 0.5
 TRACK_ERROR_MAX = 25e-12
 
 # SUPPLY SPLIT
@@ -348,9 +347,9 @@ def supply_split(t, waves, vdd, start, stop):
     return split
 
 
-def track_analyse(printed, t, waves, vdd, total, fit):
-    """Figures of the run after track_en rose: the edge, vtrack's move against the fit's, the ring count and the
-    phase error from the edge to the end."""
+def track_analyse(printed, t, waves, vdd, total):
+    """Figures of the run after track_en rose: the edge, vtrack's move and how steadily it went, the ring count and
+    the phase error from the edge to the end."""
     ref, fb, vctrl, _, _, ck0 = waves[:6]
     vtrack = waves[7]
     if "track_cycles" not in printed:
@@ -360,8 +359,6 @@ def track_analyse(printed, t, waves, vdd, total, fit):
     if edge < 1 or total - edge < TRACK_CYCLES:
         raise measure.MeasureError(f"track_en rose on closed edge {edge} of {total}, which leaves fewer than "
                                    f"{TRACK_CYCLES} cycles after it")
-    if not (fit.track_gm_s > 0 and fit.track_c_f > 0):
-        raise model.ModelError(f"the fit at {fit.corner} has no tracking path to predict vtrack's move")
 
     def mean(wave, start, stop):
         inside = (t >= start) & (t <= stop)
@@ -374,10 +371,8 @@ def track_analyse(printed, t, waves, vdd, total, fit):
     # after, so the move is read from the first whole cycle after the release and the kick is printed apart.
     offset = mean(vctrl, ref_edges[edge - 1], ref_edges[edge]) - vdd / 2
     held = mean(vtrack, ref_edges[edge - 1], ref_edges[edge])
-    released = mean(vtrack, ref_edges[edge + 1], ref_edges[edge + 2])
-    at_end = mean(vtrack, ref_edges[-2], ref_edges[-1])
-    duration = (ref_edges[-2] + ref_edges[-1] - ref_edges[edge + 1] - ref_edges[edge + 2]) / 2
-    expected = fit.track_gm_s * (offset - fit.track_offset_v) / fit.track_c_f * duration
+    levels = np.array([mean(vtrack, ref_edges[k], ref_edges[k + 1]) for k in range(edge + 1, total)])
+    steps = np.diff(levels)
     counts = ring_counts(t, ck0, fb, vdd / 2, ref_edges[edge] - 0.5 / FREF, t[-1])
     errors = measure.errors_in_order(ref_edges, fb_edges)[edge:]
     worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
@@ -385,9 +380,10 @@ def track_analyse(printed, t, waves, vdd, total, fit):
         "track_edge_cycle": edge,
         "track_vctrl_offset_mv": offset * 1e3,
         "track_vtrack_edge_v": held,
-        "track_release_step_mv": (released - held) * 1e3,
-        "track_vtrack_move_mv": (at_end - released) * 1e3,
-        "track_vtrack_expected_mv": expected * 1e3,
+        "track_release_step_mv": (levels[0] - held) * 1e3,
+        "track_vtrack_move_mv": (levels[-1] - levels[0]) * 1e3,
+        "track_vtrack_steady_cycles": int(np.count_nonzero(steps * offset > 0)),
+        "track_vtrack_cycles": len(steps),
         "track_counts_exact": int(len(counts) > 0 and np.all(counts == RATIO)),
         "track_error_max_ps": worst * 1e12,
     }
@@ -395,8 +391,8 @@ def track_analyse(printed, t, waves, vdd, total, fit):
 
 def track_failures(figures):
     """Reasons the run after track_en rose fails, none when it holds."""
-    names = ("track_vctrl_offset_mv", "track_vtrack_move_mv", "track_vtrack_expected_mv", "track_counts_exact",
-             "track_error_max_ps")
+    names = ("track_vctrl_offset_mv", "track_vtrack_move_mv", "track_vtrack_steady_cycles", "track_vtrack_cycles",
+             "track_counts_exact", "track_error_max_ps")
     missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
     if missing:
         return [f"no finite {', '.join(missing)}"]
@@ -404,9 +400,9 @@ def track_failures(figures):
     move, offset = figures["track_vtrack_move_mv"], figures["track_vctrl_offset_mv"]
     if offset == 0 or move * offset <= 0:
         failures.append(f"vtrack moved {move:+.3f} mV with vctrl {offset:+.1f} mV from vdd/2")
-    elif abs(move) < TRACK_MOVE_SHARE * abs(figures["track_vtrack_expected_mv"]):
-        failures.append(f"vtrack moved {move:+.3f} mV, less than {TRACK_MOVE_SHARE:.0%} of the "
-                        f"{figures['track_vtrack_expected_mv']:+.3f} mV that the fit gives")
+    elif figures["track_vtrack_steady_cycles"] != figures["track_vtrack_cycles"]:
+        failures.append(f"vtrack moved the way vctrl asks in {figures['track_vtrack_steady_cycles']:.0f} of "
+                        f"{figures['track_vtrack_cycles']:.0f} reference cycles after the release")
     if figures["track_counts_exact"] != 1:
         failures.append("an fb period after track_en rose does not hold exactly 8 ring cycles")
     if not figures["track_error_max_ps"] <= TRACK_ERROR_MAX * 1e12:
@@ -539,7 +535,7 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     head["locked_planned_cycles"] = locked_cycles
     head.update(figures)
     if track is not None:
-        head.update(track_analyse(printed, t_locked, locked_waves, vdd, run_cycles, fit))
+        head.update(track_analyse(printed, t_locked, locked_waves, vdd, run_cycles))
     window = closed_edges(printed, t_locked, locked_waves, vdd, run_cycles)[0][-min(loop.LOCK_WINDOW, run_cycles) - 1:]
     head.update(supply_split(t_locked, locked_waves, vdd, window[0], window[-1]))
     head["locked_cpu_s"] = locked_cpu

@@ -401,7 +401,7 @@ def test_track_edge_fails_where_the_model_slips_or_never_locks(monkeypatch):
 GROUP_MA = (0.9, 0.1, 0.05, 0.02, 0.03, 0.8, 0.1)
 
 
-def tracked_run(cycles=60, edge=15, rate=1200.0, lag_after=2e-12, lost_edge=False, offset=0.03):
+def tracked_run(cycles=60, edge=15, rate=1200.0, lag_after=2e-12, lost_edge=False, offset=0.03, jump=0.0):
     """A run in lock whose track_en rises on closed edge edge, with vtrack ramping at rate (V/s) from there."""
     t_close = 5e-9
     first = t_close + 1.5e-9
@@ -417,7 +417,8 @@ def tracked_run(cycles=60, edge=15, rate=1200.0, lag_after=2e-12, lost_edge=Fals
     zero = np.full_like(t, 0.359)
     current = np.full_like(t, -sum(GROUP_MA) * 1e-3)
     vbn = np.full_like(t, 0.37)
-    vtrack = 0.3492 - 50e-6 * (t > t_edge + 75e-12) + rate * np.clip(t - t_edge - 75e-12, 0, None)
+    vtrack = (0.3492 - 50e-6 * (t > t_edge + 75e-12) + rate * np.clip(t - t_edge - 75e-12, 0, None)
+              + jump * (t > t_edge + 20 * PERIOD))
     groups = [np.full_like(t, ma * 1e-3) for ma in GROUP_MA]
     waves = [ref, fb, vctrl, zero, current, ck0, vbn, vtrack] + groups
     printed = {"t_close": t_close, "free_period_ps": 2500.5, "planted_ps": 0.0, "track_cycles": float(edge),
@@ -425,13 +426,9 @@ def tracked_run(cycles=60, edge=15, rate=1200.0, lag_after=2e-12, lost_edge=Fals
     return printed, t, waves
 
 
-TRACK_FIT = model.Fit.__new__(model.Fit)
-TRACK_FIT.__dict__.update(corner="synthetic", track_gm_s=800e-9, track_c_f=18e-12, track_offset_v=0.0027)
-
-
 def test_track_analysis_reads_the_move_the_count_and_the_error():
     printed, t, waves = tracked_run()
-    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60)
     duration = (60 - 15 - 2) * PERIOD
     assert figures["track_edge_cycle"] == 15
     assert figures["track_vctrl_offset_mv"] == pytest.approx(30.0, abs=1e-6)
@@ -439,30 +436,29 @@ def test_track_analysis_reads_the_move_the_count_and_the_error():
     assert figures["track_release_step_mv"] == pytest.approx(-0.05 + 1200.0 * (1.5 * PERIOD - 75e-12) * 1e3,
                                                              rel=1e-3)
     assert figures["track_vtrack_move_mv"] == pytest.approx(1200.0 * duration * 1e3, rel=1e-3)
-    assert figures["track_vtrack_expected_mv"] == pytest.approx(800e-9 * 0.0273 / 18e-12 * duration * 1e3,
-                                                                rel=1e-6)
+    assert (figures["track_vtrack_steady_cycles"], figures["track_vtrack_cycles"]) == (43, 43)
     assert figures["track_counts_exact"] == 1
     assert figures["track_error_max_ps"] == pytest.approx(2.0, abs=0.05)
     assert settle.track_failures(figures) == []
 
 
-def test_track_analysis_fails_a_wrong_way_still_or_slow_vtrack():
-    for rate, match in ((-1200.0, "moved"), (0.0, "moved"), (300.0, "less than 50%")):
-        printed, t, waves = tracked_run(rate=rate)
-        failures = settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT))
+def test_track_analysis_fails_a_wrong_way_still_or_unsteady_vtrack():
+    for rate, jump, match in ((-1200.0, 0.0, "moved"), (0.0, 0.0, "moved"), (0.0, 0.1e-3, "in 2 of 43")):
+        printed, t, waves = tracked_run(rate=rate, jump=jump)
+        failures = settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60))
         assert len(failures) == 1 and match in failures[0]
     # below vdd/2 vtrack must fall
     printed, t, waves = tracked_run(rate=-1200.0, offset=-0.03)
-    assert settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)) == []
+    assert settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60)) == []
 
 
 def test_track_analysis_fails_a_lost_ring_edge_and_a_large_error():
     printed, t, waves = tracked_run(lost_edge=True)
-    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60)
     assert figures["track_counts_exact"] == 0
     assert any("8 ring cycles" in failure for failure in settle.track_failures(figures))
     printed, t, waves = tracked_run(lag_after=30e-12)
-    figures = settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+    figures = settle.track_analyse(printed, t, waves, 0.7, 60)
     assert figures["track_error_max_ps"] == pytest.approx(30.0, abs=0.05)
     assert any("30.0 ps" in failure for failure in settle.track_failures(figures))
 
@@ -471,16 +467,11 @@ def test_track_analysis_fails_on_missing_input_or_a_short_carry_on():
     printed, t, waves = tracked_run()
     del printed["track_cycles"]
     with pytest.raises(SimError):
-        settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
+        settle.track_analyse(printed, t, waves, 0.7, 60)
     printed, t, waves = tracked_run(edge=25)
     with pytest.raises(measure.MeasureError, match="fewer than 40"):
-        settle.track_analyse(printed, t, waves, 0.7, 60, TRACK_FIT)
-    printed, t, waves = tracked_run()
-    untracked = model.Fit.__new__(model.Fit)
-    untracked.__dict__.update(corner="synthetic", track_gm_s=0.0, track_c_f=0.0, track_offset_v=0.0)
-    with pytest.raises(model.ModelError):
-        settle.track_analyse(printed, t, waves, 0.7, 60, untracked)
-    figures = settle.track_analyse(*tracked_run()[:3], 0.7, 60, TRACK_FIT)
+        settle.track_analyse(printed, t, waves, 0.7, 60)
+    figures = settle.track_analyse(*tracked_run()[:3], 0.7, 60)
     figures["track_error_max_ps"] = float("nan")
     assert settle.track_failures(figures) == ["no finite track_error_max_ps"]
 

@@ -177,3 +177,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Second attempt, a larger control share.** On top of the first, the ring's control device went from 16 to 24 slvt fins and the tracking device from 20 to 12 (circuits/vco.sp), so the switched fins and the ring's frequency at vdd/2 are unchanged. The ring's gain at the lock point follows the control device's share of the current. With less reach, vtrack rails at 0.579 V at ff heated and vctrl rises from vdd/2 to 0.371 V, where the control device is further on. At ff the blocks bench gave 6.30 to 8.78 MHz with every other row held. At ss it failed two rows: relock took 3.03 µs (limit 3, band 0, code 26), and the drift search stopped because band 0 no longer rises with vtrack below about 0.07 V (3.8625 GHz at 0.037 and 0.072 V), so no drift figure was printed (same command with 1 worker, on 5b5a0ae). A scratch screen with 28 and 8 fins gave the same ratio of fc after to fc before at ff (0.596 against 0.568 with 16 and 20), because the tracking device rails in both.
 - **Third attempt, the bias core nearer weak inversion.** On top of the second, the core resistor went from 10.4 kΩ to 16 kΩ, which raised the held code's rise from ff cooled to heated from 1.58 to 1.63 (benches/cp_held.sp, code 60) but cut the unit current by about 40%. At ff the drift bandwidth was 6.30 MHz again, because the trim scales the code with the unit current and only the ratio of its temperature drift is left, and the pump noise bench found no operating point, so the jitter and spur rows printed nothing (blocks bench at ff on 11ac4d3). It was dropped.
 - **The first attempt is kept.** It holds drift_bandwidth_high at every corner, lifts the ff figure from 5.67 to 6.01 MHz and holds every other blocks row, so circuits/cp_bias.sp keeps the 2 kΩ mirror resistors, and the fits were made again with it and with the faster preset. On the pump bench at ss over 4 seeds (`python3 -m edeclk.pump --corner ss_125C_0v665 --seeds 4`, schematic) it gave a static phase error of 8.33 ps against 9.45 ps on de6656f (limit 25), but the unit current spread over the seeds widened from 1.104 to 1.208 µA to 1.233 to 1.390 µA, because the mirror's offset is less degenerated. The 30 seeds at every corner come from the pump bench of the clean-clone CI run (datasheet, static phase error over mismatch). The gap left at ff heated is the control device's weak-inversion slope, whose gm over current falls as 1/T (×1.71 from -40 to 125 °C), against a pump that rises 1.58 at most. Holding it needs a pump unit current taken from a replica of the ring's control device, or a tracking input that scales the ring's current rather than adding to it.
+
+## Tracking in the lock run
+
+- **vtrack's move read from before the release was half the fitted move.** The reset switch kicks vtrack down by about 50 µV at tt as track_en rises, and the OTA then integrates about 2.8 µV a reference cycle with vctrl 30 mV above vdd/2, so over the 40 cycles after the edge the net move was about half of the gm·Δv·t/C move. The move is now read from the first whole reference cycle after the release, and the kick is printed apart as track_release_step_mv.
+- **The loop bench's tt run ended with no figure after 3359 s of step run.** The vtrack check sized the move from the fit's OTA gm and capacitor, but the loop bench characterises no tracking path, so its fit holds none and the bench stopped at its analysis. The check now asks that vtrack's level over each reference cycle after the release moves the way vctrl's offset from vdd/2 asks, which needs no fit. The saved waves of that run pass it in 38 of 38 cycles.
