@@ -197,3 +197,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step fell with preset.** The filter's gain-step steering then let go of the preset divider's current before the preset gates had opened, and that current kicked vctrl at closing. The gain step now falls one edge after preset.
 - **The static offset case moved off its offset.** Once the plant took track_en, the main loop followed the tracking onset's ramp, and the lock point 200 cycles after lock moved by −3.65 ps at tt, +7.17 ps at ss and −2.92 ps at ff on both offsets (logic bench on commit 58746dc, model plant on the committed fits). That case judges the lock detector, so it holds vtrack at its reset level. The onset's standing offset belongs to the static phase budget.
 - **The cut closing missed the last preset cycle.** The closing case timed its second request from the model's sequence, which still waited 36 cycles. It now times it from the first preset cycle that it sees.
+
+## Tracking in the lock run
+
+- **vtrack's move read from before the release was half the fitted move.** The reset switch kicks vtrack down by about 50 µV at tt as track_en rises, and the OTA then integrates about 2.8 µV a reference cycle with vctrl 30 mV above vdd/2, so over the 40 cycles after the edge the net move was about half of the gm·Δv·t/C move. The move is now read from the first whole reference cycle after the release, and the kick is printed apart as track_release_step_mv.
+- **The loop bench's tt run ended with no figure after 3359 s of step run.** The vtrack check sized the move from the fit's OTA gm and capacitor, but the loop bench characterises no tracking path, so its fit holds none and the bench stopped at its analysis. The check now asks that vtrack's level over each reference cycle after the release moves the way vctrl's offset from vdd/2 asks, which needs no fit. The saved waves of that run pass it in 38 of 38 cycles.
