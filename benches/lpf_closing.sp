@@ -2,6 +2,7 @@ lpf preset write and closing with the pump idle
 .include header.spice
 .include cells.spice
 .include bench.spice
+* With the default charge tolerance the time step stalled on the bias start node at the write edge.
 .option method=trap abstol=1e-10 chgtol=1e-18
 
 vdd vdd 0 {vdd}

@@ -22,6 +22,7 @@ SEEDS = tuple(range(1, 31))
 WINDOW_EDGE_V = 0.2
 PARKED_LIMIT_PS = 3.0
 MISMATCH_LIMIT_PCT = 13.0
+RATIO_LIMIT_PCT = 3.0
 COMMAND = "python3 -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc"
 STATES = ("off", "up", "dn")
 PER_CODE = ("iup", "idn", "offset_off", "offset_up", "offset_dn")
@@ -77,6 +78,29 @@ def spread(values):
     if len(values) < 2:
         raise PumpError(f"a spread needs two values or more, got {len(values)}")
     return statistics.mean(values), statistics.stdev(values), min(values), max(values)
+
+
+def step_ratio(sink_ua, source_ua, iup_ua, idn_ua, weight):
+    """Mean gain-step current over the pump's mean current a weight at a code of that weight.
+
+    The two gain counts differ by the sink's and the source's steps together, so the trim sees their mean.
+    """
+    sink, source = finite(sink_ua, "gain step sink"), finite(source_ua, "gain step source")
+    if sink <= 0 or source <= 0:
+        raise PumpError(f"gain step currents must be positive, got sink {sink} and source {source} uA")
+    mismatch_pct(iup_ua, idn_ua)
+    weight = finite(weight, "code weight")
+    if weight <= 0:
+        raise PumpError(f"code weight must be positive, got {weight}")
+    return (sink + source) / (float(iup_ua) + float(idn_ua)) * weight
+
+
+def deviation_pct(values):
+    """Largest deviation from the mean, with its sign, in percent of the mean."""
+    mean = spread(values)[0]
+    if mean <= 0:
+        raise PumpError(f"a deviation needs a positive mean, got {mean}")
+    return worst([100 * (finite(v, "value") - mean) / mean for v in values])
 
 
 def split_codes(figures):
@@ -214,6 +238,15 @@ def summarise(points, parked, records):
             })
     middle = points[len(points) // 2]
     bias = {key: spread([r[key] for r in records[middle]]) for key in PER_RUN}
+    ratios = {
+        "ratio_weight": [step_ratio(r["gain_sink_ua"], r["gain_source_ua"], r[CODE_MAX]["iup"], r[CODE_MAX]["idn"],
+                                    CODE_MAX) for r in records[middle]],
+        "ratio_unit": [step_ratio(r["gain_sink_ua"], r["gain_source_ua"], r["iunit_ua"], r["iunit_ua"], 1)
+                       for r in records[middle]],
+    }
+    for key, values in ratios.items():
+        bias[key] = spread(values)
+        bias[key + "_worst_pct"] = deviation_pct(values)
     return rows, bias
 
 
@@ -320,9 +353,8 @@ Nominal unit current, with copies of code 24's size at vdd/2 (benches/cp_bias_op
 | ss_125C_0v665 | 1.153 uA | 1.159 uA | 1.215 uA | 1.125 uA |
 | ff_n40C_0v735 | 1.232 uA | 1.205 uA | 1.218 uA | 1.216 uA |
 
-The p unit sets only the gain-step source and the amplifier tails, since the replica sets UP. It reads 7% low at ss.
-The gain step's two currents together are then 3% low at ss, and the bandwidth rows still hold at ss (8.93 to 9.73 MHz, the blocks bench at ss_125C_0v665, model fitted
-to schematic runs).
+The p unit sets only the amplifier tails, since the replica sets UP and the gain step has a bias branch of its own
+(gain step, below). It reads 7% low at ss.
 
 Spread over seeds 1 to 30 (benches/cp_bias_op.sp with .option seed=N and mismatch=1, vt_sigma 15 mV, schematic).
 Each copy has the size of code 24 (48 units), so the figure holds the bias and the copy's own offset against the
@@ -351,6 +383,79 @@ Start-up from a supply ramp of 100 ps (benches/bias_start.sp, schematic), time u
 The first core's start device never conducted, and it crept up on leakage in 478 to 1442 ns. From a 1 us ramp the
 present core follows the supply and settles within 5% by 855 to 868 ns at ss -40 C and ff (seeds 0 to 3), before
 the ramp ends.
+
+## Gain step
+
+The gain-step sink and source in the filter take their gates from a bias branch of their own in `circuits/lpf.sp`,
+so that vbn and vbpr never carry the mirrors' gates. A copy of the unit current from vbn feeds the branch's p diode,
+which sets the source, and a p copy of that feeds its n diode, which sets the sink. The branch and both mirrors run
+only while preset is high. In lock the filter draws 0.17 µA from the supply at tt with the pump idle, against
+735 µA when the mirrors ran all the time (the circuit of `benches/lpf_closing.sp` with preset held low, on 56fb3cf and c89fc09,
+schematic).
+
+| Device | Size | Purpose |
+|---|---|---|
+| unit copy | 256 fins, slvt, 1 µm, at the pump's n density | about 160 µA into the branch at tt |
+| copy gate filter | 5 kΩ and 2 pF from vbn | spreads the copy's switching charge over 10 ns |
+| dummy on the copy gate | 88 fins, slvt, 1 µm, source and drain on the inverted enable | returns the copy's channel charge |
+| cut | 32 fins, lvt | opens the copy's drain with preset low |
+| p diode, p copy, n diode | 512 fins each, slvt, 500 nm (p) and 1 µm (n) | half the pump's density |
+| sink and source | 1200 fins each, at the diodes' density | about 365 µA each, a step of 0.05 V at tt |
+| parks | 8 fins, lvt | hold both mirror gates at their rails with preset low |
+
+- **Enable.** The branch takes the preset drive one stage after the gate lines, beside the rails, so it turns on
+  after the filter's gates have closed at a write and off after they have opened at closing.
+- **Steering.** The sink's and source's steering switches take the gain level gated by the gate lines, so at
+  closing both mirrors turn to their supplies with the rails, and the gain pins, which the logic releases one
+  reference cycle after preset, no longer steer anything once preset is low.
+- **Switching charge.** As the cut opens or closes, the copy moves between triode and saturation and its gate takes
+  or gives about 25 fC. Straight on vbn that moved vbn by 8 to 11 mV at a write and at closing. The dummy, a third
+  of the copy's channel, returns most of the charge, and the filter spreads the rest.
+- **Density.** At the pump's own density the p diode's drop left the copy and the p copy near the edge of
+  saturation at ss and 125 °C, and both steps came out 13% small there. At half density the two steps sum to
+  within 2.2% of the always-on mirrors' at every corner.
+- **Ratio.** The trim rests on the gain step over the pump's current a weight. The tables below give it over the
+  pump's current at code 125, where the legs' own mismatch is least, and over the two-fin unit copy, which carries
+  about 10% of its own mismatch.
+- **vctrl gates.** With the sink no longer kicking at closing, the vctrl preset gates' own charge showed at the
+  lower level at ff (−0.13 mV at 1 ns). The p gate is now 76 fins against the n gate's 64.
+
+Moves at a write (preset rising at 20 ns from lock) and at closing (preset falling, the gain level one reference
+cycle later), with the pump idle at code 56 (`benches/lpf_closing.sp` at each corner with gain_dn and gain_up as
+its parameters, with the corner header and cells that `edeclk/spice.py` writes, schematic). The figures are on
+56fb3cf, and before is the always-on lpf of c89fc09 in the same bench. The write figures include vctrl's own move
+from mid-rail to the preset level, 6 mV at ss, which alone moves vbpr by 0.9 mV.
+
+| Corner | Level | vctrl at 1 ns, before (mV) | after (mV) | vctrl at 20 ns, before (mV) | after (mV) | vbn peak at closing, before (mV) | after (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_25C_0v70 | -1 | -0.883 | -0.050 | -0.007 | -0.023 | 6.63 | 0.17 |
+| tt_25C_0v70 | 0 | -0.037 | +0.007 | -0.011 | -0.009 | 0.03 | 0.17 |
+| tt_25C_0v70 | +1 | +0.774 | +0.070 | -0.005 | +0.007 | 1.46 | 0.17 |
+| ss_125C_0v665 | -1 | -0.715 | -0.021 | -0.008 | -0.012 | 9.27 | 0.04 |
+| ss_125C_0v665 | 0 | -0.010 | +0.029 | -0.003 | +0.000 | 0.01 | 0.03 |
+| ss_125C_0v665 | +1 | +0.671 | +0.089 | +0.009 | +0.014 | 1.30 | 0.03 |
+| ff_n40C_0v735 | -1 | -0.855 | -0.087 | -0.080 | -0.037 | 4.67 | 0.28 |
+| ff_n40C_0v735 | 0 | -0.071 | -0.019 | -0.024 | -0.017 | 0.05 | 0.28 |
+| ff_n40C_0v735 | +1 | +0.731 | +0.053 | +0.017 | +0.004 | 1.03 | 0.29 |
+
+| Corner | vbn peak at write (mV) | 100 ns later (mV) | vbpr peak at write (mV) | 100 ns later (mV) | vbn at closing, 100 ns later (mV) | vbpr peak at closing (mV) | 100 ns later (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_25C_0v70 | 0.06 | +0.005 | 0.17 | +0.17 | -0.034 | 0.21 | +0.039 |
+| ss_125C_0v665 | 0.16 | -0.040 | 0.91 | +0.88 | -0.012 | 0.03 | +0.019 |
+| ff_n40C_0v735 | 0.15 | +0.017 | 0.10 | +0.07 | -0.030 | 0.38 | +0.032 |
+
+The before runs moved vbpr by 0.40, 0.97 and 0.29 mV at a write at tt, ss and ff, all from vctrl's move. Both mirror
+gates are within 0.01 mV of their final levels 250 ns after preset rises. The closing figures at 100 ns are the
+worst over the three levels.
+
+Gain steps and preset settling (`benches/lpf_preset.sp`, schematic, on 56fb3cf and c89fc09). The slowest step is the
+down step, 34.8 reference cycles at ss against 33.8 before.
+
+| Corner | step up, before (mV) | after (mV) | step down, before (mV) | after (mV) | down step, before (ns) | after (ns) |
+|---|---|---|---|---|---|---|
+| tt_25C_0v70 | 52.4 | 51.7 | 51.5 | 52.5 | 73.9 | 82.4 |
+| ss_125C_0v665 | 67.1 | 64.2 | 64.2 | 65.0 | 84.5 | 86.9 |
+| ff_n40C_0v735 | 41.3 | 41.2 | 40.6 | 42.4 | 61.5 | 71.8 |
 """
 
 
@@ -385,7 +490,9 @@ def note(results, seeds):
         lines += [f"### {corner}", "",
                   f"Worst static phase from the parked charge is {worst_phase:.2f} ps, and the worst UP-DN "
                   f"mismatch is {worst_mismatch:+.1f}% (the pump's share of the static phase allows "
-                  f"{MISMATCH_LIMIT_PCT:g}%).", ""]
+                  f"{MISMATCH_LIMIT_PCT:g}%). The gain step's ratio to the pump's current a weight at code "
+                  f"{CODE_MAX} lies within {bias['ratio_weight_worst_pct']:+.2f}% of its mean over the seeds "
+                  f"(the bandwidth budget allows ±{RATIO_LIMIT_PCT:g}%).", ""]
         for seed, vctrl, why in failed:
             lines += [f"Seed {seed} at {vctrl} V did not run and is left out of the tables ({why}).", ""]
         for seed, vctrl in fine:
@@ -394,10 +501,12 @@ def note(results, seeds):
         lines += table_rows(rows)
         lines += ["", "| Bias at vdd/2 | mean | sd | min | max |", "|---|---|---|---|---|"]
         names = {"iunit_ua": "unit current (µA)", "gain_sink_ua": "gain step sink (µA)",
-                 "gain_source_ua": "gain step source (µA)", "divider_ohm": "preset divider (Ω)"}
+                 "gain_source_ua": "gain step source (µA)", "divider_ohm": "preset divider (Ω)",
+                 "ratio_weight": f"gain step over the pump's current a weight at code {CODE_MAX}",
+                 "ratio_unit": "gain step over the two-fin unit copy"}
         for key, label in names.items():
             mean, sd, low, high = bias[key]
-            lines.append(f"| {label} | {mean:.3g} | {sd:.2g} | {low:.3g} | {high:.3g} |")
+            lines.append(f"| {label} | {mean:.4g} | {sd:.2g} | {low:.4g} | {high:.4g} |")
         lines.append("")
     lines.append(f"Generated by `{COMMAND}` from the schematic; rerun it whenever the circuits change.")
     return "\n".join(lines) + "\n"

@@ -109,3 +109,62 @@ def test_identical_seeds_fail():
     pump_dc.distinct([one, other])
     with pytest.raises(PumpError):
         pump_dc.distinct([one, dict(one)])
+
+
+# GAIN STEP RATIO
+def test_step_ratio_known_answer():
+    # a mean step of 50 uA against 100 uA at code 125 is 62.5 weights
+    assert pump_dc.step_ratio(60.0, 40.0, 110.0, 90.0, 125) == pytest.approx(62.5)
+
+
+def test_step_ratio_follows_the_step_and_the_pump():
+    base = pump_dc.step_ratio(60.0, 40.0, 110.0, 90.0, 125)
+    assert pump_dc.step_ratio(120.0, 80.0, 110.0, 90.0, 125) == pytest.approx(2 * base)
+    assert pump_dc.step_ratio(60.0, 40.0, 220.0, 180.0, 125) == pytest.approx(base / 2)
+
+
+@pytest.mark.parametrize("args", [(-60.0, 40.0, 110.0, 90.0, 125), (60.0, 0.0, 110.0, 90.0, 125),
+                                  (60.0, 40.0, math.nan, 90.0, 125), (60.0, 40.0, 110.0, 90.0, 0),
+                                  (60.0, "forty", 110.0, 90.0, 125), (60.0, 40.0, 110.0, None, 125)])
+def test_step_ratio_rejects_bad_input(args):
+    with pytest.raises(PumpError):
+        pump_dc.step_ratio(*args)
+
+
+def test_deviation_known_answer_and_sign():
+    assert pump_dc.deviation_pct([1.0, 1.0, 1.06]) == pytest.approx(100 * 0.04 / 1.02)
+    assert pump_dc.deviation_pct([1.0, 1.0, 0.94]) == pytest.approx(-100 * 0.04 / 0.98)
+
+
+def test_deviation_rejects_one_value_and_garbage():
+    with pytest.raises(PumpError):
+        pump_dc.deviation_pct([1.0])
+    with pytest.raises(PumpError):
+        pump_dc.deviation_pct([1.0, math.nan])
+
+
+def test_summary_carries_the_step_ratio():
+    records = []
+    for scale in (1.0, 1.02, 0.98):
+        by_code, common = pump_dc.split_codes(dict(figures(offset_b=0.8 * scale), gain_sink_ua=63.0 * scale,
+                                                   gain_source_ua=59.0 * scale))
+        by_code.update(common)
+        records.append(by_code)
+    points = (0.2, 0.35, 0.5)
+    parked = {(code, vctrl): 10.0 for code in pump_dc.CODES for vctrl in points}
+    _, bias = pump_dc.summarise(points, parked, {vctrl: records for vctrl in points})
+    # (63 + 59) / (145 + 139) weights of 125 at the middle seed
+    assert bias["ratio_weight"][0] == pytest.approx(122.0 / 284.0 * 125)
+    assert bias["ratio_weight_worst_pct"] == pytest.approx(2.0)
+    assert bias["ratio_unit"][0] == pytest.approx(61.0 / 1.2)
+
+
+def test_summary_fails_on_a_missing_pump_current():
+    by_code, common = pump_dc.split_codes(figures())
+    by_code.update(common)
+    broken = dict(by_code)
+    broken[125] = dict(by_code[125], idn=0.0)
+    points = (0.2, 0.35, 0.5)
+    parked = {(code, vctrl): 10.0 for code in pump_dc.CODES for vctrl in points}
+    with pytest.raises(PumpError):
+        pump_dc.summarise(points, parked, {vctrl: [by_code, broken] for vctrl in points})

@@ -177,3 +177,12 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Second attempt, a larger control share.** On top of the first, the ring's control device went from 16 to 24 slvt fins and the tracking device from 20 to 12 (circuits/vco.sp), so the switched fins and the ring's frequency at vdd/2 are unchanged. The ring's gain at the lock point follows the control device's share of the current. With less reach, vtrack rails at 0.579 V at ff heated and vctrl rises from vdd/2 to 0.371 V, where the control device is further on. At ff the blocks bench gave 6.30 to 8.78 MHz with every other row held. At ss it failed two rows: relock took 3.03 µs (limit 3, band 0, code 26), and the drift search stopped because band 0 no longer rises with vtrack below about 0.07 V (3.8625 GHz at 0.037 and 0.072 V), so no drift figure was printed (same command with 1 worker, on 5b5a0ae). A scratch screen with 28 and 8 fins gave the same ratio of fc after to fc before at ff (0.596 against 0.568 with 16 and 20), because the tracking device rails in both.
 - **Third attempt, the bias core nearer weak inversion.** On top of the second, the core resistor went from 10.4 kΩ to 16 kΩ, which raised the held code's rise from ff cooled to heated from 1.58 to 1.63 (benches/cp_held.sp, code 60) but cut the unit current by about 40%. At ff the drift bandwidth was 6.30 MHz again, because the trim scales the code with the unit current and only the ratio of its temperature drift is left, and the pump noise bench found no operating point, so the jitter and spur rows printed nothing (blocks bench at ff on 11ac4d3). It was dropped.
 - **The first attempt is kept.** It holds drift_bandwidth_high at every corner, lifts the ff figure from 5.67 to 6.01 MHz and holds every other blocks row, so circuits/cp_bias.sp keeps the 2 kΩ mirror resistors, and the fits were made again with it and with the faster preset. On the pump bench at ss over 4 seeds (`python3 -m edeclk.pump --corner ss_125C_0v665 --seeds 4`, schematic) it gave a static phase error of 8.33 ps against 9.45 ps on de6656f (limit 25), but the unit current spread over the seeds widened from 1.104 to 1.208 µA to 1.233 to 1.390 µA, because the mirror's offset is less degenerated. The 30 seeds at every corner come from the pump bench of the clean-clone CI run (datasheet, static phase error over mismatch). The gap left at ff heated is the control device's weak-inversion slope, whose gm over current falls as 1/T (×1.71 from -40 to 125 °C), against a pump that rises 1.58 at most. Holding it needs a pump unit current taken from a replica of the ring's control device, or a tracking input that scales the ring's current rather than adding to it.
+
+## Gain-step bias branch
+
+- **The copy's channel charge moved vbn by 8 to 11 mV.** The first branch took its copy's gate straight from vbn and cut the copy at its drain. As the cut closed at a write or opened at closing, the copy moved between triode and saturation and its gate gave or took about 25 fC, so vbn moved 10.9 to 11.6 mV at a write and 7.3 to 8.5 mV at closing, and vbpr followed by up to 8 mV (`benches/lpf_closing.sp` at the three corners, schematic). A dummy of 64 to 96 fins swung against the cut nulled the net charge but left a spike of 3 to 7 mV, because its edge and the copy's drain moved 100 ps apart. The copy's gate now sits behind 5 kΩ and 2 pF with an 88-fin dummy on it, and vbn and vbpr move by under 0.4 mV at every corner.
+- **The closing bench stalled on the bias start node.** With the first branch, the new closing bench stopped at the write edge at tt and ff with "timestep too small" on the bias start node, and a 100 ps step limit did not help. A charge tolerance of 1e-18 C runs it at every corner. It also moved the closing kick of the old lpf at ff and level 0 from -0.026 to -0.071 mV, so the default tolerance had hidden about 0.04 mV there.
+- **The source ran on into the released divider.** Steered from the branch's enable, one stage after the rails, the source still fed the divider for about 30 ps after the rails let go, the hold switch passed that charge to vdump (up to 4.8 mV), and vctrl moved 0.10 to 0.16 mV at the upper level. The steering now takes the gate lines, so both mirrors turn with the rails, and vdump moves 0.64 mV at most.
+- **The branch at the pump's density cut the steps by 13% at ss.** With 256-fin diodes the p diode's drop left the copy at 0.22 V and the p copy at 0.27 V across them at ss and 125 °C, near the edge of saturation, and the steps fell from 67.1 and 64.2 mV to 58.2 and 56.4 mV, which would have raised the bandwidth at ss by as much. At half density the steps sum to within 2.2% of the always-on mirrors' at every corner.
+- **A 40 ns filter on the copy's gate slowed the down step.** vbn dips by about 3 mV while vctrl steps down, and a sink behind a slow filter lags that dip, so the down step took 82 ns at ff against 62 ns before. A 10 ns filter gives 72 ns at ff and 86.9 ns at ss (84.5 ns before), within the 40 reference cycles at ss.
+- **The vctrl gates' own charge showed at the lower level.** With the sink no longer kicking at closing, the lower level still moved vctrl by -0.13 mV at 1 ns at ff, and level 0 by -0.065 mV, from the n gate's larger charge at a low level. The p gate went from 64 to 76 fins, and the kick is now within ±0.09 mV at 1 ns at every corner and level (figures in `doc/pump.md`, gain step).
