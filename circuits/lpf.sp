@@ -15,7 +15,7 @@ Nsplit1 preset_true preset_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(
 Nsplit2 preset_true preset_b vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 Npass1 preset_b vdd preset_late vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ pass gate stands in for the split inverter's delay, 2 units
 Npass2 preset_b vss preset_late vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
-Ngate1 gate_on preset_late vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ drives 384 fins of preset gate and 64 of rail driver, 8 units
+Ngate1 gate_on preset_late vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ drives 384 fins of preset gate, 64 of rail driver and 48 of branch enable and steering, 8 units
 Ngate2 gate_on preset_late vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
 Ngate3 gate_on_b preset_true vss vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ the same load in the other sense, 8 units
 Ngate4 gate_on_b preset_true vdd vdd pmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
@@ -58,8 +58,8 @@ Ndi1 gain_dn_b gain_dn vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_s
 Ndi2 gain_dn_b gain_dn vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Ndn1 dn_on gain_dn_b vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ drives a 160-fin steering gate, 4 units
 Ndn2 dn_on gate_on_b vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
-Ndn3 dn_on gain_dn_b dn_stack vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
-Ndn4 dn_stack gate_on_b vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ the same load on each gate line, 4 units
+Ndn3 dn_on gain_dn_b dn_stack vdd pmos_lvt nfin=48 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(12),1)} $ series pair strong enough to turn the sink onto the divider within a gate delay, 12 units
+Ndn4 dn_stack gate_on_b vdd vdd pmos_lvt nfin=48 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(12),1)} $ 12 units
 Ndn5 dn_b dn_on vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 Ndn6 dn_b dn_on vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 Nup1 up_b gain_up up_stack vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(4),1)} $ 4 units
