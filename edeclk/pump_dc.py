@@ -416,46 +416,46 @@ schematic).
   within 2.2% of the always-on mirrors' at every corner.
 - **Ratio.** The trim rests on the gain step over the pump's current a weight. The tables below give it over the
   pump's current at code 125, where the legs' own mismatch is least, and over the two-fin unit copy, which carries
-  about 10% of its own mismatch.
+  about 10% of its own mismatch. It spreads by more than the budget's ±3% (doc/failures.md, gain-step bias branch).
 - **vctrl gates.** With the sink no longer kicking at closing, the vctrl preset gates' own charge showed at the
   lower level at ff (−0.13 mV at 1 ns). The p gate is now 76 fins against the n gate's 64.
 
 Moves at a write (preset rising at 20 ns from lock) and at closing (preset falling, the gain level one reference
 cycle later), with the pump idle at code 56 (`benches/lpf_closing.sp` at each corner with gain_dn and gain_up as
 its parameters, with the corner header and cells that `edeclk/spice.py` writes, schematic). The figures are on
-56fb3cf, and before is the always-on lpf of c89fc09 in the same bench. The write figures include vctrl's own move
+b02f50f, and before is the always-on lpf of c89fc09 in the same bench. The write figures include vctrl's own move
 from mid-rail to the preset level, 6 mV at ss, which alone moves vbpr by 0.9 mV.
 
 | Corner | Level | vctrl at 1 ns, before (mV) | after (mV) | vctrl at 20 ns, before (mV) | after (mV) | vbn peak at closing, before (mV) | after (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_25C_0v70 | -1 | -0.883 | -0.050 | -0.007 | -0.023 | 6.63 | 0.17 |
-| tt_25C_0v70 | 0 | -0.037 | +0.007 | -0.011 | -0.009 | 0.03 | 0.17 |
+| tt_25C_0v70 | -1 | -0.883 | -0.051 | -0.007 | -0.023 | 6.63 | 0.17 |
+| tt_25C_0v70 | 0 | -0.037 | +0.004 | -0.011 | -0.009 | 0.03 | 0.17 |
 | tt_25C_0v70 | +1 | +0.774 | +0.070 | -0.005 | +0.007 | 1.46 | 0.17 |
-| ss_125C_0v665 | -1 | -0.715 | -0.021 | -0.008 | -0.012 | 9.27 | 0.04 |
-| ss_125C_0v665 | 0 | -0.010 | +0.029 | -0.003 | +0.000 | 0.01 | 0.03 |
+| ss_125C_0v665 | -1 | -0.715 | -0.023 | -0.008 | -0.012 | 9.27 | 0.03 |
+| ss_125C_0v665 | 0 | -0.010 | +0.026 | -0.003 | -0.001 | 0.01 | 0.03 |
 | ss_125C_0v665 | +1 | +0.671 | +0.089 | +0.009 | +0.014 | 1.30 | 0.03 |
-| ff_n40C_0v735 | -1 | -0.855 | -0.087 | -0.080 | -0.037 | 4.67 | 0.28 |
-| ff_n40C_0v735 | 0 | -0.071 | -0.019 | -0.024 | -0.017 | 0.05 | 0.28 |
-| ff_n40C_0v735 | +1 | +0.731 | +0.053 | +0.017 | +0.004 | 1.03 | 0.29 |
+| ff_n40C_0v735 | -1 | -0.855 | -0.088 | -0.080 | -0.038 | 4.67 | 0.28 |
+| ff_n40C_0v735 | 0 | -0.071 | -0.021 | -0.024 | -0.018 | 0.05 | 0.28 |
+| ff_n40C_0v735 | +1 | +0.731 | +0.052 | +0.017 | +0.003 | 1.03 | 0.29 |
 
 | Corner | vbn peak at write (mV) | 100 ns later (mV) | vbpr peak at write (mV) | 100 ns later (mV) | vbn at closing, 100 ns later (mV) | vbpr peak at closing (mV) | 100 ns later (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_25C_0v70 | 0.06 | +0.005 | 0.17 | +0.17 | -0.034 | 0.21 | +0.039 |
-| ss_125C_0v665 | 0.16 | -0.040 | 0.91 | +0.88 | -0.012 | 0.03 | +0.019 |
-| ff_n40C_0v735 | 0.15 | +0.017 | 0.10 | +0.07 | -0.030 | 0.38 | +0.032 |
+| tt_25C_0v70 | 0.06 | +0.004 | 0.17 | +0.17 | -0.034 | 0.21 | +0.039 |
+| ss_125C_0v665 | 0.16 | -0.040 | 0.91 | +0.89 | -0.013 | 0.03 | +0.020 |
+| ff_n40C_0v735 | 0.14 | +0.016 | 0.09 | +0.07 | -0.030 | 0.38 | +0.032 |
 
 The before runs moved vbpr by 0.40, 0.97 and 0.29 mV at a write at tt, ss and ff, all from vctrl's move. Both mirror
 gates are within 0.01 mV of their final levels 250 ns after preset rises. The closing figures at 100 ns are the
 worst over the three levels.
 
-Gain steps and preset settling (`benches/lpf_preset.sp`, schematic, on 56fb3cf and c89fc09). The slowest step is the
-down step, 34.8 reference cycles at ss against 33.8 before.
+Gain steps and preset settling (`benches/lpf_preset.sp`, schematic, on b02f50f and c89fc09). The slowest step is the
+down step, 34.7 reference cycles at ss against 33.8 before.
 
 | Corner | step up, before (mV) | after (mV) | step down, before (mV) | after (mV) | down step, before (ns) | after (ns) |
 |---|---|---|---|---|---|---|
-| tt_25C_0v70 | 52.4 | 51.7 | 51.5 | 52.5 | 73.9 | 82.4 |
-| ss_125C_0v665 | 67.1 | 64.2 | 64.2 | 65.0 | 84.5 | 86.9 |
-| ff_n40C_0v735 | 41.3 | 41.2 | 40.6 | 42.4 | 61.5 | 71.8 |
+| tt_25C_0v70 | 52.4 | 51.7 | 51.5 | 52.5 | 73.9 | 82.1 |
+| ss_125C_0v665 | 67.1 | 64.2 | 64.2 | 65.0 | 84.5 | 86.8 |
+| ff_n40C_0v735 | 41.3 | 41.2 | 40.6 | 42.4 | 61.5 | 71.9 |
 """
 
 

@@ -180,9 +180,12 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 ## Gain-step bias branch
 
-- **The copy's channel charge moved vbn by 8 to 11 mV.** The first branch took its copy's gate straight from vbn and cut the copy at its drain. As the cut closed at a write or opened at closing, the copy moved between triode and saturation and its gate gave or took about 25 fC, so vbn moved 10.9 to 11.6 mV at a write and 7.3 to 8.5 mV at closing, and vbpr followed by up to 8 mV (`benches/lpf_closing.sp` at the three corners, schematic). A dummy of 64 to 96 fins swung against the cut nulled the net charge but left a spike of 3 to 7 mV, because its edge and the copy's drain moved 100 ps apart. The copy's gate now sits behind 5 kΩ and 2 pF with an 88-fin dummy on it, and vbn and vbpr move by under 0.4 mV at every corner.
+- **The copy's channel charge moved vbn by 8 to 11 mV.** The first branch took its copy's gate straight from vbn and cut the copy at its drain. As the cut closed at a write or opened at closing, the copy moved between triode and saturation and its gate gave or took about 25 fC, so vbn moved 10.9 to 11.6 mV at a write and 7.3 to 8.5 mV at closing, and vbpr followed by up to 8 mV (`benches/lpf_closing.sp` at the three corners, schematic). A dummy of 64 to 96 fins swung against the cut nulled the net charge but left a spike of 3 to 7 mV, because its edge and the copy's drain moved 100 ps apart. The copy's gate now sits behind 5 kΩ and 2 pF with an 88-fin dummy on it, and vbn and vbpr move by under 0.4 mV at every corner, apart from vbpr's 0.9 mV at a write at ss, which vctrl's own move to the preset level makes with the old lpf too.
 - **The closing bench stalled on the bias start node.** With the first branch, the new closing bench stopped at the write edge at tt and ff with "timestep too small" on the bias start node, and a 100 ps step limit did not help. A charge tolerance of 1e-18 C runs it at every corner. It also moved the closing kick of the old lpf at ff and level 0 from -0.026 to -0.071 mV, so the default tolerance had hidden about 0.04 mV there.
 - **The source ran on into the released divider.** Steered from the branch's enable, one stage after the rails, the source still fed the divider for about 30 ps after the rails let go, the hold switch passed that charge to vdump (up to 4.8 mV), and vctrl moved 0.10 to 0.16 mV at the upper level. The steering now takes the gate lines, so both mirrors turn with the rails, and vdump moves 0.64 mV at most.
 - **The branch at the pump's density cut the steps by 13% at ss.** With 256-fin diodes the p diode's drop left the copy at 0.22 V and the p copy at 0.27 V across them at ss and 125 °C, near the edge of saturation, and the steps fell from 67.1 and 64.2 mV to 58.2 and 56.4 mV, which would have raised the bandwidth at ss by as much. At half density the steps sum to within 2.2% of the always-on mirrors' at every corner.
 - **A 40 ns filter on the copy's gate slowed the down step.** vbn dips by about 3 mV while vctrl steps down, and a sink behind a slow filter lags that dip, so the down step took 82 ns at ff against 62 ns before. A 10 ns filter gives 72 ns at ff and 86.9 ns at ss (84.5 ns before), within the 40 reference cycles at ss.
 - **The vctrl gates' own charge showed at the lower level.** With the sink no longer kicking at closing, the lower level still moved vctrl by -0.13 mV at 1 ns at ff, and level 0 by -0.065 mV, from the n gate's larger charge at a low level. The p gate went from 64 to 76 fins, and the kick is now within ±0.09 mV at 1 ns at every corner and level (figures in `doc/pump.md`, gain step).
+- **The sink's steering stalled the pump DC bench.** The first steering gate turned the sink onto the divider through a 16-fin series pull-up into its 160-fin switch, and 13 of 30 seeds of `benches/cp_dc.sp` at tt stopped on the bias start node 40 ps after the 50 ps gain_dn edge, with a 1 ns and with a 200 ps step limit (`edeclk/pump_dc.py`'s runs on 56fb3cf, schematic). The old lpf ran those seeds at the first try, and so did the new one with the sink's switch on the pin. The pull-up is now 48 fins, seeds 4, 7, 9 and 12 run at the first try, and the closing and preset figures move by under 0.01 mV and 0.3 ns.
+- **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Against the same reference the always-on sink spread about as widely, so the pump's own legs and the single mirror already held most of the budget. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
+- **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
