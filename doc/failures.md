@@ -187,5 +187,5 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **A 40 ns filter on the copy's gate slowed the down step.** vbn dips by about 3 mV while vctrl steps down, and a sink behind a slow filter lags that dip, so the down step took 82 ns at ff against 62 ns before. A 10 ns filter gives 72 ns at ff and 86.9 ns at ss (84.5 ns before), within the 40 reference cycles at ss.
 - **The vctrl gates' own charge showed at the lower level.** With the sink no longer kicking at closing, the lower level still moved vctrl by -0.13 mV at 1 ns at ff, and level 0 by -0.065 mV, from the n gate's larger charge at a low level. The p gate went from 64 to 76 fins, and the kick is now within ±0.09 mV at 1 ns at every corner and level (figures in `doc/pump.md`, gain step).
 - **The sink's steering stalled the pump DC bench.** The first steering gate turned the sink onto the divider through a 16-fin series pull-up into its 160-fin switch, and 13 of 30 seeds of `benches/cp_dc.sp` at tt stopped on the bias start node 40 ps after the 50 ps gain_dn edge, with a 1 ns and with a 200 ps step limit (`edeclk/pump_dc.py`'s runs on 56fb3cf, schematic). The old lpf ran those seeds at the first try, and so did the new one with the sink's switch on the pin. The pull-up is now 48 fins, seeds 4, 7, 9 and 12 run at the first try, and the closing and preset figures move by under 0.01 mV and 0.3 ns.
-- **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Against the same reference the always-on sink spread about as widely, so the pump's own legs and the single mirror already held most of the budget. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
+- **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
