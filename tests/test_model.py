@@ -428,7 +428,6 @@ def test_garbled_edges_fail(damage):
         model.lock_rise(damage, 800)
 
 
-@pytest.mark.xfail(strict=True, reason="the sequencer's RELOCK_CYCLES is still 36 against the model's 96")
 def test_cycle_counts_match_the_sequencer():
     text = (Path(__file__).resolve().parents[1] / "rtl" / "sequencer.sv").read_text()
     parameters = {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
