@@ -20,8 +20,9 @@ Nout_n vtrack turn vss vss nmos_slvt nfin=1 l=1u delvtrand={mismatch*agauss(0,vt
 Ctrack vtrack vss {18p*cap_scale} $ with gm and the ring's gain ratio, puts the tracking loop at 6 to 16 kHz
 
 * RESET
-* The reset divider draws current only while track_en is low. Its 1 kOhm and the switches settle vtrack to 1 mV
-* within about 250 ns at ss, and within 5 mV by the first band count 180 ns after a write.
+* The reset divider draws current only while track_en is low. Its 1 kOhm and the switches bring vtrack from either
+* end of its usable range to within 2 mV of its reset level in about 220 ns at ss, inside the 256 ns from
+* track_en's fall to the first band count.
 Ninv_n track_en_b track_en vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Ninv_p track_en_b track_en vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Nrail_p top track_en vdd vdd pmos_rvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(32),1)} $ wider than the n rail, so that the reset level sits at vdd/2, 32 units
