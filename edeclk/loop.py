@@ -68,6 +68,18 @@ TRACK_WINDOWS = 0
 TRACK_RUN_CORNERS = ("tt_25C_0v70",)
 
 
+# The preset deck's time step stalled on the bias start-up node during the supply ramp at ff once the filter's
+# gain-step branch came on with preset. Such a run is repeated with a 0.2 ns step limit, which ran past it.
+PRESET_STEP = ".tran 1n {t_closing} 0 1n"
+PRESET_FINE_STEP = ".tran 1n {t_closing} 0 0.2n"
+
+
+def simulate_preset(run, params, name):
+    """Figures of one preset deck run, repeated with the finer step limit if its time step stalls."""
+    figures, _ = simulate_or_refine(run, "loop_preset.sp", params, name, PRESET_STEP, PRESET_FINE_STEP)
+    return figures
+
+
 def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
 
@@ -201,7 +213,7 @@ class LoopBench:
         params.update(level_bits(start_level, "start_gain"))
         params.update(level_bits(level))
         params.update({"t_step": PRESET_SETTLE, "t_closing": PRESET_SETTLE + PRESET_CYCLES / FREF})
-        figures = self.preset.simulate("loop_preset.sp", params, name)
+        figures = simulate_preset(self.preset, params, name)
         closing = ("vctrl", "zero") + BIAS_NODES
         missing = [name for name in ["ic_" + node for node in PRESET_NODES] + ["closing_" + node for node in closing]
                    + ["preset_drift_mv"] if name not in figures]

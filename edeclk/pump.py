@@ -291,7 +291,7 @@ class SeedBench:
         params.update(loop.level_bits(0))
         params.update(loop.level_bits(0, "start_gain"))
         params.update({"t_step": loop.PRESET_SETTLE, "t_closing": loop.PRESET_SETTLE + loop.PRESET_CYCLES / loop.FREF})
-        figures = run.simulate("loop_preset.sp", params, "preset")
+        figures = loop.simulate_preset(run, params, "preset")
         missing = [node for node in PRESET_NODES if "ic_" + node not in figures]
         if missing:
             raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -494,6 +495,30 @@ def test_lock_deck_holds_the_step_line_that_the_retry_replaces():
     deck = (ROOT / "benches" / "loop_lock.sp").read_text()
     assert deck.count(loop.LOCK_STEP) == 1 and loop.LOCK_FINE_STEP not in deck
     assert loop.LOCK_STEP.split()[-1] == "4p" and loop.LOCK_FINE_STEP.split()[-1] == "3p"
+
+
+def test_preset_deck_holds_the_step_line_that_the_retry_replaces():
+    deck = (ROOT / "benches" / "loop_preset.sp").read_text()
+    assert deck.count(loop.PRESET_STEP) == 1 and loop.PRESET_FINE_STEP not in deck
+    assert loop.PRESET_STEP.split()[-1] == "1n" and loop.PRESET_FINE_STEP.split()[-1] == "0.2n"
+
+
+def test_preset_run_repeats_a_stalled_run_with_the_finer_step(tmp_path, monkeypatch):
+    calls = []
+
+    class Stalling:
+        folder = tmp_path
+
+        def simulate(self, deck, params, name):
+            calls.append(Path(deck).read_text() if Path(deck).is_absolute() else deck)
+            if len(calls) == 1:
+                (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+                raise SimError("stalled")
+            return {"ic_vbn": 0.3}
+
+    assert loop.simulate_preset(Stalling(), {}, "preset") == {"ic_vbn": 0.3}
+    assert calls[0] == "loop_preset.sp" and loop.PRESET_FINE_STEP in calls[1]
+    assert (tmp_path / "preset_stalled.log").exists()
 
 
 def test_lock_run_reports_whether_it_needed_the_finer_step(tmp_path, monkeypatch):
