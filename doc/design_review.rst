@@ -297,3 +297,38 @@ The revision with the per-leg pump, the bias-starved PFD reset and the two-run l
      - moderate
      - Each fit carries a hash of ``circuits/`` and the decks it was made from, and whatever reads a fit fails on a stale one, naming ``make fits``.
      - ``tests/test_provenance.py`` (a fresh fit passes, an edited, added or removed circuit or an edited deck fails). ``make fits`` rerun, then the logic bench, ``make model`` and ``make drift`` on the fresh fits.
+
+Review of the tracking path, the locked flag and the release candidate
+----------------------------------------------------------------------
+
+The revision with the tracking path, the locked flag and the drift rows was reviewed by reading its logic, decks and model against the release run on fe7e236, with separate reset and ring runs of the tracking block at ss. Its cases are TR1 to TR6. TR2 and TR6 are not covered yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TR1
+     - Nothing drove track_en. The logic ended at restart and every lock deck held the pin low, so the tracking path that the drift rows credit never turned on. Calibrated at ss at ratio 8 in band 0 and cooled to −40 °C at 0.735 V, the ring with vtrack at its reset level runs at 3.535 GHz with vctrl at 0.05 V.
+     - serious
+     - The sequencer drives track_en from a flip-flop, high only in LOCKED, rising on the edge where locked rises (``TRACK_WINDOWS`` = 0), low on reset, with enable low, on a ratio write, a recalibration request, a missed window and in FAILED. STATUS bit 4 shows it.
+     - The Icarus reset test (track_en known and low under reset and for 800 cycles after), the cocotb case ``tracking_enable`` (its edges against locked, a ratio write, a loss of lock, a recalibration, FAILED and enable low) and a check in every case that track_en is high only while locked. The loop bench at tt carries the whole deck started in lock on past its planted step with track_en rising at the logic's edge (README, The benches).
+   * - TR3
+     - The tracking capacitor had not reset by the first band count. With a 36-cycle wait the first count opened 106 ns after track_en fell, while vtrack needs 220 ns at ss to come back within 2 mV from an end of its usable range.
+     - moderate
+     - The logic waits 96 cycles after a write, a recalibration or a loss of lock, which gives 256 ns from track_en's fall to the first count.
+     - The blocks bench times the reset from both usable ends (``benches/track_reset.sp``, 148 / 221 / 91 ns at tt / ss / ff) and fails when it exceeds the wait. The cocotb case ``override_after_tracking`` writes a ratio with the band override on while vtrack sits at either end of its range and checks that the middle count and the closing level are those of a settled capacitor. Relock 2.495 / 2.583 / 2.328 µs before and 2.645 / 2.825 / 2.478 µs after, with the onset of TR4 (blocks bench, model).
+   * - TR4
+     - Switching the tracking path on was in no budget. The OTA integrates the band residual onto vtrack and the main loop follows the ramp with a standing pump offset, while relock is still judged.
+     - moderate
+     - The model's plant carries vtrack, with the OTA's measured gm, output limit and reset. Relock and the locked flag raise track_en at the logic's edge. The blocks bench prints the onset's greatest standing offset over ratios 4 to 8.
+     - ``track_onset_offset_ps`` from the blocks bench, 7.69 / 6.92 / 6.71 ps at tt / ss / ff (model), added to the pump bench's worst seed in ``doc/pump.md`` (17.1 / 16.9 / 17.5 ps against 25). relock and locked_flag rows with the onset (locked_us 2.6525 µs at every corner).
+   * - TR5
+     - The gain-step sink and source always ran, steered to a supply when idle, which took about 0.51 mW of the IP's 2.01 mW in lock, and the power row was measured with track_en low, so it also carried the reset divider.
+     - moderate
+     - The sink and source take their gates from a bias branch of their own in the filter, fed by a copy of the unit current from vbn, running only while preset is high, and the logic holds the gain level one cycle past closing so that the steering never releases the divider before the preset gates open. Power is measured in lock with track_en high, and the split by block comes from the same run.
+     - ``benches/lpf_closing.sp`` at every corner and level (kick at 1 ns within 0.09 mV, vbn and vbpr within 0.4 mV at closing, schematic, ``doc/pump.md``), the filter's supply current in lock (735 µA to 0.17 µA at tt), and power_mw with its split from the loop bench at tt. The ratio of the gain step to the pump's current spreads over ±3% at tt over 30 seeds (``gain-step-ratio``).

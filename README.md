@@ -5,10 +5,11 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ```
  ref ─► refbuf ─┬───────────► pfd ─up/dn─► cp ───► lpf ──vctrl──────┬─► vco (4 stages, 4-bit band bank, track input)
                 │              ▲            ▲ code[6:0] ▲ preset    │       │ band[3:0]     │ p0..p7
-                │              │                           track ◄──┘       │               │
+                │              │               track_en ─► track ◄──┘       │               │
                 │              └── fb ◄── div ◄── divbuf ◄──────────────────┤               │
                 │                  │    ratio[2:0], restart                 │        phase_buf x8 ─► ck0..ck7
                 └─► logic (reference clock): sequencer, band search, gain count, pump trim, lock, APB
+                    drives band, code, ratio, pfd_en, preset, gain_up, gain_dn, restart and track_en
 ```
 
 ## Results
@@ -71,9 +72,11 @@ The static phase error is designed to 15 ps at the worst corner and seed with si
 
 ### Tracking path
 
-Once locked rises, track_en rises and the tracking path (`circuits/track.sp`) holds vctrl near vdd/2 while the supply and temperature drift, so the band and pump code that calibration chose keep the loop inside its bandwidth window. A symmetrical OTA compares vctrl with vdd/2 from its own divider and integrates its output current onto an 18 pF capacitor (node vtrack). vtrack drives a second starving device in each ring stage, 20 slvt fins beside the control device's 16. While track_en is low a reset divider holds vtrack near vdd/2 (0.8 mV below it at tt, 3.4 mV below at ss and 0.9 mV above at ff), and the ring's tuning bench lets that reset set vtrack, so the ring is fitted as the IP runs it. The split between the two inputs is that vctrl covers the band residual that calibration leaves (half the widest band step and a count) and vtrack covers the drift.
+The logic raises track_en on the reference edge on which STATUS.locked rises, and the tracking path (`circuits/track.sp`) holds vctrl near vdd/2 while the supply and temperature drift, so the band and pump code that calibration chose keep the loop inside its bandwidth window. A symmetrical OTA compares vctrl with vdd/2 from its own divider and integrates its output current onto an 18 pF capacitor (node vtrack). vtrack drives a second starving device in each ring stage, 20 slvt fins beside the control device's 16. While track_en is low a reset divider holds vtrack near vdd/2 (0.8 mV below it at tt, 3.4 mV below at ss and 0.9 mV above at ff), and the ring's tuning bench lets that reset set vtrack, so the ring is fitted as the IP runs it. The split between the two inputs is that vctrl covers the band residual that calibration leaves (half the widest band step and a count) and vtrack covers the drift.
 
-The tracking loop's unity-gain frequency is f_t = gm · K_track / (2π · C · KVCO). Once locked the model's loop gain becomes KVCO · (1 + ω_t/s) / s in place of KVCO / s, a pole at zero and a zero at ω_t. Relock leaves it out, because track_en is low until locked rises.
+The tracking loop's unity-gain frequency is f_t = gm · K_track / (2π · C · KVCO). Once locked the model's loop gain becomes KVCO · (1 + ω_t/s) / s in place of KVCO / s, a pole at zero and a zero at ω_t. track_en falls on a ratio write, a recalibration request, a missed lock window, with enable low and in FAILED, and the reset then brings vtrack from either end of its usable range to within 2 mV of its reset level in 148, 221 and 91 ns at tt, ss and ff (`benches/track_reset.sp`). The logic waits 96 reference cycles after a write before the band search, which with the search's settling gives 256 ns from track_en's fall to the first count, and the blocks bench fails when the reset takes longer.
+
+When tracking starts, the OTA integrates the band residual onto vtrack, and the main loop follows that ramp with a standing pump offset until it ends. The model's relock and locked flag therefore run the plant with track_en rising at the logic's edge, with the OTA's measured transconductance and output limit. The blocks bench prints the greatest standing offset over ratios 4 to 8 as track_onset_offset_ps, 7.69, 6.92 and 6.71 ps at tt, ss and ff (model), which with the pump bench's worst seed stays under 17.5 ps at every corner (`doc/pump.md`).
 
 The blocks bench measures the path at its corner (`edeclk/track.py`):
 
@@ -107,7 +110,7 @@ The drift margin is how far the corner's own frequency at vdd/2 lies inside the 
 
 The figures come from the blocks bench of the clean-clone CI run on 1ddeee1, on the schematic unless marked model. A positive current sources onto C. The runs at 125 °C keep each corner's own process and supply.
 
-At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 already runs 10.5% fast of 3.2 GHz at vdd/2 there, and vctrl then settles about 13 mV below vdd/2 (`doc/failures.md`). The drift rows judge what that offset does to the loop. Not run here: the OTA's offset over mismatch seeds, K_track in bands other than the one chosen at ratio 8 (the model scales it with KVCO), and the tracking path acting in a transistor lock run, where the lock decks hold track_en low.
+At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 already runs 10.5% fast of 3.2 GHz at vdd/2 there, and vctrl then settles about 13 mV below vdd/2 (`doc/failures.md`). The drift rows judge what that offset does to the loop. Not run here: the OTA's offset over mismatch seeds, K_track in bands other than the one chosen at ratio 8 (the model scales it with KVCO). The tracking path acting in a transistor lock run is run at tt only, where the whole deck started in lock carries on past its planted step with track_en rising at the logic's edge (`The benches`).
 
 ## The benches
 
@@ -128,7 +131,7 @@ Most of the `blocks` bench's CPU goes to ring runs on `benches/vco_tune.sp`. At 
 
 A ring run that timed its periods from 1 ns after its first edge and paused first at 2.5 ns cut the whole bench by 30% at tt and 18% at ss (771 against 1108 s and 868 against 1056 s, side by side). It moved tuning points by up to 0.08% in band 0 at tt, which is the spread of a two-period reading on the 4 ps step grid, since ck0 and p0 of one run already differ by up to 0.06%. Through the slope of the fit this moved bw_min_mhz from 7.873 to 7.779 MHz at tt and the ratio-8 code at ss from 39 to 38, so the deck keeps its 2 ns window and its first pause at 4 ns.
 
-The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, with the gain level a cycle later, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
 A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner, counting the 38 cycles before closing (143, 158 and 124 at tt, ss and ff, from the CPU per cycle of the clean-clone CI run on 1ddeee1, where the tt lock run took 1826 s), takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from. The plans at tt (166 closed cycles) and ss (202) take this route and ff (91) takes the single run. At tt the settling run read 9.09 ps of lock error and the step run 1.22% of step error, in 702 and 719 s of CPU side by side, and both runs reached vctrl 0.3798 V; the settling run's lock point was −8.06 ps against the model's 0.01 ps (`python3 -m edeclk.loop --corner tt_25C_0v70` on this change, schematic). The single run on 1ddeee1 read 7.41 ps and 2.41% in 1826 s. At ss the step run from the model's lock read 3.23% of step error in 798 s of CPU beside the 817 s settling run (3.18% on 1ddeee1, started from the settling run's lock), and the lock error was unchanged at 3.43 ps (same command at ss).
 
