@@ -61,10 +61,8 @@ LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
 SINGLE_RUN_CYCLES = {"tt_25C_0v70": 143, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
 
 # TRACKING
-# track_en rises on the reference edge on which locked rises, delayed by whole lock windows as the logic's
-# parameter of the same name delays it. At these corners the two-run route's step run carries on past its step
-# with track_en high, and its power is read there.
-TRACK_WINDOWS = 0
+# At these corners the two-run route's step run carries on past its step with track_en high, raised where the
+# logic raises it (model.TRACK_WINDOWS), and its power is read there.
 TRACK_RUN_CORNERS = ("tt_25C_0v70",)
 
 

@@ -256,7 +256,8 @@ def step_cycles(fit, band, code, locked):
 
 def track_cycles(fit, band, code, locked):
     """Closed reference cycles from the step run's first compared edge to the edge on which track_en rises, for a
-    late and an early step: where the logic raises locked on the model's response, TRACK_WINDOWS windows later."""
+    late and an early step: where the logic raises locked on the model's response, model.TRACK_WINDOWS windows
+    later."""
     cycles = {}
     for name, sign in (("late", 1), ("early", -1)):
         errors, _ = model.closed_loop(fit, RATIO, band, code, locked["vctrl"], locked["zero"],
@@ -269,7 +270,7 @@ def track_cycles(fit, band, code, locked):
         if rise is None:
             raise model.ModelError(f"locked does not rise within {len(errors)} cycles of a "
                                    f"{sign * STEP * 1e12:+.0f} ps step in the model")
-        cycles[name] = rise + loop.TRACK_WINDOWS * model.LOCK_WINDOW_CYCLES
+        cycles[name] = rise + model.TRACK_WINDOWS * model.LOCK_WINDOW_CYCLES
     return cycles
 
 

@@ -380,7 +380,7 @@ def test_track_edge_is_where_the_model_raises_locked(monkeypatch):
         assert edges[name] == model.lock_rise(np.arange(2000) * PERIOD + errors, 1999)
     # a step that keeps every window exact opens the first window on edge 2 and ends eight windows later
     assert edges == {"late": 130, "early": 130}
-    monkeypatch.setattr(settle.loop, "TRACK_WINDOWS", 2)
+    monkeypatch.setattr(settle.model, "TRACK_WINDOWS", 2)
     assert settle.track_cycles(fit, cal.band, cal.code, locked) == {"late": 162, "early": 162}
 
 
