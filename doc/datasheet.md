@@ -125,16 +125,16 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 | Step | Reference cycles | Time (ns) |
 |---|---|---|
 | start-up wait after `enable`, over the bias start-up | 800 | 2000 |
-| wait after a ratio write, recalibration or loss of lock | 36 | 90 |
+| wait after a ratio write, recalibration or loss of lock, over the preset and the tracking reset | 96 | 240 |
 | band search, five steps of 8 cycles' settling and a 32-cycle count of fb against 32 | 5 × (8 + 32) | 500 |
-| gain count at vdd/2 - 0.1 V, after 36 cycles' settling | 36 + 256 | 730 |
-| gain count at vdd/2 + 0.1 V | 36 + 256 | 730 |
+| gain count at vdd/2 less the gain step, after 36 cycles' settling | 36 + 256 | 730 |
+| gain count at vdd/2 plus the gain step | 36 + 256 | 730 |
 | pump code = K_trim / count difference, rounded, in a sequential divider | 16 | 40 |
 | preset at whichever of the three levels counted nearest the target | 32 | 80 |
-| closing, with the divider restarted on a reference edge | 1 | 2.5 |
+| closing, with the divider restarted on a reference edge, and the gain level released a cycle later | 1 | 2.5 |
 | lock detection, 8 windows of 16 cycles with the exact count, the first opened on the restart's first fb edge | 2 + 128 | 325 |
 
-The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. From a ratio write, counting the write's three cycles, the loop closes 871 cycles (2.18 µs) later. The relock figure below adds the closed loop's settling to 25 ps, and STATUS.locked rises 130 cycles after closing when every window is exact.
+The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The gain waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. The wait of 96 cycles after a write also covers the tracking capacitor's reset, which brings vtrack from either end of its usable range to within 2 mV of its reset level in 221 ns at ss (`benches/track_reset.sp`), and with the search's settling gives 256 ns from track_en's fall to the first count. From a ratio write, counting the write's three cycles, the loop closes 931 cycles (2.33 µs) later. The relock figure below adds the closed loop's settling to 25 ps with the tracking onset, and STATUS.locked and track_en rise 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
 From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model with the logic's sequence, fitted to the schematic's block runs.
