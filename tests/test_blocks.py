@@ -468,9 +468,7 @@ def test_noise_runs_at_the_whole_fit_lock_point(monkeypatch, tmp_path, workers):
     assert np.allclose(fit.leg_up_levels_a, committed.leg_up_levels_a, rtol=1e-12, atol=0)
     assert np.allclose(fit.leg_dn_levels_a, committed.leg_dn_levels_a, rtol=1e-12, atol=0)
     assert (fit.pfd_gain, fit.pfd_gain_span_s) == pytest.approx((committed.pfd_gain, committed.pfd_gain_span_s))
-    # the committed fit predates the reset deck, and names every other file with the hash it has now
-    assert fit.sources == provenance.stamp(blocks.FIT_DECKS)
-    assert committed.sources["files"].items() < fit.sources["files"].items()
+    assert fit.sources == committed.sources == provenance.stamp(blocks.FIT_DECKS)
     assert (fit.preset_settle_s, fit.preset_step_v, fit.preset_criterion_v) == pytest.approx(
         (committed.preset_settle_s, committed.preset_step_v, committed.preset_criterion_v))
     assert finished["point"] == noise.locked_point(committed)
