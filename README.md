@@ -135,6 +135,8 @@ The `loop` bench takes its band, pump code and closing level from the model's ca
 
 A plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU at that corner, counting the 38 cycles before closing (143, 158 and 124 at tt, ss and ff, from the CPU per cycle of the clean-clone CI run on 1ddeee1, where the tt lock run took 1826 s), takes the specification's two-run route. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from. The plans at tt (166 closed cycles) and ss (202) take this route and ff (91) takes the single run. At tt the settling run read 9.09 ps of lock error and the step run 1.22% of step error, in 702 and 719 s of CPU side by side, and both runs reached vctrl 0.3798 V; the settling run's lock point was −8.06 ps against the model's 0.01 ps (`python3 -m edeclk.loop --corner tt_25C_0v70` on this change, schematic). The single run on 1ddeee1 read 7.41 ps and 2.41% in 1826 s. At ss the step run from the model's lock read 3.23% of step error in 798 s of CPU beside the 817 s settling run (3.18% on 1ddeee1, started from the settling run's lock), and the lock error was unchanged at 3.43 ps (same command at ss).
 
+At tt the step run carries on past its planted step with track_en rising on the reference edge on which the logic would raise locked in that run, found by the model's lock detector on the model's response to the same start and step, and it lasts at least 40 closed cycles after that edge. The bench prints that edge (track_edge_cycle), vtrack's move from the first whole cycle after the release to the end (track_vtrack_move_mv, after the reset switch's own kick, track_release_step_mv), whether every cycle's mean vtrack stepped the way vctrl's offset from vdd/2 asks, whether every fb period after the edge held exactly 8 ring cycles (track_counts_exact) and the greatest phase error after the edge (track_error_max_ps), and fails if vtrack moves the wrong way, a count is not exact or that error exceeds 25 ps. step_error_pct compares only the cycles before the edge. power_mw comes from the last 20 cycles, with track_en high and the gain-step mirrors off, and the same run splits it by block through a 0 V sense source in each block's supply lead of a copy of the top level (power_ring_mw and the like), because ngspice probes the terminal currents of top-level instances only. At tt the edge came 130 cycles after closing with vctrl 29.9 mV above vdd/2, and vtrack rose 0.105 mV in the 38 cycles after it, every count stayed exact and the phase error stayed within 5.41 ps. The run took 170 closed cycles and 2859 s of CPU against 1312 s for the settling run beside it, power_mw read 1.383 mW and step_error_pct 1.154% (`signoff sim signoff/edeclk.toml loop --corner tt_25C_0v70` on 2e92430, schematic, on a machine shared with other runs).
+
 The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. The PFD is enabled a cycle ahead of the release and runs one measured cycle, and the settling takes steps of up to 5 ns. A seed whose time step stalls runs again with 1 ns steps, and the bench prints how many did as fine_step_seeds. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 
 The bench measured three cycles a block before (fb 0, +30 and −30 ps behind the reference, and the zero of the net charge between them). Four seeds at each corner ran side by side with both benches (`python3 -m edeclk.pump --corner NAME --seeds 4`, schematic). The one-cycle bench used 57% of the CPU (250 against 441 s at ss, 289 against 498 s at tt, 315 against 563 s at ff), and its worst case moved from 9.28 to 9.34 ps at tt, 9.13 to 9.45 ps at ss and 10.53 to 10.43 ps at ff. Every case at codes 24 and 33 read within 0.33 ps of the three-cycle bench. At code 125 a cycle with fb 30 ps off delivered up to 15% more charge per ps than the DC current at ss, so those cases read up to 0.89 ps larger now. With fb 0 and ±6 ps the first two seeds give a worst case of 7.95, 8.49 and 8.01 ps at tt, ss and ff, 1.0 to 2.4 ps below both benches, because near zero phase the net charge per cycle rises about 30% faster per ps than the DC current, and slower further out. The bench therefore reads the worst cases large, and is kept because it needs no guess of where the zero lies. The bench also ran a warm-up cycle before each measured one and settled with steps of up to 1 ns. Without the warm-up and with 5 ns steps, seeds 1 to 4 read every case within 0.17 ps of the clean-clone CI run on 1ddeee1 at each corner (worst case 9.055 to 9.062 ps at tt, 8.341 to 8.344 ps at ss, 10.058 to 10.137 ps at ff), and at tt the four seeds took 162 s of CPU against 302 s for the old bench run beside them (`python3 -m edeclk.pump`'s seed runs, schematic).
