@@ -353,7 +353,7 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 
 ## Power
 
-The loop bench measures the supply power of the whole IP in lock at 3.2 GHz, phase buffers included and spine stages not (rows table). The phases table splits it by block at every ratio (`doc/phases.md`, schematic). The logic's power comes from the flow's report.
+The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt step run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
 | Block, tt, 3.2 GHz | mW |
@@ -367,7 +367,7 @@ The loop bench measures the supply power of the whole IP in lock at 3.2 GHz, pha
 | total | 1.75 |
 <!-- end of generated power -->
 
-The specification allows 20 mW at typical. The release run on fe7e236 measured 2.01 mW at tt in lock (rows table, the step run of the two-run route). The split by block above comes from the earlier phases table, made before the preset's gain-step mirrors, which now run all the time, and before the tracking path, whose reset divider the lock decks draw because they hold track_en low (0.11 mW at tt). The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
+The specification allows 20 mW at typical. The gain-step mirrors run only while preset is high and the tracking reset divider only while track_en is low, so neither draws in lock. Before both, the release run on fe7e236 measured 2.01 mW at tt with track_en low. The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
 
 ## Logic implementation
 
