@@ -326,7 +326,7 @@ The revision with the tracking path, the locked flag and the drift rows was revi
      - Switching the tracking path on was in no budget. The OTA integrates the band residual onto vtrack and the main loop follows the ramp with a standing pump offset, while relock is still judged.
      - moderate
      - The model's plant carries vtrack, with the OTA's measured gm, output limit and reset. Relock and the locked flag raise track_en at the logic's edge. The blocks bench prints the onset's greatest standing offset over ratios 4 to 8.
-     - ``track_onset_offset_ps`` from the blocks bench, 7.69 / 6.92 / 6.71 ps at tt / ss / ff (model), added to the pump bench's worst seed in ``doc/pump.md`` (17.1 / 16.9 / 17.5 ps against 25). relock and locked_flag rows with the onset (locked_us 2.6525 µs at every corner).
+     - ``track_onset_offset_ps`` from the blocks bench, 7.69 / 6.74 / 6.83 ps at tt / ss / ff (model, clean-clone CI run on 31c040b), added to the pump bench's worst seed in ``doc/pump.md`` (under 18 ps against 25). relock and locked_flag rows with the onset (locked_us 2.6525 µs at every corner).
    * - TR5
      - The gain-step sink and source always ran, steered to a supply when idle, which took about 0.51 mW of the IP's 2.01 mW in lock, and the power row was measured with track_en low, so it also carried the reset divider.
      - moderate

@@ -76,7 +76,7 @@ The logic raises track_en on the reference edge on which STATUS.locked rises, an
 
 The tracking loop's unity-gain frequency is f_t = gm · K_track / (2π · C · KVCO). Once locked the model's loop gain becomes KVCO · (1 + ω_t/s) / s in place of KVCO / s, a pole at zero and a zero at ω_t. track_en falls on a ratio write, a recalibration request, a missed lock window, with enable low and in FAILED, and the reset then brings vtrack from either end of its usable range to within 2 mV of its reset level in 148, 221 and 91 ns at tt, ss and ff (`benches/track_reset.sp`). The logic waits 96 reference cycles after a write before the band search, which with the search's settling gives 256 ns from track_en's fall to the first count, and the blocks bench fails when the reset takes longer.
 
-When tracking starts, the OTA integrates the band residual onto vtrack, and the main loop follows that ramp with a standing pump offset until it ends. The model's relock and locked flag therefore run the plant with track_en rising at the logic's edge, with the OTA's measured transconductance and output limit. The blocks bench prints the greatest standing offset over ratios 4 to 8 as track_onset_offset_ps, 7.69, 6.92 and 6.71 ps at tt, ss and ff (model), which with the pump bench's worst seed stays under 17.5 ps at every corner (`doc/pump.md`).
+When tracking starts, the OTA integrates the band residual onto vtrack, and the main loop follows that ramp with a standing pump offset until it ends. The model's relock and locked flag therefore run the plant with track_en rising at the logic's edge, with the OTA's measured transconductance and output limit. The blocks bench prints the greatest standing offset over ratios 4 to 8 as track_onset_offset_ps, 7.69, 6.74 and 6.83 ps at tt, ss and ff (model, blocks bench of the clean-clone CI run on 31c040b), which with the pump bench's worst seed stays under 18 ps at every corner (`doc/pump.md` gives the same sum on the filter before its gain-step branch).
 
 The blocks bench measures the path at its corner (`edeclk/track.py`):
 
