@@ -503,8 +503,17 @@ def all_figures(fit):
         figures["pm_min_deg"] = min(margins)
         if changes:
             figures.update(track_figures(fit, min(bandwidths), changes, tails, problems))
+    # A loop that has not settled by the end of the model's run is a measured relock longer than that run, so the
+    # run's length is printed as the figure and the relock row judges it.
     try:
-        seconds, cal = model.relock(fit)
+        try:
+            seconds, cal = model.relock(fit)
+            figures["relock_settled"] = 1
+        except model.NotSettled as unsettled:
+            seconds, cal = unsettled.bound_s, unsettled.cal
+            figures["relock_settled"] = 0
+            print(f"blocks bench: relock: {unsettled}, so relock_us is the run's length, a lower bound",
+                  file=sys.stderr)
         figures["relock_us"] = seconds * 1e6
         vctrl = fit.vctrl_for(cal.band, 8 * model.FREF)
         if vctrl is not None:

@@ -54,6 +54,15 @@ class ModelError(ValueError):
     pass
 
 
+class NotSettled(ModelError):
+    """A closed loop whose phase error did not stay within the lock tolerance by the end of its run."""
+
+    def __init__(self, message, bound_s, cal):
+        super().__init__(message)
+        self.bound_s = bound_s          # the relock is longer than this
+        self.cal = cal
+
+
 class StaleFit(ModelError):
     pass
 
@@ -902,8 +911,8 @@ def relock(fit, ratio_from=6, ratio_to=8, count_error=(0, 0), offset_s=None):
             raise ModelError(f"closed loop: {failure}")
         settled.append(settled_after(errors))
         if settled[-1] is None:
-            raise ModelError(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
-                             f"{offset * 1e12:+.1f} ps")
+            raise NotSettled(f"no lock within {LOCK_TIMEOUT * 1e6:.0f} us of closing with the lock point at "
+                             f"{offset * 1e12:+.1f} ps", (WRITE_CYCLES + open_cycles() + len(errors)) * T_REF, cal)
     return (WRITE_CYCLES + open_cycles() + max(settled)) * T_REF, cal
 
 

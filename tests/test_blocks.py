@@ -516,3 +516,17 @@ def test_calibration_failure_leaves_the_noise_out(monkeypatch, tmp_path):
                                                              "tt_25C_0v70", 2)
     assert estimates is None and "calibration" in str(failure)
     assert not any(name.startswith("noise_") for name in order)
+
+
+def test_unsettled_relock_prints_the_run_length_as_a_failing_figure(monkeypatch):
+    fit = synthetic()
+    cal = model.calibrate(fit, 8)
+
+    def unsettled(fit):
+        raise model.NotSettled("no lock within 2 us", 4.3275e-6, cal)
+    monkeypatch.setattr(model, "relock", unsettled)
+    monkeypatch.setattr(blocks, "locked_figures", lambda fit: {"locked_us": 2.0})
+    monkeypatch.setattr(blocks, "onset_figures", lambda fit: {"track_onset_offset_ps": 7.0})
+    figures, problems = blocks.all_figures(fit)
+    assert figures["relock_us"] == pytest.approx(4.3275) and figures["relock_settled"] == 0
+    assert not any(problem.startswith("relock:") for problem in problems)

@@ -911,3 +911,16 @@ def test_lock_point_on_the_reference_edge_keeps_every_fb_edge():
                                   100e-12, 700, offset_s=0.0)
     assert np.all(np.isfinite(errors))
     assert abs(errors[-1]) < 1e-15
+
+
+def test_relock_that_never_settles_gives_the_run_length():
+    fit = synthetic()
+    fit.leg_up_a = [value * 1e-3 for value in fit.leg_up_a]
+    fit.leg_dn_a = [value * 1e-3 for value in fit.leg_dn_a]
+    if fit.leg_levels_v:
+        fit.leg_up_levels_a = [[value * 1e-3 for value in row] for row in fit.leg_up_levels_a]
+        fit.leg_dn_levels_a = [[value * 1e-3 for value in row] for row in fit.leg_dn_levels_a]
+    with pytest.raises(model.NotSettled) as unsettled:
+        model.relock(fit)
+    bound = (model.WRITE_CYCLES + model.open_cycles() + int(model.LOCK_TIMEOUT / model.T_REF)) * model.T_REF
+    assert unsettled.value.bound_s == pytest.approx(bound, abs=2 * model.T_REF)

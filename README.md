@@ -15,39 +15,39 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI).
+From clean-clone CI run on 31c040b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
-| lock_typical | at most 25 | ps | 9.022 |  |  | 15.98 | transistors, schematic |
-| lock_corners | at most 25 | ps | 9.022 | 3.373 | 8.726 | 15.98 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.217 | 3.222 | 3.352 | 16.65 | model against schematic |
-| static_phase | at most 25 | ps | 9.451 | 9.942 | 10.75 | 14.25 | transistors, schematic |
+| power | at most 20 | mW | 1.383 |  |  | 18.62 | transistors, schematic |
+| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | transistors, schematic |
+| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against schematic |
+| static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
 | band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.553 | 8.593 | 1.373 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 10.64 | 11.23 | 10.47 | 2.77 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.2 | 62.05 | 61.2 | 6.201 | model |
-| relock | at most 3 | us | 2.495 | 2.583 | 2.328 | 0.4175 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.308 | 2.189 | 1.055 | 1.811 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -98.65 | -100.9 | -95.24 | 60.24 | model |
+| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.782 | 8.445 | 1.373 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.67 | 11.23 | 10.19 | 2.77 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.19 | 62.05 | 61.05 | 6.051 | model |
+| relock | at most 3 | us | 2.645 | 2.825 | 2.505 | 0.175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.299 | 2.169 | 1.066 | 1.831 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.47 | -100.7 | -95.55 | 60.55 | model |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0443 |  |  | 0.0443 | extracted layout |
-| flow_hold | at least 0 | ns | 0.0234 |  |  | 0.0234 | extracted layout |
-| locked_flag | at most 3 | us | 2.502 | 2.502 | 2.502 | 0.4975 | model with the logic's sequence |
+| flow_setup | at least 0 | ns | 0.0517 |  |  | 0.0517 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0228 |  |  | 0.0228 | extracted layout |
+| locked_flag | at most 3 | us | 2.652 | 2.652 | 2.652 | 0.3475 | model with the logic's sequence |
 | drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
-| drift_bandwidth_low | at least 6.5 | MHz | 7.36 | 10.93 | 6.006 | -0.494 (unmet) | model with ring runs on the schematic |
-| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.36 | 8.884 | 0.6367 | model with ring runs on the schematic |
-| drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
+| drift_bandwidth_low | at least 6.5 | MHz | 7.499 | 11.2 | 5.92 | -0.58 (unmet) | model with ring runs on the schematic |
+| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.67 | 8.598 | 0.329 | model with ring runs on the schematic |
+| drift_phase_margin | at least 55 | deg | 64.13 | 58.87 | 56.5 | 1.496 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run ended SIGNOFF FAIL, held by one row alone: drift_bandwidth_low reads 6.01 MHz at ff against 6.5, on `signoff/pending` after three recorded attempts (`doc/failures.md`, drift after lock), and a release run allows nothing open. The other 24 items of the specification passed at every corner and the four planted faults were all caught (spec phase 2074 s, faults 1103 s). The run took 3275 s from the start of the unit tests to the verdict, over the 45 minutes that CI must keep, so the CI time stays on the pending list. The pump bench at ff took 1617 s of CPU, because 14 of its 30 seeds stalled on the reference buffer with 5 ns settling steps and ran again with 1 ns steps. A clean-clone CI run on e1e3cee, the commit before, was stopped when its pump bench at ff failed on the first such stall (seed 8), which fe7e236 mends; an earlier one on 15d36e2 was stopped when a parallel make broke the flow (`doc/failures.md`, logic flow). The landing's own CI run is the first clean-clone CI run of fe7e236.
+That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone, started 07:42 UTC on 2026-12-25) ended SIGNOFF FAIL, held by one fault: cp_leg32_half_fins gave no bandwidth_low figure at ss, because its faulted blocks bench exited non-zero when the model's relock did not settle within its 2 µs run, although that bench printed 5.07 MHz (the faulted tt and ff benches printed 4.95 and 6.10 MHz and the other three faults were caught). The commit after it prints an unsettled relock as the run's length, a failing lower bound of 4.33 µs there, instead of failing the bench, and the landing's CI run is the first whole run of that. In its spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5 (6.01 MHz before the filter's gain-step branch raised the ff gain steps by 2.2%). Its spec phase took 3674 s and the faults phase 2264 s, because a standalone loop bench at tt and a pump bench at ff shared the machine for its first 35 minutes, so its time is not comparable with the release run on fe7e236 (3275 s) and stays on the pending list. The lock rows at tt and ss still come from the settling run with behavioural ring and divider, although the Source cells say transistors (`signoff/pending`, lock-typical-route). At tt the step run carried on with track_en high for 40 cycles and read power in lock with the gain-step mirrors and the tracking reset divider off, 1.383 mW against 2.01 mW before.
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 

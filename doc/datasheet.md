@@ -137,84 +137,84 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The gain waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. The wait of 96 cycles after a write also covers the tracking capacitor's reset, which brings vtrack from either end of its usable range to within 2 mV of its reset level in 221 ns at ss (`benches/track_reset.sp`), and with the search's settling gives 256 ns from track_en's fall to the first count. From a ratio write, counting the write's three cycles, the loop closes 931 cycles (2.33 µs) later. The relock figure below adds the closed loop's settling to 25 ps with the tracking onset, and STATUS.locked and track_en rise 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model with the logic's sequence, fitted to the schematic's block runs.
+From clean-clone CI run on 31c040b. Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| relock, ratio 6 to 8, to within 25 ps (us) | 2.50 | 2.58 | 2.33 |
-| STATUS.locked, ratio 6 to 8 (us) | 2.50 | 2.50 | 2.50 |
+| relock, ratio 6 to 8, to within 25 ps (us) | 2.65 | 2.83 | 2.50 |
+| STATUS.locked, ratio 6 to 8 (us) | 2.65 | 2.65 | 2.65 |
 | band chosen at ratio 8 | 2 | 0 | 4 |
-| pump code chosen at ratio 8 | 49 | 39 | 56 |
-| slowest closed-loop pole (ns) | 63 | 100 | 32 |
+| pump code chosen at ratio 8 | 50 | 40 | 54 |
+| slowest closed-loop pole (ns) | 64 | 101 | 33 |
 | bias start from a supply ramp (ns) | 45 | 69 | 24 |
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
+From clean-clone CI run on 31c040b. Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | band | 2 | 0 | 4 |
-| gain count difference | not printed | not printed | 44 |
-| pump code | 49 | 39 | 56 |
-| closing level, gain steps from the preset level | +1 | -1 | -1 |
-| ring frequency at the closing level, from 3.2 GHz (%) | +3.46 | -2.75 | -2.26 |
-| start phase error (ps) | 940 | 918 | 1004 |
+| gain count difference | not printed | not printed | 45 |
+| pump code | 50 | 40 | 54 |
+| closing level, gain steps from the preset level | +1 | -1 | +0 |
+| ring frequency at the closing level, from 3.2 GHz (%) | +3.31 | -2.87 | +5.85 |
+| start phase error (ps) | 730 | 846 | 834 |
 | two-run route (1) or one run of the whole deck (not printed) | 1 | 1 | not printed |
-| planned reference cycles | 166 | 202 | 91 |
-| closed reference cycles | 166 | 202 | 91 |
-| vbn from its level settled with the code, at closing (mV) | -0.34 | -0.52 | -0.33 |
-| vbpr from its level settled with the code, at closing (mV) | +0.45 | +0.96 | +0.41 |
-| vdump from its level settled with the code, at closing (mV) | -0.32 | +0.30 | +0.21 |
-| phase error over the last 20 cycles (ps) | 9.0 | 3.4 | 8.7 |
-| locked control voltage (V) | 0.380 | 0.281 | 0.336 |
-| supply power in lock (mW) | 2.01 | 1.58 | 2.46 |
-| CPU time of the lock run (s) | not printed | not printed | 1378 |
-| CPU time of the settling run (s) | 860 | 994 | not printed |
-| model agreement of the settling run, not the row's figure (%) | 2.2 | 2.1 | not printed |
-| reference cycles started in lock | 69 | 82 | not printed |
+| planned reference cycles | 164 | 203 | 104 |
+| closed reference cycles | 164 | 203 | 104 |
+| vbn from its level settled with the code, at closing (mV) | -0.55 | -0.60 | -0.40 |
+| vbpr from its level settled with the code, at closing (mV) | +0.68 | +0.86 | +0.40 |
+| vdump from its level settled with the code, at closing (mV) | -0.45 | +0.37 | -0.01 |
+| phase error over the last 20 cycles (ps) | 8.9 | 3.3 | 1.2 |
+| locked control voltage (V) | 0.380 | 0.281 | 0.337 |
+| supply power in lock (mW) | 1.38 | 1.10 | 1.93 |
+| CPU time of the lock run (s) | not printed | not printed | 2268 |
+| CPU time of the settling run (s) | 1221 | 1491 | not printed |
+| model agreement of the settling run, not the row's figure (%) | 2.1 | 1.8 | not printed |
+| reference cycles started in lock | 68 | 80 | not printed |
 | ring cycles per fb period started in lock, least | 8 | 8 | not printed |
 | ring cycles per fb period started in lock, most | 8 | 8 | not printed |
-| planted phase step started in lock (ps) | +250.0 | -247.7 | not printed |
-| step left at the end of the run started in lock (ps) | -9.7 | +3.5 | not printed |
+| planted phase step started in lock (ps) | +249.7 | -247.7 | not printed |
+| step left at the end of the run started in lock (ps) | -9.7 | +3.6 | not printed |
 | step pulled back (1) | 1 | 1 | not printed |
-| model agreement (%) | 1.2 | 3.2 | 3.4 |
-| CPU time of the run started in lock (s) | 891 | 957 | not printed |
+| model agreement (%) | 1.2 | 3.2 | 4.0 |
+| CPU time of the run started in lock (s) | 2665 | 1346 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI).
+From clean-clone CI run on 31c040b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 2.008 |  |  | 17.99 | transistors, schematic |
-| lock_typical | at most 25 | ps | 9.022 |  |  | 15.98 | transistors, schematic |
-| lock_corners | at most 25 | ps | 9.022 | 3.373 | 8.726 | 15.98 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.217 | 3.222 | 3.352 | 16.65 | model against schematic |
-| static_phase | at most 25 | ps | 9.451 | 9.942 | 10.75 | 14.25 | transistors, schematic |
+| power | at most 20 | mW | 1.383 |  |  | 18.62 | transistors, schematic |
+| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | transistors, schematic |
+| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | transistors, schematic |
+| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against schematic |
+| static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
 | band_overlap | at least 10 | % | 52.19 | 37.09 | 60.48 | 27.09 | transistors, schematic |
-| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.553 | 8.593 | 1.373 | model from this corner's block runs |
-| bandwidth_high | at most 14 | MHz | 10.64 | 11.23 | 10.47 | 2.77 | model from this corner's block runs |
-| phase_margin | at least 55 | deg | 64.2 | 62.05 | 61.2 | 6.201 | model |
-| relock | at most 3 | us | 2.495 | 2.583 | 2.328 | 0.4175 | model with the logic's sequence |
-| jitter | at most 4 | ps | 1.308 | 2.189 | 1.055 | 1.811 | model estimate |
-| ref_spur | at most -35 (stretch) | dBc | -98.65 | -100.9 | -95.24 | 60.24 | model |
+| bandwidth_low | at least 6.5 | MHz | 7.873 | 8.782 | 8.445 | 1.373 | model from this corner's block runs |
+| bandwidth_high | at most 14 | MHz | 10.67 | 11.23 | 10.19 | 2.77 | model from this corner's block runs |
+| phase_margin | at least 55 | deg | 64.19 | 62.05 | 61.05 | 6.051 | model |
+| relock | at most 3 | us | 2.645 | 2.825 | 2.505 | 0.175 | model with the logic's sequence |
+| jitter | at most 4 | ps | 1.299 | 2.169 | 1.066 | 1.831 | model estimate |
+| ref_spur | at most -35 (stretch) | dBc | -98.47 | -100.7 | -95.55 | 60.55 | model |
 | logic_bench | at most 0 |  | 0 |  |  | 0 | RTL |
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0443 |  |  | 0.0443 | extracted layout |
-| flow_hold | at least 0 | ns | 0.0234 |  |  | 0.0234 | extracted layout |
-| locked_flag | at most 3 | us | 2.502 | 2.502 | 2.502 | 0.4975 | model with the logic's sequence |
+| flow_setup | at least 0 | ns | 0.0517 |  |  | 0.0517 | extracted layout |
+| flow_hold | at least 0 | ns | 0.0228 |  |  | 0.0228 | extracted layout |
+| locked_flag | at most 3 | us | 2.652 | 2.652 | 2.652 | 0.3475 | model with the logic's sequence |
 | drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
-| drift_bandwidth_low | at least 6.5 | MHz | 7.36 | 10.93 | 6.006 | -0.494 (unmet) | model with ring runs on the schematic |
-| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.36 | 8.884 | 0.6367 | model with ring runs on the schematic |
-| drift_phase_margin | at least 55 | deg | 64.13 | 59.29 | 56.73 | 1.734 | model with ring runs on the schematic |
+| drift_bandwidth_low | at least 6.5 | MHz | 7.499 | 11.2 | 5.92 | -0.58 (unmet) | model with ring runs on the schematic |
+| drift_bandwidth_high | at most 14 | MHz | 10.78 | 13.67 | 8.598 | 0.329 | model with ring runs on the schematic |
+| drift_phase_margin | at least 55 | deg | 64.13 | 58.87 | 56.5 | 1.496 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
 Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz against 6.5, listed after three recorded attempts). Relock now keeps 0.42 µs and the locked flag 0.50 µs at their worst corners, since the faster preset shortened the logic's waits from 72 to 36 cycles. The static phase error keeps 14.25 ps and the quadrature 2.1 ps. The reference spur row is a stretch goal. Every model figure comes from `edeclk/model.py` fitted at that corner to the block runs of the same run, and the jitter is an estimate from simulated sensitivities and device noise, not a measured random jitter, since ngspice's devices are silent in transient.
@@ -224,7 +224,7 @@ Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz agai
 The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
 
 <!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Transistor schematic with mismatch.
+From clean-clone CI run on 31c040b. Transistor schematic with mismatch.
 
 | Pump bench, 30 seeds | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -232,13 +232,13 @@ From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a cl
 | worst seed | 11 | 5 | 11 |
 | its control voltage (V) | 0.350 | 0.200 | 0.367 |
 | its pump code | 33 | 24 | 33 |
-| worst at the least code (ps) | -9.06 | -9.94 | -10.14 |
+| worst at the least code (ps) | -9.01 | -9.94 | -10.11 |
 | unit current over seeds, least (uA) | 1.127 | 1.233 | 1.077 |
 | unit current over seeds, greatest (uA) | 1.408 | 1.412 | 1.448 |
-| filter leakage (nA) | -18.1 | -20.7 | -20.1 |
+| filter leakage (nA) | -18.1 | -20.9 | -20.1 |
 | design target (ps) | 15 | 15 | 15 |
 | seeds | 30 | 30 | 30 |
-| CPU time (s) | 1221 | 1086 | 1617 |
+| CPU time (s) | 2102 | 1787 | 2958 |
 <!-- end of generated pump -->
 
 ## Doubled wire loads
@@ -279,57 +279,57 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model estimate from simulated sensitivities and device noise.
+From clean-clone CI run on 31c040b. Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| ring, thermal and flicker | 1.08 | 2.04 | 0.78 |
-| pump | 0.45 | 0.35 | 0.48 |
-| loop filter resistor | 0.58 | 0.69 | 0.51 |
+| ring, thermal and flicker | 1.07 | 2.02 | 0.80 |
+| pump | 0.45 | 0.35 | 0.47 |
+| loop filter resistor | 0.58 | 0.68 | 0.52 |
 | refbuf, PFD and divider | 0.08 | 0.13 | 0.05 |
-| tracking path | 0.06 | 0.08 | 0.08 |
-| root sum of squares | 1.31 | 2.19 | 1.06 |
+| tracking path | 0.05 | 0.07 | 0.08 |
+| root sum of squares | 1.30 | 2.17 | 1.07 |
 <!-- end of generated jitter -->
 
 A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
 
 <!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
+From clean-clone CI run on 31c040b. Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
 
 | Jitter at 3.2 GHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | period | 0.193 | 0.336 | 0.145 |
-| cycle to cycle | 0.268 | 0.471 | 0.201 |
-| 1 UI accumulated | 0.135 | 0.236 | 0.102 |
+| cycle to cycle | 0.269 | 0.471 | 0.201 |
+| 1 UI accumulated | 0.135 | 0.236 | 0.101 |
 | 2 UI accumulated | 0.193 | 0.336 | 0.145 |
-| 3 UI accumulated | 0.238 | 0.413 | 0.180 |
+| 3 UI accumulated | 0.239 | 0.413 | 0.180 |
 | 4 UI accumulated | 0.278 | 0.479 | 0.210 |
 | 5 UI accumulated | 0.313 | 0.538 | 0.237 |
-| 6 UI accumulated | 0.345 | 0.592 | 0.263 |
-| 7 UI accumulated | 0.376 | 0.642 | 0.287 |
-| 8 UI accumulated | 0.404 | 0.689 | 0.309 |
-| 9 UI accumulated | 0.432 | 0.733 | 0.331 |
-| 10 UI accumulated | 0.459 | 0.776 | 0.352 |
-| 11 UI accumulated | 0.484 | 0.817 | 0.372 |
-| 12 UI accumulated | 0.509 | 0.856 | 0.392 |
-| 13 UI accumulated | 0.533 | 0.894 | 0.411 |
-| 14 UI accumulated | 0.556 | 0.931 | 0.430 |
-| 15 UI accumulated | 0.579 | 0.967 | 0.448 |
-| 16 UI accumulated | 0.601 | 1.002 | 0.465 |
-| 17 UI accumulated | 0.623 | 1.036 | 0.483 |
-| 18 UI accumulated | 0.644 | 1.070 | 0.500 |
-| 19 UI accumulated | 0.665 | 1.102 | 0.516 |
-| 20 UI accumulated | 0.685 | 1.134 | 0.532 |
-| 21 UI accumulated | 0.705 | 1.165 | 0.548 |
-| 22 UI accumulated | 0.725 | 1.195 | 0.564 |
-| 23 UI accumulated | 0.744 | 1.225 | 0.579 |
-| 24 UI accumulated | 0.763 | 1.255 | 0.594 |
-| 25 UI accumulated | 0.781 | 1.283 | 0.609 |
-| 26 UI accumulated | 0.800 | 1.312 | 0.623 |
-| 27 UI accumulated | 0.817 | 1.339 | 0.637 |
-| 28 UI accumulated | 0.835 | 1.367 | 0.651 |
-| 29 UI accumulated | 0.852 | 1.393 | 0.664 |
-| 30 UI accumulated | 0.869 | 1.420 | 0.677 |
+| 6 UI accumulated | 0.346 | 0.592 | 0.262 |
+| 7 UI accumulated | 0.376 | 0.642 | 0.285 |
+| 8 UI accumulated | 0.405 | 0.689 | 0.308 |
+| 9 UI accumulated | 0.433 | 0.734 | 0.330 |
+| 10 UI accumulated | 0.459 | 0.777 | 0.350 |
+| 11 UI accumulated | 0.485 | 0.818 | 0.371 |
+| 12 UI accumulated | 0.510 | 0.857 | 0.390 |
+| 13 UI accumulated | 0.534 | 0.895 | 0.409 |
+| 14 UI accumulated | 0.557 | 0.932 | 0.427 |
+| 15 UI accumulated | 0.580 | 0.968 | 0.445 |
+| 16 UI accumulated | 0.602 | 1.003 | 0.463 |
+| 17 UI accumulated | 0.624 | 1.038 | 0.480 |
+| 18 UI accumulated | 0.646 | 1.071 | 0.497 |
+| 19 UI accumulated | 0.666 | 1.104 | 0.513 |
+| 20 UI accumulated | 0.687 | 1.135 | 0.530 |
+| 21 UI accumulated | 0.707 | 1.167 | 0.545 |
+| 22 UI accumulated | 0.727 | 1.197 | 0.561 |
+| 23 UI accumulated | 0.746 | 1.227 | 0.576 |
+| 24 UI accumulated | 0.765 | 1.257 | 0.591 |
+| 25 UI accumulated | 0.783 | 1.285 | 0.605 |
+| 26 UI accumulated | 0.801 | 1.314 | 0.619 |
+| 27 UI accumulated | 0.819 | 1.342 | 0.633 |
+| 28 UI accumulated | 0.837 | 1.369 | 0.647 |
+| 29 UI accumulated | 0.854 | 1.396 | 0.660 |
+| 30 UI accumulated | 0.871 | 1.422 | 0.673 |
 <!-- end of generated clock jitter -->
 
 ## Temperature and supply drift after calibration
@@ -339,14 +339,14 @@ A calibrated loop keeps its band and pump code while the die's supply and temper
 We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current. The blocks bench runs these cases at its own corner. `make drift` writes the same cases for the three corners with the ring and tracking path check into `doc/drift.md`, whose table was made on de6656f, before the faster preset and the bias change, so its figures differ from those below.
 
 <!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From release run on fe7e236 (`signoff run signoff/edeclk.toml --release` in a clean clone with an empty HOME, outside CI). Model with ring and pump runs on the schematic at the moved conditions.
+From clean-clone CI run on 31c040b. Model with ring and pump runs on the schematic at the moved conditions.
 
 | Calibration held, supply and temperature moved | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | cases unlocked | 0 | 0 | 0 |
-| least unity-gain frequency (MHz) | 7.36 | 10.93 | 6.01 |
-| greatest unity-gain frequency (MHz) | 10.78 | 13.36 | 8.88 |
-| least phase margin (deg) | 64.1 | 59.3 | 56.7 |
+| least unity-gain frequency (MHz) | 7.50 | 11.20 | 5.92 |
+| greatest unity-gain frequency (MHz) | 10.78 | 13.67 | 8.60 |
+| least phase margin (deg) | 64.1 | 58.9 | 56.5 |
 <!-- end of generated drift -->
 
 Every case holds lock. The tracking path holds vctrl but not the ring's gain, and KVCO at vdd/2 drifts more than its share. A loop calibrated at ff and heated to 125 °C at 0.665 V falls to 6.01 MHz, so drift_bandwidth_low is unmet there, and one calibrated at ss and cooled to -40 °C at 0.735 V reaches 13.36 MHz with vtrack at the bottom of its range (`doc/failures.md`). A transistor check at ss, ratio 8, moved to -40 °C and 0.735 V, with the tracking block driving vtrack from the predicted level, ran at 3.2009 GHz against 3.2 GHz (`make drift` on de6656f, before the bias change).
@@ -356,15 +356,19 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt step run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
-| Block, tt, 3.2 GHz | mW |
+From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started in lock and carried on with track_en high, over its last 20 reference cycles, each group of blocks through its own supply lead.
+
+| Block, 3.2 GHz in lock (mW) | tt_25C_0v70 |
 |---|---|
-| ring and bank | 0.677 |
+| ring and band bank | 0.683 |
 | eight phase buffers into spine stages | 0.054 |
-| divbuf and divider | 0.010 |
-| refbuf, PFD, bias, pump and filter in lock, code 33 | 0.525 |
-| analog IP, sum | 1.265 |
-| logic, flow's report at the fast corner with fb at 2 GHz | 0.488 |
-| total | 1.75 |
+| divbuf, its seven matching loads and divider | 0.010 |
+| refbuf | 0.000 |
+| PFD | 0.016 |
+| bias, pump and filter | 0.619 |
+| tracking path | 0.001 |
+| analog IP, sum | 1.383 |
+| track_en high over the window (1) | 1 |
 <!-- end of generated power -->
 
 The specification allows 20 mW at typical. The gain-step mirrors run only while preset is high and the tracking reset divider only while track_en is low, so neither draws in lock. Before both, the release run on fe7e236 measured 2.01 mW at tt with track_en low. The ring draws far less than the 4 mW planned, and its jitter still meets its limit.
