@@ -111,7 +111,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 | ss_125C_0v665 | 0 | 1.24 | -0.05 | 0.31 | -0.01 |
 | ss_125C_0v665 | +1 | 1.48 | -0.11 | 0.38 | -0.03 |
 
-  With the new drive the loop bench at ff ran its lock run through closing without the finer-step retry (lock_fine_step 0) and read 8.73 ps of lock error, 2.463 mW, 3.35% step error and the same 91 planned cycles as the clean-clone CI run (8.97 ps, 2.463 mW, 3.16%), and at tt it read 7.09 ps, 2.008 mW, 1.84% step error and 166 planned cycles, also without the retry, against 7.41 ps, 2.008 mW and 2.41% in the CI run. The blocks bench at ss read preset_tau_ns 18.34 and preset_cycles 33.78 with every other figure as before (`python3 -m edeclk.loop --corner C` at ff and tt and `python3 -m edeclk.blocks --corner ss_125C_0v665` on 553fa26, schematic and model). The kick that remains at the lower level comes from the gain step's sink, whose steering switch still takes gain_dn straight from the pin and releases the divider's current before the preset gates open. It was not mended here.
+  With the new drive the loop bench at ff ran its lock run through closing without the finer-step retry (lock_fine_step 0) and read 8.73 ps of lock error, 2.463 mW, 3.35% step error and the same 91 planned cycles as the clean-clone CI run (8.97 ps, 2.463 mW, 3.16%), and at tt it read 7.09 ps, 2.008 mW, 1.84% step error and 166 planned cycles, also without the retry, against 7.41 ps, 2.008 mW and 2.41% in the CI run. The blocks bench at ss read preset_tau_ns 18.34 and preset_cycles 33.78 with every other figure as before (`python3 -m edeclk.loop --corner C` at ff and tt and `python3 -m edeclk.blocks --corner ss_125C_0v665` on 553fa26, schematic and model). The kick that remains at the lower level comes from the gain step's sink, whose steering switch still takes gain_dn straight from the pin and releases the divider's current before the preset gates open. The gain-step bias branch and the logic's release of the gain level a cycle after closing later took it under 0.09 mV at every corner (Gain-step bias branch, below).
 - **The down step settles slowest.** vbn dips by 2 to 3 mV while vctrl steps and recovers over about 100 ns, and only the down step takes its current from vbn, so it needs 81 ns at ss against 72 ns for the release (74 against 48 ns at tt). The fit carries the slowest step, so the waits and the model include this tail.
 
 ## Noise estimate
