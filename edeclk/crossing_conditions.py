@@ -1,4 +1,5 @@
 import math
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,3 +101,17 @@ def write_crossing(crossing, folder, cells=None):
 
 def committed_fit(corner):
     return ROOT / "tests" / "cases" / f"fit_{corner}.json"
+
+
+def head_commit():
+    """The checkout's commit, marked as changed when its tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True, capture_output=True,
+                                text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as failure:
+        raise CrossingError(f"git cannot name the checkout's commit: {failure}")
+    if not commit:
+        raise CrossingError("git names no commit")
+    return commit + (" with changes" if changed else "")

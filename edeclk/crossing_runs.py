@@ -10,7 +10,8 @@ import numpy as np
 
 from edeclk import blocks, measure, model, phases, provenance, pump
 from edeclk.crossing_checks import PFD_STEP_PS, fit_figures
-from edeclk.crossing_conditions import CrossingError, committed_fit, crossing_params, number, write_crossing
+from edeclk.crossing_conditions import (CrossingError, committed_fit, crossing_params, head_commit, number,
+                                        write_crossing)
 from edeclk.spice import ROOT, Run, SimError, bench_corner, corners, simulate_or_refine
 
 PFD_PHASES = {"pfd zero": 0, "pfd lead": -PFD_STEP_PS, "pfd lag": PFD_STEP_PS}
@@ -320,6 +321,7 @@ def block_figures(raw, vdd):
 def run_crossing(crossing, top, workers):
     """Every block's bench at one crossing, each run apart, then the checks that the characterisation leaves out."""
     wall, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    commit = head_commit()
     folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name)
     base, params = crossing_params(crossing)
     vdd = crossing.vdd
@@ -363,7 +365,7 @@ def run_crossing(crossing, top, workers):
         except FAILURES + (KeyError,) as failure:
             failures["window legs"] = f"{type(failure).__name__}: {failure}"
 
-    return {"crossing": dataclasses.asdict(crossing), "base": base, "params": params,
+    return {"crossing": dataclasses.asdict(crossing), "base": base, "params": params, "commit": commit,
             "figures": {key: float(value) for key, value in figures.items()}, "failures": failures,
             "wall_s": round(time.monotonic() - wall, 1),
             "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}

@@ -32,35 +32,38 @@ def write_seed_rows(top, name, out):
 def collect(top, reference=None):
     """Results of the crossings, the PFD-only conditions and the reference corners, with the fits' figures taken
     again and the seeds runs' figures added."""
-    results = []
     reference = list(corners()) if reference is None else reference
-    for name in [crossing.name for crossing in crossing_conditions.CROSSINGS + crossing_conditions.PFD_CROSSINGS] + list(reference):
-        path = Path(top) / name / "result.json"
-        if not path.exists():
-            raise CrossingError(f"{name} has no result at {path}")
-        result = json.loads(path.read_text())
-        if result.get("crossing", {}).get("name") != name or "figures" not in result:
-            raise CrossingError(f"{path} is not a result of {name}")
-        # the fit's figures are taken again, so that the loop rows follow the model as it now stands
-        fit_path = committed_fit(name) if result.get("corner") else path.parent / "fit.json"
-        if not result.get("pfd_only") and fit_path.exists():
-            fitted, problems = fit_figures(model.Fit.from_json(fit_path))
-            result["figures"].update({key: float(value) for key, value in fitted.items()})
-            result["failures"].pop("loop model", None)
-            if problems:
-                result["failures"]["loop model"] = "; ".join(problems)
-        seeds_path = path.parent / "pump_seeds.json"
-        if seeds_path.exists():
-            seeds = json.loads(seeds_path.read_text())
-            result["figures"]["static_phase_seeds_ps"] = float(seeds["static_phase_error_ps"])
-            result["figures"]["unit_current_min_ua"] = float(seeds["unit_current_min_ua"])
-            result["seeds"] = seeds
-        result["stale_netlists"] = [str(stale) for stale in stale_netlists(path.parent)]
-        # the run folder is left out of the failures, so that the committed note does not name one
-        result["failures"] = {job: text.replace(f"{Path(top).resolve()}/", "")
-                              for job, text in result["failures"].items()}
-        results.append(result)
-    return results
+    conditions = crossing_conditions.CROSSINGS + crossing_conditions.PFD_CROSSINGS
+    return [load_result(top, name) for name in [crossing.name for crossing in conditions] + list(reference)]
+
+
+def load_result(top, name):
+    """One finished result, with its fit's figures taken again and its seeds run's figures added."""
+    path = Path(top) / name / "result.json"
+    if not path.exists():
+        raise CrossingError(f"{name} has no result at {path}")
+    result = json.loads(path.read_text())
+    if result.get("crossing", {}).get("name") != name or "figures" not in result:
+        raise CrossingError(f"{path} is not a result of {name}")
+    # the fit's figures are taken again, so that the loop rows follow the model as it now stands
+    fit_path = committed_fit(name) if result.get("corner") else path.parent / "fit.json"
+    if not result.get("pfd_only") and fit_path.exists():
+        fitted, problems = fit_figures(model.Fit.from_json(fit_path))
+        result["figures"].update({key: float(value) for key, value in fitted.items()})
+        result["failures"].pop("loop model", None)
+        if problems:
+            result["failures"]["loop model"] = "; ".join(problems)
+    seeds_path = path.parent / "pump_seeds.json"
+    if seeds_path.exists():
+        seeds = json.loads(seeds_path.read_text())
+        result["figures"]["static_phase_seeds_ps"] = float(seeds["static_phase_error_ps"])
+        result["figures"]["unit_current_min_ua"] = float(seeds["unit_current_min_ua"])
+        result["seeds"] = seeds
+    result["stale_netlists"] = [str(stale) for stale in stale_netlists(path.parent)]
+    # the run folder is left out of the failures, so that the committed note does not name one
+    result["failures"] = {job: text.replace(f"{Path(top).resolve()}/", "")
+                          for job, text in result["failures"].items()}
+    return result
 
 
 def pfd_again(top, known, workers):
