@@ -34,7 +34,7 @@ fits: $(STAMP)
 		$(PYTHON) -m edeclk.blocks --corner $$corner --dir $(FITS_DIR)/$$corner --fit $$fit; \
 		test -s $$fit || exit 1; \
 	done
-	$(PYTHON) -m edeclk.provenance $(FIT_CORNERS:%=tests/cases/fit_%.json)
+	$(PYTHON) -m edeclk.fit_check $(FIT_CORNERS:%=tests/cases/fit_%.json)
 
 # DRIFT AFTER LOCK, OUTSIDE CI
 DRIFT_DIR ?= build/drift

@@ -7,7 +7,7 @@ from pathlib import Path
 from edeclk import crossing_conditions, model
 from edeclk.crossing_checks import fit_figures
 from edeclk.crossing_conditions import CrossingError, committed_fit, write_crossing
-from edeclk.crossing_note import note, seed_rows, stale_netlists
+from edeclk.crossing_note import commit_of_circuits, crossing_rows, note, seed_rows, stale_netlists
 from edeclk.crossing_runs import (FAILURES, PFD_PHASES, pfd_runs, pump_seeds, run_corner, run_crossing,
                                   run_pfd_crossing, window_legs)
 from edeclk.spice import bench_corner, corners
@@ -23,6 +23,26 @@ def write_seed_rows(top, name, out):
         raise CrossingError(f"no note at {out} to take the seed rows")
     command = f"`python3 -m edeclk.crossings --seeds {name}`"
     text, found = seed_rows(note_path.read_text(), name, json.loads(path.read_text()), command)
+    note_path.write_text(text)
+    for miss in found:
+        print(f"miss: {miss}")
+    return 0
+
+
+def write_crossing_rows(top, names, out):
+    """Rewrite the columns and rows of the named crossings in the note from their finished runs."""
+    note_path = Path(out)
+    if not note_path.exists():
+        raise CrossingError(f"no note at {out} to take the crossings' rows")
+    results = [load_result(top, name) for name in names]
+    commits = {result.get("commit") for result in results}
+    if len(commits) != 1 or None in commits or "changes" in next(iter(commits)):
+        raise CrossingError(f"the runs name the commits {sorted(map(str, commits))}, not one clean commit")
+    runs = " ".join(f"--only {name}" for name in names)
+    command = f"`python3 -m edeclk.crossings {runs}` on {commits.pop()}"
+    text, circuits = note_path.read_text(), commit_of_circuits()
+    for result in results:
+        text, found = crossing_rows(text, result, command, circuits)
     note_path.write_text(text)
     for miss in found:
         print(f"miss: {miss}")
@@ -129,6 +149,9 @@ def main(argv=None):
                                          "only that crossing's rows of 30 seeds in the note")
     parser.add_argument("--seed-rows", help="rewrite only this crossing's rows of 30 seeds in the note from its "
                                             "finished --seeds run in --dir")
+    parser.add_argument("--rows", action="append",
+                        help="rewrite only this crossing's column and rows of the note from its finished run in --dir, "
+                             "and name that run as made again")
     parser.add_argument("--legs", action="store_true",
                         help="run only the pump legs at the window ends again, into every finished result")
     parser.add_argument("--pfd", action="store_true",
@@ -146,6 +169,18 @@ def main(argv=None):
     for name in (args.seeds, args.seed_rows):
         if name and name not in {crossing.name for crossing in crossing_conditions.CROSSINGS}:
             parser.error(f"unknown crossing {name}")
+    if args.rows:
+        if args.seeds or args.seed_rows or args.collect or args.only or args.legs or args.pfd:
+            parser.error("--rows runs nothing, so it takes no other option but --dir and --out")
+        unknown = [name for name in args.rows if name not in {crossing.name for crossing in
+                                                               crossing_conditions.CROSSINGS}]
+        if unknown:
+            parser.error(f"unknown crossing {', '.join(unknown)}")
+        try:
+            return write_crossing_rows(Path(args.dir).resolve(), args.rows, args.out)
+        except (CrossingError, OSError, json.JSONDecodeError, model.ModelError) as failure:
+            print(f"crossings note failed: {failure}", file=sys.stderr)
+            return 1
     if args.seed_rows:
         if args.seeds or args.collect or args.only or args.legs or args.pfd:
             parser.error("--seed-rows runs nothing, so it takes no --seeds, --collect, --only, --legs or --pfd")

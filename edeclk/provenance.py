@@ -1,6 +1,4 @@
-import argparse
 import hashlib
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,24 +55,3 @@ def stale(sources, root=ROOT):
             problems.append(f"{name} has changed")
     return problems
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="check that fits were made from the circuits and benches as they are")
-    parser.add_argument("fits", nargs="+")
-    args = parser.parse_args(argv)
-
-    from edeclk import model
-    status = 0
-    for name in args.fits:
-        try:
-            model.Fit.from_json(name)
-        except model.ModelError as failure:
-            print(failure, file=sys.stderr)
-            status = 1
-            continue
-        print(f"{name}: current")
-    return status
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,5 @@
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +22,43 @@ def curves(fit):
     return vctrl, [np.array([fit.freq(band, v) for v in vctrl]) / 1e9 for band in range(model.BANDS)]
 
 
-def plot(fits, path):
+def git(*words):
+    try:
+        return subprocess.run(["git", *words], cwd=ROOT, check=True, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as failure:
+        raise model.ModelError(f"git {' '.join(words)} failed: {failure}")
+
+
+def fit_commit(path):
+    """The commit that last changed a fit file, or None when the file is not committed as it stands."""
+    path = Path(path).resolve()
+    try:
+        path.relative_to(ROOT)
+    except ValueError:
+        return None
+    if git("status", "--porcelain", "--", str(path)):
+        return None
+    return git("log", "-1", "--format=%h", "--", str(path)) or None
+
+
+def footer(fits, paths):
+    """The run that made the plot: the fits' command, commit and stamp, and the plot's own command and commit."""
+    if any(fit.track_k_hz_per_v is None for fit in fits):
+        raise model.ModelError("a fit holds no tracking path, so it predates the ring's tracking device")
+    commands = {fit.generated_by.split(" --corner ")[0] for fit in fits}
+    stamps = {fit.sources["sha256"][:12] for fit in fits}
+    commits = {fit_commit(path) for path in paths}
+    if len(commands) != 1 or len(stamps) != 1:
+        raise model.ModelError("the fits come from different commands or circuits")
+    made = (f"committed in {commits.pop()}" if len(commits) == 1 and None not in commits
+            else "not committed as they stand")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    head = git("rev-parse", "--short", "HEAD") + (" with changes" if changed else "")
+    return (f"Schematic: {commands.pop()} --corner CORNER, fits ({made}, stamp {stamps.pop()}), ring with vtrack "
+            f"at the tracking path's reset level.\nPlotted by make tuning-plot on {head}.")
+
+
+def plot(fits, path, note=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -39,7 +76,8 @@ def plot(fits, path):
     axes[0].set_ylabel("ring frequency (GHz)")
     axes[0].legend(title="band", fontsize=7, title_fontsize=7, loc="upper left")
     figure.suptitle("Tuning curves of the 16 bands, schematic (blocks bench fits)", fontsize=9)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, note, fontsize=6.5, va="bottom")
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
     figure.savefig(path, dpi=80)
     plt.close(figure)
 
@@ -50,8 +88,9 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "tuning_curves.png"))
     args = parser.parse_args(argv)
     try:
-        fits = [model.Fit.from_json(Path(args.fits) / f"fit_{corner}.json") for corner in CORNERS]
-        plot(fits, args.out)
+        paths = [Path(args.fits) / f"fit_{corner}.json" for corner in CORNERS]
+        fits = [model.Fit.from_json(path) for path in paths]
+        plot(fits, args.out, footer(fits, paths))
     except (OSError, model.ModelError) as failure:
         print(f"tuning plot failed: {failure}", file=sys.stderr)
         return 1

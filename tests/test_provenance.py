@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from edeclk import blocks, model, provenance
+from edeclk import blocks, fit_check, model, provenance
 from edeclk.spice import ROOT, Run
 from test_blocks import fake_bench
 from test_model import synthetic
@@ -114,11 +114,11 @@ def test_fit_without_a_sound_stamp_fails(tmp_path, tree, damage):
 def test_check_command_names_the_stale_fit(tmp_path, capsys):
     stale = tmp_path / "fit_stale.json"
     synthetic().to_json(stale)
-    assert provenance.main([str(stale)]) == 1
+    assert fit_check.main([str(stale)]) == 1
     assert "fit_stale.json is stale" in capsys.readouterr().err
     fresh = tmp_path / "fit_fresh.json"
     synthetic(sources=provenance.stamp(blocks.FIT_DECKS)).to_json(fresh)
-    assert provenance.main([str(fresh)]) == 0
+    assert fit_check.main([str(fresh)]) == 0
 
 
 # READERS OF THE COMMITTED FITS

@@ -165,14 +165,14 @@ The release run (`signoff run signoff/edeclk.toml --release`, outside CI, in a c
 | Command | Note | Source |
 |---|---|---|
 | `make phases-table` | `doc/phases.md`, `doc/phases_spacing.png`: the eight phases into the spine load at every ratio and corner | schematic |
-| `make crossings` | `doc/crossings.md`: every block's shortest bench at ss and -40 °C, ff at 125 °C and 0.665 V, and each process with the opposite passive spread | schematic, loop rows from the model |
+| `make crossings` | `doc/crossings.md`: every block's shortest bench at ss and -40 °C, ff at 125 °C and 0.665 V, and each process with the opposite passive spread, each block's runs apart from the others' | schematic, loop rows from the model |
 | `make wire-study` | `doc/wire_study.md`: every corner bench with the wire loads doubled | schematic and model |
 | `make drift` | `doc/drift.md`: the blocks bench's drift cases on the committed fits at the three corners, and a ring run at ss with the tracking block driving vtrack | model with ring, pump and tracking path runs on the schematic |
-| `python3 -m edeclk.wire_study --pump`, `python3 -m edeclk.crossings --seeds NAME` | the pump bench alone with the wire loads doubled, or its 30 seeds at one crossing, each rewriting only its own rows of the note | schematic |
+| `python3 -m edeclk.wire_study --pump`, `python3 -m edeclk.crossings --seeds NAME`, `python3 -m edeclk.crossings --only NAME` then `--rows NAME` | the pump bench alone with the wire loads doubled, its 30 seeds at one crossing, or one crossing's runs again, each rewriting only its own rows of the note | schematic |
 | `make pump-dc` | `doc/pump.md`: the pump's DC currents and bias over 30 seeds | schematic |
 | `make leakage` | the pump bench at ff moved to 125 °C, for the filter's leakage (11.6 nA, 0.50 ps) | schematic |
 | `make noise-plot` | `doc/phase_noise.png`, the jitter estimate by source at tt | model estimate |
-| `make tuning-plot` | `doc/tuning_curves.png`, every band's tuning curve at three corners from the fits | schematic |
+| `make tuning-plot` | `doc/tuning_curves.png`, every band's tuning curve at three corners from the committed fits, with vtrack at the tracking path's reset level and a footer that names the fits' run | schematic |
 | `make flow-layout` | `doc/logic_layout.png`, the routed logic | routed layout |
 | `make lock` | `doc/lock_transient.png`, the loop bench at tt | schematic against the model |
 | `make model` | `build/model/lock_model_<corner>.png`, the model calibrated and locked on the committed fits at each corner, in about 10 s | model |
