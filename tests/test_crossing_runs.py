@@ -4,9 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edeclk import blocks, crossing_runs, model
+from edeclk import blocks, crossing_conditions, crossing_runs, model
 from edeclk.crossing_conditions import CROSSINGS
+from edeclk.crossing_conditions import CrossingError
 from edeclk.spice import ROOT, Run, SimError
+from test_crossing_checks import fit
 from test_blocks import preset_figures
 
 FIT = model.Fit.from_json(ROOT / "tests" / "cases" / "fit_ss_125C_0v665.json")
@@ -185,3 +187,110 @@ def test_a_failed_operating_point_alone_still_fits(tmp_path, benches):
     assert result["figures"]["tuning_nodesets"] == 1
     assert ("vco_tune_nodeset.sp", "tune_b2_4") in taken
     assert blocks.TUNING_POINTS * model.BANDS == sum(name.startswith("tune_") for _, name in taken) - 1
+
+
+def test_pfd_gain_from_two_phases():
+    lead = {"phase_pin_ps": -10.0, "net_width_ps": -9.0}
+    lag = {"phase_pin_ps": 10.0, "net_width_ps": 11.0}
+    assert crossing_runs.pfd_gain(lead, lag) == pytest.approx(1.0)
+    # a dead zone leaves the net width flat
+    assert crossing_runs.pfd_gain({"phase_pin_ps": -10.0, "net_width_ps": 0.0},
+                              {"phase_pin_ps": 10.0, "net_width_ps": 0.0}) == 0
+    # swapped runs give a negative step, which cannot be read
+    with pytest.raises(CrossingError):
+        crossing_runs.pfd_gain(lag, lead)
+    with pytest.raises(KeyError):
+        crossing_runs.pfd_gain({"net_width_ps": 1.0}, lag)
+
+
+def test_pump_seeds_take_the_fixed_codes_without_a_fit(tmp_path, monkeypatch):
+    taken = []
+
+    def fake_seeds(folder, header, netlist, vdd, codes, seeds, workers):
+        taken.append((codes, seeds, vdd))
+        cases = [crossing_runs.pump.Case(seed, level, code, 3e-12, 1.2e-6 * code, 1.3e-6 * code)
+                 for seed in seeds for level, code in crossing_runs.pump.blocks(vdd, codes)]
+        return [([case for case in cases if case.seed == seed], [-6e-9], 1e-3) for seed in seeds]
+
+    monkeypatch.setattr(crossing_runs.pump, "run_seeds", fake_seeds)
+    crossing = next(c for c in crossing_conditions.CROSSINGS if c.name == "ss_125C_0v665_fast_passives")
+    figures = crossing_runs.pump_seeds(crossing, tmp_path, 2)
+    assert taken == [((24, 33, 125), crossing_runs.pump.SEEDS, 0.665)]
+    assert (figures["least_code"], figures["typical_code"], figures["greatest_code"]) == (24, 33, 125)
+    assert figures["static_phase_error_ps"] == pytest.approx(3.0)
+
+
+def test_phases_nominal_tunes_the_calibrated_band_from_the_fit(monkeypatch):
+    fitted = fit()
+    band = model.calibrate(fitted, 8).band
+    runs = []
+
+    def fake_run(self, name, vctrl, seed=None):
+        runs.append((self.band, vctrl))
+        return {"freq": 0.98 * fitted.freq(band, vctrl)}
+
+    monkeypatch.setattr(crossing_runs.phases.PhasesBench, "run", fake_run)
+    vctrl, result, tried = crossing_runs.phases_nominal("unused", None, None, 0.7, fitted)
+    assert {run_band for run_band, _ in runs} == {band}
+    assert runs[0][1] == pytest.approx(fitted.vctrl_for(band, 3.2e9), abs=2e-3)
+    assert abs(result["freq"] / 3.2e9 - 1) <= crossing_runs.phases.FREQ_TOLERANCE
+    assert vctrl > runs[0][1]
+
+
+# PFD
+def transfer(phase, reset, net, swing=100.5, skew=0.0):
+    return {"phase_pin_ps": phase, "reset_pulse_ps": reset, "net_width_ps": net, "pulse_swing_pct": swing,
+            "skew_ps": skew}
+
+
+def test_pfd_figures_from_the_three_runs():
+    runs = {"pfd zero": transfer(0.0, 25.3, 0.0, swing=100.8),
+            "pfd lead": transfer(-10.0, 24.0, -11.06, swing=92.0, skew=0.03),
+            "pfd lag": transfer(10.0, 24.1, 11.06, skew=-0.2)}
+    figures = crossing_runs.pfd_figures(runs)
+    assert figures["pfd_overlap_ps"] == 25.3
+    assert (figures["pfd_overlap_lead_ps"], figures["pfd_overlap_lag_ps"]) == (24.0, 24.1)
+    assert (figures["pfd_lead_net_ps"], figures["pfd_lag_net_ps"]) == (-11.06, 11.06)
+    assert figures["pfd_gain"] == pytest.approx(1.106)
+    assert figures["pfd_swing_pct"] == 92.0 and figures["pfd_skew_ps"] == 0.2
+
+
+@pytest.mark.parametrize("change", [lambda runs: runs.pop("pfd zero"),
+                                    lambda runs: runs["pfd lag"].pop("pulse_swing_pct"),
+                                    lambda runs: runs["pfd lead"].update(reset_pulse_ps=float("nan"))])
+def test_pfd_figures_refuse_a_missing_run_or_figure(change):
+    runs = {"pfd zero": transfer(0.0, 30.0, 0.0), "pfd lead": transfer(-10.0, 29.0, -10.5),
+            "pfd lag": transfer(10.0, 29.0, 10.5)}
+    change(runs)
+    with pytest.raises(CrossingError):
+        crossing_runs.pfd_figures(runs)
+
+
+def test_pfd_crossing_runs_the_three_phases_alone(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_simulate(self, deck, params, name, seed=None, options=None, may_fail=()):
+        runs.append((deck, params["phase_ps"], self.folder.name))
+        return transfer(params["phase_ps"], 30.0 - abs(params["phase_ps"]) / 10, 1.1 * params["phase_ps"])
+
+    monkeypatch.setattr(crossing_runs.Run, "simulate", fake_simulate)
+    crossing = crossing_conditions.PFD_CROSSINGS[0]
+    result = crossing_runs.run_pfd_crossing(crossing, tmp_path, 2)
+    assert sorted(runs) == [("pfd_transfer.sp", -10, "pfd_lead"), ("pfd_transfer.sp", 0, "pfd_zero"),
+                            ("pfd_transfer.sp", 10, "pfd_lag")]
+    assert result["pfd_only"] and result["failures"] == {}
+    assert result["figures"]["pfd_overlap_ps"] == 30.0 and result["figures"]["pfd_gain"] == pytest.approx(1.1)
+    assert result["params"]["res_scale"] == max(corner["params"]["res_scale"] for corner in
+                                                crossing_runs.corners().values())
+
+
+def test_pfd_crossing_records_a_failed_run(tmp_path, monkeypatch):
+    def fake_simulate(self, deck, params, name, seed=None, options=None, may_fail=()):
+        if params["phase_ps"] > 0:
+            raise crossing_runs.SimError("the run stopped before its end mark")
+        return transfer(params["phase_ps"], 30.0, params["phase_ps"])
+
+    monkeypatch.setattr(crossing_runs.Run, "simulate", fake_simulate)
+    result = crossing_runs.run_pfd_crossing(crossing_conditions.PFD_CROSSINGS[1], tmp_path, 1)
+    assert result["figures"] == {} and list(result["failures"]) == ["pfd lag"]
+
