@@ -52,6 +52,10 @@ CAUSES = {
 }
 
 
+BENCHES_HEADING = "Each block ran these benches at each crossing:"
+REPEATS = ("Each run stands apart from the others. A tuning run whose operating point fails is run once more with "
+           "vctrl and vtrack set ahead of the operating point, and a leg, preset, bias or start-up run whose time "
+           "step stalls once more with a finer step, so the circuits and decks stay as they are.")
 SEEDS_NOTE = "The pump bench's 30 mismatch seeds"
 NOT_AT_CROSSINGS = ("The jitter and spur estimates, the quadrature's 30 seeds, the lock and loop benches and the "
                     "doubled wire loads were not run at the crossings, and at the PFD-only conditions nothing "
@@ -198,9 +202,9 @@ def note(results, command, circuits=None):
         lines.append(f"| {crossing['name']} | {crossing['process']} | {crossing['vdd']:g} | {crossing['temp']:g} | "
                      f"{params['res_scale']:g} | {params['cap_scale']:g} | {base} | {runs} | "
                      f"{result['cpu_s']:.0f} |")
-    lines += ["", "## Benches", "", "Each block ran these benches at each crossing:", ""]
+    lines += ["", "## Benches", "", BENCHES_HEADING, ""]
     lines += [f"- {block}: {text}." for block, text in BENCHES]
-    lines += ["", seeds_text(results), "", "## Results", "",
+    lines += ["", REPEATS, "", seeds_text(results), "", "## Results", "",
               "A check's basis is a row of the specification, the plan's band, start-up and PFD budgets, or the "
               "block's own function where no row applies. A figure in bold misses its check. Figures without a "
               "limit are shown for the reader and are not judged.",
@@ -208,10 +212,9 @@ def note(results, command, circuits=None):
               "| Block | Check | Limit | Basis | " + " | ".join(names) + " |",
               "|---|---|---|---|" + "---|" * len(names)]
     for check in crossing_checks.CHECKS:
-        basis = BASIS.get(check.figure, "shown") if check.low is not None or check.high is not None else "shown"
         cells = " | ".join(cell(check, result["figures"], result.get("corner", False)) for result in main)
         unit = f" ({check.unit})" if check.unit else ""
-        lines.append(f"| {check.block} | {check.what}{unit} | {limit_text(check)} | {basis} | {cells} |")
+        lines.append(f"| {check.block} | {check.what}{unit} | {limit_text(check)} | {basis_of(check)} | {cells} |")
 
     judged = [check for check in crossing_checks.CHECKS if check.low is not None or check.high is not None]
     verdicts = [(result["crossing"]["name"], [judge(check, result["figures"]) for check in judged])
@@ -264,6 +267,10 @@ def note(results, command, circuits=None):
         "figures in result.json.",
     ]
     return "\n".join(lines) + "\n", found
+
+
+def basis_of(check):
+    return BASIS.get(check.figure, "shown") if check.low is not None or check.high is not None else "shown"
 
 
 def causes_of(found):
@@ -359,12 +366,23 @@ def rewrite_column(lines, name, figures, changed):
     """
     columns, column, crossing_columns, rows = results_rows(lines, name)
     kept_elsewhere = False
+    relimited = []
     for check in changed:
         if check.figure not in rows:
             continue
         row = table_cells(lines[rows[check.figure]])
         kept_elsewhere |= any(row[k] != "not run" for k in crossing_columns if k != column)
         row[column] = cell(check, figures)
+        if row[2] != limit_text(check):
+            # the other columns' figures must hold the verdicts they show against the limit as it now stands
+            for k in crossing_columns:
+                shown = row[k].removesuffix(" miss").strip("*")
+                if k != column and row[k] not in ("not run", "not printed") and \
+                        judge(check, {check.figure: float(shown)}) != cell_verdict(row[k]):
+                    raise CrossingError(f"{columns[k]}'s {check.figure} of {shown} changes its verdict against "
+                                        f"{limit_text(check)}, so every crossing must run again")
+            relimited.append(check)
+        row[2], row[3] = limit_text(check), basis_of(check)
         lines[rows[check.figure]] = "| " + " | ".join(row) + " |"
 
     # JUDGED CHECKS AND NEAR ONES
@@ -374,12 +392,17 @@ def rewrite_column(lines, name, figures, changed):
     names = [columns[k] for k in crossing_columns] + [crossing.name
                                                       for crossing in crossing_conditions.PFD_CROSSINGS]
     stale = tuple(f" {check.figure} at {name} (" for check in changed)
+    moved = tuple(f" {check.figure} at " for check in relimited)
+    others = [(columns[k], check, float(table_cells(lines[rows[check.figure]])[k].removesuffix(" miss").strip("*")))
+              for check in relimited for k in crossing_columns if k != column
+              and table_cells(lines[rows[check.figure]])[k] not in ("not run", "not printed")]
 
     heading, near = list_items(lines, NEAR)
     if heading is not None:
         # the blank line above the heading, the heading, the blank line below and the items
         del lines[heading - 1:heading + 2 + len(near)]
-    near = [item for item in near if not any(mark in item for mark in stale)]
+    near = [item for item in near if not any(mark in item for mark in stale + moved)]
+    near += [item for other, check, shown in others if (item := near_item(check, other, {check.figure: shown}))]
     near = ordered(near + [item for check in changed if (item := near_item(check, name, figures))], names)
     if near:
         lines[at + 1:at + 1] = ["", NEAR, ""] + [f"- {item}" for item in near]
@@ -483,6 +506,16 @@ def crossing_rows(text, result, command, circuits):
     lines[at] = (f"| {name} | {crossing['process']} | {crossing['vdd']:g} | {crossing['temp']:g} | "
                  f"{params['res_scale']:g} | {params['cap_scale']:g} | {result['base']} | every block | "
                  f"{result['cpu_s']:.0f} |")
+
+    # BENCHES AND THEIR REPEATS
+    heading, items = list_items(lines, BENCHES_HEADING)
+    if heading is None:
+        raise CrossingError("the note does not list its benches")
+    after = heading + 2 + len(items)
+    lines[heading + 2:after] = [f"- {block}: {text}." for block, text in BENCHES]
+    after = heading + 2 + len(BENCHES)
+    if REPEATS not in lines:
+        lines[after:after] = ["", REPEATS]
 
     # PFD ROW AND COUNT
     header = next((k for k, line in enumerate(lines) if line.startswith("| Condition |")), None)

@@ -292,3 +292,20 @@ def test_note_flags_a_corner_fit_that_predates_the_circuits(monkeypatch):
     text, _ = crossing_note.note([result("a", ref_rise_ps=12.0), fresh], "make crossings")
     assert "predate" not in text
 
+
+
+def test_crossing_rows_take_a_moved_limit_into_every_column(small_note, monkeypatch):
+    looser = (Check("refbuf", "rise", "ref_rise_ps", "ps", high=20.5),) + SMALL_CHECKS[1:]
+    monkeypatch.setattr(crossing_checks, "CHECKS", looser)
+    text, _ = crossing_note.crossing_rows(small_note, result("a", ref_rise_ps=12.0, relock_us=2.9), "`run`",
+                                          ("abc1234", False))
+    assert "| refbuf | rise (ps) | ≤ 20.5 ps | function | 12 | 19 | 12 |" in text
+    assert "- refbuf ref_rise_ps at b (19 against ≤ 20.5 ps)" in text
+    assert crossing_note.REPEATS in text and text.count(crossing_note.REPEATS) == 1
+    again, _ = crossing_note.crossing_rows(text, result("a", ref_rise_ps=12.0, relock_us=2.9), "`run`",
+                                           ("abc1234", False))
+    assert again.count(crossing_note.REPEATS) == 1
+    tighter = (Check("refbuf", "rise", "ref_rise_ps", "ps", high=15),) + SMALL_CHECKS[1:]
+    monkeypatch.setattr(crossing_checks, "CHECKS", tighter)
+    with pytest.raises(CrossingError, match="b's ref_rise_ps of 19 changes its verdict"):
+        crossing_note.crossing_rows(small_note, result("a", ref_rise_ps=12.0), "`run`", ("abc1234", False))
