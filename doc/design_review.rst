@@ -301,7 +301,7 @@ The revision with the per-leg pump, the bias-starved PFD reset and the two-run l
 Review of the tracking path, the locked flag and the release candidate
 ----------------------------------------------------------------------
 
-The revision with the tracking path, the locked flag and the drift rows was reviewed by reading its logic, decks and model against the release run on fe7e236, with separate reset and ring runs of the tracking block at ss. Its cases are TR1 to TR6. TR2 and TR6 are not covered yet and stand in ``signoff/pending``.
+The revision with the tracking path, the locked flag and the drift rows was reviewed by reading its logic, decks and model against the release run on fe7e236, with separate reset and ring runs of the tracking block at ss. Its cases are TR1 to TR6. TR2 is not covered yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,8 @@ The revision with the tracking path, the locked flag and the drift rows was revi
      - moderate
      - The sink and source take their gates from a bias branch of their own in the filter, fed by a copy of the unit current from vbn, running only while preset is high, and the logic holds the gain level one cycle past closing so that the steering never releases the divider before the preset gates open. Power is measured in lock with track_en high, and the split by block comes from the same run.
      - ``benches/lpf_closing.sp`` at every corner and level (kick at 1 ns within 0.09 mV, vbn and vbpr within 0.4 mV at closing, schematic, ``doc/pump.md``), the filter's supply current in lock (735 µA to 0.17 µA at tt), and power_mw with its split from the loop bench at tt. The ratio of the gain step to the pump's current spreads over ±3% at tt over 30 seeds (``gain-step-ratio``).
+   * - TR6
+     - The slow cold crossings printed nothing. The crossings note on be36b7c passed 4 of 23 checks at ss, −40 °C, 0.665 V and 3 of 22 at 0.735 V and printed nothing for the bias, pump, filter, ring, phase buffers, divider and loop model, because the characterisation of a crossing stopped at its first failed run. A rerun stopped at ``benches/vco_tune.sp``, whose operating point failed at vctrl 0.3767 V with the tracking block in reset.
+     - moderate
+     - Each block's runs at a crossing stand apart, and a block prints its figures whenever its own runs finish. A tuning run whose operating point fails runs once more with vctrl and vtrack set ahead of it, and a stalled leg, preset, bias or start-up run once more with a finer step, as the corner benches repeat theirs. Circuits and decks are unchanged.
+     - Both slow cold crossings rerun on the circuits of 27596b6 (``python3 -m edeclk.crossings --only ss_n40C_0v665 --only ss_n40C_0v735`` on 90692d5, schematic, loop rows from the model): 23 of 23 judged checks at 0.665 V and 22 of 22 at 0.735 V, every figure printed, with 16 tuning points repeated at 0.665 V and every leg run repeated with 100 ps steps at both, in the crossings note. The other crossings were not run again.

@@ -206,5 +206,3 @@ def misses(results):
             if item:
                 found.append(item)
     return found
-
-

@@ -8,6 +8,7 @@ from edeclk.spice import ROOT, SimError, bench_corner, corners, move_header
 PASSIVES = ("res_scale", "cap_scale")
 CORNER_PARAMS = ("res_scale", "cap_scale", "vt_sigma", "wire_cap")
 
+
 class CrossingError(RuntimeError):
     pass
 

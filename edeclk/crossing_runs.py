@@ -188,9 +188,10 @@ def tune_nodeset(vctrl, vtrack):
 def tune_job(folder, header, netlist, vdd, band, vctrl, name):
     """One vco_tune.sp point, repeated with vctrl and vtrack set ahead of the operating point if its own fails.
 
-    With the ring's rails at zero and the tracking path in reset, the operating point at ss and -40 C diverged at
-    single points (vctrl 0.3767 V in bands 0 to 2 at 0.665 V), so the repeat sets vctrl to its source and vtrack to
-    vdd/2. The circuit is unchanged, and vtrack still settles at the reset divider's own level.
+    With the ring's rails at zero and the tracking path in reset, the operating point at ss, -40 C and 0.665 V
+    diverged at vctrl 0.3767 V in every band and at 0.2442 V in bands 4, 5 and 7, so the repeat sets vctrl to its
+    source and vtrack to vdd/2. The circuit and deck are unchanged, and vtrack still settles at the reset
+    divider's own level.
     """
     params = {"band": band, "vctrl_v": vctrl}
 
@@ -318,10 +319,13 @@ def block_figures(raw, vdd):
     return figures, failures
 
 
-def run_crossing(crossing, top, workers):
-    """Every block's bench at one crossing, each run apart, then the checks that the characterisation leaves out."""
+def run_crossing(crossing, top, workers, commit=None):
+    """Every block's bench at one crossing, each run apart, then the checks that the characterisation leaves out.
+
+    commit names the code that runs, which a process reads once as it starts, since later commits do not reach it.
+    """
     wall, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    commit = head_commit()
+    commit = commit or head_commit()
     folder, header, netlist = write_crossing(crossing, Path(top) / crossing.name)
     base, params = crossing_params(crossing)
     vdd = crossing.vdd
@@ -414,4 +418,3 @@ def run_corner(name, top, workers):
             "figures": {key: float(value) for key, value in figures.items()}, "failures": failures,
             "wall_s": round(time.monotonic() - wall, 1),
             "cpu_s": round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)}
-

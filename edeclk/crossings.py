@@ -6,7 +6,7 @@ from pathlib import Path
 
 from edeclk import crossing_conditions, model
 from edeclk.crossing_checks import fit_figures
-from edeclk.crossing_conditions import CrossingError, committed_fit, write_crossing
+from edeclk.crossing_conditions import CrossingError, committed_fit, head_commit, write_crossing
 from edeclk.crossing_note import commit_of_circuits, crossing_rows, note, seed_rows, stale_netlists
 from edeclk.crossing_runs import (FAILURES, PFD_PHASES, pfd_runs, pump_seeds, run_corner, run_crossing,
                                   run_pfd_crossing, window_legs)
@@ -29,6 +29,7 @@ def write_seed_rows(top, name, out):
     return 0
 
 
+# ONE CROSSING AGAIN
 def write_crossing_rows(top, names, out):
     """Rewrite the columns and rows of the named crossings in the note from their finished runs."""
     note_path = Path(out)
@@ -49,6 +50,7 @@ def write_crossing_rows(top, names, out):
     return 0
 
 
+# FINISHED RESULTS
 def collect(top, reference=None):
     """Results of the crossings, the PFD-only conditions and the reference corners, with the fits' figures taken
     again and the seeds runs' figures added."""
@@ -86,6 +88,7 @@ def load_result(top, name):
     return result
 
 
+# ONE BENCH AGAIN EVERYWHERE
 def pfd_again(top, known, workers):
     """The PFD's transfer runs into every finished result, and the PFD-only conditions run whole."""
     for name, crossing in known.items():
@@ -194,6 +197,11 @@ def main(argv=None):
     alone = args.collect or args.seeds or args.legs or args.pfd
     chosen = [] if alone else [known[name] for name in args.only] if args.only else list(known.values())
     top = Path(args.dir).resolve()
+    try:
+        commit = head_commit() if chosen else None
+    except CrossingError as failure:
+        print(f"crossings failed: {failure}", file=sys.stderr)
+        return 1
     for crossing in chosen:
         name = crossing if isinstance(crossing, str) else crossing.name
         print(f"{name}: running", flush=True)
@@ -203,7 +211,7 @@ def main(argv=None):
             elif crossing in crossing_conditions.PFD_CROSSINGS:
                 result = run_pfd_crossing(crossing, top, args.workers)
             else:
-                result = run_crossing(crossing, top, args.workers)
+                result = run_crossing(crossing, top, args.workers, commit)
         except (CrossingError,) + FAILURES as failure:
             print(f"crossings failed at {name}: {failure}", file=sys.stderr)
             return 1

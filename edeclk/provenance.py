@@ -54,4 +54,3 @@ def stale(sources, root=ROOT):
         elif digest(present[name]) != recorded[name]:
             problems.append(f"{name} has changed")
     return problems
-

@@ -89,4 +89,3 @@ def test_pfd_checks_hold_the_plan_window():
     assert crossing_checks.judge(skew, {"pfd_skew_ps": 5.5}) == "miss"
     figures = {check.figure for check in crossing_checks.CHECKS}
     assert not {check.figure for check in crossing_checks.PFD_CHECKS} & figures
-

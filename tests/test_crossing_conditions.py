@@ -100,4 +100,3 @@ def test_pfd_conditions_take_the_spread_that_follows_the_temperature():
         "ff_125C_0v735": ("ff_n40C_0v735", 0.8, 0.8)}
     names = {crossing.name for crossing in crossing_conditions.CROSSINGS}
     assert not {crossing.name for crossing in crossing_conditions.PFD_CROSSINGS} & names
-

@@ -293,4 +293,3 @@ def test_pfd_crossing_records_a_failed_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossing_runs.Run, "simulate", fake_simulate)
     result = crossing_runs.run_pfd_crossing(crossing_conditions.PFD_CROSSINGS[1], tmp_path, 1)
     assert result["figures"] == {} and list(result["failures"]) == ["pfd lag"]
-

@@ -136,4 +136,3 @@ def test_collect_leaves_the_run_folder_out_of_the_failures(tmp_path, monkeypatch
     (tmp_path / crossing.name / "result.json").write_text(json.dumps(stored))
     found = crossings.collect(tmp_path, reference=())[0]
     assert found["failures"]["characterisation"] == f"cp_legs.sp: ngspice exit 1, see {crossing.name}/leg0/leg0.log"
-

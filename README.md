@@ -153,7 +153,6 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt over 30 seeds, with a worst seed 4.3% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step). The always-on mirrors spread about as much. Larger and longer devices in the branch are the next attempt.
 - The pump DC study at ff. `make pump-dc` stalls on the bias start node at the sink's steering edge in 6 of the first 14 seeds at ff, so its 30-seed tables at ff are not made on the current circuits.
 - The typical lock on the whole transistor deck. At tt the plan is longer than one whole-deck run allows, so lock_typical comes from the settling run with behavioural ring and divider, and the Source cells do not yet name each figure's run.
-- The slow cold crossings. The crossings note at ss and −40 °C printed nothing for most blocks, because the characterisation of a crossing stops at its first stalled run.
 - CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, tt takes the two-run route with both runs side by side, and the faulted blocks bench runs through, but the pump bench at ff repeats about half its seeds with 1 ns settling steps, and the whole run is bound by its total CPU on the 8 cores.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.

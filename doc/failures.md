@@ -215,3 +215,23 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
+
+## Slow cold crossings
+
+- **One failed run emptied a whole crossing.** The crossings study ran the blocks bench's characterisation at a
+  crossing as one pool that gave up at its first error, so at ss and −40 °C a single run left the bias, pump,
+  filter, ring, phase buffers, divider and loop model without a figure (4 of 23 checks passed at 0.665 V and 3 of
+  22 at 0.735 V on be36b7c). Each run now stands apart, and every block prints what its own runs give.
+- **The tuning deck lost its operating point at ss, −40 °C and 0.665 V.** With the ring's rails at zero and the
+  tracking path powered in reset, gmin stepping, source stepping and the transient operating point all failed
+  (every node NaN, "trouble with node vctrl") at vctrl 0.3767 V in all 16 bands and at 0.2442 V in bands 4, 5
+  and 7. At 0.735 V every point ran. The deck's 1 mΩ between the block's output and vtrack is the likely cause.
+  With 1 Ω in its place, or with the block unpowered, band 0 at 0.3767 V finds its operating point, and with
+  1 Ω it reads 4.16963 GHz (scratch copies of `benches/vco_tune.sp`, that one point only, schematic). The deck
+  is left as it is, because the committed fits are stamped with it.
+  The study instead repeats such a run with vctrl and vtrack set ahead of the operating point (.nodeset at the
+  vctrl source's level and vdd/2), which reads the same 4.16963 GHz there and 3.70878 GHz either way at
+  0.3325 V, where the deck runs without it.
+- **Every leg run at both slow cold crossings stalls at 0.3 ns.** `benches/cp_legs.sp` stops on the bias start
+  node in its supply ramp, as before, and the 100 ps step limit that the blocks bench already repeats it with
+  runs all eight leg runs at each crossing, at about 5 minutes each.
