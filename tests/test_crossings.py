@@ -136,3 +136,26 @@ def test_collect_leaves_the_run_folder_out_of_the_failures(tmp_path, monkeypatch
     (tmp_path / crossing.name / "result.json").write_text(json.dumps(stored))
     found = crossings.collect(tmp_path, reference=())[0]
     assert found["failures"]["characterisation"] == f"cp_legs.sp: ngspice exit 1, see {crossing.name}/leg0/leg0.log"
+
+
+def test_a_run_names_the_commit_it_started_on(tmp_path, monkeypatch):
+    commits, taken = iter(["abc1111", "abc2222"]), []
+    monkeypatch.setattr(crossings, "head_commit", lambda: next(commits))
+
+    def fake_run(crossing, top, workers, commit):
+        taken.append((crossing.name, commit))
+        (Path(top) / crossing.name).mkdir(parents=True)
+        return {"failures": {}}
+
+    monkeypatch.setattr(crossings, "run_crossing", fake_run)
+    assert crossings.main(["--dir", str(tmp_path), "--only", "ss_n40C_0v665", "--only", "ss_n40C_0v735"]) == 0
+    assert taken == [("ss_n40C_0v665", "abc1111"), ("ss_n40C_0v735", "abc1111")]
+
+
+def test_a_run_without_a_commit_fails(tmp_path, monkeypatch):
+    def no_git():
+        raise CrossingError("git names no commit")
+
+    monkeypatch.setattr(crossings, "head_commit", no_git)
+    assert crossings.main(["--dir", str(tmp_path), "--only", "ss_n40C_0v665"]) == 1
+    assert not (tmp_path / "ss_n40C_0v665").exists()
