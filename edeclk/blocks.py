@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import pickle
 import re
 import resource
 import shlex
@@ -13,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from edeclk import clock_jitter, drift, model, noise, provenance, track
+from edeclk.drift import ring_frequency
 from edeclk.errors import BlocksError
 from edeclk.spice import bench_corner, ROOT, Run, SimError, corners, move_header, simulate_or_refine, write_corner
 
@@ -60,6 +62,11 @@ def filter_values(netlist):
     return found["rzero"], found["c1"], found["c2"]
 
 
+def corner_temp(corner):
+    info = corners().get(corner, {})
+    return float(info.get("temp", os.environ.get("SIGNOFF_TEMP", "nan")))
+
+
 def corner_scales(corner):
     params = corners()[corner]["params"] if corner in corners() else {}
     scales = []
@@ -69,15 +76,6 @@ def corner_scales(corner):
             raise BlocksError(f"{name} is not known for corner {corner!r}")
         scales.append(float(value))
     return scales
-
-
-def ring_frequency(at_buffer, at_ring):
-    """One tuning point from vco_tune's two timings, and whether they disagree by over 0.5%."""
-    # Each times two periods, at ck0 and at p0. A misplaced first edge once lengthened one window, so where
-    # the two disagree the faster one holds and the disagreement is counted.
-    if not (at_buffer > 0 and at_ring > 0):
-        raise BlocksError(f"tuning run gave {at_buffer} and {at_ring} GHz")
-    return max(at_buffer, at_ring), abs(at_buffer - at_ring) > 0.005 * max(at_buffer, at_ring)
 
 
 # PRESET SETTLING
@@ -237,7 +235,7 @@ def assemble(results, bands, vdd, corner, netlist, command, whole, sources=None)
         corner=corner,
         process=str(info.get("process", "")),
         vdd=float(vdd),
-        temp=float(info.get("temp", os.environ.get("SIGNOFF_TEMP", "nan"))),
+        temp=corner_temp(corner),
         vctrl=points,
         freq_hz=table,
         leg_up_a=legs_up[1],
@@ -318,22 +316,15 @@ def track_moves(corner):
             if temp in drift.TEMPERATURES and any(math.isclose(vdd, end) for end in drift.SUPPLIES)]
 
 
-def track_jobs(folder, header, netlist, vdd, corner, point, dc):
-    """The tracking path's ring runs at the ratio-8 lock point and at every move, once its DC run is in."""
+def track_jobs(folder, header, netlist, vdd, point, dc):
+    """The tracking path's ring runs at the ratio-8 lock point, once its DC run gives the usable ends."""
     band, _, vctrl = point
     low, high = track.ends(vdd, dc)
-    jobs = {("track", "ring"): track.ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, track_ring_hz)}
-    for temp, moved_vdd in track_moves(corner):
-        label = f"{temp}C_{moved_vdd}V"
-        run_folder = folder / f"track_drift_{label}"
-        moved_header_file, moved_netlist = moved_header(corner, run_folder, temp, moved_vdd)
-        jobs[("track", "drift", label)] = track.drift_run(run_folder, moved_header_file, moved_netlist, moved_vdd,
-                                                          band, track_ring_hz)
-    return jobs
+    return {("track", "ring"): track.ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, track_ring_hz)}
 
 
 def kept(run):
-    # a failed noise run leaves the estimate out, and the block benches carry on
+    # a failed noise run or drift case leaves its figures out, and the block benches carry on
     def guarded():
         try:
             return run()
@@ -342,21 +333,49 @@ def kept(run):
     return guarded
 
 
-def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, command=None):
+def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, command=None, study=None,
+                            computed=None):
     """The whole fit with the tracking path, and the noise figures or the failure that stopped them.
 
-    The noise estimate's runs share the pool with the block benches. They start as soon as calibration at the
-    noise ratio has the bands it searches, so that the long ISF run does not wait for the rest of the table.
-    The tracking path's ring runs start at the same lock point once its DC run gives the usable ends.
+    Every run goes into one pool. The noise estimate's runs start as soon as calibration at the noise ratio has
+    the bands it searches, so that the long ISF run does not wait for the rest of the table. The tracking path's
+    ring runs start at the same lock point once its DC run gives the usable ends. The drift study's DC runs
+    start with the block runs, since the tracking path's moves need them too, and each drift case starts once
+    calibration at its ratio has its bands and the DC run at its condition is in. A study without ratios runs
+    only the DC runs of the moves. The cases leave their runs in the study, and their first failure in
+    study.failure. With computed given, the model's long runs join the pool once the fit is whole, and their
+    results go into computed by (name, ratio) for all_figures.
     """
     folder = Path(folder)
     bands = range(model.BANDS)
     sources = provenance.stamp(FIT_DECKS)
+    study = study or drift.Study(folder / "drift", header, netlist, corner_temp(corner), vdd, ratios=())
+    moves = track_moves(corner)
     jobs = block_runs(folder, header, netlist, vdd, bands, True)
     jobs.update({("track", name): run for name, run in track.block_runs(folder, header, netlist).items()})
-    first = list(FIT_RUNS) + [("track", "dc"), ("track", "step")]
+    places = [place for place in study.conditions if study.ratios or place in moves]
+    jobs.update({("drift", "dc", *place): kept(lambda place=place: study.dc(*place)) for place in places})
+    first = list(FIT_RUNS) + [("track", "dc"), ("track", "step")] + [("drift", "dc", *place) for place in places]
     jobs = {key: jobs[key] for key in first + [key for key in jobs if key not in first]}
-    results, state = {}, {}
+    results, state = {}, {"cases": {}}
+
+    # Runs that others wait for go first, then the longest, the ISF run and the model's runs. The rest of the fit
+    # comes next, so that the model's runs can start, and the drift cases, which nothing waits for, fill the tail.
+    # A stable sort keeps the order within each rank.
+    def rank(key):
+        if key in FIT_RUNS or key[:2] in (("track", "dc"), ("track", "step"), ("track", "reset"), ("drift", "dc")):
+            return 0
+        if key == ("noise", "ring") or key[0] == "model":
+            return 1
+        if key[0] in ("noise", "track"):
+            return 2
+        return 4 if key[0] == "drift" else 3
+
+    def moved_dc(place):
+        found = results.get(("drift", "dc", *place))
+        if isinstance(found, Exception):
+            raise found
+        return found
 
     def add_track(pending):
         if ("track", "dc") not in results:
@@ -366,35 +385,118 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
             low, high = track.ends(vdd, results[("track", "dc")])
             jobs[("track", "reset")] = track.reset_run(folder, header, netlist, low, high)
             pending.insert(0, ("track", "reset"))
-        if "point" not in state or "track" in state:
+        if "point" not in state:
             return
-        state["track"] = True
-        added = track_jobs(folder, header, netlist, vdd, corner, state["point"], results[("track", "dc")])
-        jobs.update(added)
-        pending[:0] = list(added)
+        if "track" not in state:
+            state["track"] = True
+            added = track_jobs(folder, header, netlist, vdd, state["point"], results[("track", "dc")])
+            jobs.update(added)
+            pending[:0] = list(added)
+        for place in moves:
+            key = ("track", "drift", drift.label(*place))
+            if key in jobs or moved_dc(place) is None:
+                continue
+            where, moved = study.place(*place)
+            jobs[key] = track.drift_run(where, moved, netlist, place[1], state["point"][0], track_ring_hz,
+                                        moved_dc(place))
+            pending.insert(0, key)
 
-    def arrange(pending):
-        add_track(pending)
-        if "point" in state or "failure" in state or any(key not in results for key in FIT_RUNS):
-            return
-        measured = [band for band in bands if all(("tune", band, k) in results for k in range(TUNING_POINTS))]
+    def first_bands(pending, band):
+        wanted = [key for key in pending if key[:2] == ("tune", band)]
+        pending[:] = wanted + [key for key in pending if key not in wanted]
+
+    def add_noise(pending, fit):
         try:
-            point = noise.locked_point(assemble(results, measured, vdd, corner, netlist, command, False, sources))
+            point = noise.locked_point(fit)
         except model.BandNotMeasured as missing:
-            wanted = [key for key in pending if key[:2] == ("tune", missing.band)]
-            pending[:] = wanted + [key for key in pending if key not in wanted]
+            first_bands(pending, missing.band)
             return
         except (BlocksError, model.ModelError) as failure:
             state["failure"] = failure
             return
         state["point"] = point
+        add_track(pending)
         runs = noise.runs(folder, header, netlist, vdd, *point)
         jobs.update({("noise", name): kept(run) for name, run in runs.items()})
         pending[:0] = [("noise", name) for name in runs]
+
+    def make_cases(pending, fit):
+        for ratio in study.ratios:
+            if ratio in state["cases"]:
+                continue
+            try:
+                state["cases"][ratio] = [drift.Case(fit, ratio, *place) for place in study.conditions]
+            except model.BandNotMeasured as missing:
+                first_bands(pending, missing.band)
+            except (BlocksError, model.ModelError) as failure:
+                study.failure = study.failure or failure
+                state["cases"][ratio] = []
+
+    def add_cases(pending):
+        for ratio, cases in state["cases"].items():
+            for case in cases:
+                key = ("drift", "case", ratio, case.temp, case.vdd)
+                dc_key = ("drift", "dc", case.temp, case.vdd)
+                if key in jobs:
+                    continue
+                if dc_key not in results:
+                    if dc_key in pending:
+                        pending.remove(dc_key)
+                        pending.insert(0, dc_key)
+                    continue
+                found = results[dc_key]
+                if isinstance(found, Exception):
+                    study.failure = study.failure or found
+                    jobs[key] = lambda found=found: found
+                else:
+                    jobs[key] = kept(lambda case=case: study.evaluate(case, respond=False))
+                pending.insert(0, key)
+
+    def add_model(pending):
+        whole = [key for key in jobs if key[0] in ("tune", "start", "leg", "preset", "pfd", "divider", "bias", "track")]
+        if "model" in state or "track" not in state or any(key not in results for key in whole):
+            return
+        if any(("track", "drift", drift.label(*place)) not in results for place in moves):
+            return
+        state["model"] = True
+        try:
+            state["fit"] = assemble(results, bands, vdd, corner, netlist, command, True, sources)
+        except (BlocksError, model.ModelError):
+            return
+        added = model_jobs(state["fit"])
+        jobs.update(added)
+        pending[:0] = list(added)
+
+    def arrange(pending):
         add_track(pending)
+        waiting = ("point" not in state and "failure" not in state) or len(state["cases"]) < len(study.ratios)
+        if waiting and all(key in results for key in FIT_RUNS):
+            measured = [band for band in bands if all(("tune", band, k) in results for k in range(TUNING_POINTS))]
+            blocks_only = {key: value for key, value in results.items()
+                           if key[0] not in ("track", "drift", "noise")}
+            try:
+                fit = assemble(blocks_only, measured, vdd, corner, netlist, command, False, sources)
+            except (BlocksError, model.ModelError) as failure:
+                state.setdefault("failure", failure)
+                study.failure = study.failure or failure
+                state["cases"].update({ratio: [] for ratio in study.ratios})
+                return
+            if "point" not in state and "failure" not in state:
+                add_noise(pending, fit)
+            make_cases(pending, fit)
+        add_cases(pending)
+        if computed is not None:
+            add_model(pending)
+        pending.sort(key=rank)
 
     run_all(jobs, workers, results, arrange)
-    fit = assemble(results, bands, vdd, corner, netlist, command, True, sources)
+    fit = state.get("fit") or assemble(results, bands, vdd, corner, netlist, command, True, sources)
+    if computed is not None:
+        computed.update({(key[1], *key[2:]) if len(key) > 2 else (key[1], None): value
+                         for key, value in results.items() if key[0] == "model"})
+    for key, value in results.items():
+        if key[:2] == ("drift", "case") and isinstance(value, Exception):
+            study.failure = study.failure or value
     if "failure" in state:
         return fit, None, state["failure"]
     if ("track", "ring") not in results or ("track", "reset") not in results:
@@ -409,6 +511,16 @@ def characterise_with_noise(folder, header, netlist, vdd, corner, workers=2, com
     except (SimError, BlocksError, model.ModelError) as failure:
         return fit, None, failure
     return fit, estimates, None
+
+
+def drift_outcome(study, fit):
+    """The drift rows on the whole fit, whose cases find every run already made, and their figures."""
+    if study.failure is not None:
+        raise study.failure
+    rows = [study.evaluate(case) for case in study.cases(fit)]
+    figures = drift.figures(rows)
+    figures["drift_cpu_s"] = study.cpu_s
+    return figures, rows
 
 
 def clock_jitter_figures(spectrum):
@@ -476,22 +588,72 @@ def dynamics_figures(fit, changes=None, tails=None):
     return bandwidths, margins, problems
 
 
-def locked_figures(fit):
+# LONG MODEL RUNS
+def model_run(name, fit, ratio=None):
+    """One of the model's long runs on fit (relock, locked or onset at a ratio), with its failure as a value.
+
+    It runs in a child process of its own, so that the runs share the block runs' workers.
+    """
+    try:
+        if name == "relock":
+            return "done", model.relock(fit)
+        if name == "locked":
+            return "done", model.locked_flag(fit)
+        return "done", model.onset_offset(fit, ratio)
+    except model.NotSettled as unsettled:
+        return "unsettled", (str(unsettled), unsettled.bound_s, unsettled.cal)
+    except model.ModelError as failure:
+        return "failed", str(failure)
+
+
+CHILD = ("import pickle, sys; from edeclk.blocks import model_run; "
+         "sys.stdout.buffer.write(pickle.dumps(model_run(*pickle.load(sys.stdin.buffer))))")
+
+
+def in_child(name, fit, ratio=None):
+    # a process of its own, since the parent's threads share one interpreter
+    child = subprocess.run([sys.executable, "-c", CHILD], input=pickle.dumps((name, fit, ratio)), cwd=ROOT,
+                           capture_output=True)
+    if child.returncode != 0:
+        raise BlocksError(f"model run {name} exited {child.returncode}: {child.stderr.decode(errors='replace')[-400:]}")
+    return pickle.loads(child.stdout)
+
+
+def model_jobs(fit):
+    runs = [("relock",), ("locked",)]
+    if model.tracking_frequency(fit) > 0:
+        runs += [("onset", ratio) for ratio in model.RATIOS]
+    return {("model", *run): (lambda run=run: in_child(run[0], fit, *run[1:])) for run in runs}
+
+
+def outcome(computed, fit, name, ratio=None):
+    """A long run's result from computed when it holds it, else from the model now; a failure is raised."""
+    kind, value = computed.get((name, ratio)) or model_run(name, fit, ratio)
+    if kind == "unsettled":
+        raise model.NotSettled(*value)
+    if kind == "failed":
+        raise model.ModelError(value)
+    return value
+
+
+def locked_figures(fit, computed=None):
     """Time from the write of ratio 8 while locked at ratio 6 until STATUS.locked rises."""
-    seconds, _ = model.locked_flag(fit)
+    seconds, _ = outcome(computed or {}, fit, "locked")
     return {"locked_us": seconds * 1e6}
 
 
-def onset_figures(fit):
+def onset_figures(fit, computed=None):
     """The greatest standing phase offset that the tracking onset adds over every ratio, and where."""
-    found = {ratio: model.onset_offset(fit, ratio) for ratio in model.RATIOS}
+    found = {ratio: outcome(computed or {}, fit, "onset", ratio) for ratio in model.RATIOS}
     worst = max(found, key=lambda ratio: abs(found[ratio][0]))
     offset, cal = found[worst]
     return {"track_onset_offset_ps": abs(offset) * 1e12, "track_onset_signed_ps": offset * 1e12,
             "track_onset_ratio": worst, "track_onset_band": cal.band}
 
 
-def all_figures(fit):
+def all_figures(fit, computed=None):
+    """Every figure of the fit, with the long model runs taken from computed, by (name, ratio), where it has them."""
+    computed = {} if computed is None else computed
     figures = dict(range_figures(fit))
     # a case that cannot calibrate or lock leaves the loop rows without a figure
     changes, tails = [], []
@@ -507,7 +669,7 @@ def all_figures(fit):
     # run's length is printed as the figure and the relock row judges it.
     try:
         try:
-            seconds, cal = model.relock(fit)
+            seconds, cal = outcome(computed, fit, "relock")
             figures["relock_settled"] = 1
         except model.NotSettled as unsettled:
             seconds, cal = unsettled.bound_s, unsettled.cal
@@ -523,12 +685,12 @@ def all_figures(fit):
     except model.ModelError as failure:
         problems.append(f"relock: {failure}")
     try:
-        figures.update(locked_figures(fit))
+        figures.update(locked_figures(fit, computed))
     except model.ModelError as failure:
         problems.append(f"locked flag: {failure}")
     if model.tracking_frequency(fit) > 0:
         try:
-            figures.update(onset_figures(fit))
+            figures.update(onset_figures(fit, computed))
         except model.ModelError as failure:
             problems.append(f"tracking onset: {failure}")
     figures["preset_tau_ns"] = fit.preset_tau_s * 1e9
@@ -614,7 +776,7 @@ def drift_check(folder, header, netlist, row):
     for name in ("vtrack_start_v", "vtrack_move_mv"):
         if name not in figures:
             raise SimError(f"drift_track printed no {name}")
-    return drift.ring_frequency(figures), figures
+    return drift.ring_hz(figures), figures
 
 
 def drift_study(folder, workers=2):
@@ -768,21 +930,22 @@ def main(argv=None):
     if args.fit:
         command += f" --fit {shlex.quote(args.fit)}"
     started, before = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    study, computed = drift.Study(Path(folder) / "drift", header, netlist, corner_temp(corner), vdd), {}
     try:
         fit, estimates, noise_failure = characterise_with_noise(folder, header, netlist, vdd, corner,
-                                                                args.workers, command)
+                                                                args.workers, command, study, computed)
     except (SimError, BlocksError, model.ModelError) as failure:
         print(f"blocks bench failed: {failure}", file=sys.stderr)
         return 1
     if args.fit:
         fit.to_json(args.fit)
-    figures, problems = all_figures(fit)
+    figures, problems = all_figures(fit, computed)
     if noise_failure is None:
         figures.update(estimates)
     else:
         problems.append(f"noise estimate: {noise_failure}")
     try:
-        figures.update(drift_figures(Path(folder) / "drift", header, netlist, fit, args.workers)[0])
+        figures.update(drift_outcome(study, fit)[0])
     except (SimError, BlocksError, model.ModelError) as failure:
         problems.append(f"drift cases: {failure}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -7,7 +7,7 @@ import numpy as np
 
 from edeclk import model, track
 from edeclk.errors import BlocksError
-from edeclk.spice import Run, SimError, move_header, nodeset_lines, read_columns, read_levels
+from edeclk.spice import Run, SimError, move_header, nodeset_lines, read_levels
 
 SUPPLIES = (0.665, 0.735)
 TEMPERATURES = (-40, 125)
@@ -52,13 +52,11 @@ def track_offset(vctrl, current, mid):
 track_range = track.usable_ends
 
 
-def track_dc(folder, header, netlist, vdd):
-    """Offset and usable vtrack range of the tracking path from benches/track_dc.sp."""
-    folder = Path(folder)
-    Run(folder, header, netlist, top=False).simulate("track_dc.sp", {}, "track_dc")
-    x, (gm,) = read_columns(folder / "track_gm.txt", 1)
-    vtrack, (sourcing,) = read_columns(folder / "track_source.txt", 1)
-    other, (sinking,) = read_columns(folder / "track_sink.txt", 1)
+def track_levels(dc, vdd):
+    """Offset and usable vtrack range of the tracking path from a DC run of benches/track_dc.sp."""
+    x, gm = dc["sweeps"]["gm"]
+    vtrack, sourcing = dc["sweeps"]["source"]
+    other, sinking = dc["sweeps"]["sink"]
     if len(other) != len(vtrack) or not np.allclose(other, vtrack):
         raise BlocksError("track_dc: the sourcing and sinking sweeps of vtrack differ")
     low, high = track_range(vtrack, sourcing, sinking, vdd / 2)
@@ -136,11 +134,13 @@ class Case:
         if self.vctrl_before is None:
             raise model.ModelError(f"{fit.corner}: ratio {ratio} does not lock inside the window in band {self.band}")
 
-    def evaluate(self, ring, pump, track):
+    def evaluate(self, ring, pump, track, respond=True):
         """The case's row from ring(vctrl, vtrack), pump(vctrl) and the tracking path's figures.
 
         ring gives the held band's frequency in Hz at the moved conditions, pump the held code's UP and DN in A,
-        and track holds offset_v, low_v and high_v, the offset and usable range at the moved conditions.
+        and track holds offset_v, low_v and high_v, the offset and usable range at the moved conditions. With
+        respond false the row has no fc and phase margin, so that a fit without its tracking path can drive the
+        runs.
         """
         fit, mid = self.fit, self.vdd / 2
         held = mid + track["offset_v"]
@@ -154,8 +154,9 @@ class Case:
                "offset_v": track["offset_v"], "track_low": low, "track_high": high, "window": window,
                "kvco_before": kvco_guess, "iup_before": fit.pump_up(self.code, fit.vdd / 2),
                "idn_before": fit.pump_dn(self.code, fit.vdd / 2)}
-        row["fc_before"], row["pm_before"] = model.unity_gain(fit, self.ratio, self.band, self.code,
-                                                              self.vctrl_before)
+        if respond:
+            row["fc_before"], row["pm_before"] = model.unity_gain(fit, self.ratio, self.band, self.code,
+                                                                  self.vctrl_before)
 
         # VTRACK WITH VCTRL HELD
         start = ring(held, mid)
@@ -191,7 +192,8 @@ class Case:
         row["iup"], row["idn"] = up, down
         if not row["kvco"] > 0:
             raise BlocksError(f"KVCO {row['kvco']:.3g} Hz/V at {self.temp:g} C and {self.vdd:g} V")
-        row["fc"], row["pm"] = model.response(fit, self.ratio, (up + down) / 2, row["kvco"])
+        if respond:
+            row["fc"], row["pm"] = model.response(fit, self.ratio, (up + down) / 2, row["kvco"])
         return row
 
 
@@ -240,11 +242,101 @@ def held_pump(run, params, name):
     return got["iup_ua"] * 1e-6, got["idn_ua"] * 1e-6
 
 
-def ring_frequency(figures_of_run):
-    from edeclk.blocks import ring_frequency as pair
+def ring_frequency(at_buffer, at_ring):
+    """One tuning point from vco_tune's two timings, and whether they disagree by over 0.5%."""
+    # Each times two periods, at ck0 and at p0. A misplaced first edge once lengthened one window, so where
+    # the two disagree the faster one holds and the disagreement is counted.
+    if not (at_buffer > 0 and at_ring > 0):
+        raise BlocksError(f"tuning run gave {at_buffer} and {at_ring} GHz")
+    return max(at_buffer, at_ring), abs(at_buffer - at_ring) > 0.005 * max(at_buffer, at_ring)
+
+
+def ring_hz(figures_of_run):
     if "f_ghz" not in figures_of_run or "f_p0_ghz" not in figures_of_run:
         raise SimError("vco_tune printed no f_ghz or f_p0_ghz")
-    return pair(figures_of_run["f_ghz"], figures_of_run["f_p0_ghz"])[0] * 1e9
+    return ring_frequency(figures_of_run["f_ghz"], figures_of_run["f_p0_ghz"])[0] * 1e9
+
+
+def label(temp, vdd):
+    return f"{temp:g}C_{vdd:g}V"
+
+
+class Counted:
+    """A run folder that adds the CPU time of each of its runs to its study's."""
+
+    def __init__(self, run, study):
+        self.run, self.study, self.folder = run, study, run.folder
+
+    def simulate(self, *args, **kwargs):
+        self.run.cpu_s = 0.0
+        try:
+            return self.run.simulate(*args, **kwargs)
+        finally:
+            with self.study.guard:
+                self.study.cpu_s += self.run.cpu_s
+
+
+class Study:
+    """The runs of every drift case at a corner, each made once and kept by its conditions and levels.
+
+    The cases can run on a fit that holds only the bands they search, and be evaluated again on the whole fit,
+    which then finds every run already made.
+    """
+
+    def __init__(self, folder, header, netlist, temp, vdd, ratios=RATIOS):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.conditions = conditions(temp, vdd)
+        self.ratios = ratios
+        self.kept, self.locks = {}, {}
+        self.guard = threading.Lock()
+        self.cpu_s = 0.0
+        self.failure = None
+
+    def once(self, key, make):
+        with self.guard:
+            lock = self.locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.kept:
+                self.kept[key] = make()
+        return self.kept[key]
+
+    def place(self, temp, vdd):
+        """Run folder and moved header of a condition."""
+        where = self.folder / label(temp, vdd)
+        return where, self.once(("header", temp, vdd), lambda: moved_header(self.header, where, temp, vdd))
+
+    def run(self, folder, header):
+        return Counted(Run(folder, header, self.netlist, top=False), self)
+
+    def dc(self, temp, vdd):
+        """The tracking path's DC run at a condition, as track.dc_run gives it."""
+        def make():
+            where, moved = self.place(temp, vdd)
+            figures = self.run(where / "track", moved).simulate("track_dc.sp", {}, "track_dc")
+            return {"figures": figures, "sweeps": track.dc_sweeps(where / "track")}
+        return self.once(("dc", temp, vdd), make)
+
+    def cases(self, fit):
+        return [Case(fit, ratio, temp, vdd) for temp, vdd in self.conditions for ratio in self.ratios]
+
+    def evaluate(self, case, respond=True):
+        where, moved = self.place(case.temp, case.vdd)
+        levels = track_levels(self.dc(case.temp, case.vdd), case.vdd)
+        prefix = f"n{case.ratio}_b{case.band}"
+
+        def ring(vctrl, vtrack):
+            name = f"{prefix}_c{vctrl:.4f}_t{vtrack:.4f}"
+            params = {"band": case.band, "vctrl_v": round(vctrl, 4), "vtrack_v": round(vtrack, 4)}
+            return self.once(("ring", where, case.band, params["vctrl_v"], params["vtrack_v"]),
+                             lambda: ring_hz(self.run(where / name, moved).simulate("vco_tune.sp", params, name)))
+
+        def pump(vctrl):
+            name = f"cp_{case.code}_{vctrl:.4f}"
+            params = {"code": case.code, "vctrl_v": round(vctrl, 4)}
+            return self.once(("pump", where, case.code, params["vctrl_v"]),
+                             lambda: held_pump(self.run(where / name, moved), params, name))
+
+        return case.evaluate(ring, pump, levels, respond)
 
 
 def study(folder, header, netlist, fit, workers=2, temp=None, vdd=None, ratios=RATIOS):
@@ -253,43 +345,7 @@ def study(folder, header, netlist, fit, workers=2, temp=None, vdd=None, ratios=R
     temp and vdd are the corner's own (the fit's when not given). The tracking path's DC run and the pump's
     operating point are shared by the cases of one condition.
     """
-    folder = Path(folder)
-    temp = fit.temp if temp is None else temp
-    vdd = fit.vdd if vdd is None else vdd
-    cases = [Case(fit, ratio, t, v) for t, v in conditions(temp, vdd) for ratio in ratios]
-    shared, locks = {}, {}
-    guard = threading.Lock()
-
-    def once(key, make):
-        with guard:
-            lock = locks.setdefault(key, threading.Lock())
-        with lock:
-            if key not in shared:
-                shared[key] = make()
-        return shared[key]
-
-    def place(t, v):
-        name = f"{t:g}C_{v:g}V"
-        return once(("header", name), lambda: (folder / name, moved_header(header, folder / name, t, v)))
-
-    def run(case):
-        where, moved = place(case.temp, case.vdd)
-        track = once(("track", where), lambda: track_dc(where / "track", moved, netlist, case.vdd))
-        prefix = f"n{case.ratio}_b{case.band}"
-
-        def ring(vctrl, vtrack):
-            name = f"{prefix}_c{vctrl:.4f}_t{vtrack:.4f}"
-            params = {"band": case.band, "vctrl_v": round(vctrl, 4), "vtrack_v": round(vtrack, 4)}
-            return ring_frequency(Run(where / name, moved, netlist, top=False).simulate("vco_tune.sp", params, name))
-
-        def pump(vctrl):
-            def make():
-                name = f"cp_{case.code}_{vctrl:.4f}"
-                run = Run(where / name, moved, netlist, top=False)
-                return held_pump(run, {"code": case.code, "vctrl_v": round(vctrl, 4)}, name)
-            return once(("pump", where, case.code, round(vctrl, 4)), make)
-
-        return case.evaluate(ring, pump, track)
-
+    work = Study(folder, header, netlist, fit.temp if temp is None else temp, fit.vdd if vdd is None else vdd,
+                 ratios)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run, cases))
+        return list(pool.map(work.evaluate, work.cases(fit)))

@@ -231,12 +231,15 @@ def read_sweep(path):
     return x, y
 
 
+def dc_sweeps(folder):
+    return {sweep: read_sweep(Path(folder) / f"track_{sweep}.txt") for sweep in ("gm", "gm_hot", "source", "sink")}
+
+
 def dc_run(folder, header, netlist, name="track_dc"):
     """DC at the corner, with the transconductance again at 125 C."""
     folder = Path(folder)
     figures = Run(folder / name, header, netlist, top=False).simulate("track_dc.sp", {}, name)
-    sweeps = {sweep: read_sweep(folder / name / f"track_{sweep}.txt") for sweep in ("gm", "gm_hot", "source", "sink")}
-    return {"figures": figures, "sweeps": sweeps}
+    return {"figures": figures, "sweeps": dc_sweeps(folder / name)}
 
 
 def ends(vdd, dc):
@@ -304,11 +307,10 @@ def ring_runs(folder, header, netlist, vdd, band, vctrl, low, high, frequency):
     return run
 
 
-def drift_run(folder, header, netlist, vdd, band, frequency):
-    """One job at a moved supply and temperature: the block's DC there, then the ring at the balance vctrl with
-    vtrack at each usable end."""
+def drift_run(folder, header, netlist, vdd, band, frequency, dc):
+    """One job at a moved supply and temperature: the ring at the balance vctrl of the block's DC run there (dc,
+    as dc_run gives it), with vtrack at each usable end."""
     def run():
-        dc = dc_run(folder, header, netlist)
         low, high = ends(vdd, dc)
         vctrl = balance(*dc["sweeps"]["gm"])
         found = {name: tune(folder, header, netlist, band, vctrl, level, f"track_{name}", frequency)

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edeclk import blocks, model, noise, provenance, track
+from edeclk import blocks, drift, model, noise, provenance, track
+from edeclk.errors import BlocksError
 from edeclk.spice import ROOT, Run, SimError, write_corner
 from test_model import synthetic
 
@@ -116,7 +117,7 @@ def test_onset_failure_is_a_problem(monkeypatch):
     monkeypatch.setattr(model, "onset_offset", failing)
     monkeypatch.setattr(model, "tracking_frequency", lambda fit: 1e5)
     monkeypatch.setattr(model, "relock", lambda fit: (2e-6, model.calibrate(fit, 8)))
-    monkeypatch.setattr(blocks, "locked_figures", lambda fit: {"locked_us": 2.0})
+    monkeypatch.setattr(blocks, "locked_figures", lambda fit, computed=None: {"locked_us": 2.0})
     monkeypatch.setattr(blocks, "dynamics_figures", lambda fit, changes, tails: ([], [], []))
     figures, problems = blocks.all_figures(synthetic())
     assert "track_onset_offset_ps" not in figures
@@ -351,7 +352,7 @@ def test_run_all_passes_a_failure_on():
 # CHARACTERISATION WITH THE NOISE RUNS
 FIT = ROOT / "tests" / "cases" / "fit_tt_25C_0v70.json"
 NOISE_RUNS = ("ring", "pump", "edges", "refbuf", "track")
-TRACK_RUNS = 3 + 1 + 4          # DC, step and reset, the ring at the lock point, and tt's four moves
+TRACK_RUNS = 3 + 1 + 4 + 4      # DC, step and reset, the ring at the lock point, and tt's four moves and their DC
 
 
 def fake_bench(monkeypatch, tmp_path, broken_noise=False):
@@ -417,9 +418,14 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
         finished["track_point"] = (band, vctrl, low, high)
         return track_note("ring", "ring")
 
-    def drift_run(folder, header, netlist, vdd, band, frequency):
-        assert band == finished["track_point"][0]
-        return track_note(folder.name, "moved")
+    def drift_run(folder, header, netlist, vdd, band, frequency, dc):
+        assert band == finished["track_point"][0] and dc == f"dc_{folder.name}"
+        return track_note(f"drift_{folder.name}", "moved")
+
+    def moved_dc(study, temp, vdd):
+        with lock:
+            order.append(f"drift_dc_{drift.label(temp, vdd)}")
+        return f"dc_{drift.label(temp, vdd)}"
 
     def track_figures(vdd, dc, step, ring=None, reset=None):
         assert (dc, step, ring, reset) == ("dc", "step", "ring", "reset")
@@ -446,11 +452,12 @@ def fake_bench(monkeypatch, tmp_path, broken_noise=False):
     monkeypatch.setattr(track, "ring_runs", ring_runs)
     monkeypatch.setattr(track, "reset_run", reset_run)
     monkeypatch.setattr(track, "drift_run", drift_run)
+    monkeypatch.setattr(drift.Study, "dc", moved_dc)
     monkeypatch.setattr(track, "figures", track_figures)
     monkeypatch.setattr(track, "drift_figures", drift_figures)
     monkeypatch.setattr(track, "ends", lambda vdd, dc: (0.05, 0.65))
     header = tmp_path / "header.spice"
-    header.write_text("* stand-in\n")
+    header.write_text("* stand-in\n.temp 25\n.param vdd=0.7\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(LPF)
     return fit, header, netlist, order, finished
@@ -525,8 +532,110 @@ def test_unsettled_relock_prints_the_run_length_as_a_failing_figure(monkeypatch)
     def unsettled(fit):
         raise model.NotSettled("no lock within 2 us", 4.3275e-6, cal)
     monkeypatch.setattr(model, "relock", unsettled)
-    monkeypatch.setattr(blocks, "locked_figures", lambda fit: {"locked_us": 2.0})
-    monkeypatch.setattr(blocks, "onset_figures", lambda fit: {"track_onset_offset_ps": 7.0})
+    monkeypatch.setattr(blocks, "locked_figures", lambda fit, computed=None: {"locked_us": 2.0})
+    monkeypatch.setattr(blocks, "onset_figures", lambda fit, computed=None: {"track_onset_offset_ps": 7.0})
     figures, problems = blocks.all_figures(fit)
     assert figures["relock_us"] == pytest.approx(4.3275) and figures["relock_settled"] == 0
     assert not any(problem.startswith("relock:") for problem in problems)
+
+
+def test_drift_cases_share_the_pool_and_need_no_run_on_the_whole_fit(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    blocks_simulate = Run.simulate
+    mid = committed.vdd / 2
+
+    # every moved ring runs 2% fast, and vtrack pulls it 1.25 times as hard as vctrl
+    def simulate(run, deck, params, name):
+        if deck == "vco_tune.sp" and "vtrack_v" in params:
+            order.append(f"drift_{name}")
+            level = params["vctrl_v"] + 1.25 * (params["vtrack_v"] - mid)
+            ghz = 1.02 * committed.freq(params["band"], level) / 1e9
+            return {"f_ghz": ghz, "f_p0_ghz": ghz}
+        if deck == "cp_held.sp":
+            order.append(f"drift_{name}")
+            return {"iup_ua": committed.pump_up(params["code"], mid) * 1e6,
+                    "idn_ua": committed.pump_dn(params["code"], mid) * 1e6}
+        return blocks_simulate(run, deck, params, name)
+
+    monkeypatch.setattr(Run, "simulate", simulate)
+    monkeypatch.setattr(drift.Study, "dc", lambda study, temp, vdd: study.once(("dc", temp, vdd),
+                                                                              lambda: moved_dc(order, temp, vdd)))
+    monkeypatch.setattr(track, "drift_run", lambda folder, header, netlist, vdd, band, frequency, dc: lambda: "moved")
+    study = drift.Study(tmp_path / "drift", header, netlist, 25, committed.vdd)
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", 1, study=study)
+    assert failure is None and study.failure is None
+    made = list(order)
+    figures, rows = blocks.drift_outcome(study, fit)
+    assert order == made
+    assert len(rows) == 16 and figures["drift_unlocked"] == 0
+    assert all(row["in_reach"] and abs(row["lock_error"]) < 2e-3 for row in rows)
+    assert figures["drift_bw_min_mhz"] > 0
+    # each moved condition's DC run is made once, and the cases, which nothing waits for, follow the table
+    assert sorted(name for name in order if name.startswith("drift_dc_")) == sorted(
+        f"drift_dc_{drift.label(*place)}" for place in drift.conditions(25, committed.vdd))
+    tunes = [k for k, name in enumerate(order) if name.startswith("tune_")]
+    assert min(k for k, name in enumerate(order) if name.startswith("drift_n")) > tunes[-1]
+
+
+def test_failed_drift_case_is_kept_for_the_rows(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(drift.Study, "dc", lambda study, temp, vdd: moved_dc(order, temp, vdd, sign=-1))
+    monkeypatch.setattr(track, "drift_run", lambda folder, header, netlist, vdd, band, frequency, dc: lambda: "moved")
+    study = drift.Study(tmp_path / "drift", header, netlist, 25, committed.vdd, ratios=(8,))
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", 2, study=study)
+    assert failure is None and "wrong sign" in str(study.failure)
+    made = list(order)
+    with pytest.raises(BlocksError):
+        blocks.drift_outcome(study, fit)
+    assert order == made
+
+
+def moved_dc(order, temp, vdd, sign=1):
+    """The tracking path's sweeps at a moved condition, balanced 2 mV above vdd/2 and usable nearly rail to rail."""
+    order.append(f"drift_dc_{drift.label(temp, vdd)}")
+    vctrl = np.linspace(vdd / 2 - 0.06, vdd / 2 + 0.06, 61)
+    vtrack = np.linspace(0, vdd, 141)
+    return {"sweeps": {"gm": (vctrl, sign * 0.8e-6 * (vctrl - vdd / 2 - 0.002)),
+                       "source": (vtrack, 20e-9 * np.clip((vdd - vtrack) / 0.1, 0, 1)),
+                       "sink": (vtrack, -20e-9 * np.clip(vtrack / 0.1, 0, 1))}}
+
+
+def test_model_runs_join_the_pool_once_the_fit_is_whole(monkeypatch, tmp_path):
+    committed, header, netlist, order, finished = fake_bench(monkeypatch, tmp_path)
+    cal = model.calibrate(committed, 8)
+
+    def child(name, fit, ratio=None):
+        order.append(f"model_{name}_{ratio}")
+        if name == "onset":
+            return "done", (ratio * 1e-12, cal)
+        return "done", ((3e-6 if name == "relock" else 2e-6), cal)
+
+    monkeypatch.setattr(blocks, "in_child", child)
+    computed = {}
+    fit, estimates, failure = blocks.characterise_with_noise(tmp_path, header, netlist, committed.vdd,
+                                                             "tt_25C_0v70", 2, computed=computed)
+    assert set(computed) == {("relock", None), ("locked", None)} | {("onset", ratio) for ratio in model.RATIOS}
+    whole = [k for k, name in enumerate(order) if name.startswith(("tune_", "start_", "track_", "leg"))]
+    assert min(k for k, name in enumerate(order) if name.startswith("model_")) > max(whole)
+    monkeypatch.setattr(blocks, "dynamics_figures", lambda fit, changes, tails: ([7e6], [60.0], []))
+    figures, problems = blocks.all_figures(fit, computed)
+    assert (figures["relock_us"], figures["locked_us"]) == (pytest.approx(3.0), pytest.approx(2.0))
+    assert figures["track_onset_offset_ps"] == pytest.approx(8.0) and figures["track_onset_ratio"] == 8
+
+
+def test_failed_model_run_is_a_problem_of_its_row(monkeypatch):
+    fit = synthetic()
+    cal = model.calibrate(fit, 8)
+    computed = {("relock", None): ("unsettled", ("no lock within 2 us", 4.5e-6, cal)),
+                ("locked", None): ("failed", "the lock detector never fired")}
+    monkeypatch.setattr(blocks, "onset_figures", lambda fit, computed=None: {"track_onset_offset_ps": 7.0})
+    figures, problems = blocks.all_figures(fit, computed)
+    assert figures["relock_us"] == pytest.approx(4.5) and figures["relock_settled"] == 0
+    assert "locked flag: the lock detector never fired" in problems and "locked_us" not in figures
+
+
+def test_model_run_in_a_child_gives_the_parent_result():
+    fit = synthetic()
+    assert blocks.in_child("relock", fit) == blocks.model_run("relock", fit)

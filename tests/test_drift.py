@@ -255,6 +255,7 @@ class FakeRun:
         mid = self.vdd / 2
         vctrl = np.linspace(mid - 0.06, mid + 0.06, 61)
         np.savetxt(self.folder / "track_gm.txt", np.column_stack([vctrl, 0.8e-6 * (vctrl - mid - 0.002)]))
+        np.savetxt(self.folder / "track_gm_hot.txt", np.column_stack([vctrl, 0.9e-6 * (vctrl - mid + 0.006)]))
         vtrack = np.linspace(0, self.vdd, 141)
         source = 20e-9 * np.clip((self.vdd - vtrack) / 0.1, 0, 1)
         sink = -20e-9 * np.clip(vtrack / 0.1, 0, 1)

@@ -416,7 +416,7 @@ def test_drift_run_tunes_at_the_balance_between_the_ends(tmp_path):
         tuned.append(figures)
         return figures["f_ghz"] * 1e9
 
-    found = track.drift_run(tmp_path, header, netlist, 0.7, 3, frequency)()
+    found = track.drift_run(tmp_path, header, netlist, 0.7, 3, frequency, track.dc_run(tmp_path, header, netlist))()
     assert (found["low_v"], found["high_v"]) == (pytest.approx(0.0), pytest.approx(0.7))
     # 2 nA of leakage onto the capacitor balances 2 mV below vdd/2 at 1 uS
     assert found["vctrl_v"] == pytest.approx(0.348, abs=2e-5)

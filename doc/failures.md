@@ -215,3 +215,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
+
+## Blocks bench run time
+
+- **Drift cases waited for a call that never came.** The first single pool queued a drift case only in the same pass that calibrated its ratio on the part of the table measured so far. A case whose condition's DC run came in after that pass was never queued, so every run of the case was left to the rows on the whole fit, one at a time after the pool (unit test with stand-in runs). Each pass now queues every made case whose DC run is in, and moves the DC runs that a made case waits for to the front.
+- **The model's runs in spawned workers imported the parent's main script again.** A spawned worker re-runs the parent's main module, and a parent started from standard input or a wrapper script could not start one. The long model runs now go to a plain child interpreter that imports only the blocks bench and exchanges the fit and the result as pickles.
