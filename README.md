@@ -125,11 +125,30 @@ At ss a loop cooled to −40 °C at 0.735 V rails vtrack low, because band 0 alr
 
 The `blocks` bench computes bandwidth and phase margin at every ratio 4 to 8 and every band that band search can choose there, after trim, with both gain counts one off either way. Relock is the model's time from the write of ratio 8 while locked at ratio 6 until the phase error stays within 25 ps, through the logic's sequence as built, and locked_us the time from the same write until STATUS.locked rises after 8 exact count windows. Both count the write's three cycles before the sequencer restarts. The model holds the lock point 15 ps off, the static phase design target below, on whichever side gives the longer relock.
 
-The `blocks` bench then runs the drift cases on the fit it has just made. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`), repeated from the levels of the side that converged when the other finds no operating point. A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
+The `blocks` bench also runs the drift cases on the fit it makes. It calibrates at ratios 4 and 8 and moves the supply and temperature to every other end of their ranges, one at a time and together (eight conditions at tt, three at ss and ff). At each condition it reads the tracking path's offset and usable vtrack range from `benches/track_dc.sp` and the held code's UP and DN currents from the pump's operating point at vdd/2 (`benches/cp_held.sp`), repeated from the levels of the side that converged when the other finds no operating point. A search over vtrack on the ring (`benches/vco_tune.sp`) finds the level that holds the locked frequency with vctrl at vdd/2 plus the offset, and KVCO is read 20 mV either side of that point. Where no usable vtrack reaches the frequency, vtrack stays at the end of its range and vctrl moves inside the control window, and a case that neither can hold counts as unlocked. The model gives fc and phase margin from that KVCO and current, and the bench prints drift_unlocked, drift_bw_min_mhz, drift_bw_max_mhz and drift_pm_min_deg, with drift_cpu_s.
 
 Most of the `blocks` bench's CPU goes to ring runs on `benches/vco_tune.sp`. At tt the 112 tuning points took 371 s, the drift cases 313 s (112 runs, with their pump and DC runs) and the tracking path's ring runs 57 s, against 258 s for the other block runs and 105 s for the noise runs (`python3 -m edeclk.blocks --corner tt_25C_0v70 --workers 1` on 3321820, schematic, with every ngspice run timed). The preset run now limits its step to 1 ns instead of 100 ps, because its readings are 1% settling times. A 3 ns limit on the leg runs was tried too, since their readings are averages of settled currents. That took the leg and preset runs from 166 to 42 s of CPU at tt and from 139 to 46 s at ss. Every leg current stayed within 0.005% and every preset settling time within 0.25 ns. Run side by side at tt, the whole bench took 1032 s of CPU on f58a4a7 against 1147 s on 3321820 (10% less), which is far short of the third that CI needs. The 3 ns leg limit then stalled every leg at ff on the bias start node, so that each ran again at 100 ps and the ff legs cost about 140 s each (fits made on 8e460f1), and the leg runs went back to 1 ns. Every other figure it printed was unchanged to six digits except preset_tau_ns and preset_cycles (0.011% longer), jitter_ring_ps (0.001% less) and spur_nominal_dbc (0.001 dB lower).
 
 A ring run that timed its periods from 1 ns after its first edge and paused first at 2.5 ns cut the whole bench by 30% at tt and 18% at ss (771 against 1108 s and 868 against 1056 s, side by side). It moved tuning points by up to 0.08% in band 0 at tt, which is the spread of a two-period reading on the 4 ps step grid, since ck0 and p0 of one run already differ by up to 0.06%. Through the slope of the fit this moved bw_min_mhz from 7.873 to 7.779 MHz at tt and the ratio-8 code at ss from 39 to 38, so the deck keeps its 2 ns window and its first pause at 4 ns.
+
+The `blocks` bench puts every run into one pool of workers (`--workers`, two by default). The runs that others wait for go first: the fixed block runs, the tracking path's DC, step and reset runs and its DC run at each drift condition. The noise runs and the tracking path's ring runs start as soon as calibration at ratio 8 has the bands it searches, with the ISF run, the longest, ahead of the rest of the table. Once the fit is whole, the model's relock, locked flag and onset at each of the five ratios run in child processes of their own, each taking one worker, and the drift cases fill the tail. A drift case is made on the part of the table that its calibration needs, which gives the same band, code and lock point as the whole fit, and it keeps its ring and pump runs by their levels, so its row on the whole fit finds every run already made. The DC run at each far end of supply and temperature serves both the tracking path's drift margin and the drift cases, which each made their own before. No run is shorter and none is left out, and the stalled leg run is still repeated with the finer step. drift_cpu_s is now the CPU of the drift cases' own runs, their DC runs included, and blocks_cpu_s counts the model's child processes too.
+
+The old bench ran the block and noise runs, then the model's figures in its own process while both workers stood idle, then the drift cases. At tt the model's figures took 459 s of wall time, and at the end of the drift cases one worker ran alone for another 31 s. Every printed figure other than the CPU and wall times was the same to six digits at tt and ss. The two benches ran one after the other, each at tt and ss at once, on a machine shared with other runs (a load of 10 to 15 on its 8 cores, which doubled a tuning run's CPU time against an idle machine), with `python3 -m edeclk.blocks --corner CORNER --workers 2` and every ngspice run timed, schematic.
+
+| Blocks bench, wall time (s) | tt_25C_0v70 | ss_125C_0v665 |
+|---|---|---|
+| on 633acba, block and noise runs | 1121 | 1164 |
+| on 633acba, model figures with both workers idle | 459 | 475 |
+| on 633acba, drift cases | 485 | 272 |
+| on 633acba, whole bench | 2065 | 1910 |
+| on 2480ffc, whole bench in one pool | 1499 | 1412 |
+| on 2480ffc, time with a worker idle | 24 | 52 |
+| ngspice CPU on 633acba / on 2480ffc | 1918 / 1810 | 1740 / 1569 |
+| model runs in the pool on 2480ffc, worker-seconds | 426 | 493 |
+
+At ff the bench on 2480ffc took 916 s and printed the figures of the clean-clone CI run on 31c040b. With the weight-32 pump leg at half its weight (the cp_leg32_half_fins fault applied to a copy of 2480ffc), the same bench printed bw_min_mhz = 4.949, 5.066 and 6.098 MHz at tt, ss and ff in 1259, 1111 and 901 s, so bandwidth_low still fails at every corner.
+
+The bench now takes about half its CPU time in wall time. On an idle machine the ngspice runs take about 1100 s of CPU at tt (the timed run on 3321820 above), and the model's long runs took 337 s in one process at ss on the shared machine, so the bench should need 11 to 12 minutes a corner with two workers. Under 8 minutes would need shorter runs too, such as the leg runs' 3 µs of settling before their first reading. That was not tried, because it changes a deck that the fits are stamped with.
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. It starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, with the gain level a cycle later, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
