@@ -235,3 +235,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **Every leg run at both slow cold crossings stalls at 0.3 ns.** `benches/cp_legs.sp` stops on the bias start
   node in its supply ramp, as before, and the 100 ps step limit that the blocks bench already repeats it with
   runs all eight leg runs at each crossing, at about 5 minutes each.
+
+## Blocks bench run time
+
+- **Drift cases waited for a call that never came.** The first single pool queued a drift case only in the same pass that calibrated its ratio on the part of the table measured so far. A case whose condition's DC run came in after that pass was never queued, so every run of the case was left to the rows on the whole fit, one at a time after the pool (unit test with stand-in runs). Each pass now queues every made case whose DC run is in, and moves the DC runs that a made case waits for to the front.
+- **The model's runs in spawned workers imported the parent's main script again.** A spawned worker re-runs the parent's main module, and a parent started from standard input or a wrapper script could not start one. The long model runs now go to a plain child interpreter that imports only the blocks bench and exchanges the fit and the result as pickles.
