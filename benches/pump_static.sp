@@ -56,22 +56,25 @@ Cw_vctrl vctrl 0 {wire_cap*wire_scale}
 Cring vctrl 0 {20f*cap_scale} $ gates of the ring's control devices
 
 * LEVEL HOLD
-* While the pump settles at a new level or code, both filter nodes are pulled to the level through 1 ohm.
+* While the pump is held, both filter nodes are pulled to the level through 1 ohm.
 * With hold at zero the sources carry no current at all, so they add no leakage to the filter.
 Bhold_ctrl vctrl 0 I={v(hold)*(v(vctrl)-v(level))}
 Bhold_zero xlpf.zero 0 I={v(hold)*(v(xlpf.zero)-v(level))}
 
 * STEP PACING
-* Breakpoints every 20 ps from 60 ps before each edge while the PFD runs keep the step short as the edges arrive,
-* and the step grows to its largest while the pump settles with the PFD in reset. Without them, or at 40 ps, the UP
-* current read 0.7 to 0.9% high against a converged run.
+* Breakpoints every 20 ps from 60 ps before the measured edge keep the step short as the edge arrives, and the
+* step grows to its largest while the pump is held. Without them, or at 40 ps, the UP current read 0.7 to 0.9%
+* high against a converged run.
 Rpace pace 0 1k
 
 * START
-* The pump has no operating point that ngspice finds at every corner and seed, so the run starts under uic
-* from the nominal preset state of the bias, pump and filter, and the first settling brings each seed to its own.
-.ic v(vdd)={vdd} v(vbn)={ic_vbn} v(vbp)={ic_vbp} v(vbpr)={ic_vbpr} v(vdump)={ic_vdump}
-.ic v(vctrl)={ic_vctrl} v(xlpf.zero)={ic_zero} v(xlpf.divider)={ic_divider}
+* Each block starts from its own operating point with the clocks low, the PFD enabled and cleared and the
+* filter held, which is the state that a long settling reaches. Every node is set near the nominal point of
+* the same block, from which a seed's point takes a few Newton iterations. Without nodesets ngspice took about
+* 800 by gmin stepping, against about 1100 for the whole transient, and put the enabled PFD's reset loop at
+* mid-rail. A run with start_only set writes its point and runs no transient.
+.include nodeset.spice
+.csparam start_only={start_only}
 
 * Trap's default charge tolerance is larger than the charge on a PFD node, which let the step grow across
 * the PFD's edges and stall. 1e-17 C still stalled one ff seed on a falling reference edge, so it is 1e-18 C.
@@ -79,11 +82,11 @@ Rpace pace 0 1k
 * 0.1 ps and 0.4% of UP of these settings on four seeds. 3e-18 C, trtol=12 or gear moved a case by 0.13 to 0.4 ps,
 * and reltol=2e-3 stalled.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5 chgtol=1e-18
-.tran 1p {t_stop} 0 {step_max} uic
+.tran 1p {t_stop} 0 {step_max}
 
-* Only the written vectors are kept: the clocks at the PFD pins, the filter, the slow nodes, and each leg's
-* source drain currents, which give the UP and DN currents of the enabled legs.
-.save v(refclk) v(fb) v(vctrl) v(xlpf.zero) v(vbn) v(vbp) v(vbpr) v(vdump)
+* Only the written vectors are kept: the clocks at the PFD pins, the filter, the PFD's outputs and reset, the
+* slow nodes, and each leg's source drain currents, which give the UP and DN currents of the enabled legs.
+.save v(refclk) v(fb) v(vctrl) v(xlpf.zero) v(up) v(dn) v(xpfd.rstd) v(vbn) v(vbp) v(vbpr) v(vdump)
 .save @n.xcp.xleg0.nsource_p[ids] @n.xcp.xleg0.nsource_n[ids] @n.xcp.xleg1.nsource_p[ids] @n.xcp.xleg1.nsource_n[ids]
 .save @n.xcp.xleg2.nsource_p[ids] @n.xcp.xleg2.nsource_n[ids] @n.xcp.xleg3.nsource_p[ids] @n.xcp.xleg3.nsource_n[ids]
 .save @n.xcp.xleg4.nsource_p[ids] @n.xcp.xleg4.nsource_n[ids] @n.xcp.xleg5.nsource_p[ids] @n.xcp.xleg5.nsource_n[ids]
@@ -91,14 +94,21 @@ Rpace pace 0 1k
 
 .control
 set num_threads=1
-run
-let c1_f = @c.xlpf.c1[capacitance]
-let c2_f = @c.xlpf.c2[capacitance]
-echo "c1_f = $&c1_f"
-echo "c2_f = $&c2_f"
-wrdata static_wave.txt v(refclk) v(fb) v(vctrl) v(xlpf.zero)
-wrdata slow_wave.txt v(vbn) v(vbp) v(vbpr) v(vdump)
-wrdata source_wave.txt @n.xcp.xleg0.nsource_p[ids] @n.xcp.xleg0.nsource_n[ids] @n.xcp.xleg1.nsource_p[ids] @n.xcp.xleg1.nsource_n[ids] @n.xcp.xleg2.nsource_p[ids] @n.xcp.xleg2.nsource_n[ids] @n.xcp.xleg3.nsource_p[ids] @n.xcp.xleg3.nsource_n[ids] @n.xcp.xleg4.nsource_p[ids] @n.xcp.xleg4.nsource_n[ids] @n.xcp.xleg5.nsource_p[ids] @n.xcp.xleg5.nsource_n[ids] @n.xcp.xleg6.nsource_p[ids] @n.xcp.xleg6.nsource_n[ids]
+if start_only > 0
+  set filetype=ascii
+  save all
+  op
+  write start_point.raw
+else
+  run
+  let c1_f = @c.xlpf.c1[capacitance]
+  let c2_f = @c.xlpf.c2[capacitance]
+  echo "c1_f = $&c1_f"
+  echo "c2_f = $&c2_f"
+  wrdata static_wave.txt v(refclk) v(fb) v(vctrl) v(xlpf.zero) v(up) v(dn) v(xpfd.rstd)
+  wrdata slow_wave.txt v(vbn) v(vbp) v(vbpr) v(vdump)
+  wrdata source_wave.txt @n.xcp.xleg0.nsource_p[ids] @n.xcp.xleg0.nsource_n[ids] @n.xcp.xleg1.nsource_p[ids] @n.xcp.xleg1.nsource_n[ids] @n.xcp.xleg2.nsource_p[ids] @n.xcp.xleg2.nsource_n[ids] @n.xcp.xleg3.nsource_p[ids] @n.xcp.xleg3.nsource_n[ids] @n.xcp.xleg4.nsource_p[ids] @n.xcp.xleg4.nsource_n[ids] @n.xcp.xleg5.nsource_p[ids] @n.xcp.xleg5.nsource_n[ids] @n.xcp.xleg6.nsource_p[ids] @n.xcp.xleg6.nsource_n[ids]
+end
 echo END_OF_RUN
 .endc
 .end

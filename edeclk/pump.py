@@ -12,9 +12,7 @@ import numpy as np
 
 from edeclk import measure, model
 from edeclk.blocks import moved_header
-from edeclk import loop
-from edeclk.loop import bits
-from edeclk.spice import bench_corner, Run, SimError, read_columns, stalled
+from edeclk.spice import bench_corner, nodeset_lines, read_columns, read_levels, Run, SimError, stalled
 
 PERIOD = model.T_REF
 SEEDS = tuple(range(1, 31))
@@ -24,37 +22,35 @@ CELLS = ["refbuf", "pfd", "cp_bias", "cp", "lpf"]
 FIRST_EDGE = 1.5e-9
 EDGE = 30e-12
 SAMPLE_LEAD = 0.4e-9          # filter charge read this long before a reference edge
-RELEASE_LEAD = 1.2e-9         # hold released this long before a block's first measured edge
-HOLD_START = 0.3e-9           # and the next settling begins this long before the edge after its last
+RELEASE_LEAD = 1.2e-9         # hold released this long before the measured edge
 RAMP = 100e-12
-CODE_RAMP = 20e-12
 PACE = 20e-12
 PACE_RISE = (-60e-12, 60e-12)
-PACE_FALL = (-60e-12, 40e-12)
-# The settling takes steps of up to 5 ns. Four seeds at each corner read every case within 0.17 ps of 1 ns
-# steps and a warm-up cycle before each measured one, in 54% of the CPU at tt.
+# The held stretch takes steps of up to 5 ns. A run whose time step stalls runs again with 1 ns steps.
 STEP_MAX = "5n"
-# Seed 8 at ff stalled on refclk 51 ns into its first settling with 5 ns steps (clean-clone CI run on e1e3cee), so
-# a seed whose time step stalls runs again with the 1 ns steps that every seed took before.
 FINE_STEP_MAX = "1n"
 PIN_TOLERANCE = 3e-12
 
 # SETTLING
-# Each block settles with the PFD in reset and the clocks stopped. The replica's bias vbpr settles with a time
-# constant of 40 to 50 reference cycles at ss, slowest at the window top, so a new level gets 240 cycles. A code
-# that turns legs on loads vbpr and vbn with their gates and gets 160, and one that only turns legs off moves vbpr
-# by under 0.1 mV and gets 60.
-FIRST_SETTLE_CYCLES = 240
-LEVEL_SETTLE_CYCLES = 240
-CODE_SETTLE_CYCLES = 160
-LEGS_OFF_SETTLE_CYCLES = 60
+# Each block starts from its own operating point with the clocks low, the PFD enabled with both flip-flops
+# cleared and the filter held at the level. That is the state in which the replica's bias, with its time
+# constant of 40 to 50 reference cycles at ss, ends after hundreds of cycles of transient. The run holds it
+# for the drift span before the release, and the largest move of the bias, replica and dump nodes over that
+# span is printed as settle_drift_mv, so that a start that is not a steady state of the transient shows.
+HELD_CYCLES = 40
 IDLE_CYCLES = 8
-# The largest move of the bias, replica and dump nodes over the last 100 ns of any settling is printed as
-# settle_drift_mv. Any node settling with a time constant under 58 reference cycles moves further over that span
-# than it still has to go, so the figure bounds what the replica has left.
 DRIFT_SPAN = 100e-9
 SLOW_NODES = ("vbn", "vbp", "vbpr", "vdump")
-PRESET_NODES = ("vbn", "vbp", "vbpr", "vdump", "vctrl", "zero", "divider")
+# nodes that the bench's own sources drive, which take no nodeset
+SOURCE_NODES = ("ref_src", "fb_src", "hold", "level", "pfd_en_src", "pace", "vdd", "preset", "gain_up", "gain_dn") + \
+    tuple(f"code{bit}_src" for bit in range(7))
+# The enabled PFD also has an operating point with its reset loop at mid-rail. From the point with the PFD in
+# reset, these nodes take their levels with the flip-flops cleared and the reset released, in units of vdd.
+CLEARED = {"pfd_en": 1.0, "xpfd.enb": 0.0, "xpfd.rdx": 1.0, "xpfd.rstd": 1.0, "xpfd.un3": 0.0, "xpfd.u3x": 0.0,
+           "xpfd.dn3": 0.0, "xpfd.d3x": 0.0}
+# A seed's bias that took the start-up branch's dead state would sit far from the nominal one.
+BIAS_NODES = ("vbn", "vbp")
+START_TOLERANCE = 0.1
 
 
 class PumpError(RuntimeError):
@@ -72,17 +68,6 @@ TARGET_PS = model.STATIC_OFFSET * 1e12
 
 def levels(vdd):
     return (model.WINDOW_MARGIN, vdd / 2, vdd - model.WINDOW_MARGIN)
-
-
-def settle_cycles(previous, block):
-    """Reference cycles of settling before a (level, code) block, after the block before it or None."""
-    if previous is None:
-        return FIRST_SETTLE_CYCLES
-    if previous[0] != block[0]:
-        return LEVEL_SETTLE_CYCLES
-    if block[1] & ~previous[1]:
-        return CODE_SETTLE_CYCLES
-    return LEGS_OFF_SETTLE_CYCLES
 
 
 def blocks(vdd, codes):
@@ -157,61 +142,41 @@ class Plan:
     text: str
     t_stop: float
     edges: np.ndarray        # reference edge times at the sources
-    measured: list           # per block, the index of its measured edge
-    idle: list               # per level, the first and last edge of the idle window
-    settled: list            # per block, the time at which its settling is judged
-    active: list             # edges at which both clocks run
+    measured: int            # index of the measured edge
+    idle: tuple              # first and last edge of the idle window, or None
+    settled: float           # time at which the settling is judged
 
 
-def schedule(vdd, plan_blocks):
-    """Settling, codes, holds and the measured cycle of every block of one seed in a single transient."""
+def schedule(vdd, block, idle, enable=True):
+    """Sources of one block's run from its operating point: the held stretch, the release, the measured cycle,
+    and with idle the pump idle after it. Without enable the PFD stays in reset."""
+    volts, code = block
     edge = lambda k: FIRST_EDGE + k * PERIOD
-    hold, level, enable = [], [], []
-    code_bits = [[] for _ in range(7)]
-    active, measured, idle, settled = [], [], [], []
-    k = 0
-    previous = None
-    for index, (volts, code) in enumerate(plan_blocks):
-        start = 0.0 if index == 0 else edge(k) - HOLD_START
-        hold.append((start, 1.0))
-        enable.append((start, 0.0))
-        level.append((start, volts))
-        for bit in range(7):
-            code_bits[bit].append((start, vdd * ((code >> bit) & 1)))
-        k += settle_cycles(previous, (volts, code))
-        previous = (volts, code)
-        # the PFD enabled into the held filter a cycle ahead of the release, then the measured cycle
-        enable.append((edge(k - 1) - HOLD_START, vdd))
-        settled.append(edge(k - 1) - HOLD_START - 0.05e-9)
-        hold.append((edge(k) - RELEASE_LEAD, 0.0))
-        active.append(k)
-        measured.append(k)
-        k += 1
-        last_at_level = index + 1 == len(plan_blocks) or plan_blocks[index + 1][0] != volts
-        if last_at_level:
-            # the pump idle with the PFD in reset, for the leakage into the filter
-            enable.append((edge(k) - HOLD_START, 0.0))
-            idle.append((k, k + IDLE_CYCLES))
-            k += IDLE_CYCLES
-    t_stop = edge(k) - SAMPLE_LEAD + 0.05e-9
-    times = edge(np.arange(k + 1))
-    # Both clocks come from one waveform and run only while the PFD does, so that the settling takes long steps.
-    # Their phase at the PFD pins is the reference buffers' skew, read from the run.
-    clock = [(0.0, 0.0)]
-    for j in active:
-        rise, fall = times[j], times[j] + PERIOD / 2 - EDGE
-        clock += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    # breakpoints as the edges arrive while the PFD runs, and at every charge sample
-    marks = set()
-    for j in active:
-        for low, high, centre in (PACE_RISE + (times[j],), PACE_FALL + (times[j] + PERIOD / 2,)):
-            marks.update(np.round((centre + np.arange(low, high, PACE)) * 1e15))
-    samples = measured + [j + 1 for j in measured] + [j for window in idle for j in window]
+    k = HELD_CYCLES
+    hold = [(0.0, 1.0), (edge(k) - RELEASE_LEAD, 0.0)]
+    window = None
+    last = k + 1
+    if idle:
+        window = (k + 1, k + 1 + IDLE_CYCLES)
+        last = window[1]
+    t_stop = edge(last) - SAMPLE_LEAD + 0.05e-9
+    times = edge(np.arange(last + 1))
+
+    # Both clocks come from one waveform and rise once, on the measured edge, and stay high to the end of the
+    # run, because the PFD has long been reset when they would fall. Their phase at the PFD pins is the
+    # reference buffers' skew, read from the runs.
+    rise = times[k]
+    clock = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
+
+    # breakpoints as the edge arrives, and at every charge sample
+    marks = set(np.round((rise + np.arange(*PACE_RISE, PACE)) * 1e15))
+    samples = [k, k + 1] + (list(window) if window else [])
     marks.update(np.round((times[samples] - SAMPLE_LEAD) * 1e15))
     pace = [(0.0, 0.0)] + [(mark * 1e-15, 1e-3 * (n % 2)) for n, mark in enumerate(sorted(marks))]
-    text = sources(pwl(clock), steps(hold, RAMP), steps(level, RAMP), steps(enable, CODE_RAMP),
-                   [steps(points, CODE_RAMP) for points in code_bits], pace)
-    return Plan(text, t_stop, times, measured, idle, settled, active)
+
+    codes = [[(0.0, vdd * ((code >> bit) & 1))] for bit in range(7)]
+    text = sources(pwl(clock), steps(hold, RAMP), [(0.0, volts)], [(0.0, vdd if enable else 0.0)], codes, pace)
+    return Plan(text, t_stop, times, k, window, hold[1][0] - 0.05e-9)
 
 
 def settle_drift(t, waves, settled):
@@ -247,33 +212,60 @@ def leg_currents(t, waves, code, at):
     return float(up), float(dn)
 
 
-def analyse(plan, plan_blocks, seed, t, waves, c1, c2, vdd, currents):
-    """Static phase, UP and DN currents of each block, and the leakage into the filter at each level."""
-    ref, fb, vctrl, zero = waves
-    ref_edges = measure.crossings(t, ref, vdd / 2)
-    fb_edges = measure.crossings(t, fb, vdd / 2)
-    if len(ref_edges) != len(plan.active) or len(fb_edges) != len(plan.active):
-        raise PumpError(f"seed {seed}: {len(ref_edges)} ref and {len(fb_edges)} fb edges at the PFD, "
-                        f"expected {len(plan.active)}")
+def pin_skew(seed, runs, vdd):
+    """Phase of fb against the reference at the PFD pins, the median over the measured edges of a seed's runs.
 
-    def pin_offset(k):
-        ref_k = ref_edges[np.argmin(np.abs(ref_edges - plan.edges[k]))]
-        fb_k = fb_edges[np.argmin(np.abs(fb_edges - ref_k))]
-        return fb_k - ref_k
-
-    # the two buffers' delays differ by a constant, read over every measured edge
-    pins = np.array([pin_offset(k) for k in plan.measured])
+    runs holds each block's plan and its waves (refclk and fb first). Each run must show exactly one edge of
+    each clock, and the buffers' delays must differ by the same amount in every run.
+    """
+    pins = []
+    for plan, t, waves in runs:
+        ref_edges = measure.crossings(t, waves[0], vdd / 2)
+        fb_edges = measure.crossings(t, waves[1], vdd / 2)
+        if len(ref_edges) != 1 or len(fb_edges) != 1:
+            raise PumpError(f"seed {seed}: {len(ref_edges)} ref and {len(fb_edges)} fb edges at the PFD in one "
+                            f"block, expected one of each")
+        if abs(ref_edges[0] - plan.edges[plan.measured]) > PERIOD / 4:
+            raise PumpError(f"seed {seed}: the reference edge at the PFD is {ref_edges[0] * 1e9:.3f} ns, "
+                            f"expected near {plan.edges[plan.measured] * 1e9:.3f} ns")
+        pins.append(fb_edges[0] - ref_edges[0])
+    if not pins:
+        raise PumpError(f"seed {seed}: no block to read the phase at the pins from")
+    pins = np.array(pins)
     skew = float(np.median(pins))
     if np.max(np.abs(pins - skew)) > PIN_TOLERANCE:
         raise PumpError(f"seed {seed}: the phase at the PFD pins strays by over {PIN_TOLERANCE * 1e12:.0f} ps")
+    return skew
+
+
+def analyse(plan, block, seed, t, waves, c1, c2, skew, currents):
+    """Static phase, UP and DN currents of one block, and the leakage into the filter over its idle window."""
+    volts, code = block
+    vctrl, zero = waves[2], waves[3]
     sample = lambda k: filter_charge(t, vctrl, zero, c1, c2, plan.edges[k] - SAMPLE_LEAD)
-    cases = []
-    for (volts, code), k in zip(plan_blocks, plan.measured):
-        up, dn = leg_currents(currents[0], currents[1], code, plan.edges[k] - SAMPLE_LEAD)
-        phase = static_phase(float(sample(k + 1) - sample(k)), up, dn, skew)
-        cases.append(Case(seed, volts, code, phase, up, dn))
-    leaks = [float((sample(last) - sample(first)) / ((last - first) * PERIOD)) for first, last in plan.idle]
-    return cases, leaks, skew
+    k = plan.measured
+    up, dn = leg_currents(currents[0], currents[1], code, plan.edges[k] - SAMPLE_LEAD)
+    phase = static_phase(float(sample(k + 1) - sample(k)), up, dn, skew)
+    leak = None
+    if plan.idle:
+        first, last = plan.idle
+        leak = float((sample(last) - sample(first)) / ((last - first) * PERIOD))
+    return Case(seed, volts, code, phase, up, dn), leak
+
+
+def check_cleared(up, dn, reset, vdd, name):
+    """Fails unless UP and DN are low and the PFD's reset is released, the state between edges."""
+    if not (max(up, dn) < 0.1 * vdd and reset > 0.9 * vdd):
+        raise PumpError(f"{name}: the PFD starts with UP {up:.3g} V, DN {dn:.3g} V and reset {reset:.3g} V, "
+                        f"not cleared")
+
+
+def check_start(slow, start, name):
+    """Fails when a bias line starts away from the nominal point, as it would with the bias stuck off."""
+    for node, wave in zip(SLOW_NODES, slow):
+        if node in BIAS_NODES and not abs(wave[0] - start[node]) < START_TOLERANCE:
+            raise PumpError(f"{name}: {node} starts at {wave[0]:.4g} V against {start[node]:.4g} V nominal, "
+                            f"so the operating point is not the running bias")
 
 
 # RUNS
@@ -284,45 +276,88 @@ class SeedBench:
         self.blocks = blocks(vdd, codes)
 
     def nominal(self):
+        """Each block's nominal operating point, by node, from runs without mismatch.
+
+        Each is found from the block's point with the PFD in reset, which has one state, with the nodes that
+        clearing moves set to their cleared levels. From the point of the block before, a point took gmin
+        stepping to the mid-rail one.
+        """
         run = Run(self.folder / "nominal", self.header, self.netlist, top=False)
-        # the typical code held through the preset deck's code step, at vdd/2
-        params = bits(self.codes[1], 7, "code")
-        params.update(bits(self.codes[1], 7, "start_code"))
-        params.update(loop.level_bits(0))
-        params.update(loop.level_bits(0, "start_gain"))
-        params.update({"t_step": loop.PRESET_SETTLE, "t_closing": loop.PRESET_SETTLE + loop.PRESET_CYCLES / loop.FREF})
-        figures = loop.simulate_preset(run, params, "preset")
-        missing = [node for node in PRESET_NODES if "ic_" + node not in figures]
-        if missing:
-            raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")
-        return {node: figures["ic_" + node] for node in PRESET_NODES}
+        points = []
+        for index, block in enumerate(self.blocks):
+            near = self.start_point(run, f"reset{index}", schedule(self.vdd, block, False, enable=False), None)
+            near.update({node: level * self.vdd for node, level in CLEARED.items()})
+            point = self.start_point(run, f"start{index}", schedule(self.vdd, block, False), near)
+            check_cleared(point["up"], point["dn"], point["xpfd.rstd"], self.vdd, f"nominal block {index}")
+            points.append(point)
+        return points
+
+    def start_point(self, run, name, plan, near):
+        (run.folder / "schedule.spice").write_text(plan.text)
+        (run.folder / "nodeset.spice").write_text(nodeset_lines(near, SOURCE_NODES) if near else "* none\n")
+        raw = run.folder / "start_point.raw"
+        raw.unlink(missing_ok=True)
+        run.simulate("pump_static.sp", {"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 0, "start_only": 1},
+                     name)
+        point = read_levels(raw)
+        if point is None:
+            raise SimError(f"{name} found no nominal operating point, see {run.folder}")
+        # a bias stuck off leaves vbn near ground and vbp near the supply
+        if not (point.get("vbn", 0) > self.vdd / 4 and self.vdd - point.get("vbp", self.vdd) > self.vdd / 4):
+            raise PumpError(f"{name}: the nominal point has no bias current (vbn {point.get('vbn')}, "
+                            f"vbp {point.get('vbp')} V)")
+        raw.replace(run.folder / f"{name}.raw")
+        return point
 
     def seed(self, seed, start):
         """One mismatch seed's cases, leakages and settling drift."""
         return self.static(f"seed{seed}", start, seed)
 
     def static(self, name, start, seed=None):
-        """One static phase run over every block; without a seed the devices have no mismatch."""
+        """One run a block from its own operating point; without a seed the devices have no mismatch."""
         run = Run(self.folder / name, self.header, self.netlist, top=False)
-        plan = schedule(self.vdd, self.blocks)
+        runs, drifts, c1, c2 = [], [], None, None
+        for index, block in enumerate(self.blocks):
+            idle = index + 1 == len(self.blocks) or self.blocks[index + 1][0] != block[0]
+            plan = schedule(self.vdd, block, idle)
+            figures = self.block_run(run, f"block{index}", plan, start[index], seed)
+            if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):
+                raise PumpError(f"{name}: the deck printed no filter capacitance")
+            c1, c2 = figures["c1_f"], figures["c2_f"]
+            t, waves = read_columns(run.folder / f"block{index}_static_wave.txt", 7)
+            check_cleared(waves[4][0], waves[5][0], waves[6][0], self.vdd, f"{name} block {index}")
+            currents = read_columns(run.folder / f"block{index}_source_wave.txt", 14)
+            slow_t, slow = read_columns(run.folder / f"block{index}_slow_wave.txt", len(SLOW_NODES))
+            check_start(slow, start[index], f"{name} block {index}")
+            drifts.append(float(settle_drift(slow_t, slow, [plan.settled])))
+            runs.append((plan, block, t, waves, currents))
+        skew = pin_skew(seed or 0, [(plan, t, waves) for plan, _, t, waves, _ in runs], self.vdd)
+        cases, leaks = [], []
+        for plan, block, t, waves, currents in runs:
+            case, leak = analyse(plan, block, seed or 0, t, waves, c1, c2, skew, currents)
+            cases.append(case)
+            if leak is not None:
+                leaks.append(leak)
+        return cases, leaks, max(drifts)
+
+    def block_run(self, run, name, plan, start, seed):
+        """One block's run, repeated with the finer step limit if its time step stalls; its waves are kept."""
         (run.folder / "schedule.spice").write_text(plan.text)
-        params = {"ic_" + node: value for node, value in start.items()}
-        params.update({"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 0 if seed is None else 1})
+        (run.folder / "nodeset.spice").write_text(nodeset_lines(start, SOURCE_NODES))
+        params = {"t_stop": plan.t_stop, "step_max": STEP_MAX, "mismatch": 0 if seed is None else 1, "start_only": 0}
         try:
-            figures = run.simulate("pump_static.sp", params, "static", seed=seed)
+            figures = run.simulate("pump_static.sp", params, name, seed=seed)
         except SimError:
-            if not stalled(run, "static"):
+            if not stalled(run, name):
                 raise
             params["step_max"] = FINE_STEP_MAX
-            figures = run.simulate("pump_static.sp", params, "static", seed=seed)
-        if not (figures.get("c1_f", 0) > 0 and figures.get("c2_f", 0) > 0):
-            raise PumpError(f"{name}: the deck printed no filter capacitance")
-        t, waves = read_columns(run.folder / "static_wave.txt", 4)
-        currents = read_columns(run.folder / "source_wave.txt", 14)
-        cases, leaks, skew = analyse(plan, self.blocks, seed or 0, t, waves, figures["c1_f"], figures["c2_f"], self.vdd,
-                                     currents)
-        t, waves = read_columns(run.folder / "slow_wave.txt", len(SLOW_NODES))
-        return cases, leaks, float(settle_drift(t, waves, plan.settled))
+            figures = run.simulate("pump_static.sp", params, name, seed=seed)
+        for wave in ("static", "source", "slow"):
+            written = run.folder / f"{wave}_wave.txt"
+            if not written.exists():
+                raise SimError(f"{name}: the deck wrote no {written.name}")
+            written.replace(run.folder / f"{name}_{wave}_wave.txt")
+        return figures
 
 
 def run_seeds(folder, header, netlist, vdd, codes, seeds, workers):
@@ -427,7 +462,7 @@ def main(argv=None):
     except (SimError, PumpError, model.ModelError, measure.MeasureError) as failure:
         print(f"pump bench failed: {failure}", file=sys.stderr)
         return 1
-    figures["fine_step_seeds"] = sum(1 for _ in Path(folder).glob("seed*/static_stalled.log"))
+    figures["fine_step_runs"] = sum(1 for _ in Path(folder).glob("seed*/block*_stalled.log"))
     figures["pump_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures["pump_wall_s"] = time.monotonic() - start
     return report(figures)
