@@ -1,4 +1,5 @@
 import io
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -104,50 +105,56 @@ def test_blocks_cover_the_window_and_end_each_level_on_the_least_code():
     assert [code for level, code in cases if level == 0.2] == [33, 125, 24]
 
 
-# SETTLING
-def test_settling_follows_the_change_before_each_block():
-    assert pump.settle_cycles(None, (0.2, 33)) == pump.FIRST_SETTLE_CYCLES
-    assert pump.settle_cycles((0.2, 24), (0.35, 33)) == pump.LEVEL_SETTLE_CYCLES
-    assert pump.settle_cycles((0.35, 125), (0.2, 24)) == pump.LEVEL_SETTLE_CYCLES
-    # 33 to 125 turns on the legs of weight 4, 8, 16 and 64, and 125 to 33 only turns legs off
-    assert pump.settle_cycles((0.2, 33), (0.2, 125)) == pump.CODE_SETTLE_CYCLES
-    assert pump.settle_cycles((0.2, 125), (0.2, 33)) == pump.LEGS_OFF_SETTLE_CYCLES
-    assert pump.settle_cycles((0.2, 125), (0.2, 24)) == pump.LEGS_OFF_SETTLE_CYCLES
-    assert pump.settle_cycles((0.2, 24), (0.2, 33)) == pump.CODE_SETTLE_CYCLES
-    assert pump.LEGS_OFF_SETTLE_CYCLES < pump.CODE_SETTLE_CYCLES < pump.LEVEL_SETTLE_CYCLES
+# SCHEDULE
+def test_schedule_holds_the_block_for_the_drift_span_before_the_release():
+    plan = pump.schedule(0.7, (0.2, 33), False)
+    k = plan.measured
+    assert k == pump.HELD_CYCLES
+    release = plan.edges[k] - pump.RELEASE_LEAD
+    assert release - 0.1e-9 < plan.settled < release
+    assert plan.settled - pump.DRIFT_SPAN > 0
+    assert plan.idle is None
+    # the run ends just after the charge sample a period after the edge
+    assert plan.edges[k + 1] - pump.SAMPLE_LEAD < plan.t_stop < plan.edges[k + 1]
 
 
-def test_schedule_settles_each_block_for_its_change():
-    plan_blocks = pump.blocks(0.7, pump.CODES)
-    plan = pump.schedule(0.7, plan_blocks)
-    assert plan.measured[0] == pump.FIRST_SETTLE_CYCLES
-    gaps = [later - earlier - 1 for earlier, later in zip(plan.measured, plan.measured[1:])]
-    idle = pump.IDLE_CYCLES
-    level, code, off = pump.LEVEL_SETTLE_CYCLES, pump.CODE_SETTLE_CYCLES, pump.LEGS_OFF_SETTLE_CYCLES
-    assert gaps == [code, off, idle + level, code, off, idle + level, code, off]
-    # the clocks run for each block's measured cycle alone, and the drift is judged a cycle before it
-    assert plan.active == plan.measured
-    for at, k in zip(plan.settled, plan.measured):
-        assert plan.edges[k - 1] - pump.HOLD_START - 0.1e-9 < at < plan.edges[k - 1] - pump.HOLD_START
+def test_schedule_adds_the_idle_window_only_when_asked():
+    plan = pump.schedule(0.7, (0.2, 24), True)
+    k = plan.measured
+    assert plan.idle == (k + 1, k + 1 + pump.IDLE_CYCLES)
+    assert plan.edges[plan.idle[1]] - pump.SAMPLE_LEAD < plan.t_stop < plan.edges[plan.idle[1]]
+
+
+def source_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    values = np.array(line[line.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    return values[:, 0], values[:, 1]
 
 
 def clock_edges(text, name, vdd=0.7):
-    line = next(line for line in text.splitlines() if line.startswith(name + " "))
-    values = np.array(line[line.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
-    t, v = values[:, 0], values[:, 1]
+    t, v = source_points(text, name)
     return measure.crossings(t, v, vdd / 2), measure.crossings(t, v, vdd / 2, rising=False)
 
 
-def test_clocks_run_together_on_the_active_edges_only():
-    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
-    plan = pump.schedule(0.7, plan_blocks)
+def test_clocks_rise_together_once_on_the_measured_edge():
+    plan = pump.schedule(0.7, (0.35, 125), True)
     ref_rise, ref_fall = clock_edges(plan.text, "Vref")
     fb_rise, fb_fall = clock_edges(plan.text, "Vfb")
-    active = np.array(plan.active)
-    assert ref_rise == pytest.approx(plan.edges[active], abs=1e-15)
+    assert ref_rise == pytest.approx([plan.edges[plan.measured]], abs=1e-15)
     assert fb_rise == pytest.approx(ref_rise, abs=1e-15)
-    assert fb_fall == pytest.approx(ref_fall, abs=1e-15)
-    assert ref_fall - ref_rise == pytest.approx(np.full(len(active), pump.PERIOD / 2 - pump.EDGE), abs=1e-15)
+    assert len(ref_fall) == len(fb_fall) == 0
+
+
+def test_schedule_holds_the_level_code_and_enable_from_the_start():
+    plan = pump.schedule(0.7, (0.5, 0b0011000), False)
+    assert source_points(plan.text, "Vlevel")[1] == pytest.approx([0.5])
+    assert [source_points(plan.text, f"Vcode{bit}")[1][0] for bit in range(7)] == pytest.approx(
+        [0, 0, 0, 0.7, 0.7, 0, 0])
+    assert source_points(plan.text, "Vpfd_en")[1] == pytest.approx([0.7])
+    assert source_points(pump.schedule(0.7, (0.5, 24), False, enable=False).text, "Vpfd_en")[1] == pytest.approx([0])
+    t, hold = source_points(plan.text, "Vhold")
+    assert hold[0] == 1 and hold[-1] == 0
+    assert t[-1] == pytest.approx(plan.edges[plan.measured] - pump.RELEASE_LEAD + pump.RAMP)
 
 
 def test_settle_drift_reads_the_largest_move_over_the_span():
@@ -181,48 +188,99 @@ def test_settle_drift_fails_on_a_missing_or_garbled_wave():
         pump.settle_drift(t, [wave], [])
 
 
-# ANALYSIS OF A SYNTHETIC RUN
-def synthetic(plan, plan_blocks, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12):
-    # the clocks skew apart at the pins, each block's net charge on the filter's zero node, and leg currents
-    # that give UP and DN in proportion to the code
+# ANALYSIS OF SYNTHETIC RUNS
+def synthetic(plan, block, x0, skew=1.5 * PS, vdd=0.7, c1=64e-12, c2=2.2e-12, leak=0.0):
+    # the clocks skew apart at the pins, the block's net charge on the filter's zero node, a leakage after the
+    # release, and leg currents that give UP and DN in proportion to the code
+    _, code = block
     t = np.arange(0.0, plan.t_stop, 5 * PS)
-    ref = np.zeros_like(t)
-    fb = np.zeros_like(t)
-    for k in plan.active:
-        for wave, at in ((ref, plan.edges[k]), (fb, plan.edges[k] + skew)):
-            wave += vdd * np.clip((t - at) / 20e-12 + 0.5, 0, 1)
-            wave -= vdd * np.clip((t - at - pump.PERIOD / 2) / 20e-12 + 0.5, 0, 1)
-    zero = np.full_like(t, 0.35)
-    for (_, code), k in zip(plan_blocks, plan.measured):
-        q = charge(skew, x0, UP * code / 33, DN * code / 33)
-        zero += q / c1 * (t > plan.edges[k] + 0.2e-9)
-    currents = (t, leg_waves(t, UP / 33, DN / 33))
-    return t, [ref, fb, np.full_like(t, 0.35), zero], c1, c2, currents
+    k = plan.measured
+    ref = vdd * np.clip((t - plan.edges[k]) / 20e-12 + 0.5, 0, 1)
+    fb = vdd * np.clip((t - plan.edges[k] - skew) / 20e-12 + 0.5, 0, 1)
+    q = charge(skew, x0, UP * code / 33, DN * code / 33)
+    release = plan.edges[k] - pump.RELEASE_LEAD
+    vctrl = 0.35 + leak * np.clip(t - release, 0, None) / (c1 + c2)
+    zero = vctrl + q / c1 * (t > plan.edges[k] + 0.2e-9)
+    waves = [ref, fb, vctrl, zero, 0 * t, 0 * t, vdd + 0 * t]
+    return t, waves, c1, c2, (t, leg_waves(t, UP / 33, DN / 33))
 
 
 @pytest.mark.parametrize("x0", [-6 * PS, 11 * PS])
 def test_analyse_reads_the_static_phase_and_its_sign(x0):
-    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
-    plan = pump.schedule(0.7, plan_blocks)
-    t, waves, c1, c2, currents = synthetic(plan, plan_blocks, x0)
-    cases, leaks, skew = pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7, currents)
-    assert len(cases) == len(plan_blocks)
-    # the buffers' skew lies beside the slope change, which costs under 0.15 ps here
-    for (_, code), found in zip(plan_blocks, cases):
+    for block in pump.blocks(0.7, pump.CODES)[:3]:
+        plan = pump.schedule(0.7, block, False)
+        t, waves, c1, c2, currents = synthetic(plan, block, x0)
+        found, leak = pump.analyse(plan, block, 1, t, waves, c1, c2, 1.5 * PS, currents)
+        # the buffers' skew lies beside the slope change, which costs under 0.15 ps here
         assert found.phase_s == pytest.approx(x0, abs=0.15 * PS)
-        assert (found.up_a, found.dn_a) == pytest.approx((UP * code / 33, DN * code / 33), rel=1e-9)
-    assert skew == pytest.approx(1.5 * PS, abs=0.05 * PS)
-    assert leaks == pytest.approx([0.0])
+        assert (found.up_a, found.dn_a) == pytest.approx((UP * block[1] / 33, DN * block[1] / 33), rel=1e-9)
+        assert (found.level, found.code) == block
+        assert leak is None
 
 
-def test_analyse_fails_on_a_missing_fb_edge():
-    plan_blocks = pump.blocks(0.7, pump.CODES)[:3]
-    plan = pump.schedule(0.7, plan_blocks)
-    t, waves, c1, c2, currents = synthetic(plan, plan_blocks, 0.0)
-    k = plan.measured[1]
-    waves[1][(t > plan.edges[k] - 0.5e-9) & (t < plan.edges[k] + 1.5e-9)] = 0.0
+def test_analyse_reads_the_leakage_over_the_idle_window():
+    block = (0.2, 24)
+    plan = pump.schedule(0.7, block, True)
+    t, waves, c1, c2, currents = synthetic(plan, block, 0.0, leak=-10e-9)
+    _, leak = pump.analyse(plan, block, 1, t, waves, c1, c2, 1.5 * PS, currents)
+    assert leak == pytest.approx(-10e-9, rel=1e-6)
+
+
+def test_analyse_counts_the_leakage_over_the_measured_cycle():
+    # a filter that loses 10 nA needs that charge back from the pump every cycle, so fb lags by it
+    block = (0.2, 24)
+    plan = pump.schedule(0.7, block, False)
+    t, waves, c1, c2, currents = synthetic(plan, block, 0.0, skew=0.0, leak=-10e-9)
+    found, _ = pump.analyse(plan, block, 1, t, waves, c1, c2, 0.0, currents)
+    assert found.phase_s == pytest.approx(10e-9 * pump.PERIOD / (UP * 24 / 33), rel=1e-6)
+
+
+def pin_runs(skews, vdd=0.7):
+    runs = []
+    for index, skew in enumerate(skews):
+        block = pump.blocks(vdd, pump.CODES)[index]
+        plan = pump.schedule(vdd, block, False)
+        t, waves, _, _, _ = synthetic(plan, block, 0.0, skew=skew, vdd=vdd)
+        runs.append((plan, t, waves))
+    return runs
+
+
+@pytest.mark.parametrize("skew", [1.5 * PS, -2.0 * PS])
+def test_pin_skew_is_the_median_of_the_blocks(skew):
+    found = pump.pin_skew(1, pin_runs([skew, skew + 0.2 * PS, skew - 0.1 * PS]), 0.7)
+    assert found == pytest.approx(skew, abs=0.02 * PS)
+
+
+def test_pin_skew_fails_on_a_missing_or_straying_edge():
+    runs = pin_runs([1.5 * PS] * 3)
+    plan, t, waves = runs[1]
+    waves[1] = 0 * t
     with pytest.raises(pump.PumpError):
-        pump.analyse(plan, plan_blocks, 1, t, waves, c1, c2, 0.7, currents)
+        pump.pin_skew(1, runs, 0.7)
+    with pytest.raises(pump.PumpError):
+        pump.pin_skew(1, pin_runs([1.5 * PS, 1.5 * PS, 5.0 * PS]), 0.7)
+    with pytest.raises(pump.PumpError):
+        pump.pin_skew(1, [], 0.7)
+
+
+def test_start_checks_pass_a_running_bias_and_a_cleared_pfd():
+    pump.check_cleared(0.001, 0.0, 0.699, 0.7, "run")
+    start = {"vbn": 0.36, "vbp": 0.35}
+    pump.check_start([np.full(3, 0.37), np.full(3, 0.34), np.full(3, 0.3), np.full(3, 0.3)], start, "run")
+
+
+@pytest.mark.parametrize("levels", [(0.7, 0.0, 0.7), (0.0, 0.7, 0.7), (0.0, 0.0, 0.378), (0.33, 0.33, 0.38)])
+def test_start_checks_fail_on_a_pfd_that_is_not_cleared(levels):
+    with pytest.raises(pump.PumpError):
+        pump.check_cleared(*levels, 0.7, "run")
+
+
+def test_start_checks_fail_on_a_bias_stuck_off():
+    start = {"vbn": 0.36, "vbp": 0.35}
+    with pytest.raises(pump.PumpError):
+        pump.check_start([np.full(3, 0.0), np.full(3, 0.34), np.full(3, 0.3), np.full(3, 0.3)], start, "run")
+    with pytest.raises(pump.PumpError):
+        pump.check_start([np.full(3, 0.37), np.full(3, 0.7), np.full(3, 0.3), np.full(3, 0.3)], start, "run")
 
 
 # REPORT
@@ -323,26 +381,103 @@ def test_run_seed_replaces_the_header_seed(tmp_path, monkeypatch):
 
 
 # NOMINAL START
-def test_nominal_start_gives_the_preset_deck_every_parameter_it_reads(tmp_path, monkeypatch):
-    import re
-    from edeclk.spice import ROOT
-    taken = {}
+def write_point(path, levels):
+    # an ngspice ASCII raw file of one operating point
+    lines = ["Title: pump", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(levels)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\tv({name})\tvoltage" for k, name in enumerate(levels)]
+    lines += ["Values:", " 0\t" + "\n\t".join(f"{value:.9g}" for value in levels.values())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def nominal_bench(tmp_path, monkeypatch, cleared=True, vbn=0.36):
+    taken = []
 
     def fake_simulate(self, deck, params, name, **kwargs):
-        taken.update(params)
-        return {"ic_" + node: 0.35 for node in pump.PRESET_NODES}
+        nodesets = (self.folder / "nodeset.spice").read_text()
+        enabled = "Vpfd_en pfd_en_src 0 PWL(0 0.7)" in (self.folder / "schedule.spice").read_text()
+        taken.append((name, dict(params), nodesets, enabled))
+        up = 0.0 if cleared or not enabled else 0.33
+        write_point(self.folder / "start_point.raw", {"vbn": vbn, "vbp": 0.35, "up": up, "dn": up,
+                                                       "xpfd.rstd": 0.7 if enabled and cleared else 0.0,
+                                                       "xpfd.un3": 0.0 if enabled else 0.7, "level": 0.2})
+        return {}
 
     monkeypatch.setattr(Run, "simulate", fake_simulate)
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     cells.write_text("* cells\n")
-    bench = pump.SeedBench(tmp_path / "run", header, cells, 0.7, pump.CODES)
-    bench.nominal()
-    deck = (ROOT / "benches" / "loop_preset.sp").read_text()
-    defined = set(re.findall(r"^\.param\s+(\w+)", deck, re.MULTILINE)) | {"vdd"}
+    return pump.SeedBench(tmp_path / "run", header, cells, 0.7, pump.CODES), taken
+
+
+def test_nominal_points_start_from_the_reset_point_with_the_pfd_cleared(tmp_path, monkeypatch):
+    bench, taken = nominal_bench(tmp_path, monkeypatch)
+    points = bench.nominal()
+    assert len(points) == 9
+    assert [name for name, *_ in taken][:4] == ["reset0", "start0", "reset1", "start1"]
+    for name, params, nodesets, enabled in taken:
+        assert params["start_only"] == 1 and params["mismatch"] == 0
+        assert enabled == name.startswith("start")
+        if enabled:
+            # the cleared levels replace the reset point's, and no source's node takes a nodeset
+            assert ".nodeset v(xpfd.rstd)=0.7" in nodesets and ".nodeset v(xpfd.un3)=0" in nodesets
+            assert "v(level)" not in nodesets
+        else:
+            assert ".nodeset" not in nodesets
+
+
+def test_nominal_fails_on_a_pfd_left_at_mid_rail(tmp_path, monkeypatch):
+    bench, _ = nominal_bench(tmp_path, monkeypatch, cleared=False)
+    with pytest.raises(pump.PumpError):
+        bench.nominal()
+
+
+def test_nominal_fails_on_a_bias_stuck_off(tmp_path, monkeypatch):
+    bench, _ = nominal_bench(tmp_path, monkeypatch, vbn=0.0)
+    with pytest.raises(pump.PumpError):
+        bench.nominal()
+
+
+def test_nominal_fails_without_an_operating_point(tmp_path, monkeypatch):
+    bench, _ = nominal_bench(tmp_path, monkeypatch)
+
+    def no_point(self, deck, params, name, **kwargs):
+        (self.folder / "start_point.raw").write_text("Title: pump\nPlotname: constants\n")
+        return {}
+
+    monkeypatch.setattr(Run, "simulate", no_point)
+    with pytest.raises(spice.SimError):
+        bench.nominal()
+
+
+# BLOCK RUNS
+def test_block_run_gives_the_deck_every_parameter_it_reads(tmp_path, monkeypatch):
+    import re
+    from edeclk.spice import ROOT
+    bench, taken = nominal_bench(tmp_path, monkeypatch)
+
+    def fake_simulate(self, deck, params, name, **kwargs):
+        taken.append(params)
+        for wave in ("static", "source", "slow"):
+            (self.folder / f"{wave}_wave.txt").write_text("0 0\n")
+        return {}
+
+    monkeypatch.setattr(Run, "simulate", fake_simulate)
+    run = Run(tmp_path / "block", tmp_path / "header.spice", tmp_path / "cells.spice", top=False)
+    bench.block_run(run, "block0", pump.schedule(0.7, (0.2, 33), False), {"vbn": 0.36}, 3)
+    deck = (ROOT / "benches" / "pump_static.sp").read_text()
     names = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
     read = {name for expression in re.findall(r"\{([^}]*)\}", deck) for name in names.findall(expression)}
-    assert read - defined - set(taken) <= {"res_scale", "cap_scale", "vt_sigma", "wire_cap"}
-    # the typical code is held through the deck's code step, at vdd/2
-    assert all(taken[f"code_b{k}"] == taken[f"start_code_b{k}"] for k in range(7))
-    assert taken["gain_up"] == taken["gain_dn"] == taken["start_gain_up"] == taken["start_gain_dn"] == 0
+    read -= {"v", "hold", "vctrl", "level", "xlpf"}
+    assert read - set(taken[0]) <= {"vdd", "cap_scale", "wire_cap", "wire_scale"}
+    assert taken[0]["mismatch"] == 1 and taken[0]["start_only"] == 0
+    assert ".nodeset v(vbn)=0.36" in (run.folder / "nodeset.spice").read_text()
+    assert all((run.folder / f"block0_{wave}_wave.txt").exists() for wave in ("static", "source", "slow"))
+
+
+def test_block_run_fails_when_the_deck_writes_no_waves(tmp_path, monkeypatch):
+    bench, _ = nominal_bench(tmp_path, monkeypatch)
+    monkeypatch.setattr(Run, "simulate", lambda self, deck, params, name, **kwargs: {})
+    run = Run(tmp_path / "block", tmp_path / "header.spice", tmp_path / "cells.spice", top=False)
+    with pytest.raises(spice.SimError):
+        bench.block_run(run, "block0", pump.schedule(0.7, (0.2, 33), False), {"vbn": 0.36}, 3)
