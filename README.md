@@ -137,9 +137,30 @@ A plan longer than the closed cycles that the whole deck runs in 27 minutes of C
 
 At tt the step run carries on past its planted step with track_en rising on the reference edge on which the logic would raise locked in that run, found by the model's lock detector on the model's response to the same start and step, and it lasts at least 40 closed cycles after that edge. The bench prints that edge (track_edge_cycle), vtrack's move from the first whole cycle after the release to the end (track_vtrack_move_mv, after the reset switch's own kick, track_release_step_mv), whether every cycle's mean vtrack stepped the way vctrl's offset from vdd/2 asks, whether every fb period after the edge held exactly 8 ring cycles (track_counts_exact) and the greatest phase error after the edge (track_error_max_ps), and fails if vtrack moves the wrong way, a count is not exact or that error exceeds 25 ps. step_error_pct compares only the cycles before the edge. power_mw comes from the last 20 cycles, with track_en high and the gain-step mirrors off, and the same run splits it by block through a 0 V sense source in each block's supply lead of a copy of the top level (power_ring_mw and the like), because ngspice probes the terminal currents of top-level instances only. At tt the edge came 130 cycles after closing with vctrl 29.9 mV above vdd/2, and vtrack rose 0.105 mV in the 38 cycles after it, every count stayed exact and the phase error stayed within 5.41 ps. The run took 170 closed cycles and 2859 s of CPU against 1312 s for the settling run beside it, power_mw read 1.383 mW and step_error_pct 1.154% (`signoff sim signoff/edeclk.toml loop --corner tt_25C_0v70` on 2e92430, schematic, on a machine shared with other runs).
 
-The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. The PFD is enabled a cycle ahead of the release and runs one measured cycle, and the settling takes steps of up to 5 ns. A seed whose time step stalls runs again with 1 ns steps, and the bench prints how many did as fine_step_seeds. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
+The `pump` bench runs each of a seed's nine blocks (three levels, three codes) as its own transient from an operating point. A block starts from its DC state with the clocks low, the PFD enabled with both flip-flops cleared and the filter held at the level through 1 Ω, which is the state in which hundreds of reference cycles of settling ended before, because the replica's bias settles with a time constant of up to 50 cycles at ss. Every node starts near the nominal point of the same block, from which ngspice finds a seed's point in a few Newton iterations. The nominal points come from runs without mismatch, each found from the block's point with the PFD in reset and the nodes that clearing moves set to their cleared levels, since gmin stepping put the enabled PFD's reset loop at mid-rail. A start with UP or DN high, the PFD's reset asserted, or vbn or vbp more than 0.1 V from the nominal point fails the bench. The run holds that state for 100 ns with steps of up to 5 ns and prints the largest move of the bias, replica and dump nodes over it as settle_drift_mv, which shows a start that is not a steady state of the transient. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. They rise once, on the measured edge, 1.2 ns after the hold is released, and stay high. A block whose time step stalls runs again with 1 ns steps, and the bench prints how many did as fine_step_runs. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. The skew is the median over the seed's nine blocks. The last block at each level (the least code) runs on for an idle window of 8 cycles that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 
 The bench measured three cycles a block before (fb 0, +30 and −30 ps behind the reference, and the zero of the net charge between them). Four seeds at each corner ran side by side with both benches (`python3 -m edeclk.pump --corner NAME --seeds 4`, schematic). The one-cycle bench used 57% of the CPU (250 against 441 s at ss, 289 against 498 s at tt, 315 against 563 s at ff), and its worst case moved from 9.28 to 9.34 ps at tt, 9.13 to 9.45 ps at ss and 10.53 to 10.43 ps at ff. Every case at codes 24 and 33 read within 0.33 ps of the three-cycle bench. At code 125 a cycle with fb 30 ps off delivered up to 15% more charge per ps than the DC current at ss, so those cases read up to 0.89 ps larger now. With fb 0 and ±6 ps the first two seeds give a worst case of 7.95, 8.49 and 8.01 ps at tt, ss and ff, 1.0 to 2.4 ps below both benches, because near zero phase the net charge per cycle rises about 30% faster per ps than the DC current, and slower further out. The bench therefore reads the worst cases large, and is kept because it needs no guess of where the zero lies. The bench also ran a warm-up cycle before each measured one and settled with steps of up to 1 ns. Without the warm-up and with 5 ns steps, seeds 1 to 4 read every case within 0.17 ps of the clean-clone CI run on 1ddeee1 at each corner (worst case 9.055 to 9.062 ps at tt, 8.341 to 8.344 ps at ss, 10.058 to 10.137 ps at ff), and at tt the four seeds took 162 s of CPU against 302 s for the old bench run beside them (`python3 -m edeclk.pump`'s seed runs, schematic).
+
+Until this change each seed ran its nine blocks in one transient, and each block first settled with the PFD in reset for 240, 160 or 60 reference cycles from the state the block before left. On seed 1 at tt that run took 19,106 Newton iterations over 5,488 accepted time points. 31% of the points fell in the settling and 68% in the measured cycles with the enable, the clocks' fall and the block changes around them (ngspice's `rusage` on the seed's deck at 633acba, schematic). At ff the settling stalled on the reference buffer's inner node with 5 ns steps in 2 of the first 4 seeds (17 of 30 in the clean-clone CI run on 31c040b), and each such seed ran again with 1 ns steps, whose settling took half of the repeat's time points. A block now takes about 1,100 Newton iterations for both its operating point and its run, and 70% of its time points fall in the 300 ps after the measured edge, where the charge tolerance and the breakpoints hold the step short. That edge now sets the bench's CPU. Without the breakpoints a block took 7% fewer iterations and its static phase moved by 0.02 ps, so they were kept.
+
+Both benches ran over the same 30 seeds with one worker each (`python3 -m edeclk.pump --corner NAME --workers 1` on 633acba and on 4db61b8, schematic) on a machine shared with other runs, so their CPU times are only roughly comparable. The former bench ran seeds 21 to 30 at ss, and seeds 5 to 30 at ff, through its own seed runs from the nominal state of its first run at that corner (the CPU of the ff seeds 5 to 30, 2449 s, is scaled to 30 seeds, and the clean-clone CI run on 31c040b took 2958 s there). Its figures at ff, gathered from those runs, give the 10.75 ps of the clean-clone CI run on 31c040b.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| static_phase_error_ps | 9.448 | 9.478 | 9.944 | 9.945 | 10.75 | 10.76 |
+| worst_seed | 11 | 11 | 5 | 5 | 11 | 11 |
+| least_code_phase_ps | -9.008 | -9.05 | -9.944 | -9.945 | -10.11 | -10.14 |
+| least_code_worst_seed | 2 | 2 | 5 | 5 | 2 | 2 |
+| unit_current_min_ua | 1.127 | 1.127 | 1.233 | 1.233 | 1.077 | 1.077 |
+| unit_current_max_ua | 1.408 | 1.408 | 1.412 | 1.412 | 1.448 | 1.448 |
+| low_bias_phase_ps | 3.807 | 3.825 | 6.799 | 6.771 | -3.651 | -3.708 |
+| filter_leak_na | -18.13 | -18.13 | -20.94 | -20.95 | -20.12 | -20.12 |
+| leak_phase_least_code_ps | 1.802 | 1.802 | 2.007 | 2.007 | 2.111 | 2.11 |
+| settle_drift_mv | 0.03009 | 0.0175 | 0.4108 | 0.01162 | 0.01312 | 0.024 |
+| seeds repeated with 1 ns steps | 1 | 0 | 0 | 0 | 17 | 0 |
+| CPU (s) | 2184 | 1218 | 1841 | 973 | 2826 | 1369 |
+
+Every case agrees within 0.11 ps of the former bench (0.070 ps at tt, 0.102 ps at ss and 0.107 ps at ff, 0.014 to 0.019 ps on average), inside the 0.17 ps that the former bench's 5 ns steps were held to, and every UP and DN current within 0.18%. At ss the former bench's settling still drifted by up to 0.41 mV over its last 100 ns, and seed 1 at 0.465 V and code 125 read its UP current 0.18% below the operating point's and its static phase 0.10 ps smaller. No block stalled, so fine_step_runs is 0 at every corner. The CPU fell to 56% at tt, 53% at ss and about 48% at ff of the former bench's, short of the third that was aimed at, because the measured edge that every block still runs costs about half of the former bench's iterations. Two of seed 1's blocks at tt took 1,067 and 1,113, about 9,800 for the seed against 19,106.
 
 The `phases` bench measures the four quarter-cycle spacings of ck0, ck2, ck4 and ck6 on rising edges at the spine stage inputs, averaged over ten cycles, against a quarter of each seed's own mean period, with 200 time steps a cycle. It also prints the largest error of all eight 45° steps and the quarter-cycle error on falling edges, which carries the buffers' duty-cycle spread.
 

@@ -215,3 +215,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
+
+## Pump bench from operating points
+
+- **The pump bench's settling stalled at ff and cost a third of its time points.** With 5 ns steps through the settling, seeds 2 and 3 of the first four at ff stopped on the reference buffer's inner node 23 ns and 1.19 µs into their run and ran again with 1 ns steps, and on seed 1 at tt the settling took 31% of the time points (the former deck at 633acba, schematic). Each block now starts from its own operating point, which is the state the settling ended in, so no block settles by transient.
+- **An operating point from the bias and pump nodes alone took gmin stepping.** With nodesets on the preset state's bias, replica and follower nodes only, every block's point took about 800 Newton iterations of gmin stepping, against about 1100 for the rest of the block's run. A seed's point now starts from every node of the nominal point of the same block and takes about six.
+- **Gmin stepping left the enabled PFD with its reset loop at mid-rail.** With the PFD enabled and the clocks low, the point that gmin stepping found had UP and DN at vdd and the reset node at 0.38 V at tt, which the PFD never holds. The same happened from the point of the block before, whose code differs. Each nominal point is now found from the same block's point with the PFD in reset, with the enable, the reset line and the flip-flops' third stages set to their cleared levels, and every start is checked for UP and DN low and the reset released.
