@@ -240,3 +240,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 - **Drift cases waited for a call that never came.** The first single pool queued a drift case only in the same pass that calibrated its ratio on the part of the table measured so far. A case whose condition's DC run came in after that pass was never queued, so every run of the case was left to the rows on the whole fit, one at a time after the pool (unit test with stand-in runs). Each pass now queues every made case whose DC run is in, and moves the DC runs that a made case waits for to the front.
 - **The model's runs in spawned workers imported the parent's main script again.** A spawned worker re-runs the parent's main module, and a parent started from standard input or a wrapper script could not start one. The long model runs now go to a plain child interpreter that imports only the blocks bench and exchanges the fit and the result as pickles.
+
+## Pump bench from operating points
+
+- **The pump bench's settling stalled at ff and cost a third of its time points.** With 5 ns steps through the settling, seeds 2 and 3 of the first four at ff stopped on the reference buffer's inner node 23 ns and 1.19 µs into their run and ran again with 1 ns steps, and on seed 1 at tt the settling took 31% of the time points (the former deck at 633acba, schematic). Each block now starts from its own operating point, which is the state the settling ended in, so no block settles by transient.
+- **An operating point from the bias and pump nodes alone took gmin stepping.** With nodesets on the preset state's bias, replica and follower nodes only, every block's point took about 800 Newton iterations of gmin stepping, against about 1100 for the rest of the block's run. A seed's point now starts from every node of the nominal point of the same block and takes about six.
+- **Gmin stepping left the enabled PFD with its reset loop at mid-rail.** With the PFD enabled and the clocks low, the point that gmin stepping found had UP and DN at vdd and the reset node at 0.38 V at tt, which the PFD never holds. The same happened from the point of the block before, whose code differs. Each nominal point is now found from the same block's point with the PFD in reset, with the enable, the reset line and the flip-flops' third stages set to their cleared levels, and every start is checked for UP and DN low and the reset released.
