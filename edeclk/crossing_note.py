@@ -25,8 +25,8 @@ BENCHES = [
     ("pfd", f"`benches/pfd_transfer.sp` at 0 ps and with fb {PFD_STEP_PS} ps early and {PFD_STEP_PS} ps late"),
     ("cp_bias", "`benches/bias_start.sp` from a supply ramp, and `benches/cp_bias_op.sp` at its operating point"),
     ("cp", "`benches/cp_legs.sp` for each leg at vdd/2 and at both ends of the control window, and a nominal "
-           "run of `benches/pump_static.sp` for each block of the pump bench's three levels (0.2 V, vdd/2, vdd - 0.2 V) and "
-           "its codes "
+           "run of `benches/pump_static.sp` for each block of the pump bench's three levels (0.2 V, vdd/2, "
+           "vdd - 0.2 V) and its codes "
            + ", ".join(str(code) for code in pump.CODES[:-1]) + f" and {pump.CODES[-1]}"),
     ("lpf", "`benches/lpf_preset.sp`"),
     ("vco", "`benches/vco_tune.sp` in every band at seven points over the control window, and "
