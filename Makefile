@@ -11,9 +11,9 @@ $(STAMP): requirements.txt
 
 deps: $(STAMP)
 
-# TYPICAL LOCK ON TRANSISTORS
+# TYPICAL LOCK ON THE WHOLE TRANSISTOR DECK
 lock: $(STAMP)
-	$(PYTHON) -m edeclk.loop --corner $(CORNER) --dir build/lock
+	$(PYTHON) -m edeclk.lock --corner $(CORNER) --dir build/lock
 	cp build/lock/lock_transient.png doc/lock_transient.png
 
 # MODEL LOCK ON THE COMMITTED FITS

@@ -84,14 +84,15 @@ Cpfd_en pfd_en 0 10f
 Cgain_up gain_up 0 10f
 Cgain_dn gain_dn 0 10f
 
-* TRACKING HELD
-* track_en rises only with locked, after the window this run judges, so the tracking capacitor stays at its
-* reset level.
-Vtrack_en track_en_src 0 0
+* TRACKING RELEASE
+* track_en rises PIN_DELAY after the reference edge on which the logic raises locked, at t_track.
+Vtrack_en track_en_src 0 PWL(0 0 {t_track} 0 {t_track+20p} {vdd})
 Rtrack_en track_en_src track_en 1k
 Ctrack_en track_en 0 10f
 
 * DEVICE UNDER TEST
+* top.spice here is the copy of the top level that edeclk/loop.py writes, with a zero-volt source in the supply
+* lead of each group of blocks.
 Xdut vdd 0 ref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb
 + ratio0 ratio1 ratio2 band0 band1 band2 band3
 + code0 code1 code2 code3 code4 code5 code6
@@ -128,20 +129,34 @@ Cfb fb_pin 0 0.5f
 .csparam t_closing_from={t_edge-1n}
 .csparam t_closing_to={t_edge}
 
-* A 6 ps step limit stalled the run within 1 ns at ff and after 77 ns at tt, and 5 ps stalled at ff at 0.8 ns and
-* moved the lock error at tt by 1.1 ps, so the limit is 4 ps (78 steps a ring cycle). The loop bench repeats a run
-* that stalls with a 3 ps limit, which ran past the PFD's first reset after closing at ff.
+* The step limit is a fiftieth of a ring period at the calibrated band's frequency. A 6 ps limit stalled the run
+* within 1 ns at ff and after 77 ns at tt before the preset network's drive was mended, so the loop bench repeats a
+* run that stalls with a 3 ps limit, which ran past the PFD's first reset after closing at ff.
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
-.tran 1p {t_stop} 0 4p
+.tran 1p {t_stop} 0 {max_step}
+.csparam t_split={t_edge}
 
 .control
 set num_threads=1
 * only the written and measured vectors are kept, a few MB where every node took gigabytes
-save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0)
-save v(xdut.vbn) v(xdut.vbp) v(xdut.vbpr) v(xdut.vdump)
+save v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) vdd#branch v(ck0) v(xdut.vbn) v(xdut.vtrack)
+save v(xdut.vbp) v(xdut.vbpr) v(xdut.vdump)
+* supply current of each block group, through the zero-volt sources of the top level's sensed copy
+save i(v.xdut.vsense_ring) i(v.xdut.vsense_buffers) i(v.xdut.vsense_divider) i(v.xdut.vsense_refbuf)
+save i(v.xdut.vsense_pfd) i(v.xdut.vsense_pump) i(v.xdut.vsense_track)
+
+* CPU SPLIT
+* The usage at the first compared edge splits the CPU between the cycles before closing and the closed ones.
+stop when time > $&t_split
 run
+echo "PRESET_USAGE"
 rusage all
+delete all
+resume
+echo "TOTAL_USAGE"
+rusage all
+
 * CLOSING
 meas tran vbn_closing avg v(xdut.vbn) from=$&t_closing_from to=$&t_closing_to
 meas tran vbp_closing avg v(xdut.vbp) from=$&t_closing_from to=$&t_closing_to
@@ -153,7 +168,9 @@ echo "closing_vbp = $&vbp_closing"
 echo "closing_vbpr = $&vbpr_closing"
 echo "closing_vdump = $&vdump_closing"
 echo "closing_vctrl = $&vctrl_closing"
-wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0)
+wrdata loop_wave.txt v(xdut.refclk) v(fb) v(xdut.vctrl) v(xdut.xlpf.zero) i(vdd) v(ck0) v(xdut.vbn)
++ v(xdut.vtrack) i(v.xdut.vsense_ring) i(v.xdut.vsense_buffers) i(v.xdut.vsense_divider) i(v.xdut.vsense_refbuf)
++ i(v.xdut.vsense_pfd) i(v.xdut.vsense_pump) i(v.xdut.vsense_track)
 echo END_OF_RUN
 .endc
 .end

@@ -1,6 +1,8 @@
 edeclk preset state of the bias, pump and filter
 .include header.spice
 .include cells.spice
+* the loop bench alone reads the state late in presetting, and the bench's own value replaces this one
+.param t_late=0
 .include bench.spice
 
 * SUPPLY
@@ -35,6 +37,7 @@ Vgain_dn gain_dn 0 PWL(0 {start_gain_dn*vdd} {t_step} {start_gain_dn*vdd} {t_ste
 .csparam t_step={t_step}
 .csparam t_early={t_step-200n}
 .csparam t_closing={t_closing}
+.csparam t_late={t_late}
 
 * A 5 ns step limit stalled the bias start-up node at ff, so the limit is 1 ns.
 .option method=trap abstol=1e-10
@@ -96,6 +99,40 @@ echo "closing_zero = $&zero_closing"
 echo "closing_vbn = $&vbn_closing"
 echo "closing_vbpr = $&vbpr_closing"
 echo "closing_vdump = $&vdump_closing"
+* LATE START
+* the lock run starts from this state a few reference cycles before closing
+meas tran vbn_late find v(vbn) at=$&t_late
+meas tran vbp_late find v(vbp) at=$&t_late
+meas tran vbpr_late find v(vbpr) at=$&t_late
+meas tran vdump_late find v(vdump) at=$&t_late
+meas tran vctrl_late find v(vctrl) at=$&t_late
+meas tran zero_late find v(xlpf.zero) at=$&t_late
+meas tran divider_late find v(xlpf.divider) at=$&t_late
+meas tran bias_core_gate_late find v(xbias.core_gate) at=$&t_late
+meas tran bias_src_late find v(xbias.src) at=$&t_late
+meas tran bias_mirror_source_late find v(xbias.mirror_source) at=$&t_late
+meas tran bias_diode_source_late find v(xbias.diode_source) at=$&t_late
+meas tran bias_start_late find v(xbias.start) at=$&t_late
+meas tran follow_load_n_late find v(xcp.xfollow.load_n) at=$&t_late
+meas tran follow_tail_n_late find v(xcp.xfollow.tail_n) at=$&t_late
+meas tran follow_load_p_late find v(xcp.xfollow.load_p) at=$&t_late
+meas tran follow_tail_p_late find v(xcp.xfollow.tail_p) at=$&t_late
+echo "late_vbn = $&vbn_late"
+echo "late_vbp = $&vbp_late"
+echo "late_vbpr = $&vbpr_late"
+echo "late_vdump = $&vdump_late"
+echo "late_vctrl = $&vctrl_late"
+echo "late_zero = $&zero_late"
+echo "late_divider = $&divider_late"
+echo "late_bias_core_gate = $&bias_core_gate_late"
+echo "late_bias_src = $&bias_src_late"
+echo "late_bias_mirror_source = $&bias_mirror_source_late"
+echo "late_bias_diode_source = $&bias_diode_source_late"
+echo "late_bias_start = $&bias_start_late"
+echo "late_follow_load_n = $&follow_load_n_late"
+echo "late_follow_tail_n = $&follow_tail_n_late"
+echo "late_follow_load_p = $&follow_load_p_late"
+echo "late_follow_tail_p = $&follow_tail_p_late"
 echo END_OF_RUN
 .endc
 .end

@@ -4,6 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from edeclk import lock
 from edeclk.spice import LIMITS, ROOT, SimError, parse_figures
 
 COMMAND = "python3 -m edeclk.datasheet"
@@ -25,7 +26,13 @@ LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delt
                 ("phase error over the last 20 cycles (ps)", "lock_error_ps", "{:.1f}"),
                 ("locked control voltage (V)", "vctrl_locked_v", "{:.3f}"),
                 ("supply power in lock (mW)", "power_mw", "{:.2f}"),
+                ("step limit of the lock run (ps)", "lock_step_limit_ps", "{:.2f}"),
                 ("CPU time of the lock run (s)", "loop_cpu_s", "{:.0f}"),
+                ("CPU time a reference cycle before closing (s)", "loop_preset_cpu_per_cycle_s", "{:.2f}"),
+                ("CPU time a closed reference cycle (s)", "loop_closed_cpu_per_cycle_s", "{:.2f}"),
+                ("closed edge on which track_en rises", "track_edge_cycle", "{:.0f}"),
+                ("vtrack's move with track_en high (mV)", "track_vtrack_move_mv", "{:+.3f}"),
+                ("phase error with track_en high, greatest (ps)", "track_error_max_ps", "{:.1f}"),
                 ("CPU time of the settling run (s)", "settle_cpu_s", "{:.0f}"),
                 ("model agreement of the settling run, not the row's figure (%)", "settle_step_error_pct",
                  "{:.1f}"),
@@ -73,6 +80,21 @@ DRIFT_FIGURES = (("cases unlocked", "drift_unlocked", "{:.0f}"),
                  ("least phase margin (deg)", "drift_pm_min_deg", "{:.1f}"))
 
 
+# RUN SOURCES
+# The loop bench names the run behind each figure in its log, and each corner's Source cell follows its route.
+WHOLE_DECK, TWO_RUN = "whole deck", "two-run"
+ROUTE_SOURCES = {
+    WHOLE_DECK: {"lock_error_ps": "whole transistor deck from preset, schematic",
+                 "step_error_pct": "model against the whole transistor deck from preset, schematic",
+                 "power_mw": "whole transistor deck from preset, schematic"},
+    TWO_RUN: {"lock_error_ps": "settling run, behavioural ring and divider",
+              "step_error_pct": "model against the whole deck started in lock, schematic",
+              "power_mw": "whole deck started in lock, schematic"},
+}
+POWER_RUNS = {WHOLE_DECK: "the whole deck from preset, carried on past the edge on which the logic raises locked",
+              TWO_RUN: "the whole deck started in lock and carried on past its planted step"}
+
+
 class DatasheetError(RuntimeError):
     pass
 
@@ -90,6 +112,33 @@ def bench_figures(build, bench, corner):
         return parse_figures(log.read_text(errors="replace"))
     except SimError as failure:
         raise DatasheetError(f"{log}: {failure}")
+
+
+def route(build, corner):
+    """The route of the loop bench's run at one corner from the lines it printed, or None without a log."""
+    log = Path(build) / "spec" / "loop" / corner / "command.log"
+    if not log.exists():
+        return None
+    lines = log.read_text(errors="replace").splitlines()
+    whole, two_run = lock.WHOLE_DECK in lines, lock.TWO_RUN in lines
+    if whole == two_run:
+        raise DatasheetError(f"{log} names {'both routes' if whole else 'no route'} of the loop bench")
+    return WHOLE_DECK if whole else TWO_RUN
+
+
+def row_source(build, spec, corners):
+    """The Source cell of a row: from the route of each corner's run for the loop bench's figures, else the
+    row's own about text."""
+    bench, figure = spec["figure"].split(".", 1)
+    if bench != "loop" or figure not in ROUTE_SOURCES[WHOLE_DECK]:
+        return source(spec)
+    by_source = {}
+    for corner in spec.get("corners", corners):
+        taken = route(build, corner)
+        by_source.setdefault("no run" if taken is None else ROUTE_SOURCES[taken][figure], []).append(corner)
+    if len(by_source) == 1:
+        return next(iter(by_source))
+    return ", ".join(f"{text} at {' and '.join(at)}" for text, at in by_source.items())
 
 
 def read_values(build, limits):
@@ -124,7 +173,7 @@ def number(value):
     return "not printed" if value is None else f"{value:.4g}"
 
 
-def table(limits, values):
+def table(limits, values, build=None):
     corners = corner_names(limits)
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Least margin | Source |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
@@ -147,7 +196,7 @@ def table(limits, values):
         if not missing and min(margins) < 0:
             least += " (unmet)"
         lines.append(f"| {spec['name']} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {least} | {source(spec)} |")
+                     + f" | {least} | {source(spec) if build is None else row_source(build, spec, corners)} |")
     return lines
 
 
@@ -192,6 +241,32 @@ def power_table(build, corners):
     return figure_table(build, corners[:1], "loop", POWER_FIGURES, "Block, 3.2 GHz in lock (mW)")
 
 
+def power_run(build, corners):
+    """The run that the power table comes from, as its preface names it."""
+    taken = route(build, corners[0])
+    if taken is None:
+        raise DatasheetError(f"{build}: the loop bench has no log at {corners[0]}")
+    return POWER_RUNS[taken]
+
+
+def lock_preface(build, corners):
+    """Which run made the lock table's figures at each corner."""
+    runs = {WHOLE_DECK: [], TWO_RUN: []}
+    for corner in corners:
+        taken = route(build, corner)
+        if taken is not None:
+            runs[taken].append(corner)
+    text = []
+    if runs[WHOLE_DECK]:
+        text.append(f"At {' and '.join(runs[WHOLE_DECK])} every figure comes from one run of the whole transistor "
+                    "deck from preset, as the logic closes the loop.")
+    if runs[TWO_RUN]:
+        text.append(f"At {' and '.join(runs[TWO_RUN])} the start and lock figures come from the settling run with "
+                    "behavioural ring and divider, and the model agreement, power and the figures started in lock "
+                    "from the whole transistor deck started in lock with a planted phase step.")
+    return " ".join(text)
+
+
 def lock_table(build, corners):
     return figure_table(build, corners, "loop", LOCK_FIGURES, "Lock run")
 
@@ -220,7 +295,7 @@ def main(argv=None):
         corners = corner_names(limits)
         named = f"From {args.run}."
         blocks = {
-            "rows": [named, ""] + table(limits, read_values(args.build, limits)),
+            "rows": [named, ""] + table(limits, read_values(args.build, limits), args.build),
             "jitter": [named + " Model estimate from simulated sensitivities and device noise.", ""]
             + jitter_table(args.build, corners),
             "clock jitter": [named + " Model estimate from simulated sensitivities and device noise, from the "
@@ -231,13 +306,11 @@ def main(argv=None):
             + drift_table(args.build, corners),
             "relock": [named + " Model with the logic's sequence, fitted to the schematic's block runs.", ""]
             + relock_table(args.build, corners),
-            "lock": [named + " Transistor schematic. Where the two-run route serves, the start and lock figures "
-                     "come from the settling run with behavioural ring and divider, and the power and the figures "
-                     "started in lock from ten reference cycles of the whole transistor deck.", ""]
+            "lock": [named + " Transistor schematic. " + lock_preface(args.build, corners), ""]
             + lock_table(args.build, corners),
-            "power": [named + " Transistor schematic, the whole deck started in lock and carried on with track_en "
-                      "high, over its last 20 reference cycles, each group of blocks through its own supply lead.",
-                      ""] + power_table(args.build, corners),
+            "power": [named + f" Transistor schematic, {power_run(args.build, corners)}, over its last 20 reference "
+                      "cycles with track_en high, each group of blocks through its own supply lead.", ""]
+            + power_table(args.build, corners),
         }
         path = Path(args.doc)
         document = path.read_text()

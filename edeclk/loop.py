@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -38,6 +39,10 @@ PIN_DELAY = 100e-12
 # falls, and the plan's length swings with it (59 to 77 cycles at tt), so the run takes the longest of these.
 RESTART_PHASES = 16
 PRESET_SETTLE = 4e-6               # loop_preset.sp settles this long before the code step
+# The whole deck costs as much CPU a cycle while presetting as closed, so the lock run starts from the preset
+# deck's state this many cycles before closing, with the code and closing level already applied. The ring needs
+# LEAD_CYCLES to reach its operating point and pfd_en rises a cycle before closing.
+RUN_PRESET_CYCLES = 4
 
 # RUN LENGTH
 # The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
@@ -47,23 +52,41 @@ RUN_MARGIN = 1.2
 MODEL_HORIZON = 2000               # reference cycles of the planning model
 
 # ROUTE
-# Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner, a tenth short of the 30
-# that a lock run may take, because the same deck's CPU time moved by a tenth with the machine's load. With the
-# tracking path and the faster preset, the lock runs of the clean-clone CI run on 1ddeee1 took 1826 s at tt
-# (166 closed cycles) and 1285 s at ff (91), and the ss run started in lock 843 s (about 102 cycles), which is
-# 8.95, 9.96 and 8.26 s per reference cycle. The run holds the 4 ps step limit throughout (636 steps a
-# reference cycle at tt, preset or closed), so the 38 cycles before closing cost as much as closed ones.
-# A longer plan takes the two-run route with behavioural ring and divider.
+# Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner after its
+# RUN_PRESET_CYCLES + LEAD_CYCLES cycles before closing, a tenth short of the 30 that a lock run may take, because
+# the same deck's CPU time moved by a tenth with the machine's load. With the 4 ps limit the lock runs of the
+# clean-clone CI run on 1ddeee1 took 8.95, 9.96 and 8.26 s a reference cycle at tt, ss and ff. The step limit of
+# a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt.
+# At these corners the lock run is always the whole deck from preset, and a longer run fails.
+# Elsewhere a longer plan takes the two-run route with behavioural ring and divider.
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 214, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
+WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
+
+# STEP LIMIT
+# A fiftieth of a ring period at the calibrated band's frequency, or at the start frequency where that is higher.
 # The whole deck's time step stalled at ff at the PFD's first reset after closing with the preset network of a
 # fifth of the first divider's resistance. Such a run is repeated with a 3 ps step limit, which ran past it.
-LOCK_STEP = ".tran 1p {t_stop} 0 4p"
+STEPS_PER_RING_CYCLE = 50
+LOCK_STEP = ".tran 1p {t_stop} 0 {max_step}"
 LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 143, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
+USAGE = re.compile(r"^(PRESET_USAGE|TOTAL_USAGE)$|^(Transient analysis time|Accepted timepoints)\s*=\s*(\S+)")
 
 # TRACKING
-# At these corners the two-run route's step run carries on past its step with track_en high, raised where the
-# logic raises it (model.TRACK_WINDOWS), and its power is read there.
+# At these corners the lock run carries on past the edge on which the logic raises locked, with track_en high
+# from PIN_DELAY after it, and its power is read there. vtrack must move the way vctrl's offset from vdd/2 asks in
+# every reference cycle after the release, since the loop bench's fit has no tracking path to size it.
 TRACK_RUN_CORNERS = ("tt_25C_0v70",)
+TRACK_CYCLES = 40
+TRACK_ERROR_MAX = 25e-12
+
+# SUPPLY SPLIT
+# The top level of a run that reads power is a copy of circuits/edeclk.sp with a zero-volt source in the supply
+# lead of each group of blocks, since ngspice probes the terminal currents of top-level instances only.
+SUPPLY_GROUPS = {"xvco": "ring", "xbuf": "buffers", "xdivbuf": "divider", "xload": "divider", "xdiv": "divider",
+                 "xrefbuf": "refbuf", "xpfd": "pfd", "xbias": "pump", "xcp": "pump", "xlpf": "pump",
+                 "xtrack": "track"}
+GROUPS = ("ring", "buffers", "divider", "refbuf", "pfd", "pump", "track")
+SPLIT_TOLERANCE = 1e-3
 
 
 # The preset deck's time step stalled on the bias start-up node during the supply ramp at ff once the filter's
@@ -82,11 +105,15 @@ def bits(value, width, name):
     return {f"{name}_b{k}": (value >> k) & 1 for k in range(width)}
 
 
-def sequence(closed_cycles):
-    """Times of the logic's pins in the lock run, and of the reference edge on which the divider restarts."""
+def sequence(closed_cycles, track_edge=None, preset_cycles=PRESET_CYCLES):
+    """Times of the logic's pins in the lock run, and of the reference edge on which the divider restarts.
+
+    track_en rises PIN_DELAY after closed reference edge track_edge, counting the first compared edge as 0, or
+    never when it is None. A run of fewer preset cycles than the logic's starts late in presetting.
+    """
     period = 1 / FREF
     t_ref0 = 0.2e-9
-    t_edge = t_ref0 + (LEAD_CYCLES + PRESET_CYCLES) * period
+    t_edge = t_ref0 + (LEAD_CYCLES + preset_cycles) * period
     return {
         "t_ref0": t_ref0,
         "t_code": t_ref0 + LEAD_CYCLES * period + PIN_DELAY,
@@ -95,6 +122,8 @@ def sequence(closed_cycles):
         "t_gain": t_edge + period + PIN_DELAY,
         "t_edge": t_edge,
         "t_stop": t_edge + closed_cycles * period,
+        "t_track": (2 * (t_edge + closed_cycles * period) if track_edge is None
+                    else t_edge + track_edge * period + PIN_DELAY),
     }
 
 
@@ -113,14 +142,16 @@ def level_bits(level, name="gain"):
     return {f"{name}_up": int(level > 0), f"{name}_dn": int(level < 0)}
 
 
-def pins(band, start_code, code, level, state, closed_cycles):
-    """Parameters of a lock deck: the sequence, the codes before and after the code step, and the start state."""
-    params = sequence(closed_cycles)
+def pins(band, start_code, code, level, state, closed_cycles, track_edge=None, start_level=GAIN_LEVEL,
+         preset_cycles=PRESET_CYCLES):
+    """Parameters of a lock deck: the sequence, the codes and levels before and after the code step, and the start
+    state."""
+    params = sequence(closed_cycles, track_edge, preset_cycles)
     params.update(bits(band, 4, "band"))
     params.update(bits(start_code, 7, "start_code"))
     params.update(bits(code, 7, "code"))
     params.update(bits(RATIO - 4, 3, "ratio"))
-    params.update(level_bits(GAIN_LEVEL, "start_gain"))
+    params.update(level_bits(start_level, "start_gain"))
     params.update(level_bits(level))
     params.update({"ic_" + name: value for name, value in state.items()})
     return params
@@ -156,14 +187,17 @@ def closed_cycles(planned_errors):
     return cycles
 
 
-def plan(fit, band, code, closing, f_start, scale=1.0):
+def planned_responses(fit, band, code, closing, f_start, scale=1.0):
+    """The model's phase errors from the closing state at every restart lag."""
+    return [model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag, MODEL_HORIZON,
+                              freq_scale=scale)[0] for lag in restart_lags(f_start, fit.divider_delay_s)]
+
+
+def plan(fit, band, code, closing, f_start, scale=1.0, responses=None):
     """Closed cycles for the lock run: the longest plan over the restart lags from the closing state."""
-    plans = []
-    for lag in restart_lags(f_start, fit.divider_delay_s):
-        planned, _ = model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag, MODEL_HORIZON,
-                                       freq_scale=scale)
-        plans.append(closed_cycles(planned))
-    return max(plans)
+    if responses is None:
+        responses = planned_responses(fit, band, code, closing, f_start, scale)
+    return max(closed_cycles(planned) for planned in responses)
 
 
 def replan(fit, band, code, closure, response, scale=1.0):
@@ -203,34 +237,91 @@ class LoopBench:
         state, _ = self.preset_step(code, level, code, level, f"preset_{level:+d}")
         return state
 
-    def preset_step(self, start_code, start_level, code, level, name):
+    def preset_step(self, start_code, start_level, code, level, name, preset_cycles=PRESET_CYCLES):
         """Nodes settled with start_code at start_level, and the filter, bias and replica nodes when the divider
-        restarts after presetting with code at level."""
+        restarts after presetting with code at level.
+
+        With fewer preset_cycles than the logic's, the nodes are those where a lock run of that many preset
+        cycles starts, late in presetting.
+        """
         params = bits(start_code, 7, "start_code")
         params.update(bits(code, 7, "code"))
         params.update(level_bits(start_level, "start_gain"))
         params.update(level_bits(level))
-        params.update({"t_step": PRESET_SETTLE, "t_closing": PRESET_SETTLE + PRESET_CYCLES / FREF})
+        t_closing = PRESET_SETTLE + PRESET_CYCLES / FREF
+        late = preset_cycles < PRESET_CYCLES
+        params.update({"t_step": PRESET_SETTLE, "t_closing": t_closing,
+                       "t_late": t_closing - sequence(0, preset_cycles=preset_cycles)["t_edge"] if late
+                       else PRESET_SETTLE})
         figures = simulate_preset(self.preset, params, name)
         closing = ("vctrl", "zero") + BIAS_NODES
-        missing = [name for name in ["ic_" + node for node in PRESET_NODES] + ["closing_" + node for node in closing]
+        start = "late_" if late else "ic_"
+        missing = [name for name in [start + node for node in PRESET_NODES] + ["closing_" + node for node in closing]
                    + ["preset_drift_mv"] if name not in figures]
         if missing:
             raise SimError(f"loop_preset printed no figure for {', '.join(missing)}")
         if not figures["preset_drift_mv"] <= PRESET_DRIFT_MAX_MV:
             raise SimError(f"the preset state still moves {figures['preset_drift_mv']:.2f} mV at its end")
-        return ({node: figures["ic_" + node] for node in PRESET_NODES},
+        return ({node: figures[start + node] for node in PRESET_NODES},
                 {node: figures["closing_" + node] for node in closing})
 
-    def lock_run(self, band, start_code, code, level, state, settled, cycles):
-        params = pins(band, start_code, code, level, state, cycles)
+    def lock_run(self, band, start_code, code, level, state, settled, cycles, max_step, track_edge=None,
+                 start_level=GAIN_LEVEL, preset_cycles=PRESET_CYCLES):
+        params = pins(band, start_code, code, level, state, cycles, track_edge, start_level, preset_cycles)
+        params["max_step"] = max_step
+        top = self.loop.folder / "top.spice"
+        top.write_text(sensed_top(top.read_text()))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         figures, refined = simulate_or_refine(self.loop, "loop_lock.sp", params, "lock", LOCK_STEP, LOCK_FINE_STEP)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         unsettled = bias_unsettled(figures, settled)
         unsettled["lock_fine_step"] = int(refined)
-        t, waves = read_columns(self.loop.folder / "loop_wave.txt", 6)
+        unsettled.update(cpu_split(self.loop.folder / "lock.log", params))
+        t, waves = read_columns(self.loop.folder / "loop_wave.txt", 8 + len(GROUPS))
         return params, t, waves, cpu, unsettled
+
+
+def usage(text):
+    """Analysis time (s) and accepted time points at the usage lines before closing and at the end of a lock log."""
+    found, part = {}, None
+    for line in text.splitlines():
+        match = USAGE.match(line.strip())
+        if not match:
+            continue
+        if match.group(1):
+            part = match.group(1)
+        elif part is not None and (part, match.group(2)) not in found:
+            try:
+                found[part, match.group(2)] = float(match.group(3))
+            except ValueError:
+                raise SimError(f"unparsed usage line: {line.strip()}")
+    names = [(part, name) for part in ("PRESET_USAGE", "TOTAL_USAGE")
+             for name in ("Transient analysis time", "Accepted timepoints")]
+    missing = [f"{name} after {part}" for part, name in names if (part, name) not in found]
+    if missing:
+        raise SimError(f"the lock log holds no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def cpu_split(log, params):
+    """CPU seconds and time steps per reference cycle before closing and after it, from the lock log's usage."""
+    preset_cpu, preset_steps, total_cpu, total_steps = usage(Path(log).read_text(errors="replace"))
+    preset = params["t_edge"] * FREF
+    closed = (params["t_stop"] - params["t_edge"]) * FREF
+    if not (0 < preset_cpu <= total_cpu and 0 < preset_steps <= total_steps and preset > 0 and closed > 0):
+        raise SimError(f"the lock log's usage does not split: {preset_cpu} of {total_cpu} s, {preset_steps} of "
+                       f"{total_steps} steps")
+    return {"loop_preset_cpu_per_cycle_s": preset_cpu / preset,
+            "loop_closed_cpu_per_cycle_s": (total_cpu - preset_cpu) / closed,
+            "loop_preset_steps_per_cycle": preset_steps / preset,
+            "loop_closed_steps_per_cycle": (total_steps - preset_steps) / closed}
+
+
+def step_limit(f_ring):
+    """The lock run's step limit (s) for a ring at f_ring."""
+    if not (math.isfinite(f_ring) and f_ring > 0):
+        raise model.ModelError(f"no step limit for a ring at {f_ring} Hz")
+    return 1 / (STEPS_PER_RING_CYCLE * f_ring)
 
 
 def bias_unsettled(figures, settled):
@@ -245,9 +336,176 @@ def bias_unsettled(figures, settled):
     return unsettled
 
 
+# RING COUNT AND TRACKING ONSET
+def ring_counts(t, ck0, fb, level, start, stop):
+    """Rising ck0 edges in each fb period that starts and ends between start and stop."""
+    fb_edges = measure.crossings(t, fb, level)
+    fb_edges = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
+    if len(fb_edges) < 2:
+        raise measure.MeasureError(f"{len(fb_edges)} fb edges between {start} and {stop}")
+    ck_edges = measure.crossings(t, ck0, level)
+    return np.diff(np.searchsorted(ck_edges, fb_edges))
+
+
+def count_check(counts, ratio=RATIO):
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise measure.MeasureError("no fb period to count ring cycles in")
+    wrong = np.nonzero(counts != ratio)[0]
+    if len(wrong):
+        raise measure.MeasureError(f"fb period {wrong[0]} holds {counts[wrong[0]]} ring cycles, not {ratio}")
+    return int(counts.min()), int(counts.max())
+
+
+def supply_split(t, waves, vdd, start, stop):
+    """Supply power (mW) of each block group between start and stop, which must add up to the IP's."""
+    if len(waves) != 8 + len(GROUPS):
+        raise SimError(f"the run wrote {len(waves)} vectors, not {8 + len(GROUPS)} with each group's current")
+    total = measure.average_power(t, -waves[4], vdd, start, stop) * 1e3
+    split = {f"power_{group}_mw": measure.average_power(t, current, vdd, start, stop) * 1e3
+             for group, current in zip(GROUPS, waves[8:])}
+    summed = sum(split.values())
+    if not (np.isfinite(summed) and abs(summed - total) <= SPLIT_TOLERANCE * abs(total)):
+        raise measure.MeasureError(f"the block groups draw {summed:.4f} mW together, not the IP's {total:.4f} mW")
+    return split
+
+
+def track_analyse(ref_edges, fb_edges, t, waves, vdd, edge):
+    """Figures of a run after track_en rose on closed reference edge edge: vtrack's move and how steadily it went,
+    the ring count and the phase error from the edge to the end.
+
+    ref_edges and fb_edges are the run's edges at the PFD from its first compared edge, one more than its closed
+    cycles.
+    """
+    ref, fb, vctrl, _, _, ck0 = waves[:6]
+    vtrack = waves[7]
+    total = len(ref_edges) - 1
+    if edge < 1 or total - edge < TRACK_CYCLES:
+        raise measure.MeasureError(f"track_en rose on closed edge {edge} of {total}, which leaves fewer than "
+                                   f"{TRACK_CYCLES} cycles after it")
+
+    def mean(wave, start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples between {start} and {stop}")
+        return float(np.mean(wave[inside]))
+
+    # Levels are averaged over a reference cycle, which holds eight ring cycles of ripple. The reset switch kicks
+    # vtrack down by about 50 uV at tt as it lets go, over a third of what the OTA integrates in the 40 cycles
+    # after, so the move is read from the first whole cycle after the release and the kick is printed apart.
+    offset = mean(vctrl, ref_edges[edge - 1], ref_edges[edge]) - vdd / 2
+    held = mean(vtrack, ref_edges[edge - 1], ref_edges[edge])
+    levels = np.array([mean(vtrack, ref_edges[k], ref_edges[k + 1]) for k in range(edge + 1, total)])
+    steps = np.diff(levels)
+    counts = ring_counts(t, ck0, fb, vdd / 2, ref_edges[edge] - 0.5 / FREF, t[-1])
+    errors = measure.errors_in_order(ref_edges, fb_edges)[edge:]
+    worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
+    return {
+        "track_edge_cycle": edge,
+        "track_vctrl_offset_mv": offset * 1e3,
+        "track_vtrack_edge_v": held,
+        "track_release_step_mv": (levels[0] - held) * 1e3,
+        "track_vtrack_move_mv": (levels[-1] - levels[0]) * 1e3,
+        "track_vtrack_steady_cycles": int(np.count_nonzero(steps * offset > 0)),
+        "track_vtrack_cycles": len(steps),
+        "track_counts_exact": int(len(counts) > 0 and np.all(counts == RATIO)),
+        "track_error_max_ps": worst * 1e12,
+    }
+
+
+def track_failures(figures):
+    """Reasons the run after track_en rose fails, none when it holds."""
+    names = ("track_vctrl_offset_mv", "track_vtrack_move_mv", "track_vtrack_steady_cycles", "track_vtrack_cycles",
+             "track_counts_exact", "track_error_max_ps")
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        return [f"no finite {', '.join(missing)}"]
+    failures = []
+    move, offset = figures["track_vtrack_move_mv"], figures["track_vctrl_offset_mv"]
+    if offset == 0 or move * offset <= 0:
+        failures.append(f"vtrack moved {move:+.3f} mV with vctrl {offset:+.1f} mV from vdd/2")
+    elif figures["track_vtrack_steady_cycles"] != figures["track_vtrack_cycles"]:
+        failures.append(f"vtrack moved the way vctrl asks in {figures['track_vtrack_steady_cycles']:.0f} of "
+                        f"{figures['track_vtrack_cycles']:.0f} reference cycles after the release")
+    if figures["track_counts_exact"] != 1:
+        failures.append("an fb period after track_en rose does not hold exactly 8 ring cycles")
+    if "track_logic_edge_cycle" in figures and figures["track_logic_edge_cycle"] != figures["track_edge_cycle"]:
+        failures.append(f"track_en rose on closed edge {figures['track_edge_cycle']:.0f}, where the logic raises it "
+                        f"on {figures['track_logic_edge_cycle']:.0f} for this run's fb")
+    if not figures["track_error_max_ps"] <= TRACK_ERROR_MAX * 1e12:
+        failures.append(f"the phase error after track_en rose reaches {figures['track_error_max_ps']:.1f} ps")
+    if "power_track_en_high" in figures and figures["power_track_en_high"] != 1:
+        failures.append("power was read before track_en rose")
+    return failures
+
+
+def track_edge(responses):
+    """The closed reference edge on which the logic raises track_en in the model's plan, the same at every restart
+    lag, counting the first compared edge as 0."""
+    edges = set()
+    for errors in responses:
+        errors = np.asarray(errors, dtype=float)
+        if not np.all(np.isfinite(errors)):
+            raise model.ModelError("the planned response slips a cycle")
+        edges.add(logic_track_edge(np.arange(len(errors)) / FREF + errors, len(errors) - 1))
+    if None in edges or not edges:
+        raise model.ModelError("locked does not rise within the planned responses")
+    if len(edges) != 1:
+        raise model.ModelError(f"the restart lag moves the edge on which track_en rises over {sorted(edges)}")
+    return edges.pop()
+
+
+def logic_track_edge(fb_edges, cycles):
+    """The closed edge on which the logic raises track_en for fb edges in seconds from the first compared edge."""
+    rise = model.lock_rise(fb_edges, cycles)
+    return None if rise is None else rise + model.TRACK_WINDOWS * model.LOCK_WINDOW_CYCLES
+
+
+# SENSED TOP LEVEL
+def sensed_top(text, subckt="edeclk", supply="vdd"):
+    """The top level with each block instance's supply node moved behind its group's zero-volt source."""
+    lines = text.splitlines()
+    joined, inside, header_done, used = [], False, False, set()
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out = []
+    for line in joined:
+        words = line.split()
+        low = [word.lower() for word in words]
+        if low[:2] == [".subckt", subckt]:
+            inside = True
+            out.append(line)
+            continue
+        if inside and not header_done:
+            header_done = True
+            out += [f"Vsense_{group} {supply} {supply}_{group} 0" for group in GROUPS]
+        if inside and low[:1] == [".ends"]:
+            inside = False
+        if inside and low and low[0].startswith("x"):
+            group = SUPPLY_GROUPS.get(low[0].rstrip("0123456789"))
+            nodes = [k for k, word in enumerate(low[1:-1], 1) if word == supply]
+            if group is None:
+                raise SimError(f"instance {words[0]} of the top level belongs to no supply group")
+            if len(nodes) != 1:
+                raise SimError(f"instance {words[0]} of the top level has {len(nodes)} supply nodes, not one")
+            words[nodes[0]] = f"{supply}_{group}"
+            used.add(group)
+            line = " ".join(words)
+        out.append(line)
+    if not header_done or inside:
+        raise SimError(f"the top level holds no whole subcircuit {subckt}")
+    empty = [group for group in GROUPS if group not in used]
+    if empty:
+        raise SimError(f"no instance of the top level is in the supply group {', '.join(empty)}")
+    return "\n".join(out) + "\n"
+
+
 # ANALYSIS
 def analyse(params, t, waves, vdd):
-    ref, fb, vctrl, zero, current, ck0 = waves
+    ref, fb, vctrl, zero, current, ck0 = waves[:6]
     level = vdd / 2
     period = 1 / FREF
     ref_edges = measure.crossings(t, ref, level)
@@ -314,8 +572,9 @@ def plot(path, response, vctrl, modelled, title, label="transistor schematic", l
     top.plot(cycles, response * 1e12, label=label, **marks)
     bottom.plot(cycles, vctrl, **marks)
     if modelled is not None:
-        top.plot(cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
-        bottom.plot(cycles, modelled[1], "-", lw=0.9)
+        modelled_cycles = np.arange(len(modelled[0]))
+        top.plot(modelled_cycles, modelled[0] * 1e12, "-", lw=0.9, label="model from the same start")
+        bottom.plot(modelled_cycles, modelled[1], "-", lw=0.9)
     top.axhspan(-25, 25, color="0.9")
     top.set_ylabel("phase error (ps)")
     top.set_title(title, fontsize=9)
@@ -343,25 +602,29 @@ def search(folder, header, netlist, vdd, corner, workers):
     raise model.ModelError(f"calibration still asks for a band after tuning {sorted(bands)}")
 
 
-def start_states(bench, code, level, held=False):
-    """The lock run's start code and state, and its closing state with the code stepped as the logic steps it
-    (or held), with the closing state of a run that held the code throughout beside it.
+def start_states(bench, code, level, held=False, preset_cycles=PRESET_CYCLES):
+    """The lock run's start code, level and state, and its closing state with the code stepped as the logic steps
+    it (or held), with the closing state of a run that held the code throughout beside it.
 
-    The start is the gain measurement's last state, with the pump code 0 or, held, already the trimmed code.
+    The start is the gain measurement's last state, with the pump code 0 or, held, already the trimmed code. A run
+    of fewer preset cycles than the logic's starts from the preset deck's state that many cycles before closing,
+    with the code and the closing level already applied.
     """
-    state_held, closing_held = bench.preset_step(code, GAIN_LEVEL, code, level, "preset_held")
+    state_held, closing_held = bench.preset_step(code, GAIN_LEVEL, code, level, "preset_held", preset_cycles)
+    late = preset_cycles < PRESET_CYCLES
     if held:
-        return code, state_held, closing_held, closing_held
-    state, closing = bench.preset_step(0, GAIN_LEVEL, code, level, "preset_stepped")
-    return 0, state, closing, closing_held
+        return code, level if late else GAIN_LEVEL, state_held, closing_held, closing_held
+    state, closing = bench.preset_step(0, GAIN_LEVEL, code, level, "preset_stepped", preset_cycles)
+    return (code, level, state, closing, closing_held) if late else (0, GAIN_LEVEL, state, closing, closing_held)
 
 
-def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False):
+def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False, step_s=None,
+         preset_cycles=RUN_PRESET_CYCLES):
     """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them.
 
-    A plan longer than the corner's single-run count goes to two_run(folder, header, netlist, vdd, corner,
-    workers, fit), whose answer is returned in place of the lock run's. held starts the run with the trimmed
-    code already applied, for comparison with the logic's order.
+    Outside WHOLE_DECK_CORNERS a plan longer than the corner's single-run count goes to two_run(folder, header,
+    netlist, vdd, corner, workers, fit), whose answer is returned in place of the lock run's. held starts the run
+    with the trimmed code already applied, and step_s replaces the step limit, both for comparison only.
     """
     fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
@@ -369,28 +632,34 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
     level = start_level(fit, cal)
 
     bench = LoopBench(folder, header, netlist, vdd)
-    start_code, state, closing, settled = start_states(bench, cal.code, level, held)
+    start_code, start_gain, state, closing, settled = start_states(bench, cal.code, level, held, preset_cycles)
     f_start = bench.ring_frequency(cal.band, closing["vctrl"])
 
     # the model plans the run from the closing state and the divider's restart at the measured start frequency
     scale = f_start / fit.freq(cal.band, closing["vctrl"])
-    cycles = plan(fit, cal.band, cal.code, closing, f_start, scale)
-    if not single_run(corner, cycles):
-        if two_run is None:
-            raise model.ModelError(f"the plan of {cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
-                                   f"that the transistor deck runs in 30 minutes of CPU at {corner}, "
-                                   "and no two-run route is given")
+    responses = planned_responses(fit, cal.band, cal.code, closing, f_start, scale)
+    cycles = plan(fit, cal.band, cal.code, closing, f_start, scale, responses)
+    edge = track_edge(responses) if corner in TRACK_RUN_CORNERS else None
+    run_cycles = cycles if edge is None else max(cycles, edge + TRACK_CYCLES + 1)
+    if not single_run(corner, run_cycles):
+        if corner in WHOLE_DECK_CORNERS or two_run is None:
+            raise model.ModelError(f"the run of {run_cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
+                                   f"that the transistor deck runs in 27 minutes of CPU at {corner}, and "
+                                   f"{corner} takes no two-run route")
         return two_run(folder, header, netlist, vdd, corner, workers, fit)
 
-    params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled, cycles)
+    max_step = step_limit(max(f_start, RATIO * FREF)) if step_s is None else step_s
+    params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled,
+                                                      run_cycles, max_step, edge, start_gain, preset_cycles)
     figures, response, closure = analyse(params, t, waves, vdd)
-    if len(response) != cycles:
-        raise SimError(f"the lock run covered {len(response)} closed cycles of the {cycles} planned")
+    if len(response) != run_cycles:
+        raise SimError(f"the lock run covered {len(response)} closed cycles of the {run_cycles} it ran")
     start_plan = replan(fit, cal.band, cal.code, closure, response, scale)
     head = {
         "band": cal.band,
         "pump_code": cal.code,
         "start_pump_code": start_code,
+        "run_preset_cycles": preset_cycles,
         "gain_delta_count": cal.delta,
         "start_level": level,
         "closing_vctrl_v": closing["vctrl"],
@@ -398,100 +667,41 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
         "planned_cycles": cycles,
         "start_plan_cycles": start_plan,
         "closed_cycles": len(response),
+        "lock_step_limit_ps": max_step * 1e12,
     }
     head.update(unsettled)
     head.update(figures)
+    head.update(power_window(params, t, waves, vdd, edge))
+    if edge is not None:
+        head.update(onset(params, t, waves, vdd, edge))
     head["loop_cpu_s"] = cpu
     return head, response, (fit, cal, closure)
 
 
-def two_run_lock(folder, header, netlist, vdd, corner, workers, fit):
-    """The settling run with behavioural ring and divider, then the whole deck started in lock with a phase step."""
-    from edeclk import settle
-    head, response, closure, _, step = settle.settle(folder, header, netlist, vdd, corner, workers, fit)
-    if head["locked_pulled_back"] != 1:
-        raise measure.MeasureError("the whole deck started in lock did not take back its planted step")
-    # the settling run's ring draws nothing, so the IP's power is read in lock on the whole deck
-    head["power_mw"] = head["locked_power_mw"]
-    if corner in TRACK_RUN_CORNERS and head.get("power_track_en_high") != 1:
-        raise measure.MeasureError("the run started in lock read its power before track_en rose")
-    head["two_run"] = 1
-    return head, (response, step), (fit, model.calibrate(fit, RATIO), closure)
+def pfd_edges(params, t, waves, vdd):
+    """Reference and fb edges at the PFD after the loop closed, from the first compared edge."""
+    ref_edges = measure.crossings(t, waves[0], vdd / 2)
+    fb_edges = measure.crossings(t, waves[1], vdd / 2)
+    return ref_edges[ref_edges > params["t_close"]], fb_edges[fb_edges > params["t_close"]]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop lock of the transistor deck at one corner")
-    parser.add_argument("--corner", help="standalone run at this corner, outside signoff")
-    parser.add_argument("--dir", default="build/lock")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the characterisation")
-    parser.add_argument("--code-held", action="store_true",
-                        help="start the lock run with the trimmed code already applied, for comparison only")
-    args = parser.parse_args(argv)
-
-    try:
-        corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
-    except SimError as failure:
-        parser.error(str(failure))
-
-    try:
-        figures, response, (fit, cal, closure) = lock(folder, header, netlist, vdd, corner, args.workers,
-                                                      two_run=two_run_lock, held=args.code_held)
-    except (SimError, BlocksError, model.ModelError, measure.MeasureError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        return 1
-
-    if not abs(figures["start_error_ps"]) >= START_ERROR_MIN * 1e12:
-        print(f"loop bench failed: start phase error {figures['start_error_ps']:.0f} ps is not at least 250 ps",
-              file=sys.stderr)
-        return 1
-
-    two_run = figures.get("two_run") == 1
-    if two_run:
-        response, step = response
-        print("lock_error_ps and the start figures come from the settling run with behavioural ring and divider "
-              "(settle_step_error_pct is that run against the model, whose ring and divider it shares); "
-              "step_error_pct, the locked_ figures and power_mw come from the whole transistor deck started in "
-              "lock with a planted phase step")
-        if "track_edge_cycle" in figures:
-            print("the track_ figures come from the same run carried on past its step with track_en high from "
-                  "closed edge track_edge_cycle, and power_mw and the power_ split from its last 20 cycles with "
-                  "track_en high")
-        else:
-            print("power_mw and the power_ split come from the last 20 cycles of the run started in lock, with "
-                  "track_en low")
-    else:
-        print("every figure comes from one lock run of the whole transistor deck")
-    if args.code_held:
-        print("the pump code is held from the start of the run, not stepped when presetting begins as the logic "
-              "does")
-
-    # MODEL AGREEMENT
-    modelled = None
-    if not two_run:
-        modelled, error = model_agreement(fit, cal.band, cal.code, closure, response, "loop bench: no model comparison")
-        if error is not None:
-            figures["step_error_pct"] = error
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if two_run:
-        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], None,
-             f"Settling at ratio {RATIO}, {corner}, behavioural ring and divider",
-             label="settling run, ring and divider behavioural")
-        plot(folder / "step_transient.png", step["response"], step["vctrl_cycles"], step["modelled"],
-             f"Step from lock at ratio {RATIO}, {corner}, transistor schematic against the model")
-        if corner in TRACK_RUN_CORNERS:
-            from edeclk import settle
-            failures = settle.track_failures(figures)
-            for failure in failures:
-                print(f"loop bench failed after track_en rose: {failure}", file=sys.stderr)
-            if failures:
-                return 1
-    else:
-        plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
-             f"Lock at ratio {RATIO}, {corner}, transistor schematic against the model")
-    return 0
+def power_window(params, t, waves, vdd, edge):
+    """Each block group's power over the last LOCK_WINDOW cycles, and whether track_en was high there when it
+    rises at all in the run."""
+    ref_edges, _ = pfd_edges(params, t, waves, vdd)
+    start, stop = ref_edges[-(LOCK_WINDOW + 1)], ref_edges[-1]
+    figures = supply_split(t, waves, vdd, start, stop)
+    if edge is not None:
+        figures["power_track_en_high"] = int(0 < params["t_track"] < start)
+    return figures
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def onset(params, t, waves, vdd, edge):
+    """The tracking onset's figures, with the edge on which the logic would raise track_en on this run's own fb."""
+    ref_edges, fb_edges = pfd_edges(params, t, waves, vdd)
+    ref_edges = ref_edges[ref_edges <= t[-1]]
+    total = len(ref_edges) - 1
+    figures = track_analyse(ref_edges, fb_edges, t, waves, vdd, edge)
+    logic = logic_track_edge(fb_edges - ref_edges[0], total)
+    figures["track_logic_edge_cycle"] = math.nan if logic is None else logic
+    return figures

@@ -33,23 +33,6 @@ PROBE_LEAD = 2e-9
 PLACEMENT_TOLERANCE = 5e-12
 MIN_OFFSET = 5e-12
 
-# TRACKING RELEASE
-# Where the step run carries on, track_en rises on the edge on which the logic would raise locked, and the run
-# lasts at least TRACK_CYCLES closed reference cycles after it. vtrack must move the way vctrl's offset from vdd/2
-# asks in every reference cycle after the release, since the loop bench's fit has no tracking path to size it.
-TRACK_CYCLES = 40
-TRACK_ERROR_MAX = 25e-12
-
-# SUPPLY SPLIT
-# The step run's top level is a copy of circuits/edeclk.sp with a zero-volt source in the supply lead of each group
-# of blocks, since ngspice probes the terminal currents of top-level instances only.
-SUPPLY_GROUPS = {"xvco": "ring", "xbuf": "buffers", "xdivbuf": "divider", "xload": "divider", "xdiv": "divider",
-                 "xrefbuf": "refbuf", "xpfd": "pfd", "xbias": "pump", "xcp": "pump", "xlpf": "pump",
-                 "xtrack": "track"}
-GROUPS = ("ring", "buffers", "divider", "refbuf", "pfd", "pump", "track")
-SPLIT_TOLERANCE = 1e-3
-
-
 # RING CURVE
 def ring_curve(fit, band):
     """Knots, cubic coefficients of each interval (highest power first, in powers of the distance from its lower
@@ -99,48 +82,6 @@ def ring_source(knots, coefficients, slopes):
     return "Bring ring_ghz 0 V=\n" + "\n".join(lines).replace("x", "v(vctrl)") + "\n"
 
 
-# SENSED TOP LEVEL
-def sensed_top(text, subckt="edeclk", supply="vdd"):
-    """The top level with each block instance's supply node moved behind its group's zero-volt source."""
-    lines = text.splitlines()
-    joined, inside, header_done, used = [], False, False, set()
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    out = []
-    for line in joined:
-        words = line.split()
-        low = [word.lower() for word in words]
-        if low[:2] == [".subckt", subckt]:
-            inside = True
-            out.append(line)
-            continue
-        if inside and not header_done:
-            header_done = True
-            out += [f"Vsense_{group} {supply} {supply}_{group} 0" for group in GROUPS]
-        if inside and low[:1] == [".ends"]:
-            inside = False
-        if inside and low and low[0].startswith("x"):
-            group = SUPPLY_GROUPS.get(low[0].rstrip("0123456789"))
-            nodes = [k for k, word in enumerate(low[1:-1], 1) if word == supply]
-            if group is None:
-                raise SimError(f"instance {words[0]} of the top level belongs to no supply group")
-            if len(nodes) != 1:
-                raise SimError(f"instance {words[0]} of the top level has {len(nodes)} supply nodes, not one")
-            words[nodes[0]] = f"{supply}_{group}"
-            used.add(group)
-            line = " ".join(words)
-        out.append(line)
-    if not header_done or inside:
-        raise SimError(f"the top level holds no whole subcircuit {subckt}")
-    empty = [group for group in GROUPS if group not in used]
-    if empty:
-        raise SimError(f"no instance of the top level is in the supply group {', '.join(empty)}")
-    return "\n".join(out) + "\n"
-
-
 def sharpness(rate, edge=EDGE):
     """Gain of tanh(gain sin(2 pi x)) that gives a 10 to 90% edge of the given time at the given rate of x."""
     return math.atanh(0.8) / (math.pi * rate * edge)
@@ -149,27 +90,6 @@ def sharpness(rate, edge=EDGE):
 def behaviour_params(fit, ratio=RATIO):
     return {"ratio": ratio, "start_edges": loop.DIVIDER_START_EDGES, "divider_delay_s": fit.divider_delay_s,
             "track_s": TRACK, "ck_sharpness": sharpness(ratio * FREF), "fb_sharpness": sharpness(FREF)}
-
-
-# COUNT AND CORRECTION
-def ring_counts(t, ck0, fb, level, start, stop):
-    """Rising ck0 edges in each fb period that starts and ends between start and stop."""
-    fb_edges = measure.crossings(t, fb, level)
-    fb_edges = fb_edges[(fb_edges >= start) & (fb_edges <= stop)]
-    if len(fb_edges) < 2:
-        raise measure.MeasureError(f"{len(fb_edges)} fb edges between {start} and {stop}")
-    ck_edges = measure.crossings(t, ck0, level)
-    return np.diff(np.searchsorted(ck_edges, fb_edges))
-
-
-def count_check(counts, ratio=RATIO):
-    counts = np.asarray(counts)
-    if counts.ndim != 1 or len(counts) == 0:
-        raise measure.MeasureError("no fb period to count ring cycles in")
-    wrong = np.nonzero(counts != ratio)[0]
-    if len(wrong):
-        raise measure.MeasureError(f"fb period {wrong[0]} holds {counts[wrong[0]]} ring cycles, not {ratio}")
-    return int(counts.min()), int(counts.max())
 
 
 def correction(errors, lock_point, vctrl, drift):
@@ -205,8 +125,8 @@ def analyse(params, t, waves, vdd):
     figures, response, closure = loop.analyse(params, t, waves, vdd)
     figures["settle_transistor_power_mw"] = figures.pop("power_mw")
     _, fb, _, _, _, ck0 = waves
-    counts = ring_counts(t, ck0, fb, vdd / 2, params["t_close"], t[-1])
-    figures["settle_ring_cycles_min"], figures["settle_ring_cycles_max"] = count_check(counts)
+    counts = loop.ring_counts(t, ck0, fb, vdd / 2, params["t_close"], t[-1])
+    figures["settle_ring_cycles_min"], figures["settle_ring_cycles_max"] = loop.count_check(counts)
     return figures, response, closure
 
 
@@ -301,8 +221,8 @@ def locked_analyse(params, printed, t, waves, vdd, cycles, total=None):
     all_ref, all_fb = closed_edges(printed, t, waves, vdd, total)
     ref_edges, fb_edges = all_ref[:cycles + 1], all_fb[:cycles + 1]
     errors = measure.errors_in_order(ref_edges, fb_edges)
-    counts = ring_counts(t, ck0, fb, level, fb_edges[0], fb_edges[-1])
-    low, high = count_check(counts)
+    counts = loop.ring_counts(t, ck0, fb, level, fb_edges[0], fb_edges[-1])
+    low, high = loop.count_check(counts)
     drift = printed["free_period_ps"] * 1e-12 - 1 / FREF
     vctrl_cycles = np.interp(ref_edges, t, vctrl)
     found = correction(errors, params["lock_point_s"], vctrl_cycles, drift)
@@ -335,80 +255,12 @@ def locked_analyse(params, printed, t, waves, vdd, cycles, total=None):
     return figures, errors, closure
 
 
-def supply_split(t, waves, vdd, start, stop):
-    """Supply power (mW) of each block group between start and stop, which must add up to the IP's."""
-    if len(waves) != 8 + len(GROUPS):
-        raise SimError(f"lock_hold wrote {len(waves)} vectors, not {8 + len(GROUPS)} with each group's current")
-    total = measure.average_power(t, -waves[4], vdd, start, stop) * 1e3
-    split = {f"power_{group}_mw": measure.average_power(t, current, vdd, start, stop) * 1e3
-             for group, current in zip(GROUPS, waves[8:])}
-    summed = sum(split.values())
-    if not (np.isfinite(summed) and abs(summed - total) <= SPLIT_TOLERANCE * abs(total)):
-        raise measure.MeasureError(f"the block groups draw {summed:.4f} mW together, not the IP's {total:.4f} mW")
-    return split
-
-
 def track_analyse(printed, t, waves, vdd, total):
-    """Figures of the run after track_en rose: the edge, vtrack's move and how steadily it went, the ring count and
-    the phase error from the edge to the end."""
-    ref, fb, vctrl, _, _, ck0 = waves[:6]
-    vtrack = waves[7]
+    """The tracking onset's figures of the step run, which printed the closed edge on which track_en rose."""
     if "track_cycles" not in printed:
         raise SimError("lock_hold printed no track_cycles")
-    edge = int(round(printed["track_cycles"]))
     ref_edges, fb_edges = closed_edges(printed, t, waves, vdd, total)
-    if edge < 1 or total - edge < TRACK_CYCLES:
-        raise measure.MeasureError(f"track_en rose on closed edge {edge} of {total}, which leaves fewer than "
-                                   f"{TRACK_CYCLES} cycles after it")
-
-    def mean(wave, start, stop):
-        inside = (t >= start) & (t <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise measure.MeasureError(f"no samples between {start} and {stop}")
-        return float(np.mean(wave[inside]))
-
-    # Levels are averaged over a reference cycle, which holds eight ring cycles of ripple. The reset switch kicks
-    # vtrack down by about 50 uV at tt as it lets go, over a third of what the OTA integrates in the 40 cycles
-    # after, so the move is read from the first whole cycle after the release and the kick is printed apart.
-    offset = mean(vctrl, ref_edges[edge - 1], ref_edges[edge]) - vdd / 2
-    held = mean(vtrack, ref_edges[edge - 1], ref_edges[edge])
-    levels = np.array([mean(vtrack, ref_edges[k], ref_edges[k + 1]) for k in range(edge + 1, total)])
-    steps = np.diff(levels)
-    counts = ring_counts(t, ck0, fb, vdd / 2, ref_edges[edge] - 0.5 / FREF, t[-1])
-    errors = measure.errors_in_order(ref_edges, fb_edges)[edge:]
-    worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
-    return {
-        "track_edge_cycle": edge,
-        "track_vctrl_offset_mv": offset * 1e3,
-        "track_vtrack_edge_v": held,
-        "track_release_step_mv": (levels[0] - held) * 1e3,
-        "track_vtrack_move_mv": (levels[-1] - levels[0]) * 1e3,
-        "track_vtrack_steady_cycles": int(np.count_nonzero(steps * offset > 0)),
-        "track_vtrack_cycles": len(steps),
-        "track_counts_exact": int(len(counts) > 0 and np.all(counts == RATIO)),
-        "track_error_max_ps": worst * 1e12,
-    }
-
-
-def track_failures(figures):
-    """Reasons the run after track_en rose fails, none when it holds."""
-    names = ("track_vctrl_offset_mv", "track_vtrack_move_mv", "track_vtrack_steady_cycles", "track_vtrack_cycles",
-             "track_counts_exact", "track_error_max_ps")
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
-    if missing:
-        return [f"no finite {', '.join(missing)}"]
-    failures = []
-    move, offset = figures["track_vtrack_move_mv"], figures["track_vctrl_offset_mv"]
-    if offset == 0 or move * offset <= 0:
-        failures.append(f"vtrack moved {move:+.3f} mV with vctrl {offset:+.1f} mV from vdd/2")
-    elif figures["track_vtrack_steady_cycles"] != figures["track_vtrack_cycles"]:
-        failures.append(f"vtrack moved the way vctrl asks in {figures['track_vtrack_steady_cycles']:.0f} of "
-                        f"{figures['track_vtrack_cycles']:.0f} reference cycles after the release")
-    if figures["track_counts_exact"] != 1:
-        failures.append("an fb period after track_en rose does not hold exactly 8 ring cycles")
-    if not figures["track_error_max_ps"] <= TRACK_ERROR_MAX * 1e12:
-        failures.append(f"the phase error after track_en rose reaches {figures['track_error_max_ps']:.1f} ps")
-    return failures
+    return loop.track_analyse(ref_edges, fb_edges, t, waves, vdd, int(round(printed["track_cycles"])))
 
 
 class SettleBench:
@@ -418,9 +270,11 @@ class SettleBench:
         self.settle = Run(self.folder / "settle", header, netlist, top=False)
         self.locked = Run(self.folder / "locked", header, netlist)
 
-    def settle_run(self, fit, band, start_code, code, level, state, closing_held, cycles):
+    def settle_run(self, fit, band, start_code, code, level, state, closing_held, cycles,
+                   start_level=loop.GAIN_LEVEL):
         """Run (a): the lock run's sequence and start state with the ring and divider behavioural."""
-        params = loop.pins(band, start_code, code, level, state, cycles)
+        params = loop.pins(band, start_code, code, level, state, cycles, start_level=start_level,
+                           preset_cycles=loop.RUN_PRESET_CYCLES)
         params.update(behaviour_params(fit))
         params["max_step"] = MAX_STEP
         (self.settle.folder / "ring.spice").write_text(ring_source(*ring_curve(fit, band)))
@@ -457,10 +311,10 @@ class SettleBench:
                     vdump=locked["vctrl"])
         params.update({"ic_" + name: value for name, value in held.items()})
         top = self.locked.folder / "top.spice"
-        top.write_text(sensed_top(top.read_text()))
+        top.write_text(loop.sensed_top(top.read_text()))
         printed = self.locked.simulate("lock_hold.sp", params, "locked")
         cpu = self.locked.cpu_s
-        t, waves = read_columns(self.locked.folder / "locked_wave.txt", 8 + len(GROUPS))
+        t, waves = read_columns(self.locked.folder / "locked_wave.txt", 8 + len(loop.GROUPS))
         return params, printed, t, waves, cpu
 
 
@@ -475,7 +329,8 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
         raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
     level = loop.start_level(fit, cal)
     presets = loop.LoopBench(folder, header, netlist, vdd)
-    start_code, state, closing, closing_held = loop.start_states(presets, cal.code, level)
+    start_code, start_gain, state, closing, closing_held = loop.start_states(presets, cal.code, level,
+                                                                             preset_cycles=loop.RUN_PRESET_CYCLES)
 
     # the behavioural ring starts exactly on the fit, so the plan needs no frequency scale
     f_start = fit.freq(cal.band, closing["vctrl"])
@@ -488,13 +343,13 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     locked = model_locked_state(fit, cal.band, cal.code, closing, f_start)
     locked_cycles = step_cycles(fit, cal.band, cal.code, locked)
     track = track_cycles(fit, cal.band, cal.code, locked) if corner in loop.TRACK_RUN_CORNERS else None
-    run_cycles = locked_cycles if track is None else max(locked_cycles, max(track.values()) + TRACK_CYCLES)
+    run_cycles = locked_cycles if track is None else max(locked_cycles, max(track.values()) + loop.TRACK_CYCLES)
     settled = presets.preset_state(cal.code, level)
 
     bench = SettleBench(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(bench.settle_run, fit, cal.band, start_code, cal.code, level, state, closing_held,
-                               cycles)
+                               cycles, start_gain)
         stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, run_cycles, track=track)
         params, t, waves, settle_cpu, unsettled = settling.result()
         locked_params, printed, t_locked, locked_waves, locked_cpu = stepping.result()
@@ -538,7 +393,7 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     if track is not None:
         head.update(track_analyse(printed, t_locked, locked_waves, vdd, run_cycles))
     window = closed_edges(printed, t_locked, locked_waves, vdd, run_cycles)[0][-min(loop.LOCK_WINDOW, run_cycles) - 1:]
-    head.update(supply_split(t_locked, locked_waves, vdd, window[0], window[-1]))
+    head.update(loop.supply_split(t_locked, locked_waves, vdd, window[0], window[-1]))
     head["locked_cpu_s"] = locked_cpu
     step_modelled, error = loop.model_agreement(fit, cal.band, cal.code, step_closure, step_response,
                                                 "settle bench: no model comparison on the step run")
@@ -580,7 +435,7 @@ def main(argv=None):
         print("settle bench failed: the run started in lock did not take back its planted offset", file=sys.stderr)
         return 1
     if corner in loop.TRACK_RUN_CORNERS:
-        failures = track_failures(figures)
+        failures = loop.track_failures(figures)
         for failure in failures:
             print(f"settle bench failed after track_en rose: {failure}", file=sys.stderr)
         if failures:

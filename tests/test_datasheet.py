@@ -1,6 +1,6 @@
 import pytest
 
-from edeclk import datasheet
+from edeclk import datasheet, lock
 
 LIMITS = {
     "corner": [{"name": "tt_25C_0v70"}, {"name": "ss_125C_0v665"}],
@@ -108,7 +108,7 @@ def run_main(tmp_path, readme_text):
     # one blocks and one loop log at tt, a datasheet with every marker, and a README as given
     build = tmp_path / "build"
     write_log(build, "blocks", "tt_25C_0v70", "jitter_ps = 1.5\nrelock_us = 2.7\n")
-    write_log(build, "loop", "tt_25C_0v70", "power_mw = 1.35\n")
+    write_log(build, "loop", "tt_25C_0v70", f"{lock.WHOLE_DECK}\n{lock.TRACKED}\npower_mw = 1.35\n")
     write_log(build, "pump", "tt_25C_0v70", "static_phase_error_ps = 9.8\n")
     doc, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
     doc.write_text(marked(*MARKERS))
@@ -132,3 +132,67 @@ def test_main_without_readme_markers_fails_and_writes_neither(tmp_path):
     assert status == 1
     assert doc.read_text() == marked(*MARKERS)
     assert readme.read_text() == "# edeclk\n"
+
+
+# SOURCE BY ROUTE
+LOOP_LIMITS = {
+    "corner": [{"name": "tt_25C_0v70"}, {"name": "ss_125C_0v665"}, {"name": "ff_n40C_0v735"}],
+    "spec": [
+        {"name": "power", "figure": "loop.power_mw", "max": 20, "corners": ["tt_25C_0v70"],
+         "about": "power; transistors, schematic"},
+        {"name": "lock_typical", "figure": "loop.lock_error_ps", "max": 25, "corners": ["tt_25C_0v70"],
+         "about": "lock; transistors, schematic"},
+        {"name": "lock_corners", "figure": "loop.lock_error_ps", "max": 25, "about": "lock; transistors, schematic"},
+        {"name": "model_agreement", "figure": "loop.step_error_pct", "max": 20, "about": "step; model against schematic"},
+        {"name": "jitter", "figure": "blocks.jitter_ps", "max": 4, "about": "rms jitter; model estimate"},
+    ],
+}
+WHOLE_LOG = f"{lock.WHOLE_DECK}\n{lock.TRACKED}\nlock_error_ps = 7.1\nstep_error_pct = 1.8\npower_mw = 1.38\n"
+TWO_RUN_LOG = f"{lock.TWO_RUN}\n{lock.TWO_RUN_UNTRACKED}\nlock_error_ps = 3.3\nstep_error_pct = 3.2\ntwo_run = 1\n"
+
+
+def source_cells(tmp_path):
+    rows = datasheet.table(LOOP_LIMITS, datasheet.read_values(tmp_path, LOOP_LIMITS), tmp_path)
+    return {row.split(" | ")[0][2:]: row.rsplit(" | ", 1)[1][:-2] for row in rows[2:]}
+
+
+def test_source_cells_follow_the_route_of_each_corner(tmp_path):
+    write_log(tmp_path, "loop", "tt_25C_0v70", WHOLE_LOG)
+    write_log(tmp_path, "loop", "ss_125C_0v665", TWO_RUN_LOG)
+    write_log(tmp_path, "loop", "ff_n40C_0v735", WHOLE_LOG)
+    write_log(tmp_path, "blocks", "tt_25C_0v70", "jitter_ps = 1.3\n")
+    cells = source_cells(tmp_path)
+    assert cells["lock_typical"] == "whole transistor deck from preset, schematic"
+    assert cells["power"] == "whole transistor deck from preset, schematic"
+    assert cells["lock_corners"] == ("whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, "
+                                     "settling run, behavioural ring and divider at ss_125C_0v665")
+    assert cells["model_agreement"] == (
+        "model against the whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, "
+        "model against the whole deck started in lock, schematic at ss_125C_0v665")
+    assert cells["jitter"] == "model estimate"
+    preface = datasheet.lock_preface(tmp_path, ["tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735"])
+    assert preface.startswith("At tt_25C_0v70 and ff_n40C_0v735 every figure comes from one run of the whole")
+    assert "At ss_125C_0v665 the start and lock figures come from the settling run" in preface
+    assert "carried on past the edge" in datasheet.power_run(tmp_path, ["tt_25C_0v70"])
+
+
+def test_source_cells_of_a_two_run_typical_corner(tmp_path):
+    for corner in ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735"):
+        write_log(tmp_path, "loop", corner, TWO_RUN_LOG)
+    cells = source_cells(tmp_path)
+    assert cells["lock_typical"] == cells["lock_corners"] == "settling run, behavioural ring and divider"
+    assert cells["model_agreement"] == "model against the whole deck started in lock, schematic"
+    assert cells["power"] == "whole deck started in lock, schematic"
+    assert "started in lock" in datasheet.power_run(tmp_path, ["tt_25C_0v70"])
+
+
+def test_a_log_naming_no_route_or_both_fails(tmp_path):
+    write_log(tmp_path, "loop", "tt_25C_0v70", "lock_error_ps = 7.1\npower_mw = 1.38\nstep_error_pct = 1.8\n")
+    with pytest.raises(datasheet.DatasheetError, match="no route"):
+        source_cells(tmp_path)
+    (tmp_path / "spec" / "loop" / "tt_25C_0v70" / "command.log").write_text(WHOLE_LOG + TWO_RUN_LOG)
+    with pytest.raises(datasheet.DatasheetError, match="both routes"):
+        source_cells(tmp_path)
+    assert datasheet.route(tmp_path, "ss_125C_0v665") is None
+    with pytest.raises(datasheet.DatasheetError, match="no log"):
+        datasheet.power_run(tmp_path, ["ss_125C_0v665"])

@@ -263,15 +263,36 @@ def test_preset_step_reads_the_closing_state(tmp_path):
 
 def test_start_states_step_the_code_from_zero_or_hold_it(tmp_path):
     bench = bench_with(tmp_path, dict(STATE, preset_drift_mv=0.01))
-    start_code, _, _, _ = loop.start_states(bench, 36, 0)
+    start_code, start_level, _, _, _ = loop.start_states(bench, 36, 0)
     held, stepped = bench.preset.params
-    assert start_code == 0
+    assert (start_code, start_level) == (0, loop.GAIN_LEVEL)
+    assert held["t_late"] == stepped["t_late"] == loop.PRESET_SETTLE
     assert held["start_code_b2"] == held["code_b2"] == 1 and held["start_gain_up"] == 1
     assert stepped["start_code_b2"] == 0 and stepped["code_b2"] == 1 and stepped["start_gain_up"] == 1
     assert held["gain_up"] == stepped["gain_up"] == 0
-    start_code, _, _, _ = loop.start_states(bench, 36, 0, held=True)
+    start_code, _, _, _, _ = loop.start_states(bench, 36, 0, held=True)
     assert start_code == 36
     assert bench.preset.params[-1]["start_code_b2"] == 1 and bench.preset.params[-1]["start_gain_up"] == 1
+
+
+def test_a_late_start_takes_the_preset_state_a_few_cycles_before_closing(tmp_path):
+    late = {f"late_{name}": 0.36 for name in loop.PRESET_NODES}
+    bench = bench_with(tmp_path, dict(STATE, preset_drift_mv=0.01, **late))
+    start_code, start_level, state, closing, _ = loop.start_states(bench, 36, -1, preset_cycles=4)
+    assert (start_code, start_level) == (36, -1)
+    assert state == {name: 0.36 for name in loop.PRESET_NODES}
+    assert closing["vctrl"] == 0.356
+    params = bench.preset.params[-1]
+    # the run's start lies as far before closing in the preset deck as in the lock deck
+    sequence = loop.sequence(100, preset_cycles=4)
+    assert params["t_closing"] - params["t_late"] == pytest.approx(sequence["t_edge"])
+    assert sequence["t_edge"] == pytest.approx(0.2e-9 + (loop.LEAD_CYCLES + 4) / loop.FREF)
+    lock_params = loop.pins(2, start_code, 36, -1, state, 100, start_level=start_level, preset_cycles=4)
+    assert (lock_params["start_gain_up"], lock_params["start_gain_dn"]) == (0, 1)
+    assert lock_params["t_edge"] == pytest.approx(sequence["t_edge"])
+    del bench.preset.figures["late_vbn"]
+    with pytest.raises(SimError, match="late_vbn"):
+        loop.start_states(bench, 36, -1, preset_cycles=4)
 
 
 def test_preset_state_fails_on_missing_node(tmp_path):
@@ -292,12 +313,29 @@ def test_preset_state_fails_while_moving(tmp_path):
         bench_with(tmp_path, dict(STATE, preset_drift_mv=float("nan"))).preset_state(36, 0)
 
 
+USAGE_LOG = """PRESET_USAGE
+Accepted timepoints = 25000
+Transient analysis time = 170.0
+TOTAL_USAGE
+Accepted timepoints = 125000
+Transient analysis time = 1170.0
+"""
+
+
+def lock_folder(tmp_path):
+    (tmp_path / "top.spice").write_text((ROOT / "circuits" / "edeclk.sp").read_text())
+    (tmp_path / "lock.log").write_text(USAGE_LOG)
+
+
 def test_lock_run_fails_without_waveform(tmp_path):
     bench = bench_with(tmp_path, {})
     bench.loop = FakeRun(tmp_path, {f"closing_{node}": 0.35 for node in loop.BIAS_NODES})
     state = {name: 0.35 for name in loop.PRESET_NODES}
+    lock_folder(tmp_path)
     with pytest.raises(SimError, match="missing waveform"):
-        bench.lock_run(2, 0, 36, 0, state, state, 100)
+        bench.lock_run(2, 0, 36, 0, state, state, 100, 4e-12)
+    assert "Vsense_ring vdd vdd_ring 0" in (tmp_path / "top.spice").read_text()
+    assert bench.loop.params[0]["max_step"] == 4e-12
 
 
 # BIAS AT CLOSING
@@ -398,7 +436,7 @@ class FakeLoopBench:
     def preset_state(self, code, level):
         return {name: 0.35 for name in loop.PRESET_NODES}
 
-    def preset_step(self, start_code, start_level, code, level, name):
+    def preset_step(self, start_code, start_level, code, level, name, preset_cycles=loop.PRESET_CYCLES):
         return {name: 0.35 for name in loop.PRESET_NODES}, {"vctrl": 0.356, "zero": 0.357, "vbn": 0.37,
                                                             "vbpr": 0.33, "vdump": 0.356}
 
@@ -431,18 +469,44 @@ def test_lock_fails_on_a_long_plan_without_the_two_run_route(monkeypatch, tmp_pa
 
 
 def test_lock_hands_a_long_plan_to_the_two_run_route(monkeypatch, tmp_path):
-    fit = fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["tt_25C_0v70"] + 1)
+    fit = fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"] + 1)
     calls = []
 
     def two_run(*args):
         calls.append(args)
         return "settled"
-    assert loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1, two_run=two_run) == "settled"
-    assert calls == [(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1, fit)]
+    assert loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, two_run=two_run) == "settled"
+    assert calls == [(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, fit)]
+
+
+def test_lock_never_takes_the_two_run_route_at_tt(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["tt_25C_0v70"] + 1)
+    monkeypatch.setattr(loop, "track_edge", lambda responses: 10)
+    with pytest.raises(model.ModelError, match="takes no two-run route"):
+        loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1, two_run=lambda *args: "settled")
+    assert "tt_25C_0v70" in loop.WHOLE_DECK_CORNERS and "tt_25C_0v70" in loop.TRACK_RUN_CORNERS
+
+
+def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, 60)
+    monkeypatch.setattr(loop, "track_edge", lambda responses: 70)
+    runs = []
+
+    class Recording(FakeLoopBench):
+        def lock_run(self, *args):
+            runs.append(args)
+            raise Ran
+    monkeypatch.setattr(loop, "LoopBench", Recording)
+    with pytest.raises(Ran):
+        loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)
+    band, start_code, code, level, state, settled, cycles, max_step, edge, start_level, preset_cycles = runs[0]
+    assert (cycles, edge) == (70 + loop.TRACK_CYCLES + 1, 70)
+    assert max_step == pytest.approx(1 / (50 * 3.2e9))
 
 
 def test_lock_fails_on_a_run_shorter_than_its_plan(monkeypatch, tmp_path):
     fake_lock(monkeypatch, 120)
+    monkeypatch.setattr(loop, "TRACK_RUN_CORNERS", ())
 
     class ShortBench(FakeLoopBench):
         def lock_run(self, *args):
@@ -494,7 +558,7 @@ def test_replan_fails_on_a_run_shorter_than_the_plan_from_its_start():
 def test_lock_deck_holds_the_step_line_that_the_retry_replaces():
     deck = (ROOT / "benches" / "loop_lock.sp").read_text()
     assert deck.count(loop.LOCK_STEP) == 1 and loop.LOCK_FINE_STEP not in deck
-    assert loop.LOCK_STEP.split()[-1] == "4p" and loop.LOCK_FINE_STEP.split()[-1] == "3p"
+    assert loop.LOCK_STEP.split()[-1] == "{max_step}" and loop.LOCK_FINE_STEP.split()[-1] == "3p"
 
 
 def test_preset_deck_holds_the_step_line_that_the_retry_replaces():
@@ -526,5 +590,138 @@ def test_lock_run_reports_whether_it_needed_the_finer_step(tmp_path, monkeypatch
     bench.loop = FakeRun(tmp_path, {f"closing_{node}": 0.35 for node in loop.BIAS_NODES})
     state = {name: 0.35 for name in loop.PRESET_NODES}
     monkeypatch.setattr(loop, "read_columns", lambda path, columns: (np.zeros(4), np.zeros((columns, 4))))
-    _, _, _, _, unsettled = bench.lock_run(2, 0, 36, 0, state, state, 100)
+    lock_folder(tmp_path)
+    _, _, _, _, unsettled = bench.lock_run(2, 0, 36, 0, state, state, 100, 4e-12)
     assert unsettled["lock_fine_step"] == 0
+
+
+# STEP LIMIT AND CPU SPLIT
+def test_step_limit_is_a_fiftieth_of_a_ring_period():
+    assert loop.step_limit(3.2e9) == pytest.approx(6.25e-12)
+    assert loop.step_limit(1.6e9) == pytest.approx(12.5e-12)
+    for wrong in (0.0, -3.2e9, float("nan")):
+        with pytest.raises(model.ModelError):
+            loop.step_limit(wrong)
+
+
+def test_cpu_split_reads_each_part_per_reference_cycle(tmp_path):
+    (tmp_path / "lock.log").write_text("rusage noise\n" + USAGE_LOG)
+    params = loop.sequence(100)
+    split = loop.cpu_split(tmp_path / "lock.log", params)
+    preset = params["t_edge"] * loop.FREF
+    assert preset == pytest.approx(loop.LEAD_CYCLES + loop.PRESET_CYCLES + 0.08)
+    assert split["loop_preset_cpu_per_cycle_s"] == pytest.approx(170.0 / preset)
+    assert split["loop_closed_cpu_per_cycle_s"] == pytest.approx(10.0)
+    assert split["loop_preset_steps_per_cycle"] == pytest.approx(25000 / preset)
+    assert split["loop_closed_steps_per_cycle"] == pytest.approx(1000.0)
+
+
+def test_cpu_split_fails_on_missing_or_swapped_usage(tmp_path):
+    params = loop.sequence(100)
+    log = tmp_path / "lock.log"
+    log.write_text(USAGE_LOG.split("TOTAL_USAGE")[0])
+    with pytest.raises(SimError, match="after TOTAL_USAGE"):
+        loop.cpu_split(log, params)
+    swapped = USAGE_LOG.replace("Transient analysis time = 170.0", "Transient analysis time = 2170.0")
+    log.write_text(swapped)
+    with pytest.raises(SimError, match="does not split"):
+        loop.cpu_split(log, params)
+    log.write_text(USAGE_LOG.replace("= 170.0", "= fast"))
+    with pytest.raises(SimError, match="unparsed"):
+        loop.cpu_split(log, params)
+
+
+# TRACKING RELEASE
+def test_sequence_raises_track_en_a_pin_delay_after_its_edge():
+    params = loop.sequence(200, 130)
+    assert params["t_track"] == pytest.approx(params["t_edge"] + 130 * 2.5e-9 + loop.PIN_DELAY)
+    assert params["t_track"] < params["t_stop"]
+    assert loop.sequence(200)["t_track"] > loop.sequence(200)["t_stop"]
+
+
+def locked_fb(lag, cycles=300):
+    return np.arange(cycles) * 2.5e-9 + lag
+
+
+def test_logic_track_edge_follows_the_first_window():
+    # the first fb edge 0.8 ns after the first compared edge opens the count on edge 2, and eight exact windows
+    # of 16 follow
+    assert loop.logic_track_edge(locked_fb(0.8e-9), 299) == 2 + 8 * 16
+    # an fb edge 1.5 ns late is seen a cycle later
+    assert loop.logic_track_edge(locked_fb(1.5e-9), 299) == 3 + 8 * 16
+    assert loop.logic_track_edge(locked_fb(0.8e-9, 100), 99) is None
+
+
+def test_track_edge_takes_the_edge_common_to_every_lag():
+    responses = [np.full(300, lag) for lag in (0.75e-9, 0.8e-9, 1.0e-9)]
+    assert loop.track_edge(responses) == 130
+    with pytest.raises(model.ModelError, match="moves the edge"):
+        loop.track_edge(responses + [np.full(300, 1.5e-9)])
+    with pytest.raises(model.ModelError, match="does not rise"):
+        loop.track_edge([np.full(100, 0.8e-9)])
+    broken = np.full(300, 0.8e-9)
+    broken[40] = np.nan
+    with pytest.raises(model.ModelError, match="slips"):
+        loop.track_edge([broken])
+
+
+GROUP_MA = (0.9, 0.1, 0.05, 0.02, 0.03, 0.8, 0.1)
+
+
+def tracked_lock(cycles=60, edge=15, rate=1200.0, before_ma=2.5):
+    """A lock run's waves in lock from closing, with track_en rising on closed edge edge and vtrack ramping."""
+    params = loop.sequence(cycles, edge)
+    t = np.arange(0.0, params["t_stop"], 2e-12)
+    ref = clock(t, 2.5e-9, params["t_ref0"])
+    fb = np.where(t < params["t_edge"] - 0.5e-9, 0.0, clock(t - 2e-12, 2.5e-9, params["t_ref0"]))
+    ck0 = clock(t - 2e-12, 2.5e-9 / 8, params["t_ref0"] - 20e-12)
+    vctrl = np.full_like(t, 0.38)
+    zero = np.full_like(t, 0.38)
+    current = np.where(t < params["t_track"], -before_ma * 1e-3, -sum(GROUP_MA) * 1e-3)
+    vtrack = 0.3492 + rate * np.clip(t - params["t_track"], 0, None)
+    groups = [np.full_like(t, ma * 1e-3) for ma in GROUP_MA]
+    return params, t, [ref, fb, vctrl, zero, current, ck0, np.full_like(t, 0.37), vtrack] + groups
+
+
+def test_onset_reads_the_move_and_the_logic_edge_of_the_run():
+    params, t, waves = tracked_lock(edge=2)
+    figures = loop.onset(params, t, waves, 0.7, 2)
+    assert figures["track_edge_cycle"] == 2
+    assert figures["track_vctrl_offset_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["track_vtrack_move_mv"] == pytest.approx(1200.0 * 55 * 2.5e-9 * 1e3, rel=1e-3)
+    assert figures["track_counts_exact"] == 1
+    assert figures["track_error_max_ps"] == pytest.approx(2.0, abs=0.05)
+    # 60 cycles hold no eight exact windows, so the logic would not have raised track_en yet
+    assert math.isnan(figures["track_logic_edge_cycle"])
+    failures = loop.track_failures(figures)
+    assert len(failures) == 1 and "where the logic raises it" in failures[0]
+    params, t, waves = tracked_lock(cycles=180, edge=130, rate=1200.0)
+    figures = loop.onset(params, t, waves, 0.7, 130)
+    assert figures["track_logic_edge_cycle"] == 130
+    assert loop.track_failures(figures) == []
+    figures.update(loop.power_window(params, t, waves, 0.7, 130))
+    assert loop.track_failures(figures) == []
+    figures["power_track_en_high"] = 0
+    assert loop.track_failures(figures) == ["power was read before track_en rose"]
+
+
+def test_onset_fails_a_short_carry_on_or_a_still_vtrack():
+    params, t, waves = tracked_lock(edge=25)
+    with pytest.raises(measure.MeasureError, match="fewer than 40"):
+        loop.onset(params, t, waves, 0.7, 25)
+    params, t, waves = tracked_lock(cycles=180, edge=130, rate=0.0)
+    assert any("moved" in failure for failure in loop.track_failures(loop.onset(params, t, waves, 0.7, 130)))
+
+
+def test_power_window_reads_the_split_with_track_en_high():
+    params, t, waves = tracked_lock(edge=15)
+    figures = loop.power_window(params, t, waves, 0.7, 15)
+    assert figures["power_track_en_high"] == 1
+    assert figures["power_ring_mw"] == pytest.approx(0.63)
+    assert sum(value for name, value in figures.items() if name.endswith("_mw")) == pytest.approx(
+        0.7 * sum(GROUP_MA))
+    params, t, waves = tracked_lock(edge=45, before_ma=sum(GROUP_MA))
+    assert loop.power_window(params, t, waves, 0.7, 45)["power_track_en_high"] == 0
+    assert "power_track_en_high" not in loop.power_window(params, t, waves, 0.7, None)
+    with pytest.raises(SimError, match="vectors"):
+        loop.power_window(params, t, waves[:-1], 0.7, 15)

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from edeclk import measure, model, settle
+from edeclk import loop, measure, model, settle
 from edeclk.spice import ROOT, SimError
 
 PERIOD = 2.5e-9
@@ -131,8 +131,8 @@ def test_behavioural_ring_runs_on_the_fit_and_divides_by_the_ratio(tmp_path, vct
     fb_edges = measure.crossings(t, fb, 0.35)
     third = ck_edges[ck_edges > release][2]
     assert fb_edges[0] - third == pytest.approx(fit.divider_delay_s, abs=1e-12)
-    counts = settle.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
-    assert settle.count_check(counts, 8) == (8, 8)
+    counts = loop.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
+    assert loop.count_check(counts, 8) == (8, 8)
     assert len(counts) >= 9
 
 
@@ -141,9 +141,9 @@ def test_ring_count_of_a_locked_divider():
     t = np.arange(0, 30e-9, 2e-12)
     ck0 = clock(t, PERIOD / 8, 17e-12)
     fb = clock(t, PERIOD, 40e-12)
-    counts = settle.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
+    counts = loop.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
     assert len(counts) == 11
-    assert settle.count_check(counts, 8) == (8, 8)
+    assert loop.count_check(counts, 8) == (8, 8)
 
 
 def test_ring_count_catches_a_wrong_ratio_and_a_lost_edge():
@@ -151,24 +151,24 @@ def test_ring_count_catches_a_wrong_ratio_and_a_lost_edge():
     fb = clock(t, PERIOD, 40e-12)
     ck0 = clock(t, PERIOD / 7, 17e-12)
     with pytest.raises(measure.MeasureError, match="not 8"):
-        settle.count_check(settle.ring_counts(t, ck0, fb, 0.35, 0, t[-1]), 8)
+        loop.count_check(loop.ring_counts(t, ck0, fb, 0.35, 0, t[-1]), 8)
     ck0 = clock(t, PERIOD / 8, 17e-12)
     ck0[(t > 10.3e-9) & (t < 10.5e-9)] = 0.0
     with pytest.raises(measure.MeasureError, match="holds 7"):
-        settle.count_check(settle.ring_counts(t, ck0, fb, 0.35, 0, t[-1]), 8)
+        loop.count_check(loop.ring_counts(t, ck0, fb, 0.35, 0, t[-1]), 8)
 
 
 def test_ring_count_fails_on_missing_or_garbled_input():
     t = np.arange(0, 30e-9, 2e-12)
     ck0 = clock(t, PERIOD / 8, 17e-12)
     with pytest.raises(measure.MeasureError):
-        settle.ring_counts(t, ck0, np.zeros_like(t), 0.35, 0, t[-1])
+        loop.ring_counts(t, ck0, np.zeros_like(t), 0.35, 0, t[-1])
     fb = clock(t, PERIOD, 40e-12)
     fb[100] = np.nan
     with pytest.raises(measure.MeasureError):
-        settle.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
+        loop.ring_counts(t, ck0, fb, 0.35, 0, t[-1])
     with pytest.raises(measure.MeasureError):
-        settle.count_check([], 8)
+        loop.count_check([], 8)
 
 
 # CORRECTION
@@ -439,28 +439,28 @@ def test_track_analysis_reads_the_move_the_count_and_the_error():
     assert (figures["track_vtrack_steady_cycles"], figures["track_vtrack_cycles"]) == (43, 43)
     assert figures["track_counts_exact"] == 1
     assert figures["track_error_max_ps"] == pytest.approx(2.0, abs=0.05)
-    assert settle.track_failures(figures) == []
+    assert loop.track_failures(figures) == []
 
 
 def test_track_analysis_fails_a_wrong_way_still_or_unsteady_vtrack():
     for rate, jump, match in ((-1200.0, 0.0, "moved"), (0.0, 0.0, "moved"), (0.0, 0.1e-3, "in 2 of 43")):
         printed, t, waves = tracked_run(rate=rate, jump=jump)
-        failures = settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60))
+        failures = loop.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60))
         assert len(failures) == 1 and match in failures[0]
     # below vdd/2 vtrack must fall
     printed, t, waves = tracked_run(rate=-1200.0, offset=-0.03)
-    assert settle.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60)) == []
+    assert loop.track_failures(settle.track_analyse(printed, t, waves, 0.7, 60)) == []
 
 
 def test_track_analysis_fails_a_lost_ring_edge_and_a_large_error():
     printed, t, waves = tracked_run(lost_edge=True)
     figures = settle.track_analyse(printed, t, waves, 0.7, 60)
     assert figures["track_counts_exact"] == 0
-    assert any("8 ring cycles" in failure for failure in settle.track_failures(figures))
+    assert any("8 ring cycles" in failure for failure in loop.track_failures(figures))
     printed, t, waves = tracked_run(lag_after=30e-12)
     figures = settle.track_analyse(printed, t, waves, 0.7, 60)
     assert figures["track_error_max_ps"] == pytest.approx(30.0, abs=0.05)
-    assert any("30.0 ps" in failure for failure in settle.track_failures(figures))
+    assert any("30.0 ps" in failure for failure in loop.track_failures(figures))
 
 
 def test_track_analysis_fails_on_missing_input_or_a_short_carry_on():
@@ -473,7 +473,7 @@ def test_track_analysis_fails_on_missing_input_or_a_short_carry_on():
         settle.track_analyse(printed, t, waves, 0.7, 60)
     figures = settle.track_analyse(*tracked_run()[:3], 0.7, 60)
     figures["track_error_max_ps"] = float("nan")
-    assert settle.track_failures(figures) == ["no finite track_error_max_ps"]
+    assert loop.track_failures(figures) == ["no finite track_error_max_ps"]
 
 
 def test_locked_analysis_reads_power_with_track_en_high_at_the_end_of_the_whole_run():
@@ -501,8 +501,8 @@ def test_locked_analysis_reads_power_with_track_en_high_at_the_end_of_the_whole_
 # SUPPLY SPLIT
 def test_supply_split_reads_each_group_and_their_sum():
     printed, t, waves = tracked_run()
-    split = settle.supply_split(t, waves, 0.7, 20e-9, 60e-9)
-    assert list(split) == [f"power_{group}_mw" for group in settle.GROUPS]
+    split = loop.supply_split(t, waves, 0.7, 20e-9, 60e-9)
+    assert list(split) == [f"power_{group}_mw" for group in loop.GROUPS]
     assert split["power_ring_mw"] == pytest.approx(0.63)
     assert split["power_pump_mw"] == pytest.approx(0.56)
     assert sum(split.values()) == pytest.approx(0.7 * sum(GROUP_MA))
@@ -511,17 +511,17 @@ def test_supply_split_reads_each_group_and_their_sum():
 def test_supply_split_fails_on_a_missing_group_or_a_wrong_sum():
     printed, t, waves = tracked_run()
     with pytest.raises(SimError, match="vectors"):
-        settle.supply_split(t, waves[:-1], 0.7, 20e-9, 60e-9)
+        loop.supply_split(t, waves[:-1], 0.7, 20e-9, 60e-9)
     waves[8] = -waves[8]
     with pytest.raises(measure.MeasureError, match="not the IP's"):
-        settle.supply_split(t, waves, 0.7, 20e-9, 60e-9)
+        loop.supply_split(t, waves, 0.7, 20e-9, 60e-9)
 
 
 def test_sensed_top_moves_every_block_behind_its_group_source():
     text = (ROOT / "circuits" / "edeclk.sp").read_text()
-    lines = settle.sensed_top(text).splitlines()
+    lines = loop.sensed_top(text).splitlines()
     assert [line for line in lines if line.startswith("Vsense_")] == [
-        f"Vsense_{group} vdd vdd_{group} 0" for group in settle.GROUPS]
+        f"Vsense_{group} vdd vdd_{group} 0" for group in loop.GROUPS]
     instances = [line.split() for line in lines if line.startswith("X")]
     assert len(instances) == sum(line.startswith("X") for line in text.splitlines())
     assert all("vdd" not in words[1:-1] for words in instances)
@@ -533,10 +533,10 @@ def test_sensed_top_moves_every_block_behind_its_group_source():
 def test_sensed_top_fails_on_an_unknown_block_a_missing_supply_or_group():
     text = (ROOT / "circuits" / "edeclk.sp").read_text()
     with pytest.raises(SimError, match="no supply group"):
-        settle.sensed_top(text.replace("Xtrack ", "Xtracker "))
+        loop.sensed_top(text.replace("Xtrack ", "Xtracker "))
     with pytest.raises(SimError, match="0 supply nodes"):
-        settle.sensed_top(text.replace("Xrefbuf ref refclk vdd vss", "Xrefbuf ref refclk vdd2 vss"))
+        loop.sensed_top(text.replace("Xrefbuf ref refclk vdd vss", "Xrefbuf ref refclk vdd2 vss"))
     with pytest.raises(SimError, match="supply group track"):
-        settle.sensed_top("\n".join(line for line in text.splitlines() if not line.startswith("Xtrack")))
+        loop.sensed_top("\n".join(line for line in text.splitlines() if not line.startswith("Xtrack")))
     with pytest.raises(SimError, match="no whole subcircuit"):
-        settle.sensed_top(text.replace(".ends", ""))
+        loop.sensed_top(text.replace(".ends", ""))

@@ -19,10 +19,10 @@ From clean-clone CI run on 31c040b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.383 |  |  | 18.62 | transistors, schematic |
-| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | transistors, schematic |
-| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against schematic |
+| power | at most 20 | mW | 1.383 |  |  | 18.62 | whole deck started in lock, schematic |
+| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | settling run, behavioural ring and divider |
+| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | settling run, behavioural ring and divider at tt_25C_0v70 and ss_125C_0v665, whole transistor deck from preset, schematic at ff_n40C_0v735 |
+| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against the whole deck started in lock, schematic at tt_25C_0v70 and ss_125C_0v665, model against the whole transistor deck from preset, schematic at ff_n40C_0v735 |
 | static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |

@@ -150,7 +150,7 @@ From clean-clone CI run on 31c040b. Model with the logic's sequence, fitted to t
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on 31c040b. Transistor schematic. Where the two-run route serves, the start and lock figures come from the settling run with behavioural ring and divider, and the power and the figures started in lock from ten reference cycles of the whole transistor deck.
+From clean-clone CI run on 31c040b. Transistor schematic. At ff_n40C_0v735 every figure comes from one run of the whole transistor deck from preset, as the logic closes the loop. At tt_25C_0v70 and ss_125C_0v665 the start and lock figures come from the settling run with behavioural ring and divider, and the model agreement, power and the figures started in lock from the whole transistor deck started in lock with a planted phase step.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -169,7 +169,13 @@ From clean-clone CI run on 31c040b. Transistor schematic. Where the two-run rout
 | phase error over the last 20 cycles (ps) | 8.9 | 3.3 | 1.2 |
 | locked control voltage (V) | 0.380 | 0.281 | 0.337 |
 | supply power in lock (mW) | 1.38 | 1.10 | 1.93 |
+| step limit of the lock run (ps) | not printed | not printed | not printed |
 | CPU time of the lock run (s) | not printed | not printed | 2268 |
+| CPU time a reference cycle before closing (s) | not printed | not printed | not printed |
+| CPU time a closed reference cycle (s) | not printed | not printed | not printed |
+| closed edge on which track_en rises | 130 | not printed | not printed |
+| vtrack's move with track_en high (mV) | +0.105 | not printed | not printed |
+| phase error with track_en high, greatest (ps) | 5.4 | not printed | not printed |
 | CPU time of the settling run (s) | 1221 | 1491 | not printed |
 | model agreement of the settling run, not the row's figure (%) | 2.1 | 1.8 | not printed |
 | reference cycles started in lock | 68 | 80 | not printed |
@@ -189,10 +195,10 @@ From clean-clone CI run on 31c040b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.383 |  |  | 18.62 | transistors, schematic |
-| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | transistors, schematic |
-| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | transistors, schematic |
-| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against schematic |
+| power | at most 20 | mW | 1.383 |  |  | 18.62 | whole deck started in lock, schematic |
+| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | settling run, behavioural ring and divider |
+| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | settling run, behavioural ring and divider at tt_25C_0v70 and ss_125C_0v665, whole transistor deck from preset, schematic at ff_n40C_0v735 |
+| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against the whole deck started in lock, schematic at tt_25C_0v70 and ss_125C_0v665, model against the whole transistor deck from preset, schematic at ff_n40C_0v735 |
 | static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
@@ -356,7 +362,7 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt step run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started in lock and carried on with track_en high, over its last 20 reference cycles, each group of blocks through its own supply lead.
+From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started in lock and carried on past its planted step, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.
 
 | Block, 3.2 GHz in lock (mW) | tt_25C_0v70 |
 |---|---|
