@@ -129,9 +129,9 @@ Cfb fb_pin 0 0.5f
 .csparam t_closing_from={t_edge-1n}
 .csparam t_closing_to={t_edge}
 
-* The step limit is a fiftieth of a ring period at the calibrated band's frequency. A 6 ps limit stalled the run
-* within 1 ns at ff and after 77 ns at tt before the preset network's drive was mended, so the loop bench repeats a
-* run that stalls with a 3 ps limit, which ran past the PFD's first reset after closing at ff.
+* The step limit is a fiftieth of a ring period at the calibrated band's frequency. That limit stalled at ff at the
+* first reference edge and at tt after 109 closed cycles, so the loop bench repeats a run that stalls with a 4 ps
+* limit and then with 3 ps, which ran past the PFD's first reset after closing at ff.
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
 .tran 1p {t_stop} 0 {max_step}

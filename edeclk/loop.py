@@ -9,7 +9,7 @@ import numpy as np
 
 from edeclk import measure, model
 from edeclk.blocks import BlocksError, characterise
-from edeclk.spice import bench_corner, Run, SimError, read_columns, simulate_or_refine
+from edeclk.spice import ROOT, bench_corner, Run, SimError, read_columns, simulate_or_refine, stalled
 
 FREF = model.FREF
 RATIO = 8
@@ -56,19 +56,22 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # RUN_PRESET_CYCLES + LEAD_CYCLES cycles before closing, a tenth short of the 30 that a lock run may take, because
 # the same deck's CPU time moved by a tenth with the machine's load. With the 4 ps limit the lock runs of the
 # clean-clone CI run on 1ddeee1 took 8.95, 9.96 and 8.26 s a reference cycle at tt, ss and ff. The step limit of
-# a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt.
+# a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt, and ss takes as many steps
+# a cycle with it. At ff it stalls at the first reference edge, so ff runs with the 4 ps repeat.
 # At these corners the lock run is always the whole deck from preset, and a longer run fails.
 # Elsewhere a longer plan takes the two-run route with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 214, "ss_125C_0v665": 158, "ff_n40C_0v735": 124}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 214, "ss_125C_0v665": 191, "ff_n40C_0v735": 190}
 WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 
 # STEP LIMIT
 # A fiftieth of a ring period at the calibrated band's frequency, or at the start frequency where that is higher.
-# The whole deck's time step stalled at ff at the PFD's first reset after closing with the preset network of a
-# fifth of the first divider's resistance. Such a run is repeated with a 3 ps step limit, which ran past it.
+# That limit stalled at ff at the first reference edge and at tt on node ref after 109 closed cycles, so a run that
+# stalls is repeated with the 4 ps limit that ran the lock runs of every corner before, and once more with 3 ps,
+# which ran past the PFD's first reset after closing at ff with the preset network of a fifth of the first
+# divider's resistance.
 STEPS_PER_RING_CYCLE = 50
 LOCK_STEP = ".tran 1p {t_stop} 0 {max_step}"
-LOCK_FINE_STEP = ".tran 1p {t_stop} 0 3p"
+LOCK_FINE_STEPS = (".tran 1p {t_stop} 0 4p", ".tran 1p {t_stop} 0 3p")
 USAGE = re.compile(r"^(PRESET_USAGE|TOTAL_USAGE)$|^(Transient analysis time|Accepted timepoints)\s*=\s*(\S+)")
 
 # TRACKING
@@ -272,13 +275,33 @@ class LoopBench:
         top = self.loop.folder / "top.spice"
         top.write_text(sensed_top(top.read_text()))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        figures, refined = simulate_or_refine(self.loop, "loop_lock.sp", params, "lock", LOCK_STEP, LOCK_FINE_STEP)
+        figures, refined = simulate_lock(self.loop, params)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         unsettled = bias_unsettled(figures, settled)
-        unsettled["lock_fine_step"] = int(refined)
+        unsettled["lock_fine_step"] = refined
         unsettled.update(cpu_split(self.loop.folder / "lock.log", params))
         t, waves = read_columns(self.loop.folder / "loop_wave.txt", 8 + len(GROUPS))
         return params, t, waves, cpu, unsettled
+
+
+def simulate_lock(run, params):
+    """Figures of a lock run, and how many finer step limits it needed: a run whose time step stalls is repeated
+    from a copy of the deck with each of LOCK_FINE_STEPS in turn, and each stalled log is kept."""
+    text = (ROOT / "benches" / "loop_lock.sp").read_text()
+    if text.count(LOCK_STEP) != 1:
+        raise SimError(f"loop_lock.sp no longer holds the line '{LOCK_STEP}' once, which the finer-step repeats "
+                       "replace")
+    for refined, line in enumerate((LOCK_STEP,) + LOCK_FINE_STEPS):
+        deck = "loop_lock.sp"
+        if refined:
+            deck = run.folder / f"loop_lock_step_{refined}.sp"
+            deck.write_text(text.replace(LOCK_STEP, line))
+        try:
+            return run.simulate(deck, params, "lock"), refined
+        except SimError:
+            if refined == len(LOCK_FINE_STEPS) or not stalled(run, "lock"):
+                raise
+            (run.folder / "lock_stalled.log").rename(run.folder / f"lock_stalled_{refined}.log")
 
 
 def usage(text):

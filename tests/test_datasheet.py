@@ -143,7 +143,8 @@ LOOP_LIMITS = {
         {"name": "lock_typical", "figure": "loop.lock_error_ps", "max": 25, "corners": ["tt_25C_0v70"],
          "about": "lock; transistors, schematic"},
         {"name": "lock_corners", "figure": "loop.lock_error_ps", "max": 25, "about": "lock; transistors, schematic"},
-        {"name": "model_agreement", "figure": "loop.step_error_pct", "max": 20, "about": "step; model against schematic"},
+        {"name": "model_agreement", "figure": "loop.step_error_pct", "max": 20,
+         "about": "step; model against schematic"},
         {"name": "jitter", "figure": "blocks.jitter_ps", "max": 4, "about": "rms jitter; model estimate"},
     ],
 }

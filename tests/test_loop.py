@@ -557,8 +557,51 @@ def test_replan_fails_on_a_run_shorter_than_the_plan_from_its_start():
 
 def test_lock_deck_holds_the_step_line_that_the_retry_replaces():
     deck = (ROOT / "benches" / "loop_lock.sp").read_text()
-    assert deck.count(loop.LOCK_STEP) == 1 and loop.LOCK_FINE_STEP not in deck
-    assert loop.LOCK_STEP.split()[-1] == "{max_step}" and loop.LOCK_FINE_STEP.split()[-1] == "3p"
+    assert deck.count(loop.LOCK_STEP) == 1 and not any(line in deck for line in loop.LOCK_FINE_STEPS)
+    assert loop.LOCK_STEP.split()[-1] == "{max_step}"
+    assert [line.split()[-1] for line in loop.LOCK_FINE_STEPS] == ["4p", "3p"]
+
+
+def stalling_run(tmp_path, stalls):
+    calls = []
+
+    class Stalling:
+        folder = tmp_path
+
+        def simulate(self, deck, params, name):
+            calls.append(Path(deck).read_text() if Path(deck).is_absolute() else deck)
+            if len(calls) <= stalls:
+                (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+                raise SimError("stalled")
+            return {"closing_vbn": 0.37}
+    return Stalling(), calls
+
+
+def test_lock_run_repeats_a_stalled_run_with_each_finer_step(tmp_path):
+    run, calls = stalling_run(tmp_path, 0)
+    assert loop.simulate_lock(run, {}) == ({"closing_vbn": 0.37}, 0)
+    run, calls = stalling_run(tmp_path, 2)
+    assert loop.simulate_lock(run, {}) == ({"closing_vbn": 0.37}, 2)
+    assert calls[0] == "loop_lock.sp"
+    assert loop.LOCK_FINE_STEPS[0] in calls[1] and loop.LOCK_STEP not in calls[1]
+    assert loop.LOCK_FINE_STEPS[1] in calls[2]
+    assert (tmp_path / "lock_stalled_0.log").exists() and (tmp_path / "lock_stalled_1.log").exists()
+
+
+def test_lock_run_fails_when_every_step_limit_stalls_or_on_another_error(tmp_path):
+    run, calls = stalling_run(tmp_path, 3)
+    with pytest.raises(SimError, match="stalled"):
+        loop.simulate_lock(run, {})
+    assert len(calls) == 3
+
+    class Broken:
+        folder = tmp_path
+
+        def simulate(self, deck, params, name):
+            (tmp_path / f"{name}.log").write_text("Error: no such node\n")
+            raise SimError("broken")
+    with pytest.raises(SimError, match="broken"):
+        loop.simulate_lock(Broken(), {})
 
 
 def test_preset_deck_holds_the_step_line_that_the_retry_replaces():

@@ -359,7 +359,7 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 
 ## Power
 
-The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt step run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
+The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt lock run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
 From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started in lock and carried on past its planted step, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.

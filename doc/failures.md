@@ -215,3 +215,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
+
+## Whole-deck lock at tt
+
+- **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 214 closed cycles at tt.
+- **The pump bench's preset deck lost a parameter.** The late start reads the preset deck's state at t_late, which the pump bench, sharing `benches/loop_preset.sp`, does not set, and the pump bench's own test of the parameters that deck reads failed. The deck now sets t_late to 0 ahead of the bench's parameters, which replace it, and only the loop bench reads the late state.
+- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
