@@ -320,7 +320,7 @@ The revision with the tracking path, the locked flag and the drift rows was revi
    * - TR2
      - The lock rows said "transistors, schematic" for figures from the settling run with behavioural ring and divider. Since the deck grew, tt took the two-run route too, so no corner locked the whole transistor deck from preset, while ``make lock`` still said it locked on transistors and the datasheet's preface spoke of ten reference cycles of a run that lasts 69 to 82.
      - serious
-     - At tt the lock run is always the whole transistor deck from preset, as the logic closes it, carried on past the edge on which the logic raises locked with track_en high, so that the onset checks, the power and its split come from the same run. It is made cheaper rather than shorter, with a step limit of a fiftieth of a ring period and a start four preset cycles before closing. Only ss and ff may take the two-run route. The datasheet builds each Source cell from the route that the loop bench printed at that corner.
+     - At tt the lock run is always the whole transistor deck from preset, as the logic closes it, carried on past the edge on which the logic raises locked with track_en high, so that the onset checks, the power and its split come from the same run. It is made cheaper rather than shorter, with a step limit of a fiftieth of a ring period, repeated at 4 ps and then 3 ps where it stalls. Only ss and ff may take the two-run route. The datasheet builds each Source cell from the route that the loop bench printed at that corner.
      - The whole deck from preset at tt (main of ``edeclk/lock.py --corner tt_25C_0v70 --preset-cycles 32`` on the code of 1bd1d9f, fit and plan shared with the runs beside it, schematic): lock_error_ps 5.53, step_error_pct 2.23%, power_mw 1.384, 171 closed cycles, track_en on closed edge 130 as the logic's detector finds it on the run's own fb, 2811 s of CPU on a loaded machine. The settling run from the same closing state read 9.08 ps, and README (The benches) gives the 2.5 ps between the lock points. ``python3 -m edeclk.lock`` itself on 1bd1d9f stalled on node ref after 109 closed cycles, and its repeat was not run to the end. ``tests/test_datasheet.py`` gives the generator a log of each route and checks the cells.
    * - TR3
      - The tracking capacitor had not reset by the first band count. With a 36-cycle wait the first count opened 106 ns after track_en fell, while vtrack needs 220 ns at ss to come back within 2 mV from an end of its usable range.

@@ -39,10 +39,11 @@ PIN_DELAY = 100e-12
 # falls, and the plan's length swings with it (59 to 77 cycles at tt), so the run takes the longest of these.
 RESTART_PHASES = 16
 PRESET_SETTLE = 4e-6               # loop_preset.sp settles this long before the code step
-# The whole deck costs as much CPU a cycle while presetting as closed, so the lock run starts from the preset
-# deck's state this many cycles before closing, with the code and closing level already applied. The ring needs
-# LEAD_CYCLES to reach its operating point and pfd_en rises a cycle before closing.
-RUN_PRESET_CYCLES = 4
+# A lock run of fewer preset cycles starts from the preset deck's state that many cycles before closing, with the
+# code and closing level already applied. Four cycles saved 28 of 205 cycles at tt, but that run took 10.2 Newton
+# iterations a step against 5.1 with the whole preset and stalled on node ref after 109 closed cycles, so the lock
+# run keeps the logic's whole preset.
+RUN_PRESET_CYCLES = PRESET_CYCLES
 
 # RUN LENGTH
 # The model plans the run to half the lock limit, which leaves room for its 20% disagreement with the
@@ -52,23 +53,23 @@ RUN_MARGIN = 1.2
 MODEL_HORIZON = 2000               # reference cycles of the planning model
 
 # ROUTE
-# Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner after its
-# RUN_PRESET_CYCLES + LEAD_CYCLES cycles before closing, a tenth short of the 30 that a lock run may take, because
+# Closed cycles that the whole transistor deck runs in 27 minutes of CPU at each corner after its 34 cycles before
+# closing, a tenth short of the 30 that a lock run may take, because
 # the same deck's CPU time moved by a tenth with the machine's load. With the 4 ps limit the lock runs of the
 # clean-clone CI run on 1ddeee1 took 8.95, 9.96 and 8.26 s a reference cycle at tt, ss and ff. The step limit of
 # a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt, and ss takes as many steps
 # a cycle with it. At ff it stalls at the first reference edge, so ff runs with the 4 ps repeat.
 # At these corners the lock run is always the whole deck from preset, and a longer run fails.
 # Elsewhere a longer plan takes the two-run route with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 214, "ss_125C_0v665": 191, "ff_n40C_0v735": 190}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 186, "ss_125C_0v665": 163, "ff_n40C_0v735": 162}
 WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 
 # STEP LIMIT
 # A fiftieth of a ring period at the calibrated band's frequency, or at the start frequency where that is higher.
-# That limit stalled at ff at the first reference edge and at tt on node ref after 109 closed cycles, so a run that
-# stalls is repeated with the 4 ps limit that ran the lock runs of every corner before, and once more with 3 ps,
-# which ran past the PFD's first reset after closing at ff with the preset network of a fifth of the first
-# divider's resistance.
+# That limit stalled at ff at the first reference edge and at tt on node ref after 109 closed cycles of a run from
+# a late start in presetting, so a run that stalls is repeated with the 4 ps limit that ran the lock runs of every
+# corner before, and once more with 3 ps, which ran past the PFD's first reset after closing at ff with the preset
+# network of a fifth of the first divider's resistance.
 STEPS_PER_RING_CYCLE = 50
 LOCK_STEP = ".tran 1p {t_stop} 0 {max_step}"
 LOCK_FINE_STEPS = (".tran 1p {t_stop} 0 4p", ".tran 1p {t_stop} 0 3p")

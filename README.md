@@ -56,7 +56,7 @@ Figures marked model come from `edeclk/model.py` fitted to that corner's block r
 On a machine with the tools below, these two commands do all the set-up (they install `requirements.txt` first):
 
 ```
-make lock    # the whole transistor deck locking at ratio 8 from preset at tt, about 30 minutes
+make lock    # the whole transistor deck locking at ratio 8 from preset at tt, about 35 minutes
 make test    # the unit tests and the whole sign-off, as CI runs them
 ```
 
@@ -131,26 +131,26 @@ Most of the `blocks` bench's CPU goes to ring runs on `benches/vco_tune.sp`. At 
 
 A ring run that timed its periods from 1 ns after its first edge and paused first at 2.5 ns cut the whole bench by 30% at tt and 18% at ss (771 against 1108 s and 868 against 1056 s, side by side). It moved tuning points by up to 0.08% in band 0 at tt, which is the spread of a two-period reading on the 4 ps step grid, since ck0 and p0 of one run already differ by up to 0.06%. Through the slope of the fit this moved bw_min_mhz from 7.873 to 7.779 MHz at tt and the ratio-8 code at ss from 39 to 38, so the deck keeps its 2 ns window and its first pause at 4 ns.
 
-The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. The logic's sequence starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, with the gain level a cycle later, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The preset deck runs that whole sequence without the ring, and the lock deck starts from its state four reference cycles before closing, with two more for the ring to reach its operating point, because the whole deck costs as much CPU a cycle while presetting as when closed. The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
+The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. The logic's sequence starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, with the gain level a cycle later, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
-At tt the lock run is always the whole transistor deck from preset. At ss and ff a plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU takes the specification's two-run route, and at tt a run longer than that fails. The counts are 214, 191 and 190 closed cycles at tt, ss and ff after the six cycles before closing, from the CPU per cycle of the clean-clone CI run on 1ddeee1 (8.95, 9.96 and 8.26 s with the 4 ps limit) scaled by the CPU of the present step limit against the 4 ps limit (0.82 at tt, measured beside it, and ss takes as many time steps a cycle with the new limit, 413 against 426). At ff the new limit stalls at the first reference edge (a short run at ff on 1bd1d9f stopped at 0.47 ns), so ff runs with the 4 ps repeat, which ran the ff lock runs before, at its old CPU per cycle. A run whose time step stalls is repeated with the 4 ps limit and then with 3 ps, and the bench prints how many repeats it needed as lock_fine_step. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from, and `edeclk/datasheet.py` builds each lock row's Source cell at each corner from those lines. In the clean-clone CI run on 31c040b, ss took this route with 203 planned cycles and read 3.32 ps of lock error from the settling run (1491 s of CPU) and 3.21% of step error from the step run (1346 s).
+At tt the lock run is always the whole transistor deck from preset. At ss and ff a plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU takes the specification's two-run route, and at tt a run longer than that fails. The counts are 186, 163 and 162 closed cycles at tt, ss and ff after the 34 cycles before closing, from the CPU per cycle of the clean-clone CI run on 1ddeee1 (8.95, 9.96 and 8.26 s with the 4 ps limit) scaled by the CPU of the present step limit against the 4 ps limit (0.82 at tt, measured beside it, and ss takes as many time steps a cycle with the new limit, 413 against 426). At ff the new limit stalls at the first reference edge (a short run at ff on 1bd1d9f stopped at 0.47 ns, and one of 24 closed cycles on 87469ce ran through on its 4 ps repeat at 637 steps a cycle), so ff runs with the 4 ps repeat, which ran the ff lock runs before, at its old CPU per cycle. The tt run of 171 closed cycles then takes about 1510 of its 1620 s. A run whose time step stalls is repeated with the 4 ps limit and then with 3 ps, and the bench prints how many repeats it needed as lock_fine_step. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from, and `edeclk/datasheet.py` builds each lock row's Source cell at each corner from those lines. In the clean-clone CI run on 31c040b, ss took this route with 203 planned cycles and read 3.32 ps of lock error from the settling run (1491 s of CPU) and 3.21% of step error from the step run (1346 s).
 
 At tt the lock run carries on past the reference edge on which the logic raises locked. That edge comes from the model's lock detector on the model's planned response, and it must be the same at every restart lag. The bench checks that the detector on the run's own fb edges gives the same edge (track_logic_edge_cycle). track_en rises 100 ps after the edge, and the run lasts at least 41 closed cycles past it. The bench prints the edge (track_edge_cycle), vtrack's move from the first whole cycle after the release to the end (track_vtrack_move_mv, after the reset switch's own kick, track_release_step_mv), whether every cycle's mean vtrack stepped the way vctrl's offset from vdd/2 asks, whether every fb period after the edge held exactly 8 ring cycles (track_counts_exact) and the greatest phase error after the edge (track_error_max_ps), and fails if vtrack moves the wrong way, a count is not exact, that error exceeds 25 ps or power was read before track_en rose. step_error_pct compares only the cycles before the edge. lock_error_ps and power_mw come from the last 20 cycles, with track_en high and the gain-step mirrors off, and the same run splits power by block through a 0 V sense source in each block's supply lead of a copy of the top level (power_ring_mw and the like), because ngspice probes the terminal currents of top-level instances only. The bench also prints the CPU time and time steps a reference cycle before closing and after it (loop_preset_cpu_per_cycle_s, loop_closed_cpu_per_cycle_s and the like).
 
 At tt the whole deck from preset read 5.53 ps of lock error, 2.23% of step error over the 130 cycles before the edge, and 1.384 mW, of which the ring drew 0.683, the pump and filter 0.619, the phase buffers 0.054, the PFD 0.016, the divider 0.010, the tracking path 0.001 and the reference buffer 0.0003 mW. It started 868 ps late with the ring 3.27% fast and ran 171 closed cycles against a plan of 164 (163 from its own start). track_en rose on closed edge 130, the edge that the logic's detector also finds on the run's own fb, with vctrl 30.0 mV above vdd/2. vtrack then rose 0.105 mV over 38 cycles, rising in every one, after the reset switch's kick of −0.052 mV, every count stayed exact and the phase error stayed within 9.94 ps (the run of try (a) below, main of `edeclk/lock.py --corner tt_25C_0v70 --preset-cycles 32` on the code of 1bd1d9f with its fit and plan shared, schematic, 2811 s of CPU on a loaded machine). `doc/lock_transient.png` is that run.
 
-The settling run with behavioural ring and divider, from the same closing state on 1bd1d9f, read 9.08 ps over its 164 cycles with track_en low (1234 s of CPU, schematic around the behavioural ring and divider), 3.55 ps more than the whole deck. Over the same cycles 144 to 164 the whole deck's error averaged −5.50 ps and spread 0.2 ps, against −7.97 ps and 1.5 ps in the settling run, while both held vctrl at 0.3800 and 0.3798 V. The 2.5 ps between the two lock points is a static offset between the behavioural fb, a source with 20 ps edges, and the transistor divider, divbuf and logic-pin load at the PFD's input, likely where the PFD switches on each edge against the vdd/2 crossing that the error is read at (the model's own lock point is 0.01 ps). The rest is the settling run's slower tail, whose error averaged −16.5 ps against −14.3 ps over cycles 110 to 130. Its start was 831 ps against the deck's 868 ps, from the same closing vctrl of 0.3975 V.
+The settling run with behavioural ring and divider, from the same closing state and started four preset cycles before closing on 1bd1d9f, read 9.08 ps over its 164 cycles with track_en low (1234 s of CPU, schematic around the behavioural ring and divider), 3.55 ps more than the whole deck. Over the same cycles 144 to 164 the whole deck's error averaged −5.50 ps and spread 0.2 ps, against −7.97 ps and 1.5 ps in the settling run, while both held vctrl at 0.3800 and 0.3798 V. The 2.5 ps between the two lock points is a static offset between the behavioural fb, a source with 20 ps edges, and the transistor divider, divbuf and logic-pin load at the PFD's input, likely where the PFD switches on each edge against the vdd/2 crossing that the error is read at (the model's own lock point is 0.01 ps). The rest is the settling run's slower tail, whose error averaged −16.5 ps against −14.3 ps over cycles 110 to 130. Its start was 831 ps against the deck's 868 ps, from the same closing vctrl of 0.3975 V.
 
-The lock run was made cheaper rather than shorter. Each try ran beside the run before it at tt on the same fit, plan and machine, which other jobs loaded to about 11 on 8 cores, so its CPU per cycle is about twice that of the CI runs and only the ratios carry over. The first two ran the main of `edeclk/lock.py` on the code of 1bd1d9f with `--preset-cycles 32`, the first also with `--step-limit-ps 4`, and shared one fit and plan. The third is `python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f. The 4 ps run was stopped after its preset part to free a core. All are on the schematic.
+The lock run was made cheaper rather than shorter, and the step limit is what was kept. Each try ran beside the run before it at tt on the same fit, plan and machine, which other jobs loaded to about 11 on 8 cores, so its CPU per cycle is about twice that of the CI runs and only the ratios carry over. The first two ran the main of `edeclk/lock.py` on the code of 1bd1d9f with `--preset-cycles 32`, the first also with `--step-limit-ps 4`, and shared one fit and plan. The third is `python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f. The 4 ps run was stopped after its preset part to free a core. All are on the schematic.
 
 | Run | Step limit (ps) | Cycles before closing | CPU a cycle before closing (s) | CPU a closed cycle (s) | Time steps a cycle, before / closed | lock_error_ps |
 |---|---|---|---|---|---|---|
 | the 4 ps limit | 4 | 34.08 | 20.6 | stopped before its end | 637 / not read | not read |
 | (a) a fiftieth of a ring period | 6.05 | 34.08 | 16.9 | 16.0 | 427 / 426 | 5.53 |
-| (a) and (b) four preset cycles | 6.05 | 6.08 | 15.7 | stalled after 109 closed cycles | 430 / not read | not read |
+| (a) and (b) four preset cycles | 6.05 | 6.08 | 15.7 | 28.1, stalled after 109 closed cycles | 430 / 426 | not read |
 
 - (a) The step limit is a fiftieth of a ring period at the calibrated band's frequency, or at the start frequency where that is higher (3.307 GHz at tt, so 6.05 ps). Neither run stalled, so neither took the 3 ps repeat. The time steps fell by a third, but each took 5.1 Newton iterations against 4.2 with the 4 ps limit, so the CPU fell by 18%. Its closed part took 16.0 s a cycle, and the whole run of 34 + 171 cycles 2811 s, which scales to about 1220 s on the CI machine.
-- (b) The whole deck's preset part costs as much a cycle as its closed part, and the preset deck runs the same 32 cycles without the ring in seconds. The lock run now starts from the preset deck's state four cycles before closing, plus two for the ring, which saves 28 of 205 cycles. The model plans every run over every ring phase at restart from the preset deck's closing state, which the late start leaves as it was. The run at 1bd1d9f stalled on node ref 109 closed cycles after closing, so its own closing state and lock error were not read, and its 3 ps repeat was stopped unfinished (doc/failures.md). The settling run from the same late start read the same closing vctrl (0.3975 V) as the preset deck.
+- (b) The whole deck's preset part costs as much a cycle as its closed part, while the preset deck runs the same 32 cycles without the ring in seconds, so the lock run was started from the preset deck's state four cycles before closing, plus two for the ring, which saves 28 of 205 cycles. Its start was the same apart from the ring's phase at restart, which the plan covers: closing vctrl 0.39750 against 0.39741 V, start 820 against 868 ps, 3.32% against 3.27% fast, and from cycle 80 on its error stayed within 0.6 ps on average of the run with the whole preset. But its closed part took 10.2 Newton iterations a step against 5.1, 28.1 s a cycle, and it stalled on node ref 109 closed cycles after closing (doc/failures.md). It was not kept, and `--preset-cycles` runs it for comparison.
 - (c) Timing restart so that fb's first edge lands on the compared reference edge was studied in the model only, on the committed fits, from the model's own closing state over the 17 restart lags and with the lock point 15 ps either side for relock and the locked flag, without the tracking onset. It was not adopted. With restart as built (fb 0.69 to 1.09 ns late) the plans are 164, 203 and 104 closed cycles at tt, ss and ff, relock 2.645, 2.740 and 2.505 µs and the locked flag 2.652 µs at every corner. With fb on the edge (±0.16 ns over the ring's phase) the plans are 155, 218 and 100, relock 2.625, 2.772 and 2.495 µs, and with restart on the reference's falling edge (fb 0.17 to 0.56 ns early) 149, 223 and 96, and 2.612, 2.783 and 2.487 µs. The locked flag does not move, because its windows open on the first fb edge whatever its phase. The plans are set by the ring's frequency error at closing (3.3% fast at tt), not by the start phase, so ss runs longer, and a start within 160 ps would no longer meet the lock_typical row's start of at least 250 ps off.
 
 The `pump` bench runs one transient a seed. Each of its nine blocks (three levels, three codes) first settles with the PFD in reset and the filter held at the level, for 240 reference cycles at a new level, 160 when the code turns legs on and 60 when it only turns legs off, because the replica's bias settles with a time constant of up to 50 cycles at ss. The bench prints the largest move of the bias, replica and dump nodes over the last 100 ns of any settling as settle_drift_mv. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. The PFD is enabled a cycle ahead of the release and runs one measured cycle, and the settling takes steps of up to 5 ns. A seed whose time step stalls runs again with 1 ns steps, and the bench prints how many did as fine_step_seeds. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. Each level also has an idle window that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
@@ -200,7 +200,7 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | Command | What it does |
 |---|---|
 | `make test` | Runs the unit tests and `signoff run signoff/edeclk.toml` whole |
-| `make lock` | Runs the loop bench at the typical corner outside signoff, one lock run of the whole transistor deck from preset, and writes `doc/lock_transient.png` (about 30 minutes) |
+| `make lock` | Runs the loop bench at the typical corner outside signoff, one lock run of the whole transistor deck from preset, and writes `doc/lock_transient.png` (about 35 minutes) |
 | `make model` | Calibrates and locks the model on the committed fits at the three corners and plots the phase error and vctrl, in seconds, for a first look |
 | `make logic` | Runs the logic bench (synthesis, reset test and cocotb bench) outside signoff |
 | `make fits` | Characterises the blocks at the three corners and writes the fits in `tests/cases/`, each stamped with a hash of `circuits/` and the decks it was made from; the logic bench, `make model`, `make drift` and the studies refuse a fit whose stamp no longer matches, naming this command |

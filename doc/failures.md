@@ -218,6 +218,6 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 ## Whole-deck lock at tt
 
-- **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 214 closed cycles at tt.
+- **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 186 closed cycles at tt.
 - **The pump bench's preset deck lost a parameter.** The late start reads the preset deck's state at t_late, which the pump bench, sharing `benches/loop_preset.sp`, does not set, and the pump bench's own test of the parameters that deck reads failed. The deck now sets t_late to 0 ahead of the bench's parameters, which replace it, and only the loop bench reads the late state.
-- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
+- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. That run also took 10.2 Newton iterations a step against 5.1 in the run with the whole preset, so the late start is no longer the lock run's default. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
