@@ -246,3 +246,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The pump bench's settling stalled at ff and cost a third of its time points.** With 5 ns steps through the settling, seeds 2 and 3 of the first four at ff stopped on the reference buffer's inner node 23 ns and 1.19 µs into their run and ran again with 1 ns steps, and on seed 1 at tt the settling took 31% of the time points (the former deck at 633acba, schematic). Each block now starts from its own operating point, which is the state the settling ended in, so no block settles by transient.
 - **An operating point from the bias and pump nodes alone took gmin stepping.** With nodesets on the preset state's bias, replica and follower nodes only, every block's point took about 800 Newton iterations of gmin stepping, against about 1100 for the rest of the block's run. A seed's point now starts from every node of the nominal point of the same block and takes about six.
 - **Gmin stepping left the enabled PFD with its reset loop at mid-rail.** With the PFD enabled and the clocks low, the point that gmin stepping found had UP and DN at vdd and the reset node at 0.38 V at tt, which the PFD never holds. The same happened from the point of the block before, whose code differs. Each nominal point is now found from the same block's point with the PFD in reset, with the enable, the reset line and the flip-flops' third stages set to their cleared levels, and every start is checked for UP and DN low and the reset released.
+
+## Whole-deck lock at tt
+
+- **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 186 closed cycles at tt.
+- **The pump bench's preset deck lost a parameter.** The late start reads the preset deck's state at t_late, which the pump bench, sharing `benches/loop_preset.sp`, does not set, and the pump bench's own test of the parameters that deck reads failed. The deck now sets t_late to 0 ahead of the bench's parameters, which replace it, and only the loop bench reads the late state.
+- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. That run also took 10.2 Newton iterations a step against 5.1 in the run with the whole preset, so the late start is no longer the lock run's default. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
