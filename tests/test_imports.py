@@ -1,4 +1,5 @@
 import ast
+import sys
 
 from edeclk.spice import ROOT
 
@@ -55,3 +56,26 @@ def test_no_bench_or_model_imports_a_study():
 def test_reader_finds_a_known_import():
     assert "provenance" in imports("model") and "model" in imports("blocks")
     assert {"crossing_runs", "crossing_note"} <= imports("crossings")
+
+
+def test_no_import_circle():
+    names = {path.stem for path in (ROOT / "edeclk").glob("*.py")}
+    graph = {name: imports(name) & names for name in names}
+    for start in names:
+        seen, frontier = set(), set(graph[start])
+        while frontier:
+            name = frontier.pop()
+            assert name != start, f"{start} imports itself back"
+            if name not in seen:
+                seen.add(name)
+                frontier |= graph[name]
+
+
+def test_circle_finder_sees_a_circle(monkeypatch):
+    stand_in = {"model": {"provenance"}, "provenance": {"model"}}
+    monkeypatch.setattr(sys.modules[__name__], "imports", lambda name: stand_in.get(name, set()))
+    try:
+        test_no_import_circle()
+    except AssertionError:
+        return
+    raise AssertionError("a circle of two modules was not found")
