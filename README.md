@@ -208,7 +208,6 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt over 30 seeds, with a worst seed 4.3% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step). The always-on mirrors spread about as much. Larger and longer devices in the branch are the next attempt.
 - The pump DC study at ff. `make pump-dc` stalls on the bias start node at the sink's steering edge in 6 of the first 14 seeds at ff, so its 30-seed tables at ff are not made on the current circuits.
-- The typical lock on the whole transistor deck. At tt the plan is longer than one whole-deck run allows, so lock_typical comes from the settling run with behavioural ring and divider, and the Source cells do not yet name each figure's run.
 - CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, tt takes the two-run route with both runs side by side, and the faulted blocks bench runs through, but the pump bench at ff repeats about half its seeds with 1 ns settling steps, and the whole run is bound by its total CPU on the 8 cores.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
