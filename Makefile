@@ -91,8 +91,9 @@ logic: $(STAMP)
 # TESTS
 test: unit signoff
 
+# one pytest worker a core, since the sign-off waits for the unit tests
 unit: $(STAMP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff: $(STAMP)
 	signoff run signoff/edeclk.toml
