@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Bank capacitors move with cap_scale and device capacitance does not. At ff band 15 lands near 1.86 GHz, and at ss the widest step grows to 19%, so a 20% span overlaps its neighbour by only 4%.
      - serious
      - Every band spans at least 30% over the window at every corner, and the bank is sized from the measured spread with cap_scale. The bank stays at four bits.
-     - range_low, range_high and band_overlap from the blocks bench at every corner, with cap_scale in every run. The crossings note (``make crossings``, doc/crossings.md) gives the least overlap at every crossing, from runs on be36b7c and, for the two cold ss crossings, on 90692d5 (schematic).
+     - range_low, range_high and band_overlap from the blocks bench at every corner, with cap_scale in every run. The crossings note (``make crossings``) gives the least overlap at every crossing, from runs on be36b7c and, for the two cold ss crossings, on 90692d5 (schematic).
    * - DR4
      - The preset reached C1 only through R, a time constant of 100 ns (144 ns at ss). C1 is still 36 to 52 mV off when the loop closes.
      - moderate
