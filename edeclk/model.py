@@ -1,3 +1,4 @@
+import bisect
 import copy
 import json
 import math
@@ -132,6 +133,9 @@ class Fit:
         self._curves = [None if row is None else PchipInterpolator(points, np.asarray(row, dtype=float))
                         for row in self.freq_hz]
         self._slopes = [None if curve is None else curve.derivative() for curve in self._curves]
+        self._knots = [float(v) for v in points]
+        self._pieces = [None if curve is None else _pieces(curve) for curve in self._curves]
+        self._slope_pieces = [None if slope is None else _pieces(slope) for slope in self._slopes]
 
     def check(self):
         points = np.asarray(self.vctrl, dtype=float)
@@ -235,6 +239,8 @@ class Fit:
         if curve is None:
             raise BandNotMeasured(band)
         low, high = self.vctrl[0], self.vctrl[-1]
+        if isinstance(vctrl, float) and low <= vctrl <= high:
+            return max(_piece_value(self._knots, self._pieces[band], float(vctrl)), 1e6)
         if np.ndim(vctrl) == 0 and low <= vctrl <= high:
             return max(float(curve(vctrl)), 1e6)
         v = np.asarray(vctrl, dtype=float)
@@ -247,6 +253,9 @@ class Fit:
     def kvco(self, band, vctrl):
         if self._slopes[band] is None:
             raise BandNotMeasured(band)
+        if isinstance(vctrl, float) and not math.isnan(vctrl):
+            v = min(max(float(vctrl), self._knots[0]), self._knots[-1])
+            return _piece_value(self._knots, self._slope_pieces[band], v)
         v = np.clip(vctrl, self.vctrl[0], self.vctrl[-1])
         return float(self._slopes[band](v))
 
@@ -312,6 +321,39 @@ class Fit:
         if not data.get("generated_by"):
             raise ModelError(f"{path}: fit does not say what generated it")
         return cls(**data)
+
+
+# SCALAR CURVES
+# The plant asks for one frequency at a time about a million times a run, where scipy's call costs ten times the
+# sum itself. These give the same sums in the same order as scipy's piecewise polynomial, so the same doubles.
+def _pieces(curve):
+    return [[float(value) for value in column] for column in np.asarray(curve.c).T]
+
+
+def _piece_value(knots, pieces, v):
+    k = min(max(bisect.bisect_right(knots, v) - 1, 0), len(pieces) - 1)
+    s = v - knots[k]
+    total, power = 0.0, 1.0
+    for coefficient in reversed(pieces[k]):
+        total = total + coefficient * power
+        power *= s
+    return total
+
+
+def _line(levels, values, v):
+    # numpy's interp for one point, with the same sums, holding the end values outside the levels
+    v = float(v)
+    if math.isnan(v):
+        return v
+    if v < levels[0]:
+        return float(values[0])
+    if v >= levels[-1]:
+        return float(values[-1])
+    k = bisect.bisect_right(levels, v) - 1
+    if levels[k] == v:
+        return float(values[k])
+    slope = (values[k + 1] - values[k]) / (levels[k + 1] - levels[k])
+    return float(slope * (v - levels[k]) + values[k])
 
 
 TRACK_FIELDS = tuple(name for name in Fit.__dataclass_fields__ if name.startswith("track_"))
@@ -581,7 +623,7 @@ class Plant:
             self.pump_totals[code] = (levels, [fit.pump_up(code, v) for v in levels],
                                       [fit.pump_dn(code, v) for v in levels])
         levels, up, dn = self.pump_totals[code]
-        return float(np.interp(self.vctrl, levels, up)), float(np.interp(self.vctrl, levels, dn))
+        return _line(levels, up, self.vctrl), _line(levels, dn, self.vctrl)
 
     def _switch_due(self):
         if self.switch is not None and self.time >= self.switch[0] - 1e-18:

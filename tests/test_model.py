@@ -40,6 +40,26 @@ def levelled(up=(0.9, 1.0, 1.1), dn=(0.95, 1.0, 1.05), **change):
 
 
 # LOOP RESPONSE
+def test_scalar_curves_give_scipys_doubles():
+    fit = levelled(freq_hz=[(f * 1e9 * (1 + 0.8 * (np.linspace(0.2, 0.5, 7) - 0.35)
+                                      + 2.0 * (np.linspace(0.2, 0.5, 7) - 0.35) ** 2)).tolist()
+                            for f in CENTRES_GHZ])
+    rng = np.random.default_rng(3)
+    points = np.concatenate([rng.uniform(0.15, 0.55, 400), fit.vctrl])
+    for band in (0, 7, 15):
+        for v in points:
+            inside = float(np.clip(v, fit.vctrl[0], fit.vctrl[-1]))
+            expected = fit.freq(band, np.array(v)) if inside != v else max(float(fit._curves[band](v)), 1e6)
+            assert fit.freq(band, float(v)) == expected
+            assert fit.kvco(band, float(v)) == float(fit._slopes[band](inside))
+    plant = model.Plant(fit, 8)
+    plant._pump(49)
+    levels, up, dn = plant.pump_totals[49]
+    for v in points:
+        plant.vctrl = float(v)
+        assert plant._pump(49) == (float(np.interp(v, levels, up)), float(np.interp(v, levels, dn)))
+
+
 def test_unity_gain_second_order():
     # with C2 negligible and no delays but the sampling, L = K (1 + s R C1) / (N C1 s^2) exp(-s T/2)
     fit = synthetic(c2_f=1e-20)
