@@ -240,6 +240,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 - **Drift cases waited for a call that never came.** The first single pool queued a drift case only in the same pass that calibrated its ratio on the part of the table measured so far. A case whose condition's DC run came in after that pass was never queued, so every run of the case was left to the rows on the whole fit, one at a time after the pool (unit test with stand-in runs). Each pass now queues every made case whose DC run is in, and moves the DC runs that a made case waits for to the front.
 - **The model's runs in spawned workers imported the parent's main script again.** A spawned worker re-runs the parent's main module, and a parent started from standard input or a wrapper script could not start one. The long model runs now go to a plain child interpreter that imports only the blocks bench and exchanges the fit and the result as pickles.
+- **One ring run for a band's tuning points did not settle.** A try kept one ring running and stepped its control input between points (an alter of the vctrl source in a paused transient), so that each point would be timed without its own 2 ns start. The deck's vctrl source drives the ring through 1.3 kΩ and 2.2 pF, a time constant of 2.9 ns, and 3 ns after a step from 0.35 V to 0.4 V vctrl stood at 0.3825 V, with the ring at 3.13 GHz against 3.32 GHz from the point's own run (band 2 at tt, scratch copy of `benches/vco_tune.sp`, schematic). Settling each point to within 0.05% of its frequency would take about 15 ns, five time constants, against the 2 ns start it saves, so every point keeps its own run.
+- **An earlier first pause saves little of the tuning table.** A first pause that comes after the timed edges leaves every printed figure of the run as it was, since the steps up to it are the same. Band 2 at 0.35 V at tt with its first pause at 2.9 ns printed the same figures to the last digit for 2.25 s of CPU against 2.87 s. Most points of the table are timed after 4 ns, though (band 15 at 0.2 V at tt reads its edges by 6.0 ns), so with the point below in the same band as a lower bound on the frequency the pause would cut 3.6%, 1.4% and 8.6% of the table's simulated time at tt, ss and ff (from the committed fits). That is about 1% of the bench, and it would restamp every fit, so the deck is unchanged.
+- **Saving only the timed vectors changed nothing.** A `.save` of ck0, p0, vdd_ring and the four supply currents gave the same figures and no CPU change beyond the machine's spread (one run of each, bands 2 and 15 at tt).
 
 ## Pump bench from operating points
 
