@@ -23,11 +23,17 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export ASAP7_USE_VT = RVT LVT
 
 # FLOORPLAN
-export CORE_UTILIZATION = 50
+# At 50% and a density of 0.60 the router needed a stubborn-tile pass to clear its last three violations, 2 of
+# its 6 minutes. At 40% and 0.50 it routes clean in four passes with the same slack.
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 
 # REPAIR
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
+
+# ROUTING
+# The layout routes clean in four passes. A layout that has not converged by the tenth fails on its count at once.
+export DETAILED_ROUTE_END_ITERATION = 10
