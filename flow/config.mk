@@ -23,8 +23,8 @@ export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 export ASAP7_USE_VT = RVT LVT
 
 # FLOORPLAN
-# At 50% and a density of 0.60 the router needed a stubborn-tile pass to clear its last three violations, 2 of
-# its 6 minutes. At 40% and 0.50 it routes clean in four passes with the same slack.
+# At 50% and a density of 0.60 the router needed a stubborn-tile pass to clear its last three violations, a
+# third of its time. At 40% and 0.50 it routes clean in four passes with the same slack.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
