@@ -385,14 +385,14 @@ The logic goes through the kit's stock OpenROAD flow for asap7 (`flow/run.sh`, `
 
 | Item | Value |
 |---|---|
-| die | 30.16 × 30.16 µm, 676 µm² of core, 399 µm² of cells (59%) |
-| cells | 316 flip-flops, 1831 combinational, 506 repair buffers, 286 of them LVT |
+| die | 32.98 × 32.98 µm, 827 µm² of core, 397 µm² of cells (48%) |
+| cells | 320 flip-flops, 1762 combinational, 535 repair buffers, 308 of them LVT |
 | router violations | 0 |
-| worst setup slack, slow corner | +43.8 ps |
-| worst hold slack, fast corner | +21.1 ps |
-| power, flow's report with fb toggling at 2 GHz | 0.488 mW at the fast corner, 0.311 mW at the slow |
+| worst setup slack, slow corner | +51.5 ps |
+| worst hold slack, fast corner | +22.8 ps |
+| power, flow's report with fb toggling at 2 GHz | 0.504 mW at the fast corner, 0.322 mW at the slow |
 
-These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layout) in the CI run on commit 294fb9b.
+These figures come from the flow bench (`python3 -m edeclk.flow`, extracted layout) run on two cores of the shared machine on commit 608b099.
 
 ## Plots
 

@@ -10,25 +10,26 @@ The picture shows metals M2 to M7 of the routed layout from the bench run below.
 
 | Item | Value |
 |---|---|
-| die | 30.16 × 30.16 µm, square |
-| core | 676 µm², 2 µm inside the die |
-| utilisation | 50% asked, 59% after repair (399 µm² of cells) |
+| die | 32.98 × 32.98 µm, square |
+| core | 827 µm², 2 µm inside the die |
+| utilisation | 40% asked, 48% after repair (397 µm² of cells) |
+| placement density | 0.50 |
 | power grid | the platform's M1, M2, M5 and M6 grid |
 | pins | placed by the flow on M4 and M5 |
 | routing | M2 to M7, clocks from M4 |
 
 | Cells | Count | Area (µm²) |
 |---|---|---|
-| flip-flops | 316 | 119.8 |
-| combinational | 1831 | 200.0 |
-| inverters | 245 | 10.9 |
-| repair buffers (357 of them for hold) | 506 | 37.3 |
-| tie cells | 318 | 13.9 |
-| clock buffers and inverters | 64 | 10.0 |
-| taps | 241 | 7.0 |
-| fillers and decaps | 3289 | 277.1 |
+| flip-flops | 320 | 121.3 |
+| combinational | 1762 | 193.4 |
+| inverters | 241 | 11.0 |
+| repair buffers (369 of them for hold) | 535 | 39.5 |
+| tie cells | 322 | 14.1 |
+| clock buffers and inverters | 66 | 10.0 |
+| taps | 266 | 7.8 |
+| fillers and decaps | 4010 | 429.9 |
 
-asap7 has no flip-flop with an asynchronous reset other than DFFASRHQNx1, so every register ties its set input high (the 318 tie cells), and the synchroniser's falling-edge registers take an inverted clock. 286 of the cells are LVT.
+asap7 has no flip-flop with an asynchronous reset other than DFFASRHQNx1, so every register ties its set input high (the 322 tie cells), and the synchroniser's falling-edge registers take an inverted clock. 308 of the cells are LVT. The counts come from the flow's final report of the bench run on 608b099 given under Results.
 
 ## Constraints
 
@@ -57,7 +58,9 @@ Clock groups would drop the Gray bits' skew from timing altogether, so the cross
 | adders | `ADDER_MAP_FILE` empty | the platform's map chains half adders bit by bit (530 ps on the fb count, 3.3 ns from the Gray count to the band register); yosys and abc take 450 ps and 2.4 ns |
 | threshold voltages | `ASAP7_USE_VT = RVT LVT` | with RVT alone the path below misses by 21.5 ps |
 | margins | 20 ps setup, 20 ps hold | |
-| cores | `NUM_CORES` 2 unless set | |
+| floorplan | `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.50` | the router clears the layout in four passes (Run time) |
+| detailed route | `DETAILED_ROUTE_END_ITERATION = 10` | a route that has not converged fails on its count instead of running to 64 passes |
+| cores | the cores that the benches beside it leave idle, never fewer than 2 | |
 
 The hardest path starts at the synchroniser's second stage on the falling reference edge and runs through the Gray decode and the sequencer's window subtraction into `count_middle` on the next rising edge, in half a period. The falling-edge registers also see about 50 ps more clock latency than the sequencer, through their clock inverter.
 
@@ -72,14 +75,46 @@ The hardest path starts at the synchroniser's second stage on the falling refere
 
 The bench times `6_final.odb` with the flow's `6_final.spef` (OpenRCX) and `6_final.sdc` in OpenROAD, one corner loaded at a time, clocks propagated, with `set_timing_derate -early 0.95 -late 1.05`. It fails a run where a logic cell lacks Liberty at the corner or a loaded net lacks parasitics.
 
-| Figure | Value | Corner |
-|---|---|---|
-| router violations | 0 | |
-| worst setup slack | 0.0438 ns | slow |
-| worst setup slack at fast | 0.2762 ns | fast |
-| worst hold slack | 0.0211 ns | fast |
-| worst hold slack at slow | 0.0495 ns | slow |
-| fb minimum period, no derate | 450.7 ps | both, from the flow's final report |
-| logic power | 0.488 mW | fast (0.311 mW at slow) |
+| Figure | 7d41e5a (50% core) | 608b099 (40% core) | Corner |
+|---|---|---|---|
+| router violations | 0 | 0 | |
+| worst setup slack | 0.0517 ns | 0.0515 ns | slow |
+| worst setup slack at fast | 0.2785 ns | 0.2793 ns | fast |
+| worst hold slack | 0.0228 ns | 0.0228 ns | fast |
+| worst hold slack at slow | 0.0533 ns | 0.0520 ns | slow |
+| fb minimum period, no derate | 448.4 ps | 448.5 ps | both, from the flow's final report |
+| logic power | 0.497 mW | 0.504 mW | fast (0.318 and 0.322 mW at slow) |
 
-Figures from `python3 -m edeclk.flow` with `SIGNOFF_DIR` set, one whole run in 7 min 25 s wall and 11 min 23 s CPU. The flow's own final slack, over both corners with the derate, was 43.8 ps. The power is the flow's final report at the fast Liberty corner (0.77 V, 25 C) with its default switching activity and fb toggling at 2 GHz, so it is an upper figure. In lock fb runs at 400 MHz.
+Both columns come from `python3 -m edeclk.flow` on the extracted layout, from the first pair of runs under Run time (two pinned cores, so NUM_CORES was 2), and the second pair repeated every figure. The flow's own final slack, over both corners with the derate, was 51.7 and 51.5 ps. The power is the flow's final report at the fast Liberty corner (0.77 V, 25 C) with its default switching activity and fb toggling at 2 GHz, so it is an upper figure. In lock fb runs at 400 MHz. The larger core costs 0.2 ps of setup slack and 7 µW at fast, through slightly longer wires and 11 more hold buffers (369 against 358).
+
+With fb written in ns (the planted fault flow_fb_period_in_ns, applied to a copy of 608b099) the same bench routed clean and read a setup slack of -0.3267 ns at slow and -0.1692 ns at fast, so flow_setup fails.
+
+## Run time
+
+The bench's time is almost all the stock flow's, and the detailed router takes over half of it. Every OpenROAD step first reads the Liberty of both corners at both thresholds, 20 files, which costs 6 to 8 s a step and sets the floor of the short steps below. The bench's own timing runs read one corner each and take about 5 s each.
+
+| Step (wall, s) | 7d41e5a, pair 1 | 608b099, pair 1 | 7d41e5a, pair 2 | 608b099, pair 2 |
+|---|---|---|---|---|
+| synthesis | 20 | 25 | 20 | 16 |
+| floorplan | 37 | 32 | 34 | 28 |
+| placement | 74 | 58 | 51 | 47 |
+| CTS | 18 | 18 | 18 | 19 |
+| global route | 53 | 48 | 50 | 64 |
+| detailed route | 315 | 282 | 387 | 228 |
+| fill cells, metal fill, final report, GDS | 32 | 34 | 34 | 37 |
+| bench timing at slow and fast | 9 | 11 | 10 | 11 |
+| whole bench, wall | 585 | 537 | 632 | 478 |
+| whole bench, CPU | 897 | 736 | 1025 | 739 |
+
+| Detailed route (wall, s) | 7d41e5a, pair 1 | 608b099, pair 1 | 7d41e5a, pair 2 | 608b099, pair 2 |
+|---|---|---|---|---|
+| pin access | 26 | 27 | 34 | 31 |
+| pass 1 (violations after it) | 60 (636) | 131 (703) | 79 (636) | 82 (703) |
+| pass 2 | 65 (56) | 79 (46) | 77 (56) | 74 (46) |
+| pass 3 | 39 (32) | 29 (14) | 46 (32) | 24 (14) |
+| pass 4, guide tiles | 9 (3) | 4 (0) | 15 (3) | 2 (0) |
+| pass 5, guide tiles | 0 (3) | | 0 (3) | |
+| pass 6, stubborn tiles | 102 (0) | | 123 (0) | |
+| router CPU | 526 | 374 | 648 | 355 |
+
+Each pair is two whole bench runs made one after the other on cores 6 and 7 of the shared machine, the new configuration first. Over the two pairs the new configuration took 8% and 24% less wall time and 18% and 28% less CPU. In the first pair's first pass the new run averaged 1.3 busy threads of its 2 (165 s of CPU in 131 s), because the shared cores were busy with other work, so the CPU rows are the steadier comparison. Every number of violations repeats exactly from run to run and with one thread or two.
