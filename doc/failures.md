@@ -151,6 +151,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **rst_n's bound included its own input delay.** A max delay of 30% of the period from rst_n counted the 30% input delay too, and failed by 16 ps. The bound is now one reference period.
 - **The half-cycle path from the Gray synchroniser missed by about 20 ps with the 5% derate.** The synchroniser samples on the falling reference edge, and the decoded count feeds the sequencer's window subtraction on the next rising edge. The falling-edge flip-flops (asap7 has no negative-edge flip-flop with a reset, so they take an inverted clock) see about 50 ps more clock latency than the sequencer, and a derate in the SDC did not close it (-21.5 ps). LVT cells beside RVT close it (+41.4 ps). Registering the decoded count on the rising edge would close it with RVT alone (+31.8 ps in a copy), at one more cycle on every count read, and is not done.
 - **The flow broke under a parallel make.** With `make test` running the unit tests and the sign-off side by side (`make -j2`), the jobserver flags reached the flow's own make through the environment, and the stock flow stopped at once with no rule for its floorplan SDC (clean-clone run on 15d36e2, stopped there). make test runs them one after the other again.
+- **The detailed router spent a third of its time on three violations.** At 50% core utilisation and a placement density of 0.60 the router left 3 violations after its fourth pass, and a stubborn-tile pass then took 102 of its 315 s (bench run on 7d41e5a, two cores). We tried three changes from the same synthesis, each on one core. Padding every cell by one site in detailed placement alone still needed the stubborn pass (2 violations after the fourth pass). Padding by one site in global and detailed placement at a density of 0.70 routed clean in four passes but lost 11.7 ps of setup slack (0.0400 ns at slow). Capping the routing layers at M5 instead of M7, on the 40% core, ran the first pass no faster and was stopped there. A 40% core at density 0.50 routes clean in four passes with the slack within 1.3 ps, and the flow keeps it.
 
 ## Crossings
 
