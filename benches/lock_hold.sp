@@ -123,8 +123,12 @@ Cfb fb_pin 0 0.5f
 .ic v(xdut.xbias.core_gate)={ic_bias_core_gate} v(xdut.xbias.src)={ic_bias_src} v(xdut.xbias.mirror_source)={ic_bias_mirror_source} v(xdut.xbias.diode_source)={ic_bias_diode_source} v(xdut.xbias.start)={ic_bias_start}
 .ic v(xdut.xcp.xfollow.load_n)={ic_follow_load_n} v(xdut.xcp.xfollow.tail_n)={ic_follow_tail_n} v(xdut.xcp.xfollow.load_p)={ic_follow_load_p} v(xdut.xcp.xfollow.tail_p)={ic_follow_tail_p}
 
+* The step limit is the lock run's, a fiftieth of a ring period, and the loop bench repeats a run that
+* stalls with 4 ps and then 3 ps. KLU took the whole deck from preset through the same time points and
+* Newton iterations as Sparse with a tenth less CPU.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
-.tran 1p {t_stop} 0 4p
+.options klu
+.tran 1p {t_stop} 0 {max_step}
 
 .control
 set num_threads=1

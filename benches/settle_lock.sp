@@ -121,7 +121,11 @@ Bfb fb 0 V={vdd/2}*(1+tanh({fb_sharpness}*sin(2*pi*(v(phase)-floor(v(held))-{sta
 .csparam t_closing_from={t_edge-1n}
 .csparam t_closing_to={t_edge}
 
+* The step limit is the lock run's, a fiftieth of a ring period, and the loop bench repeats a run that
+* stalls with 4 ps and then 3 ps. KLU took the whole deck from preset through the same time points and
+* Newton iterations as Sparse with a tenth less CPU.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
+.options klu
 .tran 1p {t_stop} 0 {max_step}
 
 .control

@@ -24,9 +24,9 @@ TWO_RUN_UNTRACKED = ("power_mw and the power_ split come from the last 20 cycles
                      "track_en low")
 
 
-def two_run_lock(folder, header, netlist, vdd, corner, workers, fit):
+def two_run_lock(folder, header, netlist, vdd, corner, workers, fit, start=None):
     """The settling run with behavioural ring and divider, then the whole deck started in lock with a phase step."""
-    head, response, closure, _, step = settle.settle(folder, header, netlist, vdd, corner, workers, fit)
+    head, response, closure, _, step = settle.settle(folder, header, netlist, vdd, corner, workers, fit, start)
     if head["locked_pulled_back"] != 1:
         raise measure.MeasureError("the whole deck started in lock did not take back its planted step")
     # the settling run's ring draws nothing, so the IP's power is read in lock on the whole deck

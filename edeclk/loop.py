@@ -72,7 +72,11 @@ WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 # network of a fifth of the first divider's resistance.
 STEPS_PER_RING_CYCLE = 50
 LOCK_STEP = ".tran 1p {t_stop} 0 {max_step}"
-LOCK_FINE_STEPS = (".tran 1p {t_stop} 0 4p", ".tran 1p {t_stop} 0 3p")
+FINE_LIMITS_PS = (4, 3)
+LOCK_FINE_STEPS = tuple(f".tran 1p {{t_stop}} 0 {limit}p" for limit in FINE_LIMITS_PS)
+# At ff the fiftieth stalls on node ref at the first reference edge and the 4 ps limit 0.8 ns after closing, so
+# every ff run paid its operating point and preset twice before the 3 ps repeat ran through. ff starts at 3 ps.
+START_FINE_STEP = {"ff_n40C_0v735": 2}
 USAGE = re.compile(r"^(PRESET_USAGE|TOTAL_USAGE)$|^(Transient analysis time|Accepted timepoints)\s*=\s*(\S+)")
 
 # TRACKING
@@ -270,13 +274,13 @@ class LoopBench:
                 {node: figures["closing_" + node] for node in closing})
 
     def lock_run(self, band, start_code, code, level, state, settled, cycles, max_step, track_edge=None,
-                 start_level=GAIN_LEVEL, preset_cycles=PRESET_CYCLES):
+                 start_level=GAIN_LEVEL, preset_cycles=PRESET_CYCLES, first=0):
         params = pins(band, start_code, code, level, state, cycles, track_edge, start_level, preset_cycles)
         params["max_step"] = max_step
         top = self.loop.folder / "top.spice"
         top.write_text(sensed_top(top.read_text()))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        figures, refined = simulate_lock(self.loop, params)
+        figures, refined = simulate_lock(self.loop, params, first)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         unsettled = bias_unsettled(figures, settled)
         unsettled["lock_fine_step"] = refined
@@ -285,24 +289,39 @@ class LoopBench:
         return params, t, waves, cpu, unsettled
 
 
-def simulate_lock(run, params):
-    """Figures of a lock run, and how many finer step limits it needed: a run whose time step stalls is repeated
-    from a copy of the deck with each of LOCK_FINE_STEPS in turn, and each stalled log is kept."""
-    text = (ROOT / "benches" / "loop_lock.sp").read_text()
+def simulate_stepped(run, deck, params, name, first=0):
+    """Figures of a run of deck, and how many finer step limits it needed after the one it started with.
+
+    The run starts with the deck's own LOCK_STEP line, or with LOCK_FINE_STEPS[first - 1] when first is 1 or more.
+    A run whose time step stalls is repeated from a copy of the deck with each finer limit in turn, and each
+    stalled log is kept. run.cpu_s then holds the CPU of every attempt.
+    """
+    text = (ROOT / "benches" / deck).read_text()
     if text.count(LOCK_STEP) != 1:
-        raise SimError(f"loop_lock.sp no longer holds the line '{LOCK_STEP}' once, which the finer-step repeats "
-                       "replace")
-    for refined, line in enumerate((LOCK_STEP,) + LOCK_FINE_STEPS):
-        deck = "loop_lock.sp"
+        raise SimError(f"{deck} no longer holds the line '{LOCK_STEP}' once, which the finer-step repeats replace")
+    lines = (LOCK_STEP,) + LOCK_FINE_STEPS
+    if not 0 <= first < len(lines):
+        raise SimError(f"no step limit {first} to start {deck} with")
+    spent = 0.0
+    for refined in range(first, len(lines)):
+        path = deck
         if refined:
-            deck = run.folder / f"loop_lock_step_{refined}.sp"
-            deck.write_text(text.replace(LOCK_STEP, line))
+            path = run.folder / f"{Path(deck).stem}_step_{refined}.sp"
+            path.write_text(text.replace(LOCK_STEP, lines[refined]))
         try:
-            return run.simulate(deck, params, "lock"), refined
+            figures = run.simulate(path, params, name)
+            run.cpu_s = spent + getattr(run, "cpu_s", 0.0)
+            return figures, refined - first
         except SimError:
-            if refined == len(LOCK_FINE_STEPS) or not stalled(run, "lock"):
+            spent += getattr(run, "cpu_s", 0.0)
+            if refined == len(lines) - 1 or not stalled(run, name):
                 raise
-            (run.folder / "lock_stalled.log").rename(run.folder / f"lock_stalled_{refined}.log")
+            (run.folder / f"{name}_stalled.log").rename(run.folder / f"{name}_stalled_{refined}.log")
+
+
+def simulate_lock(run, params, first=0):
+    """Figures of a lock run, and how many finer step limits it needed."""
+    return simulate_stepped(run, "loop_lock.sp", params, "lock", first)
 
 
 def usage(text):
@@ -647,8 +666,10 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
     """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them.
 
     Outside WHOLE_DECK_CORNERS a plan longer than the corner's single-run count goes to two_run(folder, header,
-    netlist, vdd, corner, workers, fit), whose answer is returned in place of the lock run's. held starts the run
-    with the trimmed code already applied, and step_s replaces the step limit, both for comparison only.
+    netlist, vdd, corner, workers, fit, start), whose answer is returned in place of the lock run's. start holds
+    the preset decks' start states when they are the logic's own (code stepped, whole preset), else None. held
+    starts the run with the trimmed code already applied, and step_s replaces the step limit, both for comparison
+    only.
     """
     fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
@@ -670,11 +691,16 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
             raise model.ModelError(f"the run of {run_cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
                                    f"that the transistor deck runs in 27 minutes of CPU at {corner}, and "
                                    f"{corner} takes no two-run route")
-        return two_run(folder, header, netlist, vdd, corner, workers, fit)
+        logic_start = not held and preset_cycles == PRESET_CYCLES
+        start = (start_code, start_gain, state, closing, settled) if logic_start else None
+        return two_run(folder, header, netlist, vdd, corner, workers, fit, start)
 
+    first = START_FINE_STEP.get(corner, 0) if step_s is None else 0
     max_step = step_limit(max(f_start, RATIO * FREF)) if step_s is None else step_s
+    if first:
+        max_step = FINE_LIMITS_PS[first - 1] * 1e-12
     params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled,
-                                                      run_cycles, max_step, edge, start_gain, preset_cycles)
+                                                      run_cycles, max_step, edge, start_gain, preset_cycles, first)
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != run_cycles:
         raise SimError(f"the lock run covered {len(response)} closed cycles of the {run_cycles} it ran")

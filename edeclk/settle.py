@@ -17,8 +17,6 @@ FREF = loop.FREF
 # BEHAVIOURAL RING AND DIVIDER
 EDGE = 20e-12                   # 10 to 90% of ck0 and fb
 TRACK = 10e-12                  # the divider's hold of the ring phase while restart is high
-# A 10 ps limit stalled the time step at tt at the first reference edge, so the limit is the whole deck's 4 ps.
-MAX_STEP = 4e-12
 
 # STEP RUN
 # The whole deck starts in lock with fb STEP off its lock point and runs until the model's response to that step
@@ -270,21 +268,23 @@ class SettleBench:
         self.settle = Run(self.folder / "settle", header, netlist, top=False)
         self.locked = Run(self.folder / "locked", header, netlist)
 
-    def settle_run(self, fit, band, start_code, code, level, state, closing_held, cycles,
-                   start_level=loop.GAIN_LEVEL):
+    def settle_run(self, fit, band, start_code, code, level, state, closing_held, cycles, max_step,
+                   start_level=loop.GAIN_LEVEL, first=0):
         """Run (a): the lock run's sequence and start state with the ring and divider behavioural."""
         params = loop.pins(band, start_code, code, level, state, cycles, start_level=start_level,
                            preset_cycles=loop.RUN_PRESET_CYCLES)
         params.update(behaviour_params(fit))
-        params["max_step"] = MAX_STEP
+        params["max_step"] = max_step
         (self.settle.folder / "ring.spice").write_text(ring_source(*ring_curve(fit, band)))
-        figures = self.settle.simulate("settle_lock.sp", params, "settle")
+        figures, refined = loop.simulate_stepped(self.settle, "settle_lock.sp", params, "settle", first)
         cpu = self.settle.cpu_s
         unsettled = loop.bias_unsettled(figures, closing_held)
+        unsettled["settle_step_limit_ps"] = max_step * 1e12
+        unsettled["settle_fine_step"] = refined
         t, waves = read_columns(self.settle.folder / "settle_wave.txt", 6)
         return params, t, waves, cpu, unsettled
 
-    def locked_run(self, band, code, settled, locked, cycles, hold_cycles=None, track=None):
+    def locked_run(self, band, code, settled, locked, cycles, max_step, hold_cycles=None, track=None, first=0):
         """Run (b): the whole transistor deck from the locked state, bias settled with the code, fb STEP off, and
         track_en rising on the closed edge that track gives for a late or an early step, or never."""
         hold_cycles = LOCKED_HOLD_CYCLES if hold_cycles is None else hold_cycles
@@ -303,6 +303,7 @@ class SettleBench:
             "pin_delay": loop.PIN_DELAY,
             "track_cycles_late": track["late"],
             "track_cycles_early": track["early"],
+            "max_step": max_step,
         }
         params.update(loop.bits(band, 4, "band"))
         params.update(loop.bits(code, 7, "code"))
@@ -312,15 +313,20 @@ class SettleBench:
         params.update({"ic_" + name: value for name, value in held.items()})
         top = self.locked.folder / "top.spice"
         top.write_text(loop.sensed_top(top.read_text()))
-        printed = self.locked.simulate("lock_hold.sp", params, "locked")
+        printed, refined = loop.simulate_stepped(self.locked, "lock_hold.sp", params, "locked", first)
+        printed["locked_fine_step"] = refined
         cpu = self.locked.cpu_s
         t, waves = read_columns(self.locked.folder / "locked_wave.txt", 8 + len(loop.GROUPS))
         return params, printed, t, waves, cpu
 
 
 # CORNER
-def settle(folder, header, netlist, vdd, corner, workers, fit=None):
-    """Both runs at one corner: figures of each, and each run's response with the model's from the same start."""
+def settle(folder, header, netlist, vdd, corner, workers, fit=None, start=None):
+    """Both runs at one corner: figures of each, and each run's response with the model's from the same start.
+
+    start is what loop.start_states gave for the logic's whole preset with the code stepped, when the lock bench
+    has already run those preset decks.
+    """
     if fit is None:
         fit, cal = loop.search(folder / "blocks", header, netlist, vdd, corner, workers)
     else:
@@ -329,8 +335,9 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
         raise model.ModelError(f"calibration fails: band {cal.band}, counts {cal.counts}, code {cal.code}")
     level = loop.start_level(fit, cal)
     presets = loop.LoopBench(folder, header, netlist, vdd)
-    start_code, start_gain, state, closing, closing_held = loop.start_states(presets, cal.code, level,
-                                                                             preset_cycles=loop.RUN_PRESET_CYCLES)
+    if start is None:
+        start = loop.start_states(presets, cal.code, level, preset_cycles=loop.RUN_PRESET_CYCLES)
+    start_code, start_gain, state, closing, closing_held = start
 
     # the behavioural ring starts exactly on the fit, so the plan needs no frequency scale
     f_start = fit.freq(cal.band, closing["vctrl"])
@@ -346,11 +353,21 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     run_cycles = locked_cycles if track is None else max(locked_cycles, max(track.values()) + loop.TRACK_CYCLES)
     settled = presets.preset_state(cal.code, level)
 
+    # STEP LIMITS
+    # Both runs take the lock run's limit, a fiftieth of a ring period or the finer limit that the corner starts
+    # with, and repeat a run that stalls with the finer limits. The step run's ring starts in lock.
+    first = loop.START_FINE_STEP.get(corner, 0)
+    settle_step = loop.step_limit(max(f_start, RATIO * FREF))
+    locked_step = loop.step_limit(RATIO * FREF)
+    if first:
+        settle_step = locked_step = loop.FINE_LIMITS_PS[first - 1] * 1e-12
+
     bench = SettleBench(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(bench.settle_run, fit, cal.band, start_code, cal.code, level, state, closing_held,
-                               cycles, start_gain)
-        stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, run_cycles, track=track)
+                               cycles, settle_step, start_gain, first)
+        stepping = pool.submit(bench.locked_run, cal.band, cal.code, settled, locked, run_cycles, locked_step,
+                               track=track, first=first)
         params, t, waves, settle_cpu, unsettled = settling.result()
         locked_params, printed, t_locked, locked_waves, locked_cpu = stepping.result()
 
@@ -389,6 +406,8 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None):
     figures, step_response, step_closure = locked_analyse(locked_params, printed, t_locked, locked_waves, vdd,
                                                           step_cycles_run, run_cycles)
     head["locked_planned_cycles"] = locked_cycles
+    head["locked_step_limit_ps"] = locked_params["max_step"] * 1e12
+    head["locked_fine_step"] = printed["locked_fine_step"]
     head.update(figures)
     if track is not None:
         head.update(track_analyse(printed, t_locked, locked_waves, vdd, run_cycles))

@@ -476,7 +476,19 @@ def test_lock_hands_a_long_plan_to_the_two_run_route(monkeypatch, tmp_path):
         calls.append(args)
         return "settled"
     assert loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, two_run=two_run) == "settled"
-    assert calls == [(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, fit)]
+    assert [call[:7] for call in calls] == [(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, fit)]
+    # the preset decks' start states go along, so the settling run does not run them again
+    start_code, start_level, state, closing, closing_held = calls[0][7]
+    assert start_code == 0 and start_level == loop.GAIN_LEVEL
+    assert state == {name: 0.35 for name in loop.PRESET_NODES} and closing == closing_held
+    assert closing["vctrl"] == 0.356
+
+
+def test_lock_hands_no_start_to_the_two_run_route_for_a_held_code(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"] + 1)
+    calls = []
+    loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, two_run=lambda *args: calls.append(args), held=True)
+    assert calls[0][7] is None
 
 
 def test_lock_never_takes_the_two_run_route_at_tt(monkeypatch, tmp_path):
@@ -499,9 +511,28 @@ def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path)
     monkeypatch.setattr(loop, "LoopBench", Recording)
     with pytest.raises(Ran):
         loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)
-    band, start_code, code, level, state, settled, cycles, max_step, edge, start_level, preset_cycles = runs[0]
+    band, start_code, code, level, state, settled, cycles, max_step, edge, start_level, preset_cycles, first = runs[0]
     assert (cycles, edge) == (70 + loop.TRACK_CYCLES + 1, 70)
-    assert max_step == pytest.approx(1 / (50 * 3.2e9))
+    assert max_step == pytest.approx(1 / (50 * 3.2e9)) and first == 0
+
+
+def test_lock_starts_ff_at_the_limit_that_runs_through(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, 60)
+    runs = []
+
+    class Recording(FakeLoopBench):
+        def lock_run(self, *args):
+            runs.append(args)
+            raise Ran
+    monkeypatch.setattr(loop, "LoopBench", Recording)
+    with pytest.raises(Ran):
+        loop.lock(tmp_path, "h", "n", 0.735, "ff_n40C_0v735", 1)
+    max_step, first = runs[0][7], runs[0][-1]
+    assert loop.START_FINE_STEP["ff_n40C_0v735"] == first == 2 and max_step == pytest.approx(3e-12)
+    # a limit given for comparison runs as given
+    with pytest.raises(Ran):
+        loop.lock(tmp_path, "h", "n", 0.735, "ff_n40C_0v735", 1, step_s=5e-12)
+    assert runs[1][7] == 5e-12 and runs[1][-1] == 0
 
 
 def test_lock_fails_on_a_run_shorter_than_its_plan(monkeypatch, tmp_path):
@@ -602,6 +633,38 @@ def test_lock_run_fails_when_every_step_limit_stalls_or_on_another_error(tmp_pat
             raise SimError("broken")
     with pytest.raises(SimError, match="broken"):
         loop.simulate_lock(Broken(), {})
+
+
+def test_lock_run_can_start_at_a_finer_step(tmp_path):
+    run, calls = stalling_run(tmp_path, 0)
+    assert loop.simulate_lock(run, {}, first=1) == ({"closing_vbn": 0.37}, 0)
+    assert loop.LOCK_FINE_STEPS[0] in calls[0] and loop.LOCK_STEP not in calls[0]
+    run, calls = stalling_run(tmp_path, 1)
+    assert loop.simulate_lock(run, {}, first=1) == ({"closing_vbn": 0.37}, 1)
+    assert loop.LOCK_FINE_STEPS[1] in calls[1]
+    assert (tmp_path / "lock_stalled_1.log").exists()
+    with pytest.raises(SimError, match="no step limit"):
+        loop.simulate_lock(run, {}, first=3)
+
+
+def test_stepped_run_counts_the_cpu_of_every_attempt(tmp_path):
+    run, _ = stalling_run(tmp_path, 1)
+    spent = iter([7.0, 5.0])
+    simulate = run.simulate
+
+    def timed(deck, params, name):
+        run.cpu_s = next(spent)
+        return simulate(deck, params, name)
+    run.simulate = timed
+    assert loop.simulate_stepped(run, "lock_hold.sp", {}, "locked") == ({"closing_vbn": 0.37}, 1)
+    assert run.cpu_s == 12.0
+    assert (tmp_path / "lock_hold_step_1.sp").exists() and (tmp_path / "locked_stalled_0.log").exists()
+
+
+@pytest.mark.parametrize("deck", ["lock_hold.sp", "settle_lock.sp"])
+def test_two_run_decks_hold_the_step_line_that_the_retry_replaces(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert text.count(loop.LOCK_STEP) == 1 and not any(line in text for line in loop.LOCK_FINE_STEPS)
 
 
 def test_preset_deck_holds_the_step_line_that_the_retry_replaces():

@@ -540,3 +540,30 @@ def test_sensed_top_fails_on_an_unknown_block_a_missing_supply_or_group():
         loop.sensed_top("\n".join(line for line in text.splitlines() if not line.startswith("Xtrack")))
     with pytest.raises(SimError, match="no whole subcircuit"):
         loop.sensed_top(text.replace(".ends", ""))
+
+
+# STEP LIMIT
+def test_step_run_takes_the_lock_runs_limit_and_repeats_a_stall(tmp_path, monkeypatch):
+    decks = []
+
+    class Stalling:
+        folder = tmp_path
+
+        def simulate(self, deck, params, name):
+            decks.append((deck, params["max_step"]))
+            self.cpu_s = 10.0
+            if len(decks) == 1:
+                (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+                raise SimError("stalled")
+            return {"planted_ps": 250.0}
+
+    (tmp_path / "top.spice").write_text((ROOT / "circuits" / "edeclk.sp").read_text())
+    bench = object.__new__(settle.SettleBench)
+    bench.locked = Stalling()
+    monkeypatch.setattr(settle, "read_columns", lambda path, count: (np.zeros(4), [np.zeros(4)] * count))
+    state = {name: 0.35 for name in loop.PRESET_NODES}
+    locked = {"vctrl": 0.38, "zero": 0.38, "lock_point": 1e-12}
+    params, printed, _, _, cpu = bench.locked_run(2, 36, state, locked, 30, loop.step_limit(3.2e9))
+    assert params["max_step"] == pytest.approx(6.25e-12)
+    assert decks[0][0] == "lock_hold.sp" and loop.LOCK_FINE_STEPS[0] in decks[1][0].read_text()
+    assert printed["locked_fine_step"] == 1 and cpu == 20.0
