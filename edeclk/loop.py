@@ -195,10 +195,16 @@ def closed_cycles(planned_errors):
     return cycles
 
 
-def planned_responses(fit, band, code, closing, f_start, scale=1.0):
-    """The model's phase errors from the closing state at every restart lag."""
-    return [model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag, MODEL_HORIZON,
-                              freq_scale=scale)[0] for lag in restart_lags(f_start, fit.divider_delay_s)]
+def planned_responses(fit, band, code, closing, f_start, scale=1.0, longer_than=None):
+    """The model's phase errors from the closing state at every restart lag, or up to the first lag whose plan is
+    longer than longer_than closed cycles, since the plan is the longest of them."""
+    responses = []
+    for lag in restart_lags(f_start, fit.divider_delay_s):
+        responses.append(model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag,
+                                           MODEL_HORIZON, freq_scale=scale)[0])
+        if longer_than is not None and closed_cycles(responses[-1]) > longer_than:
+            break
+    return responses
 
 
 def plan(fit, band, code, closing, f_start, scale=1.0, responses=None):
@@ -682,7 +688,10 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
 
     # the model plans the run from the closing state and the divider's restart at the measured start frequency
     scale = f_start / fit.freq(cal.band, closing["vctrl"])
-    responses = planned_responses(fit, cal.band, cal.code, closing, f_start, scale)
+    # A lag whose plan the whole deck cannot run settles the route, and the two-run route plans afresh.
+    route_only = corner not in WHOLE_DECK_CORNERS + TRACK_RUN_CORNERS and two_run is not None
+    responses = planned_responses(fit, cal.band, cal.code, closing, f_start, scale,
+                                  SINGLE_RUN_CYCLES.get(corner) if route_only else None)
     cycles = plan(fit, cal.band, cal.code, closing, f_start, scale, responses)
     edge = track_edge(responses) if corner in TRACK_RUN_CORNERS else None
     run_cycles = cycles if edge is None else max(cycles, edge + TRACK_CYCLES + 1)

@@ -484,6 +484,23 @@ def test_lock_hands_a_long_plan_to_the_two_run_route(monkeypatch, tmp_path):
     assert closing["vctrl"] == 0.356
 
 
+def test_lock_plans_one_lag_past_the_single_run_count_before_the_two_run_route(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"] + 1)
+    calls = []
+    monkeypatch.setattr(loop.model, "closed_loop", lambda *args, **kwargs: calls.append(args) or (np.zeros(10),
+                                                                                                  np.zeros(10)))
+    assert loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, two_run=lambda *args: "settled") == "settled"
+    assert len(calls) == 1
+    # a plan the whole deck runs takes every lag
+    fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"])
+    calls.clear()
+    monkeypatch.setattr(loop.model, "closed_loop", lambda *args, **kwargs: calls.append(args) or (np.zeros(10),
+                                                                                                  np.zeros(10)))
+    with pytest.raises(Ran):
+        loop.lock(tmp_path, "h", "n", 0.665, "ss_125C_0v665", 1, two_run=lambda *args: "settled")
+    assert len(calls) == loop.RESTART_PHASES + 1
+
+
 def test_lock_hands_no_start_to_the_two_run_route_for_a_held_code(monkeypatch, tmp_path):
     fake_lock(monkeypatch, loop.SINGLE_RUN_CYCLES["ss_125C_0v665"] + 1)
     calls = []
