@@ -33,6 +33,7 @@ LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delt
                 ("closed edge on which track_en rises", "track_edge_cycle", "{:.0f}"),
                 ("vtrack's move with track_en high (mV)", "track_vtrack_move_mv", "{:+.3f}"),
                 ("phase error with track_en high, greatest (ps)", "track_error_max_ps", "{:.1f}"),
+                ("step limit of the settling run (ps)", "settle_step_limit_ps", "{:.2f}"),
                 ("CPU time of the settling run (s)", "settle_cpu_s", "{:.0f}"),
                 ("model agreement of the settling run, not the row's figure (%)", "settle_step_error_pct",
                  "{:.1f}"),
@@ -43,6 +44,7 @@ LOCK_FIGURES = (("band", "band", "{:.0f}"), ("gain count difference", "gain_delt
                 ("step left at the end of the run started in lock (ps)", "locked_end_offset_ps", "{:+.1f}"),
                 ("step pulled back (1)", "locked_pulled_back", "{:.0f}"),
                 ("model agreement (%)", "step_error_pct", "{:.1f}"),
+                ("step limit of the run started in lock (ps)", "locked_step_limit_ps", "{:.2f}"),
                 ("CPU time of the run started in lock (s)", "locked_cpu_s", "{:.0f}"))
 
 RELOCK_FIGURES = (("relock, ratio 6 to 8, to within 25 ps (us)", "relock_us", "{:.2f}"),

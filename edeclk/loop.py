@@ -58,10 +58,11 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # the same deck's CPU time moved by a tenth with the machine's load. With the 4 ps limit the lock runs of the
 # clean-clone CI run on 1ddeee1 took 8.95, 9.96 and 8.26 s a reference cycle at tt, ss and ff. The step limit of
 # a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt, and ss takes as many steps
-# a cycle with it. At ff it stalls at the first reference edge, so ff runs with the 4 ps repeat.
+# a cycle with it. ff runs at 3 ps (START_FINE_STEP), which took 1.18 times the Newton iterations a cycle of the
+# 4 ps limit in the same ff run on 7d41e5a.
 # At these corners the lock run is always the whole deck from preset, and a longer run fails.
 # Elsewhere a longer plan takes the two-run route with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 186, "ss_125C_0v665": 163, "ff_n40C_0v735": 162}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 186, "ss_125C_0v665": 163, "ff_n40C_0v735": 131}
 WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 
 # STEP LIMIT
