@@ -131,9 +131,13 @@ Cfb fb_pin 0 0.5f
 
 * The step limit is a fiftieth of a ring period at the calibrated band's frequency. That limit stalled at ff at the
 * first reference edge and at tt after 109 closed cycles, so the loop bench repeats a run that stalls with a 4 ps
-* limit and then with 3 ps, which ran past the PFD's first reset after closing at ff.
+* limit and then with 3 ps, which ran past the PFD's first reset after closing at ff. ff starts at 3 ps, since 4 ps
+* stalls there too, 0.8 ns after closing.
 * Gates alone load the driven pins, so their sources carry only gate leakage, which needs the wider abstol and vntol to converge.
+* KLU takes the same time points as Sparse with a tenth less CPU. The ring starts from its operating point, so its
+* phase at restart follows the solver's rounding, and the plan covers every phase.
 .option method=trap rshunt=1e9 abstol=1e-10 vntol=1e-5
+.options klu
 .tran 1p {t_stop} 0 {max_step}
 .csparam t_split={t_edge}
 
