@@ -152,7 +152,7 @@ The bench now takes about half its CPU time in wall time. On an idle machine the
 
 The `loop` bench takes its band, pump code and closing level from the model's calibration, so the two benches agree. The closing level is whichever of the preset level and the preset level plus or minus the gain step counts nearest the target. The lock run (`benches/loop_lock.sp`) closes the loop as the logic closes it. The logic's sequence starts from the state the gain measurement leaves, settled by `benches/loop_preset.sp` with the pump code 0 and preset at the upper gain level. The logic's pins change 100 ps after a reference edge: the trimmed code and the closing level are applied 32 reference cycles before restart falls, pfd_en rises one cycle before it, and restart and preset fall together, with the gain level a cycle later, so the first edge the PFD compares is the one on which the divider restarts and fb's start phase is the divider's restart as built (about 0.8 to 0.9 ns late). The bench prints how far vbn, vbpr and vdump still are at closing from a preset run that held the code (unsettled_vbn_mv and the like). The run lasts the model's plan from the measured closing state: the cycles until the model's response stays within 12.5 ps, stretched by a fifth, plus the 20-cycle lock window, taken as the longest over the ring's phase when restart falls, which moves fb's first edge by a ring cycle and the plan at tt from 59 to 77 cycles. The bench prints planned_cycles, start_plan_cycles (the plan from the run's own measured start) and closed_cycles, and fails if the run is shorter than either plan or the model does not settle within 2000 cycles. Phase error is read at the PFD inputs, pairing fb and reference edges in order as the PFD does, the start frequency from ck0 while preset holds, and power from the IP's own supply while locked, with the spine stages and the logic's pin load on a separate bench supply.
 
-At tt the lock run is always the whole transistor deck from preset. At ss and ff a plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU takes the specification's two-run route, and at tt a run longer than that fails. The counts are 186, 163 and 162 closed cycles at tt, ss and ff after the 34 cycles before closing, from the CPU per cycle of the clean-clone CI run on 1ddeee1 (8.95, 9.96 and 8.26 s with the 4 ps limit) scaled by the CPU of the present step limit against the 4 ps limit (0.82 at tt, measured beside it, and ss takes as many time steps a cycle with the new limit, 413 against 426). At ff the new limit stalls at the first reference edge (a short run at ff on 1bd1d9f stopped at 0.47 ns, and one of 24 closed cycles on 87469ce ran through on its 4 ps repeat at 637 steps a cycle), so ff runs with the 4 ps repeat, which ran the ff lock runs before, at its old CPU per cycle. The tt run of 171 closed cycles then takes about 1510 of its 1620 s. A run whose time step stalls is repeated with the 4 ps limit and then with 3 ps, and the bench prints how many repeats it needed as lock_fine_step. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. The bench prints which run each figure comes from, and `edeclk/datasheet.py` builds each lock row's Source cell at each corner from those lines. In the clean-clone CI run on 31c040b, ss took this route with 203 planned cycles and read 3.32 ps of lock error from the settling run (1491 s of CPU) and 3.21% of step error from the step run (1346 s).
+At tt the lock run is always the whole transistor deck from preset. At ss and ff a plan longer than the closed cycles that the whole deck runs in 27 minutes of CPU takes the specification's two-run route, and at tt a run longer than that fails. The counts are 186, 163 and 131 closed cycles at tt, ss and ff after the 34 cycles before closing, from the CPU per cycle of the clean-clone CI run on 1ddeee1 (8.95, 9.96 and 8.26 s with the 4 ps limit) scaled by the CPU of the step limit that each corner runs with against the 4 ps limit (0.82 at tt, measured beside it, ss takes as many time steps a cycle with the new limit, 413 against 426, and ff's 3 ps took 1.18 times the Newton iterations a cycle of 4 ps in one ff run on 7d41e5a). At ff the new limit stalls on node ref at the first reference edge and the 4 ps limit 0.8 ns after closing, so the ff run starts at 3 ps and runs once (Design failures, Loop bench at ss and ff). The tt run of 171 closed cycles takes about 1510 of its 1620 s. A run whose time step stalls is repeated with each finer limit in turn, 4 ps and then 3 ps, and the bench prints the limit it started with as lock_step_limit_ps and how many repeats it needed as lock_fine_step. The settling run (`benches/settle_lock.sp`, `edeclk/settle.py`) keeps reference buffer, PFD, bias, pump and filter as transistors and replaces the ring and divider with a phase integrator on the corner's fitted tuning curve and a counter with the fitted divider delay, and runs the whole plan from the same start in the logic's order, from the lock run's own preset states. lock_error_ps and the start figures come from it. Its own comparison with the model is printed apart as settle_step_error_pct, because its ring and divider are the model's fits. Beside it, the whole transistor deck (`benches/lock_hold.sp`) starts in the model's lock (vctrl and lock point of the model run from the same closing state, printed as model_locked_vctrl_v and model_lock_point_ps beside the settling run's own) with a planted phase step of 250 ps and runs until the model's response to that step has settled to 12.5 ps, stretched by a fifth. step_error_pct compares it with the model's response to the same step, and the run must show exactly 8 ring cycles in every fb period and the step pulled back (the locked_ figures). power_mw comes from its last 20 cycles. Both runs take the lock run's step limit, a fiftieth of a ring period (6.25 ps at ss), with the same finer repeats, and solve with KLU (settle_step_limit_ps, settle_fine_step, locked_step_limit_ps and locked_fine_step). The bench prints which run each figure comes from, and `edeclk/datasheet.py` builds each lock row's Source cell at each corner from those lines. In the clean-clone CI run on 31c040b, ss took this route with 203 planned cycles and read 3.32 ps of lock error from the settling run (1491 s of CPU) and 3.21% of step error from the step run (1346 s).
 
 At tt the lock run carries on past the reference edge on which the logic raises locked. That edge comes from the model's lock detector on the model's planned response, and it must be the same at every restart lag. The bench checks that the detector on the run's own fb edges gives the same edge (track_logic_edge_cycle). track_en rises 100 ps after the edge, and the run lasts at least 41 closed cycles past it. The bench prints the edge (track_edge_cycle), vtrack's move from the first whole cycle after the release to the end (track_vtrack_move_mv, after the reset switch's own kick, track_release_step_mv), whether every cycle's mean vtrack stepped the way vctrl's offset from vdd/2 asks, whether every fb period after the edge held exactly 8 ring cycles (track_counts_exact) and the greatest phase error after the edge (track_error_max_ps), and fails if vtrack moves the wrong way, a count is not exact, that error exceeds 25 ps or power was read before track_en rose. step_error_pct compares only the cycles before the edge. lock_error_ps and power_mw come from the last 20 cycles, with track_en high and the gain-step mirrors off, and the same run splits power by block through a 0 V sense source in each block's supply lead of a copy of the top level (power_ring_mw and the like), because ngspice probes the terminal currents of top-level instances only. The bench also prints the CPU time and time steps a reference cycle before closing and after it (loop_preset_cpu_per_cycle_s, loop_closed_cpu_per_cycle_s and the like).
 
@@ -171,6 +171,42 @@ The lock run was made cheaper rather than shorter, and the step limit is what wa
 - (a) The step limit is a fiftieth of a ring period at the calibrated band's frequency, or at the start frequency where that is higher (3.307 GHz at tt, so 6.05 ps). Neither run stalled, so neither took the 3 ps repeat. The time steps fell by a third, but each took 5.1 Newton iterations against 4.2 with the 4 ps limit, so the CPU fell by 18%. Its closed part took 16.0 s a cycle, and the whole run of 34 + 171 cycles 2811 s, which scales to about 1220 s on the CI machine.
 - (b) The whole deck's preset part costs as much a cycle as its closed part, while the preset deck runs the same 32 cycles without the ring in seconds, so the lock run was started from the preset deck's state four cycles before closing, plus two for the ring, which saves 28 of 205 cycles. Its start was the same apart from the ring's phase at restart, which the plan covers: closing vctrl 0.39750 against 0.39741 V, start 820 against 868 ps, 3.32% against 3.27% fast, and from cycle 80 on its error stayed within 0.6 ps on average of the run with the whole preset. But its closed part took 10.2 Newton iterations a step against 5.1, 28.1 s a cycle, and it stalled on node ref 109 closed cycles after closing (doc/failures.md). It was not kept, and `--preset-cycles` runs it for comparison.
 - (c) Timing restart so that fb's first edge lands on the compared reference edge was studied in the model only, on the committed fits, from the model's own closing state over the 17 restart lags and with the lock point 15 ps either side for relock and the locked flag, without the tracking onset. It was not adopted. With restart as built (fb 0.69 to 1.09 ns late) the plans are 164, 203 and 104 closed cycles at tt, ss and ff, relock 2.645, 2.740 and 2.505 µs and the locked flag 2.652 µs at every corner. With fb on the edge (±0.16 ns over the ring's phase) the plans are 155, 218 and 100, relock 2.625, 2.772 and 2.495 µs, and with restart on the reference's falling edge (fb 0.17 to 0.56 ns early) 149, 223 and 96, and 2.612, 2.783 and 2.487 µs. The locked flag does not move, because its windows open on the first fb edge whatever its phase. The plans are set by the ring's frequency error at closing (3.3% fast at tt), not by the start phase, so ss runs longer, and a start within 160 ps would no longer meet the lock_typical row's start of at least 250 ps off.
+
+At ss and ff the loop bench paid for runs that the route did not need. At ff the lock run stalled at the fiftieth and then at 4 ps after the whole preset, and ran through only at 3 ps. At ss the two runs of the two-run route held a 4 ps limit that the lock run no longer used, the settling run ran the lock run's two preset decks again, and the plan that sent ss to the route made 16 model runs of 2000 cycles more than the decision needed. Now ff starts at 3 ps, both runs at ss take the lock run's limit and solve with KLU, and the preset states and the route decision are shared. Each bench ran as `signoff sim signoff/edeclk.toml loop --corner NAME` on 7d41e5a and then on a8d8d4c, whose ss route is that of the branch's later commits (at ff on a8d8d4c as `python3 -m edeclk.lock --corner ff_n40C_0v735 --workers 1`, whose header and cells are the same). The runs followed one another on a machine that other jobs kept at a load of 6 to 9 on 8 cores, so the Newton iterations, which the load does not move, are given too. Each ngspice run's CPU comes from a timing wrapper around ngspice, except the ff characterisation on 7d41e5a, which comes from its run folders' file times, and the bench's from its own process, all on the schematic.
+
+| CPU (s) | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|
+| characterisation, 47 runs at ss and 42 at ff | 249 | 268 | about 245 | 247 |
+| preset decks and ring run | 71 (6 runs) | 37 (4 runs) | 27 | 28 |
+| the bench's own process (model runs, analysis) | 94 | 50 | about 47 | 37 |
+| settling run | 865 | 524 | | |
+| its Newton iterations | 406,837 | 276,617 | | |
+| run started in lock | 778 | 481 | | |
+| its Newton iterations | 241,644 | 170,057 | | |
+| lock run stalled at the fiftieth, at 0.31 ns | | | 13.5 | |
+| lock run stalled at 4 ps, at 86.0 ns | | | 419 | |
+| lock run at 3 ps | | | 1626 | 1432 |
+| its Newton iterations | | | 485,850 | 485,850 |
+| whole bench | 2057 | 1362 | 2214 | 1745 |
+
+The stalled and 3 ps lock runs at ff on 7d41e5a are timed by ngspice's own clock, which read 8% above the bench's CPU for the three together (loop_cpu_s 1895 s). Every figure at ff is the same as before except lock_step_limit_ps (3 against 5.898) and lock_fine_step (0 against 2), since the run is the 3 ps repeat of before. At ss the figures of the preset decks, the plan and the calibration are the same to the digit, and those of the two runs moved as below. The step limit moved the free-running ring's frequency in the run started in lock by 549 ppm, which the correction counts as drift over 80 cycles, so locked_correction_ps moved by 107 ps while the end offset stayed within 2.3 ps of before. step_error_pct rose by half a point and lock_error_ps fell by 0.09 ps, both far inside their limits of 20% and 25 ps.
+
+| Figure at ss | before | after |
+|---|---|---|
+| lock_error_ps | 3.317 | 3.232 |
+| start_error_ps | 845.8 | 846 |
+| settle_step_error_pct | 1.793 | 1.731 |
+| settle_lock_point_ps | -2.471 | -2.334 |
+| step_error_pct | 3.205 | 3.721 |
+| locked_free_freq_error_ppm | 200 | 748.6 |
+| locked_start_offset_ps | -247.7 | -247.4 |
+| locked_end_offset_ps | 3.616 | 1.384 |
+| locked_correction_ps | 291.3 | 398.4 |
+| locked_vctrl_step_mv | -2.278 | -2.314 |
+| power_mw | 1.096 | 1.096 |
+| unsettled_vbpr_mv | 0.86 | 0.859 |
+
+Run side by side, the first 94 reference cycles of the ss settling run (60 after closing, the deck and start of the runs above) took 203 s of CPU on a8d8d4c against 327 s on 7d41e5a, with 109,735 Newton iterations against 161,256, and the run started in lock, to 31.5 cycles after its step, took 226 s against 348 s, with 80,695 Newton iterations against 114,556. Of the two changes, the step limit moved these figures. The run started in lock on a8d8d4c, repeated with Sparse in place of KLU, took 39,203 time points against 39,204 and 0.3% fewer Newton iterations, and its phase error stayed within 0.14 ps of the KLU run's at every closed edge, with the same end offset to 0.001 ps and the same power. Its free-running ring read 672 ppm against 749 ppm, so the step limit made most of the move in locked_free_freq_error_ppm. At tt the lock run from preset now solves with KLU too. The whole tt deck on KLU, from the start state of the loop bench at tt on 7d41e5a, read lock_error_ps 5.574 against 5.531, step_error_pct 2.326 against 2.229, the same power and tracking onset, and a start error of 996 against 868 ps, because the ring's phase at restart follows the solver's rounding (Design failures, Loop bench at ss and ff). The loop bench at ff on de6d3dd, with KLU in the lock run, read lock_error_ps 1.415 against 1.422, step_error_pct 3.982 against 4.068 and start_error_ps 837.1 against 801.9, with every other figure as on a8d8d4c, in 1748 s of CPU (lock run 1414 s, run after the others). Side by side, the first 44 reference cycles of the ff deck at 3 ps took 443 s on KLU against 451 s on Sparse, with the same time points and 2.5% more Newton iterations from KLU's own start, so KLU saves about a tenth at tt and 2% at ff.
 
 The `pump` bench runs each of a seed's nine blocks (three levels, three codes) as its own transient from an operating point. A block starts from its DC state with the clocks low, the PFD enabled with both flip-flops cleared and the filter held at the level through 1 Ω, which is the state in which hundreds of reference cycles of settling ended before, because the replica's bias settles with a time constant of up to 50 cycles at ss. Every node starts near the nominal point of the same block, from which ngspice finds a seed's point in a few Newton iterations. The nominal points come from runs without mismatch, each found from the block's point with the PFD in reset and the nodes that clearing moves set to their cleared levels, since gmin stepping put the enabled PFD's reset loop at mid-rail. A start with UP or DN high, the PFD's reset asserted, or vbn or vbp more than 0.1 V from the nominal point fails the bench. The run holds that state for 100 ns with steps of up to 5 ns and prints the largest move of the bias, replica and dump nodes over it as settle_drift_mv, which shows a start that is not a steady state of the transient. Both clocks come from one source waveform through a reference buffer each, so fb reaches the PFD pins a buffer skew of about 1 ps from the reference. They rise once, on the measured edge, 1.2 ns after the hold is released, and stay high. A block whose time step stalls runs again with 1 ns steps, and the bench prints how many did as fine_step_runs. The net charge into the filter over the measured cycle is C1·Δv(zero) + C2·Δv(vctrl), and the UP and DN currents are the drain currents of the enabled legs' sources just before the next edge, read while the switches steer them to the dump node at the filter's voltage. A net DN charge is cancelled by lagging fb further at the UP current and a net UP charge by leading it at the DN current, so the static phase error is the skew less the charge over that current. The skew is the median over the seed's nine blocks. The last block at each level (the least code) runs on for an idle window of 8 cycles that reads the leakage into the filter. Each seed draws its own threshold offsets through its own `.option seed`, which takes the place of the corner header's, because ngspice keeps the first seed option it reads.
 
@@ -208,7 +244,7 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt over 30 seeds, with a worst seed 4.3% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step). The always-on mirrors spread about as much. Larger and longer devices in the branch are the next attempt.
 - The pump DC study at ff. `make pump-dc` stalls on the bias start node at the sink's steering edge in 6 of the first 14 seeds at ff, so its 30-seed tables at ff are not made on the current circuits.
-- CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, tt takes the two-run route with both runs side by side, and the faulted blocks bench runs through, but the pump bench at ff repeats about half its seeds with 1 ns settling steps, and the whole run is bound by its total CPU on the 8 cores.
+- CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, the faulted blocks bench runs through and the loop bench at ss and ff no longer pays for stalled or over-fine runs (The benches), but the pump bench at ff repeats about half its seeds with 1 ns settling steps, tt locks the whole deck from preset, and the whole run is bound by its total CPU on the 8 cores. A clean-clone CI run has not been made since.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
 

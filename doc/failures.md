@@ -252,3 +252,8 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 186 closed cycles at tt.
 - **The pump bench's preset deck lost a parameter.** The late start reads the preset deck's state at t_late, which the pump bench, sharing `benches/loop_preset.sp`, does not set, and the pump bench's own test of the parameters that deck reads failed. The deck now sets t_late to 0 ahead of the bench's parameters, which replace it, and only the loop bench reads the late state.
 - **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. That run also took 10.2 Newton iterations a step against 5.1 in the run with the whole preset, so the late start is no longer the lock run's default. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
+
+## Loop bench at ss and ff
+
+- **The ff lock run paid its start three times.** With the fiftieth of a ring period (5.90 ps) the whole deck at ff stopped at 0.31 ns on node ref, at the first reference edge, and its 4 ps repeat stopped at 86.0 ns on node ref, 0.8 ns after closing, after the whole preset. Only the 3 ps repeat ran through (`signoff sim signoff/edeclk.toml loop --corner ff_n40C_0v735` on 7d41e5a, schematic). By ngspice's own clock the two stalled attempts took 13.5 and 419 s and the 3 ps run 1626 s, 8% more together than the lock run's 1895 s of CPU. The ff run now starts at 3 ps and runs once. On a8d8d4c it ran through with the same 485,850 Newton iterations and every figure of before, and the bench took 1745 s of CPU against 2214 s (run one after the other, not side by side). A repeat that carries on from where the run stalled would keep the cheaper limits for most of the run, but ngspice 45 cannot change the step limit of a paused transient, so it was not tried.
+- **KLU moved the ring's phase at restart in the lock run from preset.** The first 30 closed cycles of the tt lock deck (the deck and start state of the loop bench at tt on 7d41e5a, run to 160 ns, schematic) took 440 s of CPU with `.options klu` against 489 s with Sparse beside it, with the same 27,332 time points, 0.5% more Newton iterations and the same closing state to six digits. But the ring, which starts from its operating point, had its first ck0 edge 97 ps later, so fb's first compared edge came 996 ps late against 868 ps and the closed cycles differed by up to 129 ps, and the short run could not show the lock error. The whole tt deck on KLU (same deck, 1239 s of CPU, not beside the Sparse run's 1463 s) read lock_error_ps 5.574 against 5.531, step_error_pct 2.326 against 2.229 (against the model refitted from that bench's own block runs), the same power to four digits and the same tracking onset except track_error_max_ps 10.16 against 9.94, and its last 20 cycles lay within 0.05 ps of the Sparse run's. The plan covers every phase of the ring at restart, so every lock deck now uses KLU, and the start figures at tt and ff follow the solver's rounding.
