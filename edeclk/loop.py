@@ -58,10 +58,11 @@ MODEL_HORIZON = 2000               # reference cycles of the planning model
 # the same deck's CPU time moved by a tenth with the machine's load. With the 4 ps limit the lock runs of the
 # clean-clone CI run on 1ddeee1 took 8.95, 9.96 and 8.26 s a reference cycle at tt, ss and ff. The step limit of
 # a fiftieth of a ring period took 0.82 times the CPU of the 4 ps limit beside it at tt, and ss takes as many steps
-# a cycle with it. At ff it stalls at the first reference edge, so ff runs with the 4 ps repeat.
+# a cycle with it. ff runs at 3 ps (START_FINE_STEP), which took 1.18 times the Newton iterations a cycle of the
+# 4 ps limit in the same ff run on 7d41e5a.
 # At these corners the lock run is always the whole deck from preset, and a longer run fails.
 # Elsewhere a longer plan takes the two-run route with behavioural ring and divider.
-SINGLE_RUN_CYCLES = {"tt_25C_0v70": 186, "ss_125C_0v665": 163, "ff_n40C_0v735": 162}
+SINGLE_RUN_CYCLES = {"tt_25C_0v70": 186, "ss_125C_0v665": 163, "ff_n40C_0v735": 131}
 WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 
 # STEP LIMIT
@@ -72,7 +73,11 @@ WHOLE_DECK_CORNERS = ("tt_25C_0v70",)
 # network of a fifth of the first divider's resistance.
 STEPS_PER_RING_CYCLE = 50
 LOCK_STEP = ".tran 1p {t_stop} 0 {max_step}"
-LOCK_FINE_STEPS = (".tran 1p {t_stop} 0 4p", ".tran 1p {t_stop} 0 3p")
+FINE_LIMITS_PS = (4, 3)
+LOCK_FINE_STEPS = tuple(f".tran 1p {{t_stop}} 0 {limit}p" for limit in FINE_LIMITS_PS)
+# At ff the fiftieth stalls on node ref at the first reference edge and the 4 ps limit 0.8 ns after closing, so
+# every ff run paid its operating point and preset twice before the 3 ps repeat ran through. ff starts at 3 ps.
+START_FINE_STEP = {"ff_n40C_0v735": 2}
 USAGE = re.compile(r"^(PRESET_USAGE|TOTAL_USAGE)$|^(Transient analysis time|Accepted timepoints)\s*=\s*(\S+)")
 
 # TRACKING
@@ -191,10 +196,16 @@ def closed_cycles(planned_errors):
     return cycles
 
 
-def planned_responses(fit, band, code, closing, f_start, scale=1.0):
-    """The model's phase errors from the closing state at every restart lag."""
-    return [model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag, MODEL_HORIZON,
-                              freq_scale=scale)[0] for lag in restart_lags(f_start, fit.divider_delay_s)]
+def planned_responses(fit, band, code, closing, f_start, scale=1.0, longer_than=None):
+    """The model's phase errors from the closing state at every restart lag, or up to the first lag whose plan is
+    longer than longer_than closed cycles, since the plan is the longest of them."""
+    responses = []
+    for lag in restart_lags(f_start, fit.divider_delay_s):
+        responses.append(model.closed_loop(fit, RATIO, band, code, closing["vctrl"], closing["zero"], lag,
+                                           MODEL_HORIZON, freq_scale=scale)[0])
+        if longer_than is not None and closed_cycles(responses[-1]) > longer_than:
+            break
+    return responses
 
 
 def plan(fit, band, code, closing, f_start, scale=1.0, responses=None):
@@ -270,13 +281,13 @@ class LoopBench:
                 {node: figures["closing_" + node] for node in closing})
 
     def lock_run(self, band, start_code, code, level, state, settled, cycles, max_step, track_edge=None,
-                 start_level=GAIN_LEVEL, preset_cycles=PRESET_CYCLES):
+                 start_level=GAIN_LEVEL, preset_cycles=PRESET_CYCLES, first=0):
         params = pins(band, start_code, code, level, state, cycles, track_edge, start_level, preset_cycles)
         params["max_step"] = max_step
         top = self.loop.folder / "top.spice"
         top.write_text(sensed_top(top.read_text()))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        figures, refined = simulate_lock(self.loop, params)
+        figures, refined = simulate_lock(self.loop, params, first)
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         unsettled = bias_unsettled(figures, settled)
         unsettled["lock_fine_step"] = refined
@@ -285,24 +296,39 @@ class LoopBench:
         return params, t, waves, cpu, unsettled
 
 
-def simulate_lock(run, params):
-    """Figures of a lock run, and how many finer step limits it needed: a run whose time step stalls is repeated
-    from a copy of the deck with each of LOCK_FINE_STEPS in turn, and each stalled log is kept."""
-    text = (ROOT / "benches" / "loop_lock.sp").read_text()
+def simulate_stepped(run, deck, params, name, first=0):
+    """Figures of a run of deck, and how many finer step limits it needed after the one it started with.
+
+    The run starts with the deck's own LOCK_STEP line, or with LOCK_FINE_STEPS[first - 1] when first is 1 or more.
+    A run whose time step stalls is repeated from a copy of the deck with each finer limit in turn, and each
+    stalled log is kept. run.cpu_s then holds the CPU of every attempt.
+    """
+    text = (ROOT / "benches" / deck).read_text()
     if text.count(LOCK_STEP) != 1:
-        raise SimError(f"loop_lock.sp no longer holds the line '{LOCK_STEP}' once, which the finer-step repeats "
-                       "replace")
-    for refined, line in enumerate((LOCK_STEP,) + LOCK_FINE_STEPS):
-        deck = "loop_lock.sp"
+        raise SimError(f"{deck} no longer holds the line '{LOCK_STEP}' once, which the finer-step repeats replace")
+    lines = (LOCK_STEP,) + LOCK_FINE_STEPS
+    if not 0 <= first < len(lines):
+        raise SimError(f"no step limit {first} to start {deck} with")
+    spent = 0.0
+    for refined in range(first, len(lines)):
+        path = deck
         if refined:
-            deck = run.folder / f"loop_lock_step_{refined}.sp"
-            deck.write_text(text.replace(LOCK_STEP, line))
+            path = run.folder / f"{Path(deck).stem}_step_{refined}.sp"
+            path.write_text(text.replace(LOCK_STEP, lines[refined]))
         try:
-            return run.simulate(deck, params, "lock"), refined
+            figures = run.simulate(path, params, name)
+            run.cpu_s = spent + getattr(run, "cpu_s", 0.0)
+            return figures, refined - first
         except SimError:
-            if refined == len(LOCK_FINE_STEPS) or not stalled(run, "lock"):
+            spent += getattr(run, "cpu_s", 0.0)
+            if refined == len(lines) - 1 or not stalled(run, name):
                 raise
-            (run.folder / "lock_stalled.log").rename(run.folder / f"lock_stalled_{refined}.log")
+            (run.folder / f"{name}_stalled.log").rename(run.folder / f"{name}_stalled_{refined}.log")
+
+
+def simulate_lock(run, params, first=0):
+    """Figures of a lock run, and how many finer step limits it needed."""
+    return simulate_stepped(run, "loop_lock.sp", params, "lock", first)
 
 
 def usage(text):
@@ -647,8 +673,10 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
     """Figures of one corner, the transistor response, and the fit, calibration and closing state behind them.
 
     Outside WHOLE_DECK_CORNERS a plan longer than the corner's single-run count goes to two_run(folder, header,
-    netlist, vdd, corner, workers, fit), whose answer is returned in place of the lock run's. held starts the run
-    with the trimmed code already applied, and step_s replaces the step limit, both for comparison only.
+    netlist, vdd, corner, workers, fit, start), whose answer is returned in place of the lock run's. start holds
+    the preset decks' start states when they are the logic's own (code stepped, whole preset), else None. held
+    starts the run with the trimmed code already applied, and step_s replaces the step limit, both for comparison
+    only.
     """
     fit, cal = search(folder / "blocks", header, netlist, vdd, corner, workers)
     if cal.cal_fail:
@@ -661,7 +689,10 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
 
     # the model plans the run from the closing state and the divider's restart at the measured start frequency
     scale = f_start / fit.freq(cal.band, closing["vctrl"])
-    responses = planned_responses(fit, cal.band, cal.code, closing, f_start, scale)
+    # A lag whose plan the whole deck cannot run settles the route, and the two-run route plans afresh.
+    route_only = corner not in WHOLE_DECK_CORNERS + TRACK_RUN_CORNERS and two_run is not None
+    responses = planned_responses(fit, cal.band, cal.code, closing, f_start, scale,
+                                  SINGLE_RUN_CYCLES.get(corner) if route_only else None)
     cycles = plan(fit, cal.band, cal.code, closing, f_start, scale, responses)
     edge = track_edge(responses) if corner in TRACK_RUN_CORNERS else None
     run_cycles = cycles if edge is None else max(cycles, edge + TRACK_CYCLES + 1)
@@ -670,11 +701,16 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
             raise model.ModelError(f"the run of {run_cycles} closed cycles exceeds the {SINGLE_RUN_CYCLES[corner]} "
                                    f"that the transistor deck runs in 27 minutes of CPU at {corner}, and "
                                    f"{corner} takes no two-run route")
-        return two_run(folder, header, netlist, vdd, corner, workers, fit)
+        logic_start = not held and preset_cycles == PRESET_CYCLES
+        start = (start_code, start_gain, state, closing, settled) if logic_start else None
+        return two_run(folder, header, netlist, vdd, corner, workers, fit, start)
 
+    first = START_FINE_STEP.get(corner, 0) if step_s is None else 0
     max_step = step_limit(max(f_start, RATIO * FREF)) if step_s is None else step_s
+    if first:
+        max_step = FINE_LIMITS_PS[first - 1] * 1e-12
     params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled,
-                                                      run_cycles, max_step, edge, start_gain, preset_cycles)
+                                                      run_cycles, max_step, edge, start_gain, preset_cycles, first)
     figures, response, closure = analyse(params, t, waves, vdd)
     if len(response) != run_cycles:
         raise SimError(f"the lock run covered {len(response)} closed cycles of the {run_cycles} it ran")
