@@ -918,6 +918,8 @@ def main(argv=None):
             return 1
         return 0
 
+    # Below the loop bench's lock runs, the longest single jobs, and above the pump bench's seeds
+    os.nice(5)
     try:
         corner, folder, header, netlist, vdd = bench_corner(args.corner, args.dir)
     except SimError as failure:
