@@ -516,9 +516,8 @@ def test_lock_never_takes_the_two_run_route_at_tt(monkeypatch, tmp_path):
     assert "tt_25C_0v70" in loop.WHOLE_DECK_CORNERS and "tt_25C_0v70" in loop.TRACK_RUN_CORNERS
 
 
-def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path):
-    fake_lock(monkeypatch, 60)
-    monkeypatch.setattr(loop, "track_edge", lambda responses: 70)
+def recorded_lock_runs(monkeypatch):
+    """The arguments of each lock run that loop.lock starts, which then stops it."""
     runs = []
 
     class Recording(FakeLoopBench):
@@ -526,6 +525,13 @@ def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path)
             runs.append(args)
             raise Ran
     monkeypatch.setattr(loop, "LoopBench", Recording)
+    return runs
+
+
+def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path):
+    fake_lock(monkeypatch, 60)
+    monkeypatch.setattr(loop, "track_edge", lambda responses: 70)
+    runs = recorded_lock_runs(monkeypatch)
     with pytest.raises(Ran):
         loop.lock(tmp_path, "h", "n", 0.7, "tt_25C_0v70", 1)
     band, start_code, code, level, state, settled, cycles, max_step, edge, start_level, preset_cycles, first = runs[0]
@@ -535,13 +541,7 @@ def test_lock_carries_the_tracked_run_past_the_track_edge(monkeypatch, tmp_path)
 
 def test_lock_starts_ff_at_the_limit_that_runs_through(monkeypatch, tmp_path):
     fake_lock(monkeypatch, 60)
-    runs = []
-
-    class Recording(FakeLoopBench):
-        def lock_run(self, *args):
-            runs.append(args)
-            raise Ran
-    monkeypatch.setattr(loop, "LoopBench", Recording)
+    runs = recorded_lock_runs(monkeypatch)
     with pytest.raises(Ran):
         loop.lock(tmp_path, "h", "n", 0.735, "ff_n40C_0v735", 1)
     max_step, first = runs[0][7], runs[0][-1]
