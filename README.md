@@ -15,15 +15,15 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From clean-clone CI run on 31c040b.
+From clean-clone CI run on f94771b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.383 |  |  | 18.62 | whole deck started in lock, schematic |
-| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | settling run, behavioural ring and divider |
-| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | settling run, behavioural ring and divider at tt_25C_0v70 and ss_125C_0v665, whole transistor deck from preset, schematic at ff_n40C_0v735 |
-| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against the whole deck started in lock, schematic at tt_25C_0v70 and ss_125C_0v665, model against the whole transistor deck from preset, schematic at ff_n40C_0v735 |
-| static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
+| power | at most 20 | mW | 1.384 |  |  | 18.62 | whole transistor deck from preset, schematic |
+| lock_typical | at most 25 | ps | 5.574 |  |  | 19.43 | whole transistor deck from preset, schematic |
+| lock_corners | at most 25 | ps | 5.574 | 3.232 | 1.415 | 19.43 | whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, settling run, behavioural ring and divider at ss_125C_0v665 |
+| model_agreement | at most 20 | % | 2.326 | 3.721 | 3.982 | 16.02 | model against the whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, model against the whole deck started in lock, schematic at ss_125C_0v665 |
+| static_phase | at most 25 | ps | 9.479 | 9.944 | 10.76 | 14.24 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
@@ -38,7 +38,7 @@ From clean-clone CI run on 31c040b.
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0517 |  |  | 0.0517 | extracted layout |
+| flow_setup | at least 0 | ns | 0.0515 |  |  | 0.0515 | extracted layout |
 | flow_hold | at least 0 | ns | 0.0228 |  |  | 0.0228 | extracted layout |
 | locked_flag | at most 3 | us | 2.652 | 2.652 | 2.652 | 0.3475 | model with the logic's sequence |
 | drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
@@ -47,7 +47,7 @@ From clean-clone CI run on 31c040b.
 | drift_phase_margin | at least 55 | deg | 64.13 | 58.87 | 56.5 | 1.496 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone, started 07:42 UTC on 2026-12-25) ended SIGNOFF FAIL, held by one fault: cp_leg32_half_fins gave no bandwidth_low figure at ss, because its faulted blocks bench exited non-zero when the model's relock did not settle within its 2 µs run, although that bench printed 5.07 MHz (the faulted tt and ff benches printed 4.95 and 6.10 MHz and the other three faults were caught). The commit after it prints an unsettled relock as the run's length, a failing lower bound of 4.33 µs there, instead of failing the bench, and the landing's CI run is the first whole run of that. In its spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5 (6.01 MHz before the filter's gain-step branch raised the ff gain steps by 2.2%). Its spec phase took 3674 s and the faults phase 2264 s, because a standalone loop bench at tt and a pump bench at ff shared the machine for its first 35 minutes, so its time is not comparable with the release run on fe7e236 (3275 s) and stays on the pending list. In that run the lock rows at tt and ss came from the settling run with behavioural ring and divider, as their Source cells say, and tt now locks on the whole transistor deck from preset (The benches). At tt the step run carried on with track_en high for 40 cycles and read power in lock with the gain-step mirrors and the tracking reset divider off, 1.383 mW against 2.01 mW before.
+That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone of f94771b, 17:01 to 17:42 UTC on 2026-12-25, nothing else on the machine for its first 38 minutes) ended SIGNOFF OPEN in 2458 s of wall time: unit tests 13 s, spec phase 1502 s and faults phase 941 s. In the spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5. Each of the four faults was caught: cp_leg32_half_fins failed bandwidth_low at every corner (4.95 to 6.10 MHz), and bank6_bits_crossed failed quadrature at tt alone (8.08 ps), so the quadrature fault is now bank6_left_out (Open items), which no whole run has judged yet. At tt the lock rows, power and model agreement come from one run of the whole transistor deck from preset (1191 s of CPU, 171 closed cycles, track_en raised on cycle 130), at ff from the same kind of run, and at ss from the two-run route, as their Source cells say. signoff printed an error under drift_bandwidth_low, because it reads each of the row's out_of_reach records in the locked limits as the name of a file and finds none (Open items).
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
@@ -261,7 +261,8 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt over 30 seeds, with a worst seed 4.3% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step). The always-on mirrors spread about as much. Larger and longer devices in the branch are the next attempt.
 - The pump DC study at ff. `make pump-dc` stalls on the bias start node at the sink's steering edge in 6 of the first 14 seeds at ff, so its 30-seed tables at ff are not made on the current circuits.
-- CI's wall time. The release run on fe7e236 took 3275 s against the 45 minutes. The pump bench now takes about half its former CPU, the faulted blocks bench runs through and the loop bench at ss and ff no longer pays for stalled or over-fine runs (The benches), but the pump bench at ff repeats about half its seeds with 1 ns settling steps, tt locks the whole deck from preset, and the whole run is bound by its total CPU on the 8 cores. A clean-clone CI run has not been made since.
+- The quadrature fault at ss. Each fault must fail its row at every corner, but the phases bench tunes to 3.2 GHz in band 0 at ss, where every band line is off. bank6_left_out (bank 6 left out of the ring) reads 9.84 and 12.28 ps at tt and ff but 4.77 ps at ss against 6, and the two other slips tried are in `doc/failures.md` (Quadrature fault).
+- The out_of_reach records of drift_bandwidth_low. signoff reads each record in the locked limits as the name of a file, which its help does not say, and the lock gives them as sentences, so the clean-clone CI run on f94771b printed "there is no file first attempt, ..." under the row. The row stays open on `signoff/pending`, and a release cannot count it as out of reach until the records name files. The locked limits are not the project's to change.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
 

@@ -137,7 +137,7 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The gain waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. The wait of 96 cycles after a write also covers the tracking capacitor's reset, which brings vtrack from either end of its usable range to within 2 mV of its reset level in 221 ns at ss (`benches/track_reset.sp`), and with the search's settling gives 256 ns from track_en's fall to the first count. From a ratio write, counting the write's three cycles, the loop closes 931 cycles (2.33 µs) later. The relock figure below adds the closed loop's settling to 25 ps with the tracking onset, and STATUS.locked and track_en rise 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on 31c040b. Model with the logic's sequence, fitted to the schematic's block runs.
+From clean-clone CI run on f94771b. Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -150,56 +150,58 @@ From clean-clone CI run on 31c040b. Model with the logic's sequence, fitted to t
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on 31c040b. Transistor schematic. At ff_n40C_0v735 every figure comes from one run of the whole transistor deck from preset, as the logic closes the loop. At tt_25C_0v70 and ss_125C_0v665 the start and lock figures come from the settling run with behavioural ring and divider, and the model agreement, power and the figures started in lock from the whole transistor deck started in lock with a planted phase step.
+From clean-clone CI run on f94771b. Transistor schematic. At tt_25C_0v70 and ff_n40C_0v735 every figure comes from one run of the whole transistor deck from preset, as the logic closes the loop. At ss_125C_0v665 the start and lock figures come from the settling run with behavioural ring and divider, and the model agreement, power and the figures started in lock from the whole transistor deck started in lock with a planted phase step.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
 | band | 2 | 0 | 4 |
-| gain count difference | not printed | not printed | 45 |
+| gain count difference | 49 | not printed | 45 |
 | pump code | 50 | 40 | 54 |
 | closing level, gain steps from the preset level | +1 | -1 | +0 |
-| ring frequency at the closing level, from 3.2 GHz (%) | +3.31 | -2.87 | +5.85 |
-| start phase error (ps) | 730 | 846 | 834 |
-| two-run route (1) or one run of the whole deck (not printed) | 1 | 1 | not printed |
+| ring frequency at the closing level, from 3.2 GHz (%) | +3.27 | -2.87 | +5.85 |
+| start phase error (ps) | 996 | 846 | 837 |
+| two-run route (1) or one run of the whole deck (not printed) | not printed | 1 | not printed |
 | planned reference cycles | 164 | 203 | 104 |
-| closed reference cycles | 164 | 203 | 104 |
+| closed reference cycles | 171 | 203 | 104 |
 | vbn from its level settled with the code, at closing (mV) | -0.55 | -0.60 | -0.40 |
 | vbpr from its level settled with the code, at closing (mV) | +0.68 | +0.86 | +0.40 |
 | vdump from its level settled with the code, at closing (mV) | -0.45 | +0.37 | -0.01 |
-| phase error over the last 20 cycles (ps) | 8.9 | 3.3 | 1.2 |
+| phase error over the last 20 cycles (ps) | 5.6 | 3.2 | 1.4 |
 | locked control voltage (V) | 0.380 | 0.281 | 0.337 |
 | supply power in lock (mW) | 1.38 | 1.10 | 1.93 |
-| step limit of the lock run (ps) | not printed | not printed | not printed |
-| CPU time of the lock run (s) | not printed | not printed | 2268 |
-| CPU time a reference cycle before closing (s) | not printed | not printed | not printed |
-| CPU time a closed reference cycle (s) | not printed | not printed | not printed |
+| step limit of the lock run (ps) | 6.05 | not printed | 3.00 |
+| CPU time of the lock run (s) | 1191 | not printed | 1312 |
+| CPU time a reference cycle before closing (s) | 5.63 | not printed | 9.28 |
+| CPU time a closed reference cycle (s) | 5.87 | not printed | 9.62 |
 | closed edge on which track_en rises | 130 | not printed | not printed |
 | vtrack's move with track_en high (mV) | +0.105 | not printed | not printed |
-| phase error with track_en high, greatest (ps) | 5.4 | not printed | not printed |
-| CPU time of the settling run (s) | 1221 | 1491 | not printed |
-| model agreement of the settling run, not the row's figure (%) | 2.1 | 1.8 | not printed |
-| reference cycles started in lock | 68 | 80 | not printed |
-| ring cycles per fb period started in lock, least | 8 | 8 | not printed |
-| ring cycles per fb period started in lock, most | 8 | 8 | not printed |
-| planted phase step started in lock (ps) | +249.7 | -247.7 | not printed |
-| step left at the end of the run started in lock (ps) | -9.7 | +3.6 | not printed |
-| step pulled back (1) | 1 | 1 | not printed |
-| model agreement (%) | 1.2 | 3.2 | 4.0 |
-| CPU time of the run started in lock (s) | 2665 | 1346 | not printed |
+| phase error with track_en high, greatest (ps) | 10.2 | not printed | not printed |
+| step limit of the settling run (ps) | not printed | 6.25 | not printed |
+| CPU time of the settling run (s) | not printed | 464 | not printed |
+| model agreement of the settling run, not the row's figure (%) | not printed | 1.7 | not printed |
+| reference cycles started in lock | not printed | 80 | not printed |
+| ring cycles per fb period started in lock, least | not printed | 8 | not printed |
+| ring cycles per fb period started in lock, most | not printed | 8 | not printed |
+| planted phase step started in lock (ps) | not printed | -247.4 | not printed |
+| step left at the end of the run started in lock (ps) | not printed | +1.4 | not printed |
+| step pulled back (1) | not printed | 1 | not printed |
+| model agreement (%) | 2.3 | 3.7 | 4.0 |
+| step limit of the run started in lock (ps) | not printed | 6.25 | not printed |
+| CPU time of the run started in lock (s) | not printed | 438 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From clean-clone CI run on 31c040b.
+From clean-clone CI run on f94771b.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
-| power | at most 20 | mW | 1.383 |  |  | 18.62 | whole deck started in lock, schematic |
-| lock_typical | at most 25 | ps | 8.879 |  |  | 16.12 | settling run, behavioural ring and divider |
-| lock_corners | at most 25 | ps | 8.879 | 3.317 | 1.222 | 16.12 | settling run, behavioural ring and divider at tt_25C_0v70 and ss_125C_0v665, whole transistor deck from preset, schematic at ff_n40C_0v735 |
-| model_agreement | at most 20 | % | 1.154 | 3.205 | 3.95 | 16.05 | model against the whole deck started in lock, schematic at tt_25C_0v70 and ss_125C_0v665, model against the whole transistor deck from preset, schematic at ff_n40C_0v735 |
-| static_phase | at most 25 | ps | 9.446 | 9.943 | 10.75 | 14.25 | transistors, schematic |
+| power | at most 20 | mW | 1.384 |  |  | 18.62 | whole transistor deck from preset, schematic |
+| lock_typical | at most 25 | ps | 5.574 |  |  | 19.43 | whole transistor deck from preset, schematic |
+| lock_corners | at most 25 | ps | 5.574 | 3.232 | 1.415 | 19.43 | whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, settling run, behavioural ring and divider at ss_125C_0v665 |
+| model_agreement | at most 20 | % | 2.326 | 3.721 | 3.982 | 16.02 | model against the whole transistor deck from preset, schematic at tt_25C_0v70 and ff_n40C_0v735, model against the whole deck started in lock, schematic at ss_125C_0v665 |
+| static_phase | at most 25 | ps | 9.479 | 9.944 | 10.76 | 14.24 | transistors, schematic |
 | quadrature | at most 6 | ps | 3.599 | 3.904 | 3.361 | 2.096 | transistors, schematic |
 | range_low | at most 1.6 | GHz | 0.6145 | 0.3809 | 1.072 | 0.5284 | transistors, schematic |
 | range_high | at least 3.2 | GHz | 5.681 | 4.265 | 7.264 | 1.065 | transistors, schematic |
@@ -214,7 +216,7 @@ From clean-clone CI run on 31c040b.
 | logic_unreachable | at least 1 |  | 1 |  |  | 0 | RTL around the model |
 | logic_reset | at most 0 |  | 0 |  |  | 0 | RTL |
 | flow_routing | at most 0 |  | 0 |  |  | 0 | routed layout |
-| flow_setup | at least 0 | ns | 0.0517 |  |  | 0.0517 | extracted layout |
+| flow_setup | at least 0 | ns | 0.0515 |  |  | 0.0515 | extracted layout |
 | flow_hold | at least 0 | ns | 0.0228 |  |  | 0.0228 | extracted layout |
 | locked_flag | at most 3 | us | 2.652 | 2.652 | 2.652 | 0.3475 | model with the logic's sequence |
 | drift_unlocked | at most 0 |  | 0 | 0 | 0 | 0 | model with ring runs on the schematic |
@@ -230,21 +232,21 @@ Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz agai
 The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
 
 <!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
-From clean-clone CI run on 31c040b. Transistor schematic with mismatch.
+From clean-clone CI run on f94771b. Transistor schematic with mismatch.
 
 | Pump bench, 30 seeds | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
-| static phase error, worst over seeds, codes and levels (ps) | 9.45 | 9.94 | 10.75 |
+| static phase error, worst over seeds, codes and levels (ps) | 9.48 | 9.94 | 10.76 |
 | worst seed | 11 | 5 | 11 |
 | its control voltage (V) | 0.350 | 0.200 | 0.367 |
 | its pump code | 33 | 24 | 33 |
-| worst at the least code (ps) | -9.01 | -9.94 | -10.11 |
+| worst at the least code (ps) | -9.05 | -9.94 | -10.14 |
 | unit current over seeds, least (uA) | 1.127 | 1.233 | 1.077 |
 | unit current over seeds, greatest (uA) | 1.408 | 1.412 | 1.448 |
 | filter leakage (nA) | -18.1 | -20.9 | -20.1 |
 | design target (ps) | 15 | 15 | 15 |
 | seeds | 30 | 30 | 30 |
-| CPU time (s) | 2102 | 1787 | 2958 |
+| CPU time (s) | 582 | 487 | 655 |
 <!-- end of generated pump -->
 
 ## Doubled wire loads
@@ -285,7 +287,7 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on 31c040b. Model estimate from simulated sensitivities and device noise.
+From clean-clone CI run on f94771b. Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -300,7 +302,7 @@ From clean-clone CI run on 31c040b. Model estimate from simulated sensitivities 
 A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
 
 <!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on 31c040b. Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
+From clean-clone CI run on f94771b. Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
 
 | Jitter at 3.2 GHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -345,7 +347,7 @@ A calibrated loop keeps its band and pump code while the die's supply and temper
 We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current. The blocks bench runs these cases at its own corner. `make drift` writes the same cases for the three corners with the ring and tracking path check into `doc/drift.md`, whose table was made on de6656f, before the faster preset and the bias change, so its figures differ from those below.
 
 <!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on 31c040b. Model with ring and pump runs on the schematic at the moved conditions.
+From clean-clone CI run on f94771b. Model with ring and pump runs on the schematic at the moved conditions.
 
 | Calibration held, supply and temperature moved | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -362,7 +364,7 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt lock run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started in lock and carried on past its planted step, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.
+From clean-clone CI run on f94771b. Transistor schematic, the whole deck from preset, carried on past the edge on which the logic raises locked, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.
 
 | Block, 3.2 GHz in lock (mW) | tt_25C_0v70 |
 |---|---|
@@ -373,7 +375,7 @@ From clean-clone CI run on 31c040b. Transistor schematic, the whole deck started
 | PFD | 0.016 |
 | bias, pump and filter | 0.619 |
 | tracking path | 0.001 |
-| analog IP, sum | 1.383 |
+| analog IP, sum | 1.384 |
 | track_en high over the window (1) | 1 |
 <!-- end of generated power -->
 

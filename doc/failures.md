@@ -261,3 +261,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 - **The ff lock run paid its start three times.** With the fiftieth of a ring period (5.90 ps) the whole deck at ff stopped at 0.31 ns on node ref, at the first reference edge, and its 4 ps repeat stopped at 86.0 ns on node ref, 0.8 ns after closing, after the whole preset. Only the 3 ps repeat ran through (`signoff sim signoff/edeclk.toml loop --corner ff_n40C_0v735` on 7d41e5a, schematic). By ngspice's own clock the two stalled attempts took 13.5 and 419 s and the 3 ps run 1626 s, 8% more together than the lock run's 1895 s of CPU. The ff run now starts at 3 ps and runs once. On a8d8d4c it ran through with the same 485,850 Newton iterations and every figure of before, and the bench took 1745 s of CPU against 2214 s (run one after the other, not side by side). A repeat that carries on from where the run stalled would keep the cheaper limits for most of the run, but ngspice 45 cannot change the step limit of a paused transient, so it was not tried.
 - **KLU moved the ring's phase at restart in the lock run from preset.** The first 30 closed cycles of the tt lock deck (the deck and start state of the loop bench at tt on 7d41e5a, run to 160 ns, schematic) took 440 s of CPU with `.options klu` against 489 s with Sparse beside it, with the same 27,332 time points, 0.5% more Newton iterations and the same closing state to six digits. But the ring, which starts from its operating point, had its first ck0 edge 97 ps later, so fb's first compared edge came 996 ps late against 868 ps and the closed cycles differed by up to 129 ps, and the short run could not show the lock error. The whole tt deck on KLU (same deck, 1239 s of CPU, not beside the Sparse run's 1463 s) read lock_error_ps 5.574 against 5.531, step_error_pct 2.326 against 2.229 (against the model refitted from that bench's own block runs), the same power to four digits and the same tracking onset except track_error_max_ps 10.16 against 9.94, and its last 20 cycles lay within 0.05 ps of the Sparse run's. The plan covers every phase of the ring at restart, so every lock deck now uses KLU, and the start figures at tt and ff follow the solver's rounding.
+
+## Quadrature fault
+
+- **The quadrature fault was caught at tt alone.** With bank 6's band1 and band2 lines crossed, the phases bench read 8.08 ps at tt but 3.90 ps at ss and 5.75 ps at ff (faults phase of the clean-clone CI run on f94771b). The bench tunes to 3.2 GHz in band 0 at ss, where every band line is off, so no slip in a bank's band lines can show there. The fault is now bank 6 left out of the ring, which reads 9.84 / 4.77 / 12.28 ps at tt / ss / ff, because in band 0 a bank adds only its switches' off-state load. Moving the bank to p7 gave 15.56 and 19.45 ps at tt and ff, but at ss the bench found the spacings still moving after its settling time and printed nothing, and crossing stage 2's vctrl and vtrack pins moved the spacings by under 1 ps (each a patch on a copy of f04a42d, `signoff sim signoff/edeclk.toml phases` at the three corners, schematic). A fault that fails at ss is still open on the pending list.
