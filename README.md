@@ -148,7 +148,7 @@ On 7d41e5a the bench spent its CPU at tt as below (`python3 -m edeclk.blocks --c
 
 The model's plant asks the fitted tuning curves for one frequency and KVCO at a time, over a million times in an onset run, and scipy's call cost about ten times the cubic it evaluates. The plant now sums the same PCHIP coefficients itself, in scipy's order, and interpolates the pump's leg levels as numpy does, so every double is the same. On the committed tt fit the seven model runs took 22.0 s of CPU against 95.6 s, run one after the other on each tree. Run side by side on one worker each, the whole bench took 990 against 1064 s at tt, 836 against 926 s at ss and 857 against 901 s at ff (4667fa0 against 7d41e5a), 5 to 10% less, and every other figure it printed was the same to six digits at the three corners. With the cp_leg32_half_fins fault the bench on 4667fa0 printed bw_min_mhz 4.949, 5.066 and 6.098 MHz at tt, ss and ff and exited 0, as before. The ring runs are now two thirds of the bench, and a third less CPU is not reached without changing what the tuning and drift runs read.
 
-The `blocks` bench puts every run into one pool of workers (`--workers`, two by default and four under signoff). With four the bench at tt printed the same 112 figures as the clean-clone CI run on f94771b in 378 s of wall time against 755 s (`signoff sim` on a copy of 1ade5c0, schematic, beside a pump study). The runs that others wait for go first: the fixed block runs, the tracking path's DC, step and reset runs and its DC run at each drift condition. The noise runs and the tracking path's ring runs start as soon as calibration at ratio 8 has the bands it searches, with the ISF run, the longest, ahead of the rest of the table. Once the fit is whole, the model's relock, locked flag and onset at each of the five ratios run in child processes of their own, each taking one worker, and the drift cases fill the tail. A drift case is made on the part of the table that its calibration needs, which gives the same band, code and lock point as the whole fit, and it keeps its ring and pump runs by their levels, so its row on the whole fit finds every run already made. The DC run at each far end of supply and temperature serves both the tracking path's drift margin and the drift cases, which each made their own before. No run is shorter and none is left out, and the stalled leg run is still repeated with the finer step. drift_cpu_s is now the CPU of the drift cases' own runs, their DC runs included, and blocks_cpu_s counts the model's child processes too.
+The `blocks` bench puts every run into one pool of workers (`--workers`, two by default and four under signoff). With four the bench at tt printed the same 112 figures as the clean-clone CI run on f94771b in 378 s of wall time against 755 s (`signoff sim` on a copy of f04a42d, schematic, beside a pump study). The runs that others wait for go first: the fixed block runs, the tracking path's DC, step and reset runs and its DC run at each drift condition. The noise runs and the tracking path's ring runs start as soon as calibration at ratio 8 has the bands it searches, with the ISF run, the longest, ahead of the rest of the table. Once the fit is whole, the model's relock, locked flag and onset at each of the five ratios run in child processes of their own, each taking one worker, and the drift cases fill the tail. A drift case is made on the part of the table that its calibration needs, which gives the same band, code and lock point as the whole fit, and it keeps its ring and pump runs by their levels, so its row on the whole fit finds every run already made. The DC run at each far end of supply and temperature serves both the tracking path's drift margin and the drift cases, which each made their own before. No run is shorter and none is left out, and the stalled leg run is still repeated with the finer step. drift_cpu_s is now the CPU of the drift cases' own runs, their DC runs included, and blocks_cpu_s counts the model's child processes too.
 
 The old bench ran the block and noise runs, then the model's figures in its own process while both workers stood idle, then the drift cases. At tt the model's figures took 459 s of wall time, and at the end of the drift cases one worker ran alone for another 31 s. Every printed figure other than the CPU and wall times was the same to six digits at tt and ss. The two benches ran one after the other, each at tt and ss at once, on a machine shared with other runs (a load of 10 to 15 on its 8 cores, which doubled a tuning run's CPU time against an idle machine), with `python3 -m edeclk.blocks --corner CORNER --workers 2` and every ngspice run timed, schematic.
 
