@@ -47,7 +47,7 @@ From clean-clone CI run on f94771b.
 | drift_phase_margin | at least 55 | deg | 64.13 | 58.87 | 56.5 | 1.496 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone of f94771b, 17:01 to 17:42 UTC on 2026-12-25, nothing else on the machine for its first 38 minutes) ended SIGNOFF OPEN in 2458 s of wall time: unit tests 13 s, spec phase 1502 s and faults phase 941 s. In the spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5. Each of the four faults was caught: cp_leg32_half_fins failed bandwidth_low at every corner (4.95 to 6.10 MHz), and bank6_bits_crossed failed quadrature at tt alone (8.08 ps), so the quadrature fault is now bank6_left_out (Open items), which no whole run has judged yet. At tt the lock rows, power and model agreement come from one run of the whole transistor deck from preset (1191 s of CPU, 171 closed cycles, track_en raised on cycle 130), at ff from the same kind of run, and at ss from the two-run route, as their Source cells say. signoff printed an error under drift_bandwidth_low, because it reads each of the row's out_of_reach records in the locked limits as the name of a file and finds none (Open items).
+That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone of f94771b, 17:01 to 17:42 UTC on 2026-12-25, nothing else on the machine for its first 38 minutes) ended SIGNOFF OPEN in 2458 s of wall time: unit tests 13 s, spec phase 1502 s and faults phase 941 s. In the spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5. Each of the four faults was caught: cp_leg32_half_fins failed bandwidth_low at every corner (4.95 to 6.10 MHz), and bank6_bits_crossed failed quadrature at tt alone (8.08 ps), because the phases bench runs band 0 at ss, where no band line is on. The quadrature fault is now stage_pullup_unit_count (each ring stage's outn pull-up drawn with 16 fins for 64), which failed the row at every corner in the phases bench alone (20.02 / 21.41 / 18.35 ps at tt / ss / ff, `doc/failures.md`, Quadrature fault); no whole run has judged it yet. At tt the lock rows, power and model agreement come from one run of the whole transistor deck from preset (1191 s of CPU, 171 closed cycles, track_en raised on cycle 130), at ff from the same kind of run, and at ss from the two-run route, as their Source cells say. signoff printed an error under drift_bandwidth_low, because it reads each of the row's out_of_reach records in the locked limits as the name of a file and finds none (Open items).
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 
@@ -261,7 +261,6 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt over 30 seeds, with a worst seed 4.3% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step). The always-on mirrors spread about as much. Larger and longer devices in the branch are the next attempt.
 - The pump DC study at ff. `make pump-dc` stalls on the bias start node at the sink's steering edge in 6 of the first 14 seeds at ff, so its 30-seed tables at ff are not made on the current circuits.
-- The quadrature fault at ss. Each fault must fail its row at every corner, but the phases bench tunes to 3.2 GHz in band 0 at ss, where every band line is off. bank6_left_out (bank 6 left out of the ring) reads 9.84 and 12.28 ps at tt and ff but 4.77 ps at ss against 6, and the two other slips tried are in `doc/failures.md` (Quadrature fault).
 - The out_of_reach records of drift_bandwidth_low. signoff reads each record in the locked limits as the name of a file, which its help does not say, and the lock gives them as sentences, so the clean-clone CI run on f94771b printed "there is no file first attempt, ..." under the row. The row stays open on `signoff/pending`, and a release cannot count it as out of reach until the records name files. The locked limits are not the project's to change.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.

@@ -264,4 +264,4 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 ## Quadrature fault
 
-- **The quadrature fault was caught at tt alone.** With bank 6's band1 and band2 lines crossed, the phases bench read 8.08 ps at tt but 3.90 ps at ss and 5.75 ps at ff (faults phase of the clean-clone CI run on f94771b). The bench tunes to 3.2 GHz in band 0 at ss, where every band line is off, so no slip in a bank's band lines can show there. The fault is now bank 6 left out of the ring, which reads 9.84 / 4.77 / 12.28 ps at tt / ss / ff, because in band 0 a bank adds only its switches' off-state load. Moving the bank to p7 gave 15.56 and 19.45 ps at tt and ff, but at ss the bench found the spacings still moving after its settling time and printed nothing, and crossing stage 2's vctrl and vtrack pins moved the spacings by under 1 ps (each a patch on a copy of f04a42d, `signoff sim signoff/edeclk.toml phases` at the three corners, schematic). A fault that fails at ss is still open on the pending list.
+- **The quadrature fault was caught at tt alone.** With bank 6's band1 and band2 lines crossed, the phases bench read 8.08 ps at tt but 3.90 ps at ss and 5.75 ps at ff (faults phase of the clean-clone CI run on f94771b). The bench tunes to 3.2 GHz in band 0 at ss, where every band line is off, so no slip in a bank's band lines can show there. Bank 6 left out of the ring read 9.84 / 4.77 / 12.28 ps at tt / ss / ff, since in band 0 a bank adds only its switches' off-state load, and the bank moved to p7 gave 15.56 and 19.45 ps at tt and ff, but at ss the bench found the spacings still moving after its settling time and printed nothing. Crossing stage 2's vctrl and vtrack pins moved the spacings by under 1 ps, and the outn pull-up at 48 fins gave 5.93 / 6.23 / 5.43 ps. The fault is now the outn pull-up drawn with its unit count as its fins (16 for 64), which reads 20.02 / 21.41 / 18.35 ps and fails at every corner (each a patch on a copy of f04a42d or d89831c, `signoff sim signoff/edeclk.toml phases` at the three corners, schematic).
