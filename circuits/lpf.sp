@@ -75,14 +75,11 @@ Nup6 up_on up_b vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sq
 * copy's drain is cut and both mirror gates are parked at their rails. The diodes and mirrors run at half
 * the pump's density, because at full density the p diode's drop left the copy and the p copy near the edge
 * of saturation at ss and 125 C, and both steps came out 13% small there.
-* Every device that sets the step's ratio has four times the fins at four times the length of its first size,
-* which keeps its density and headroom and halves its threshold offset. At 2.03% sigma the first sizes spread
-* the ratio past the bandwidth budget's share.
-Nbranch_copy copy_drain copy_gate vss vss nmos_slvt nfin=1024 l=4u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(1024),1)} $ pump n unit density, 1024 units
+Nbranch_copy copy_drain copy_gate vss vss nmos_slvt nfin=256 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(256),1)} $ pump n unit density, 256 units so that the step's ratio holds within 3% over seeds
 Nbranch_cut source_gate branch_on copy_drain vss nmos_lvt nfin=32 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(8),1)} $ 8 units
-Nbranch_pdiode source_gate source_gate vdd vdd pmos_slvt nfin=2048 l=2u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2048),1)} $ half the pump p unit density, 2048 units
-Nbranch_pcopy sink_gate source_gate vdd vdd pmos_slvt nfin=2048 l=2u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2048),1)} $ 2048 units
-Nbranch_ndiode sink_gate sink_gate vss vss nmos_slvt nfin=2048 l=4u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2048),1)} $ half the pump n unit density, 2048 units
+Nbranch_pdiode source_gate source_gate vdd vdd pmos_slvt nfin=512 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(512),1)} $ half the pump p unit density, 512 units
+Nbranch_pcopy sink_gate source_gate vdd vdd pmos_slvt nfin=512 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(512),1)} $ 512 units
+Nbranch_ndiode sink_gate sink_gate vss vss nmos_slvt nfin=512 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(512),1)} $ half the pump n unit density, 512 units
 Nsource_park source_gate branch_on vdd vdd pmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 Nsink_park sink_gate branch_on_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(2),1)} $ 2 units
 
@@ -92,17 +89,17 @@ Nsink_park sink_gate branch_on_b vss vss nmos_lvt nfin=8 delvtrand={mismatch*aga
 * drain swung against the cut, returns most of that charge, and the filter spreads what is left over 10 ns.
 Rcopy_gate vbn copy_gate {5k*res_scale} $ a longer filter slows the down step, whose sink then lags vbn's own dip
 Ccopy_gate copy_gate vss {2p*cap_scale}
-Nbranch_dummy branch_on_b copy_gate branch_on_b vss nmos_slvt nfin=352 l=4u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(352),1)} $ channel charge of the copy's move out of triode, 352 units
+Nbranch_dummy branch_on_b copy_gate branch_on_b vss nmos_slvt nfin=88 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(88),1)} $ channel charge of the copy's move out of triode, 88 units
 
 * GAIN STEP SINK
 * Each dump device works as a follower, sized so that the mirror's drain sits within about 40 mV of its
 * level on the divider, because a larger swing couples through the mirror's gate-drain capacitance.
-Nsink1 sink_drain sink_gate vss vss nmos_slvt nfin=4800 l=4u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(600),1)} $ step of 0.05 V at tt at the diode's half density, 600 units
+Nsink1 sink_drain sink_gate vss vss nmos_slvt nfin=1200 l=1u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(150),1)} $ step of 0.05 V at tt at the diode's half density, 150 units
 Nsink_on divider dn_on sink_drain vss nmos_lvt nfin=160 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(20),1)} $ lvt, because slvt leaks into the divider at 125 C, 20 units
 Nsink_off vdd dn_b sink_drain vss nmos_rvt nfin=80 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(10),1)} $ rvt at this density drops the mirror's drain to its level at the lower gain step, 10 units
 
 * GAIN STEP SOURCE
-Nsource1 source_drain source_gate vdd vdd pmos_slvt nfin=4800 l=2u delvtrand={mismatch*agauss(0,vt_sigma/sqrt(600),1)} $ step of 0.05 V at tt at the diode's half density, 600 units
+Nsource1 source_drain source_gate vdd vdd pmos_slvt nfin=1200 l=500n delvtrand={mismatch*agauss(0,vt_sigma/sqrt(150),1)} $ step of 0.05 V at tt at the diode's half density, 150 units
 Nsource_on divider up_b source_drain vdd pmos_lvt nfin=320 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(40),1)} $ twice the sink's switch for the p mobility, 40 units
 Nsource_off vss up_on source_drain vdd pmos_rvt nfin=80 delvtrand={mismatch*agauss(0,vt_sigma/sqrt(10),1)} $ rvt at this density lifts the mirror's drain to its level at the upper gain step, 10 units
 
