@@ -10,9 +10,10 @@ from .spice import Run, SimError, check_log, corners, parse_figures, simulate_or
 
 DC_DECK = "cp_dc.sp"
 # A run whose time step stalls on the bias start node is run once more with its largest step cut from 1 ns to
-# 200 ps, which costs about five times the CPU; on a seed that runs either way the figures agree to 1e-5 relative.
+# 200 ps and a charge tolerance of 1e-18 C. At ff the step stalls 40 ps after the code and gain_dn edges at
+# 4.2 us with either step limit, because trap's default charge tolerance is far above the start node's charge.
 DC_STEP = "tran 100p 5300n 0 1n uic"
-DC_FINE_STEP = "tran 100p 5300n 0 200p uic"
+DC_FINE_STEP = "option chgtol=1e-18\ntran 100p 5300n 0 200p uic"
 PARK_DECK = "cp_pulse.sp"
 CELLS = ["cp_bias", "cp", "lpf"]
 CORNERS = ("tt_25C_0v70", "ss_125C_0v665", "ff_n40C_0v735")
@@ -526,7 +527,8 @@ def note(results, seeds):
             lines += [f"Seed {seed} at {vctrl} V did not run and is left out of the tables ({why}).", ""]
         for seed, vctrl in fine:
             lines += [f"Seed {seed} at {vctrl} V stalled its time step on the bias start node with a largest step "
-                      "of 1 ns and was run again with 200 ps; its figures are in the tables.", ""]
+                      "of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in "
+                      "the tables.", ""]
         lines += table_rows(rows)
         lines += ["", "| Bias at vdd/2 | mean | sd | min | max |", "|---|---|---|---|---|"]
         names = {"iunit_ua": "unit current (µA)", "gain_sink_ua": "gain step sink (µA)",

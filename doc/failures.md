@@ -216,6 +216,9 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
 - **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
+- **A larger unit copy kicked vbn by 2 mV at closing.** As the second attempt on the ratio, the p diode, p copy, n diode, sink and source took four times the fins at four times the length, and the unit copy went to 1024 fins at 4 µm with its dummy at 352 fins at 4 µm, so every device kept its density and headroom and halved its threshold offset (c4de0c4). Over seeds 1 to 30 at mid-window the ratio at code 125 spread 1.64% sigma at tt (worst ±3.46%), 1.24% at ss (worst −2.58%) and 2.13% at ff (worst +4.44%, −4.17%), all 30 seeds at each corner (`edeclk/pump_dc.py`'s mid-window runs, schematic). But the copy's channel, sixteen times larger, moved vbn by 1.8 to 2.3 mV at closing and still 0.40 to 0.76 mV 100 ns later, and vbpr by 0.47 to 0.82 mV 100 ns later, against 0.03 to 0.29 mV before, and by 3.1 to 3.6 mV at a write (`benches/lpf_closing.sp` at every corner and level, schematic). The closing kick on vctrl stayed within ±0.094 mV. The branch went back to its first sizes (76347b5). With the copy at its first size and only the diodes and mirrors enlarged, the same closing runs gave the figures of before within 0.01 mV (vbn at most 0.29 mV and vbpr at most 0.38 mV at closing, kick within ±0.085 mV), but the ratio spread 1.82% sigma at tt with a worst of +4.46% (a scratch copy of the tree, the same runs at tt only, schematic), against 1.55% in the scratch run that first proposed it. The copy's own offset is then the branch's largest term, so the next attempt needs a larger copy whose channel charge does not reach vbn.
+- **The filter alone cannot hold the ratio within ±3%.** In the second attempt's runs the gain step over the DN current at code 125 spreads 1.28%, 1.11% and 1.58% sigma at tt, ss and ff, while UP over DN at code 125 spreads 2.34%, 1.68% and 3.23%. The trim sees the mean of UP and DN, so half of the pump's own UP-DN mismatch reaches the ratio, about 1.2% sigma at tt and 1.6% at ff, which over 30 seeds already nears ±3% at ff. A tighter UP match at code 125, from the replica and its amplifier, is needed besides a tighter branch.
+- **The pump DC bench's stalls at ff came from the charge tolerance.** Seeds 4, 7, 11, 12, 18, 20, 26, 27 and 29 at ff and mid-window stopped 40 ps after the code, DN and gain_dn edges at 4.2 µs with "timestep too small" on the bias start node, at 1 ns and again at 200 ps, on the second attempt's circuit. With a charge tolerance of 1e-18 C, which the pump bench and the closing deck already set, seed 4 ran through at 1 ns and at 200 ps, and the two agreed within 1e-5. Trap's default tolerance (1e-14 C) lies far above the start node's charge of about 0.2 fC. `edeclk/pump_dc.py` now repeats a stalled run with 200 ps and 1e-18 C, and all nine ran at the repeat (about 90 s each against 17 s). On the kept circuit (76347b5) 12 of the 30 seeds at ff and mid-window stalled and all ran at the repeat, and the ratio there spread 2.68% sigma, worst +5.41% and −4.99%, the first attempt's figure at ff over every seed. A 50 ps limit alone was stopped before it reached the edge.
 
 ## Slow cold crossings
 
