@@ -122,12 +122,8 @@ def main(argv=None):
     else:
         loop.plot(folder / "lock_transient.png", response, closure["vctrl_cycles"], modelled,
                   f"Lock at ratio {loop.RATIO}, {corner}, transistor schematic against the model", note=note)
-    if tracked:
-        failures = loop.track_failures(figures)
-        for failure in failures:
-            print(f"loop bench failed after track_en rose: {failure}", file=sys.stderr)
-        if failures:
-            return 1
+    if tracked and loop.reported_track_failures(figures, "loop bench"):
+        return 1
     return 0
 
 

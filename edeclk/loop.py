@@ -489,6 +489,14 @@ def track_failures(figures):
     return failures
 
 
+def reported_track_failures(figures, bench):
+    """Print each failure after track_en rose under the bench's name, and whether there was one."""
+    failures = track_failures(figures)
+    for failure in failures:
+        print(f"{bench} failed after track_en rose: {failure}", file=sys.stderr)
+    return bool(failures)
+
+
 def track_edge(responses):
     """The closed reference edge on which the logic raises track_en in the model's plan, the same at every restart
     lag, counting the first compared edge as 0."""

@@ -453,12 +453,8 @@ def main(argv=None):
     if not figures["locked_pulled_back"]:
         print("settle bench failed: the run started in lock did not take back its planted offset", file=sys.stderr)
         return 1
-    if corner in loop.TRACK_RUN_CORNERS:
-        failures = loop.track_failures(figures)
-        for failure in failures:
-            print(f"settle bench failed after track_en rose: {failure}", file=sys.stderr)
-        if failures:
-            return 1
+    if corner in loop.TRACK_RUN_CORNERS and loop.reported_track_failures(figures, "settle bench"):
+        return 1
     return 0
 
 
