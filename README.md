@@ -265,7 +265,7 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.
 
-The release run (`signoff run signoff/edeclk.toml --release`, outside CI, in a clean clone with an empty HOME) on fe7e236, 2026-12-24 23:59 to 2026-12-25 00:54 UTC, ended SIGNOFF FAIL, held by drift_bandwidth_low alone (6.01 MHz at ff against 6.5, on the pending list after three recorded attempts). Every other row and the four faults passed.
+The release run (`signoff run signoff/edeclk.toml --release`, outside CI, in a clean clone with an empty HOME) on d89831c, 2026-12-25 18:02 to 18:49 UTC, after the clean-clone CI run on f94771b, ended SIGNOFF FAIL, held by drift_bandwidth_low alone. The row read 5.92 MHz at ff against 6.5 and is out of reach in the locked limits, but signoff could not count it so, because it found no file by the name of each out_of_reach record (Open items). The other 24 items of the specification passed at every corner, and the four faults were caught (bank6_left_out, the quadrature fault of that commit, at tt and ff). It took 2822 s, spec phase 2170 s and faults 652 s, while a pump study and the phases bench under trial faults shared the machine, so its time is not comparable with CI's. The pending list then also held gain-step-ratio, pump-dc-ff-stalls and out-of-reach-records, which a release may not carry, and the quadrature fault has changed since.
 
 ## Studies outside CI
 
