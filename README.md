@@ -15,7 +15,7 @@ edeclk is an integer-N clock PLL for a DDR5 PHY on the ASAP7 predictive FinFET k
 ## Results
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From clean-clone CI run on f94771b.
+From clean-clone CI run on a7b2161.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,9 @@ From clean-clone CI run on f94771b.
 | drift_phase_margin | at least 55 | deg | 64.13 | 58.87 | 56.5 | 1.496 | model with ring runs on the schematic |
 <!-- end of generated rows -->
 
-That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone of f94771b, 17:01 to 17:42 UTC on 2026-12-25, nothing else on the machine for its first 38 minutes) ended SIGNOFF OPEN in 2458 s of wall time: unit tests 13 s, spec phase 1502 s and faults phase 941 s. In the spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5. Each of the four faults was caught: cp_leg32_half_fins failed bandwidth_low at every corner (4.95 to 6.10 MHz), and bank6_bits_crossed failed quadrature at tt alone (8.08 ps), because the phases bench runs band 0 at ss, where no band line is on. The quadrature fault is now stage_pullup_unit_count (each ring stage's outn pull-up drawn with 16 fins for 64), which failed the row at every corner in the phases bench alone (20.02 / 21.41 / 18.35 ps at tt / ss / ff, `doc/failures.md`, Quadrature fault); no whole run has judged it yet. At tt the lock rows, power and model agreement come from one run of the whole transistor deck from preset (1191 s of CPU, 171 closed cycles, track_en raised on cycle 130), at ff from the same kind of run, and at ss from the two-run route, as their Source cells say. signoff printed an error under drift_bandwidth_low, because it reads each of the row's out_of_reach records in the locked limits as the name of a file and finds none (Open items).
+That run (`bash .ci/run` with CI=true and an empty HOME in a clean clone of a7b2161, 18:53 to 19:28 UTC on 2026-12-25, nothing else on the machine) ended SIGNOFF OPEN in 2091 s of wall time: unit tests 16 s, spec phase 1507 s and faults phase 566 s. In the spec phase 24 of the specification's 25 items passed at every corner, and drift_bandwidth_low, on `signoff/pending` after three recorded attempts and marked out of reach in the locked limits, read 5.92 MHz at ff against 6.5. signoff printed an error under that row, because it reads each of the row's out_of_reach records in the locked limits as the name of a file and finds none (Open items). Each of the four faults was caught, and both circuit faults failed their rows at every corner: cp_leg32_half_fins read 4.95 to 6.10 MHz on bandwidth_low and stage_pullup_unit_count (each ring stage's outn pull-up drawn with 16 fins for 64) 18.35 to 21.41 ps on quadrature. At tt the lock rows, power and model agreement come from one run of the whole transistor deck from preset (1204 s of CPU, 171 closed cycles, track_en raised on cycle 130), at ff from the same kind of run, and at ss from the two-run route, as their Source cells say.
+
+The clean-clone CI run on f94771b, before the blocks bench ran on four workers under signoff, took 2458 s (unit tests 13 s, spec phase 1502 s, faults phase 941 s) and printed the same figures at every corner. Its faults phase showed that the quadrature fault of then, bank6_bits_crossed, failed its row at tt alone (8.08 ps), because the phases bench runs band 0 at ss, where no band line is on (`doc/failures.md`, Quadrature fault).
 
 Figures marked model come from `edeclk/model.py` fitted to that corner's block runs on the transistor schematic. The others come from the transistor schematic itself, since nothing analog is drawn on this kit, and the flow rows from the routed logic with its extracted parasitics. `doc/datasheet.md` gives the same rows from the same run with the doubled-wire margins, the eight phases, jitter by source, the drift a calibrated loop holds, power and the logic's layout.
 

@@ -137,7 +137,7 @@ After `enable` (CTRL bit 0), a ratio write or a recalibration, the logic holds t
 The band search keeps whichever of the last band and its neighbour counted nearer 32. A search that ends at band 0 still slow or at band 15 still fast, a count difference of zero or less, a code outside TRIM's least and greatest code, or no lock within 2 µs of closing sets cal_fail, and the loop is then not closed. Any lock window that misses sets the sticky loss-of-lock flag and starts a new calibration. The gain waits of 36 cycles leave under 1% of the slowest preset step at ss, whose time constant is fitted as t / ln(step / criterion) from the preset bench. The wait of 96 cycles after a write also covers the tracking capacitor's reset, which brings vtrack from either end of its usable range to within 2 mV of its reset level in 221 ns at ss (`benches/track_reset.sp`), and with the search's settling gives 256 ns from track_en's fall to the first count. From a ratio write, counting the write's three cycles, the loop closes 931 cycles (2.33 µs) later. The relock figure below adds the closed loop's settling to 25 ps with the tracking onset, and STATUS.locked and track_en rise 130 cycles after closing when every window is exact.
 
 <!-- generated relock by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on f94771b. Model with the logic's sequence, fitted to the schematic's block runs.
+From clean-clone CI run on a7b2161. Model with the logic's sequence, fitted to the schematic's block runs.
 
 | Calibration | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -150,7 +150,7 @@ From clean-clone CI run on f94771b. Model with the logic's sequence, fitted to t
 <!-- end of generated relock -->
 
 <!-- generated lock by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on f94771b. Transistor schematic. At tt_25C_0v70 and ff_n40C_0v735 every figure comes from one run of the whole transistor deck from preset, as the logic closes the loop. At ss_125C_0v665 the start and lock figures come from the settling run with behavioural ring and divider, and the model agreement, power and the figures started in lock from the whole transistor deck started in lock with a planted phase step.
+From clean-clone CI run on a7b2161. Transistor schematic. At tt_25C_0v70 and ff_n40C_0v735 every figure comes from one run of the whole transistor deck from preset, as the logic closes the loop. At ss_125C_0v665 the start and lock figures come from the settling run with behavioural ring and divider, and the model agreement, power and the figures started in lock from the whole transistor deck started in lock with a planted phase step.
 
 | Lock run | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -170,14 +170,14 @@ From clean-clone CI run on f94771b. Transistor schematic. At tt_25C_0v70 and ff_
 | locked control voltage (V) | 0.380 | 0.281 | 0.337 |
 | supply power in lock (mW) | 1.38 | 1.10 | 1.93 |
 | step limit of the lock run (ps) | 6.05 | not printed | 3.00 |
-| CPU time of the lock run (s) | 1191 | not printed | 1312 |
-| CPU time a reference cycle before closing (s) | 5.63 | not printed | 9.28 |
-| CPU time a closed reference cycle (s) | 5.87 | not printed | 9.62 |
+| CPU time of the lock run (s) | 1204 | not printed | 1295 |
+| CPU time a reference cycle before closing (s) | 5.99 | not printed | 10.06 |
+| CPU time a closed reference cycle (s) | 5.95 | not printed | 9.31 |
 | closed edge on which track_en rises | 130 | not printed | not printed |
 | vtrack's move with track_en high (mV) | +0.105 | not printed | not printed |
 | phase error with track_en high, greatest (ps) | 10.2 | not printed | not printed |
 | step limit of the settling run (ps) | not printed | 6.25 | not printed |
-| CPU time of the settling run (s) | not printed | 464 | not printed |
+| CPU time of the settling run (s) | not printed | 500 | not printed |
 | model agreement of the settling run, not the row's figure (%) | not printed | 1.7 | not printed |
 | reference cycles started in lock | not printed | 80 | not printed |
 | ring cycles per fb period started in lock, least | not printed | 8 | not printed |
@@ -187,13 +187,13 @@ From clean-clone CI run on f94771b. Transistor schematic. At tt_25C_0v70 and ff_
 | step pulled back (1) | not printed | 1 | not printed |
 | model agreement (%) | 2.3 | 3.7 | 4.0 |
 | step limit of the run started in lock (ps) | not printed | 6.25 | not printed |
-| CPU time of the run started in lock (s) | not printed | 438 | not printed |
+| CPU time of the run started in lock (s) | not printed | 458 | not printed |
 <!-- end of generated lock -->
 
 ## Performance
 
 <!-- generated rows by python3 -m edeclk.datasheet from a whole signoff run's bench logs -->
-From clean-clone CI run on f94771b.
+From clean-clone CI run on a7b2161.
 
 | Row | Limit | Unit | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 | Least margin | Source |
 |---|---|---|---|---|---|---|---|
@@ -232,7 +232,7 @@ Every row is met at every corner except drift_bandwidth_low at ff (6.01 MHz agai
 The pump bench runs reference buffers, PFD, bias, pump and filter over 30 mismatch seeds at each corner, at the least, typical and greatest code that calibration may choose and at both ends and the middle of the control window, and reads the static phase error from the net charge a cycle (README, the pump paragraph).
 
 <!-- generated pump by python3 -m edeclk.datasheet from the pump bench's logs -->
-From clean-clone CI run on f94771b. Transistor schematic with mismatch.
+From clean-clone CI run on a7b2161. Transistor schematic with mismatch.
 
 | Pump bench, 30 seeds | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -246,7 +246,7 @@ From clean-clone CI run on f94771b. Transistor schematic with mismatch.
 | filter leakage (nA) | -18.1 | -20.9 | -20.1 |
 | design target (ps) | 15 | 15 | 15 |
 | seeds | 30 | 30 | 30 |
-| CPU time (s) | 582 | 487 | 655 |
+| CPU time (s) | 581 | 498 | 650 |
 <!-- end of generated pump -->
 
 ## Doubled wire loads
@@ -287,7 +287,7 @@ A step is the delay from one phase to the next less an eighth of the period. The
 The blocks bench estimates the rms jitter at 3.2 GHz, integrated from 10 kHz to 200 MHz, from the ring's impulse sensitivity (32 charge kicks into the locked ring), .noise of the ring, pump and edge stages at their bias points, and 4kTR of the filter resistor, each shaped by the model's loop response at the corner (`doc/noise.md`). The reference is taken as noiseless. It reaches the output through the closed loop's low-pass response, about 9.5 MHz wide with the peaking of a 62° to 65° phase margin.
 
 <!-- generated jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on f94771b. Model estimate from simulated sensitivities and device noise.
+From clean-clone CI run on a7b2161. Model estimate from simulated sensitivities and device noise.
 
 | Jitter at 3.2 GHz, 10 kHz to 200 MHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -302,7 +302,7 @@ From clean-clone CI run on f94771b. Model estimate from simulated sensitivities 
 A DDR5 PHY budgets clock jitter as period, cycle-to-cycle and accumulated N-UI jitter rather than as an integrated phase jitter. The blocks bench derives them at 3.2 GHz from the same phase-noise spectrum, with σt²(τ) = (4/ω0²) ∫ Sφ(f) sin²(πfτ) df for Sφ one-sided and τ = N UI, a UI being half the clock period (`edeclk/clock_jitter.py`, whose tests check the conversion on a random walk of phase and on a first-order loop, whose answers are known in closed form). The period jitter equals the 2 UI figure, and the cycle-to-cycle jitter is the rms difference of consecutive periods from the same spectrum. Like the integrated figure, these are estimates from simulated sensitivities and device noise.
 
 <!-- generated clock jitter by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on f94771b. Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
+From clean-clone CI run on a7b2161. Model estimate from simulated sensitivities and device noise, from the same phase-noise spectrum as the integrated jitter.
 
 | Jitter at 3.2 GHz (ps rms) | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -347,7 +347,7 @@ A calibrated loop keeps its band and pump code while the die's supply and temper
 We calibrate at each corner at ratios 4 and 8 and move the supply and temperature to every other end of their ranges, one at a time and together. At each condition the ring, the held code's pump current and the tracking path's range are rerun on the schematic, and the model gives fc and phase margin with the moved KVCO and current. The blocks bench runs these cases at its own corner. `make drift` writes the same cases for the three corners with the ring and tracking path check into `doc/drift.md`, whose table was made on de6656f, before the faster preset and the bias change, so its figures differ from those below.
 
 <!-- generated drift by python3 -m edeclk.datasheet from the blocks bench's logs -->
-From clean-clone CI run on f94771b. Model with ring and pump runs on the schematic at the moved conditions.
+From clean-clone CI run on a7b2161. Model with ring and pump runs on the schematic at the moved conditions.
 
 | Calibration held, supply and temperature moved | tt_25C_0v70 | ss_125C_0v665 | ff_n40C_0v735 |
 |---|---|---|---|
@@ -364,7 +364,7 @@ Every case holds lock. The tracking path holds vctrl but not the ring's gain, an
 The loop bench measures the supply power of the whole IP in lock at 3.2 GHz with track_en high, phase buffers included and spine stages not, over the last 20 cycles of the tt lock run, and splits it by block in the same run (rows table and the table below). The logic's power comes from the flow's report.
 
 <!-- generated power by python3 -m edeclk.datasheet from the loop bench's logs -->
-From clean-clone CI run on f94771b. Transistor schematic, the whole deck from preset, carried on past the edge on which the logic raises locked, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.
+From clean-clone CI run on a7b2161. Transistor schematic, the whole deck from preset, carried on past the edge on which the logic raises locked, over its last 20 reference cycles with track_en high, each group of blocks through its own supply lead.
 
 | Block, 3.2 GHz in lock (mW) | tt_25C_0v70 |
 |---|---|
