@@ -239,109 +239,187 @@ Schematic runs over seeds 1 to 30 at every corner, each from a supply ramp (`ben
 
 ### tt_25C_0v70
 
-Worst static phase from the parked charge is 1.43 ps, and the worst UP-DN mismatch is -9.4% (the pump's share of the static phase allows 13%).
+Worst static phase from the parked charge is 1.44 ps, and the worst UP-DN mismatch is -9.2% (the pump's share of the static phase allows 13%). The gain step's ratio to the pump's current a weight at code 125 lies within +4.27% of its mean over the seeds (the bandwidth budget allows ±3%).
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 9.3 | +0.71 | 1.59 | +3.46 | +1.19 | -6.8 | +7.2 |
-| 0.200 | 33 | 12.5 | +0.73 | 1.55 | +3.42 | +1.10 | -8.4 | +8.9 |
-| 0.200 | 125 | 48.5 | +0.72 | 1.70 | +4.20 | +1.43 | -22.9 | +24.3 |
-| 0.350 | 24 | 6.3 | -0.38 | 1.19 | -2.79 | -0.63 | -5.5 | +4.5 |
-| 0.350 | 33 | 8.4 | -0.37 | 1.17 | -2.94 | -0.62 | -6.7 | +5.4 |
-| 0.350 | 125 | 31.4 | -0.36 | 1.24 | -2.69 | -0.57 | -17.1 | +16.1 |
-| 0.500 | 24 | 10.3 | -1.17 | 1.15 | -3.18 | -1.12 | -6.7 | +4.9 |
-| 0.500 | 33 | 13.9 | -1.15 | 1.15 | -3.21 | -1.10 | -8.1 | +6.3 |
-| 0.500 | 125 | 57.1 | -1.12 | 1.21 | -2.93 | -1.11 | -21.5 | +19.9 |
+| 0.200 | 24 | 9.5 | +0.74 | 1.58 | +3.48 | +1.20 | -6.8 | +7.3 |
+| 0.200 | 33 | 12.7 | +0.75 | 1.54 | +3.43 | +1.12 | -8.4 | +8.9 |
+| 0.200 | 125 | 49.4 | +0.74 | 1.69 | +4.21 | +1.44 | -23.0 | +24.3 |
+| 0.350 | 24 | 6.4 | -0.38 | 1.18 | -2.77 | -0.60 | -5.5 | +4.5 |
+| 0.350 | 33 | 8.4 | -0.36 | 1.17 | -2.93 | -0.59 | -6.7 | +5.5 |
+| 0.350 | 125 | 31.5 | -0.36 | 1.24 | -2.67 | -0.55 | -17.4 | +16.1 |
+| 0.500 | 24 | 10.5 | -1.19 | 1.15 | -3.19 | -1.12 | -6.8 | +4.9 |
+| 0.500 | 33 | 14.2 | -1.17 | 1.15 | -3.22 | -1.11 | -8.1 | +6.3 |
+| 0.500 | 125 | 59.6 | -1.14 | 1.21 | -2.95 | -1.11 | -21.5 | +19.9 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 27.4 | 25.3 to 30.0 | 27.2 | 24.4 to 29.7 | 4.4 | -9.3 |
-| 0.200 | 33 | 37.7 | 34.7 to 41.2 | 37.4 | 33.4 to 40.9 | 3.8 | +8.8 |
-| 0.200 | 125 | 142.1 | 131.7 to 155.7 | 141.8 | 129.4 to 153.4 | 2.6 | -6.6 |
-| 0.350 | 24 | 28.7 | 26.5 to 31.5 | 28.6 | 25.5 to 31.4 | 4.3 | -9.0 |
-| 0.350 | 33 | 39.5 | 36.2 to 43.0 | 39.3 | 34.9 to 43.2 | 3.6 | +8.1 |
-| 0.350 | 125 | 149.3 | 137.5 to 163.2 | 149.0 | 135.3 to 161.8 | 2.4 | -5.8 |
-| 0.500 | 24 | 29.5 | 27.3 to 32.4 | 29.3 | 26.2 to 32.2 | 4.1 | -9.4 |
-| 0.500 | 33 | 40.5 | 37.2 to 44.1 | 40.3 | 35.8 to 44.3 | 3.7 | +7.4 |
-| 0.500 | 125 | 153.1 | 141.1 to 168.0 | 152.8 | 138.9 to 165.8 | 2.6 | -6.4 |
+| 0.200 | 24 | 28.0 | 25.5 to 31.3 | 27.9 | 25.0 to 30.9 | 4.3 | -9.2 |
+| 0.200 | 33 | 38.6 | 35.5 to 42.5 | 38.3 | 34.5 to 42.6 | 3.7 | +8.8 |
+| 0.200 | 125 | 145.6 | 132.7 to 162.0 | 145.4 | 133.5 to 159.5 | 2.6 | -6.6 |
+| 0.350 | 24 | 29.5 | 26.9 to 32.8 | 29.4 | 26.1 to 32.7 | 4.3 | -8.9 |
+| 0.350 | 33 | 40.6 | 37.0 to 44.6 | 40.3 | 36.0 to 45.1 | 3.6 | +8.1 |
+| 0.350 | 125 | 153.2 | 139.8 to 170.3 | 152.9 | 139.7 to 168.8 | 2.4 | -5.7 |
+| 0.500 | 24 | 30.2 | 27.5 to 33.8 | 30.1 | 26.8 to 33.5 | 4.1 | -9.2 |
+| 0.500 | 33 | 41.6 | 38.0 to 46.0 | 41.3 | 37.0 to 46.2 | 3.6 | +7.3 |
+| 0.500 | 125 | 157.0 | 143.0 to 175.2 | 156.8 | 143.4 to 173.0 | 2.6 | -6.4 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.18 | 0.16 | 0.809 | 1.49 |
-| gain step sink (µA) | 63 | 3.2 | 58 | 68.5 |
-| gain step source (µA) | 62.9 | 3.3 | 56.5 | 70.5 |
-| preset divider (Ω) | 789 | 1.5 | 786 | 791 |
+| unit current (µA) | 1.211 | 0.16 | 0.8397 | 1.494 |
+| gain step sink (µA) | 240.2 | 13 | 218 | 260.4 |
+| gain step source (µA) | 236.2 | 12 | 213.3 | 263.4 |
+| preset divider (Ω) | 216 | 1.2 | 214.1 | 219.1 |
+| gain step over the pump's current a weight at code 125 | 194.6 | 3.9 | 186.7 | 202.9 |
+| gain step over the two-fin unit copy | 199.8 | 25 | 151.2 | 262.9 |
 
 ### ss_125C_0v665
 
-Worst static phase from the parked charge is 2.04 ps, and the worst UP-DN mismatch is -9.0% (the pump's share of the static phase allows 13%).
+Worst static phase from the parked charge is 2.04 ps, and the worst UP-DN mismatch is -9.0% (the pump's share of the static phase allows 13%). The gain step's ratio to the pump's current a weight at code 125 lies within -3.00% of its mean over the seeds (the bandwidth budget allows ±3%).
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 11.6 | +1.96 | 1.46 | +4.37 | +2.01 | -5.7 | +8.6 |
-| 0.200 | 33 | 15.1 | +1.96 | 1.43 | +4.33 | +1.85 | -7.4 | +10.3 |
-| 0.200 | 125 | 54.9 | +1.82 | 1.59 | +4.89 | +2.04 | -23.2 | +26.7 |
-| 0.333 | 24 | 7.8 | +0.02 | 1.20 | -2.47 | -0.71 | -5.9 | +5.6 |
-| 0.333 | 33 | 10.3 | +0.02 | 1.18 | -2.63 | -0.72 | -7.4 | +6.8 |
-| 0.333 | 125 | 38.4 | -0.00 | 1.24 | -2.45 | -0.67 | -20.8 | +20.3 |
-| 0.465 | 24 | 13.0 | -1.97 | 1.11 | -3.72 | -1.78 | -7.5 | +4.1 |
-| 0.465 | 33 | 16.7 | -1.96 | 1.11 | -3.90 | -1.71 | -9.1 | +5.5 |
-| 0.465 | 125 | 58.6 | -2.03 | 1.21 | -3.88 | -1.59 | -23.5 | +20.1 |
+| 0.200 | 24 | 12.5 | +2.12 | 1.44 | +4.52 | +2.03 | -5.6 | +8.8 |
+| 0.200 | 33 | 16.2 | +2.11 | 1.42 | +4.49 | +1.87 | -7.4 | +10.6 |
+| 0.200 | 125 | 59.3 | +1.94 | 1.58 | +4.99 | +2.04 | -23.6 | +27.5 |
+| 0.333 | 24 | 8.6 | +0.02 | 1.18 | -2.43 | -0.67 | -6.1 | +5.8 |
+| 0.333 | 33 | 11.4 | +0.03 | 1.17 | -2.59 | -0.68 | -7.7 | +7.1 |
+| 0.333 | 125 | 42.5 | -0.01 | 1.23 | -2.43 | -0.64 | -22.1 | +21.3 |
+| 0.465 | 24 | 13.6 | -2.17 | 1.09 | -3.87 | -1.68 | -7.8 | +4.0 |
+| 0.465 | 33 | 17.4 | -2.17 | 1.10 | -4.05 | -1.61 | -9.4 | +5.6 |
+| 0.465 | 125 | 61.3 | -2.27 | 1.22 | -4.10 | -1.53 | -24.7 | +20.6 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 24.8 | 23.6 to 26.3 | 24.8 | 23.4 to 26.0 | 3.5 | -9.0 |
-| 0.200 | 33 | 34.2 | 32.4 to 36.7 | 34.1 | 32.3 to 35.8 | 3.3 | +7.0 |
-| 0.200 | 125 | 129.0 | 122.6 to 136.6 | 129.3 | 124.2 to 134.4 | 2.6 | -7.2 |
-| 0.333 | 24 | 27.5 | 26.4 to 29.0 | 27.4 | 25.6 to 28.9 | 3.1 | -7.0 |
-| 0.333 | 33 | 37.8 | 36.1 to 40.0 | 37.7 | 35.4 to 39.8 | 2.7 | +5.7 |
-| 0.333 | 125 | 143.0 | 137.0 to 150.4 | 142.9 | 136.4 to 149.4 | 1.8 | -4.7 |
-| 0.465 | 24 | 27.9 | 26.3 to 29.7 | 28.0 | 26.2 to 29.5 | 3.5 | -8.8 |
-| 0.465 | 33 | 38.3 | 36.6 to 41.4 | 38.5 | 36.1 to 40.6 | 3.3 | +6.1 |
-| 0.465 | 125 | 144.9 | 138.0 to 155.7 | 145.8 | 139.2 to 152.6 | 2.8 | -6.4 |
+| 0.200 | 24 | 27.7 | 25.9 to 29.8 | 27.8 | 26.1 to 29.4 | 3.4 | -9.0 |
+| 0.200 | 33 | 38.1 | 36.0 to 40.8 | 38.1 | 35.9 to 40.5 | 3.2 | -6.7 |
+| 0.200 | 125 | 144.1 | 135.0 to 154.7 | 144.6 | 138.0 to 152.3 | 2.7 | -7.3 |
+| 0.333 | 24 | 31.3 | 29.6 to 33.6 | 31.3 | 29.0 to 33.5 | 2.9 | -6.6 |
+| 0.333 | 33 | 43.1 | 40.8 to 45.8 | 43.0 | 40.0 to 46.1 | 2.5 | +5.2 |
+| 0.333 | 125 | 162.9 | 154.0 to 174.4 | 162.9 | 154.2 to 173.3 | 1.7 | -4.5 |
+| 0.465 | 24 | 31.7 | 29.7 to 34.1 | 32.0 | 29.6 to 34.3 | 3.4 | -8.8 |
+| 0.465 | 33 | 43.5 | 41.2 to 47.1 | 43.9 | 40.9 to 47.2 | 3.3 | -6.0 |
+| 0.465 | 125 | 164.7 | 154.7 to 177.4 | 166.5 | 157.4 to 177.2 | 2.8 | -6.6 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.13 | 0.11 | 0.882 | 1.37 |
-| gain step sink (µA) | 55.6 | 1.6 | 52.8 | 58.5 |
-| gain step source (µA) | 54.1 | 1.6 | 51.4 | 57.6 |
-| preset divider (Ω) | 1.02e+03 | 2.9 | 1.02e+03 | 1.03e+03 |
+| unit current (µA) | 1.295 | 0.12 | 1.011 | 1.517 |
+| gain step sink (µA) | 229 | 6.8 | 216.2 | 240 |
+| gain step source (µA) | 226.1 | 6.5 | 213.8 | 239.4 |
+| preset divider (Ω) | 281.6 | 1.8 | 279.1 | 286.1 |
+| gain step over the pump's current a weight at code 125 | 174.6 | 2.5 | 169.4 | 179.4 |
+| gain step over the two-fin unit copy | 177.1 | 16 | 146.3 | 217.1 |
 
 ### ff_n40C_0v735
 
-Worst static phase from the parked charge is 1.04 ps, and the worst UP-DN mismatch is -12.7% (the pump's share of the static phase allows 13%).
+Worst static phase from the parked charge is 1.05 ps, and the worst UP-DN mismatch is -12.4% (the pump's share of the static phase allows 13%). The gain step's ratio to the pump's current a weight at code 125 lies within +5.41% of its mean over the seeds (the bandwidth budget allows ±3%).
 
-Seed 22 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps; its figures are in the tables.
+Seed 4 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 6 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 7 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 9 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 11 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 14 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 18 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 20 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 26 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 29 at 0.2 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 4 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 6 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 7 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 9 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 11 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 12 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 14 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 18 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 20 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 26 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 27 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 29 at 0.3675 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 4 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 6 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 7 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 9 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 10 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 11 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 12 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 14 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 17 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 18 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 20 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 22 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 26 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 27 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
+
+Seed 29 at 0.535 V stalled its time step on the bias start node with a largest step of 1 ns and was run again with 200 ps and a charge tolerance of 1e-18 C. Its figures are in the tables.
 
 | vctrl (V) | code | parked charge (aC/mV) | idle offset mean (mV) | sd (mV) | worst (mV) | static phase worst (ps) | offset with UP worst (mV) | with DN worst (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 7.6 | +0.38 | 1.64 | -3.47 | -1.00 | -6.5 | +6.4 |
-| 0.200 | 33 | 10.4 | +0.40 | 1.60 | -3.70 | -1.02 | -7.9 | +7.8 |
-| 0.200 | 125 | 36.0 | +0.40 | 1.76 | +4.11 | +1.04 | -19.7 | +20.9 |
-| 0.367 | 24 | 5.6 | -0.51 | 1.18 | -2.85 | -0.58 | -4.9 | +3.7 |
-| 0.367 | 33 | 7.4 | -0.50 | 1.16 | -3.00 | -0.57 | -5.8 | +4.3 |
-| 0.367 | 125 | 28.5 | -0.49 | 1.23 | -2.73 | -0.54 | -13.4 | +12.3 |
-| 0.535 | 24 | 8.0 | -0.66 | 1.18 | -2.90 | -0.80 | -5.9 | +4.9 |
-| 0.535 | 33 | 10.8 | -0.64 | 1.19 | -2.94 | -0.79 | -7.1 | +6.1 |
-| 0.535 | 125 | 42.5 | -0.62 | 1.25 | -2.67 | -0.76 | -18.8 | +17.5 |
+| 0.200 | 24 | 7.7 | +0.40 | 1.63 | -3.41 | -0.95 | -6.5 | +6.4 |
+| 0.200 | 33 | 10.5 | +0.42 | 1.58 | -3.63 | -0.97 | -7.9 | +7.8 |
+| 0.200 | 125 | 36.4 | +0.42 | 1.75 | +4.12 | +1.05 | -19.8 | +21.0 |
+| 0.367 | 24 | 5.7 | -0.51 | 1.17 | -2.82 | -0.55 | -4.9 | +3.7 |
+| 0.367 | 33 | 7.5 | -0.49 | 1.15 | -2.97 | -0.54 | -5.8 | +4.4 |
+| 0.367 | 125 | 28.5 | -0.49 | 1.23 | -2.71 | -0.51 | -13.6 | +12.3 |
+| 0.535 | 24 | 8.1 | -0.68 | 1.18 | -2.90 | -0.80 | -5.9 | +4.9 |
+| 0.535 | 33 | 10.9 | -0.66 | 1.19 | -2.95 | -0.79 | -7.1 | +6.1 |
+| 0.535 | 125 | 43.2 | -0.63 | 1.25 | -2.68 | -0.76 | -18.8 | +17.6 |
 
 | vctrl (V) | code | UP mean (µA) | UP range (µA) | DN mean (µA) | DN range (µA) | UP-DN sd (%) | UP-DN worst (%) |
 |---|---|---|---|---|---|---|---|
-| 0.200 | 24 | 27.3 | 24.2 to 30.9 | 27.1 | 23.2 to 30.6 | 6.1 | -12.7 |
-| 0.200 | 33 | 37.5 | 33.3 to 42.3 | 37.2 | 31.7 to 42.2 | 5.1 | +11.8 |
-| 0.200 | 125 | 141.5 | 126.6 to 159.7 | 141.0 | 123.9 to 157.3 | 3.4 | -8.0 |
-| 0.367 | 24 | 28.4 | 25.3 to 32.1 | 28.2 | 24.2 to 31.9 | 6.0 | -12.5 |
-| 0.367 | 33 | 39.1 | 34.7 to 44.0 | 38.7 | 33.0 to 43.9 | 5.0 | +11.5 |
-| 0.367 | 125 | 147.4 | 131.9 to 166.1 | 146.9 | 129.1 to 163.9 | 3.3 | -7.8 |
-| 0.535 | 24 | 29.4 | 26.3 to 33.2 | 29.2 | 25.0 to 32.9 | 5.8 | -11.8 |
-| 0.535 | 33 | 40.4 | 35.9 to 45.1 | 40.0 | 34.1 to 45.4 | 4.9 | +10.9 |
-| 0.535 | 125 | 152.3 | 136.4 to 171.8 | 151.8 | 133.4 to 169.2 | 3.2 | -8.0 |
+| 0.200 | 24 | 28.0 | 24.7 to 32.3 | 27.8 | 23.8 to 32.0 | 6.0 | -12.4 |
+| 0.200 | 33 | 38.5 | 34.1 to 43.7 | 38.1 | 32.8 to 44.1 | 5.1 | +11.8 |
+| 0.200 | 125 | 145.1 | 128.1 to 167.1 | 144.7 | 128.4 to 164.6 | 3.3 | -7.8 |
+| 0.367 | 24 | 29.1 | 25.7 to 33.6 | 28.9 | 24.7 to 33.4 | 5.9 | -12.3 |
+| 0.367 | 33 | 40.1 | 35.5 to 45.5 | 39.7 | 34.2 to 46.0 | 5.0 | +11.4 |
+| 0.367 | 125 | 151.2 | 133.6 to 173.8 | 150.7 | 133.7 to 171.5 | 3.3 | -7.6 |
+| 0.535 | 24 | 30.1 | 26.6 to 34.7 | 29.9 | 25.6 to 34.5 | 5.7 | -11.5 |
+| 0.535 | 33 | 41.4 | 36.7 to 47.1 | 41.0 | 35.4 to 47.5 | 4.8 | +10.8 |
+| 0.535 | 125 | 156.2 | 138.1 to 179.8 | 155.7 | 138.2 to 177.1 | 3.2 | -7.8 |
 
 | Bias at vdd/2 | mean | sd | min | max |
 |---|---|---|---|---|
-| unit current (µA) | 1.16 | 0.21 | 0.693 | 1.58 |
-| gain step sink (µA) | 64 | 4.3 | 57.3 | 71.4 |
-| gain step source (µA) | 64.5 | 4.7 | 55.7 | 75.6 |
-| preset divider (Ω) | 612 | 0.87 | 610 | 613 |
+| unit current (µA) | 1.191 | 0.21 | 0.7224 | 1.568 |
+| gain step sink (µA) | 256.4 | 18 | 225.3 | 285.3 |
+| gain step source (µA) | 249 | 18 | 217 | 288 |
+| preset divider (Ω) | 162.9 | 0.79 | 161.7 | 164.9 |
+| gain step over the pump's current a weight at code 125 | 209.3 | 5.6 | 198.8 | 220.6 |
+| gain step over the two-fin unit copy | 218.1 | 37 | 149.2 | 315.4 |
 
 Generated by `python3 -m edeclk.pump_dc --out doc/pump.md --dir build/pump_dc` from the schematic; rerun it whenever the circuits change.
