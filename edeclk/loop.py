@@ -374,6 +374,14 @@ def step_limit(f_ring):
     return 1 / (STEPS_PER_RING_CYCLE * f_ring)
 
 
+def corner_step(corner, f_ring):
+    """The step limit (s) that a run at corner starts with, and its place among the finer limits (0 for none)."""
+    limit, first = step_limit(f_ring), START_FINE_STEP.get(corner, 0)
+    if first:
+        return FINE_LIMITS_PS[first - 1] * 1e-12, first
+    return limit, first
+
+
 def bias_unsettled(figures, settled):
     """How far (mV) the bias and replica nodes are at closing from where a run that held the code leaves them."""
     missing = [node for node in BIAS_NODES if "closing_" + node not in figures or node not in settled]
@@ -713,10 +721,10 @@ def lock(folder, header, netlist, vdd, corner, workers, two_run=None, held=False
         start = (start_code, start_gain, state, closing, settled) if logic_start else None
         return two_run(folder, header, netlist, vdd, corner, workers, fit, start)
 
-    first = START_FINE_STEP.get(corner, 0) if step_s is None else 0
-    max_step = step_limit(max(f_start, RATIO * FREF)) if step_s is None else step_s
-    if first:
-        max_step = FINE_LIMITS_PS[first - 1] * 1e-12
+    if step_s is None:
+        max_step, first = corner_step(corner, max(f_start, RATIO * FREF))
+    else:
+        max_step, first = step_s, 0
     params, t, waves, cpu, unsettled = bench.lock_run(cal.band, start_code, cal.code, level, state, settled,
                                                       run_cycles, max_step, edge, start_gain, preset_cycles, first)
     figures, response, closure = analyse(params, t, waves, vdd)

@@ -356,11 +356,8 @@ def settle(folder, header, netlist, vdd, corner, workers, fit=None, start=None):
     # STEP LIMITS
     # Both runs take the lock run's limit, a fiftieth of a ring period or the finer limit that the corner starts
     # with, and repeat a run that stalls with the finer limits. The step run's ring starts in lock.
-    first = loop.START_FINE_STEP.get(corner, 0)
-    settle_step = loop.step_limit(max(f_start, RATIO * FREF))
-    locked_step = loop.step_limit(RATIO * FREF)
-    if first:
-        settle_step = locked_step = loop.FINE_LIMITS_PS[first - 1] * 1e-12
+    settle_step, first = loop.corner_step(corner, max(f_start, RATIO * FREF))
+    locked_step, _ = loop.corner_step(corner, RATIO * FREF)
 
     bench = SettleBench(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=2) as pool:
