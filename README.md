@@ -262,6 +262,7 @@ The `logic` bench's cases are listed in `doc/logic.md`. Each prints its failed c
 
 - drift_bandwidth_low. A loop calibrated at ff and -40 °C and heated to 125 °C at 0.665 V keeps lock with the tracking path on, but its bandwidth falls to 6.01 MHz, because the ring's control device runs in weak inversion and its gain per unit of current falls as 1/T while the pump's unit current rises 1.58 times at most. Three designs were tried, and the kept one (a 2 kΩ degeneration in the bias mirror) also brought drift_bandwidth_high inside its limit (13.36 MHz at ss). Holding the low row needs a pump unit current taken from a replica of the control device, or a tracking input that scales the ring's current rather than adding to it.
 - The gain step's ratio to the pump. With the filter's own gain-step branch, the gain step over the pump's current a weight spreads 2.03% sigma at tt and 2.68% at ff over 30 seeds, with worst seeds over 4% off, against the bandwidth budget's ±3% share (`doc/pump.md`, gain step and Results over seeds, from `make pump-dc` on 4cc95b2, schematic, every ff seed run through with the stall repeat). A second attempt with four times the fins at four times the length in the branch and a larger unit copy narrowed it to 1.64 / 1.24 / 2.13% sigma at tt / ss / ff but moved vbn by about 2 mV at closing and was taken back. About half of the spread is the pump's own UP to DN match at code 125, so the third attempt needs both a larger copy kept off vbn and a tighter UP match.
+- The late-start lock run. The loop bench's comparison option that starts the lock run four preset cycles before closing stalled at tt 109 closed cycles after closing with a fiftieth of a ring period, and its 4 ps repeat has not been run. The lock run itself keeps the whole preset and runs through.
 - The out_of_reach records of drift_bandwidth_low. signoff reads each record in the locked limits as the name of a file, which its help does not say, and the lock gives them as sentences, so the clean-clone CI run on f94771b printed "there is no file first attempt, ..." under the row. The row stays open on `signoff/pending`, and a release cannot count it as out of reach until the records name files. The locked limits are not the project's to change.
 
 A loop calibrated at ss and cooled to −40 °C at 0.735 V rails the tracking path low, and vctrl then settles a few millivolts below vdd/2. The drift rows judge the loop there and hold.

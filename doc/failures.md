@@ -214,7 +214,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 - **The vctrl gates' own charge showed at the lower level.** With the sink no longer kicking at closing, the lower level still moved vctrl by -0.13 mV at 1 ns at ff, and level 0 by -0.065 mV, from the n gate's larger charge at a low level. The p gate went from 64 to 76 fins, and the kick is now within ±0.09 mV at 1 ns at every corner and level (figures in `doc/pump.md`, gain step).
 - **The sink's steering stalled the pump DC bench.** The first steering gate turned the sink onto the divider through a 16-fin series pull-up into its 160-fin switch, and 13 of 30 seeds of `benches/cp_dc.sp` at tt stopped on the bias start node 40 ps after the 50 ps gain_dn edge, with a 1 ns and with a 200 ps step limit (`edeclk/pump_dc.py`'s runs on 56fb3cf, schematic). The old lpf ran those seeds at the first try, and so did the new one with the sink's switch on the pin. The pull-up is now 48 fins, seeds 4, 7, 9 and 12 run at the first try, and the closing and preset figures move by under 0.01 mV and 0.3 ns.
 - **The gain step's ratio to the pump spreads by more than 3% over seeds.** At mid-window the mean of the sink's and source's steps over the pump's current a weight at code 125 has a sigma of 2.03% at tt and 1.44% at ss over seeds 1 to 30, and lies between -4.1% and +4.3% of its mean at tt and within -3.0% at ss. At ff 8 seeds ran, with a sigma of 3.19% and a worst of +5.4% (the mid-window runs of `edeclk/pump_dc.py` on b02f50f, `benches/cp_dc.sp`, schematic). Each stage of the branch adds its own threshold offset at half the pump's density, where gm over current is high, and the unit copy's offset is shared by both steps. Four times the fins at four times the length in the diodes and mirrors keeps their density and headroom and halves their offsets, and a larger copy halves its share, at sixteen times the gate area. It was not done here.
-- **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge. It is not mended, so `make pump-dc` reports those seeds as failed at ff.
+- **Six of the first fourteen seeds at ff still stall the pump DC bench.** With the 48-fin pull-up, seeds 4, 6, 7, 9, 11 and 12 of `benches/cp_dc.sp` at ff and mid-window stopped on the bias start node 40 ps after the gain_dn edge at 4.2 µs with either step limit (on b02f50f, schematic), while every seed at tt and ss ran at the first try. The stall follows the sink's steering edge, where trap's default charge tolerance lies far above the start node's charge of about 0.2 fC. `edeclk/pump_dc.py` now repeats a stalled run with a 200 ps step limit and a charge tolerance of 1e-18 C, and `make pump-dc` on 4cc95b2 ran every seed at every corner, 22 ff runs on the repeat (schematic).
 - **The preset deck stalled at ff.** With the gain-step branch on while preset is high, `benches/loop_preset.sp` at ff stopped 3.28 ns into its supply ramp with "timestep too small" on the bias start node, so the pump bench at ff printed no figure (`signoff sim signoff/edeclk.toml pump --corner ff_n40C_0v735` on 21b744a). A charge tolerance of 1e-18 C and a gmin of 1e-13 stalled at the same point, and a 0.2 ns step limit ran through. The pump and loop benches now repeat a stalled preset deck with that limit, as they repeat a stalled lock run.
 - **A larger unit copy kicked vbn by 2 mV at closing.** As the second attempt on the ratio, the p diode, p copy, n diode, sink and source took four times the fins at four times the length, and the unit copy went to 1024 fins at 4 µm with its dummy at 352 fins at 4 µm, so every device kept its density and headroom and halved its threshold offset (c4de0c4). Over seeds 1 to 30 at mid-window the ratio at code 125 spread 1.64% sigma at tt (worst ±3.46%), 1.24% at ss (worst −2.58%) and 2.13% at ff (worst +4.44%, −4.17%), all 30 seeds at each corner (`edeclk/pump_dc.py`'s mid-window runs, schematic). But the copy's channel, sixteen times larger, moved vbn by 1.8 to 2.3 mV at closing and still 0.40 to 0.76 mV 100 ns later, and vbpr by 0.47 to 0.82 mV 100 ns later, against 0.03 to 0.29 mV before, and by 3.1 to 3.6 mV at a write (`benches/lpf_closing.sp` at every corner and level, schematic). The closing kick on vctrl stayed within ±0.094 mV. The branch went back to its first sizes (76347b5). With the copy at its first size and only the diodes and mirrors enlarged, the same closing runs gave the figures of before within 0.01 mV (vbn at most 0.29 mV and vbpr at most 0.38 mV at closing, kick within ±0.085 mV), but the ratio spread 1.82% sigma at tt with a worst of +4.46% (a scratch copy of the tree, the same runs at tt only, schematic), against 1.55% in the scratch run that first proposed it. The copy's own offset is then the branch's largest term, so the next attempt needs a larger copy whose channel charge does not reach vbn.
 - **The filter alone cannot hold the ratio within ±3%.** In the second attempt's runs the gain step over the DN current at code 125 spreads 1.28%, 1.11% and 1.58% sigma at tt, ss and ff, while UP over DN at code 125 spreads 2.34%, 1.68% and 3.23%. The trim sees the mean of UP and DN, so half of the pump's own UP-DN mismatch reaches the ratio, about 1.2% sigma at tt and 1.6% at ff, which over 30 seeds already nears ±3% at ff. A tighter UP match at code 125, from the replica and its amplifier, is needed besides a tighter branch.
@@ -258,7 +258,7 @@ Each entry is a failure met while the blocks and the loop were brought up, with 
 
 - **The first tt lock runs with the tracking release stopped before their deck.** Carried on 41 cycles past the edge on which the logic raises locked, the tt run needs 171 closed cycles, and the bench still held it to the 143 that the 4 ps limit allowed, so both runs ended with no figure after their characterisation and plan (`python3 -m edeclk.lock --corner tt_25C_0v70` before 1bd1d9f, schematic). The count now follows the CPU per cycle of the step limit in use, 186 closed cycles at tt.
 - **The pump bench's preset deck lost a parameter.** The late start reads the preset deck's state at t_late, which the pump bench, sharing `benches/loop_preset.sp`, does not set, and the pump bench's own test of the parameters that deck reads failed. The deck now sets t_late to 0 ahead of the bench's parameters, which replace it, and only the loop bench reads the late state.
-- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. That run also took 10.2 Newton iterations a step against 5.1 in the run with the whole preset, so the late start is no longer the lock run's default. The stall at tt is not mended, and the 4 ps repeat has not yet been run there.
+- **The new step limit stalled at tt late in the run and at ff at once.** With a fiftieth of a ring period (6.05 ps) the whole deck at tt stopped at 288.9 ns, 109 closed cycles after closing, with "timestep too small" on node ref, in the run that starts four preset cycles before closing (`python3 -m edeclk.lock --corner tt_25C_0v70` on 1bd1d9f, schematic), while the run with the whole preset and the same limit ran all 171 cycles. At ff (6.25 ps) a short run stopped at 0.47 ns on node band0, as a 6 ps limit had before the preset network's drive was mended. The repeat at 3 ps takes about 850 steps a cycle, so a late stall costs nearly twice the run, and the tt repeat was stopped unfinished. A stalled run is now repeated with the 4 ps limit that ran every corner's lock run before (637 steps a cycle), and with 3 ps only if that stalls too. That run also took 10.2 Newton iterations a step against 5.1 in the run with the whole preset, so the late start is no longer the lock run's default. The stall at tt in the run with the late start is not mended, and the 4 ps repeat has not yet been run there. That start is left only as the loop bench's comparison option (`--preset-cycles`), and the stall is on the pending list.
 
 ## Loop bench at ss and ff
 
